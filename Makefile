@@ -1,0 +1,44 @@
+# PUNDEX: build, main lock run and tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt_027C_1v80
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup lock test unit signoff-all cpu pending clean
+
+all: tables rtl-cosim
+
+include tables/tables.mk
+include rtl/rtl.mk
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# main job: the transistor lock run at the typical corner, and its plot
+lock: setup all
+	$(SIGNOFF) sim signoff/pundex.toml loop --corner $(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+
+# the command CI calls
+test: setup all unit rtl-test signoff-all cpu pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff-all:
+	@set -e; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; \
+	done
+
+cpu:
+	$(PYTHON) scripts/cpu_minutes.py build/signoff
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
