@@ -18,7 +18,7 @@ setup:
 # main job: the transistor lock run at the typical corner, and its plot
 lock: setup all
 	$(SIGNOFF) sim signoff/pundex.toml loop --corner $(CORNER)
-	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc
 
 # the command CI calls
 test: setup all unit rtl-test signoff-all cpu pending

@@ -1,9 +1,15 @@
-"""Transistor lock run of the whole loop at one corner.
+"""Lock run of the whole loop at one corner, in the two runs of the plan.
 
-Finds the band and integral codes for 800 MHz on the corner's transistors, then
-runs the whole analog top with the integral path and modulator acting (Icarus
-through d_cosim) from those preset codes and vring, the reference delayed so the
-first comparison starts well off, and measures the lock.
+A transistor run of 4 us would take well over 20 minutes a corner, so:
+- the settling run keeps bias, both DACs, prop_pulse with the vring decap and the
+  detector on transistors, with the integral path and modulator acting (Icarus
+  through d_cosim), and replaces the ring and dividers by stand-ins fitted to
+  dco_core at the corner. It starts from preset codes with the reference well off
+  and gives start_err_ps, hold_err_ps and spur_dbc;
+- the transistor run is the whole analog top on transistors for ten reference
+  cycles, started in lock. It gives count_ok (every fb period is N ck periods),
+  sign_ok (each decision and proportional pulse has the sign that cuts the error),
+  power_mw and the decision timing against clk_div.
 """
 
 import argparse
@@ -23,15 +29,22 @@ N_DIV = 16
 F_TARGET = F_REF * N_DIV
 T_REF = 1 / F_REF
 KP_ACQUIRE = 7          # (kp + 1) x 0.5 ps: 4 ps
-KI_ACQUIRE = 2          # 2**ki LSBs of the 8 fractional bits a cycle
-START_SKEW = 400e-12    # reference ahead of the first fb edge
+KI_ACQUIRE = 1          # 2**ki LSBs of the 8 fractional bits a cycle
+START_SKEW = 350e-12    # reference ahead of fb at its first edge, settling run
+LOCK_SKEW = 15e-12      # the same, transistor run
 T_RELEASE = 4e-9        # rst_n rises
 T_ENABLE = 1e-9         # dco_en rises
-T_CHAR = 70e-9
+T_ALIGN = 130e-9        # the preset reaches tcode some 65 ns after release; the reference starts after this
+T_CHAR = 170e-9
+T_FIT = 50e-9
+FIT_CURRENTS_UA = (300, 500, 650, 800, 950, 1100, 1300, 1600, 2000)
 HOLD_CYCLES = 20
+LOCK_CYCLES = 10
 SPUR_OFFSETS = (25e6, 50e6)
 SPUR_WINDOW = 1.0e-6
-TMAX = "20p"
+TMAX = "20p"            # transistor decks: 50 steps a DCO cycle
+TMAX_SETTLE = "100p"    # settling deck: the fastest edges are the dividers'
+STAND_INS = ("dco_ring", "level_restore", "div_prog", "out_buf")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -49,22 +62,31 @@ def log(*args):
 
 
 class Runner:
-    def __init__(self, work, header, netlist, root, vdd):
+    def __init__(self, work, header, netlist, root, vdd, stiff=False):
+        self.tmax = TMAX_SETTLE if stiff else TMAX
         self.work = work
         self.header = header
         self.netlist = netlist
         self.root = root
         self.vdd = vdd
+        self.stiff = stiff
+        self.cpu = {}
         with open(os.path.join(work, ".spiceinit"), "w") as f:
             f.write(SPICEINIT)
 
-    def run(self, name, body, outputs):
+    def run(self, name, body, outputs, top=True):
+        body = body.replace("@TMAX@", self.tmax)
         deck = os.path.join(self.work, name + ".sp")
         with open(deck, "w") as f:
             f.write(f"pundex {name}\n")
             f.write(f".include {self.header}\n")
             f.write(f".include {self.netlist}\n")
-            f.write(f".include {self.root}/analog/pundex_analog.spice\n")
+            if top:
+                f.write(f".include {self.root}/analog/pundex_analog.spice\n")
+            f.write(".options klu\n")
+            if self.stiff:
+                # the stand-ins' phase node stalls trap's step control; gear damps it
+                f.write(".options method=gear\n")
             f.write(body)
             f.write(".end\n")
         for out in outputs:
@@ -72,8 +94,11 @@ class Runner:
             if os.path.exists(path):
                 os.remove(path)
         logfile = os.path.join(self.work, name + ".log")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(logfile, "w") as f:
             code = subprocess.call(["ngspice", "-b", deck], cwd=self.work, stdout=f, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         with open(logfile, errors="replace") as f:
             text = f.read()
         bad = [line for line in text.splitlines()
@@ -84,28 +109,32 @@ class Runner:
         for out in outputs:
             if not os.path.exists(os.path.join(self.work, out)):
                 raise BenchError(f"{name}: no {out}; see {logfile}")
+        log(f"{name}: {self.cpu[name]:.0f} s CPU")
         return os.path.join(self.work, outputs[0]) if outputs else None
 
 
-def mixed_netlist(netlist, work, behavioural):
-    """The corner's netlist with the named blocks replaced by their behavioural stand-ins."""
+def mixed_netlist(netlist, work, stand_ins, name):
+    """The corner's netlist with the named blocks replaced by the given stand-in files."""
     with open(netlist) as f:
         lines = f.read().splitlines()
-    kept, skipping = [], None
+    found, kept, skipping = set(), [], None
     for line in lines:
         words = line.split()
-        if not skipping and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] in behavioural:
+        if not skipping and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] in stand_ins:
             skipping = words[1]
+            found.add(words[1])
             continue
         if skipping:
             if words and words[0].lower() == ".ends":
                 skipping = None
             continue
         kept.append(line)
-    here = os.path.dirname(os.path.abspath(__file__))
-    for name in sorted(behavioural):
-        kept.append(f".include {here}/behavioural/{name}.spice")
-    path = os.path.join(work, "netlist_mixed.spice")
+    missing = set(stand_ins) - found
+    if missing:
+        raise BenchError(f"stand-ins for blocks that are not in the netlist: {sorted(missing)}")
+    for block in sorted(stand_ins):
+        kept.append(f".include {stand_ins[block]}")
+    path = os.path.join(work, name)
     with open(path, "w") as f:
         f.write("\n".join(kept) + "\n")
     return path
@@ -134,9 +163,9 @@ vbench vddb 0 {vdd}
 """
 
 
-def top_line(tcode_nodes):
+def top_line():
     return (f"xtop vdd 0 ref en rst_n n0 n1 n2 n3 n4 kp0 kp1 kp2 b0 b1 b2 b3 b4 b5\n"
-            f"+ {tcode_nodes}\n"
+            f"+ {bus('t', 127)}\n"
             f"+ sd win gate_en dco_en clk_out gate_on bias_ok dec clk_div ck_sd fb up dn\n"
             f"+ {bus('cnt', 10)}\n"
             f"+ vring pundex_analog\n")
@@ -150,26 +179,96 @@ def static_controls(band, kp):
         text += tie(f"kp{bit}", (kp >> bit) & 1)
     for bit in range(6):
         text += tie(f"b{bit}", (band >> bit) & 1)
-    text += tie("en", True) + tie("win", False)
-    text += "vdcoen dcoen_src 0 pwl(0 0 {t} 0 {t2} {{vdd}})\nxdcoen dcoen_src dco_en vddb 0 bench_buf\n".format(
-        t=T_ENABLE, t2=T_ENABLE + 100e-12)
+    text += tie("en", True) + tie("win", False) + tie("gate_en", True)
+    text += (f"vdcoen dcoen_src 0 pwl(0 0 {T_ENABLE:.4e} 0 {T_ENABLE + 100e-12:.4e} {{vdd}})\n"
+             "xdcoen dcoen_src dco_en vddb 0 bench_buf\n")
     return text
 
 
-def char_body(band, units, vring_ic=None):
-    """Open loop at a fixed band and integral unit count: ring, restorer and loads only."""
-    text = BENCH_CELLS + static_controls(band, 0)
-    for i in range(127):
-        text += tie(f"t{i}", i < units)
-    text += tie("sd", False) + tie("ref", False) + tie("rst_n", False) + tie("gate_en", True)
-    text += top_line(bus("t", 127))
-    if vring_ic is not None:
-        text += f".ic v(vring)={vring_ic:.4f}\n"
+# ring fit: dco_core on transistors, fed by an ideal current, restorer as its load
+
+def fit_body(current_ua, vring_guess):
+    return BENCH_CELLS + f"""
+xbias vdd pb pcas nb bias_ok vdd 0 bias_gen
+vup up 0 0
+vdn dn 0 0
+vkp0 kp0 0 0
+vkp1 kp1 0 0
+vkp2 kp2 0 0
+vdcoen dcoen_src 0 pwl(0 0 {T_ENABLE:.4e} 0 {T_ENABLE + 100e-12:.4e} {{vdd}})
+xdcoen dcoen_src dco_en vddb 0 bench_buf
+ifeed 0 vring {current_ua}u
+xdco vring dco_en up dn kp0 kp1 kp2 pb nb ph_p ph_n vdd 0 dco_core
+xrestore ph_p ph_n ck ckb vdd 0 level_restore
+* divider clock input and the output buffer
+cck ck 0 8f
+cckb ckb 0 8f
+.ic v(vring)={vring_guess:.3f}
+.control
+save v(ph_p) v(vring)
+tran 1p {T_FIT:.4e} 0 {TMAX}
+wrdata fit.dat v(ph_p) v(vring)
+quit
+.endc
+"""
+
+
+def fit_ring(runner):
+    """vring and frequency against the ring's current, for the stand-in."""
+    table = []
+    for current in FIT_CURRENTS_UA:
+        guess = 0.85 + 0.28 * current / 1000
+        path = runner.run(f"fit_{current}ua", fit_body(current, guess), ["fit.dat"], top=False)
+        data = measure.read_wrdata(path, ["ph_p", "vring"])
+        t = data["time"]
+        late = t > 0.4 * T_FIT
+        vring = float(np.mean(data["vring"][late]))
+        level = 0.5 * (np.max(data["ph_p"][late]) + np.min(data["ph_p"][late]))
+        rising = measure.edges(t, data["ph_p"], level)
+        rising = rising[rising > 0.4 * T_FIT]
+        if rising.size < 5:
+            raise BenchError(f"ring fit: {rising.size} edges at {current} uA")
+        freq = (rising.size - 1) / (rising[-1] - rising[0])
+        table.append((current * 1e-6, vring, freq))
+        log(f"fit {current} uA: vring {vring:.4f} V, {freq / 1e6:.2f} MHz")
+    table.sort(key=lambda row: row[1])
+    if any(b[1] <= a[1] or b[2] <= a[2] for a, b in zip(table, table[1:])):
+        raise BenchError("ring fit: vring or frequency does not rise with current")
+    return table
+
+
+def write_stand_in_ring(work, table):
+    """The fitted ring, with the table extended linearly past both ends."""
+    (i0, v0, f0), (i1, v1, f1) = table[0], table[1]
+    (ia, va, fa), (ib, vb, fb) = table[-2], table[-1]
+    low = (v0 - 0.3, i0 - 0.3 * (i1 - i0) / (v1 - v0), f0 - 0.3 * (f1 - f0) / (v1 - v0))
+    high = (vb + 0.5, ib + 0.5 * (ib - ia) / (vb - va), fb + 0.5 * (fb - fa) / (vb - va))
+    rows = [(low[0], max(low[1], 0.0), max(low[2], 0.0))] + [(v, i, f) for i, v, f in table]
+    rows.append(high)
+    load = ", ".join(f"{v:.5f},{i:.5e}" for v, i, _ in rows)
+    freq = ", ".join(f"{v:.5f},{f:.6e}" for v, _, f in rows)
+    here = os.path.dirname(os.path.abspath(__file__))
+    with open(os.path.join(here, "behavioural", "dco_ring.spice")) as f:
+        text = f.read()
+    text = text.replace("@LOAD_TABLE@", load).replace("@FREQ_TABLE@", freq)
+    path = os.path.join(work, "dco_ring_fitted.spice")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+# codes for 800 MHz on the settling deck, frequency from the stand-in ring's phase
+
+def char_body(band, word):
+    text = BENCH_CELLS + static_controls(band, KP_ACQUIRE)
+    text += tie("ref", False) + release_lines()
+    text += top_line()
+    text += logic_lines(int(round(word * 256)), 0, frozen=True)
     text += f"""
 .control
-save v(xtop.ck) v(vring)
-tran 1p {T_CHAR} 0 {TMAX}
-wrdata char.dat v(xtop.ck) v(vring)
+save v(dco_phase) v(vring)
+tran 1p {T_CHAR:.4e} 0 @TMAX@
+wrdata char.dat v(dco_phase) v(vring)
 quit
 .endc
 """
@@ -177,108 +276,74 @@ quit
 
 
 def measure_char(path, vdd):
-    data = measure.read_wrdata(path, ["ck", "vring"])
+    data = measure.read_wrdata(path, ["phase", "vring"])
     t = data["time"]
-    rising = measure.edges(t, data["ck"], vdd / 2)
-    late = rising[rising > 0.4 * T_CHAR]
-    if late.size < 10:
-        raise BenchError(f"characterisation: the ring gave {late.size} edges after {0.4 * T_CHAR * 1e9:.0f} ns")
-    freq = (late.size - 1) / (late[-1] - late[0])
-    mask = t > 0.4 * T_CHAR
-    vring = float(np.mean(data["vring"][mask]))
-    return freq, vring
+    late = t > T_ALIGN - 20e-9
+    if np.count_nonzero(late) < 10:
+        raise BenchError("characterisation: too few points in the window")
+    slope = np.polyfit(t[late], data["phase"][late], 1)[0]
+    if not slope > 0:
+        raise BenchError("characterisation: the ring's phase does not advance")
+    return float(slope), float(np.mean(data["vring"][late]))
 
 
 def characterise(runner):
     """Band with the integral at mid-code, then the integral word for F_TARGET."""
     cache = {}
 
-    def freq_at(band, units):
-        if (band, units) not in cache:
-            path = runner.run(f"char_b{band}_u{units}", char_body(band, units), ["char.dat"])
-            cache[(band, units)] = measure_char(path, runner.vdd)
-            log(f"char band {band} units {units}: {cache[(band, units)][0] / 1e6:.2f} MHz,"
-                f" vring {cache[(band, units)][1]:.3f} V")
-        return cache[(band, units)]
+    def freq_at(band, word):
+        if (band, word) not in cache:
+            name = f"char_b{band}_w{int(round(word * 256))}"
+            cache[(band, word)] = measure_char(runner.run(name, char_body(band, word), ["char.dat"]), runner.vdd)
+            log(f"char band {band} word {word:.3f}: {cache[(band, word)][0] / 1e6:.3f} MHz,"
+                f" vring {cache[(band, word)][1]:.4f} V")
+        return cache[(band, word)]
 
-    # secant on the band with the integral at mid-code
+    # words carry a fraction, so the modulator unit toggles as it will in lock
+    mid = 64.5
     lo, hi = 16, 48
-    f_lo, f_hi = freq_at(lo, 64)[0], freq_at(hi, 64)[0]
+    f_lo, f_hi = freq_at(lo, mid)[0], freq_at(hi, mid)[0]
     if not f_lo < f_hi:
         raise BenchError("characterisation: frequency does not rise with band")
     band = int(round(lo + (F_TARGET - f_lo) * (hi - lo) / (f_hi - f_lo)))
     band = min(max(band, 0), 63)
-    for _ in range(4):
-        f_band = freq_at(band, 64)[0]
-        step = 1 if f_band < F_TARGET else -1
-        neighbour = min(max(band + step, 0), 63)
-        if neighbour == band:
-            break
-        f_next = freq_at(neighbour, 64)[0]
-        if (f_band - F_TARGET) * (f_next - F_TARGET) <= 0:
-            band = band if abs(f_band - F_TARGET) <= abs(f_next - F_TARGET) else neighbour
-            break
-        per_band = abs(f_next - f_band)
-        jump = int(round(abs(F_TARGET - f_next) / max(per_band, 1e3)))
-        band = min(max(neighbour + step * max(jump, 0), 0), 63)
 
-    # integral word: secant in units, 8 fractional bits
-    u0, u1 = 64, 80
-    f0, f1 = freq_at(band, u0)[0], freq_at(band, u1)[0]
-    per_unit = (f1 - f0) / (u1 - u0)
+    # any band whose mid-code lies within 3 band steps of the target leaves the integral room
+    per_band = (f_hi - f_lo) / (hi - lo)
+    for _ in range(4):
+        f_band = freq_at(band, mid)[0]
+        miss = (F_TARGET - f_band) / per_band
+        if abs(miss) <= 3:
+            break
+        band = min(max(band + int(round(miss)), 0), 63)
+    else:
+        raise BenchError("characterisation: no band within reach of the target")
+
+    w0, w1 = mid, mid + 32 if F_TARGET > f_band else mid - 32
+    f0, f1 = freq_at(band, w0)[0], freq_at(band, w1)[0]
+    per_unit = (f1 - f0) / (w1 - w0)
     if per_unit <= 0:
         raise BenchError("characterisation: frequency does not rise with the integral code")
-    word = u0 + (F_TARGET - f0) / per_unit
-    units = int(math.floor(word))
-    if not 4 <= units <= 122:
-        raise BenchError(f"characterisation: integral code {word:.2f} outside its span at band {band}")
-    f_u, vring = freq_at(band, units)
-    word = units + (F_TARGET - f_u) / per_unit
-    return {"band": band, "word": word, "units": units, "per_unit_hz": per_unit,
-            "f_units": f_u, "vring": vring}
+    word = w0 + (F_TARGET - f0) / per_unit
+    for _ in range(2):
+        word = round(word * 256) / 256
+        if not 4 <= word <= 122:
+            raise BenchError(f"characterisation: integral code {word:.2f} outside its span at band {band}")
+        f_w, vring = freq_at(band, word)
+        if abs(f_w - F_TARGET) < 0.05 * per_unit:
+            break
+        word += (F_TARGET - f_w) / per_unit
+    return {"band": band, "word": word, "per_unit_hz": per_unit, "vring": vring, "f_word": f_w}
 
 
-def first_fb_edge(runner, char):
-    """A short run of the lock deck without a reference: when does fb first rise?"""
-    body = loop_body(char, t_ref1=None, t_stop=40e-9)
-    path = runner.run("loop_start", body, ["loop_start.dat"])
-    data = measure.read_wrdata(path, LOOP_VECTORS)
-    fb = measure.edges(data["time"], data["fb"], runner.vdd / 2)
-    if fb.size == 0:
-        raise BenchError("no fb edge within 40 ns of reset release")
-    return float(fb[0])
+# lock decks
+
+def release_lines():
+    return (f"vrst rst_src 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 100e-12:.4e} {{vdd}})\n"
+            "xrst rst_src rst_n vddb 0 bench_buf\n")
 
 
-LOOP_VECTORS = ["ref", "fb", "clk_out", "dec", "clk_div", "vring", "isup"]
-
-
-def loop_body(char, t_ref1, t_stop, ki=KI_ACQUIRE, kp=KP_ACQUIRE, vdd_name="{vdd}"):
-    text = BENCH_CELLS + static_controls(char["band"], kp)
-    if t_ref1 is None:
-        text += tie("ref", False)
-    else:
-        text += (f"vref ref_src 0 pulse(0 {vdd_name} {t_ref1 - 100e-12:.6e} 100p 100p "
-                 f"{T_REF / 2 - 100e-12:.6e} {T_REF:.6e})\nxref ref_src ref vddb 0 bench_buf\n")
-    text += (f"vrst rst_src 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 100e-12:.4e} {vdd_name})\n"
-             "xrst rst_src rst_n vddb 0 bench_buf\n")
-    text += tie("gate_en", True)
-    text += top_line(bus("t", 127))
-    preset = int(round(char["word"] * 256))
-    text += logic_lines(preset, ki)
-    text += f".ic v(vring)={char['vring']:.4f}\n"
-    out = "loop_start.dat" if t_ref1 is None else "loop.dat"
-    text += f"""
-.control
-save v(ref) v(fb) v(clk_out) v(dec) v(clk_div) v(vring) i(vsup)
-tran 1p {t_stop:.4e} 0 {TMAX}
-wrdata {out} v(ref) v(fb) v(clk_out) v(dec) v(clk_div) v(vring) i(vsup)
-quit
-.endc
-"""
-    return text
-
-
-def logic_lines(preset, ki):
+def logic_lines(preset, ki, frozen=False):
     vvp = os.path.join(ROOT, "build", "rtl", "pundex_loop_cosim.vvp")
     if not os.path.exists(vvp):
         raise BenchError(f"{vvp} is missing: make rtl-cosim")
@@ -289,14 +354,56 @@ alogic_in [rst_n clk_div ck_sd dec] [drst ddiv dcksd ddec] to_logic
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
 alogic [drst ddiv dcksd ddec] [{d_t} dsd] pundex_logic
 .model pundex_logic d_cosim simulation="ivlng"
-+ sim_args=["{vvp}" "+preset={preset:x}" "+ki={ki}"]
++ sim_args=["{vvp}" "+preset={preset:x}" "+ki={ki}"{' "+freeze_cycles=1000000"' if frozen else ''}]
 alogic_out [{d_t} dsd] [{bus('t', 127)} sd] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
 """
 
 
-def analyse(path, vdd, t_ref1, t_stop):
-    data = measure.read_wrdata(path, LOOP_VECTORS)
+def lock_body(char, skew, t_stop, vectors, out, vdd, ki=KI_ACQUIRE, kp=KP_ACQUIRE):
+    """The lock deck: the reference starts after T_ALIGN, skew ahead of fb's next edge.
+
+    The run stops at T_ALIGN, predicts fb's next edge from its last two, moves
+    the reference source there and resumes. The detector has held fb's first
+    edge since the release, so its first decision is a stale one (fb first).
+    """
+    text = BENCH_CELLS + static_controls(char["band"], kp)
+    width = T_REF / 2 - 100e-12
+    text += (f"vref ref_src 0 pulse(0 {{vdd}} 1 100p 100p {width:.6e} {T_REF:.6e})\n"
+             "xref ref_src ref vddb 0 bench_buf\n")
+    text += release_lines()
+    text += top_line()
+    text += logic_lines(int(round(char["word"] * 256)), ki)
+    text += f".ic v(vring)={char['vring']:.4f}\n"
+    names = " ".join(vectors)
+    text += f"""
+.control
+save {names}
+stop when time = {T_ALIGN:.4e}
+tran 1p {t_stop:.4e} 0 @TMAX@
+meas tran fb_last when v(fb)={vdd / 2:.4f} rise=LAST
+let from = fb_last - 1.25 * {T_REF:.4e}
+meas tran fb_prev when v(fb)={vdd / 2:.4f} rise=1 td=$&from
+let period = fb_last - fb_prev
+let delay = fb_last + period - {skew:.4e} - 50p
+if delay < {T_ALIGN + 1e-9:.4e}
+  let delay = delay + period
+end
+echo aligned $&fb_prev $&fb_last $&delay
+alter @vref[pulse] = [ 0 {vdd:.4f} $&delay 100p 100p {width:.6e} {T_REF:.6e} ]
+resume
+wrdata {out} {names}
+quit
+.endc
+"""
+    return text
+
+
+SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(dco_phase)", "v(vring)"]
+
+
+def analyse_settling(path, vdd, t_stop):
+    data = measure.read_wrdata(path, ["ref", "fb", "phase", "vring"])
     t = data["time"]
     ref = measure.edges(t, data["ref"], vdd / 2)
     fb = measure.edges(t, data["fb"], vdd / 2)
@@ -304,37 +411,92 @@ def analyse(path, vdd, t_ref1, t_stop):
     skew = measure.skews(ref, fb, T_REF)
     if skew.size < HOLD_CYCLES + 10:
         raise BenchError(f"only {skew.size} reference cycles compared")
-    start_err = abs(skew[0])
-    hold_err = float(np.max(np.abs(skew[-HOLD_CYCLES:])))
-    t_stop_spur = t_stop - 1e-9
-    spur = measure.spur_dbc(t, data["clk_out"], F_TARGET, SPUR_OFFSETS, t_stop_spur - SPUR_WINDOW, t_stop_spur)
-    power = measure.mean_power_mw(t, data["isup"], vdd, t_stop_spur - SPUR_WINDOW, t_stop_spur)
+    t_end = t_stop - 1e-9
+    figures = {
+        "start_err_ps": abs(skew[0]) * 1e12,
+        "hold_err_ps": float(np.max(np.abs(skew[-HOLD_CYCLES:]))) * 1e12,
+        "spur_dbc": measure.spur_from_phase(t, data["phase"], F_TARGET, SPUR_OFFSETS, t_end - SPUR_WINDOW, t_end),
+    }
+    trace = np.column_stack([ref[:skew.size], skew * 1e12, np.interp(ref[:skew.size], t, data["vring"])])
+    return figures, trace
 
-    # detector decision against the divided clock, in the locked window
-    dec_changes = np.sort(np.concatenate([measure.edges(t, data["dec"], vdd / 2, True),
-                                          measure.edges(t, data["dec"], vdd / 2, False)]))
-    div_rise = measure.edges(t, data["clk_div"], vdd / 2)
-    window = t_stop_spur - SPUR_WINDOW
+
+LOCK_VECTORS = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(dec)", "v(clk_div)", "v(up)", "v(dn)", "v(vring)", "i(vsup)"]
+
+
+def analyse_transistors(path, vdd, t_stop):
+    names = ["ref", "fb", "ck", "dec", "clk_div", "up", "dn", "vring", "isup"]
+    data = measure.read_wrdata(path, names)
+    t = data["time"]
+    half = vdd / 2
+    ref = measure.edges(t, data["ref"], half)
+    fb = measure.edges(t, data["fb"], half)
+    ck = measure.edges(t, data["ck"], half)
+    ref = ref[ref < t_stop - 3e-9]
+    fb = fb[fb > T_ALIGN - T_REF]
+    if ref.size < LOCK_CYCLES or fb.size < LOCK_CYCLES:
+        raise BenchError(f"transistor run: {ref.size} reference and {fb.size} fb edges")
+    skew = measure.skews(ref, fb, T_REF)
+
+    # the count: ck edges in each fb period
+    counts = [int(np.count_nonzero((ck > a) & (ck <= b))) for a, b in zip(fb, fb[1:])]
+    count_ok = int(all(c == N_DIV for c in counts))
+
+    # the sign: decision against skew, and vring against each pulse
+    dec_after = np.interp(ref + 4e-9, t, data["dec"]) > half
+    # the first decision is stale: fb's first edge was held since the release
+    judged = np.abs(skew) > 3e-12
+    judged[0] = False
+    dec_ok = bool(np.all(dec_after[judged] == (skew[judged] > 0)))
+    period = 1 / F_TARGET
+
+    def mean_v(a, b):
+        mask = (t >= a) & (t <= b)
+        return float(np.mean(data["vring"][mask]))
+
+    def pulse_steps(wave):
+        starts = measure.edges(t, wave, half, True)
+        ends = measure.edges(t, wave, half, False)
+        steps = []
+        for a in starts[starts > ref[0] + T_REF / 2]:
+            later = ends[ends > a]
+            if later.size and later[0] + 2 * period < t_stop:
+                steps.append(mean_v(later[0] + 0.2e-9, later[0] + 0.2e-9 + period)
+                             - mean_v(a - 0.2e-9 - period, a - 0.2e-9))
+        return steps
+
+    up_steps, dn_steps = pulse_steps(data["up"]), pulse_steps(data["dn"])
+    quiet = [mean_v(r + 8e-9 + 1.4e-9, r + 8e-9 + 1.4e-9 + period) - mean_v(r + 8e-9 - period, r + 8e-9)
+             for r in ref if r + 12e-9 < t_stop]
+    base = float(np.mean(quiet)) if quiet else 0.0
+    pulse_ok = (not up_steps or np.mean(up_steps) > base) and (not dn_steps or np.mean(dn_steps) < base)
+    sign_ok = int(dec_ok and pulse_ok and (up_steps or dn_steps))
+
+    t0 = ref[0] + T_REF / 2
+    figures = {
+        "count_ok": count_ok,
+        "sign_ok": sign_ok,
+        "lock_skew_ps": float(np.max(np.abs(skew))) * 1e12,
+        "power_mw": measure.mean_power_mw(t, data["isup"], vdd, t0, ref[-1]),
+    }
+    dec_changes = np.sort(np.concatenate([measure.edges(t, data["dec"], half, True),
+                                          measure.edges(t, data["dec"], half, False)]))
+    div_rise = measure.edges(t, data["clk_div"], half)
     before, after = [], []
-    for edge in div_rise[div_rise > window]:
-        prior = dec_changes[dec_changes < edge]
-        later = dec_changes[dec_changes > edge]
-        if prior.size:
+    for edge in div_rise[div_rise > t0]:
+        prior, later = dec_changes[dec_changes < edge], dec_changes[dec_changes > edge]
+        if prior.size and prior[-1] > t0:
             before.append(edge - prior[-1])
         if later.size:
             after.append(later[0] - edge)
-    figures = {
-        "start_err_ps": start_err * 1e12,
-        "hold_err_ps": hold_err * 1e12,
-        "spur_dbc": spur,
-        "power_mw": power,
-    }
-    if before and after:
-        figures["dec_to_clkdiv_ns"] = min(before) * 1e9
-        figures["clkdiv_to_dec_ns"] = min(after) * 1e9
-    trace = np.column_stack([ref[:skew.size], skew * 1e12,
-                             np.interp(ref[:skew.size], t, data["vring"])])
-    return figures, trace
+    if not before or not after:
+        raise BenchError("transistor run: the decision never changed around clk_div")
+    figures["dec_to_clkdiv_ns"] = min(before) * 1e9
+    figures["clkdiv_to_dec_ns"] = min(after) * 1e9
+    log(f"fb periods in ck edges: {counts}; skew ps: {np.round(skew * 1e12, 1).tolist()}")
+    log(f"vring steps: up {np.round(np.array(up_steps) * 1e3, 3).tolist()} mV,"
+        f" dn {np.round(np.array(dn_steps) * 1e3, 3).tolist()} mV, quiet {base * 1e3:.3f} mV")
+    return figures
 
 
 ROOT = os.getcwd()
@@ -343,8 +505,7 @@ ROOT = os.getcwd()
 def main():
     global ROOT
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", type=float, default=4e-6, help="length of the lock run (s)")
-    parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins, comma separated")
+    parser.add_argument("--stop", type=float, default=4e-6, help="length of the settling run (s)")
     args = parser.parse_args()
     try:
         work = os.environ["SIGNOFF_DIR"]
@@ -354,19 +515,36 @@ def main():
     except KeyError as err:
         raise SystemExit(f"loop: {err} is not set; run through signoff")
     ROOT = os.getcwd()
+    here = os.path.dirname(os.path.abspath(__file__))
+    figures = {}
     try:
-        behavioural = [name for name in args.behavioural.split(",") if name]
-        if behavioural:
-            netlist = mixed_netlist(netlist, work, behavioural)
-        runner = Runner(work, header, netlist, ROOT, vdd)
-        char = characterise(runner)
+        transistors = Runner(work, header, netlist, ROOT, vdd)
+        table = fit_ring(transistors)
+        np.savetxt(os.path.join(work, "ring_fit.csv"), np.array(table), delimiter=",",
+                   header="i_ring_a,vring_v,f_hz", comments="")
+        stand_ins = {"dco_ring": write_stand_in_ring(work, table)}
+        for block in STAND_INS[1:]:
+            stand_ins[block] = os.path.join(here, "behavioural", block + ".spice")
+        mixed = Runner(work, header, mixed_netlist(netlist, work, stand_ins, "netlist_settling.spice"),
+                       ROOT, vdd, stiff=True)
+
+        char = characterise(mixed)
         log(f"codes for {F_TARGET / 1e6:.0f} MHz: band {char['band']}, integral {char['word']:.3f},"
-            f" {char['per_unit_hz'] / 1e3:.1f} kHz a unit, vring {char['vring']:.3f} V")
-        t_fb1 = first_fb_edge(runner, char)
-        t_ref1 = t_fb1 - START_SKEW
-        log(f"first fb edge {t_fb1 * 1e9:.3f} ns; first reference edge {t_ref1 * 1e9:.3f} ns")
-        path = runner.run("loop", loop_body(char, t_ref1, args.stop), ["loop.dat"])
-        figures, trace = analyse(path, vdd, t_ref1, args.stop)
+            f" {char['per_unit_hz'] / 1e3:.1f} kHz a unit, vring {char['vring']:.4f} V")
+
+        path = mixed.run("settle", lock_body(char, START_SKEW, args.stop, SETTLE_VECTORS, "settle.dat", vdd),
+                         ["settle.dat"])
+        settled, trace = analyse_settling(path, vdd, args.stop)
+        figures.update(settled)
+        np.savetxt(os.path.join(work, "lock_trace.csv"), trace, delimiter=",",
+                   header="t_ref_s,skew_ps,vring_v", comments="")
+
+        t_stop = T_ALIGN + (LOCK_CYCLES + 1) * T_REF
+        path = transistors.run("lock", lock_body(char, LOCK_SKEW, t_stop, LOCK_VECTORS, "lock.dat", vdd),
+                               ["lock.dat"])
+        figures.update(analyse_transistors(path, vdd, t_stop))
+        log(f"transistor run: {transistors.cpu['lock']:.0f} s CPU for {t_stop * 1e9:.0f} ns,"
+            f" {transistors.cpu['lock'] / (t_stop * 1e9) * 4000 / 60:.0f} min extrapolated to 4 us")
     except (BenchError, measure.MeasureError) as err:
         log(f"loop: {err}")
         sys.exit(1)
@@ -374,13 +552,11 @@ def main():
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(os.path.join(work, "cpu_seconds.txt"), "w") as f:
             f.write(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
-    np.savetxt(os.path.join(work, "lock_trace.csv"), trace, delimiter=",",
-               header="t_ref_s,skew_ps,vring_v", comments="")
     figures["band"] = char["band"]
     figures["integral_code"] = char["word"]
     figures["unit_khz"] = char["per_unit_hz"] / 1e3
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

@@ -26,11 +26,14 @@ def read_wrdata(path, names):
     for k in range(1, len(names)):
         if not np.array_equal(raw[:, 2 * k], time):
             raise MeasureError(f"{path}: time columns differ")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    data = {"time": time}
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes back")
+    # event-driven nodes repeat a time point; keep its last value
+    keep = np.append(step > 0, True)
+    data = {"time": time[keep]}
     for k, name in enumerate(names):
-        data[name] = raw[:, 2 * k + 1]
+        data[name] = raw[keep, 2 * k + 1]
     return data
 
 
@@ -71,38 +74,48 @@ def skews(ref_edges, fb_edges, period):
 
 
 def spur_dbc(time, wave, f0, offsets, t_start, t_stop, level=None):
-    """Largest spur at f0 +- each offset against the carrier, in dBc.
+    """Largest spur at f0 +- each offset against the carrier, in dBc, from a clock waveform.
 
-    The clock's phase is rebuilt from its rising and falling crossings (half a
-    cycle apart), and the carrier cos(2 pi phase) is resampled uniformly over the
-    window and Blackman-Harris windowed before the FFT. A square wave's harmonics
-    would otherwise alias onto the carrier at any practical sampling rate.
-    Carrier and spur powers are summed over the window's main lobe (+-4 bins).
+    The clock's phase is rebuilt from its rising and falling crossings, half a
+    cycle apart, and handed to spur_from_phase. A square wave's harmonics would
+    otherwise alias onto the carrier at any practical sampling rate.
     """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if t_stop <= t_start or time[0] > t_start or time[-1] < t_stop:
         raise MeasureError("spur: window outside the waveform")
-    span = t_stop - t_start
-    if min(offsets) < 10.0 / span:
-        raise MeasureError("spur: window too short for the offset")
     if level is None:
         level = 0.5 * (np.max(wave) + np.min(wave))
-    rise = edges(time, wave, level, rising=True)
-    fall = edges(time, wave, level, rising=False)
-    crossings = np.sort(np.concatenate([rise, fall]))
+    crossings = np.sort(np.concatenate([edges(time, wave, level, True), edges(time, wave, level, False)]))
     inside = crossings[(crossings > t_start - 2 / f0) & (crossings < t_stop + 2 / f0)]
     if inside.size < 4 or inside[0] > t_start or inside[-1] < t_stop:
         raise MeasureError("spur: too few clock edges in the window")
     gaps = np.diff(inside)
     if np.any(gaps > 1.5 / f0) or np.any(gaps < 0.1 / f0):
         raise MeasureError("spur: clock edges missing or glitched in the window")
-    half_cycles = 0.5 * np.arange(inside.size)
+    return spur_from_phase(inside, 0.5 * np.arange(inside.size), f0, offsets, t_start, t_stop)
 
+
+def spur_from_phase(time, cycles, f0, offsets, t_start, t_stop):
+    """Largest spur at f0 +- each offset against the carrier, in dBc, from the phase in cycles.
+
+    The carrier cos(2 pi phase) is resampled uniformly over the window and
+    Blackman-Harris windowed before the FFT; carrier and spur powers are summed
+    over the window's main lobe (+-4 bins).
+    """
+    time = np.asarray(time, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if t_stop <= t_start or time[0] > t_start or time[-1] < t_stop:
+        raise MeasureError("spur: window outside the phase record")
+    span = t_stop - t_start
+    if min(offsets) < 10.0 / span:
+        raise MeasureError("spur: window too short for the offset")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(cycles) < 0):
+        raise MeasureError("spur: phase record not increasing")
     fs = 8 * f0
     n = int(round(span * fs))
     grid = t_start + np.arange(n) / fs
-    carrier_wave = np.cos(2 * np.pi * np.interp(grid, inside, half_cycles))
+    carrier_wave = np.cos(2 * np.pi * np.interp(grid, time, cycles))
     spectrum = np.abs(np.fft.rfft(carrier_wave * _blackman_harris(n))) ** 2
     freqs = np.fft.rfftfreq(n, 1.0 / fs)
 

@@ -85,3 +85,29 @@ def test_read_wrdata_good_and_garbled(tmp_path):
         measure.read_wrdata(os.path.join(CASES, "wrdata_two.txt"), ["a", "b", "c"])
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(str(tmp_path / "absent.txt"), ["a"])
+
+
+def test_read_wrdata_repeated_and_backward_time():
+    data = measure.read_wrdata(os.path.join(CASES, "wrdata_repeat.txt"), ["a", "b"])
+    assert np.allclose(data["time"], [0.0, 1e-9, 2e-9])
+    assert np.allclose(data["b"], [0.0, 1.7, 0.9])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "wrdata_backwards.txt"), ["a", "b"])
+
+
+def test_spur_glitched_clock_fails():
+    t = np.linspace(0, 2.2e-6, 2_200_001)
+    v = square(t, 800e6)
+    v[(t > 1.0e-6) & (t < 1.01e-6)] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(t, v, 800e6, [25e6, 50e6], 0.1e-6, 2.1e-6)
+
+
+def test_spur_from_coarse_phase_record():
+    # a phase record sampled every 97 ps still gives the sideband of a 0.02 rad modulation
+    t = np.arange(0, 2.2e-6, 97e-12)
+    cycles = 800e6 * t + 0.02 / (2 * math.pi) * np.sin(2 * math.pi * 50e6 * t)
+    got = measure.spur_from_phase(t, cycles, 800e6, [25e6, 50e6], 0.1e-6, 2.1e-6)
+    assert abs(got - 20 * math.log10(0.01)) < 0.5
+    with pytest.raises(measure.MeasureError):
+        measure.spur_from_phase(t, cycles[::-1], 800e6, [25e6], 0.1e-6, 2.1e-6)

@@ -1,9 +1,7 @@
-* level_restore, behavioural
+* level_restore, behavioural: a light load on the ring phases
 .subckt level_restore ph_p ph_n ck ckb vpwr vgnd
-bck cki vgnd v={vdd}*(0.5 + 0.5*tanh(30*(v(ph_p)-v(ph_n))))
-bckb ckbi vgnd v={vdd}*(0.5 - 0.5*tanh(30*(v(ph_p)-v(ph_n))))
-rck cki ck 1k
-rckb ckbi ckb 1k
-cck ck vgnd 10f
-cckb ckb vgnd 10f
+cinp ph_p vgnd 5f
+cinn ph_n vgnd 5f
+rck ck vgnd 1meg
+rckb ckb vgnd 1meg
 .ends level_restore

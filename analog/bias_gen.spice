@@ -1,0 +1,52 @@
+* bias_gen
+.subckt bias_gen en pb pcas nb bias_ok vdd vss
+
+* enable inverter
+xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
+xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
+
+* reference: iref = vgs(xm1) / r1, 10 uA
+* vgs near its zero-tc point cancels most of the temperature drift; r1 sets the process spread
+xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA/um, gm/ID 10 at L 1, tables/gmid: vgs 0.67 V
+xm2 pref drive core vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, lvt and wide to fit under pref
+xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.5 $ 67 kohm, 2 kohm/sq
+xm3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 0.13 uA/um, gm/ID 17: low vsg keeps xm2 above core
+xm4 drive pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of xm3 into xm1
+
+* start-up: while pref carries no current, start_b is low and xkick lifts drive
+xsense start_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half of xm3, 5 uA against the hold stack
+xhold1 start_b en hold1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series: 1.3 to 4 uA
+xhold2 hold1 en hold2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold1; L 20 has no valid ss model
+xhold3 hold2 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold1
+xkick drive start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 6 uA kick
+xkick_off start_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no kick while en is low
+
+* outputs
+xm5 nb pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of xm3, 10 uA
+xm6 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the nb diode of the bias convention
+xm7 pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xm6, 10 uA
+xm8 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pb diode of the bias convention
+xm9 pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x xm6, 20 uA: recovers pcas after a band switch
+* pcas = vdd - vsg of a pb-like diode: 1.28 V tt, 1.18 V ss, 1.36 V ff below vdd,
+* which leaves 0.12 to 0.2 V on the dac mirrors and tracks their cascodes' vsg
+xm10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x pb diode at 2x current
+
+* parking while en is low: no current, pb pcas high, nb low
+xoff_pref pref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
+xoff_pb pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
+xoff_pcas pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
+xoff_drive drive en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
+xoff_nb nb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
+
+* bias_ok: sense = 5 uA x r2 = 1.25 x iref x r1, so xdet, a scaled xm1,
+* reaches vgs(xm1) and takes r3's current when iref passes 80 %
+xok sense pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pb diode: judges the output, 5 uA
+xr2 sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.25 $ 2.5 x r1
+xdet det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=1 ad=0.26 as=0.26 pd=2.70 ps=2.70 $ 0.45 x xm1 for r3's 4.5 uA
+xr3 vdd det vss sky130_fd_pr__res_xhigh_po w=0.69 l=60 $ 190 kohm pull-up, 4.5 uA at the nor threshold
+* bias_ok = nor(det, en_n)
+xnor_p1 nor_mid det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n, series pair
+xnor_p2 bias_ok en_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n, series pair
+xnor_n1 bias_ok det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xnor_n2 bias_ok en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+.ends bias_gen

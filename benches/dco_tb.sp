@@ -1,0 +1,157 @@
+dco_tb: ring frequency against current, start-up, proportional step
+vdd vdd 0 {vdd}
+
+* bias emulation, 10 uA into the pb and nb diodes
+ipb pb 0 10u
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+inb vdd nb 10u
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ring current: an ideal reference into a wide pmos mirror, so that vring stops near vdd
+* while the ring is held, as behind the dacs; the 0 V sources meter it
+.subckt feed out vdd current=800u boost=800u
+iref gate 0 pwl(0 0 2n {boost} 10n {boost} 10.5n {current})
+xdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+xmirror out gate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+.ends feed
+
+* en through two kit inverters: the late one rises at 13 ns, once vring is near 1 V and
+* the ring is held; the early one is high from the start
+ven_late en_late_src 0 pwl(0 0 13n 0 13.1n {vdd})
+xenl1 en_late_src 0 0 vdd vdd en_late_b sky130_fd_sc_hd__inv_1
+xenl2 en_late_b 0 0 vdd vdd en_late sky130_fd_sc_hd__inv_2
+ven_early en_early_src 0 {vdd}
+xene1 en_early_src 0 0 vdd vdd en_early_b sky130_fd_sc_hd__inv_1
+xene2 en_early_b 0 0 vdd vdd en_early sky130_fd_sc_hd__inv_2
+
+* detector pulses, 1.5 ns: up at 24 ns, dn at 36.5 ns
+vup up_src 0 pwl(0 0 24n 0 24.05n {vdd} 25.5n {vdd} 25.55n 0)
+vdn dn_src 0 pwl(0 0 36.5n 0 36.55n {vdd} 38n {vdd} 38.05n 0)
+xup1 up_src 0 0 vdd vdd up_b sky130_fd_sc_hd__inv_1
+xup2 up_b 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
+xdn1 dn_src 0 0 vdd vdd dn_b sky130_fd_sc_hd__inv_1
+xdn2 dn_b 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
+vkp_on kp_on 0 {vdd}
+
+* 300 uA after a 1.2 mA boost that brings vring near 1 V by the release; 900 uA and 1.6 mA with en high
+xfeed_low i_low vdd feed current=300u boost=1.2m
+xfeed_upper i_upper vdd feed current=900u boost=900u
+xfeed_high i_high vdd feed current=1.6m boost=1.6m
+vm_low i_low vring_low 0
+vm_upper i_upper vring_upper 0
+vm_high i_high vring_high 0
+xdut_low vring_low en_late 0 0 0 0 0 pb nb php_low phn_low vdd 0 dco_core
+xdut_upper vring_upper en_early 0 0 0 0 0 pb nb php_upper phn_upper vdd 0 dco_core
+xdut_high vring_high en_early 0 0 0 0 0 pb nb php_high phn_high vdd 0 dco_core
+
+* proportional step: three cores at 830 uA on one time grid, no pulse, kp 0 and kp 7
+xfeed_ref i_ref vdd feed current=830u boost=1.2m
+xfeed_kp0 vring_kp0 vdd feed current=830u boost=1.2m
+xfeed_kp7 vring_kp7 vdd feed current=830u boost=1.2m
+vm_ref i_ref vring_ref 0
+xdut_ref vring_ref en_late 0 0 0 0 0 pb nb php_ref phn_ref vdd 0 dco_core
+xdut_kp0 vring_kp0 en_late up dn 0 0 0 pb nb php_kp0 phn_kp0 vdd 0 dco_core
+xdut_kp7 vring_kp7 en_late up dn kp_on kp_on kp_on pb nb php_kp7 phn_kp7 vdd 0 dco_core
+
+* loads: the level restorer on every core
+.subckt restorer_load ph_p ph_n vdd
+xrestore ph_p ph_n ck ckb vdd 0 level_restore
+cck ck 0 5f
+cckb ckb 0 5f
+.ends restorer_load
+xload_low php_low phn_low vdd restorer_load
+xload_upper php_upper phn_upper vdd restorer_load
+xload_high php_high phn_high vdd restorer_load
+xload_ref php_ref phn_ref vdd restorer_load
+xload_kp0 php_kp0 phn_kp0 vdd restorer_load
+xload_kp7 php_kp7 phn_kp7 vdd restorer_load
+
+* differential phases for the measures
+ed_low d_low 0 php_low phn_low 1
+ed_upper d_upper 0 php_upper phn_upper 1
+ed_high d_high 0 php_high phn_high 1
+ed_ref d_ref 0 php_ref phn_ref 1
+ed_kp0 d_kp0 0 php_kp0 phn_kp0 1
+ed_kp7 d_kp7 0 php_kp7 phn_kp7 1
+
+.control
+set num_threads=1
+tran 5p 50n
+
+* held while en is low (php high, phn low), then running
+meas tran held_low_min min v(d_low) from=11n to=12.9n
+meas tran held_ref_min min v(d_ref) from=11n to=12.9n
+meas tran run_low_pp pp v(d_low) from=38n to=50n
+meas tran run_ref_pp pp v(d_ref) from=38n to=50n
+meas tran run_upper_pp pp v(d_upper) from=38n to=50n
+meas tran run_high_pp pp v(d_high) from=38n to=50n
+let held = (held_low_min gt 0.3) * (held_ref_min gt 0.3)
+let started = (run_low_pp gt 1.2) * (run_ref_pp gt 1.2)
+let started_en_high = (run_upper_pp gt 1.2) * (run_high_pp gt 1.2)
+echo held = $&held
+echo started = $&started
+echo started_en_high = $&started_en_high
+
+* frequency, current and vring over whole cycles after 37 ns
+meas tran low_t1 when v(d_low)=0 rise=1 td=37n
+meas tran low_t2 when v(d_low)=0 rise=4 td=37n
+meas tran mid_t1 when v(d_ref)=0 rise=1 td=37n
+meas tran mid_t2 when v(d_ref)=0 rise=9 td=37n
+meas tran upper_t1 when v(d_upper)=0 rise=1 td=37n
+meas tran upper_t2 when v(d_upper)=0 rise=9 td=37n
+meas tran high_t1 when v(d_high)=0 rise=1 td=37n
+meas tran high_t2 when v(d_high)=0 rise=14 td=37n
+meas tran low_i avg i(vm_low) from=low_t1 to=low_t2
+meas tran mid_i avg i(vm_ref) from=mid_t1 to=mid_t2
+meas tran upper_i avg i(vm_upper) from=upper_t1 to=upper_t2
+meas tran high_i avg i(vm_high) from=high_t1 to=high_t2
+meas tran mid_v avg v(vring_ref) from=mid_t1 to=mid_t2
+meas tran upper_v avg v(vring_upper) from=upper_t1 to=upper_t2
+let f_low_mhz = 3 / (low_t2 - low_t1) / 1e6
+let f_mid_mhz = 8 / (mid_t2 - mid_t1) / 1e6
+let f_upper_mhz = 8 / (upper_t2 - upper_t1) / 1e6
+let f_high_mhz = 13 / (high_t2 - high_t1) / 1e6
+let i_low_ua = low_i * 1e6
+let i_mid_ua = mid_i * 1e6
+let i_upper_ua = upper_i * 1e6
+let i_high_ua = high_i * 1e6
+echo f_low_mhz = $&f_low_mhz
+echo i_low_ua = $&i_low_ua
+echo f_mid_mhz = $&f_mid_mhz
+echo i_mid_ua = $&i_mid_ua
+echo f_upper_mhz = $&f_upper_mhz
+echo i_upper_ua = $&i_upper_ua
+echo f_high_mhz = $&f_high_mhz
+echo i_high_ua = $&i_high_ua
+
+* 800 MHz between the 830 and 900 uA points
+let share = (800 - f_mid_mhz) / (f_upper_mhz - f_mid_mhz)
+let i_800_ua = i_mid_ua + share * (i_upper_ua - i_mid_ua)
+let vring_800_v = mid_v + share * (upper_v - mid_v)
+let gain_mhz_per_ua = (f_upper_mhz - f_mid_mhz) / (i_upper_ua - i_mid_ua)
+echo i_800_ua = $&i_800_ua
+echo vring_800_v = $&vring_800_v
+echo gain_mhz_per_ua = $&gain_mhz_per_ua
+
+* edge shift against the core without pulses, before the up pulse and 10 ns after each
+* pulse; an up pulse moves edges earlier
+meas tran pre_kp0 trig v(d_kp0) val=0 rise=1 td=20n targ v(d_ref) val=0 rise=1 td=20n
+meas tran pre_kp7 trig v(d_kp7) val=0 rise=1 td=20n targ v(d_ref) val=0 rise=1 td=20n
+meas tran up_kp0 trig v(d_kp0) val=0 rise=1 td=35.5n targ v(d_ref) val=0 rise=1 td=35.5n
+meas tran up_kp7 trig v(d_kp7) val=0 rise=1 td=35.5n targ v(d_ref) val=0 rise=1 td=35.5n
+meas tran dn_kp0 trig v(d_kp0) val=0 rise=1 td=48n targ v(d_ref) val=0 rise=1 td=48n
+meas tran dn_kp7 trig v(d_kp7) val=0 rise=1 td=48n targ v(d_ref) val=0 rise=1 td=48n
+let pre_shift_ps = (abs(pre_kp0) + abs(pre_kp7)) * 1e12
+let dtp_up_kp0_ps = (up_kp0 - pre_kp0) * 1e12
+let dtp_dn_kp0_ps = (up_kp0 - dn_kp0) * 1e12
+let dtp_up_kp7_ps = (up_kp7 - pre_kp7) * 1e12
+let dtp_dn_kp7_ps = (up_kp7 - dn_kp7) * 1e12
+let dtp_mismatch_pct = 100 * (dtp_dn_kp7_ps - dtp_up_kp7_ps) / dtp_up_kp7_ps
+echo pre_shift_ps = $&pre_shift_ps
+echo dtp_up_kp0_ps = $&dtp_up_kp0_ps
+echo dtp_dn_kp0_ps = $&dtp_dn_kp0_ps
+echo dtp_up_kp7_ps = $&dtp_up_kp7_ps
+echo dtp_dn_kp7_ps = $&dtp_dn_kp7_ps
+echo dtp_mismatch_pct = $&dtp_mismatch_pct
+.endc
+.end

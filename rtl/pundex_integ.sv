@@ -1,0 +1,95 @@
+module pundex_integ (
+  input  logic        clk_div,
+  input  logic        rst_n,
+  input  logic        dec,
+  input  logic [2:0]  ki,
+  input  logic        freeze,
+  input  logic [14:0] preset,
+  input  logic        preset_load,
+  output logic [14:0] word,
+  output logic        int_rail,
+  output logic        word_toggle
+);
+
+  // word is 7.8 unsigned: integer to the thermometer DAC, fraction to the modulator
+  localparam logic [14:0] MidCode  = 15'h4000;  // 64.0
+  localparam logic [14:0] FullCode = 15'h7fff;  // 127 + 255/256
+
+  logic [1:0]  reset_sync;
+  logic        run_n;
+  logic [1:0]  dec_sync;
+  logic [14:0] acc;
+  logic        hold;
+
+  // asserts at once, releases after two clk_div edges
+  always_ff @(posedge clk_div or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign run_n = reset_sync[1];
+
+  // dec 1: DCO late, count up
+  always_ff @(posedge clk_div or negedge run_n)
+    if (!run_n) dec_sync <= 2'b00;
+    else        dec_sync <= {dec_sync[0], dec};
+
+  logic [15:0] step;
+  logic [15:0] sum;
+  logic [15:0] diff;
+  logic        up;
+  logic        over;
+  logic        under;
+  logic [14:0] acc_next;
+  logic        rail_next;
+
+  // 2**ki LSBs a cycle, saturating; preset_load beats freeze beats the step
+  assign step  = 16'd1 << ki;
+  assign sum   = {1'b0, acc} + step;
+  assign diff  = {1'b0, acc} - step;
+  assign up    = dec_sync[1];
+  assign over  = sum[15];
+  assign under = diff[15];
+
+  always_comb begin
+    acc_next  = acc;
+    rail_next = int_rail;
+    if (preset_load) begin
+      acc_next  = preset;
+      rail_next = 1'b0;
+    end else if (!freeze) begin
+      if (up) begin
+        rail_next = over;
+        acc_next  = over ? FullCode : 15'(sum);
+      end else begin
+        rail_next = under;
+        acc_next  = under ? 15'd0 : 15'(diff);
+      end
+    end
+  end
+
+  always_ff @(posedge clk_div or negedge run_n)
+    if (!run_n) begin
+      acc      <= MidCode;
+      int_rail <= 1'b0;
+    end else begin
+      acc      <= acc_next;
+      int_rail <= rail_next;
+    end
+
+  // hand-off copy for the ck_sd domain
+  // At N = 8 a clk_div period is two ck_sd periods and the receiver may need
+  // three ck_sd edges to capture, so a new copy waits at least two periods.
+  always_ff @(posedge clk_div or negedge run_n)
+    if (!run_n) begin
+      word        <= MidCode;
+      word_toggle <= 1'b0;
+      hold        <= 1'b0;
+    end else if (!hold && acc_next != word) begin
+      word        <= acc_next;
+      word_toggle <= ~word_toggle;
+      hold        <= 1'b1;
+    end else begin
+      hold        <= 1'b0;
+    end
+
+endmodule
