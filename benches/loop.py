@@ -30,7 +30,7 @@ F_TARGET = F_REF * N_DIV
 T_REF = 1 / F_REF
 KP_ACQUIRE = 7          # (kp + 1) x 0.5 ps: 4 ps
 KI_ACQUIRE = 1          # 2**ki LSBs of the 8 fractional bits a cycle
-START_SKEW = 350e-12    # reference ahead of fb at its first edge, settling run
+START_SKEW = 400e-12    # reference ahead of fb at its first edge, settling run
 LOCK_SKEW = 15e-12      # the same, transistor run
 T_RELEASE = 4e-9        # rst_n rises
 T_ENABLE = 1e-9         # dco_en rises
@@ -74,7 +74,8 @@ class Runner:
         with open(os.path.join(work, ".spiceinit"), "w") as f:
             f.write(SPICEINIT)
 
-    def run(self, name, body, outputs, top=True):
+    def start(self, name, body, outputs, top=True):
+        """Write the deck and start ngspice; finish() waits for it."""
         body = body.replace("@TMAX@", self.tmax)
         deck = os.path.join(self.work, name + ".sp")
         with open(deck, "w") as f:
@@ -94,11 +95,16 @@ class Runner:
             if os.path.exists(path):
                 os.remove(path)
         logfile = os.path.join(self.work, name + ".log")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(logfile, "w") as f:
-            code = subprocess.call(["ngspice", "-b", deck], cwd=self.work, stdout=f, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        with open(logfile, "w") as log_handle:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.work, stdout=log_handle,
+                                       stderr=subprocess.STDOUT)
+        return (name, process, outputs, logfile)
+
+    def finish(self, job):
+        name, process, outputs, logfile = job
+        _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         with open(logfile, errors="replace") as f:
             text = f.read()
         bad = [line for line in text.splitlines()
@@ -111,6 +117,9 @@ class Runner:
                 raise BenchError(f"{name}: no {out}; see {logfile}")
         log(f"{name}: {self.cpu[name]:.0f} s CPU")
         return os.path.join(self.work, outputs[0]) if outputs else None
+
+    def run(self, name, body, outputs, top=True):
+        return self.finish(self.start(name, body, outputs, top))
 
 
 def mixed_netlist(netlist, work, stand_ins, name):
@@ -532,17 +541,21 @@ def main():
         log(f"codes for {F_TARGET / 1e6:.0f} MHz: band {char['band']}, integral {char['word']:.3f},"
             f" {char['per_unit_hz'] / 1e3:.1f} kHz a unit, vring {char['vring']:.4f} V")
 
-        path = mixed.run("settle", lock_body(char, START_SKEW, args.stop, SETTLE_VECTORS, "settle.dat", vdd),
-                         ["settle.dat"])
-        settled, trace = analyse_settling(path, vdd, args.stop)
+        # the two runs need only the codes, so they run side by side, one thread each
+        t_stop = T_ALIGN + (LOCK_CYCLES + 1) * T_REF
+        settle_job = mixed.start("settle", lock_body(char, START_SKEW, args.stop, SETTLE_VECTORS,
+                                                     "settle.dat", vdd), ["settle.dat"])
+        lock_job = transistors.start("lock", lock_body(char, LOCK_SKEW, t_stop, LOCK_VECTORS, "lock.dat", vdd),
+                                     ["lock.dat"])
+        try:
+            settle_path = mixed.finish(settle_job)
+        finally:
+            lock_path = transistors.finish(lock_job)
+        settled, trace = analyse_settling(settle_path, vdd, args.stop)
         figures.update(settled)
         np.savetxt(os.path.join(work, "lock_trace.csv"), trace, delimiter=",",
                    header="t_ref_s,skew_ps,vring_v", comments="")
-
-        t_stop = T_ALIGN + (LOCK_CYCLES + 1) * T_REF
-        path = transistors.run("lock", lock_body(char, LOCK_SKEW, t_stop, LOCK_VECTORS, "lock.dat", vdd),
-                               ["lock.dat"])
-        figures.update(analyse_transistors(path, vdd, t_stop))
+        figures.update(analyse_transistors(lock_path, vdd, t_stop))
         log(f"transistor run: {transistors.cpu['lock']:.0f} s CPU for {t_stop * 1e9:.0f} ns,"
             f" {transistors.cpu['lock'] / (t_stop * 1e9) * 4000 / 60:.0f} min extrapolated to 4 us")
     except (BenchError, measure.MeasureError) as err:
