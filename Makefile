@@ -20,8 +20,10 @@ lock: setup all
 	$(SIGNOFF) sim signoff/pundex.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc
 
-# the command CI calls
-test: setup all unit rtl-test signoff-all cpu pending
+# the command CI calls; the CPU table and the pending list print whatever the verdict
+test: setup all unit rtl-test
+	@status=0; $(MAKE) --no-print-directory signoff-all || status=1; \
+	$(MAKE) --no-print-directory cpu pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

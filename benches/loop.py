@@ -34,8 +34,8 @@ START_SKEW = 400e-12    # reference ahead of fb at its first edge, settling run
 LOCK_SKEW = 15e-12      # the same, transistor run
 T_RELEASE = 4e-9        # rst_n rises
 T_ENABLE = 1e-9         # dco_en rises
-T_ALIGN = 130e-9        # the preset reaches tcode some 65 ns after release; the reference starts after this
-T_CHAR = 170e-9
+T_ALIGN = 150e-9        # the preset reaches tcode some 65 ns after release and settles by 150 ns at ss
+T_CHAR = 210e-9
 T_FIT = 50e-9
 FIT_CURRENTS_UA = (300, 500, 650, 800, 950, 1100, 1300, 1600, 2000)
 HOLD_CYCLES = 20
@@ -268,11 +268,13 @@ def write_stand_in_ring(work, table):
 
 # codes for 800 MHz on the settling deck, frequency from the stand-in ring's phase
 
-def char_body(band, word):
+def char_body(band, word, vring_ic):
     text = BENCH_CELLS + static_controls(band, KP_ACQUIRE)
     text += tie("ref", False) + release_lines()
     text += top_line()
     text += logic_lines(int(round(word * 256)), 0, frozen=True)
+    # without a start for vring the operating point fails gmin and source stepping at ss
+    text += f".ic v(vring)={vring_ic:.4f}\n"
     text += f"""
 .control
 save v(dco_phase) v(vring)
@@ -287,7 +289,7 @@ quit
 def measure_char(path, vdd):
     data = measure.read_wrdata(path, ["phase", "vring"])
     t = data["time"]
-    late = t > T_ALIGN - 20e-9
+    late = t > T_ALIGN
     if np.count_nonzero(late) < 10:
         raise BenchError("characterisation: too few points in the window")
     slope = np.polyfit(t[late], data["phase"][late], 1)[0]
@@ -296,14 +298,15 @@ def measure_char(path, vdd):
     return float(slope), float(np.mean(data["vring"][late]))
 
 
-def characterise(runner):
+def characterise(runner, vring_ic):
     """Band with the integral at mid-code, then the integral word for F_TARGET."""
     cache = {}
 
     def freq_at(band, word):
         if (band, word) not in cache:
             name = f"char_b{band}_w{int(round(word * 256))}"
-            cache[(band, word)] = measure_char(runner.run(name, char_body(band, word), ["char.dat"]), runner.vdd)
+            path = runner.run(name, char_body(band, word, vring_ic), ["char.dat"])
+            cache[(band, word)] = measure_char(path, runner.vdd)
             log(f"char band {band} word {word:.3f}: {cache[(band, word)][0] / 1e6:.3f} MHz,"
                 f" vring {cache[(band, word)][1]:.4f} V")
         return cache[(band, word)]
@@ -317,15 +320,15 @@ def characterise(runner):
     band = int(round(lo + (F_TARGET - f_lo) * (hi - lo) / (f_hi - f_lo)))
     band = min(max(band, 0), 63)
 
-    # any band whose mid-code lies within 3 band steps of the target leaves the integral room
+    # the band whose mid-code lies nearest the target keeps the preset step from mid-code small
     per_band = (f_hi - f_lo) / (hi - lo)
     for _ in range(4):
         f_band = freq_at(band, mid)[0]
         miss = (F_TARGET - f_band) / per_band
-        if abs(miss) <= 3:
+        if abs(miss) <= 0.6:
             break
         band = min(max(band + int(round(miss)), 0), 63)
-    else:
+    if abs(miss) > 3:
         raise BenchError("characterisation: no band within reach of the target")
 
     w0, w1 = mid, mid + 32 if F_TARGET > f_band else mid - 32
@@ -479,7 +482,7 @@ def analyse_transistors(path, vdd, t_stop):
              for r in ref if r + 12e-9 < t_stop]
     base = float(np.mean(quiet)) if quiet else 0.0
     pulse_ok = (not up_steps or np.mean(up_steps) > base) and (not dn_steps or np.mean(dn_steps) < base)
-    sign_ok = int(dec_ok and pulse_ok and (up_steps or dn_steps))
+    sign_ok = int(dec_ok and pulse_ok and bool(up_steps or dn_steps))
 
     t0 = ref[0] + T_REF / 2
     figures = {
@@ -488,18 +491,22 @@ def analyse_transistors(path, vdd, t_stop):
         "lock_skew_ps": float(np.max(np.abs(skew))) * 1e12,
         "power_mw": measure.mean_power_mw(t, data["isup"], vdd, t0, ref[-1]),
     }
-    dec_changes = np.sort(np.concatenate([measure.edges(t, data["dec"], half, True),
-                                          measure.edges(t, data["dec"], half, False)]))
+    # each cycle's decision instant: its up or dn pulse starts as the arbiter resolves, and dec
+    # changes then too when the decision flips
+    decisions = np.sort(np.concatenate([measure.edges(t, data["up"], half, True),
+                                        measure.edges(t, data["dn"], half, True),
+                                        measure.edges(t, data["dec"], half, True),
+                                        measure.edges(t, data["dec"], half, False)]))
     div_rise = measure.edges(t, data["clk_div"], half)
     before, after = [], []
     for edge in div_rise[div_rise > t0]:
-        prior, later = dec_changes[dec_changes < edge], dec_changes[dec_changes > edge]
+        prior, later = decisions[decisions < edge], decisions[decisions > edge]
         if prior.size and prior[-1] > t0:
             before.append(edge - prior[-1])
         if later.size:
             after.append(later[0] - edge)
     if not before or not after:
-        raise BenchError("transistor run: the decision never changed around clk_div")
+        raise BenchError("transistor run: no decision on both sides of a clk_div edge")
     figures["dec_to_clkdiv_ns"] = min(before) * 1e9
     figures["clkdiv_to_dec_ns"] = min(after) * 1e9
     log(f"fb periods in ck edges: {counts}; skew ps: {np.round(skew * 1e12, 1).tolist()}")
@@ -537,7 +544,8 @@ def main():
         mixed = Runner(work, header, mixed_netlist(netlist, work, stand_ins, "netlist_settling.spice"),
                        ROOT, vdd, stiff=True)
 
-        char = characterise(mixed)
+        vring_800 = float(np.interp(F_TARGET, [row[2] for row in table], [row[1] for row in table]))
+        char = characterise(mixed, vring_800)
         log(f"codes for {F_TARGET / 1e6:.0f} MHz: band {char['band']}, integral {char['word']:.3f},"
             f" {char['per_unit_hz'] / 1e3:.1f} kHz a unit, vring {char['vring']:.4f} V")
 

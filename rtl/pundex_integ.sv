@@ -15,18 +15,12 @@ module pundex_integ (
   localparam logic [14:0] MidCode  = 15'h4000;  // 64.0
   localparam logic [14:0] FullCode = 15'h7fff;  // 127 + 255/256
 
-  logic [1:0]  reset_sync;
   logic        run_n;
   logic [1:0]  dec_sync;
   logic [14:0] acc;
   logic        hold;
 
-  // asserts at once, releases after two clk_div edges
-  always_ff @(posedge clk_div or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
-
-  assign run_n = reset_sync[1];
+  pundex_reset_sync reset_release (.clk(clk_div), .rst_n, .run_n);
 
   // dec 1: DCO late, count up
   always_ff @(posedge clk_div or negedge run_n)

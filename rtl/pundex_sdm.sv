@@ -7,7 +7,6 @@ module pundex_sdm (
   output logic         sd
 );
 
-  logic [1:0]   reset_sync;
   logic         run_n;
   logic [2:0]   toggle_sync;
   logic         capture;
@@ -17,12 +16,7 @@ module pundex_sdm (
   logic [6:0]   integer_part;
   logic [126:0] tcode_next;
 
-  // asserts at once, releases after two ck_sd edges
-  always_ff @(posedge ck_sd or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
-
-  assign run_n = reset_sync[1];
+  pundex_reset_sync reset_release (.clk(ck_sd), .rst_n, .run_n);
 
   // word is held by the sender from its toggle flip until well after capture
   always_ff @(posedge ck_sd or negedge run_n)

@@ -2,9 +2,9 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
-RTL_FLAGS = -g2012 -Wall -Wno-sensitivity-entire-vector -Wno-timescale
+RTL_FLAGS = -g2012 -Wall -Wno-sensitivity-entire-vector -Wno-timescale -I tests/rtl
 
-RTL_LOOP = rtl/pundex_integ.sv rtl/pundex_sdm.sv
+RTL_LOOP = rtl/pundex_reset_sync.sv rtl/pundex_integ.sv rtl/pundex_sdm.sv
 RTL_TESTS = pundex_integ pundex_sdm pundex_crossing
 
 .PHONY: rtl rtl-cosim rtl-test
@@ -19,13 +19,13 @@ build/rtl/pundex_loop_cosim.vvp: $(RTL_LOOP) benches/pundex_loop_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(RTL_FLAGS) -s pundex_loop_cosim -o $@ $^
 
-build/rtl/pundex_integ_tb.vvp: rtl/pundex_integ.sv tests/rtl/pundex_integ_tb.sv
-build/rtl/pundex_sdm_tb.vvp: rtl/pundex_sdm.sv tests/rtl/pundex_sdm_tb.sv
+build/rtl/pundex_integ_tb.vvp: rtl/pundex_reset_sync.sv rtl/pundex_integ.sv tests/rtl/pundex_integ_tb.sv
+build/rtl/pundex_sdm_tb.vvp: rtl/pundex_reset_sync.sv rtl/pundex_sdm.sv tests/rtl/pundex_sdm_tb.sv
 build/rtl/pundex_crossing_tb.vvp: $(RTL_LOOP) tests/rtl/pundex_crossing_tb.sv
 
-build/rtl/%_tb.vvp:
+build/rtl/%_tb.vvp: tests/rtl/pundex_check.svh
 	@mkdir -p $(@D)
-	$(IVERILOG) $(RTL_FLAGS) -s $*_tb -o $@ $^
+	$(IVERILOG) $(RTL_FLAGS) -s $*_tb -o $@ $(filter %.sv,$^)
 
 # each bench prints "N passed, M failed" and stops with exit 1 on a failure
 rtl-test: $(RTL_TESTS:%=build/rtl/%_tb.vvp)

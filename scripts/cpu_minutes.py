@@ -1,51 +1,45 @@
-"""CPU minutes of each bench and corner of the last signoff runs under a build folder."""
+"""Minutes of each bench and corner in the last signoff runs under a build folder.
+
+A command bench records its children's CPU time in cpu_seconds.txt. A deck's
+ngspice prints no timing when the deck quits from .control, so a deck's row
+gives the wall time from its deck file to the last line of its log; each run is
+one ngspice thread, so that is close to its CPU time on an idle core.
+"""
 
 import os
-import re
 import sys
 
 
-def run_seconds(folder):
-    total, found = 0.0, False
-    for name in sorted(os.listdir(folder)):
-        path = os.path.join(folder, name)
-        if name == "cpu_seconds.txt":
-            with open(path) as f:
-                total += float(f.read().split()[0])
-                found = True
-        elif name.endswith(".log") and os.path.isfile(path):
-            with open(path, errors="replace") as f:
-                for line in f:
-                    m = re.match(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", line.strip())
-                    if m:
-                        total += float(m.group(1))
-                        found = True
-    return total if found else None
+def run_minutes(folder):
+    cpu = os.path.join(folder, "cpu_seconds.txt")
+    if os.path.exists(cpu):
+        with open(cpu) as f:
+            return float(f.read().split()[0]) / 60, "cpu"
+    deck, log = os.path.join(folder, "run.sp"), os.path.join(folder, "run.log")
+    if os.path.exists(deck) and os.path.exists(log):
+        return (os.path.getmtime(log) - os.path.getmtime(deck)) / 60, "wall"
+    return None, "not recorded"
 
 
 def main(top):
-    rows = []
+    print("== minutes by bench and corner (cpu: measured CPU; wall: one-thread deck, wall time)")
+    totals = {"cpu": 0.0, "wall": 0.0}
     for config in sorted(os.listdir(top)):
         spec = os.path.join(top, config, "spec")
-        if not os.path.isdir(spec) or ".sim." in config:
+        if ".sim." in config or not os.path.isdir(spec):
             continue
         for bench in sorted(os.listdir(spec)):
-            bench_dir = os.path.join(spec, bench)
-            if not os.path.isdir(bench_dir):
-                continue
-            for run in sorted(os.listdir(bench_dir)):
-                run_dir = os.path.join(bench_dir, run)
-                if os.path.isdir(run_dir):
-                    rows.append((config, bench, run, run_seconds(run_dir)))
-    print("== CPU minutes by bench and corner")
-    total = 0.0
-    for config, bench, run, seconds in rows:
-        if seconds is None:
-            print(f"{config:10s} {bench:16s} {run:24s} not recorded")
-        else:
-            total += seconds
-            print(f"{config:10s} {bench:16s} {run:24s} {seconds / 60:8.2f}")
-    print(f"total recorded: {total / 60:.1f} CPU minutes")
+            for corner in sorted(os.listdir(os.path.join(spec, bench))):
+                folder = os.path.join(spec, bench, corner)
+                if not os.path.isdir(folder):
+                    continue
+                minutes, how = run_minutes(folder)
+                if minutes is None:
+                    print(f"{config:8s} {bench:14s} {corner:14s} {how}")
+                else:
+                    totals[how] += minutes
+                    print(f"{config:8s} {bench:14s} {corner:14s} {minutes:7.2f} {how}")
+    print(f"total: {totals['cpu']:.1f} CPU minutes measured, {totals['wall']:.1f} deck minutes of wall time")
 
 
 if __name__ == "__main__":

@@ -17,19 +17,10 @@ module pundex_crossing_tb;
   logic [126:0] tcode;
   logic         sd;
 
-  int passed = 0;
-  int failed = 0;
+  `include "pundex_check.svh"
 
   pundex_integ integ (.*);
   pundex_sdm sdm (.*);
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s at %0t", what, $time);
-    end
-  endtask
 
   // both clocks from one DCO: clk_div = fdco/N, ck_sd = fdco/4 at an offset
   int seed = 11;

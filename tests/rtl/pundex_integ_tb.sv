@@ -14,20 +14,11 @@ module pundex_integ_tb;
   logic        int_rail;
   logic        word_toggle;
 
-  int passed = 0;
-  int failed = 0;
+  `include "pundex_check.svh"
 
   pundex_integ dut (.*);
 
   always #(Period / 2) clk_div = ~clk_div;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s at %0t", what, $time);
-    end
-  endtask
 
   // inputs move on the falling edge, as a clean launch from clk_div
   task automatic cycles(input int n);

@@ -10,20 +10,11 @@ module pundex_sdm_tb;
   logic [126:0] tcode;
   logic         sd;
 
-  int passed = 0;
-  int failed = 0;
+  `include "pundex_check.svh"
 
   pundex_sdm dut (.*);
 
   always #(Period / 2) ck_sd = ~ck_sd;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s at %0t", what, $time);
-    end
-  endtask
 
   task automatic cycles(input int n);
     repeat (n) @(negedge ck_sd);

@@ -31,6 +31,13 @@ is named, and come from the bench named beside them.
   The benches give dac_int its own supply net, and the analog top calls its supply nets vpwr and vgnd.
 - Mirrors gated from pb run at gm/ID 7 with about 0.25 V of saturation voltage, too much for the 0.4 V of
   headroom at the top code at ss. Each DAC mirrors 30 uA down and back up to a local gate at gm/ID 12.
+- With the modulator unit toggling at 200 MHz the integral DAC gave 0.35 units more than its duty (0.22 at a
+  0.68 duty; dac_tb, vring forced to 1.07 V). When the unit's drain-side switch opened, its L 8 source pulled its
+  own drain from 0.75 V to near 0 V and into triode, and each reclosing recharged that node and the channel from
+  the summing node, about 3 fC a cycle; nbias did not move. Each unit now has a minimum NMOS follower from vdd,
+  its gate on a dump bias made inside dac_int, that takes the current while the switch is open, so the drain rests
+  at 0.37 to 0.48 V and the source stays saturated. The error is 0.02 units at tt and at most 0.074 at ss, for
+  131 more devices and up to 119 uA from vdd at low codes.
 - The first integral unit came out 6 % low (band LSB over unit 16.9), because the units run at a lower drain
   voltage than their diode and feed. The feed width went from 6 to 6.45 um; the ratio is 16.0 at every corner
   (dac_tb).
@@ -94,6 +101,15 @@ is named, and come from the bench named beside them.
 
 ## Closing the loop
 
+Timing decided the scheme. 20 ns of the whole analog top with the logic in d_cosim took 59 s of CPU at tt
+(2058 time points, four iterations each, 78 % of it in device evaluation), so 200 ns take about 10 minutes and a
+4 us lock run about 3 hours, well past the 20 minutes that allow one run. The loop bench therefore runs the plan's
+two runs: a settling run with the ring and dividers replaced by stand-ins fitted at the corner, and ten reference
+cycles with every block on transistors, started in lock. The blocks went into the loop in three steps rather
+than one at a time, because each whole-transistor step costs so much: every block as a stand-in; then bias, both
+DACs, prop_pulse with the decap, and the detector on transistors (the settling run); then everything on
+transistors (the ten-cycle run). The failures met on the way:
+
 - The first all-behavioural loop deck would not find an operating point: the behavioural DACs had no compliance and
   vring rose to 32 V with the ring held. The stand-in DACs now fold back within 0.2 V of the supply.
 - With trap, one behavioural run stalled for 12 minutes where its neighbours took 2 s: the stand-ins' phase node
@@ -101,3 +117,18 @@ is named, and come from the bench named beside them.
 - The first behavioural divider (XSPICE d_fdiv) ignored rst_n, so fb rose before the reset release and the first
   comparison was made against a stale edge. The stand-in dividers now derive fb, clk_div and ck_sd from the ring's
   phase, and the bench takes the first fb edge after the release.
+- The stand-in ring's phase node (1 F) had a 1 Tohm leak, and the operating point took 200 s of gmin and source
+  stepping before a transient operating point. A 1 Mohm leak, whose current is under 1e-11 of the phase current,
+  brings the operating point back to a fraction of a second.
+- The settling deck ran at 0.35 s a simulated ns, because the stand-ins' sharp 800 MHz edges forced small steps
+  that nothing in that run needs. The stand-in ring now holds its phases at mid-swing and the bench reads frequency
+  and spectrum straight from the phase node, which takes the deck to a few seconds per 70 ns.
+- The first settling run never locked: its DCO ran 5 MHz fast from the start. Two causes: the codes had been found
+  with static thermometer inputs, sd low, the detector in reset and kp 0, while the lock runs with the modulator
+  toggling and the detector live, which moves the frequency by several units; and the preset reaches tcode only
+  about 65 ns after the release, so the first reference edges met a DCO still at mid-code. The codes are now found
+  on the same deck as the lock, with the logic frozen at the trial word (a word with a fraction, so the modulator
+  toggles), and the reference starts only after 130 ns. The run stops there, predicts fb's next edge from its last
+  two, moves the reference source to it and resumes.
+- fb's first edge arrives 20 ns before any reference edge, so the detector's first decision is always "fb first".
+  The transistor run judges the signs from the second comparison on.
