@@ -110,8 +110,9 @@ def spur_from_phase(time, cycles, f0, offsets, t_start, t_stop):
     span = t_stop - t_start
     if min(offsets) < 10.0 / span:
         raise MeasureError("spur: window too short for the offset")
-    if np.any(np.diff(time) <= 0) or np.any(np.diff(cycles) < 0):
-        raise MeasureError("spur: phase record not increasing")
+    inside = (time >= t_start - 1 / f0) & (time <= t_stop + 1 / f0)
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(cycles[inside]) < 0):
+        raise MeasureError("spur: phase record not increasing in the window")
     fs = 8 * f0
     n = int(round(span * fs))
     grid = t_start + np.arange(n) / fs
