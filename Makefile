@@ -23,7 +23,8 @@ lock: setup all
 # the command CI calls; the CPU table and the pending list print whatever the verdict
 test: setup all unit rtl-test
 	@status=0; $(MAKE) --no-print-directory signoff-all || status=1; \
-	$(MAKE) --no-print-directory cpu pending; exit $$status
+	$(MAKE) --no-print-directory cpu || status=1; \
+	$(MAKE) --no-print-directory pending || status=1; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,6 @@ A transistor run of 4 us would take well over 20 minutes a corner, so:
 """
 
 import argparse
-import math
 import os
 import resource
 import subprocess
@@ -515,11 +514,11 @@ def analyse_transistors(path, vdd, t_stop):
     return figures
 
 
+# signoff starts a command in the project's root
 ROOT = os.getcwd()
 
 
 def main():
-    global ROOT
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop", type=float, default=4e-6, help="length of the settling run (s)")
     args = parser.parse_args()
@@ -530,7 +529,6 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as err:
         raise SystemExit(f"loop: {err} is not set; run through signoff")
-    ROOT = os.getcwd()
     here = os.path.dirname(os.path.abspath(__file__))
     figures = {}
     try:

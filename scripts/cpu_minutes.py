@@ -29,6 +29,8 @@ def main(top):
         if ".sim." in config or not os.path.isdir(spec):
             continue
         for bench in sorted(os.listdir(spec)):
+            if not os.path.isdir(os.path.join(spec, bench)):
+                continue
             for corner in sorted(os.listdir(os.path.join(spec, bench))):
                 folder = os.path.join(spec, bench, corner)
                 if not os.path.isdir(folder):

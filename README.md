@@ -27,7 +27,28 @@ ref ----->|  bbpd  |-------------->| prop_pulse |----->|            vring       
 Every figure names the run that made it. All are from schematics with estimated wire loads; nothing is from the
 model or an extracted layout yet. The full list of what is not met or not built is `signoff/pending`.
 
-RESULTS_TABLE
+The corners are tt_027C_1v80, ss_105C_1v71 and ff_n40C_1v89, all from `signoff run signoff/pundex.toml` as
+`make test` runs it. The loop bench runs two simulations a corner because a whole transistor run of 4 us would take
+about three hours: a settling run in which the ring and dividers are stand-ins fitted to dco_core at that corner and
+every other block is transistors, and ten reference cycles of the whole analog top on transistors, started in lock.
+
+| figure | tt / ss / ff | run | kind |
+|---|---|---|---|
+| Lock: phase error at the start (lock_start, at least 250 ps) | 341 / 325 / 351 ps | loop bench, settling run | schematic |
+| Lock: largest skew over the last 20 reference cycles (lock_hold, at most 100 ps) | 3.7 / 2.9 / 9.5 ps | loop bench, settling run | schematic |
+| Largest spur at 25 or 50 MHz offset (spur, at most -35 dBc) | -46.3 / -48.7 / -49.0 dBc | loop bench, settling run | schematic |
+| Power in lock at 800 MHz, logic excluded (power, at most 14 mW at tt) | 3.73 / 3.51 / 4.12 mW | loop bench, transistor run | schematic |
+| Every fb period is 16 ck periods; decisions and pulses have the right sign | yes at all three | loop bench, transistor run | schematic |
+| Decision to clk_div rise, and clk_div rise to the next decision (at least 5 ns) | 9.7 and 10.1 / 9.5 and 10.2 / 9.9 and 10.0 ns | loop bench, transistor run | schematic |
+| Codes for 800 MHz: band, integral word | 35, 60.77 / 47, 66.49 / 25, 70.98 | loop bench, characterisation | schematic |
+| vring at band 63 with the integral full (at most 1.31 V at ss) | 1.182 / 1.155 / 1.203 V | dco_headroom | schematic |
+| Integral unit at that vring against 0.9 V (within 2 %) | -0.15 / -0.13 / -0.19 % | dco_headroom | schematic |
+| Ring held while en is low, and starts with no initial condition | yes at all three | dco_tb | schematic |
+| clk_out quiet from power-up; gate_on holds until the gate has emptied | yes at all three | out_buf_tb | schematic |
+
+The last `signoff run` ended `SIGNOFF OPEN`: every row that has a bench passed at every corner, and the rows whose
+benches, model or logic are not built yet (range, duty, gate phase, jitter, bandwidth, cold start, loss of
+reference, the model's agreement, the logic's bench, reset test and flow) stand in `signoff/pending`.
 
 ## Tools
 

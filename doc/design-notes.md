@@ -132,3 +132,17 @@ transistors (the ten-cycle run). The failures met on the way:
   two, moves the reference source to it and resumes.
 - fb's first edge arrives 20 ns before any reference edge, so the detector's first decision is always "fb first".
   The transistor run judges the signs from the second comparison on.
+- At ss the frequency against the integral word came out far from linear (0.19 MHz a unit between two words,
+  0.78 between the next two) with vring flat. The stand-in's phase node had started at 1.7e9 cycles: the operating
+  point fell back to a pseudo-transient that integrated the phase, and readings at that size sit at the limit of
+  the solver's tolerance and of the printed digits. The stand-in now pins the phase to 0 with an .ic; the same deck
+  then reads 782.48 MHz within 0.01 MHz from 160 ns to 500 ns. The spur read -15 dBc at tt for the same reason
+  before the fix.
+- At ss the characterisation deck's operating point failed gmin and source stepping and took 6 minutes; an .ic on
+  vring at the fitted 800 MHz value brings it to 26 s.
+- After the preset step from mid-code the DAC takes until about 150 ns to settle at ss (nbias recovers from the
+  switched units). The reference now starts after 150 ns, the frequency is read from 150 to 210 ns, and the band
+  search takes the band whose mid-code lies nearest 800 MHz, so the step from mid-code stays under about 8 units.
+- The transistor run's detector made the same decision for all ten cycles at tt, so dec never changed and the
+  decision timing had nothing to measure. The timing is now taken from each cycle's decision instant, the start of
+  its up or dn pulse, which is also when dec changes if it does.
