@@ -111,7 +111,8 @@ DACs, prop_pulse with the decap, and the detector on transistors (the settling r
 transistors (the ten-cycle run). The failures met on the way:
 
 - The first all-behavioural loop deck would not find an operating point: the behavioural DACs had no compliance and
-  vring rose to 32 V with the ring held. The stand-in DACs now fold back within 0.2 V of the supply.
+  vring rose to 32 V with the ring held. Folding them back within 0.2 V of the supply fixed it; those bring-up
+  stand-ins are gone, since both loop runs keep the DACs on transistors.
 - With trap, one behavioural run stalled for 12 minutes where its neighbours took 2 s: the stand-ins' phase node
   and steep output functions stalled the step control. Decks with stand-ins integrate with gear.
 - The first behavioural divider (XSPICE d_fdiv) ignored rst_n, so fb rose before the reset release and the first
