@@ -15,7 +15,7 @@ include rtl/rtl.mk
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# main job: the transistor lock run at the typical corner, and its plot
+# main job: the loop bench at the typical corner (settling and transistor runs), and its plots
 lock: setup all
 	$(SIGNOFF) sim signoff/pundex.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc
