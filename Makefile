@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup lock test unit signoff-all cpu pending clean
+.PHONY: all setup lock test test-steps unit signoff-all cpu pending clean
 
 all: tables rtl-cosim
 
@@ -20,8 +20,12 @@ lock: setup all
 	$(SIGNOFF) sim signoff/pundex.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc
 
-# the command CI calls; the CPU table and the pending list print whatever the verdict
-test: setup all unit rtl-test
+# the command CI calls: everything below, with its total CPU printed and held to the budget
+test:
+	@$(PYTHON) scripts/cpu_total.py $(MAKE) --no-print-directory test-steps
+
+# the CPU table and the pending list print whatever the verdict
+test-steps: setup all unit rtl-test
 	@status=0; $(MAKE) --no-print-directory signoff-all || status=1; \
 	$(MAKE) --no-print-directory cpu || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
