@@ -6,6 +6,7 @@ module pundex_integ (
   input  logic        freeze,
   input  logic [14:0] preset,
   input  logic        preset_load,
+  input  logic [6:0]  boost = 7'd0,
   output logic [14:0] word,
   output logic        int_rail,
   output logic        word_toggle
@@ -70,6 +71,18 @@ module pundex_integ (
       int_rail <= rail_next;
     end
 
+  // acquisition: the copy sent on is the integral plus or minus boost units by
+  // the same decision, clamped
+  logic [15:0] lifted;
+  logic [15:0] lowered;
+  logic [14:0] target;
+
+  assign lifted  = {1'b0, acc_next} + {1'b0, boost, 8'd0};
+  assign lowered = {1'b0, acc_next} - {1'b0, boost, 8'd0};
+
+  assign target = up ? (lifted[15] ? FullCode : lifted[14:0])
+                     : (lowered[15] ? 15'd0 : lowered[14:0]);
+
   // hand-off copy for the ck_sd domain
   // At N = 8 a clk_div period is two ck_sd periods and the receiver may need
   // three ck_sd edges to capture, so a new copy waits at least two periods.
@@ -78,8 +91,8 @@ module pundex_integ (
       word        <= MidCode;
       word_toggle <= 1'b0;
       hold        <= 1'b0;
-    end else if (!hold && acc_next != word) begin
-      word        <= acc_next;
+    end else if (!hold && target != word) begin
+      word        <= target;
       word_toggle <= ~word_toggle;
       hold        <= 1'b1;
     end else begin

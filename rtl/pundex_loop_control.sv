@@ -1,0 +1,156 @@
+module pundex_loop_control #(
+  parameter int AcquireKp = 7,     // 4 ps
+  parameter int AcquireKi = 6,     // 1/4 unit a cycle, one less each gear
+  // integral units added by the decision, halving each gear: 16 units hold the
+  // search's worst residual of about 12 units without a cycle slip
+  parameter int AcquireBoost = 16,
+  parameter int Gears = 5,
+  parameter int GearCycles = 48,
+  parameter int RelockGearCycles = 96,
+  parameter int RelockFlips = 2,
+  parameter int TailCycles = 96,
+  parameter int RelockTailCycles = 32
+) (
+  input  logic       clk_div,
+  input  logic       rst_n,
+  input  logic       gate_rst_n,
+  input  logic       loop_run,
+  input  logic       dec,
+  input  logic [2:0] kp_track,
+  input  logic [2:0] ki_track,
+  input  logic [4:0] ratio,
+  input  logic       auto_gate,
+  input  logic       lor,
+  input  logic       lock,
+  output logic       freeze,
+  output logic       preset_load,
+  output logic [2:0] ki,
+  output logic [6:0] boost,
+  output logic [2:0] kp,
+  output logic       lock_enable,
+  output logic       gate_open
+);
+
+  logic       running;
+  logic       running_last;
+  logic       lor_last;
+  logic [2:0] kp_setting;
+  logic [2:0] ki_setting;
+  logic [4:0] ratio_setting;
+  logic [2:0] ki_tracking;
+  logic       gate_auto;
+
+  pundex_sync run_sync (.clk(clk_div), .rst_n, .d(loop_run), .q(running));
+
+  pundex_sync #(.Width(12)) setting_sync (
+    .clk(clk_div), .rst_n,
+    .d({kp_track, ki_track, ratio, auto_gate}),
+    .q({kp_setting, ki_setting, ratio_setting, gate_auto})
+  );
+
+  // Tracking is stable while kp's phase step outruns the phase ramp that ki
+  // builds over the loop's four to five cycles of delay. One integral LSB
+  // moves fb by Kdco / f of a reference period, 2.6 times as much at N = 8 as
+  // at N = 16, so the register's ki, set for 800 MHz, is halved from N = 12
+  // (600 MHz) down. Unhalved, N = 8 sits on that limit and can keep a limit
+  // cycle of about 350 ps.
+  assign ki_tracking = ratio_setting <= 5'd12 && ki_setting != 3'd0 ? ki_setting - 3'd1
+                                                                     : ki_setting;
+
+  always_ff @(posedge clk_div or negedge rst_n)
+    if (!rst_n) begin
+      running_last <= 1'b0;
+      lor_last     <= 1'b0;
+    end else begin
+      running_last <= running;
+      lor_last     <= lor;
+    end
+
+  // Acquisition shifts down in gears, boost halving and ki falling by one, so
+  // the integral's time constant stays near boost / ki (64 cycles) while the
+  // boost's limit cycle, its phase step times the loop's four-cycle delay,
+  // halves. After lor the integral is already right, so it holds through the
+  // boosted gears and then tracks: the detector may pair each fb with the
+  // next reference edge, and the tens of one-sided decisions that pull in up
+  // to a whole period would otherwise leave it several ps a cycle off. A gear
+  // ends as soon as the decision has flipped a few times. Lock is judged from
+  // the last gear on, where the boost is zero and only kp is larger.
+  logic       acquiring;
+  logic       relocking;
+  logic       settled;
+  logic [2:0] gear;
+  logic [6:0] timer;
+  logic       gear_done;
+  logic       up;
+  logic       up_last;
+  logic [1:0] flips;
+
+  pundex_sync decision_sync (.clk(clk_div), .rst_n, .d(dec), .q(up));
+
+  assign gear_done = relocking ? timer == 7'(RelockGearCycles - 1) || flips == 2'(RelockFlips)
+                               : timer == 7'(GearCycles - 1);
+
+  always_ff @(posedge clk_div or negedge rst_n)
+    if (!rst_n) begin
+      acquiring <= 1'b0;
+      relocking <= 1'b0;
+      settled   <= 1'b0;
+      gear      <= 3'd0;
+      timer     <= 7'd0;
+      flips     <= 2'd0;
+      up_last   <= 1'b0;
+    end else if (!running) begin
+      acquiring <= 1'b0;
+      relocking <= 1'b0;
+      settled   <= 1'b0;
+      gear      <= 3'd0;
+      timer     <= 7'd0;
+      flips     <= 2'd0;
+      up_last   <= up;
+    end else if (!running_last || (lor_last && !lor)) begin
+      acquiring <= 1'b1;
+      relocking <= settled;
+      gear      <= 3'd0;
+      timer     <= 7'd0;
+      flips     <= 2'd0;
+      up_last   <= up;
+    end else if (lor) begin
+      gear  <= 3'd0;
+      timer <= 7'd0;
+      flips <= 2'd0;
+    end else if (acquiring) begin
+      timer   <= timer + 7'd1;
+      up_last <= up;
+      if (up != up_last && flips != 2'(RelockFlips)) flips <= flips + 2'd1;
+      if (gear != 3'(Gears)) begin
+        if (gear_done) begin
+          gear  <= gear + 3'd1;
+          timer <= 7'd0;
+          flips <= 2'd0;
+        end
+      end else if (timer == (relocking ? 7'(RelockTailCycles - 1) : 7'(TailCycles - 1))) begin
+        acquiring <= 1'b0;
+        settled   <= 1'b1;
+      end
+    end
+
+  // integral from mid-code when the loop starts; lor, en and the relock's boost freeze it
+  assign preset_load = running && !running_last;
+  assign freeze      = !running || lor || (acquiring && relocking && gear != 3'(Gears));
+  assign ki          = (!acquiring || relocking) ? ki_tracking
+                     : AcquireKi > gear ? 3'(AcquireKi) - gear : 3'd0;
+  assign boost       = (acquiring && !lor) ? 7'(AcquireBoost) >> gear : 7'd0;
+  assign lock_enable = running && (!acquiring || gear == 3'(Gears)) && !lor;
+
+  // kp holds once the loop stops, so the codes stay put while the gate closes
+  always_ff @(posedge clk_div or negedge rst_n)
+    if (!rst_n)        kp <= 3'd0;
+    else if (lor)      kp <= 3'd0;
+    else if (running)  kp <= acquiring ? 3'(AcquireKp) : kp_setting;
+
+  // lock opens the gate; only en closes it
+  always_ff @(posedge clk_div or negedge gate_rst_n)
+    if (!gate_rst_n)              gate_open <= 1'b0;
+    else if (lock && gate_auto)   gate_open <= 1'b1;
+
+endmodule

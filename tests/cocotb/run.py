@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+import argparse
+import copy
+import glob
+import json
+import os
+import resource
+import sys
+import threading
+import xml.etree.ElementTree as ElementTree
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, ROOT)
+
+from cocotb_tools.runner import get_runner  # noqa: E402
+
+from model import params as model_params  # noqa: E402
+
+TOP = "pundex_logic_bench"
+SUITES = {
+    "logic": [["test_lock"], ["test_reference_loss"]],
+    "model": [["test_model_suite"]],
+}
+LOGIC_PARAMS = ["tests/cases/params_tt_027C_1v80.toml", "tests/cases/params_ss_105C_1v71.toml",
+                "tests/cases/params_ff_n40C_1v89.toml"]
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def build(build_dir):
+    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "pundex_*.sv")))
+    sources.append(os.path.join(HERE, "pundex_logic_bench.sv"))
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
+                     timescale=("1ps", "1ps"), build_args=["-g2012"],
+                     log_file=os.path.join(build_dir, "build.log"))
+    except (SystemExit, Exception) as err:
+        raise RunError(f"the RTL did not build ({err}); see {build_dir}/build.log") from None
+    return runner
+
+
+def run_group(runner, build_dir, modules, test_dir, env, outcome):
+    try:
+        runner.test(test_module=modules, hdl_toplevel=TOP, build_dir=build_dir, test_dir=test_dir,
+                    extra_env=env, timescale=("1ps", "1ps"), seed=1,
+                    log_file=os.path.join(test_dir, "sim.log"))
+    except SystemExit as err:
+        outcome["exit"] = err.code
+    except Exception as err:
+        outcome["exit"] = repr(err)
+
+
+def collect(test_dir):
+    """The cases' own records; a test that left none, or a garbled one, crashed."""
+    records = []
+    path = os.path.join(test_dir, "cases.jsonl")
+    try:
+        if os.path.exists(path):
+            with open(path) as handle:
+                records = [json.loads(line) for line in handle]
+        tests = [case.get("name") for case in
+                 ElementTree.parse(os.path.join(test_dir, "results.xml")).getroot().iter("testcase")]
+    except (OSError, ValueError, ElementTree.ParseError) as err:
+        raise RunError(f"{test_dir}: no readable results ({err})") from None
+    for r in records:
+        if not isinstance(r, dict) or not {"case", "checks", "failures", "figures"} <= set(r):
+            raise RunError(f"{test_dir}: a garbled case record {r!r}")
+        if "crash" in r:
+            raise RunError(f"case {r['case']} crashed:\n{r['crash']}")
+    if len(records) != len(tests):
+        raise RunError(f"{test_dir}: {len(tests)} tests ran but {len(records)} cases recorded "
+                       f"({sorted(r['case'] for r in records)}); see {test_dir}/sim.log")
+    return records
+
+
+def run_suite(suite, params, build_dir, jobs, cases):
+    os.makedirs(build_dir, exist_ok=True)
+    for path in params:
+        model_params.load(path)
+    runner = build(os.path.join(build_dir, "sim_build"))
+
+    groups = SUITES[suite]
+    if jobs < 2:
+        groups = [[m for group in groups for m in group]]
+    threads, outcomes, dirs = [], [], []
+    for k, modules in enumerate(groups):
+        test_dir = os.path.join(build_dir, f"run{k}")
+        os.makedirs(test_dir, exist_ok=True)
+        for stale in ("cases.jsonl", "results.xml"):
+            if os.path.exists(os.path.join(test_dir, stale)):
+                os.remove(os.path.join(test_dir, stale))
+        env = {"PUNDEX_PARAMS": os.pathsep.join(os.path.abspath(p) for p in params),
+               "PUNDEX_RESULTS": os.path.join(test_dir, "cases.jsonl"),
+               "PYTHONPATH": os.pathsep.join([HERE, ROOT, os.environ.get("PYTHONPATH", "")])}
+        if cases:
+            env["COCOTB_TEST_FILTER"] = cases
+        if os.environ.get("PUNDEX_TRACE"):
+            env["PUNDEX_TRACE"] = os.environ["PUNDEX_TRACE"]
+        outcome = {}
+        thread = threading.Thread(target=run_group,
+                                  args=(copy.copy(runner), os.path.join(build_dir, "sim_build"), modules, test_dir, env, outcome))
+        threads.append(thread)
+        outcomes.append(outcome)
+        dirs.append(test_dir)
+    for start in range(0, len(threads), jobs):
+        batch = threads[start:start + jobs]
+        for thread in batch:
+            thread.start()
+        for thread in batch:
+            thread.join()
+
+    records = []
+    for test_dir, outcome in zip(dirs, outcomes):
+        if "exit" in outcome:
+            log(f"{test_dir}: the simulator ended with {outcome['exit']}")
+        records += collect(test_dir)
+    if not records:
+        raise RunError("no case ran")
+    return records
+
+
+def worst(records, name):
+    values = [r["figures"][name] for r in records if name in r["figures"]]
+    return max(values) if values else None
+
+
+def report(suite, records):
+    """Print the suite's figures; False when one of them could not be measured."""
+    failures = sum(len(r["failures"]) for r in records)
+    for r in records:
+        for message in r["failures"]:
+            log(f"FAIL {r['case']}: {message}")
+        log(f"{'ok  ' if not r['failures'] else 'miss'} {r['case']}: {r['checks']} checks, "
+            f"{len(r['failures'])} failed {json.dumps(r['figures'])}")
+    measured = True
+    if suite == "logic":
+        print(f"failures = {failures}")
+        print(f"cases = {len(records)}")
+        calfail = [r["figures"]["cal_fail_flagged"] for r in records if "cal_fail_flagged" in r["figures"]]
+        if not calfail:
+            log("no cal_fail case ran")
+            measured = False
+        else:
+            print(f"calfail_flagged = {int(all(calfail))}")
+        names = [("lor_periods", "lor_periods")]
+        # figures beside the rows: printed only when every case measured them
+        for name, marker in (("lor_lock_periods", "lor_periods_unmeasured"),
+                             ("relock_us", "relock_us_unmeasured")):
+            value = worst(records, name)
+            missed = [r["case"] for r in records if marker in r["figures"]]
+            if missed:
+                log(f"{name} not printed: {missed} did not measure it")
+            elif value is not None:
+                print(f"{name} = {value:.4g}")
+        locks = [r["figures"]["lock_us"] for r in records if r["case"].startswith("cold_start")
+                 and "lock_us" in r["figures"]]
+        if locks:
+            print(f"cold_lock_us = {max(locks):.4g}")
+    else:
+        names = [("cold_lock_us", "lock_us"), ("lor_periods", "lor_periods"), ("relock_us", "relock_us")]
+    for printed, name in names:
+        value = worst(records, name)
+        unmeasured = [r["case"] for r in records if name + "_unmeasured" in r["figures"]]
+        if value is None or unmeasured:
+            log(f"{printed} could not be measured in {unmeasured or 'any case'}")
+            measured = False
+        else:
+            print(f"{printed} = {value:.4g}")
+    return measured
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pundex_logic's cocotb cases around the plant")
+    parser.add_argument("--suite", choices=sorted(SUITES), default="logic")
+    parser.add_argument("--params", nargs="+", help="parameter sets (the logic suite's default: tests/cases)")
+    parser.add_argument("--build", help="work folder (default $SIGNOFF_DIR/cocotb_SUITE, else build/cocotb/SUITE)")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--cases", help="regular expression of the case names to run")
+    args = parser.parse_args(argv)
+
+    params = args.params or [os.path.join(ROOT, p) for p in LOGIC_PARAMS]
+    if args.suite == "model" and len(params) != 1:
+        log("the model suite takes one parameter set")
+        return 2
+    default = os.path.join(os.environ["SIGNOFF_DIR"], f"cocotb_{args.suite}") if os.environ.get("SIGNOFF_DIR") \
+        else os.path.join(ROOT, "build", "cocotb", args.suite)
+    build_dir = os.path.abspath(args.build or default)
+    try:
+        records = run_suite(args.suite, params, build_dir, max(1, min(args.jobs, 2)), args.cases)
+        ok = report(args.suite, records)
+    except (RunError, model_params.ParamsError) as err:
+        log(f"run.py: {err}")
+        return 1
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log(f"cocotb cpu_seconds {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

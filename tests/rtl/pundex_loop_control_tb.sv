@@ -1,0 +1,122 @@
+`timescale 1ps/1ps
+module pundex_loop_control_tb;
+
+  logic       clk_div = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       gate_rst_n = 1'b0;
+  logic       loop_run = 1'b0;
+  logic       dec = 1'b0;
+  logic [2:0] kp_track = 3'd3;
+  logic [2:0] ki_track = 3'd2;
+  logic [4:0] ratio = 5'd8;
+  logic       auto_gate = 1'b1;
+  logic       lor = 1'b0;
+  logic       lock = 1'b0;
+  logic       freeze;
+  logic       preset_load;
+  logic [2:0] ki;
+  logic [6:0] boost;
+  logic [2:0] kp;
+  logic       lock_enable;
+  logic       gate_open;
+
+  `include "pundex_check.svh"
+
+  pundex_loop_control dut (.*);
+
+  always #10000 clk_div = ~clk_div;
+
+  // a loop in lock: the decision flips every few cycles
+  int cycle = 0;
+  always @(negedge clk_div) begin
+    cycle++;
+    dec = (cycle / 3) % 2;
+  end
+
+  // wait for acquisition to start and then end, at most a count of cycles
+  task automatic until_tracking(input int limit, output bit done);
+    bit started;
+    started = dut.acquiring;
+    done = 1'b0;
+    repeat (limit) begin
+      @(posedge clk_div);
+      #1;
+      if (dut.acquiring) started = 1'b1;
+      else if (started) begin
+        done = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  // settings pass two flops
+  task automatic settle();
+    repeat (3) @(posedge clk_div);
+    #1;
+  endtask
+
+  // {expected ki, ki register, ratio}
+  logic [10:0] ratio_case [8] = '{
+    {3'd1, 3'd2, 5'd8}, {3'd1, 3'd2, 5'd12}, {3'd2, 3'd2, 5'd13}, {3'd2, 3'd2, 5'd16},
+    {3'd0, 3'd1, 5'd9}, {3'd0, 3'd0, 5'd8}, {3'd0, 3'd0, 5'd16}, {3'd6, 3'd7, 5'd10}
+  };
+
+  bit done;
+  bit held;
+  int boosted;
+
+  initial begin
+    #30000 rst_n = 1'b1;
+    gate_rst_n = 1'b1;
+    repeat (2) @(negedge clk_div);
+    loop_run = 1'b1;
+    until_tracking(1000, done);
+    check(done, "cold start: acquisition ends");
+    settle();
+
+    // tracking ki: halved from N = 12 down, floored at 0
+    foreach (ratio_case[k]) begin
+      ratio = ratio_case[k][4:0];
+      ki_track = ratio_case[k][7:5];
+      settle();
+      check(ki == ratio_case[k][10:8],
+            $sformatf("N %0d ki %0d: tracking ki %0d", ratio, ki_track, ki));
+      check(!freeze && boost == 0 && kp == kp_track, "tracking: integral runs, no boost, kp from the register");
+    end
+
+    // lor freezes the integral and zeroes kp
+    ratio = 5'd8;
+    ki_track = 3'd2;
+    settle();
+    @(negedge clk_div) lor = 1'b1;
+    settle();
+    check(freeze && kp == 3'd0 && boost == 0, "lor: integral frozen, kp 0, no boost");
+
+    // relock: the integral holds while the boost runs, and tracks from the last gear
+    @(negedge clk_div) lor = 1'b0;
+    repeat (4) @(posedge clk_div);
+    #1;
+    check(dut.acquiring && dut.relocking, "relock: acquisition restarts as a relock");
+    held = 1'b1;
+    boosted = 0;
+    repeat (600) begin
+      @(posedge clk_div);
+      #1;
+      if (!dut.acquiring || dut.gear == 3'd5) break;
+      held &= freeze;
+      boosted += boost != 0;
+    end
+    check(held, "relock: the integral holds through the boosted gears");
+    check(boosted > 0, "relock: the boost runs");
+    check(dut.acquiring && dut.gear == 3'd5, "relock: the last gear is reached");
+    check(!freeze && boost == 0 && ki == 3'd1 && lock_enable, "relock's last gear: integral tracks at the halved ki");
+    until_tracking(200, done);
+    @(posedge clk_div) #1;
+    check(done && kp == kp_track, "relock: tracking kp after the tail");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed) $fatal(1);
+    $finish;
+  end
+
+endmodule
