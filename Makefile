@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup lock test test-steps unit signoff-all cpu pending clean
+.PHONY: all setup lock tuning logic-tb phase-noise drift test test-steps unit signoff-all cpu pending clean
 
 all: tables rtl-cosim
 
@@ -19,6 +19,23 @@ setup:
 lock: setup all
 	$(SIGNOFF) sim signoff/pundex.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc
+
+# tuning curves of the DCO at every corner
+tuning: setup
+	$(SIGNOFF) sim signoff/pundex.toml dco_range
+	$(PYTHON) scripts/plot_tuning.py build/signoff/pundex.sim.dco_range/spec/dco_range doc/tuning_curve.png
+
+# the logic's cocotb bench alone
+logic-tb: setup
+	$(PYTHON) tests/cocotb/run.py --suite logic
+
+# phase noise by source at tt, from the model on the committed parameter set
+phase-noise: setup
+	$(PYTHON) model/plot_noise.py tests/cases/params_tt_027C_1v80.toml doc/phase_noise.png
+
+# R7, outside CI: calibrated at one temperature end, ramped to the other in lock
+drift: setup all
+	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)
 
 # the command CI calls: everything below, with its total CPU printed and held to the budget
 test:

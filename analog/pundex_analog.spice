@@ -19,4 +19,167 @@ xrestore ph_p ph_n ck ckb vpwr vgnd level_restore
 xdiv ck n0 n1 n2 n3 n4 rst_n win fb clk_div ck_sd cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vpwr vgnd div_prog
 xpd ref fb rst_n up dn dec vpwr vgnd bbpd
 xout ck ckb gate_en rst_n clk_out gate_on vpwr vgnd out_buf
+
+* wire loads between the blocks' pins, from the floorplan of the analog top; the
+* kit's metal2 and metal3 with a neighbour each side come to 0.27 fF/um, 0.30 at bus pitch
+cw_vring vring vgnd 8.5f $ 74 um of 5 um metal4 strap, 0.115 fF/um
+cw_ph_p ph_p vgnd 6.3f $ 23 um
+cw_ph_n ph_n vgnd 6.3f $ as ph_p
+cw_ck ck vgnd 12.3f $ 45 um to out_buf and the divider
+cw_ckb ckb vgnd 12.3f $ run beside ck to the divider, so both phases see one load
+cw_fb fb vgnd 4.4f $ 16 um
+cw_ref ref vgnd 6.0f $ 22 um from the south edge
+cw_up up vgnd 4.4f $ 16 um
+cw_dn dn vgnd 4.4f $ as up
+cw_dec dec vgnd 6.0f $ 22 um to the south edge
+cw_clk_div clk_div vgnd 4.4f $ 16 um to the south edge
+cw_ck_sd ck_sd vgnd 4.4f $ as clk_div
+cw_pb pb vgnd 34.8f $ 128 um to both dacs and prop_pulse
+cw_pcas pcas vgnd 21.0f $ 77 um to both dacs
+cw_nb nb vgnd 4.4f $ 16 um to prop_pulse
+
+* code lines from the logic on the south edge: integral 26 um, band 69 um up the
+* channel beside the dacs, proportional step and ratio 16 um
+cw_t0 t0 vgnd 7.8f
+cw_t1 t1 vgnd 7.8f
+cw_t2 t2 vgnd 7.8f
+cw_t3 t3 vgnd 7.8f
+cw_t4 t4 vgnd 7.8f
+cw_t5 t5 vgnd 7.8f
+cw_t6 t6 vgnd 7.8f
+cw_t7 t7 vgnd 7.8f
+cw_t8 t8 vgnd 7.8f
+cw_t9 t9 vgnd 7.8f
+cw_t10 t10 vgnd 7.8f
+cw_t11 t11 vgnd 7.8f
+cw_t12 t12 vgnd 7.8f
+cw_t13 t13 vgnd 7.8f
+cw_t14 t14 vgnd 7.8f
+cw_t15 t15 vgnd 7.8f
+cw_t16 t16 vgnd 7.8f
+cw_t17 t17 vgnd 7.8f
+cw_t18 t18 vgnd 7.8f
+cw_t19 t19 vgnd 7.8f
+cw_t20 t20 vgnd 7.8f
+cw_t21 t21 vgnd 7.8f
+cw_t22 t22 vgnd 7.8f
+cw_t23 t23 vgnd 7.8f
+cw_t24 t24 vgnd 7.8f
+cw_t25 t25 vgnd 7.8f
+cw_t26 t26 vgnd 7.8f
+cw_t27 t27 vgnd 7.8f
+cw_t28 t28 vgnd 7.8f
+cw_t29 t29 vgnd 7.8f
+cw_t30 t30 vgnd 7.8f
+cw_t31 t31 vgnd 7.8f
+cw_t32 t32 vgnd 7.8f
+cw_t33 t33 vgnd 7.8f
+cw_t34 t34 vgnd 7.8f
+cw_t35 t35 vgnd 7.8f
+cw_t36 t36 vgnd 7.8f
+cw_t37 t37 vgnd 7.8f
+cw_t38 t38 vgnd 7.8f
+cw_t39 t39 vgnd 7.8f
+cw_t40 t40 vgnd 7.8f
+cw_t41 t41 vgnd 7.8f
+cw_t42 t42 vgnd 7.8f
+cw_t43 t43 vgnd 7.8f
+cw_t44 t44 vgnd 7.8f
+cw_t45 t45 vgnd 7.8f
+cw_t46 t46 vgnd 7.8f
+cw_t47 t47 vgnd 7.8f
+cw_t48 t48 vgnd 7.8f
+cw_t49 t49 vgnd 7.8f
+cw_t50 t50 vgnd 7.8f
+cw_t51 t51 vgnd 7.8f
+cw_t52 t52 vgnd 7.8f
+cw_t53 t53 vgnd 7.8f
+cw_t54 t54 vgnd 7.8f
+cw_t55 t55 vgnd 7.8f
+cw_t56 t56 vgnd 7.8f
+cw_t57 t57 vgnd 7.8f
+cw_t58 t58 vgnd 7.8f
+cw_t59 t59 vgnd 7.8f
+cw_t60 t60 vgnd 7.8f
+cw_t61 t61 vgnd 7.8f
+cw_t62 t62 vgnd 7.8f
+cw_t63 t63 vgnd 7.8f
+cw_t64 t64 vgnd 7.8f
+cw_t65 t65 vgnd 7.8f
+cw_t66 t66 vgnd 7.8f
+cw_t67 t67 vgnd 7.8f
+cw_t68 t68 vgnd 7.8f
+cw_t69 t69 vgnd 7.8f
+cw_t70 t70 vgnd 7.8f
+cw_t71 t71 vgnd 7.8f
+cw_t72 t72 vgnd 7.8f
+cw_t73 t73 vgnd 7.8f
+cw_t74 t74 vgnd 7.8f
+cw_t75 t75 vgnd 7.8f
+cw_t76 t76 vgnd 7.8f
+cw_t77 t77 vgnd 7.8f
+cw_t78 t78 vgnd 7.8f
+cw_t79 t79 vgnd 7.8f
+cw_t80 t80 vgnd 7.8f
+cw_t81 t81 vgnd 7.8f
+cw_t82 t82 vgnd 7.8f
+cw_t83 t83 vgnd 7.8f
+cw_t84 t84 vgnd 7.8f
+cw_t85 t85 vgnd 7.8f
+cw_t86 t86 vgnd 7.8f
+cw_t87 t87 vgnd 7.8f
+cw_t88 t88 vgnd 7.8f
+cw_t89 t89 vgnd 7.8f
+cw_t90 t90 vgnd 7.8f
+cw_t91 t91 vgnd 7.8f
+cw_t92 t92 vgnd 7.8f
+cw_t93 t93 vgnd 7.8f
+cw_t94 t94 vgnd 7.8f
+cw_t95 t95 vgnd 7.8f
+cw_t96 t96 vgnd 7.8f
+cw_t97 t97 vgnd 7.8f
+cw_t98 t98 vgnd 7.8f
+cw_t99 t99 vgnd 7.8f
+cw_t100 t100 vgnd 7.8f
+cw_t101 t101 vgnd 7.8f
+cw_t102 t102 vgnd 7.8f
+cw_t103 t103 vgnd 7.8f
+cw_t104 t104 vgnd 7.8f
+cw_t105 t105 vgnd 7.8f
+cw_t106 t106 vgnd 7.8f
+cw_t107 t107 vgnd 7.8f
+cw_t108 t108 vgnd 7.8f
+cw_t109 t109 vgnd 7.8f
+cw_t110 t110 vgnd 7.8f
+cw_t111 t111 vgnd 7.8f
+cw_t112 t112 vgnd 7.8f
+cw_t113 t113 vgnd 7.8f
+cw_t114 t114 vgnd 7.8f
+cw_t115 t115 vgnd 7.8f
+cw_t116 t116 vgnd 7.8f
+cw_t117 t117 vgnd 7.8f
+cw_t118 t118 vgnd 7.8f
+cw_t119 t119 vgnd 7.8f
+cw_t120 t120 vgnd 7.8f
+cw_t121 t121 vgnd 7.8f
+cw_t122 t122 vgnd 7.8f
+cw_t123 t123 vgnd 7.8f
+cw_t124 t124 vgnd 7.8f
+cw_t125 t125 vgnd 7.8f
+cw_t126 t126 vgnd 7.8f
+cw_sd sd vgnd 7.8f
+cw_b0 b0 vgnd 20.8f
+cw_b1 b1 vgnd 20.8f
+cw_b2 b2 vgnd 20.8f
+cw_b3 b3 vgnd 20.8f
+cw_b4 b4 vgnd 20.8f
+cw_b5 b5 vgnd 20.8f
+cw_kp0 kp0 vgnd 4.8f
+cw_kp1 kp1 vgnd 4.8f
+cw_kp2 kp2 vgnd 4.8f
+cw_n0 n0 vgnd 4.8f
+cw_n1 n1 vgnd 4.8f
+cw_n2 n2 vgnd 4.8f
+cw_n3 n3 vgnd 4.8f
+cw_n4 n4 vgnd 4.8f
 .ends pundex_analog

@@ -44,6 +44,9 @@ class Params:
     flicker_corner_hz: float
     source: str = ""
     extra: dict = field(default_factory=dict)
+    # the DCO's feed (dacs and bias) as phase noise at 800 MHz, the same two figures; optional
+    dac_l_1mhz_dbc: float = None
+    dac_flicker_corner_hz: float = None
 
     def ring_current(self, band, units):
         return self.i_base_a + band * self.i_band_a + units * self.i_unit_a
@@ -57,6 +60,17 @@ class Params:
     def dtp(self, kp, up):
         return (self.dtp_up_s if up else self.dtp_dn_s)[kp]
 
+    def dco_noise(self):
+        """L(1 MHz) and the 1/f^3 corner of the ring and its feed together."""
+        white = 10 ** (self.l_1mhz_dbc / 10)
+        flicker = white * self.flicker_corner_hz
+        if self.dac_l_1mhz_dbc is not None:
+            feed = 10 ** (self.dac_l_1mhz_dbc / 10)
+            white, flicker = white + feed, flicker + feed * self.dac_flicker_corner_hz
+        return 10 * math.log10(white), flicker / white
+
+
+OPTIONAL = {"noise": ["dac_l_1mhz_dbc", "dac_flicker_corner_hz"]}
 
 GROUPS = {
     "dco": ["i_base_a", "i_band_a", "i_unit_a", "ring_i_a", "ring_f_hz"],
@@ -84,6 +98,9 @@ def load(path):
             if key not in table:
                 raise ParamsError(f"{path}: [{group}] lacks {key}")
             values[key] = table[key]
+        for key in OPTIONAL.get(group, []):
+            if key in table:
+                values[key] = table[key]
     values["extra"] = {k: v for k, v in data.items() if k not in GROUPS and k != "corner"}
     params = Params(**values)
     check(params, path)
@@ -108,6 +125,11 @@ def check(params, path="parameters"):
     for key in ("i_base_a", "offset_s", "fb_delay_s", "clk_div_extra_ck", "l_1mhz_dbc"):
         if not math.isfinite(getattr(params, key)):
             raise ParamsError(f"{path}: {key} is not finite")
+    feed = (params.dac_l_1mhz_dbc, params.dac_flicker_corner_hz)
+    if (feed[0] is None) != (feed[1] is None):
+        raise ParamsError(f"{path}: dac_l_1mhz_dbc and dac_flicker_corner_hz come together")
+    if feed[0] is not None and not (math.isfinite(feed[0]) and feed[1] >= 0):
+        raise ParamsError(f"{path}: the feed's noise is not usable")
 
 
 def dump(params, path, first_line):
@@ -121,6 +143,7 @@ def dump(params, path, first_line):
 
     lines = [f"# {first_line}", f'corner = "{params.corner}"']
     for group, keys in GROUPS.items():
+        keys = keys + [key for key in OPTIONAL.get(group, []) if getattr(params, key) is not None]
         lines += ["", f"[{group}]"] + [f"{key} = {value(getattr(params, key))}" for key in keys]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -6,8 +6,12 @@ import resource
 import sys
 from pathlib import Path
 
-from corners import selected
-from ngspice_run import SimulationError, model_library, read_wrdata, run_deck
+# the shared runner sits in the project's root
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from corners import selected  # noqa: E402
+from spice import SimulationError, model_library, read_wrdata, run_deck  # noqa: E402
 
 PAIRS = {
     "nfet_01v8_pfet_01v8": "nfet_01v8",
@@ -24,7 +28,6 @@ POINTS_PER_PERIOD = 500
 RETRIES = 2
 SETTLED = 0.02
 COLUMNS = ("device_pair", "wn_um", "supply_v", "tpd_ps", "energy_fj")
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def chains():

@@ -7,8 +7,12 @@ import sys
 import resource
 from pathlib import Path
 
-from corners import selected
-from ngspice_run import SimulationError, model_library, read_wrdata, run_deck
+# the shared runner sits in the project's root
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from corners import selected  # noqa: E402
+from spice import SimulationError, model_library, read_wrdata, run_deck  # noqa: E402
 
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 LENGTHS_UM = (0.15, 0.3, 0.5, 1.0)
@@ -17,7 +21,6 @@ DIFFUSION_UM = 0.29
 STEP_V = 0.01
 COLUMNS = ("l_um", "vgs", "id", "gm", "gds", "cgg", "gm_id", "id_w", "ft")
 BOLTZMANN_OVER_Q = 8.617333e-5
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def is_pmos(device):

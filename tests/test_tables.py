@@ -1,19 +1,19 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tables"))
 
 import delay  # noqa: E402
 import gmid  # noqa: E402
-import ngspice_run  # noqa: E402
 import show  # noqa: E402
+import spice  # noqa: E402
 from corners import corner  # noqa: E402
-from ngspice_run import SimulationError, read_wrdata  # noqa: E402
+from spice import SimulationError, read_wrdata  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 TYPICAL = corner("tt_027C_1v80")
@@ -33,7 +33,7 @@ def test_corners():
 
 def test_gmid_sweep_reads_known_answer(tmp_path):
     columns = read_wrdata(CASES / "tables_gmid_sweep.txt", gmid_names())
-    assert columns["v-sweep"] == [0.0, 0.9, 1.8]
+    assert list(columns["v-sweep"]) == [0.0, 0.9, 1.8]
     rows = gmid.table(columns, 1, "nfet_01v8", 0.15, TYPICAL)
     values = dict(zip(gmid.COLUMNS, rows[1]))
     assert values["vgs"] == 0.9
@@ -78,11 +78,11 @@ def test_garbled_and_missing_outputs_raise(tmp_path):
         read_wrdata(CASES / "tables_gmid_sweep.txt", gmid_names() + ["i(vdrain2)"])
     empty = tmp_path / "empty.txt"
     empty.write_text(" v-sweep v(gate_n)\n")
-    with pytest.raises(SimulationError, match="no data"):
+    with pytest.raises(SimulationError, match="fewer than two data rows"):
         read_wrdata(empty, ["v(gate_n)"])
     infinite = tmp_path / "infinite.txt"
-    infinite.write_text(" v-sweep v(gate_n)\n 0.0 nan\n")
-    with pytest.raises(SimulationError):
+    infinite.write_text(" v-sweep v(gate_n)\n 0.0 0.0\n 0.9 nan\n")
+    with pytest.raises(SimulationError, match="not finite"):
         read_wrdata(infinite, ["v(gate_n)"])
 
 
@@ -134,24 +134,29 @@ def test_table_reader_rejects_bad_tables(tmp_path):
         show.delay_table(tmp_path, TYPICAL.name)
 
 
+def fake_ngspice(directory, code, text):
+    """An ngspice on PATH that prints text and exits with code."""
+    directory.mkdir(exist_ok=True)
+    program = directory / "ngspice"
+    program.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {code}\n")
+    program.chmod(0o755)
+    return str(directory)
+
+
 def test_simulator_failure_fails_loudly(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SimulationError, match="model library"):
-        ngspice_run.model_library()
+        spice.model_library()
 
-    monkeypatch.setattr(ngspice_run.shutil, "which", lambda name: "/usr/bin/ngspice")
-
-    def exits(code, text):
-        def run(*args, **kwargs):
-            return subprocess.CompletedProcess(args, code, stdout=text, stderr="")
-        return run
-
-    monkeypatch.setattr(ngspice_run.subprocess, "run", exits(1, ""))
-    with pytest.raises(SimulationError, match="exited 1"):
-        ngspice_run.run_deck("title\n.end\n", tmp_path, "deck")
-    monkeypatch.setattr(ngspice_run.subprocess, "run", exits(0, "doAnalyses: TRAN:  Timestep too small\n"))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "exits", 1, ""))
+    with pytest.raises(SimulationError, match="exit 1"):
+        spice.run_deck("title\n.end\n", tmp_path / "work", "deck")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "stalls", 0, "doAnalyses: TRAN:  Timestep too small"))
     with pytest.raises(SimulationError, match="Timestep"):
-        ngspice_run.run_deck("title\n.end\n", tmp_path, "deck")
+        spice.run_deck("title\n.end\n", tmp_path / "work", "deck")
+    monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
+    with pytest.raises(SimulationError, match="not on PATH"):
+        spice.run_deck("title\n.end\n", tmp_path / "work", "deck")
 
 
 def test_scripts_exit_nonzero_without_results(tmp_path, monkeypatch):

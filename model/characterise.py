@@ -1,0 +1,863 @@
+"""The loop's parameters at one corner, from short decks on the corner's netlists.
+
+Each deck includes the corner's header and netlist ($SIGNOFF_HEADER and
+$SIGNOFF_NETLIST under signoff). A failed simulation or an unreadable result
+raises CharacteriseError or spice.SimulationError; nothing falls back to a
+stand-in value.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from spice import Runner, read_wrdata
+
+from .params import BANDS, UNITS, Params, check
+
+F_TARGET = 800e6
+BOLTZMANN = 1.380649e-23
+
+RING_CURRENTS_UA = (200, 480, 720, 870, 1050, 1650)
+RING_STOP = 20e-9
+RING_FROM = 10e-9
+RING_TMAX = "25p"
+
+DTP_SETTLE = 12e-9
+DTP_GAP = 11e-9
+DTP_TMAX = "20p"
+
+KICKS = 20
+KICK_CHARGE = 5e-15
+RECOVERY_CYCLES = (0.3, 0.5, 0.8, 1.2)
+KICK_WIDTH = 10e-12
+KICK_CYCLES = 3
+SNAPSHOTS = 24
+
+BENCH_CELLS = """
+.subckt bench_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_inv
+.subckt bench_buf a y vdd vss
+x1 a m vdd vss bench_inv
+x2 m y vdd vss bench_inv
+.ends bench_buf
+"""
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def log(*args):
+    print(*args, file=sys.stderr, flush=True)
+
+
+class Corner:
+    """The corner's decks: header, netlist, supply and a runner in one work folder."""
+
+    def __init__(self, work=None, header=None, netlist=None, vdd=None, corner=None):
+        env = os.environ
+        try:
+            self.work = work or os.path.join(env["SIGNOFF_DIR"], "characterise")
+            self.header = header or env["SIGNOFF_HEADER"]
+            self.netlist = netlist or env["SIGNOFF_NETLIST"]
+            self.vdd = float(vdd if vdd is not None else env["SIGNOFF_VDD"])
+            self.corner = corner or env.get("SIGNOFF_CORNER", "unnamed")
+        except KeyError as err:
+            raise CharacteriseError(f"{err} is not set; run through signoff or pass it") from None
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise CharacteriseError(f"missing {path}")
+        self.runner = Runner(self.work)
+
+    def deck(self, title, body, klu=True):
+        text = f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+        if klu:
+            text += ".options klu\n"
+        return text + BENCH_CELLS + f"vsup vdd 0 {self.vdd}\n" + body + ".end\n"
+
+    def start(self, name, body, outputs, klu=True):
+        return self.runner.start(name, self.deck(f"pundex model {name}", body, klu), outputs)
+
+    def finish(self, job):
+        return self.runner.finish(job)
+
+    def cpu_seconds(self):
+        return self.runner.cpu_seconds()
+
+
+def ring_guess(current_a):
+    return 0.85 + 0.28 * current_a * 1e3
+
+
+def enable_lines():
+    return ("ven en_src 0 pwl(0 0 0.2n 0 0.3n {vdd})\n"
+            "xen en_src dco_en vdd 0 bench_buf\n"
+            "xbias vdd pb pcas nb bias_ok vdd 0 bias_gen\n"
+            "cbias_ok bias_ok 0 2f\n")
+
+
+def core_lines(tag, up="0", dn="0", kp=(0, 0, 0), feed=None):
+    """A dco_core fed by a bench current into vring, the level restorer and its load on its outputs."""
+    kp_nodes = " ".join("vdd" if bit else "0" for bit in kp)
+    text = f"xdco_{tag} vring_{tag} dco_en {up} {dn} {kp_nodes} pb nb php_{tag} phn_{tag} vdd 0 dco_core\n"
+    text += f"xres_{tag} php_{tag} phn_{tag} ck_{tag} ckb_{tag} vdd 0 level_restore\n"
+    text += f"cck_{tag} ck_{tag} 0 8f\ncckb_{tag} ckb_{tag} 0 8f\n"
+    if feed is not None:
+        text += f"ifeed_{tag} 0 vring_{tag} {feed:.6e}\n"
+        text += f".ic v(vring_{tag})={ring_guess(feed):.3f}\n"
+    return text
+
+
+def crossings(time, wave, level):
+    above = wave >= level
+    hits = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[hits], time[hits + 1]
+    v0, v1 = wave[hits], wave[hits + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def frequency_of(data, tag, t_from):
+    """Frequency from every crossing of the differential output, rising and falling, over whole cycles."""
+    t = data["time"]
+    wave = data[f"php_{tag}"] - data[f"phn_{tag}"]
+    both = np.sort(np.concatenate([crossings(t, wave, 0.0), crossings(t, -wave, 0.0)]))
+    both = both[both > t_from]
+    if both.size % 2 == 0:
+        both = both[:-1]
+    if both.size < 3:
+        raise CharacteriseError(f"{tag}: {both.size} output crossings after {t_from:.2e} s")
+    return (both.size - 1) / 2 / (both[-1] - both[0])
+
+
+def differential_edges(data, tag, t_from, t_to=math.inf):
+    t = data["time"]
+    edges = crossings(t, data[f"php_{tag}"] - data[f"phn_{tag}"], 0.0)
+    return edges[(edges > t_from) & (edges < t_to)]
+
+
+# ring frequency against its current
+
+def ring_deck(currents_a):
+    body = enable_lines()
+    for k, current in enumerate(currents_a):
+        body += core_lines(f"r{k}", feed=current)
+    vectors = " ".join(f"v(php_r{k}) v(phn_r{k}) v(vring_r{k})" for k in range(len(currents_a)))
+    body += f"""
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1p {RING_STOP:.4e} 0 {RING_TMAX}
+wrdata ring.dat {vectors}
+quit
+.endc
+"""
+    return body
+
+
+def ring_table(corner, currents_a=None):
+    """Frequency and vring of dco_core against the current into vring."""
+    currents = [c * 1e-6 for c in RING_CURRENTS_UA] if currents_a is None else list(currents_a)
+    return read_ring(corner.finish(corner.start("ring", ring_deck(currents), ["ring.dat"])), currents)
+
+
+def read_ring(paths, currents):
+    names = []
+    for k in range(len(currents)):
+        names += [f"v(php_r{k})", f"v(phn_r{k})", f"v(vring_r{k})"]
+    data = read_wrdata(paths[0], names)
+    data = {key.replace("v(", "").replace(")", ""): value for key, value in data.items()}
+    rows = []
+    for k, current in enumerate(currents):
+        freq = frequency_of(data, f"r{k}", RING_FROM)
+        late = data["time"] > RING_FROM
+        vring = float(np.mean(data[f"vring_r{k}"][late]))
+        rows.append((current, freq, vring))
+        log(f"ring {current * 1e6:6.0f} uA: {freq / 1e6:8.2f} MHz, vring {vring:.4f} V")
+    rows.sort()
+    if any(b[1] <= a[1] for a, b in zip(rows, rows[1:])):
+        raise CharacteriseError("ring frequency does not rise with current")
+    return rows
+
+
+def current_for(rows, freq):
+    currents, freqs = [r[0] for r in rows], [r[1] for r in rows]
+    if not freqs[0] <= freq <= freqs[-1]:
+        raise CharacteriseError(f"{freq / 1e6:.0f} MHz is outside the ring table")
+    return float(np.interp(freq, freqs, currents))
+
+
+# dac currents by .dc at the ring's supply voltage
+
+def dac_deck(vring, vdd):
+    t_nodes = " ".join(["t_all"] * 127)
+    return f"""ven en 0 {{vdd}}
+xbias en pb pcas nb bias_ok vdd 0 bias_gen
+cbias_ok bias_ok 0 2f
+vband band 0 0
+xband band band band band band band pb pcas vring vdd 0 dac_band
+vt t_all 0 0
+vsd sd 0 0
+* the integral dac's supply comes through its own net: ngspice replaces a node named
+* like a parameter on an instance line of about 98 nodes or more
+vdd_int vdd vdd_int 0
+xint {t_nodes} sd pb pcas vring vdd_int 0 dac_int
+vring vring 0 {vring:.5f}
+.control
+op
+let i_zero = i(vring)
+echo i_zero = $&i_zero
+alter vband dc = {vdd}
+op
+let i_band = i(vring)
+echo i_band = $&i_band
+alter vband dc = 0
+alter vt dc = {vdd}
+alter vsd dc = {vdd}
+op
+let i_int = i(vring)
+echo i_int = $&i_int
+quit
+.endc
+"""
+
+
+def read_dac(text):
+    values = parse_echo(text, ("i_zero", "i_band", "i_int"))
+    zero = values["i_zero"]
+    band = (values["i_band"] - zero) / (BANDS - 1)
+    unit = (values["i_int"] - zero) / UNITS
+    if not (zero > 0 and band > 0 and unit > 0):
+        raise CharacteriseError(f"dac currents: base {zero:.3e}, band {band:.3e}, unit {unit:.3e} A")
+    return float(zero), float(band), float(unit)
+
+
+# proportional step: cores at 800 MHz, one a kp, against a core with no pulses
+
+def pulse_source(name, start, width, vdd_text="{vdd}"):
+    return (f"v{name} {name}_src 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd_text}"
+            f" {start + width:.4e} {vdd_text} {start + width + 50e-12:.4e} 0)\n"
+            f"x{name} {name}_src {name} vdd 0 bench_buf\n")
+
+
+def dtp_deck(kps, current_a, width_s):
+    t_up = DTP_SETTLE
+    t_dn = DTP_SETTLE + DTP_GAP
+    body = enable_lines()
+    body += pulse_source("up", t_up, width_s) + pulse_source("dn", t_dn, width_s)
+    body += core_lines("ref", feed=current_a)
+    for kp in kps:
+        bits = tuple((kp >> b) & 1 for b in range(3))
+        body += core_lines(f"k{kp}", "up", "dn", bits, feed=current_a)
+    tags = ["ref"] + [f"k{kp}" for kp in kps]
+    vectors = " ".join(f"v(php_{tag}) v(phn_{tag})" for tag in tags)
+    body += f"""
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1p {t_dn + DTP_GAP:.4e} 0 {DTP_TMAX}
+wrdata dtp.dat {vectors}
+quit
+.endc
+"""
+    return body
+
+
+def read_dtp(path, kps, width_s):
+    tags = ["ref"] + [f"k{kp}" for kp in kps]
+    data = read_wrdata(path, [f"v({p}_{tag})" for tag in tags for p in ("php", "phn")])
+    data = {key.replace("v(", "").replace(")", ""): value for key, value in data.items()}
+    t_up, t_dn = DTP_SETTLE, DTP_SETTLE + DTP_GAP
+
+    def lag(tag, t0, t1, pulse_end=None):
+        """Edge time of tag minus the reference core's over a window; after a pulse, the
+        settled value of a fit s + b exp(-(t - pulse_end) / tau) (vring's pole)."""
+        ref = differential_edges(data, "ref", t0, t1)
+        own = differential_edges(data, tag, t0 - 0.6e-9, t1 + 0.6e-9)
+        if ref.size < 3:
+            raise CharacteriseError(f"dt_p: {ref.size} reference edges in {t0:.3e} to {t1:.3e}")
+        shifts = np.array([own[np.argmin(np.abs(own - e))] - e for e in ref])
+        if pulse_end is None:
+            if np.ptp(shifts) > 0.05e-12:
+                raise CharacteriseError(f"dt_p {tag}: edges drift before the pulses, {np.round(shifts * 1e12, 3)} ps")
+            return float(np.mean(shifts))
+        best = None
+        for tau in np.linspace(1e-9, 4e-9, 13):
+            design = np.column_stack([np.ones(ref.size), np.exp(-(ref - pulse_end) / tau)])
+            solution, *_ = np.linalg.lstsq(design, shifts, rcond=None)
+            residual = float(np.sum((shifts - design @ solution) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, solution[0])
+        if math.sqrt(best[0] / ref.size) > max(0.05e-12, 0.03 * abs(best[1])):
+            raise CharacteriseError(f"dt_p {tag}: the step does not settle as one pole, {np.round(shifts * 1e12, 3)} ps")
+        return float(best[1])
+
+    steps_end = (t_up + width_s + 0.1e-9, t_dn + width_s + 0.1e-9)
+    ref = differential_edges(data, "ref", t_up - 2e-9, t_dn + DTP_GAP)
+    steps = {"frequency": (ref.size - 1) / (ref[-1] - ref[0])}
+    for kp in kps:
+        tag = f"k{kp}"
+        before = lag(tag, t_up - 4.5e-9, t_up - 0.3e-9)
+        after_up = lag(tag, steps_end[0] + 1.5e-9, t_dn - 0.8e-9, steps_end[0])
+        after_dn = lag(tag, steps_end[1] + 1.5e-9, t_dn + DTP_GAP - 0.8e-9, steps_end[1])
+        up = before - after_up
+        dn = after_dn - after_up
+        if not (up > 0 and dn > 0):
+            raise CharacteriseError(f"dt_p at kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps, wrong sign")
+        steps[kp] = (up, dn)
+        log(f"dt_p kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps ({width_s * 1e9:.2f} ns pulses)")
+    return steps
+
+
+def measure_dtp(kps=range(8), current_a=None, width_s=None, corner=None, **where):
+    """dt_p up and down (seconds) of dco_core at 800 MHz at the corner, at each kp given.
+
+    The cores are fed by a bench current into vring (current_a; found from a ring
+    table at the corner when not given) and pulsed by kit-device drivers for width_s
+    (the detector's own up or dn width at the corner when not given).
+    Returns {kp: (up, down)} and, under "frequency", the unpulsed core's frequency;
+    where: work, header, netlist, vdd, as Corner takes them.
+    """
+    corner = corner or Corner(**where)
+    if width_s is None:
+        width_s = detector(corner)[1]
+    if current_a is None:
+        current_a = current_for(ring_table(corner), F_TARGET)
+    kps = sorted(set(int(k) for k in kps))
+    job = corner.start("dtp", dtp_deck(kps, current_a, width_s), ["dtp.dat"])
+    return read_dtp(corner.finish(job)[0], kps, width_s)
+
+
+# detector: offset by bisection on the skew, noise from .noise at the flops' trip point
+
+DETECTOR_SKEWS = (-2e-12, -0.3e-12, 0.3e-12, 2e-12)
+
+
+def detector_deck(skews):
+    """One detector a trial skew, each after a clear fb-first decision, each with its own drivers."""
+    body = "vrst rst_n_src 0 pwl(0 0 0.3n 0 0.4n {vdd})\nxrst rst_n_src rst_n vdd 0 bench_buf\n"
+    body += "vref ref_src 0 pwl(0 0 1.5n 0 1.6n {vdd} 4n {vdd} 4.1n 0 6.5n 0 6.6n {vdd} 8.5n {vdd} 8.6n 0)\n"
+    vectors = []
+    for k, skew in enumerate(skews):
+        body += (f"vfb{k} fb_src{k} 0 pwl(0 0 1.4n 0 1.5n {{vdd}} 4n {{vdd}} 4.1n 0 {6.5e-9 + skew:.5e} 0"
+                 f" {6.6e-9 + skew:.5e} {{vdd}} 8.5n {{vdd}} 8.6n 0)\n"
+                 f"xref{k} ref_src ref{k} vdd 0 bench_buf\nxfb{k} fb_src{k} fb{k} vdd 0 bench_buf\n"
+                 f"xdut{k} ref{k} fb{k} rst_n up{k} dn{k} dec{k} vdd 0 bbpd\n"
+                 f"cup{k} up{k} 0 10f\ncdn{k} dn{k} 0 10f\ncdec{k} dec{k} 0 5f\n")
+        vectors += [f"v(ref{k})", f"v(fb{k})", f"v(up{k})", f"v(dn{k})", f"v(dec{k})"]
+    body += f"""
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1p 9.2n 0 5p
+wrdata det.dat {" ".join(vectors)}
+quit
+.endc
+"""
+    return body, vectors
+
+
+def read_detector(path, vdd, skews, vectors):
+    data = read_wrdata(path, vectors)
+    t = data["time"]
+    half = vdd / 2
+    decisions, widths, pins = [], [], []
+    for k in range(len(skews)):
+        ref = crossings(t, data[f"v(ref{k})"], half)
+        fb = crossings(t, data[f"v(fb{k})"], half)
+        if ref.size < 2 or fb.size < 2:
+            raise CharacteriseError(f"detector {k}: missing input edges")
+        pins.append(fb[1] - ref[1])
+        decisions.append(float(np.mean(data[f"v(dec{k})"][t > 8.8e-9])) > half)
+        wave = data[f"v(up{k})"] if decisions[-1] else data[f"v(dn{k})"]
+        rise = crossings(t, wave, half)
+        fall = crossings(t, -wave, -half)
+        rise, fall = rise[rise > 6.3e-9], fall[fall > 6.3e-9]
+        if not (rise.size and fall.size):
+            raise CharacteriseError(f"detector {k}: no pulse in the trial cycle")
+        widths.append(fall[0] - rise[0])
+    order = np.argsort(pins)
+    return np.array(pins)[order], np.array(decisions)[order], float(np.mean(widths))
+
+
+def detector(corner):
+    """Offset (the skew at which decisions turn from dn to up; fb later than ref reads as
+    balanced when positive), and the mean up or dn pulse width."""
+    return detector_from(corner, corner.start("detector", detector_deck(DETECTOR_SKEWS)[0], ["det.dat"]))
+
+
+def offset_from(skews, decisions, width):
+    """The skew at the pins halfway between the last dn and the first up decision."""
+    if decisions.all() or not decisions.any() or np.any(np.diff(decisions.astype(int)) < 0):
+        raise CharacteriseError(f"detector: decisions {decisions.astype(int).tolist()} at skews"
+                                f" {np.round(skews * 1e12, 2).tolist()} ps do not turn once within the sweep")
+    flip = int(np.argmax(decisions))
+    offset = 0.5 * (skews[flip - 1] + skews[flip])
+    log(f"detector: decisions {decisions.astype(int).tolist()} at {np.round(skews * 1e12, 2).tolist()} ps,"
+        f" offset {offset * 1e12:+.2f} ps (within {0.5 * (skews[flip] - skews[flip - 1]) * 1e12:.2f}),"
+        f" pulse {width * 1e9:.3f} ns")
+    return float(offset), width
+
+
+def detector_noise_deck(vdd):
+    half = vdd / 2
+    return f"""vdut vdd_dut 0 {vdd}
+vclk clk 0 {half} ac 1
+xflop clk vdd_dut q vdd_dut 0 bbpd_flop
+cq q 0 2f
+.control
+dc vclk 0 {vdd} 0.01
+meas dc trip_v when v(xflop.n2)={half:.4f} fall=1
+alter vclk dc = $&trip_v
+noise v(xflop.n2) vclk dec 10 1e3 2e10
+setplot noise2
+echo inoise_total = $&inoise_total
+echo onoise_total = $&onoise_total
+echo trip_v = $&dc1.trip_v
+quit
+.endc
+"""
+
+
+def detector_noise(corner, edge_slope_v_s):
+    job = corner.start("det_noise", detector_noise_deck(corner.vdd), [], klu=False)
+    corner.finish(job)
+    text = job.log.read_text(errors="replace")
+    values = parse_echo(text, ("inoise_total", "onoise_total", "trip_v"))
+    # two flops, each with its clock edge's voltage noise turned into time by the edge's slope
+    sigma = math.sqrt(2.0) * values["inoise_total"] / edge_slope_v_s
+    log(f"detector noise: {values['inoise_total'] * 1e6:.1f} uV rms at the clock input (trip {values['trip_v']:.3f} V),"
+        f" slope {edge_slope_v_s * 1e-9:.2f} V/ns: {sigma * 1e15:.1f} fs rms")
+    return sigma
+
+
+def parse_echo(text, names):
+    values = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                values[parts[0].strip()] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                raise CharacteriseError(f"unparsed line: {line.strip()}") from None
+    missing = [n for n in names if n not in values or not math.isfinite(values[n])]
+    if missing:
+        raise CharacteriseError(f"no value for {missing}")
+    return values
+
+
+# divider: ck rise to fb, and clk_div's rise after fb, at 800 MHz; N = 8 reaches fb's first
+# terminal count in half the time, and clk_div's place after fb is floor(N/2) + the same extra
+DIVIDER_N = 8
+
+def divider_deck():
+    tck = 1 / F_TARGET
+    bits = "".join(f"vn{b} n{b} 0 {'{vdd}' if (DIVIDER_N >> b) & 1 else '0'}\n" for b in range(5))
+    return f"""vdut vdd_div 0 {{vdd}}
+vck ckp 0 pulse(0 {{vdd}} 0.3n 40p 40p {tck / 2 - 40e-12:.5e} {tck:.5e})
+xck ckp ck vdd 0 bench_buf
+{bits}vwin win 0 0
+vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})
+xdut ck n0 n1 n2 n3 n4 rst_n win fb clk_div ck_sd cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vdd_div 0 div_prog
+* detector flop clock and wire
+cfb fb 0 12f
+cdiv clk_div 0 20f
+csd ck_sd 0 20f
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1p {2e-9 + (DIVIDER_N * 1.5 + 1) * tck:.4e} 0 {tck / 50:.4e}
+wrdata div.dat v(ck) v(fb) v(clk_div)
+quit
+.endc
+"""
+
+
+def divider(corner):
+    return divider_from(corner, corner.start("divider", divider_deck(), ["div.dat"]))
+
+
+def divider_from(corner, job):
+    paths = corner.finish(job)
+    data = read_wrdata(paths[0], ["v(ck)", "v(fb)", "v(clk_div)"])
+    t, half = data["time"], corner.vdd / 2
+    ck = crossings(t, data["v(ck)"], half)
+    fb = crossings(t, data["v(fb)"], half)
+    div = crossings(t, data["v(clk_div)"], half)
+    fb = fb[fb > 3e-9]
+    if fb.size < 1 or div.size < 1:
+        raise CharacteriseError(f"divider: {fb.size} fb and {div.size} clk_div edges")
+    period = float(np.median(np.diff(ck)))
+    edge = fb[0]
+    delay = edge - ck[ck < edge][-1]
+    after = div[div > edge][0] - edge
+    extra = after / period - DIVIDER_N // 2
+    if not 0 < delay < period or not -1 < extra < 2:
+        raise CharacteriseError(f"divider: fb delay {delay:.3e} s, clk_div {after / period:.2f} ck after fb")
+    fb_wave = data["v(fb)"]
+    k = np.searchsorted(t, edge)
+    slope = float((fb_wave[k + 1] - fb_wave[k - 1]) / (t[k + 1] - t[k - 1]))
+    log(f"divider: fb {delay * 1e12:.1f} ps after ck, clk_div {after / period:.3f} ck after fb,"
+        f" fb slope {slope * 1e-9:.2f} V/ns")
+    return delay, extra, slope
+
+
+# ring phase noise: impulse sensitivity from charge kicks, device noise from .noise at the cycle's bias points
+
+RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "p0s", "n0s", "n0s_p", "n0s_n")
+NOISE_FREQS = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
+
+
+def ring_node(name):
+    """The kicked core's ring node: chain nodes are dco_core's nets, stage 0's series nodes dco_ring's."""
+    return f"xdco_isf.{name}" if len(name) == 2 else f"xdco_isf.xring.{name}"
+
+
+def kick_deck(current_a, vring, period):
+    # the ring's period settles to 0.1 ps some 12 ns after the enable
+    settle = 12e-9
+    # a golden-ratio step spreads the kicks over the cycle whatever the small error in period
+    times = [settle + j * (KICK_CYCLES + 0.381966) * period for j in range(KICKS)]
+    amplitude = KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for t in times:
+        # trapezoid of 4 ps edges: a sharper kick stalls the step control
+        points += [f"{t:.5e} 0", f"{t + 4e-12:.5e} {amplitude:.4e}", f"{t + KICK_WIDTH:.5e} {amplitude:.4e}",
+                   f"{t + KICK_WIDTH + 4e-12:.5e} 0"]
+    body = enable_lines()
+    body += core_lines("isf", feed=current_a).replace(f"{ring_guess(current_a):.3f}", f"{vring:.4f}")
+    body += "* charge kicks into one stage's output\n"
+    body += "ikick 0 xdco_isf.p1 pwl(" + " ".join(points) + ")\n"
+    nodes = " ".join(f"v({ring_node(n)})" for n in RING_NODES)
+    stop = times[-1] + (KICK_CYCLES + 1) * period
+    step = period / 200
+    body += f"""
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1p {stop:.5e} 0 {step:.4e}
+wrdata kick.dat v(php_isf) v(phn_isf) v(vring_isf) {nodes}
+quit
+.endc
+"""
+    return body, times
+
+
+def read_kicks(path, times, period):
+    """Kick phases (fraction of a cycle after the output's rising crossing), time shifts, and one clean cycle."""
+    names = ["v(php_isf)", "v(phn_isf)", "v(vring_isf)"] + [f"v({ring_node(n)})" for n in RING_NODES]
+    data = read_wrdata(path, names)
+    t = data["time"]
+    diff = data["v(php_isf)"] - data["v(phn_isf)"]
+    rising = crossings(t, diff, 0.0)
+    falling = crossings(t, -diff, 0.0)
+    first = times[0]
+    rising_all = rising
+    rising = rising[rising > first - 1.2 * period]
+    falling = falling[falling > first - 1.2 * period]
+    edges = np.sort(np.concatenate([rising, falling]))
+    if edges.size < 2 * KICK_CYCLES * KICKS:
+        raise CharacteriseError(f"kicks: {edges.size} output crossings")
+
+    # edge m = t0 + m T/2 + a slow drift of the period (vring still settling, a polynomial)
+    # + the half-cycle asymmetry + for each kick before it, its lasting shift and a decaying
+    # term while the ring's common mode recovers (time constant by the least residual)
+    edges_m = np.arange(edges.size)
+    m = edges_m / edges.size
+    best = None
+    for tau in RECOVERY_CYCLES:
+        design = np.zeros((edges.size, 6 + 2 * KICKS))
+        design[:, :6] = np.column_stack([np.ones(edges.size), 0.5 * edges_m, m ** 2, m ** 3, m ** 4, edges_m % 2])
+        keep = np.ones(edges.size, dtype=bool)
+        for j, tk in enumerate(times):
+            after = edges > tk
+            design[:, 6 + j] = after
+            design[:, 6 + KICKS + j] = np.where(after, np.exp(-(edges - tk) / (tau * period)), 0.0)
+            keep &= ~(after & (edges < tk + 0.15 * period))
+        solution, *_ = np.linalg.lstsq(design[keep], edges[keep], rcond=None)
+        residual = float(np.sqrt(np.mean((edges[keep] - design[keep] @ solution) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, solution, tau)
+    residual, solution, tau = best
+    fitted_period = solution[1]
+    shifts = solution[6:6 + KICKS]
+    if residual > 0.1 * np.sqrt(np.mean(shifts ** 2)):
+        raise CharacteriseError(f"kicks: fit residual {residual * 1e15:.1f} fs rms against shifts"
+                                f" of {np.sqrt(np.mean(shifts ** 2)) * 1e15:.1f} fs rms")
+    log(f"kicks: recovery {tau} cycles, fit residual {residual * 1e15:.1f} fs rms,"
+        f" shifts {np.sqrt(np.mean(shifts ** 2)) * 1e15:.0f} fs rms")
+    phases = []
+    for tk in times:
+        before = rising_all[rising_all <= tk]
+        if before.size == 0:
+            raise CharacteriseError("kicks: no output edge before a kick")
+        phases.append(((tk + KICK_WIDTH / 2 - before[-1]) / fitted_period) % 1.0)
+
+    # a clean cycle before the first kick, for the bias points
+    start = rising_all[rising_all < first - 0.2 * period][-1]
+    clean = {"time": t, "start": start, "period": fitted_period}
+    clean["vring_isf"] = data["v(vring_isf)"]
+    for n in RING_NODES:
+        clean[n] = data[f"v({ring_node(n)})"]
+    return np.array(phases), shifts, clean
+
+
+def bias_points(clean, count):
+    """Node voltages at count evenly spaced points of the clean cycle."""
+    phases = (np.arange(count) + 0.5) / count
+    at = clean["start"] + phases * clean["period"]
+    points = []
+    for instant in at:
+        points.append({n: float(np.interp(instant, clean["time"], clean[n])) for n in RING_NODES + ("vring_isf",)})
+    return phases, points
+
+
+def noise_deck(points, vdd):
+    held = "".join(f"vs_{n} s_{n} 0 0.5\nrh_{n} {n} s_{n} 0.1 noisy=0\n" for n in RING_NODES)
+    lines = [f"venable en 0 {vdd}", "vsupply vr 0 1.0", held.rstrip(),
+             "xr vr en ph_p ph_n p0 p1 p2 p3 n0 n1 n2 n3 0 dco_ring",
+             "* the ring's stage-0 series nodes are reached by name to hold them too",
+             "vdummy din 0 0 ac 1", "rdummy din 0 1k", ".control"]
+    for k, point in enumerate(points):
+        lines.append(f"alter vsupply dc = {point['vring_isf']:.5f}")
+        for n in RING_NODES:
+            lines.append(f"alter vs_{n} dc = {point[n]:.5f}")
+        lines.append(f"noise v(p1, s_p1) vdummy dec 1 {NOISE_FREQS[0]:.0e} {NOISE_FREQS[-1]:.0e}")
+        lines.append(f"setplot noise{2 * k + 1}")
+        lines.append(f"wrdata noise_{k}.dat onoise_spectrum")
+    lines += ["quit", ".endc"]
+    body = "\n".join(lines) + "\n"
+    # the stage-0 series nodes are inside dco_ring: hold them through their hierarchical names
+    for n in ("p0s", "n0s", "n0s_p", "n0s_n"):
+        body = body.replace(f"rh_{n} {n} s_{n}", f"rh_{n} xr.{n} s_{n}")
+    return body
+
+
+def read_noise(paths):
+    """White current density (A^2/Hz) and flicker coefficient K (A^2, density K/f) into p1, at each bias point."""
+    white, flicker = [], []
+    for path in paths:
+        data = read_wrdata(path, ["onoise_spectrum"])
+        freq = data[list(data)[0]]
+        density = (data["onoise_spectrum"] / 0.1) ** 2
+        if freq.size < 5:
+            raise CharacteriseError(f"{path}: {freq.size} noise frequencies")
+        w = float(density[-1])
+        excess = (density[:3] - w) * freq[:3]
+        white.append(w)
+        flicker.append(float(max(np.median(excess), 0.0)))
+    return np.array(white), np.array(flicker)
+
+
+def phase_noise(corner, current_a, vring, freq):
+    """L(1 MHz) of the 1/f^2 part at the ring's frequency, and the 1/f^3 corner (Hajimiri's method).
+
+    Charge kicks into p1 give its sensitivity (radians per coulomb) around the cycle;
+    .noise with every ring node held at its voltage at each bias point gives the current
+    noise into p1 there. The eight chain nodes are taken alike, so p1's part counts eight times.
+    """
+    period = 1.0 / freq
+    body, times = kick_deck(current_a, vring, period)
+    return phase_noise_from(corner, corner.start("kicks", body, ["kick.dat"]), times, period)
+
+
+def phase_noise_from(corner, job, times, period):
+    freq = 1.0 / period
+    paths = corner.finish(job)
+    phases, shifts, clean = read_kicks(paths[0], times, period)
+    gamma = -2 * math.pi * shifts / clean["period"] / KICK_CHARGE
+    order = np.argsort(phases)
+    log("isf of p1 (rad/fC) by phase: " + " ".join(f"{p:.2f}:{g * 1e-15:+.4f}"
+                                                    for p, g in zip(phases[order], gamma[order])))
+
+    snapshot_phases, points = bias_points(clean, SNAPSHOTS)
+    job = corner.start("ring_noise", noise_deck(points, corner.vdd), [f"noise_{k}.dat" for k in range(SNAPSHOTS)],
+                       klu=False)
+    white, flicker = read_noise(corner.finish(job))
+    wrapped = np.concatenate([phases[order] - 1, phases[order], phases[order] + 1])
+    at_points = np.interp(snapshot_phases, wrapped, np.tile(gamma[order], 3))
+
+    nodes = 8
+    white_sum = nodes * float(np.mean(at_points ** 2 * white))
+    flicker_sum = nodes * float(np.mean(at_points * np.sqrt(flicker))) ** 2
+    offset = 1e6
+    level = white_sum / (2 * (2 * math.pi * offset) ** 2)
+    l_1mhz = 10 * math.log10(level)
+    corner_hz = flicker_sum / white_sum
+    rms = math.sqrt(np.mean(gamma ** 2))
+    mean = float(np.mean(gamma))
+    log(f"ring noise at {freq / 1e6:.1f} MHz: isf rms {rms * 1e-15:.4f} rad/fC, dc {mean * 1e-15:+.4f} rad/fC;"
+        f" white {np.mean(white):.3e} A^2/Hz, flicker K {np.mean(flicker):.3e} A^2 into p1;"
+        f" L(1 MHz) {l_1mhz:.1f} dBc/Hz, 1/f^3 corner {corner_hz / 1e3:.1f} kHz")
+    return l_1mhz, corner_hz, {"gamma_rms_rad_per_c": rms, "gamma_dc_rad_per_c": mean}
+
+
+# spot check: the ring fed through the real dacs at chosen codes, against the composition
+
+SPOT_STOP = 18e-9
+SPOT_FROM = 10e-9
+
+
+def spot_deck(band, units, vring_guess):
+    on = ["hi"] * units + ["lo"] * (127 - units)
+    bits = " ".join("hi" if (band >> b) & 1 else "lo" for b in range(6))
+    return f"""vhi hi 0 {{vdd}}
+vlo lo 0 0
+ven en_src 0 pwl(0 0 0.2n 0 0.3n {{vdd}})
+xen en_src dco_en vdd 0 bench_buf
+xbias vdd pb pcas nb bias_ok vdd 0 bias_gen
+cbias_ok bias_ok 0 2f
+xband {bits} pb pcas vring vdd 0 dac_band
+* the integral dac's supply comes through its own net (see the dac deck)
+vdd_int vdd vdd_int 0
+xint {" ".join(on)} lo pb pcas vring vdd_int 0 dac_int
+{core_lines("spot").replace("vring_spot", "vring")}.ic v(vring)={vring_guess:.4f}
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1p {SPOT_STOP:.4e} 0 {RING_TMAX}
+wrdata spot.dat v(php_spot) v(phn_spot) v(vring)
+quit
+.endc
+"""
+
+
+def read_spot(path):
+    data = read_wrdata(path, ["v(php_spot)", "v(phn_spot)", "v(vring)"])
+    data = {key.replace("v(", "").replace(")", ""): value for key, value in data.items()}
+    return frequency_of(data, "spot", SPOT_FROM), float(np.mean(data["vring"][data["time"] > SPOT_FROM]))
+
+
+# the feed's noise: bias and both dacs at the lock codes into vring held at its 800 MHz value
+
+FEED_FREQS = (1e3, 1e4, 1e5, 1e6, 1e7)
+
+
+def feed_noise_deck(band, units, vring, vdd):
+    on = ["hi"] * units + ["lo"] * (127 - units)
+    bits = " ".join("hi" if (band >> b) & 1 else "lo" for b in range(6))
+    return f"""vhi hi 0 {vdd}
+vlo lo 0 0
+ven en 0 {vdd}
+xbias en pb pcas nb bias_ok vdd 0 bias_gen
+cbias_ok bias_ok 0 2f
+xband {bits} pb pcas vring vdd 0 dac_band
+vdd_int vdd vdd_int 0
+xint {" ".join(on)} lo pb pcas vring vdd_int 0 dac_int
+* vring held through a noiseless 0.1 ohm, whose voltage is the feed's noise current
+vring vr_src 0 {vring:.5f}
+rhold vring vr_src 0.1 noisy=0
+vdummy din 0 0 ac 1
+rdummy din 0 1k
+.control
+noise v(vring, vr_src) vdummy dec 1 {FEED_FREQS[0]:.0e} {FEED_FREQS[-1]:.0e}
+setplot noise1
+wrdata feed_noise.dat onoise_spectrum
+quit
+.endc
+"""
+
+
+def read_feed_noise(path):
+    """White density W (A^2/Hz) and flicker K (density K / f) of the feed's current, by least squares."""
+    data = read_wrdata(path, ["onoise_spectrum"])
+    freq = data[list(data)[0]]
+    density = (data["onoise_spectrum"] / 0.1) ** 2
+    if freq.size < 4 or np.any(density <= 0):
+        raise CharacteriseError(f"{path}: {freq.size} feed noise points")
+    design = np.column_stack([np.ones(freq.size), 1 / freq]) / density[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones(freq.size), rcond=None)
+    if not white > 0:
+        raise CharacteriseError(f"feed noise: white part {white:.3e} A^2/Hz")
+    return float(white), float(max(flicker, 0.0))
+
+
+# the whole parameter set
+
+def characterise(corner, kps=(3, 7)):
+    """Every block measurement at the corner, composed into a Params; prints each figure."""
+    figures = {}
+
+    ring_job = corner.start("ring", ring_deck([c * 1e-6 for c in RING_CURRENTS_UA]), ["ring.dat"])
+    det_job = corner.start("detector", detector_deck(DETECTOR_SKEWS)[0], ["det.dat"])
+    offset, width = detector_from(corner, det_job)
+    div_job = corner.start("divider", divider_deck(), ["div.dat"])
+    fb_delay, extra, slope = divider_from(corner, div_job)
+    noise_s = detector_noise(corner, slope)
+    rows = read_ring(corner.finish(ring_job), [c * 1e-6 for c in RING_CURRENTS_UA])
+
+    current = current_for(rows, F_TARGET)
+    vring = float(np.interp(current, [r[0] for r in rows], [r[2] for r in rows]))
+    dac_job = corner.start("dac", dac_deck(vring, corner.vdd), [])
+    dtp_job = corner.start("dtp", dtp_deck(list(kps), current, width), ["dtp.dat"])
+    corner.finish(dac_job)
+    base, band_step, unit = read_dac(dac_job.log.read_text(errors="replace"))
+    ring_i = [r[0] for r in rows]
+    ring_f = [float(r[1]) for r in rows]
+
+    def compose(band, units):
+        return float(np.interp(base + band * band_step + units * unit, ring_i, ring_f))
+
+    band = int(np.argmin([abs(compose(b, 64) - F_TARGET) for b in range(BANDS)]))
+    spot_current = base + band * band_step + 64 * unit
+    spot_job = corner.start("spot", spot_deck(band, 64, float(np.interp(spot_current, ring_i, [r[2] for r in rows]))),
+                            ["spot.dat"])
+    steps = read_dtp(corner.finish(dtp_job)[0], list(kps), width)
+    f_dtp = steps.pop("frequency")
+    pn_body, times = kick_deck(current, vring, 1.0 / f_dtp)
+    kick_job = corner.start("kicks", pn_body, ["kick.dat"])
+    f_spot, vring_spot = read_spot(corner.finish(spot_job)[0])
+    feed_job = corner.start("feed_noise", feed_noise_deck(band, 64, vring, corner.vdd), ["feed_noise.dat"],
+                            klu=False)
+    feed_white, feed_flicker = read_feed_noise(corner.finish(feed_job)[0])
+    l_1mhz, flicker, isf = phase_noise_from(corner, kick_job, times, 1.0 / f_dtp)
+
+    spot_error = 100 * (compose(band, 64) - f_spot) / f_spot
+    log(f"dac at vring {vring:.4f} V: base {base * 1e6:.2f} uA, band step {band_step * 1e6:.3f} uA,"
+        f" unit {unit * 1e6:.4f} uA; band {band} for 800 MHz at mid-code")
+    log(f"spot check band {band}, 64 units: {f_spot / 1e6:.2f} MHz through the dacs (vring {vring_spot:.4f} V),"
+        f" composed {compose(band, 64) / 1e6:.2f} MHz, error {spot_error:+.2f} %")
+
+    # dt_p is linear in kp + 1 by construction (1 + kp units); the fit fills the steps not run
+    kp_axis = np.array(sorted(steps), dtype=float)
+    ups = np.polyfit(kp_axis, [steps[k][0] for k in sorted(steps)], 1)
+    dns = np.polyfit(kp_axis, [steps[k][1] for k in sorted(steps)], 1)
+    dtp_up = [float(steps[k][0]) if k in steps else float(np.polyval(ups, k)) for k in range(8)]
+    dtp_dn = [float(steps[k][1]) if k in steps else float(np.polyval(dns, k)) for k in range(8)]
+
+    # the ring's noise was found a few MHz off 800 MHz: at one offset L scales as f0 squared
+    l_800 = l_1mhz + 20 * math.log10(F_TARGET / f_dtp)
+    # the feed's current noise moves the frequency by df/dI: L = (df/dI)^2 S_I / (2 f^2)
+    gain = float(np.interp(F_TARGET, 0.5 * (np.array(ring_f[1:]) + ring_f[:-1]),
+                           np.diff(ring_f) / np.diff(ring_i)))
+    feed_l = 10 * math.log10(gain ** 2 * feed_white / 2 / 1e12)
+    feed_corner = feed_flicker / feed_white
+    log(f"feed noise at band {band}, 64 units: {math.sqrt(feed_white) * 1e12:.2f} pA/rtHz white,"
+        f" 1/f corner {feed_corner / 1e3:.1f} kHz; at {gain * 1e-12:.3f} MHz/uA: L(1 MHz) {feed_l:.1f} dBc/Hz")
+    params = Params(corner=corner.corner, i_base_a=base, i_band_a=band_step, i_unit_a=unit,
+                    ring_i_a=ring_i, ring_f_hz=ring_f, dtp_up_s=dtp_up, dtp_dn_s=dtp_dn,
+                    offset_s=offset, detector_noise_s=noise_s, fb_delay_s=fb_delay, clk_div_extra_ck=extra,
+                    l_1mhz_dbc=l_800, flicker_corner_hz=flicker, dac_l_1mhz_dbc=feed_l,
+                    dac_flicker_corner_hz=feed_corner)
+    check(params, "characterisation")
+    figures.update({
+        "f_spot_mhz": f_spot / 1e6, "spot_error_pct": spot_error, "band_800": band,
+        "unit_khz": (compose(band, 65) - compose(band, 64)) / 1e3,
+        "dtp_up_kp3_ps": dtp_up[3] * 1e12, "dtp_dn_kp3_ps": dtp_dn[3] * 1e12,
+        "dtp_up_kp7_ps": dtp_up[7] * 1e12, "dtp_dn_kp7_ps": dtp_dn[7] * 1e12,
+        "detector_offset_ps": offset * 1e12, "detector_noise_ps": noise_s * 1e12, "pulse_ns": width * 1e9,
+        "fb_delay_ps": fb_delay * 1e12, "clk_div_extra_ck": extra,
+        "l_1mhz_dbc": l_800, "flicker_corner_khz": flicker / 1e3,
+        "feed_l_1mhz_dbc": feed_l, "feed_flicker_corner_khz": feed_corner / 1e3,
+        "dco_l_1mhz_dbc": params.dco_noise()[0], "dco_flicker_corner_khz": params.dco_noise()[1] / 1e3,
+        "isf_rms_rad_per_fc": isf["gamma_rms_rad_per_c"] * 1e-15, "isf_dc_rad_per_fc": isf["gamma_dc_rad_per_c"] * 1e-15,
+    })
+    return params, figures
+
+
+def detector_from(corner, job):
+    body, vectors = detector_deck(DETECTOR_SKEWS)
+    return offset_from(*read_detector(corner.finish(job)[0], corner.vdd, DETECTOR_SKEWS, vectors))

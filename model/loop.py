@@ -1,0 +1,243 @@
+"""The sampled loop: one step a reference cycle, the modulator at fdco/4 inside it.
+
+Time error x is the DCO's edge time minus its ideal edge time, in seconds, so a
+late DCO has x > 0. The detector compares fb (a DCO edge) with the reference:
+skew = x - r, and decides up (DCO late) when skew - offset + noise > 0. An up
+pulse advances the DCO by dt_p, so x falls. The integral word counts up on an
+up decision two clk_div edges later, the modulator picks the new word up three
+ck_sd edges after that, and more units make the DCO faster.
+
+Every member of an ensemble runs the same equations side by side, with its
+own parameters and noise, so sweeps cost one run.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .params import BANDS, F_REF, UNITS
+
+T_REF = 1.0 / F_REF
+WORD_BITS = 15
+FRACTION_BITS = 8
+WORD_FULL = (1 << WORD_BITS) - 1
+SD_DIVIDE = 4
+
+# tracking settings: kp 1 (about 0.8 ps) is the largest step whose loop gain stays within 0.35
+# at every corner (analysis.kp_sweep); ki 0 is one LSB (1/256 unit) a cycle
+KP_DEFAULT = 1
+KI_TRACK = 0
+
+
+class LoopError(ValueError):
+    pass
+
+
+@dataclass
+class Noise:
+    """Seeded noise sequences for an ensemble, in seconds.
+
+    dco: the DCO's time error added over each ck_sd period, shape (members, sd_periods);
+    detector: added to the skew at each decision, shape (members, cycles);
+    reference: the reference edges' time error, shape (members, cycles).
+    """
+    dco: np.ndarray
+    detector: np.ndarray
+    reference: np.ndarray
+
+
+@dataclass
+class Record:
+    skew: np.ndarray               # fb minus ref at each reference edge, (members, cycles)
+    decision: np.ndarray           # 1 up (DCO late), 0 down
+    word: np.ndarray               # integral word at each reference edge, LSBs of 1/256 unit
+    x_sd: np.ndarray               # DCO time error at each ck_sd edge, (members, sd_edges)
+    t_sd: np.ndarray               # ideal time of each ck_sd edge, (sd_edges,)
+    rail: np.ndarray               # any clamp of the integral word, per member
+    detector_input: np.ndarray = field(default=None)   # skew - offset + noise
+
+
+def lock_codes(params, n_div, band=None):
+    """Band whose mid-code frequency lies nearest the target, and the word (LSBs) that reaches it.
+
+    The modulator mixes whole units, so the word is found on the mean period of its
+    two neighbouring whole units, not on the frequency at a fractional unit.
+    """
+    target = n_div * F_REF
+    if band is None:
+        mids = [params.frequency(b, UNITS / 2) for b in range(BANDS)]
+        if not all(math.isfinite(f) for f in mids):
+            raise LoopError(f"{params.source}: the ring table does not span every band's mid-code")
+        band = int(np.argmin([abs(f - target) for f in mids]))
+    periods = period_table(params, band)
+    ideal = 1.0 / target
+    below = np.nonzero(periods[:-2] >= ideal)[0]
+    if below.size == 0 or periods[UNITS - 1] > ideal:
+        raise LoopError(f"{target / 1e6:.0f} MHz is outside band {band}'s integral span")
+    unit = int(below[-1])
+    share = (periods[unit] - ideal) / (periods[unit] - periods[unit + 1])
+    return band, (unit + share) * (1 << FRACTION_BITS)
+
+
+def dtp_scale(params, n_div):
+    """dt_p at n_div x 50 MHz against its 800 MHz value.
+
+    A pulse's charge Q moves the frequency by (df/dI) Q / tau for about tau, so the
+    edges move by (df/dI) Q / f: the step scales with the ring's gain over its frequency.
+    """
+    def gain_over_f(freq):
+        currents, freqs = np.asarray(params.ring_i_a), np.asarray(params.ring_f_hz)
+        slopes = np.diff(freqs) / np.diff(currents)
+        middles = 0.5 * (freqs[1:] + freqs[:-1])
+        return float(np.interp(freq, middles, slopes)) / freq
+
+    return gain_over_f(n_div * F_REF) / gain_over_f(800e6)
+
+
+def period_table(params, band, freq_offset_hz=0.0):
+    """DCO period at each number of units on, 0 to 128."""
+    freqs = np.array([params.frequency(band, u) for u in range(UNITS + 1)]) + freq_offset_hz
+    if not (np.isfinite(freqs).all() and (freqs > 0).all()):
+        raise LoopError(f"band {band} is outside the ring table")
+    return 1.0 / freqs
+
+
+def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=None, tables_end=None,
+        ramp_schedule=None, freeze_from=None, keep_sd=True):
+    """Run an ensemble of loops for a number of reference cycles from lock-like reset state.
+
+    tables: DCO periods per units on, (members, 129); tables_end, if given, is reached by
+    a linear ramp over the run, or by ramp_schedule's weight (0 to 1) at each cycle (drift). dtp_up, dtp_dn, offset, word0, x0: per member or scalar.
+    The integrator, synchroniser and modulator start as the logic leaves them after a
+    preset: word0 loaded and already captured.
+    """
+    tables = np.atleast_2d(np.asarray(tables, dtype=float))
+    members = tables.shape[0]
+    if tables.shape[1] != UNITS + 1:
+        raise LoopError("a period table needs 129 entries")
+    if not 8 <= n_div <= 16:
+        raise LoopError(f"divide ratio {n_div} is outside 8 to 16")
+
+    def each(value):
+        return np.broadcast_to(np.asarray(value, dtype=float), (members,)).copy()
+
+    dtp_up, dtp_dn, offset, x = each(dtp_up), each(dtp_dn), each(offset), each(x0)
+    ideal = T_REF / n_div
+    rows = np.arange(members)
+    step = 1 << ki
+
+    # integrator: acc, two-flop synchroniser, hand-off copy with its hold
+    acc = np.rint(each(word0)).astype(np.int64)
+    if np.any((acc < 0) | (acc > WORD_FULL)):
+        raise LoopError("start word outside 0 to 127 + 255/256")
+    word = acc.copy()
+    toggle = np.zeros(members, dtype=bool)
+    hold = np.zeros(members, dtype=bool)
+    sync0 = np.zeros(members, dtype=bool)
+    sync1 = np.zeros(members, dtype=bool)
+    rail = np.zeros(members, dtype=bool)
+
+    # modulator: toggle synchroniser, captured integer and fraction, first-order phase
+    tsync = np.zeros((3, members), dtype=bool)
+    tcode = word >> FRACTION_BITS
+    fraction = word & 0xff
+    sd_phase = np.zeros(members, dtype=np.int64)
+    sd = np.zeros(members, dtype=np.int64)
+
+    total_sd = (cycles * n_div) // SD_DIVIDE + 1
+    if noise is not None:
+        for name, shape in (("dco", (members, total_sd)), ("detector", (members, cycles)),
+                            ("reference", (members, cycles))):
+            got = getattr(noise, name).shape
+            if got[0] != members or got[1] < shape[1]:
+                raise LoopError(f"{name} noise is {got}, the run needs {shape}")
+
+    skew_out = np.empty((members, cycles))
+    dec_out = np.empty((members, cycles), dtype=np.int8)
+    word_out = np.empty((members, cycles), dtype=np.int64)
+    seen_out = np.empty((members, cycles))
+    x_sd = np.empty((members, total_sd)) if keep_sd else None
+    t_sd = np.arange(total_sd) * SD_DIVIDE * ideal
+    sd_count = 0
+    clkdiv_at = n_div // 2
+    table = tables
+    ramp = None if tables_end is None else np.asarray(tables_end, dtype=float) - tables
+    if ramp is not None and ramp_schedule is None:
+        ramp_schedule = np.linspace(0.0, 1.0, cycles)
+
+    for k in range(cycles):
+        if ramp is not None:
+            table = tables + ramp * ramp_schedule[k]
+        period = table[rows, tcode + sd] - ideal
+
+        # reference edge k: detector decision and proportional pulse
+        r = noise.reference[:, k] if noise is not None else 0.0
+        skew = x - r
+        seen = skew - offset + (noise.detector[:, k] if noise is not None else 0.0)
+        up = seen > 0
+        skew_out[:, k], dec_out[:, k], word_out[:, k], seen_out[:, k] = skew, up, acc, seen
+        if freeze_from is None or k < freeze_from:
+            x = x - np.where(up, dtp_up, -dtp_dn)
+
+        # the cycle's events by DCO edge: ck_sd every fourth, clk_div at floor(N/2)
+        start = k * n_div
+        first_sd = -(-start // SD_DIVIDE) * SD_DIVIDE
+        events = [(c - start, "sd") for c in range(first_sd, start + n_div, SD_DIVIDE)]
+        events.append((clkdiv_at, "div"))
+        events.sort(key=lambda e: (e[0], e[1] == "div"))
+        position = 0
+        for at, kind in events:
+            x = x + (at - position) * period
+            position = at
+            if kind == "sd":
+                if keep_sd:
+                    x_sd[:, sd_count] = x
+                if noise is not None:
+                    x = x + noise.dco[:, sd_count]
+                sd_count += 1
+                capture = tsync[2] ^ tsync[1]
+                total = sd_phase + fraction
+                sd, sd_phase = total >> FRACTION_BITS, total & 0xff
+                tcode = np.where(capture, word >> FRACTION_BITS, tcode)
+                fraction = np.where(capture, word & 0xff, fraction)
+                tsync = np.stack([toggle, tsync[0], tsync[1]])
+                period = table[rows, tcode + sd] - ideal
+            elif freeze_from is None or k < freeze_from:
+                going_up = sync1
+                after = np.where(going_up, acc + step, acc - step)
+                rail = rail | (after > WORD_FULL) | (after < 0)
+                acc_next = np.clip(after, 0, WORD_FULL)
+                publish = ~hold & (acc_next != word)
+                word = np.where(publish, acc_next, word)
+                toggle = toggle ^ publish
+                hold = publish
+                acc = acc_next
+                sync1, sync0 = sync0, up
+        x = x + (n_div - position) * period
+
+    return Record(skew=skew_out, decision=dec_out, word=word_out,
+                  x_sd=x_sd[:, :sd_count] if keep_sd else None, t_sd=t_sd[:sd_count], rail=rail,
+                  detector_input=seen_out)
+
+
+def phase_step(params, n_div, kp, skew0_s, cycles, freq_offset_hz=0.0, ki=KI_TRACK, word=None, band=None,
+               offset_s=None):
+    """Noiseless skew (fb minus ref, seconds) at each reference edge after a phase step of skew0_s.
+
+    The DCO starts at params.frequency(band, word) + freq_offset_hz; band and word default
+    to the codes that give n_div x 50 MHz (lock_codes), word in LSBs of 1/256 unit. The
+    detector's offset defaults to the parameter set's; dt_p is the set's 800 MHz step,
+    scaled to n_div by dtp_scale (1 at N = 16).
+    """
+    if not 0 <= kp <= 7:
+        raise LoopError(f"kp {kp} is outside 0 to 7")
+    default_band, locked = lock_codes(params, n_div, band)
+    band = default_band if band is None else band
+    word = locked if word is None else word
+    tables = period_table(params, band, freq_offset_hz)[None, :]
+    offset = params.offset_s if offset_s is None else offset_s
+    scale = dtp_scale(params, n_div)
+    record = run(tables, n_div, scale * params.dtp(kp, True), scale * params.dtp(kp, False), offset, ki, word, cycles,
+                 x0=skew0_s, keep_sd=False)
+    return record.skew[0]

@@ -1,0 +1,285 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from model import analysis, characterise, loop, noise, params, spectrum
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+TT = os.path.join(CASES, "params_tt_027C_1v80.toml")
+BOUNDS = os.path.join(CASES, "model_mismatch_bounds.toml")
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return params.load(TT)
+
+
+# jitter integration
+
+def test_jitter_of_a_one_over_f_squared_profile():
+    freqs = np.linspace(0, 50e6, 500001)
+    density = np.zeros_like(freqs)
+    density[1:] = 1e-24 / freqs[1:] ** 2 * 1e6
+    # integral of a / f^2 from f1 to f2 is a (1 / f1 - 1 / f2)
+    expected = math.sqrt(1e-18 * (1 / 10e3 - 1 / 25e6))
+    assert spectrum.integrated_jitter(freqs, density, 10e3, 25e6) == pytest.approx(expected, rel=0.01)
+
+
+def test_jitter_of_white_time_noise_from_the_psd():
+    rng = np.random.default_rng(3)
+    fs = 200e6
+    x = 2e-12 * rng.standard_normal(1 << 18)
+    freqs, density = spectrum.time_psd(x, fs, 1 << 12)
+    # white noise of 2 ps rms spreads evenly to fs / 2: the band 10 kHz to 25 MHz holds a quarter
+    assert spectrum.integrated_jitter(freqs, density, 10e3, 25e6) == pytest.approx(1e-12, rel=0.05)
+
+
+def test_jitter_band_outside_the_spectrum_fails():
+    freqs = np.linspace(0, 1e6, 101)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.integrated_jitter(freqs, np.ones(101), 10e3, 25e6)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.time_psd(np.array([1.0, np.nan] * 100), 1e6, 64)
+
+
+# bandwidth
+
+def test_bandwidth_of_a_first_order_transfer():
+    freqs = np.geomspace(0.1e6, 30e6, 25)
+    for corner in (2e6, 4e6):
+        magnitude = 1 / np.sqrt(1 + (freqs / corner) ** 2)
+        assert spectrum.bandwidth_3db(freqs, magnitude) == pytest.approx(corner, rel=0.02)
+
+
+def test_bandwidth_takes_the_last_crossing_past_peaking():
+    freqs = np.array([0.1e6, 1e6, 2e6, 3e6, 5e6, 8e6])
+    magnitude = np.array([1.0, 1.4, 0.9, 0.75, 0.5, 0.3])
+    assert 3e6 < spectrum.bandwidth_3db(freqs, magnitude) < 5e6
+
+
+def test_bandwidth_never_crossing_fails():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.bandwidth_3db(np.array([1e6, 2e6]), np.array([1.0, 0.9]))
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.bandwidth_3db(np.array([1e6, 2e6]), np.array([0.5, 0.4]))
+
+
+def test_tone_transfer_gain_and_phase():
+    k = np.arange(4096)
+    source = np.sin(2 * math.pi * 64 * k / 4096)
+    out = 0.5 * np.sin(2 * math.pi * 64 * k / 4096 - 0.3)
+    h = spectrum.tone_transfer(source, out, [64])
+    assert abs(h[0]) == pytest.approx(0.5, rel=1e-6)
+    assert np.angle(h[0]) == pytest.approx(-0.3, abs=1e-6)
+
+
+# spurs
+
+def test_tone_dbc_known_sidebands_in_both_orders():
+    fs, f0 = 200e6, 800e6
+    t = np.arange(1600) / fs
+    for a25, a50 in ((1e-12, 0.25e-12), (0.25e-12, 1e-12)):
+        x = a25 * np.sin(2 * math.pi * 25e6 * t) + a50 * np.sin(2 * math.pi * 50e6 * t + 1)
+        for amplitude, offset in ((a25, 25e6), (a50, 50e6)):
+            expected = 20 * math.log10(math.pi * f0 * amplitude)
+            assert spectrum.tone_dbc(x, fs, f0, offset) == pytest.approx(expected, abs=0.05)
+
+
+def test_tone_dbc_record_too_short_fails():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.tone_dbc(np.zeros(32), 200e6, 800e6, 25e6)
+
+
+# parameter sets and bounds
+
+def test_params_load_and_frequency(tt):
+    assert tt.corner == "tt_027C_1v80"
+    assert 700e6 < tt.frequency(35, 64) < 900e6
+    assert tt.frequency(35, 65) > tt.frequency(35, 64)
+
+
+def test_params_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(params.ParamsError):
+        params.load(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("corner = \"tt\"\n[dco\ni_base_a = 1\n")
+    with pytest.raises(params.ParamsError):
+        params.load(garbled)
+    short = tmp_path / "short.toml"
+    short.write_text(open(TT).read().replace("dtp_up_s", "dtp_upward_s"))
+    with pytest.raises(params.ParamsError):
+        params.load(short)
+
+
+def test_bounds_read_and_missing_fail(tmp_path):
+    bounds = analysis.read_bounds(BOUNDS)
+    assert bounds.offset_3sigma_s == pytest.approx(2e-12)
+    assert (bounds.asymmetry_min, bounds.asymmetry_max) == pytest.approx((-0.05, 0.05))
+    lacking = tmp_path / "lacking.toml"
+    lacking.write_text('[[spec]]\nname = "bbpd_offset_3sigma"\nmax = 2\n')
+    with pytest.raises(analysis.AnalysisError):
+        analysis.read_bounds(lacking)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.read_bounds(tmp_path / "none.toml")
+
+
+def test_mismatch_cases_cover_both_signs(tt):
+    bounds = analysis.Bounds(2e-12, -0.05, 0.05)
+    cases = analysis.mismatch_cases(tt, 3, bounds)
+    offsets = sorted({round(c[1] * 1e12, 6) for c in cases[1:]})
+    assert offsets == pytest.approx([tt.offset_s * 1e12 - 2, tt.offset_s * 1e12 + 2])
+    ratios = sorted({round(c[2] / c[3], 4) for c in cases[1:]})
+    assert ratios[0] < 1 < ratios[-1]
+
+
+# the loop's equations
+
+def against_open_loop(skew0):
+    # every unit at the ideal period, so that only the proportional path moves the edges
+    tables = np.full((1, 129), loop.T_REF / 16)
+    closed = loop.run(tables, 16, 3e-12, 2e-12, 0.0, 0, 64 * 256 + 77, 4, x0=skew0, keep_sd=False)
+    still = loop.run(tables, 16, 3e-12, 2e-12, 0.0, 0, 64 * 256 + 77, 4, x0=skew0, freeze_from=0, keep_sd=False)
+    return closed, closed.skew[0] - still.skew[0]
+
+
+def test_late_dco_is_sped_up():
+    # a late DCO (fb after ref) is decided up, and each up pulse pulls fb earlier by dt_p up
+    closed, moved = against_open_loop(30e-12)
+    assert closed.decision[0, :3].all()
+    assert moved[:3] == pytest.approx([0.0, -3e-12, -6e-12], abs=1e-15)
+
+
+def test_early_dco_is_slowed():
+    closed, moved = against_open_loop(-30e-12)
+    assert not closed.decision[0, :3].any()
+    assert moved[:3] == pytest.approx([0.0, 2e-12, 4e-12], abs=1e-15)
+
+
+def test_phase_step_starts_at_its_skew_and_settles(tt):
+    skew = loop.phase_step(tt, 16, 7, 40e-12, 200, offset_s=0.0)
+    assert skew[0] == pytest.approx(40e-12)
+    assert np.max(np.abs(skew[100:])) < 15e-12
+
+
+def test_fast_dco_runs_early_and_the_word_falls(tt):
+    band, word = loop.lock_codes(tt, 16)
+    tables = loop.period_table(tt, band, 2e6)[None, :]
+    record = loop.run(tables, 16, 1e-12, 1e-12, 0.0, 3, word, 40, keep_sd=False)
+    assert record.skew[0, 10] < -100e-12
+    assert record.word[0, -1] < record.word[0, 0]
+    assert not record.decision[0, 5:].any()
+
+
+def test_lock_codes_hold_the_frequency(tt):
+    band, word = loop.lock_codes(tt, 16)
+    tables = loop.period_table(tt, band)[None, :]
+    record = loop.run(tables, 16, 1e-12, 1e-12, 0.0, 0, word, 256, freeze_from=0, keep_sd=False)
+    # with the loop open the modulator alone must hold the mean period: a drift of under 6 ps in 256 cycles
+    assert abs(record.skew[0, -1]) < 6e-12
+
+
+def test_run_rejects_bad_inputs(tt):
+    band, word = loop.lock_codes(tt, 16)
+    with pytest.raises(loop.LoopError):
+        loop.run(np.ones((1, 10)), 16, 1e-12, 1e-12, 0.0, 0, word, 4)
+    with pytest.raises(loop.LoopError):
+        loop.run(loop.period_table(tt, band)[None, :], 17, 1e-12, 1e-12, 0.0, 0, word, 4)
+    with pytest.raises(loop.LoopError):
+        loop.phase_step(tt, 16, 8, 0.0, 4)
+
+
+def test_loop_gain_of_a_known_error():
+    seen = np.tile([3e-12, -3e-12], 50)
+    assert analysis.loop_gain(2e-12, 2e-12, seen) == pytest.approx(math.sqrt(2 / math.pi) * 2 / 3)
+    assert analysis.largest_kp([0.1, 0.3, 0.36, 0.5]) == 1
+    assert analysis.largest_kp([0.5, 0.3, 0.1]) == 2
+
+
+# noise
+
+def test_dco_white_noise_has_its_level():
+    rng = np.random.default_rng(5)
+    increments = noise.dco_increments(-100.0, 1.0, 800e6, 1 << 16, 1, rng)
+    per_cycle = 1e-10 * 1e12 / 800e6 ** 3
+    assert np.var(increments) == pytest.approx(4 * per_cycle, rel=0.05)
+
+
+def test_reference_floor_jitter():
+    # -150 dBc/Hz to 25 MHz at 50 MHz is 0.71 ps rms
+    assert noise.reference_sigma() == pytest.approx(0.712e-12, rel=0.01)
+
+
+# characterisation readings
+
+def test_detector_offset_between_last_down_and_first_up():
+    skews = np.array([-3e-12, -1e-12, -0.25e-12, 0.25e-12, 1e-12, 3e-12])
+    offset, _ = characterise.offset_from(skews, np.array([0, 0, 0, 0, 1, 1], dtype=bool), 1e-9)
+    assert offset == pytest.approx(0.625e-12)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.offset_from(skews, np.array([1, 0, 0, 0, 1, 1], dtype=bool), 1e-9)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.offset_from(skews, np.zeros(6, dtype=bool), 1e-9)
+
+
+def test_echo_parsing_fails_on_missing_or_garbled():
+    text = "inoise_total = 1.5e-3\nonoise_total = 4e-3\n"
+    assert characterise.parse_echo(text, ("inoise_total",))["inoise_total"] == pytest.approx(1.5e-3)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_echo(text, ("trip_v",))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_echo("trip_v = nan-ish\n", ("trip_v",))
+
+
+def test_crossings_rising_only():
+    t = np.linspace(0, 4, 4001)
+    wave = np.sin(2 * math.pi * t)
+    assert characterise.crossings(t, wave, 0.0) == pytest.approx([1.0, 2.0, 3.0], abs=1e-3)
+
+
+def test_bounds_found_through_an_include(tmp_path):
+    top = tmp_path / "top.toml"
+    top.write_text(f'include = "{BOUNDS}"\nname = "x"\n')
+    assert analysis.read_bounds(top).offset_3sigma_s == pytest.approx(2e-12)
+
+
+def test_dtp_scale_of_a_linear_ring(tt):
+    linear = params.Params(**{**tt.__dict__, "ring_i_a": [0.0, 1e-3, 2e-3], "ring_f_hz": [1.0, 1e9, 2e9]})
+    # a constant gain leaves the step inversely proportional to the frequency
+    assert loop.dtp_scale(linear, 16) == pytest.approx(1.0, rel=1e-6)
+    assert loop.dtp_scale(linear, 8) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_dco_noise_adds_the_feed(tt):
+    ring = params.Params(**{**tt.__dict__, "l_1mhz_dbc": -100.0, "flicker_corner_hz": 1e4,
+                            "dac_l_1mhz_dbc": None, "dac_flicker_corner_hz": None})
+    assert ring.dco_noise() == pytest.approx((-100.0, 1e4))
+    both = params.Params(**{**ring.__dict__, "dac_l_1mhz_dbc": -100.0, "dac_flicker_corner_hz": 1e6})
+    level, corner = both.dco_noise()
+    assert level == pytest.approx(-100.0 + 10 * math.log10(2))
+    assert corner == pytest.approx(0.5 * (1e4 + 1e6))
+
+
+def test_params_round_trip_with_the_feed(tt, tmp_path):
+    both = params.Params(**{**tt.__dict__, "dac_l_1mhz_dbc": -80.0, "dac_flicker_corner_hz": 2e5})
+    path = tmp_path / "p.toml"
+    params.dump(both, path, "test set")
+    again = params.load(path)
+    assert (again.dac_l_1mhz_dbc, again.dac_flicker_corner_hz) == pytest.approx((-80.0, 2e5))
+    half = tmp_path / "half.toml"
+    half.write_text(path.read_text().replace("dac_flicker_corner_hz", "dac_flicker_hz"))
+    with pytest.raises(params.ParamsError):
+        params.load(half)
+
+
+def test_feed_noise_fit_white_and_flicker(tmp_path):
+    freqs = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    white, flicker = 4e-22, 4e-16
+    path = tmp_path / "feed.dat"
+    path.write_text("".join(f"{f:.6e} {0.1 * math.sqrt(white + flicker / f):.6e}\n" for f in freqs))
+    got = characterise.read_feed_noise(path)
+    assert got == pytest.approx((white, flicker), rel=1e-3)
+    path.write_text("1e3 x\n")
+    with pytest.raises(Exception):
+        characterise.read_feed_noise(path)
