@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup lock tuning logic-tb phase-noise drift test test-steps unit signoff-all cpu pending clean
+.PHONY: all setup lock tuning logic-tb phase-noise drift crossings test test-steps unit signoff-all cpu pending clean
 
 all: tables rtl-cosim
 
@@ -36,6 +36,14 @@ phase-noise: setup
 # R7, outside CI: calibrated at one temperature end, ramped to the other in lock
 drift: setup all
 	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)
+
+# the specification's crossing corners, once, outside CI: each block's shortest bench
+CROSSING_BENCHES = cosim_tb bias_gen_tb dac_tb div_tb restore_tb out_buf_tb dco_headroom dco_tb bbpd_tb
+CROSSING_CORNERS = ss_n40C_1v71 ff_105C_1v71 ss_105C_1v71_rclow ff_n40C_1v89_rchigh
+crossings: setup all
+	@for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $$c --samples 0 || echo "crossing run $$b at $$c failed"; \
+	done; done
 
 # the command CI calls: everything below, with its total CPU printed and held to the budget
 test:

@@ -8,8 +8,9 @@ period of 1 / f0 gathers
 
     sigma_dt^2 = L(f_off) f_off^2 / f0^3       (L linear, at f_off = 1 MHz, f0 = 800 MHz)
 
-and each stretch dt between events adds a gaussian of variance c dt. The 1/f^3
-part below the flicker corner is left out.
+and each stretch dt between events adds a gaussian of variance c dt. L is the
+ring's and its current feed's together (params.dco_noise); the 1/f^3 part below
+the flicker corner is left out.
 
 A proportional pulse moves the ring's phase by dtp(kp, up) of its own time at the
 later of the two detector edges: forward (earlier edges) when fb was late.
@@ -34,7 +35,7 @@ class PlantError(RuntimeError):
 
 def diffusion(params, f0=F_NOISE, f_offset=F_OFFSET):
     """Timing variance the ring gathers per second of running, s^2/s."""
-    level = 10 ** (params.l_1mhz_dbc / 10)
+    level = 10 ** (params.dco_noise()[0] / 10)
     return level * f_offset ** 2 / f0 ** 2
 
 
