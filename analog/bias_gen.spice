@@ -27,9 +27,10 @@ xm6 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xm7 pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xm6, 10 uA
 xm8 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pb diode of the bias convention
 xm9 pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x xm6, 20 uA: recovers pcas after a band switch
-* pcas = vdd - vsg of a pb-like diode: 1.28 V tt, 1.18 V ss, 1.36 V ff below vdd,
-* which leaves 0.12 to 0.2 V on the dac mirrors and tracks their cascodes' vsg
-xm10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x pb diode at 2x current
+* pcas = vdd - vsg of a diode at twice pb's current density, which tracks the
+* cascodes' vsg and leaves the dac mirrors in saturation: at the pb density
+* (0.12 to 0.2 V of vds) their low output resistance passed pcas noise to vring
+xm10 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pb diode width at 2x current
 
 * parking while en is low: no current, pb pcas high, nb low
 xoff_pref pref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size

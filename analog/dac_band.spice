@@ -9,34 +9,82 @@ xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 xdiode diode_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ two cells, 1.5 uA/um, gm/ID 12 at L 0.5, tables/gmid
 xdiode_cascode gate pcas diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ low-voltage cascode: diode and cells at one vds
 
-* base current, 17 cells: band 0 near 310 MHz at ff, band 63 near 955 MHz at ss
-xbase_mirror base_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17 mult=17 $ cell: 15 uA, 0.12 to 0.2 V vds
-xbase_cascode vring pcas base_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17 mult=17 $ cell cascode: saturated to vdd - 0.3 V
+* gate filter: the cells' gate (9 mS of gm at band 35) would carry the noise of the
+* whole chain from the reference at a gain of 26 to 78; behind 4 Mohm and 13 pF
+* (3 kHz) only the cells' own noise and the filter's reach vring.  The bypass
+* holds the filter shorted until the start-up timer below has run, and the bits
+* steer rather than switch, so nothing kicks gate_f once the bypass is open
+xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=542 $ 4 Mohm; ngspice gives the kit's poly body no noise, and its 4kT/R is 9 pA at vring
+xgate_c vdd gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 mult=12 $ 10 pF, inverted at vsg 1.1 V; with the cells' 3.4 pF
+xgate_byp_p gate_f byp gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: gate falls from vdd to 0.68 V; 0.1 fC of injection is 10 uV on gate_f
+xgate_byp_n gate_f byp_n gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgate_byp_p
 
-* bits: the cascode gate swings between pcas (on) and vdd (off), so no switch
-* eats headroom; an inverter on the pcas rail drives it
-xb0_mirror b0_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ 1 cell
+* cascode filter for the base cells; the bit cascodes swing to pcas and need it stiff
+xpcas_r pcas pcas_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ 2 Mohm; ngspice gives the kit's poly body no noise, 4kT/R is 0.1 pA at vring
+xpcas_c vdd pcas_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 mult=5 $ 2 pF: 40 kHz
+xpcas_byp_n pcas_f byp_n pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: pcas falls from vdd to 0.42 V
+xpcas_byp_p pcas_f byp pcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpcas_byp_n
+
+* start-up timer: alive is high while the feed carries no current, and clears hold;
+* once pb runs, a pb copy of about 0.3 uA lifts hold over its 2.5 pF in about 5 us,
+* long after the filtered nodes have followed through the bypass
+xalive_n alive feed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near vth, below feed's 0.83 V
+xalive_p alive vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA pull-up
+xhold_clear hold alive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xhold_charge hold pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/76 of the pb diode by W/L
+xhold_c vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3 $ 2.5 pF above vth
+xbyp_n1 byp_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xbyp_n2 byp_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xbyp_p byp byp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n
+xbyp_q byp byp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+
+* base current, 17 cells: band 0 near 310 MHz at ff, band 63 near 955 MHz at ss
+xbase_mirror base_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17 mult=17 $ cell: 15 uA, 0.2 to 0.27 V vds
+xbase_cascode vring pcas_f base_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17 mult=17 $ cell cascode: saturated to vdd - 0.35 V
+
+* bits: each cell steers between vring and a dump to vss, so its mirror stays on and
+* its drain stays put; each cascode gate swings between pcas (on) and vdd (off),
+* driven by an inverter on the pcas rail, the dump's from the vring cascode's
+xb0_mirror b0_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ 1 cell
 xb0_cascode vring b0_gate b0_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ 1 cell
+xb0_dump vss b0_dgate b0_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ as the cascode, so the drain sits at one voltage either way
 xb0_off b0_gate b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
 xb0_on b0_gate b0 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
-xb1_mirror b1_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ 2 cells
+xb0_doff b0_dgate b0_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xb0_don b0_dgate b0_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb1_mirror b1_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ 2 cells
 xb1_cascode vring b1_gate b1_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ 2 cells
+xb1_dump vss b1_dgate b1_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ as the cascode, so the drain sits at one voltage either way
 xb1_off b1_gate b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
 xb1_on b1_gate b1 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
-xb2_mirror b2_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ 4 cells
+xb1_doff b1_dgate b1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xb1_don b1_dgate b1_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb2_mirror b2_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ 4 cells
 xb2_cascode vring b2_gate b2_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ 4 cells
+xb2_dump vss b2_dgate b2_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ as the cascode, so the drain sits at one voltage either way
 xb2_off b2_gate b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
 xb2_on b2_gate b2 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
-xb3_mirror b3_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 cells
+xb2_doff b2_dgate b2_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xb2_don b2_dgate b2_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb3_mirror b3_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 cells
 xb3_cascode vring b3_gate b3_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 cells
+xb3_dump vss b3_dgate b3_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ as the cascode, so the drain sits at one voltage either way
 xb3_off b3_gate b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
 xb3_on b3_gate b3 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
-xb4_mirror b4_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ 16 cells
+xb3_doff b3_dgate b3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xb3_don b3_dgate b3_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb4_mirror b4_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ 16 cells
 xb4_cascode vring b4_gate b4_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ 16 cells
+xb4_dump vss b4_dgate b4_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ as the cascode, so the drain sits at one voltage either way
 xb4_off b4_gate b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
 xb4_on b4_gate b4 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
-xb5_mirror b5_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32 mult=32 $ 32 cells
+xb4_doff b4_dgate b4_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xb4_don b4_dgate b4_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb5_mirror b5_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32 mult=32 $ 32 cells
 xb5_cascode vring b5_gate b5_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32 mult=32 $ 32 cells
+xb5_dump vss b5_dgate b5_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32 mult=32 $ as the cascode, so the drain sits at one voltage either way
 xb5_off b5_gate b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
 xb5_on b5_gate b5 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb5_doff b5_dgate b5_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xb5_don b5_dgate b5_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
 .ends dac_band

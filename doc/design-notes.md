@@ -42,6 +42,37 @@ is named, and come from the bench named beside them.
   voltage than their diode and feed. The feed width went from 6 to 6.45 um; the ratio is 16.0 at every corner
   (dac_tb).
 
+- The DCO's current feed carried 553 pA/rtHz into vring at 1 MHz at tt (.noise of bias_gen and both DACs at the lock
+  codes into vring held at its 800 MHz value), -76 dBc/Hz at 800 MHz, and the model's loop could not hold lock.
+  Every node from the reference to the cells' gate reached vring at a current gain of 26 to 78: the flicker of the
+  nb diode, the pb sink and the band feed's NMOS pair dominated, and pcas reached vring because its diode left the
+  DAC mirrors at 0.12 to 0.2 V of vds, where their output resistance is low. Six attempts are recorded, each at tt
+  with the noise at 1 MHz: an RC filter on the band cells' gate alone, 99 pA/rtHz; with a filtered pcas for the
+  cascodes that never switch, 68; with the nb chain at 16 times its area and 10 pF on nb and pcas, 42; with xm10 at
+  twice the current density, which saturates the mirrors, 20.6; the whole circuit with the start-up timers and
+  steered bits and the large nb chain, 22.1 (model jitter 8.9 ps at tt and 6.5 ps at ss, but at ff the model's dt_p
+  step no longer settled as one pole); and the kept design with the nb chain back at its first size, 28.3. The kept
+  design has a 4 Mohm xhigh_po and 10 pF MOS filter on the band cells' gate, 2 Mohm and 4.2 pF on the integral
+  units' gate, a 2 Mohm and 2 pF filtered pcas for the cascodes that never switch, and xm10 at twice pb's current
+  density. The feed's white part is -100.9 / -101.4 / -100.5 dBc/Hz at 1 MHz (tt / ss / ff) and the loop holds lock,
+  but its 1/f corner is 1.7 to 3.2 MHz, from the flicker of xm6 and xm9 reaching vring through pcas and the bit
+  cascodes, which run on the unfiltered pcas because they switch during calibration. The model's jitter is 23.7 /
+  13.9 / 22.2 ps against 12, so the jitter row stays on signoff/pending with that figure. The next step is the nb
+  chain's area without slowing dt_p at ff, or a filtered pcas for the bit cascodes with its own bypass.
+- Filters of microseconds would have made bias_ok wait for them. Each DAC has a timer (a pb copy into 2.5 pF,
+  cleared while its feed diode carries no current) that holds transmission gates across its filters for about 5 us
+  after bias_ok, so bias_ok keeps its meaning. On re-enable the current overshoots to 1590 uA 0.2 us after bias_ok
+  and settles within 0.6 us of it, where it settled 0.32 us after bias_ok before.
+- With the filter open, switching a band bit moved its mirror's channel charge onto the filtered gate, about 100 fC
+  or 9 % of the band current, decaying over 50 us. The bits now steer between vring and a dump cascode to vss, so
+  the mirrors never turn off, for about 0.42 mA more at band 35 at tt.
+- A PMOS in triode (W 0.42, L 20) as the filter resistor sat in subthreshold at 0.7 V, and the PMOS capacitor's gate
+  leakage pulled the filtered gate 0.1 V off, so the DAC gave 267 uA for 855 uA. The resistor is an xhigh_po. ngspice
+  gives that resistor's body no noise, so its 4kT/R (9 pA/rtHz at vring) is counted by hand.
+- The first timer used a copy of the cells' gate into 0.4 pF and opened 0.2 us after bias_ok, before the filtered
+  node had followed, and a PMOS-only bypass at 0.68 V was too weak. The timer is a pb copy into 2.5 pF and the
+  bypasses are transmission gates.
+
 ## DCO core
 
 - The first ring (NMOS 2 um, PMOS 8 um) drew only 0.25 mA at 800 MHz, too little for phase noise. The pfet's
@@ -58,6 +89,14 @@ is named, and come from the bench named beside them.
 - +Ip and -Ip differed by 12.5 % at ss, because sources mirrored from pb and sinks from nb with different length
   ratios drift apart with process and temperature. The sinks now mirror 1:1 from a copy of a source unit; the match
   is under 1 % at every corner (dco_tb).
+
+- Lone up and dn pulses differ by about 0.1 fC at every kp (prop_mismatch): +21.8 % at kp 0 at tt, and -17 % to
+  +77 % over 20 mismatch samples. The minimum unit switches set the su and sd nodes at sub-uA current, so their
+  threshold mismatch times a few fF is comparable to the 0.48 fC of a kp 0 pulse. It needs switches of more area
+  without more junction, or a larger unit charge. Not mended yet; the rows stay on signoff/pending.
+- dco_tb's prop_match (kp 7, -0.7 % at tt) and prop_mismatch (+3.3 %) disagree, because dco_tb places the dn pulse
+  12.5 ns after the up pulse and shares one bias between its cores. A shared bias let the cores kick each other and
+  swung kp 0 from -8 % to +28 %, so prop_mismatch gives each core its own.
 
 ## Level restorer and output buffer
 
@@ -81,6 +120,13 @@ is named, and come from the bench named beside them.
 - Kit dfrtp_1 flops put the detector's offset at 26 ps in one mismatch sample, their clock-to-Q delays being
   22.5 ps apart. The detector now uses its own six-NAND edge flop with D tied high and a two-gate clock-to-Q path;
   the flop-to-flop difference is about 1 ps sigma over 8 samples.
+- Over 20 fixed-seed mismatch samples (bbpd_mismatch) the offset's 3 sigma was 5.8 ps against the plan's 2 ps, and
+  the 1 um arbiter carried about half of the variance. Three attempts are recorded. Weakening the second node's
+  keepers (L 0.5 and 1 um) made it worse, 6.3 ps, and was reverted. A 2 um arbiter with a 6 um q PMOS gave 3.6 ps, and
+  a 4 um arbiter with an 8 um q PMOS 3.2 ps. The larger arbiter then made up and dn 2.03 ns wide at ss, so the
+  pulse inverters went to 2 um (1.96 ns). The kept block gives 3.39 ps (mean -0.18, sigma 1.07 ps); the flops'
+  clock-to-q mismatch, about 0.9 ps sigma, now dominates, and the next step is the flop's clock-path devices at
+  three to four times their area or an offset trim. The row stays on signoff/pending with that figure.
 - The first own flop made up and dn 1.8 ns wide, because a minimum clear PMOS took 500 ps to lift its node. The
   clear PMOS went to 1.5 um and the delay chain to L 0.68 um, for 1.41 ns at tt.
 
@@ -147,3 +193,122 @@ transistors (the ten-cycle run). The failures met on the way:
 - The transistor run's detector made the same decision for all ten cycles at tt, so dec never changed and the
   decision timing had nothing to measure. The timing is now taken from each cycle's decision instant, the start of
   its up or dn pulse, which is also when dec changes if it does.
+
+## Range, duty and gate benches
+
+- The range bench's .dc sweeps took 67 s at ss and 49 s at ff against 4 s at tt: at ss and ff bias_gen's operating
+  point needs gmin stepping at every .dc point, even where nothing changes between points. The sweep now uses five
+  vring points and ten codes. The cause inside bias_gen is not found.
+- A 40 ns spot transient through the DACs cost 48 s of CPU, 78 % of it in dac_int's 400 devices. `.options
+  bypass=1` halves that with the frequency within 0.01 %, and the spot checks are eight codes of twelve cycles.
+- The ring's first cycles ran 6 % fast for 15 ns, because vring charged while the ring was held and the start drew
+  little current. The ring is now released at 10 ps with vring started 15 mV/mA below its expected value.
+- The ring's frequency read 0.06 % low at 60 trap steps a cycle, 0.13 % at 40 and 0.3 % at 30: the largest step is
+  a sixtieth of the expected period.
+- Duty read 50.12 % 10 ns after the ring started against 49.89 % from 15 ns on, because the restorer's coupling
+  (2.3 ns) and vring settle over about 15 ns, and the two chains give alternate cycles of 49.80 and 49.99 %. Duty
+  runs settle for 14 cycles and average an even number of cycles.
+- The integral span came out at 7.60 to 7.77 band steps (dco_range) against the plan's 8, because the tuning curve
+  is concave: a unit of 1/16 of a band step and a span of 8 steps cannot both hold. It still leaves +-3.8 steps
+  against the 3 needed for residual and drift in the plan; listed on signoff/pending.
+
+## Floorplan and R4
+
+- In the R4 deck a time step capped at a tenth of a ck period made fb's second period 15 ck at N = 16: the
+  divider's dynamic nodes were integrated too coarsely. The deck keeps 50 steps a ck cycle and checks every fb
+  period to within 0.02 ck.
+- The first R4 deck found fb in a probe run and then placed ref, 6 CPU-minutes at tt. fb's first edge is now
+  predicted from the ck-edge count plus 0.21 ns, and the skews at the pins are checked; both ratios run in one
+  process, about 1.5 CPU-minutes a corner.
+
+## Logic
+
+- `ref` is a SystemVerilog keyword, so pundex_logic's reference port is the escaped identifier `\ref `; cocotb reaches
+  it as `dut.ref`.
+- The reset test first counted 416 unknown output bits, because the bench set rst_n to 0 in its declaration and no
+  falling edge reached the asynchronous resets. rst_n now starts unknown and is driven low.
+- Tracking at N = 8 with ki 2 and kp 3 held a 1.5 ns limit cycle: at 400 MHz the integral adds 0.64 ps a cycle to
+  the phase, which over the loop's four-cycle delay exceeds the 2 ps proportional step. The default ki is 1.
+- Acquisition with a 4-unit boost slipped cycles at N = 8, because the search leaves up to about 12 units of
+  residual frequency and a slipping phase averages the decisions to nothing. The boost is 16 units and halves over
+  five gears of 48 cycles, with ki falling by one each gear.
+- lor came 10 to 11.7 reference periods after the last edge during the /16 search at N = 8, where clk_div is 17 to
+  25 MHz and its synchroniser alone takes up to six periods; 8 periods cannot be met on clk_div. The watchdog now
+  samples the Gray count on ck_sd, with a stall limit learnt from the last two gaps plus two samples; the worst case
+  is 3.6 periods (logic_tb). The flow must time ck_sd at fdco_max / 4, about 3 ns at ff, not the plan's 4.5 ns.
+- The learnt limit raised a false lor at every search start, because the first two changes out of the synchroniser
+  arrive on consecutive cycles and taught a gap of one. The first two changes after arming are not learnt.
+- A reference slow from the start is learnt rather than lost, and at 10 MHz the window count (16 fdco / fref) wraps
+  past 1023 and could steer the search. The watchdog flags a learnt gap of 12 ck_sd cycles as slow, and the search
+  fails on it.
+- After the reference returned half a period off in lock at N = 8, tracking (kp 3, ki 1) held a limit cycle of about
+  +-350 ps with a 3.3 us period, so lock never returned within 40 us (logic_tb, reference_loss_high_2_n8). A
+  bang-bang loop settles only while kp's step beats the phase ramp that ki builds over the loop delay of about 4.5
+  cycles; one integral step moves fb by 0.36 ps a cycle at N = 8 against 0.14 ps at N = 16, so at N = 8 the loop had
+  no damping, and the relock's pull-in ran the integral, correct when lor froze it, several ps a cycle off. Tracking
+  ki is one less from N = 12 down, the integral holds through the relock's boosted gears, and a relock gear ends
+  after two decision flips. Relock at tt is 3.8 to 5.6 us where it was 4.9 to 27 us or never. Realigning the divider
+  on a reference edge was rejected, because resetting the divider clears the output gate and would stop clk_out.
+
+## Logic bench
+
+- Reading each output through the simulator cost about 20 us a signal an event. The bench's top packs every output
+  into one word, and the plant applies the outputs it reads at the time of the edge that caused them.
+- The first kp check asked for kp 0 in the period lor rose; kp reaches 0 in the third period, through the loop's
+  synchroniser. The check now asks for kp 0 before the reference returns, held while lor is high.
+
+## Loop model
+
+- The charge kick into `xdco.xring.p1` made a floating node and "timestep too small", because a port net is named in
+  its parent. The kicks go into `xdco.p1`.
+- With kicks two cycles apart the impulse-sensitivity fit had too few edges, because the ring's common mode takes
+  about 1.2 cycles to recover. Kicks are 3.38 cycles apart with a decaying term a kick in the fit, at 5 fC.
+- Kick phases bunched at three values when their spacing came from a period 1.5 % off. The period comes from the
+  dt_p deck's unpulsed core, and kicks are spaced by a golden-ratio fraction of it.
+- dt_p read 5 % low with 10 ns between pulses, because vring's 2 ns pole had not settled. One pole is fitted a step
+  and its settled value taken.
+- At ss the detector deck missed its trial edge while the flops were still clearing (1.9 ns pulses): 5 ns between
+  cycles.
+- At ff the ring table did not reach band 63 at mid-code: it spans 200 to 1650 uA.
+- A lock word taken at a fractional unit on a kink of the table drifted open-loop by 0.94 ps a cycle. The word comes
+  from the mean period of the two neighbouring whole units, which the modulator mixes.
+- kp 3 gave a loop gain of 0.5 to 0.6 and 5.2 MHz of bandwidth at tt. The model's default kp is 1 (loop gain 0.23 to
+  0.28 with the ring's noise).
+- The DCO's current feed dominated its noise: 290 pA/rtHz into vring at tt, -76 dBc/Hz at 1 MHz, 28 dB above the
+  ring's own -104 dBc/Hz, and with it the model's loop could not hold lock at any corner. bias_gen's reference noise
+  (a 67 kohm xhigh_po in a self-biased loop) reached vring at a current gain of about 90 with no capacitor on any
+  bias line or DAC gate, and the DAC mirrors alone gave about -83 dBc/Hz. The fix went into the DACs and the bias (see "Bias generator and DACs"):
+  the feed is now 28 pA/rtHz at 1 MHz at tt, -100.9 / -101.4 / -100.5 dBc/Hz (tt / ss / ff), and the model holds lock
+  at every corner.
+- The DCO speeds up 11.4 % from -40 to 105 C at fixed codes (800 to 891 MHz at N = 16), because at fixed current the
+  ring is 7 % faster hot and the DAC currents rise 6 %. That is about 150 integral units, so every ramp of the R7 case
+  (`make drift`) rails the integral at N = 8 and 16 and loses lock. The plan's 2 band steps of drift hold only with a
+  bias whose temperature coefficient cancels the ring's, or with band hopping in the logic (band +-1 with the word
+  moved by 16 units before a rail). Not built; on signoff/pending.
+
+## Crossing runs
+
+Each block's shortest bench ran once at the specification's crossings (`make crossings`, benches/crossings.toml):
+A ss -40 C 1.71 V with res and cap high, B ff 105 C 1.71 V low, C ss 105 C 1.71 V with res and cap low (passives
+against transistors), D ff -40 C 1.89 V with res and cap high. These runs were made on the blocks before the feed
+noise changes to bias_gen, dac_band and dac_int.
+
+| bench | A | B | C | D |
+|---|---|---|---|---|
+| cosim_tb ones_preset | 80 | 80 | 80 | 80 |
+| bias_gen_tb iref (7.5 to 12.5 uA) | 7.11, missed | 11.26 | 12.22 | 8.50 |
+| dac_tb band LSB over unit (16) | 27.6 (unit 0.374 uA) | 16.06 | 15.83 | 16.40 |
+| div_tb period and count | met | met | met | met |
+| restore_tb duty (%) | 50.04 | 50.10 | 50.21 | 49.95 |
+| out_buf_tb quiet and empties | met | met | met | met |
+| dco_headroom vring_top (V), unit error, top frequency | 1.222, -0.11 %, 747 MHz | 1.083, -0.08 %, 1273 MHz | void: the ring never ran | 1.131, -0.14 %, 1033 MHz |
+| dco_tb held, started, prop_match | void: window too short | 1, 1, 1.23 % | 1, 1, 0.33 % | 1, 1, 0.96 % |
+| bbpd_tb wrong decisions | 0 | 0 | 0 | 0 |
+
+- At A bias_gen's reference current is 5 % under its floor and dac_int's unit collapses to 0.374 uA, so the top
+  frequency is 747 MHz and range_high would miss at slow and cold. The unit's local mirror and dump follower need
+  headroom at cold.
+- At C dco_headroom starts the ring with en high from t = 0 and it stuck at vring 1.069 V; held to 60 ns it ran at
+  1183 MHz. The top's sequencing holds dco_en until bias_ok, but the bench should hold the ring as dco_tb does.
+- At A dco_tb's f_low window of 13 ns holds fewer than four edges at 300 uA, so the run is void.
+Each is listed on signoff/pending.
