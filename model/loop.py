@@ -24,10 +24,11 @@ FRACTION_BITS = 8
 WORD_FULL = (1 << WORD_BITS) - 1
 SD_DIVIDE = 4
 
-# tracking settings: kp 1 (about 0.8 ps) is the largest step whose loop gain stays within 0.35
-# at every corner (analysis.kp_sweep); ki 0 is one LSB (1/256 unit) a cycle
-KP_DEFAULT = 1
-KI_TRACK = 0
+# tracking settings, the logic's reset values: with the DCO's whole measured noise (ring and
+# feed) kp 3 (about 1.8 ps) is the largest step whose loop gain stays within 0.35 at every
+# corner; ki 1 is two LSBs (1/128 unit) a cycle
+KP_DEFAULT = 3
+KI_TRACK = 1
 
 
 class LoopError(ValueError):

@@ -57,8 +57,12 @@ is named, and come from the bench named beside them.
   density. The feed's white part is -100.9 / -101.4 / -100.5 dBc/Hz at 1 MHz (tt / ss / ff) and the loop holds lock,
   but its 1/f corner is 1.7 to 3.2 MHz, from the flicker of xm6 and xm9 reaching vring through pcas and the bit
   cascodes, which run on the unfiltered pcas because they switch during calibration. The model's jitter is 23.7 /
-  13.9 / 22.2 ps against 12, so the jitter row stays on signoff/pending with that figure. The next step is the nb
-  chain's area without slowing dt_p at ff, or a filtered pcas for the bit cascodes with its own bypass.
+  13.9 / 22.2 ps against 12 at the model's default kp of 1, which had been chosen for a loop gain of 0.35 with the
+  ring's noise alone. With the DCO's whole noise the timing error at the detector is larger, so kp 1 gave a loop gain
+  of only 0.04 to 0.06 and a bandwidth near 1 MHz, under the feed's 1/f corner. Chosen again from the loop gain with
+  every measured source, kp 3 (about 1.8 ps) is the largest step that keeps it within 0.35 at every corner (0.25 /
+  0.27 / 0.25), and with ki 1, the logic's reset values, the model gives 5.2 / 4.3 / 6.1 ps of jitter and 2.1 /
+  2.2 / 2.3 MHz of bandwidth (model bench). kp 5 would give 2.8 ps at a loop gain of 0.54.
 - Filters of microseconds would have made bias_ok wait for them. Each DAC has a timer (a pb copy into 2.5 pF,
   cleared while its feed diode carries no current) that holds transmission gates across its filters for about 5 us
   after bias_ok, so bias_ok keeps its meaning. On re-enable the current overshoots to 1590 uA 0.2 us after bias_ok
@@ -272,8 +276,8 @@ transistors (the ten-cycle run). The failures met on the way:
 - At ff the ring table did not reach band 63 at mid-code: it spans 200 to 1650 uA.
 - A lock word taken at a fractional unit on a kink of the table drifted open-loop by 0.94 ps a cycle. The word comes
   from the mean period of the two neighbouring whole units, which the modulator mixes.
-- kp 3 gave a loop gain of 0.5 to 0.6 and 5.2 MHz of bandwidth at tt. The model's default kp is 1 (loop gain 0.23 to
-  0.28 with the ring's noise).
+- With the ring's noise alone kp 3 gave a loop gain of 0.5 to 0.6 and 5.2 MHz of bandwidth at tt, and the default kp
+  was first set to 1; the feed's noise, once measured, moved it back to 3 (see "Bias generator and DACs").
 - The DCO's current feed dominated its noise: 290 pA/rtHz into vring at tt, -76 dBc/Hz at 1 MHz, 28 dB above the
   ring's own -104 dBc/Hz, and with it the model's loop could not hold lock at any corner. bias_gen's reference noise
   (a 67 kohm xhigh_po in a self-biased loop) reached vring at a current gain of about 90 with no capacitor on any
