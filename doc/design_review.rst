@@ -23,7 +23,8 @@ exists. The table keeps the cases that held, with the fix and the test or run th
      - high
      - Restart the divider on a reference edge before acquisition, so acquisition starts near alignment, and
        add an acquisition-only proportional term of several integral units.
-     - The model's cold_lock from the worst residual frequency and phase. Not built yet; on the pending list.
+     - logic_tb's worst_residual cases (half a band step either way, N = 8 and 16) lock in 18.2 to 23.4 us, and
+       the model bench's cold_lock is 18.25 / 18.25 / 19.53 us at tt / ss / ff.
    * - C2
      - Fast corner, N = 8, locked in a low band with the gate open. When en falls the logic resets at once,
        so the band returns to 32 and the integral to mid-code, and the ring speeds up while out_buf still
@@ -31,8 +32,8 @@ exists. The table keeps the cases that held, with the fix and the test or run th
      - high
      - Reset band, tcode, kp and ndiv only when en and gate_on are both low, so that the codes hold until the
        gate has closed.
-     - A gate bench case where en falls at 400 MHz. The logic and the gate bench are not built yet; on the
-       pending list.
+     - logic_tb's disable_with_gate_open holds band, kp and ndiv until gate_on falls, and the gate bench's
+       en-fall case at 400 MHz keeps every phase above 49.5 % at each corner.
    * - C3
      - The four-stage ring with crossed feedback has a static state (p0 = n0 = 0, p1 = n1 = 1, p2 = n2 = 0,
        p3 = n3 = 1) that every chain inverter agrees with and only the latches oppose. A symmetric enable
@@ -49,8 +50,7 @@ exists. The table keeps the cases that held, with the fix and the test or run th
      - high
      - Lock only opens the gate and only en closes it. Once set, lock clears only on lor, a rail, or several
        successive windows outside a limit derived from the DCO noise.
-     - A model run of lock detection over a long locked window with the DCO noise. pundex_lockdet is not built
-       yet; on the pending list.
+     - logic_tb's long_lock: no drop over 10,000 periods at 800 MHz with the measured DCO noise.
    * - C5
      - Fast corner with a 10 MHz reference, too slow for any band: the reference count changes only every 7
        or 8 clk_div cycles, so lor rises during the search, the search restarts at band 32 on the reference's
@@ -58,7 +58,7 @@ exists. The table keeps the cases that held, with the fix and the test or run th
      - high
      - During the search, lor with reference edges still arriving ends in cal_fail instead of a restart.
        References on both sides of the watchdog's threshold are tested.
-     - cocotb cases at 10 MHz and 30 MHz. pundex_seq and pundex_lor are not built yet; on the pending list.
+     - logic_tb's references at 10, 14.9 and 23.3 MHz at ff and 71.1 MHz at ss each end in cal_fail.
    * - C6
      - out_buf's gate latch and synchroniser had no reset. At power-up the latch can wake at 1 and pass the
        ring's first irregular edges; and if en falls after one output edge has loaded the first synchroniser

@@ -16,55 +16,60 @@ ref ----->|  bbpd  |-------------->| prop_pulse |----->|            vring       
    |      +--------+         |  dac_band (6 b) --+            (dco_core = dco_ring + prop_pulse + vring decap)         |      +---------+
    | fb                      v                                                                                        v         ^ gate_en
    |     +------------------------------------------------------------+  clk_div ck_sd cnt  +-----------------+  ck     |
-   +-----| logic (SystemVerilog): integrator and modulator built;      |<--------------------| div_prog (TSPC)  |<--------+
-   fb    | sequencer, band search, lock detect, watchdog to come      |---- win, n, rst --->| /N, /4, counter |
+   +-----| pundex_logic (SystemVerilog): sequencer, band search,      |<--------------------| div_prog (TSPC)  |<--------+
+   fb    | integrator, modulator, lock detect, watchdog, registers    |---- win, n, rst --->| /N, /4, counter |
          +------------------------------------------------------------+                     +-----------------+
            bias_gen -> pb pcas nb (DACs, prop_pulse) and bias_ok
 ```
 
 ## Results
 
-Every figure names the run that made it. All are from schematics with estimated wire loads; nothing is from the
-model or an extracted layout yet. The full list of what is not met or not built is `signoff/pending`.
+Every figure names the bench that made it and its kind: schematic (transistors with estimated wire loads), model
+(the sampled loop model, or the logic in cocotb around it, with the parameters that the same bench measured on the
+schematics at that corner) or extracted layout (none yet). The corners are tt_027C_1v80 / ss_105C_1v71 /
+ff_n40C_1v89, each bench run as `signoff sim signoff/pundex.toml BENCH` on this release's sources. The datasheet
+(`doc/datasheet.md`) has the rest, and `signoff/pending` lists every figure not yet met and every part not yet built.
 
-The corners are tt_027C_1v80, ss_105C_1v71 and ff_n40C_1v89, all from `signoff run signoff/pundex.toml` as
-`make test` runs it. The loop bench runs two simulations a corner because a whole transistor run of 4 us would take
-about three hours: a settling run in which the ring and dividers are stand-ins fitted to dco_core at that corner and
-every other block is transistors, and ten reference cycles of the whole analog top on transistors, started in lock.
-
-| figure | tt / ss / ff | run | kind |
+| figure (the specification's limit) | tt / ss / ff | bench | kind |
 |---|---|---|---|
-| Lock: phase error at the start (lock_start, at least 250 ps) | 341 / 325 / 351 ps | loop bench, settling run | schematic |
-| Lock: largest skew over the last 20 reference cycles (lock_hold, at most 100 ps) | 3.7 / 2.9 / 9.5 ps | loop bench, settling run | schematic |
-| Largest spur at 25 or 50 MHz offset (spur, at most -35 dBc) | -46.3 / -48.7 / -49.0 dBc | loop bench, settling run | schematic |
-| Power in lock at 800 MHz, logic excluded (power, at most 14 mW at tt) | 3.73 / 3.51 / 4.12 mW | loop bench, transistor run | schematic |
-| Every fb period is 16 ck periods; decisions and pulses have the right sign | yes at all three | loop bench, transistor run | schematic |
-| Decision to clk_div rise, and clk_div rise to the next decision (at least 5 ns) | 9.7 and 10.1 / 9.5 and 10.2 / 9.9 and 10.0 ns | loop bench, transistor run | schematic |
-| Codes for 800 MHz: band, integral word | 35, 60.77 / 47, 66.49 / 25, 70.98 | loop bench, characterisation | schematic |
-| vring at band 63 with the integral full (at most 1.31 V at ss) | 1.182 / 1.155 / 1.203 V | dco_headroom | schematic |
-| Integral unit at that vring against 0.9 V (within 2 %) | -0.15 / -0.13 / -0.19 % | dco_headroom | schematic |
-| Ring held while en is low, and starts with no initial condition | yes at all three | dco_tb | schematic |
-| clk_out quiet from power-up; gate_on holds until the gate has emptied | yes at all three | out_buf_tb | schematic |
+| Integrated random jitter, 10 kHz to 25 MHz (at most 12 ps) | 5.2 / 4.3 / 6.1 ps | model | model |
+| Loop bandwidth (at most 5 MHz) | 2.12 / 2.22 / 2.29 MHz | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16 (at most 25 us) | 18.25 / 18.25 / 19.53 us | model | model |
+| Loss of reference flagged (at most 8 periods) | 2.18 periods | model | model |
+| Loss of reference flagged in the logic's bench (at most 8 periods) | 3.94 periods | logic_tb | model |
+| Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
+| A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
+| Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
+| Range, band 0 at integral 0 (at most 400 MHz) | 287.3 / 274.6 / 305.3 MHz | dco_range | schematic |
+| Range, band 63 at integral full (at least 800 MHz) | 1111.7 / 947.3 / 1329.8 MHz | dco_range | schematic |
+| Least overlap of adjacent bands (at least 0.5 %) | 6.18 / 5.79 / 6.63 % | dco_range | schematic |
+| Duty at 800 MHz (45 to 55 %) | 49.68 / 50.06 / 49.70 %; 48.84 to 50.37 % over 20 mismatch samples at tt | ring_buffer | schematic |
+| Shortest phase while the gate opens or closes (at least 40 %) | 49.43 / 49.81 / 49.54 % | gate | schematic |
+@LOOPROWS@
 
-The last `signoff run` ended `SIGNOFF OPEN`: every row that has a bench passed at every corner, and the rows whose
-benches, model or logic are not built yet (range, duty, gate phase, jitter, bandwidth, cold start, loss of
-reference, the model's agreement, the logic's bench, reset test and flow) stand in `signoff/pending`.
+The relock stretch row (5 us) is missed by 0.09 us at ss (4.91 / 5.09 / 4.71 us, model). The detector's offset over
+mismatch (3.39 ps at 3 sigma against the plan's 2 ps) and prop_pulse's up and dn asymmetry (up to 22 % at kp 0) are
+listed as open, as are the findings of the crossing runs and the temperature drift case of the design review.
 
 ## Tools
 
 The project needs the machine's `signoff` command, which is its sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 The benches also need ngspice 45 with d_cosim, Icarus Verilog 13 and the sky130A kit under `$PDK_ROOT`, all of
-which the machine provides, and Python 3 with the packages in `requirements.txt`.
+which the machine provides, and Python 3 with the packages in `requirements.txt` (cocotb among them), which
+`make setup` installs.
 
 ## Running
 
-Two commands do all the set-up and work on a fresh machine:
-
 | command | what it does |
 |---|---|
-| `make lock` | installs the Python packages, builds the tables and the d_cosim image, runs the loop bench at tt_027C_1v80 and writes `doc/lock_transient.png` and `doc/tuning_curve.png` |
-| `make test` | the test command that CI calls: builds everything from source, runs the unit tests and the RTL unit benches, then `signoff run` on each configuration in `signoff/`, prints the CPU minutes of each bench and corner, and prints `signoff/pending` |
+| `make test` | the test command that CI calls: builds the tables and the d_cosim image, runs the unit tests and the RTL unit benches, then `signoff run` on each configuration in `signoff/`; prints the CPU minutes of each bench and corner, `signoff/pending`, and the whole command's CPU, which must stay within 200 CPU-minutes |
+| `make lock` | the loop bench at tt_027C_1v80, and `doc/lock_transient.png` |
+| `make tuning` | dco_range at every corner, and `doc/tuning_curve.png` |
+| `make phase-noise` | `doc/phase_noise.png`, phase noise by source from the model on the committed tt parameter set |
+| `make logic-tb` | the logic's cocotb bench alone |
+| `make drift` | the temperature drift case of the design review (R7), on the model, outside CI |
+| `make crossings` | each block's shortest bench at the specification's crossing corners, outside CI |
 
 One bench at one corner: `signoff sim signoff/pundex.toml BENCH --corner tt_027C_1v80`.
 
@@ -73,9 +78,11 @@ One bench at one corner: `signoff sim signoff/pundex.toml BENCH --corner tt_027C
 | folder | contents |
 |---|---|
 | analog/ | one SPICE file a block; `pundex_analog.spice` is the top that the loop decks include |
-| benches/ | ngspice decks of each block, the loop bench and its measurements, the settling run's stand-ins and the d_cosim wrapper |
-| rtl/ | the integrator and modulator, and their make fragment |
+| rtl/ | pundex_logic and its modules, and their make fragment |
+| model/ | the sampled loop model, its characterisation of the blocks, and the plant that the cocotb bench closes around the logic |
+| benches/ | ngspice decks and command benches of each block, the corner, mismatch, model and loop benches, the settling run's stand-ins and the d_cosim wrapper |
+| spice/ | the ngspice runner and wrdata reader that the tables and benches share |
 | tables/ | the gm/ID and delay table scripts |
-| tests/ | unit tests of the measurement and table code, RTL unit benches, test inputs in tests/cases |
+| tests/ | unit tests, RTL unit benches (tests/rtl), the cocotb bench (tests/cocotb), planted faults (tests/faults), test inputs and parameter sets (tests/cases) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design notes, review tables and plots |
+| doc/ | datasheet, design notes, review tables, floorplan and plots |

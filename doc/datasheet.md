@@ -1,40 +1,123 @@
 # PUNDEX datasheet
 
-PUNDEX multiplies a 50 MHz reference by N = 8 to 16 to a forwarded clock of 400 to 800 MHz. Every figure below is
-from a schematic simulation with estimated wire loads (kind: schematic); no figure is from the loop model or an
-extracted layout yet. Each names the bench and corner that made it, run with
-`signoff sim signoff/pundex.toml BENCH --corner CORNER`.
+PUNDEX multiplies a 50 MHz reference by N = 8 to 16 to a forwarded clock of 400 to 800 MHz. Each figure below names
+the bench that made it and its kind: schematic (a transistor simulation with estimated wire loads), model (the
+sampled loop model, or the logic in cocotb around it, with parameters that the same bench measured on the
+schematics at that corner) or extracted layout (none yet). A bench is run with
+`signoff sim signoff/pundex.toml BENCH --corner CORNER`; the figures here come from such runs on this release's
+sources, at tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89.
 
-## Loop at 800 MHz (N = 16)
+## Key figures at 800 MHz
 
-The loop bench runs two simulations at each corner, as the plan allows where a whole transistor run would take
-over 20 minutes: a settling run in which the ring and the dividers are stand-ins fitted to dco_core at that corner
-and every other block is transistors, and a ten-cycle run of the whole analog top on transistors started in lock.
-The integrator and modulator act in both through d_cosim.
+| figure | limit | tt / ss / ff | bench | kind |
+|---|---|---|---|---|
+| Integrated random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 5.2 / 4.3 / 6.1 ps | model | model |
+| Loop bandwidth, jitter transfer -3 dB | at most 5 MHz | 2.12 / 2.22 / 2.29 MHz | model | model |
+| Bang-bang loop gain at the default kp 3 | plan: at most 0.35 | 0.25 / 0.27 / 0.25 | model | model |
+| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -58.9 to -56.0 dBc | model | model |
+| DCO L(1 MHz), ring and current feed | plan: at most -95 dBc/Hz | -99.1 / -99.4 / -98.7 dBc/Hz | model | model (.noise and ISF on the schematic) |
+| Cold start to lock, worst of N = 8, 9, 12, 16 | at most 25 us | 18.25 / 18.25 / 19.53 us | model | model |
+| Loss of reference flagged | at most 8 periods | 2.18 periods at each corner | model | model |
+| Relock after the reference returns | stretch: 5 us | 4.91 / 5.09 / 4.71 us | model | model |
+| Lowest frequency, band 0, integral 0 | at most 400 MHz | 287.3 / 274.6 / 305.3 MHz | dco_range | schematic |
+| Highest frequency, band 63, integral full | at least 800 MHz | 1111.7 / 947.3 / 1329.8 MHz | dco_range | schematic |
+| Least overlap of adjacent bands | at least 0.5 % | 6.18 / 5.79 / 6.63 % | dco_range | schematic |
+| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.68 / 50.06 / 49.70 % | ring_buffer | schematic |
+| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.84 to 50.37 % | ring_buffer | schematic |
+| Shortest output phase while the gate opens or closes | at least 40 % | 49.43 / 49.81 / 49.54 % | gate | schematic |
+@LOOPROWS@
 
-| figure | tt / ss / ff | run | kind |
+The range, duty and gate figures were measured before the last change to the DACs' filters, which leaves their
+static currents within 0.1 % (dac_tb); the model's figures are from the sources as they stand.
+
+## Loop
+
+The loop is a dual-path bang-bang PLL. The detector's up and dn pulses steer a current of (kp + 1) units into or
+out of vring for about 1.4 ns, which moves the DCO's phase by dt_p at once; the decision also steps a 7.8-bit
+integral word by 2^ki LSBs a reference cycle, whose integer part drives 127 thermometer units and whose fraction a
+first-order modulator at fdco/4 puts on one more unit. A 6-bit band DAC sets the range; one integral unit is about
+1/16 of a band step. The model chose the default kp 3 (dt_p 1.77 / 1.58 / 2.10 ps up at tt / ss / ff) as the largest
+step whose loop gain stays within 0.35 with the DCO's whole measured noise; ki 1 tracks, halved from N = 12 down.
+
+Phase noise by source at tt is in `phase_noise.png`. The DCO's current feed (bias and both DACs) dominates below
+about 10 MHz: its white part is -100.9 / -101.4 / -100.5 dBc/Hz at 1 MHz against the ring's -103.9 / -103.8 /
+-103.3, with a 1/f corner of 2.4 / 1.7 / 3.2 MHz (model bench, .noise of the feed at the lock codes).
+
+@LOOPTEXT@
+
+## Start-up and loss of reference
+
+| step | what it waits for |
+|---|---|
+| off | en, synchronised into the reference domain |
+| gate | gate_on low; then band 32, ndiv 16, the modulator in reset, div_rst_n low |
+| bias | bias_ok, then 16 reference cycles; div_rst_n released |
+| search | six binary steps of 78 cycles (8 to settle, 64 counting ck_sd with win high, 6 to read), compared with 16 N; band 0 is judged at integral 0 and band 63 at integral full |
+| align | cal_done; div_rst_n held 4 cycles while ndiv becomes N, released on a reference edge |
+| run | acquisition at kp 7 with a boost of 16 units halving over five gears of 48 cycles, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
+| fail | cal_fail: no band reaches 16 N, or the watchdog finds the reference too slow |
+
+bias_en is en or gate_on, and dco_en is (en and bias_ok) or gate_on, so nothing waits on a clock that is not
+running. When en falls, gate_en falls at once and band, tcode, kp and ndiv hold until the gate has closed.
+
+The watchdog counts reference edges in Gray code and samples them on ck_sd. lor rises when the count stands still
+for two samples past the longest recent gap. During the search, lor stops it, and the search restarts from band 32
+when the reference returns (at most three times); a reference whose edges still arrive but too slowly ends in
+cal_fail. In acquisition, tracking or lock, lor freezes the integral and sets kp to 0 while the DCO and the gate run
+on, and when the reference returns the loop relocks through boosted gears without a search.
+
+| figure | value | bench | kind |
 |---|---|---|---|
-| Lock: phase error at the start (lock_start, at least 250 ps) | 341 / 325 / 351 ps | loop bench, settling run | schematic |
-| Lock: largest skew over the last 20 reference cycles (lock_hold, at most 100 ps) | 3.7 / 2.9 / 9.5 ps | loop bench, settling run | schematic |
-| Largest spur at 25 or 50 MHz offset (spur, at most -35 dBc) | -46.3 / -48.7 / -49.0 dBc | loop bench, settling run | schematic |
-| Power in lock at 800 MHz, logic excluded (power, at most 14 mW at tt) | 3.73 / 3.51 / 4.12 mW | loop bench, transistor run | schematic |
-| Every fb period is 16 ck periods; decisions and pulses have the right sign | yes at all three | loop bench, transistor run | schematic |
-| Decision to clk_div rise, and clk_div rise to the next decision (at least 5 ns) | 9.7 and 10.1 / 9.5 and 10.2 / 9.9 and 10.0 ns | loop bench, transistor run | schematic |
-| Codes for 800 MHz: band, integral word | 35, 60.77 / 47, 66.49 / 25, 70.98 | loop bench, characterisation | schematic |
-| vring at band 63 with the integral full (at most 1.31 V at ss) | 1.182 / 1.155 / 1.203 V | dco_headroom | schematic | schematic |
-| Integral unit at that vring against 0.9 V (within 2 %) | -0.15 / -0.13 / -0.19 % | dco_headroom | schematic | schematic |
-| Ring held while en is low, and starts with no initial condition | yes at all three | dco_tb | schematic | schematic |
-| clk_out quiet from power-up; gate_on holds until the gate has emptied | yes at all three | out_buf_tb | schematic | schematic |
+| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 18.25 to 20.81 us, band within one step of ideal | logic_tb | model |
+| Cold start from half a band step of residual (N = 8 and 16) | 18.2 to 23.4 us | logic_tb | model |
+| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 3.94 periods (3.37 in lock) | logic_tb | model |
+| References too slow (10, 14.9, 23.3 MHz at ff) or too fast (71.1 MHz at ss) | cal_fail in 2.6 to 25.3 us | logic_tb | model |
+| Lock held over 10,000 periods with the measured DCO noise | no drop | logic_tb | model |
+| Outputs unknown after reset, clocks still or running | 0 | logic_reset | RTL (Icarus) |
 
-The loop bench runs at the acquire gain (kp 7, dt_p about 4 ps at tt) with an integral step of 1/128 unit a
-reference cycle. In the ten-cycle run the DCO ran 0.5 to 1.7 MHz away from the frequency the settling deck's
-codes predict (its largest skew grew to 187 / 386 / 35 ps over the ten cycles), because the stand-in cannot carry
-every load of the real divider and buffer; the ten cycles are for the count and the signs, not for lock.
+## Logic pins (pundex_logic)
 
-Power is the whole analog top's supply in the transistor run. d_cosim draws no current, so the logic's power is
-not in it.
+| pin | direction | domain | function |
+|---|---|---|---|
+| rst_n | in | asynchronous | power-on reset |
+| en | in | asynchronous | enable; low for at least 3 reference cycles to disable |
+| ref | in | ref | 50 MHz reference |
+| clk_div | in | clk_div | fdco / N (fdco / 16 in the search) |
+| ck_sd | in | ck_sd | fdco / 4 |
+| dec | in | asynchronous | detector decision, 1 when the DCO is late |
+| bias_ok, gate_on | in | asynchronous | bias ready; gate open or emptying |
+| cnt[9:0] | in | static | window count, read 6 reference cycles after win falls |
+| pclk, psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | pclk | register port |
+| prdata[7:0] | out | pclk | read data |
+| band[5:0] | out | ref | dac_band |
+| tcode[126:0], sd | out | ck_sd | dac_int; forced to 0 or full while a band end is judged |
+| kp[2:0] | out | clk_div | prop_pulse |
+| ndiv[4:0] | out | ref | div_prog n0..n4 |
+| win | out | ref | div_prog's counting window |
+| div_rst_n | out | ref | rst_n of the divider, detector and output gate |
+| bias_en | out | combinational | en or gate_on |
+| dco_en | out | combinational | (en and bias_ok) or gate_on |
+| gate_en | out | clk_div | opens the output gate |
+| lock, lor, cal_fail | out | clk_div, ck_sd, ref | status, each cleared while en is low |
 
-## Pins
+## Registers (pclk)
+
+Writes take effect on psel, penable and pwrite; writes to addresses 0 to 4 are ignored while en is high. Read-only
+values pass two pclk flops.
+
+| address | name | access | bits | reset |
+|---|---|---|---|---|
+| 0 | control | rw | [0] auto_gate, [1] band_manual | 0x01 |
+| 1 | ratio | rw | [4:0] N, clamped to 8..16 | 16 |
+| 2 | kp | rw | [2:0] tracking kp, dt_p about (kp + 1) x 0.45 ps at 800 MHz | 3 |
+| 3 | ki | rw | [2:0] tracking ki, 2^ki / 256 unit a cycle (one less from N = 12 down) | 1 |
+| 4 | band | rw | [5:0] band used when band_manual is set | 32 |
+| 5 | status | ro | [0] lock, [1] lor, [2] cal_fail, [3] cal_done, [4] int_rail | 0 |
+| 6 | band_read | ro | [5:0] band in use | 32 |
+| 7 | integral | ro | word[14:7], may read torn while it moves | 0x80 |
+| 8 to 15 | | ro | 0 | 0 |
+
+## Analog top pins (pundex_analog)
 
 | pin | direction | function |
 |---|---|---|
@@ -57,20 +140,23 @@ not in it.
 
 ## Blocks at tt_027C_1v80
 
+The DAC, detector and prop_pulse rows come from this release's runs. The others come from the previous release's
+`signoff run`, before the floorplan's wire loads went into the analog top; those blocks' own netlists are unchanged.
+
 | block | figure | value | bench | kind |
 |---|---|---|---|---|
 | bias_gen | reference current | 10.0 uA | bias_gen_tb | schematic |
 | bias_gen | bias_ok after en | 0.245 us | bias_gen_tb | schematic |
 | bias_gen | power | 0.142 mW | bias_gen_tb | schematic |
 | dac_band | band LSB | 14.83 uA | dac_tb | schematic |
-| dac_int | unit | 0.926 uA, 1/16.02 of a band LSB | dac_tb | schematic |
-| dac_int | modulator unit toggling at 100 MHz, error against its duty | 0.018 units | dac_tb | schematic |
-| dac_int | unit error at vring 0.5 V and 1.3 V against 0.9 V | +0.16 %, -0.23 % | dac_tb | schematic |
-| DACs | vring at band 63, integral full | 1.182 V (ss: 1.155 V) | dco_headroom | schematic |
+| dac_int | unit | 0.926 uA, 1/16.05 of a band LSB | dac_tb | schematic |
+| dac_int | modulator unit toggling at 100 MHz, error against its duty | 0.021 units (ss 0.079, ff 0.005) | dac_tb | schematic |
+| dac_int | unit error at the top vring against 0.9 V | -0.06 % at every corner | dco_headroom | schematic |
+| DACs | vring at band 63, integral full | 1.184 V (ss: 1.156 V) | dco_headroom | schematic |
 | dco_core | current and vring for 800 MHz | 831 uA, 1.075 V | dco_tb | schematic |
 | dco_core | gain at 800 MHz | 0.75 MHz/uA | dco_tb | schematic |
 | dco_core | frequency at 297 uA and 1544 uA | 329 MHz, 1262 MHz | dco_tb | schematic |
-| prop_pulse | dt_p at kp 0 and kp 7 (up / dn) | 0.49 / 0.51 ps, 3.99 / 4.02 ps | dco_tb | schematic |
+| prop_pulse | dt_p at kp 3 and kp 7 (up / dn) | 1.77 / 1.79 ps, 3.60 / 3.58 ps | model (characterisation) | schematic |
 | dco_core | vring pole | 2.1 ns | dco_tb | schematic |
 | level_restore | ck duty at 800 MHz | 49.9 % | restore_tb | schematic |
 | level_restore | power at 800 MHz | 0.31 mW | restore_tb | schematic |
@@ -78,18 +164,26 @@ not in it.
 | div_prog | highest ck divided right (N = 9) | at least 2.8 GHz | div_tb | schematic |
 | div_prog | power at 800 MHz | 0.60 mW | div_tb | schematic |
 | bbpd | offset (no mismatch) | -0.03 ps | bbpd_tb | schematic |
-| bbpd | up and dn pulse width | 1.41 ns | bbpd_tb | schematic |
-| bbpd | decision after the later edge | 0.63 ns | bbpd_tb | schematic |
+| bbpd | up and dn pulse width | 1.44 ns (ss 1.96, ff 1.08) | bbpd_tb | schematic |
+| bbpd | decision after the later edge | 0.58 ns | bbpd_tb | schematic |
 | out_buf | duty at 800 MHz, 250 fF | 49.9 % | out_buf_tb | schematic |
 | out_buf | rise 10-90 % at 250 fF | 94 ps | out_buf_tb | schematic |
 | out_buf | shortest phase while the gate opens or closes | 49.9 % of a period | out_buf_tb | schematic |
 | out_buf | power at 800 MHz, 250 fF | 1.30 mW | out_buf_tb | schematic |
 
-The tuning curve of dco_core at tt, from the loop bench's ring fit, is in `tuning_curve.png`, and the settling
-run's lock transient in `lock_transient.png`.
+The tuning curves of every band at each corner are in `tuning_curve.png` (dco_range), and the loop bench's lock
+transient in `lock_transient.png`.
 
-## Not yet characterised
+## Mismatch
 
-Jitter, loop bandwidth, cold start, loss of reference and relock need the loop model, which is not built yet.
-Range and band overlap at every corner, duty over mismatch and the gate bench over 20 phases are not built yet.
-The detector's offset over mismatch is open: three samples suggest about 8 ps at 3 sigma against 2 ps planned.
+| figure | value | bench | kind |
+|---|---|---|---|
+| Detector offset, 3 sigma over 20 samples at tt (plan: 2 ps) | 3.39 ps (mean -0.18, sigma 1.07 ps); nominal 0.03 / 0.04 / 0.04 ps | bbpd_mismatch | schematic |
+| dt_p asymmetry, (up - dn) / mean, kp 0 / 1 / 7, nominal (plan: 5 %) | +21.8 / +11.3 / +3.3 % at tt, -3.0 / +0.1 / +1.6 % at ss, +21.4 / +11.9 / +3.7 % at ff | prop_mismatch | schematic |
+| dt_p asymmetry at kp 0 over 20 samples at tt | -17 to +77 % | prop_mismatch | schematic |
+| -Ip after ten up pulses against a lone dn pulse, kp 7 | +0.65 / -0.28 / -0.29 % | prop_mismatch | schematic |
+
+## Open
+
+The figures that miss a limit, and the parts not built yet (the logic's flow, the circuit and layout faults, dco_core's
+layout and extraction), are listed with their best figures in `signoff/pending`.

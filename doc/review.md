@@ -1,16 +1,54 @@
-# Design review findings R1 to R9
+# Design review findings and their tests
 
-The plan was reviewed before any circuit existed. Each finding below is answered by a test; where the part it
-tests is not built yet, the table names the part that will carry it. Figures name the run that made them.
+Four readings found the failing cases below: the plan's review (R1 to R9), a second reading of the plan (C1 to C6,
+kept in design_review.rst with their fixes), the review of the first built loop (L1 to L8) and the review of the
+work plan (W1 to W5). Each row names the test that answers the finding and its result, with the run that made it.
+A finding still open stands on `signoff/pending` with its best figure.
+
+## Review of the plan
 
 | finding | failing case | test that answers it | result |
 |---|---|---|---|
-| R1 | sequencer clocked by the oscillator it starts; bias wait shorter than the bias start-up | cocotb enable, disable and re-enable with no clk_div until dco_en and bias_ok; Icarus reset test with clk_div still; start-up on a 10 us supply ramp at ss and ff | open: pundex_seq, the cocotb bench and the reset test are not built. bias_gen_tb measures the bias_ok delay at tt (see the datasheet) |
-| R2 | loss-of-reference watchdog aliased during the band search | cocotb cold starts at N = 8, 9, 12, 16 with lor never raised; reference stopped in each step and in lock | open: pundex_lor and the cocotb bench are not built |
-| R3 | default proportional step put the bandwidth above 5 MHz | model prints loop_gain and bandwidth_mhz at every corner, again with the DCO noise 5 dB lower, and the worst spur over all modulator fractions | open: the model is not built. prop_pulse is sized for dt_p = 0.5 to 4 ps (dco_tb) |
-| R4 | detector decision sampled as it changed | the loop bench prints dec_to_clkdiv_ns and clkdiv_to_dec_ns in lock at N = 16; both at least 5 ns | rows dec_settled and dec_held at tt from the loop bench's transistor run: 9.7 ns and 10.1 ns; at ss and ff 9.5 / 10.2 ns and 9.9 / 10.0 ns (loop bench transistor runs, not rows). N = 8 is open |
-| R5 | no headroom for vring at the top of the range at ss | dco_headroom prints vring_top_v and the DAC unit current at that vring against 0.9 V | vring_top_v 1.182 V at tt, 1.155 V at ss, 1.203 V at ff, and the unit current within 0.2 % of its 0.9 V value (dco_headroom); rows vring_headroom and dac_compliance at every corner. range_high on the extracted dco_core is open |
-| R6 | band search too coarse; band 0 judged at mid-code | cocotb with the model at ss and ff, N = 8 and 16 | open: pundex_band, the model and the cocotb bench are not built. div_prog's ripple counter of ck_sd over a window is built and checked by div_tb |
-| R7 | integral span could not hold calibration residual plus drift | model case calibrated at one temperature extreme and ramped to the other | open: the model is not built. dac_int has 127 + 1 units and the accumulator 7.8 bits (dac_tb, rtl unit benches) |
-| R8 | benches could not fit CI | CI prints CPU minutes for each bench and corner; a timed 200 ns loop run decides the loop scheme | 20 ns of the whole transistor loop took 59 s of CPU at tt, so 4 us would take about 3 hours: the loop bench runs the two-run scheme (design notes). `make test` prints the minutes of each bench and corner. The loop bench takes 25 to 30 minutes a corner, at the 30-minute bound; listed in signoff/pending |
-| R9 | the power row left out the logic | logic_flow prints the logic's power at tt; a goal holds the sum to 14 mW | open: the flow is not built |
+| R1 | sequencer clocked by the oscillator it starts; bias wait shorter than the bias start-up | cocotb enable, disable and re-enable with bias_ok 1 us late and no clk_div until dco_en; Icarus reset test with clk_div and ck_sd still | logic_tb enable_disable_enable passes (lock 18.25 us both times, dco_en only after bias_ok, dco_en and bias_en fall after gate_on); logic_reset: 0 unknown outputs. The transistor start-up on a 10 us supply ramp at ss and ff is not run yet |
+| R2 | loss-of-reference watchdog aliased during the band search | cocotb cold starts at N = 8, 9, 12, 16 with lor never raised; reference stopped high and low in each search step and in lock, returned at 8 phases | logic_tb: no lor in any cold start; the 16 loss cases pass, lor within 3.61 periods (3.37 in lock). The watchdog samples on ck_sd, not clk_div (design notes) |
+| R3 | default proportional step put the bandwidth above 5 MHz | the model prints loop_gain and bandwidth_mhz at every corner, again with the DCO noise 5 dB lower, and the worst spur over all modulator fractions | model bench: default kp 3 (the largest with a loop gain within 0.35 at every corner with the DCO's whole measured noise), loop gain 0.25 / 0.27 / 0.25, bandwidth 2.12 / 2.22 / 2.29 MHz; with the DCO noise 5 dB lower 0.51 / 0.55 / 0.50 and 3.94 / 4.28 / 4.10 MHz; worst 25 or 50 MHz spur over all 256 modulator fractions -58.9 to -56.0 dBc (tt / ss / ff, model) |
+| R4 | detector decision sampled as it changed | r4_timing: div_prog and bbpd alone, N = 8 and 16, every corner; rows at least 5 ns each way | decision to clk_div rise and back: 9.62 and 10.18 / 9.53 and 10.27 / 9.67 and 10.14 ns at N = 16, 9.61 and 10.19 / 9.52 and 10.29 / 9.67 and 10.14 ns at N = 8 (tt / ss / ff, r4_timing, schematic) |
+| R5 | no headroom for vring at the top of the range at ss | dco_headroom and dco_range print vring at the top code and the DAC's compliance | vring at the top code 1.184 / 1.156 / 1.205 V and the unit current within 0.06 % of its 0.9 V value (dco_headroom); rows vring_headroom and dac_compliance at every corner. range_high 1111.7 / 947.3 / 1329.8 MHz on the schematic (dco_range); the extracted figure comes with the layout |
+| R6 | band search too coarse; band 0 judged at mid-code | cocotb with the model's tt, ss and ff parameters at N = 8 and 16 | logic_tb: band within one step of the model's ideal at every corner and N, no false cal_fail, cold lock 18.25 to 19.53 us |
+| R7 | integral span could not hold calibration residual plus drift | model case calibrated at one temperature end and ramped to the other over 1 ms, N = 8 and 16 (`make drift`) | not met: at fixed codes the DCO speeds up 11.4 % from -40 to 105 C (about 150 integral units) and every ramp rails the integral at N = 8 and 16 (`make drift`, model at tt). The 128 units span 7.60 to 7.77 band steps (dco_range) against the plan's 8. Both on signoff/pending |
+| R8 | benches could not fit CI | `make test` prints CPU minutes for each bench and corner and its total, held to 200 CPU-minutes | @CPU@ |
+| R9 | the power row left out the logic | logic_flow prints the logic's power; a goal holds the sum to 14 mW | open: the flow is not built yet |
+
+## Second reading of the plan
+
+| finding | failing case | test that answers it | result |
+|---|---|---|---|
+| C1 | acquisition cannot remove the search's residual frequency and phase in 5 us | cocotb cold start from the worst residual frequency and phase (half a band step either way), N = 8 and 16 | logic_tb worst_residual cases lock in 18.2 to 23.4 us (limit 25); the divider restarts on a reference edge and acquisition adds a boost of 16 units halving over five gears |
+| C2 | en falling resets the codes while the gate is open | cocotb en falling with the gate open; the gate bench's en-fall case at 400 MHz | logic_tb disable_with_gate_open passes (band, kp, ndiv held until gate_on falls); gate bench: shortest phase 49.56 / 49.81 / 49.70 % while the gate closes at 400 MHz (tt / ss / ff, schematic) |
+| C3 | the ring's static non-oscillating state | dco_tb starts the ring with no initial condition | rows ring_held and ring_starts at every corner |
+| C4 | the lock detector drops lock on normal DCO noise | cocotb long locked window with the DCO noise at its measured level | logic_tb long_lock: no drop over 10,000 periods with the measured DCO noise (ring and feed); the lock detector clears only on lor, a rail or four successive windows beyond 16 of balance |
+| C5 | a reference too slow for any band restarts the search for ever | cocotb references at 10, 14.9 and 23.3 MHz at ff (N = 8) and 71.1 MHz at ss (N = 16) | every one ends in cal_fail (2.6 to 25.3 us) |
+| C6 | out_buf's gate latch and synchroniser had no reset | out_buf_tb quiet_ok and empty_ok | rows gate_quiet and gate_empties at every corner |
+
+## Review of the first built loop
+
+| finding | failing case | test that answers it | result |
+|---|---|---|---|
+| L1 | the ten-cycle transistor run was not in lock, and its sign check could pass on one sign | the transistor run starts within reach, with decisions of both signs and a skew within 100 ps | @L1@ |
+| L2 | the spur figure was not from the transistor run | spur_dbc from the transistor run, the settling run's beside it | @L2@ |
+| L3 | the settling run's stand-ins went past the oscillator and dividers | only the ring (restorer folded in) and the dividers are stand-ins, fitted at the corner; out_buf as its input load | @L3@ |
+| L4 | power left out the output load and the logic's drive | 250 fF on clk_out; code lines through kit cells on a metered supply | @L4@ |
+| L5 | wire loads between blocks missing or token | a floorplan (doc/floorplan.md) and loads on every net between blocks from it | 157 wire loads in the analog top, one in dco_core and 250 fF on dac_int's summing node, from the floorplan's lengths and the kit's metal capacitance |
+| L6 | prop_pulse's match checked only at tt, kp 7, without mismatch | prop_mismatch: dt_p up and down at kp 0, 1 and 7, every corner, fixed-seed samples, memory case | not met: asymmetry +21.8 / -3.0 / +21.4 % at kp 0 (tt / ss / ff), -17 to +77 % over 20 samples at tt; memory within 0.7 %. On signoff/pending |
+| L7 | the crossings of the specification's ranges never run | each block's shortest bench at the four crossings (`make crossings`) | 36 runs recorded in the design notes; four findings listed on signoff/pending (bias_gen's current and dac_int's unit at ss -40 C, a ring start in dco_headroom, dco_tb's window) |
+| L8 | the ring has no speed margin for its layout | dco_range prints the top frequency's margin over 800 MHz | top frequency's margin over 800 MHz: 39.0 / 18.4 / 66.2 % on the schematic (dco_range); the extraction's factor comes with the layout |
+
+## Review of the work plan
+
+| finding | failing case | test that answers it | result |
+|---|---|---|---|
+| W1 | crossings run before the layout resizes the blocks | the crossing runs again on the extracted dco_core and every block resized in the layout work | open: comes with the layout |
+| W2 | a circuit fault in prop_pulse cannot move a model row once dco_core is drawn | both circuit faults in blocks that stay schematic | open: the circuit faults come with the flow and datasheet work |
+| W3 | mismatch results cannot feed the model bench | mismatch benches with rows of their own; the model sweeps each row's bound | bbpd_mismatch and prop_mismatch hold rows bbpd_offset_3sigma and prop_asymmetry; the model bench reads both bounds from the configuration and reports the worst of the four corners of the sweep. Both rows miss their bounds, so the model sweeps the plan's bounds, not the measured spread |
+| W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | @W4@ |
+| W5 | the CPU budget had no room for the layout, flow and fault reruns | aim at 150 CPU-minutes after this work, 200 through the layout and flow | @CPU@ |
