@@ -22,35 +22,8 @@ xdump vdd dump_bias drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 + pb pcas vring vdd vss
 
 * unit bias
-xfeed ndiode pb vdd vdd sky130_fd_pr__pfet_01v8 w=6.45 l=1 ad=1.87 as=1.87 pd=13.48 ps=13.48 $ 1.61 x pb: unit = band lsb / 16 at the units' lower vds
-xdiode ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16 mult=16 $ 16 unit sources
-
-* unit gate filter: pb's chain and the feed reach the units at a gain of 4.5;
-* behind 2 Mohm and 9 pF (9 kHz) only the units' own noise does.  The units keep
-* their sources on, so switching moves nbias by about 10 uV a unit
-xnbias_r ndiode nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ 2 Mohm; ngspice gives the kit's poly body no noise, 4kT/R is 0.3 pA at vring
-xnbias_c vss nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 $ 4.2 pF, inverted at 0.93 V; with the units' 4.6 pF
-xnbias_byp_n nbias byp_n ndiode vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate; 0.1 fC of injection is 11 uV on nbias
-xnbias_byp_p nbias byp ndiode vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnbias_byp_n
-
-* cascode filter for the summing and output mirrors
-xpcas_r pcas pcas_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ 2 Mohm, as xnbias_r
-xpcas_c vdd pcas_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 mult=5 $ 2 pF: 40 kHz
-xpcas_byp_n pcas_f byp_n pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: pcas falls from vdd to 0.42 V
-xpcas_byp_p pcas_f byp pcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpcas_byp_n
-
-* start-up timer: alive is high while the units' diode carries no current, and
-* clears hold; once pb runs, a pb copy of about 0.3 uA lifts hold over its 2.5 pF
-* in about 5 us, long after the filtered nodes have followed through the bypass
-xalive_n alive ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near vth, below the diode's 0.93 V
-xalive_p alive vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA pull-up
-xhold_clear hold alive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xhold_charge hold pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/76 of the pb diode
-xhold_c vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3 $ 2.5 pF above vth
-xbyp_n1 byp_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xbyp_n2 byp_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xbyp_p byp byp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n
-xbyp_q byp byp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+xfeed nbias pb vdd vdd sky130_fd_pr__pfet_01v8 w=6.45 l=1 ad=1.87 as=1.87 pd=13.48 ps=13.48 $ 1.61 x pb: unit = band lsb / 16 at the units' lower vds
+xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16 mult=16 $ 16 unit sources
 xstanding sum nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8 mult=8 $ 8 units always on keep the mirror awake at code 0
 
 * dump bias: the dump device's gate sits one 4x replica vgs over a 0.47 V floor,
@@ -194,7 +167,7 @@ csum_wire sum vss 250f
 
 * summing mirror, 1:1 into vring, with low-voltage cascodes on both sides
 xsum_mirror sum_drain sum vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9 mult=9 $ 1.4 uA/um at full code, gm/ID 12 at L 0.5, tables/gmid
-xsum_cascode sum pcas_f sum_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9 $ 2x mirror width: low vsg leaves the mirror 0.2 V
+xsum_cascode sum pcas sum_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9 $ 2x mirror width: low vsg leaves the mirror 0.2 V
 xout_mirror out_drain sum vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9 mult=9 $ copy of xsum_mirror
-xout_cascode vring pcas_f out_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9 $ copy of xsum_cascode
+xout_cascode vring pcas out_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9 $ copy of xsum_cascode
 .ends dac_int

@@ -1,4 +1,4 @@
-"""Waveform measurements for the loop benches: edges, skew, spur and power."""
+"""Waveform measurements for the loop benches: edges, skew, spur, power, settling and model agreement."""
 
 import math
 
@@ -7,34 +7,6 @@ import numpy as np
 
 class MeasureError(Exception):
     pass
-
-
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file into {name: array}, with 'time' first.
-
-    wrdata writes a time column before every vector; all of them must agree.
-    """
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise MeasureError(f"{path}: {err}") from err
-    if raw.shape[0] < 2 or raw.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: expected {2 * len(names)} columns, read {raw.shape}")
-    if not np.all(np.isfinite(raw)):
-        raise MeasureError(f"{path}: values that are not finite")
-    time = raw[:, 0]
-    for k in range(1, len(names)):
-        if not np.array_equal(raw[:, 2 * k], time):
-            raise MeasureError(f"{path}: time columns differ")
-    step = np.diff(time)
-    if np.any(step < 0):
-        raise MeasureError(f"{path}: time goes back")
-    # event-driven nodes repeat a time point; keep its last value
-    keep = np.append(step > 0, True)
-    data = {"time": time[keep]}
-    for k, name in enumerate(names):
-        data[name] = raw[keep, 2 * k + 1]
-    return data
 
 
 def edges(time, wave, level, rising=True):
@@ -156,3 +128,104 @@ def mean_power_mw(time, current, vdd, t_start, t_stop):
     t, i = time[mask], current[mask]
     energy = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
     return abs(energy) / (time[mask][-1] - time[mask][0]) * vdd * 1e3
+
+
+def spur_from_edges(edges_s, offsets, cycles_per_ref):
+    """Largest spur at f0 +- each offset, in dBc, from consecutive rising edges of the clock.
+
+    The edges must span a whole number of reference cycles, so that every offset
+    that divides the reference falls on a bin and no window is needed. The time
+    error x[n] of each edge is fitted by least squares with a straight line (the
+    mean frequency) and tones at every multiple of the lowest offset; fitting
+    the line alone would take part of each tone with it. A tone of amplitude a
+    is a phase modulation of 2 pi f0 a radians, whose sidebands lie
+    20 log10(pi f0 a) below the carrier.
+    """
+    edges_s = np.asarray(edges_s, dtype=float)
+    count = edges_s.size
+    if count < 2 * cycles_per_ref or count % cycles_per_ref:
+        raise MeasureError(f"spur: {count} edges are not a whole number of reference cycles")
+    gaps = np.diff(edges_s)
+    period = float(np.mean(gaps))
+    if not period > 0 or np.any(gaps > 1.5 * period) or np.any(gaps < 0.5 * period):
+        raise MeasureError("spur: clock edges missing or glitched in the window")
+    bins = {}
+    for offset in offsets:
+        position = offset * count * period
+        if abs(position - round(position)) > 0.05 or round(position) < 1:
+            raise MeasureError(f"spur: {offset / 1e6:.1f} MHz is not on a bin of the window")
+        bins[offset] = int(round(position))
+    spacing = min(bins.values())
+    if any(b % spacing for b in bins.values()):
+        raise MeasureError("spur: the offsets are not multiples of the lowest")
+    index = np.arange(count)
+    tones = list(range(spacing, count // 2, spacing))
+    columns = [np.ones(count), index / count]
+    for k in tones:
+        columns += [np.cos(2 * np.pi * k * index / count), np.sin(2 * np.pi * k * index / count)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), edges_s - edges_s[0], rcond=None)
+    period = fit[1] / count
+    worst = -math.inf
+    for offset, k in bins.items():
+        if k >= count // 2:
+            raise MeasureError(f"spur: {offset / 1e6:.1f} MHz is past half the clock rate")
+        j = 2 + 2 * tones.index(k)
+        amplitude = math.hypot(fit[j], fit[j + 1])
+        worst = max(worst, 20 * math.log10(max(math.pi * amplitude / period, 1e-300)))
+    return worst
+
+
+def settling_time(times, skew, limit):
+    """Time of the first sample after which |skew| stays within limit."""
+    times = np.asarray(times, dtype=float)
+    skew = np.asarray(skew, dtype=float)
+    if times.size != skew.size or times.size == 0:
+        raise MeasureError("settling: empty or mismatched record")
+    outside = np.nonzero(np.abs(skew) > limit)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        raise MeasureError("settling: the skew is outside the limit at the end of the record")
+    return float(times[outside[-1] + 1])
+
+
+def step_response_error_pct(measured, modelled):
+    """Model against measurement on a phase step, in % of the initial skew.
+
+    The rms difference of the two skew records, from the step up to and
+    including the measured record's first crossing of zero (over the whole
+    record when it never crosses), over the magnitude of the measured initial
+    skew.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.size < 2 or modelled.size < measured.size:
+        raise MeasureError("model match: records too short or of different lengths")
+    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(modelled)):
+        raise MeasureError("model match: values that are not finite")
+    if measured[0] == 0:
+        raise MeasureError("model match: no initial skew")
+    crossed = np.nonzero(np.sign(measured) != np.sign(measured[0]))[0]
+    last = int(crossed[0]) if crossed.size else measured.size - 1
+    difference = measured[:last + 1] - modelled[:last + 1]
+    return float(np.sqrt(np.mean(difference ** 2)) / abs(measured[0]) * 100)
+
+
+def decision_offset(skew, up):
+    """Skew at which a detector's decisions turn from down to up, or None.
+
+    Every up decision (fb late, skew > 0) must come at a larger skew than every
+    down decision; the offset is the midpoint of the gap between them. None when
+    one kind is missing or no single threshold separates them, as with a swapped
+    or erratic sign.
+    """
+    skew = np.asarray(skew, dtype=float)
+    up = np.asarray(up, dtype=bool)
+    if skew.size == 0 or skew.shape != up.shape or not np.all(np.isfinite(skew)):
+        raise MeasureError("decisions: empty, mismatched or not finite")
+    if up.all() or not up.any():
+        return None
+    lowest_up, highest_down = float(np.min(skew[up])), float(np.max(skew[~up]))
+    if lowest_up <= highest_down:
+        return None
+    return 0.5 * (lowest_up + highest_down)

@@ -1,4 +1,5 @@
 * dco_ring, behavioural: the ring's current and frequency against vring, fitted to dco_core at the corner
+* with the real restorer, divider and output buffer as its load
 * the phase, in DCO cycles, sits on a 1 F global node so the behavioural dividers can read it
 * the phases are held at mid-swing: nothing in the settling run needs the ring's own edges
 .global dco_phase

@@ -1,0 +1,270 @@
+"""Deck pieces shared by the loop bench's runs: drivers, the top, the logic and its code lines."""
+
+import os
+import re
+import sys
+
+import spice
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+N_DIV = 16
+F_TARGET = F_REF * N_DIV
+KP = 7                  # (kp + 1) x 0.5 ps: 4 ps
+KI = 1                  # 2**ki LSBs of the 8 fractional bits a cycle
+T_ENABLE = 0.1e-9       # dco_en rises: the DACs charge vring while the ring is held
+T_RELEASE = 4e-9        # rst_n rises
+C_CLK_OUT = 250e-15     # the port's load on clk_out
+TMAX = "25p"            # transistor decks: 50 steps a DCO cycle
+TMAX_SETTLE = "100p"    # decks with stand-ins: the fastest edges are the dividers'
+
+# signoff starts a command in the project's root
+ROOT = os.getcwd()
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(*args):
+    print(*args, file=sys.stderr, flush=True)
+
+
+def bus(prefix, count):
+    return " ".join(f"{prefix}{i}" for i in range(count))
+
+
+def tie(name, high):
+    return f"v{name} {name} 0 {'{vdd}' if high else '0'}\n"
+
+
+class Runner(spice.Runner):
+    """The shared runner, for decks that also stop on purpose.
+
+    ngspice logs "simulation interrupted" at each `stop when` breakpoint, which
+    the shared runner takes for a failure; a deck that stops n times must log
+    exactly n of them and nothing else that fails a run.
+    """
+
+    def finish(self, job, stops=0):
+        try:
+            return super().finish(job)
+        except spice.SimulationError:
+            if not stops:
+                raise
+        text = job.log.read_text(errors="replace")
+        interrupted = [line for line in spice.run.failures(text) if "simulation interrupted" in line.lower()]
+        others = [line for line in spice.run.failures(text) if "simulation interrupted" not in line.lower()]
+        # each stop logs "tran simulation interrupted"
+        if job.process.returncode != 0 or others or len(interrupted) != stops:
+            raise spice.SimulationError(f"{job.name}: ngspice failed (exit {job.process.returncode}, "
+                                        f"{len(interrupted)} interruptions for {stops} stops): {others[:3]};"
+                                        f" see {job.log}")
+        paths = [self.work / out for out in job.outputs]
+        missing = [str(path) for path in paths if not path.exists()]
+        if missing:
+            raise spice.SimulationError(f"{job.name}: no {missing}; see {job.log}")
+        return paths
+
+
+def deck(title, header, netlist, body, top=True, stand_ins=False):
+    """A whole deck around the corner's header and netlist."""
+    text = f"pundex {title}\n.include {header}\n.include {netlist}\n"
+    with open(netlist) as handle:
+        listed = handle.read()
+    for cell in sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", body))):
+        if f".subckt {cell} " not in listed:
+            text += kit_cell(cell)
+    if top:
+        text += f".include {ROOT}/analog/pundex_analog.spice\n"
+    text += ".options klu\n"
+    # ngspice drops trtol to 1 where XSPICE devices are present, for event timing
+    # that the bridges here do not need; the standard 7 halves the steps
+    text += ".options xtrtol=7\n"
+    # most DAC units and every static control sit still: bypass skips re-evaluating them
+    text += ".options bypass=1\n"
+    text += body.replace("@TMAX@", TMAX_SETTLE if stand_ins else TMAX)
+    return text + ".end\n"
+
+
+BENCH_CELLS = """
+* bench drivers: real edges from kit devices on the bench supply
+.subckt bench_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_inv
+.subckt bench_buf a y vdd vss
+x1 a m vdd vss bench_inv
+x2 m y vdd vss bench_inv
+.ends bench_buf
+vsup vdd 0 {vdd}
+vbench vddb 0 {vdd}
+"""
+
+
+def top_line():
+    return (f"xtop vdd 0 ref en rst_n n0 n1 n2 n3 n4 kp0 kp1 kp2 b0 b1 b2 b3 b4 b5\n"
+            f"+ {bus('t', 127)}\n"
+            f"+ sd win gate_en dco_en clk_out gate_on bias_ok dec clk_div ck_sd fb up dn\n"
+            f"+ {bus('cnt', 10)}\n"
+            f"+ vring pundex_analog\n"
+            f"cclk_out clk_out 0 {C_CLK_OUT:.3e}\n")
+
+
+def ratio_ties(n_div=N_DIV):
+    return "".join(tie(f"n{bit}", (n_div >> bit) & 1) for bit in range(5))
+
+
+def static_controls(band, kp=KP, n_div=N_DIV, enabled=False):
+    """Static codes; dco_en rises at T_ENABLE, or is high from the start when enabled."""
+    text = ratio_ties(n_div)
+    for bit in range(3):
+        text += tie(f"kp{bit}", (kp >> bit) & 1)
+    for bit in range(6):
+        text += tie(f"b{bit}", (band >> bit) & 1)
+    text += tie("en", True) + tie("win", False) + tie("gate_en", True)
+    text += tie("dco_en", True) if enabled else enable_lines()
+    return text
+
+
+def enable_lines():
+    return (f"vdcoen dcoen_src 0 pwl(0 0 {T_ENABLE:.4e} 0 {T_ENABLE + 100e-12:.4e} {{vdd}})\n"
+            "xdcoen dcoen_src dco_en vddb 0 bench_buf\n")
+
+
+def reference_lines(width):
+    """The reference through a bench buffer, with a copy that shows the buffer's delay before the run needs it."""
+    return (f"vref ref_src 0 pulse(0 {{vdd}} 1 100p 100p {width:.6e} {T_REF:.6e})\n"
+            "xref ref_src ref vddb 0 bench_buf\n"
+            f"vrefcopy refcopy_src 0 pulse(0 {{vdd}} 10n 100p 100p {width:.6e} 1)\n"
+            "xrefcopy refcopy_src refcopy vddb 0 bench_buf\n"
+            "* the detector's input and its wire\n"
+            "crefcopy refcopy 0 8f\n")
+
+
+def reference_alignment(skew, half, t_align, period_lines, against_drift=False):
+    """Control lines that start the reference skew after fb's next edge, from the stop at t_align.
+
+    With against_drift the skew takes the sign that the DCO's measured period
+    drifts back through zero: fb late when the DCO runs fast.
+    """
+    sign = ""
+    if against_drift:
+        sign = f"if period < {T_REF:.6e}\n  let skew = {abs(skew):.4e}\nend\n"
+    return f"""meas tran fb_last when v(fb)={half:.4f} rise=LAST
+{period_lines}meas tran ref_delay trig v(refcopy_src) val={half:.4f} rise=1 targ v(refcopy) val={half:.4f} rise=1
+let skew = {-abs(skew) if against_drift else skew:.4e}
+{sign}let delay = fb_last + period - skew - 50p - ref_delay
+if delay < {t_align + 1e-9:.4e}
+  let delay = delay + period
+end
+echo aligned $&fb_last $&period $&ref_delay $&skew $&delay
+"""
+
+
+def release_lines():
+    return (f"vrst rst_src 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 100e-12:.4e} {{vdd}})\n"
+            "xrst rst_src rst_n vddb 0 bench_buf\n")
+
+
+def kit_cell(name):
+    """A kit cell's transistor netlist, for cells that the listed blocks do not already bring."""
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                        "sky130_fd_sc_hd.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as err:
+        raise BenchError(f"kit cell library: {err}") from None
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"kit cell {name} is not in {path}")
+    return match.group(0) + "\n"
+
+
+def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=()):
+    """The integral path and modulator in Icarus through d_cosim, preset shown from time 0.
+
+    With code_cells the 127 code lines and sd reach the top through kit inverters on
+    their own metered supply (vlogic), as the logic's output cells would drive them.
+    """
+    vvp = os.path.join(ROOT, "build", "rtl", "pundex_loop_cosim.vvp")
+    if not os.path.exists(vvp):
+        raise BenchError(f"{vvp} is missing: make rtl-cosim")
+    args = [vvp, f"+preset={preset:x}", f"+ki={ki}", "+show_preset=1", f"+invert_codes={int(code_cells)}"]
+    if frozen:
+        args.append("+freeze_cycles=1000000")
+    for name, time in zip(("correct_after", "correct_again"), correct_at):
+        args.append(f"+{name}={int(round(time * 1e12))}")
+    digital = bus("dt", 127) + " dsd"
+    lines = [f"t{i}" for i in range(127)] + ["sd"]
+    driven = [f"tx{i}" for i in range(127)] + ["sdx"] if code_cells else lines
+    # preset at the operating point
+    # The bridges sit at 0 V there, and .ic cannot move a node that a bridge drives,
+    # so a line that must start high gets a source in series that carries it at the
+    # operating point and ramps out as the bridge rises on the first step. Without
+    # it the DACs step from no units at the start and need 60 ns to settle.
+    units = preset >> 8
+    high = [k < units for k in range(127)] + [False]
+    if code_cells:
+        high = [not h for h in high]
+    bridged = [f"b_{node}" if h else node for h, node in zip(high, driven)]
+    text = f"""
+* integral path and modulator: Icarus through d_cosim
+alogic_in [rst_n clk_div ck_sd dec] [drst ddiv dcksd ddec] to_logic
+.model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
+alogic [drst ddiv dcksd ddec] [{digital}] pundex_logic
+.model pundex_logic d_cosim simulation="ivlng"
++ sim_args=[{' '.join(f'"{a}"' for a in args)}]
+alogic_out [{digital}] [{' '.join(bridged)}] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
+"""
+    for h, source, node in zip(high, bridged, driven):
+        if h:
+            text += f"vop_{node} {node} {source} pwl(0 {{vdd}} 80p 0)\n"
+    if code_cells:
+        # inverters, the smallest output cell, with the logic's outputs inverted ahead of them
+        text += "\n* code lines through the logic's output cells on their own supply\n"
+        text += "vlogic vlogic 0 {vdd}\n"
+        for source, line in zip(driven, lines):
+            text += f"xo_{line} {source} 0 0 vlogic vlogic {line} sky130_fd_sc_hd__inv_1\n"
+    return text
+
+
+def wire_loads(nets):
+    """The analog top's wire-load capacitors on the given nets, for decks built from blocks."""
+    text = ""
+    with open(os.path.join(ROOT, "analog", "pundex_analog.spice")) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 4 and words[0].lower().startswith("cw") and words[1] in nets and words[2] == "vgnd":
+                text += f"{words[0]} {words[1]} 0 {words[3]}\n"
+    return text
+
+
+def mixed_netlist(netlist, work, stand_ins, name):
+    """The corner's netlist with the named blocks replaced by the given stand-in files."""
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    found, kept, skipping = set(), [], None
+    for line in lines:
+        words = line.split()
+        if not skipping and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] in stand_ins:
+            skipping = words[1]
+            found.add(words[1])
+            continue
+        if skipping:
+            if words and words[0].lower() == ".ends":
+                skipping = None
+            continue
+        kept.append(line)
+    missing = set(stand_ins) - found
+    if missing:
+        raise BenchError(f"stand-ins for blocks that are not in the netlist: {sorted(missing)}")
+    for block in sorted(stand_ins):
+        kept.append(f".include {stand_ins[block]}")
+    path = os.path.join(work, name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    return path
