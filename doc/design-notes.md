@@ -46,23 +46,30 @@ is named, and come from the bench named beside them.
   codes into vring held at its 800 MHz value), -76 dBc/Hz at 800 MHz, and the model's loop could not hold lock.
   Every node from the reference to the cells' gate reached vring at a current gain of 26 to 78: the flicker of the
   nb diode, the pb sink and the band feed's NMOS pair dominated, and pcas reached vring because its diode left the
-  DAC mirrors at 0.12 to 0.2 V of vds, where their output resistance is low. Six attempts are recorded, each at tt
+  DAC mirrors at 0.12 to 0.2 V of vds, where their output resistance is low. Seven attempts are recorded, the first six at tt
   with the noise at 1 MHz: an RC filter on the band cells' gate alone, 99 pA/rtHz; with a filtered pcas for the
   cascodes that never switch, 68; with the nb chain at 16 times its area and 10 pF on nb and pcas, 42; with xm10 at
   twice the current density, which saturates the mirrors, 20.6; the whole circuit with the start-up timers and
   steered bits and the large nb chain, 22.1 (model jitter 8.9 ps at tt and 6.5 ps at ss, but at ff the model's dt_p
-  step no longer settled as one pole); and the kept design with the nb chain back at its first size, 28.3. The kept
-  design has a 4 Mohm xhigh_po and 10 pF MOS filter on the band cells' gate, 2 Mohm and 4.2 pF on the integral
+  step no longer settled as one pole); and the nb chain back at its first size, 28.3. That design had a 4 Mohm xhigh_po and 10 pF MOS filter on the band cells' gate, 2 Mohm and 4.2 pF on the integral
   units' gate, a 2 Mohm and 2 pF filtered pcas for the cascodes that never switch, and xm10 at twice pb's current
-  density. The feed's white part is -100.9 / -101.4 / -100.5 dBc/Hz at 1 MHz (tt / ss / ff) and the loop holds lock,
-  but its 1/f corner is 1.7 to 3.2 MHz, from the flicker of xm6 and xm9 reaching vring through pcas and the bit
-  cascodes, which run on the unfiltered pcas because they switch during calibration. The model's jitter is 23.7 /
+  density. Its feed's white part was -100.9 / -101.4 / -100.5 dBc/Hz at 1 MHz (tt / ss / ff) and the loop held lock,
+  but its 1/f corner was is 1.7 to 3.2 MHz, from the flicker of xm6 and xm9 reaching vring through pcas and the bit
+  cascodes, which run on the unfiltered pcas because they switch during calibration. The model's jitter was 23.7 /
   13.9 / 22.2 ps against 12 at the model's default kp of 1, which had been chosen for a loop gain of 0.35 with the
   ring's noise alone. With the DCO's whole noise the timing error at the detector is larger, so kp 1 gave a loop gain
   of only 0.04 to 0.06 and a bandwidth near 1 MHz, under the feed's 1/f corner. Chosen again from the loop gain with
   every measured source, kp 3 (about 1.8 ps) is the largest step that keeps it within 0.35 at every corner (0.25 /
-  0.27 / 0.25), and with ki 1, the logic's reset values, the model gives 5.2 / 4.3 / 6.1 ps of jitter and 2.1 /
-  2.2 / 2.3 MHz of bandwidth (model bench). kp 5 would give 2.8 ps at a loop gain of 0.54.
+  0.27 / 0.25), and with ki 1, the logic's reset values, the model gave 5.2 / 4.3 / 6.1 ps of jitter and 2.1 /
+  2.2 / 2.3 MHz of bandwidth (model bench). kp 5 would give 2.8 ps at a loop gain of 0.54. The integral units' filter
+  was then taken out again, as the next entry says.
+- The filter on the integral units' gate (2 Mohm, 4.2 pF, with its own bypass timer) slowed that DAC's step response:
+  two units at tt moved the DCO by +0.9 MHz at once and crept to +1.6 MHz over 200 ns, where the unfiltered DAC gives
+  +2.0 MHz at once, and the loop bench's settling run oscillated. It was taken out again (the seventh attempt), which
+  puts the integral units' own chain back into the feed: white part -101.9 / -102.3 / -100.9 dBc/Hz but a 1/f corner
+  of 12 / 7 / 18 MHz, and the model's jitter at 25.4 / 13.5 / 44.7 ps. The band DAC's filters and the pcas diode stay.
+  A filter on the units' gate that does not slow a code step (the units' drain-side kicks land on a low-impedance
+  node while the noise path sees the filter) is the next step.
 - Filters of microseconds would have made bias_ok wait for them. Each DAC has a timer (a pb copy into 2.5 pF,
   cleared while its feed diode carries no current) that holds transmission gates across its filters for about 5 us
   after bias_ok, so bias_ok keeps its meaning. On re-enable the current overshoots to 1590 uA 0.2 us after bias_ok
@@ -197,6 +204,80 @@ transistors (the ten-cycle run). The failures met on the way:
 - The transistor run's detector made the same decision for all ten cycles at tt, so dec never changed and the
   decision timing had nothing to measure. The timing is now taken from each cycle's decision instant, the start of
   its up or dn pulse, which is also when dec changes if it does.
+- The ten-cycle transistor run started 0.5 to 1.7 MHz off the frequency that the settling deck's codes predicted.
+  The main cause was not the stand-in's table but the start of both decks: the code lines come from dac_bridge
+  outputs, which sit at 0 V at the operating point (an .ic cannot move a node that a bridge drives), so both DACs
+  started from no units and their bias nodes took about 60 ns to recover from the step. The codes were read inside
+  that recovery and came out 9 MHz high at tt. Each line that must start high now has a series source that holds it
+  at the operating point and ramps out over the bridge's first 80 ps edge, and the logic wrapper shows the preset
+  word on the code lines from time 0 (its own first-order modulator on ck_sd) until the integrator has loaded it.
+  The codes deck then settles within 0.3 MHz by 15 ns.
+- The transistor run also corrects its own word. It reads its ck period twice before the reference starts (14 to
+  30 ns on the preset codes, 50 to 62 ns on the first correction), writes the word for 800 MHz from the settling
+  deck's unit gain to a file at a `stop`, and the d_cosim wrapper reads it at the next ck_sd edge and loads it into
+  the integrator before the reference starts on fb's predicted edge at about 78 ns. The first reading is taken while
+  vring still recovers from the ring's start, so a second reading takes out what that left.
+- The word is kept to quarter units. A first-order modulator at fdco/4 moves the DCO phase by up to one unit over a
+  ck_sd period, 5 ps at 0.8 MHz a unit, so an arbitrary fraction gives the skew a wander of several ps from cycle to
+  cycle that a model started with another modulator phase cannot follow. With N = 16 a quarter-unit fraction repeats
+  its pattern every reference cycle, and the run uses ki 0 so that the fraction stays there.
+- ngspice drops trtol to 1 wherever XSPICE devices are present, which halved the step of every loop deck;
+  `.options xtrtol=7` restores the standard value (settling deck 138 s against 84 s for 230 ns). `.options bypass=1`
+  skips the static DAC units and controls and saves another third.
+- The ring fit with the real div_prog and out_buf on ck took 300 s of CPU at tt, nearly all in the divider. The fit
+  now loads ck and ckb with the two blocks' input capacitance, measured at the corner from the extra charge that
+  their clock drivers draw against an idle driver (9.6 fF for div_prog, 9.6 and 9.5 fF for out_buf at tt), and
+  fits the ring in two stepped-current runs (three coarse currents, then the target and +-3 %) of 11 s together; the
+  frequency at a current agrees with the fit on the real loads within 0.1 %.
+- The first divider stand-in read its delays from no deck and ignored n0..n4. Its delays (fb after its ck edge,
+  clk_div and ck_sd after fb, in ck periods) now come from a short div_prog deck at the corner, which also gives
+  the clock loads above, and its ratio from n0..n4.
+- out_buf in the settling run was a 1 Mohm and an ideal VCVS. It is now its measured input load on ck and ckb, with
+  clk_out and gate_on held low by a minimum NMOS each so that the 250 fF on clk_out has a DC path.
+- A `stop when` logs "simulation interrupted", which the shared runner takes for a failure. The loop bench's runner
+  accepts exactly one such line for each stop its deck sets, and nothing else.
+- Icarus rejects `$value$plusargs` into an array element and then runs the wrapper with its outputs unknown; the
+  dac_bridges put the code lines at mid-supply and the DCO ran at 838 MHz. The wrapper reads scalars, and the
+  bench fails on any ERROR line in the log.
+- Plusarg values that start with a letter are taken for a parameter by the deck parser ("Undefined parameter"), so
+  the correction file has a fixed name in the wrapper and only numbers pass through sim_args.
+- The settling run's first reference edge came 543 ps after fb's instead of 400 ps, and the run had not settled by
+  2.6 us: its skew overshot to +200 ps and stayed there. The alignment took fb's period from its last two edges,
+  and the stand-in's first fb edge comes at 0.1 ns as its phase leaves 0; the bench also assumed 50 ps through the
+  reference's bench buffer, which is 71 ps at tt. The period now comes from the stand-in's phase over 15 ns, and a
+  copy of the reference buffer, pulsed at 10 ns into the detector's input load, gives the buffer's delay at the
+  stop. With ki 1 the integral builds up over the long slew and unwinds at 2 LSB a cycle: the model puts the
+  settling within 100 ps at 154 cycles from 540 ps but 35 cycles from 300 ps. The run now starts 320 ps out, above
+  the 250 ps that lock_start asks, and lasts 1.5 us.
+- The transistor run's first attempt started 89 ps out instead of 10 ps, for the same buffer delay; it now uses
+  the same measured delay.
+- After the second correction a frequency error of 0.4 MHz was left at tt, from the DACs' slow recovery after each
+  code step, and the skew walked from -21 ps to -81 ps without crossing zero, so the model comparison had nothing to
+  compare. The run now takes the sign of its phase step from the ck period read at the alignment stop, fb late when
+  the DCO runs fast, so that the residual walk carries the skew through zero, and the comparison starts at the
+  second reference edge, the first decision being on fb's edge held since the release.
+- At ss the first frequency window (16 ck periods from 11 ns) had not ended by its stop at 31.6 ns and the measure
+  failed; the windows now end 22 ns after they start.
+- The settling run's single correction was read while vring still recovered from the start, and moved the word the
+  wrong way (801.1 MHz at tt). It corrects twice, on 20 and 40 ns windows of the stand-in's own frequency, with
+  quarter-unit words, and aligns the reference at 102 ns.
+- At ss the transistor ring's unit gain was about twice the stand-in's (0.61 against 0.32 MHz a unit), which left
+  2.5 MHz after the corrections. The second correction takes the gain from the first two readings, clamped to 0.7 to
+  2.5 times the characterised gain.
+- In the whole top the detector decides at about +7 ps of port skew at tt, against 0.0 ps for the detector alone,
+  and a sign check against zero failed on down decisions at 4.9 and 5.5 ps. Decisions are judged on their order
+  against the skew, the offset is printed as decision_offset_ps and the model comparison takes it. The 7 ps is
+  beyond the detector's 2 ps budget; unequal edge rates on ref and fb are suspected.
+- A skew that never crossed zero made the model comparison raise, and the bench printed nothing. The comparison
+  uses the whole record then, and each run's figures print on their own.
+- With the integral DAC's filtered unit gate (see "Bias generator and DACs"), a step of the integral word reached the
+  DCO only in part within 40 ns and crept on for 100 to 200 ns (+0.9 MHz at once, +1.6 MHz after 200 ns for two
+  units at tt, against +2.0 MHz at once without the filter). The lagging integral path made the settling run
+  oscillate with a growing swing (2526 / 625 / 3614 ps at tt / ss / ff). The filter was taken out of dac_int again.
+- With the DACs as before, 1.6 us of settling run ended 100 to 120 ps out; the run is 2.8 us long.
+- At ff the transistor run's ring did not start in one run: gmin stepping found an operating point that is no real
+  solution (dco_en at 0.865 V with its input at 0, the ring's nodes at mid-rail), vring then fell to about 0.85 V and
+  ck barely toggled. Source stepping failed and nodesets had no effect. Not mended.
 
 ## Range, duty and gate benches
 
@@ -281,9 +362,9 @@ transistors (the ten-cycle run). The failures met on the way:
 - The DCO's current feed dominated its noise: 290 pA/rtHz into vring at tt, -76 dBc/Hz at 1 MHz, 28 dB above the
   ring's own -104 dBc/Hz, and with it the model's loop could not hold lock at any corner. bias_gen's reference noise
   (a 67 kohm xhigh_po in a self-biased loop) reached vring at a current gain of about 90 with no capacitor on any
-  bias line or DAC gate, and the DAC mirrors alone gave about -83 dBc/Hz. The fix went into the DACs and the bias (see "Bias generator and DACs"):
-  the feed is now 28 pA/rtHz at 1 MHz at tt, -100.9 / -101.4 / -100.5 dBc/Hz (tt / ss / ff), and the model holds lock
-  at every corner.
+  bias line or DAC gate, and the DAC mirrors alone gave about -83 dBc/Hz. The band DAC's filters and the bias change (see "Bias generator and DACs")
+  bring the feed's white part to -101.9 / -102.3 / -100.9 dBc/Hz at 1 MHz (tt / ss / ff) and the model holds lock at
+  every corner, but the integral units' flicker leaves a 1/f corner of 7 to 18 MHz.
 - The DCO speeds up 11.4 % from -40 to 105 C at fixed codes (800 to 891 MHz at N = 16), because at fixed current the
   ring is 7 % faster hot and the DAC currents rise 6 %. That is about 150 integral units, so every ramp of the R7 case
   (`make drift`) rails the integral at N = 8 and 16 and loses lock. The plan's 2 band steps of drift hold only with a
