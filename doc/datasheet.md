@@ -3,32 +3,37 @@
 PUNDEX multiplies a 50 MHz reference by N = 8 to 16 to a forwarded clock of 400 to 800 MHz. Each figure below names
 the bench that made it and its kind: schematic (a transistor simulation with estimated wire loads), model (the
 sampled loop model, or the logic in cocotb around it, with parameters that the same bench measured on the
-schematics at that corner) or extracted layout (none yet). A bench is run with
-`signoff sim signoff/pundex.toml BENCH --corner CORNER`; the figures here come from such runs on this release's
-sources, at tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89.
+schematics at that corner) or extracted layout (none yet). The figures come from this release's `signoff run
+signoff/pundex.toml` on a fresh clone (`make test`), at tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, unless a row
+says otherwise; one bench is run with `signoff sim signoff/pundex.toml BENCH --corner CORNER`.
 
 ## Key figures at 800 MHz
 
 | figure | limit | tt / ss / ff | bench | kind |
 |---|---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 5.2 / 4.3 / 6.1 ps | model | model |
-| Loop bandwidth, jitter transfer -3 dB | at most 5 MHz | 2.12 / 2.22 / 2.29 MHz | model | model |
-| Bang-bang loop gain at the default kp 3 | plan: at most 0.35 | 0.25 / 0.27 / 0.25 | model | model |
-| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -58.9 to -56.0 dBc | model | model |
-| DCO L(1 MHz), ring and current feed | plan: at most -95 dBc/Hz | -99.1 / -99.4 / -98.7 dBc/Hz | model | model (.noise and ISF on the schematic) |
-| Cold start to lock, worst of N = 8, 9, 12, 16 | at most 25 us | 18.25 / 18.25 / 19.53 us | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 25.4 / 13.5 / 44.7 ps, missed | model | model |
+| Loop bandwidth, jitter transfer -3 dB | at most 5 MHz | 2.05 / 2.06 / 2.09 MHz | model | model |
+| Bang-bang loop gain at the default kp 3 | plan: at most 0.35 | 0.066 / 0.114 / 0.044 | model | model |
+| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -56.5 / -59.9 / -53.8 dBc | model | model |
+| DCO L(1 MHz), white part of ring and current feed | plan: at most -95 dBc/Hz | -99.8 / -100.0 / -98.9 dBc/Hz | model | model (.noise and ISF on the schematic) |
+| Cold start to lock, worst of N = 8, 9, 12, 16 | at most 25 us | 19.53 / 19.53 / 19.53 us | model | model |
 | Loss of reference flagged | at most 8 periods | 2.18 periods at each corner | model | model |
-| Relock after the reference returns | stretch: 5 us | 4.91 / 5.09 / 4.71 us | model | model |
-| Lowest frequency, band 0, integral 0 | at most 400 MHz | 287.3 / 274.6 / 305.3 MHz | dco_range | schematic |
-| Highest frequency, band 63, integral full | at least 800 MHz | 1111.7 / 947.3 / 1329.8 MHz | dco_range | schematic |
-| Least overlap of adjacent bands | at least 0.5 % | 6.18 / 5.79 / 6.63 % | dco_range | schematic |
-| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.68 / 50.06 / 49.70 % | ring_buffer | schematic |
-| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.84 to 50.37 % | ring_buffer | schematic |
-| Shortest output phase while the gate opens or closes | at least 40 % | 49.43 / 49.81 / 49.54 % | gate | schematic |
-@LOOPROWS@
+| Relock after the reference returns | stretch: 5 us | 4.93 / 5.17 / 4.75 us | model | model |
+| Lowest frequency, band 0, integral 0 | at most 400 MHz | 287.95 / 275.24 MHz / no value (ring did not start) | dco_range | schematic |
+| Highest frequency, band 63, integral full | at least 800 MHz | 1118.1 / 949.9 MHz / no value | dco_range | schematic |
+| Least overlap of adjacent bands | at least 0.5 % | 6.17 / 5.78 % / no value | dco_range | schematic |
+| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.70 / 50.06 / 49.70 % | ring_buffer | schematic |
+| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.84 to 50.40 % | ring_buffer | schematic |
+| Shortest output phase while the gate opens or closes | at least 40 % | 49.44 / 49.81 / 49.52 % | gate | schematic |
+| Phase error at the start of the settling run | at least 250 ps | 352.3 / 364.0 ps / no value | loop, settling run | schematic |
+| Largest skew over the last 20 reference cycles | at most 100 ps | 2547 / 239.6 ps / no value, missed | loop, settling run | schematic |
+| Largest spur at 25 or 50 MHz | at most -35 dBc | -51.1 / -46.6 dBc / no value | loop, transistor run | schematic |
+| Power in lock, code-line drivers included | at most 14 mW | 5.13 mW at tt | loop, transistor run | schematic |
+| Model against the transistor run on a phase step | at most 20 % | 31.2 / 16.6 % / no value | loop | schematic and model |
 
-The range, duty and gate figures were measured before the last change to the DACs' filters, which leaves their
-static currents within 0.1 % (dac_tb); the model's figures are from the sources as they stand.
+At ff the ring of dco_range and of the loop bench's transistor run did not start in this run, and the loop bench's
+settling run oscillates at tt and ss; both came with this release's band DAC and bias changes for the DCO's feed noise
+and stand on `signoff/pending` with their figures (design notes).
 
 ## Loop
 
@@ -36,14 +41,20 @@ The loop is a dual-path bang-bang PLL. The detector's up and dn pulses steer a c
 out of vring for about 1.4 ns, which moves the DCO's phase by dt_p at once; the decision also steps a 7.8-bit
 integral word by 2^ki LSBs a reference cycle, whose integer part drives 127 thermometer units and whose fraction a
 first-order modulator at fdco/4 puts on one more unit. A 6-bit band DAC sets the range; one integral unit is about
-1/16 of a band step. The model chose the default kp 3 (dt_p 1.77 / 1.58 / 2.10 ps up at tt / ss / ff) as the largest
-step whose loop gain stays within 0.35 with the DCO's whole measured noise; ki 1 tracks, halved from N = 12 down.
+1/16 of a band step. The default kp is 3 (dt_p 1.77 / 1.58 / 2.10 ps up at tt / ss / ff), the largest step whose loop gain stayed
+within 0.35 with the DCO's whole measured noise while the integral DAC's gate was filtered; ki 1 tracks, halved from
+N = 12 down.
 
 Phase noise by source at tt is in `phase_noise.png`. The DCO's current feed (bias and both DACs) dominates below
-about 10 MHz: its white part is -100.9 / -101.4 / -100.5 dBc/Hz at 1 MHz against the ring's -103.9 / -103.8 /
--103.3, with a 1/f corner of 2.4 / 1.7 / 3.2 MHz (model bench, .noise of the feed at the lock codes).
+about 10 MHz: its white part is -101.9 / -102.3 / -100.9 dBc/Hz at 1 MHz against the ring's -103.9 / -103.8 /
+-103.3, but the integral units' flicker gives it a 1/f corner of 12 / 7 / 18 MHz (model bench, .noise of the feed at
+the lock codes), which sets the jitter.
 
-@LOOPTEXT@
+The loop bench runs two simulations a corner, since a whole transistor run would take hours: a settling run of
+2.8 us in which only the ring (with the restorer as its output stage) and the dividers are stand-ins fitted at the
+corner, and a ten-cycle run of the whole analog top on transistors, with 250 fF on clk_out and the code lines driven
+through kit inverters on a metered supply, started from a known phase step. Spur and power come from the
+transistor run; the model is compared with it on the same phase step.
 
 ## Start-up and loss of reference
 

@@ -34,10 +34,10 @@ A finding still open stands on `signoff/pending` with its best figure.
 
 | finding | failing case | test that answers it | result |
 |---|---|---|---|
-| L1 | the ten-cycle transistor run was not in lock, and its sign check could pass on one sign | the transistor run starts within reach, with decisions of both signs and a skew within 100 ps | @L1@ |
-| L2 | the spur figure was not from the transistor run | spur_dbc from the transistor run, the settling run's beside it | @L2@ |
-| L3 | the settling run's stand-ins went past the oscillator and dividers | only the ring (restorer folded in) and the dividers are stand-ins, fitted at the corner; out_buf as its input load | @L3@ |
-| L4 | power left out the output load and the logic's drive | 250 fF on clk_out; code lines through kit cells on a metered supply | @L4@ |
+| L1 | the ten-cycle transistor run was not in lock, and its sign check could pass on one sign | the transistor run starts within reach, with decisions of both signs and a skew within 100 ps | partly: the transistor run corrects its own word from its ck period before the reference starts and judges decisions by their order against the skew; at tt its skew stays within 71.7 ps but every decision was dn (sign_ok 0), at ss 299.2 ps with one sign, and at ff its ring did not start (loop, this release's signoff run). On signoff/pending |
+| L2 | the spur figure was not from the transistor run | spur_dbc from the transistor run, the settling run's beside it | spur_dbc from the transistor run: -51.1 / -46.6 dBc at tt / ss, none at ff; the settling run's figure prints as spur_settling_dbc |
+| L3 | the settling run's stand-ins went past the oscillator and dividers | only the ring (restorer folded in) and the dividers are stand-ins, fitted at the corner; out_buf as its input load | done: the dividers' delays come from a short div_prog deck at the corner and the ratio from n0..n4; out_buf is its measured input load (9.6 fF on ck and ckb at tt) with no ideal element |
+| L4 | power left out the output load and the logic's drive | 250 fF on clk_out; code lines through kit cells on a metered supply | done: 250 fF on clk_out in both runs; in the transistor run the 127 code lines and sd pass kit inverters on their own metered supply; power 5.13 mW at tt with them |
 | L5 | wire loads between blocks missing or token | a floorplan (doc/floorplan.md) and loads on every net between blocks from it | 157 wire loads in the analog top, one in dco_core and 250 fF on dac_int's summing node, from the floorplan's lengths and the kit's metal capacitance |
 | L6 | prop_pulse's match checked only at tt, kp 7, without mismatch | prop_mismatch: dt_p up and down at kp 0, 1 and 7, every corner, fixed-seed samples, memory case | not met: asymmetry +21.8 / -3.0 / +21.4 % at kp 0 (tt / ss / ff), -17 to +77 % over 20 samples at tt; memory within 0.7 %. On signoff/pending |
 | L7 | the crossings of the specification's ranges never run | each block's shortest bench at the four crossings (`make crossings`) | 36 runs recorded in the design notes; four findings listed on signoff/pending (bias_gen's current and dac_int's unit at ss -40 C, a ring start in dco_headroom, dco_tb's window) |
@@ -50,5 +50,5 @@ A finding still open stands on `signoff/pending` with its best figure.
 | W1 | crossings run before the layout resizes the blocks | the crossing runs again on the extracted dco_core and every block resized in the layout work | open: comes with the layout |
 | W2 | a circuit fault in prop_pulse cannot move a model row once dco_core is drawn | both circuit faults in blocks that stay schematic | open: the circuit faults come with the flow and datasheet work |
 | W3 | mismatch results cannot feed the model bench | mismatch benches with rows of their own; the model sweeps each row's bound | bbpd_mismatch and prop_mismatch hold rows bbpd_offset_3sigma and prop_asymmetry; the model bench reads both bounds from the configuration and reports the worst of the four corners of the sweep. Both rows miss their bounds, so the model sweeps the plan's bounds, not the measured spread |
-| W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | @W4@ |
+| W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | built: model_err_pct against the ten-cycle transistor run, 31.2 / 16.6 % at tt / ss, none at ff; model_err_settling_pct prints beside it. On signoff/pending |
 | W5 | the CPU budget had no room for the layout, flow and fault reruns | aim at 150 CPU-minutes after this work, 200 through the layout and flow | @CPU@ |
