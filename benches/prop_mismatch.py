@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spice import Runner, SimulationError, read_wrdata  # noqa: E402
+from spice.kit import kit_cells  # noqa: E402
 
 F_TARGET = 800e6
 # the detector's up and dn width at tt (bbpd_tb), through kit drivers from 50 ps source edges
@@ -57,21 +58,6 @@ class BenchError(RuntimeError):
 
 def log(*args):
     print(*args, file=sys.stderr, flush=True)
-
-
-def kit_cells(netlist_text):
-    """Kit subcircuits that the drivers use and the corner's netlist lacks."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    cells = []
-    for name in KIT_CELLS:
-        if re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I):
-            continue
-        found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise BenchError(f"no {name} in {library}")
-        cells.append(found.group(0))
-    return "\n".join(cells)
 
 
 def on_edges(edges, signs, first, cycles_apart, quarter=0):
@@ -400,7 +386,7 @@ def main():
     figures = {}
     try:
         sampled = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", Path(header).read_text(), re.M | re.I)
-        cells = kit_cells(Path(netlist).read_text())
+        cells = kit_cells(Path(netlist).read_text(), KIT_CELLS)
         runner = Runner(work)
         current, vring = calibrate(runner, header, netlist, cells)
         setup = (header, netlist, cells, current, vring)

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 from spice import Runner, SimulationError, read_wrdata  # noqa: E402
+from spice.kit import kit_cells  # noqa: E402
 
 # dco frequency for each ratio: the ends of the output range
 RATIOS = {16: 800e6, 8: 400e6}
@@ -42,21 +42,6 @@ class BenchError(RuntimeError):
 
 def log(*args):
     print(*args, file=sys.stderr, flush=True)
-
-
-def kit_cells(netlist_text):
-    """Kit subcircuits that the drivers use and the corner's netlist lacks."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    cells = []
-    for name in KIT_CELLS:
-        if re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I):
-            continue
-        found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise BenchError(f"no {name} in {library}")
-        cells.append(found.group(0))
-    return "\n".join(cells)
 
 
 def case_params(ratio, fdco, ref_edges):
@@ -235,7 +220,7 @@ def main():
     status = 0
     try:
         runner = Runner(work)
-        cells = kit_cells(Path(netlist).read_text())
+        cells = kit_cells(Path(netlist).read_text(), KIT_CELLS)
         cases = [(ratio, *plan(ratio, fdco)) for ratio, fdco in RATIOS.items()]
         outputs = [f"waves_n{ratio}.txt" for ratio in RATIOS]
         paths = runner.run("r4_timing", deck(header, netlist, cells, cases), outputs)
