@@ -10,18 +10,19 @@ xdiode diode_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9
 xdiode_cascode gate pcas diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ low-voltage cascode: diode and cells at one vds
 
 * gate filter: the cells' gate (9 mS of gm at band 35) would carry the noise of the
-* whole chain from the reference at a gain of 26 to 78; behind 4 Mohm and 13 pF
-* (3 kHz) only the cells' own noise and the filter's reach vring.  The bypass
+* whole chain from the reference at a gain of 26 to 78; behind 4 Mohm and 14 pF
+* (2.8 kHz) only the cells' own noise and the filter's reach vring.  The bypass
 * holds the filter shorted until the start-up timer below has run, and the bits
 * steer rather than switch, so nothing kicks gate_f once the bypass is open
 xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=542 $ 4 Mohm; ngspice gives the kit's poly body no noise, and its 4kT/R is 9 pA at vring
-xgate_c vdd gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 mult=12 $ 10 pF, inverted at vsg 1.1 V; with the cells' 3.4 pF
+xgate_c1 gate_f vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3 $ 5.4 pF of MIM: a linear capacitor, which device bypass in transient leaves exact (a MOS capacitor let gate_f wander 0.8 mV)
+xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ 5.4 pF stacked over xgate_c1; 14.2 pF with the cells' 3.4 pF
 xgate_byp_p gate_f byp gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: gate falls from vdd to 0.68 V; 0.1 fC of injection is 10 uV on gate_f
 xgate_byp_n gate_f byp_n gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgate_byp_p
 
 * cascode filter for the base cells; the bit cascodes swing to pcas and need it stiff
 xpcas_r pcas pcas_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ 2 Mohm; ngspice gives the kit's poly body no noise, 4kT/R is 0.1 pA at vring
-xpcas_c vdd pcas_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 mult=5 $ 2 pF: 40 kHz
+xpcas_c pcas_f vdd sky130_fd_pr__cap_mim_m3_2 w=25 l=20 m=2 mult=2 $ 2 pF of MIM: 40 kHz, linear for the same reason as xgate_c1
 xpcas_byp_n pcas_f byp_n pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: pcas falls from vdd to 0.42 V
 xpcas_byp_p pcas_f byp pcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpcas_byp_n
 
@@ -33,6 +34,7 @@ xalive_p alive vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 p
 xhold_clear hold alive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
 xhold_charge hold pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/76 of the pb diode by W/L
 xhold_c vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3 $ 2.5 pF above vth
+xkeep hold byp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper: once tripped, hold is held at vdd by more than its 0.3 uA, which the .op needs; weaker than xhold_clear
 xbyp_n1 byp_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
 xbyp_n2 byp_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
 xbyp_p byp byp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n

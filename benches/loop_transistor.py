@@ -51,7 +51,9 @@ def body(char, skew, vdd, t_stop=None):
     text += top_line()
     text += logic_lines(64 * int(round(char["word"] * 4)), KI_RUN, code_cells=True,
                         correct_at=[end + 0.5e-9 for _, end in T_MEASURE])
-    text += f".ic v(vring)={char['vring']:.4f}\n"
+    # the restorer's latch sits on its trip point while the ring is held, a metastable
+    # operating point on which the .op of the whole top fails at ff; it starts decided
+    text += f".ic v(vring)={char['vring']:.4f} v(xtop.xrestore.a2p)=0 v(xtop.xrestore.a2n)={vdd:.4f}\n"
     half = vdd / 2
     names = " ".join(VECTORS)
     text += f"\n.control\nsave {names} v(refcopy_src) v(refcopy)\n"

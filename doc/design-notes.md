@@ -77,6 +77,23 @@ is named, and come from the bench named beside them.
 - With the filter open, switching a band bit moved its mirror's channel charge onto the filtered gate, about 100 fC
   or 9 % of the band current, decaying over 50 us. The bits now steer between vring and a dump cascode to vss, so
   the mirrors never turn off, for about 0.42 mA more at band 35 at tt.
+- The band DAC's filters broke the loop bench. The settling run at tt oscillated (hold_err 2547 ps) and the
+  transistor run's skew walked with every decision dn. The filtered gate, a 52 us node, wandered by up to 0.8 mV in
+  the run (0.3 to 0.4 mV in 100 ns), about 2 MHz on the DCO. A 300 ns deck of bias_gen, both DACs and the ring at ff
+  read gate_f 0.8 mV off gate and vring 2 mV off with the loop benches' options (device bypass on), and 7 uV with a
+  steady vring with bypass off (255 s of CPU against about 150 s) or with reltol 1e-4 (3.3 times the CPU): the
+  wander is the simulator's, since a bypassed device's charge is not updated while its node moves slowly. Neither
+  setting fits the CI budget. Taking the filters out instead (dac_band as before them) put the feed back at
+  -75.7 dBc/Hz at 1 MHz, and the model's loop lost lock (model bench at tt: jitter 11.7 ns, lock_held 0). The filter
+  capacitors are now MIM, which ngspice models as linear capacitors that bypass does not touch: 10.8 pF stacked on
+  gate_f (2700 um2) and 2 pF on pcas_f. The same deck then reads gate_f within 40 to 130 uV of gate and vring within
+  0.2 mV of the exact run; pcas_f still wanders by up to 4.7 mV, which the cascodes do not pass on.
+- At ff the .op of any deck with dac_band's start-up timer ended on "true gmin stepping completed" with a
+  non-solution (bias_gen's en_n at 0.64 V with en at vdd), so dco_range's ring and the loop's transistor run did not
+  start. The timer's hold node, charged by 0.3 uA, was one cause: a weak keeper (W 0.42, L 0.5, under xhold_clear)
+  now holds it at vdd once tripped, and dco_range converges at ff. The other is level_restore's latch, which sits on
+  its trip point while the ring is held, a metastable operating point: the whole top's .op converges once the
+  transistor run starts that latch decided by an initial condition.
 - A PMOS in triode (W 0.42, L 20) as the filter resistor sat in subthreshold at 0.7 V, and the PMOS capacitor's gate
   leakage pulled the filtered gate 0.1 V off, so the DAC gave 267 uA for 855 uA. The resistor is an xhigh_po. ngspice
   gives that resistor's body no noise, so its 4kT/R (9 pA/rtHz at vring) is counted by hand.
@@ -277,7 +294,15 @@ transistors (the ten-cycle run). The failures met on the way:
 - With the DACs as before, 1.6 us of settling run ended 100 to 120 ps out; the run is 2.8 us long.
 - At ff the transistor run's ring did not start in one run: gmin stepping found an operating point that is no real
   solution (dco_en at 0.865 V with its input at 0, the ring's nodes at mid-rail), vring then fell to about 0.85 V and
-  ck barely toggled. Source stepping failed and nodesets had no effect. Not mended.
+  ck barely toggled. Source stepping failed and nodesets had no effect. Mended: the restorer's latch, metastable while
+  the ring is held, was the cause (source stepping reported a singular matrix at its node a2n); the transistor run now
+  starts it decided by an initial condition (see "Bias generator and DACs").
+- With the band DAC's MIM filters the transistor run (scratch loop bench runs at each corner) met lock_skew and
+  lock_sign at tt (22.9 ps, six up and three down), but at ss every decision was up (skew 12 to 79 ps) and at ff the
+  skew walked from -44 to 158 ps. At ss and ff the ck period, read over 10 ns at a steady vring (1.0783 V at ff),
+  falls by about 2 MHz from 140 ns on, so the sign chosen from the reading before the reference does not hold and
+  kp 7 pulses cannot stop the walk within ten cycles; model_match at ff is 22.3 % for the same reason. Not mended;
+  the rows are on signoff/pending.
 
 ## Range, duty and gate benches
 

@@ -20,12 +20,17 @@ dco_core's four MIM capacitors sit over its ring and prop_pulse, so its size is 
 |---|---|---|---|---|---|
 | dac_int | 451 transistors | 2194 | 2.2 | 110 x 44 | 0, 0 |
 | dac_band | 181 transistors (with m) | 2750 | 2.0 | 110 x 50 | 0, 50 |
+| dac_band, filtered | 272 transistors (with m), 2 resistors, 3 MIM stacked over them | 5114 under 3836 of MIM | 2.0 | 110 x 93 | not placed |
 | bias_gen | 29 transistors, 3 resistors | 908 | 2.5 | 48 x 48 | 116, 72 |
 | dco_core | 88 transistors, 4 MIM of 32 x 32 um | 831 under 4225 of MIM | MIM area | 66 x 66 | 116, 0 |
 | level_restore | 29 transistors, 2 MIM, 2 resistors | 142 | 3.1 | 21 x 21 | 188, 40 |
 | bbpd | 122 transistors | 161 | 3.0 | 22 x 22 | 188, 6 |
 | div_prog | 216 transistors, 28 kit cells | 395 + 425 of cells | 1.9 | 40 x 39 | 216, 0 |
 | out_buf | 19 transistors, 4 kit cells | 131 + 74 of cells | 2.1 | 22 x 20 | 216, 45 |
+
+The second dac_band row is the block with its gate and cascode filters, start-up timer and steered bits, counted
+from its netlist after the loads below were set; its taller outline has not been placed, and the loads were not
+recomputed for it.
 
 The top is 256 x 120 um, 30,700 um2 with 6 um channels between blocks. The synthesised logic lies along the south
 edge, where the code lines, dec, clk_div, ck_sd and ref cross; its 256 x 60 um is a place-holder until the flow
