@@ -33,31 +33,31 @@ runs it; that run ended SIGNOFF OPEN once every failed item was on `signoff/pend
 
 | figure (the specification's limit) | tt / ss / ff | bench | kind |
 |---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz (at most 12 ps) | 25.4 / 13.5 / 44.7 ps, missed | model | model |
-| Loop bandwidth (at most 5 MHz) | 2.05 / 2.06 / 2.09 MHz | model | model |
-| Cold start to lock, worst of N = 8, 9, 12, 16 (at most 25 us) | 19.53 / 19.53 / 19.53 us | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz (at most 12 ps) | 21.6 / 10.7 / 42.9 ps, missed at tt and ff | model | model |
+| Loop bandwidth (at most 5 MHz) | 2.14 / 2.17 / 2.05 MHz | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16 (at most 25 us) | 18.25 / 19.53 / 19.53 us | model | model |
 | Loss of reference flagged (at most 8 periods) | 2.18 periods | model | model |
 | Loss of reference flagged in the logic's bench (at most 8 periods) | 3.94 periods | logic_tb | model |
 | Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
 | A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
 | Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
-| Range, band 0 at integral 0 (at most 400 MHz) | 287.95 / 275.24 MHz / no value (ring did not start) | dco_range | schematic |
-| Range, band 63 at integral full (at least 800 MHz) | 1118.1 / 949.9 MHz / no value | dco_range | schematic |
-| Least overlap of adjacent bands (at least 0.5 %) | 6.17 / 5.78 % / no value | dco_range | schematic |
+| Range, band 0 at integral 0 (at most 400 MHz) | 287.79 / 274.95 / 306.46 MHz | dco_range | schematic |
+| Range, band 63 at integral full (at least 800 MHz) | 1118.0 / 950.0 / 1341.1 MHz | dco_range | schematic |
+| Least overlap of adjacent bands (at least 0.5 %) | 6.17 / 5.78 / 6.60 % | dco_range | schematic |
 | Duty at 800 MHz (45 to 55 %) | 49.70 / 50.06 / 49.70 %; 48.84 to 50.40 % over 20 mismatch samples at tt | ring_buffer | schematic |
 | Shortest phase while the gate opens or closes (at least 40 %) | 49.44 / 49.81 / 49.52 % | gate | schematic |
-| Loop: phase error at the start of the settling run (at least 250 ps) | 352.3 / 364.0 ps / no value | loop, settling run | schematic |
-| Loop: largest skew over the last 20 reference cycles (at most 100 ps) | 2547 / 239.6 ps / no value, missed | loop, settling run | schematic |
-| Largest spur at 25 or 50 MHz (at most -35 dBc) | -51.1 / -46.6 dBc / no value | loop, transistor run | schematic |
+| Loop: phase error at the start of the settling run (at least 250 ps) | 361.6 / 324.3 / 326.0 ps | loop, settling run | schematic |
+| Loop: largest skew over the last 20 reference cycles (at most 100 ps) | 88.4 / 52.8 / 54.3 ps | loop, settling run | schematic |
+| Largest spur at 25 or 50 MHz (at most -35 dBc) | -55.9 / -50.6 / -53.5 dBc | loop, transistor run | schematic |
 | Power in lock at 800 MHz, code-line drivers included (at most 14 mW) | 5.13 mW at tt | loop, transistor run | schematic |
-| Model against the transistor run on a phase step (at most 20 %) | 31.2 / 16.6 % / no value | loop | schematic and model |
+| Model against the transistor run on a phase step (at most 20 %) | 16.1 / 8.8 / 22.3 %, missed at ff | loop | schematic and model |
 
-The loop bench's settling run oscillates and its ff runs find no ring start, both since this release's changes to the
-band DAC and bias for the DCO's feed noise (design notes); those rows, met in the previous release, stand on
-`signoff/pending` with their figures until they are mended. The relock stretch row (5 us) is missed by 0.17 us at ss
-(4.93 / 5.17 / 4.75 us, model). The detector's offset over mismatch (3.39 ps at 3 sigma against the plan's 2 ps),
-prop_pulse's up and dn asymmetry (up to 22 % at kp 0), the findings of the crossing runs and the temperature drift
-case of the design review are listed as open too.
+The ten-cycle transistor run misses two of the project's own rows, its skew (158.0 ps at ff, at most 100) and
+decisions of both signs (every decision up at ss), and the model against it is 22.3 % off at ff; they stand on
+`signoff/pending` with their figures. The relock stretch row (5 us) is missed by 0.15 us at ss (4.95 / 5.15 /
+4.73 us, model). The detector's offset over mismatch (3.39 ps at 3 sigma against the plan's 2 ps), prop_pulse's up
+and dn asymmetry (up to 22 % at kp 0), the findings of the crossing runs and the temperature drift case of the design
+review are listed as open too.
 
 ## Tools
 

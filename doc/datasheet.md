@@ -11,29 +11,31 @@ says otherwise; one bench is run with `signoff sim signoff/pundex.toml BENCH --c
 
 | figure | limit | tt / ss / ff | bench | kind |
 |---|---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 25.4 / 13.5 / 44.7 ps, missed | model | model |
-| Loop bandwidth, jitter transfer -3 dB | at most 5 MHz | 2.05 / 2.06 / 2.09 MHz | model | model |
-| Bang-bang loop gain at the default kp 3 | plan: at most 0.35 | 0.066 / 0.114 / 0.044 | model | model |
-| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -56.5 / -59.9 / -53.8 dBc | model | model |
-| DCO L(1 MHz), white part of ring and current feed | plan: at most -95 dBc/Hz | -99.8 / -100.0 / -98.9 dBc/Hz | model | model (.noise and ISF on the schematic) |
-| Cold start to lock, worst of N = 8, 9, 12, 16 | at most 25 us | 19.53 / 19.53 / 19.53 us | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 21.6 / 10.7 / 42.9 ps, missed at tt and ff | model | model |
+| Loop bandwidth, jitter transfer -3 dB | at most 5 MHz | 2.14 / 2.17 / 2.05 MHz | model | model |
+| Bang-bang loop gain at the default kp 3 | plan: at most 0.35 | 0.078 / 0.137 / 0.047 | model | model |
+| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -55.8 / -60.5 / -53.6 dBc | model | model |
+| DCO L(1 MHz), white part of ring and current feed | plan: at most -95 dBc/Hz | -99.9 / -100.2 / -99.0 dBc/Hz | model | model (.noise and ISF on the schematic) |
+| Cold start to lock, worst of N = 8, 9, 12, 16 | at most 25 us | 18.25 / 19.53 / 19.53 us | model | model |
 | Loss of reference flagged | at most 8 periods | 2.18 periods at each corner | model | model |
-| Relock after the reference returns | stretch: 5 us | 4.93 / 5.17 / 4.75 us | model | model |
-| Lowest frequency, band 0, integral 0 | at most 400 MHz | 287.95 / 275.24 MHz / no value (ring did not start) | dco_range | schematic |
-| Highest frequency, band 63, integral full | at least 800 MHz | 1118.1 / 949.9 MHz / no value | dco_range | schematic |
-| Least overlap of adjacent bands | at least 0.5 % | 6.17 / 5.78 % / no value | dco_range | schematic |
+| Relock after the reference returns | stretch: 5 us | 4.95 / 5.15 / 4.73 us | model | model |
+| Lowest frequency, band 0, integral 0 | at most 400 MHz | 287.79 / 274.95 / 306.46 MHz | dco_range | schematic |
+| Highest frequency, band 63, integral full | at least 800 MHz | 1118.0 / 950.0 / 1341.1 MHz | dco_range | schematic |
+| Least overlap of adjacent bands | at least 0.5 % | 6.17 / 5.78 / 6.60 % | dco_range | schematic |
 | Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.70 / 50.06 / 49.70 % | ring_buffer | schematic |
 | Duty over 20 mismatch samples at tt | 45 to 55 % | 48.84 to 50.40 % | ring_buffer | schematic |
 | Shortest output phase while the gate opens or closes | at least 40 % | 49.44 / 49.81 / 49.52 % | gate | schematic |
-| Phase error at the start of the settling run | at least 250 ps | 352.3 / 364.0 ps / no value | loop, settling run | schematic |
-| Largest skew over the last 20 reference cycles | at most 100 ps | 2547 / 239.6 ps / no value, missed | loop, settling run | schematic |
-| Largest spur at 25 or 50 MHz | at most -35 dBc | -51.1 / -46.6 dBc / no value | loop, transistor run | schematic |
+| Phase error at the start of the settling run | at least 250 ps | 361.6 / 324.3 / 326.0 ps | loop, settling run | schematic |
+| Largest skew over the last 20 reference cycles | at most 100 ps | 88.4 / 52.8 / 54.3 ps | loop, settling run | schematic |
+| Largest spur at 25 or 50 MHz | at most -35 dBc | -55.9 / -50.6 / -53.5 dBc | loop, transistor run | schematic |
 | Power in lock, code-line drivers included | at most 14 mW | 5.13 mW at tt | loop, transistor run | schematic |
-| Model against the transistor run on a phase step | at most 20 % | 31.2 / 16.6 % / no value | loop | schematic and model |
+| Model against the transistor run on a phase step | at most 20 % | 16.1 / 8.8 / 22.3 %, missed at ff | loop | schematic and model |
 
-At ff the ring of dco_range and of the loop bench's transistor run did not start in this run, and the loop bench's
-settling run oscillates at tt and ss; both came with this release's band DAC and bias changes for the DCO's feed noise
-and stand on `signoff/pending` with their figures (design notes).
+The band DAC's gate and cascode filters hold their capacitance in MIM, since the loop benches' transients let a
+MOS-capacitor filter node wander by up to 0.8 mV (design notes). The ten-cycle transistor run misses two of the
+project's own rows: its skew walks to 158.0 ps at ff (at most 100) and every decision is up at ss; the model
+against it is 22.3 % off at ff. These, the jitter, the detector's offset over mismatch and prop_pulse's asymmetry
+stand on `signoff/pending` with their figures.
 
 ## Loop
 
@@ -46,8 +48,8 @@ within 0.35 with the DCO's whole measured noise while the integral DAC's gate wa
 N = 12 down.
 
 Phase noise by source at tt is in `phase_noise.png`. The DCO's current feed (bias and both DACs) dominates below
-about 10 MHz: its white part is -101.9 / -102.3 / -100.9 dBc/Hz at 1 MHz against the ring's -103.9 / -103.8 /
--103.3, but the integral units' flicker gives it a 1/f corner of 12 / 7 / 18 MHz (model bench, .noise of the feed at
+about 10 MHz: its white part is -102.1 / -102.6 / -101.0 dBc/Hz at 1 MHz against the ring's -103.9 / -103.8 /
+-103.3, but the integral units' flicker gives it a 1/f corner of 11.5 / 6.7 / 17.4 MHz (model bench, .noise of the feed at
 the lock codes), which sets the jitter.
 
 The loop bench runs two simulations a corner, since a whole transistor run would take hours: a settling run of
@@ -151,7 +153,8 @@ values pass two pclk flops.
 
 ## Blocks at tt_027C_1v80
 
-The DAC, detector and prop_pulse rows come from this release's runs. The others come from the previous release's
+The DAC rows come from dac_tb run alone at tt on this release's DACs (`signoff sim`; CI does not run it), the detector
+and prop_pulse rows from this release's `signoff run`. The others come from the previous release's
 `signoff run`, before the floorplan's wire loads went into the analog top; those blocks' own netlists are unchanged.
 
 | block | figure | value | bench | kind |
@@ -159,9 +162,9 @@ The DAC, detector and prop_pulse rows come from this release's runs. The others 
 | bias_gen | reference current | 10.0 uA | bias_gen_tb | schematic |
 | bias_gen | bias_ok after en | 0.245 us | bias_gen_tb | schematic |
 | bias_gen | power | 0.142 mW | bias_gen_tb | schematic |
-| dac_band | band LSB | 14.83 uA | dac_tb | schematic |
+| dac_band | band LSB | 14.87 uA | dac_tb | schematic |
 | dac_int | unit | 0.926 uA, 1/16.05 of a band LSB | dac_tb | schematic |
-| dac_int | modulator unit toggling at 100 MHz, error against its duty | 0.021 units (ss 0.079, ff 0.005) | dac_tb | schematic |
+| dac_int | modulator unit toggling at 100 MHz, error against its duty | 0.019 units (ss 0.079, ff 0.005 in the previous release) | dac_tb | schematic |
 | dac_int | unit error at the top vring against 0.9 V | -0.06 % at every corner | dco_headroom | schematic |
 | DACs | vring at band 63, integral full | 1.184 V (ss: 1.156 V) | dco_headroom | schematic |
 | dco_core | current and vring for 800 MHz | 831 uA, 1.075 V | dco_tb | schematic |
