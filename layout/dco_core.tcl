@@ -1,0 +1,345 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dco_core.tcl
+# four rows: ring pfets on vring, ring nfets, prop_pulse nfets, prop_pulse pfets on vdd.
+# each pair of rows shares a channel of metal2 tracks, one a net, reached by metal3 drops at distinct x.
+
+set out build/layout/dco_core.gds
+
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# a rectangle in row coordinates: v runs from the diffusion's rail-side edge towards the rail
+proc rv {layer x1 x2 v1 v2} {
+    global y0 sgn
+    set ya [g [expr {$y0 + $sgn * $v1}]]
+    set yb [g [expr {$y0 + $sgn * $v2}]]
+    if {$ya > $yb} { set t $ya; set ya $yb; set yb $t }
+    box values [g $x1]um ${ya}um [g $x2]um ${yb}um
+    paint $layer
+}
+
+proc r {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# metal1 pad up to metal3: via1 and via2 stacked
+proc stack12 {x y} {
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# pins: each channel keeps the x of every metal3 drop, 0.9 um apart
+proc free {ch x} {
+    global used
+    foreach u $used($ch) { if {abs($u - $x) < 0.9} { return 0 } }
+    return 1
+}
+
+proc takeslot {ch from} {
+    set x [g $from]
+    while {![free $ch $x]} { set x [g [expr {$x + 0.05}]] }
+    return $x
+}
+
+# one transistor of nf fingers; returns the x after it
+proc mos {ch name kind w l nf d gnet s xa} {
+    global y0 sgn pins used rail railnet
+    set fw [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.29}]
+    # gate pin first, then the device is drawn to its right
+    while {![free $ch [expr {$xa + 0.3}]]} { set xa [g [expr {$xa + 0.05}]] }
+    set xg [g [expr {$xa + 0.3}]]
+    lappend used($ch) $xg
+    set xd [g [expr {$xa + 0.75}]]
+    set xr [g [expr {$xd + 0.29 + $nf * $pitch}]]
+    set sdrail [expr {$d eq $railnet && $s eq $railnet}]
+    set srail [expr {$s eq $railnet}]
+    set xb $xr
+    if {!$sdrail} {
+        set xD [takeslot $ch [expr {$xg + 0.9}]]
+        lappend used($ch) $xD
+        if {$xD + 0.3 > $xb} { set xb [g [expr {$xD + 0.3}]] }
+    }
+    if {!$srail} {
+        set xS [takeslot $ch [expr {$xg + 0.9}]]
+        lappend used($ch) $xS
+        if {$xS + 0.3 > $xb} { set xb [g [expr {$xS + 0.3}]] }
+    }
+    if {$kind eq "p"} { set diff pdiff; set dc pdc } else { set diff ndiff; set dc ndc }
+    set gate [dict get {n nfet nl nfetlvt p pfet} $kind]
+    rv $diff $xd $xr [expr {-$fw}] 0
+    # source and drain columns, even ones the source
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$xd + 0.145 + $j * $pitch}]
+        rv $dc [expr {$cx - 0.085}] [expr {$cx + 0.085}] [expr {-$fw + 0.06}] -0.06
+        rv li [expr {$cx - 0.085}] [expr {$cx + 0.085}] [expr {-$fw - 0.02}] 0.02
+        rv mcon [expr {$cx - 0.085}] [expr {$cx + 0.085}] [expr {-$fw + 0.1}] -0.1
+        if {$sdrail || ($j % 2 == 0 && $srail)} {
+            rv m1 [expr {$cx - 0.13}] [expr {$cx + 0.13}] [expr {-$fw + 0.04}] 1.1
+        } elseif {$j % 2 == 0} {
+            rv m1 [expr {$cx - 0.13}] [expr {$cx + 0.13}] [expr {-$fw + 0.04}] 0.56
+        } else {
+            rv m1 [expr {$cx - 0.13}] [expr {$cx + 0.13}] [expr {-$fw - 1.36}] -0.04
+        }
+    }
+    # gates into a poly bar below the diffusion, contacted along its length
+    set vb [expr {-$fw - 0.425}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$xd + 0.29 + $i * $pitch}]
+        rv poly $gx [expr {$gx + $l}] [expr {-$fw - 0.25}] 0.13
+        rv $gate $gx [expr {$gx + $l}] [expr {-$fw}] 0
+    }
+    set xlast [expr {$xd + 0.29 + ($nf - 1) * $pitch + $l / 2.0}]
+    rv poly [expr {$xg - 0.25}] [expr {max($xlast + 0.25, $xd + 0.29 + ($nf - 1) * $pitch + $l)}] [expr {$vb - 0.175}] [expr {$vb + 0.175}]
+    rv pc [expr {$xg - 0.085}] [expr {$xlast + 0.085}] [expr {$vb - 0.085}] [expr {$vb + 0.085}]
+    rv li [expr {$xg - 0.165}] [expr {$xlast + 0.165}] [expr {$vb - 0.085}] [expr {$vb + 0.085}]
+    rv mcon [expr {$xg - 0.085}] [expr {$xg + 0.085}] [expr {$vb - 0.085}] [expr {$vb + 0.085}]
+    rv m1 [expr {$xg - 0.13}] [expr {$xg + 0.13}] [expr {$vb - 0.18}] [expr {$vb + 0.18}]
+    lappend pins($ch) [list $gnet $xg [expr {$y0 + $sgn * $vb}]]
+    if {!$sdrail} {
+        rv m1 $xd $xb [expr {-$fw - 1.36}] [expr {-$fw - 1.0}]
+        lappend pins($ch) [list $d $xD [expr {$y0 + $sgn * (-$fw - 1.18)}]]
+    }
+    if {!$srail} {
+        rv m1 $xd $xb 0.2 0.56
+        lappend pins($ch) [list $s $xS [expr {$y0 + $sgn * 0.38}]]
+    }
+    return [g [expr {$xb + 0.6}]]
+}
+
+# a row of devices against its rail, with a tap under the rail
+proc row {ch devs x0 ry0 rsgn rnet rh wellnet} {
+    global y0 sgn railnet rowx
+    set y0 $ry0
+    set sgn $rsgn
+    set railnet $rnet
+    set x $x0
+    foreach dv $devs {
+        set x [mos $ch {*}$dv $x]
+    }
+    set rowx($ch,$rnet,$ry0) $x
+    return $x
+}
+
+proc rail {x1 x2 ry0 rsgn rh tap well} {
+    global y0 sgn
+    set y0 $ry0
+    set sgn $rsgn
+    rv m1 $x1 $x2 1.0 [expr {1.0 + $rh}]
+    set c [expr {1.0 + $rh / 2.0}]
+    if {$tap eq "n"} { set t nsd; set tc nsc } else { set t psd; set tc psc }
+    rv $t [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$c - 0.25}] [expr {$c + 0.25}]
+    rv $tc [expr {$x1 + 0.62}] [expr {$x2 - 0.62}] [expr {$c - 0.085}] [expr {$c + 0.085}]
+    rv li [expr {$x1 + 0.54}] [expr {$x2 - 0.54}] [expr {$c - 0.085}] [expr {$c + 0.085}]
+    rv mcon [expr {$x1 + 0.7}] [expr {$x2 - 0.7}] [expr {$c - 0.085}] [expr {$c + 0.085}]
+    if {$well ne ""} {
+        rv nwell [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] -4.5 [expr {1.0 + $rh + 0.5}]
+    }
+}
+
+# tracks: one line a net, a drop from each pin: metal2 tracks and metal3 drops in the ring's
+# channel, metal1 tracks and metal2 drops under the decap
+proc channel {ch ytop order style} {
+    global pins track trackx
+    set k 0
+    foreach n $order {
+        set track($ch,$n) [g [expr {$ytop - $k * 0.9}]]
+        incr k
+    }
+    foreach p $pins($ch) {
+        lassign $p n x y
+        if {![info exists track($ch,$n)]} { error "no track for $n in $ch" }
+        lappend span($n) $x
+        set ty $track($ch,$n)
+        if {$style eq "m3"} {
+            stack12 $x $y
+            r m3 [expr {$x - 0.2}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ty) + 0.2}]
+            r via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+        } else {
+            r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            r m2 [expr {$x - 0.2}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ty) + 0.2}]
+            r via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
+        }
+    }
+    foreach n $order {
+        set xs [lsort -real $span($n)]
+        set ty $track($ch,$n)
+        set trackx($ch,$n) [lindex $xs 0]
+        set tl [expr {$style eq "m3" ? "m2" : "m1"}]
+        r $tl [expr {[lindex $xs 0] - 0.25}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.25}] [expr {$ty + 0.2}]
+    }
+    return [g [expr {$ytop - ($k - 1) * 0.9}]]
+}
+
+proc portlabel {name layer x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
+    port make
+}
+
+# the decap unit, drawn once
+load dco_mim
+set p [dict merge $sky130::ruleset [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 32 l 32}]
+sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+# its bottom-plate strip in metal4 gets no via3 cuts (0.17 um wide); the plate is reached in metal3
+box values 16.52um -16.3um 16.9um 16.3um
+erase m4
+erase via3
+
+load dco_core
+snap internal
+set used(ring) {}
+set used(prop) {}
+set pins(ring) {}
+set pins(prop) {}
+
+# name kind W L nf drain gate source
+# stage groups in folded order 0 3 1 2, so that no ring net spans more than two groups;
+# in each group the p chain's devices mirror the n chain's
+set ringp {
+    {{xenp p 1 0.15 1 enb en vring}}
+    {{xp0e p 48 0.15 12 p0s enb vring} {xp0 p 24 0.15 6 p0 n3 p0s} {xlp0 p 12 0.15 3 p0 n0 vring}
+     {xlq0 p 12 0.15 3 n0 p0 vring} {xq0 p 24 0.15 6 n0 p3 n0s_p} {xq0e p 48 0.15 12 n0s_p enb vring}}
+    {{xp3 p 24 0.15 6 p3 p2 vring} {xlp3 p 12 0.15 3 p3 n3 vring}
+     {xlq3 p 12 0.15 3 n3 p3 vring} {xq3 p 24 0.15 6 n3 n2 vring}}
+    {{xp1 p 24 0.15 6 p1 p0 vring} {xlp1 p 12 0.15 3 p1 n1 vring}
+     {xlq1 p 12 0.15 3 n1 p1 vring} {xq1 p 24 0.15 6 n1 n0 vring}}
+    {{xp2 p 24 0.15 6 p2 p1 vring} {xlp2 p 12 0.15 3 p2 n2 vring} {xbp p 3 0.15 1 ph_p p2 vring}
+     {xbq p 3 0.15 1 ph_n n2 vring} {xlq2 p 12 0.15 3 n2 p2 vring} {xq2 p 24 0.15 6 n2 n1 vring}}
+    {{xn0hold p 0.84 0.15 1 n0 en vring}}
+}
+set ringn {
+    {{xenn n 1 0.15 1 enb en vss}}
+    {{xn0e n 8 0.15 4 n0s en vss} {xn0 nl 8 0.15 4 p0 n3 n0s} {xln0 nl 2 0.15 1 p0 n0 vss}
+     {xlm0 nl 2 0.15 1 n0 p0 vss} {xm0 nl 8 0.15 4 n0 p3 n0s_n} {xm0e n 8 0.15 4 n0s_n en vss}}
+    {{xn3 nl 8 0.15 4 p3 p2 vss} {xln3 nl 2 0.15 1 p3 n3 vss}
+     {xlm3 nl 2 0.15 1 n3 p3 vss} {xm3 nl 8 0.15 4 n3 n2 vss}}
+    {{xn1 nl 8 0.15 4 p1 p0 vss} {xln1 nl 2 0.15 1 p1 n1 vss}
+     {xlm1 nl 2 0.15 1 n1 p1 vss} {xm1 nl 8 0.15 4 n1 n0 vss}}
+    {{xn2 nl 8 0.15 4 p2 p1 vss} {xln2 nl 2 0.15 1 p2 n2 vss} {xbn nl 1 0.15 1 ph_p p2 vss}
+     {xbm nl 1 0.15 1 ph_n n2 vss} {xlm2 nl 2 0.15 1 n2 p2 vss} {xm2 nl 8 0.15 4 n2 n1 vss}}
+    {{xp0hold n 0.84 0.15 1 p0 enb vss}}
+}
+# source and sink units in common-centroid order: da3 da2 da1 da3 sg da3 sd da2 da3
+set propn {
+    {xupn n 0.42 0.15 1 upb up vss} {xdnn n 0.42 0.15 1 dnb dn vss}
+    {xk0n n 0.42 0.15 1 kpb0 kp0 vss} {xk1n n 0.42 0.15 1 kpb1 kp1 vss} {xk2n n 0.42 0.15 1 kpb2 kp2 vss}
+    {xdk1 n 0.42 0.15 1 da1 kp0 sd} {xdk2 n 0.42 0.15 1 da2 kp1 sd} {xdk3 n 0.42 0.15 1 da3 kp2 sd}
+    {xsd4 n 0.42 7.3 1 da3 sg vss} {xsd2 n 0.42 7.3 1 da2 sg vss} {xsd1 n 0.42 7.3 1 da1 sg vss}
+    {xsd5 n 0.42 7.3 1 da3 sg vss} {xsg n 0.42 7.3 1 sg sg vss} {xsd6 n 0.42 7.3 1 da3 sg vss}
+    {xsd0 n 0.42 7.3 1 sd sg vss} {xsd3 n 0.42 7.3 1 da2 sg vss} {xsd7 n 0.42 7.3 1 da3 sg vss}
+    {xsdn n 0.42 0.15 1 vring dn sd} {xsdx n 0.42 0.15 1 vdump dnb sd}
+    {xft n 4 1 1 ft nb vss} {xfi1 n 4 0.5 1 fm vring ft} {xfi2 n 4 0.5 1 vdump vdump ft}
+    {xfc n 8 4 2 vss vdump vss}
+}
+set propp {
+    {xupp p 0.84 0.15 1 upb up vdd} {xdnp p 0.84 0.15 1 dnb dn vdd}
+    {xk0p p 0.42 0.15 1 kpb0 kp0 vdd} {xk1p p 0.42 0.15 1 kpb1 kp1 vdd} {xk2p p 0.42 0.15 1 kpb2 kp2 vdd}
+    {xsk1 p 0.42 0.15 1 sa1 kpb0 su} {xsk2 p 0.42 0.15 1 sa2 kpb1 su} {xsk3 p 0.42 0.15 1 sa3 kpb2 su}
+    {xsu4 p 0.42 5.3 1 sa3 pb vdd} {xsu2 p 0.42 5.3 1 sa2 pb vdd} {xsu1 p 0.42 5.3 1 sa1 pb vdd}
+    {xsu5 p 0.42 5.3 1 sa3 pb vdd} {xsc p 0.42 5.3 1 sg pb vdd} {xsu6 p 0.42 5.3 1 sa3 pb vdd}
+    {xsu0 p 0.42 5.3 1 su pb vdd} {xsu3 p 0.42 5.3 1 sa2 pb vdd} {xsu7 p 0.42 5.3 1 sa3 pb vdd}
+    {xsup p 0.42 0.15 1 vring upb su} {xsux p 0.42 0.15 1 vdump up su}
+    {xfl1 p 8 0.5 2 fm fm vdd} {xfl2 p 8 0.5 2 vdump fm vdd}
+}
+
+# tracks of nets that switch together side by side, quiet ones between the two sets
+set ringnets {en p0 p2 n1 n3 ph_p p0s n0s_p enb n0s n0s_n ph_n p1 p3 n0 n2 vring}
+set propnets {up dn upb dnb kp0 kp1 kp2 kpb0 kpb1 kpb2 da1 da2 da3 sd sg nb ft fm vdump vring pb su sa1 sa2 sa3}
+
+# ring: pfets with the vring rail above, nfets with the vss rail below, each group
+# starting at the same x in both rows; the rows share one channel
+set y1 0.0
+set c1 [expr {$y1 - 4.0 - 1.36 - 1.0}]
+set c1b [g [expr {$c1 - ([llength $ringnets] - 1) * 0.9}]]
+set y2 [g [expr {$c1b - 1.0 - 2.0 - 1.36}]]
+set xe1 0
+set xe2 0
+foreach gp $ringp gn $ringn {
+    set x [expr {max($xe1, $xe2)}]
+    set xe1 [row ring $gp $x $y1 1 vring 4.0 vring]
+    set xe2 [row ring $gn $x $y2 -1 vss 4.0 ""]
+}
+set order1 {}
+foreach n $ringnets { foreach p $pins(ring) { if {[lindex $p 0] eq $n} { lappend order1 $n; break } } }
+channel ring $c1 $order1 m3
+
+set y3 [g [expr {$y2 - 6.0}]]
+set xe3 [row prop $propn 0 $y3 1 vss 4.0 ""]
+set c2 [expr {$y3 - 4.0 - 1.36 - 1.0}]
+set c2b [g [expr {$c2 - ([llength $propnets] - 1) * 0.9}]]
+set y4 [g [expr {$c2b - 1.0 - 4.0 - 1.36}]]
+set xe4 [row prop $propp 0 $y4 -1 vdd 1.4 vdd]
+set order2 {}
+foreach n $propnets { foreach p $pins(prop) { if {[lindex $p 0] eq $n} { lappend order2 $n; break } } }
+channel prop $c2 $order2 m2
+
+set xrows [expr {max($xe1, $xe2, $xe3, $xe4)}]
+set xt [g [expr {$xrows + 1.5}]]
+set xv [g [expr {$xt + 5.5}]]
+
+# rails, long enough for the vring trunk and the vss stack
+rail -1.0 [expr {$xt + 4.5}] $y1 1 4.0 n vring
+rail -1.0 [expr {$xv + 2.5}] $y2 -1 4.0 p ""
+rail -1.0 [expr {$xrows + 0.5}] $y4 -1 1.4 n vdd
+
+# vring: rail up to a metal4 trunk, down to the prop channel's vring track
+set yr1 [expr {$y1 + 1.4}]
+set yr2 [expr {$y1 + 4.6}]
+r via1 $xt $yr1 [expr {$xt + 4.0}] $yr2
+r m2 [expr {$xt - 0.1}] [expr {$yr1 - 0.1}] [expr {$xt + 4.1}] [expr {$yr2 + 0.1}]
+r via2 $xt $yr1 [expr {$xt + 4.0}] $yr2
+r m3 [expr {$xt - 0.1}] [expr {$yr1 - 0.1}] [expr {$xt + 4.1}] [expr {$yr2 + 0.1}]
+r via3 $xt $yr1 [expr {$xt + 4.0}] $yr2
+set tv $track(prop,vring)
+r m4 [expr {$xt - 0.1}] [expr {$tv - 0.5}] [expr {$xt + 4.1}] [expr {$y1 + 5.0}]
+r m1 $trackx(prop,vring) [expr {$tv - 0.2}] [expr {$xt + 2.3}] [expr {$tv + 0.2}]
+r via1 [expr {$xt + 1.87}] [expr {$tv - 0.13}] [expr {$xt + 2.13}] [expr {$tv + 0.13}]
+r m2 [expr {$xt + 1.75}] [expr {$tv - 0.25}] [expr {$xt + 2.25}] [expr {$tv + 0.25}]
+r via2 [expr {$xt + 1.86}] [expr {$tv - 0.14}] [expr {$xt + 2.14}] [expr {$tv + 0.14}]
+r m3 [expr {$xt + 1.7}] [expr {$tv - 0.3}] [expr {$xt + 2.3}] [expr {$tv + 0.3}]
+r via3 [expr {$xt + 1.84}] [expr {$tv - 0.16}] [expr {$xt + 2.16}] [expr {$tv + 0.16}]
+
+# decap over prop_pulse: four units in a row, bottom plates joined in metal3 and up to the
+# vss rail's end, top plates joined in metal4 and on to the trunk
+set ys1 [expr {$y2 - 4.6}]
+set ys2 [expr {$y2 - 1.4}]
+r via1 $xv $ys1 [expr {$xv + 2.0}] $ys2
+r m2 [expr {$xv - 0.1}] [expr {$ys1 - 0.1}] [expr {$xv + 2.1}] [expr {$ys2 + 0.1}]
+r via2 $xv $ys1 [expr {$xv + 2.0}] $ys2
+set cy [g [expr {($y2 - 5.0 + $y4 - 2.4) / 2.0}]]
+set cxs {}
+for {set k 0} {$k < 4} {incr k} { lappend cxs [g [expr {16.4 + $k * 35.0}]] }
+foreach cx $cxs {
+    box values [g [expr {$cx - 16.895}]]um [g [expr {$cy - 16.2}]]um [g [expr {$cx + 16.89}]]um [g [expr {$cy + 16.2}]]um
+    getcell dco_mim
+}
+set cxl [lindex $cxs 0]
+set cxr [lindex $cxs end]
+r m3 [expr {$cxl - 16.0}] [expr {$cy - 16.0}] [expr {$cxr + 16.0}] [expr {$cy + 16.0}]
+r m3 [expr {$cxr}] [expr {$ys1 - 0.1}] [expr {$xv + 2.1}] [expr {$ys2 + 0.1}]
+r m3 [expr {$cxr}] [expr {$ys1 - 0.1}] [expr {$cxr + 10.0}] [expr {$cy}]
+r m4 [expr {$cxl}] [expr {$cy - 2.0}] [expr {$xt + 4.1}] [expr {$cy + 2.0}]
+
+# ports on metal, in this cell
+portlabel vring m1 1.0 [expr {$y1 + 1.3}]
+portlabel vss m1 1.0 [expr {$y2 - 1.3}]
+portlabel vdd m1 1.0 [expr {$y4 - 1.15}]
+foreach n {en ph_p ph_n} {
+    set xs {}
+    foreach p $pins(ring) { if {[lindex $p 0] eq $n} { lappend xs [lindex $p 1] } }
+    portlabel $n m2 [expr {[lindex [lsort -real $xs] 0] - 0.2}] $track(ring,$n)
+}
+foreach n {up dn kp0 kp1 kp2 pb nb} {
+    set xs {}
+    foreach p $pins(prop) { if {[lindex $p 0] eq $n} { lappend xs [lindex $p 1] } }
+    portlabel $n m1 [expr {[lindex [lsort -real $xs] 0] - 0.2}] $track(prop,$n)
+}
+
+select top cell
+puts "dco_core bbox [box values] rows $xe1 $xe2 $xe3 $xe4"
+file mkdir build/layout
+feedback why
+gds write $out
+quit -noprompt

@@ -300,9 +300,11 @@ transistors (the ten-cycle run). The failures met on the way:
 - With the band DAC's MIM filters the transistor run (scratch loop bench runs at each corner) met lock_skew and
   lock_sign at tt (22.9 ps, six up and three down), but at ss every decision was up (skew 12 to 79 ps) and at ff the
   skew walked from -44 to 158 ps. At ss and ff the ck period, read over 10 ns at a steady vring (1.0783 V at ff),
-  falls by about 2 MHz from 140 ns on, so the sign chosen from the reading before the reference does not hold and
-  kp 7 pulses cannot stop the walk within ten cycles; model_match at ff is 22.3 % for the same reason. Not mended;
-  the rows are on signoff/pending.
+  falls by about 1.2 MHz at about 70 ns (800.2 to 799.0 MHz over 20 ns windows at ff, with vring 0.25 mV lower),
+  so the sign chosen from the reading before the reference does not hold and kp 7 pulses cannot stop the walk within
+  ten cycles; model_match at ff is 22.3 % for the same reason. The ff deck rerun with the bias nodes saved shows pcas
+  rising 1.3 mV over the run while pb, nb and the band gate stay within 0.1 mV. Not mended; the rows are on
+  signoff/pending.
 
 ## Range, duty and gate benches
 
