@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup lock tuning logic-tb phase-noise drift crossings test test-steps unit signoff-all cpu pending clean
+.PHONY: all setup layout layout-png lock tuning logic-tb phase-noise drift crossings test test-steps unit signoff-all cpu pending clean
 
 all: tables rtl-cosim
 
@@ -15,13 +15,22 @@ include rtl/rtl.mk
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# dco_core's layout from its Magic script; signoff reads the GDS, which is never committed
+layout: build/layout/dco_core.gds
+build/layout/dco_core.gds: layout/dco_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dco_core.tcl
+
+# plot of dco_core's layout
+layout-png: build/layout/dco_core.gds
+	$(PYTHON) scripts/plot_layout.py build/layout/dco_core.gds doc/dco_core_layout.png
+
 # main job: the loop bench at the typical corner (settling and transistor runs), and its plots
-lock: setup all
+lock: setup all layout
 	$(SIGNOFF) sim signoff/pundex.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc
 
 # tuning curves of the DCO at every corner
-tuning: setup
+tuning: setup layout
 	$(SIGNOFF) sim signoff/pundex.toml dco_range
 	$(PYTHON) scripts/plot_tuning.py build/signoff/pundex.sim.dco_range/spec/dco_range doc/tuning_curve.png
 
@@ -34,7 +43,7 @@ phase-noise: setup
 	$(PYTHON) model/plot_noise.py tests/cases/params_tt_027C_1v80.toml doc/phase_noise.png
 
 # R7, outside CI: calibrated at one temperature end, ramped to the other in lock
-drift: setup all
+drift: setup all layout
 	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)
 
 # the specification's crossing corners, once, outside CI: each block's shortest bench
@@ -50,7 +59,7 @@ test:
 	@$(PYTHON) scripts/cpu_total.py $(MAKE) --no-print-directory test-steps
 
 # the CPU table and the pending list print whatever the verdict
-test-steps: setup all unit rtl-test
+test-steps: setup all layout unit rtl-test
 	@status=0; $(MAKE) --no-print-directory signoff-all || status=1; \
 	$(MAKE) --no-print-directory cpu || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status

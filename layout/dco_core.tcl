@@ -1,10 +1,9 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dco_core.tcl
-# four rows: ring pfets on vring, ring nfets, prop_pulse nfets, prop_pulse pfets on vdd.
-# each pair of rows shares a channel of metal2 tracks, one a net, reached by metal3 drops at distinct x.
-
 set out build/layout/dco_core.gds
 
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# drops and tracks: 0.4 um wide, 0.35 um apart
+set drop 0.75
 
 # a rectangle in row coordinates: v runs from the diffusion's rail-side edge towards the rail
 proc rv {layer x1 x2 v1 v2} {
@@ -29,10 +28,10 @@ proc stack12 {x y} {
     r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# pins: each channel keeps the x of every metal3 drop, 0.9 um apart
+# pins: each channel keeps the x of every metal3 drop, a drop pitch apart
 proc free {ch x} {
     global used
-    foreach u $used($ch) { if {abs($u - $x) < 0.9} { return 0 } }
+    foreach u $used($ch) { if {abs($u - $x) < $::drop} { return 0 } }
     return 1
 }
 
@@ -44,7 +43,7 @@ proc takeslot {ch from} {
 
 # one transistor of nf fingers; returns the x after it
 proc mos {ch name kind w l nf d gnet s xa} {
-    global y0 sgn pins used rail railnet
+    global y0 sgn pins used railnet
     set fw [expr {double($w) / $nf}]
     set pitch [expr {$l + 0.29}]
     # gate pin first, then the device is drawn to its right
@@ -57,12 +56,12 @@ proc mos {ch name kind w l nf d gnet s xa} {
     set srail [expr {$s eq $railnet}]
     set xb $xr
     if {!$sdrail} {
-        set xD [takeslot $ch [expr {$xg + 0.9}]]
+        set xD [takeslot $ch [expr {$xg + $::drop}]]
         lappend used($ch) $xD
         if {$xD + 0.3 > $xb} { set xb [g [expr {$xD + 0.3}]] }
     }
     if {!$srail} {
-        set xS [takeslot $ch [expr {$xg + 0.9}]]
+        set xS [takeslot $ch [expr {$xg + $::drop}]]
         lappend used($ch) $xS
         if {$xS + 0.3 > $xb} { set xb [g [expr {$xS + 0.3}]] }
     }
@@ -108,9 +107,9 @@ proc mos {ch name kind w l nf d gnet s xa} {
     return [g [expr {$xb + 0.6}]]
 }
 
-# a row of devices against its rail, with a tap under the rail
-proc row {ch devs x0 ry0 rsgn rnet rh wellnet} {
-    global y0 sgn railnet rowx
+# devices side by side against a rail
+proc row {ch devs x0 ry0 rsgn rnet} {
+    global y0 sgn railnet
     set y0 $ry0
     set sgn $rsgn
     set railnet $rnet
@@ -118,10 +117,10 @@ proc row {ch devs x0 ry0 rsgn rnet rh wellnet} {
     foreach dv $devs {
         set x [mos $ch {*}$dv $x]
     }
-    set rowx($ch,$rnet,$ry0) $x
     return $x
 }
 
+# a rail with a tap under it, and the nwell of a pfet row
 proc rail {x1 x2 ry0 rsgn rh tap well} {
     global y0 sgn
     set y0 $ry0
@@ -144,7 +143,7 @@ proc channel {ch ytop order style} {
     global pins track trackx
     set k 0
     foreach n $order {
-        set track($ch,$n) [g [expr {$ytop - $k * 0.9}]]
+        set track($ch,$n) [g [expr {$ytop - $k * $::drop}]]
         incr k
     }
     foreach p $pins($ch) {
@@ -169,7 +168,7 @@ proc channel {ch ytop order style} {
         set tl [expr {$style eq "m3" ? "m2" : "m1"}]
         r $tl [expr {[lindex $xs 0] - 0.25}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.25}] [expr {$ty + 0.2}]
     }
-    return [g [expr {$ytop - ($k - 1) * 0.9}]]
+    return [g [expr {$ytop - ($k - 1) * $::drop}]]
 }
 
 proc portlabel {name layer x y} {
@@ -252,36 +251,35 @@ set propnets {up dn upb dnb kp0 kp1 kp2 kpb0 kpb1 kpb2 da1 da2 da3 sd sg nb ft f
 # starting at the same x in both rows; the rows share one channel
 set y1 0.0
 set c1 [expr {$y1 - 4.0 - 1.36 - 1.0}]
-set c1b [g [expr {$c1 - ([llength $ringnets] - 1) * 0.9}]]
+set c1b [g [expr {$c1 - ([llength $ringnets] - 1) * $drop}]]
 set y2 [g [expr {$c1b - 1.0 - 2.0 - 1.36}]]
 set xe1 0
 set xe2 0
 foreach gp $ringp gn $ringn {
     set x [expr {max($xe1, $xe2)}]
-    set xe1 [row ring $gp $x $y1 1 vring 4.0 vring]
-    set xe2 [row ring $gn $x $y2 -1 vss 4.0 ""]
+    set xe1 [row ring $gp $x $y1 1 vring]
+    set xe2 [row ring $gn $x $y2 -1 vss]
 }
 set order1 {}
 foreach n $ringnets { foreach p $pins(ring) { if {[lindex $p 0] eq $n} { lappend order1 $n; break } } }
 channel ring $c1 $order1 m3
 
 set y3 [g [expr {$y2 - 6.0}]]
-set xe3 [row prop $propn 0 $y3 1 vss 4.0 ""]
+set xe3 [row prop $propn 0 $y3 1 vss]
 set c2 [expr {$y3 - 4.0 - 1.36 - 1.0}]
-set c2b [g [expr {$c2 - ([llength $propnets] - 1) * 0.9}]]
+set c2b [g [expr {$c2 - ([llength $propnets] - 1) * $drop}]]
 set y4 [g [expr {$c2b - 1.0 - 4.0 - 1.36}]]
-set xe4 [row prop $propp 0 $y4 -1 vdd 1.4 vdd]
+set xe4 [row prop $propp 0 $y4 -1 vdd]
 set order2 {}
 foreach n $propnets { foreach p $pins(prop) { if {[lindex $p 0] eq $n} { lappend order2 $n; break } } }
 channel prop $c2 $order2 m2
 
 set xrows [expr {max($xe1, $xe2, $xe3, $xe4)}]
 set xt [g [expr {$xrows + 1.5}]]
-set xv [g [expr {$xt + 5.5}]]
 
-# rails, long enough for the vring trunk and the vss stack
+# rails; vring's runs on to the trunk
 rail -1.0 [expr {$xt + 4.5}] $y1 1 4.0 n vring
-rail -1.0 [expr {$xv + 2.5}] $y2 -1 4.0 p ""
+rail -1.0 [expr {$xrows + 0.5}] $y2 -1 4.0 p ""
 rail -1.0 [expr {$xrows + 0.5}] $y4 -1 1.4 n vdd
 
 # vring: rail up to a metal4 trunk, down to the prop channel's vring track
@@ -303,11 +301,6 @@ r via3 [expr {$xt + 1.84}] [expr {$tv - 0.16}] [expr {$xt + 2.16}] [expr {$tv + 
 
 # decap over prop_pulse: four units in a row, bottom plates joined in metal3 and up to the
 # vss rail's end, top plates joined in metal4 and on to the trunk
-set ys1 [expr {$y2 - 4.6}]
-set ys2 [expr {$y2 - 1.4}]
-r via1 $xv $ys1 [expr {$xv + 2.0}] $ys2
-r m2 [expr {$xv - 0.1}] [expr {$ys1 - 0.1}] [expr {$xv + 2.1}] [expr {$ys2 + 0.1}]
-r via2 $xv $ys1 [expr {$xv + 2.0}] $ys2
 set cy [g [expr {($y2 - 5.0 + $y4 - 2.4) / 2.0}]]
 set cxs {}
 for {set k 0} {$k < 4} {incr k} { lappend cxs [g [expr {16.4 + $k * 35.0}]] }
@@ -318,8 +311,13 @@ foreach cx $cxs {
 set cxl [lindex $cxs 0]
 set cxr [lindex $cxs end]
 r m3 [expr {$cxl - 16.0}] [expr {$cy - 16.0}] [expr {$cxr + 16.0}] [expr {$cy + 16.0}]
-r m3 [expr {$cxr}] [expr {$ys1 - 0.1}] [expr {$xv + 2.1}] [expr {$ys2 + 0.1}]
-r m3 [expr {$cxr}] [expr {$ys1 - 0.1}] [expr {$cxr + 10.0}] [expr {$cy}]
+set xv [g [expr {$cxr + 10.0}]]
+set ys1 [expr {$y2 - 4.6}]
+set ys2 [expr {$y2 - 1.4}]
+r via1 $xv $ys1 [expr {$xv + 4.0}] $ys2
+r m2 [expr {$xv - 0.1}] [expr {$ys1 - 0.1}] [expr {$xv + 4.1}] [expr {$ys2 + 0.1}]
+r via2 $xv $ys1 [expr {$xv + 4.0}] $ys2
+r m3 [expr {$xv - 0.1}] [expr {$cy}] [expr {$xv + 4.1}] [expr {$ys2 + 0.1}]
 r m4 [expr {$cxl}] [expr {$cy - 2.0}] [expr {$xt + 4.1}] [expr {$cy + 2.0}]
 
 # ports on metal, in this cell

@@ -398,6 +398,25 @@ transistors (the ten-cycle run). The failures met on the way:
   bias whose temperature coefficient cancels the ring's, or with band hopping in the logic (band +-1 with the word
   moved by 16 units before a rail). Not built; on signoff/pending.
 
+## dco_core layout
+
+- The first LVS failed on the schematic's wire-load capacitors, since LVS refuses ideal elements. A drawn block
+  loses its wire loads (dco_ring's 27 fF a ring node and dco_core's 7.6 fF on vring); the extracted netlist carries
+  the wiring.
+- LVS found prop_pulse's vring pins on a net of their own: the channel's vring track was extended to the metal4
+  trunk from the rows' end, not from its own first pin, and stopped short. It now runs from its first pin.
+- met4.5b failed on 21 boxes: `getcell` with `h` does not flip the MIM unit in Magic, so an unflipped bottom-plate
+  strip sat inside the top plates' metal4 bar. The unit is placed `sideways`.
+- Magic's MIM generator draws the bottom plate's via3 strip 0.17 um wide, under the 0.2 um cut; `gds write` reported
+  "no room for contacts" and the metal4 strip floated. The strip is erased in the unit cell, and the bottom plates
+  are joined and reached in metal3.
+- With the p chain in one half of the row and the n chain mirrored in the other, ring nodes carried 38 to 46 fF and
+  the core ran at 829 MHz at ss on 1.16 mA. The stage groups now sit in the folded order 0 3 1 2, with the tracks of
+  nets that switch together side by side: 28 to 44 fF, and 888 MHz on the same feed (+7 %). Narrowing the drop
+  pitch from 0.9 to 0.75 um left the speed unchanged and cut the area.
+- The decap sits over prop_pulse only, not over the ring: the ring channel's metal3 drops would short to the MIM's
+  metal3 bottom plate. The block is 144.4 x 67.8 um against the floorplan's 66 x 66 um.
+
 ## Crossing runs
 
 Each block's shortest bench ran once at the specification's crossings (`make crossings`, benches/crossings.toml):
