@@ -243,10 +243,31 @@ def wire_loads(nets):
     return text
 
 
+def drawn_core(work, stand_ins):
+    """Stand-ins for a drawn dco_core, whose extracted netlist is flat and has no dco_ring.
+
+    The fitted ring takes dco_ring's place inside dco_core's schematic, with prop_pulse and the
+    decap from their schematics; the fit itself ran on the extracted core.
+    """
+    stand_ins = dict(stand_ins)
+    ring = stand_ins.pop("dco_ring")
+    path = os.path.join(work, "dco_core_fitted.spice")
+    with open(path, "w") as handle:
+        handle.write("* dco_core with the fitted ring, prop_pulse and the decap from their schematics\n")
+        for source in (os.path.join(ROOT, "analog", "dco_core.spice"), os.path.join(ROOT, "analog", "prop_pulse.spice"),
+                       ring):
+            handle.write(f".include {source}\n")
+    stand_ins["dco_core"] = path
+    return stand_ins
+
+
 def mixed_netlist(netlist, work, stand_ins, name):
     """The corner's netlist with the named blocks replaced by the given stand-in files."""
     with open(netlist) as handle:
         lines = handle.read().splitlines()
+    if "dco_ring" in stand_ins and not any([w.lower() for w in line.split()[:2]] == [".subckt", "dco_ring"]
+                                           for line in lines):
+        stand_ins = drawn_core(work, stand_ins)
     found, kept, skipping = set(), [], None
     for line in lines:
         words = line.split()

@@ -51,6 +51,9 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+# the project root, for the schematic ring that a drawn core's noise deck includes
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 def log(*args):
     print(*args, file=sys.stderr, flush=True)
 
@@ -72,6 +75,7 @@ class Corner:
             if not os.path.isfile(path):
                 raise CharacteriseError(f"missing {path}")
         self.runner = Runner(self.work)
+        self.flat = flat_core(self.netlist)
 
     def deck(self, title, body, klu=True):
         text = f"{title}\n.include {self.header}\n.include {self.netlist}\n"
@@ -511,12 +515,21 @@ RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "p0s", "n0s", "n0s
 NOISE_FREQS = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 
 
-def ring_node(name):
-    """The kicked core's ring node: chain nodes are dco_core's nets, stage 0's series nodes dco_ring's."""
-    return f"xdco_isf.{name}" if len(name) == 2 else f"xdco_isf.xring.{name}"
+def ring_node(name, flat=False):
+    """The kicked core's ring node: chain nodes are dco_core's nets, stage 0's series nodes dco_ring's,
+    which a drawn core's flat extracted netlist names xring_NODE."""
+    if len(name) == 2:
+        return f"xdco_isf.{name}"
+    return f"xdco_isf.xring_{name}" if flat else f"xdco_isf.xring.{name}"
 
 
-def kick_deck(current_a, vring, period):
+def flat_core(netlist):
+    """True when dco_core comes as a flat extracted netlist, with no dco_ring inside."""
+    with open(netlist) as handle:
+        return not any([w.lower() for w in line.split()[:2]] == [".subckt", "dco_ring"] for line in handle)
+
+
+def kick_deck(current_a, vring, period, flat=False):
     # the ring's period settles to 0.1 ps some 12 ns after the enable
     settle = 12e-9
     # a golden-ratio step spreads the kicks over the cycle whatever the small error in period
@@ -531,7 +544,7 @@ def kick_deck(current_a, vring, period):
     body += core_lines("isf", feed=current_a).replace(f"{ring_guess(current_a):.3f}", f"{vring:.4f}")
     body += "* charge kicks into one stage's output\n"
     body += "ikick 0 xdco_isf.p1 pwl(" + " ".join(points) + ")\n"
-    nodes = " ".join(f"v({ring_node(n)})" for n in RING_NODES)
+    nodes = " ".join(f"v({ring_node(n, flat)})" for n in RING_NODES)
     stop = times[-1] + (KICK_CYCLES + 1) * period
     step = period / 200
     body += f"""
@@ -546,9 +559,9 @@ quit
     return body, times
 
 
-def read_kicks(path, times, period):
+def read_kicks(path, times, period, flat=False):
     """Kick phases (fraction of a cycle after the output's rising crossing), time shifts, and one clean cycle."""
-    names = ["v(php_isf)", "v(phn_isf)", "v(vring_isf)"] + [f"v({ring_node(n)})" for n in RING_NODES]
+    names = ["v(php_isf)", "v(phn_isf)", "v(vring_isf)"] + [f"v({ring_node(n, flat)})" for n in RING_NODES]
     data = read_wrdata(path, names)
     t = data["time"]
     diff = data["v(php_isf)"] - data["v(phn_isf)"]
@@ -601,7 +614,7 @@ def read_kicks(path, times, period):
     clean = {"time": t, "start": start, "period": fitted_period}
     clean["vring_isf"] = data["v(vring_isf)"]
     for n in RING_NODES:
-        clean[n] = data[f"v({ring_node(n)})"]
+        clean[n] = data[f"v({ring_node(n, flat)})"]
     return np.array(phases), shifts, clean
 
 
@@ -615,7 +628,7 @@ def bias_points(clean, count):
     return phases, points
 
 
-def noise_deck(points, vdd):
+def noise_deck(points, vdd, flat=False):
     held = "".join(f"vs_{n} s_{n} 0 0.5\nrh_{n} {n} s_{n} 0.1 noisy=0\n" for n in RING_NODES)
     lines = [f"venable en 0 {vdd}", "vsupply vr 0 1.0", held.rstrip(),
              "xr vr en ph_p ph_n p0 p1 p2 p3 n0 n1 n2 n3 0 dco_ring",
@@ -633,6 +646,10 @@ def noise_deck(points, vdd):
     # the stage-0 series nodes are inside dco_ring: hold them through their hierarchical names
     for n in ("p0s", "n0s", "n0s_p", "n0s_n"):
         body = body.replace(f"rh_{n} {n} s_{n}", f"rh_{n} xr.{n} s_{n}")
+    if flat:
+        # a drawn core's extracted netlist has no dco_ring: with every ring node held, its wiring
+        # capacitance does not enter the noise currents, so the schematic ring stands in
+        body = f".include {os.path.join(ROOT, 'analog', 'dco_ring.spice')}\n" + body
     return body
 
 
@@ -660,21 +677,22 @@ def phase_noise(corner, current_a, vring, freq):
     noise into p1 there. The eight chain nodes are taken alike, so p1's part counts eight times.
     """
     period = 1.0 / freq
-    body, times = kick_deck(current_a, vring, period)
+    body, times = kick_deck(current_a, vring, period, corner.flat)
     return phase_noise_from(corner, corner.start("kicks", body, ["kick.dat"]), times, period)
 
 
 def phase_noise_from(corner, job, times, period):
     freq = 1.0 / period
     paths = corner.finish(job)
-    phases, shifts, clean = read_kicks(paths[0], times, period)
+    phases, shifts, clean = read_kicks(paths[0], times, period, corner.flat)
     gamma = -2 * math.pi * shifts / clean["period"] / KICK_CHARGE
     order = np.argsort(phases)
     log("isf of p1 (rad/fC) by phase: " + " ".join(f"{p:.2f}:{g * 1e-15:+.4f}"
                                                     for p, g in zip(phases[order], gamma[order])))
 
     snapshot_phases, points = bias_points(clean, SNAPSHOTS)
-    job = corner.start("ring_noise", noise_deck(points, corner.vdd), [f"noise_{k}.dat" for k in range(SNAPSHOTS)],
+    job = corner.start("ring_noise", noise_deck(points, corner.vdd, corner.flat),
+                       [f"noise_{k}.dat" for k in range(SNAPSHOTS)],
                        klu=False)
     white, flicker = read_noise(corner.finish(job))
     wrapped = np.concatenate([phases[order] - 1, phases[order], phases[order] + 1])
@@ -807,7 +825,7 @@ def characterise(corner, kps=(3, 7)):
                             ["spot.dat"])
     steps = read_dtp(corner.finish(dtp_job)[0], list(kps), width)
     f_dtp = steps.pop("frequency")
-    pn_body, times = kick_deck(current, vring, 1.0 / f_dtp)
+    pn_body, times = kick_deck(current, vring, 1.0 / f_dtp, corner.flat)
     kick_job = corner.start("kicks", pn_body, ["kick.dat"])
     f_spot, vring_spot = read_spot(corner.finish(spot_job)[0])
     feed_job = corner.start("feed_noise", feed_noise_deck(band, 64, vring, corner.vdd), ["feed_noise.dat"],

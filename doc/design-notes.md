@@ -94,6 +94,12 @@ is named, and come from the bench named beside them.
   now holds it at vdd once tripped, and dco_range converges at ff. The other is level_restore's latch, which sits on
   its trip point while the ring is held, a metastable operating point: the whole top's .op converges once the
   transistor run starts that latch decided by an initial condition.
+- With the drawn dco_core, dco_range at ss stopped again on such a non-solution (its band 48 spot deck: pb 1.04 V
+  and nb 0.61 V against 0.55 and 0.77 V, en_n at 0.64 V), with the keeper and the restorer's latch decided. The same
+  deck converged with the timer's inverters tied, or with gmin at 1e-15 instead of ngspice's 1e-12; a resistor
+  instead of the timer's current source did not help. The project's simulations now run with gmin 1e-15
+  (signoff/pundex.toml), which converges the ff and ss decks that failed, and dco_range at ss gives 253.2 / 869.5 MHz
+  on the extracted core.
 - A PMOS in triode (W 0.42, L 20) as the filter resistor sat in subthreshold at 0.7 V, and the PMOS capacitor's gate
   leakage pulled the filtered gate 0.1 V off, so the DAC gave 267 uA for 855 uA. The resistor is an xhigh_po. ngspice
   gives that resistor's body no noise, so its 4kT/R (9 pA/rtHz at vring) is counted by hand.
@@ -414,6 +420,20 @@ transistors (the ten-cycle run). The failures met on the way:
   the core ran at 829 MHz at ss on 1.16 mA. The stage groups now sit in the folded order 0 3 1 2, with the tracks of
   nets that switch together side by side: 28 to 44 fF, and 888 MHz on the same feed (+7 %). Narrowing the drop
   pitch from 0.9 to 0.75 um left the speed unchanged and cut the area.
+- The extraction factor (review finding L8), from dco_tb on the extracted core against the CI run of the schematic
+  with its wire loads (27 fF a ring node), `signoff sim` at each corner:
+
+  | corner | about 297 uA | 814 uA | 880 uA | about 1.55 mA | current for 800 MHz |
+  |---|---|---|---|---|---|
+  | tt | 300.5 / 329.3 MHz (0.912) | 714.7 / 787.3 (0.908) | 760.6 / 838.1 (0.908) | 1145.8 / 1262.3 (0.908) | 940 / 831 uA |
+  | ss | 322.2 / 350.7 (0.919) | 694.0 / 758.6 (0.915) | 733.6 / 802.3 (0.914) | no value / 1147.4 | 989 / 875 uA |
+  | ff | no value / 296.5 | 710.1 / 793.8 (0.895) | 762.0 / 851.9 (0.894) | 1212.0 / 1353.6 (0.895) | 934 / 823 uA |
+
+  The drawn ring runs at 0.89 to 0.92 of the schematic with its estimate, about 0.68 of the bare ring against the
+  0.75 allowed for. Its extracted nets (build/extracted/dco_core.spice) against the estimate: p0 to p3 44.1 / 27.9 /
+  41.2 / 29.8 fF and n0 to n3 41.4 / 30.6 / 37.5 / 30.0 fF against 27 fF each; vring 665 fF of rails, trunk and MIM
+  plates against 7.6 fF, beside the 8.3 pF decap; ph_p and ph_n 6.1 and 6.0 fF. dco_tb's window measures gave no
+  value at 1.5 mA at ss and at 297 uA at ff on the extracted core.
 - The decap sits over prop_pulse only, not over the ring: the ring channel's metal3 drops would short to the MIM's
   metal3 bottom plate. The block is 144.4 x 67.8 um against the floorplan's 66 x 66 um.
 
