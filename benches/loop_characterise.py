@@ -43,8 +43,6 @@ cout_ckb ckb 0 {loads['c_out_ckb']:.4e}
 cdiv_ck ck 0 {loads['c_div_ck']:.4e}
 {wire_loads(set(FIT_LOADS))}
 .ic v(vring)={vring_guess:.3f}
-* the restorer's latch, metastable while the ring is held, starts decided
-.ic v(xrestore.a2p)=0 v(xrestore.a2n)={float(os.environ["SIGNOFF_VDD"]):.4f}
 .control
 save v(ck) v(vring)
 tran 1p {stop:.4e} 0 @TMAX@
@@ -62,8 +60,7 @@ def read_fit(path, currents, hold, vdd):
     for k, current in enumerate(currents):
         a, b = (k + 1) * hold - READ, (k + 1) * hold
         inside = ck[(ck > a) & (ck < b)]
-        # the drawn core at ff runs near 400 MHz at the lowest coarse current: one whole period is enough there
-        if inside.size < 2:
+        if inside.size < 3:
             raise BenchError(f"ring fit: {inside.size} ck edges at {current} uA")
         freq = (inside.size - 1) / (inside[-1] - inside[0])
         vring = float(np.mean(data["vring"][(t > a) & (t < b)]))

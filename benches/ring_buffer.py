@@ -148,9 +148,6 @@ def ring(load):
     input as a capacitor)."""
     text = ("xdco vring dco_en 0 0 0 0 0 pb nb ph_p ph_n vdd 0 dco_core\n"
             "xrestore ph_p ph_n ck ckb vdd 0 level_restore\n")
-    # the restorer's latch sits on its trip point while the ring is held, a metastable
-    # operating point that can end the .op on a false solution: it starts decided
-    text += f".ic v(xrestore.a2p)=0 v(xrestore.a2n)={float(os.environ['SIGNOFF_VDD']):.4f}\n"
     text += wire_loads(("vring", "ph_p", "ph_n", "ck", "ckb"))
     if load == "caps":
         return text + "cck ck 0 8f\ncckb ckb 0 8f\n"

@@ -188,6 +188,27 @@ and prop_pulse rows from this release's `signoff run`. The others come from the 
 The tuning curves of every band at each corner are in `tuning_curve.png` (dco_range), and the loop bench's lock
 transient in `lock_transient.png`.
 
+## dco_core layout
+
+dco_core (the ring, prop_pulse and the 8.3 pF vring decap) is the one drawn block: `layout/dco_core.tcl`, a Magic
+script that `make layout` runs, writes its GDS, and `signoff run signoff/dco_core.toml` passes its DRC (KLayout and
+Magic), LVS against the schematic less its wire-load estimates, and capacitance extraction. The benches of
+`signoff/pundex.toml` still simulate the schematic with its wire loads: a run with the extracted core went over the
+CI's CPU budget and missed the rows that `signoff/pending` lists under layout-dco_core (design notes). The figures
+below are from this release's `signoff run signoff/dco_core.toml`, and the comparison from dco_tb run alone on the
+extracted core (`signoff sim`) against this release's schematic run.
+
+![dco_core layout](dco_core_layout.png)
+
+| figure | value | bench | kind |
+|---|---|---|---|
+| Area | 9796 um2 (144.4 x 67.8 um) | dco_core lvs | extracted layout |
+| Extracted wiring capacitance | 1502 fF | dco_core pex | extracted layout |
+| Ring nodes p0..p3, n0..n3 | 27.9 to 44.1 fF, against the schematic's 27 fF estimate | extraction | extracted layout |
+| Frequency at a 1.0 mA feed (own row: at least 785 MHz) | 841.9 / 804.7 / 854.9 MHz | dco_core_tb | extracted layout |
+| Extracted ring against the schematic with its wire loads | 0.89 to 0.92 of its frequency at 297 uA to 1.55 mA | dco_tb | extracted layout and schematic |
+| Feed current for 800 MHz | 940 / 989 / 934 uA (schematic 831 / 875 / 823) | dco_tb | extracted layout |
+
 ## Mismatch
 
 | figure | value | bench | kind |

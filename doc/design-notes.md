@@ -97,9 +97,9 @@ is named, and come from the bench named beside them.
 - With the drawn dco_core, dco_range at ss stopped again on such a non-solution (its band 48 spot deck: pb 1.04 V
   and nb 0.61 V against 0.55 and 0.77 V, en_n at 0.64 V), with the keeper and the restorer's latch decided. The same
   deck converged with the timer's inverters tied, or with gmin at 1e-15 instead of ngspice's 1e-12; a resistor
-  instead of the timer's current source did not help. The project's simulations now run with gmin 1e-15
-  (signoff/pundex.toml), which converges the ff and ss decks that failed, and dco_range at ss gives 253.2 / 869.5 MHz
-  on the extracted core.
+  instead of the timer's current source did not help. With gmin 1e-15 for every simulation, the ff and ss decks that
+  failed converged, and dco_range at ss gave 253.2 / 869.5 MHz on the extracted core. The setting went out again
+  with the extracted core (see "dco_core layout"); the schematic runs converge without it.
 - A PMOS in triode (W 0.42, L 20) as the filter resistor sat in subthreshold at 0.7 V, and the PMOS capacitor's gate
   leakage pulled the filtered gate 0.1 V off, so the DAC gave 267 uA for 855 uA. The resistor is an xhigh_po. ngspice
   gives that resistor's body no noise, so its 4kT/R (9 pA/rtHz at vring) is counted by hand.
@@ -434,6 +434,20 @@ transistors (the ten-cycle run). The failures met on the way:
   41.2 / 29.8 fF and n0 to n3 41.4 / 30.6 / 37.5 / 30.0 fF against 27 fF each; vring 665 fF of rails, trunk and MIM
   plates against 7.6 fF, beside the 8.3 pF decap; ph_p and ph_n 6.1 and 6.0 fF. dco_tb's window measures gave no
   value at 1.5 mA at ss and at 297 uA at ff on the extracted core.
+- Putting the extracted core into every bench of signoff/pundex.toml (one CI run on a fresh clone, with gmin 1e-15,
+  the settling run's fitted ring inside the schematic core, and the model's kick and noise decks on the flat
+  netlist) broke the CPU budget and several rows, so the loop's benches keep the schematic with its wire loads for
+  now, and LVS compares the layout with the schematic less those loads. The run took 226.3 CPU-minutes against
+  200: dco_tb took 12.4 to 14.5 minutes a corner against 6.7, ring_buffer's 20 samples 14.5 minutes in all against
+  about 2.8, gate about 3.1 a corner against 1.2 to 1.6, and the model 5.2 to 5.5 against 3.0 to 3.6. It missed lock_hold (269.8 ps at tt,
+  891.9 at ff: the settling run stays near -250 ps at tt with 113 of 139 decisions dn, not yet settled in 2.8 us
+  with the drawn core's lower gain, 613 kHz a unit at tt and 434 at ss), lock_sign at tt (all nine decisions dn),
+  prop_match (49.8 % at tt: the drawn prop_pulse's up and down steps differ, 2.59 against 2.92 ps at kp 7 in the
+  loop bench), model_match (41.9 % at ss) and dco_tb's ring windows at ss and ff. At the default kp 3 the model's
+  jitter was 32.6 / 14.3 / 84.8 ps and its bandwidth 0.92 / 1.28 / 2.01 MHz; with the drawn core's parameters kp 5
+  gives 13.3 / 6.3 / 30.4 ps at a loop gain of 0.14 / 0.23 / 0.065, and kp 7 gives 6.8 / 3.7 / 15.8 ps, but the
+  bandwidth at ss is then out of the tones' reach. Choosing kp again, the settling run's length and prop_pulse's
+  drawn asymmetry come next.
 - The decap sits over prop_pulse only, not over the ring: the ring channel's metal3 drops would short to the MIM's
   metal3 bottom plate. The block is 144.4 x 67.8 um against the floorplan's 66 x 66 um.
 
