@@ -26,7 +26,7 @@ ref ----->|  bbpd  |-------------->| prop_pulse |----->|            vring       
 
 Every figure names the bench that made it and its kind: schematic (transistors with estimated wire loads), model
 (the sampled loop model, or the logic in cocotb around it, with the parameters that the same bench measured on the
-schematics at that corner) or extracted layout (none yet). The corners are tt_027C_1v80 / ss_105C_1v71 /
+schematics at that corner) or extracted layout (dco_core's own row). The corners are tt_027C_1v80 / ss_105C_1v71 /
 ff_n40C_1v89, and every figure is from this release's `signoff run signoff/pundex.toml` on a fresh clone, as `make test`
 runs it; that run ended SIGNOFF OPEN once every failed item was on `signoff/pending`. The datasheet
 (`doc/datasheet.md`) has the rest, and `signoff/pending` lists every figure not yet met and every part not yet built.
@@ -59,12 +59,19 @@ decisions of both signs (every decision up at ss), and the model against it is 2
 and dn asymmetry (up to 22 % at kp 0), the findings of the crossing runs and the temperature drift case of the design
 review are listed as open too.
 
+dco_core, the ring with prop_pulse and its decap, is drawn by a Magic script (`layout/dco_core.tcl`, plotted in
+`doc/dco_core_layout.png`): this release's `signoff run signoff/dco_core.toml` passes its DRC, LVS and extraction,
+and its own row (841.9 / 804.7 / 854.9 MHz at a 1.0 mA feed, extracted layout), and catches the planted layout
+fault. The loop's benches still simulate the schematic core with its wire loads: the extracted core runs at 0.89 to
+0.92 of it (dco_tb), and a run with it in every bench went over the CPU budget and missed the rows listed under
+layout-dco_core in `signoff/pending` (design notes).
+
 ## Tools
 
 The project needs the machine's `signoff` command, which is its sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-The benches also need ngspice 45 with d_cosim, Icarus Verilog 13 and the sky130A kit under `$PDK_ROOT`, all of
-which the machine provides, and Python 3 with the packages in `requirements.txt` (cocotb among them), which
+The benches also need ngspice 45 with d_cosim, Icarus Verilog 13, Magic (for the layout) and the sky130A kit under
+`$PDK_ROOT`, all of which the machine provides, and Python 3 with the packages in `requirements.txt` (cocotb among them), which
 `make setup` installs.
 
 ## Running
@@ -72,6 +79,8 @@ which the machine provides, and Python 3 with the packages in `requirements.txt`
 | command | what it does |
 |---|---|
 | `make test` | the test command that CI calls: builds the tables and the d_cosim image, runs the unit tests and the RTL unit benches, then `signoff run` on each configuration in `signoff/`; prints the CPU minutes of each bench and corner, `signoff/pending`, and the whole command's CPU, which must stay within 200 CPU-minutes |
+| `make layout` | dco_core's GDS from `layout/dco_core.tcl`, and the schematic less its wire loads for LVS |
+| `make layout-png` | `doc/dco_core_layout.png` |
 | `make lock` | the loop bench at tt_027C_1v80, and `doc/lock_transient.png` |
 | `make tuning` | dco_range at every corner, and `doc/tuning_curve.png` |
 | `make phase-noise` | `doc/phase_noise.png`, phase noise by source from the model on the committed tt parameter set |

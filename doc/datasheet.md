@@ -3,7 +3,7 @@
 PUNDEX multiplies a 50 MHz reference by N = 8 to 16 to a forwarded clock of 400 to 800 MHz. Each figure below names
 the bench that made it and its kind: schematic (a transistor simulation with estimated wire loads), model (the
 sampled loop model, or the logic in cocotb around it, with parameters that the same bench measured on the
-schematics at that corner) or extracted layout (none yet). The figures come from this release's `signoff run
+schematics at that corner) or extracted layout (the dco_core section). The figures come from this release's `signoff run
 signoff/pundex.toml` on a fresh clone (`make test`), at tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, unless a row
 says otherwise; one bench is run with `signoff sim signoff/pundex.toml BENCH --corner CORNER`.
 

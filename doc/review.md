@@ -41,13 +41,13 @@ A finding still open stands on `signoff/pending` with its best figure.
 | L5 | wire loads between blocks missing or token | a floorplan (doc/floorplan.md) and loads on every net between blocks from it | 157 wire loads in the analog top, one in dco_core and 250 fF on dac_int's summing node, from the floorplan's lengths and the kit's metal capacitance |
 | L6 | prop_pulse's match checked only at tt, kp 7, without mismatch | prop_mismatch: dt_p up and down at kp 0, 1 and 7, every corner, fixed-seed samples, memory case | not met: asymmetry +21.8 / -3.0 / +21.4 % at kp 0 (tt / ss / ff), -17 to +77 % over 20 samples at tt; memory within 0.7 %. On signoff/pending |
 | L7 | the crossings of the specification's ranges never run | each block's shortest bench at the four crossings (`make crossings`) | 36 runs recorded in the design notes; four findings listed on signoff/pending (bias_gen's current and dac_int's unit at ss -40 C, a ring start in dco_headroom, dco_tb's window) |
-| L8 | the ring has no speed margin for its layout | dco_range prints the top frequency's margin over 800 MHz | top frequency's margin over 800 MHz: 39.7 / 18.8 / 67.6 % on the schematic (dco_range, this release's signoff run); the extraction's factor comes with the layout |
+| L8 | the ring has no speed margin for its layout | dco_range prints the top frequency's margin over 800 MHz | top frequency's margin over 800 MHz: 39.7 / 18.8 / 67.6 % on the schematic (dco_range, this release's signoff run); the drawn dco_core runs at 0.89 to 0.92 of the schematic with its wire loads (dco_tb on the extracted core, design notes), and dco_range on the extracted core gave 869.5 MHz at band 63 at ss (8.7 % margin, `signoff sim`) |
 
 ## Review of the work plan
 
 | finding | failing case | test that answers it | result |
 |---|---|---|---|
-| W1 | crossings run before the layout resizes the blocks | the crossing runs again on the extracted dco_core and every block resized in the layout work | open: comes with the layout |
+| W1 | crossings run before the layout resizes the blocks | the crossing runs again on the extracted dco_core and every block resized in the layout work | open: dco_core is drawn but the crossing runs were not rerun on its extraction; on signoff/pending |
 | W2 | a circuit fault in prop_pulse cannot move a model row once dco_core is drawn | both circuit faults in blocks that stay schematic | open: the circuit faults come with the flow and datasheet work |
 | W3 | mismatch results cannot feed the model bench | mismatch benches with rows of their own; the model sweeps each row's bound | bbpd_mismatch and prop_mismatch hold rows bbpd_offset_3sigma and prop_asymmetry; the model bench reads both bounds from the configuration and reports the worst of the four corners of the sweep. Both rows miss their bounds, so the model sweeps the plan's bounds, not the measured spread |
 | W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | built: model_err_pct against the ten-cycle transistor run, 16.1 / 8.8 / 22.3 % (tt / ss / ff); model_err_settling_pct prints beside it. ff is on signoff/pending |
