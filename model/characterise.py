@@ -54,6 +54,7 @@ class CharacteriseError(RuntimeError):
 # the project root, for the schematic ring that a drawn core's noise deck includes
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+
 def log(*args):
     print(*args, file=sys.stderr, flush=True)
 
