@@ -31,12 +31,12 @@ layout-png: build/layout/dco_core.gds
 	$(PYTHON) scripts/plot_layout.py build/layout/dco_core.gds doc/dco_core_layout.png
 
 # main job: the loop bench at the typical corner (settling and transistor runs), and its plots
-lock: setup all layout
+lock: setup all
 	$(SIGNOFF) sim signoff/pundex.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pundex.sim.loop/spec/loop/$(CORNER) doc
 
 # tuning curves of the DCO at every corner
-tuning: setup layout
+tuning: setup
 	$(SIGNOFF) sim signoff/pundex.toml dco_range
 	$(PYTHON) scripts/plot_tuning.py build/signoff/pundex.sim.dco_range/spec/dco_range doc/tuning_curve.png
 
@@ -49,7 +49,7 @@ phase-noise: setup
 	$(PYTHON) model/plot_noise.py tests/cases/params_tt_027C_1v80.toml doc/phase_noise.png
 
 # R7, outside CI: calibrated at one temperature end, ramped to the other in lock
-drift: setup all layout
+drift: setup all
 	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)
 
 # the specification's crossing corners, once, outside CI: each block's shortest bench

@@ -63,7 +63,8 @@ dco_core, the ring with prop_pulse and its decap, is drawn by a Magic script (`l
 `doc/dco_core_layout.png`): this release's `signoff run signoff/dco_core.toml` passes its DRC, LVS and extraction,
 and its own row (841.9 / 804.7 / 854.9 MHz at a 1.0 mA feed, extracted layout), and catches the planted layout
 fault. The loop's benches still simulate the schematic core with its wire loads: the extracted core runs at 0.89 to
-0.92 of it (dco_tb), and a run with it in every bench went over the CPU budget and missed the rows listed under
+0.92 of it (dco_tb run alone on the extracted core with `signoff sim` at each corner, against this release's
+schematic run; extracted layout), and a run with it in every bench went over the CPU budget and missed the rows listed under
 layout-dco_core in `signoff/pending` (design notes).
 
 ## Tools

@@ -153,7 +153,8 @@ values pass two pclk flops.
 
 ## Blocks at tt_027C_1v80
 
-The DAC rows come from dac_tb run alone at tt on this release's DACs (`signoff sim`; CI does not run it), the detector
+The DAC rows come from dac_tb run alone at tt (`signoff sim`; CI does not run it) on this release's DACs with the
+band filter's capacitors still MOS, which leaves its DC currents as they are, the detector
 and prop_pulse rows from this release's `signoff run`. The others come from the previous release's
 `signoff run`, before the floorplan's wire loads went into the analog top; those blocks' own netlists are unchanged.
 
