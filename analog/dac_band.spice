@@ -22,7 +22,7 @@ xgate_byp_n gate_f byp_n gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 
 * cascode filter for the base cells; the bit cascodes swing to pcas and need it stiff
 xpcas_r pcas pcas_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ 2 Mohm; ngspice gives the kit's poly body no noise, 4kT/R is 0.1 pA at vring
-xpcas_c pcas_f vdd sky130_fd_pr__cap_mim_m3_2 w=25 l=20 m=2 mult=2 $ 2 pF of MIM: 40 kHz, linear for the same reason as xgate_c1
+xpcas_c pcas_f vdd sky130_fd_pr__cap_mim_m3_2 w=25 l=20 m=10 mult=10 $ 10 pF of MIM (8 kHz) over the cells beside xgate_c2, linear for the same reason as xgate_c1: with 2 pF, pcas_f wandered 1.3 mV (about 1 MHz) in the settling run under device bypass, 0.2 mV with 10 pF (design notes)
 xpcas_byp_n pcas_f byp_n pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: pcas falls from vdd to 0.42 V
 xpcas_byp_p pcas_f byp pcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpcas_byp_n
 

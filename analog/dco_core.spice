@@ -8,6 +8,4 @@ xc0 vring vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.07 pF, drawn over prop_pu
 xc1 vring vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc0
 xc2 vring vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc0
 xc3 vring vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc0
-* wire load: vring from prop_pulse across the ring and the decap, 66 um of 5 um metal4
-cwvring vring vss 7.6f
 .ends dco_core

@@ -59,13 +59,4 @@ xbn ph_p p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xbq ph_n n2 vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xbp
 xbm ph_n n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xbn
 
-* wire load
-cwp0 p0 vss 27f $ ring at 0.75 of its bare frequency
-cwp1 p1 vss 27f $ ring at 0.75 of its bare frequency
-cwp2 p2 vss 27f $ ring at 0.75 of its bare frequency
-cwp3 p3 vss 27f $ ring at 0.75 of its bare frequency
-cwn0 n0 vss 27f $ ring at 0.75 of its bare frequency
-cwn1 n1 vss 27f $ ring at 0.75 of its bare frequency
-cwn2 n2 vss 27f $ ring at 0.75 of its bare frequency
-cwn3 n3 vss 27f $ ring at 0.75 of its bare frequency
 .ends dco_ring

@@ -1,4 +1,4 @@
-dco_tb: ring frequency against current, start-up, proportional step
+dco_tb: ring frequency against current, and start-up (the proportional step is dco_step_tb)
 vdd vdd 0 {vdd}
 
 * bias emulation, 10 uA into the pb and nb diodes
@@ -24,15 +24,6 @@ ven_early en_early_src 0 {vdd}
 xene1 en_early_src 0 0 vdd vdd en_early_b sky130_fd_sc_hd__inv_1
 xene2 en_early_b 0 0 vdd vdd en_early sky130_fd_sc_hd__inv_2
 
-* detector pulses, 1.5 ns: up at 24 ns, dn at 36.5 ns
-vup up_src 0 pwl(0 0 24n 0 24.05n {vdd} 25.5n {vdd} 25.55n 0)
-vdn dn_src 0 pwl(0 0 36.5n 0 36.55n {vdd} 38n {vdd} 38.05n 0)
-xup1 up_src 0 0 vdd vdd up_b sky130_fd_sc_hd__inv_1
-xup2 up_b 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
-xdn1 dn_src 0 0 vdd vdd dn_b sky130_fd_sc_hd__inv_1
-xdn2 dn_b 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
-vkp_on kp_on 0 {vdd}
-
 * 300 uA after a 1.2 mA boost that brings vring near 1 V by the release; 900 uA and 1.6 mA with en high
 xfeed_low i_low vdd feed current=300u boost=1.2m
 xfeed_upper i_upper vdd feed current=900u boost=900u
@@ -44,14 +35,10 @@ xdut_low vring_low en_late 0 0 0 0 0 pb nb php_low phn_low vdd 0 dco_core
 xdut_upper vring_upper en_early 0 0 0 0 0 pb nb php_upper phn_upper vdd 0 dco_core
 xdut_high vring_high en_early 0 0 0 0 0 pb nb php_high phn_high vdd 0 dco_core
 
-* proportional step: three cores at 830 uA on one time grid, no pulse, kp 0 and kp 7
+* a core at 830 uA for the 800 MHz interpolation, released as the low one
 xfeed_ref i_ref vdd feed current=830u boost=1.2m
-xfeed_kp0 vring_kp0 vdd feed current=830u boost=1.2m
-xfeed_kp7 vring_kp7 vdd feed current=830u boost=1.2m
 vm_ref i_ref vring_ref 0
 xdut_ref vring_ref en_late 0 0 0 0 0 pb nb php_ref phn_ref vdd 0 dco_core
-xdut_kp0 vring_kp0 en_late up dn 0 0 0 pb nb php_kp0 phn_kp0 vdd 0 dco_core
-xdut_kp7 vring_kp7 en_late up dn kp_on kp_on kp_on pb nb php_kp7 phn_kp7 vdd 0 dco_core
 
 * loads: the level restorer on every core
 .subckt restorer_load ph_p ph_n vdd
@@ -63,20 +50,16 @@ xload_low php_low phn_low vdd restorer_load
 xload_upper php_upper phn_upper vdd restorer_load
 xload_high php_high phn_high vdd restorer_load
 xload_ref php_ref phn_ref vdd restorer_load
-xload_kp0 php_kp0 phn_kp0 vdd restorer_load
-xload_kp7 php_kp7 phn_kp7 vdd restorer_load
 
 * differential phases for the measures
 ed_low d_low 0 php_low phn_low 1
 ed_upper d_upper 0 php_upper phn_upper 1
 ed_high d_high 0 php_high phn_high 1
 ed_ref d_ref 0 php_ref phn_ref 1
-ed_kp0 d_kp0 0 php_kp0 phn_kp0 1
-ed_kp7 d_kp7 0 php_kp7 phn_kp7 1
 
 .control
 set num_threads=1
-tran 5p 50n
+tran 20p 50n
 
 * held while en is low (php high, phn low), then running
 meas tran held_low_min min v(d_low) from=11n to=12.9n
@@ -133,25 +116,5 @@ echo i_800_ua = $&i_800_ua
 echo vring_800_v = $&vring_800_v
 echo gain_mhz_per_ua = $&gain_mhz_per_ua
 
-* edge shift against the core without pulses, before the up pulse and 10 ns after each
-* pulse; an up pulse moves edges earlier
-meas tran pre_kp0 trig v(d_kp0) val=0 rise=1 td=20n targ v(d_ref) val=0 rise=1 td=20n
-meas tran pre_kp7 trig v(d_kp7) val=0 rise=1 td=20n targ v(d_ref) val=0 rise=1 td=20n
-meas tran up_kp0 trig v(d_kp0) val=0 rise=1 td=35.5n targ v(d_ref) val=0 rise=1 td=35.5n
-meas tran up_kp7 trig v(d_kp7) val=0 rise=1 td=35.5n targ v(d_ref) val=0 rise=1 td=35.5n
-meas tran dn_kp0 trig v(d_kp0) val=0 rise=1 td=48n targ v(d_ref) val=0 rise=1 td=48n
-meas tran dn_kp7 trig v(d_kp7) val=0 rise=1 td=48n targ v(d_ref) val=0 rise=1 td=48n
-let pre_shift_ps = (abs(pre_kp0) + abs(pre_kp7)) * 1e12
-let dtp_up_kp0_ps = (up_kp0 - pre_kp0) * 1e12
-let dtp_dn_kp0_ps = (up_kp0 - dn_kp0) * 1e12
-let dtp_up_kp7_ps = (up_kp7 - pre_kp7) * 1e12
-let dtp_dn_kp7_ps = (up_kp7 - dn_kp7) * 1e12
-let dtp_mismatch_pct = 100 * (dtp_dn_kp7_ps - dtp_up_kp7_ps) / dtp_up_kp7_ps
-echo pre_shift_ps = $&pre_shift_ps
-echo dtp_up_kp0_ps = $&dtp_up_kp0_ps
-echo dtp_dn_kp0_ps = $&dtp_dn_kp0_ps
-echo dtp_up_kp7_ps = $&dtp_up_kp7_ps
-echo dtp_dn_kp7_ps = $&dtp_dn_kp7_ps
-echo dtp_mismatch_pct = $&dtp_mismatch_pct
 .endc
 .end

@@ -10,8 +10,10 @@ import spice
 from loop_deck import (BENCH_CELLS, F_TARGET, HERE, KP, N_DIV, BenchError, bus, deck, enable_lines, logic_lines,
                        ratio_ties, release_lines, static_controls, tie, top_line, wire_loads)
 
-# ring: one run at coarse currents, one around the target, each current held long enough for vring to settle
-COARSE_UA = (450, 900, 1500)
+# ring: one run at coarse currents, one around the target, each current held long enough for vring to settle;
+# the drawn core runs near 450 MHz at 450 uA at ss and ff, too few edges for the read window, so the
+# lowest coarse current is 650 uA (about 575 MHz there)
+COARSE_UA = (650, 900, 1500)
 FINE_STEPS = (-0.03, 0.0, 0.03)
 HOLD = (14e-9, 18e-9)   # coarse, fine
 READ = 6e-9             # the last part of each hold is read

@@ -121,7 +121,7 @@ proc row {ch devs x0 ry0 rsgn rnet} {
 }
 
 # a rail with a tap under it, and the nwell of a pfet row
-proc rail {x1 x2 ry0 rsgn rh tap well} {
+proc rail {x1 x2 ry0 rsgn rh tap well {wd 4.5}} {
     global y0 sgn
     set y0 $ry0
     set sgn $rsgn
@@ -133,7 +133,7 @@ proc rail {x1 x2 ry0 rsgn rh tap well} {
     rv li [expr {$x1 + 0.54}] [expr {$x2 - 0.54}] [expr {$c - 0.085}] [expr {$c + 0.085}]
     rv mcon [expr {$x1 + 0.7}] [expr {$x2 - 0.7}] [expr {$c - 0.085}] [expr {$c + 0.085}]
     if {$well ne ""} {
-        rv nwell [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] -4.5 [expr {1.0 + $rh + 0.5}]
+        rv nwell [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] -$wd [expr {1.0 + $rh + 0.5}]
     }
 }
 
@@ -194,30 +194,33 @@ set pins(ring) {}
 set pins(prop) {}
 
 # name kind W L nf drain gate source
+# fingers 6 um (p) and 4 um (n): one side's poly contact leaves a gate RC under 10 ps against
+# the 160 ps stage, and the extracted netlist has a third fewer devices than with 4 and 2 um,
+# which the loop's benches pay for in CPU
 # stage groups in folded order 0 3 1 2, so that no ring net spans more than two groups;
 # in each group the p chain's devices mirror the n chain's
 set ringp {
     {{xenp p 1 0.15 1 enb en vring}}
-    {{xp0e p 48 0.15 12 p0s enb vring} {xp0 p 24 0.15 6 p0 n3 p0s} {xlp0 p 12 0.15 3 p0 n0 vring}
-     {xlq0 p 12 0.15 3 n0 p0 vring} {xq0 p 24 0.15 6 n0 p3 n0s_p} {xq0e p 48 0.15 12 n0s_p enb vring}}
-    {{xp3 p 24 0.15 6 p3 p2 vring} {xlp3 p 12 0.15 3 p3 n3 vring}
-     {xlq3 p 12 0.15 3 n3 p3 vring} {xq3 p 24 0.15 6 n3 n2 vring}}
-    {{xp1 p 24 0.15 6 p1 p0 vring} {xlp1 p 12 0.15 3 p1 n1 vring}
-     {xlq1 p 12 0.15 3 n1 p1 vring} {xq1 p 24 0.15 6 n1 n0 vring}}
-    {{xp2 p 24 0.15 6 p2 p1 vring} {xlp2 p 12 0.15 3 p2 n2 vring} {xbp p 3 0.15 1 ph_p p2 vring}
-     {xbq p 3 0.15 1 ph_n n2 vring} {xlq2 p 12 0.15 3 n2 p2 vring} {xq2 p 24 0.15 6 n2 n1 vring}}
+    {{xp0e p 48 0.15 8 p0s enb vring} {xp0 p 24 0.15 4 p0 n3 p0s} {xlp0 p 12 0.15 2 p0 n0 vring}
+     {xlq0 p 12 0.15 2 n0 p0 vring} {xq0 p 24 0.15 4 n0 p3 n0s_p} {xq0e p 48 0.15 8 n0s_p enb vring}}
+    {{xp3 p 24 0.15 4 p3 p2 vring} {xlp3 p 12 0.15 2 p3 n3 vring}
+     {xlq3 p 12 0.15 2 n3 p3 vring} {xq3 p 24 0.15 4 n3 n2 vring}}
+    {{xp1 p 24 0.15 4 p1 p0 vring} {xlp1 p 12 0.15 2 p1 n1 vring}
+     {xlq1 p 12 0.15 2 n1 p1 vring} {xq1 p 24 0.15 4 n1 n0 vring}}
+    {{xp2 p 24 0.15 4 p2 p1 vring} {xlp2 p 12 0.15 2 p2 n2 vring} {xbp p 3 0.15 1 ph_p p2 vring}
+     {xbq p 3 0.15 1 ph_n n2 vring} {xlq2 p 12 0.15 2 n2 p2 vring} {xq2 p 24 0.15 4 n2 n1 vring}}
     {{xn0hold p 0.84 0.15 1 n0 en vring}}
 }
 set ringn {
     {{xenn n 1 0.15 1 enb en vss}}
-    {{xn0e n 8 0.15 4 n0s en vss} {xn0 nl 8 0.15 4 p0 n3 n0s} {xln0 nl 2 0.15 1 p0 n0 vss}
-     {xlm0 nl 2 0.15 1 n0 p0 vss} {xm0 nl 8 0.15 4 n0 p3 n0s_n} {xm0e n 8 0.15 4 n0s_n en vss}}
-    {{xn3 nl 8 0.15 4 p3 p2 vss} {xln3 nl 2 0.15 1 p3 n3 vss}
-     {xlm3 nl 2 0.15 1 n3 p3 vss} {xm3 nl 8 0.15 4 n3 n2 vss}}
-    {{xn1 nl 8 0.15 4 p1 p0 vss} {xln1 nl 2 0.15 1 p1 n1 vss}
-     {xlm1 nl 2 0.15 1 n1 p1 vss} {xm1 nl 8 0.15 4 n1 n0 vss}}
-    {{xn2 nl 8 0.15 4 p2 p1 vss} {xln2 nl 2 0.15 1 p2 n2 vss} {xbn nl 1 0.15 1 ph_p p2 vss}
-     {xbm nl 1 0.15 1 ph_n n2 vss} {xlm2 nl 2 0.15 1 n2 p2 vss} {xm2 nl 8 0.15 4 n2 n1 vss}}
+    {{xn0e n 8 0.15 2 n0s en vss} {xn0 nl 8 0.15 2 p0 n3 n0s} {xln0 nl 2 0.15 1 p0 n0 vss}
+     {xlm0 nl 2 0.15 1 n0 p0 vss} {xm0 nl 8 0.15 2 n0 p3 n0s_n} {xm0e n 8 0.15 2 n0s_n en vss}}
+    {{xn3 nl 8 0.15 2 p3 p2 vss} {xln3 nl 2 0.15 1 p3 n3 vss}
+     {xlm3 nl 2 0.15 1 n3 p3 vss} {xm3 nl 8 0.15 2 n3 n2 vss}}
+    {{xn1 nl 8 0.15 2 p1 p0 vss} {xln1 nl 2 0.15 1 p1 n1 vss}
+     {xlm1 nl 2 0.15 1 n1 p1 vss} {xm1 nl 8 0.15 2 n1 n0 vss}}
+    {{xn2 nl 8 0.15 2 p2 p1 vss} {xln2 nl 2 0.15 1 p2 n2 vss} {xbn nl 1 0.15 1 ph_p p2 vss}
+     {xbm nl 1 0.15 1 ph_n n2 vss} {xlm2 nl 2 0.15 1 n2 p2 vss} {xm2 nl 8 0.15 2 n2 n1 vss}}
     {{xp0hold n 0.84 0.15 1 p0 enb vss}}
 }
 # source and sink units in common-centroid order: da3 da2 da1 da3 sg da3 sd da2 da3
@@ -243,16 +246,20 @@ set propp {
     {xfl1 p 8 0.5 2 fm fm vdd} {xfl2 p 8 0.5 2 vdump fm vdd}
 }
 
-# tracks of nets that switch together side by side, quiet ones between the two sets
+# tracks of nets that switch together side by side, quiet ones between the two sets. In prop_pulse
+# the drives (up, upb, dn, dnb) lie between static kp lines, away from su and sd, and the sink
+# mirror's gate sg (0.34 uA) and pb away from both. The drawn up and dn steps still differ by
+# about 46 %; of seven orders tried, one came closer (32 %) but left dco_range's ring unsettled at ss
+# (design notes)
 set ringnets {en p0 p2 n1 n3 ph_p p0s n0s_p enb n0s n0s_n ph_n p1 p3 n0 n2 vring}
-set propnets {up dn upb dnb kp0 kp1 kp2 kpb0 kpb1 kpb2 da1 da2 da3 sd sg nb ft fm vdump vring pb su sa1 sa2 sa3}
+set propnets {sg nb kp0 kp1 kp2 da1 da2 da3 sd vdump su sa1 sa2 sa3 kpb0 kpb1 up upb dn dnb kpb2 fm vring ft pb}
 
 # ring: pfets with the vring rail above, nfets with the vss rail below, each group
 # starting at the same x in both rows; the rows share one channel
 set y1 0.0
-set c1 [expr {$y1 - 4.0 - 1.36 - 1.0}]
+set c1 [expr {$y1 - 6.0 - 1.36 - 1.0}]
 set c1b [g [expr {$c1 - ([llength $ringnets] - 1) * $drop}]]
-set y2 [g [expr {$c1b - 1.0 - 2.0 - 1.36}]]
+set y2 [g [expr {$c1b - 1.0 - 4.0 - 1.36}]]
 set xe1 0
 set xe2 0
 foreach gp $ringp gn $ringn {
@@ -278,7 +285,7 @@ set xrows [expr {max($xe1, $xe2, $xe3, $xe4)}]
 set xt [g [expr {$xrows + 1.5}]]
 
 # rails; vring's runs on to the trunk
-rail -1.0 [expr {$xt + 4.5}] $y1 1 4.0 n vring
+rail -1.0 [expr {$xt + 4.5}] $y1 1 4.0 n vring 6.5
 rail -1.0 [expr {$xrows + 0.5}] $y2 -1 4.0 p ""
 rail -1.0 [expr {$xrows + 0.5}] $y4 -1 1.4 n vdd
 

@@ -26,7 +26,9 @@ SD_DIVIDE = 4
 
 # tracking settings, the logic's reset values: with the DCO's whole measured noise (ring and
 # feed) kp 3 (about 1.8 ps) is the largest step whose loop gain stays within 0.35 at every
-# corner; ki 1 is two LSBs (1/128 unit) a cycle
+# corner; on the drawn dco_core, whose up and dn steps differ, it is also the largest whose every
+# model figure is measured at every corner (at kp 4 the quiet DCO's jitter transfer at ff is
+# already -13 dB at 200 kHz); ki 1 is two LSBs (1/128 unit) a cycle
 KP_DEFAULT = 3
 KI_TRACK = 1
 

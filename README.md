@@ -24,48 +24,45 @@ ref ----->|  bbpd  |-------------->| prop_pulse |----->|            vring       
 
 ## Results
 
-Every figure names the bench that made it and its kind: schematic (transistors with estimated wire loads), model
-(the sampled loop model, or the logic in cocotb around it, with the parameters that the same bench measured on the
-schematics at that corner) or extracted layout (dco_core's own row). The corners are tt_027C_1v80 / ss_105C_1v71 /
-ff_n40C_1v89, and every figure is from this release's `signoff run signoff/pundex.toml` on a fresh clone, as `make test`
-runs it; that run ended SIGNOFF OPEN once every failed item was on `signoff/pending`. The datasheet
-(`doc/datasheet.md`) has the rest, and `signoff/pending` lists every figure not yet met and every part not yet built.
+Every figure names the bench that made it and its kind: schematic (transistors with estimated wire loads), extracted
+layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
+or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
+dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
+from this release's `signoff run signoff/pundex.toml`, as `make test` runs it; that run ends SIGNOFF OPEN once every
+failed item is on `signoff/pending`. The datasheet (`doc/datasheet.md`) has the rest, and `signoff/pending` lists
+every figure not yet met and every part not yet built.
 
 | figure (the specification's limit) | tt / ss / ff | bench | kind |
 |---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz (at most 12 ps) | 21.6 / 10.7 / 42.9 ps, missed at tt and ff | model | model |
-| Loop bandwidth (at most 5 MHz) | 2.14 / 2.17 / 2.05 MHz | model | model |
-| Cold start to lock, worst of N = 8, 9, 12, 16 (at most 25 us) | 18.25 / 19.53 / 19.53 us | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz (at most 12 ps) | 73.6 / 22.9 / 370.1 ps, missed | model | model |
+| Loop bandwidth (at most 5 MHz) | 0.99 / 0.91 / 2.10 MHz | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16 (at most 25 us) | 23.37 / 19.53 / 23.37 us | model | model |
 | Loss of reference flagged (at most 8 periods) | 2.18 periods | model | model |
 | Loss of reference flagged in the logic's bench (at most 8 periods) | 3.94 periods | logic_tb | model |
 | Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
 | A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
 | Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
-| Range, band 0 at integral 0 (at most 400 MHz) | 287.79 / 274.95 / 306.46 MHz | dco_range | schematic |
-| Range, band 63 at integral full (at least 800 MHz) | 1118.0 / 950.0 / 1341.1 MHz | dco_range | schematic |
-| Least overlap of adjacent bands (at least 0.5 %) | 6.17 / 5.78 / 6.60 % | dco_range | schematic |
-| Duty at 800 MHz (45 to 55 %) | 49.70 / 50.06 / 49.70 %; 48.84 to 50.40 % over 20 mismatch samples at tt | ring_buffer | schematic |
-| Shortest phase while the gate opens or closes (at least 40 %) | 49.44 / 49.81 / 49.52 % | gate | schematic |
-| Loop: phase error at the start of the settling run (at least 250 ps) | 361.6 / 324.3 / 326.0 ps | loop, settling run | schematic |
-| Loop: largest skew over the last 20 reference cycles (at most 100 ps) | 88.4 / 52.8 / 54.3 ps | loop, settling run | schematic |
-| Largest spur at 25 or 50 MHz (at most -35 dBc) | -55.9 / -50.6 / -53.5 dBc | loop, transistor run | schematic |
-| Power in lock at 800 MHz, code-line drivers included (at most 14 mW) | 5.13 mW at tt | loop, transistor run | schematic |
-| Model against the transistor run on a phase step (at most 20 %) | 16.1 / 8.8 / 22.3 %, missed at ff | loop | schematic and model |
-
-The ten-cycle transistor run misses two of the project's own rows, its skew (158.0 ps at ff, at most 100) and
-decisions of both signs (every decision up at ss), and the model against it is 22.3 % off at ff; they stand on
-`signoff/pending` with their figures. The relock stretch row (5 us) is missed by 0.15 us at ss (4.95 / 5.15 /
-4.73 us, model). The detector's offset over mismatch (3.39 ps at 3 sigma against the plan's 2 ps), prop_pulse's up
-and dn asymmetry (up to 22 % at kp 0), the findings of the crossing runs and the temperature drift case of the design
-review are listed as open too.
+| Range, band 0 at integral 0 (at most 400 MHz) | 267.09 / 259.06 / 274.99 MHz | dco_range | extracted layout |
+| Range, band 63 at integral full (at least 800 MHz) | 1042.7 / 896.9 / 1227.0 MHz | dco_range | extracted layout |
+| Least overlap of adjacent bands (at least 0.5 %) | 6.23 / 5.81 / 6.69 % | dco_range | extracted layout |
+| Duty at 800 MHz (45 to 55 %) | 49.73 / 49.71 / 49.76 %; 47.82 to 50.50 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
+| Shortest phase while the gate opens or closes (at least 40 %) | 49.53 / 49.83 / 49.55 % | gate | extracted layout |
+| Loop: phase error at the start of the settling run (at least 250 ps) | 317.3 / 372.3 / 330.4 ps | loop, settling run | extracted layout (ring fitted to it) |
+| Loop: largest skew over the last 20 reference cycles (at most 100 ps) | 763.4 / 61.4 / 333.6 ps, missed at tt and ff | loop, settling run | extracted layout (ring fitted to it) |
+| Largest spur at 25 or 50 MHz (at most -35 dBc) | -48.3 / -50.5 / -50.2 dBc | loop, transistor run | extracted layout |
+| Power in lock at 800 MHz, code-line drivers included (at most 14 mW) | 5.12 mW at tt | loop, transistor run | extracted layout |
+| Model against the transistor run on a phase step (at most 20 %) | 16.5 / 14.3 / 28.8 %, missed at ff | loop | extracted layout and model |
 
 dco_core, the ring with prop_pulse and its decap, is drawn by a Magic script (`layout/dco_core.tcl`, plotted in
-`doc/dco_core_layout.png`): this release's `signoff run signoff/dco_core.toml` passes its DRC, LVS and extraction,
-and its own row (841.9 / 804.7 / 854.9 MHz at a 1.0 mA feed, extracted layout), and catches the planted layout
-fault. The loop's benches still simulate the schematic core with its wire loads: the extracted core runs at 0.89 to
-0.92 of it (dco_tb run alone on the extracted core with `signoff sim` at each corner, against this release's
-schematic run; extracted layout), and a run with it in every bench went over the CPU budget and missed the rows listed under
-layout-dco_core in `signoff/pending` (design notes).
+`doc/dco_core_layout.png`, 144.4 x 71.8 um): this release's `signoff run signoff/dco_core.toml` passes its DRC, LVS
+and extraction and its own row (829.3 MHz at ss at a 1.0 mA feed, 868.6 MHz at most), and catches the planted layout
+fault; every bench of `signoff/pundex.toml` that lists dco_core simulates its extracted netlist. The drawn ring runs
+at 0.90 to 0.94 of the schematic with its old wire-load estimates (dco_tb at each corner, design notes). The drawn
+prop_pulse's up and dn steps differ by about 50 % at tt (dco_step_tb; the schematic's by 0.8 %), which the model
+carries: it sets the missed jitter, the model match at ff and the prop_pulse mismatch rows, and the settling run
+misses its hold at tt and ff. These, the decisions of one sign in the ss transistor run, the detector's offset over
+mismatch, the crossing runs' findings and the temperature drift case of the design review stand on
+`signoff/pending` with their figures and attempts.
 
 ## Tools
 
@@ -80,7 +77,7 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog 13, Magic (for the
 | command | what it does |
 |---|---|
 | `make test` | the test command that CI calls: builds the tables and the d_cosim image, runs the unit tests and the RTL unit benches, then `signoff run` on each configuration in `signoff/`; prints the CPU minutes of each bench and corner, `signoff/pending`, and the whole command's CPU, which must stay within 200 CPU-minutes |
-| `make layout` | dco_core's GDS from `layout/dco_core.tcl`, and the schematic less its wire loads for LVS |
+| `make layout` | dco_core's GDS from `layout/dco_core.tcl` |
 | `make layout-png` | `doc/dco_core_layout.png` |
 | `make lock` | the loop bench at tt_027C_1v80, and `doc/lock_transient.png` |
 | `make tuning` | dco_range at every corner, and `doc/tuning_curve.png` |

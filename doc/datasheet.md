@@ -2,40 +2,44 @@
 
 PUNDEX multiplies a 50 MHz reference by N = 8 to 16 to a forwarded clock of 400 to 800 MHz. Each figure below names
 the bench that made it and its kind: schematic (a transistor simulation with estimated wire loads), model (the
-sampled loop model, or the logic in cocotb around it, with parameters that the same bench measured on the
-schematics at that corner) or extracted layout (the dco_core section). The figures come from this release's `signoff run
-signoff/pundex.toml` on a fresh clone (`make test`), at tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, unless a row
-says otherwise; one bench is run with `signoff sim signoff/pundex.toml BENCH --corner CORNER`.
+sampled loop model, or the logic in cocotb around it, with parameters that the same bench measured at that corner)
+or extracted layout (dco_core drawn, the other blocks' schematics). Every bench that lists dco_core simulates the drawn
+block's extracted netlist (kind extracted layout), and the model takes its parameters from those benches. The
+figures come from this release's `signoff run signoff/pundex.toml` (`make test`), at tt_027C_1v80 / ss_105C_1v71 /
+ff_n40C_1v89, unless a row says otherwise; one bench is run with `signoff sim signoff/pundex.toml BENCH --corner
+CORNER`.
 
 ## Key figures at 800 MHz
 
 | figure | limit | tt / ss / ff | bench | kind |
 |---|---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 21.6 / 10.7 / 42.9 ps, missed at tt and ff | model | model |
-| Loop bandwidth, jitter transfer -3 dB | at most 5 MHz | 2.14 / 2.17 / 2.05 MHz | model | model |
-| Bang-bang loop gain at the default kp 3 | plan: at most 0.35 | 0.078 / 0.137 / 0.047 | model | model |
-| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -55.8 / -60.5 / -53.6 dBc | model | model |
-| DCO L(1 MHz), white part of ring and current feed | plan: at most -95 dBc/Hz | -99.9 / -100.2 / -99.0 dBc/Hz | model | model (.noise and ISF on the schematic) |
-| Cold start to lock, worst of N = 8, 9, 12, 16 | at most 25 us | 18.25 / 19.53 / 19.53 us | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 73.6 / 22.9 / 370.1 ps, missed | model | model |
+| Loop bandwidth, jitter transfer -3 dB | at most 5 MHz | 0.99 / 0.91 / 2.10 MHz | model | model |
+| Bang-bang loop gain at the default kp 3 | plan: at most 0.35 | 0.012 / 0.049 / 0.005 | model | model |
+| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -57.5 / -59.5 / -55.2 dBc | model | model |
+| DCO L(1 MHz), white part of ring and current feed | plan: at most -95 dBc/Hz | -100.2 / -100.2 / -98.8 dBc/Hz | model | model (.noise and ISF on the extracted core) |
+| Cold start to lock, worst of N = 8, 9, 12, 16 | at most 25 us | 23.37 / 19.53 / 23.37 us | model | model |
 | Loss of reference flagged | at most 8 periods | 2.18 periods at each corner | model | model |
-| Relock after the reference returns | stretch: 5 us | 4.95 / 5.15 / 4.73 us | model | model |
-| Lowest frequency, band 0, integral 0 | at most 400 MHz | 287.79 / 274.95 / 306.46 MHz | dco_range | schematic |
-| Highest frequency, band 63, integral full | at least 800 MHz | 1118.0 / 950.0 / 1341.1 MHz | dco_range | schematic |
-| Least overlap of adjacent bands | at least 0.5 % | 6.17 / 5.78 / 6.60 % | dco_range | schematic |
-| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.70 / 50.06 / 49.70 % | ring_buffer | schematic |
-| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.84 to 50.40 % | ring_buffer | schematic |
-| Shortest output phase while the gate opens or closes | at least 40 % | 49.44 / 49.81 / 49.52 % | gate | schematic |
-| Phase error at the start of the settling run | at least 250 ps | 361.6 / 324.3 / 326.0 ps | loop, settling run | schematic |
-| Largest skew over the last 20 reference cycles | at most 100 ps | 88.4 / 52.8 / 54.3 ps | loop, settling run | schematic |
-| Largest spur at 25 or 50 MHz | at most -35 dBc | -55.9 / -50.6 / -53.5 dBc | loop, transistor run | schematic |
-| Power in lock, code-line drivers included | at most 14 mW | 5.13 mW at tt | loop, transistor run | schematic |
-| Model against the transistor run on a phase step | at most 20 % | 16.1 / 8.8 / 22.3 %, missed at ff | loop | schematic and model |
+| Relock after the reference returns | stretch: 5 us | 5.05 / 5.23 / 4.93 us | model | model |
+| Lowest frequency, band 0, integral 0 | at most 400 MHz | 267.09 / 259.06 / 274.99 MHz | dco_range | extracted layout |
+| Highest frequency, band 63, integral full | at least 800 MHz | 1042.7 / 896.9 / 1227.0 MHz | dco_range | extracted layout |
+| Least overlap of adjacent bands | at least 0.5 % | 6.23 / 5.81 / 6.69 % | dco_range | extracted layout |
+| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.73 / 49.71 / 49.76 % | ring_buffer | extracted layout |
+| Duty over 20 mismatch samples at tt | 45 to 55 % | 47.82 to 50.50 % | ring_buffer | extracted layout |
+| Shortest output phase while the gate opens or closes | at least 40 % | 49.53 / 49.83 / 49.55 % | gate | extracted layout |
+| Phase error at the start of the settling run | at least 250 ps | 317.3 / 372.3 / 330.4 ps | loop, settling run | extracted layout (ring fitted to it) |
+| Largest skew over the last 20 reference cycles | at most 100 ps | 763.4 / 61.4 / 333.6 ps, missed at tt and ff | loop, settling run | extracted layout (ring fitted to it) |
+| Largest spur at 25 or 50 MHz | at most -35 dBc | -48.3 / -50.5 / -50.2 dBc | loop, transistor run | extracted layout |
+| Power in lock, code-line drivers included | at most 14 mW | 5.12 mW at tt | loop, transistor run | extracted layout |
+| Model against the transistor run on a phase step | at most 20 % | 16.5 / 14.3 / 28.8 %, missed at ff | loop | extracted layout and model |
 
-The band DAC's gate and cascode filters hold their capacitance in MIM, since the loop benches' transients let a
-MOS-capacitor filter node wander by up to 0.8 mV (design notes). The ten-cycle transistor run misses two of the
-project's own rows: its skew walks to 158.0 ps at ff (at most 100) and every decision is up at ss; the model
-against it is 22.3 % off at ff. These, the jitter, the detector's offset over mismatch and prop_pulse's asymmetry
-stand on `signoff/pending` with their figures.
+The drawn prop_pulse's up and dn steps differ (dt_p 1.61 / 0.59 ps at kp 3 at tt in the model's characterisation;
+-50.2 % in dco_step_tb at kp 7, against 0.8 % on the schematic), and the model carries that: it sets the jitter,
+the model match at ff and the prop_pulse mismatch rows. The settling run misses its hold at tt and ff, and every
+decision of the ss transistor run is up. These, the detector's offset over mismatch and the crossing runs' findings
+stand on `signoff/pending` with their figures. The band DAC's gate and cascode filters hold their capacitance in
+MIM (10.8 pF on the gate, 10 pF on the cascode), since the loop benches' transients under device bypass let a
+smaller or MOS-capacitor filter node wander by up to 1.3 mV (design notes).
 
 ## Loop
 
@@ -43,13 +47,14 @@ The loop is a dual-path bang-bang PLL. The detector's up and dn pulses steer a c
 out of vring for about 1.4 ns, which moves the DCO's phase by dt_p at once; the decision also steps a 7.8-bit
 integral word by 2^ki LSBs a reference cycle, whose integer part drives 127 thermometer units and whose fraction a
 first-order modulator at fdco/4 puts on one more unit. A 6-bit band DAC sets the range; one integral unit is about
-1/16 of a band step. The default kp is 3 (dt_p 1.77 / 1.58 / 2.10 ps up at tt / ss / ff), the largest step whose loop gain stayed
-within 0.35 with the DCO's whole measured noise while the integral DAC's gate was filtered; ki 1 tracks, halved from
-N = 12 down.
+1/16 of a band step. The default kp is 3 (dt_p 1.61 / 1.51 / 1.69 ps up and 0.59 / 0.63 / 0.47 ps down at tt / ss / ff on the drawn
+core), the largest step whose loop gain stays within 0.35 with the DCO's whole measured noise and, on the drawn core,
+the largest at which the model measures every figure at every corner (at kp 4 the quiet DCO's jitter transfer at ff
+is already -13 dB at 200 kHz); ki 1 tracks, halved from N = 12 down.
 
 Phase noise by source at tt is in `phase_noise.png`. The DCO's current feed (bias and both DACs) dominates below
-about 10 MHz: its white part is -102.1 / -102.6 / -101.0 dBc/Hz at 1 MHz against the ring's -103.9 / -103.8 /
--103.3, but the integral units' flicker gives it a 1/f corner of 11.5 / 6.7 / 17.4 MHz (model bench, .noise of the feed at
+about 10 MHz: its white part is -102.0 / -102.7 / -100.4 dBc/Hz at 1 MHz against the drawn ring's -104.9 / -103.9 /
+-104.0, but the integral units' flicker gives it a 1/f corner of 9.5 / 5.9 / 12.5 MHz (model bench, .noise of the feed at
 the lock codes), which sets the jitter.
 
 The loop bench runs two simulations a corner, since a whole transistor run would take hours: a settling run of
@@ -122,7 +127,7 @@ values pass two pclk flops.
 |---|---|---|---|---|
 | 0 | control | rw | [0] auto_gate, [1] band_manual | 0x01 |
 | 1 | ratio | rw | [4:0] N, clamped to 8..16 | 16 |
-| 2 | kp | rw | [2:0] tracking kp, dt_p about (kp + 1) x 0.45 ps at 800 MHz | 3 |
+| 2 | kp | rw | [2:0] tracking kp, dt_p about (kp + 1) x 0.4 ps up and (kp + 1) x 0.15 ps down at 800 MHz (drawn core, tt) | 3 |
 | 3 | ki | rw | [2:0] tracking ki, 2^ki / 256 unit a cycle (one less from N = 12 down) | 1 |
 | 4 | band | rw | [5:0] band used when band_manual is set | 32 |
 | 5 | status | ro | [0] lock, [1] lor, [2] cal_fail, [3] cal_done, [4] int_rail | 0 |
@@ -153,9 +158,10 @@ values pass two pclk flops.
 
 ## Blocks at tt_027C_1v80
 
-The DAC rows come from dac_tb run alone at tt (`signoff sim`; CI does not run it) on this release's DACs with the
-band filter's capacitors still MOS, which leaves its DC currents as they are, the detector
-and prop_pulse rows from this release's `signoff run`. The others come from the previous release's
+The DAC rows come from dac_tb run alone at tt (`signoff sim`; CI does not run it) on the previous release's DACs
+with the band filter's capacitors still MOS, which leaves its DC currents as they are; the dco_core rows from dco_tb
+on the extracted core (`signoff sim`, as this release's CI runs it), the detector and prop_pulse rows from this
+release's `signoff run`. The others come from the previous release's
 `signoff run`, before the floorplan's wire loads went into the analog top; those blocks' own netlists are unchanged.
 
 | block | figure | value | bench | kind |
@@ -168,11 +174,11 @@ and prop_pulse rows from this release's `signoff run`. The others come from the 
 | dac_int | modulator unit toggling at 100 MHz, error against its duty | 0.019 units (ss 0.079, ff 0.005 in the previous release) | dac_tb | schematic |
 | dac_int | unit error at the top vring against 0.9 V | -0.06 % at every corner | dco_headroom | schematic |
 | DACs | vring at band 63, integral full | 1.184 V (ss: 1.156 V) | dco_headroom | schematic |
-| dco_core | current and vring for 800 MHz | 831 uA, 1.075 V | dco_tb | schematic |
-| dco_core | gain at 800 MHz | 0.75 MHz/uA | dco_tb | schematic |
-| dco_core | frequency at 297 uA and 1544 uA | 329 MHz, 1262 MHz | dco_tb | schematic |
-| prop_pulse | dt_p at kp 3 and kp 7 (up / dn) | 1.77 / 1.79 ps, 3.60 / 3.58 ps | model (characterisation) | schematic |
-| dco_core | vring pole | 2.1 ns | dco_tb | schematic |
+| dco_core | current for 800 MHz | 914 uA | dco_tb | extracted layout |
+| dco_core | gain at 800 MHz | 0.70 MHz/uA | dco_tb | extracted layout |
+| dco_core | frequency at 297 uA and 1544 uA | 305 MHz, 1173 MHz | dco_tb | extracted layout |
+| prop_pulse | dt_p at kp 3 and kp 7 (up / dn) | 1.61 / 0.59 ps, 3.60 / 1.22 ps | model (characterisation) | extracted layout |
+| dco_core | vring pole | 2.1 ns (schematic estimate) | dco_tb | schematic |
 | level_restore | ck duty at 800 MHz | 49.9 % | restore_tb | schematic |
 | level_restore | power at 800 MHz | 0.31 mW | restore_tb | schematic |
 | div_prog | clk_div after fb, N = 16 and 8 | 8.15 and 4.14 ck periods | div_tb | schematic |
@@ -193,33 +199,32 @@ transient in `lock_transient.png`.
 
 dco_core (the ring, prop_pulse and the 8.3 pF vring decap) is the one drawn block: `layout/dco_core.tcl`, a Magic
 script that `make layout` runs, writes its GDS, and `signoff run signoff/dco_core.toml` passes its DRC (KLayout and
-Magic), LVS against the schematic less its wire-load estimates, and capacitance extraction. The benches of
-`signoff/pundex.toml` still simulate the schematic with its wire loads: a run with the extracted core went over the
-CI's CPU budget and missed the rows that `signoff/pending` lists under layout-dco_core (design notes). The figures
-below are from this release's `signoff run signoff/dco_core.toml`, and the comparison from dco_tb run alone on the
-extracted core (`signoff sim`) against this release's schematic run.
+Magic), LVS against the schematic, and capacitance extraction; every bench of `signoff/pundex.toml` that lists
+dco_core simulates that extracted netlist. The figures below are from this release's `signoff run
+signoff/dco_core.toml`, and the comparison from dco_tb on the extracted core (`signoff sim` at each corner) against
+the last release's CI run of the schematic with its 27 fF wire-load estimates.
 
 ![dco_core layout](dco_core_layout.png)
 
 | figure | value | bench | kind |
 |---|---|---|---|
-| Area | 9796 um2 (144.4 x 67.8 um) | dco_core lvs | extracted layout |
-| Extracted wiring capacitance | 1502 fF | dco_core pex | extracted layout |
-| Ring nodes p0..p3, n0..n3 | 27.9 to 44.1 fF, against the schematic's 27 fF estimate | extraction | extracted layout |
-| Frequency at a 1.0 mA feed (own row: at least 785 MHz) | 841.9 / 804.7 / 854.9 MHz | dco_core_tb | extracted layout |
-| Extracted ring against the schematic with its wire loads | 0.89 to 0.92 of its frequency at 297 uA to 1.55 mA | dco_tb | extracted layout and schematic |
-| Feed current for 800 MHz | 940 / 989 / 934 uA (schematic 831 / 875 / 823) | dco_tb | extracted layout |
+| Area | 10374 um2 (144.4 x 71.8 um) | dco_core lvs | extracted layout |
+| Devices in the extracted netlist | 151 (ring fingers 6 um p, 4 um n) | dco_core pex | extracted layout |
+| Extracted wiring capacitance | 1506 fF | dco_core pex | extracted layout |
+| Ring nodes p0..p3, n0..n3 | 26.7 to 41.6 fF, against the schematic's old 27 fF estimate | extraction | extracted layout |
+| Frequency at a 1.0 mA feed (own row: at least 785 MHz) | 829.3 MHz at ss, at most 868.6 MHz | dco_core_tb | extracted layout |
+| Extracted ring against the schematic with its wire loads | 0.90 to 0.94 of its frequency at 297 uA to 1.55 mA | dco_tb | extracted layout and schematic |
+| Feed current for 800 MHz | 914 / 951 / 918 uA (schematic 831 / 875 / 823) | dco_tb | extracted layout |
+| dt_p up and dn at kp 7, (dn - up) / up | -50.2 % at tt (schematic 0.8 %) | dco_step_tb | extracted layout |
 
 ## Mismatch
 
 | figure | value | bench | kind |
 |---|---|---|---|
 | Detector offset, 3 sigma over 20 samples at tt (plan: 2 ps) | 3.39 ps (mean -0.18, sigma 1.07 ps); nominal 0.03 / 0.04 / 0.04 ps | bbpd_mismatch | schematic |
-| dt_p asymmetry, (up - dn) / mean, kp 0 / 1 / 7, nominal (plan: 5 %) | +21.8 / +11.3 / +3.3 % at tt, -3.0 / +0.1 / +1.6 % at ss, +21.4 / +11.9 / +3.7 % at ff | prop_mismatch | schematic |
-| dt_p asymmetry at kp 0 over 20 samples at tt | -17 to +77 % | prop_mismatch | schematic |
-| -Ip after ten up pulses against a lone dn pulse, kp 7 | +0.65 / -0.28 / -0.29 % | prop_mismatch | schematic |
+| dt_p asymmetry, kp 0 / 1 / 7, nominal and over 20 samples at tt (plan: 5 %) | no value on the drawn core: prop_mismatch reads kp 0's step of the wrong sign; on the schematic core +21.8 / +11.3 / +3.3 % at tt and -17 to +77 % over the samples | prop_mismatch | extracted layout |
 
 ## Open
 
-The figures that miss a limit, and the parts not built yet (the logic's flow, the circuit and layout faults, dco_core's
-layout and extraction), are listed with their best figures in `signoff/pending`.
+The figures that miss a limit, and the parts not built yet (the logic's flow and the circuit faults), are listed
+with their best figures in `signoff/pending`.

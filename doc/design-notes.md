@@ -87,7 +87,8 @@ is named, and come from the bench named beside them.
   -75.7 dBc/Hz at 1 MHz, and the model's loop lost lock (model bench at tt: jitter 11.7 ns, lock_held 0). The filter
   capacitors are now MIM, which ngspice models as linear capacitors that bypass does not touch: 10.8 pF stacked on
   gate_f (2700 um2) and 2 pF on pcas_f. The same deck then reads gate_f within 40 to 130 uV of gate and vring within
-  0.2 mV of the exact run; pcas_f still wanders by up to 4.7 mV, which the cascodes do not pass on.
+  0.2 mV of the exact run; pcas_f still wanders by up to 4.7 mV, which the cascodes do not pass on (wrong in the
+  settling run on the drawn core: pcas_f's MIM is now 10 pF, see dco_core layout).
 - At ff the .op of any deck with dac_band's start-up timer ended on "true gmin stepping completed" with a
   non-solution (bias_gen's en_n at 0.64 V with en at vdd), so dco_range's ring and the loop's transistor run did not
   start. The timer's hold node, charged by 0.3 uA, was one cause: a weak keeper (W 0.42, L 0.5, under xhold_clear)
@@ -420,8 +421,9 @@ transistors (the ten-cycle run). The failures met on the way:
   the core ran at 829 MHz at ss on 1.16 mA. The stage groups now sit in the folded order 0 3 1 2, with the tracks of
   nets that switch together side by side: 28 to 44 fF, and 888 MHz on the same feed (+7 %). Narrowing the drop
   pitch from 0.9 to 0.75 um left the speed unchanged and cut the area.
-- The extraction factor (review finding L8), from dco_tb on the extracted core against the CI run of the schematic
-  with its wire loads (27 fF a ring node), `signoff sim` at each corner:
+- The extraction factor (review finding L8) of the first drawn core (4 and 2 um fingers), from dco_tb on the
+  extracted core against the CI run of the schematic with its wire loads (27 fF a ring node), `signoff sim` at each
+  corner:
 
   | corner | about 297 uA | 814 uA | 880 uA | about 1.55 mA | current for 800 MHz |
   |---|---|---|---|---|---|
@@ -436,8 +438,8 @@ transistors (the ten-cycle run). The failures met on the way:
   value at 1.5 mA at ss and at 297 uA at ff on the extracted core.
 - Putting the extracted core into every bench of signoff/pundex.toml (one CI run on a fresh clone, with gmin 1e-15,
   the settling run's fitted ring inside the schematic core, and the model's kick and noise decks on the flat
-  netlist) broke the CPU budget and several rows, so the loop's benches keep the schematic with its wire loads for
-  now, and LVS compares the layout with the schematic less those loads. The run took 226.3 CPU-minutes against
+  netlist) broke the CPU budget and several rows, so that release kept the schematic with its wire loads in the loop's
+  benches (this release puts the drawn core back, below). The run took 226.3 CPU-minutes against
   200: dco_tb took 12.4 to 14.5 minutes a corner against 6.7, ring_buffer's 20 samples 14.5 minutes in all against
   about 2.8, gate about 3.1 a corner against 1.2 to 1.6, and the model 5.2 to 5.5 against 3.0 to 3.6. It missed lock_hold (269.8 ps at tt,
   891.9 at ff: the settling run stays near -250 ps at tt with 113 of 139 decisions dn, not yet settled in 2.8 us
@@ -448,8 +450,71 @@ transistors (the ten-cycle run). The failures met on the way:
   gives 13.3 / 6.3 / 30.4 ps at a loop gain of 0.14 / 0.23 / 0.065, and kp 7 gives 6.8 / 3.7 / 15.8 ps, but the
   bandwidth at ss is then out of the tones' reach. Choosing kp again, the settling run's length and prop_pulse's
   drawn asymmetry come next.
+- The extracted netlist's devices cost the CPU, not its capacitors. With 4 um (p) and 2 um (n) fingers the drawn
+  core extracted to 203 devices against the schematic's 88, and dco_core_tb took 13.0 s of CPU against 5.5 s with
+  the same netlist's parallel fingers merged; gmin 1e-15 made no difference (11.4 s). The ring is now drawn with
+  6 um (p) and 4 um (n) fingers: 151 devices, 5.3 s, and a gate RC under 10 ps with the poly contacted on one side
+  against the 160 ps stage. The block grew to 144.4 x 71.8 um (10374 um2); dco_core_f_fed reads 829.3 MHz at ss.
+- The settling run on the drawn core did not settle at tt (hold 1529.8 ps): the skew ran from -360 to +1524 ps
+  while the word moved both ways. Saving the bias nodes showed pcas_f, the base cascodes' 2 Mohm / 2 pF filtered
+  gate, wandering by 1.3 mV in 1 us and pcas by 0.3 mV, about 1 MHz on the DCO, more than the integral tracks at
+  ki 1. With device bypass off (0.8 us, about 1.75 times the CPU) both stay within 10 uV, so the wander is the
+  simulator's, as gate_f's was. The earlier note that the cascodes do not pass pcas_f on was wrong for this run: the
+  base cells' mirrors sit at 0.2 to 0.27 V of vds, and the skew's slope matched the wander. With pcas_f's MIM at 10 pF
+  (5000 um2 of m3_2 over the cells, 8 kHz) it stays within 0.2 mV in the same deck, and the skew went from -325 to
+  +35 ps in 1.6 us, as in the exact run.
+- The drawn prop_pulse's up and dn steps differ (row prop_match, dco_tb at tt, within 5 %). The schematic gives
+  3.92 / 3.95 ps at kp 7 in a two-core deck that pulses at 150 and 175 ns, once the sink mirror has settled: in the
+  drawn block the ring's start kicks the sink mirror's gate sg (0.34 uA) by 15 mV and it decays over about 100 ns,
+  inside dco_tb's 24 to 48 ns window. Attempts, each extracted and run in that deck:
+  1. the first channel order, sg beside sd and pb beside su: dco_tb gave -48 / +175 / +29 % (tt / ss / ff);
+  2. sg and pb among static lines, the drives beside su and sd: su took 7.0 fF from upb and sd 7.6 fF from dnb,
+     and dco_tb gave -460 % at tt (the up step moved edges the wrong way);
+  3. the drives among static kp lines, away from su and sd: 4.41 / 2.36 ps (-46 %), kept (the drawn block);
+  4. as 3, with low-vt switches (pfet L 0.35, nfet W 1), which hold su and sd nearer vdump: 1.79 / 5.63 ps drawn,
+     and the schematic itself moved to 3.83 / 4.10 ps (+6.8 %), so the switches are back to regular devices;
+  5. each drive pair between two static lines, the follower's nets beside vring: 1.14 / 1.03 ps, both a third of
+     the schematic's;
+  6. the drives at the n row's edge between static kp lines, the bias lines in the middle, the unit nodes at the
+     p row's edge: 3.65 / 2.47 ps (-32 %), but in a whole signoff run dco_range's ring at 1058 uA at ss then moved
+     0.38 % across its window (0.3 % passes as settled), so that order was dropped;
+  7. as 6, with da and sd by the n row and nb between sd and sg: 3.71 / 2.20 ps (-41 %).
+  On attempt 3's netlist, moving every coupling capacitor of up, upb, dn and dnb to ground gives 3.17 / 3.38 ps
+  (+6.5 %), moving only their couplings to vring changes nothing, and 500 fF on sg changes nothing: the drives'
+  couplings into the unit and kp nodes (up to sa3 2.1 fF, to kpb1 2.3 fF, dnb to kpb2 2.5 fF, upb to dn 8.7 fF)
+  set the difference. Shielding the drive tracks (or a prop_pulse whose unit nodes do not swing) is the next step;
+  prop_match stays on signoff/pending with attempt 3's figure.
+- The extraction factor again with the 6 and 4 um fingers (dco_tb at each corner, `signoff sim`, against the
+  schematic with its 27 fF wire loads in the last release's CI run):
+
+  | corner | about 297 uA | 814 uA | 880 uA | about 1.55 mA | current for 800 MHz |
+  |---|---|---|---|---|---|
+  | tt | 305.3 / 329.3 MHz (0.927) | 730.4 / 787.3 (0.928) | 777.7 / 838.1 (0.928) | 1172.8 / 1262.3 (0.929) | 914 / 831 uA |
+  | ss | 330.2 / 350.7 (0.941) | 714.0 / 758.6 (0.941) | 755.1 / 802.3 (0.941) | 1079.6 / 1147.4 (0.941) | 951 / 875 uA |
+  | ff | 265.6 / 296.5 (0.896) | 719.9 / 793.8 (0.907) | 773.3 / 851.9 (0.908) | 1233.1 / 1353.6 (0.911) | 918 / 823 uA |
+
+  Extracted ring nodes: p0 to p3 41.6 / 26.7 / 39.9 / 29.0 fF and n0 to n3 39.4 / 29.5 / 36.9 / 28.2 fF against
+  the 27 fF estimate; vring 695 fF of wiring beside the 8.3 pF decap; ph_p and ph_n 6.7 and 6.6 fF. range_high
+  and band_overlap hold at ss on the extracted core (dco_range), so nothing was resized for speed.
+- dco_tb ran six cores on one 5 ps grid, 12.4 to 14.5 minutes a corner on the first drawn core. Its frequency
+  and start-up part (four cores, 20 ps) and the proportional step (dco_step_tb, three cores, 5 ps) are now two
+  decks: 1.9 to 2.0 and 3.4 to 3.5 CPU-minutes a corner. The ring fit's lowest coarse current went from 450 to
+  650 uA, since the drawn core gave two ck edges in the read window there at ss and ff.
+- The whole signoff run on the drawn core (kept channel order, 10 pF on pcas_f, `signoff run` of a scratch copy of
+  signoff/pundex.toml, which the CI run repeats): range_high 896.9 MHz at ss (12.1 % over 800), range_low 267.1 /
+  259.1 / 275.0 MHz, band overlap 5.81 % at least, duty 49.71 to 49.76 % and 47.82 to 50.50 % over the 20 samples,
+  lock_skew 37.4 / 24.3 / 29.0 ps (met again since pcas_f's filter is 10 pF), spur -48.3 dBc at
+  worst, power 5.12 mW at tt. lock_hold missed at tt and ff (763.4 / 61.4 / 333.6 ps): this is the third recorded
+  attempt on the drawn core (first core 269.8 / - / 891.9 ps; pcas_f at 2 pF 1529.8 ps at tt). The settling run
+  starts 0.35 and 0.49 MHz off at tt and ff after its two word corrections, and at ki 1 and the drawn core's 627 and
+  805 kHz a unit the integral needs about 70 to 80 cycles to take that out, while the run holds 140.
+- Jitter, eighth attempt: the model on the drawn core at kp 3 gives 73.6 / 22.9 / 370.1 ps, with dt_p up and dn at
+  kp 3 of 1.61 / 0.59 ps at tt. At kp 4 it gives 27.8 ps at tt and 12.6 ps at ss, but at ff the quiet DCO's jitter
+  transfer is already -13.4 dB at 200 kHz and the model bench stops without figures, so the default stays kp 3, the
+  largest step at which every model figure is measured at every corner. The unequal drawn steps set these figures;
+  with the schematic core they were 21.6 / 10.7 / 42.9 ps.
 - The decap sits over prop_pulse only, not over the ring: the ring channel's metal3 drops would short to the MIM's
-  metal3 bottom plate. The block is 144.4 x 67.8 um against the floorplan's 66 x 66 um.
+  metal3 bottom plate. The block is 144.4 x 71.8 um against the floorplan's 66 x 66 um.
 
 ## Crossing runs
 

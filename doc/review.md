@@ -13,7 +13,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 | R2 | loss-of-reference watchdog aliased during the band search | cocotb cold starts at N = 8, 9, 12, 16 with lor never raised; reference stopped high and low in each search step and in lock, returned at 8 phases | logic_tb: no lor in any cold start; the 16 loss cases pass, lor within 3.61 periods (3.37 in lock). The watchdog samples on ck_sd, not clk_div (design notes) |
 | R3 | default proportional step put the bandwidth above 5 MHz | the model prints loop_gain and bandwidth_mhz at every corner, again with the DCO noise 5 dB lower, and the worst spur over all modulator fractions | model bench: default kp 3 (the largest with a loop gain within 0.35 at every corner with the DCO's whole measured noise), this release's signoff run: loop gain 0.078 / 0.137 / 0.047, bandwidth 2.14 / 2.17 / 2.05 MHz; with the DCO noise 5 dB lower 0.35 / 0.46 / 0.27 and 2.96 / 3.62 / 2.75 MHz; worst 25 or 50 MHz spur over all 256 modulator fractions -55.8 / -60.5 / -53.6 dBc (tt / ss / ff, model) |
 | R4 | detector decision sampled as it changed | r4_timing: div_prog and bbpd alone, N = 8 and 16, every corner; rows at least 5 ns each way | decision to clk_div rise and back: 9.62 and 10.18 / 9.53 and 10.27 / 9.67 and 10.14 ns at N = 16, 9.61 and 10.19 / 9.52 and 10.29 / 9.67 and 10.14 ns at N = 8 (tt / ss / ff, r4_timing, schematic) |
-| R5 | no headroom for vring at the top of the range at ss | dco_headroom and dco_range print vring at the top code and the DAC's compliance | vring at the top code 1.184 / 1.156 / 1.205 V and the unit current within 0.06 % of its 0.9 V value (dco_headroom); rows vring_headroom and dac_compliance at every corner. range_high 1111.7 / 947.3 / 1329.8 MHz on the schematic (dco_range); the extracted figure comes with the layout |
+| R5 | no headroom for vring at the top of the range at ss | dco_headroom and dco_range print vring at the top code and the DAC's compliance | vring at the top code 1.184 / 1.156 / 1.205 V and the unit current within 0.06 % of its 0.9 V value (dco_headroom); rows vring_headroom and dac_compliance at every corner. range_high 1042.7 / 896.9 / 1227.0 MHz on the extracted dco_core (dco_range, this release's signoff run) |
 | R6 | band search too coarse; band 0 judged at mid-code | cocotb with the model's tt, ss and ff parameters at N = 8 and 16 | logic_tb: band within one step of the model's ideal at every corner and N, no false cal_fail, cold lock 18.25 to 19.53 us |
 | R7 | integral span could not hold calibration residual plus drift | model case calibrated at one temperature end and ramped to the other over 1 ms, N = 8 and 16 (`make drift`) | not met: at fixed codes the DCO speeds up 11.4 % from -40 to 105 C (about 150 integral units) and every ramp rails the integral at N = 8 and 16 (`make drift`, model at tt). The 128 units span 7.60 to 7.77 band steps (dco_range) against the plan's 8. Both on signoff/pending |
 | R8 | benches could not fit CI | `make test` prints CPU minutes for each bench and corner and its total, held to 200 CPU-minutes | this release's `make test` on a fresh clone took 186.8 CPU-minutes (32.8 minutes of wall time on 8 cores; 173.5 in the run before the layout's checks), within the 200-minute bound but over the 150 aimed at; the loop bench takes 24.4 / 23.4 / 29.4 CPU-minutes a corner, the model bench 3.7 / 3.8 / 4.2, dco_core's whole configuration about 1 (CPU table of `make test`) |
@@ -41,13 +41,13 @@ A finding still open stands on `signoff/pending` with its best figure.
 | L5 | wire loads between blocks missing or token | a floorplan (doc/floorplan.md) and loads on every net between blocks from it | 157 wire loads in the analog top, one in dco_core and 250 fF on dac_int's summing node, from the floorplan's lengths and the kit's metal capacitance |
 | L6 | prop_pulse's match checked only at tt, kp 7, without mismatch | prop_mismatch: dt_p up and down at kp 0, 1 and 7, every corner, fixed-seed samples, memory case | not met: asymmetry +21.8 / -3.0 / +21.4 % at kp 0 (tt / ss / ff), -17 to +77 % over 20 samples at tt; memory within 0.7 %. On signoff/pending |
 | L7 | the crossings of the specification's ranges never run | each block's shortest bench at the four crossings (`make crossings`) | 36 runs recorded in the design notes; four findings listed on signoff/pending (bias_gen's current and dac_int's unit at ss -40 C, a ring start in dco_headroom, dco_tb's window) |
-| L8 | the ring has no speed margin for its layout | dco_range prints the top frequency's margin over 800 MHz | top frequency's margin over 800 MHz: 39.7 / 18.8 / 67.6 % on the schematic (dco_range, this release's signoff run); the drawn dco_core runs at 0.89 to 0.92 of the schematic with its wire loads (dco_tb on the extracted core, design notes), and dco_range on the extracted core gave 869.5 MHz at band 63 at ss (8.7 % margin, `signoff sim`) |
+| L8 | the ring has no speed margin for its layout | dco_range prints the top frequency's margin over 800 MHz | top frequency's margin over 800 MHz: 30.3 / 12.1 / 53.4 % on the extracted dco_core (dco_range, this release's signoff run); the drawn ring runs at 0.90 to 0.94 of the schematic with its wire loads (dco_tb on the extracted core, design notes) |
 
 ## Review of the work plan
 
 | finding | failing case | test that answers it | result |
 |---|---|---|---|
-| W1 | crossings run before the layout resizes the blocks | the crossing runs again on the extracted dco_core and every block resized in the layout work | open: dco_core is drawn but the crossing runs were not rerun on its extraction; on signoff/pending |
+| W1 | crossings run before the layout resizes the blocks | the crossing runs again on the extracted dco_core and every block resized in the layout work | open: the crossing runs on the extracted dco_core and the 10 pF pcas_f filter are not yet recorded for this release; on signoff/pending |
 | W2 | a circuit fault in prop_pulse cannot move a model row once dco_core is drawn | both circuit faults in blocks that stay schematic | open: the circuit faults come with the flow and datasheet work |
 | W3 | mismatch results cannot feed the model bench | mismatch benches with rows of their own; the model sweeps each row's bound | bbpd_mismatch and prop_mismatch hold rows bbpd_offset_3sigma and prop_asymmetry; the model bench reads both bounds from the configuration and reports the worst of the four corners of the sweep. Both rows miss their bounds, so the model sweeps the plan's bounds, not the measured spread |
 | W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | built: model_err_pct against the ten-cycle transistor run, 16.1 / 8.8 / 22.3 % (tt / ss / ff); model_err_settling_pct prints beside it. ff is on signoff/pending |
