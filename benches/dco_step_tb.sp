@@ -1,4 +1,4 @@
-dco_step_tb: the proportional step, up and dn, at kp 0 and kp 7 against a core without pulses
+dco_step_tb: the proportional step, up and dn, at kp 7 against a core without pulses
 vdd vdd 0 {vdd}
 
 * bias emulation, 10 uA into the pb and nb diodes
@@ -29,13 +29,11 @@ xdn1 dn_src 0 0 vdd vdd dn_b sky130_fd_sc_hd__inv_1
 xdn2 dn_b 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
 vkp_on kp_on 0 {vdd}
 
-* proportional step: three cores at 830 uA on one time grid, no pulse, kp 0 and kp 7
+* proportional step: two cores at 830 uA on one time grid, no pulse and kp 7 (kp 0's step is the model's)
 xfeed_ref i_ref vdd feed current=830u boost=1.2m
-xfeed_kp0 vring_kp0 vdd feed current=830u boost=1.2m
 xfeed_kp7 vring_kp7 vdd feed current=830u boost=1.2m
 vm_ref i_ref vring_ref 0
 xdut_ref vring_ref en_late 0 0 0 0 0 pb nb php_ref phn_ref vdd 0 dco_core
-xdut_kp0 vring_kp0 en_late up dn 0 0 0 pb nb php_kp0 phn_kp0 vdd 0 dco_core
 xdut_kp7 vring_kp7 en_late up dn kp_on kp_on kp_on pb nb php_kp7 phn_kp7 vdd 0 dco_core
 
 * loads: the level restorer on every core
@@ -45,12 +43,10 @@ cck ck 0 5f
 cckb ckb 0 5f
 .ends restorer_load
 xload_ref php_ref phn_ref vdd restorer_load
-xload_kp0 php_kp0 phn_kp0 vdd restorer_load
 xload_kp7 php_kp7 phn_kp7 vdd restorer_load
 
 * differential phases for the measures
 ed_ref d_ref 0 php_ref phn_ref 1
-ed_kp0 d_kp0 0 php_kp0 phn_kp0 1
 ed_kp7 d_kp7 0 php_kp7 phn_kp7 1
 
 .control
@@ -59,21 +55,14 @@ tran 5p 50n
 
 * edge shift against the core without pulses, before the up pulse and 10 ns after each
 * pulse; an up pulse moves edges earlier
-meas tran pre_kp0 trig v(d_kp0) val=0 rise=1 td=20n targ v(d_ref) val=0 rise=1 td=20n
 meas tran pre_kp7 trig v(d_kp7) val=0 rise=1 td=20n targ v(d_ref) val=0 rise=1 td=20n
-meas tran up_kp0 trig v(d_kp0) val=0 rise=1 td=35.5n targ v(d_ref) val=0 rise=1 td=35.5n
 meas tran up_kp7 trig v(d_kp7) val=0 rise=1 td=35.5n targ v(d_ref) val=0 rise=1 td=35.5n
-meas tran dn_kp0 trig v(d_kp0) val=0 rise=1 td=48n targ v(d_ref) val=0 rise=1 td=48n
 meas tran dn_kp7 trig v(d_kp7) val=0 rise=1 td=48n targ v(d_ref) val=0 rise=1 td=48n
-let pre_shift_ps = (abs(pre_kp0) + abs(pre_kp7)) * 1e12
-let dtp_up_kp0_ps = (up_kp0 - pre_kp0) * 1e12
-let dtp_dn_kp0_ps = (up_kp0 - dn_kp0) * 1e12
+let pre_shift_ps = abs(pre_kp7) * 1e12
 let dtp_up_kp7_ps = (up_kp7 - pre_kp7) * 1e12
 let dtp_dn_kp7_ps = (up_kp7 - dn_kp7) * 1e12
 let dtp_mismatch_pct = 100 * (dtp_dn_kp7_ps - dtp_up_kp7_ps) / dtp_up_kp7_ps
 echo pre_shift_ps = $&pre_shift_ps
-echo dtp_up_kp0_ps = $&dtp_up_kp0_ps
-echo dtp_dn_kp0_ps = $&dtp_dn_kp0_ps
 echo dtp_up_kp7_ps = $&dtp_up_kp7_ps
 echo dtp_dn_kp7_ps = $&dtp_dn_kp7_ps
 echo dtp_mismatch_pct = $&dtp_mismatch_pct

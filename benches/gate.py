@@ -16,7 +16,7 @@ from spice import Runner, SimulationError, read_wrdata  # noqa: E402
 
 TOGGLES = 20
 OPEN_CYCLES = 4
-START_400 = 375e-6                      # 400 MHz at 360 to 410 uA over the corners
+START_400 = 405e-6                      # 400 MHz at about 405 uA at tt on the drawn core
 GAIN_400 = 1.0e12                       # Hz/A near 400 MHz
 AFTER_CYCLES = 8                        # run on after en falls: the gate closes and the ring stops
 RAIL_SHARE = 0.25                       # a phase must reach within this share of vdd of its rail

@@ -17,8 +17,8 @@ from spice import Runner, SimulationError, read_wrdata  # noqa: E402
 
 F_TARGET = 800e6
 F_TOLERANCE = 0.01
-START_800 = 860e-6          # 800 MHz at 830 to 900 uA over the corners (dco_range's ring points)
-GAIN_800 = 0.75e12          # Hz/A near 800 MHz, 0.64 at ss to 0.82 at ff
+START_800 = 945e-6          # 800 MHz at 930 to 990 uA of this bench's feed over the corners on the drawn core
+GAIN_800 = 0.70e12          # Hz/A near 800 MHz on the drawn core, 0.62 at ss to 0.78 at ff (dco_tb)
 VRING_START = 0.85          # vring near 0.85 V + 280 mV/mA
 VRING_PER_AMP = 280
 STEPS = 2

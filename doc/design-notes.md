@@ -458,7 +458,7 @@ transistors (the ten-cycle run). The failures met on the way:
 - The settling run on the drawn core did not settle at tt (hold 1529.8 ps): the skew ran from -360 to +1524 ps
   while the word moved both ways. Saving the bias nodes showed pcas_f, the base cascodes' 2 Mohm / 2 pF filtered
   gate, wandering by 1.3 mV in 1 us and pcas by 0.3 mV, about 1 MHz on the DCO, more than the integral tracks at
-  ki 1. With device bypass off (0.8 us, about 1.75 times the CPU) both stay within 10 uV, so the wander is the
+  ki 1. With device bypass off (0.8 us, about 1.75 times the run time) both stay within 10 uV, so the wander is the
   simulator's, as gate_f's was. The earlier note that the cascodes do not pass pcas_f on was wrong for this run: the
   base cells' mirrors sit at 0.2 to 0.27 V of vds, and the skew's slope matched the wander. With pcas_f's MIM at 10 pF
   (5000 um2 of m3_2 over the cells, 8 kHz) it stays within 0.2 mV in the same deck, and the skew went from -325 to
@@ -469,7 +469,7 @@ transistors (the ten-cycle run). The failures met on the way:
   inside dco_tb's 24 to 48 ns window. Attempts, each extracted and run in that deck:
   1. the first channel order, sg beside sd and pb beside su: dco_tb gave -48 / +175 / +29 % (tt / ss / ff);
   2. sg and pb among static lines, the drives beside su and sd: su took 7.0 fF from upb and sd 7.6 fF from dnb,
-     and dco_tb gave -460 % at tt (the up step moved edges the wrong way);
+     and dco_tb's deck (its three step cores) gave -460 % at tt (the up step moved edges the wrong way);
   3. the drives among static kp lines, away from su and sd: 4.41 / 2.36 ps (-46 %), kept (the drawn block);
   4. as 3, with low-vt switches (pfet L 0.35, nfet W 1), which hold su and sd nearer vdump: 1.79 / 5.63 ps drawn,
      and the schematic itself moved to 3.83 / 4.10 ps (+6.8 %), so the switches are back to regular devices;
@@ -497,8 +497,11 @@ transistors (the ten-cycle run). The failures met on the way:
   the 27 fF estimate; vring 695 fF of wiring beside the 8.3 pF decap; ph_p and ph_n 6.7 and 6.6 fF. range_high
   and band_overlap hold at ss on the extracted core (dco_range), so nothing was resized for speed.
 - dco_tb ran six cores on one 5 ps grid, 12.4 to 14.5 minutes a corner on the first drawn core. Its frequency
-  and start-up part (four cores, 20 ps) and the proportional step (dco_step_tb, three cores, 5 ps) are now two
-  decks: 1.9 to 2.0 and 3.4 to 3.5 CPU-minutes a corner. The ring fit's lowest coarse current went from 450 to
+  and start-up part (four cores, 20 ps) and the proportional step (dco_step_tb, kp 7 against a core without
+  pulses, 5 ps) are now two decks: 1.8 to 2.0 CPU-minutes a corner, and dco_step_tb at tt only, for prop_match.
+  With the drawn core in every bench the first CI run took 203.3 CPU-minutes against 200; ring_buffer's and gate's
+  first runs started at the schematic's 860 uA and missed 800 MHz by 7 %, so each of the 20 duty samples ran twice:
+  they now start at 945 uA, and dco_step_tb dropped its kp 0 core. The ring fit's lowest coarse current went from 450 to
   650 uA, since the drawn core gave two ck edges in the read window there at ss and ff.
 - The whole signoff run on the drawn core (kept channel order, 10 pF on pcas_f, `signoff run` of a scratch copy of
   signoff/pundex.toml, which the CI run repeats): range_high 896.9 MHz at ss (12.1 % over 800), range_low 267.1 /
