@@ -28,8 +28,8 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's `signoff run signoff/pundex.toml`, as `make test` runs it; that run ends SIGNOFF OPEN once every
-failed item is on `signoff/pending`. The datasheet (`doc/datasheet.md`) has the rest, and `signoff/pending` lists
+from this release's `signoff run signoff/pundex.toml` in `make test` on a fresh clone (SIGNOFF OPEN, every failed
+item on `signoff/pending`; 193.1 CPU-minutes for the whole test command). The datasheet (`doc/datasheet.md`) has the rest, and `signoff/pending` lists
 every figure not yet met and every part not yet built.
 
 | figure (the specification's limit) | tt / ss / ff | bench | kind |
@@ -45,8 +45,8 @@ every figure not yet met and every part not yet built.
 | Range, band 0 at integral 0 (at most 400 MHz) | 267.09 / 259.06 / 274.99 MHz | dco_range | extracted layout |
 | Range, band 63 at integral full (at least 800 MHz) | 1042.7 / 896.9 / 1227.0 MHz | dco_range | extracted layout |
 | Least overlap of adjacent bands (at least 0.5 %) | 6.23 / 5.81 / 6.69 % | dco_range | extracted layout |
-| Duty at 800 MHz (45 to 55 %) | 49.73 / 49.71 / 49.76 %; 47.82 to 50.50 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
-| Shortest phase while the gate opens or closes (at least 40 %) | 49.53 / 49.83 / 49.55 % | gate | extracted layout |
+| Duty at 800 MHz (45 to 55 %) | 49.70 / 50.17 / 49.74 %; 48.00 to 50.52 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
+| Shortest phase while the gate opens or closes (at least 40 %) | 49.48 / 49.84 / 49.57 % | gate | extracted layout |
 | Loop: phase error at the start of the settling run (at least 250 ps) | 317.3 / 372.3 / 330.4 ps | loop, settling run | extracted layout (ring fitted to it) |
 | Loop: largest skew over the last 20 reference cycles (at most 100 ps) | 763.4 / 61.4 / 333.6 ps, missed at tt and ff | loop, settling run | extracted layout (ring fitted to it) |
 | Largest spur at 25 or 50 MHz (at most -35 dBc) | -48.3 / -50.5 / -50.2 dBc | loop, transistor run | extracted layout |
@@ -58,7 +58,8 @@ dco_core, the ring with prop_pulse and its decap, is drawn by a Magic script (`l
 and extraction and its own row (829.3 MHz at ss at a 1.0 mA feed, 868.6 MHz at most), and catches the planted layout
 fault; every bench of `signoff/pundex.toml` that lists dco_core simulates its extracted netlist. The drawn ring runs
 at 0.90 to 0.94 of the schematic with its old wire-load estimates (dco_tb at each corner, design notes). The drawn
-prop_pulse's up and dn steps differ by about 50 % at tt (dco_step_tb; the schematic's by 0.8 %), which the model
+prop_pulse's up and dn steps differ (-17.4 % at kp 7 in dco_step_tb at tt, -46 % once its sink mirror has settled;
+the schematic's 0.8 %), which the model
 carries: it sets the missed jitter, the model match at ff and the prop_pulse mismatch rows, and the settling run
 misses its hold at tt and ff. These, the decisions of one sign in the ss transistor run, the detector's offset over
 mismatch, the crossing runs' findings and the temperature drift case of the design review stand on

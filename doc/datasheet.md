@@ -24,9 +24,9 @@ CORNER`.
 | Lowest frequency, band 0, integral 0 | at most 400 MHz | 267.09 / 259.06 / 274.99 MHz | dco_range | extracted layout |
 | Highest frequency, band 63, integral full | at least 800 MHz | 1042.7 / 896.9 / 1227.0 MHz | dco_range | extracted layout |
 | Least overlap of adjacent bands | at least 0.5 % | 6.23 / 5.81 / 6.69 % | dco_range | extracted layout |
-| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.73 / 49.71 / 49.76 % | ring_buffer | extracted layout |
-| Duty over 20 mismatch samples at tt | 45 to 55 % | 47.82 to 50.50 % | ring_buffer | extracted layout |
-| Shortest output phase while the gate opens or closes | at least 40 % | 49.53 / 49.83 / 49.55 % | gate | extracted layout |
+| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.70 / 50.17 / 49.74 % | ring_buffer | extracted layout |
+| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.00 to 50.52 % | ring_buffer | extracted layout |
+| Shortest output phase while the gate opens or closes | at least 40 % | 49.48 / 49.84 / 49.57 % | gate | extracted layout |
 | Phase error at the start of the settling run | at least 250 ps | 317.3 / 372.3 / 330.4 ps | loop, settling run | extracted layout (ring fitted to it) |
 | Largest skew over the last 20 reference cycles | at most 100 ps | 763.4 / 61.4 / 333.6 ps, missed at tt and ff | loop, settling run | extracted layout (ring fitted to it) |
 | Largest spur at 25 or 50 MHz | at most -35 dBc | -48.3 / -50.5 / -50.2 dBc | loop, transistor run | extracted layout |
@@ -34,7 +34,7 @@ CORNER`.
 | Model against the transistor run on a phase step | at most 20 % | 16.5 / 14.3 / 28.8 %, missed at ff | loop | extracted layout and model |
 
 The drawn prop_pulse's up and dn steps differ (dt_p 1.61 / 0.59 ps at kp 3 at tt in the model's characterisation;
--50.2 % in dco_step_tb at kp 7, against 0.8 % on the schematic), and the model carries that: it sets the jitter,
+-17.4 % in dco_step_tb at kp 7 and -46 % once the sink mirror has settled, against 0.8 % on the schematic), and the model carries that: it sets the jitter,
 the model match at ff and the prop_pulse mismatch rows. The settling run misses its hold at tt and ff, and every
 decision of the ss transistor run is up. These, the detector's offset over mismatch and the crossing runs' findings
 stand on `signoff/pending` with their figures. The band DAC's gate and cascode filters hold their capacitance in
@@ -215,7 +215,7 @@ the last release's CI run of the schematic with its 27 fF wire-load estimates.
 | Frequency at a 1.0 mA feed (own row: at least 785 MHz) | 829.3 MHz at ss, at most 868.6 MHz | dco_core_tb | extracted layout |
 | Extracted ring against the schematic with its wire loads | 0.90 to 0.94 of its frequency at 297 uA to 1.55 mA | dco_tb | extracted layout and schematic |
 | Feed current for 800 MHz | 914 / 951 / 918 uA (schematic 831 / 875 / 823) | dco_tb | extracted layout |
-| dt_p up and dn at kp 7, (dn - up) / up | -50.2 % at tt (schematic 0.8 %) | dco_step_tb | extracted layout |
+| dt_p up and dn at kp 7, (dn - up) / up | -17.4 % at tt (schematic 0.8 %; -46 % in a deck that pulses after the sink mirror has settled, design notes) | dco_step_tb | extracted layout |
 
 ## Mismatch
 

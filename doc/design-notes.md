@@ -501,7 +501,10 @@ transistors (the ten-cycle run). The failures met on the way:
   pulses, 5 ps) are now two decks: 1.8 to 2.0 CPU-minutes a corner, and dco_step_tb at tt only, for prop_match.
   With the drawn core in every bench the first CI run took 203.3 CPU-minutes against 200; ring_buffer's and gate's
   first runs started at the schematic's 860 uA and missed 800 MHz by 7 %, so each of the 20 duty samples ran twice:
-  they now start at 945 uA, and dco_step_tb dropped its kp 0 core. The ring fit's lowest coarse current went from 450 to
+  they now start at 945 uA, and dco_step_tb dropped its kp 0 core. That changed its reading on the drawn core from
+  -50.2 % to -17.4 % (`signoff sim` at tt), while the two-core deck that pulses at 150 and 175 ns reads -46 %: on
+  the drawn block the 24 to 48 ns window still holds the sink mirror's settling, and the cores sharing a time grid
+  move the sub-picosecond edge reading, so prop_match's figure is not yet a settled measure of the drawn steps. The ring fit's lowest coarse current went from 450 to
   650 uA, since the drawn core gave two ck edges in the read window there at ss and ff.
 - The whole signoff run on the drawn core (kept channel order, 10 pF on pcas_f, `signoff run` of a scratch copy of
   signoff/pundex.toml, which the CI run repeats): range_high 896.9 MHz at ss (12.1 % over 800), range_low 267.1 /

@@ -16,7 +16,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 | R5 | no headroom for vring at the top of the range at ss | dco_headroom and dco_range print vring at the top code and the DAC's compliance | vring at the top code 1.184 / 1.156 / 1.205 V and the unit current within 0.06 % of its 0.9 V value (dco_headroom); rows vring_headroom and dac_compliance at every corner. range_high 1042.7 / 896.9 / 1227.0 MHz on the extracted dco_core (dco_range, this release's signoff run) |
 | R6 | band search too coarse; band 0 judged at mid-code | cocotb with the model's tt, ss and ff parameters at N = 8 and 16 | logic_tb: band within one step of the model's ideal at every corner and N, no false cal_fail, cold lock 18.25 to 19.53 us |
 | R7 | integral span could not hold calibration residual plus drift | model case calibrated at one temperature end and ramped to the other over 1 ms, N = 8 and 16 (`make drift`) | not met: at fixed codes the DCO speeds up 11.4 % from -40 to 105 C (about 150 integral units) and every ramp rails the integral at N = 8 and 16 (`make drift`, model at tt). The 128 units span 7.60 to 7.77 band steps (dco_range) against the plan's 8. Both on signoff/pending |
-| R8 | benches could not fit CI | `make test` prints CPU minutes for each bench and corner and its total, held to 200 CPU-minutes | this release's `make test` on a fresh clone took 186.8 CPU-minutes (32.8 minutes of wall time on 8 cores; 173.5 in the run before the layout's checks), within the 200-minute bound but over the 150 aimed at; the loop bench takes 24.4 / 23.4 / 29.4 CPU-minutes a corner, the model bench 3.7 / 3.8 / 4.2, dco_core's whole configuration about 1 (CPU table of `make test`) |
+| R8 | benches could not fit CI | `make test` prints CPU minutes for each bench and corner and its total, held to 200 CPU-minutes | this release's `make test` on a fresh clone took 193.1 CPU-minutes with the drawn dco_core in every bench (38.0 minutes of wall time on 8 cores; 203.3 in the run before ring_buffer's start current and dco_step_tb were trimmed), within the 200-minute bound but over the 150 aimed at; the loop bench takes about 24 to 31 CPU-minutes a corner and the model bench about 5 (CPU table of `make test`) |
 | R9 | the power row left out the logic | logic_flow prints the logic's power; a goal holds the sum to 14 mW | open: the flow is not built yet |
 
 ## Second reading of the plan
@@ -51,4 +51,4 @@ A finding still open stands on `signoff/pending` with its best figure.
 | W2 | a circuit fault in prop_pulse cannot move a model row once dco_core is drawn | both circuit faults in blocks that stay schematic | open: the circuit faults come with the flow and datasheet work |
 | W3 | mismatch results cannot feed the model bench | mismatch benches with rows of their own; the model sweeps each row's bound | bbpd_mismatch and prop_mismatch hold rows bbpd_offset_3sigma and prop_asymmetry; the model bench reads both bounds from the configuration and reports the worst of the four corners of the sweep. Both rows miss their bounds, so the model sweeps the plan's bounds, not the measured spread |
 | W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | built: model_err_pct against the ten-cycle transistor run, 16.1 / 8.8 / 22.3 % (tt / ss / ff); model_err_settling_pct prints beside it. ff is on signoff/pending |
-| W5 | the CPU budget had no room for the layout, flow and fault reruns | aim at 150 CPU-minutes after this work, 200 through the layout and flow | not met: this release's `make test` on a fresh clone took 186.8 CPU-minutes (32.8 minutes of wall time on 8 cores; 173.5 in the run before the layout's checks), within the 200-minute bound but over the 150 aimed at; the loop bench takes 24.4 / 23.4 / 29.4 CPU-minutes a corner, the model bench 3.7 / 3.8 / 4.2, dco_core's whole configuration about 1 (CPU table of `make test`); the loop bench's 2.8 us settling run is the first to shorten |
+| W5 | the CPU budget had no room for the layout, flow and fault reruns | aim at 150 CPU-minutes after this work, 200 through the layout and flow | not met: this release's `make test` on a fresh clone took 193.1 CPU-minutes with the drawn dco_core in every bench (38.0 minutes of wall time on 8 cores), within the 200-minute bound but over the 150 aimed at; the loop bench takes about 24 to 31 CPU-minutes a corner, and its 2.8 us settling run is the first to shorten |
