@@ -519,6 +519,10 @@ transistors (the ten-cycle run). The failures met on the way:
   transfer is already -13.4 dB at 200 kHz and the model bench stops without figures, so the default stays kp 3, the
   largest step at which every model figure is measured at every corner. The unequal drawn steps set these figures;
   with the schematic core they were 21.6 / 10.7 / 42.9 ps.
+- With tests/cases/params_*.toml regenerated on the drawn core, one of the logic's 39 cocotb cases misses
+  (disable_with_gate_open: no lock within 40 us of en; this release's CI run), where the schematic core's sets passed
+  all 39. Cause not traced; the model carries the drawn prop_pulse's unequal steps, which are the first suspect. The
+  case stays in as a listed miss (logic_bench on signoff/pending).
 - The decap sits over prop_pulse only, not over the ring: the ring channel's metal3 drops would short to the MIM's
   metal3 bottom plate. The block is 144.4 x 71.8 um against the floorplan's 66 x 66 um.
 
