@@ -42,6 +42,13 @@ logic-tb: setup
 phase-noise: setup
 	$(PYTHON) model/plot_noise.py tests/cases/params_tt_027C_1v80.toml doc/phase_noise.png
 
+# the DCO's phase noise by source at each corner, outside CI: the table for the design notes
+NOISE_CORNERS = tt_027C_1v80 ss_105C_1v71 ff_n40C_1v89
+.PHONY: noise-budget
+noise-budget: setup layout
+	@for c in $(NOISE_CORNERS); do $(SIGNOFF) sim model/noise_budget.toml noise_budget --corner $$c || exit 1; done
+	$(PYTHON) model/noise_budget.py --table build/noise_budget/table.md
+
 # R7, outside CI: calibrated at one temperature end, ramped to the other in lock
 drift: setup all
 	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)

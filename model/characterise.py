@@ -655,7 +655,12 @@ def noise_deck(points, vdd, flat=False):
 
 
 def read_noise(paths):
-    """White current density (A^2/Hz) and flicker coefficient K (A^2, density K/f) into p1, at each bias point."""
+    """White current density (A^2/Hz) and flicker coefficient K (A^2, density K/f) into p1, at each bias point.
+
+    W is the density at the top frequency, where the flicker has gone; K the median of
+    (S - W) f over the three lowest. A spectrum that falls towards low frequencies is no
+    device's current noise (a swapped or garbled file) and fails.
+    """
     white, flicker = [], []
     for path in paths:
         data = read_wrdata(path, ["onoise_spectrum"])
@@ -663,11 +668,36 @@ def read_noise(paths):
         density = (data["onoise_spectrum"] / 0.1) ** 2
         if freq.size < 5:
             raise CharacteriseError(f"{path}: {freq.size} noise frequencies")
+        if np.any(np.diff(freq) <= 0) or not np.all(density > 0):
+            raise CharacteriseError(f"{path}: frequencies not rising or a density not positive")
         w = float(density[-1])
+        if np.any(density[:3] < 0.9 * w):
+            raise CharacteriseError(f"{path}: the density falls towards low frequencies"
+                                    f" ({density[0]:.3e} at {freq[0]:.0e} Hz, {w:.3e} A^2/Hz at {freq[-1]:.0e} Hz)")
         excess = (density[:3] - w) * freq[:3]
         white.append(w)
         flicker.append(float(max(np.median(excess), 0.0)))
     return np.array(white), np.array(flicker)
+
+
+def ring_noise_sums(gamma, white, flicker, nodes=8, offset=1e6):
+    """L at the offset of the 1/f^2 part (dBc/Hz) and the 1/f^3 corner (Hz), Hajimiri's method.
+
+    gamma: the node's ISF (rad/C) at bias points evenly spread over a cycle; white (A^2/Hz) and
+    flicker K (A^2, density K/f) of the current noise into the node at the same points, one-sided.
+    The white part diffuses the phase by the mean of gamma^2 S, L = that / (2 (2 pi f)^2); the
+    flicker reaches it through the cycle's mean of gamma sqrt(K) alone, so the 1/f^3 corner is
+    that mean squared over the white sum. Each of the ring's nodes adds alike.
+    """
+    gamma, white, flicker = (np.asarray(x, dtype=float) for x in (gamma, white, flicker))
+    if not (gamma.ndim == 1 and gamma.size >= 4 and gamma.shape == white.shape == flicker.shape):
+        raise CharacteriseError(f"ring noise: {gamma.shape}, {white.shape} and {flicker.shape} points do not match")
+    if not (np.all(np.isfinite(gamma)) and np.all(white > 0) and np.all(flicker >= 0)):
+        raise CharacteriseError("ring noise: an ISF not finite, a white density not positive or a negative flicker")
+    white_sum = nodes * float(np.mean(gamma ** 2 * white))
+    flicker_sum = nodes * float(np.mean(gamma * np.sqrt(flicker))) ** 2
+    level = white_sum / (2 * (2 * math.pi * offset) ** 2)
+    return 10 * math.log10(level), flicker_sum / white_sum
 
 
 def phase_noise(corner, current_a, vring, freq):
@@ -699,13 +729,7 @@ def phase_noise_from(corner, job, times, period):
     wrapped = np.concatenate([phases[order] - 1, phases[order], phases[order] + 1])
     at_points = np.interp(snapshot_phases, wrapped, np.tile(gamma[order], 3))
 
-    nodes = 8
-    white_sum = nodes * float(np.mean(at_points ** 2 * white))
-    flicker_sum = nodes * float(np.mean(at_points * np.sqrt(flicker))) ** 2
-    offset = 1e6
-    level = white_sum / (2 * (2 * math.pi * offset) ** 2)
-    l_1mhz = 10 * math.log10(level)
-    corner_hz = flicker_sum / white_sum
+    l_1mhz, corner_hz = ring_noise_sums(at_points, white, flicker)
     rms = math.sqrt(np.mean(gamma ** 2))
     mean = float(np.mean(gamma))
     log(f"ring noise at {freq / 1e6:.1f} MHz: isf rms {rms * 1e-15:.4f} rad/fC, dc {mean * 1e-15:+.4f} rad/fC;"
@@ -752,7 +776,11 @@ def read_spot(path):
 
 # the feed's noise: bias and both dacs at the lock codes into vring held at its 800 MHz value
 
-FEED_FREQS = (1e3, 1e4, 1e5, 1e6, 1e7)
+# the fit's band: from 100 kHz, a decade and more under the loop's bandwidth, where the band filters'
+# 1/f^2 tails (a few-kHz pole) have fallen near the flicker, to the model's Nyquist at ck_sd (100 MHz),
+# above which the feed's white floor shows (design notes, "DCO noise budget")
+FEED_BAND = (1e5, 1e8)
+FEED_PER_DECADE = 5
 
 
 def feed_noise_deck(band, units, vring, vdd):
@@ -772,7 +800,7 @@ rhold vring vr_src 0.1 noisy=0
 vdummy din 0 0 ac 1
 rdummy din 0 1k
 .control
-noise v(vring, vr_src) vdummy dec 1 {FEED_FREQS[0]:.0e} {FEED_FREQS[-1]:.0e}
+noise v(vring, vr_src) vdummy dec {FEED_PER_DECADE} {FEED_BAND[0]:.0e} {FEED_BAND[1]:.0e}
 setplot noise1
 wrdata feed_noise.dat onoise_spectrum
 quit
@@ -781,17 +809,41 @@ quit
 
 
 def read_feed_noise(path):
-    """White density W (A^2/Hz) and flicker K (density K / f) of the feed's current, by least squares."""
+    """White floor W (A^2/Hz) and flicker K (density K / f) of the feed's current, fitted over FEED_BAND."""
     data = read_wrdata(path, ["onoise_spectrum"])
     freq = data[list(data)[0]]
     density = (data["onoise_spectrum"] / 0.1) ** 2
-    if freq.size < 4 or np.any(density <= 0):
-        raise CharacteriseError(f"{path}: {freq.size} feed noise points")
+    white, flicker, worst = fit_white_flicker(freq, density, f"feed noise ({path})")
+    log(f"feed noise fit over {freq[0]:.0e} to {freq[-1]:.0e} Hz: {math.sqrt(white) * 1e12:.2f} pA/rtHz white,"
+        f" 1/f corner {flicker / white / 1e3:.1f} kHz; the spectrum within {worst:.1f} dB of the fit")
+    return white, flicker
+
+
+def fit_white_flicker(freq, density, what="spectrum"):
+    """W and K of S(f) = W + K / f = W (1 + fc / f) with fc = K / W, by least squares on S's relative
+    error (each frequency weighs alike); and the spectrum's worst distance from the fit in dB.
+
+    W is the white floor, not S at any one offset (with a corner of 9.5 MHz, S(1 MHz) is 10 dB
+    over W). Fewer than four points, frequencies not rising, a density not positive, or a fit
+    whose corner lies below minus a tenth of the lowest frequency (a spectrum that rises with
+    frequency: swapped or garbled) fail.
+    """
+    freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.size < 4 or freq.shape != density.shape:
+        raise CharacteriseError(f"{what}: {freq.size} points, {density.size} densities")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise CharacteriseError(f"{what}: values not finite")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0 or np.any(density <= 0):
+        raise CharacteriseError(f"{what}: frequencies not rising from above 0 Hz, or a density not positive")
     design = np.column_stack([np.ones(freq.size), 1 / freq]) / density[:, None]
     (white, flicker), *_ = np.linalg.lstsq(design, np.ones(freq.size), rcond=None)
     if not white > 0:
-        raise CharacteriseError(f"feed noise: white part {white:.3e} A^2/Hz")
-    return float(white), float(max(flicker, 0.0))
+        raise CharacteriseError(f"{what}: white part {white:.3e} A^2/Hz")
+    if flicker < -0.1 * white * freq[0]:
+        raise CharacteriseError(f"{what}: the density rises with frequency (1/f corner {flicker / white:.3e} Hz)")
+    flicker = max(float(flicker), 0.0)
+    worst = float(np.max(np.abs(10 * np.log10((white + flicker / freq) / density))))
+    return float(white), flicker, worst
 
 
 # the whole parameter set
