@@ -49,7 +49,8 @@ GROUPS = (
     ("dac_int: units", r"^xint\.xunit\d+\."),
     ("dac_int: filters (switches, resistor heads)", r"^xint\.x[^.]*(filt|_r\d*$|gate_|byp)"),
     ("dac_int: bias and mirrors", r"^xint\."),
-    ("poly resistor bodies, 4kT/R by hand", r"^body:"),
+    ("bias_gen: resistor bodies, 4kT/R by hand", r"^body:xbias\."),
+    ("filter resistor bodies, 4kT/R by hand", r"^body:"),
 )
 COMPONENT_SUFFIXES = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
                       ".rd", ".rg", ".rs", "_1overf", "_thermal")
@@ -119,38 +120,74 @@ def poly_resistors(text, top_nets):
     return found
 
 
-def feed_nets(band, units):
-    """Top-level nets of each feed instance, in the order of its ports (as the deck below wires them)."""
-    on = ["hi"] * units + ["lo"] * (127 - units)
-    bits = ["hi" if (band >> b) & 1 else "lo" for b in range(6)]
-    return {"xbias": ["en", "pb", "pcas", "nb", "bias_ok", "vdd", "0"],
-            "xband": bits + ["pb", "pcas", "vring", "vdd", "0"],
-            "xint": on + ["lo", "pb", "pcas", "vring", "vdd_int", "0"]}
+def feed_nets(deck):
+    """Top-level nets of each feed instance, in the order of its ports, from the feed deck's own lines."""
+    nets = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() in INSTANCES:
+            if words[-1].lower() != INSTANCES[words[0].lower()]:
+                raise BudgetError(f"the feed deck's {words[0]} is a {words[-1]}")
+            nets[words[0].lower()] = [w.lower() for w in words[1:-1]]
+    missing = [name for name in INSTANCES if name not in nets]
+    if missing:
+        raise BudgetError(f"the feed deck has no {missing}")
+    return nets
 
 
-def budget_deck(band, units, vring, vdd, resistors):
-    """The model bench's feed noise deck, with every device's part, each poly resistor's transfer
-    to vring, and a copy of each resistor at its own node voltage that reads its resistance."""
-    deck = characterise.feed_noise_deck(band, units, vring, vdd)
+def held_inputs(nets):
+    """dac_int's pins on bias_gen's nets: held at their voltage in the second .noise, so that what
+    bias_gen then sends to vring goes through the other blocks, and the rest through dac_int."""
+    bias = set(nets["xbias"]) - {"vdd", "0", "vss", "en"}
+    held = [n for n in dict.fromkeys(nets["xint"]) if n in bias]
+    if not held:
+        raise BudgetError("dac_int takes no net from bias_gen")
+    return held
+
+
+def budget_deck(deck, resistors):
+    """The model bench's feed noise deck, with every device's part; again with dac_int's bias inputs
+    held by noiseless sources; each poly resistor's transfer to vring; and a copy of each resistor at
+    its own node voltage that reads its resistance."""
     head, control = deck.split(".control\n")
+    held = held_inputs(feed_nets(deck))
     freq = f"dec {characterise.FEED_PER_DECADE} {characterise.FEED_BAND[0]:.0e} {characterise.FEED_BAND[1]:.0e}"
-    extra = ["vprobe probe 0 0.01", "* noise current sources across each poly resistor, and copies that read R"]
-    lines = ["op"]
+    lines = []
+    for line in head.splitlines():
+        if line.split() and line.split()[0].lower() == "xint":
+            words = line.split()
+            line = " ".join([words[0]] + [f"{w}_int" if w.lower() in held else w for w in words[1:]])
+        lines.append(line)
+    extra = ["* dac_int's bias inputs: on their nets through 1 mohm, or, for the second .noise, on a noiseless",
+             "* source at the operating point through 1 mohm (each link noiseless, the other 1 Tohm)"]
+    for net in held:
+        extra += [f"rlink_{net} {net} {net}_int 1e-3 noisy=0", f"rhold_{net} {net}_int {net}_dc 1e12 noisy=0",
+                  f"vhold_{net} {net}_dc 0 0"]
+    extra += ["vprobe probe 0 0.01", "* a current source across each poly resistor, and copies that read R"]
+    steps = ["op"]
     for k, (path, a, b, model, params) in enumerate(resistors):
         extra += [f"iac{k} {a} {b} dc 0 ac 0",
                   f"ecopy{k} base{k} 0 {b} 0 1",
                   f"ecopy{k}_top top{k} base{k} probe 0 1",
                   f"vcopy{k} top{k} meas{k} 0",
                   f"xcopy{k} meas{k} base{k} 0 {model} {params}"]
-        lines += [f"let r_{k} = 0.01 / i(vcopy{k})", f"echo r_{k} = $&r_{k}"]
-    lines += [f"noise v(vring, vr_src) vdummy {freq} 1",
+        steps += [f"let r_{k} = 0.01 / i(vcopy{k})", f"echo r_{k} = $&r_{k}"]
+    for net in held:
+        steps += [f"let dc_{net} = v({net})", f"set dc_{net} = $&dc_{net}", f"echo dc_{net} = $dc_{net}"]
+    steps += [f"noise v(vring, vr_src) vdummy {freq} 1",
               "setplot noise1", "set wr_vecnames", "set wr_singlescale",
               "wrdata budget_noise.dat all"]
     for k in range(len(resistors)):
-        lines += [f"alter @iac{k}[acmag] = 1", f"ac {freq}", f"let h_{k} = mag(v(vring, vr_src)) / 0.1",
+        steps += [f"alter @iac{k}[acmag] = 1", f"ac {freq}", f"let h_{k} = mag(v(vring, vr_src)) / 0.1",
                   f"wrdata budget_ac{k}.dat h_{k}", f"alter @iac{k}[acmag] = 0"]
-    control = "\n".join(lines) + "\n" + control.split("wrdata feed_noise.dat onoise_spectrum\n")[1]
-    return head + "\n".join(extra) + "\n.control\n" + control
+    for net in held:
+        steps += [f"alter rlink_{net} = 1e12", f"alter rhold_{net} = 1e-3", f"alter vhold_{net} dc = $dc_{net}"]
+    # the spectrum is the plot before the integrated noise (plot numbers run across analyses)
+    steps += ["op", f"noise v(vring, vr_src) vdummy {freq} 1", "setplot previous", "wrdata budget_held.dat all"]
+    rest = control.split("wrdata feed_noise.dat onoise_spectrum\n")
+    if len(rest) != 2:
+        raise BudgetError("the feed deck does not end as the model bench writes it")
+    return "\n".join(lines + extra) + "\n.control\n" + "\n".join(steps) + "\n" + rest[1]
 
 
 def read_devices(path):
@@ -228,19 +265,23 @@ def measure(corner, temp_c):
     l_ring += 20 * math.log10(characterise.F_TARGET / f_ring)
 
     # the feed: every device's part, and the poly resistors' bodies by hand
+    deck = characterise.feed_noise_deck(band, UNITS_AT_LOCK, vring, corner.vdd)
     with open(corner.netlist) as handle:
-        resistors = poly_resistors(handle.read(), feed_nets(band, UNITS_AT_LOCK))
-    outputs = ["budget_noise.dat"] + [f"budget_ac{k}.dat" for k in range(len(resistors))]
-    job = corner.start("budget", budget_deck(band, UNITS_AT_LOCK, vring, corner.vdd, resistors), outputs, klu=False)
+        resistors = poly_resistors(handle.read(), feed_nets(deck))
+    outputs = ["budget_noise.dat", "budget_held.dat"] + [f"budget_ac{k}.dat" for k in range(len(resistors))]
+    job = corner.start("budget", budget_deck(deck, resistors), outputs, klu=False)
     paths = corner.finish(job)
     freq, total, devices = read_devices(paths[0])
+    held_freq, _, held_devices = read_devices(paths[1])
+    if not np.allclose(held_freq, freq, rtol=1e-6):
+        raise BudgetError("the two .noise runs' frequencies differ")
     values = characterise.parse_echo(job.log.read_text(errors="replace"), [f"r_{k}" for k in range(len(resistors))])
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
     for k, (path, *_rest) in enumerate(resistors):
         resistance = values[f"r_{k}"]
         if not resistance > 0:
             raise BudgetError(f"{path}: resistance {resistance:.3e} ohm")
-        f_ac, h = read_transfer(paths[1 + k], k)
+        f_ac, h = read_transfer(paths[2 + k], k)
         if not np.allclose(f_ac, freq, rtol=1e-6):
             raise BudgetError(f"{path}: the ac and noise frequencies differ")
         devices[f"body:{path}"] = kt4 / resistance * h ** 2
@@ -257,6 +298,8 @@ def measure(corner, temp_c):
         return 10 * math.log10(gain ** 2 * float(np.interp(offset, freq, density)) / 2 / offset ** 2)
 
     sources = {label: [] for label, _ in GROUPS}
+    bias_through_band = [level(sum(v for where, v in held_devices.items() if group_of(where) == "bias_gen"), offset)
+                         for offset in OFFSETS]
     by_device = {}
     for offset in OFFSETS:
         if not any(abs(f / offset - 1) < 1e-6 for f in freq):
@@ -279,7 +322,7 @@ def measure(corner, temp_c):
     return {
         "corner": corner.corner, "band": band, "units": UNITS_AT_LOCK, "vring_v": vring,
         "gain_hz_per_a": gain, "f_ring_hz": f_ring, "offsets_hz": list(OFFSETS),
-        "sources": sources, "devices": by_device,
+        "sources": sources, "devices": by_device, "bias_gen_through_dac_band_dbc": bias_through_band,
         "ring_l_1mhz_dbc": l_ring, "ring_corner_khz": ring_corner / 1e3,
         "feed_white_over_ring_db": feed_l - l_ring, "feed_corner_khz": flicker / white / 1e3,
         "feed_fit_worst_db": worst,
@@ -292,6 +335,9 @@ def measure(corner, temp_c):
 def table(results, source):
     """Markdown: each source's L and share at each offset, a column pair a corner, and the top devices."""
     corners = [r["corner"] for r in results]
+    for r in results:
+        if set(r["sources"]) != {label for label, _ in GROUPS}:
+            raise BudgetError(f"{r['corner']}: its sources are not this script's groups; run the corner again")
     head = "| source | " + " | ".join(f"{c} {o / 1e3:g} kHz" if o < 1e6 else f"{c} {o / 1e6:g} MHz"
                                       for c in corners for o in OFFSETS) + " |"
     lines = [f"Made by {source}. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).", "", head,
@@ -308,6 +354,11 @@ def table(results, source):
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     lines.append("| the whole DCO | " + " | ".join(f"{10 * math.log10(t):.1f}" for total in totals for t in total)
                  + " |")
+    if all("bias_gen_through_dac_band_dbc" in r for r in results):
+        lines.append("| bias_gen with dac_int's bias inputs held (its path through dac_band) | " + " | ".join(
+            f"{level:.1f} ({100 * 10 ** (level / 10) / t:.0f} %)"
+            for r, total in zip(results, totals) for level, t in zip(r["bias_gen_through_dac_band_dbc"], total))
+            + " |")
     lines += ["", "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for key, label in (("ring_l_1mhz_dbc", "ring L(1 MHz), dBc/Hz (budget <= -103)"),
                        ("ring_corner_khz", "ring 1/f^3 corner, kHz (<= 200)"),
@@ -340,7 +391,10 @@ def main():
                 raise SystemExit(f"noise_budget: {path} is missing; run the corner first")
             with open(path) as handle:
                 results.append(json.load(handle))
-        text = table(results, args.source)
+        try:
+            text = table(results, args.source)
+        except BudgetError as err:
+            raise SystemExit(f"noise_budget: {err}") from None
         with open(args.table, "w") as handle:
             handle.write(f"<!-- generated by model/noise_budget.py --table -->\n{text}")
         print(text)

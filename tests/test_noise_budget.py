@@ -202,7 +202,8 @@ def test_groups_of_devices():
     assert noise_budget.group_of("xband.xb5_mirror") == "dac_band: cells"
     assert noise_budget.group_of("xint.xunit17.xsource") == "dac_int: units"
     assert noise_budget.group_of("xint.xsum_mirror") == "dac_int: bias and mirrors"
-    assert noise_budget.group_of("body:xband.xgate_r") == "poly resistor bodies, 4kT/R by hand"
+    assert noise_budget.group_of("body:xband.xgate_r") == "filter resistor bodies, 4kT/R by hand"
+    assert noise_budget.group_of("body:xbias.xr1") == "bias_gen: resistor bodies, 4kT/R by hand"
     assert noise_budget.group_of("rdummy") == "outside the feed"
 
 
