@@ -526,6 +526,79 @@ transistors (the ten-cycle run). The failures met on the way:
 - The decap sits over prop_pulse only, not over the ring: the ring channel's metal3 drops would short to the MIM's
   metal3 bottom plate. The block is 144.4 x 71.8 um against the floorplan's 66 x 66 um.
 
+## DCO noise budget
+
+The model bench prints the plan's four budget figures at every corner, each a row: the ring's own L(1 MHz)
+(ring_l_1mhz_dbc, at most -103 dBc/Hz) and its 1/f^3 corner (ring_corner_khz, at most 200 kHz), from the ISF of 20
+charge kicks and .noise at 24 bias points of the cycle; the feed's white floor over the ring's L(1 MHz)
+(feed_white_over_ring_db, at most 3 dB) and its 1/f corner (feed_corner_khz, at most 200 kHz), from a fit
+S(f) = W (1 + fc / f) of .noise of the current into vring, held at its 800 MHz voltage at the lock codes, turned into
+phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz), which is W (1 + fc / 1 MHz).
+
+- The feed's fit read 1 kHz to 10 MHz at one point a decade. It never saw the white floor, which the spectrum reaches
+  above about 50 MHz at tt, and it took the band filter's 1/f^2 tail under 10 kHz for flicker: 16.6 pA/rtHz with a
+  9.5 MHz corner, against a floor of 12.8 to 13.5 pA/rtHz (.noise at five points a decade up to 1 GHz), and the
+  spectrum lay up to 15 dB from the fit. The fit now reads 100 kHz to 100 MHz at five points a decade, from a decade
+  under the loop's bandwidth to the model's Nyquist at ck_sd: 12.81 pA/rtHz and 16.8 MHz at tt, the spectrum within
+  1.8 dB of the fit. With that reading the model's jitter is 79.1 / 22.8 / 290.0 ps (tt / ss / ff) against 73.6 /
+  22.9 / 370.1 ps before (`signoff sim` model at each corner; schematic feed, extracted dco_core). The fit now fails
+  on a spectrum that rises with frequency, too few points or a bad value, where it set a negative flicker to zero; a
+  ring bias point whose noise falls towards low frequencies fails too (tests/test_noise_budget.py).
+- The kit's poly resistor body is noiseless in ngspice, so the model bench's feed figures leave out every poly
+  resistor's 4kT/R. The budget script counts it: a current source across each resistor gives its transfer to vring,
+  and a copy of the resistor at the same node voltage gives R. Counted the same way, a resistor head's 4kT/R agreed
+  with ngspice's own noise of that head once R was taken at the corner's temperature (ff, -40 C). The band DAC's
+  4 Mohm gate filter is 17 to 22 % of the DCO's noise at 100 kHz and 1 % at 1 MHz. With every body counted the feed's
+  corner reads 19.9 / 11.6 / 38.4 MHz against the model bench's 16.8 / 9.6 / 32.6 MHz.
+- The ring's corner rests on the ISF's mean over the cycle, a small difference of large kicks: two runs of the same
+  method at tt gave 26.9 kHz (model bench) and 17.5 kHz (budget script, whose kicks are spaced from an unpulsed core
+  alone), and ff gives 158.5 and 168.8 kHz, within 21 % of the row's 200 kHz.
+
+Each source's share of the DCO's noise at 100 kHz and 1 MHz, by device from one .noise of bias_gen, dac_band and
+dac_int at the lock codes (band nearest 800 MHz at 64 units), with the poly bodies counted by hand; the ring's own
+noise is the same script's kick and .noise run.
+
+Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; schematic feed, extracted dco_core), on the feed before its rebuild. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
+
+| source | tt_027C_1v80 100 kHz | tt_027C_1v80 1 MHz | ss_105C_1v71 100 kHz | ss_105C_1v71 1 MHz | ff_n40C_1v89 100 kHz | ff_n40C_1v89 1 MHz |
+|---|---|---|---|---|---|---|
+| ring (dco_core's own) | -84.3 (1 %) | -104.9 (4 %) | -84.0 (1 %) | -104.2 (7 %) | -79.6 (1 %) | -103.3 (3 %) |
+| bias_gen | -63.5 (75 %) | -91.0 (87 %) | -66.3 (72 %) | -93.4 (81 %) | -60.6 (78 %) | -88.5 (90 %) |
+| dac_band: local feed | -80.1 (2 %) | -127.4 (0 %) | -83.2 (1 %) | -130.1 (0 %) | -76.7 (2 %) | -124.4 (0 %) |
+| dac_band: filters (switches, resistor heads) | -111.9 (0 %) | -151.9 (0 %) | -114.5 (0 %) | -154.5 (0 %) | -109.8 (0 %) | -149.8 (0 %) |
+| dac_band: cells | -80.5 (2 %) | -104.3 (4 %) | -81.6 (2 %) | -104.9 (6 %) | -79.5 (1 %) | -103.8 (3 %) |
+| dac_band: start-up timer | -163.3 (0 %) | -168.0 (0 %) | -162.9 (0 %) | -167.9 (0 %) | -163.8 (0 %) | -168.8 (0 %) |
+| dac_int: units | -93.3 (0 %) | -115.9 (0 %) | -95.4 (0 %) | -117.5 (0 %) | -91.2 (0 %) | -114.5 (0 %) |
+| dac_int: bias and mirrors | -81.8 (1 %) | -105.4 (3 %) | -84.0 (1 %) | -107.2 (3 %) | -79.6 (1 %) | -103.9 (3 %) |
+| bias_gen: resistor bodies, 4kT/R by hand | -89.8 (0 %) | -110.4 (1 %) | -90.2 (0 %) | -111.0 (1 %) | -89.4 (0 %) | -109.8 (1 %) |
+| filter resistor bodies, 4kT/R by hand | -69.4 (19 %) | -109.4 (1 %) | -71.4 (22 %) | -111.4 (1 %) | -67.3 (17 %) | -107.3 (1 %) |
+| the whole DCO | -62.3 | -90.4 | -64.8 | -92.5 | -59.5 | -88.0 |
+| bias_gen with dac_int's bias inputs held (its path through dac_band) | -70.0 (17 %) | -98.3 (16 %) | -72.4 (17 %) | -99.8 (18 %) | -67.1 (18 %) | -96.1 (16 %) |
+
+| figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| ring L(1 MHz), dBc/Hz (budget <= -103) | -105.0 | -104.3 | -103.9 |
+| ring 1/f^3 corner, kHz (<= 200) | 17.5 | 5.2 | 168.8 |
+| feed white floor over the ring's, dB, bodies counted (<= 3) | 0.5 | -0.5 | -0.7 |
+| feed 1/f corner, kHz, bodies counted (<= 200) | 19896.7 | 11605.0 | 38361.3 |
+| the same as the model bench reads it, dB | 0.7 | -0.2 | -0.4 |
+| the same as the model bench reads it, kHz | 16781.5 | 9575.6 | 32621.0 |
+| feed spectrum's worst distance from its fit, dB | 1.5 | 1.4 | 1.7 |
+
+Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
+
+- tt_027C_1v80 (band 40, 64 units, 0.675 MHz/uA): xbias.xm6 49 / 49 %; xband.xgate_r body 19 / 1 %; xbias.xm7 18 / 17 %; xbias.xm3 2 / 8 %; xbias.xm5 1 / 6 %; xbias.xm9 4 / 4 %
+- ss_105C_1v71 (band 53, 64 units, 0.579 MHz/uA): xbias.xm6 46 / 44 %; xband.xgate_r body 22 / 1 %; xbias.xm7 16 / 14 %; xbias.xm3 2 / 10 %; xbias.xm5 2 / 7 %; xbias.xm9 4 / 4 %
+- ff_n40C_1v89 (band 31, 64 units, 0.760 MHz/uA): xbias.xm6 51 / 52 %; xbias.xm7 20 / 18 %; xband.xgate_r body 17 / 1 %; xbias.xm3 2 / 7 %; xbias.xm5 1 / 5 %; xbias.xm9 4 / 4 %
+
+- bias_gen's nb diode (xm6) and pb sink (xm7) give 58 to 71 % of the DCO's noise at both offsets at every corner.
+  With dac_int's pb and pcas pins held on noiseless sources at their voltages, bias_gen's part falls by 6.1 to
+  7.6 dB, to 16 to 18 % of the whole: three quarters to four fifths of it reaches vring through dac_int's unfiltered
+  mirror from pb, as the review found by taking dac_int out. The band DAC's filter body comes next at 100 kHz; the band
+  cells' own noise is about the ring's at 1 MHz (3 to 6 %), and dac_int's units are under 0.5 %.
+- `make noise-budget` runs model/noise_budget.py at each corner through signoff (80 to 104 s of CPU a corner) and
+  writes the table to build/noise_budget/table.md; it is not part of CI.
+
 ## Crossing runs
 
 Each block's shortest bench ran once at the specification's crossings (`make crossings`, benches/crossings.toml):
