@@ -8,6 +8,7 @@ stand-in value.
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -783,10 +784,17 @@ FEED_BAND = (1e5, 1e8)
 FEED_PER_DECADE = 5
 
 
-def feed_noise_deck(band, units, vring, vdd):
+def feed_noise_deck(band, units, vring, vdd, netlist=None):
+    """.noise of the current into vring from bias_gen and both dacs at the lock codes.
+
+    ngspice gives the kit's poly resistor body no noise. With the corner's netlist given, each
+    poly resistor in the three blocks gets its 4kT/R back: across it, a plain resistor of its
+    value (noisy) beside one of minus that value (noiseless), so the pair adds noise and no
+    conductance; the value comes from .op of a copy of the resistor at the same node voltage.
+    """
     on = ["hi"] * units + ["lo"] * (127 - units)
     bits = " ".join("hi" if (band >> b) & 1 else "lo" for b in range(6))
-    return f"""vhi hi 0 {vdd}
+    circuit = f"""vhi hi 0 {vdd}
 vlo lo 0 0
 ven en 0 {vdd}
 xbias en pb pcas nb bias_ok vdd 0 bias_gen
@@ -799,13 +807,95 @@ vring vr_src 0 {vring:.5f}
 rhold vring vr_src 0.1 noisy=0
 vdummy din 0 0 ac 1
 rdummy din 0 1k
-.control
-noise v(vring, vr_src) vdummy dec {FEED_PER_DECADE} {FEED_BAND[0]:.0e} {FEED_BAND[1]:.0e}
-setplot noise1
-wrdata feed_noise.dat onoise_spectrum
-quit
-.endc
 """
+    steps = []
+    if netlist is not None:
+        with open(netlist) as handle:
+            resistors = poly_resistors(handle.read(), feed_nets(circuit))
+        circuit += "* each poly resistor's 4kT/R, and a copy of it that reads its value\nvbody_probe body_probe 0 0.01\n"
+        steps.append("op")
+        for k, (path, a, b, model, params) in enumerate(resistors):
+            circuit += (f"rbody{k} {a} {b} 1e6\nrbody{k}_neg {a} {b} -1e6 noisy=0\n"
+                        f"ebody{k} body{k}_base 0 {b} 0 1\nebody{k}_top body{k}_top body{k}_base body_probe 0 1\n"
+                        f"vbody{k} body{k}_top body{k}_meas 0\n"
+                        f"xbody{k} body{k}_meas body{k}_base 0 {model} {params}\n")
+            steps += [f"let body{k} = 0.01 / i(vbody{k})", f"let body{k}_neg = -body{k}",
+                      f"echo body{k} = $&body{k} ohm, {path}",
+                      f"alter rbody{k} = $&body{k}", f"alter rbody{k}_neg = $&body{k}_neg"]
+    steps += [f"noise v(vring, vr_src) vdummy dec {FEED_PER_DECADE} {FEED_BAND[0]:.0e} {FEED_BAND[1]:.0e}",
+              "setplot noise1", "wrdata feed_noise.dat onoise_spectrum", "quit"]
+    return circuit + ".control\n" + "\n".join(steps) + "\n.endc\n"
+
+
+# the feed's poly resistors, found by walking the corner's netlist from the deck's instances
+
+FEED_BLOCKS = {"xbias": "bias_gen", "xband": "dac_band", "xint": "dac_int"}
+
+
+def subcircuits(text):
+    """{name: (ports, instance lines as words)} of every .subckt in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    current = None
+    for line in joined.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1].lower()
+            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            found[current][1].append(words)
+    return found
+
+
+def feed_nets(deck):
+    """Top-level nets of each feed instance, in the order of its ports, from the deck's own lines."""
+    nets = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() in FEED_BLOCKS:
+            if words[-1].lower() != FEED_BLOCKS[words[0].lower()]:
+                raise CharacteriseError(f"the feed deck's {words[0]} is a {words[-1]}")
+            nets[words[0].lower()] = [w.lower() for w in words[1:-1]]
+    missing = [name for name in FEED_BLOCKS if name not in nets]
+    if missing:
+        raise CharacteriseError(f"the feed deck has no {missing}")
+    return nets
+
+
+def poly_resistors(text, top_nets):
+    """Every kit poly resistor inside the feed's blocks: (path, node_a, node_b, model, parameters),
+    nodes named as the top deck sees them (a subcircuit's port becomes its parent's net)."""
+    subs = subcircuits(text)
+    found = []
+
+    def walk(sub, path, nets):
+        for words in subs[sub][1]:
+            name = words[0].lower()
+            args = [w for w in words[1:] if "=" not in w]
+            params = [w for w in words[1:] if "=" in w]
+            model, pins = args[-1].lower(), args[:-1]
+
+            def net(node):
+                return nets.get(node.lower(), f"{path}.{node.lower()}")
+
+            if model.startswith("sky130_fd_pr__res_") and "po" in model:
+                found.append((f"{path}.{name}", net(pins[0]), net(pins[1]), model, " ".join(params)))
+            elif model in subs:
+                ports = subs[model][0]
+                if len(ports) != len(pins):
+                    raise CharacteriseError(f"{path}.{name}: {len(pins)} pins for {model}'s {len(ports)} ports")
+                walk(model, f"{path}.{name}", {p: net(n) for p, n in zip(ports, pins)})
+
+    for instance, sub in FEED_BLOCKS.items():
+        if sub not in subs:
+            raise CharacteriseError(f"the netlist has no {sub}")
+        walk(sub, instance, dict(zip(subs[sub][0], top_nets[instance])))
+    return found
 
 
 def read_feed_noise(path):
@@ -881,8 +971,8 @@ def characterise(corner, kps=(3, 7)):
     pn_body, times = kick_deck(current, vring, 1.0 / f_dtp, corner.flat)
     kick_job = corner.start("kicks", pn_body, ["kick.dat"])
     f_spot, vring_spot = read_spot(corner.finish(spot_job)[0])
-    feed_job = corner.start("feed_noise", feed_noise_deck(band, 64, vring, corner.vdd), ["feed_noise.dat"],
-                            klu=False)
+    feed_job = corner.start("feed_noise", feed_noise_deck(band, 64, vring, corner.vdd, corner.netlist),
+                            ["feed_noise.dat"], klu=False)
     feed_white, feed_flicker = read_feed_noise(corner.finish(feed_job)[0])
     l_1mhz, flicker, isf = phase_noise_from(corner, kick_job, times, 1.0 / f_dtp)
 

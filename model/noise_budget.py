@@ -34,7 +34,6 @@ BOLTZMANN = 1.380649e-23
 OFFSETS = (1e5, 1e6)
 CORNERS = ("tt_027C_1v80", "ss_105C_1v71", "ff_n40C_1v89")
 OUT_DIR = os.path.join(ROOT, "build", "noise_budget")
-INSTANCES = {"xbias": "bias_gen", "xband": "dac_band", "xint": "dac_int"}
 UNITS_AT_LOCK = 64
 
 # a device's source, by its instance path; the first match counts
@@ -64,77 +63,6 @@ def log(*args):
     print(*args, file=sys.stderr, flush=True)
 
 
-# the feed's blocks in the corner's netlist: their poly resistors, by hierarchical path
-
-def subcircuits(text):
-    """{name: (ports, instance lines)} of every .subckt in a netlist, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = {}
-    current = None
-    for line in joined.splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            current = words[1].lower()
-            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
-        elif key == ".ends":
-            current = None
-        elif current is not None and key.startswith("x"):
-            found[current][1].append(words)
-    return found
-
-
-def poly_resistors(text, top_nets):
-    """Every kit poly resistor inside the feed's blocks: (path, node_a, node_b, model, parameters),
-    nodes named as the top deck sees them (a subcircuit's port becomes its parent's net)."""
-    subs = subcircuits(text)
-    found = []
-
-    def walk(sub, path, nets):
-        ports, lines = subs[sub]
-        for words in lines:
-            name = words[0].lower()
-            args = [w for w in words[1:] if "=" not in w]
-            params = [w for w in words[1:] if "=" in w]
-            model = args[-1].lower()
-            pins = args[:-1]
-
-            def net(node):
-                node = node.lower()
-                return nets.get(node, f"{path}.{node}")
-
-            if model.startswith("sky130_fd_pr__res_") and "po" in model:
-                found.append((f"{path}.{name}", net(pins[0]), net(pins[1]), model, " ".join(params)))
-            elif model in subs:
-                child_ports = subs[model][0]
-                if len(child_ports) != len(pins):
-                    raise BudgetError(f"{path}.{name}: {len(pins)} pins for {model}'s {len(child_ports)} ports")
-                walk(model, f"{path}.{name}", {p: net(n) for p, n in zip(child_ports, pins)})
-
-    for instance, sub in INSTANCES.items():
-        if sub not in subs:
-            raise BudgetError(f"the netlist has no {sub}")
-        walk(sub, instance, {p: n for p, n in zip(subs[sub][0], top_nets[instance])})
-    return found
-
-
-def feed_nets(deck):
-    """Top-level nets of each feed instance, in the order of its ports, from the feed deck's own lines."""
-    nets = {}
-    for line in deck.splitlines():
-        words = line.split()
-        if words and words[0].lower() in INSTANCES:
-            if words[-1].lower() != INSTANCES[words[0].lower()]:
-                raise BudgetError(f"the feed deck's {words[0]} is a {words[-1]}")
-            nets[words[0].lower()] = [w.lower() for w in words[1:-1]]
-    missing = [name for name in INSTANCES if name not in nets]
-    if missing:
-        raise BudgetError(f"the feed deck has no {missing}")
-    return nets
-
-
 def held_inputs(nets):
     """dac_int's pins on bias_gen's nets: held at their voltage in the second .noise, so that what
     bias_gen then sends to vring goes through the other blocks, and the rest through dac_int."""
@@ -150,7 +78,7 @@ def budget_deck(deck, resistors):
     held by noiseless sources; each poly resistor's transfer to vring; and a copy of each resistor at
     its own node voltage that reads its resistance."""
     head, control = deck.split(".control\n")
-    held = held_inputs(feed_nets(deck))
+    held = held_inputs(characterise.feed_nets(deck))
     freq = f"dec {characterise.FEED_PER_DECADE} {characterise.FEED_BAND[0]:.0e} {characterise.FEED_BAND[1]:.0e}"
     lines = []
     for line in head.splitlines():
@@ -265,9 +193,10 @@ def measure(corner, temp_c):
     l_ring += 20 * math.log10(characterise.F_TARGET / f_ring)
 
     # the feed: every device's part, and the poly resistors' bodies by hand
+    # the model bench's deck without its resistor bodies, which are counted here one by one
     deck = characterise.feed_noise_deck(band, UNITS_AT_LOCK, vring, corner.vdd)
     with open(corner.netlist) as handle:
-        resistors = poly_resistors(handle.read(), feed_nets(deck))
+        resistors = characterise.poly_resistors(handle.read(), characterise.feed_nets(deck))
     outputs = ["budget_noise.dat", "budget_held.dat"] + [f"budget_ac{k}.dat" for k in range(len(resistors))]
     job = corner.start("budget", budget_deck(deck, resistors), outputs, klu=False)
     paths = corner.finish(job)
@@ -289,10 +218,10 @@ def measure(corner, temp_c):
             f" pA/rtHz at {freq[0]:.0e} Hz and {np.sqrt(np.interp(1e6, freq, devices[f'body:{path}'])) * 1e12:.3f} at 1 MHz")
     feed_total = total + sum(v for k, v in devices.items() if k.startswith("body:"))
 
-    # the budget's figures: the fit the model bench makes, here with the bodies counted
+    # the budget's figures: the model bench's fit, with the bodies counted as it counts them, and without
     white, flicker, worst = characterise.fit_white_flicker(freq, feed_total, "feed with the resistor bodies")
     feed_l = 10 * math.log10(gain ** 2 * white / 2 / 1e12)
-    bench_white, bench_flicker, _ = characterise.fit_white_flicker(freq, total, "feed as the model bench reads it")
+    bare_white, bare_flicker, _ = characterise.fit_white_flicker(freq, total, "feed without the resistor bodies")
 
     def level(density, offset):
         return 10 * math.log10(gain ** 2 * float(np.interp(offset, freq, density)) / 2 / offset ** 2)
@@ -326,8 +255,8 @@ def measure(corner, temp_c):
         "ring_l_1mhz_dbc": l_ring, "ring_corner_khz": ring_corner / 1e3,
         "feed_white_over_ring_db": feed_l - l_ring, "feed_corner_khz": flicker / white / 1e3,
         "feed_fit_worst_db": worst,
-        "bench_feed_white_over_ring_db": 10 * math.log10(gain ** 2 * bench_white / 2 / 1e12) - l_ring,
-        "bench_feed_corner_khz": bench_flicker / bench_white / 1e3,
+        "bare_feed_white_over_ring_db": 10 * math.log10(gain ** 2 * bare_white / 2 / 1e12) - l_ring,
+        "bare_feed_corner_khz": bare_flicker / bare_white / 1e3,
         "resistors": [r[0] for r in resistors],
     }
 
@@ -336,7 +265,7 @@ def table(results, source):
     """Markdown: each source's L and share at each offset, a column pair a corner, and the top devices."""
     corners = [r["corner"] for r in results]
     for r in results:
-        if set(r["sources"]) != {label for label, _ in GROUPS}:
+        if set(r["sources"]) != {label for label, _ in GROUPS} or "bare_feed_corner_khz" not in r:
             raise BudgetError(f"{r['corner']}: its sources are not this script's groups; run the corner again")
     head = "| source | " + " | ".join(f"{c} {o / 1e3:g} kHz" if o < 1e6 else f"{c} {o / 1e6:g} MHz"
                                       for c in corners for o in OFFSETS) + " |"
@@ -362,10 +291,10 @@ def table(results, source):
     lines += ["", "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for key, label in (("ring_l_1mhz_dbc", "ring L(1 MHz), dBc/Hz (budget <= -103)"),
                        ("ring_corner_khz", "ring 1/f^3 corner, kHz (<= 200)"),
-                       ("feed_white_over_ring_db", "feed white floor over the ring's, dB, bodies counted (<= 3)"),
-                       ("feed_corner_khz", "feed 1/f corner, kHz, bodies counted (<= 200)"),
-                       ("bench_feed_white_over_ring_db", "the same as the model bench reads it, dB"),
-                       ("bench_feed_corner_khz", "the same as the model bench reads it, kHz"),
+                       ("feed_white_over_ring_db", "feed white floor over the ring's, dB (<= 3)"),
+                       ("feed_corner_khz", "feed 1/f corner, kHz (<= 200)"),
+                       ("bare_feed_white_over_ring_db", "the same without the poly resistor bodies, dB"),
+                       ("bare_feed_corner_khz", "the same without the poly resistor bodies, kHz"),
                        ("feed_fit_worst_db", "feed spectrum's worst distance from its fit, dB")):
         lines.append(f"| {label} | " + " | ".join(f"{r[key]:.1f}" for r in results) + " |")
     lines += ["", "Largest devices (share of the DCO's total at 100 kHz / 1 MHz):", ""]
@@ -412,7 +341,7 @@ def main():
         with open(os.path.join(OUT_DIR, f"{corner.corner}.json"), "w") as handle:
             json.dump(result, handle, indent=1)
         for key in ("ring_l_1mhz_dbc", "ring_corner_khz", "feed_white_over_ring_db", "feed_corner_khz",
-                    "bench_feed_white_over_ring_db", "bench_feed_corner_khz", "feed_fit_worst_db"):
+                    "bare_feed_white_over_ring_db", "bare_feed_corner_khz", "feed_fit_worst_db"):
             print(f"{key} = {result[key]:.6g}")
     except (characterise.CharacteriseError, SimulationError, BudgetError, OSError, ValueError) as err:
         log(f"noise_budget: {err}")

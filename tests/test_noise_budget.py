@@ -166,13 +166,31 @@ def test_poly_resistors_by_path_with_ports_mapped():
     nets = {"xbias": ["en", "pb", "pcas", "nb", "bias_ok", "vdd", "0"],
             "xband": ["hi", "lo", "lo", "hi", "lo", "hi", "pb", "pcas", "vring", "vdd", "0"],
             "xint": ["hi", "lo", "pb", "pcas", "vring", "vdd_int", "0"]}
-    found = noise_budget.poly_resistors(NETLIST, nets)
+    found = characterise.poly_resistors(NETLIST, nets)
     assert [(p, a, b) for p, a, b, *_ in found] == [
         ("xbias.xr1", "xbias.core", "0"), ("xband.xgate_r", "xband.gate", "xband.gate_f"),
         ("xband.xsub.xr", "pb", "xband.xsub.mid")]
     assert found[1][4] == "w=0.35 l=542"
-    with pytest.raises(noise_budget.BudgetError):
-        noise_budget.poly_resistors(NETLIST.replace(".subckt dac_int", ".subckt dac_other"), nets)
+    with pytest.raises(CharacteriseError):
+        characterise.poly_resistors(NETLIST.replace(".subckt dac_int", ".subckt dac_other"), nets)
+
+
+def test_feed_deck_gives_each_poly_body_its_noise(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace(".subckt dac_int t0 sd", ".subckt dac_int " + " ".join(f"t{k}" for k in range(127))
+                                       + " sd"))
+    deck = characterise.feed_noise_deck(40, 64, 1.09, 1.8, str(netlist))
+    nets = characterise.feed_nets(deck)
+    assert nets["xband"][6:] == ["pb", "pcas", "vring", "vdd", "0"]
+    # three resistors: each a noisy plain one and its noiseless negative, set from a copy's .op reading
+    for k, (a, b) in enumerate([("xbias.core", "0"), ("xband.gate", "xband.gate_f"), ("pb", "xband.xsub.mid")]):
+        assert f"rbody{k} {a} {b} 1e6\n" in deck
+        assert f"rbody{k}_neg {a} {b} -1e6 noisy=0\n" in deck
+        assert f"alter rbody{k}_neg = $&body{k}_neg" in deck
+    assert "rbody3 " not in deck
+    control = deck.split(".control")[1]
+    assert control.index("op") < control.index("alter rbody0 ") < control.index("noise v(vring, vr_src)")
+    assert "rbody" not in characterise.feed_noise_deck(40, 64, 1.09, 1.8)
 
 
 def test_device_parts_add_up_or_fail(tmp_path):
@@ -214,7 +232,7 @@ def test_table_shares_add_to_the_whole():
     result = {"corner": "tt_027C_1v80", "sources": sources, "devices": {"xbias.xm6": [3e-9, 1e-10]},
               "band": 40, "units": 64, "gain_hz_per_a": 6.75e11, "ring_l_1mhz_dbc": -105.0,
               "ring_corner_khz": 20.0, "feed_white_over_ring_db": 0.3, "feed_corner_khz": 2e4,
-              "bench_feed_white_over_ring_db": 0.7, "bench_feed_corner_khz": 1.7e4, "feed_fit_worst_db": 1.5}
+              "bare_feed_white_over_ring_db": 0.7, "bare_feed_corner_khz": 1.7e4, "feed_fit_worst_db": 1.5}
     text = noise_budget.table([result], "a test")
     assert "| ring (dco_core's own) | -90.0 (25 %) | -100.0 (50 %) |" in text
     assert "| bias_gen | -85.2 (75 %) | -100.0 (50 %) |" in text
