@@ -310,7 +310,9 @@ def table(results, source):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", metavar="OUT", help="write the table of the corners measured so far")
-    parser.add_argument("--source", default="`make noise-budget`", help="the run to name in the table")
+    parser.add_argument("--source", default="`make noise-budget` (signoff sim model/noise_budget.toml noise_budget at"
+                        " each corner; bias_gen, dac_band and dac_int as schematics, dco_core extracted)",
+                        help="the run to name in the table")
     args = parser.parse_args()
     if args.table:
         results = []

@@ -544,12 +544,16 @@ phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz
   22.9 / 370.1 ps before (`signoff sim` model at each corner; schematic feed, extracted dco_core). The fit now fails
   on a spectrum that rises with frequency, too few points or a bad value, where it set a negative flicker to zero; a
   ring bias point whose noise falls towards low frequencies fails too (tests/test_noise_budget.py).
-- The kit's poly resistor body is noiseless in ngspice, so the model bench's feed figures leave out every poly
-  resistor's 4kT/R. The budget script counts it: a current source across each resistor gives its transfer to vring,
-  and a copy of the resistor at the same node voltage gives R. Counted the same way, a resistor head's 4kT/R agreed
-  with ngspice's own noise of that head once R was taken at the corner's temperature (ff, -40 C). The band DAC's
-  4 Mohm gate filter is 17 to 22 % of the DCO's noise at 100 kHz and 1 % at 1 MHz. With every body counted the feed's
-  corner reads 19.9 / 11.6 / 38.4 MHz against the model bench's 16.8 / 9.6 / 32.6 MHz.
+- The kit's poly resistor body is noiseless in ngspice, so the feed's .noise left out every poly resistor's 4kT/R.
+  The model bench's feed deck now sets beside each a plain resistor of its value and one of minus its value,
+  noiseless, so that the pair adds 4kT/R and no conductance, the value read by .op of a copy of the resistor at the
+  same node voltage and the corner's temperature. The budget script counts each body instead from a current source's
+  transfer to vring; both give the same feed figures (19.9 MHz at tt), and counted that way a resistor head's 4kT/R
+  agreed with ngspice's own noise of that head (ff, -40 C). The band DAC's 4 Mohm gate filter is 17 to 22 % of the
+  DCO's noise at 100 kHz and 1 % at 1 MHz, but its 1/f^2 tail (7.1 pA/rtHz at vring at 1 MHz, tt) alone fits as a
+  1.0 MHz corner over the 12.4 pA/rtHz floor: the budget's 200 kHz needs it under 2.2 pA/rtHz, about three times the
+  capacitance. With the bodies the feed's corner reads 19.9 / 11.6 / 38.4 MHz against 16.8 / 9.6 / 32.6 MHz without,
+  and the model's jitter at tt is 83.7 ps.
 - The ring's corner rests on the ISF's mean over the cycle, a small difference of large kicks: two runs of the same
   method at tt gave 26.9 kHz (model bench) and 17.5 kHz (budget script, whose kicks are spaced from an unpulsed core
   alone), and ff gives 158.5 and 168.8 kHz, within 21 % of the row's 200 kHz.
@@ -558,7 +562,7 @@ Each source's share of the DCO's noise at 100 kHz and 1 MHz, by device from one 
 dac_int at the lock codes (band nearest 800 MHz at 64 units), with the poly bodies counted by hand; the ring's own
 noise is the same script's kick and .noise run.
 
-Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; schematic feed, extracted dco_core), on the feed before its rebuild. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
+Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; bias_gen, dac_band and dac_int as schematics, dco_core extracted), on the feed before its rebuild. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
 
 | source | tt_027C_1v80 100 kHz | tt_027C_1v80 1 MHz | ss_105C_1v71 100 kHz | ss_105C_1v71 1 MHz | ff_n40C_1v89 100 kHz | ff_n40C_1v89 1 MHz |
 |---|---|---|---|---|---|---|
@@ -579,10 +583,10 @@ Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at
 |---|---|---|---|
 | ring L(1 MHz), dBc/Hz (budget <= -103) | -105.0 | -104.3 | -103.9 |
 | ring 1/f^3 corner, kHz (<= 200) | 17.5 | 5.2 | 168.8 |
-| feed white floor over the ring's, dB, bodies counted (<= 3) | 0.5 | -0.5 | -0.7 |
-| feed 1/f corner, kHz, bodies counted (<= 200) | 19896.7 | 11605.0 | 38361.3 |
-| the same as the model bench reads it, dB | 0.7 | -0.2 | -0.4 |
-| the same as the model bench reads it, kHz | 16781.5 | 9575.6 | 32621.0 |
+| feed white floor over the ring's, dB (<= 3) | 0.5 | -0.5 | -0.7 |
+| feed 1/f corner, kHz (<= 200) | 19896.7 | 11605.0 | 38361.3 |
+| the same without the poly resistor bodies, dB | 0.7 | -0.2 | -0.4 |
+| the same without the poly resistor bodies, kHz | 16781.5 | 9575.6 | 32621.0 |
 | feed spectrum's worst distance from its fit, dB | 1.5 | 1.4 | 1.7 |
 
 Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
