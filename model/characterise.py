@@ -787,8 +787,8 @@ FEED_PER_DECADE = 5
 def feed_noise_deck(band, units, vring, vdd, netlist=None):
     """.noise of the current into vring from bias_gen and both dacs at the lock codes.
 
-    ngspice gives the kit's poly resistor body no noise. With the corner's netlist given, each
-    poly resistor in the three blocks gets its 4kT/R back: across it, a plain resistor of its
+    ngspice gives the kit's xhigh_po resistor body no noise. With the corner's netlist given, each
+    xhigh_po resistor in the three blocks gets its 4kT/R back: across it, a plain resistor of its
     value (noisy) beside one of minus that value (noiseless), so the pair adds noise and no
     conductance; the value comes from .op of a copy of the resistor at the same node voltage.
     """
@@ -868,8 +868,10 @@ def feed_nets(deck):
 
 
 def poly_resistors(text, top_nets):
-    """Every kit poly resistor inside the feed's blocks: (path, node_a, node_b, model, parameters),
-    nodes named as the top deck sees them (a subcircuit's port becomes its parent's net)."""
+    """Every xhigh_po resistor inside the feed's blocks: (path, node_a, node_b, model, parameters), nodes
+    named as the top deck sees them (a subcircuit's port becomes its parent's net). The kit's xhigh_po body
+    is a resistor whose value depends on its voltage, which ngspice gives no noise; its heads, and the
+    high_po and generic_po bodies, are plain resistors that ngspice counts itself."""
     subs = subcircuits(text)
     found = []
 
@@ -883,7 +885,7 @@ def poly_resistors(text, top_nets):
             def net(node):
                 return nets.get(node.lower(), f"{path}.{node.lower()}")
 
-            if model.startswith("sky130_fd_pr__res_") and "po" in model:
+            if model.startswith("sky130_fd_pr__res_xhigh_po"):
                 found.append((f"{path}.{name}", net(pins[0]), net(pins[1]), model, " ".join(params)))
             elif model in subs:
                 ports = subs[model][0]

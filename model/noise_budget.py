@@ -3,8 +3,8 @@
 At the corner's lock codes (the band whose mid-code is nearest 800 MHz, 64 integral units,
 vring held at its 800 MHz voltage) one .noise of bias_gen, dac_band and dac_int into vring
 gives each device's share of the feed's current noise S_i(f); the ring's measured gain
-K = df/dI turns it into L_i(f) = K^2 S_i(f) / (2 f^2). The kit's poly resistor body is
-noiseless in ngspice, so each poly resistor's 4kT/R is counted by hand: a current source
+K = df/dI turns it into L_i(f) = K^2 S_i(f) / (2 f^2). The kit's xhigh_po resistor body is
+noiseless in ngspice, so each xhigh_po resistor's 4kT/R is counted by hand: a current source
 across it gives its transfer H to vring, and L = K^2 (4kT/R) |H|^2 / (2 f^2), with R read
 from a copy of the resistor at the same voltage. The ring's own noise is the model bench's:
 ISF from charge kicks and .noise at the cycle's bias points, L(f) = L1 (1 MHz / f)^2 (1 + fc / f).
@@ -75,7 +75,7 @@ def held_inputs(nets):
 
 def budget_deck(deck, resistors):
     """The model bench's feed noise deck, with every device's part; again with dac_int's bias inputs
-    held by noiseless sources; each poly resistor's transfer to vring; and a copy of each resistor at
+    held by noiseless sources; each xhigh_po resistor's transfer to vring; and a copy of each resistor at
     its own node voltage that reads its resistance."""
     head, control = deck.split(".control\n")
     held = held_inputs(characterise.feed_nets(deck))
@@ -91,7 +91,7 @@ def budget_deck(deck, resistors):
     for net in held:
         extra += [f"rlink_{net} {net} {net}_int 1e-3 noisy=0", f"rhold_{net} {net}_int {net}_dc 1e12 noisy=0",
                   f"vhold_{net} {net}_dc 0 0"]
-    extra += ["vprobe probe 0 0.01", "* a current source across each poly resistor, and copies that read R"]
+    extra += ["vprobe probe 0 0.01", "* a current source across each xhigh_po resistor, and copies that read R"]
     steps = ["op"]
     for k, (path, a, b, model, params) in enumerate(resistors):
         extra += [f"iac{k} {a} {b} dc 0 ac 0",
@@ -192,7 +192,7 @@ def measure(corner, temp_c):
     l_ring, ring_corner, _ = characterise.phase_noise(corner, current, vring, f_ring)
     l_ring += 20 * math.log10(characterise.F_TARGET / f_ring)
 
-    # the feed: every device's part, and the poly resistors' bodies by hand
+    # the feed: every device's part, and the xhigh_po resistors' bodies by hand
     # the model bench's deck without its resistor bodies, which are counted here one by one
     deck = characterise.feed_noise_deck(band, UNITS_AT_LOCK, vring, corner.vdd)
     with open(corner.netlist) as handle:
@@ -293,8 +293,8 @@ def table(results, source):
                        ("ring_corner_khz", "ring 1/f^3 corner, kHz (<= 200)"),
                        ("feed_white_over_ring_db", "feed white floor over the ring's, dB (<= 3)"),
                        ("feed_corner_khz", "feed 1/f corner, kHz (<= 200)"),
-                       ("bare_feed_white_over_ring_db", "the same without the poly resistor bodies, dB"),
-                       ("bare_feed_corner_khz", "the same without the poly resistor bodies, kHz"),
+                       ("bare_feed_white_over_ring_db", "the same without the xhigh_po bodies, dB"),
+                       ("bare_feed_corner_khz", "the same without the xhigh_po bodies, kHz"),
                        ("feed_fit_worst_db", "feed spectrum's worst distance from its fit, dB")):
         lines.append(f"| {label} | " + " | ".join(f"{r[key]:.1f}" for r in results) + " |")
     lines += ["", "Largest devices (share of the DCO's total at 100 kHz / 1 MHz):", ""]

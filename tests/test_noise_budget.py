@@ -147,6 +147,7 @@ NETLIST = """* a small feed
 .subckt inner a b vss
 xr a mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 xm mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+xplain mid vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 .ends inner
 .subckt bias_gen en pb pcas nb bias_ok vdd vss
 xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.5

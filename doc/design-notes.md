@@ -544,7 +544,8 @@ phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz
   22.9 / 370.1 ps before (`signoff sim` model at each corner; schematic feed, extracted dco_core). The fit now fails
   on a spectrum that rises with frequency, too few points or a bad value, where it set a negative flicker to zero; a
   ring bias point whose noise falls towards low frequencies fails too (tests/test_noise_budget.py).
-- The kit's poly resistor body is noiseless in ngspice, so the feed's .noise left out every poly resistor's 4kT/R.
+- The kit's xhigh_po resistor body, whose value depends on its voltage, is noiseless in ngspice, so the feed's .noise
+  left out every such resistor's 4kT/R (its heads, and the high_po and generic_po bodies, are plain resistors).
   The model bench's feed deck now sets beside each a plain resistor of its value and one of minus its value,
   noiseless, so that the pair adds 4kT/R and no conductance, the value read by .op of a copy of the resistor at the
   same node voltage and the corner's temperature. The budget script counts each body instead from a current source's
@@ -559,7 +560,7 @@ phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz
   alone), and ff gives 158.5 and 168.8 kHz, within 21 % of the row's 200 kHz.
 
 Each source's share of the DCO's noise at 100 kHz and 1 MHz, by device from one .noise of bias_gen, dac_band and
-dac_int at the lock codes (band nearest 800 MHz at 64 units), with the poly bodies counted by hand; the ring's own
+dac_int at the lock codes (band nearest 800 MHz at 64 units), with the xhigh_po bodies counted by hand; the ring's own
 noise is the same script's kick and .noise run.
 
 Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; bias_gen, dac_band and dac_int as schematics, dco_core extracted), on the feed before its rebuild. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
@@ -585,8 +586,8 @@ Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at
 | ring 1/f^3 corner, kHz (<= 200) | 17.5 | 5.2 | 168.8 |
 | feed white floor over the ring's, dB (<= 3) | 0.5 | -0.5 | -0.7 |
 | feed 1/f corner, kHz (<= 200) | 19896.7 | 11605.0 | 38361.3 |
-| the same without the poly resistor bodies, dB | 0.7 | -0.2 | -0.4 |
-| the same without the poly resistor bodies, kHz | 16781.5 | 9575.6 | 32621.0 |
+| the same without the xhigh_po bodies, dB | 0.7 | -0.2 | -0.4 |
+| the same without the xhigh_po bodies, kHz | 16781.5 | 9575.6 | 32621.0 |
 | feed spectrum's worst distance from its fit, dB | 1.5 | 1.4 | 1.7 |
 
 Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
