@@ -553,8 +553,9 @@ phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz
   agreed with ngspice's own noise of that head (ff, -40 C). The band DAC's 4 Mohm gate filter is 17 to 22 % of the
   DCO's noise at 100 kHz and 1 % at 1 MHz, but its 1/f^2 tail (7.1 pA/rtHz at vring at 1 MHz, tt) alone fits as a
   1.0 MHz corner over the 12.4 pA/rtHz floor: the budget's 200 kHz needs it under 2.2 pA/rtHz, about three times the
-  capacitance. With the bodies the feed's corner reads 19.9 / 11.6 / 38.4 MHz against 16.8 / 9.6 / 32.6 MHz without,
-  and the model's jitter at tt is 83.7 ps.
+  capacitance. With the bodies the feed's corner reads 19.9 / 11.6 / 38.4 MHz (tt / ss / ff) against 16.8 / 9.6 /
+  32.6 MHz without, and the model's jitter is 83.7 / 32.3 / 709.8 ps; at ff the model no longer holds lock
+  (model_lock_held 0) and its cold lock takes 34.9 us against 25 (`signoff sim` model at each corner, this feed).
 - The ring's corner rests on the ISF's mean over the cycle, a small difference of large kicks: two runs of the same
   method at tt gave 26.9 kHz (model bench) and 17.5 kHz (budget script, whose kicks are spaced from an unpulsed core
   alone), and ff gives 158.5 and 168.8 kHz, within 21 % of the row's 200 kHz.
