@@ -635,14 +635,15 @@ def noise_deck(points, vdd, flat=False):
     lines = [f"venable en 0 {vdd}", "vsupply vr 0 1.0", held.rstrip(),
              "xr vr en ph_p ph_n p0 p1 p2 p3 n0 n1 n2 n3 0 dco_ring",
              "* the ring's stage-0 series nodes are reached by name to hold them too",
-             "vdummy din 0 0 ac 1", "rdummy din 0 1k", ".control"]
+             "vdummy din 0 0 ac 1", "rdummy din 0 1k", ".control", "set wr_vecnames", "set wr_singlescale"]
     for k, point in enumerate(points):
         lines.append(f"alter vsupply dc = {point['vring_isf']:.5f}")
         for n in RING_NODES:
             lines.append(f"alter vs_{n} dc = {point[n]:.5f}")
-        lines.append(f"noise v(p1, s_p1) vdummy dec 1 {NOISE_FREQS[0]:.0e} {NOISE_FREQS[-1]:.0e}")
+        # every device's part too: the devices' flicker is independent, so it adds device by device
+        lines.append(f"noise v(p1, s_p1) vdummy dec 1 {NOISE_FREQS[0]:.0e} {NOISE_FREQS[-1]:.0e} 1")
         lines.append(f"setplot noise{2 * k + 1}")
-        lines.append(f"wrdata noise_{k}.dat onoise_spectrum")
+        lines.append(f"wrdata noise_{k}.dat all")
     lines += ["quit", ".endc"]
     body = "\n".join(lines) + "\n"
     # the stage-0 series nodes are inside dco_ring: hold them through their hierarchical names
@@ -656,47 +657,102 @@ def noise_deck(points, vdd, flat=False):
 
 
 def read_noise(paths):
-    """White current density (A^2/Hz) and flicker coefficient K (A^2, density K/f) into p1, at each bias point.
+    """White current density (A^2/Hz) into p1 at each bias point, and each device's flicker coefficient K
+    (A^2, density K/f) there: an array of whites and a (devices, points) array of flickers.
 
     W is the density at the top frequency, where the flicker has gone; K the median of
-    (S - W) f over the three lowest. A spectrum that falls towards low frequencies is no
-    device's current noise (a swapped or garbled file) and fails.
+    (S - W) f over the three lowest, device by device. A spectrum that falls towards low
+    frequencies is no device's current noise (a swapped or garbled file) and fails.
     """
     white, flicker = [], []
     for path in paths:
-        data = read_wrdata(path, ["onoise_spectrum"])
-        freq = data[list(data)[0]]
-        density = (data["onoise_spectrum"] / 0.1) ** 2
+        freq, density, devices = read_device_noise(path)
         if freq.size < 5:
             raise CharacteriseError(f"{path}: {freq.size} noise frequencies")
-        if np.any(np.diff(freq) <= 0) or not np.all(density > 0):
-            raise CharacteriseError(f"{path}: frequencies not rising or a density not positive")
         w = float(density[-1])
         if np.any(density[:3] < 0.9 * w):
             raise CharacteriseError(f"{path}: the density falls towards low frequencies"
                                     f" ({density[0]:.3e} at {freq[0]:.0e} Hz, {w:.3e} A^2/Hz at {freq[-1]:.0e} Hz)")
-        excess = (density[:3] - w) * freq[:3]
         white.append(w)
-        flicker.append(float(max(np.median(excess), 0.0)))
-    return np.array(white), np.array(flicker)
+        flicker.append({name: float(max(np.median((s[:3] - s[-1]) * freq[:3]), 0.0)) for name, s in devices.items()})
+    names = sorted(set().union(*flicker))
+    return np.array(white), np.array([[point.get(name, 0.0) for point in flicker] for name in names])
+
+
+COMPONENT_SUFFIXES = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
+                      ".rd", ".rg", ".rs", "_1overf", "_thermal")
+
+
+def read_device_noise(path, output_ohm=0.1):
+    """Frequencies, the output's current density (A^2/Hz) and {device path: its part}, from a noise
+    spectrum plot written whole by wrdata (with wr_vecnames and wr_singlescale, summary points on).
+
+    The output is the voltage over a noiseless output_ohm. The device parts must add up to the
+    output within 1 %, or a device was lost; frequencies must rise and every value be finite."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as err:
+        raise CharacteriseError(f"missing simulator output {path}: {err}") from None
+    if len(rows) < 3:
+        raise CharacteriseError(f"{path}: {len(rows)} lines")
+    names = rows[0]
+    try:
+        data = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise CharacteriseError(f"{path}: a field that is not a number, or rows of unequal length") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise CharacteriseError(f"{path}: {data.shape} values for {len(names)} names")
+    # a device's parts (.id, .1overf, ...) may be nan where ngspice gives a switch at zero vds no noise;
+    # its total, the output and the frequencies must be finite
+    wanted = [k for k, n in enumerate(names) if not n.endswith(COMPONENT_SUFFIXES)]
+    if not np.all(np.isfinite(data[:, wanted])):
+        raise CharacteriseError(f"{path}: values not finite")
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise CharacteriseError(f"{path}: frequencies not rising from above 0 Hz")
+    column = {n: k for k, n in enumerate(names)}
+    if "onoise_spectrum" not in column:
+        raise CharacteriseError(f"{path}: no onoise_spectrum")
+    total = (data[:, column["onoise_spectrum"]] / output_ohm) ** 2
+    devices = {}
+    for name, k in column.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum" or name.endswith(COMPONENT_SUFFIXES):
+            continue
+        if name.startswith("onoise.m."):
+            where = name[len("onoise.m."):].rsplit(".", 1)[0]
+        elif name.startswith("onoise_r."):
+            where = name[len("onoise_r."):].rsplit(".", 1)[0]
+        else:
+            where = name[len("onoise_"):]
+        devices[where] = devices.get(where, 0.0) + (data[:, k] / output_ohm) ** 2
+    added = sum(devices.values())
+    if not (np.all(total > 0) and np.allclose(added, total, rtol=0.01, atol=0.0)):
+        raise CharacteriseError(f"{path}: the device parts add up to {np.sqrt(added[0]) * 1e12:.2f} pA/rtHz"
+                                f" against {np.sqrt(total[0]) * 1e12:.2f} at {freq[0]:.0e} Hz")
+    return freq, total, devices
 
 
 def ring_noise_sums(gamma, white, flicker, nodes=8, offset=1e6):
     """L at the offset of the 1/f^2 part (dBc/Hz) and the 1/f^3 corner (Hz), Hajimiri's method.
 
     gamma: the node's ISF (rad/C) at bias points evenly spread over a cycle; white (A^2/Hz) and
-    flicker K (A^2, density K/f) of the current noise into the node at the same points, one-sided.
-    The white part diffuses the phase by the mean of gamma^2 S, L = that / (2 (2 pi f)^2); the
-    flicker reaches it through the cycle's mean of gamma sqrt(K) alone, so the 1/f^3 corner is
-    that mean squared over the white sum. Each of the ring's nodes adds alike.
+    flicker K (A^2, density K/f) of the current noise into the node at the same points, one-sided,
+    the flicker one row a device (a 1-D flicker is one device). The white part diffuses the phase
+    by the mean of gamma^2 S, L = that / (2 (2 pi f)^2). A device's flicker, modulated by its bias
+    over the cycle, reaches the phase through the cycle's mean of gamma sqrt(K) alone; the devices'
+    flickers are independent, so those means add squared, and the 1/f^3 corner is their sum over
+    the white sum. Each of the ring's nodes adds alike.
     """
     gamma, white, flicker = (np.asarray(x, dtype=float) for x in (gamma, white, flicker))
-    if not (gamma.ndim == 1 and gamma.size >= 4 and gamma.shape == white.shape == flicker.shape):
+    flicker = flicker.reshape(1, -1) if flicker.ndim == 1 else flicker
+    if not (gamma.ndim == 1 and gamma.size >= 4 and gamma.shape == white.shape
+            and flicker.ndim == 2 and flicker.shape[1] == gamma.size):
         raise CharacteriseError(f"ring noise: {gamma.shape}, {white.shape} and {flicker.shape} points do not match")
     if not (np.all(np.isfinite(gamma)) and np.all(white > 0) and np.all(flicker >= 0)):
         raise CharacteriseError("ring noise: an ISF not finite, a white density not positive or a negative flicker")
     white_sum = nodes * float(np.mean(gamma ** 2 * white))
-    flicker_sum = nodes * float(np.mean(gamma * np.sqrt(flicker))) ** 2
+    flicker_sum = nodes * float(np.sum(np.mean(gamma * np.sqrt(flicker), axis=1) ** 2))
     level = white_sum / (2 * (2 * math.pi * offset) ** 2)
     return 10 * math.log10(level), flicker_sum / white_sum
 
@@ -734,7 +790,7 @@ def phase_noise_from(corner, job, times, period):
     rms = math.sqrt(np.mean(gamma ** 2))
     mean = float(np.mean(gamma))
     log(f"ring noise at {freq / 1e6:.1f} MHz: isf rms {rms * 1e-15:.4f} rad/fC, dc {mean * 1e-15:+.4f} rad/fC;"
-        f" white {np.mean(white):.3e} A^2/Hz, flicker K {np.mean(flicker):.3e} A^2 into p1;"
+        f" white {np.mean(white):.3e} A^2/Hz, flicker K {np.mean(np.sum(flicker, axis=0)):.3e} A^2 into p1;"
         f" L(1 MHz) {l_1mhz:.1f} dBc/Hz, 1/f^3 corner {corner_hz / 1e3:.1f} kHz")
     return l_1mhz, corner_hz, {"gamma_rms_rad_per_c": rms, "gamma_dc_rad_per_c": mean}
 

@@ -51,9 +51,6 @@ GROUPS = (
     ("bias_gen: resistor bodies, 4kT/R by hand", r"^body:xbias\."),
     ("filter resistor bodies, 4kT/R by hand", r"^body:"),
 )
-COMPONENT_SUFFIXES = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
-                      ".rd", ".rg", ".rs", "_1overf", "_thermal")
-
 
 class BudgetError(RuntimeError):
     pass
@@ -118,44 +115,6 @@ def budget_deck(deck, resistors):
     return "\n".join(lines + extra) + "\n.control\n" + "\n".join(steps) + "\n" + rest[1]
 
 
-def read_devices(path):
-    """{device path: current density (A^2/Hz) array} and the frequencies, from a noise1 plot's every vector.
-
-    The device parts must add up to onoise_spectrum within 1 %, or a device was lost."""
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) < 3:
-        raise BudgetError(f"{path}: {len(rows)} lines")
-    names = rows[0]
-    try:
-        data = np.array(rows[1:], dtype=float)
-    except ValueError:
-        raise BudgetError(f"{path}: a field that is not a number") from None
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise BudgetError(f"{path}: {data.shape[1]} columns for {len(names)} names, or values not finite")
-    freq = data[:, 0]
-    column = {n: k for k, n in enumerate(names)}
-    if "onoise_spectrum" not in column:
-        raise BudgetError(f"{path}: no onoise_spectrum")
-    total = (data[:, column["onoise_spectrum"]] / 0.1) ** 2
-    devices = {}
-    for name, k in column.items():
-        if not name.startswith("onoise") or name == "onoise_spectrum" or name.endswith(COMPONENT_SUFFIXES):
-            continue
-        if name.startswith("onoise.m."):
-            where = name[len("onoise.m."):].rsplit(".", 1)[0]
-        elif name.startswith("onoise_r."):
-            where = name[len("onoise_r."):].rsplit(".", 1)[0]
-        else:
-            where = name[len("onoise_"):]
-        devices[where] = devices.get(where, 0.0) + (data[:, k] / 0.1) ** 2
-    added = sum(devices.values())
-    if not np.allclose(added, total, rtol=0.01, atol=0.0):
-        raise BudgetError(f"{path}: the device parts add up to {np.sqrt(added[0]) * 1e12:.2f} pA/rtHz against"
-                          f" {np.sqrt(total[0]) * 1e12:.2f} at {freq[0]:.0e} Hz")
-    return freq, total, devices
-
-
 def read_transfer(path, k):
     from spice import read_wrdata
     data = read_wrdata(path, [f"h_{k}"])
@@ -200,8 +159,8 @@ def measure(corner, temp_c):
     outputs = ["budget_noise.dat", "budget_held.dat"] + [f"budget_ac{k}.dat" for k in range(len(resistors))]
     job = corner.start("budget", budget_deck(deck, resistors), outputs, klu=False)
     paths = corner.finish(job)
-    freq, total, devices = read_devices(paths[0])
-    held_freq, _, held_devices = read_devices(paths[1])
+    freq, total, devices = characterise.read_device_noise(paths[0])
+    held_freq, _, held_devices = characterise.read_device_noise(paths[1])
     if not np.allclose(held_freq, freq, rtol=1e-6):
         raise BudgetError("the two .noise runs' frequencies differ")
     values = characterise.parse_echo(job.log.read_text(errors="replace"), [f"r_{k}" for k in range(len(resistors))])

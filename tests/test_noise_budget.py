@@ -97,15 +97,35 @@ def test_feed_deck_asks_for_the_fit_band():
 
 # the ring: per-point current noise, and the ISF-weighted sums
 
-def test_ring_point_noise_reads_white_and_flicker(tmp_path):
+def write_devices(path, freqs, parts):
+    """A noise plot as wrdata writes it whole: each device's part and their sum, over 0.1 ohm."""
+    names = ["frequency", "frequency", "inoise_spectrum"]
+    columns = [freqs, freqs, np.ones_like(freqs)]
+    for name, density in parts.items():
+        names += [f"onoise.m.{name}.msky130_fd_pr__nfet_01v8", f"onoise.m.{name}.msky130_fd_pr__nfet_01v8.id"]
+        columns += [0.1 * np.sqrt(density)] * 2
+    names.append("onoise_spectrum")
+    columns.append(0.1 * np.sqrt(sum(parts.values())))
+    rows = np.column_stack(columns)
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
+    return path
+
+
+def test_ring_point_noise_reads_white_and_each_device_flicker(tmp_path):
     freqs = np.array(characterise.NOISE_FREQS)
     paths = []
-    for k, (white, flicker) in enumerate([(7e-23, 2e-16), (3e-23, 5e-17)]):
-        paths.append(write_spectrum(tmp_path / f"noise_{k}.dat", freqs, white + flicker / freqs))
+    for k, (white, flicker_a, flicker_b) in enumerate([(7e-23, 2e-16, 1e-16), (3e-23, 5e-17, 0.0)]):
+        parts = {"xr.xn1": white / 2 + flicker_a / freqs, "xr.xp1": white / 2 + flicker_b / freqs}
+        paths.append(write_devices(tmp_path / f"noise_{k}.dat", freqs, parts))
     white, flicker = characterise.read_noise(paths)
     assert white == pytest.approx([7e-23, 3e-23], rel=1e-5)
-    assert flicker == pytest.approx([2e-16, 5e-17], rel=1e-4)
-    write_spectrum(paths[1], freqs, (3e-23 + 5e-17 / freqs)[::-1])
+    assert flicker.shape == (2, 2)
+    assert flicker[0] == pytest.approx([2e-16, 5e-17], rel=1e-4)
+    assert flicker[1] == pytest.approx([1e-16, 0.0], rel=1e-4, abs=1e-22)
+    write_devices(paths[1], freqs, {"xr.xn1": (3e-23 + 5e-17 / freqs)[::-1]})
+    with pytest.raises(CharacteriseError):
+        characterise.read_noise(paths)
+    paths[1].write_text("frequency onoise_spectrum\n1e3 x\n1e4 y\n")
     with pytest.raises(CharacteriseError):
         characterise.read_noise(paths)
 
@@ -129,10 +149,31 @@ def test_ring_sums_known_answer():
     assert louder > quieter + 1
 
 
+def test_ring_flicker_adds_device_by_device():
+    # two devices, each noisy in the half of the cycle where gamma has its own sign: taken as one
+    # source their means cancel; as the independent sources they are, their squares add
+    n = 24
+    phase = (np.arange(n) + 0.5) / n
+    gamma = 1e12 * np.sin(2 * math.pi * phase)
+    first = np.where(phase < 0.5, 1e-16, 0.0)
+    second = np.where(phase < 0.5, 0.0, 1e-16)
+    white = np.full(n, 5e-23)
+    _, together = characterise.ring_noise_sums(gamma, white, first + second)
+    _, apart = characterise.ring_noise_sums(gamma, white, np.vstack([first, second]))
+    mean = float(np.mean(gamma * np.sqrt(first)))
+    expected = 8 * 2 * mean ** 2 / (8 * float(np.mean(gamma ** 2 * white)))
+    assert together < 1e-6 * apart
+    assert apart == pytest.approx(expected, rel=1e-9)
+    # in either order of the rows
+    assert characterise.ring_noise_sums(gamma, white, np.vstack([second, first]))[1] == pytest.approx(apart)
+
+
 def test_ring_sums_fail_on_garbled_points():
     gamma, white, flicker = np.ones(8) * 1e12, np.ones(8) * 7e-23, np.ones(8) * 2e-16
     with pytest.raises(CharacteriseError):
         characterise.ring_noise_sums(gamma[:7], white, flicker)
+    with pytest.raises(CharacteriseError):
+        characterise.ring_noise_sums(gamma, white, np.ones((2, 7)) * 2e-16)
     with pytest.raises(CharacteriseError):
         characterise.ring_noise_sums(gamma, -white, flicker)
     with pytest.raises(CharacteriseError):
@@ -202,16 +243,19 @@ def test_device_parts_add_up_or_fail(tmp_path):
     rows = [[f, f, 1.0, one, one, two, two, 0.1 * 50e-12] for f in (1e5, 1e6, 1e7)]
     path = tmp_path / "all.dat"
     path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
-    freq, total, devices = noise_budget.read_devices(path)
+    freq, total, devices = characterise.read_device_noise(path)
     assert freq == pytest.approx([1e5, 1e6, 1e7])
     assert set(devices) == {"xbias.xm6", "xband.xgate_r"}
     assert devices["xbias.xm6"] == pytest.approx([(30e-12) ** 2] * 3)
     assert total == pytest.approx([(50e-12) ** 2] * 3)
+    # ngspice leaves nan in a part of a switch at zero vds; the device's total stands
+    path.write_text(path.read_text().replace(f"{one:.9e} {one:.9e}", f"{one:.9e} nan"))
+    assert characterise.read_device_noise(path)[2]["xbias.xm6"] == pytest.approx([(30e-12) ** 2] * 3)
     rows = [row[:5] + row[7:] for row in rows]
     path.write_text(" ".join(names[:5] + names[7:]) + "\n"
                     + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
-    with pytest.raises(noise_budget.BudgetError):
-        noise_budget.read_devices(path)
+    with pytest.raises(CharacteriseError):
+        characterise.read_device_noise(path)
 
 
 def test_groups_of_devices():
