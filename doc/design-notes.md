@@ -550,15 +550,23 @@ phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz
   noiseless, so that the pair adds 4kT/R and no conductance, the value read by .op of a copy of the resistor at the
   same node voltage and the corner's temperature. The budget script counts each body instead from a current source's
   transfer to vring; both give the same feed figures (19.9 MHz at tt), and counted that way a resistor head's 4kT/R
-  agreed with ngspice's own noise of that head (ff, -40 C). The band DAC's 4 Mohm gate filter is 17 to 22 % of the
+  agreed with ngspice's own noise of that head (ff, -40 C). The band DAC's 4 Mohm gate filter is 17 to 21 % of the
   DCO's noise at 100 kHz and 1 % at 1 MHz, but its 1/f^2 tail (7.1 pA/rtHz at vring at 1 MHz, tt) alone fits as a
   1.0 MHz corner over the 12.4 pA/rtHz floor: the budget's 200 kHz needs it under 2.2 pA/rtHz, about three times the
   capacitance. With the bodies the feed's corner reads 19.9 / 11.6 / 38.4 MHz (tt / ss / ff) against 16.8 / 9.6 /
   32.6 MHz without, and the model's jitter is 83.7 / 32.3 / 709.8 ps; at ff the model no longer holds lock
   (model_lock_held 0) and its cold lock takes 34.9 us against 25 (`signoff sim` model at each corner, this feed).
-- The ring's corner rests on the ISF's mean over the cycle, a small difference of large kicks: two runs of the same
-  method at tt gave 26.9 kHz (model bench) and 17.5 kHz (budget script, whose kicks are spaced from an unpulsed core
-  alone), and ff gives 158.5 and 168.8 kHz, within 21 % of the row's 200 kHz.
+- The ring's 1/f^3 corner took the flicker of the whole current into p1 as one source modulated over the cycle.
+  The devices' flickers are independent, and the chain's NMOS and PMOS and the latch devices are noisy in different
+  parts of the cycle, where the ISF has opposite signs, so as one source they cancelled. The ring noise deck now
+  writes every device's part, each device's flicker reaches the phase through its own ISF-weighted mean, and the
+  squares add: 270.7 / 307.4 / 450.7 kHz (tt / ss / ff, model bench) against 26.9 / 5.7 / 158.5 kHz by the old sum,
+  over the budget's 200 kHz at every corner. At ff the largest parts are the chain's xp1 (187 kHz), the latch's
+  xln1 (161 kHz) and the chain's xn1 (98 kHz). The old sum was a small difference of large terms: two runs of it at
+  tt gave 26.9 and 17.5 kHz (model bench; budget script, whose kicks are spaced from an unpulsed core alone), where
+  the new one gives 270.7 and 276.2 kHz. With both readings mended the model's jitter is 86.0 / 32.2 / 543.0 ps, and
+  at ff it still loses lock, with a cold lock of 34.9 us (`signoff sim` model at each corner, this feed). Not mended
+  here: the ring's devices are dco_core's.
 
 Each source's share of the DCO's noise at 100 kHz and 1 MHz, by device from one .noise of bias_gen, dac_band and
 dac_int at the lock codes (band nearest 800 MHz at 64 units), with the xhigh_po bodies counted by hand; the ring's own
@@ -568,23 +576,23 @@ Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at
 
 | source | tt_027C_1v80 100 kHz | tt_027C_1v80 1 MHz | ss_105C_1v71 100 kHz | ss_105C_1v71 1 MHz | ff_n40C_1v89 100 kHz | ff_n40C_1v89 1 MHz |
 |---|---|---|---|---|---|---|
-| ring (dco_core's own) | -84.3 (1 %) | -104.9 (4 %) | -84.0 (1 %) | -104.2 (7 %) | -79.6 (1 %) | -103.3 (3 %) |
-| bias_gen | -63.5 (75 %) | -91.0 (87 %) | -66.3 (72 %) | -93.4 (81 %) | -60.6 (78 %) | -88.5 (90 %) |
+| ring (dco_core's own) | -79.2 (2 %) | -103.9 (4 %) | -78.3 (4 %) | -103.1 (8 %) | -76.5 (2 %) | -102.3 (4 %) |
+| bias_gen | -63.5 (74 %) | -91.0 (86 %) | -66.3 (69 %) | -93.4 (80 %) | -60.6 (77 %) | -88.5 (89 %) |
 | dac_band: local feed | -80.1 (2 %) | -127.4 (0 %) | -83.2 (1 %) | -130.1 (0 %) | -76.7 (2 %) | -124.4 (0 %) |
 | dac_band: filters (switches, resistor heads) | -111.9 (0 %) | -151.9 (0 %) | -114.5 (0 %) | -154.5 (0 %) | -109.8 (0 %) | -149.8 (0 %) |
-| dac_band: cells | -80.5 (2 %) | -104.3 (4 %) | -81.6 (2 %) | -104.9 (6 %) | -79.5 (1 %) | -103.8 (3 %) |
+| dac_band: cells | -80.5 (1 %) | -104.3 (4 %) | -81.6 (2 %) | -104.9 (6 %) | -79.5 (1 %) | -103.8 (3 %) |
 | dac_band: start-up timer | -163.3 (0 %) | -168.0 (0 %) | -162.9 (0 %) | -167.9 (0 %) | -163.8 (0 %) | -168.8 (0 %) |
 | dac_int: units | -93.3 (0 %) | -115.9 (0 %) | -95.4 (0 %) | -117.5 (0 %) | -91.2 (0 %) | -114.5 (0 %) |
 | dac_int: bias and mirrors | -81.8 (1 %) | -105.4 (3 %) | -84.0 (1 %) | -107.2 (3 %) | -79.6 (1 %) | -103.9 (3 %) |
 | bias_gen: resistor bodies, 4kT/R by hand | -89.8 (0 %) | -110.4 (1 %) | -90.2 (0 %) | -111.0 (1 %) | -89.4 (0 %) | -109.8 (1 %) |
-| filter resistor bodies, 4kT/R by hand | -69.4 (19 %) | -109.4 (1 %) | -71.4 (22 %) | -111.4 (1 %) | -67.3 (17 %) | -107.3 (1 %) |
-| the whole DCO | -62.3 | -90.4 | -64.8 | -92.5 | -59.5 | -88.0 |
-| bias_gen with dac_int's bias inputs held (its path through dac_band) | -70.0 (17 %) | -98.3 (16 %) | -72.4 (17 %) | -99.8 (18 %) | -67.1 (18 %) | -96.1 (16 %) |
+| filter resistor bodies, 4kT/R by hand | -69.4 (19 %) | -109.4 (1 %) | -71.4 (21 %) | -111.4 (1 %) | -67.3 (17 %) | -107.3 (1 %) |
+| the whole DCO | -62.2 | -90.4 | -64.7 | -92.4 | -59.5 | -88.0 |
+| bias_gen with dac_int's bias inputs held (its path through dac_band) | -70.0 (17 %) | -98.3 (16 %) | -72.4 (17 %) | -99.8 (18 %) | -67.1 (17 %) | -96.1 (15 %) |
 
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | ring L(1 MHz), dBc/Hz (budget <= -103) | -105.0 | -104.3 | -103.9 |
-| ring 1/f^3 corner, kHz (<= 200) | 17.5 | 5.2 | 168.8 |
+| ring 1/f^3 corner, kHz (<= 200) | 276.2 | 295.2 | 457.0 |
 | feed white floor over the ring's, dB (<= 3) | 0.5 | -0.5 | -0.7 |
 | feed 1/f corner, kHz (<= 200) | 19896.7 | 11605.0 | 38361.3 |
 | the same without the xhigh_po bodies, dB | 0.7 | -0.2 | -0.4 |
@@ -593,13 +601,13 @@ Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at
 
 Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
 
-- tt_027C_1v80 (band 40, 64 units, 0.675 MHz/uA): xbias.xm6 49 / 49 %; xband.xgate_r body 19 / 1 %; xbias.xm7 18 / 17 %; xbias.xm3 2 / 8 %; xbias.xm5 1 / 6 %; xbias.xm9 4 / 4 %
-- ss_105C_1v71 (band 53, 64 units, 0.579 MHz/uA): xbias.xm6 46 / 44 %; xband.xgate_r body 22 / 1 %; xbias.xm7 16 / 14 %; xbias.xm3 2 / 10 %; xbias.xm5 2 / 7 %; xbias.xm9 4 / 4 %
-- ff_n40C_1v89 (band 31, 64 units, 0.760 MHz/uA): xbias.xm6 51 / 52 %; xbias.xm7 20 / 18 %; xband.xgate_r body 17 / 1 %; xbias.xm3 2 / 7 %; xbias.xm5 1 / 5 %; xbias.xm9 4 / 4 %
+- tt_027C_1v80 (band 40, 64 units, 0.675 MHz/uA): xbias.xm6 48 / 48 %; xband.xgate_r body 19 / 1 %; xbias.xm7 18 / 17 %; xbias.xm3 2 / 8 %; xbias.xm5 1 / 6 %; xbias.xm9 4 / 4 %
+- ss_105C_1v71 (band 53, 64 units, 0.579 MHz/uA): xbias.xm6 45 / 43 %; xband.xgate_r body 21 / 1 %; xbias.xm7 15 / 13 %; xbias.xm3 2 / 10 %; xbias.xm5 2 / 7 %; xbias.xm9 4 / 4 %
+- ff_n40C_1v89 (band 31, 64 units, 0.760 MHz/uA): xbias.xm6 50 / 52 %; xbias.xm7 19 / 18 %; xband.xgate_r body 17 / 1 %; xbias.xm3 2 / 7 %; xbias.xm5 1 / 5 %; xbias.xm9 4 / 4 %
 
-- bias_gen's nb diode (xm6) and pb sink (xm7) give 58 to 71 % of the DCO's noise at both offsets at every corner.
+- bias_gen's nb diode (xm6) and pb sink (xm7) give 56 to 70 % of the DCO's noise at both offsets at every corner.
   With dac_int's pb and pcas pins held on noiseless sources at their voltages, bias_gen's part falls by 6.1 to
-  7.6 dB, to 16 to 18 % of the whole: three quarters to four fifths of it reaches vring through dac_int's unfiltered
+  7.6 dB, to 15 to 18 % of the whole: three quarters to four fifths of it reaches vring through dac_int's unfiltered
   mirror from pb, as the review found by taking dac_int out. The band DAC's filter body comes next at 100 kHz; the band
   cells' own noise is about the ring's at 1 MHz (3 to 6 %), and dac_int's units are under 0.5 %.
 - `make noise-budget` runs model/noise_budget.py at each corner through signoff (80 to 104 s of CPU a corner) and
