@@ -1,5 +1,5 @@
 * dac_band
-.subckt dac_band b0 b1 b2 b3 b4 b5 pb pcas vring vdd vss
+.subckt dac_band b0 b1 b2 b3 b4 b5 cal pb pcas vring vdd vss
 
 * local gate for the cells: pb sits at gm/ID 7, too deep for the 0.4 V headroom,
 * so 30 uA from pb is mirrored down and back up into two cells at gm/ID 12
@@ -7,7 +7,7 @@ xfeed feed pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 8 at L 1, tables/gmid
 xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xfeed_diode
 xdiode diode_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ two cells, 1.5 uA/um, gm/ID 12 at L 0.5, tables/gmid
-xdiode_cascode gate pcas diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ low-voltage cascode: diode and cells at one vds
+xdiode_cascode gate pcas_f diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ low-voltage cascode: diode and cells at one vds
 
 * gate filter: the cells' gate (9 mS of gm at band 35) would carry the noise of the
 * whole chain from the reference at a gain of 26 to 78; behind 4 Mohm and 14 pF
@@ -17,28 +17,19 @@ xdiode_cascode gate pcas diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2
 xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=542 $ 4 Mohm; ngspice gives the kit's poly body no noise, and its 4kT/R is 9 pA at vring
 xgate_c1 gate_f vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3 $ 5.4 pF of MIM: a linear capacitor, which device bypass in transient leaves exact (a MOS capacitor let gate_f wander 0.8 mV)
 xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ 5.4 pF stacked over xgate_c1; 14.2 pF with the cells' 3.4 pF
-xgate_byp_p gate_f byp gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: gate falls from vdd to 0.68 V; 0.1 fC of injection is 10 uV on gate_f
-xgate_byp_n gate_f byp_n gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgate_byp_p
+xgate_byp_p gate_f cal_n gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: gate falls from vdd to 0.68 V; 0.1 fC of injection is 10 uV on gate_f
+xgate_byp_n gate_f cal gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgate_byp_p
 
 * cascode filter for the base cells; the bit cascodes swing to pcas and need it stiff
 xpcas_r pcas pcas_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ 2 Mohm; ngspice gives the kit's poly body no noise, 4kT/R is 0.1 pA at vring
 xpcas_c pcas_f vdd sky130_fd_pr__cap_mim_m3_2 w=25 l=20 m=10 mult=10 $ 10 pF of MIM (8 kHz) over the cells beside xgate_c2, linear for the same reason as xgate_c1: with 2 pF, pcas_f wandered 1.3 mV (about 1 MHz) in the settling run under device bypass, 0.2 mV with 10 pF (design notes)
-xpcas_byp_n pcas_f byp_n pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: pcas falls from vdd to 0.42 V
-xpcas_byp_p pcas_f byp pcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpcas_byp_n
+xpcas_byp_n pcas_f cal pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: pcas falls from vdd to 0.42 V
+xpcas_byp_p pcas_f cal_n pcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpcas_byp_n
 
-* start-up timer: alive is high while the feed carries no current, and clears hold;
-* once pb runs, a pb copy of about 0.3 uA lifts hold over its 2.5 pF in about 5 us,
-* long after the filtered nodes have followed through the bypass
-xalive_n alive feed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near vth, below feed's 0.83 V
-xalive_p alive vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA pull-up
-xhold_clear hold alive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xhold_charge hold pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/76 of the pb diode by W/L
-xhold_c vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3 $ 2.5 pF above vth
-xkeep hold byp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper: once tripped, hold is held at vdd by more than its 0.3 uA, which the .op needs; weaker than xhold_clear
-xbyp_n1 byp_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xbyp_n2 byp_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xbyp_p byp byp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n
-xbyp_q byp byp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+* cal at vdd shorts both filters (the band search counts on settled currents),
+* cal low lets them act
+xcal_p cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
+xcal_n cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 
 * base current, 17 cells: band 0 near 310 MHz at ff, band 63 near 955 MHz at ss
 xbase_mirror base_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17 mult=17 $ cell: 15 uA, 0.2 to 0.27 V vds
@@ -51,42 +42,42 @@ xb0_mirror b0_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=
 xb0_cascode vring b0_gate b0_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ 1 cell
 xb0_dump vss b0_dgate b0_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ as the cascode, so the drain sits at one voltage either way
 xb0_off b0_gate b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
-xb0_on b0_gate b0 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb0_on b0_gate b0 pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb0_doff b0_dgate b0_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xb0_don b0_dgate b0_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb0_don b0_dgate b0_gate pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb1_mirror b1_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ 2 cells
 xb1_cascode vring b1_gate b1_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ 2 cells
 xb1_dump vss b1_dgate b1_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ as the cascode, so the drain sits at one voltage either way
 xb1_off b1_gate b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
-xb1_on b1_gate b1 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb1_on b1_gate b1 pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb1_doff b1_dgate b1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xb1_don b1_dgate b1_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb1_don b1_dgate b1_gate pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb2_mirror b2_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ 4 cells
 xb2_cascode vring b2_gate b2_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ 4 cells
 xb2_dump vss b2_dgate b2_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ as the cascode, so the drain sits at one voltage either way
 xb2_off b2_gate b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
-xb2_on b2_gate b2 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb2_on b2_gate b2 pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb2_doff b2_dgate b2_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xb2_don b2_dgate b2_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb2_don b2_dgate b2_gate pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb3_mirror b3_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 cells
 xb3_cascode vring b3_gate b3_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 cells
 xb3_dump vss b3_dgate b3_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ as the cascode, so the drain sits at one voltage either way
 xb3_off b3_gate b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
-xb3_on b3_gate b3 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb3_on b3_gate b3 pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb3_doff b3_dgate b3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xb3_don b3_dgate b3_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb3_don b3_dgate b3_gate pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb4_mirror b4_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ 16 cells
 xb4_cascode vring b4_gate b4_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ 16 cells
 xb4_dump vss b4_dgate b4_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ as the cascode, so the drain sits at one voltage either way
 xb4_off b4_gate b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
-xb4_on b4_gate b4 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb4_on b4_gate b4 pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb4_doff b4_dgate b4_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xb4_don b4_dgate b4_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb4_don b4_dgate b4_gate pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb5_mirror b5_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32 mult=32 $ 32 cells
 xb5_cascode vring b5_gate b5_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32 mult=32 $ 32 cells
 xb5_dump vss b5_dgate b5_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32 mult=32 $ as the cascode, so the drain sits at one voltage either way
 xb5_off b5_gate b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, switches only in calibration
-xb5_on b5_gate b5 pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb5_on b5_gate b5 pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 xb5_doff b5_dgate b5_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
-xb5_don b5_dgate b5_gate pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
+xb5_don b5_dgate b5_gate pcas_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas_f
 .ends dac_band

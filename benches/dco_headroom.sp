@@ -6,7 +6,7 @@ xbias en pb pcas nb bias_ok vdd 0 bias_gen
 cbias_ok bias_ok 0 3f
 
 * band 63, every unit on, modulator unit on
-xband vdd vdd vdd vdd vdd vdd pb pcas vring vdd 0 dac_band
+xband vdd vdd vdd vdd vdd vdd 0 pb pcas vring vdd 0 dac_band
 * ngspice 45 replaces an instance node named like a .param past the 99th node,
 * so the int dac's supply and logic high come through their own 0 V sources
 vdd_int vdd vdd_int 0
@@ -20,7 +20,7 @@ xint t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on 
 + t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on
 + t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on
 + t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on sd
-+ pb pcas vring_int vdd_int 0 dac_int
++ 0 pb pcas vring_int vdd_int 0 dac_int
 * the int dac joins vring in the transient, and a forcing source for the dc part
 rjoin vring_int vring {join}
 rforce vring_int force {force}

@@ -46,10 +46,10 @@ def dac_body(vdd):
     body += "".join(f"vg{k} g{k} 0 0\n" for k in range(len(GROUPS)))
     body += "vsd sd 0 0\n"
     lines = [f"g{k}" for k, (start, stop) in enumerate(GROUPS) for _ in range(start, stop)]
-    body += "xband b0 b1 b2 b3 b4 b5 pb pcas vring vdd 0 dac_band\n"
+    body += "xband b0 b1 b2 b3 b4 b5 0 pb pcas vring vdd 0 dac_band\n"
     # a node named like a parameter is replaced on instance lines past about 98 nodes
     body += "vdd_int vdd vdd_int 0\n"
-    body += f"xint {' '.join(lines)} sd pb pcas vring vdd_int 0 dac_int\n"
+    body += f"xint {' '.join(lines)} sd 0 pb pcas vring vdd_int 0 dac_int\n"
     body += "vforce vring 0 0.9\n"
     control = ".control\nsave i(vforce)\n"
     on = set()
@@ -264,11 +264,11 @@ def spot_body(band, units, vring_guess, current, times, out):
     body += bench.release("dco_en", bench.T_RELEASE)
     body += "vhigh high 0 {vdd}\nvlow low 0 0\n"
     bits = " ".join("high" if band >> k & 1 else "low" for k in range(6))
-    body += f"xband {bits} pb pcas vring vdd 0 dac_band\n"
+    body += f"xband {bits} 0 pb pcas vring vdd 0 dac_band\n"
     lines = ["high" if k < min(units, UNITS) else "low" for k in range(UNITS)]
     lines.append("high" if units == FULL else "low")
     body += "vdd_int vdd vdd_int 0\n"
-    body += f"xint {' '.join(lines)} pb pcas vring vdd_int 0 dac_int\n"
+    body += f"xint {' '.join(lines)} 0 pb pcas vring vdd_int 0 dac_int\n"
     body += bench.ring("caps")
     body += f".ic v(vring)={vring_guess - bench.DIP_PER_AMP * current:.4f}\n"
     return body + ring_control(times, "v(ph_p) v(ph_n) v(vring)", out)

@@ -106,7 +106,7 @@ vbench vddb 0 {vdd}
 def top_line():
     return (f"xtop vdd 0 ref en rst_n n0 n1 n2 n3 n4 kp0 kp1 kp2 b0 b1 b2 b3 b4 b5\n"
             f"+ {bus('t', 127)}\n"
-            f"+ sd win gate_en dco_en clk_out gate_on bias_ok dec clk_div ck_sd fb up dn\n"
+            f"+ sd win cal gate_en dco_en clk_out gate_on bias_ok dec clk_div ck_sd fb up dn\n"
             f"+ {bus('cnt', 10)}\n"
             f"+ vring pundex_analog\n"
             f"cclk_out clk_out 0 {C_CLK_OUT:.3e}\n")
@@ -123,7 +123,7 @@ def static_controls(band, kp=KP, n_div=N_DIV, enabled=False):
         text += tie(f"kp{bit}", (kp >> bit) & 1)
     for bit in range(6):
         text += tie(f"b{bit}", (band >> bit) & 1)
-    text += tie("en", True) + tie("win", False) + tie("gate_en", True)
+    text += tie("en", True) + tie("win", False) + tie("cal", False) + tie("gate_en", True)
     text += tie("dco_en", True) if enabled else enable_lines()
     return text
 

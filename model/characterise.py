@@ -203,13 +203,13 @@ def dac_deck(vring, vdd):
 xbias en pb pcas nb bias_ok vdd 0 bias_gen
 cbias_ok bias_ok 0 2f
 vband band 0 0
-xband band band band band band band pb pcas vring vdd 0 dac_band
+xband band band band band band band 0 pb pcas vring vdd 0 dac_band
 vt t_all 0 0
 vsd sd 0 0
 * the integral dac's supply comes through its own net: ngspice replaces a node named
 * like a parameter on an instance line of about 98 nodes or more
 vdd_int vdd vdd_int 0
-xint {t_nodes} sd pb pcas vring vdd_int 0 dac_int
+xint {t_nodes} sd 0 pb pcas vring vdd_int 0 dac_int
 vring vring 0 {vring:.5f}
 .control
 op
@@ -729,10 +729,10 @@ ven en_src 0 pwl(0 0 0.2n 0 0.3n {{vdd}})
 xen en_src dco_en vdd 0 bench_buf
 xbias vdd pb pcas nb bias_ok vdd 0 bias_gen
 cbias_ok bias_ok 0 2f
-xband {bits} pb pcas vring vdd 0 dac_band
+xband {bits} lo pb pcas vring vdd 0 dac_band
 * the integral dac's supply comes through its own net (see the dac deck)
 vdd_int vdd vdd_int 0
-xint {" ".join(on)} lo pb pcas vring vdd_int 0 dac_int
+xint {" ".join(on)} lo lo pb pcas vring vdd_int 0 dac_int
 {core_lines("spot").replace("vring_spot", "vring")}.ic v(vring)={vring_guess:.4f}
 .control
 set wr_vecnames
@@ -763,9 +763,9 @@ vlo lo 0 0
 ven en 0 {vdd}
 xbias en pb pcas nb bias_ok vdd 0 bias_gen
 cbias_ok bias_ok 0 2f
-xband {bits} pb pcas vring vdd 0 dac_band
+xband {bits} lo pb pcas vring vdd 0 dac_band
 vdd_int vdd vdd_int 0
-xint {" ".join(on)} lo pb pcas vring vdd_int 0 dac_int
+xint {" ".join(on)} lo lo pb pcas vring vdd_int 0 dac_int
 * vring held through a noiseless 0.1 ohm, whose voltage is the feed's noise current
 vring vr_src 0 {vring:.5f}
 rhold vring vr_src 0.1 noisy=0
