@@ -4,8 +4,8 @@
 * local gate for the cells: pb sits at gm/ID 7, too deep for the 0.4 V headroom,
 * so 30 uA from pb is mirrored down and back up into two cells at gm/ID 12
 xfeed feed pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 $ 3 pb copies, 30 uA
-xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 8 at L 1, tables/gmid
-xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xfeed_diode
+xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4: 7.5 uA a square, gm/ID about 8 (tables/gmid); 64 um2, since .noise put its flicker on top below the filter's corner
+xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xfeed_diode
 xdiode diode_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ two cells, 1.5 uA/um, gm/ID 12 at L 0.5, tables/gmid
 xdiode_cascode gate pcas_f diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ low-voltage cascode: diode and cells at one vds
 

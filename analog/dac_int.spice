@@ -5,9 +5,9 @@
 * shared with another unit, so the units' own noise and the filter's are all that
 * reach the ring.
 .subckt dac_int_unit t gate_f vring vdd vss
-xsource s gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ SRC
-xswitch vring t_b s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ SW
-xdump vss t s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ DUMP
+xsource s gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1.25 uA at 1.5 uA a square, gm/ID about 9 (tables/gmid): vdsat near 0.2 V, saturated with vring 0.4 V under vdd; 7.5 um2 of gate for its flicker
+xswitch vring t_b s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, gate at 0 when on: a few mV at 1.25 uA, and off at vdd whatever vring is
+xdump vss t s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, gate on t: on at 0, where the drain rests one vsg up (0.89 V at tt), near vring, so a step moves little charge
 xinv_p t_b t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 xinv_n t_b t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 .ends dac_int_unit
@@ -156,7 +156,7 @@ xunit126 t126 gate_f vring vdd vss dac_int_unit
 * costs no charge from vring; its drivers sit on the unfiltered pcas, which their
 * 200 MHz edges would drag on a filtered line
 xsd_source sd_s gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as a unit's source
-xsd_cascode vring sd_on sd_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ SDCAS
+xsd_cascode vring sd_on sd_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ a band cascode's W/L over 12: sd_s sits at 1.51 V at tt, 1.40 V at ss (op), the source saturated
 xsd_dump vss sd_off sd_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xsd_cascode, so the drain sits at one voltage either way
 xsd_on_p sd_on sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: a 2 fF load
 xsd_on_n sd_on sd pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, source at pcas
@@ -166,17 +166,17 @@ xsd_off_n sd_off sd_on pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 * local feed: 10 uA from pb, mirrored down and back up into a diode of eight unit
 * sources, so a unit is 10 / 8 uA against a band cell's 30 / 2 uA (a twelfth)
 xfeed feed pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one pb copy, as one of dac_band's three
-xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as dac_band's xfeed_diode
-xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xfeed_diode
+xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as dac_band's xfeed_diode
+xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xfeed_diode
 xdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=8 mult=8 $ eight unit sources
 
 * gate filter: cal at vdd shorts it through a transmission gate (the band search
 * counts on settled currents), cal low lets it act; no code step reaches gate_f
 xcal_p cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 xcal_n cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
-xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=542 $ GATER
-xgate_c1 gate_f vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3 $ GATEC1
-xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ GATEC2
+xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=542 $ 4 Mohm; ngspice gives the kit's poly body no noise: its 4kT/R reaches vring as about 0.4 pA/rtHz at 1 MHz
+xgate_c1 gate_f vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3 $ 5.4 pF of MIM: a linear capacitor, which device bypass in transient leaves exact
+xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ 5.4 pF stacked over xgate_c1; about 16 pF with the sources' 5.7 pF, 2.4 kHz behind xgate_r
 xgate_byp_p gate_f cal_n gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
 xgate_byp_n gate_f cal gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgate_byp_p
 .ends dac_int

@@ -12,9 +12,9 @@ vt_rest t_rest 0 0
 * t_mid: two units, stepped up at 5 ns in the transient (the dc value rules the sweeps)
 vt_mid t_mid 0 dc 0 pulse(0 {vdd} 5n 80p 80p 1 2)
 vt_high t_high 0 0
-* sd, from 230 ns: 20 cycles of a 100 MHz square, then the modulator's 17 of 25 at 200 MHz
-vsd_square sd_square 0 dc 0 pulse(0 {vdd} 232n 100p 100p 4.9n 10n 20)
-vsd_pattern sd_src sd_square dc 0 pwl(0 0 100p {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 75n 0 75.1n {vdd} 85n {vdd} 85.1n 0 90n 0 90.1n {vdd} 100n {vdd} 100.1n 0 105n 0 105.1n {vdd} 120n {vdd} 120.1n 0 125n 0) r=0 td=440n
+* sd, from 232 ns: 8 cycles of a 100 MHz square, then the modulator's 17 of 25 at 200 MHz
+vsd_square sd_square 0 dc 0 pulse(0 {vdd} 232n 100p 100p 4.9n 10n 8)
+vsd_pattern sd_src sd_square dc 0 pwl(0 0 100p {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 75n 0 75.1n {vdd} 85n {vdd} 85.1n 0 90n 0 90.1n {vdd} 100n {vdd} 100.1n 0 105n 0 105.1n {vdd} 120n {vdd} 120.1n 0 125n 0) r=0 td=320n
 xsd1 sd_src 0 0 vdd vdd sd_b sky130_fd_sc_hd__inv_1
 xsd2 sd_b 0 0 vdd vdd sd sky130_fd_sc_hd__inv_2
 * ngspice 45 replaces an instance node named like a .param past the 99th node,
@@ -101,17 +101,18 @@ let i_sd = i(vring)
 set sd_plot = $curplot
 alter vsd_square dc = 0
 alter vt_mid dc = 0
-* the transient: t_mid steps two units up at 5 ns, with sd low; then sd from 232 ns.
+* the transient: t_mid steps two units up at 5 ns, with sd low; then sd from 232 ns,
+* each sd window 20 ns after its pattern starts and a whole number of its periods.
 * A 250 ps step cap reads the sd offsets within 0.003 units of a 20 ps cap at tt,
 * for a sixth of the CPU
-tran 10p 615n 0 250p
+tran 10p 465n 0 250p
 meas tran i_before avg i(vring) from=1n to=5n
 meas tran i_20 avg i(vring) from=24n to=26n
 meas tran i_220 avg i(vring) from=224n to=226n
-meas tran i_square avg i(vring) from=292n to=432n
-meas tran v_square avg v(sd) from=292n to=432n
-meas tran i_pattern avg i(vring) from=490n to=615n
-meas tran v_pattern avg v(sd) from=490n to=615n
+meas tran i_square avg i(vring) from=252n to=312n
+meas tran v_square avg v(sd) from=252n to=312n
+meas tran i_pattern avg i(vring) from=340n to=465n
+meas tran v_pattern avg v(sd) from=340n to=465n
 let step_settle_20ns_pct = 100 * (i_20 - i_before) / (i_220 - i_before)
 let step_creep_200ns_pct = 100 * (i_220 - i_20) / (i_220 - i_before)
 let step_units = 1e6 * (i_220 - i_before) / $unit_ua_v

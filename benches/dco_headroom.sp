@@ -26,19 +26,28 @@ rjoin vring_int vring {join}
 rforce vring_int force {force}
 vforce force 0 0.9
 
-xdco vring en 0 0 0 0 0 pb nb ph_p ph_n vdd 0 dco_core
+* the ring is held until 10 ns, once the top code has lifted vring near its value
+* (a ring enabled from t = 0 at ss 105 C with low passives sat still at 1.07 V);
+* vring settles within a few ns of the start (about 260 ohm of ring into its decap)
+ven_ring en_ring_src 0 pwl(0 0 10n 0 10.1n {vdd})
+xenr1 en_ring_src 0 0 vdd vdd en_ring_b sky130_fd_sc_hd__inv_1
+xenr2 en_ring_b 0 0 vdd vdd en_ring sky130_fd_sc_hd__inv_2
+xdco vring en_ring 0 0 0 0 0 pb nb ph_p ph_n vdd 0 dco_core
 xrestore ph_p ph_n ck ckb vdd 0 level_restore
 cck ck 0 5f
 cckb ckb 0 5f
 
+* the DAC units stand still in the transient: device bypass skips them (vring and the
+* top frequency within 0.03 % of a run without it at tt, for two thirds of the CPU)
+.options bypass=1
 .control
 set num_threads=1
-tran 20p 160n 0 20p
-meas tran vring_a avg v(vring) from=110n to=160n
-meas tran t1 when v(ph_p)=0.5 rise=10 td=110n
-meas tran t2 when v(ph_p)=0.5 rise=30 td=110n
+tran 20p 60n 0 20p
+meas tran vring_a avg v(vring) from=35n to=60n
+meas tran t1 when v(ph_p)=0.5 rise=2 td=35n
+meas tran t2 when v(ph_p)=0.5 rise=18 td=35n
 let vring_top_v = vring_a
-let f_top_mhz = 20 / (t2 - t1) / 1e6
+let f_top_mhz = 16 / (t2 - t1) / 1e6
 set vtop = "$&vring_a"
 alterparam join=1T
 alterparam force=1m
