@@ -7,20 +7,21 @@ xfeed feed pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4: 7.5 uA a square, gm/ID about 8 (tables/gmid); 64 um2, since .noise put its flicker on top below the filter's corner
 xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xfeed_diode
 xdiode diode_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ two cells, 1.5 uA/um, gm/ID 12 at L 0.5, tables/gmid
-xdiode_cascode gate pcas_f diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ low-voltage cascode: diode and cells at one vds
+xdiode_cascode gate pcas_f diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ low-voltage cascode on the filtered line as the cells': diode and cells at one vds
 
 * gate filter: the cells' gate (9 mS of gm at band 35) would carry the noise of the
 * whole chain from the reference at a gain of 26 to 78; behind 4 Mohm and 14 pF
 * (2.8 kHz) only the cells' own noise and the filter's reach vring.  The bypass
-* holds the filter shorted until the start-up timer below has run, and the bits
-* steer rather than switch, so nothing kicks gate_f once the bypass is open
+* holds the filter shorted while cal is high, through the band search, and the
+* bits steer rather than switch, so nothing kicks gate_f once the bypass is open
 xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=542 $ 4 Mohm; ngspice gives the kit's poly body no noise, and its 4kT/R is 9 pA at vring
 xgate_c1 gate_f vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3 $ 5.4 pF of MIM: a linear capacitor, which device bypass in transient leaves exact (a MOS capacitor let gate_f wander 0.8 mV)
 xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ 5.4 pF stacked over xgate_c1; 14.2 pF with the cells' 3.4 pF
 xgate_byp_p gate_f cal_n gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: gate falls from vdd to 0.68 V; 0.1 fC of injection is 10 uV on gate_f
 xgate_byp_n gate_f cal gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgate_byp_p
 
-* cascode filter for the base cells; the bit cascodes swing to pcas and need it stiff
+* cascode filter: every cascode sits on pcas_f, the bits' through their inverters,
+* which switch only while cal holds the bypass on
 xpcas_r pcas pcas_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ 2 Mohm; ngspice gives the kit's poly body no noise, 4kT/R is 0.1 pA at vring
 xpcas_c pcas_f vdd sky130_fd_pr__cap_mim_m3_2 w=25 l=20 m=10 mult=10 $ 10 pF of MIM (8 kHz) over the cells beside xgate_c2, linear for the same reason as xgate_c1: with 2 pF, pcas_f wandered 1.3 mV (about 1 MHz) in the settling run under device bypass, 0.2 mV with 10 pF (design notes)
 xpcas_byp_n pcas_f cal pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: pcas falls from vdd to 0.42 V
@@ -36,8 +37,8 @@ xbase_mirror base_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9
 xbase_cascode vring pcas_f base_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17 mult=17 $ cell cascode: saturated to vdd - 0.35 V
 
 * bits: each cell steers between vring and a dump to vss, so its mirror stays on and
-* its drain stays put; each cascode gate swings between pcas (on) and vdd (off),
-* driven by an inverter on the pcas rail, the dump's from the vring cascode's
+* its drain stays put; each cascode gate swings between pcas_f (on) and vdd (off),
+* driven by an inverter on the pcas_f rail, the dump's from the vring cascode's
 xb0_mirror b0_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ 1 cell
 xb0_cascode vring b0_gate b0_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ 1 cell
 xb0_dump vss b0_dgate b0_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 mult=1 $ as the cascode, so the drain sits at one voltage either way
