@@ -41,15 +41,16 @@ GROUPS = (
     ("ring (dco_core's own)", None),
     ("bias_gen", r"^xbias\."),
     ("dac_band: local feed", r"^xband\.x(feed|feed_diode|feed_sink|diode|diode_cascode)$"),
-    ("dac_band: filters (switches, resistor heads)", r"^xband\.x(gate|pcas)_"),
+    ("dac_band: filters (switches, resistor heads)", r"^xband\.x(gate|pcas|cal)_"),
     ("dac_band: cells", r"^xband\.x(base|b\d)_"),
     ("dac_band: start-up timer", r"^xband\.x(alive|hold|keep|byp)"),
     ("dac_band: other", r"^xband\."),
-    ("dac_int: units", r"^xint\.xunit\d+\."),
-    ("dac_int: filters (switches, resistor heads)", r"^xint\.x[^.]*(filt|_r\d*$|gate_|byp)"),
-    ("dac_int: bias and mirrors", r"^xint\."),
+    ("dac_int: units and the modulator unit", r"^xint\.(xunit\d+\.|xsd_)"),
+    ("dac_int: filter (switches, resistor heads)", r"^xint\.x(gate|cal)_"),
+    ("dac_int: local feed and bias", r"^xint\."),
     ("bias_gen: resistor bodies, 4kT/R by hand", r"^body:xbias\."),
-    ("filter resistor bodies, 4kT/R by hand", r"^body:"),
+    ("dac_band: filter resistor bodies, 4kT/R by hand", r"^body:xband\."),
+    ("dac_int: filter resistor bodies, 4kT/R by hand", r"^body:xint\."),
 )
 
 class BudgetError(RuntimeError):

@@ -193,12 +193,12 @@ xplain mid vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 .subckt bias_gen en pb pcas nb bias_ok vdd vss
 xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.5
 .ends bias_gen
-.subckt dac_band b0 b1 b2 b3 b4 b5 pb pcas vring vdd vss
+.subckt dac_band b0 b1 b2 b3 b4 b5 cal pb pcas vring vdd vss
 xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35
 + l=542
 xsub pb gate vss inner
 .ends dac_band
-.subckt dac_int t0 sd pb pcas vring vdd vss
+.subckt dac_int t0 sd cal pb pcas vring vdd vss
 xm vring pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 .ends dac_int
 """
@@ -206,8 +206,8 @@ xm vring pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 
 def test_poly_resistors_by_path_with_ports_mapped():
     nets = {"xbias": ["en", "pb", "pcas", "nb", "bias_ok", "vdd", "0"],
-            "xband": ["hi", "lo", "lo", "hi", "lo", "hi", "pb", "pcas", "vring", "vdd", "0"],
-            "xint": ["hi", "lo", "pb", "pcas", "vring", "vdd_int", "0"]}
+            "xband": ["hi", "lo", "lo", "hi", "lo", "hi", "lo", "pb", "pcas", "vring", "vdd", "0"],
+            "xint": ["hi", "lo", "lo", "pb", "pcas", "vring", "vdd_int", "0"]}
     found = characterise.poly_resistors(NETLIST, nets)
     assert [(p, a, b) for p, a, b, *_ in found] == [
         ("xbias.xr1", "xbias.core", "0"), ("xband.xgate_r", "xband.gate", "xband.gate_f"),
@@ -223,7 +223,7 @@ def test_feed_deck_gives_each_poly_body_its_noise(tmp_path):
                                        + " sd"))
     deck = characterise.feed_noise_deck(40, 64, 1.09, 1.8, str(netlist))
     nets = characterise.feed_nets(deck)
-    assert nets["xband"][6:] == ["pb", "pcas", "vring", "vdd", "0"]
+    assert nets["xband"][6:] == ["lo", "pb", "pcas", "vring", "vdd", "0"]
     # three resistors: each a noisy plain one and its noiseless negative, set from a copy's .op reading
     for k, (a, b) in enumerate([("xbias.core", "0"), ("xband.gate", "xband.gate_f"), ("pb", "xband.xsub.mid")]):
         assert f"rbody{k} {a} {b} 1e6\n" in deck
@@ -263,9 +263,12 @@ def test_groups_of_devices():
     assert noise_budget.group_of("xband.xfeed_sink") == "dac_band: local feed"
     assert noise_budget.group_of("xband.xgate_byp_p") == "dac_band: filters (switches, resistor heads)"
     assert noise_budget.group_of("xband.xb5_mirror") == "dac_band: cells"
-    assert noise_budget.group_of("xint.xunit17.xsource") == "dac_int: units"
-    assert noise_budget.group_of("xint.xsum_mirror") == "dac_int: bias and mirrors"
-    assert noise_budget.group_of("body:xband.xgate_r") == "filter resistor bodies, 4kT/R by hand"
+    assert noise_budget.group_of("xint.xunit17.xsource") == "dac_int: units and the modulator unit"
+    assert noise_budget.group_of("xint.xsd_source") == "dac_int: units and the modulator unit"
+    assert noise_budget.group_of("xint.xgate_byp_n") == "dac_int: filter (switches, resistor heads)"
+    assert noise_budget.group_of("xint.xfeed_diode") == "dac_int: local feed and bias"
+    assert noise_budget.group_of("body:xband.xgate_r") == "dac_band: filter resistor bodies, 4kT/R by hand"
+    assert noise_budget.group_of("body:xint.xgate_r") == "dac_int: filter resistor bodies, 4kT/R by hand"
     assert noise_budget.group_of("body:xbias.xr1") == "bias_gen: resistor bodies, 4kT/R by hand"
     assert noise_budget.group_of("rdummy") == "outside the feed"
 
