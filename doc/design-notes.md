@@ -541,7 +541,8 @@ phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz
   spectrum lay up to 15 dB from the fit. The fit now reads 100 kHz to 100 MHz at five points a decade, from a decade
   under the loop's bandwidth to the model's Nyquist at ck_sd: 12.81 pA/rtHz and 16.8 MHz at tt, the spectrum within
   1.8 dB of the fit. With that reading the model's jitter is 79.1 / 22.8 / 290.0 ps (tt / ss / ff) against 73.6 /
-  22.9 / 370.1 ps before (`signoff sim` model at each corner; schematic feed, extracted dco_core). The fit now fails
+  22.9 / 370.1 ps before (`signoff sim` model at each corner on the feed before its rebuild; schematic feed,
+  extracted dco_core). The fit now fails
   on a spectrum that rises with frequency, too few points or a bad value, where it set a negative flicker to zero; a
   ring bias point whose noise falls towards low frequencies fails too (tests/test_noise_budget.py).
 - The kit's xhigh_po resistor body, whose value depends on its voltage, is noiseless in ngspice, so the feed's .noise
@@ -555,7 +556,8 @@ phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz
   1.0 MHz corner over the 12.4 pA/rtHz floor: the budget's 200 kHz needs it under 2.2 pA/rtHz, about three times the
   capacitance. With the bodies the feed's corner reads 19.9 / 11.6 / 38.4 MHz (tt / ss / ff) against 16.8 / 9.6 /
   32.6 MHz without, and the model's jitter is 83.7 / 32.3 / 709.8 ps; at ff the model no longer holds lock
-  (model_lock_held 0) and its cold lock takes 34.9 us against 25 (`signoff sim` model at each corner, this feed).
+  (model_lock_held 0) and its cold lock takes 34.9 us against 25 (`signoff sim` model at each corner, on the feed
+  before its rebuild).
 - The ring's 1/f^3 corner took the flicker of the whole current into p1 as one source modulated over the cycle.
   The devices' flickers are independent, and the chain's NMOS and PMOS and the latch devices are noisy in different
   parts of the cycle, where the ISF has opposite signs, so as one source they cancelled. The ring noise deck now
@@ -565,53 +567,70 @@ phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz
   xln1 (161 kHz) and the chain's xn1 (98 kHz). The old sum was a small difference of large terms: two runs of it at
   tt gave 26.9 and 17.5 kHz (model bench; budget script, whose kicks are spaced from an unpulsed core alone), where
   the new one gives 270.7 and 276.2 kHz. With both readings mended the model's jitter is 86.0 / 32.2 / 543.0 ps, and
-  at ff it still loses lock, with a cold lock of 34.9 us (`signoff sim` model at each corner, this feed). Not mended
-  here: the ring's devices are dco_core's.
+  at ff it still loses lock, with a cold lock of 34.9 us (`signoff sim` model at each corner, on the feed before its
+  rebuild). Not mended here: the ring's devices are dco_core's.
+
+On the rebuilt feed (dac_int's PMOS units on a filtered gate, every DAC filter bypassed only while cal is high) the
+model bench gives the ring's L(1 MHz) as -104.9 / -103.9 / -104.0 dBc/Hz with a 1/f^3 corner of 269.9 / 307.4 /
+451.1 kHz, the feed's white floor -0.4 / -1.9 / -1.3 dB from the ring's with a 1/f corner of 1243.5 / 972.2 /
+1630.6 kHz (the spectrum within 5.1 / 4.5 / 5.8 dB of the fit), and the model's jitter 4.5 / 3.5 / 7.2 ps (tt / ss /
+ff; `signoff sim` model at each corner). Both corners miss the budget's 200 kHz at every corner.
 
 Each source's share of the DCO's noise at 100 kHz and 1 MHz, by device from one .noise of bias_gen, dac_band and
 dac_int at the lock codes (band nearest 800 MHz at 64 units), with the xhigh_po bodies counted by hand; the ring's own
 noise is the same script's kick and .noise run.
 
-Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; bias_gen, dac_band and dac_int as schematics, dco_core extracted), on the feed before its rebuild. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
+Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; bias_gen, dac_band and dac_int as schematics, dco_core extracted), on the rebuilt feed. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
 
 | source | tt_027C_1v80 100 kHz | tt_027C_1v80 1 MHz | ss_105C_1v71 100 kHz | ss_105C_1v71 1 MHz | ff_n40C_1v89 100 kHz | ff_n40C_1v89 1 MHz |
 |---|---|---|---|---|---|---|
-| ring (dco_core's own) | -79.2 (2 %) | -103.9 (4 %) | -78.3 (4 %) | -103.1 (8 %) | -76.5 (2 %) | -102.3 (4 %) |
-| bias_gen | -63.5 (74 %) | -91.0 (86 %) | -66.3 (69 %) | -93.4 (80 %) | -60.6 (77 %) | -88.5 (89 %) |
-| dac_band: local feed | -80.1 (2 %) | -127.4 (0 %) | -83.2 (1 %) | -130.1 (0 %) | -76.7 (2 %) | -124.4 (0 %) |
-| dac_band: filters (switches, resistor heads) | -111.9 (0 %) | -151.9 (0 %) | -114.5 (0 %) | -154.5 (0 %) | -109.8 (0 %) | -149.8 (0 %) |
-| dac_band: cells | -80.5 (1 %) | -104.3 (4 %) | -81.6 (2 %) | -104.9 (6 %) | -79.5 (1 %) | -103.8 (3 %) |
-| dac_band: start-up timer | -163.3 (0 %) | -168.0 (0 %) | -162.9 (0 %) | -167.9 (0 %) | -163.8 (0 %) | -168.8 (0 %) |
-| dac_int: units | -93.3 (0 %) | -115.9 (0 %) | -95.4 (0 %) | -117.5 (0 %) | -91.2 (0 %) | -114.5 (0 %) |
-| dac_int: bias and mirrors | -81.8 (1 %) | -105.4 (3 %) | -84.0 (1 %) | -107.2 (3 %) | -79.6 (1 %) | -103.9 (3 %) |
-| bias_gen: resistor bodies, 4kT/R by hand | -89.8 (0 %) | -110.4 (1 %) | -90.2 (0 %) | -111.0 (1 %) | -89.4 (0 %) | -109.8 (1 %) |
-| filter resistor bodies, 4kT/R by hand | -69.4 (19 %) | -109.4 (1 %) | -71.4 (21 %) | -111.4 (1 %) | -67.3 (17 %) | -107.3 (1 %) |
-| the whole DCO | -62.2 | -90.4 | -64.7 | -92.4 | -59.5 | -88.0 |
-| bias_gen with dac_int's bias inputs held (its path through dac_band) | -70.0 (17 %) | -98.3 (16 %) | -72.4 (17 %) | -99.8 (18 %) | -67.1 (17 %) | -96.1 (15 %) |
+| ring (dco_core's own) | -79.2 (9 %) | -103.9 (44 %) | -78.3 (16 %) | -103.1 (55 %) | -76.5 (10 %) | -102.3 (49 %) |
+| bias_gen | -82.3 (4 %) | -125.1 (0 %) | -85.0 (3 %) | -127.1 (0 %) | -79.3 (5 %) | -122.9 (0 %) |
+| dac_band: local feed | -88.8 (1 %) | -132.8 (0 %) | -91.4 (1 %) | -134.5 (0 %) | -85.9 (1 %) | -130.9 (0 %) |
+| dac_band: filters (switches, resistor heads) | -112.1 (0 %) | -152.1 (0 %) | -114.8 (0 %) | -154.8 (0 %) | -110.2 (0 %) | -150.2 (0 %) |
+| dac_band: cells | -80.6 (6 %) | -104.4 (40 %) | -81.7 (7 %) | -105.0 (35 %) | -79.7 (5 %) | -104.0 (33 %) |
+| dac_int: units and the modulator unit | -95.0 (0 %) | -115.7 (3 %) | -96.5 (0 %) | -117.1 (2 %) | -93.7 (0 %) | -114.7 (3 %) |
+| dac_int: filter (switches, resistor heads) | -135.7 (0 %) | -175.7 (0 %) | -139.9 (0 %) | -179.9 (0 %) | -132.3 (0 %) | -172.3 (0 %) |
+| dac_int: local feed and bias | -106.4 (0 %) | -148.9 (0 %) | -110.3 (0 %) | -152.1 (0 %) | -102.3 (0 %) | -145.7 (0 %) |
+| bias_gen: resistor bodies, 4kT/R by hand | -101.2 (0 %) | -141.2 (0 %) | -102.5 (0 %) | -142.5 (0 %) | -100.0 (0 %) | -139.9 (0 %) |
+| dac_band: filter resistor bodies, 4kT/R by hand | -69.6 (79 %) | -109.6 (12 %) | -71.7 (72 %) | -111.7 (8 %) | -67.7 (77 %) | -107.7 (14 %) |
+| dac_int: filter resistor bodies, 4kT/R by hand | -93.2 (0 %) | -133.2 (0 %) | -96.8 (0 %) | -136.8 (0 %) | -89.8 (0 %) | -129.8 (0 %) |
+| the whole DCO | -68.6 | -100.4 | -70.3 | -100.5 | -66.6 | -99.2 |
+| bias_gen with dac_int's bias inputs held (its path through dac_band) | -82.9 (4 %) | -125.7 (0 %) | -85.5 (3 %) | -127.6 (0 %) | -80.0 (5 %) | -123.6 (0 %) |
 
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | ring L(1 MHz), dBc/Hz (budget <= -103) | -105.0 | -104.3 | -103.9 |
-| ring 1/f^3 corner, kHz (<= 200) | 276.2 | 295.2 | 457.0 |
-| feed white floor over the ring's, dB (<= 3) | 0.5 | -0.5 | -0.7 |
-| feed 1/f corner, kHz (<= 200) | 19896.7 | 11605.0 | 38361.3 |
-| the same without the xhigh_po bodies, dB | 0.7 | -0.2 | -0.4 |
-| the same without the xhigh_po bodies, kHz | 16781.5 | 9575.6 | 32621.0 |
-| feed spectrum's worst distance from its fit, dB | 1.5 | 1.4 | 1.7 |
+| ring 1/f^3 corner, kHz (<= 200) | 276.2 | 295.2 | 457.2 |
+| feed white floor over the ring's, dB (<= 3) | -0.4 | -1.6 | -1.3 |
+| feed 1/f corner, kHz (<= 200) | 1243.5 | 972.2 | 1630.6 |
+| the same without the xhigh_po bodies, dB | 0.1 | -1.1 | -0.8 |
+| the same without the xhigh_po bodies, kHz | 281.2 | 209.6 | 402.5 |
+| feed spectrum's worst distance from its fit, dB | 5.1 | 4.5 | 5.8 |
 
 Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
 
-- tt_027C_1v80 (band 40, 64 units, 0.675 MHz/uA): xbias.xm6 48 / 48 %; xband.xgate_r body 19 / 1 %; xbias.xm7 18 / 17 %; xbias.xm3 2 / 8 %; xbias.xm5 1 / 6 %; xbias.xm9 4 / 4 %
-- ss_105C_1v71 (band 53, 64 units, 0.579 MHz/uA): xbias.xm6 45 / 43 %; xband.xgate_r body 21 / 1 %; xbias.xm7 15 / 13 %; xbias.xm3 2 / 10 %; xbias.xm5 2 / 7 %; xbias.xm9 4 / 4 %
-- ff_n40C_1v89 (band 31, 64 units, 0.760 MHz/uA): xbias.xm6 50 / 52 %; xbias.xm7 19 / 18 %; xband.xgate_r body 17 / 1 %; xbias.xm3 2 / 7 %; xbias.xm5 1 / 5 %; xbias.xm9 4 / 4 %
+- tt_027C_1v80 (band 38, 64 units, 0.675 MHz/uA): xband.xgate_r body 79 / 12 %; xband.xb5_mirror 4 / 23 %; xband.xbase_mirror 2 / 12 %; xband.xb2_mirror 0 / 3 %; xbias.xm6 2 / 0 %; xband.xb1_mirror 0 / 1 %
+- ss_105C_1v71 (band 50, 64 units, 0.579 MHz/uA): xband.xgate_r body 72 / 8 %; xband.xb5_mirror 3 / 17 %; xband.xbase_mirror 2 / 9 %; xband.xb4_mirror 2 / 8 %; xbias.xm6 1 / 0 %; xband.xb1_mirror 0 / 1 %
+- ff_n40C_1v89 (band 28, 64 units, 0.760 MHz/uA): xband.xgate_r body 77 / 14 %; xband.xbase_mirror 2 / 12 %; xband.xb4_mirror 2 / 12 %; xband.xb3_mirror 1 / 6 %; xband.xb2_mirror 0 / 3 %; xbias.xm6 2 / 0 %
 
-- bias_gen's nb diode (xm6) and pb sink (xm7) give 56 to 70 % of the DCO's noise at both offsets at every corner.
-  With dac_int's pb and pcas pins held on noiseless sources at their voltages, bias_gen's part falls by 6.1 to
-  7.6 dB, to 15 to 18 % of the whole: three quarters to four fifths of it reaches vring through dac_int's unfiltered
-  mirror from pb, as the review found by taking dac_int out. The band DAC's filter body comes next at 100 kHz; the band
-  cells' own noise is about the ring's at 1 MHz (3 to 6 %), and dac_int's units are under 0.5 %.
-- `make noise-budget` runs model/noise_budget.py at each corner through signoff (80 to 104 s of CPU a corner) and
-  writes the table to build/noise_budget/table.md; it is not part of CI.
+- The band DAC's 4 Mohm gate filter sets the feed's corner with its own 4kT/R: its body is 72 to 79 % of the DCO's
+  noise at 100 kHz and 8 to 14 % at 1 MHz, about 7 pA/rtHz at vring at 1 MHz at tt, falling as 1/f above the
+  filter's pole. Without the bodies the feed's corner would read 281 / 210 / 403 kHz. The budget needs that tail
+  more than three times smaller in amplitude (about three times the capacitance, or ten times the resistance), and
+  the band cells' own flicker (the b5, b4 and base mirrors; 33 to 40 % at 1 MHz) then still leaves a corner of 210 to
+  403 kHz. dac_int's units and modulator unit are 2 to 3 % at 1 MHz, its own filter's body under 0.1 %, and bias_gen 5 %
+  or less at 100 kHz and nothing at 1 MHz: with dac_int's units on a filtered gate, bias_gen's noise no longer
+  reaches vring through dac_int.
+- The ring's own noise is 44 to 55 % of the whole at 1 MHz, and its corner misses at every corner.
+- The whole DCO is -100.4 / -100.5 / -99.2 dBc/Hz at 1 MHz with both corners, against the plan's -100 for ring and
+  feed together; the model bench's dco_noise row reads the white parts alone (-102.1 / -101.8 / -101.6 dBc/Hz).
+- `make noise-budget` runs model/noise_budget.py at each corner through signoff (80 to 119 s of CPU a corner) and
+  writes the table to build/noise_budget/table.md; it is not part of CI. On the feed before its rebuild it gave
+  the nb diode (xm6) and pb sink (xm7) of bias_gen 56 to 70 % of the DCO's noise at both offsets, three quarters or
+  more of bias_gen's part reaching vring through dac_int's unfiltered mirror from pb (held off dac_int, bias_gen's
+  part fell by 6.1 to 7.6 dB), and the band filter's body 17 to 21 % at 100 kHz; the whole DCO was -62.2 / -64.7 /
+  -59.5 dBc/Hz at 100 kHz and -90.4 / -92.4 / -88.0 at 1 MHz.
 
 ## Crossing runs
 
