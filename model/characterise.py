@@ -868,7 +868,7 @@ rdummy din 0 1k
     if netlist is not None:
         with open(netlist) as handle:
             resistors = poly_resistors(handle.read(), feed_nets(circuit))
-        circuit += "* each poly resistor's 4kT/R, and a copy of it that reads its value\nvbody_probe body_probe 0 0.01\n"
+        circuit += "* each xhigh_po resistor's 4kT/R, and a copy of it that reads its value\nvbody_probe body_probe 0 0.01\n"
         steps.append("op")
         for k, (path, a, b, model, params) in enumerate(resistors):
             circuit += (f"rbody{k} {a} {b} 1e6\nrbody{k}_neg {a} {b} -1e6 noisy=0\n"
@@ -883,7 +883,7 @@ rdummy din 0 1k
     return circuit + ".control\n" + "\n".join(steps) + "\n.endc\n"
 
 
-# the feed's poly resistors, found by walking the corner's netlist from the deck's instances
+# the feed's xhigh_po resistors, found by walking the corner's netlist from the deck's instances
 
 FEED_BLOCKS = {"xbias": "bias_gen", "xband": "dac_band", "xint": "dac_int"}
 
