@@ -8,6 +8,7 @@ stand-in value.
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -634,14 +635,15 @@ def noise_deck(points, vdd, flat=False):
     lines = [f"venable en 0 {vdd}", "vsupply vr 0 1.0", held.rstrip(),
              "xr vr en ph_p ph_n p0 p1 p2 p3 n0 n1 n2 n3 0 dco_ring",
              "* the ring's stage-0 series nodes are reached by name to hold them too",
-             "vdummy din 0 0 ac 1", "rdummy din 0 1k", ".control"]
+             "vdummy din 0 0 ac 1", "rdummy din 0 1k", ".control", "set wr_vecnames", "set wr_singlescale"]
     for k, point in enumerate(points):
         lines.append(f"alter vsupply dc = {point['vring_isf']:.5f}")
         for n in RING_NODES:
             lines.append(f"alter vs_{n} dc = {point[n]:.5f}")
-        lines.append(f"noise v(p1, s_p1) vdummy dec 1 {NOISE_FREQS[0]:.0e} {NOISE_FREQS[-1]:.0e}")
+        # every device's part too: the devices' flicker is independent, so it adds device by device
+        lines.append(f"noise v(p1, s_p1) vdummy dec 1 {NOISE_FREQS[0]:.0e} {NOISE_FREQS[-1]:.0e} 1")
         lines.append(f"setplot noise{2 * k + 1}")
-        lines.append(f"wrdata noise_{k}.dat onoise_spectrum")
+        lines.append(f"wrdata noise_{k}.dat all")
     lines += ["quit", ".endc"]
     body = "\n".join(lines) + "\n"
     # the stage-0 series nodes are inside dco_ring: hold them through their hierarchical names
@@ -655,19 +657,104 @@ def noise_deck(points, vdd, flat=False):
 
 
 def read_noise(paths):
-    """White current density (A^2/Hz) and flicker coefficient K (A^2, density K/f) into p1, at each bias point."""
+    """White current density (A^2/Hz) into p1 at each bias point, and each device's flicker coefficient K
+    (A^2, density K/f) there: an array of whites and a (devices, points) array of flickers.
+
+    W is the density at the top frequency, where the flicker has gone; K the median of
+    (S - W) f over the three lowest, device by device. A spectrum that falls towards low
+    frequencies is no device's current noise (a swapped or garbled file) and fails.
+    """
     white, flicker = [], []
     for path in paths:
-        data = read_wrdata(path, ["onoise_spectrum"])
-        freq = data[list(data)[0]]
-        density = (data["onoise_spectrum"] / 0.1) ** 2
+        freq, density, devices = read_device_noise(path)
         if freq.size < 5:
             raise CharacteriseError(f"{path}: {freq.size} noise frequencies")
         w = float(density[-1])
-        excess = (density[:3] - w) * freq[:3]
+        if np.any(density[:3] < 0.9 * w):
+            raise CharacteriseError(f"{path}: the density falls towards low frequencies"
+                                    f" ({density[0]:.3e} at {freq[0]:.0e} Hz, {w:.3e} A^2/Hz at {freq[-1]:.0e} Hz)")
         white.append(w)
-        flicker.append(float(max(np.median(excess), 0.0)))
-    return np.array(white), np.array(flicker)
+        flicker.append({name: float(max(np.median((s[:3] - s[-1]) * freq[:3]), 0.0)) for name, s in devices.items()})
+    names = sorted(set().union(*flicker))
+    return np.array(white), np.array([[point.get(name, 0.0) for point in flicker] for name in names])
+
+
+COMPONENT_SUFFIXES = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
+                      ".rd", ".rg", ".rs", "_1overf", "_thermal")
+
+
+def read_device_noise(path, output_ohm=0.1):
+    """Frequencies, the output's current density (A^2/Hz) and {device path: its part}, from a noise
+    spectrum plot written whole by wrdata (with wr_vecnames and wr_singlescale, summary points on).
+
+    The output is the voltage over a noiseless output_ohm. The device parts must add up to the
+    output within 1 %, or a device was lost; frequencies must rise and every value be finite."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as err:
+        raise CharacteriseError(f"missing simulator output {path}: {err}") from None
+    if len(rows) < 3:
+        raise CharacteriseError(f"{path}: {len(rows)} lines")
+    names = rows[0]
+    try:
+        data = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise CharacteriseError(f"{path}: a field that is not a number, or rows of unequal length") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise CharacteriseError(f"{path}: {data.shape} values for {len(names)} names")
+    # a device's parts (.id, .1overf, ...) may be nan where ngspice gives a switch at zero vds no noise;
+    # its total, the output and the frequencies must be finite
+    wanted = [k for k, n in enumerate(names) if not n.endswith(COMPONENT_SUFFIXES)]
+    if not np.all(np.isfinite(data[:, wanted])):
+        raise CharacteriseError(f"{path}: values not finite")
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise CharacteriseError(f"{path}: frequencies not rising from above 0 Hz")
+    column = {n: k for k, n in enumerate(names)}
+    if "onoise_spectrum" not in column:
+        raise CharacteriseError(f"{path}: no onoise_spectrum")
+    total = (data[:, column["onoise_spectrum"]] / output_ohm) ** 2
+    devices = {}
+    for name, k in column.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum" or name.endswith(COMPONENT_SUFFIXES):
+            continue
+        if name.startswith("onoise.m."):
+            where = name[len("onoise.m."):].rsplit(".", 1)[0]
+        elif name.startswith("onoise_r."):
+            where = name[len("onoise_r."):].rsplit(".", 1)[0]
+        else:
+            where = name[len("onoise_"):]
+        devices[where] = devices.get(where, 0.0) + (data[:, k] / output_ohm) ** 2
+    added = sum(devices.values())
+    if not (np.all(total > 0) and np.allclose(added, total, rtol=0.01, atol=0.0)):
+        raise CharacteriseError(f"{path}: the device parts add up to {np.sqrt(added[0]) * 1e12:.2f} pA/rtHz"
+                                f" against {np.sqrt(total[0]) * 1e12:.2f} at {freq[0]:.0e} Hz")
+    return freq, total, devices
+
+
+def ring_noise_sums(gamma, white, flicker, nodes=8, offset=1e6):
+    """L at the offset of the 1/f^2 part (dBc/Hz) and the 1/f^3 corner (Hz), Hajimiri's method.
+
+    gamma: the node's ISF (rad/C) at bias points evenly spread over a cycle; white (A^2/Hz) and
+    flicker K (A^2, density K/f) of the current noise into the node at the same points, one-sided,
+    the flicker one row a device (a 1-D flicker is one device). The white part diffuses the phase
+    by the mean of gamma^2 S, L = that / (2 (2 pi f)^2). A device's flicker, modulated by its bias
+    over the cycle, reaches the phase through the cycle's mean of gamma sqrt(K) alone; the devices'
+    flickers are independent, so those means add squared, and the 1/f^3 corner is their sum over
+    the white sum. Each of the ring's nodes adds alike.
+    """
+    gamma, white, flicker = (np.asarray(x, dtype=float) for x in (gamma, white, flicker))
+    flicker = flicker.reshape(1, -1) if flicker.ndim == 1 else flicker
+    if not (gamma.ndim == 1 and gamma.size >= 4 and gamma.shape == white.shape
+            and flicker.ndim == 2 and flicker.shape[1] == gamma.size):
+        raise CharacteriseError(f"ring noise: {gamma.shape}, {white.shape} and {flicker.shape} points do not match")
+    if not (np.all(np.isfinite(gamma)) and np.all(white > 0) and np.all(flicker >= 0)):
+        raise CharacteriseError("ring noise: an ISF not finite, a white density not positive or a negative flicker")
+    white_sum = nodes * float(np.mean(gamma ** 2 * white))
+    flicker_sum = nodes * float(np.sum(np.mean(gamma * np.sqrt(flicker), axis=1) ** 2))
+    level = white_sum / (2 * (2 * math.pi * offset) ** 2)
+    return 10 * math.log10(level), flicker_sum / white_sum
 
 
 def phase_noise(corner, current_a, vring, freq):
@@ -699,17 +786,11 @@ def phase_noise_from(corner, job, times, period):
     wrapped = np.concatenate([phases[order] - 1, phases[order], phases[order] + 1])
     at_points = np.interp(snapshot_phases, wrapped, np.tile(gamma[order], 3))
 
-    nodes = 8
-    white_sum = nodes * float(np.mean(at_points ** 2 * white))
-    flicker_sum = nodes * float(np.mean(at_points * np.sqrt(flicker))) ** 2
-    offset = 1e6
-    level = white_sum / (2 * (2 * math.pi * offset) ** 2)
-    l_1mhz = 10 * math.log10(level)
-    corner_hz = flicker_sum / white_sum
+    l_1mhz, corner_hz = ring_noise_sums(at_points, white, flicker)
     rms = math.sqrt(np.mean(gamma ** 2))
     mean = float(np.mean(gamma))
     log(f"ring noise at {freq / 1e6:.1f} MHz: isf rms {rms * 1e-15:.4f} rad/fC, dc {mean * 1e-15:+.4f} rad/fC;"
-        f" white {np.mean(white):.3e} A^2/Hz, flicker K {np.mean(flicker):.3e} A^2 into p1;"
+        f" white {np.mean(white):.3e} A^2/Hz, flicker K {np.mean(np.sum(flicker, axis=0)):.3e} A^2 into p1;"
         f" L(1 MHz) {l_1mhz:.1f} dBc/Hz, 1/f^3 corner {corner_hz / 1e3:.1f} kHz")
     return l_1mhz, corner_hz, {"gamma_rms_rad_per_c": rms, "gamma_dc_rad_per_c": mean}
 
@@ -752,13 +833,24 @@ def read_spot(path):
 
 # the feed's noise: bias and both dacs at the lock codes into vring held at its 800 MHz value
 
-FEED_FREQS = (1e3, 1e4, 1e5, 1e6, 1e7)
+# the fit's band: from 100 kHz, a decade and more under the loop's bandwidth, where the band filters'
+# 1/f^2 tails (a few-kHz pole) have fallen near the flicker, to the model's Nyquist at ck_sd (100 MHz),
+# above which the feed's white floor shows (design notes, "DCO noise budget")
+FEED_BAND = (1e5, 1e8)
+FEED_PER_DECADE = 5
 
 
-def feed_noise_deck(band, units, vring, vdd):
+def feed_noise_deck(band, units, vring, vdd, netlist=None):
+    """.noise of the current into vring from bias_gen and both dacs at the lock codes.
+
+    ngspice gives the kit's xhigh_po resistor body no noise. With the corner's netlist given, each
+    xhigh_po resistor in the three blocks gets its 4kT/R back: across it, a plain resistor of its
+    value (noisy) beside one of minus that value (noiseless), so the pair adds noise and no
+    conductance; the value comes from .op of a copy of the resistor at the same node voltage.
+    """
     on = ["hi"] * units + ["lo"] * (127 - units)
     bits = " ".join("hi" if (band >> b) & 1 else "lo" for b in range(6))
-    return f"""vhi hi 0 {vdd}
+    circuit = f"""vhi hi 0 {vdd}
 vlo lo 0 0
 ven en 0 {vdd}
 xbias en pb pcas nb bias_ok vdd 0 bias_gen
@@ -771,27 +863,135 @@ vring vr_src 0 {vring:.5f}
 rhold vring vr_src 0.1 noisy=0
 vdummy din 0 0 ac 1
 rdummy din 0 1k
-.control
-noise v(vring, vr_src) vdummy dec 1 {FEED_FREQS[0]:.0e} {FEED_FREQS[-1]:.0e}
-setplot noise1
-wrdata feed_noise.dat onoise_spectrum
-quit
-.endc
 """
+    steps = []
+    if netlist is not None:
+        with open(netlist) as handle:
+            resistors = poly_resistors(handle.read(), feed_nets(circuit))
+        circuit += "* each xhigh_po resistor's 4kT/R, and a copy of it that reads its value\nvbody_probe body_probe 0 0.01\n"
+        steps.append("op")
+        for k, (path, a, b, model, params) in enumerate(resistors):
+            circuit += (f"rbody{k} {a} {b} 1e6\nrbody{k}_neg {a} {b} -1e6 noisy=0\n"
+                        f"ebody{k} body{k}_base 0 {b} 0 1\nebody{k}_top body{k}_top body{k}_base body_probe 0 1\n"
+                        f"vbody{k} body{k}_top body{k}_meas 0\n"
+                        f"xbody{k} body{k}_meas body{k}_base 0 {model} {params}\n")
+            steps += [f"let body{k} = 0.01 / i(vbody{k})", f"let body{k}_neg = -body{k}",
+                      f"echo body{k} = $&body{k} ohm, {path}",
+                      f"alter rbody{k} = $&body{k}", f"alter rbody{k}_neg = $&body{k}_neg"]
+    steps += [f"noise v(vring, vr_src) vdummy dec {FEED_PER_DECADE} {FEED_BAND[0]:.0e} {FEED_BAND[1]:.0e}",
+              "setplot noise1", "wrdata feed_noise.dat onoise_spectrum", "quit"]
+    return circuit + ".control\n" + "\n".join(steps) + "\n.endc\n"
+
+
+# the feed's xhigh_po resistors, found by walking the corner's netlist from the deck's instances
+
+FEED_BLOCKS = {"xbias": "bias_gen", "xband": "dac_band", "xint": "dac_int"}
+
+
+def subcircuits(text):
+    """{name: (ports, instance lines as words)} of every .subckt in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    current = None
+    for line in joined.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1].lower()
+            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            found[current][1].append(words)
+    return found
+
+
+def feed_nets(deck):
+    """Top-level nets of each feed instance, in the order of its ports, from the deck's own lines."""
+    nets = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() in FEED_BLOCKS:
+            if words[-1].lower() != FEED_BLOCKS[words[0].lower()]:
+                raise CharacteriseError(f"the feed deck's {words[0]} is a {words[-1]}")
+            nets[words[0].lower()] = [w.lower() for w in words[1:-1]]
+    missing = [name for name in FEED_BLOCKS if name not in nets]
+    if missing:
+        raise CharacteriseError(f"the feed deck has no {missing}")
+    return nets
+
+
+def poly_resistors(text, top_nets):
+    """Every xhigh_po resistor inside the feed's blocks: (path, node_a, node_b, model, parameters), nodes
+    named as the top deck sees them (a subcircuit's port becomes its parent's net). The kit's xhigh_po body
+    is a resistor whose value depends on its voltage, which ngspice gives no noise; its heads, and the
+    high_po and generic_po bodies, are plain resistors that ngspice counts itself."""
+    subs = subcircuits(text)
+    found = []
+
+    def walk(sub, path, nets):
+        for words in subs[sub][1]:
+            name = words[0].lower()
+            args = [w for w in words[1:] if "=" not in w]
+            params = [w for w in words[1:] if "=" in w]
+            model, pins = args[-1].lower(), args[:-1]
+
+            def net(node):
+                return nets.get(node.lower(), f"{path}.{node.lower()}")
+
+            if model.startswith("sky130_fd_pr__res_xhigh_po"):
+                found.append((f"{path}.{name}", net(pins[0]), net(pins[1]), model, " ".join(params)))
+            elif model in subs:
+                ports = subs[model][0]
+                if len(ports) != len(pins):
+                    raise CharacteriseError(f"{path}.{name}: {len(pins)} pins for {model}'s {len(ports)} ports")
+                walk(model, f"{path}.{name}", {p: net(n) for p, n in zip(ports, pins)})
+
+    for instance, sub in FEED_BLOCKS.items():
+        if sub not in subs:
+            raise CharacteriseError(f"the netlist has no {sub}")
+        walk(sub, instance, dict(zip(subs[sub][0], top_nets[instance])))
+    return found
 
 
 def read_feed_noise(path):
-    """White density W (A^2/Hz) and flicker K (density K / f) of the feed's current, by least squares."""
+    """White floor W (A^2/Hz) and flicker K (density K / f) of the feed's current, fitted over FEED_BAND."""
     data = read_wrdata(path, ["onoise_spectrum"])
     freq = data[list(data)[0]]
     density = (data["onoise_spectrum"] / 0.1) ** 2
-    if freq.size < 4 or np.any(density <= 0):
-        raise CharacteriseError(f"{path}: {freq.size} feed noise points")
+    white, flicker, worst = fit_white_flicker(freq, density, f"feed noise ({path})")
+    log(f"feed noise fit over {freq[0]:.0e} to {freq[-1]:.0e} Hz: {math.sqrt(white) * 1e12:.2f} pA/rtHz white,"
+        f" 1/f corner {flicker / white / 1e3:.1f} kHz; the spectrum within {worst:.1f} dB of the fit")
+    return white, flicker
+
+
+def fit_white_flicker(freq, density, what="spectrum"):
+    """W and K of S(f) = W + K / f = W (1 + fc / f) with fc = K / W, by least squares on S's relative
+    error (each frequency weighs alike); and the spectrum's worst distance from the fit in dB.
+
+    W is the white floor, not S at any one offset (with a corner of 9.5 MHz, S(1 MHz) is 10 dB
+    over W). Fewer than four points, frequencies not rising, a density not positive, or a fit
+    whose corner lies below minus a tenth of the lowest frequency (a spectrum that rises with
+    frequency: swapped or garbled) fail.
+    """
+    freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.size < 4 or freq.shape != density.shape:
+        raise CharacteriseError(f"{what}: {freq.size} points, {density.size} densities")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise CharacteriseError(f"{what}: values not finite")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0 or np.any(density <= 0):
+        raise CharacteriseError(f"{what}: frequencies not rising from above 0 Hz, or a density not positive")
     design = np.column_stack([np.ones(freq.size), 1 / freq]) / density[:, None]
     (white, flicker), *_ = np.linalg.lstsq(design, np.ones(freq.size), rcond=None)
     if not white > 0:
-        raise CharacteriseError(f"feed noise: white part {white:.3e} A^2/Hz")
-    return float(white), float(max(flicker, 0.0))
+        raise CharacteriseError(f"{what}: white part {white:.3e} A^2/Hz")
+    if flicker < -0.1 * white * freq[0]:
+        raise CharacteriseError(f"{what}: the density rises with frequency (1/f corner {flicker / white:.3e} Hz)")
+    flicker = max(float(flicker), 0.0)
+    worst = float(np.max(np.abs(10 * np.log10((white + flicker / freq) / density))))
+    return float(white), flicker, worst
 
 
 # the whole parameter set
@@ -829,8 +1029,8 @@ def characterise(corner, kps=(3, 7)):
     pn_body, times = kick_deck(current, vring, 1.0 / f_dtp, corner.flat)
     kick_job = corner.start("kicks", pn_body, ["kick.dat"])
     f_spot, vring_spot = read_spot(corner.finish(spot_job)[0])
-    feed_job = corner.start("feed_noise", feed_noise_deck(band, 64, vring, corner.vdd), ["feed_noise.dat"],
-                            klu=False)
+    feed_job = corner.start("feed_noise", feed_noise_deck(band, 64, vring, corner.vdd, corner.netlist),
+                            ["feed_noise.dat"], klu=False)
     feed_white, feed_flicker = read_feed_noise(corner.finish(feed_job)[0])
     l_1mhz, flicker, isf = phase_noise_from(corner, kick_job, times, 1.0 / f_dtp)
 
