@@ -1,7 +1,12 @@
 * prop_pulse
+* +Ip into vring while up is high, -Ip out of it while dn is high, each (kp + 1) units of 0.34 uA.
+* No switched node floats: every unit's current flows all the time, through a static kp pair
+* either to its side's cascode (kp bit on) or to vdump (kp bit off); the cascode's drain goes
+* through a pair with complementary drives either to vring or to vdump. vdump follows vring,
+* so the unit, cascode and pair nodes hardly move when a pulse starts.
 .subckt prop_pulse up dn kp0 kp1 kp2 pb nb vring vdd vss
 
-* control inverters
+* control inverters: up and upb, dn and dnb drive each pair from opposite sides
 xupp upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives two small switch gates
 xupn upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xdnp dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xupp
@@ -13,8 +18,16 @@ xk1n kpb1 kp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xk2p kpb2 kp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
 xk2n kpb2 kp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
 
+* cascode biases. pcas: a pfet diode on a sink copy from nb; ncas: an nfet diode on a source copy
+* from pb. Each diode is narrower than its cascode, so the units below it keep about 0.25 V of vds.
+* They come from the other side's bias, so neither waits on this block's own mirrors to start.
+xpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.34 uA at about 8 uA/um at L 1 equivalent, gm/ID near 7 (tables/gmid): 0.25 V above the cascode's vsg
+xpci pcas nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.5 uA from nb's 5 uA/square, need not match
+xnci ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0, one unit
+xncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID near 10 at one unit (tables/gmid): 0.2 V above the cascode's vgs
+
 * source units from pb, one always on and 1, 2, 4 by kp
-xsu0 su pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.34 uA: 0.52 fC in 1.5 ns is 0.5 ps at 0.75 MHz/uA and 800 MHz; L past the tables, set by simulation
+xsu0 sm pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.34 uA: 0.52 fC in 1.5 ns is 0.5 ps at 0.75 MHz/uA and 800 MHz; L past the tables, set by simulation
 xsu1 sa1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
 xsu2 sa2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
 xsu3 sa2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
@@ -22,14 +35,28 @@ xsu4 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42
 xsu5 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
 xsu6 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
 xsu7 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
-xsk1 sa1 kpb0 su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
-xsk2 sa2 kpb1 su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
-xsk3 sa3 kpb2 su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
+* kp pairs, static: kp bit on to the cascode, off to vdump
+xsk1 sa1 kpb0 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
+xsx1 sa1 kp0 vdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
+xsk2 sa2 kpb1 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
+xsx2 sa2 kp1 vdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
+xsk3 sa3 kpb2 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
+xsx3 sa3 kp2 vdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
+* cascode: sm stays put whatever the pair below does
+xsc su pcas sm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 0.4 uA/um at kp 3, gm/ID near 15 (tables/gmid); gain about 100 over the unit's output resistance
+* steering pair, complementary drives: +Ip to vring while up, else to vdump
+xsup vring upb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
+xsux vdump up su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsup, kicks cancel
 
-* sink units, biased from a copy of a source unit so that +Ip and -Ip track over corners
-xsc sg pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
-xsg sg sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the sink units, 1:1
-xsd0 sd sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.34 uA, long for a low vgs and little modulation
+* sink reference: a copy of a source unit and of the cascodes at kp 3 into the sink diode, so
+* that +Ip and -Ip track over corners and the diode sees the units' vds
+xsr sr pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
+xsrc sg pcas sr vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ a quarter of xsc, as at kp 3
+xsgc sg ncas sgm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of xdc
+xsg sgm sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the sink units, 1:1
+
+* sink units, mirrored 1:1 from xsg
+xsd0 dm sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.34 uA, long for a low vgs and little modulation
 xsd1 da1 sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsd0
 xsd2 da2 sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsd0
 xsd3 da2 sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsd0
@@ -37,13 +64,13 @@ xsd4 da3 sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42
 xsd5 da3 sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsd0
 xsd6 da3 sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsd0
 xsd7 da3 sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsd0
-xdk1 da1 kp0 sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
-xdk2 da2 kp1 sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
-xdk3 da3 kp2 sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
-
-* steering: the idle current goes to vdump, held at vring, so su and sd barely move when a pulse starts
-xsup vring upb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
-xsux vdump up su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsup, kicks cancel
+xdk1 da1 kp0 dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
+xdx1 da1 kpb0 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
+xdk2 da2 kp1 dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
+xdx2 da2 kpb1 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
+xdk3 da3 kp2 dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
+xdx3 da3 kpb2 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
+xdc sd ncas dm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=4.26 ps=4.26 $ 0.8 uA/um at kp 3, gm/ID near 18 (tables/gmid)
 xsdn vring dn sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
 xsdx vdump dnb sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsdn, kicks cancel
 
