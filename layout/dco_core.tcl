@@ -223,36 +223,49 @@ set ringn {
      {xbm nl 1 0.15 1 ph_n n2 vss} {xlm2 nl 2 0.15 1 n2 p2 vss} {xm2 nl 8 0.15 2 n2 n1 vss}}
     {{xp0hold n 0.84 0.15 1 p0 enb vss}}
 }
-# source and sink units in common-centroid order: da3 da2 da1 da3 sg da3 sd da2 da3
+# prop_pulse: the units in common-centroid order about the sink reference (xsg, xsr), each
+# side's kp pairs, cascode and steering pair beside them; the cascode is one finger, as in the
+# schematic. Steering pairs: gate drop, then the unit side's node, so that both drives of a
+# pair meet the node alike
 set propn {
     {xupn n 0.42 0.15 1 upb up vss} {xdnn n 0.42 0.15 1 dnb dn vss}
     {xk0n n 0.42 0.15 1 kpb0 kp0 vss} {xk1n n 0.42 0.15 1 kpb1 kp1 vss} {xk2n n 0.42 0.15 1 kpb2 kp2 vss}
-    {xdk1 n 0.42 0.15 1 da1 kp0 sd} {xdk2 n 0.42 0.15 1 da2 kp1 sd} {xdk3 n 0.42 0.15 1 da3 kp2 sd}
+    {xpci n 0.42 4 1 pcas nb vss} {xncd n 0.42 12 1 ncas ncas vss}
     {xsd4 n 0.42 7.3 1 da3 sg vss} {xsd2 n 0.42 7.3 1 da2 sg vss} {xsd1 n 0.42 7.3 1 da1 sg vss}
-    {xsd5 n 0.42 7.3 1 da3 sg vss} {xsg n 0.42 7.3 1 sg sg vss} {xsd6 n 0.42 7.3 1 da3 sg vss}
-    {xsd0 n 0.42 7.3 1 sd sg vss} {xsd3 n 0.42 7.3 1 da2 sg vss} {xsd7 n 0.42 7.3 1 da3 sg vss}
-    {xsdn n 0.42 0.15 1 vring dn sd} {xsdx n 0.42 0.15 1 vdump dnb sd}
+    {xsd5 n 0.42 7.3 1 da3 sg vss} {xsg n 0.42 7.3 1 sgm sg vss} {xsd6 n 0.42 7.3 1 da3 sg vss}
+    {xsd0 n 0.42 7.3 1 dm sg vss} {xsd3 n 0.42 7.3 1 da2 sg vss} {xsd7 n 0.42 7.3 1 da3 sg vss}
+    {xsgc n 0.42 0.5 1 sg ncas sgm}
+    {xdk1 n 0.42 0.15 1 da1 kp0 dm} {xdx1 n 0.42 0.15 1 da1 kpb0 vdump}
+    {xdk2 n 0.42 0.15 1 da2 kp1 dm} {xdx2 n 0.42 0.15 1 da2 kpb1 vdump}
+    {xdk3 n 0.42 0.15 1 da3 kp2 dm} {xdx3 n 0.42 0.15 1 da3 kpb2 vdump}
+    {xdc n 1.68 0.5 1 sd ncas dm}
+    {xsdn n 0.42 0.15 1 sd dn vring} {xsdx n 0.42 0.15 1 sd dnb vdump}
     {xft n 4 1 1 ft nb vss} {xfi1 n 4 0.5 1 fm vring ft} {xfi2 n 4 0.5 1 vdump vdump ft}
     {xfc n 8 4 2 vss vdump vss}
 }
 set propp {
     {xupp p 0.84 0.15 1 upb up vdd} {xdnp p 0.84 0.15 1 dnb dn vdd}
     {xk0p p 0.42 0.15 1 kpb0 kp0 vdd} {xk1p p 0.42 0.15 1 kpb1 kp1 vdd} {xk2p p 0.42 0.15 1 kpb2 kp2 vdd}
-    {xsk1 p 0.42 0.15 1 sa1 kpb0 su} {xsk2 p 0.42 0.15 1 sa2 kpb1 su} {xsk3 p 0.42 0.15 1 sa3 kpb2 su}
+    {xpcd p 0.42 6 1 pcas pcas vdd} {xnci p 0.42 2 1 ncas pb vdd}
     {xsu4 p 0.42 5.3 1 sa3 pb vdd} {xsu2 p 0.42 5.3 1 sa2 pb vdd} {xsu1 p 0.42 5.3 1 sa1 pb vdd}
-    {xsu5 p 0.42 5.3 1 sa3 pb vdd} {xsc p 0.42 5.3 1 sg pb vdd} {xsu6 p 0.42 5.3 1 sa3 pb vdd}
-    {xsu0 p 0.42 5.3 1 su pb vdd} {xsu3 p 0.42 5.3 1 sa2 pb vdd} {xsu7 p 0.42 5.3 1 sa3 pb vdd}
-    {xsup p 0.42 0.15 1 vring upb su} {xsux p 0.42 0.15 1 vdump up su}
+    {xsu5 p 0.42 5.3 1 sa3 pb vdd} {xsr p 0.42 5.3 1 sr pb vdd} {xsu6 p 0.42 5.3 1 sa3 pb vdd}
+    {xsu0 p 0.42 5.3 1 sm pb vdd} {xsu3 p 0.42 5.3 1 sa2 pb vdd} {xsu7 p 0.42 5.3 1 sa3 pb vdd}
+    {xsrc p 0.84 0.5 1 sg pcas sr}
+    {xsk1 p 0.42 0.15 1 sa1 kpb0 sm} {xsx1 p 0.42 0.15 1 sa1 kp0 vdump}
+    {xsk2 p 0.42 0.15 1 sa2 kpb1 sm} {xsx2 p 0.42 0.15 1 sa2 kp1 vdump}
+    {xsk3 p 0.42 0.15 1 sa3 kpb2 sm} {xsx3 p 0.42 0.15 1 sa3 kp2 vdump}
+    {xsc p 3.36 0.5 1 su pcas sm}
+    {xsup p 0.42 0.15 1 su upb vring} {xsux p 0.42 0.15 1 su up vdump}
     {xfl1 p 8 0.5 2 fm fm vdd} {xfl2 p 8 0.5 2 vdump fm vdd}
 }
 
 # tracks of nets that switch together side by side, quiet ones between the two sets. In prop_pulse
-# the drives (up, upb, dn, dnb) lie between static kp lines, away from su and sd, and the sink
-# mirror's gate sg (0.34 uA) and pb away from both. The drawn up and dn steps still differ by
-# about 46 %; of seven orders tried, one came closer (32 %) but left dco_range's ring unsettled at ss
-# (design notes)
+# each side's drives lie at its own row's edge, away from the unit nodes behind a shield track tied
+# to that row's rail (vss by the n row, vdd by the p row); the static kp lines, the biases and vring
+# fill the middle. The other side's drives cross the channel only as a complementary pair of drops
+# at the row's start (the control inverters)
 set ringnets {en p0 p2 n1 n3 ph_p p0s n0s_p enb n0s n0s_n ph_n p1 p3 n0 n2 vring}
-set propnets {sg nb kp0 kp1 kp2 da1 da2 da3 sd vdump su sa1 sa2 sa3 kpb0 kpb1 up upb dn dnb kpb2 fm vring ft pb}
+set propnets {dn dnb vss sd dm da1 da2 da3 sgm sg ncas kp0 kpb0 kp1 kpb1 kp2 kpb2 nb ft fm vring vdump pcas pb sr sa3 sa2 sa1 sm su vdd upb up}
 
 # ring: pfets with the vring rail above, nfets with the vss rail below, each group
 # starting at the same x in both rows; the rows share one channel
@@ -277,6 +290,12 @@ set c2 [expr {$y3 - 4.0 - 1.36 - 1.0}]
 set c2b [g [expr {$c2 - ([llength $propnets] - 1) * $drop}]]
 set y4 [g [expr {$c2b - 1.0 - 4.0 - 1.36}]]
 set xe4 [row prop $propp 0 $y4 -1 vdd]
+# shield tracks: drops from the rails at both ends of the prop rows
+set xsh [g [expr {max($xe3, $xe4) + 0.2}]]
+foreach xs [list -0.5 $xsh] {
+    lappend pins(prop) [list vss $xs [g [expr {$y3 + 3.0}]]]
+    lappend pins(prop) [list vdd $xs [g [expr {$y4 - 1.7}]]]
+}
 set order2 {}
 foreach n $propnets { foreach p $pins(prop) { if {[lindex $p 0] eq $n} { lappend order2 $n; break } } }
 channel prop $c2 $order2 m2
