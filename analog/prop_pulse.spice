@@ -6,11 +6,22 @@
 * so the unit, cascode and pair nodes hardly move when a pulse starts.
 .subckt prop_pulse up dn kp0 kp1 kp2 pb nb vring vdd vss
 
-* control inverters: up and upb, dn and dnb drive each pair from opposite sides
-xupp upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives two small switch gates
-xupn upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xdnp dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xupp
-xdnn dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xupn
+* drives: for each side a small input stage, then two strong stages whose outputs, one stage apart,
+* drive the steering pair's gates over the drawn tracks; the outside driver sees only the small gate.
+* up: upd (up's sense) turns the pfet pair's dump switch off, upb one stage later its vring switch on
+xuap upa up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for even edges; about 1.5 fF on up
+xuan upa up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: drives xudp and xudn beside it, about 5 fF
+xudp upd upa vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ 3x: the drawn upd and upb carry about 25 fF each, edges near 0.1 ns (tables/delay)
+xudn upd upa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
+xubp upb upd vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
+xubn upb upd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
+* dn: dnd (dn's sense) turns the nfet pair's vring switch on, dnb one stage later its dump switch off
+xdap dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xuap
+xdan dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xuan
+xddp dnd dna vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
+xddn dnd dna vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
+xdbp dnb dnd vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
+xdbn dnb dnd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
 xk0p kpb0 kp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
 xk0n kpb0 kp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
 xk1p kpb1 kp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
@@ -44,9 +55,9 @@ xsk3 sa3 kpb2 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xsx3 sa3 kp2 vdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
 * cascode: sm stays put whatever the pair below does
 xsc su pcas sm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 0.4 uA/um at kp 3, gm/ID near 15 (tables/gmid); gain about 100 over the unit's output resistance
-* steering pair, complementary drives: +Ip to vring while up, else to vdump
+* steering pair, complementary drives upd and upb: +Ip to vring while up, else to vdump
 xsup vring upb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
-xsux vdump up su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsup, kicks cancel
+xsux vdump upd su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsup, kicks cancel
 
 * sink reference: a copy of a source unit and of the cascodes at kp 3 into the sink diode, so
 * that +Ip and -Ip track over corners and the diode sees the units' vds
@@ -71,7 +82,7 @@ xdx2 da2 kpb1 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xdk3 da3 kp2 dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
 xdx3 da3 kpb2 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
 xdc sd ncas dm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=4.26 ps=4.26 $ 0.8 uA/um at kp 3, gm/ID near 18 (tables/gmid)
-xsdn vring dn sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
+xsdn vring dnd sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
 xsdx vdump dnb sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsdn, kicks cancel
 
 * vdump follower, a unity-gain ota; idle source and sink currents cancel in vdump

@@ -223,49 +223,58 @@ set ringn {
      {xbm nl 1 0.15 1 ph_n n2 vss} {xlm2 nl 2 0.15 1 n2 p2 vss} {xm2 nl 8 0.15 2 n2 n1 vss}}
     {{xp0hold n 0.84 0.15 1 p0 enb vss}}
 }
-# prop_pulse: the units in common-centroid order about the sink reference (xsg, xsr), each
-# side's kp pairs, cascode and steering pair beside them; the cascode is one finger, as in the
-# schematic. Steering pairs: gate drop, then the unit side's node, so that both drives of a
-# pair meet the node alike
-set propn {
-    {xupn n 0.42 0.15 1 upb up vss} {xdnn n 0.42 0.15 1 dnb dn vss}
+# prop_pulse in two segments. The first holds the inverters: kp's, then the drives'. The second
+# starts past both rows' first segments with the steering pairs (placed below), then the cascodes, kp pairs, the
+# sink reference and the units in common-centroid order about it (xsg, xsr), the cascode biases and
+# the follower. The drive tracks run only from the drive inverters to the pairs, so that no drop of
+# a unit node, a bias or vring crosses them, and every drive drop has a complementary partner on
+# the same device (gate and drain) or in the same pair, which crosses the same tracks
+set propn1 {
     {xk0n n 0.42 0.15 1 kpb0 kp0 vss} {xk1n n 0.42 0.15 1 kpb1 kp1 vss} {xk2n n 0.42 0.15 1 kpb2 kp2 vss}
-    {xpci n 0.42 4 1 pcas nb vss} {xncd n 0.42 12 1 ncas ncas vss}
-    {xsd4 n 0.42 7.3 1 da3 sg vss} {xsd2 n 0.42 7.3 1 da2 sg vss} {xsd1 n 0.42 7.3 1 da1 sg vss}
-    {xsd5 n 0.42 7.3 1 da3 sg vss} {xsg n 0.42 7.3 1 sgm sg vss} {xsd6 n 0.42 7.3 1 da3 sg vss}
-    {xsd0 n 0.42 7.3 1 dm sg vss} {xsd3 n 0.42 7.3 1 da2 sg vss} {xsd7 n 0.42 7.3 1 da3 sg vss}
-    {xsgc n 0.42 0.5 1 sg ncas sgm}
+    {xdan n 0.42 0.15 1 dna dn vss} {xddn n 1.26 0.15 1 dnd dna vss} {xdbn n 1.26 0.15 1 dnb dnd vss}
+    {xuan n 0.42 0.15 1 upa up vss} {xudn n 1.26 0.15 1 upd upa vss} {xubn n 1.26 0.15 1 upb upd vss}
+}
+set pairn {{xsdn n 0.42 0.15 1 sd dnd vring} {xsdx n 0.42 0.15 1 sd dnb vdump}}
+set pairp {{xsup p 0.42 0.15 1 su upb vring} {xsux p 0.42 0.15 1 su upd vdump}}
+set propn2 {
+    {xdc n 1.68 0.5 1 sd ncas dm}
     {xdk1 n 0.42 0.15 1 da1 kp0 dm} {xdx1 n 0.42 0.15 1 da1 kpb0 vdump}
     {xdk2 n 0.42 0.15 1 da2 kp1 dm} {xdx2 n 0.42 0.15 1 da2 kpb1 vdump}
     {xdk3 n 0.42 0.15 1 da3 kp2 dm} {xdx3 n 0.42 0.15 1 da3 kpb2 vdump}
-    {xdc n 1.68 0.5 1 sd ncas dm}
-    {xsdn n 0.42 0.15 1 sd dn vring} {xsdx n 0.42 0.15 1 sd dnb vdump}
+    {xsgc n 0.42 0.5 1 sg ncas sgm}
+    {xsd4 n 0.42 7.3 1 da3 sg vss} {xsd2 n 0.42 7.3 1 da2 sg vss} {xsd1 n 0.42 7.3 1 da1 sg vss}
+    {xsd5 n 0.42 7.3 1 da3 sg vss} {xsg n 0.42 7.3 1 sgm sg vss} {xsd6 n 0.42 7.3 1 da3 sg vss}
+    {xsd0 n 0.42 7.3 1 dm sg vss} {xsd3 n 0.42 7.3 1 da2 sg vss} {xsd7 n 0.42 7.3 1 da3 sg vss}
+    {xpci n 0.42 4 1 pcas nb vss} {xncd n 0.42 12 1 ncas ncas vss}
     {xft n 4 1 1 ft nb vss} {xfi1 n 4 0.5 1 fm vring ft} {xfi2 n 4 0.5 1 vdump vdump ft}
     {xfc n 8 4 2 vss vdump vss}
 }
-set propp {
-    {xupp p 0.84 0.15 1 upb up vdd} {xdnp p 0.84 0.15 1 dnb dn vdd}
+set propp1 {
     {xk0p p 0.42 0.15 1 kpb0 kp0 vdd} {xk1p p 0.42 0.15 1 kpb1 kp1 vdd} {xk2p p 0.42 0.15 1 kpb2 kp2 vdd}
-    {xpcd p 0.42 6 1 pcas pcas vdd} {xnci p 0.42 2 1 ncas pb vdd}
-    {xsu4 p 0.42 5.3 1 sa3 pb vdd} {xsu2 p 0.42 5.3 1 sa2 pb vdd} {xsu1 p 0.42 5.3 1 sa1 pb vdd}
-    {xsu5 p 0.42 5.3 1 sa3 pb vdd} {xsr p 0.42 5.3 1 sr pb vdd} {xsu6 p 0.42 5.3 1 sa3 pb vdd}
-    {xsu0 p 0.42 5.3 1 sm pb vdd} {xsu3 p 0.42 5.3 1 sa2 pb vdd} {xsu7 p 0.42 5.3 1 sa3 pb vdd}
-    {xsrc p 0.84 0.5 1 sg pcas sr}
+    {xdap p 0.84 0.15 1 dna dn vdd} {xddp p 2.52 0.15 1 dnd dna vdd} {xdbp p 2.52 0.15 1 dnb dnd vdd}
+    {xuap p 0.84 0.15 1 upa up vdd} {xudp p 2.52 0.15 1 upd upa vdd} {xubp p 2.52 0.15 1 upb upd vdd}
+}
+set propp2 {
+    {xsc p 3.36 0.5 1 su pcas sm}
     {xsk1 p 0.42 0.15 1 sa1 kpb0 sm} {xsx1 p 0.42 0.15 1 sa1 kp0 vdump}
     {xsk2 p 0.42 0.15 1 sa2 kpb1 sm} {xsx2 p 0.42 0.15 1 sa2 kp1 vdump}
     {xsk3 p 0.42 0.15 1 sa3 kpb2 sm} {xsx3 p 0.42 0.15 1 sa3 kp2 vdump}
-    {xsc p 3.36 0.5 1 su pcas sm}
-    {xsup p 0.42 0.15 1 su upb vring} {xsux p 0.42 0.15 1 su up vdump}
+    {xsrc p 0.84 0.5 1 sg pcas sr}
+    {xsu4 p 0.42 5.3 1 sa3 pb vdd} {xsu2 p 0.42 5.3 1 sa2 pb vdd} {xsu1 p 0.42 5.3 1 sa1 pb vdd}
+    {xsu5 p 0.42 5.3 1 sa3 pb vdd} {xsr p 0.42 5.3 1 sr pb vdd} {xsu6 p 0.42 5.3 1 sa3 pb vdd}
+    {xsu0 p 0.42 5.3 1 sm pb vdd} {xsu3 p 0.42 5.3 1 sa2 pb vdd} {xsu7 p 0.42 5.3 1 sa3 pb vdd}
+    {xpcd p 0.42 6 1 pcas pcas vdd} {xnci p 0.42 2 1 ncas pb vdd}
     {xfl1 p 8 0.5 2 fm fm vdd} {xfl2 p 8 0.5 2 vdump fm vdd}
 }
 
-# tracks of nets that switch together side by side, quiet ones between the two sets. In prop_pulse
-# each side's drives lie at its own row's edge, away from the unit nodes behind a shield track tied
-# to that row's rail (vss by the n row, vdd by the p row); the static kp lines, the biases and vring
-# fill the middle. The other side's drives cross the channel only as a complementary pair of drops
-# at the row's start (the control inverters)
+# tracks of nets that switch together side by side, quiet ones between the two sets. In
+# prop_pulse, from the n row: the n side's unit nodes and biases, a shield tied to vss, the dn
+# drives, the static kp lines, the up drives, a shield tied to vdd, then vring, vdump and the p
+# side's biases and unit nodes. Drives of one pair (upb and upd, dnb and dnd) span alike, and the
+# unit, bias and vring tracks reach back over both pairs, so that each pair's two gate drops cross
+# the same tracks
 set ringnets {en p0 p2 n1 n3 ph_p p0s n0s_p enb n0s n0s_n ph_n p1 p3 n0 n2 vring}
-set propnets {dn dnb vss sd dm da1 da2 da3 sgm sg ncas kp0 kpb0 kp1 kpb1 kp2 kpb2 nb ft fm vring vdump pcas pb sr sa3 sa2 sa1 sm su vdd upb up}
+set propnets {sd dm da1 da2 da3 sgm sg ncas nb ft fm vss dnd dnb dna dn kp0 kpb0 kp1 kpb1 kp2 kpb2 up upa upb upd vdd vring vdump pcas pb sr sa3 sa2 sa1 sm su}
 
 # ring: pfets with the vring rail above, nfets with the vss rail below, each group
 # starting at the same x in both rows; the rows share one channel
@@ -285,11 +294,20 @@ foreach n $ringnets { foreach p $pins(ring) { if {[lindex $p 0] eq $n} { lappend
 channel ring $c1 $order1 m3
 
 set y3 [g [expr {$y2 - 6.0}]]
-set xe3 [row prop $propn 0 $y3 1 vss]
 set c2 [expr {$y3 - 4.0 - 1.36 - 1.0}]
 set c2b [g [expr {$c2 - ([llength $propnets] - 1) * $drop}]]
 set y4 [g [expr {$c2b - 1.0 - 4.0 - 1.36}]]
-set xe4 [row prop $propp 0 $y4 -1 vdd]
+set xe3 [row prop $propn1 0 $y3 1 vss]
+set xe4 [row prop $propp1 0 $y4 -1 vdd]
+# the steering pairs, the n pair and then the p pair, each device alone in its x range, 1.5 um
+# from the next: both gate drops of a pair have the same neighbours (nothing on one side, the
+# unit node on the other), and neither pair's drops run beside the other's
+set xseg [g [expr {max($xe3, $xe4) + 0.6}]]
+set x $xseg
+foreach dv $pairn { set x [g [expr {[row prop [list $dv] $x $y3 1 vss] + 1.5}]] }
+foreach dv $pairp { set x [g [expr {[row prop [list $dv] $x $y4 -1 vdd] + 1.5}]] }
+set xe3 [row prop $propn2 $x $y3 1 vss]
+set xe4 [row prop $propp2 $x $y4 -1 vdd]
 # shield tracks: drops from the rails at both ends of the prop rows
 set xsh [g [expr {max($xe3, $xe4) + 0.2}]]
 foreach xs [list -0.5 $xsh] {
@@ -299,6 +317,22 @@ foreach xs [list -0.5 $xsh] {
 set order2 {}
 foreach n $propnets { foreach p $pins(prop) { if {[lindex $p 0] eq $n} { lappend order2 $n; break } } }
 channel prop $c2 $order2 m2
+# each drive pair's two tracks over one span
+foreach {a b} {upb upd dnb dnd} {
+    set xs {}
+    foreach p $pins(prop) { if {[lindex $p 0] eq $a || [lindex $p 0] eq $b} { lappend xs [lindex $p 1] } }
+    set xs [lsort -real $xs]
+    foreach n [list $a $b] {
+        set ty $track(prop,$n)
+        r m1 [expr {[lindex $xs 0] - 0.25}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.25}] [expr {$ty + 0.2}]
+    }
+}
+# the other tracks of the second segment reach back to its start, over both pairs
+foreach n $order2 {
+    if {$n in {vss vdd up upa upb upd dn dna dnb dnd kp0 kpb0 kp1 kpb1 kp2 kpb2}} { continue }
+    set ty $track(prop,$n)
+    r m1 [expr {$xseg - 0.25}] [expr {$ty - 0.2}] [expr {$trackx(prop,$n) + 0.25}] [expr {$ty + 0.2}]
+}
 
 set xrows [expr {max($xe1, $xe2, $xe3, $xe4)}]
 set xt [g [expr {$xrows + 1.5}]]
