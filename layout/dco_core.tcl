@@ -231,8 +231,10 @@ set ringn {
 # the same device (gate and drain) or in the same pair, which crosses the same tracks
 set propn1 {
     {xk0n n 0.42 0.15 1 kpb0 kp0 vss} {xk1n n 0.42 0.15 1 kpb1 kp1 vss} {xk2n n 0.42 0.15 1 kpb2 kp2 vss}
-    {xdan n 0.42 0.15 1 dna dn vss} {xddn n 1.26 0.15 1 dnd dna vss} {xdbn n 1.26 0.15 1 dnb dnd vss}
-    {xuan n 0.42 0.15 1 upa up vss} {xudn n 1.26 0.15 1 upd upa vss} {xubn n 1.26 0.15 1 upb upd vss}
+    {xdan n 0.42 0.15 1 dna dn vss} {xdtn n 0.42 0.15 1 dnt vdd dn} {xddn n 1.26 0.15 1 dnd dna vss}
+    {xdbn n 1.26 0.15 1 dnb dnt vss}
+    {xuan n 0.42 0.15 1 upa up vss} {xutn n 0.42 0.15 1 upt vdd up} {xudn n 1.26 0.15 1 upd upa vss}
+    {xubn n 1.26 0.15 1 upb upt vss}
 }
 set pairn {{xsdn n 0.42 0.15 1 sd dnd vring} {xsdx n 0.42 0.15 1 sd dnb vdump}}
 set pairp {{xsup p 0.42 0.15 1 su upb vring} {xsux p 0.42 0.15 1 su upd vdump}}
@@ -251,8 +253,10 @@ set propn2 {
 }
 set propp1 {
     {xk0p p 0.42 0.15 1 kpb0 kp0 vdd} {xk1p p 0.42 0.15 1 kpb1 kp1 vdd} {xk2p p 0.42 0.15 1 kpb2 kp2 vdd}
-    {xdap p 0.84 0.15 1 dna dn vdd} {xddp p 2.52 0.15 1 dnd dna vdd} {xdbp p 2.52 0.15 1 dnb dnd vdd}
-    {xuap p 0.84 0.15 1 upa up vdd} {xudp p 2.52 0.15 1 upd upa vdd} {xubp p 2.52 0.15 1 upb upd vdd}
+    {xdap p 0.84 0.15 1 dna dn vdd} {xdtp p 0.84 0.15 1 dnt vss dn} {xddp p 2.52 0.15 1 dnd dna vdd}
+    {xdbp p 2.52 0.15 1 dnb dnt vdd}
+    {xuap p 0.84 0.15 1 upa up vdd} {xutp p 0.84 0.15 1 upt vss up} {xudp p 2.52 0.15 1 upd upa vdd}
+    {xubp p 2.52 0.15 1 upb upt vdd}
 }
 set propp2 {
     {xsc p 3.36 0.5 1 su pcas sm}
@@ -274,7 +278,7 @@ set propp2 {
 # unit, bias and vring tracks reach back over both pairs, so that each pair's two gate drops cross
 # the same tracks
 set ringnets {en p0 p2 n1 n3 ph_p p0s n0s_p enb n0s n0s_n ph_n p1 p3 n0 n2 vring}
-set propnets {sd dm da1 da2 da3 sgm sg ncas nb ft fm vss dnd dnb dna dn kp0 kpb0 kp1 kpb1 kp2 kpb2 up upa upb upd vdd vring vdump pcas pb sr sa3 sa2 sa1 sm su}
+set propnets {sd dm da1 da2 da3 sgm sg ncas nb ft fm vss dnd dnb dna dnt dn kp0 kpb0 kp1 kpb1 kp2 kpb2 up upt upa upb upd vdd vring vdump pcas pb sr sa3 sa2 sa1 sm su}
 
 # ring: pfets with the vring rail above, nfets with the vss rail below, each group
 # starting at the same x in both rows; the rows share one channel
@@ -329,7 +333,7 @@ foreach {a b} {upb upd dnb dnd} {
 }
 # the other tracks of the second segment reach back to its start, over both pairs
 foreach n $order2 {
-    if {$n in {vss vdd up upa upb upd dn dna dnb dnd kp0 kpb0 kp1 kpb1 kp2 kpb2}} { continue }
+    if {$n in {vss vdd up upt upa upb upd dn dnt dna dnb dnd kp0 kpb0 kp1 kpb1 kp2 kpb2}} { continue }
     set ty $track(prop,$n)
     r m1 [expr {$xseg - 0.25}] [expr {$ty - 0.2}] [expr {$trackx(prop,$n) + 0.25}] [expr {$ty + 0.2}]
 }
