@@ -6,28 +6,27 @@
 * so the unit, cascode and pair nodes hardly move when a pulse starts.
 .subckt prop_pulse up dn kp0 kp1 kp2 pb nb vring vdd vss
 
-* drives: for each side two strong stages drive the steering pair's gates over the drawn tracks, one
-* of the input's sense through two inverters and one of the other sense through a transmission
-* gate and an inverter, so that the pair's gates swing together and their couplings into the pair's
-* common node cancel; the outside driver sees a small gate and the gate's junction.
-* up: upd (up's sense) turns the pfet pair's dump switch off as upb turns its vring switch on
+* drives: a small input stage, then strong stages whose outputs, one stage apart, drive the steering
+* pair's gates over the drawn tracks. On each side the dump switch's gate leads by a stage, so that
+* at a pulse's end the dump switch is on before the vring switch is off; the gap at its start only
+* holds the unit current on the common node, which then goes to vring. The outside driver sees
+* only the small gate.
+* up: upd (up's sense) turns the pfet pair's dump switch off, upb one stage later its vring switch on
 xuap upa up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for even edges; about 1.5 fF on up
 xuan upa up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: drives xudp and xudn beside it, about 5 fF
-xutp upt vss up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ always on; n 0.42 and p 0.84 put upb within 20 ps of upd at every corner (25 fF loads)
-xutn upt vdd up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xutp
 xudp upd upa vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ 3x: the drawn upd and upb carry about 25 fF each, edges near 0.1 ns (tables/delay)
 xudn upd upa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
-xubp upb upt vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
-xubn upb upt vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
-* dn: dnd (dn's sense) turns the nfet pair's vring switch on as dnb turns its dump switch off
+xubp upb upd vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
+xubn upb upd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
+* dn: dnb (not dn's sense) turns the nfet pair's dump switch off, dnd one stage later its vring switch on
 xdap dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xuap
 xdan dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xuan
-xdtp dnt vss dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xutp
-xdtn dnt vdd dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xutp
-xddp dnd dna vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
-xddn dnd dna vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
-xdbp dnb dnt vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
-xdbn dnb dnt vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
+xdsp dns dna vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xuap: a stage more than up's side, for dnb's sense
+xdsn dns dna vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xuan
+xdbp dnb dns vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
+xdbn dnb dns vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
+xddp dnd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as xudp
+xddn dnd dnb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xudp
 xk0p kpb0 kp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
 xk0n kpb0 kp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
 xk1p kpb1 kp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
@@ -61,7 +60,7 @@ xsk3 sa3 kpb2 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xsx3 sa3 kp2 vdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
 * cascode: sm stays put whatever the pair below does
 xsc su pcas sm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 0.4 uA/um at kp 3, gm/ID near 15 (tables/gmid); gain about 100 over the unit's output resistance
-* steering pair, complementary drives upd and upb: +Ip to vring while up, else to vdump
+* steering pair, complementary drives upb and upd: +Ip to vring while up, else to vdump
 xsup vring upb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
 xsux vdump upd su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsup, kicks cancel
 

@@ -20,6 +20,8 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+set localnets {}
+
 # metal1 pad up to metal3: via1 and via2 stacked
 proc stack12 {x y} {
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -54,13 +56,15 @@ proc mos {ch name kind w l nf d gnet s xa} {
     set xr [g [expr {$xd + 0.29 + $nf * $pitch}]]
     set sdrail [expr {$d eq $railnet && $s eq $railnet}]
     set srail [expr {$s eq $railnet}]
+    # a local source net is joined along the rail side of its row, with no channel pin
+    set slocal [expr {$s in $::localnets}]
     set xb $xr
     if {!$sdrail} {
         set xD [takeslot $ch [expr {$xg + $::drop}]]
         lappend used($ch) $xD
         if {$xD + 0.3 > $xb} { set xb [g [expr {$xD + 0.3}]] }
     }
-    if {!$srail} {
+    if {!$srail && !$slocal} {
         set xS [takeslot $ch [expr {$xg + $::drop}]]
         lappend used($ch) $xS
         if {$xS + 0.3 > $xb} { set xb [g [expr {$xS + 0.3}]] }
@@ -102,7 +106,7 @@ proc mos {ch name kind w l nf d gnet s xa} {
     }
     if {!$srail} {
         rv m1 $xd $xb 0.2 0.56
-        lappend pins($ch) [list $s $xS [expr {$y0 + $sgn * 0.38}]]
+        if {!$slocal} { lappend pins($ch) [list $s $xS [expr {$y0 + $sgn * 0.38}]] }
     }
     return [g [expr {$xb + 0.6}]]
 }
@@ -231,15 +235,13 @@ set ringn {
 # the same device (gate and drain) or in the same pair, which crosses the same tracks
 set propn1 {
     {xk0n n 0.42 0.15 1 kpb0 kp0 vss} {xk1n n 0.42 0.15 1 kpb1 kp1 vss} {xk2n n 0.42 0.15 1 kpb2 kp2 vss}
-    {xdan n 0.42 0.15 1 dna dn vss} {xdtn n 0.42 0.15 1 dnt vdd dn} {xddn n 1.26 0.15 1 dnd dna vss}
-    {xdbn n 1.26 0.15 1 dnb dnt vss}
-    {xuan n 0.42 0.15 1 upa up vss} {xutn n 0.42 0.15 1 upt vdd up} {xudn n 1.26 0.15 1 upd upa vss}
-    {xubn n 1.26 0.15 1 upb upt vss}
+    {xdan n 0.42 0.15 1 dna dn vss} {xdsn n 0.42 0.15 1 dns dna vss}
+    {xdbn n 1.26 0.15 1 dnb dns vss} {xddn n 1.26 0.15 1 dnd dnb vss}
+    {xuan n 0.42 0.15 1 upa up vss} {xudn n 1.26 0.15 1 upd upa vss} {xubn n 1.26 0.15 1 upb upd vss}
 }
-set pairn {{xsdn n 0.42 0.15 1 sd dnd vring} {xsdx n 0.42 0.15 1 sd dnb vdump}}
-set pairp {{xsup p 0.42 0.15 1 su upb vring} {xsux p 0.42 0.15 1 su upd vdump}}
+set pairn {{xsdn n 0.42 0.15 1 vring dnd sd} {xsdx n 0.42 0.15 1 vdump dnb sd} {xdc n 1.68 0.5 1 dm ncas sd}}
+set pairp {{xsup p 0.42 0.15 1 vring upb su} {xsux p 0.42 0.15 1 vdump upd su} {xsc p 3.36 0.5 1 sm pcas su}}
 set propn2 {
-    {xdc n 1.68 0.5 1 sd ncas dm}
     {xdk1 n 0.42 0.15 1 da1 kp0 dm} {xdx1 n 0.42 0.15 1 da1 kpb0 vdump}
     {xdk2 n 0.42 0.15 1 da2 kp1 dm} {xdx2 n 0.42 0.15 1 da2 kpb1 vdump}
     {xdk3 n 0.42 0.15 1 da3 kp2 dm} {xdx3 n 0.42 0.15 1 da3 kpb2 vdump}
@@ -253,13 +255,11 @@ set propn2 {
 }
 set propp1 {
     {xk0p p 0.42 0.15 1 kpb0 kp0 vdd} {xk1p p 0.42 0.15 1 kpb1 kp1 vdd} {xk2p p 0.42 0.15 1 kpb2 kp2 vdd}
-    {xdap p 0.84 0.15 1 dna dn vdd} {xdtp p 0.84 0.15 1 dnt vss dn} {xddp p 2.52 0.15 1 dnd dna vdd}
-    {xdbp p 2.52 0.15 1 dnb dnt vdd}
-    {xuap p 0.84 0.15 1 upa up vdd} {xutp p 0.84 0.15 1 upt vss up} {xudp p 2.52 0.15 1 upd upa vdd}
-    {xubp p 2.52 0.15 1 upb upt vdd}
+    {xdap p 0.84 0.15 1 dna dn vdd} {xdsp p 0.84 0.15 1 dns dna vdd}
+    {xdbp p 2.52 0.15 1 dnb dns vdd} {xddp p 2.52 0.15 1 dnd dnb vdd}
+    {xuap p 0.84 0.15 1 upa up vdd} {xudp p 2.52 0.15 1 upd upa vdd} {xubp p 2.52 0.15 1 upb upd vdd}
 }
 set propp2 {
-    {xsc p 3.36 0.5 1 su pcas sm}
     {xsk1 p 0.42 0.15 1 sa1 kpb0 sm} {xsx1 p 0.42 0.15 1 sa1 kp0 vdump}
     {xsk2 p 0.42 0.15 1 sa2 kpb1 sm} {xsx2 p 0.42 0.15 1 sa2 kp1 vdump}
     {xsk3 p 0.42 0.15 1 sa3 kpb2 sm} {xsx3 p 0.42 0.15 1 sa3 kp2 vdump}
@@ -278,7 +278,7 @@ set propp2 {
 # unit, bias and vring tracks reach back over both pairs, so that each pair's two gate drops cross
 # the same tracks
 set ringnets {en p0 p2 n1 n3 ph_p p0s n0s_p enb n0s n0s_n ph_n p1 p3 n0 n2 vring}
-set propnets {sd dm da1 da2 da3 sgm sg ncas nb ft fm vss dnd dnb dna dnt dn kp0 kpb0 kp1 kpb1 kp2 kpb2 up upt upa upb upd vdd vring vdump pcas pb sr sa3 sa2 sa1 sm su}
+set propnets {dm da1 da2 da3 sgm sg ncas nb ft fm vss dnd dnb dns dna dn kp0 kpb0 kp1 kpb1 kp2 kpb2 up upa upb upd vdd vring vdump pcas pb sr sa3 sa2 sa1 sm}
 
 # ring: pfets with the vring rail above, nfets with the vss rail below, each group
 # starting at the same x in both rows; the rows share one channel
@@ -303,13 +303,27 @@ set c2b [g [expr {$c2 - ([llength $propnets] - 1) * $drop}]]
 set y4 [g [expr {$c2b - 1.0 - 4.0 - 1.36}]]
 set xe3 [row prop $propn1 0 $y3 1 vss]
 set xe4 [row prop $propp1 0 $y4 -1 vdd]
-# the steering pairs, the n pair and then the p pair, each device alone in its x range, 1.5 um
-# from the next: both gate drops of a pair have the same neighbours (nothing on one side, the
-# unit node on the other), and neither pair's drops run beside the other's
+# the steering pairs with their cascodes, the n side's and then the p side's. The pair's common node
+# (sd, su) is each device's source, joined along the rail side to the cascode's, so it has no track
+# and no drop. The second switch's gate drop sits a drop pitch past the first switch's drain drop
+# (vring), so that vring's drop has both gates beside it alike
 set xseg [g [expr {max($xe3, $xe4) + 0.6}]]
+set localnets {sd su}
 set x $xseg
-foreach dv $pairn { set x [g [expr {[row prop [list $dv] $x $y3 1 vss] + 1.5}]] }
-foreach dv $pairp { set x [g [expr {[row prop [list $dv] $x $y4 -1 vdd] + 1.5}]] }
+foreach pair [list $pairn $pairp] yr [list $y3 $y4] sg [list 1 -1] rn {vss vdd} {
+    set first [lindex $pair 0]
+    set xa $x
+    row prop [list $first] $xa $yr $sg $rn
+    set x2 [g [expr {$xa + 1.55}]]
+    set x3 [row prop [list [lindex $pair 1]] $x2 $yr $sg $rn]
+    set x4 [row prop [list [lindex $pair 2]] $x3 $yr $sg $rn]
+    # the common node's strap, from the first switch's diffusion to the cascode's end
+    set y0 $yr
+    set sgn $sg
+    rv m1 [expr {$xa + 0.75}] [expr {$x4 - 0.6}] 0.2 0.56
+    set x [g [expr {$x4 + 1.5}]]
+}
+set localnets {}
 set xe3 [row prop $propn2 $x $y3 1 vss]
 set xe4 [row prop $propp2 $x $y4 -1 vdd]
 # shield tracks: drops from the rails at both ends of the prop rows
@@ -333,7 +347,7 @@ foreach {a b} {upb upd dnb dnd} {
 }
 # the other tracks of the second segment reach back to its start, over both pairs
 foreach n $order2 {
-    if {$n in {vss vdd up upt upa upb upd dn dnt dna dnb dnd kp0 kpb0 kp1 kpb1 kp2 kpb2}} { continue }
+    if {$n in {vss vdd up upa upb upd dn dna dns dnb dnd kp0 kpb0 kp1 kpb1 kp2 kpb2}} { continue }
     set ty $track(prop,$n)
     r m1 [expr {$xseg - 0.25}] [expr {$ty - 0.2}] [expr {$trackx(prop,$n) + 0.25}] [expr {$ty + 0.2}]
 }
