@@ -1,6 +1,6 @@
 """dco_step_tb: prop_pulse's step dt_p, up and dn, at kp 0, the default kp and 7, on dco_core at
 800 MHz, each core's edges against a core without pulses on the same time grid. The run starts
-from a settled operating point, and the pulses come once the ring has run 40 ns (design notes,
+from a settled operating point, and the pulses come once the ring has run 30 ns (design notes,
 dco_core layout). The default kp is the loop model's KP_DEFAULT."""
 
 import os
@@ -22,12 +22,12 @@ UNIT_PS = 0.5  # dt_p = (kp + 1) x 0.5 ps at 800 MHz by design
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 # the run starts from the operating point with vring held at its running value and the ring held,
 # so that every bias has settled; the ring is released at once. From there the sink mirror's gate
-# is within 0.02 mV of its final value 40 ns on, where starting from vring at 0 V left it 2.5 mV
+# is within 0.05 mV of its final value 30 ns on, where starting from vring at 0 V left it 2.5 mV
 # off after 160 ns (design notes, dco_core layout)
 RELEASE = 0.2e-9
-# up 40 ns after the release, dn 12.5 ns later; each read from 9.5 to 12 ns after its pulse
+# up 30 ns after the release, dn 12.5 ns later; each read from 9.5 to 12 ns after its pulse
 # starts, 5 vring poles (2.1 ns) on
-UP_AT = RELEASE + 40e-9
+UP_AT = RELEASE + 30e-9
 DN_AT = UP_AT + 12.5e-9
 PULSE = 1.5e-9
 READ_FROM = 9.5e-9

@@ -132,6 +132,22 @@ is named, and come from the bench named beside them.
 - dco_tb's prop_match (kp 7, -0.7 % at tt) and prop_mismatch (+3.3 %) disagree, because dco_tb places the dn pulse
   12.5 ns after the up pulse and shares one bias between its cores. A shared bias let the cores kick each other and
   swung kp 0 from -8 % to +28 %, so prop_mismatch gives each core its own.
+- prop_pulse redrawn so that no switched node floats (design review D3): each unit's current goes all the time
+  through a static kp pair, either to its side's cascode (kp bit on) or to vdump (kp bit off), and the cascode's
+  drain through a steering pair to vring or vdump. The first cascode biases left the sink units at 43 mV of vds
+  (ncas diode 0.42 / 3 um) and +Ip and -Ip 3 to 15 % apart over corners (schematic operating points at vring
+  1.07 V, kp 3); the ncas diode went to L 12 on a source copy at L 2 and the pcas diode to L 6, so the units keep
+  0.34 / 0.38 / 0.28 V (sinks) and 0.41 / 0.49 / 0.34 V (sources) at tt / ss / ff, and +Ip against -Ip is
+  1.0 / 0.5 / 2.0 % apart, flat within 0.5 % from vring 0.8 to 1.25 V (same operating points).
+- With one inverter for each drive, the pfet pair's vring switch turned on only as its gate fell past about
+  0.25 V, a stage after the dump switch was off, and the nfet pair's alike: for most of each edge neither switch
+  conducted. In the drawn block the internal drives carry about 25 fF, so that lasted about 1 ns, the cascode went
+  into triode, and the dn step nearly vanished (extracted, kp 7: 2.62 / 0.27 ps up / dn). Each side now has a
+  small input stage and two strong stages (pfet 2.52, nfet 1.26 um) one stage apart, and the dump switch's gate
+  leads on both sides: at a pulse's end the dump switch is on before the vring switch is off, and the gap at its
+  start only holds the unit current on the common node, which then goes to vring. Aligning the two gates with a
+  transmission gate instead (within 20 ps at every corner) left both switches off through the middle of every
+  edge and gave 2.69 / 3.53 ps at kp 7 (+31 %, extracted, dco_step_tb at tt), so it was dropped.
 
 ## Level restorer and output buffer
 
@@ -525,6 +541,38 @@ transistors (the ten-cycle run). The failures met on the way:
   case stays in as a listed miss (logic_bench on signoff/pending).
 - The decap sits over prop_pulse only, not over the ring: the ring channel's metal3 drops would short to the MIM's
   metal3 bottom plate. The block is 144.4 x 71.8 um against the floorplan's 66 x 66 um.
+- prop_pulse redrawn with the cascoded units (design review D3). Attempts, each extracted and run with the
+  pulses from a settled bias (dco_step_tb's deck or its two-core form at tt; steps up / dn in ps):
+  1. drive tracks at each row's edge behind a shield track tied to that row's rail, the drive inverters at the
+     rows' start: 2.62 / 0.27 at kp 7. The drives' couplings into vring (0.2 to 0.8 fF), the unit node sm
+     (0.66 fF) and the sink gate sg (0.26 fF) came from drive drops crossing the whole channel and from unit drops
+     crossing the drive tracks;
+  2. prop_pulse in two segments: the inverters first, then the steering pairs, cascodes, kp pairs and units. The
+     drive tracks span only the inverters and the pairs, every drive drop has a complementary partner on the same
+     device or pair that crosses the same tracks, and the unit, bias and vring tracks reach back over both pairs:
+     the unit and bias nodes see under 0.02 fF of net drive coupling. kp 0 then read 0.24 / 0.47 against the
+     schematic's 0.40 / 0.43 (core at 1.15 GHz, so only as a comparison of up against dn);
+  3. the pairs' common nodes su and sd still took 0.57 fF from each of their two gate drives, through their
+     tracks and drops. Moving only those couplings to ground in the extracted netlist gave kp 0 0.36 / 0.34 against
+     0.24 / 0.39: the two gates swing a stage apart, so the two charges reach different rails. su and sd are now
+     each switch's source, joined to the cascode along the row's rail side, with no track or drop: 0.03 to 0.06 fF;
+  4. the vring drop of the first switch now has both gate drops beside it at one drop pitch.
+  The kept block: dco_step_tb at tt (`signoff sim`, extracted): kp 0 0.420 / 0.460, kp 3 1.772 / 1.830, kp 7
+  3.526 / 3.671 ps; prop_match +4.1 %; the mean at kp 3 1.80 ps, -10.0 % from 2.0 ps. At ss 0.250 / 0.295,
+  1.162 / 1.222, 2.324 / 2.439 ps (prop_match +4.9 %, mean -40.4 %) and at ff 0.592 / 0.627, 2.369 / 2.497,
+  4.627 / 4.976 ps (+7.5 %, +21.6 %): see below for the corners. The block is 197 x 76 um (16.7k um2; extracted
+  175 devices against 151 before); dco_core_f_fed 829.3 MHz at ss as before.
+- dco_step_tb's three pulsed cores shared one up and one dn driver: their load moved the steps (kp 3 up 1.49 ps with
+  three cores on it, 1.64 ps with one). Each core now has its own kit drivers, as the detector drives one core.
+- The sink mirror's 100 ns of settling came from the bench's own start, not from the ring's: with vring charged from
+  0 V through the feed's boost, sg was still 2.5 mV (about 4 % of the sink current) off 160 ns after the release
+  (kp 0 core, 20 ps steps, extracted). From an operating point with vring held at its running value and the ring
+  held (.ic, released at 0.2 ns), sg stays within 0.54 mV and is within 0.05 mV of its final value after 30 ns,
+  pcas within 0.8 mV. dco_step_tb now starts there and pulses at 30 ns, with the phase drift over the 10 ns before
+  the first pulse checked (under 0.007 ps at every corner); 10 ps steps read within 1 % of 5 ps steps at kp 0 and 7.
+- An ideal 1.36 uA, 1.5 ns pulse (four units' charge) into the drawn core's vring at 800 MHz gives 1.70 / 1.67 ps
+  up / dn (tt, extracted): the drawn ring makes 0.42 ps of a 0.52 fC unit, not the 0.5 ps the unit was sized for
+  at 0.75 MHz/uA, and its up and dn responses differ by 2 % on their own.
 
 ## Crossing runs
 
