@@ -50,4 +50,9 @@ xnor_p1 nor_mid det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 xnor_p2 bias_ok en_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n, series pair
 xnor_n1 bias_ok det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
 xnor_n2 bias_ok en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size
+
+* a first guess for the operating point near the running state: from all nodes at
+* zero, Newton fails at ff on xr1's voltage-dependent body and ngspice falls back to
+* gmin stepping at every .dc point (a nodeset only seeds the first iterations)
+.nodeset v(core)=0.67 v(pref)=0.78 v(drive)=1.3
 .ends bias_gen
