@@ -166,8 +166,8 @@ xsd_off_n sd_off sd_on pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 * local feed: 10 uA from pb, mirrored down and back up into a diode of eight unit
 * sources, so a unit is 10 / 8 uA against a band cell's 30 / 2 uA (a twelfth)
 xfeed feed pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one pb copy, as one of dac_band's three
-xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as dac_band's xfeed_diode
-xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xfeed_diode
+xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as dac_band's xfeed_diode
+xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copy of xfeed_diode
 xdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=8 mult=8 $ eight unit sources
 
 * gate filter: cal at vdd shorts it through a transmission gate (the band search
