@@ -33,6 +33,12 @@ ven_ring en_ring_src 0 pwl(0 0 10n 0 10.1n {vdd})
 xenr1 en_ring_src 0 0 vdd vdd en_ring_b sky130_fd_sc_hd__inv_1
 xenr2 en_ring_b 0 0 vdd vdd en_ring sky130_fd_sc_hd__inv_2
 xdco vring en_ring 0 0 0 0 0 pb nb ph_p ph_n vdd 0 dco_core
+* while the ring is held, vring is clamped at 1.2 V: left to rise near vdd, it put the DAC
+* cells in triode, and their gate charge moved the filtered gates by 20 to 30 mV at the
+* release, a shift that their filters hold for a quarter of a millisecond
+vclamp clamp 0 1.2
+sclamp vring clamp en_ring_b 0 hold_switch
+.model hold_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
 xrestore ph_p ph_n ck ckb vdd 0 level_restore
 cck ck 0 5f
 cckb ckb 0 5f
