@@ -108,6 +108,58 @@ is named, and come from the bench named beside them.
   node had followed, and a PMOS-only bypass at 0.68 V was too weak. The timer is a pb copy into 2.5 pF and the
   bypasses are transmission gates.
 
+- The integral DAC was rebuilt so that nothing shared sits between its units and vring. Each unit is a PMOS source
+  (W 2.5, L 3) on a filtered gate, steered by its line between a switch into vring and a dump to vss, so the source
+  never turns off, and a local feed (one pb copy, an NMOS pair, a diode of eight unit sources) sets the unit at
+  10 / 8 uA against a band cell's 30 / 2 uA, a twelfth of a band step. Four attempts at the unit are recorded. A
+  cascode into vring with its gate on a filtered pcas and a PMOS dump on the line (three devices a unit) failed: an
+  off unit's drain rests one vsg above vss, so at a high vring the cascode conducts backwards from vring into the
+  dump, and the unit read 3 % high at 1.2 V and 19 % high at 1.3 V at ss (operating points of bias_gen and both
+  DACs). No fixed-gate device can block vring and still pass the current from 0.1 V above it, so the switch's gate
+  swings rail to rail from an inverter in each unit (five devices a unit). The modulator unit toggles at 200 MHz,
+  where a drain that moves between the two paths costs charge every cycle: its two paths are cascodes whose gates
+  swing between pcas and vdd in turn, with drivers on the unfiltered pcas, since their edges would drag a filtered
+  line. Band LSB over unit, dac_tb at vring 0.9 V: 11.999 / 11.989 / 12.007 (tt / ss / ff), and 12.074 at ss -40 C
+  1.71 V with high passives (dac_ratio_tb, signoff sim with the row's temperature), where the former unit collapsed
+  to 0.374 uA (ratio 27.6, crossing run A); the unit is now 0.910 uA there. A 2-unit step into vring held at
+  1.07 V reaches 99.996 / 100.009 / 100.0 % of its final value 20 ns after the step and moves 0.004 / -0.009 /
+  0.0 % more over the next 200 ns (dac_tb); the modulator unit's offset is -0.020 / -0.016 / -0.008 units
+  (square) and -0.017 / -0.015 / -0.011 units (17 of 25). All schematic.
+- E1: cal, a new input of both DACs and of the analog top, holds every DAC filter bypassed while it is high; it
+  replaces dac_band's start-up timer, whose L 20 pull-up (xalive_p) also had no valid model at ss 105 C ("Pclm is
+  not positive", an operating point of bias_gen and dac_band). With cal, dac_band's bit cascodes and their
+  inverters, and the cells' diode cascode, sit on the filtered pcas_f; the bits switch only while cal holds the
+  bypass on.
+- The feed's noise, .noise of bias_gen and both DACs into vring held at 1.07 V at tt (the model's feed deck, band
+  40 and 64 units before, band 38 and 64 units after), by block at 1 MHz: before, 61.3 pA/rtHz, bias_gen 92 %
+  (xm6 52 %, xm7 18 %, xm3 9 %, xm5 6 %, xm9 4 %, all through dac_int's unfiltered nbias and summing mirrors),
+  dac_band 4.4 %, dac_int 3.6 %; white part 16.6 pA/rtHz and 1/f corner 9.5 MHz by the model's fit (white plus
+  K/f over 1 kHz to 10 MHz). With the new dac_int alone: 13.3 pA/rtHz, dac_band 91.7 % (its cells' own noise),
+  dac_int 6.5 %, bias_gen 1.8 %, but 9.0 nA/rtHz at 1 kHz (bias_gen's xm6 and xm7 71 %, dac_band's feed pair
+  22 %, through the band filter at 2.8 kHz), so the fit's corner was 1.4 MHz. Six attempts at the corner, each
+  read by the fit at tt (and ss / ff where run): xm6, xm7 and xm9 and both feed pairs at 16 times their area,
+  460 kHz; the band cells at L 1 (W 20, four times their area, which also lowers the filter's corner), 214 / 159 /
+  348 kHz; xm6, xm7 and xm9 at L 8 (64 times the first area) and the band gate resistor at 8 Mohm, 148 kHz at tt
+  and 191 kHz at ff; both feed pairs at L 8, 150 / 135 / 191 kHz (no gain: xm8, the pb diode, leads at 1 kHz, and
+  its geometry is the pb convention that prop_pulse's sources depend on); the band cells at L 1.5 (W 30, nine times
+  the first area), 111 / 109 / 133 kHz with the white part at 11.4 / 12.3 / 10.7 pA/rtHz, kept. After, at tt:
+  12.2 pA/rtHz at 1 MHz (dac_band 92 %, dac_int 7.9 %, bias_gen 0.1 %), 1.47 nA/rtHz at 1 kHz (bias_gen 82 %).
+  With the ring gain of the committed parameter sets the white part is -105.3 / -106.0 / -104.8 dBc/Hz at 1 MHz
+  against the ring's -104.9 / -103.9 / -104.0. ngspice gives xhigh_po's body no noise: the 8 Mohm's 4kT/R adds
+  about 2 pA/rtHz at 1 MHz by hand. Schematic, with band 38 / 51 / 29 and vring 1.07 / 1.105 / 1.098 V.
+- The 8 Mohm and the cells' gates (18.8 pF, 64 % of gate_f's 30 pF) hold a shift for a quarter of a millisecond. In
+  dco_headroom, where the ring is held while the top code lifts vring to 1.76 V, the cells and units sat in triode at
+  the operating point; at the release their gate charge moved dac_band's gate_f by 32 mV and dac_int's by 22 mV,
+  and the top frequency read 1354 MHz at tt instead of 1090. The bench now clamps vring at 1.2 V through a switch
+  while the ring is held. The loop decks start vring at its lock value by an .ic, and dac_tb forces it, so they
+  see no such step; in the product cal holds the bypass until the search has ended. Under device bypass the band
+  gate_f moved 0.04 mV and dac_int's 0.16 mV in dac_tb's transient.
+- bias_gen's operating point fell back to gmin stepping at ff at every .dc point: from all nodes at zero, Newton
+  fails on xr1's voltage-dependent xhigh_po body (an ideal resistor in its place converges at once). A .nodeset
+  near the running state inside bias_gen removes it; dco_range's DAC sweeps at ff take 6.7 to 8.1 s of CPU against
+  33 to 40 s. The bigger nb chain shortens pb's copies' error from channel-length modulation: iref reads 10.22 /
+  8.77 / 12.17 uA against 10.19 / 8.60 / 11.92 (bias_gen_tb), which all pb copies follow.
+
 ## DCO core
 
 - The first ring (NMOS 2 um, PMOS 8 um) drew only 0.25 mA at 800 MHz, too little for phase noise. The pfet's
