@@ -159,6 +159,22 @@ is named, and come from the bench named beside them.
   near the running state inside bias_gen removes it; dco_range's DAC sweeps at ff take 6.7 to 8.1 s of CPU against
   33 to 40 s. The bigger nb chain shortens pb's copies' error from channel-length modulation: iref reads 10.22 /
   8.77 / 12.17 uA against 10.19 / 8.60 / 11.92 (bias_gen_tb), which all pb copies follow.
+- Crossing runs on this feed (`signoff sim benches/crossings.toml`, schematic feed, extracted dco_core): band LSB
+  over unit 12.07 at A and 12.00 at D, and the 2-unit step at A 100.03 % at 20 ns with -0.03 % after (dac_tb);
+  vring at the top code 1.247 / 1.098 / 1.289 / 1.145 V, unit error at the top vring -0.35 / -0.29 / -0.92 /
+  -0.21 %, top frequency 773.6 / 1238.4 / 1168.1 / 985.9 MHz at A / B / C / D (dco_headroom). At C the ring now
+  starts, since the bench holds it. At A the top frequency is still under 800 MHz: the unit no longer collapses
+  (0.910 uA against 0.374), but every feed current follows bias_gen's reference, 7.38 uA there against its 7.5 uA
+  floor (bias_gen_tb at A).
+- dco_range at ss stopped on its own ring run at the new top current (1104 to 1108 uA: "not settled", -0.31 to
+  -0.41 % against 0.3 %): the run starts vring 40 mV above its value, from a line through the two nearest points,
+  and 8 cycles do not settle it. With 12 settling cycles (a scratch copy of the bench) it gives 258.4 / 930.0 MHz,
+  overlap 7.99 % and an integral span of 10.07 band steps at ss. Not mended here (the bench is not this block's).
+- dco_range's CPU (`signoff sim`, whole command): 167.5 / 150.9 s at tt / ff against 131.6 / 176.9 s before, and
+  184.2 s at ss with 12 ring cycles against 149.5 s. The eight spot transients through the DACs take about 17 s each
+  against 11 s: their cost follows the device count, 5 a unit (640 in dac_int) against 3 (384), and a unit cannot
+  have fewer while its switch into vring is a PMOS that needs its line inverted; the nodeset saves 20 to 27 s of
+  DAC sweeps at ss and ff.
 
 ## DCO core
 
