@@ -3,7 +3,9 @@
 * between a switch into vring and a dump to vss.  The source never turns off, its
 * drain moves little between the two paths, and nothing between it and vring is
 * shared with another unit, so the units' own noise and the filter's are all that
-* reach the ring.
+* reach the ring.  The switch's gate swings rail to rail from the unit's own
+* inverter: a cascode on a fixed gate conducts backwards from a high vring into an
+* off unit's dump.
 .subckt dac_int_unit t gate_f vring vdd vss
 xsource s gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1.25 uA at 1.5 uA a square, gm/ID about 9 (tables/gmid): vdsat near 0.2 V, saturated with vring 0.4 V under vdd; 7.5 um2 of gate for its flicker
 xswitch vring t_b s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, gate at 0 when on: a few mV at 1.25 uA, and off at vdd whatever vring is
@@ -154,7 +156,8 @@ xunit126 t126 gate_f vring vdd vss dac_int_unit
 * the modulator unit toggles at fdco/4: both of its paths are cascodes whose gates
 * swing between pcas and vdd in turn, so its source's drain stays put and a cycle
 * costs no charge from vring; its drivers sit on the unfiltered pcas, which their
-* 200 MHz edges would drag on a filtered line
+* 200 MHz edges would drag on a filtered line (.noise puts the unit at 0.1 % of the
+* feed with sd high)
 xsd_source sd_s gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as a unit's source
 xsd_cascode vring sd_on sd_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ a band cascode's W/L over 12: sd_s sits at 1.51 V at tt, 1.40 V at ss (op), the source saturated
 xsd_dump vss sd_off sd_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xsd_cascode, so the drain sits at one voltage either way

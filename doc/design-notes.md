@@ -119,7 +119,8 @@ is named, and come from the bench named beside them.
   swings rail to rail from an inverter in each unit (five devices a unit). The modulator unit toggles at 200 MHz,
   where a drain that moves between the two paths costs charge every cycle: its two paths are cascodes whose gates
   swing between pcas and vdd in turn, with drivers on the unfiltered pcas, since their edges would drag a filtered
-  line. Band LSB over unit, dac_tb at vring 0.9 V: 11.999 / 11.989 / 12.007 (tt / ss / ff), and 12.074 at ss -40 C
+  line; with sd high the unit is 0.1 % of the feed's noise at 1 MHz (.noise at tt). Band LSB over unit, dac_tb
+  at vring 0.9 V: 11.999 / 11.989 / 12.007 (tt / ss / ff), and 12.074 at ss -40 C
   1.71 V with high passives (dac_ratio_tb, signoff sim with the row's temperature), where the former unit collapsed
   to 0.374 uA (ratio 27.6, crossing run A); the unit is now 0.910 uA there. A 2-unit step into vring held at
   1.07 V reaches 99.996 / 100.009 / 100.0 % of its final value 20 ns after the step and moves 0.004 / -0.009 /
