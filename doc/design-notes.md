@@ -111,12 +111,14 @@ is named, and come from the bench named beside them.
 - The integral DAC was rebuilt so that nothing shared sits between its units and vring. Each unit is a PMOS source
   (W 2.5, L 3) on a filtered gate, steered by its line between a switch into vring and a dump to vss, so the source
   never turns off, and a local feed (one pb copy, an NMOS pair, a diode of eight unit sources) sets the unit at
-  10 / 8 uA against a band cell's 30 / 2 uA, a twelfth of a band step. Four attempts at the unit are recorded. A
+  10 / 8 uA against a band cell's 30 / 2 uA, a twelfth of a band step. Three attempts at the unit are recorded. A
   cascode into vring with its gate on a filtered pcas and a PMOS dump on the line (three devices a unit) failed: an
   off unit's drain rests one vsg above vss, so at a high vring the cascode conducts backwards from vring into the
   dump, and the unit read 3 % high at 1.2 V and 19 % high at 1.3 V at ss (operating points of bias_gen and both
   DACs). No fixed-gate device can block vring and still pass the current from 0.1 V above it, so the switch's gate
-  swings rail to rail from an inverter in each unit (five devices a unit). The modulator unit toggles at 200 MHz,
+  swings rail to rail from an inverter in each unit (five devices a unit), kept. A shared cascode between the
+  units' switches and vring, to keep vring's ripple off the units, cost more CPU in a dco_range spot transient
+  (16.6 s against 15.0 s at ss) and was dropped. The modulator unit toggles at 200 MHz,
   where a drain that moves between the two paths costs charge every cycle: its two paths are cascodes whose gates
   swing between pcas and vdd in turn, with drivers on the unfiltered pcas, since their edges would drag a filtered
   line; with sd high the unit is 0.1 % of the feed's noise at 1 MHz (.noise at tt). Band LSB over unit, dac_tb
@@ -158,8 +160,8 @@ is named, and come from the bench named beside them.
 - bias_gen's operating point fell back to gmin stepping at ff at every .dc point: from all nodes at zero, Newton
   fails on xr1's voltage-dependent xhigh_po body (an ideal resistor in its place converges at once). A .nodeset
   near the running state inside bias_gen removes it; dco_range's DAC sweeps at ff take 6.7 to 8.1 s of CPU against
-  33 to 40 s. The bigger nb chain shortens pb's copies' error from channel-length modulation: iref reads 10.22 /
-  8.77 / 12.17 uA against 10.19 / 8.60 / 11.92 (bias_gen_tb), which all pb copies follow.
+  33 to 40 s. The longer nb chain has less channel-length modulation between xm6 and xm7, so pb's current rises:
+  iref reads 10.22 / 8.77 / 12.17 uA against 10.00 / 8.60 / 11.92 before (bias_gen_tb), and every pb copy follows.
 - Crossing runs on this feed (`signoff sim benches/crossings.toml`, schematic feed, extracted dco_core): band LSB
   over unit 12.07 at A and 12.00 at D, and the 2-unit step at A 100.03 % at 20 ns with -0.03 % after (dac_tb);
   vring at the top code 1.247 / 1.098 / 1.289 / 1.145 V, unit error at the top vring -0.35 / -0.29 / -0.92 /
@@ -170,7 +172,7 @@ is named, and come from the bench named beside them.
 - dco_range at ss stopped on its own ring run at the new top current (1104 to 1108 uA: "not settled", -0.31 to
   -0.41 % against 0.3 %): the run starts vring 40 mV above its value, from a line through the two nearest points,
   and 8 cycles do not settle it. With 12 settling cycles (a scratch copy of the bench) it gives 258.4 / 930.0 MHz,
-  overlap 7.99 % and an integral span of 10.07 band steps at ss. Not mended here (the bench is not this block's).
+  overlap 7.99 % and an integral span of 10.07 band steps at ss. Not mended yet: the bench's start and window.
 - dco_range's CPU (`signoff sim`, whole command): 167.5 / 150.9 s at tt / ff against 131.6 / 176.9 s before, and
   184.2 s at ss with 12 ring cycles against 149.5 s. The eight spot transients through the DACs take about 17 s each
   against 11 s: their cost follows the device count, 5 a unit (640 in dac_int) against 3 (384), and a unit cannot
