@@ -24,7 +24,7 @@ xkick_off start_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * outputs
 xm5 nb pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of xm3, 10 uA
 xm6 nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the nb diode: W/L 2 of the bias convention at 64 times its first area, gm/ID 9.5 (op at tt), since its flicker reached vring through every DAC (design notes)
-xm7 pb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xm6, 10 uA
+xm7 pb nb vss vss sky130_fd_pr__nfet_01v8 w=15.65 l=8 ad=4.54 as=4.54 pd=31.88 ps=31.88 $ copy of xm6 at 98 % of its width: 10 uA at tt at pb's lower vds
 xm8 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pb diode of the bias convention
 xm9 pcas nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2x xm6, 20 uA: recovers pcas after a band switch
 * pcas = vdd - vsg of a diode at twice pb's current density, which tracks the
