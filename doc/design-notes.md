@@ -161,7 +161,8 @@ is named, and come from the bench named beside them.
   fails on xr1's voltage-dependent xhigh_po body (an ideal resistor in its place converges at once). A .nodeset
   near the running state inside bias_gen removes it; dco_range's DAC sweeps at ff take 6.7 to 8.1 s of CPU against
   33 to 40 s. The longer nb chain has less channel-length modulation between xm6 and xm7, so pb's current rises:
-  iref reads 10.22 / 8.77 / 12.17 uA against 10.00 / 8.60 / 11.92 before (bias_gen_tb), and every pb copy follows.
+  iref read 10.22 / 8.77 / 12.17 uA against 10.00 / 8.60 / 11.92 before (bias_gen_tb); xm7 at 98 % of xm6's width
+  puts it back at 9.995 / 8.578 / 11.909 uA, so pb's copies (prop_pulse's sources among them) keep their currents.
 - Crossing runs on this feed (`signoff sim benches/crossings.toml`, schematic feed, extracted dco_core): band LSB
   over unit 12.07 at A and 12.00 at D, and the 2-unit step at A 100.03 % at 20 ns with -0.03 % after (dac_tb);
   vring at the top code 1.247 / 1.098 / 1.289 / 1.145 V, unit error at the top vring -0.35 / -0.29 / -0.92 /
