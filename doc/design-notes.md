@@ -122,11 +122,11 @@ is named, and come from the bench named beside them.
   where a drain that moves between the two paths costs charge every cycle: its two paths are cascodes whose gates
   swing between pcas and vdd in turn, with drivers on the unfiltered pcas, since their edges would drag a filtered
   line; with sd high the unit is 0.1 % of the feed's noise at 1 MHz (.noise at tt). Band LSB over unit, dac_tb
-  at vring 0.9 V: 11.999 / 11.989 / 12.007 (tt / ss / ff), and 12.074 at ss -40 C
+  at vring 0.9 V: 11.999 / 11.989 / 12.007 (tt / ss / ff), and 12.086 at ss -40 C
   1.71 V with high passives (dac_ratio_tb, signoff sim with the row's temperature), where the former unit collapsed
-  to 0.374 uA (ratio 27.6, crossing run A); the unit is now 0.910 uA there. A 2-unit step into vring held at
-  1.07 V reaches 99.996 / 100.009 / 100.0 % of its final value 20 ns after the step and moves 0.004 / -0.009 /
-  0.0 % more over the next 200 ns (dac_tb); the modulator unit's offset is -0.020 / -0.016 / -0.008 units
+  to 0.374 uA (ratio 27.6, crossing run A); the unit is now 0.890 uA there. A 2-unit step into vring held at
+  1.07 V reaches 100.0 / 100.009 / 99.997 % of its final value 20 ns after the step and moves 0.0 / -0.009 /
+  0.003 % more over the next 200 ns (dac_tb); the modulator unit's offset is -0.020 / -0.016 / -0.008 units
   (square) and -0.017 / -0.015 / -0.011 units (17 of 25). All schematic.
 - E1: cal, a new input of both DACs and of the analog top, holds every DAC filter bypassed while it is high; it
   replaces dac_band's start-up timer, whose L 20 pull-up (xalive_p) also had no valid model at ss 105 C ("Pclm is
@@ -145,10 +145,11 @@ is named, and come from the bench named beside them.
   348 kHz; xm6, xm7 and xm9 at L 8 (64 times the first area) and the band gate resistor at 8 Mohm, 148 kHz at tt
   and 191 kHz at ff; both feed pairs at L 8, 150 / 135 / 191 kHz (no gain: xm8, the pb diode, leads at 1 kHz, and
   its geometry is the pb convention that prop_pulse's sources depend on); the band cells at L 1.5 (W 30, nine times
-  the first area), 111 / 109 / 133 kHz with the white part at 11.4 / 12.3 / 10.7 pA/rtHz, kept. After, at tt:
-  12.2 pA/rtHz at 1 MHz (dac_band 92 %, dac_int 7.9 %, bias_gen 0.1 %), 1.47 nA/rtHz at 1 kHz (bias_gen 82 %).
-  With the ring gain of the committed parameter sets the white part is -105.3 / -106.0 / -104.8 dBc/Hz at 1 MHz
-  against the ring's -104.9 / -103.9 / -104.0. ngspice gives xhigh_po's body no noise: the 8 Mohm's 4kT/R adds
+  the first area), 111 / 109 / 133 kHz with the white part at 11.4 / 12.3 / 10.7 pA/rtHz, kept. After, with pb
+  back at 10 uA (below), at tt: 12.1 pA/rtHz at 1 MHz (dac_band 92 %, dac_int 7.9 %, bias_gen 0.1 %), 1.44 nA/rtHz
+  at 1 kHz (bias_gen 82 %); fit 11.3 / 12.2 / 10.6 pA/rtHz white and 111 / 109 / 130 kHz corner. With the ring gain
+  of the committed parameter sets the white part is -105.3 / -106.1 / -104.9 dBc/Hz at 1 MHz against the ring's
+  -104.9 / -103.9 / -104.0. ngspice gives xhigh_po's body no noise: the 8 Mohm's 4kT/R adds
   about 2 pA/rtHz at 1 MHz by hand. Schematic, with band 38 / 51 / 29 and vring 1.07 / 1.105 / 1.098 V.
 - The 8 Mohm and the cells' gates (18.8 pF, 64 % of gate_f's 30 pF) hold a shift for a quarter of a millisecond. In
   dco_headroom, where the ring is held while the top code lifts vring to 1.76 V, the cells and units sat in triode at
@@ -164,18 +165,19 @@ is named, and come from the bench named beside them.
   iref read 10.22 / 8.77 / 12.17 uA against 10.00 / 8.60 / 11.92 before (bias_gen_tb); xm7 at 98 % of xm6's width
   puts it back at 9.995 / 8.578 / 11.909 uA, so pb's copies (prop_pulse's sources among them) keep their currents.
 - Crossing runs on this feed (`signoff sim benches/crossings.toml`, schematic feed, extracted dco_core): band LSB
-  over unit 12.07 at A and 12.00 at D, and the 2-unit step at A 100.03 % at 20 ns with -0.03 % after (dac_tb);
-  vring at the top code 1.247 / 1.098 / 1.289 / 1.145 V, unit error at the top vring -0.35 / -0.29 / -0.92 /
-  -0.21 %, top frequency 773.6 / 1238.4 / 1168.1 / 985.9 MHz at A / B / C / D (dco_headroom). At C the ring now
-  starts, since the bench holds it. At A the top frequency is still under 800 MHz: the unit no longer collapses
-  (0.910 uA against 0.374), but every feed current follows bias_gen's reference, 7.38 uA there against its 7.5 uA
-  floor (bias_gen_tb at A).
+  over unit 12.07 at A and 12.00 at D, and the 2-unit step at A 100.03 % at 20 ns with -0.03 % after (dac_tb,
+  before pb was set back to 10 uA, which moves no ratio); vring at the top code 1.243 / 1.091 / 1.281 / 1.141 V,
+  unit error at the top vring -0.34 / -0.27 / -0.86 / -0.21 %, top frequency 759.1 / 1221.9 / 1153.1 / 968.7 MHz
+  at A / B / C / D (dco_headroom). At C the ring now starts, since the bench holds it. At A the top frequency is
+  still under 800 MHz (747 before): the unit no longer collapses (0.890 uA against 0.374), but every feed current
+  follows bias_gen's reference, 7.22 uA there against its 7.5 uA floor (bias_gen_tb at A).
 - dco_range at ss stopped on its own ring run at the new top current (1104 to 1108 uA: "not settled", -0.31 to
   -0.41 % against 0.3 %): the run starts vring 40 mV above its value, from a line through the two nearest points,
-  and 8 cycles do not settle it. With 12 settling cycles (a scratch copy of the bench) it gives 258.4 / 930.0 MHz,
-  overlap 7.99 % and an integral span of 10.07 band steps at ss. Not mended yet: the bench's start and window.
-- dco_range's CPU (`signoff sim`, whole command): 167.5 / 150.9 s at tt / ff against 131.6 / 176.9 s before, and
-  184.2 s at ss with 12 ring cycles against 149.5 s. The eight spot transients through the DACs take about 17 s each
+  and 8 cycles do not settle it. With 12 settling cycles (a scratch copy of the bench) it gives 253.8 / 915.8 MHz,
+  overlap 8.03 % and an integral span of 10.08 band steps at ss; 262.1 / 1067.2 MHz, 8.59 %, 10.17 steps at tt and
+  269.8 / 1260.7 MHz, 9.23 %, 10.27 steps at ff with the bench as it is (extracted dco_core, schematic feed). Not mended yet: the bench's start and window.
+- dco_range's CPU (`signoff sim`, whole command): 156.8 / 137.6 s at tt / ff against 131.6 / 176.9 s before, and
+  194.6 s at ss with 12 ring cycles against 149.5 s. The eight spot transients through the DACs take about 17 s each
   against 11 s: their cost follows the device count, 5 a unit (640 in dac_int) against 3 (384), and a unit cannot
   have fewer while its switch into vring is a PMOS that needs its line inverted; the nodeset saves 20 to 27 s of
   DAC sweeps at ss and ff.
