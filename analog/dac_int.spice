@@ -179,7 +179,7 @@ xcal_p cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xcal_n cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=542 $ 4 Mohm; ngspice gives the kit's poly body no noise: its 4kT/R reaches vring as about 0.4 pA/rtHz at 1 MHz
 xgate_c1 gate_f vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3 $ 5.4 pF of MIM: a linear capacitor, which device bypass in transient leaves exact
-xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ 5.4 pF stacked over xgate_c1; about 16 pF with the sources' 5.7 pF, 2.4 kHz behind xgate_r
+xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ 5.4 pF stacked over xgate_c1; 16 pF with the sources' 5.2 pF (op at tt), 2.5 kHz behind xgate_r
 xgate_byp_p gate_f cal_n gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
 xgate_byp_n gate_f cal gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgate_byp_p
 .ends dac_int
