@@ -2,7 +2,7 @@
 .subckt dac_band b0 b1 b2 b3 b4 b5 cal pb pcas vring vdd vss
 
 * local gate for the cells: pb sits at gm/ID 7, too deep for the 0.4 V headroom,
-* so 30 uA from pb is mirrored down and back up into two cells at gm/ID 12
+* so 30 uA from pb is mirrored down and back up into two cells at gm/ID 11
 xfeed feed pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 $ 3 pb copies, 30 uA
 xfeed_diode feed feed vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 4: 7.5 uA a square, gm/ID 7.8 (op at tt); 256 um2, since .noise put its flicker on top below the filter's corner
 xfeed_sink gate feed vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copy of xfeed_diode
@@ -32,7 +32,7 @@ xpcas_byp_p pcas_f cal_n pcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xcal_p cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 xcal_n cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 
-* base current, 17 cells: band 0 near 310 MHz at ff, band 63 near 955 MHz at ss
+* base current, 17 cells: band 0 at 270 MHz at ff (dco_range)
 xbase_mirror base_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=17 mult=17 $ cell: 15 uA at the diode's density, saturated at 0.21 V vds (op at tt)
 xbase_cascode vring pcas_f base_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17 mult=17 $ cell cascode: saturated to vdd - 0.35 V
 
