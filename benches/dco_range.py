@@ -6,6 +6,7 @@ through the real DACs at the ends and the binary carries check that composition.
 """
 
 import csv
+import math
 import os
 import sys
 
@@ -152,12 +153,17 @@ def read_ring(path, times, metered):
 
 def guess(points, current, key):
     """vring or frequency expected at a current: a line through the two nearest points, or a
-    first guess near the typical ring's."""
+    first guess near the typical ring's.
+
+    vring is taken as a line in the square root of the current, since the ring's devices
+    draw about square-law current above threshold: a line in the current itself started the
+    top run 40 mV high at ss, and its eight settling cycles did not take that out."""
     if len(points) < 2:
         return {"vring": 0.85 + 280 * current, "freq": 1e12 * current}[key]
     near = sorted(points, key=lambda p: abs(p["current"] - current))[:2]
-    (i0, y0), (i1, y1) = [(p["current"], p[key]) for p in near]
-    return y0 + (current - i0) * (y1 - y0) / (i1 - i0)
+    scale = math.sqrt if key == "vring" else (lambda value: value)
+    (i0, y0), (i1, y1) = [(scale(p["current"]), p[key]) for p in near]
+    return y0 + (scale(current) - i0) * (y1 - y0) / (i1 - i0)
 
 
 def ring_points(runner, env, low, high):

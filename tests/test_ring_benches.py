@@ -258,3 +258,13 @@ def test_wire_loads_from_the_top(tmp_path):
     assert ring_buffer.wire_loads(("ck", "ckb"), str(top)) == "cw_ck ck 0 12.3f\n"
     with pytest.raises(BenchError):
         ring_buffer.wire_loads(("ck",), str(tmp_path / "missing.spice"))
+
+
+def test_range_guess_square_root_vring():
+    # vring = 0.5 + 20 sqrt(I) comes back exactly at a third current, in either point order
+    points = [{"current": i, "vring": 0.5 + 20 * i ** 0.5, "freq": 1e12 * i} for i in (400e-6, 900e-6)]
+    for order in (points, points[::-1]):
+        assert dco_range.guess(order, 1.6e-3, "vring") == pytest.approx(0.5 + 20 * 0.04)
+        assert dco_range.guess(order, 1.6e-3, "freq") == pytest.approx(1.6e9)
+    # a line in the current itself would start 50 mV high here
+    assert dco_range.guess(points, 1.6e-3, "vring") < 0.5 + 20 * 0.04 + 1e-9

@@ -420,6 +420,12 @@ transistors (the ten-cycle run). The failures met on the way:
 - The integral span came out at 7.60 to 7.77 band steps (dco_range) against the plan's 8, because the tuning curve
   is concave: a unit of 1/16 of a band step and a span of 8 steps cannot both hold. It still leaves +-3.8 steps
   against the 3 needed for residual and drift in the plan; listed on signoff/pending.
+- With the rebuilt integral DAC the range bench stopped at ss on its ring run at the new top current (1104 to
+  1108 uA): the frequency still moved 0.31 to 0.41 % across its window against the 0.3 % that passes as settled.
+  The run's vring was started 40 mV high, from a line in the current through the two nearest points, while vring
+  rises about as the square root of the ring's current. The guess is now a line in the square root of the current:
+  the same bench at ss (`signoff sim` dco_range, ss_105C_1v71) gives 253.8 / 916.7 MHz, 8.05 % overlap and 0.27 %
+  composition error in 173.9 s of CPU, where twelve settling cycles instead of eight would have cost 194.6 s.
 
 ## Floorplan and R4
 
