@@ -61,9 +61,10 @@ ed_ref d_ref 0 php_ref phn_ref 1
 set num_threads=1
 tran 20p 50n
 
-* held while en is low (php high, phn low), then running
-meas tran held_low_min min v(d_low) from=11n to=12.9n
-meas tran held_ref_min min v(d_ref) from=11n to=12.9n
+* held while en is low (php high, phn low), then running; the held levels form only once
+* vring passes about 0.93 V, which the boost reaches at 11 ns at ss, so the check is the last ns before the release
+meas tran held_low_min min v(d_low) from=12n to=12.9n
+meas tran held_ref_min min v(d_ref) from=12n to=12.9n
 meas tran run_low_pp pp v(d_low) from=38n to=50n
 meas tran run_ref_pp pp v(d_ref) from=38n to=50n
 meas tran run_upper_pp pp v(d_upper) from=38n to=50n

@@ -223,6 +223,12 @@ is named, and come from the bench named beside them.
   transmission gate instead (within 20 ps at every corner) left both switches off through the middle of every
   edge and gave 2.69 / 3.53 ps at kp 7 (+31 %, extracted, dco_step_tb at tt), so it was dropped.
 
+- With the cascoded prop_pulse drawn in dco_core, ring_held missed at ss (dco_tb: held_low_min 0.20 V against
+  0.3 V), where the previous core gave 0.43 V. The check ran from 11 ns, while the held levels form only once vring
+  passes about 0.93 V, which the 1.2 mA boost reaches at 11.0 ns at ss (0.934 V on this core, 0.941 V on the last,
+  whose vring carried 125 fF less wiring); half a nanosecond later both cores hold 0.92 V of differential. The
+  window sat on that edge, so it now covers the last nanosecond before the release at 13 ns (12 to 12.9 ns).
+
 ## Level restorer and output buffer
 
 - A DCVSL restorer was rejected before simulation: nfet_01v8_lvt carries only 0.24 uA/um at 0.5 V of gate drive
