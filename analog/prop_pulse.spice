@@ -43,14 +43,14 @@ xnci ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 xncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID near 10 at one unit (tables/gmid): 0.2 V above the cascode's vgs
 
 * source units from pb, one always on and 1, 2, 4 by kp
-xsu0 sm pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.39 uA: the drawn ring gives 0.42 ps for 0.52 fC at 800 MHz (design notes), so L 4.6, past the tables, set by simulation
-xsu1 sa1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
-xsu2 sa2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
-xsu3 sa2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
-xsu4 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
-xsu5 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
-xsu6 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
-xsu7 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
+xsu0 sm pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.40 uA: the drawn ring gives 0.42 ps for 0.52 fC at 800 MHz (design notes); at W 0.84 the unit follows pb within 2 % over corners, L 6.5 past the tables, set by simulation
+xsu1 sa1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsu0
+xsu2 sa2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsu0
+xsu3 sa2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsu0
+xsu4 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsu0
+xsu5 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsu0
+xsu6 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsu0
+xsu7 sa3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsu0
 * kp pairs, static: kp bit on to the cascode, off to vdump
 xsk1 sa1 kpb0 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, uA only
 xsx1 sa1 kp0 vdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
@@ -66,7 +66,7 @@ xsux vdump upd su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * sink reference: a copy of a source unit and of the cascodes at kp 3 into the sink diode, so
 * that +Ip and -Ip track over corners and the diode sees the units' vds
-xsr sr pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0
+xsr sr pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsu0
 xsrc sg pcas sr vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ a quarter of xsc, as at kp 3
 xsgc sg ncas sgm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of xdc
 xsg sgm sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the sink units, 1:1

@@ -1,5 +1,5 @@
 """dco_step_tb: prop_pulse's step dt_p, up and dn, at kp 0, the default kp and 7, on dco_core at
-800 MHz, each core's edges against a core without pulses on the same time grid. The run starts
+800 MHz, pulsed as long as the detector's own pulses last at the corner, each core's edges against a core without pulses on the same time grid. The run starts
 from a settled operating point, and the pulses come once the ring has run 30 ns (design notes,
 dco_core layout). The default kp is the loop model's KP_DEFAULT."""
 
@@ -20,6 +20,12 @@ from spice.kit import kit_cells  # noqa: E402
 F_TARGET = 800e6
 UNIT_PS = 0.5  # dt_p = (kp + 1) x 0.5 ps at 800 MHz by design
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
+# the cores are pulsed for as long as the detector's own up and dn pulses last at the corner (about
+# 1.4 ns at tt, 2 ns at ss, 1.1 ns at ff), read from a run of the detector alone: fb 20 ps late
+# at 25 ns (an up pulse) and 20 ps early at 45 ns (a dn pulse)
+DETECTOR_SKEW = 20e-12
+WIDTH_MIN = 0.5e-9
+WIDTH_MAX = 3e-9
 # the run starts from the operating point with vring held at its running value and the ring held,
 # so that every bias has settled; the ring is released at once. From there the sink mirror's gate
 # is within 0.05 mV of its final value 30 ns on, where starting from vring at 0 V left it 2.5 mV
@@ -27,9 +33,9 @@ KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 RELEASE = 0.2e-9
 # up 30 ns after the release, dn 12.5 ns later; each read from 9.5 to 12 ns after its pulse
 # starts, 5 vring poles (2.1 ns) on
-UP_AT = RELEASE + 30e-9
+# (5 ps off the 10 ps output grid: a source corner on an output time stalled the ff run)
+UP_AT = RELEASE + 30.005e-9
 DN_AT = UP_AT + 12.5e-9
-PULSE = 1.5e-9
 READ_FROM = 9.5e-9
 READ_TO = 12e-9
 PRE = 10e-9
@@ -68,7 +74,7 @@ def design_ps(kp):
     return (kp + 1) * UNIT_PS
 
 
-def deck(header, netlist, cells, current, vring, codes, stop, step, start, out, pulses=True):
+def deck(header, netlist, cells, current, vring, codes, stop, step, start, out, pulses=True, widths=(1.5e-9, 1.5e-9)):
     """A reference core without pulses and one core for each kp code, each fed current into vring
     through a wide pmos mirror, with its own pb and nb diodes. The run starts from the operating
     point with vring held at its running value and the rings held, so that every bias has settled;
@@ -125,8 +131,8 @@ cckb ckb 0 5f
 ven en_src 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + edge:.4e} {{vdd}})
 xen1 en_src 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
 xen2 en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
-vup up_src 0 pwl(0 0 {UP_AT:.4e} 0 {UP_AT + edge:.4e} {{vdd}} {UP_AT + PULSE:.4e} {{vdd}} {UP_AT + PULSE + edge:.4e} 0)
-vdn dn_src 0 pwl(0 0 {DN_AT:.4e} 0 {DN_AT + edge:.4e} {{vdd}} {DN_AT + PULSE:.4e} {{vdd}} {DN_AT + PULSE + edge:.4e} 0)
+vup up_src 0 pwl(0 0 {UP_AT:.4e} 0 {UP_AT + edge:.4e} {{vdd}} {UP_AT + widths[0]:.4e} {{vdd}} {UP_AT + widths[0] + edge:.4e} 0)
+vdn dn_src 0 pwl(0 0 {DN_AT:.4e} 0 {DN_AT + edge:.4e} {{vdd}} {DN_AT + widths[1]:.4e} {{vdd}} {DN_AT + widths[1] + edge:.4e} 0)
 {body}
 .control
 tran {step} {stop:.6e} {start:.6e}
@@ -183,7 +189,8 @@ def mean_in(times, values, start, stop):
 
 def steps(times, gaps, up_at=UP_AT, dn_at=DN_AT):
     """dt_p up and dn in seconds and the drift before the up pulse: the lead's rise after the up
-    pulse and its fall after the dn pulse, each read 9.5 to 12 ns after the pulse starts."""
+    pulse and its fall after the dn pulse, each read 9.5 to 12 ns after the pulse starts (a pulse
+    lasts at most WIDTH_MAX)."""
     pre = mean_in(times, gaps, up_at - PRE, up_at)
     before = (times >= up_at - PRE) & (times < up_at)
     slope = np.polyfit(times[before], gaps[before], 1)[0]
@@ -199,6 +206,68 @@ def ring_at(runner, header, netlist, cells, current, vring, name):
     data = read_wrdata(path, ["v(d_ref)", "v(vring_ref)"])
     f = frequency(rising_crossings(data["time"], data["v(d_ref)"]), CAL_FROM, CAL_STOP)
     return f, float(np.mean(data["v(vring_ref)"][data["time"] >= CAL_FROM]))
+
+
+def detector_deck(header, netlist, cells, out):
+    """The detector alone, as in its own bench: kit drivers on ref and fb, released at 12 ns; fb
+    20 ps late at 25 ns and 20 ps early at 45 ns."""
+    late, early = 25e-9 + DETECTOR_SKEW, 45e-9 - DETECTOR_SKEW
+    edge = 100e-12
+    return f"""dco_step_tb detector
+.include {header}
+.include {netlist}
+{cells}
+vdd vdd 0 {{vdd}}
+vrst rst_n 0 pwl(0 0 12n 0 12.1n {{vdd}})
+vref ref_src 0 pulse(0 {{vdd}} 5n {edge:.3e} {edge:.3e} {10e-9 - edge:.4e} 20n)
+vfb fb_src 0 pwl(0 0 5n 0 {5e-9 + edge:.4e} {{vdd}} 15n {{vdd}} {15e-9 + edge:.4e} 0
++ {late:.6e} 0 {late + edge:.6e} {{vdd}} {late + 10e-9:.6e} {{vdd}} {late + 10e-9 + edge:.6e} 0
++ {early:.6e} 0 {early + edge:.6e} {{vdd}} {early + 10e-9:.6e} {{vdd}} {early + 10e-9 + edge:.6e} 0)
+xref1 ref_src 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_1
+xref2 ref_b 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
+xfb1 fb_src 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_1
+xfb2 fb_b 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+xdet ref fb rst_n up dn dec vdd 0 bbpd
+* the prop_pulse input it drives
+cup up 0 2f
+cdn dn 0 2f
+cdec dec 0 5f
+.control
+tran 2p 60n 20n
+set wr_singlescale
+set wr_vecnames
+wrdata {out} v(up) v(dn) v(vdd)
+.endc
+.end
+"""
+
+
+def pulse_widths(time, wave, half):
+    """Widths of the pulses of wave above half, from its rising to its falling crossing."""
+    time = np.asarray(time, dtype=float)
+    rises = rising_crossings(time, np.asarray(wave, dtype=float) - half)
+    falls = rising_crossings(time, half - np.asarray(wave, dtype=float))
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(float(after[0] - rise))
+    return widths
+
+
+def detector_widths(runner, header, netlist, cells):
+    """The detector's up pulse for a late fb and its dn pulse for an early fb, one each."""
+    (path,) = runner.run("detector", detector_deck(header, netlist, cells, "detector.txt"), ["detector.txt"])
+    data = read_wrdata(path, ["v(up)", "v(dn)", "v(vdd)"])
+    half = float(data["v(vdd)"][0]) / 2
+    out = []
+    for name in ("v(up)", "v(dn)"):
+        widths = pulse_widths(data["time"], data[name], half)
+        if len(widths) != 1 or not WIDTH_MIN <= widths[0] <= WIDTH_MAX:
+            raise BenchError(f"the detector gave {name} pulses of {[w * 1e9 for w in widths]} ns, not one"
+                             f" of {WIDTH_MIN * 1e9} to {WIDTH_MAX * 1e9} ns")
+        out.append(widths[0])
+    return tuple(out)
 
 
 def calibrate(runner, header, netlist, cells):
@@ -231,9 +300,11 @@ def main():
         codes = kp_codes()
         cells = kit_cells(Path(netlist).read_text(), KIT_CELLS)
         runner = Runner(work)
+        widths = detector_widths(runner, header, netlist, cells)
+        figures["width_up_ns"], figures["width_dn_ns"] = widths[0] * 1e9, widths[1] * 1e9
         current, vring = calibrate(runner, header, netlist, cells)
-        start = UP_AT - PRE - 2e-9
-        text = deck(header, netlist, cells, current, vring, codes, STOP, STEP, start, "steps.txt")
+        start = round(UP_AT - PRE - 2e-9, 9)
+        text = deck(header, netlist, cells, current, vring, codes, STOP, STEP, start, "steps.txt", widths=widths)
         (path,) = runner.run("steps", text, ["steps.txt"])
         names = ["ref"] + [f"kp{code}" for code in codes]
         data = read_wrdata(path, [f"v(d_{name})" for name in names])

@@ -264,9 +264,9 @@ set propp2 {
     {xsk2 p 0.42 0.15 1 sa2 kpb1 sm} {xsx2 p 0.42 0.15 1 sa2 kp1 vdump}
     {xsk3 p 0.42 0.15 1 sa3 kpb2 sm} {xsx3 p 0.42 0.15 1 sa3 kp2 vdump}
     {xsrc p 0.84 0.5 1 sg pcas sr}
-    {xsu4 p 0.42 4.6 1 sa3 pb vdd} {xsu2 p 0.42 4.6 1 sa2 pb vdd} {xsu1 p 0.42 4.6 1 sa1 pb vdd}
-    {xsu5 p 0.42 4.6 1 sa3 pb vdd} {xsr p 0.42 4.6 1 sr pb vdd} {xsu6 p 0.42 4.6 1 sa3 pb vdd}
-    {xsu0 p 0.42 4.6 1 sm pb vdd} {xsu3 p 0.42 4.6 1 sa2 pb vdd} {xsu7 p 0.42 4.6 1 sa3 pb vdd}
+    {xsu4 p 0.84 6.5 1 sa3 pb vdd} {xsu2 p 0.84 6.5 1 sa2 pb vdd} {xsu1 p 0.84 6.5 1 sa1 pb vdd}
+    {xsu5 p 0.84 6.5 1 sa3 pb vdd} {xsr p 0.84 6.5 1 sr pb vdd} {xsu6 p 0.84 6.5 1 sa3 pb vdd}
+    {xsu0 p 0.84 6.5 1 sm pb vdd} {xsu3 p 0.84 6.5 1 sa2 pb vdd} {xsu7 p 0.84 6.5 1 sa3 pb vdd}
     {xpcd p 0.42 6 1 pcas pcas vdd} {xnci p 0.42 2 1 ncas pb vdd}
     {xfl1 p 8 0.5 2 fm fm vdd} {xfl2 p 8 0.5 2 vdump fm vdd}
 }

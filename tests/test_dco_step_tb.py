@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import dco_step_tb as st  # noqa: E402
 
 PERIOD = 1.25e-9
+WIDTH = 1.5e-9
 
 
 def edges(advance=lambda t: 0.0, stop=st.STOP):
@@ -21,9 +22,9 @@ def stepped(up, dn, pre=0.1e-12):
     """An advance that is pre before the up pulse, pre + up after it and pre + up - dn after
     the dn pulse."""
     def advance(t):
-        if t < st.UP_AT + st.PULSE:
+        if t < st.UP_AT + WIDTH:
             return pre
-        if t < st.DN_AT + st.PULSE:
+        if t < st.DN_AT + WIDTH:
             return pre + up
         return pre + up - dn
     return advance
@@ -107,3 +108,16 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         st.main()
+
+
+def test_pulse_widths_of_known_pulses():
+    t = np.linspace(0, 20e-9, 20001)
+    wave = np.where((t > 2e-9) & (t < 3.4e-9), 1.8, 0.0) + np.where((t > 10e-9) & (t < 12e-9), 1.8, 0.0)
+    widths = st.pulse_widths(t, wave, 0.9)
+    assert widths == [pytest.approx(1.4e-9, abs=2e-12), pytest.approx(2.0e-9, abs=2e-12)]
+    assert st.pulse_widths(t, np.zeros_like(t), 0.9) == []
+
+
+def test_pulse_widths_refuse_a_garbled_wave():
+    with pytest.raises(st.BenchError):
+        st.pulse_widths(np.arange(5.0), np.arange(4.0), 0.9)
