@@ -33,8 +33,8 @@ WIDTH_MAX = 3e-9
 RELEASE = 0.2e-9
 # up 30 ns after the release, dn 12.5 ns later; each read from 9.5 to 12 ns after its pulse
 # starts, 5 vring poles (2.1 ns) on
-# (5 ps off the 10 ps output grid: a source corner on an output time stalled the ff run)
-UP_AT = RELEASE + 30.005e-9
+UP_AT = RELEASE + 30e-9
+EDGE_TAU = 15e-12
 DN_AT = UP_AT + 12.5e-9
 READ_FROM = 9.5e-9
 READ_TO = 12e-9
@@ -131,8 +131,10 @@ cckb ckb 0 5f
 ven en_src 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + edge:.4e} {{vdd}})
 xen1 en_src 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
 xen2 en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
-vup up_src 0 pwl(0 0 {UP_AT:.4e} 0 {UP_AT + edge:.4e} {{vdd}} {UP_AT + widths[0]:.4e} {{vdd}} {UP_AT + widths[0] + edge:.4e} 0)
-vdn dn_src 0 pwl(0 0 {DN_AT:.4e} 0 {DN_AT + edge:.4e} {{vdd}} {DN_AT + widths[1]:.4e} {{vdd}} {DN_AT + widths[1] + edge:.4e} 0)
+* up and dn sources without corners (tanh edges, about 35 ps): a pwl corner at the dn pulse's
+* start stalled the ff run (timestep too small)
+bup up_src 0 v = {{vdd}} * 0.5 * (tanh((time - {UP_AT:.6e}) / {EDGE_TAU:.3e}) - tanh((time - {UP_AT + widths[0]:.6e}) / {EDGE_TAU:.3e}))
+bdn dn_src 0 v = {{vdd}} * 0.5 * (tanh((time - {DN_AT:.6e}) / {EDGE_TAU:.3e}) - tanh((time - {DN_AT + widths[1]:.6e}) / {EDGE_TAU:.3e}))
 {body}
 .control
 tran {step} {stop:.6e} {start:.6e}
