@@ -1,6 +1,6 @@
 """dco_step_tb: prop_pulse's step dt_p, up and dn, at kp 0, the default kp and 7, on dco_core at
 800 MHz, pulsed as long as the detector's own pulses last at the corner, each core's edges against a core without pulses on the same time grid. The run starts
-from a settled operating point, and the pulses come once the ring has run 30 ns (design notes,
+from a settled operating point, and the pulses come once the ring has run 25 ns (design notes,
 dco_core layout). The default kp is the loop model's KP_DEFAULT."""
 
 import os
@@ -22,18 +22,18 @@ UNIT_PS = 0.5  # dt_p = (kp + 1) x 0.5 ps at 800 MHz by design
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 # the cores are pulsed for as long as the detector's own up and dn pulses last at the corner (about
 # 1.4 ns at tt, 2 ns at ss, 1.1 ns at ff), read from a run of the detector alone: fb 20 ps late
-# at 25 ns (an up pulse) and 20 ps early at 45 ns (a dn pulse)
+# at 21 ns (an up pulse) and 20 ps early at 41 ns (a dn pulse)
 DETECTOR_SKEW = 20e-12
 WIDTH_MIN = 0.5e-9
 WIDTH_MAX = 3e-9
 # the run starts from the operating point with vring held at its running value and the ring held,
 # so that every bias has settled; the ring is released at once. From there the sink mirror's gate
-# is within 0.05 mV of its final value 30 ns on, where starting from vring at 0 V left it 2.5 mV
+# is within 0.1 mV of its final value 25 ns on, where starting from vring at 0 V left it 2.5 mV
 # off after 160 ns (design notes, dco_core layout)
 RELEASE = 0.2e-9
-# up 30 ns after the release, dn 12.5 ns later; each read from 9.5 to 12 ns after its pulse
+# up 25 ns after the release, dn 12.5 ns later; each read from 9.5 to 12 ns after its pulse
 # starts, 5 vring poles (2.1 ns) on
-UP_AT = RELEASE + 30e-9
+UP_AT = RELEASE + 25e-9
 EDGE_TAU = 15e-12
 DN_AT = UP_AT + 12.5e-9
 READ_FROM = 9.5e-9
@@ -211,18 +211,18 @@ def ring_at(runner, header, netlist, cells, current, vring, name):
 
 
 def detector_deck(header, netlist, cells, out):
-    """The detector alone, as in its own bench: kit drivers on ref and fb, released at 12 ns; fb
-    20 ps late at 25 ns and 20 ps early at 45 ns."""
-    late, early = 25e-9 + DETECTOR_SKEW, 45e-9 - DETECTOR_SKEW
+    """The detector alone, as in its own bench: kit drivers on ref and fb, released at 8 ns; fb
+    20 ps late at 21 ns and 20 ps early at 41 ns."""
+    late, early = 21e-9 + DETECTOR_SKEW, 41e-9 - DETECTOR_SKEW
     edge = 100e-12
     return f"""dco_step_tb detector
 .include {header}
 .include {netlist}
 {cells}
 vdd vdd 0 {{vdd}}
-vrst rst_n 0 pwl(0 0 12n 0 12.1n {{vdd}})
-vref ref_src 0 pulse(0 {{vdd}} 5n {edge:.3e} {edge:.3e} {10e-9 - edge:.4e} 20n)
-vfb fb_src 0 pwl(0 0 5n 0 {5e-9 + edge:.4e} {{vdd}} 15n {{vdd}} {15e-9 + edge:.4e} 0
+vrst rst_n 0 pwl(0 0 8n 0 8.1n {{vdd}})
+vref ref_src 0 pulse(0 {{vdd}} 1n {edge:.3e} {edge:.3e} {10e-9 - edge:.4e} 20n)
+vfb fb_src 0 pwl(0 0 1n 0 {1e-9 + edge:.4e} {{vdd}} 11n {{vdd}} {11e-9 + edge:.4e} 0
 + {late:.6e} 0 {late + edge:.6e} {{vdd}} {late + 10e-9:.6e} {{vdd}} {late + 10e-9 + edge:.6e} 0
 + {early:.6e} 0 {early + edge:.6e} {{vdd}} {early + 10e-9:.6e} {{vdd}} {early + 10e-9 + edge:.6e} 0)
 xref1 ref_src 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_1
@@ -235,7 +235,7 @@ cup up 0 2f
 cdn dn 0 2f
 cdec dec 0 5f
 .control
-tran 2p 60n 20n
+tran 5p 45n 18n
 set wr_singlescale
 set wr_vecnames
 wrdata {out} v(up) v(dn) v(vdd)
