@@ -557,19 +557,54 @@ transistors (the ten-cycle run). The failures met on the way:
      0.24 / 0.39: the two gates swing a stage apart, so the two charges reach different rails. su and sd are now
      each switch's source, joined to the cascode along the row's rail side, with no track or drop: 0.03 to 0.06 fF;
   4. the vring drop of the first switch now has both gate drops beside it at one drop pitch.
-  The kept block: dco_step_tb at tt (`signoff sim`, extracted): kp 0 0.420 / 0.460, kp 3 1.772 / 1.830, kp 7
-  3.526 / 3.671 ps; prop_match +4.1 %; the mean at kp 3 1.80 ps, -10.0 % from 2.0 ps. At ss 0.250 / 0.295,
-  1.162 / 1.222, 2.324 / 2.439 ps (prop_match +4.9 %, mean -40.4 %) and at ff 0.592 / 0.627, 2.369 / 2.497,
-  4.627 / 4.976 ps (+7.5 %, +21.6 %): see below for the corners. The block is 197 x 76 um (16.7k um2; extracted
-  175 devices against 151 before); dco_core_f_fed 829.3 MHz at ss as before.
+  After step 4, dco_step_tb at tt (`signoff sim`, extracted, 1.5 ns pulses): kp 0 0.420 / 0.460, kp 3 1.772 /
+  1.830, kp 7 3.526 / 3.671 ps, prop_match +4.1 %, the mean at kp 3 -10.0 % from 2.0 ps; at ss the mean was -40.4 %
+  and at ff +21.6 % (units at 0.42 / 5.3 um, 0.34 uA). The corners are mended below.
+- The step over corners: with 1.5 ns pulses the drawn core's mean step at kp 3 was -10 / -40 / +22 % from 2.0 ps
+  (tt / ss / ff, dco_step_tb, extracted). The 0.42 / 5.3 um units mirrored from pb's 4 / 1 um diode gave 0.34 /
+  0.28 / 0.39 uA (schematic operating points), and the ring's own ps a unit of charge falls at ss and rises at ff.
+  In the loop the detector's pulse sets the charge, and it is 1.45 / 1.96 / 1.09 ns wide (the detector alone,
+  dco_step_tb's own run), which offsets the ring's gain; dco_step_tb now pulses as long as the detector does at the
+  corner. Units at 0.42 / 4.6 um (0.39 uA at tt) left the current's corner spread and moved +Ip against -Ip to
+  +3.4 / +1.2 / +6.1 % at kp 7 (schematic operating points), and a first run read prop_match +5.1 % at tt; at 0.84 /
+  6.5 um the unit follows pb within 2 % (0.399 / 0.391 / 0.406 uA) and +Ip against -Ip is within 1.6 % at kp 0, 3
+  and 7 at every corner. The sink units mirror a copy of a source unit, so they follow.
+- dco_step_tb stalled at ff (timestep too small at the dn pulse's first pwl corner, 42.70 ns; moving it by 5 ps
+  or a 1 kohm source resistance did not help, 13 ps did). The up and dn sources now have tanh edges (about 35 ps)
+  and no corner.
+- The kept block: dco_step_tb at each corner (`signoff sim`, extracted, pulses 25 ns after the release, each as
+  wide as the detector's), steps up / dn in ps:
+
+  | corner | pulse | kp 0 | kp 3 | kp 7 | mean at kp 3 | prop_match (kp 7) |
+  |---|---|---|---|---|---|---|
+  | tt | 1.45 ns | 0.467 / 0.529 | 2.035 / 2.100 | 4.052 / 4.163 | 2.067 ps, +3.4 % | +2.7 % |
+  | ss | 1.96 ns | 0.491 / 0.540 | 2.143 / 2.165 | 4.223 / 4.269 | 2.154 ps, +7.7 % | +1.1 % |
+  | ff | 1.09 ns | 0.451 / 0.447 | 1.822 / 1.850 | 3.624 / 3.742 | 1.836 ps, -8.2 % | +3.2 % |
+
+  CPU 153 / 151 / 163 s a corner. The block is 206.1 x 80.1 um (16506 um2; 175 extracted devices
+  against 151 before); dco_core_f_fed 829.3 MHz at ss as before.
+- Drawn against schematic, dco_step_tb at tt (`signoff sim`, extracted and `--schematic`), up / dn in ps: kp 0
+  0.467 / 0.529 against 0.808 / 0.798, kp 3 2.035 / 2.100 against 3.290 / 3.232, kp 7 4.052 / 4.163 against
+  6.525 / 6.488 (ss: kp 3 2.143 / 2.165 against 3.634 / 3.489; ff: 1.822 / 1.850 against 2.884 / 2.817). The raw
+  ratio, 0.58 to 0.66, is the rings': the schematic core has no wire loads and runs 800 MHz at 588 uA against the
+  drawn core's 934 uA. An ideal 1.6 uA pulse (kp 3's four units) as wide as the detector's, in place of kp 0's core
+  in the same deck, gives 1.930 / 1.920 ps on the drawn core and 3.236 / 3.197 ps on the schematic; against that,
+  the drawn prop_pulse's steps are -3.0 / +10.4 % (kp 0), +3.8 / +8.1 % (kp 3) and +4.2 / +6.8 % (kp 7) from the
+  schematic's, within the 15 % aimed at.
+- prop_mismatch gives values again on the drawn block (nominal devices, `signoff sim --samples 0`): the worst of
+  kp 0, 1 and 7 is -4.4 % at tt (kp 1), -9.0 % at ss (kp 7) and -9.8 % at ff (kp 0), dn larger in each; memory
+  within 0.5 %. Pulsing at 25 ns instead of 10 ns moved ff's kp 0 to -11.9 %, so the bias's settling is not the
+  cause; dco_step_tb reads kp 0 at ff +1.0 % the other way, and at tt -12.5 % (0.467 / 0.529 ps), so kp 0's up and
+  dn differ by about 0.05 ps, a tenth of a unit, from a cause not yet traced. prop_asymmetry_corners stays on
+  signoff/pending. prop_mismatch took 4.3 CPU-minutes at tt and ss nominal, now that its memory runs are reached.
 - dco_step_tb's three pulsed cores shared one up and one dn driver: their load moved the steps (kp 3 up 1.49 ps with
   three cores on it, 1.64 ps with one). Each core now has its own kit drivers, as the detector drives one core.
 - The sink mirror's 100 ns of settling came from the bench's own start, not from the ring's: with vring charged from
   0 V through the feed's boost, sg was still 2.5 mV (about 4 % of the sink current) off 160 ns after the release
   (kp 0 core, 20 ps steps, extracted). From an operating point with vring held at its running value and the ring
-  held (.ic, released at 0.2 ns), sg stays within 0.54 mV and is within 0.05 mV of its final value after 30 ns,
-  pcas within 0.8 mV. dco_step_tb now starts there and pulses at 30 ns, with the phase drift over the 10 ns before
-  the first pulse checked (under 0.007 ps at every corner); 10 ps steps read within 1 % of 5 ps steps at kp 0 and 7.
+  held (.ic, released at 0.2 ns), sg stays within 0.54 mV and is within 0.1 mV of its final value after 25 ns,
+  pcas within 1 mV. dco_step_tb now starts there and pulses at 25 ns, with the phase drift over the 10 ns before
+  the first pulse checked (at most 0.015 ps, ss kp 7); 10 ps steps read within 1 % of 5 ps steps at kp 0 and 7.
 - An ideal 1.36 uA, 1.5 ns pulse (four units' charge) into the drawn core's vring at 800 MHz gives 1.70 / 1.67 ps
   up / dn (tt, extracted): the drawn ring makes 0.42 ps of a 0.52 fC unit, not the 0.5 ps the unit was sized for
   at 0.75 MHz/uA, and its up and dn responses differ by 2 % on their own.
