@@ -596,7 +596,8 @@ transistors (the ten-cycle run). The failures met on the way:
   within 0.5 %. Pulsing at 25 ns instead of 10 ns moved ff's kp 0 to -11.9 %, so the bias's settling is not the
   cause; dco_step_tb reads kp 0 at ff +1.0 % the other way, and at tt -12.5 % (0.467 / 0.529 ps), so kp 0's up and
   dn differ by about 0.05 ps, a tenth of a unit, from a cause not yet traced. prop_asymmetry_corners stays on
-  signoff/pending. prop_mismatch took 4.3 CPU-minutes at tt and ss nominal, now that its memory runs are reached.
+  signoff/pending. prop_mismatch took 4.4 / 4.3 / 5.0 CPU-minutes at tt / ss / ff (nominal), now that its memory
+  runs are reached.
 - dco_step_tb's three pulsed cores shared one up and one dn driver: their load moved the steps (kp 3 up 1.49 ps with
   three cores on it, 1.64 ps with one). Each core now has its own kit drivers, as the detector drives one core.
 - The sink mirror's 100 ns of settling came from the bench's own start, not from the ring's: with vring charged from
