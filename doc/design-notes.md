@@ -598,6 +598,13 @@ transistors (the ten-cycle run). The failures met on the way:
   dn differ by about 0.05 ps, a tenth of a unit, from a cause not yet traced. prop_asymmetry_corners stays on
   signoff/pending. prop_mismatch took 4.4 / 4.3 / 5.0 CPU-minutes at tt / ss / ff (nominal), now that its memory
   runs are reached.
+- prop_mismatch's 10 mismatch samples at tt on the drawn block (`signoff sim --samples 10`): kp 0's asymmetry runs
+  from -38.4 to +16.2 % over nine samples, and the tenth stops on its fit (residual 12.0 % of the smallest pulse's
+  advance, over 10 %). The up steps stay within 0.46 to 0.56 ps and the dn steps spread from 0.41 to 0.73 ps. Not
+  traced yet; the first suspect is the minimum nfet pair: its switches run in weak inversion, so sd sits a
+  threshold below the gates and moves by the two switches' threshold difference (tens of mV) at every edge, a
+  charge comparable to a unit's. Switches that run in triode (low-vt, or more drive) would tie sd to vring and
+  vdump instead; not tried. prop_asymmetry stays on signoff/pending.
 - dco_step_tb's three pulsed cores shared one up and one dn driver: their load moved the steps (kp 3 up 1.49 ps with
   three cores on it, 1.64 ps with one). Each core now has its own kit drivers, as the detector drives one core.
 - The sink mirror's 100 ns of settling came from the bench's own start, not from the ring's: with vring charged from
