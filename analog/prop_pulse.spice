@@ -1,5 +1,5 @@
 * prop_pulse
-* +Ip into vring while up is high, -Ip out of it while dn is high, each (kp + 1) units of 0.34 uA.
+* +Ip into vring while up is high, -Ip out of it while dn is high, each (kp + 1) units of 0.40 uA.
 * No switched node floats: every unit's current flows all the time, through a static kp pair
 * either to its side's cascode (kp bit on) or to vdump (kp bit off); the cascode's drain goes
 * through a pair with complementary drives either to vring or to vdump. vdump follows vring,
@@ -35,12 +35,13 @@ xk2p kpb2 kp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xk2n kpb2 kp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
 
 * cascode biases. pcas: a pfet diode on a sink copy from nb; ncas: an nfet diode on a source copy
-* from pb. Each diode is narrower than its cascode, so the units below it keep about 0.25 V of vds.
+* from pb. Each diode is narrower or longer than its cascode, so that the units keep 0.3 to 0.5 V of
+* vds (sources 0.41 / 0.49 / 0.34 V, sinks 0.34 / 0.38 / 0.28 V at tt / ss / ff, schematic).
 * They come from the other side's bias, so neither waits on this block's own mirrors to start.
-xpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.34 uA at about 8 uA/um at L 1 equivalent, gm/ID near 7 (tables/gmid): 0.25 V above the cascode's vsg
+xpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.5 uA, gm/ID near 7 (tables/gmid): some 0.4 V above the cascode's vsg; L set by simulation
 xpci pcas nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.5 uA from nb's 5 uA/square, need not match
-xnci ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsu0, one unit
-xncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID near 10 at one unit (tables/gmid): 0.2 V above the cascode's vgs
+xnci ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA from pb, need not match
+xncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID near 7 at 1 uA (tables/gmid): 0.3 V above the cascode's vgs; L set by simulation
 
 * source units from pb, one always on and 1, 2, 4 by kp
 xsu0 sm pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=6.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.40 uA: the drawn ring gives 0.42 ps for 0.52 fC at 800 MHz (design notes); at W 0.84 the unit follows pb within 2 % over corners, L 6.5 past the tables, set by simulation
@@ -59,7 +60,7 @@ xsx2 sa2 kp1 vdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xsk3 sa3 kpb2 sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
 xsx3 sa3 kp2 vdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsk1
 * cascode: sm stays put whatever the pair below does
-xsc su pcas sm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 0.4 uA/um at kp 3, gm/ID near 15 (tables/gmid); gain about 100 over the unit's output resistance
+xsc su pcas sm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 0.5 uA/um at kp 3, gm/ID near 15 (tables/gmid); gain about 100 over the unit's output resistance
 * steering pair, complementary drives upb and upd: +Ip to vring while up, else to vdump
 xsup vring upb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
 xsux vdump upd su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsup, kicks cancel
@@ -86,7 +87,7 @@ xdk2 da2 kp1 dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xdx2 da2 kpb1 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
 xdk3 da3 kp2 dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
 xdx3 da3 kpb2 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
-xdc sd ncas dm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=4.26 ps=4.26 $ 0.8 uA/um at kp 3, gm/ID near 18 (tables/gmid)
+xdc sd ncas dm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=4.26 ps=4.26 $ 1 uA/um at kp 3, gm/ID near 17 (tables/gmid)
 xsdn vring dnd sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
 xsdx vdump dnb sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsdn, kicks cancel
 
