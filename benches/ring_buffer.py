@@ -76,10 +76,10 @@ def kit_cells(netlist, names):
     return text
 
 
-def deck(env, title, body, cells=("sky130_fd_sc_hd__buf_2",)):
+def deck(env, title, body, cells=("sky130_fd_sc_hd__buf_2",), options="klu bypass=1"):
     return (f"{title}\n.include {env['header']}\n.include {env['netlist']}\n"
             f"{kit_cells(env['netlist'], cells)}"
-            f".options klu bypass=1\n{body}.end\n")
+            f".options {options}\n{body}.end\n")
 
 
 def finish_all(runner, jobs):
@@ -258,7 +258,10 @@ def run_at(runner, env, name, current, vring_guess, freq_guess, cycles, waves=No
     times = timing(freq_guess, cycles)
     gate, enable, t_stop = waves(times) if waves else (None, None, times[0])
     body = buffer_body(current, vring_guess, (t_stop,) + times[1:], f"{name}.dat", gate, enable)
-    text = deck(env, f"ring_buffer {name}", body, BUFFER_CELLS)
+    # the operating point starts at gmin stepping: in some mismatch samples of the cascoded
+    # prop_pulse the first plain Newton step overflowed a poly resistor's expression, and
+    # ngspice printed an error before gmin stepping found the same point
+    text = deck(env, f"ring_buffer {name}", body, BUFFER_CELLS, options="klu bypass=1 noopiter")
     return runner.start(name, text, [f"{name}.dat"]), times
 
 

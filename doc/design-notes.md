@@ -432,6 +432,12 @@ transistors (the ten-cycle run). The failures met on the way:
   rises about as the square root of the ring's current. The guess is now a line in the square root of the current:
   the same bench at ss (`signoff sim` dco_range, ss_105C_1v71) gives 253.8 / 916.7 MHz, 8.05 % overlap and 0.27 %
   composition error in 173.9 s of CPU, where twelve settling cycles instead of eight would have cost 194.6 s.
+- With the cascoded prop_pulse in dco_core, ring_buffer lost 1 to 5 of its 20 mismatch samples at ss and ff:
+  ngspice printed "out of range for ^" from a poly resistor's expression in the restorer (xbn) during the operating
+  point's first plain Newton iteration, and the runner stops on any error line. Gmin stepping then reached the
+  operating point, and the same deck started at gmin stepping (`.options noopiter`) reaches the same point (vring,
+  the phases, ck, pb and nb equal to every printed digit, ss sample 2) with no error. The duty runs now start that
+  way: 20 of 20 samples at ss (48.89 to 51.20 %) and at ff (48.64 to 51.14 %), `signoff sim` ring_buffer.
 
 ## Floorplan and R4
 
