@@ -3,7 +3,7 @@ module pundex_logic #(
   parameter int DefaultKi = 1,       // tracking ki until written; 1/128 unit a cycle
   parameter int AcquireKp = 7,
   parameter int AcquireKi = 6,
-  parameter int AcquireBoost = 16
+  parameter int AcquireBoost = 12    // one band step of integral units
 ) (
   input  logic         rst_n,
   input  logic         en,
@@ -27,6 +27,7 @@ module pundex_logic #(
   output logic [2:0]   kp,
   output logic [4:0]   ndiv,
   output logic         win,
+  output logic         cal,         // DAC filters bypassed: from en until the band search has ended
   output logic         div_rst_n,
   output logic         bias_en,
   output logic         dco_en,
@@ -88,6 +89,7 @@ module pundex_logic #(
   logic       sdm_run;
   logic       loop_run;
   logic       window;
+  logic       calibrating;
 
   // settings reach the reference domain static
   logic       manual_setting;
@@ -106,7 +108,7 @@ module pundex_logic #(
     .band_manual(manual_setting), .band_override(override_setting), .target_n(ratio_setting),
     .band_done, .band_fail,
     .search, .band_load, .band_value,
-    .div_rst_n, .ndiv, .sdm_run, .loop_run,
+    .div_rst_n, .ndiv, .sdm_run, .loop_run, .calibrating,
     .cal_fail(cal_failed), .cal_done
   );
 
@@ -173,6 +175,7 @@ module pundex_logic #(
 
   // status and the gate drop at once with en
   assign win      = window & en;
+  assign cal      = calibrating & en;
   assign gate_en  = gate_open & en;
   assign lock     = locked & !lost & en;
   assign lor      = lost & en;

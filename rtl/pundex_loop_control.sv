@@ -1,9 +1,10 @@
 module pundex_loop_control #(
   parameter int AcquireKp = 7,     // 4 ps
   parameter int AcquireKi = 6,     // 1/4 unit a cycle, one less each gear
-  // integral units added by the decision, halving each gear: 16 units hold the
-  // search's worst residual of about 12 units without a cycle slip
-  parameter int AcquireBoost = 16,
+  // integral units added by the decision, halving each gear: 12 units, one band
+  // step, hold the search's worst residual of about three quarters of a band
+  // step (9 units) without a cycle slip
+  parameter int AcquireBoost = 12,
   parameter int Gears = 5,
   parameter int GearCycles = 48,
   parameter int RelockGearCycles = 96,
@@ -67,7 +68,7 @@ module pundex_loop_control #(
     end
 
   // Acquisition shifts down in gears, boost halving and ki falling by one, so
-  // the integral's time constant stays near boost / ki (64 cycles) while the
+  // the integral's time constant stays near boost / ki (48 cycles) while the
   // boost's limit cycle, its phase step times the loop's four-cycle delay,
   // halves. After lor the integral is already right, so it holds through the
   // boosted gears and then tracks: the detector may pair each fb with the

@@ -26,6 +26,7 @@ module pundex_seq #(
   output logic [4:0] ndiv,
   output logic       sdm_run,
   output logic       loop_run,
+  output logic       calibrating, // from en until the search has ended: DAC filters bypassed
   output logic       cal_fail,
   output logic       cal_done
 );
@@ -49,33 +50,37 @@ module pundex_seq #(
     .q({enabled, biased, gate_open, lost, too_slow})
   );
 
+  // calibrating is high out of reset and whenever en is low, so cal follows en
+  // at once; it falls as the search ends (or fails), before the loop starts.
   // en falling stops the sequence but leaves the codes, the divider and the
   // modulator as they are: the gate may still be closing on this clock
   always_ff @(posedge reference or negedge rst_n)
     if (!rst_n) begin
-      state      <= Off;
-      timer      <= 10'd0;
-      restarts   <= 2'd0;
-      search     <= 1'b0;
-      band_load  <= 1'b0;
-      band_value <= 6'd32;
-      div_rst_n  <= 1'b0;
-      ndiv       <= 5'd16;
-      sdm_run    <= 1'b0;
-      loop_run   <= 1'b0;
-      cal_fail   <= 1'b0;
-      cal_done   <= 1'b0;
+      state       <= Off;
+      timer       <= 10'd0;
+      restarts    <= 2'd0;
+      search      <= 1'b0;
+      band_load   <= 1'b0;
+      band_value  <= 6'd32;
+      div_rst_n   <= 1'b0;
+      ndiv        <= 5'd16;
+      sdm_run     <= 1'b0;
+      loop_run    <= 1'b0;
+      calibrating <= 1'b1;
+      cal_fail    <= 1'b0;
+      cal_done    <= 1'b0;
     end else begin
       timer     <= timer + 10'd1;
       band_load <= 1'b0;
 
       if (!enabled) begin
-        state    <= Off;
-        restarts <= 2'd0;
-        search   <= 1'b0;
-        loop_run <= 1'b0;
-        cal_fail <= 1'b0;
-        cal_done <= 1'b0;
+        state       <= Off;
+        restarts    <= 2'd0;
+        search      <= 1'b0;
+        loop_run    <= 1'b0;
+        calibrating <= 1'b1;
+        cal_fail    <= 1'b0;
+        cal_done    <= 1'b0;
       end else begin
         case (state)
           Off:
@@ -99,9 +104,10 @@ module pundex_seq #(
             end else if (timer == 10'(BiasCycles - 1)) begin
               timer <= 10'd0;
               if (band_manual) begin
-                state      <= Align;
-                band_load  <= 1'b1;
-                band_value <= band_override;
+                state       <= Align;
+                band_load   <= 1'b1;
+                band_value  <= band_override;
+                calibrating <= 1'b0;
               end else begin
                 state     <= Search;
                 div_rst_n <= 1'b1;
@@ -116,13 +122,15 @@ module pundex_seq #(
               timer  <= 10'd0;
               search <= 1'b0;
             end else if (band_fail || too_slow) begin
-              state  <= Fail;
-              search <= 1'b0;
+              state       <= Fail;
+              search      <= 1'b0;
+              calibrating <= 1'b0;
             end else if (band_done) begin
-              state     <= Align;
-              timer     <= 10'd0;
-              search    <= 1'b0;
-              div_rst_n <= 1'b0;
+              state       <= Align;
+              timer       <= 10'd0;
+              search      <= 1'b0;
+              div_rst_n   <= 1'b0;
+              calibrating <= 1'b0;
             end
 
           // lor before the band is chosen: search again once the reference is
@@ -130,14 +138,16 @@ module pundex_seq #(
           Lost:
             if (!lost) begin
               if (restarts == 2'(Restarts)) begin
-                state <= Fail;
+                state       <= Fail;
+                calibrating <= 1'b0;
               end else begin
                 state    <= Search;
                 restarts <= restarts + 2'd1;
                 search   <= 1'b1;
               end
             end else if (timer == 10'(LostCycles - 1)) begin
-              state <= Fail;
+              state       <= Fail;
+              calibrating <= 1'b0;
             end
 
           // restart the divider on a reference edge at the target ratio

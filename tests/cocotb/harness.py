@@ -14,10 +14,10 @@ MAX_STEP_S = 5e-9
 PCLK_HALF_PS = 10000
 
 # pundex_logic_bench's state word, least significant field first
-FIELDS = [("sd", 1), ("ones", 7), ("band", 6), ("ndiv", 5), ("kp", 3), ("win", 1),
+FIELDS = [("sd", 1), ("ones", 7), ("band", 6), ("ndiv", 5), ("kp", 3), ("win", 1), ("cal", 1),
           ("div_rst_n", 1), ("bias_en", 1), ("dco_en", 1), ("gate_en", 1), ("cal_fail", 1),
           ("lor", 1), ("lock", 1), ("thermometer", 1)]
-LOGGED = ("lock", "lor", "cal_fail", "band", "win", "gate_en", "dco_en", "bias_en", "div_rst_n",
+LOGGED = ("lock", "lor", "cal_fail", "band", "win", "cal", "gate_en", "dco_en", "bias_en", "div_rst_n",
           "kp", "ndiv")
 
 # pundex_regs' ratio register

@@ -26,6 +26,7 @@ module pundex_logic_bench (
   logic [2:0]   kp;
   logic [4:0]   ndiv;
   logic         win;
+  logic         cal;
   logic         div_rst_n;
   logic         bias_en;
   logic         dco_en;
@@ -42,6 +43,6 @@ module pundex_logic_bench (
   assign thermometer = (tcode & (tcode + 127'd1)) == 127'd0;
   assign ones = 7'($countones(tcode));
   assign state = {thermometer, lock, lor, cal_fail, gate_en, dco_en, bias_en, div_rst_n,
-                  win, kp, ndiv, band, ones, sd};
+                  cal, win, kp, ndiv, band, ones, sd};
 
 endmodule

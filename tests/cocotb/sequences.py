@@ -1,6 +1,6 @@
 import math
 
-from harness import REG_NDIV
+from harness import MAX_STEP_S, REG_NDIV
 from model.params import F_REF
 from model.plant import ideal_band, lor_periods
 
@@ -22,6 +22,7 @@ async def cold_lock(bench, n, f_ref=F_REF, limit_s=LOCK_LIMIT_S):
     locked = await bench.until(lambda s: s["lock"], WATCH_S)
     if not bench.check(locked is not None, f"no lock within {WATCH_S * 1e6:.0f} us of en"):
         return None
+    check_cal(bench, start)
     lock_s = locked - start
     bench.check(lock_s <= limit_s, f"lock {lock_s * 1e6:.2f} us after en, beyond {limit_s * 1e6:.0f} us")
     ideal = ideal_band(bench.params, n * f_ref)
@@ -29,6 +30,20 @@ async def cold_lock(bench, n, f_ref=F_REF, limit_s=LOCK_LIMIT_S):
     bench.check(abs(band - ideal) <= 1, f"band {band}, ideal {ideal}")
     bench.check(bench.state["ndiv"] == n, f"ndiv {bench.state['ndiv']} in lock, not {n}")
     return lock_s
+
+
+def check_cal(bench, since):
+    """cal (the DAC filters' bypass) rose with en and fell once the search had ended, before acquisition."""
+    rose = bench.first("cal", 1, since)
+    fell = bench.first("cal", 0, since)
+    windows = [t for t, v in bench.changes("win", since) if not v]
+    acquiring = next((t for t, v in bench.changes("kp", since) if v), None)
+    bench.check(rose is not None and rose - since <= MAX_STEP_S,
+                f"cal rose at {rose}, not with en at {since}")
+    bench.check(fell is not None and windows and acquiring is not None
+                and windows[-1] <= fell <= acquiring,
+                f"cal fell at {fell}, not between the last window's end "
+                f"{windows[-1:]} and acquisition at {acquiring}")
 
 
 def no_alarm(bench, since=0.0):

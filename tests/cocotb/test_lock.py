@@ -3,7 +3,7 @@ import dataclasses
 import cocotb
 import numpy as np
 
-from harness import parameter_set, run_case
+from harness import MAX_STEP_S, parameter_set, run_case
 from model.params import F_REF
 from model.plant import Reference, ideal_band
 from sequences import cold_lock, enable, no_alarm
@@ -121,6 +121,9 @@ async def expect_cal_fail(bench, n):
     if flagged is not None:
         bench.figure("cal_fail_us", (flagged - bench.en_time) * 1e6)
     bench.figure("lor_rose", int(bool(bench.changes("lor"))))
+    if flagged is not None:
+        await bench.wait(MAX_STEP_S)
+        bench.check(not bench.state["cal"], "cal still high after the search failed")
     bench.check(not bench.changes("lock"), "lock rose on a reference no band can reach")
     bench.check(not bench.changes("gate_en"), "the gate opened on a reference no band can reach")
 

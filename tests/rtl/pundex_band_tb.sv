@@ -21,7 +21,8 @@ module pundex_band_tb;
 
   always #10000 reference = ~reference;
 
-  // DCO: a line in band and units; the integral sits at mid-code unless forced
+  // DCO: a line in band and units, a unit a twelfth of a band step; the integral
+  // sits at mid-code unless forced
   real base_mhz;
   real band_mhz;
   real unit_mhz;
@@ -110,19 +111,19 @@ module pundex_band_tb;
     check(band == 6'd32 && !win && !force_low && !force_high, "reset: band 32, idle");
 
     // typical, slow and fast lines
-    searches(290.0, 13.2, 0.82, "tt");
-    searches(230.0, 11.0, 0.70, "ss");
-    searches(360.0, 15.5, 0.95, "ff");
+    searches(290.0, 13.2, 1.1, "tt");
+    searches(230.0, 11.0, 0.92, "ss");
+    searches(360.0, 15.5, 1.3, "ff");
     check(window_errors == 0, $sformatf("every window 64 reference cycles (%0d not)", window_errors));
 
     // a search takes six steps of 78 reference cycles
-    base_mhz = 290.0; band_mhz = 13.2; unit_mhz = 0.82;
+    base_mhz = 290.0; band_mhz = 13.2; unit_mhz = 1.1;
     target_n = 5'd16;
     run_search(ok, bad, cycles);
     check(cycles <= 6 * 78 + 2, $sformatf("search in %0d reference cycles", cycles));
 
     // band 0 judged at integral 0: just reachable, then not
-    base_mhz = 360.0; band_mhz = 15.5; unit_mhz = 0.95;
+    base_mhz = 360.0; band_mhz = 15.5; unit_mhz = 1.3;
     target_n = 5'd8;
     run_search(ok, bad, cycles);
     check(ok && !bad && band == 6'd0 && windows == 7, $sformatf("400 MHz from band 0 at integral 0: band %0d", band));
@@ -131,17 +132,17 @@ module pundex_band_tb;
     check(bad && !ok, "too fast at band 0, integral 0: fail");
 
     // band 63 judged at integral full
-    base_mhz = 20.0; band_mhz = 11.0; unit_mhz = 0.70;
+    base_mhz = 20.0; band_mhz = 11.0; unit_mhz = 0.92;
     target_n = 5'd16;
     run_search(ok, bad, cycles);
     check(ok && !bad && band == 6'd63 && windows == 7, $sformatf("800 MHz from band 63 at integral full: band %0d", band));
-    base_mhz = 0.0;
+    base_mhz = -20.0;  // band 63 at integral full: 790.8 MHz
     run_search(ok, bad, cycles);
     check(bad && !ok, "too slow at band 63, integral full: fail");
     check(!force_low && !force_high, "forcing ends with the search");
 
     // stopped mid-search, started again from band 32
-    base_mhz = 290.0; band_mhz = 13.2; unit_mhz = 0.82;
+    base_mhz = 290.0; band_mhz = 13.2; unit_mhz = 1.1;
     @(negedge reference);
     search = 1'b1;
     repeat (100) @(negedge reference);

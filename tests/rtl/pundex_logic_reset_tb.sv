@@ -23,6 +23,7 @@ module pundex_logic_reset_tb;
   logic [2:0]   kp;
   logic [4:0]   ndiv;
   logic         win;
+  logic         cal;
   logic         div_rst_n;
   logic         bias_en;
   logic         dco_en;
@@ -34,7 +35,7 @@ module pundex_logic_reset_tb;
   pundex_logic dut (
     .rst_n, .en, .\ref (reference), .clk_div, .ck_sd, .dec, .bias_ok, .gate_on, .cnt,
     .pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-    .band, .tcode, .sd, .kp, .ndiv, .win, .div_rst_n, .bias_en, .dco_en, .gate_en,
+    .band, .tcode, .sd, .kp, .ndiv, .win, .cal, .div_rst_n, .bias_en, .dco_en, .gate_en,
     .lock, .lor, .cal_fail
   );
 
@@ -48,16 +49,16 @@ module pundex_logic_reset_tb;
   int unknown = 0;
   int checks = 0;
 
-  function automatic int unknown_bits(input logic [157:0] bits);
+  function automatic int unknown_bits(input logic [158:0] bits);
     int n = 0;
-    for (int i = 0; i < 158; i++) if ($isunknown(bits[i])) n++;
+    for (int i = 0; i < 159; i++) if ($isunknown(bits[i])) n++;
     return n;
   endfunction
 
   // every output bit, and prdata at each of the 16 addresses
   task automatic check(input string phase);
     int n;
-    n = unknown_bits({prdata, band, tcode, sd, kp, ndiv, win, div_rst_n, bias_en, dco_en,
+    n = unknown_bits({prdata, band, tcode, sd, kp, ndiv, win, cal, div_rst_n, bias_en, dco_en,
                       gate_en, lock, lor, cal_fail});
     for (int a = 0; a < 16; a++) begin
       @(negedge pclk);

@@ -23,6 +23,7 @@ module pundex_logic_tb;
   logic [2:0]   kp;
   logic [4:0]   ndiv;
   logic         win;
+  logic         cal;
   logic         div_rst_n;
   logic         bias_en;
   logic         dco_en;
@@ -36,7 +37,7 @@ module pundex_logic_tb;
   pundex_logic dut (
     .rst_n, .en, .\ref (reference), .clk_div, .ck_sd, .dec, .bias_ok, .gate_on, .cnt,
     .pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-    .band, .tcode, .sd, .kp, .ndiv, .win, .div_rst_n, .bias_en, .dco_en, .gate_en,
+    .band, .tcode, .sd, .kp, .ndiv, .win, .cal, .div_rst_n, .bias_en, .dco_en, .gate_en,
     .lock, .lor, .cal_fail
   );
 
@@ -58,10 +59,11 @@ module pundex_logic_tb;
   // gate: opens and closes a few output periods after gate_en
   always @(gate_en) fork begin #5000 if (gate_on != gate_en) gate_on = gate_en; end join_none
 
-  // DCO: a line through the typical corner's codes, mid-code 64 units
+  // DCO: a line through the typical corner's codes, mid-code 64 units, an
+  // integral unit a twelfth of a band step
   real base_mhz = 290.0;
   real band_mhz = 13.2;
-  real unit_mhz = 0.82;
+  real unit_mhz = 1.1;
   real pending = 0.0;      // ps the next edge comes early, from the proportional path
   logic ck = 1'b0;
 
@@ -171,14 +173,27 @@ module pundex_logic_tb;
     #100000;
   endtask
 
+  // cal: when it fell, when the last window closed, when acquisition's kp came
+  realtime cal_fell = 0.0;
+  realtime win_fell = 0.0;
+  realtime acquiring = 0.0;
+  always @(negedge cal) cal_fell = $realtime;
+  always @(negedge win) win_fell = $realtime;
+  always @(kp) if (kp != 3'd0 && acquiring == 0.0) acquiring = $realtime;
+
   // wait for lock or cal_fail, up to a time in ns; returns ns from en
   task automatic start(output int lock_ns);
     realtime t0;
     ref_half = 10000.0;
     ref_on = 1'b1;
     #55000;
+    check(!cal, "cal low before en");
     en = 1'b1;
     t0 = $realtime;
+    cal_fell = 0.0;
+    win_fell = 0.0;
+    acquiring = 0.0;
+    #1 check(cal, "cal rises with en");
     lock_ns = -1;
     fork
       begin wait (lock); lock_ns = int'(($realtime - t0) / 1000.0); end
@@ -205,6 +220,9 @@ module pundex_logic_tb;
     check(band == 6'(ideal_band) || band == 6'(ideal_band - 1) || band == 6'(ideal_band + 1),
           $sformatf("N %0d: band %0d, ideal %0d", n, band, ideal_band));
     check(ndiv == 5'(n), $sformatf("N %0d: ndiv %0d", n, ndiv));
+    check(!cal && win_fell > 0.0 && cal_fell >= win_fell && acquiring > cal_fell,
+          $sformatf("N %0d: cal fell at %0t, after the last window at %0t, before acquisition at %0t",
+                    n, cal_fell, win_fell, acquiring));
     #1000000;
     check(gate_en && gate_on, $sformatf("N %0d: gate open under auto_gate", n));
     // long locked window: lock holds, skew stays small
@@ -294,6 +312,7 @@ module pundex_logic_tb;
           n, after_ns, periods));
     #1000000;
     check(!cal_fail, "no cal_fail while the reference is away");
+    check(cal, "cal held while the search waits for the reference");
     ref_on = 1'b1;
     fork
       wait (lock);
@@ -319,6 +338,7 @@ module pundex_logic_tb;
     join_any
     disable fork;
     check(cal_fail && !lock, $sformatf("%s: cal_fail %b lock %b at %0t", what, cal_fail, lock, $time));
+    check(!cal, $sformatf("%s: cal low once the search has failed", what));
   endtask
 
   // en falls with the gate open: codes hold until gate_on falls
@@ -337,7 +357,7 @@ module pundex_logic_tb;
     held_code = tcode; held_band = band; held_kp = kp; held_ratio = ndiv;
     en = 1'b0;
     #1;
-    check(!gate_en && !lock, "gate_en and lock drop with en");
+    check(!gate_en && !lock && !cal, "gate_en, lock and cal drop with en");
     while (gate_on) begin
       #100;
       if (gate_on)

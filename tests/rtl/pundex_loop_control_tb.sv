@@ -65,6 +65,10 @@ module pundex_loop_control_tb;
   bit held;
   int boosted;
 
+  // the acquisition boost starts at one band step, 12 integral units
+  int max_boost = 0;
+  always @(boost) if (int'(boost) > max_boost) max_boost = int'(boost);
+
   initial begin
     #30000 rst_n = 1'b1;
     gate_rst_n = 1'b1;
@@ -72,6 +76,7 @@ module pundex_loop_control_tb;
     loop_run = 1'b1;
     until_tracking(1000, done);
     check(done, "cold start: acquisition ends");
+    check(max_boost == 12, $sformatf("cold start: boost from %0d units, not 12", max_boost));
     settle();
 
     // tracking ki: halved from N = 12 down, floored at 0
