@@ -380,9 +380,10 @@ module pundex_logic_tb;
 
   initial begin
     #1 rst_n = 1'b0;
-    cold_start(16, 35);
-    cold_start(8, 4);
-    cold_start(12, 20);
+    // ideal bands on the line at 64 units: 360.4 MHz + 13.2 MHz a band
+    cold_start(16, 33);
+    cold_start(8, 3);
+    cold_start(12, 18);
     stop_in_lock(1'b1);
     stop_in_lock(1'b0);
     stop_in_search(8, 500, 1'b1);
