@@ -1,6 +1,6 @@
 module pundex_logic #(
   parameter int DefaultKp = 3,       // tracking kp until written; 2 ps
-  parameter int DefaultKi = 1,       // tracking ki until written; 1/128 unit a cycle
+  parameter int DefaultKi = 1,       // tracking ki until written; 1/128 unit a cycle at N = 15, 16
   parameter int AcquireKp = 7,
   parameter int AcquireKi = 6,
   parameter int AcquireBoost = 12    // one band step of integral units
@@ -133,6 +133,7 @@ module pundex_logic #(
   logic       freeze;
   logic       preset_load;
   logic [2:0] ki;
+  logic [1:0] fine;
   logic [6:0] boost;
   logic       lock_enable;
   logic       gate_open;
@@ -147,11 +148,11 @@ module pundex_logic #(
     .loop_run, .dec,
     .kp_track(kp_setting), .ki_track(ki_setting), .ratio, .auto_gate,
     .lor(lost_div), .lock(locked),
-    .freeze, .preset_load, .ki, .boost, .kp, .lock_enable, .gate_open
+    .freeze, .preset_load, .ki, .fine, .boost, .kp, .lock_enable, .gate_open
   );
 
   pundex_integ integ (
-    .clk_div, .rst_n(hold_n), .dec, .ki, .freeze,
+    .clk_div, .rst_n(hold_n), .dec, .ki, .fine, .freeze,
     .preset(15'h4000), .preset_load, .boost,
     .word, .int_rail, .word_toggle
   );

@@ -9,7 +9,6 @@ module pundex_loop_control #(
   parameter int GearCycles = 48,
   parameter int RelockGearCycles = 96,
   parameter int RelockFlips = 2,
-  parameter int TailCycles = 96,
   parameter int RelockTailCycles = 32
 ) (
   input  logic       clk_div,
@@ -26,6 +25,7 @@ module pundex_loop_control #(
   output logic       freeze,
   output logic       preset_load,
   output logic [2:0] ki,
+  output logic [1:0] fine,
   output logic [6:0] boost,
   output logic [2:0] kp,
   output logic       lock_enable,
@@ -38,7 +38,7 @@ module pundex_loop_control #(
   logic [2:0] kp_setting;
   logic [2:0] ki_setting;
   logic [4:0] ratio_setting;
-  logic [2:0] ki_tracking;
+  logic [1:0] fine_tracking;
   logic       gate_auto;
 
   pundex_sync run_sync (.clk(clk_div), .rst_n, .d(loop_run), .q(running));
@@ -51,12 +51,15 @@ module pundex_loop_control #(
 
   // Tracking is stable while kp's phase step outruns the phase ramp that ki
   // builds over the loop's four to five cycles of delay. One integral LSB
-  // moves fb by Kdco / f of a reference period, 2.6 times as much at N = 8 as
-  // at N = 16, so the register's ki, set for 800 MHz, is halved from N = 12
-  // (600 MHz) down. Unhalved, N = 8 sits on that limit and can keep a limit
-  // cycle of about 350 ps.
-  assign ki_tracking = ratio_setting <= 5'd12 && ki_setting != 3'd0 ? ki_setting - 3'd1
-                                                                     : ki_setting;
+  // moves fb by Kdco / f of a reference period: against N = 16, 1.1 to 1.2
+  // times as much at N = 15, 1.2 to 2.0 times from N = 14 to 10, and 2.1 to
+  // 2.9 times at N = 9 and 8 (the corners' parameter sets). The register's ki,
+  // set for 800 MHz, is halved from N = 14 down and quartered at N = 9 and 8,
+  // so the ramp stays within 0.5 to 1.2 times 800 MHz's at every ratio. With
+  // only a halving from N = 12 down, N = 8 kept a limit cycle of about 350 ps
+  // on the drawn core's 1.1 ps step at kp 3.
+  assign fine_tracking = ratio_setting >= 5'd15 ? 2'd0
+                       : ratio_setting >= 5'd10 ? 2'd1 : 2'd2;
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
@@ -70,12 +73,16 @@ module pundex_loop_control #(
   // Acquisition shifts down in gears, boost halving and ki falling by one, so
   // the integral's time constant stays near boost / ki (48 cycles) while the
   // boost's limit cycle, its phase step times the loop's four-cycle delay,
-  // halves. After lor the integral is already right, so it holds through the
-  // boosted gears and then tracks: the detector may pair each fb with the
-  // next reference edge, and the tens of one-sided decisions that pull in up
-  // to a whole period would otherwise leave it several ps a cycle off. A gear
-  // ends as soon as the decision has flipped a few times. Lock is judged from
-  // the last gear on, where the boost is zero and only kp is larger.
+  // halves. Once the boost is zero the integral takes tracking's ratio scaling
+  // too, and the last gear keeps kp's acquisition step until lock: a slewing
+  // phase loses about two kp steps of frequency error a swing, so the larger
+  // step brings the loop to rest sooner. After lor the integral is already
+  // right, so it holds through the boosted gears and then tracks: the detector
+  // may pair each fb with the next reference edge, and the tens of one-sided
+  // decisions that pull in up to a whole period would otherwise leave it
+  // several ps a cycle off. A relock gear ends as soon as the decision has
+  // flipped a few times. Lock is judged from the last gear on, where the boost
+  // is zero and only kp is larger.
   logic       acquiring;
   logic       relocking;
   logic       settled;
@@ -129,7 +136,7 @@ module pundex_loop_control #(
           timer <= 7'd0;
           flips <= 2'd0;
         end
-      end else if (timer == (relocking ? 7'(RelockTailCycles - 1) : 7'(TailCycles - 1))) begin
+      end else if (relocking ? timer == 7'(RelockTailCycles - 1) : lock) begin
         acquiring <= 1'b0;
         settled   <= 1'b1;
       end
@@ -138,8 +145,9 @@ module pundex_loop_control #(
   // integral from mid-code when the loop starts; lor, en and the relock's boost freeze it
   assign preset_load = running && !running_last;
   assign freeze      = !running || lor || (acquiring && relocking && gear != 3'(Gears));
-  assign ki          = (!acquiring || relocking) ? ki_tracking
+  assign ki          = (!acquiring || relocking) ? ki_setting
                      : AcquireKi > gear ? 3'(AcquireKi) - gear : 3'd0;
+  assign fine        = (!acquiring || relocking || boost == 7'd0) ? fine_tracking : 2'd0;
   assign boost       = (acquiring && !lor) ? 7'(AcquireBoost) >> gear : 7'd0;
   assign lock_enable = running && (!acquiring || gear == 3'(Gears)) && !lor;
 

@@ -52,13 +52,46 @@ def test_unmeasured_figures_are_not_printed(capsys):
     assert not cocotb_run.report("logic", [record("a", lor_periods=5.0)])
 
 
+def model_records():
+    """Two cold starts and a loss, four seeds each, with unequal figures."""
+    return ([record(f"cold_n8_seed{8 + 100 * k}", lock_us=v) for k, v in enumerate([18.5, 26.0, 19.0, 18.25])]
+            + [record(f"cold_n16_seed{16 + 100 * k}", lock_us=v) for k, v in enumerate([30.0, 29.0, 31.0, 29.5])]
+            + [record(f"loss_seed{80 + k}", lor_periods=p, relock_us=u)
+               for k, (p, u) in enumerate([(5.5, 4.5), (3.0, 9.0), (4.25, 4.0), (3.5, 5.0)])])
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_model_figures(capsys, order):
-    records = [record("n8", lock_us=18.5), record("n16", lock_us=21.25),
-               record("loss", lor_periods=5.5, relock_us=4.5)][::order]
+def test_model_figures_worst_and_spread_over_the_seeds(capsys, order):
+    records = model_records()[::order]
     assert cocotb_run.report("model", records)
-    assert printed(capsys) == {"cold_lock_us": "21.25", "lor_periods": "5.5", "relock_us": "4.5"}
-    assert not cocotb_run.report("model", [r for r in records if r["case"] != "loss"])
+    # worst over every case and seed; spread the widest over one case's seeds (n8: 26 - 18.25)
+    assert printed(capsys) == {"seeds": "4", "cold_lock_us": "31", "cold_lock_spread_us": "7.75",
+                               "lor_periods": "5.5", "lor_periods_spread": "2.5",
+                               "relock_us": "9", "relock_spread_us": "5"}
+
+
+def test_model_figures_need_every_case():
+    records = [r for r in model_records() if not r["case"].startswith("loss")]
+    assert not cocotb_run.report("model", records)
+
+
+def test_model_figures_need_four_seeds(capsys):
+    records = [r for r in model_records() if r["case"] != "cold_n16_seed316"]
+    assert not cocotb_run.report("model", records)
+    assert printed(capsys)["seeds"] == "3"
+
+
+def test_model_figures_fail_on_an_unmeasured_seed(capsys):
+    records = model_records()
+    records[1] = record("cold_n8_seed108", ["no lock"], lock_us_unmeasured=1)
+    assert not cocotb_run.report("model", records)
+    assert "cold_lock_us" not in printed(capsys)
+
+
+def test_model_case_without_a_seed_fails():
+    records = model_records() + [record("cold_n12", lock_us=19.0)]
+    with pytest.raises(cocotb_run.RunError):
+        cocotb_run.report("model", records)
 
 
 def write_results(folder, tests, records):

@@ -4,6 +4,7 @@ import copy
 import glob
 import json
 import os
+import re
 import resource
 import sys
 import threading
@@ -22,6 +23,9 @@ SUITES = {
     "logic": [["test_lock"], ["test_reference_loss"]],
     "model": [["test_model_suite"]],
 }
+# the model suite reads every figure over at least this many noise seeds of each case
+MODEL_SEEDS = 4
+SEEDED = re.compile(r"^(\w+)_seed(\d+)$")
 LOGIC_PARAMS = ["tests/cases/params_tt_027C_1v80.toml", "tests/cases/params_ss_105C_1v71.toml",
                 "tests/cases/params_ff_n40C_1v89.toml"]
 
@@ -132,6 +136,24 @@ def worst(records, name):
     return max(values) if values else None
 
 
+def seeded_cases(records):
+    """The model suite's records by case, each case run over its seeds (names CASE_seedK)."""
+    cases = {}
+    for r in records:
+        found = SEEDED.match(r["case"])
+        if not found:
+            raise RunError(f"model suite case {r['case']!r} names no seed")
+        cases.setdefault(found.group(1), []).append(r)
+    return cases
+
+
+def spread(cases, name):
+    """The largest spread (worst less best) over one case's seeds, among the cases that measured name."""
+    spreads = [max(v) - min(v) for v in
+               ([r["figures"][name] for r in runs if name in r["figures"]] for runs in cases.values()) if v]
+    return max(spreads) if spreads else None
+
+
 def report(suite, records):
     """Print the suite's figures; False when one of them could not be measured."""
     failures = sum(len(r["failures"]) for r in records)
@@ -165,7 +187,14 @@ def report(suite, records):
         if locks:
             print(f"cold_lock_us = {max(locks):.4g}")
     else:
+        # each figure is the worst over the cases and their seeds, its spread the largest over one case's seeds
         names = [("cold_lock_us", "lock_us"), ("lor_periods", "lor_periods"), ("relock_us", "relock_us")]
+        cases = seeded_cases(records)
+        few = {case: len(runs) for case, runs in cases.items() if len(runs) < MODEL_SEEDS}
+        if few:
+            log(f"cases run over fewer than {MODEL_SEEDS} seeds: {few}")
+            measured = False
+        print(f"seeds = {min(len(runs) for runs in cases.values())}")
     for printed, name in names:
         value = worst(records, name)
         unmeasured = [r["case"] for r in records if name + "_unmeasured" in r["figures"]]
@@ -174,6 +203,9 @@ def report(suite, records):
             measured = False
         else:
             print(f"{printed} = {value:.4g}")
+            if suite == "model":
+                print(f"{printed.removesuffix('_us')}_spread{'_us' if printed.endswith('_us') else ''} = "
+                      f"{spread(cases, name):.4g}")
     return measured
 
 

@@ -6,14 +6,17 @@ from harness import run_case
 from model import params as model_params
 from sequences import WATCH_S, cold_lock, lose_reference, return_reference
 
+# Every figure is read over these noise seeds; run.py takes the worst and prints the spread.
+SEEDS = 4
+
 
 def the_parameter_set():
     return model_params.load(os.environ["PUNDEX_PARAMS"].split(os.pathsep)[0])
 
 
 @cocotb.test()
-@cocotb.parametrize(n=[8, 9, 12, 16])
-async def model_cold_start(dut, n):
+@cocotb.parametrize(n=[8, 9, 12, 16], k=list(range(SEEDS)))
+async def model_cold_start(dut, n, k):
     async def body(bench):
         lock_s = await cold_lock(bench, n)
         if lock_s is None:
@@ -21,11 +24,13 @@ async def model_cold_start(dut, n):
         else:
             bench.figure("lock_us", lock_s * 1e6)
 
-    await run_case(dut, f"model_cold_start_n{n}", body, the_parameter_set(), seed=n)
+    seed = n + 100 * k
+    await run_case(dut, f"model_cold_start_n{n}_seed{seed}", body, the_parameter_set(), seed=seed)
 
 
 @cocotb.test()
-async def model_reference_loss(dut):
+@cocotb.parametrize(k=list(range(SEEDS)))
+async def model_reference_loss(dut, k):
     # in lock at 800 MHz: stopped high, back half a period off after 10 periods
     async def body(bench):
         if await cold_lock(bench, 16) is None:
@@ -46,4 +51,5 @@ async def model_reference_loss(dut):
         else:
             bench.figure("relock_us_unmeasured", 1)
 
-    await run_case(dut, "model_reference_loss", body, the_parameter_set(), seed=80)
+    seed = 80 + k
+    await run_case(dut, f"model_reference_loss_seed{seed}", body, the_parameter_set(), seed=seed)

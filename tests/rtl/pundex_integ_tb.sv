@@ -7,6 +7,7 @@ module pundex_integ_tb;
   logic        rst_n = 1'b0;
   logic        dec = 1'b0;
   logic [2:0]  ki = 3'd0;
+  logic [1:0]  fine = 2'd0;
   logic        freeze = 1'b0;
   logic [14:0] preset = 15'd0;
   logic        preset_load = 1'b0;
@@ -73,13 +74,15 @@ module pundex_integ_tb;
     freeze = 1'b0;
     cycles(n);
     settle();
-    // the last step clamps whenever the sum leaves the range
-    expect_word = up ? int'(start) + n * (1 << k) : int'(start) - n * (1 << k);
-    expect_rail = expect_word > 32767 || expect_word < 0;
-    if (expect_word > 32767) expect_word = 32767;
-    if (expect_word < 0)     expect_word = 0;
-    check(word == 15'(expect_word), $sformatf("ramp %s ki %0d from %h: word %h, want %h",
-          up ? "up" : "down", k, start, word, 15'(expect_word)));
+    // in quarter LSBs, the accumulator's guard bits; the last step clamps
+    // whenever the sum leaves the range
+    expect_word = up ? 4 * int'(start) + n * (4 << k >> fine) : 4 * int'(start) - n * (4 << k >> fine);
+    expect_rail = expect_word > 4 * 32767 + 3 || expect_word < 0;
+    if (expect_word > 4 * 32767 + 3) expect_word = 4 * 32767 + 3;
+    if (expect_word < 0)             expect_word = 0;
+    expect_word = expect_word / 4;
+    check(word == 15'(expect_word), $sformatf("ramp %s ki %0d fine %0d from %h: word %h, want %h",
+          up ? "up" : "down", k, fine, start, word, 15'(expect_word)));
     check(int_rail == expect_rail[0], $sformatf("ramp ki %0d int_rail %b", k, int_rail));
   endtask
 
@@ -96,6 +99,20 @@ module pundex_integ_tb;
       ramp(15'h4000, 1'b1, k, 37);
       ramp(15'h4000, 1'b0, k, 37);
     end
+
+    // a half and a quarter of 2**ki LSBs a cycle
+    for (int f = 1; f < 3; f++) begin
+      fine = 2'(f);
+      for (int k = 0; k < 3; k++) begin
+        ramp(15'h4000, 1'b1, k, 37);
+        ramp(15'h4000, 1'b0, k, 37);
+      end
+      ramp(15'h7ff0, 1'b1, 2, 80);
+      check(word == 15'h7fff && int_rail, $sformatf("fine %0d: clamp high", f));
+      ramp(15'h0008, 1'b0, 0, 40);
+      check(word == 15'h0000 && int_rail, $sformatf("fine %0d: clamp low", f));
+    end
+    fine = 2'd0;
 
     // clamps at full scale and at zero, flagged while pinned
     ramp(15'h7f00, 1'b1, 3, 40);

@@ -15,6 +15,7 @@ module pundex_loop_control_tb;
   logic       freeze;
   logic       preset_load;
   logic [2:0] ki;
+  logic [1:0] fine;
   logic [6:0] boost;
   logic [2:0] kp;
   logic       lock_enable;
@@ -55,19 +56,41 @@ module pundex_loop_control_tb;
     #1;
   endtask
 
-  // {expected ki, ki register, ratio}
-  logic [10:0] ratio_case [8] = '{
-    {3'd1, 3'd2, 5'd8}, {3'd1, 3'd2, 5'd12}, {3'd2, 3'd2, 5'd13}, {3'd2, 3'd2, 5'd16},
-    {3'd0, 3'd1, 5'd9}, {3'd0, 3'd0, 5'd8}, {3'd0, 3'd0, 5'd16}, {3'd6, 3'd7, 5'd10}
+  // {expected fine, ki register, ratio}: tracking ki is the register's, over 2**fine
+  logic [9:0] ratio_case [11] = '{
+    {2'd2, 3'd2, 5'd8}, {2'd1, 3'd2, 5'd12}, {2'd1, 3'd2, 5'd13}, {2'd0, 3'd2, 5'd16},
+    {2'd2, 3'd1, 5'd9}, {2'd2, 3'd0, 5'd8}, {2'd0, 3'd0, 5'd16}, {2'd1, 3'd7, 5'd10},
+    {2'd0, 3'd3, 5'd15}, {2'd1, 3'd3, 5'd14}, {2'd1, 3'd3, 5'd11}
   };
 
   bit done;
   bit held;
   int boosted;
 
-  // the acquisition boost starts at one band step, 12 integral units
+  // a lock detector: lock two 64-cycle windows after lock_enable, cleared with it
+  int enabled_cycles = 0;
+  always @(posedge clk_div) begin
+    enabled_cycles = lock_enable ? enabled_cycles + 1 : 0;
+    lock <= enabled_cycles >= 128;
+  end
+
+  // the acquisition boost starts at one band step, 12 integral units; a cold
+  // acquisition's integral takes whole steps while boosted and tracking's
+  // scaling once the boost is zero, and kp stays at the acquisition step
   int max_boost = 0;
+  int fine_boosted = 0;
+  int fine_unboosted = 0;
+  int unboosted = 0;
+  int kp_acquiring = 0;
   always @(boost) if (int'(boost) > max_boost) max_boost = int'(boost);
+  always @(posedge clk_div) if (dut.acquiring && !dut.relocking) begin
+    if (boost != 0 && fine != 2'd0) fine_boosted++;
+    if (boost == 0) unboosted++;
+    if (boost == 0 && fine == 2'd2) fine_unboosted++;
+    if (dut.gear != 3'd0 && kp != 3'd7) kp_acquiring++;
+  end
+  realtime lock_rose = 0.0;
+  always @(posedge lock) lock_rose = $realtime;
 
   initial begin
     #30000 rst_n = 1'b1;
@@ -77,15 +100,21 @@ module pundex_loop_control_tb;
     until_tracking(1000, done);
     check(done, "cold start: acquisition ends");
     check(max_boost == 12, $sformatf("cold start: boost from %0d units, not 12", max_boost));
+    check(fine_boosted == 0, "cold start: whole integral steps while boosted");
+    check(unboosted > 100 && fine_unboosted == unboosted,
+          $sformatf("cold start: N = 8's quarter steps once the boost is zero (%0d of %0d cycles)",
+                    fine_unboosted, unboosted));
+    check(kp_acquiring == 0, "cold start: kp 7 until lock");
+    check(lock_rose > 0.0 && $realtime - lock_rose < 3 * 20000, "cold start: acquisition ends at lock");
     settle();
 
-    // tracking ki: halved from N = 12 down, floored at 0
+    // tracking: the register's ki, halved from N = 14 down and quartered at 9 and 8
     foreach (ratio_case[k]) begin
       ratio = ratio_case[k][4:0];
       ki_track = ratio_case[k][7:5];
       settle();
-      check(ki == ratio_case[k][10:8],
-            $sformatf("N %0d ki %0d: tracking ki %0d", ratio, ki_track, ki));
+      check(ki == ki_track && fine == ratio_case[k][9:8],
+            $sformatf("N %0d ki %0d: tracking ki %0d fine %0d", ratio, ki_track, ki, fine));
       check(!freeze && boost == 0 && kp == kp_track, "tracking: integral runs, no boost, kp from the register");
     end
 
@@ -114,7 +143,8 @@ module pundex_loop_control_tb;
     check(held, "relock: the integral holds through the boosted gears");
     check(boosted > 0, "relock: the boost runs");
     check(dut.acquiring && dut.gear == 3'd5, "relock: the last gear is reached");
-    check(!freeze && boost == 0 && ki == 3'd1 && lock_enable, "relock's last gear: integral tracks at the halved ki");
+    check(!freeze && boost == 0 && ki == 3'd2 && fine == 2'd2 && lock_enable,
+          "relock's last gear: integral tracks at the quartered ki");
     until_tracking(200, done);
     @(posedge clk_div) #1;
     check(done && kp == kp_track, "relock: tracking kp after the tail");
