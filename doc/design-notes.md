@@ -368,6 +368,42 @@ transistors (the ten-cycle run). The failures met on the way:
   ki is one less from N = 12 down, the integral holds through the relock's boosted gears, and a relock gear ends
   after two decision flips. Relock at tt is 3.8 to 5.6 us where it was 4.9 to 27 us or never. Realigning the divider
   on a reference edge was rejected, because resetting the divider clears the output gate and would stop clk_out.
+- The unit benches' DCO line took the integral unit at a twelfth of a band step (E3), and pundex_logic_tb's cold starts
+  then missed their band checks (band 18 against an ideal of 20 at N = 12): the ideal bands were constants of the old
+  line. They are 33, 3 and 18 on the new one.
+- With the parameter sets regenerated on the drawn dco_core, disable_with_gate_open (ff set, N = 8) found no lock
+  within 40 us (logic_tb, the release's CI run). Its trace: the search ended at 10.74 us, acquisition at 17.63 us, and
+  tracking then swung +-350 ps with a 5 us period, the decisions one-sided for 2 us at a time. The drawn prop_pulse's
+  unequal steps (kp 3: 1.69 ps up, 0.47 ps down) were the first suspect; the cocotb case rerun over eight seeds on
+  variants of the ff set (model, N = 8, kp 3; runs in the logic bench's harness) showed that the mean step was the
+  cause, not the asymmetry nor the feed's noise:
+
+  | ff set, N = 8, eight seeds | lock within 25 us | late (us) | no lock in 40 us |
+  |---|---|---|---|
+  | drawn steps, mean 1.08 ps | 2 | 27.2, 31.1, 34.9 | 3 |
+  | the same mean, equal up and down | 0 | 29.8, 29.8 | 6 |
+  | drawn steps scaled to the schematic's mean, 2.13 ps | 8 (at most 20.8) | | 0 |
+  | drawn steps, the feed's noise removed | 4 | 27.2, 36.2 | 2 |
+
+  A slewing bang-bang loop loses about two proportional steps of frequency error a swing, and the integral adds back
+  about twice its ramp over the loop's delay (alpha D, 4.5 cycles) at each turn. At N = 8 one integral LSB moves the
+  phase 2.5 to 2.9 times as fast as at N = 16, so at kp 3 (beta 1.1 ps) and ki 0 (alpha 0.20 ps a cycle at ff, 0.27
+  with the unit at a twelfth of a band step) beta barely exceeds alpha D, and the swings the acquisition leaves (a
+  crossing slope of 13 ps a cycle at tt on the twelfth set) take tens of us to die. Attempts, on the sets with the
+  unit at a twelfth of a band step (the E3 ratio), tt and ff, eight seeds each, N = 8, kp 3:
+  1. tracking's ki over 2**fine, halved from N = 14 and quartered at 9 and 8 (two guard bits in the integral), the
+     acquisition as it was: 5 of 8 within 25 us at each corner, the others late (to 37.5 us), where the unchanged
+     logic left 1 (tt) and 3 (ff) seeds without lock;
+  2. the same scaling in every acquisition gear (ff only, both unit ratios, kp 3 and 5): no seed locked, because a
+     quartered integral in the boosted gears has a time constant of 192 cycles against 48-cycle gears;
+  3. the scaling only in the gears where the boost is zero: tt 8 of 8 within 22.1 us, ff 6 of 8 (29.8, 33.6);
+  4. as 3, with the last gear keeping kp 7 (the acquisition step) until lock: 16 of 16 within 24.7 us (ff 19.5 to
+     24.7, tt 18.3 to 20.8). Kept.
+  Raising only kp did not do it (ff, unchanged logic: kp 5 and 6 each 7 of 8 within 25 us on the drawn set, 4 and 5
+  of 8 with the unit at a twelfth of a band step). The ratio rule keeps the integral's phase ramp within 0.5 to 1.2
+  times that at N = 16 at every ratio and corner. On the same 39 cases the old logic missed one or two checks
+  depending on the order the cases ran in (disable_with_gate_open, and reference_loss_low_6_n8 when run in one
+  process), the new one none.
 
 ## Logic bench
 
