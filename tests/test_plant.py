@@ -237,3 +237,14 @@ def test_ideal_band(ring):
     empty = dataclasses.replace(ring, ring_i_a=[3000e-6, 4000e-6], ring_f_hz=[3000e6, 4000e6])
     with pytest.raises(PlantError):
         plant_model.ideal_band(empty, 800e6)
+
+
+def test_the_band_step_in_units_comes_from_the_parameter_set(ring):
+    # a set whose integral unit is a twelfth of a band step: 12 units more, one band less, the same ring
+    twelfth = dataclasses.replace(ring, i_unit_a=ring.i_band_a / 12)
+    plant = started(twelfth, band=30, ones=40)
+    f = plant.frequency
+    plant.apply(dict(band=31, ones=28))
+    assert plant.frequency == pytest.approx(f, rel=1e-12)
+    plant.apply(dict(band=31, ones=24))
+    assert plant.frequency == pytest.approx(f - 4 * twelfth.i_unit_a * 1e12, rel=1e-9)

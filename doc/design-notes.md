@@ -412,6 +412,14 @@ transistors (the ten-cycle run). The failures met on the way:
 - The first kp check asked for kp 0 in the period lor rose; kp reaches 0 in the third period, through the loop's
   synchroniser. The check now asks for kp 0 before the reference returns, held while lor is high.
 
+- One seed is not a figure (D7): the same cold start rerun with other seeds moved from a pass to no lock at N = 8. The
+  model suite now runs each cold start (N = 8, 9, 12, 16) and the reference loss over four seeds; cold_lock_us,
+  lor_periods and relock_us are the worst over the cases and seeds, each printed with its spread (the widest over one
+  case's seeds), and a case with fewer than four seeds, or a seed without its figure, fails the suite. Four seeds cost
+  20.5 CPU-s at tt against 6.8 for one (run.py --suite model on the committed tt set).
+- The bench checks cal in every cold start: it rises with en (within the harness's 5 ns step) and falls after the last
+  window of the search and before acquisition's first kp; a search that fails leaves it low.
+
 ## Loop model
 
 - The charge kick into `xdco.xring.p1` made a floating node and "timestep too small", because a port net is named in
