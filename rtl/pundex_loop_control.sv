@@ -83,6 +83,7 @@ module pundex_loop_control #(
   // several ps a cycle off. A relock gear ends as soon as the decision has
   // flipped a few times. Lock is judged from the last gear on, where the boost
   // is zero and only kp is larger.
+  logic       starting;
   logic       acquiring;
   logic       relocking;
   logic       settled;
@@ -94,6 +95,9 @@ module pundex_loop_control #(
   logic [1:0] flips;
 
   pundex_sync decision_sync (.clk(clk_div), .rst_n, .d(dec), .q(up));
+
+  // the loop starts, or the reference has returned: acquisition from this cycle
+  assign starting = !running_last || (lor_last && !lor);
 
   assign gear_done = relocking ? timer == 7'(RelockGearCycles - 1) || flips == 2'(RelockFlips)
                                : timer == 7'(GearCycles - 1);
@@ -115,7 +119,7 @@ module pundex_loop_control #(
       timer     <= 7'd0;
       flips     <= 2'd0;
       up_last   <= up;
-    end else if (!running_last || (lor_last && !lor)) begin
+    end else if (starting) begin
       acquiring <= 1'b1;
       relocking <= settled;
       gear      <= 3'd0;
@@ -155,7 +159,7 @@ module pundex_loop_control #(
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n)        kp <= 3'd0;
     else if (lor)      kp <= 3'd0;
-    else if (running)  kp <= acquiring ? 3'(AcquireKp) : kp_setting;
+    else if (running)  kp <= acquiring || starting ? 3'(AcquireKp) : kp_setting;
 
   // lock opens the gate; only en closes it
   always_ff @(posedge clk_div or negedge gate_rst_n)

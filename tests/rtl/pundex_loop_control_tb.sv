@@ -91,6 +91,9 @@ module pundex_loop_control_tb;
   end
   realtime lock_rose = 0.0;
   always @(posedge lock) lock_rose = $realtime;
+  // from the start to the first lock kp is 0 or the acquisition step, never the register's
+  int kp_before_lock = 0;
+  always @(posedge clk_div) if (lock_rose == 0.0 && kp != 3'd0 && kp != 3'd7) kp_before_lock++;
 
   initial begin
     #30000 rst_n = 1'b1;
@@ -104,7 +107,7 @@ module pundex_loop_control_tb;
     check(unboosted > 100 && fine_unboosted == unboosted,
           $sformatf("cold start: N = 8's quarter steps once the boost is zero (%0d of %0d cycles)",
                     fine_unboosted, unboosted));
-    check(kp_acquiring == 0, "cold start: kp 7 until lock");
+    check(kp_acquiring == 0 && kp_before_lock == 0, "cold start: kp 7 from the start until lock");
     check(lock_rose > 0.0 && $realtime - lock_rose < 3 * 20000, "cold start: acquisition ends at lock");
     settle();
 
