@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -43,3 +44,24 @@ def test_bench_that_cannot_build_fails(tmp_path):
                           capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
     assert "unknown_outputs" not in done.stdout
+
+
+def reset_parameter(path, name):
+    """A module's `parameter int NAME = VALUE` from its source; exactly one must be there."""
+    with open(os.path.join(ROOT, path)) as handle:
+        found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", handle.read())
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} definitions of {name}")
+    return int(found[0])
+
+
+def test_reset_kp_and_ki_are_the_models_choice():
+    from model.loop import KI_TRACK, KP_DEFAULT
+    for path in ("rtl/pundex_logic.sv", "rtl/pundex_regs.sv"):
+        assert reset_parameter(path, "DefaultKp") == KP_DEFAULT, path
+        assert reset_parameter(path, "DefaultKi") == KI_TRACK, path
+
+
+def test_a_missing_parameter_fails():
+    with pytest.raises(ValueError):
+        reset_parameter("rtl/pundex_logic.sv", "DefaultKd")
