@@ -405,7 +405,7 @@ transistors (the ten-cycle run). The failures met on the way:
   depending on the order the cases ran in (disable_with_gate_open, and reference_loss_low_6_n8 when run in one
   process), the new one none. Over more seeds on the sets with the twelfth unit (kp 3), the kept logic locked N = 8 in
   48 of 48 cold starts within 24.7 us (16 seeds a corner; 18.3 us in 12, then 19.5, 20.8, 22.1, 23.4 and 24.7 us, whole
-  lock windows late) and N = 9 to 16 in 96 of 96 within 22.1 us (4 seeds a ratio and corner). Judging lock from the
+  lock windows late; 48 of 48 within 24.7 us again with the kp fix below) and N = 9 to 16 in 96 of 96 within 22.1 us (4 seeds a ratio and corner). Judging lock from the
   first gear without boost as well (one gear earlier) moved the spread rather than the tail (at most 25.0 us) and was
   not kept. The N = 8 tail at ff stays close to the 25 us limit: one of 12 further seeds took 25.9 us.
 - In those runs kp took the register's value for the one cycle between the loop's start and acquisition's, and the
