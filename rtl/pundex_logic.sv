@@ -1,5 +1,5 @@
 module pundex_logic #(
-  parameter int DefaultKp = 3,       // tracking kp until written; 2 ps
+  parameter int DefaultKp = 3,       // tracking kp until written; 1.1 ps mean on the drawn core
   parameter int DefaultKi = 1,       // tracking ki until written; 1/128 unit a cycle at N = 15, 16
   parameter int AcquireKp = 7,
   parameter int AcquireKi = 6,

@@ -1,5 +1,5 @@
 module pundex_loop_control #(
-  parameter int AcquireKp = 7,     // 4 ps
+  parameter int AcquireKp = 7,     // the largest step, 2.4 ps mean on the drawn core
   parameter int AcquireKi = 6,     // 1/4 unit a cycle, one less each gear
   // integral units added by the decision, halving each gear: 12 units, one band
   // step, hold the search's worst residual of about three quarters of a band
