@@ -407,7 +407,10 @@ transistors (the ten-cycle run). The failures met on the way:
   48 of 48 cold starts within 24.7 us (16 seeds a corner; 18.3 us in 12, then 19.5, 20.8, 22.1, 23.4 and 24.7 us, whole
   lock windows late; 48 of 48 within 24.7 us again with the kp fix below) and N = 9 to 16 in 96 of 96 within 22.1 us (4 seeds a ratio and corner). Judging lock from the
   first gear without boost as well (one gear earlier) moved the spread rather than the tail (at most 25.0 us) and was
-  not kept. The N = 8 tail at ff stays close to the 25 us limit: one of 12 further seeds took 25.9 us.
+  not kept. The N = 8 tail at ff stays close to the 25 us limit: on the twelfth-unit ff set 2 of 60 further seeds took
+  25.9 us (kp 5 and kp 3, the latter one of 48), against none of 48 at ss; the late seeds ring after the boosted gears,
+  which leave a frequency error of about 10 ps a cycle at N = 8 (one kp 7 step is 2.4 ps). The row cold_lock takes the
+  worst of 16 runs a corner, so at ff it misses on roughly one run in twelve on these sets.
 - In those runs kp took the register's value for the one cycle between the loop's start and acquisition's, and the
   same after the reference returned. kp now takes the acquisition step from that cycle (pundex_loop_control_tb checks
   that kp is 0 or 7 from the start to the first lock).
