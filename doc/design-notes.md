@@ -410,7 +410,10 @@ transistors (the ten-cycle run). The failures met on the way:
   not kept. The N = 8 tail at ff stays close to the 25 us limit: on the twelfth-unit ff set 2 of 60 further seeds took
   25.9 us (kp 5 and kp 3, the latter one of 48), against none of 48 at ss; the late seeds ring after the boosted gears,
   which leave a frequency error of about 10 ps a cycle at N = 8 (one kp 7 step is 2.4 ps). The row cold_lock takes the
-  worst of 16 runs a corner, so at ff it misses on roughly one run in twelve on these sets.
+  worst of 16 runs a corner, so at ff it misses on roughly one run in twelve on these sets. Scaling the integral
+  from the last boosted gear on (boost 1) as well, to shrink that error, made it worse on the same 48 seeds (11 late,
+  to 38.7 us), and from the boost of 3 on worse still (13 without lock): the boosted gears need their whole steps to
+  take out the search's residual.
 - In those runs kp took the register's value for the one cycle between the loop's start and acquisition's, and the
   same after the reference returned. kp now takes the acquisition step from that cycle (pundex_loop_control_tb checks
   that kp is 0 or 7 from the start to the first lock).
