@@ -341,6 +341,19 @@ module pundex_logic_tb;
     check(!cal, $sformatf("%s: cal low once the search has failed", what));
   endtask
 
+  // a band written by hand: no search, cal from en until the loop starts
+  task automatic manual_band();
+    int lock_ns;
+    power_up();
+    write(4'h0, 8'h03);
+    write(4'h4, 8'd33);
+    start(lock_ns);
+    check(lock_ns > 0 && lock_ns < 25000 && band == 6'd33 && win_fell == 0.0,
+          $sformatf("manual band: lock at %0d ns, band %0d, windows %b", lock_ns, band, win_fell != 0.0));
+    check(!cal && cal_fell > 0.0 && acquiring > cal_fell,
+          $sformatf("manual band: cal fell at %0t, before acquisition at %0t", cal_fell, acquiring));
+  endtask
+
   // en falls with the gate open: codes hold until gate_on falls
   task automatic disable_with_gate();
     int lock_ns;
@@ -393,6 +406,7 @@ module pundex_logic_tb;
     bad_reference(50000.0, "10 MHz reference");
     bad_reference(4000.0, "125 MHz reference");
     disable_with_gate();
+    manual_band();
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $stop(0);
     $finish(0);
