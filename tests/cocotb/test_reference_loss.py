@@ -42,6 +42,8 @@ async def stop_in_lock(bench, n, level, phase):
     relocked = await bench.until(lambda s: s["lock"], WATCH_S)
     windows = [t for t, v in bench.changes("win", back) if v]
     bench.check(not windows, "a search ran after the reference returned in lock")
+    bench.check(not bench.state["cal"] and not bench.changes("cal", back - 20 * period),
+                "cal rose with the reference away or on its return in lock")
     bench.check(bench.state["band"] == band, f"band moved from {band} to {bench.state['band']}")
     bench.check(not bench.state["lor"], "lor still high after the relock")
     if not bench.check(relocked is not None, f"no relock within {WATCH_S * 1e6:.0f} us"):
