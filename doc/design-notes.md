@@ -429,7 +429,11 @@ transistors (the ten-cycle run). The failures met on the way:
   model suite now runs each cold start (N = 8, 9, 12, 16) and the reference loss over four seeds; cold_lock_us,
   lor_periods and relock_us are the worst over the cases and seeds, each printed with its spread (the widest over one
   case's seeds), and a case with fewer than four seeds, or a seed without its figure, fails the suite. Four seeds cost
-  20.5 CPU-s at tt against 6.8 for one (run.py --suite model on the committed tt set).
+  20.5 CPU-s at tt against 6.8 for one (run.py --suite model on the committed tt set). In the whole model bench on the
+  rebuilt feed (`signoff sim` model, this tree, tt / ss / ff) the suite took 18.6 / 20.5 / 21.0 CPU-s of 201.5 /
+  210.8 / 225.8, and printed cold_lock_us 22.09 / 22.09 / 20.81 (spread 3.84 us at tt), lor_periods 2.18 and relock_us
+  5.49 / 5.43 / 5.45. The logic's 39 cases on the three parameter sets those runs wrote (the unit a twelfth of a band
+  step) passed with no failed check: cold lock at most 22.09 us, lor within 4.08 periods, relock at most 5.97 us.
 - The bench checks cal in every cold start: it rises with en (within the harness's 5 ns step) and falls after the last
   window of the search and before acquisition's first kp; a search that fails leaves it low.
 
