@@ -429,7 +429,10 @@ transistors (the ten-cycle run). The failures met on the way:
   worst of 16 runs a corner, so at ff it misses on roughly one run in twelve on these sets. Scaling the integral
   from the last boosted gear on (boost 1) as well, to shrink that error, made it worse on the same 48 seeds (11 late,
   to 38.7 us), and from the boost of 3 on worse still (13 without lock): the boosted gears need their whole steps to
-  take out the search's residual.
+  take out the search's residual. With prop_pulse rebuilt (cascoded units; kp 3 at 1.65 / 1.75 ps up / down at tt) and
+  the parameter sets rewritten by `signoff sim` model on this tree at each corner, N = 8 locked in 48 of 48 cold
+  starts within 20.8 us (16 seeds a corner, kp 2 and kp 3 alike, since kp 7 holds until lock), and the logic's 39
+  cases passed with no failed check (cold lock at most 20.81 us, lor within 3.85 periods, relock at most 5.79 us).
 - In those runs kp took the register's value for the one cycle between the loop's start and acquisition's, and the
   same after the reference returned. kp now takes the acquisition step from that cycle (pundex_loop_control_tb checks
   that kp is 0 or 7 from the start to the first lock).
