@@ -1,14 +1,14 @@
 module pundex_loop_control #(
-  parameter int AcquireKp = 7,     // 4 ps
+  parameter int AcquireKp = 7,     // the largest step, 2.4 ps mean on the drawn core
   parameter int AcquireKi = 6,     // 1/4 unit a cycle, one less each gear
-  // integral units added by the decision, halving each gear: 16 units hold the
-  // search's worst residual of about 12 units without a cycle slip
-  parameter int AcquireBoost = 16,
+  // integral units added by the decision, halving each gear: 12 units, one band
+  // step, hold the search's worst residual of about three quarters of a band
+  // step (9 units) without a cycle slip
+  parameter int AcquireBoost = 12,
   parameter int Gears = 5,
   parameter int GearCycles = 48,
   parameter int RelockGearCycles = 96,
   parameter int RelockFlips = 2,
-  parameter int TailCycles = 96,
   parameter int RelockTailCycles = 32
 ) (
   input  logic       clk_div,
@@ -25,6 +25,7 @@ module pundex_loop_control #(
   output logic       freeze,
   output logic       preset_load,
   output logic [2:0] ki,
+  output logic [1:0] fine,
   output logic [6:0] boost,
   output logic [2:0] kp,
   output logic       lock_enable,
@@ -37,7 +38,7 @@ module pundex_loop_control #(
   logic [2:0] kp_setting;
   logic [2:0] ki_setting;
   logic [4:0] ratio_setting;
-  logic [2:0] ki_tracking;
+  logic [1:0] fine_tracking;
   logic       gate_auto;
 
   pundex_sync run_sync (.clk(clk_div), .rst_n, .d(loop_run), .q(running));
@@ -50,12 +51,15 @@ module pundex_loop_control #(
 
   // Tracking is stable while kp's phase step outruns the phase ramp that ki
   // builds over the loop's four to five cycles of delay. One integral LSB
-  // moves fb by Kdco / f of a reference period, 2.6 times as much at N = 8 as
-  // at N = 16, so the register's ki, set for 800 MHz, is halved from N = 12
-  // (600 MHz) down. Unhalved, N = 8 sits on that limit and can keep a limit
-  // cycle of about 350 ps.
-  assign ki_tracking = ratio_setting <= 5'd12 && ki_setting != 3'd0 ? ki_setting - 3'd1
-                                                                     : ki_setting;
+  // moves fb by Kdco / f of a reference period: against N = 16, 1.1 to 1.2
+  // times as much at N = 15, 1.2 to 2.0 times from N = 14 to 10, and 2.1 to
+  // 2.9 times at N = 9 and 8 (the corners' parameter sets). The register's ki,
+  // set for 800 MHz, is halved from N = 14 down and quartered at N = 9 and 8,
+  // so the ramp stays within 0.5 to 1.2 times 800 MHz's at every ratio. With
+  // only a halving from N = 12 down, N = 8 kept a limit cycle of about 350 ps
+  // on the drawn core's 1.1 ps step at kp 3.
+  assign fine_tracking = ratio_setting >= 5'd15 ? 2'd0
+                       : ratio_setting >= 5'd10 ? 2'd1 : 2'd2;
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
@@ -67,14 +71,19 @@ module pundex_loop_control #(
     end
 
   // Acquisition shifts down in gears, boost halving and ki falling by one, so
-  // the integral's time constant stays near boost / ki (64 cycles) while the
+  // the integral's time constant stays near boost / ki (48 cycles) while the
   // boost's limit cycle, its phase step times the loop's four-cycle delay,
-  // halves. After lor the integral is already right, so it holds through the
-  // boosted gears and then tracks: the detector may pair each fb with the
-  // next reference edge, and the tens of one-sided decisions that pull in up
-  // to a whole period would otherwise leave it several ps a cycle off. A gear
-  // ends as soon as the decision has flipped a few times. Lock is judged from
-  // the last gear on, where the boost is zero and only kp is larger.
+  // halves. Once the boost is zero the integral takes tracking's ratio scaling
+  // too, and the last gear keeps kp's acquisition step until lock: a slewing
+  // phase loses about two kp steps of frequency error a swing, so the larger
+  // step brings the loop to rest sooner. After lor the integral is already
+  // right, so it holds through the boosted gears and then tracks: the detector
+  // may pair each fb with the next reference edge, and the tens of one-sided
+  // decisions that pull in up to a whole period would otherwise leave it
+  // several ps a cycle off. A relock gear ends as soon as the decision has
+  // flipped a few times. Lock is judged from the last gear on, where the boost
+  // is zero and only kp is larger.
+  logic       starting;
   logic       acquiring;
   logic       relocking;
   logic       settled;
@@ -86,6 +95,9 @@ module pundex_loop_control #(
   logic [1:0] flips;
 
   pundex_sync decision_sync (.clk(clk_div), .rst_n, .d(dec), .q(up));
+
+  // the loop starts, or the reference has returned: acquisition from this cycle
+  assign starting = !running_last || (lor_last && !lor);
 
   assign gear_done = relocking ? timer == 7'(RelockGearCycles - 1) || flips == 2'(RelockFlips)
                                : timer == 7'(GearCycles - 1);
@@ -107,7 +119,7 @@ module pundex_loop_control #(
       timer     <= 7'd0;
       flips     <= 2'd0;
       up_last   <= up;
-    end else if (!running_last || (lor_last && !lor)) begin
+    end else if (starting) begin
       acquiring <= 1'b1;
       relocking <= settled;
       gear      <= 3'd0;
@@ -128,7 +140,7 @@ module pundex_loop_control #(
           timer <= 7'd0;
           flips <= 2'd0;
         end
-      end else if (timer == (relocking ? 7'(RelockTailCycles - 1) : 7'(TailCycles - 1))) begin
+      end else if (relocking ? timer == 7'(RelockTailCycles - 1) : lock) begin
         acquiring <= 1'b0;
         settled   <= 1'b1;
       end
@@ -137,8 +149,9 @@ module pundex_loop_control #(
   // integral from mid-code when the loop starts; lor, en and the relock's boost freeze it
   assign preset_load = running && !running_last;
   assign freeze      = !running || lor || (acquiring && relocking && gear != 3'(Gears));
-  assign ki          = (!acquiring || relocking) ? ki_tracking
+  assign ki          = (!acquiring || relocking) ? ki_setting
                      : AcquireKi > gear ? 3'(AcquireKi) - gear : 3'd0;
+  assign fine        = (!acquiring || relocking || boost == 7'd0) ? fine_tracking : 2'd0;
   assign boost       = (acquiring && !lor) ? 7'(AcquireBoost) >> gear : 7'd0;
   assign lock_enable = running && (!acquiring || gear == 3'(Gears)) && !lor;
 
@@ -146,7 +159,7 @@ module pundex_loop_control #(
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n)        kp <= 3'd0;
     else if (lor)      kp <= 3'd0;
-    else if (running)  kp <= acquiring ? 3'(AcquireKp) : kp_setting;
+    else if (running)  kp <= acquiring || starting ? 3'(AcquireKp) : kp_setting;
 
   // lock opens the gate; only en closes it
   always_ff @(posedge clk_div or negedge gate_rst_n)

@@ -476,6 +476,58 @@ transistors (the ten-cycle run). The failures met on the way:
   ki is one less from N = 12 down, the integral holds through the relock's boosted gears, and a relock gear ends
   after two decision flips. Relock at tt is 3.8 to 5.6 us where it was 4.9 to 27 us or never. Realigning the divider
   on a reference edge was rejected, because resetting the divider clears the output gate and would stop clk_out.
+- The unit benches' DCO line took the integral unit at a twelfth of a band step (E3), and pundex_logic_tb's cold starts
+  then missed their band checks (band 18 against an ideal of 20 at N = 12): the ideal bands were constants of the old
+  line. They are 33, 3 and 18 on the new one.
+- With the parameter sets regenerated on the drawn dco_core, disable_with_gate_open (ff set, N = 8) found no lock
+  within 40 us (logic_tb, the release's CI run). Its trace: the search ended at 10.74 us, acquisition at 17.63 us, and
+  tracking then swung +-350 ps with a 5 us period, the decisions one-sided for 2 us at a time. The drawn prop_pulse's
+  unequal steps (kp 3: 1.69 ps up, 0.47 ps down) were the first suspect; the cocotb case rerun over eight seeds on
+  variants of the ff set (model, N = 8, kp 3; runs in the logic bench's harness) showed that the mean step was the
+  cause, not the asymmetry nor the feed's noise:
+
+  | ff set, N = 8, eight seeds | lock within 25 us | late (us) | no lock in 40 us |
+  |---|---|---|---|
+  | drawn steps, mean 1.08 ps | 2 | 27.2, 31.1, 34.9 | 3 |
+  | the same mean, equal up and down | 0 | 29.8, 29.8 | 6 |
+  | drawn steps scaled to the schematic's mean, 2.13 ps | 8 (at most 20.8) | | 0 |
+  | drawn steps, the feed's noise removed | 4 | 27.2, 36.2 | 2 |
+
+  A slewing bang-bang loop loses about two proportional steps of frequency error a swing, and the integral adds back
+  about twice its ramp over the loop's delay (alpha D, 4.5 cycles) at each turn. At N = 8 one integral LSB moves the
+  phase 2.5 to 2.9 times as fast as at N = 16, so at kp 3 (beta 1.1 ps) and ki 0 (alpha 0.20 ps a cycle at ff, 0.27
+  with the unit at a twelfth of a band step) beta barely exceeds alpha D, and the swings the acquisition leaves (a
+  crossing slope of 13 ps a cycle at tt on the twelfth set) take tens of us to die. Attempts, on the sets with the
+  unit at a twelfth of a band step (the E3 ratio), tt and ff, eight seeds each, N = 8, kp 3:
+  1. tracking's ki over 2**fine, halved from N = 14 and quartered at 9 and 8 (two guard bits in the integral), the
+     acquisition as it was: 5 of 8 within 25 us at each corner, the others late (to 37.5 us), where the unchanged
+     logic left 1 (tt) and 3 (ff) seeds without lock;
+  2. the same scaling in every acquisition gear (ff only, both unit ratios, kp 3 and 5): no seed locked, because a
+     quartered integral in the boosted gears has a time constant of 192 cycles against 48-cycle gears;
+  3. the scaling only in the gears where the boost is zero: tt 8 of 8 within 22.1 us, ff 6 of 8 (29.8, 33.6);
+  4. as 3, with the last gear keeping kp 7 (the acquisition step) until lock: 16 of 16 within 24.7 us (ff 19.5 to
+     24.7, tt 18.3 to 20.8). Kept.
+  Raising only kp did not do it (ff, unchanged logic: kp 5 and 6 each 7 of 8 within 25 us on the drawn set, 4 and 5
+  of 8 with the unit at a twelfth of a band step). The ratio rule keeps the integral's phase ramp within 0.5 to 1.2
+  times that at N = 16 at every ratio and corner. On the same 39 cases the old logic missed one or two checks
+  depending on the order the cases ran in (disable_with_gate_open, and reference_loss_low_6_n8 when run in one
+  process), the new one none. Over more seeds on the sets with the twelfth unit (kp 3), the kept logic locked N = 8 in
+  48 of 48 cold starts within 24.7 us (16 seeds a corner; 18.3 us in 12, then 19.5, 20.8, 22.1, 23.4 and 24.7 us, whole
+  lock windows late; 48 of 48 within 24.7 us again with the kp fix below) and N = 9 to 16 in 96 of 96 within 22.1 us (4 seeds a ratio and corner). Judging lock from the
+  first gear without boost as well (one gear earlier) moved the spread rather than the tail (at most 25.0 us) and was
+  not kept. The N = 8 tail at ff stays close to the 25 us limit: on the twelfth-unit ff set 2 of 60 further seeds took
+  25.9 us (kp 5 and kp 3, the latter one of 48), against none of 48 at ss; the late seeds ring after the boosted gears,
+  which leave a frequency error of about 10 ps a cycle at N = 8 (one kp 7 step is 2.4 ps). The row cold_lock takes the
+  worst of 16 runs a corner, so at ff it misses on roughly one run in twelve on these sets. Scaling the integral
+  from the last boosted gear on (boost 1) as well, to shrink that error, made it worse on the same 48 seeds (11 late,
+  to 38.7 us), and from the boost of 3 on worse still (13 without lock): the boosted gears need their whole steps to
+  take out the search's residual. With prop_pulse rebuilt (cascoded units; kp 3 at 1.65 / 1.75 ps up / down at tt) and
+  the parameter sets rewritten by `signoff sim` model on this tree at each corner, N = 8 locked in 48 of 48 cold
+  starts within 20.8 us (16 seeds a corner, kp 2 and kp 3 alike, since kp 7 holds until lock), and the logic's 39
+  cases passed with no failed check (cold lock at most 20.81 us, lor within 3.85 periods, relock at most 5.79 us).
+- In those runs kp took the register's value for the one cycle between the loop's start and acquisition's, and the
+  same after the reference returned. kp now takes the acquisition step from that cycle (pundex_loop_control_tb checks
+  that kp is 0 or 7 from the start to the first lock).
 
 ## Logic bench
 
@@ -483,6 +535,18 @@ transistors (the ten-cycle run). The failures met on the way:
   into one word, and the plant applies the outputs it reads at the time of the edge that caused them.
 - The first kp check asked for kp 0 in the period lor rose; kp reaches 0 in the third period, through the loop's
   synchroniser. The check now asks for kp 0 before the reference returns, held while lor is high.
+
+- One seed is not a figure (D7): the same cold start rerun with other seeds moved from a pass to no lock at N = 8. The
+  model suite now runs each cold start (N = 8, 9, 12, 16) and the reference loss over four seeds; cold_lock_us,
+  lor_periods and relock_us are the worst over the cases and seeds, each printed with its spread (the widest over one
+  case's seeds), and a case with fewer than four seeds, or a seed without its figure, fails the suite. Four seeds cost
+  20.5 CPU-s at tt against 6.8 for one (run.py --suite model on the committed tt set). In the whole model bench on the
+  rebuilt feed (`signoff sim` model, this tree, tt / ss / ff) the suite took 18.6 / 20.5 / 21.0 CPU-s of 201.5 /
+  210.8 / 225.8, and printed cold_lock_us 22.09 / 22.09 / 20.81 (spread 3.84 us at tt), lor_periods 2.18 and relock_us
+  5.49 / 5.43 / 5.45. The logic's 39 cases on the three parameter sets those runs wrote (the unit a twelfth of a band
+  step) passed with no failed check: cold lock at most 22.09 us, lor within 4.08 periods, relock at most 5.97 us.
+- The bench checks cal in every cold start: it rises with en (within the harness's 5 ns step) and falls after the last
+  window of the search and before acquisition's first kp; a search that fails leaves it low.
 
 ## Loop model
 
