@@ -69,31 +69,23 @@ def main():
 
         failures = []
         loop_figures, details = analysis.main_run(measured, bounds)
-        for case, jitter, gain in zip(details["cases"], details["jitter_s"], details["gains"]):
-            log(f"{case}: jitter {jitter * 1e12:.3f} ps, loop gain {gain:.3f}")
+        for member, result in zip(details["members"], details["results"]):
+            corner_text = f", DCO high-pass corner {result['corner_hz'] / 1e6:.3f} MHz" if "corner_hz" in result else ""
+            log(f"seed {member.seed}, {member.label}: jitter {result['jitter_s'] * 1e12:.3f} ps,"
+                f" loop gain {result['gain']:.3f}{corner_text}")
         figures.update(loop_figures)
         failures += details["failures"]
-
-        # the same loop with the ring's own noise alone, to show what the feed's noise costs
-        ring_only = dataclasses.replace(measured, dac_l_1mhz_dbc=None, dac_flicker_corner_hz=None)
-        alone, details = analysis.main_run(ring_only, bounds)
-        failures += details["failures"]
         figures["lock_held"] = int(loop_figures["skew_max_ps"] < 1e3 * analysis.LOCK_SKEW_NS)
-        for key, label in (("jitter_ps", "jitter_ring_only_ps"), ("bandwidth_mhz", "bandwidth_ring_only_mhz"),
-                           ("loop_gain", "loop_gain_ring_only"), ("sigma_e_ps", "sigma_e_ring_only_ps")):
-            if key in alone:
-                figures[label] = alone[key]
+        figures["seeds"] = len(analysis.SEEDS)
         worst, share, _ = analysis.spur_over_fractions(measured)
         figures["spur_fractions_dbc"] = worst
         figures["spur_worst_fraction"] = share
+        ring_only = dataclasses.replace(measured, dac_l_1mhz_dbc=None, dac_flicker_corner_hz=None)
         worst, share, _ = analysis.spur_over_fractions(ring_only)
         figures["spur_fractions_ring_only_dbc"] = worst
         figures["spur_worst_fraction_ring_only"] = share
-        gains = analysis.kp_sweep(ring_only)
-        log("loop gain by kp, the ring's noise alone: " + ", ".join(f"{k}: {g:.3f}" for k, g in enumerate(gains)))
         figures["kp_default"] = KP_DEFAULT
         figures["ki_track"] = KI_TRACK
-        figures["kp_fit_ring_only"] = analysis.largest_kp(gains)
         figures.update(cocotb_figures(params_path, work))
         if failures:
             raise analysis.AnalysisError("; ".join(failures))

@@ -1,5 +1,13 @@
-"""The model's figures at one corner: jitter, bandwidth, loop gain, spurs and lock votes."""
+"""The model's figures at one corner: jitter, bandwidth, loop gain, spurs and lock votes.
 
+Every figure is read over SEEDS, noise sequences of their own; a row takes the worst
+over the seeds, and the mean and spread (largest less smallest) are printed beside it.
+The bandwidth is the DCO noise's high-pass corner: the offset above which the closed
+loop's output phase noise from the DCO alone stays within 3 dB of the free-running
+DCO's, with the same noise sequence run open.
+"""
+
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -8,7 +16,7 @@ import numpy as np
 
 from . import spectrum
 from .loop import KI_TRACK, KP_DEFAULT, SD_DIVIDE, T_REF, lock_codes, period_table, run
-from .noise import sequences
+from .noise import Noise, sequences
 
 N_DIV = 16
 GAIN_LIMIT = 0.35
@@ -17,18 +25,18 @@ SETTLE_CYCLES = 1024
 RECORD_CYCLES = 1 << 15
 SEGMENT_CYCLES = 1 << 13
 JITTER_BAND = (10e3, 25e6)
-TONES_HZ = (0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 4.0e6, 5.0e6, 7.0e6, 10.0e6, 14.0e6, 17.0e6,
-            20.0e6)
-TONE_SETS = 3
-TONE_AMPLITUDE = 0.4e-12
+CORNER_BINS = 10           # log bins a decade for the high-pass corner
+SEEDS = (20261, 20271, 20281, 20291)
+FEED_SEED = 7919           # the feed's noise is drawn apart from the ring's, from seed + this
+DCO_HIGH_DB = 3.0          # the jitter row with the DCO's noise 3 dB higher (E4)
+DCO_LOW_DB = -5.0          # the bandwidth row with the DCO's noise 5 dB lower
 SPUR_OFFSETS = (25e6, 50e6)
 SPUR_SETTLE = 256
 SPUR_RECORD = 400
 FRACTIONS = 256
-SWEEP_CYCLES = 4096
 VOTE_WINDOW = 64
 VOTE_LIMIT = 10
-SEED = 20261
+SEED = SEEDS[0]
 LOCK_SKEW_NS = 1.0
 
 
@@ -91,100 +99,163 @@ def loop_gain(dtp_up, dtp_dn, seen):
     return math.sqrt(2 / math.pi) * 0.5 * (dtp_up + dtp_dn) / float(np.std(seen))
 
 
-def tone_inputs(cycles, tones, amplitude):
-    k = np.arange(cycles)
-    wave = np.zeros(cycles)
-    for f in tones:
-        wave += amplitude * np.sin(2 * math.pi * f * k * T_REF + 0.7 * f / 1e6)
-    return wave
-
-
-def on_bins(frequencies, record):
-    """Tone frequencies moved onto the record's FFT bins, and those bins."""
-    bins = np.array([max(1, int(round(f * record * T_REF))) for f in frequencies])
-    return bins / (record * T_REF), bins
-
-
 def votes(decisions):
     """Up votes in each whole 64-cycle window."""
     count = decisions.size // VOTE_WINDOW
     return decisions[:count * VOTE_WINDOW].reshape(count, VOTE_WINDOW).sum(axis=1)
 
 
-def main_run(params, bounds, kp=KP_DEFAULT, ki=KI_TRACK, seed=SEED, record=RECORD_CYCLES):
-    """Jitter for every mismatch case and the quiet DCO, and the jitter transfer by reference tones."""
+@dataclass
+class Member:
+    """One loop of an ensemble: its steps, detector offset and ki, and which noise it carries.
+
+    dco_db scales the DCO's noise; feed False leaves the feed's part out (the ring alone);
+    others False leaves the detector's and the reference's noise out (the DCO alone, for
+    the high-pass corner)."""
+    label: str
+    seed: int
+    up: float
+    dn: float
+    offset: float
+    ki: int = KI_TRACK
+    dco_db: float = 0.0
+    feed: bool = True
+    others: bool = True
+
+
+def seed_streams(params, seed, cycles):
+    """The ring's and the feed's DCO noise, the detector's and the reference's, for one seed."""
+    ring = dataclasses.replace(params, dac_l_1mhz_dbc=None, dac_flicker_corner_hz=None)
+    own = sequences(ring, N_DIV, cycles, 1, seed)
+    feed = np.zeros_like(own.dco[0])
+    if params.dac_l_1mhz_dbc is not None:
+        feed_params = dataclasses.replace(ring, l_1mhz_dbc=params.dac_l_1mhz_dbc,
+                                          flicker_corner_hz=params.dac_flicker_corner_hz)
+        feed = sequences(feed_params, N_DIV, cycles, 1, seed + FEED_SEED).dco[0]
+    return own.dco[0], feed, own.detector[0], own.reference[0]
+
+
+def ensemble_noise(params, members, cycles):
+    streams = {seed: seed_streams(params, seed, cycles) for seed in sorted({m.seed for m in members})}
+    dco, detector, reference = [], [], []
+    for m in members:
+        ring, feed, det, ref = streams[m.seed]
+        dco.append((ring + (feed if m.feed else 0.0)) * 10 ** (m.dco_db / 20))
+        detector.append(det if m.others else np.zeros_like(det))
+        reference.append(ref if m.others else np.zeros_like(ref))
+    return Noise(dco=np.array(dco), detector=np.array(detector), reference=np.array(reference))
+
+
+def simulate(params, members, record=RECORD_CYCLES):
+    """Run the members side by side in lock at N_DIV; each member's jitter, loop gain and
+    timing error, and for a member with the DCO's noise alone its high-pass corner."""
     band, word = lock_codes(params, N_DIV)
     table = period_table(params, band)
-    cases = mismatch_cases(params, kp, bounds)
-    nominal = cases[0]
-    tone_freqs, bins = on_bins(TONES_HZ, record)
-    sets = [tone_freqs[s::TONE_SETS] for s in range(TONE_SETS)]
-
-    # members: the cases, the quiet DCO, then tone sets at the nominal and quiet DCO
-    members = list(cases) + [("quiet DCO", *nominal[1:])]
-    scale = [0.0] * len(cases) + [QUIET_DB]
-    for level in (0.0, QUIET_DB):
-        for s in range(TONE_SETS):
-            members.append((f"tones {s} at {level:+.0f} dB", *nominal[1:]))
-            scale.append(level)
-    count = len(members)
     cycles = SETTLE_CYCLES + record
-    noise = sequences(params, N_DIV, cycles, count, seed, dco_scale_db=scale)
-    first_tone = len(cases) + 1
-    for m in range(first_tone, count):
-        noise.reference[m] += tone_inputs(cycles, sets[(m - first_tone) % TONE_SETS], TONE_AMPLITUDE)
-
-    result = run(np.repeat(table[None, :], count, axis=0), N_DIV, [m[2] for m in members], [m[3] for m in members],
-                 [m[1] for m in members], ki, word, cycles, noise=noise)
-    rails = int(np.count_nonzero(result.rail))
-
-    f0 = N_DIV / T_REF
-    fs = f0 / SD_DIVIDE
+    noise = ensemble_noise(params, members, cycles)
+    result = run(np.repeat(table[None, :], len(members), axis=0), N_DIV, [m.up for m in members],
+                 [m.dn for m in members], [m.offset for m in members], [m.ki for m in members], word, cycles,
+                 noise=noise)
+    fs = N_DIV / T_REF / SD_DIVIDE
     per_cycle = N_DIV // SD_DIVIDE
-    start = SETTLE_CYCLES * per_cycle
-    figures, spectra = {}, {}
-    jitter = []
-    for m in range(first_tone):
-        freqs, density = spectrum.time_psd(result.x_sd[m, start:start + record * per_cycle], fs,
-                                           SEGMENT_CYCLES * per_cycle)
-        jitter.append(spectrum.integrated_jitter(freqs, density, *JITTER_BAND))
-        spectra[members[m][0]] = (freqs, density)
-    gains = [loop_gain(m[2], m[3], result.detector_input[k, SETTLE_CYCLES:]) for k, m in enumerate(members[:first_tone])]
+    start, stop = SETTLE_CYCLES * per_cycle, (SETTLE_CYCLES + record) * per_cycle
+    segment = SEGMENT_CYCLES * per_cycle
+    out = []
+    for k, m in enumerate(members):
+        freqs, density = spectrum.time_psd(result.x_sd[k, start:stop], fs, segment)
+        seen = result.detector_input[k, SETTLE_CYCLES:]
+        figures = {"jitter_s": spectrum.integrated_jitter(freqs, density, *JITTER_BAND),
+                   "gain": loop_gain(m.up, m.dn, seen), "sigma_e_s": float(np.std(seen)),
+                   "skew_max_s": float(np.max(np.abs(result.skew[k, SETTLE_CYCLES:]))),
+                   "word_span_lsb": float(np.ptp(result.word[k, SETTLE_CYCLES:])),
+                   "rail": bool(result.rail[k]), "votes": votes(result.decision[k, SETTLE_CYCLES:]),
+                   "spectrum": (freqs, density)}
+        if not m.others:
+            # the same DCO noise run open: x at each ck_sd edge is the sum of what came before
+            free = np.concatenate([[0.0], np.cumsum(noise.dco[k])])[start:stop]
+            _, free_density = spectrum.time_psd(free, fs, segment)
+            figures["free"] = free_density
+            try:
+                figures["corner_hz"] = spectrum.highpass_corner(freqs, density, free_density, *JITTER_BAND,
+                                                                CORNER_BINS)
+            except spectrum.SpectrumError as err:
+                figures["corner_error"] = f"{m.label}, seed {m.seed}: {err}"
+        out.append(figures)
+    return out, band, word
 
-    transfer = {}
-    for level_index, label in ((0, "nominal"), (1, "quiet")):
-        magnitude = np.zeros(tone_freqs.size)
-        for s in range(TONE_SETS):
-            m = first_tone + level_index * TONE_SETS + s
-            r = noise.reference[m, SETTLE_CYCLES:]
-            x = result.skew[m, SETTLE_CYCLES:] + r
-            chosen = np.arange(s, tone_freqs.size, TONE_SETS)
-            magnitude[chosen] = np.abs(spectrum.tone_transfer(r, x, bins[chosen]))
-        transfer[label] = (tone_freqs, magnitude)
 
-    tally = votes(result.decision[0, SETTLE_CYCLES:])
-    failures = []
-    for label, name in (("nominal", "bandwidth_mhz"), ("quiet", "bandwidth_quiet_mhz")):
-        try:
-            figures[name] = spectrum.bandwidth_3db(*transfer[label]) / 1e6
-        except spectrum.SpectrumError as err:
-            failures.append(f"{name}: {err}")
-    figures.update({
-        "jitter_ps": max(jitter[:len(cases)]) * 1e12,
-        "jitter_nominal_ps": jitter[0] * 1e12,
-        "jitter_quiet_ps": jitter[len(cases)] * 1e12,
-        "loop_gain": gains[0],
-        "loop_gain_worst": max(gains[:len(cases)]),
-        "loop_gain_quiet": gains[len(cases)],
-        "sigma_e_ps": float(np.std(result.detector_input[0, SETTLE_CYCLES:])) * 1e12,
-        "rail_members": rails,
-        "vote_sigma": float(np.std(tally)),
-        "vote_windows_out_pct": 100 * float(np.mean(np.abs(tally - VOTE_WINDOW / 2) > VOTE_LIMIT)),
-        "word_span_lsb": float(np.ptp(result.word[0, SETTLE_CYCLES:])),
-        "skew_max_ps": float(np.max(np.abs(result.skew[0, SETTLE_CYCLES:]))) * 1e12,
-    })
-    details = {"failures": failures, "cases": [m[0] for m in members[:first_tone]], "jitter_s": jitter, "gains": gains,
-               "transfer": transfer, "spectra": spectra, "band": band, "word": word}
+def over_seeds(values, least=len(SEEDS)):
+    """Worst (largest), mean and spread (largest less smallest) of a figure over the seeds."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least or not np.all(np.isfinite(values)):
+        raise AnalysisError(f"seeds: {values.size} values, {least} finite ones needed")
+    return float(np.max(values)), float(np.mean(values)), float(np.ptp(values))
+
+
+def members_for(params, bounds, kp, ki, seeds, ring=True):
+    """Each seed's members: the mismatch cases, the DCO 3 dB higher, the DCO alone at 0 and
+    -5 dB (high-pass corners), and (ring) the ring's noise alone."""
+    cases = mismatch_cases(params, kp, bounds)
+    up, dn, offset = cases[0][2], cases[0][3], cases[0][1]
+    members = []
+    for seed in seeds:
+        members += [Member(label, seed, u, d, o, ki) for label, o, u, d in cases]
+        members += [Member("DCO +3 dB", seed, up, dn, offset, ki, DCO_HIGH_DB),
+                    Member("DCO alone", seed, up, dn, offset, ki, others=False),
+                    Member("DCO alone -5 dB", seed, up, dn, offset, ki, DCO_LOW_DB, others=False)]
+        if ring:
+            members.append(Member("ring alone", seed, up, dn, offset, ki, feed=False))
+    return members, [c[0] for c in cases]
+
+
+def figures_of(members, results, case_labels):
+    """The rows' figures from an ensemble made by members_for: worst over the seeds, with mean and spread."""
+    def pick(label, key):
+        return [r[key] for m, r in zip(members, results) if m.label == label]
+
+    failures = [r["corner_error"] for r in results if "corner_error" in r]
+    figures = {}
+
+    def put(name, values, scale=1.0, unit=""):
+        worst, mean, width = over_seeds(np.asarray(values) * scale)
+        figures[f"{name}{unit}"] = worst
+        figures[f"{name}_mean{unit}"] = mean
+        figures[f"{name}_spread{unit}"] = width
+
+    cases = [v for label in case_labels for v in pick(label, "jitter_s")]
+    figures["jitter_ps"] = over_seeds(np.array(cases) * 1e12, least=len(SEEDS) * len(case_labels))[0]
+    put("jitter_nominal", pick(case_labels[0], "jitter_s"), 1e12, "_ps")
+    figures["jitter_mean_ps"] = figures["jitter_nominal_mean_ps"]
+    figures["jitter_spread_ps"] = figures["jitter_nominal_spread_ps"]
+    put("jitter_dco_plus3", pick("DCO +3 dB", "jitter_s"), 1e12, "_ps")
+    put("loop_gain", pick(case_labels[0], "gain"))
+    figures["loop_gain_worst"] = max(v for label in case_labels for v in pick(label, "gain"))
+    put("loop_gain_dco_minus5", [r["gain"] for m, r in zip(members, results) if m.label == "DCO alone -5 dB"])
+    put("sigma_e", pick(case_labels[0], "sigma_e_s"), 1e12, "_ps")
+    if not failures:
+        put("bandwidth", pick("DCO alone", "corner_hz"), 1e-6, "_mhz")
+        put("bandwidth_dco_minus5", pick("DCO alone -5 dB", "corner_hz"), 1e-6, "_mhz")
+    if pick("ring alone", "jitter_s"):
+        put("jitter_ring_only", pick("ring alone", "jitter_s"), 1e12, "_ps")
+        put("loop_gain_ring_only", pick("ring alone", "gain"))
+    nominal = [r for m, r in zip(members, results) if m.label == case_labels[0]]
+    figures["rail_members"] = sum(int(r["rail"]) for r in results)
+    figures["skew_max_ps"] = max(r["skew_max_s"] for r in nominal) * 1e12
+    figures["word_span_lsb"] = max(r["word_span_lsb"] for r in nominal)
+    figures["vote_sigma"] = max(float(np.std(r["votes"])) for r in nominal)
+    figures["vote_windows_out_pct"] = max(100 * float(np.mean(np.abs(r["votes"] - VOTE_WINDOW / 2) > VOTE_LIMIT))
+                                          for r in nominal)
+    return figures, failures
+
+
+def main_run(params, bounds, kp=KP_DEFAULT, ki=KI_TRACK, seeds=SEEDS, record=RECORD_CYCLES):
+    """Jitter for every mismatch case and for the DCO 3 dB noisier, the loop gain, and the
+    bandwidth from the DCO's high-pass corner at its own level and 5 dB lower, over the seeds."""
+    members, case_labels = members_for(params, bounds, kp, ki, seeds)
+    results, band, word = simulate(params, members, record)
+    figures, failures = figures_of(members, results, case_labels)
+    details = {"failures": failures, "members": members, "results": results, "band": band, "word": word,
+               "cases": case_labels}
     return figures, details
 
 
@@ -217,20 +288,3 @@ def spur_over_fractions(params, kp=KP_DEFAULT, ki=KI_TRACK, seed=SEED + 1, fract
     return float(worst[k]), float(shares[k]), worst
 
 
-def kp_sweep(params, ki=KI_TRACK, seed=SEED + 2, scale_db=0.0):
-    """Loop gain at every kp, nominal mismatch."""
-    band, word = lock_codes(params, N_DIV)
-    table = period_table(params, band)
-    kps = np.arange(8)
-    cycles = SETTLE_CYCLES + SWEEP_CYCLES
-    noise = sequences(params, N_DIV, cycles, kps.size, seed, dco_scale_db=scale_db)
-    ups = [params.dtp(k, True) for k in kps]
-    dns = [params.dtp(k, False) for k in kps]
-    result = run(np.repeat(table[None, :], kps.size, axis=0), N_DIV, ups, dns, params.offset_s, ki, word, cycles,
-                 noise=noise, keep_sd=False)
-    return [loop_gain(ups[k], dns[k], result.detector_input[k, SETTLE_CYCLES:]) for k in kps]
-
-
-def largest_kp(gains, limit=GAIN_LIMIT):
-    fitting = [k for k, g in enumerate(gains) if g <= limit]
-    return max(fitting) if fitting else -1

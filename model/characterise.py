@@ -24,7 +24,9 @@ RING_STOP = 20e-9
 RING_FROM = 10e-9
 RING_TMAX = "25p"
 
-DTP_SETTLE = 12e-9
+# dt_p: the up pulse after the drawn sink mirror's ~100 ns of settling from the ring's start,
+# and 11 ns from a pulse to the next for vring's 2 ns pole
+DTP_START = 150e-9
 DTP_GAP = 11e-9
 DTP_TMAX = "20p"
 
@@ -106,8 +108,9 @@ def enable_lines():
 
 
 def core_lines(tag, up="0", dn="0", kp=(0, 0, 0), feed=None):
-    """A dco_core fed by a bench current into vring, the level restorer and its load on its outputs."""
-    kp_nodes = " ".join("vdd" if bit else "0" for bit in kp)
+    """A dco_core fed by a bench current into vring, the level restorer and its load on its outputs;
+    kp as three bits, or as the names of its three nodes."""
+    kp_nodes = " ".join(kp) if all(isinstance(bit, str) for bit in kp) else " ".join("vdd" if bit else "0" for bit in kp)
     text = f"xdco_{tag} vring_{tag} dco_en {up} {dn} {kp_nodes} pb nb php_{tag} phn_{tag} vdd 0 dco_core\n"
     text += f"xres_{tag} php_{tag} phn_{tag} ck_{tag} ckb_{tag} vdd 0 level_restore\n"
     text += f"cck_{tag} ck_{tag} 0 8f\ncckb_{tag} ckb_{tag} 0 8f\n"
@@ -249,8 +252,10 @@ def pulse_source(name, start, width, vdd_text="{vdd}"):
 
 
 def dtp_deck(kps, current_a, width_s):
-    t_up = DTP_SETTLE
-    t_dn = DTP_SETTLE + DTP_GAP
+    """Every kp on a core of its own, each kp held from the start, so that no kp change
+    disturbs a step; the pulses come after the drawn sink mirror has settled."""
+    t_up = DTP_START
+    t_dn = DTP_START + DTP_GAP
     body = enable_lines()
     body += pulse_source("up", t_up, width_s) + pulse_source("dn", t_dn, width_s)
     body += core_lines("ref", feed=current_a)
@@ -275,15 +280,15 @@ def read_dtp(path, kps, width_s):
     tags = ["ref"] + [f"k{kp}" for kp in kps]
     data = read_wrdata(path, [f"v({p}_{tag})" for tag in tags for p in ("php", "phn")])
     data = {key.replace("v(", "").replace(")", ""): value for key, value in data.items()}
-    t_up, t_dn = DTP_SETTLE, DTP_SETTLE + DTP_GAP
+    t_up, t_dn = DTP_START, DTP_START + DTP_GAP
 
     def lag(tag, t0, t1, pulse_end=None):
         """Edge time of tag minus the reference core's over a window; after a pulse, the
         settled value of a fit s + b exp(-(t - pulse_end) / tau) (vring's pole)."""
         ref = differential_edges(data, "ref", t0, t1)
         own = differential_edges(data, tag, t0 - 0.6e-9, t1 + 0.6e-9)
-        if ref.size < 3:
-            raise CharacteriseError(f"dt_p: {ref.size} reference edges in {t0:.3e} to {t1:.3e}")
+        if ref.size < 3 or own.size < 3:
+            raise CharacteriseError(f"dt_p {tag}: {ref.size} and {own.size} edges in {t0:.3e} to {t1:.3e}")
         shifts = np.array([own[np.argmin(np.abs(own - e))] - e for e in ref])
         if pulse_end is None:
             if np.ptp(shifts) > 0.05e-12:
@@ -302,6 +307,8 @@ def read_dtp(path, kps, width_s):
 
     steps_end = (t_up + width_s + 0.1e-9, t_dn + width_s + 0.1e-9)
     ref = differential_edges(data, "ref", t_up - 2e-9, t_dn + DTP_GAP)
+    if ref.size < 3:
+        raise CharacteriseError(f"dt_p: {ref.size} reference edges")
     steps = {"frequency": (ref.size - 1) / (ref[-1] - ref[0])}
     for kp in kps:
         tag = f"k{kp}"
@@ -313,7 +320,8 @@ def read_dtp(path, kps, width_s):
         if not (up > 0 and dn > 0):
             raise CharacteriseError(f"dt_p at kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps, wrong sign")
         steps[kp] = (up, dn)
-        log(f"dt_p kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps ({width_s * 1e9:.2f} ns pulses)")
+        log(f"dt_p kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps ({width_s * 1e9:.2f} ns pulses"
+            f" from {t_up * 1e9:.0f} ns)")
     return steps
 
 
@@ -796,7 +804,7 @@ def read_feed_noise(path):
 
 # the whole parameter set
 
-def characterise(corner, kps=(3, 7)):
+def characterise(corner, kps=tuple(range(8))):
     """Every block measurement at the corner, composed into a Params; prints each figure."""
     figures = {}
 
@@ -840,12 +848,12 @@ def characterise(corner, kps=(3, 7)):
     log(f"spot check band {band}, 64 units: {f_spot / 1e6:.2f} MHz through the dacs (vring {vring_spot:.4f} V),"
         f" composed {compose(band, 64) / 1e6:.2f} MHz, error {spot_error:+.2f} %")
 
-    # dt_p is linear in kp + 1 by construction (1 + kp units); the fit fills the steps not run
-    kp_axis = np.array(sorted(steps), dtype=float)
-    ups = np.polyfit(kp_axis, [steps[k][0] for k in sorted(steps)], 1)
-    dns = np.polyfit(kp_axis, [steps[k][1] for k in sorted(steps)], 1)
-    dtp_up = [float(steps[k][0]) if k in steps else float(np.polyval(ups, k)) for k in range(8)]
-    dtp_dn = [float(steps[k][1]) if k in steps else float(np.polyval(dns, k)) for k in range(8)]
+    # every kp the logic uses is simulated: none comes from a line through others
+    missing = [k for k in range(8) if k not in steps]
+    if missing:
+        raise CharacteriseError(f"dt_p: kp {missing} not simulated")
+    dtp_up = [float(steps[k][0]) for k in range(8)]
+    dtp_dn = [float(steps[k][1]) for k in range(8)]
 
     # the ring's noise was found a few MHz off 800 MHz: at one offset L scales as f0 squared
     l_800 = l_1mhz + 20 * math.log10(F_TARGET / f_dtp)
@@ -865,8 +873,8 @@ def characterise(corner, kps=(3, 7)):
     figures.update({
         "f_spot_mhz": f_spot / 1e6, "spot_error_pct": spot_error, "band_800": band,
         "unit_khz": (compose(band, 65) - compose(band, 64)) / 1e3,
-        "dtp_up_kp3_ps": dtp_up[3] * 1e12, "dtp_dn_kp3_ps": dtp_dn[3] * 1e12,
-        "dtp_up_kp7_ps": dtp_up[7] * 1e12, "dtp_dn_kp7_ps": dtp_dn[7] * 1e12,
+        **{f"dtp_{way}_kp{k}_ps": steps[k][i] * 1e12 for k in range(8) for i, way in enumerate(("up", "dn"))},
+        "band_over_unit": band_step / unit,
         "detector_offset_ps": offset * 1e12, "detector_noise_ps": noise_s * 1e12, "pulse_ns": width * 1e9,
         "fb_delay_ps": fb_delay * 1e12, "clk_div_extra_ck": extra,
         "l_1mhz_dbc": l_800, "flicker_corner_khz": flicker / 1e3,

@@ -111,7 +111,8 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
     """Run an ensemble of loops for a number of reference cycles from lock-like reset state.
 
     tables: DCO periods per units on, (members, 129); tables_end, if given, is reached by
-    a linear ramp over the run, or by ramp_schedule's weight (0 to 1) at each cycle (drift). dtp_up, dtp_dn, offset, word0, x0: per member or scalar.
+    a linear ramp over the run, or by ramp_schedule's weight (0 to 1) at each cycle (drift).
+    dtp_up, dtp_dn, offset, ki, word0, x0: per member or scalar.
     The integrator, synchroniser and modulator start as the logic leaves them after a
     preset: word0 loaded and already captured.
     """
@@ -128,7 +129,10 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
     dtp_up, dtp_dn, offset, x = each(dtp_up), each(dtp_dn), each(offset), each(x0)
     ideal = T_REF / n_div
     rows = np.arange(members)
-    step = 1 << ki
+    ki = each(ki)
+    if np.any((ki < 0) | (ki > 7) | (ki != np.round(ki))):
+        raise LoopError(f"ki must be a whole number 0 to 7, got {sorted(set(ki.tolist()))}")
+    step = np.left_shift(1, ki.astype(np.int64))
 
     # integrator: acc, two-flop synchroniser, hand-off copy with its hold
     acc = np.rint(each(word0)).astype(np.int64)

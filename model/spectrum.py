@@ -1,4 +1,4 @@
-"""Measurements on the model's output: phase spectrum, integrated jitter, transfer and spurs."""
+"""Measurements on the model's output: phase spectrum, integrated jitter, the DCO's high-pass corner and spurs."""
 
 import math
 
@@ -51,36 +51,48 @@ def phase_noise_dbc(freqs, density, f0):
     return 10 * np.log10(np.maximum((2 * math.pi * f0) ** 2 * np.asarray(density) / 2, 1e-30))
 
 
-def tone_transfer(inputs, outputs, bins):
-    """Complex transfer at the given FFT bins of two records of equal length."""
-    inputs = np.asarray(inputs, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if inputs.shape != outputs.shape or inputs.ndim != 1:
-        raise SpectrumError("transfer: records differ in length")
-    x_in, x_out = np.fft.rfft(inputs), np.fft.rfft(outputs)
-    bins = np.asarray(bins, dtype=int)
-    if np.any(np.abs(x_in[bins]) < 1e-9 * np.max(np.abs(x_in))):
-        raise SpectrumError("transfer: no input at a tone's bin")
-    return x_out[bins] / x_in[bins]
-
-
-def bandwidth_3db(freqs, magnitude):
-    """Highest frequency at which |H| comes down through 1/sqrt(2), interpolated in log-log."""
+def log_bins(freqs, density, f_low, f_high, per_decade):
+    """Density averaged over log-spaced bins from f_low to f_high: the bins' centres and means.
+    A bin that holds no frequency of the axis is left out."""
     freqs = np.asarray(freqs, dtype=float)
-    magnitude = np.asarray(magnitude, dtype=float)
-    if freqs.size != magnitude.size or freqs.size < 2 or np.any(np.diff(freqs) <= 0):
-        raise SpectrumError("bandwidth: frequencies must rise and match the magnitudes")
-    level = 1 / math.sqrt(2)
-    above = magnitude >= level
-    if not above[0]:
-        raise SpectrumError(f"bandwidth: the transfer is already {20 * math.log10(magnitude[0]):.1f} dB"
-                            f" at {freqs[0]:.3g} Hz")
-    if above[-1]:
-        raise SpectrumError(f"bandwidth: the transfer is still {20 * math.log10(magnitude[-1]):.1f} dB"
-                            f" at {freqs[-1]:.3g} Hz")
-    k = int(np.nonzero(above)[0][-1])
-    lf, lm = np.log(freqs[k:k + 2]), np.log(magnitude[k:k + 2])
-    return float(math.exp(lf[0] + (math.log(level) - lm[0]) * (lf[1] - lf[0]) / (lm[1] - lm[0])))
+    density = np.asarray(density, dtype=float)
+    if freqs.shape != density.shape or freqs.ndim != 1 or freqs.size < 3:
+        raise SpectrumError("bins: spectrum and axis differ or are empty")
+    if not (0 < f_low < f_high and freqs[0] <= f_low and f_high <= freqs[-1]):
+        raise SpectrumError(f"bins: {f_low:.3g} to {f_high:.3g} Hz lies outside {freqs[0]:.3g} to {freqs[-1]:.3g} Hz")
+    edges = np.geomspace(f_low, f_high, int(round(per_decade * math.log10(f_high / f_low))) + 1)
+    centres, means = [], []
+    for lo, hi in zip(edges[:-1], edges[1:]):
+        inside = (freqs >= lo) & (freqs < hi)
+        if np.any(inside):
+            centres.append(math.sqrt(lo * hi))
+            means.append(float(np.mean(density[inside])))
+    return np.array(centres), np.array(means)
+
+
+def highpass_corner(freqs, closed, free, f_low, f_high, per_decade=10):
+    """The loop's bandwidth from the DCO's own noise: the offset above which the closed loop's
+    output density from the DCO stays within 3 dB of the free-running DCO's.
+
+    Both densities are averaged over log-spaced bins; the corner is the last upward
+    crossing of half the free density, interpolated in log frequency and log ratio.
+    """
+    centres, shut = log_bins(freqs, closed, f_low, f_high, per_decade)
+    _, open_ = log_bins(freqs, free, f_low, f_high, per_decade)
+    if centres.size < 3 or not (np.all(np.isfinite(shut)) and np.all(np.isfinite(open_))):
+        raise SpectrumError("corner: too few bins or unbounded densities")
+    if np.any(open_ <= 0) or np.any(shut < 0):
+        raise SpectrumError("corner: the free-running density must be positive")
+    ratio = shut / open_
+    below = np.nonzero(ratio < 0.5)[0]
+    if below.size == 0:
+        raise SpectrumError(f"corner: the closed loop is already within 3 dB of the free DCO at {centres[0]:.3g} Hz")
+    k = int(below[-1])
+    if k == ratio.size - 1:
+        raise SpectrumError(f"corner: the closed loop is still {10 * math.log10(ratio[-1]):.1f} dB under the free"
+                            f" DCO at {centres[-1]:.3g} Hz")
+    lf, lr = np.log(centres[k:k + 2]), np.log(ratio[k:k + 2])
+    return float(math.exp(lf[0] + (math.log(0.5) - lr[0]) * (lf[1] - lf[0]) / (lr[1] - lr[0])))
 
 
 def tone_dbc(x, fs, f0, offset):

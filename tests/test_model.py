@@ -44,35 +44,91 @@ def test_jitter_band_outside_the_spectrum_fails():
         spectrum.time_psd(np.array([1.0, np.nan] * 100), 1e6, 64)
 
 
-# bandwidth
+# bandwidth: the DCO noise's high-pass corner
 
-def test_bandwidth_of_a_first_order_transfer():
-    freqs = np.geomspace(0.1e6, 30e6, 25)
-    for corner in (2e6, 4e6):
-        magnitude = 1 / np.sqrt(1 + (freqs / corner) ** 2)
-        assert spectrum.bandwidth_3db(freqs, magnitude) == pytest.approx(corner, rel=0.02)
-
-
-def test_bandwidth_takes_the_last_crossing_past_peaking():
-    freqs = np.array([0.1e6, 1e6, 2e6, 3e6, 5e6, 8e6])
-    magnitude = np.array([1.0, 1.4, 0.9, 0.75, 0.5, 0.3])
-    assert 3e6 < spectrum.bandwidth_3db(freqs, magnitude) < 5e6
+def highpass(corner, order=1):
+    freqs = np.linspace(0, 50e6, 200001)
+    free = np.zeros_like(freqs)
+    free[1:] = 1e-30 * (1e6 / freqs[1:]) ** 3
+    ratio = np.zeros_like(freqs)
+    ratio[1:] = (freqs[1:] / corner) ** (2 * order) / (1 + (freqs[1:] / corner) ** (2 * order))
+    return freqs, free * ratio, free
 
 
-def test_bandwidth_never_crossing_fails():
+def test_corner_of_a_first_order_highpass():
+    for corner in (0.3e6, 2e6, 6e6):
+        freqs, closed, free = highpass(corner)
+        assert spectrum.highpass_corner(freqs, closed, free, 10e3, 25e6) == pytest.approx(corner, rel=0.04)
+
+
+def test_corner_of_a_second_order_highpass_with_peaking():
+    freqs, closed, free = highpass(2e6, order=2)
+    closed = closed * np.where((freqs > 2.5e6) & (freqs < 5e6), 1.8, 1.0)
+    assert spectrum.highpass_corner(freqs, closed, free, 10e3, 25e6) == pytest.approx(2e6, rel=0.06)
+
+
+def test_corner_takes_the_last_rise_through_half():
+    # a dip back under -3 dB above a first rise: the corner is where it comes within 3 dB for good
+    freqs, closed, free = highpass(1e6)
+    closed = closed * np.where((freqs > 3e6) & (freqs < 4e6), 0.2, 1.0)
+    assert spectrum.highpass_corner(freqs, closed, free, 10e3, 25e6) > 3.9e6
+
+
+def test_corner_missing_or_garbled_fails():
+    freqs, closed, free = highpass(2e6)
     with pytest.raises(spectrum.SpectrumError):
-        spectrum.bandwidth_3db(np.array([1e6, 2e6]), np.array([1.0, 0.9]))
+        spectrum.highpass_corner(freqs, closed, free, 10e3, 1.5e6)        # never within 3 dB
     with pytest.raises(spectrum.SpectrumError):
-        spectrum.bandwidth_3db(np.array([1e6, 2e6]), np.array([0.5, 0.4]))
+        spectrum.highpass_corner(freqs, free, free, 10e3, 25e6)            # within 3 dB everywhere
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.highpass_corner(freqs, closed[:-1], free, 10e3, 25e6)     # lengths differ
+    garbled = closed.copy()
+    garbled[5000:6000] = np.nan
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.highpass_corner(freqs, garbled, free, 10e3, 25e6)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.highpass_corner(freqs, closed, -free, 10e3, 25e6)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.highpass_corner(freqs, closed, free, 10e3, 80e6)          # past the spectrum
 
 
-def test_tone_transfer_gain_and_phase():
-    k = np.arange(4096)
-    source = np.sin(2 * math.pi * 64 * k / 4096)
-    out = 0.5 * np.sin(2 * math.pi * 64 * k / 4096 - 0.3)
-    h = spectrum.tone_transfer(source, out, [64])
-    assert abs(h[0]) == pytest.approx(0.5, rel=1e-6)
-    assert np.angle(h[0]) == pytest.approx(-0.3, abs=1e-6)
+def test_corner_of_a_simulated_loop_follows_the_step(tt):
+    # a larger step widens the loop: the corner rises with kp, and lies between 10 kHz and 25 MHz
+    bounds = analysis.Bounds(0.0, 0.0, 0.0)
+    corners = []
+    for kp in (2, 6):
+        members, _ = analysis.members_for(tt, bounds, kp, 1, analysis.SEEDS[:1], ring=False)
+        alone = [m for m in members if m.label == "DCO alone"]
+        results, _, _ = analysis.simulate(tt, alone, record=1 << 13)
+        corners.append(results[0]["corner_hz"])
+    assert 10e3 < corners[0] < corners[1] < 25e6
+
+
+# figures over the seeds
+
+def test_over_seeds_takes_the_worst_in_either_order():
+    for values in ([1.0, 4.0, 2.0, 3.0], [4.0, 3.0, 2.0, 1.0], [1.0, 2.0, 3.0, 4.0]):
+        assert analysis.over_seeds(values) == pytest.approx((4.0, 2.5, 3.0))
+
+
+def test_over_seeds_needs_four_finite_values():
+    with pytest.raises(analysis.AnalysisError):
+        analysis.over_seeds([1.0, 2.0, 3.0])
+    with pytest.raises(analysis.AnalysisError):
+        analysis.over_seeds([1.0, 2.0, math.nan, 3.0])
+
+
+def test_main_run_reads_every_seed(tt):
+    bounds = analysis.Bounds(2e-12, -0.05, 0.05)
+    figures, details = analysis.main_run(tt, bounds, kp=5, ki=1, record=1 << 13)
+    assert {m.seed for m in details["members"]} == set(analysis.SEEDS)
+    nominal = [r["jitter_s"] * 1e12 for m, r in zip(details["members"], details["results"])
+               if m.label == "nominal"]
+    assert figures["jitter_nominal_ps"] == pytest.approx(max(nominal))
+    assert figures["jitter_mean_ps"] == pytest.approx(np.mean(nominal))
+    assert figures["jitter_ps"] >= figures["jitter_nominal_ps"]
+    assert figures["jitter_dco_plus3_ps"] > figures["jitter_nominal_mean_ps"]
+    assert figures["bandwidth_dco_minus5_mhz"] > 0 and figures["bandwidth_mhz"] > 0
 
 
 # spurs
@@ -193,8 +249,17 @@ def test_run_rejects_bad_inputs(tt):
 def test_loop_gain_of_a_known_error():
     seen = np.tile([3e-12, -3e-12], 50)
     assert analysis.loop_gain(2e-12, 2e-12, seen) == pytest.approx(math.sqrt(2 / math.pi) * 2 / 3)
-    assert analysis.largest_kp([0.1, 0.3, 0.36, 0.5]) == 1
-    assert analysis.largest_kp([0.5, 0.3, 0.1]) == 2
+
+
+def test_ki_per_member_sets_the_integral_step():
+    # every up decision adds 2^ki LSBs two clk_div edges later
+    tables = np.full((2, 129), loop.T_REF / 16)
+    record = loop.run(tables, 16, 1e-12, 1e-12, 0.0, [0, 3], 64 * 256, 12, x0=50e-12, freeze_from=None,
+                      keep_sd=False)
+    steps = np.diff(record.word[:, 4:8], axis=1)
+    assert np.all(steps[0] == 1) and np.all(steps[1] == 8)
+    with pytest.raises(loop.LoopError):
+        loop.run(tables, 16, 1e-12, 1e-12, 0.0, [0, 8], 64 * 256, 4, keep_sd=False)
 
 
 # noise
@@ -283,3 +348,64 @@ def test_feed_noise_fit_white_and_flicker(tmp_path):
     path.write_text("1e3 x\n")
     with pytest.raises(Exception):
         characterise.read_feed_noise(path)
+
+
+def write_cores(path, shifts, freq=800e6, stop=None):
+    """A wrdata file of differential outputs, the reference core and one core a kp, each kp's
+    edges moved by shifts[kp](t)."""
+    stop = stop or characterise.DTP_START + 2 * characterise.DTP_GAP
+    t = np.arange(characterise.DTP_START - 8e-9, stop, 2e-12)
+    columns = {"v(php_ref)": 0.5 * np.sin(2 * math.pi * freq * t), "v(phn_ref)": -0.5 * np.sin(2 * math.pi * freq * t)}
+    for kp, shift in shifts.items():
+        wave = np.sin(2 * math.pi * freq * (t - shift(t)))
+        columns[f"v(php_k{kp})"], columns[f"v(phn_k{kp})"] = 0.5 * wave, -0.5 * wave
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(names) + "\n")
+        for k in range(t.size):
+            handle.write(f"{t[k]:.12e} " + " ".join(f"{columns[n][k]:.9e}" for n in names) + "\n")
+
+
+def stepped(up, dn, width, tau=2.5e-9):
+    t_up, t_dn = characterise.DTP_START, characterise.DTP_START + characterise.DTP_GAP
+    end_up, end_dn = t_up + width + 0.1e-9, t_dn + width + 0.1e-9
+
+    def shift(t):
+        # an up pulse moves the edges earlier by up, a dn pulse later by dn, each through vring's pole
+        moved = np.where(t > end_up, -up * (1 - np.exp(-(t - end_up) / tau)), 0.0)
+        return moved + np.where(t > end_dn, dn * (1 - np.exp(-(t - end_dn) / tau)), 0.0)
+    return shift
+
+
+def test_dtp_reading_of_known_steps_at_every_kp(tmp_path):
+    width = 1.3e-9
+    truth = {kp: ((1 + kp) * 0.5e-12, (1 + kp) * 0.3e-12) for kp in range(8)}
+    path = tmp_path / "dtp.dat"
+    write_cores(path, {kp: stepped(*truth[kp], width) for kp in truth})
+    steps = characterise.read_dtp(path, list(truth), width)
+    for kp, (up, dn) in truth.items():
+        assert steps[kp] == pytest.approx((up, dn), rel=0.02, abs=0.01e-12)
+    assert steps["frequency"] == pytest.approx(800e6, rel=1e-4)
+
+
+def test_dtp_reading_fails_on_drift_wrong_sign_or_a_missing_core(tmp_path):
+    width = 1.3e-9
+    path = tmp_path / "dtp.dat"
+    # a core still settling before the pulses (its bias moving) is refused
+    write_cores(path, {0: lambda t: stepped(1e-12, 1e-12, width)(t) + 0.2e-12 * (t - characterise.DTP_START) / 1e-9})
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_dtp(path, [0], width)
+    write_cores(path, {0: stepped(-1e-12, 1e-12, width)})
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_dtp(path, [0], width)
+    write_cores(path, {0: stepped(1e-12, 1e-12, width)})
+    with pytest.raises(Exception):
+        characterise.read_dtp(path, [0, 1], width)
+
+
+def test_dtp_deck_holds_every_kp_from_the_start():
+    deck = characterise.dtp_deck(list(range(8)), 0.9e-3, 1.3e-9)
+    for kp in range(8):
+        bits = " ".join("vdd" if (kp >> b) & 1 else "0" for b in range(3))
+        assert f"xdco_k{kp} vring_k{kp} dco_en up dn {bits} pb nb" in deck
+    assert "pwl(0 0 1.5000e-07 0" in deck
