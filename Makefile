@@ -42,6 +42,14 @@ logic-tb: setup
 phase-noise: setup
 	$(PYTHON) model/plot_noise.py tests/cases/params_tt_027C_1v80.toml doc/phase_noise.png
 
+# kp and ki by a sweep at every corner over four seeds, outside CI: the committed parameter sets,
+# or a model bench's (make kp-sweep SWEEP_SETS="build/signoff/.../params_CORNER.toml ...")
+SWEEP_SETS ?= tests/cases/params_tt_027C_1v80.toml tests/cases/params_ss_105C_1v71.toml tests/cases/params_ff_n40C_1v89.toml
+.PHONY: kp-sweep
+kp-sweep: setup
+	mkdir -p build/kp_sweep
+	$(PYTHON) model/sweep.py --out build/kp_sweep/sweep.md $(SWEEP_SETS)
+
 # R7, outside CI: calibrated at one temperature end, ramped to the other in lock
 drift: setup all
 	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)

@@ -178,6 +178,9 @@ def simulate(params, members, record=RECORD_CYCLES):
             try:
                 figures["corner_hz"] = spectrum.highpass_corner(freqs, density, free_density, *JITTER_BAND,
                                                                 CORNER_BINS)
+            except spectrum.CornerBelowRange as err:
+                figures["corner_error"] = f"{m.label}, seed {m.seed}: {err}"
+                figures["corner_below"] = True
             except spectrum.SpectrumError as err:
                 figures["corner_error"] = f"{m.label}, seed {m.seed}: {err}"
         out.append(figures)
@@ -232,9 +235,12 @@ def figures_of(members, results, case_labels):
     figures["loop_gain_worst"] = max(v for label in case_labels for v in pick(label, "gain"))
     put("loop_gain_dco_minus5", [r["gain"] for m, r in zip(members, results) if m.label == "DCO alone -5 dB"])
     put("sigma_e", pick(case_labels[0], "sigma_e_s"), 1e12, "_ps")
-    if not failures:
-        put("bandwidth", pick("DCO alone", "corner_hz"), 1e-6, "_mhz")
-        put("bandwidth_dco_minus5", pick("DCO alone -5 dB", "corner_hz"), 1e-6, "_mhz")
+    for label, name in (("DCO alone", "bandwidth"), ("DCO alone -5 dB", "bandwidth_dco_minus5")):
+        mine = [r for m, r in zip(members, results) if m.label == label]
+        if all("corner_hz" in r for r in mine):
+            put(name, [r["corner_hz"] for r in mine], 1e-6, "_mhz")
+        else:
+            figures[f"{name}_below_range"] = int(all("corner_hz" in r or r.get("corner_below") for r in mine))
     if pick("ring alone", "jitter_s"):
         put("jitter_ring_only", pick("ring alone", "jitter_s"), 1e12, "_ps")
         put("loop_gain_ring_only", pick("ring alone", "gain"))

@@ -24,10 +24,12 @@ RING_STOP = 20e-9
 RING_FROM = 10e-9
 RING_TMAX = "25p"
 
-# dt_p: the up pulse after the drawn sink mirror's ~100 ns of settling from the ring's start,
-# and 11 ns from a pulse to the next for vring's 2 ns pole
+# dt_p: the first pulse after the drawn sink mirror's ~100 ns of settling from the ring's start,
+# 11 ns from a pulse to the next for vring's 2 ns pole, and each later kp set 30 ns before its
+# pulse (a kp bit's turn moves the edges for some 20 ns)
 DTP_START = 150e-9
 DTP_GAP = 11e-9
+DTP_KP_SETTLE = 30e-9
 DTP_TMAX = "20p"
 
 KICKS = 20
@@ -243,32 +245,57 @@ def read_dac(text):
     return float(zero), float(band), float(unit)
 
 
-# proportional step: cores at 800 MHz, one a kp, against a core with no pulses
+# proportional step: one core at 800 MHz stepped through the kps, against a core with no pulses
 
-def pulse_source(name, start, width, vdd_text="{vdd}"):
-    return (f"v{name} {name}_src 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd_text}"
-            f" {start + width:.4e} {vdd_text} {start + width + 50e-12:.4e} 0)\n"
-            f"x{name} {name}_src {name} vdd 0 bench_buf\n")
+def dtp_order(kps):
+    """The kps in Gray-code order, so that each change turns one kp bit."""
+    gray = [k ^ (k >> 1) for k in range(8)]
+    wanted = set(kps)
+    return [k for k in gray if k in wanted]
+
+
+def dtp_slots(kps):
+    """Up-pulse time of each kp's slot: the first after the bias has settled from the ring's
+    start, each later one DTP_KP_SETTLE after its kp was set."""
+    return [DTP_START + k * (DTP_KP_SETTLE + 2 * DTP_GAP) for k in range(len(kps))]
+
+
+def kp_source(bit, kps, slots, vdd_text="{vdd}"):
+    """kp bit from a kit-device buffer: each slot's value from DTP_KP_SETTLE before its up pulse."""
+    level = [vdd_text if (kp >> bit) & 1 else "0" for kp in kps]
+    points = [f"0 {level[0]}"]
+    for k in range(1, len(kps)):
+        if level[k] != level[k - 1]:
+            at = slots[k] - DTP_KP_SETTLE
+            points += [f"{at:.4e} {level[k - 1]}", f"{at + 50e-12:.4e} {level[k]}"]
+    return f"vkp{bit} kp{bit}_src 0 pwl({' '.join(points)})\nxkp{bit} kp{bit}_src kp{bit} vdd 0 bench_buf\n"
+
+
+def pulse_source(name, starts, width, vdd_text="{vdd}"):
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.4e} 0", f"{start + 50e-12:.4e} {vdd_text}", f"{start + width:.4e} {vdd_text}",
+                   f"{start + width + 50e-12:.4e} 0"]
+    return f"v{name} {name}_src 0 pwl({' '.join(points)})\nx{name} {name}_src {name} vdd 0 bench_buf\n"
 
 
 def dtp_deck(kps, current_a, width_s):
-    """Every kp on a core of its own, each kp held from the start, so that no kp change
-    disturbs a step; the pulses come after the drawn sink mirror has settled."""
-    t_up = DTP_START
-    t_dn = DTP_START + DTP_GAP
+    """The pulsed core and the reference share one bias_gen, as a core does on the chip: cores
+    pulsed side by side on one bias line kick it together and read no step (design notes)."""
+    kps = dtp_order(kps)
+    slots = dtp_slots(kps)
     body = enable_lines()
-    body += pulse_source("up", t_up, width_s) + pulse_source("dn", t_dn, width_s)
+    body += pulse_source("up", slots, width_s) + pulse_source("dn", [t + DTP_GAP for t in slots], width_s)
+    body += "".join(kp_source(bit, kps, slots) for bit in range(3))
     body += core_lines("ref", feed=current_a)
-    for kp in kps:
-        bits = tuple((kp >> b) & 1 for b in range(3))
-        body += core_lines(f"k{kp}", "up", "dn", bits, feed=current_a)
-    tags = ["ref"] + [f"k{kp}" for kp in kps]
-    vectors = " ".join(f"v(php_{tag}) v(phn_{tag})" for tag in tags)
+    body += core_lines("dut", "up", "dn", ("kp0", "kp1", "kp2"), feed=current_a)
+    vectors = " ".join(f"v(php_{tag}) v(phn_{tag})" for tag in ("ref", "dut"))
     body += f"""
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1p {t_dn + DTP_GAP:.4e} 0 {DTP_TMAX}
+save {vectors}
+tran 1p {slots[-1] + 2 * DTP_GAP:.4e} 0 {DTP_TMAX}
 wrdata dtp.dat {vectors}
 quit
 .endc
@@ -277,22 +304,22 @@ quit
 
 
 def read_dtp(path, kps, width_s):
-    tags = ["ref"] + [f"k{kp}" for kp in kps]
-    data = read_wrdata(path, [f"v({p}_{tag})" for tag in tags for p in ("php", "phn")])
+    kps = dtp_order(kps)
+    slots = dtp_slots(kps)
+    data = read_wrdata(path, [f"v({p}_{tag})" for tag in ("ref", "dut") for p in ("php", "phn")])
     data = {key.replace("v(", "").replace(")", ""): value for key, value in data.items()}
-    t_up, t_dn = DTP_START, DTP_START + DTP_GAP
 
-    def lag(tag, t0, t1, pulse_end=None):
-        """Edge time of tag minus the reference core's over a window; after a pulse, the
-        settled value of a fit s + b exp(-(t - pulse_end) / tau) (vring's pole)."""
+    def lag(t0, t1, kp, pulse_end=None):
+        """Edge time of the pulsed core minus the reference core's over a window; after a pulse,
+        the settled value of a fit s + b exp(-(t - pulse_end) / tau) (vring's pole)."""
         ref = differential_edges(data, "ref", t0, t1)
-        own = differential_edges(data, tag, t0 - 0.6e-9, t1 + 0.6e-9)
+        own = differential_edges(data, "dut", t0 - 0.6e-9, t1 + 0.6e-9)
         if ref.size < 3 or own.size < 3:
-            raise CharacteriseError(f"dt_p {tag}: {ref.size} and {own.size} edges in {t0:.3e} to {t1:.3e}")
+            raise CharacteriseError(f"dt_p kp {kp}: {ref.size} and {own.size} edges in {t0:.3e} to {t1:.3e}")
         shifts = np.array([own[np.argmin(np.abs(own - e))] - e for e in ref])
         if pulse_end is None:
             if np.ptp(shifts) > 0.05e-12:
-                raise CharacteriseError(f"dt_p {tag}: edges drift before the pulses, {np.round(shifts * 1e12, 3)} ps")
+                raise CharacteriseError(f"dt_p kp {kp}: edges drift before the pulses, {np.round(shifts * 1e12, 3)} ps")
             return float(np.mean(shifts))
         best = None
         for tau in np.linspace(1e-9, 4e-9, 13):
@@ -302,26 +329,26 @@ def read_dtp(path, kps, width_s):
             if best is None or residual < best[0]:
                 best = (residual, solution[0])
         if math.sqrt(best[0] / ref.size) > max(0.05e-12, 0.03 * abs(best[1])):
-            raise CharacteriseError(f"dt_p {tag}: the step does not settle as one pole, {np.round(shifts * 1e12, 3)} ps")
+            raise CharacteriseError(f"dt_p kp {kp}: the step does not settle as one pole, {np.round(shifts * 1e12, 3)} ps")
         return float(best[1])
 
-    steps_end = (t_up + width_s + 0.1e-9, t_dn + width_s + 0.1e-9)
-    ref = differential_edges(data, "ref", t_up - 2e-9, t_dn + DTP_GAP)
+    ref = differential_edges(data, "ref", slots[0] - 2e-9, slots[-1] + 2 * DTP_GAP)
     if ref.size < 3:
         raise CharacteriseError(f"dt_p: {ref.size} reference edges")
     steps = {"frequency": (ref.size - 1) / (ref[-1] - ref[0])}
-    for kp in kps:
-        tag = f"k{kp}"
-        before = lag(tag, t_up - 4.5e-9, t_up - 0.3e-9)
-        after_up = lag(tag, steps_end[0] + 1.5e-9, t_dn - 0.8e-9, steps_end[0])
-        after_dn = lag(tag, steps_end[1] + 1.5e-9, t_dn + DTP_GAP - 0.8e-9, steps_end[1])
+    for kp, t_up in zip(kps, slots):
+        t_dn = t_up + DTP_GAP
+        up_end, dn_end = t_up + width_s + 0.1e-9, t_dn + width_s + 0.1e-9
+        before = lag(t_up - 4.5e-9, t_up - 0.3e-9, kp)
+        after_up = lag(up_end + 1.5e-9, t_dn - 0.8e-9, kp, up_end)
+        after_dn = lag(dn_end + 1.5e-9, t_dn + DTP_GAP - 0.8e-9, kp, dn_end)
         up = before - after_up
         dn = after_dn - after_up
         if not (up > 0 and dn > 0):
             raise CharacteriseError(f"dt_p at kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps, wrong sign")
         steps[kp] = (up, dn)
-        log(f"dt_p kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps ({width_s * 1e9:.2f} ns pulses"
-            f" from {t_up * 1e9:.0f} ns)")
+        log(f"dt_p kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps ({width_s * 1e9:.2f} ns pulses,"
+            f" up at {t_up * 1e9:.0f} ns)")
     return steps
 
 

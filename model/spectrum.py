@@ -9,6 +9,10 @@ class SpectrumError(ValueError):
     pass
 
 
+class CornerBelowRange(SpectrumError):
+    """The closed loop is within 3 dB of the free DCO at every offset read: the corner lies lower."""
+
+
 def time_psd(x, fs, segment):
     """One-sided density (s^2/Hz) of a time-error record x sampled at fs, Welch with Hann
     windows of segment samples, half overlapped, each with its straight line removed."""
@@ -86,7 +90,7 @@ def highpass_corner(freqs, closed, free, f_low, f_high, per_decade=10):
     ratio = shut / open_
     below = np.nonzero(ratio < 0.5)[0]
     if below.size == 0:
-        raise SpectrumError(f"corner: the closed loop is already within 3 dB of the free DCO at {centres[0]:.3g} Hz")
+        raise CornerBelowRange(f"corner: the closed loop is already within 3 dB of the free DCO at {centres[0]:.3g} Hz")
     k = int(below[-1])
     if k == ratio.size - 1:
         raise SpectrumError(f"corner: the closed loop is still {10 * math.log10(ratio[-1]):.1f} dB under the free"

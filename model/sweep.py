@@ -61,8 +61,14 @@ def sweep_corner(loaded, bounds, kps=KPS, kis=KIS, seeds=analysis.SEEDS):
 
 
 def admitted(figures):
-    return (not figures["failures"] and figures["loop_gain"] <= analysis.GAIN_LIMIT
-            and figures["bandwidth_dco_minus5_mhz"] <= BANDWIDTH_LIMIT_MHZ)
+    """Loop gain and bandwidth within their bounds. A corner below the lowest offset read
+    (the loop does not hold the DCO's noise down anywhere) is a bandwidth under 10 kHz,
+    within the bound; any other unread corner refuses the pair."""
+    if figures["loop_gain"] > analysis.GAIN_LIMIT:
+        return False
+    if "bandwidth_dco_minus5_mhz" in figures:
+        return figures["bandwidth_dco_minus5_mhz"] <= BANDWIDTH_LIMIT_MHZ
+    return bool(figures["bandwidth_dco_minus5_below_range"])
 
 
 def choose(tables):
@@ -113,7 +119,7 @@ def sweep_table(tables):
         for c in corners:
             f = tables[c][pair]
             band = (f"{f['bandwidth_dco_minus5_mhz']:.2f} MHz" if "bandwidth_dco_minus5_mhz" in f
-                    else "no corner")
+                    else "under 0.01 MHz" if f["bandwidth_dco_minus5_below_range"] else "no corner")
             cells.append(f"{f['jitter_ps']:.1f} ps ({f['jitter_mean_ps']:.1f} +- {f['jitter_spread_ps'] / 2:.1f}),"
                          f" {f['loop_gain']:.3f}, {band}, {f['jitter_dco_plus3_ps']:.1f} ps")
         ok = "yes" if all(admitted(tables[c][pair]) for c in corners) else "no"

@@ -350,62 +350,69 @@ def test_feed_noise_fit_white_and_flicker(tmp_path):
         characterise.read_feed_noise(path)
 
 
-def write_cores(path, shifts, freq=800e6, stop=None):
-    """A wrdata file of differential outputs, the reference core and one core a kp, each kp's
-    edges moved by shifts[kp](t)."""
-    stop = stop or characterise.DTP_START + 2 * characterise.DTP_GAP
+def write_cores(path, shift, stop, freq=800e6):
+    """A wrdata file of the reference core's and the pulsed core's differential outputs, the
+    pulsed core's edges moved by shift(t)."""
     t = np.arange(characterise.DTP_START - 8e-9, stop, 2e-12)
-    columns = {"v(php_ref)": 0.5 * np.sin(2 * math.pi * freq * t), "v(phn_ref)": -0.5 * np.sin(2 * math.pi * freq * t)}
-    for kp, shift in shifts.items():
-        wave = np.sin(2 * math.pi * freq * (t - shift(t)))
-        columns[f"v(php_k{kp})"], columns[f"v(phn_k{kp})"] = 0.5 * wave, -0.5 * wave
-    names = list(columns)
+    wave = np.sin(2 * math.pi * freq * (t - shift(t)))
+    columns = {"v(php_ref)": 0.5 * np.sin(2 * math.pi * freq * t), "v(phn_ref)": -0.5 * np.sin(2 * math.pi * freq * t),
+               "v(php_dut)": 0.5 * wave, "v(phn_dut)": -0.5 * wave}
     with open(path, "w") as handle:
-        handle.write("time " + " ".join(names) + "\n")
+        handle.write("time " + " ".join(columns) + "\n")
         for k in range(t.size):
-            handle.write(f"{t[k]:.12e} " + " ".join(f"{columns[n][k]:.9e}" for n in names) + "\n")
+            handle.write(f"{t[k]:.12e} " + " ".join(f"{columns[n][k]:.9e}" for n in columns) + "\n")
 
 
-def stepped(up, dn, width, tau=2.5e-9):
-    t_up, t_dn = characterise.DTP_START, characterise.DTP_START + characterise.DTP_GAP
-    end_up, end_dn = t_up + width + 0.1e-9, t_dn + width + 0.1e-9
+def stepped(truth, width, tau=2.5e-9):
+    """Edge shift of a core pulsed up and then dn in each kp's slot, each step through vring's pole."""
+    kps = characterise.dtp_order(list(truth))
+    slots = characterise.dtp_slots(kps)
 
     def shift(t):
-        # an up pulse moves the edges earlier by up, a dn pulse later by dn, each through vring's pole
-        moved = np.where(t > end_up, -up * (1 - np.exp(-(t - end_up) / tau)), 0.0)
-        return moved + np.where(t > end_dn, dn * (1 - np.exp(-(t - end_dn) / tau)), 0.0)
-    return shift
+        moved = np.zeros_like(t)
+        for kp, t_up in zip(kps, slots):
+            up, dn = truth[kp]
+            for start, size in ((t_up, -up), (t_up + characterise.DTP_GAP, dn)):
+                end = start + width + 0.1e-9
+                moved += np.where(t > end, size * (1 - np.exp(-(t - end) / tau)), 0.0)
+        return moved
+    return shift, slots[-1] + 2 * characterise.DTP_GAP
 
 
 def test_dtp_reading_of_known_steps_at_every_kp(tmp_path):
     width = 1.3e-9
     truth = {kp: ((1 + kp) * 0.5e-12, (1 + kp) * 0.3e-12) for kp in range(8)}
     path = tmp_path / "dtp.dat"
-    write_cores(path, {kp: stepped(*truth[kp], width) for kp in truth})
+    write_cores(path, *stepped(truth, width))
     steps = characterise.read_dtp(path, list(truth), width)
     for kp, (up, dn) in truth.items():
         assert steps[kp] == pytest.approx((up, dn), rel=0.02, abs=0.01e-12)
     assert steps["frequency"] == pytest.approx(800e6, rel=1e-4)
 
 
-def test_dtp_reading_fails_on_drift_wrong_sign_or_a_missing_core(tmp_path):
+def test_dtp_reading_fails_on_drift_wrong_sign_or_a_short_record(tmp_path):
     width = 1.3e-9
     path = tmp_path / "dtp.dat"
-    # a core still settling before the pulses (its bias moving) is refused
-    write_cores(path, {0: lambda t: stepped(1e-12, 1e-12, width)(t) + 0.2e-12 * (t - characterise.DTP_START) / 1e-9})
+    # a core still settling before its pulses (its bias moving) is refused
+    shift, stop = stepped({0: (1e-12, 1e-12), 1: (2e-12, 2e-12)}, width)
+    write_cores(path, lambda t: shift(t) + 0.2e-12 * (t - characterise.DTP_START) / 1e-9, stop)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_dtp(path, [0, 1], width)
+    write_cores(path, *stepped({0: (-1e-12, 1e-12)}, width))
     with pytest.raises(characterise.CharacteriseError):
         characterise.read_dtp(path, [0], width)
-    write_cores(path, {0: stepped(-1e-12, 1e-12, width)})
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.read_dtp(path, [0], width)
-    write_cores(path, {0: stepped(1e-12, 1e-12, width)})
+    write_cores(path, *stepped({0: (1e-12, 1e-12)}, width))
     with pytest.raises(Exception):
         characterise.read_dtp(path, [0, 1], width)
 
 
-def test_dtp_deck_holds_every_kp_from_the_start():
+def test_dtp_deck_turns_one_kp_bit_a_slot_after_the_bias_settles():
+    kps = characterise.dtp_order(range(8))
+    assert sorted(kps) == list(range(8))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(kps, kps[1:]))
+    slots = characterise.dtp_slots(kps)
+    assert slots[0] >= 150e-9
+    assert min(np.diff(slots)) >= 0.999 * (characterise.DTP_KP_SETTLE + 2 * characterise.DTP_GAP)
     deck = characterise.dtp_deck(list(range(8)), 0.9e-3, 1.3e-9)
-    for kp in range(8):
-        bits = " ".join("vdd" if (kp >> b) & 1 else "0" for b in range(3))
-        assert f"xdco_k{kp} vring_k{kp} dco_en up dn {bits} pb nb" in deck
+    assert "xdco_dut vring_dut dco_en up dn kp0 kp1 kp2 pb nb" in deck
     assert "pwl(0 0 1.5000e-07 0" in deck
