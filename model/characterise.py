@@ -143,6 +143,26 @@ def frequency_of(data, tag, t_from):
     return (both.size - 1) / 2 / (both[-1] - both[0])
 
 
+def crossings_cubic(time, wave, level):
+    """Rising crossings, each from a cubic through the two samples either side: on a 20 ps
+    grid a straight line between samples reads an edge up to 0.07 ps off, by the edge's
+    place on the grid, so two cores whose edges sit apart beat against each other."""
+    above = wave >= level
+    hits = np.nonzero(~above[:-1] & above[1:])[0]
+    hits = hits[(hits >= 1) & (hits + 2 < wave.size)]
+    out = np.empty(hits.size)
+    for n, k in enumerate(hits):
+        t0, span = time[k], time[k + 1] - time[k]
+        x = (time[k - 1:k + 3] - t0) / span
+        roots = np.roots(np.polyfit(x, wave[k - 1:k + 3] - level, 3))
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        if len(inside) != 1:
+            linear = (level - wave[k]) / (wave[k + 1] - wave[k])
+            inside = [linear]
+        out[n] = t0 + inside[0] * span
+    return out
+
+
 def differential_edges(data, tag, t_from, t_to=math.inf):
     t = data["time"]
     edges = crossings(t, data[f"php_{tag}"] - data[f"phn_{tag}"], 0.0)
@@ -280,8 +300,9 @@ def pulse_source(name, starts, width, vdd_text="{vdd}"):
 
 
 def dtp_deck(kps, current_a, width_s):
-    """The pulsed core and the reference share one bias_gen, as a core does on the chip: cores
-    pulsed side by side on one bias line kick it together and read no step (design notes)."""
+    """One core stepped through the kps, against an unpulsed core on the same bias_gen, as a
+    core is on the chip. Eight cores pulsed side by side on one bias line read no step, and
+    with a bias_gen each they cost 8 CPU-minutes a corner (design notes)."""
     kps = dtp_order(kps)
     slots = dtp_slots(kps)
     body = enable_lines()
@@ -304,16 +325,21 @@ quit
 
 
 def read_dtp(path, kps, width_s):
+    """{kp: (up, dn)} and the reference's frequency from the deck's output, edges read by cubics."""
     kps = dtp_order(kps)
     slots = dtp_slots(kps)
     data = read_wrdata(path, [f"v({p}_{tag})" for tag in ("ref", "dut") for p in ("php", "phn")])
     data = {key.replace("v(", "").replace(")", ""): value for key, value in data.items()}
 
+    def edges(tag, t0, t1):
+        found = crossings_cubic(data["time"], data[f"php_{tag}"] - data[f"phn_{tag}"], 0.0)
+        return found[(found > t0) & (found < t1)]
+
     def lag(t0, t1, kp, pulse_end=None):
         """Edge time of the pulsed core minus the reference core's over a window; after a pulse,
         the settled value of a fit s + b exp(-(t - pulse_end) / tau) (vring's pole)."""
-        ref = differential_edges(data, "ref", t0, t1)
-        own = differential_edges(data, "dut", t0 - 0.6e-9, t1 + 0.6e-9)
+        ref = edges("ref", t0, t1)
+        own = edges("dut", t0 - 0.6e-9, t1 + 0.6e-9)
         if ref.size < 3 or own.size < 3:
             raise CharacteriseError(f"dt_p kp {kp}: {ref.size} and {own.size} edges in {t0:.3e} to {t1:.3e}")
         shifts = np.array([own[np.argmin(np.abs(own - e))] - e for e in ref])
@@ -332,7 +358,7 @@ def read_dtp(path, kps, width_s):
             raise CharacteriseError(f"dt_p kp {kp}: the step does not settle as one pole, {np.round(shifts * 1e12, 3)} ps")
         return float(best[1])
 
-    ref = differential_edges(data, "ref", slots[0] - 2e-9, slots[-1] + 2 * DTP_GAP)
+    ref = edges("ref", slots[0] - 2e-9, slots[-1] + 2 * DTP_GAP)
     if ref.size < 3:
         raise CharacteriseError(f"dt_p: {ref.size} reference edges")
     steps = {"frequency": (ref.size - 1) / (ref[-1] - ref[0])}

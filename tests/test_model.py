@@ -416,3 +416,13 @@ def test_dtp_deck_turns_one_kp_bit_a_slot_after_the_bias_settles():
     deck = characterise.dtp_deck(list(range(8)), 0.9e-3, 1.3e-9)
     assert "xdco_dut vring_dut dco_en up dn kp0 kp1 kp2 pb nb" in deck
     assert "pwl(0 0 1.5000e-07 0" in deck
+
+
+def test_cubic_crossings_of_a_coarse_sine():
+    # on 20 ps samples of an 800 MHz sine the edges come within 5 fs, wherever they fall on the grid
+    for phase in (0.3, 0.71, 2.0):
+        t = np.arange(0, 10e-9, 20e-12)
+        wave = np.sin(2 * math.pi * 800e6 * t - phase)
+        edges = characterise.crossings_cubic(t, wave, 0.0)
+        expected = (phase / (2 * math.pi) + np.arange(7)) / 800e6
+        assert edges[:7] == pytest.approx(expected, abs=5e-15)
