@@ -381,9 +381,10 @@ def read_dtp(path, kps, width_s):
 def measure_dtp(kps=range(8), current_a=None, width_s=None, corner=None, **where):
     """dt_p up and down (seconds) of dco_core at 800 MHz at the corner, at each kp given.
 
-    The cores are fed by a bench current into vring (current_a; found from a ring
-    table at the corner when not given) and pulsed by kit-device drivers for width_s
-    (the detector's own up or dn width at the corner when not given).
+    One core, stepped through the kps, and an unpulsed reference core are fed by a bench
+    current into vring (current_a; found from a ring table at the corner when not given)
+    and pulsed by kit-device drivers for width_s (the detector's own up or dn width at the
+    corner when not given), the first pulse at DTP_START (150 ns) after the bias has settled.
     Returns {kp: (up, down)} and, under "frequency", the unpulsed core's frequency;
     where: work, header, netlist, vdd, as Corner takes them.
     """

@@ -404,6 +404,41 @@ transistors (the ten-cycle run). The failures met on the way:
   (`make drift`) rails the integral at N = 8 and 16 and loses lock. The plan's 2 band steps of drift hold only with a
   bias whose temperature coefficient cancels the ring's, or with band hopping in the logic (band +-1 with the word
   moved by 16 units before a rail). Not built; on signoff/pending.
+- dt_p was read from pulses at 12 and 23 ns, while the drawn sink mirror settles for about 100 ns after the ring
+  starts, and kp 0 to 2 and 4 to 6 came from a line through kp 3 and 7 (review finding D5). Every kp is now
+  simulated and no pulse comes before 150 ns. Ways tried on the drawn core at tt (the characterisation's own decks,
+  914.7 uA, 1.37 ns pulses; CPU on this machine):
+  1. eight pulsed cores, one a kp, and an unpulsed reference in one deck on one bias_gen and one pair of pulse
+     buffers, pulses at 150 and 161 ns: every core read the same -0.003 ps, no step at all;
+  2. as 1 with a bias_gen and pulse buffers for each core: kp 3 1.523 / 0.912 ps and kp 7 3.592 / 1.890 ps (up /
+     dn), within 3 % of a core held at that kp and pulsed at 400 ns (1.535 / 0.889 and 3.600 / 1.882 ps), but
+     482 s of CPU at tt and 480 s at ss (the whole model bench 10.5 minutes at ss against 8); with a 40 ps step
+     limit the same deck read the dn steps 17 to 20 % lower (kp 7 3.470 / 1.559 ps) for 309 s;
+  3. one core beside the reference, stepped through the kps in Gray order (one kp bit turned a slot), each kp
+     set 10 ns before its pulses: kp 5's edges still moved 0.09 ps against the reference's before its pulses;
+  4. as 3 with 30 ns after each kp turn: every kp reads, and up is within 4 % of a core held at its kp from the
+     start and pulsed at 150 ns (kp 1, 3, 4, 5, 7), but dn is -7 to +32 % off it (kp 7 3.49 / 2.36 ps against
+     3.61 / 1.79 and 3.60 / 1.88 at 400 ns): each earlier kp turn and dn pulse leaves the sink side moved;
+  5. as 4 with the core's own edges before each pulse as the line (no reference core): kp 0's dn read 0.003 ps
+     against 0.222 ps, because the core's period still drifts at 150 ns, common to both cores, and only a
+     reference core takes it out.
+  The bench keeps 4 (2 cores over 536 ns) for its CPU; held cores pulsed at 150 ns read within 5 % of 400 ns
+  ones (kp 3 and 7 at tt), so each kp on a core of its own is the exact reading, and 4's dn steps carry the
+  error above on this prop_pulse.
+- The edges of two cores read from a 20 ps grid by straight lines between samples beat against each other by up to
+  0.07 ps as the cores' edges part, by where each edge falls on the grid (kp 7's edges 0.12 ps peak to peak
+  before its pulses in 4); a cubic through the four samples around each crossing leaves a smooth 0.05 ps drift.
+- The tone method's bandwidth had no -3 dB point in the limit-cycle regime and measured the tones' own error when
+  the loop was quiet (review finding D2), so the bench stopped at kp 4. The bandwidth is now the DCO noise's
+  high-pass corner: one member of the ensemble carries the DCO's noise alone, the same noise sequence integrated
+  open gives the free-running DCO, and the corner is the offset above which the closed loop's density stays
+  within 3 dB of the free DCO's (10 log bins a decade, 10 kHz to 25 MHz). Where the loop does not hold the DCO's
+  noise down at any offset read (kp 0 to 2, or ki 3 and 4 at tt on the drawn core's sets), the corner lies under
+  10 kHz and the sweep takes it as such; the bench fails on it.
+- Jitter, loop gain and bandwidth are read over four seeds (analysis.SEEDS); each row takes the worst over the
+  seeds (and over the detector-offset and step-asymmetry cases for jitter), with the mean and the spread (largest
+  less smallest) printed beside it. At kp 3 on the committed tt set the nominal jitter is 63.2 ps mean over the
+  seeds with a spread of 22.2 ps (worst 76.7 ps), so one seed could read anywhere in that range.
 
 ## dco_core layout
 
