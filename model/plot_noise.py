@@ -1,11 +1,13 @@
 """Output phase noise of the model in lock at 800 MHz, by source, from a parameter set.
 
 Each source runs alone in its own member of one ensemble (the modulator and the
-bang-bang dither are always there); "all" has every source at once.
+bang-bang dither are always there); "all" has every source at once. Every member
+runs on each of the model's seeds: the curves are the densities averaged over the
+seeds, and the legend gives each source's jitter as the mean over the seeds with
+half their spread.
 Usage: python3 model/plot_noise.py PARAMS.toml OUT.png
 """
 
-import dataclasses
 import os
 import sys
 
@@ -18,9 +20,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from model import params, spectrum  # noqa: E402
-from model.analysis import JITTER_BAND, N_DIV, RECORD_CYCLES, SEGMENT_CYCLES, SETTLE_CYCLES  # noqa: E402
+from model.analysis import JITTER_BAND, N_DIV, RECORD_CYCLES, SEEDS, SEGMENT_CYCLES, SETTLE_CYCLES, seed_streams  # noqa: E402
 from model.loop import KI_TRACK, KP_DEFAULT, SD_DIVIDE, T_REF, lock_codes, period_table, run  # noqa: E402
-from model.noise import Noise, sequences  # noqa: E402
+from model.noise import Noise  # noqa: E402
 
 SOURCES = ("all", "ring", "feed (dacs and bias)", "detector", "reference", "modulator and dither")
 
@@ -45,20 +47,19 @@ def main():
     band, word = lock_codes(loaded, N_DIV)
     table = period_table(loaded, band)
     cycles = SETTLE_CYCLES + RECORD_CYCLES
-    count = len(SOURCES)
-    ring = dataclasses.replace(loaded, dac_l_1mhz_dbc=None, dac_flicker_corner_hz=None)
-    parts = {"ring": sequences(ring, N_DIV, cycles, count, 20263)}
-    if loaded.dac_l_1mhz_dbc is not None:
-        feed = dataclasses.replace(ring, l_1mhz_dbc=loaded.dac_l_1mhz_dbc,
-                                   flicker_corner_hz=loaded.dac_flicker_corner_hz)
-        parts["feed"] = sequences(feed, N_DIV, cycles, count, 20264)
-    else:
-        parts["feed"] = Noise(dco=np.zeros_like(parts["ring"].dco), detector=None, reference=None)
     use = {"all": (1, 1, 1, 1), "ring": (1, 0, 0, 0), "feed (dacs and bias)": (0, 1, 0, 0),
            "detector": (0, 0, 1, 0), "reference": (0, 0, 0, 1), "modulator and dither": (0, 0, 0, 0)}
-    mask = np.array([use[s] for s in SOURCES], dtype=float)
-    noise = Noise(dco=parts["ring"].dco * mask[:, :1] + parts["feed"].dco * mask[:, 1:2],
-                  detector=parts["ring"].detector * mask[:, 2:3], reference=parts["ring"].reference * mask[:, 3:4])
+    # each source alone in a member of its own, on each of the seeds; the densities are averaged over the seeds
+    dco, detector, reference = [], [], []
+    for seed in SEEDS:
+        ring, feed, det, ref = seed_streams(loaded, seed, cycles)
+        for source in SOURCES:
+            mask = use[source]
+            dco.append(ring * mask[0] + feed * mask[1])
+            detector.append(det * mask[2])
+            reference.append(ref * mask[3])
+    noise = Noise(dco=np.array(dco), detector=np.array(detector), reference=np.array(reference))
+    count = len(dco)
     result = run(np.repeat(table[None, :], count, axis=0), N_DIV, loaded.dtp(KP_DEFAULT, True),
                  loaded.dtp(KP_DEFAULT, False), loaded.offset_s, KI_TRACK, word, cycles, noise=noise)
 
@@ -67,12 +68,16 @@ def main():
     start = SETTLE_CYCLES * per_cycle
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for m, source in enumerate(SOURCES):
-        freqs, density = spectrum.time_psd(result.x_sd[m, start:], f0 / SD_DIVIDE, SEGMENT_CYCLES * per_cycle)
-        jitter = spectrum.integrated_jitter(freqs, density, *JITTER_BAND)
-        centres, smooth = log_bins(freqs, density)
+        densities, jitters = [], []
+        for s in range(len(SEEDS)):
+            freqs, density = spectrum.time_psd(result.x_sd[s * len(SOURCES) + m, start:], f0 / SD_DIVIDE,
+                                               SEGMENT_CYCLES * per_cycle)
+            densities.append(density)
+            jitters.append(spectrum.integrated_jitter(freqs, density, *JITTER_BAND))
+        centres, smooth = log_bins(freqs, np.mean(densities, axis=0))
         level = spectrum.phase_noise_dbc(centres, smooth, f0)
         axes.semilogx(centres, level, lw=1.6 if source == "all" else 0.9,
-                      label=f"{source}: {jitter * 1e12:.3g} ps rms")
+                      label=f"{source}: {np.mean(jitters) * 1e12:.3g} ps rms (+-{np.ptp(jitters) * 0.5e12:.2g})")
     offsets = np.geomspace(1e4, 1e8, 50)
     level, corner = loaded.dco_noise()
     free = level + 20 * np.log10(1e6 / offsets) + 10 * np.log10(1 + corner / offsets)
@@ -82,7 +87,8 @@ def main():
     axes.set_ylim(-160, -20)
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Model phase noise by source, {loaded.corner}, kp {KP_DEFAULT}, ki {KI_TRACK}", fontsize=9)
+    axes.set_title(f"Model phase noise by source, {loaded.corner}, kp {KP_DEFAULT}, ki {KI_TRACK},"
+                   f" {len(SEEDS)} seeds", fontsize=9)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
