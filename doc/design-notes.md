@@ -422,9 +422,15 @@ transistors (the ten-cycle run). The failures met on the way:
   5. as 4 with the core's own edges before each pulse as the line (no reference core): kp 0's dn read 0.003 ps
      against 0.222 ps, because the core's period still drifts at 150 ns, common to both cores, and only a
      reference core takes it out.
-  The bench keeps 4 (2 cores over 536 ns) for its CPU; held cores pulsed at 150 ns read within 5 % of 400 ns
-  ones (kp 3 and 7 at tt), so each kp on a core of its own is the exact reading, and 4's dn steps carry the
-  error above on this prop_pulse.
+  The bench keeps 4 (2 cores over 536 ns, 177 s of CPU at tt) for its CPU; held cores pulsed at 150 ns read
+  within 5 % of 400 ns ones (kp 3 and 7 at tt), so each kp on a core of its own is the exact reading, and 4's dn
+  steps carry the error above on this prop_pulse. At ss, 4 stopped with "timestep too small" at the up pulse
+  after the first kp turn (202 ns), with the pulses moved by 0.137 ns, without KLU, with rshunt 1e12 and with the
+  kp lines driven straight from their sources alike; gear integration ran through, but at tt it reads up 7 to
+  14 % lower and dn 18 to 40 % higher than trap on the same deck. The drawn prop_pulse's unit nodes float
+  while their kp bit is off, which leaves its steps, dn above all, at the mercy of the integration; its
+  redesign without floating nodes (review finding D3) is the fix, and the choice between 2 and 4 is made again
+  on it.
 - The edges of two cores read from a 20 ps grid by straight lines between samples beat against each other by up to
   0.07 ps as the cores' edges part, by where each edge falls on the grid (kp 7's edges 0.12 ps peak to peak
   before its pulses in 4); a cubic through the four samples around each crossing leaves a smooth 0.05 ps drift.
