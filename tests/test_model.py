@@ -426,3 +426,42 @@ def test_cubic_crossings_of_a_coarse_sine():
         edges = characterise.crossings_cubic(t, wave, 0.0)
         expected = (phase / (2 * math.pi) + np.arange(7)) / 800e6
         assert edges[:7] == pytest.approx(expected, abs=5e-15)
+
+
+# the kp and ki sweep's choice
+
+def sweep_figures(jitter, gain, bandwidth, below=False):
+    figures = {"jitter_ps": jitter, "loop_gain": gain, "failures": []}
+    if bandwidth is None:
+        figures["bandwidth_dco_minus5_below_range"] = int(below)
+        figures["failures"] = ["DCO alone -5 dB, seed 1: corner: ..."]
+    else:
+        figures["bandwidth_dco_minus5_mhz"] = bandwidth
+    return figures
+
+
+def test_sweep_chooses_the_least_jitter_at_the_worst_corner_in_either_order():
+    from model import sweep
+    for corners in (("tt", "ss"), ("ss", "tt")):
+        tables = {c: {} for c in corners}
+        # (6, 1) is best at tt but worst at ss; (5, 1) has the least worst-corner jitter
+        tables["tt"][(6, 1)], tables["ss"][(6, 1)] = sweep_figures(5.0, 0.2, 2.0), sweep_figures(11.0, 0.2, 2.0)
+        tables["tt"][(5, 1)], tables["ss"][(5, 1)] = sweep_figures(8.0, 0.2, 2.0), sweep_figures(9.0, 0.2, 2.0)
+        assert sweep.choose(dict((c, tables[c]) for c in corners)) == (5, 1)
+
+
+def test_sweep_refuses_gain_bandwidth_or_an_unread_corner_at_any_corner():
+    from model import sweep
+    tables = {"tt": {(7, 2): sweep_figures(3.0, 0.2, 2.0), (6, 2): sweep_figures(4.0, 0.2, 2.0),
+                     (5, 2): sweep_figures(5.0, 0.2, 2.0), (4, 2): sweep_figures(6.0, 0.2, None),
+                     (3, 2): sweep_figures(60.0, 0.01, None, below=True)},
+              "ff": {(7, 2): sweep_figures(3.0, 0.36, 2.0), (6, 2): sweep_figures(4.0, 0.2, 5.1),
+                     (5, 2): sweep_figures(5.0, 0.2, 4.9), (4, 2): sweep_figures(6.0, 0.2, 2.0),
+                     (3, 2): sweep_figures(60.0, 0.01, 0.5)}}
+    assert sweep.choose(tables) == (5, 2)
+    assert sweep.admitted(tables["tt"][(3, 2)]) and not sweep.admitted(tables["tt"][(4, 2)])
+    for pair in ((7, 2), (6, 2), (5, 2)):
+        tables["ff"][pair]["loop_gain"] = 0.4
+    assert sweep.choose(tables) == (3, 2)
+    tables["ff"][(3, 2)]["loop_gain"] = 0.4
+    assert sweep.choose(tables) is None
