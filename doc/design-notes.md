@@ -430,7 +430,10 @@ transistors (the ten-cycle run). The failures met on the way:
   14 % lower and dn 18 to 40 % higher than trap on the same deck. The drawn prop_pulse's unit nodes float
   while their kp bit is off, which leaves its steps, dn above all, at the mercy of the integration; its
   redesign without floating nodes (review finding D3) is the fix, and the choice between 2 and 4 is made again
-  on it.
+  on it. On the redesigned prop_pulse's schematic (in the schematic dco_core, tt, the characterisation's decks
+  by hand) 4 reads kp 3, 4 and 7 at 2.648 / 2.565, 3.265 / 3.177 and 5.015 / 5.143 ps against 2.668 / 2.560,
+  3.260 / 3.229 and 5.020 / 5.226 ps on cores held at those kps and pulsed at 150 ns: within 1.6 %, for 137 s
+  of CPU. With 10 ns after each kp turn the same comparison is within 3.7 % for 91 s; the bench keeps 30 ns.
 - The edges of two cores read from a 20 ps grid by straight lines between samples beat against each other by up to
   0.07 ps as the cores' edges part, by where each edge falls on the grid (kp 7's edges 0.12 ps peak to peak
   before its pulses in 4); a cubic through the four samples around each crossing leaves a smooth 0.05 ps drift.
