@@ -434,6 +434,16 @@ transistors (the ten-cycle run). The failures met on the way:
   by hand) 4 reads kp 3, 4 and 7 at 2.648 / 2.565, 3.265 / 3.177 and 5.015 / 5.143 ps against 2.668 / 2.560,
   3.260 / 3.229 and 5.020 / 5.226 ps on cores held at those kps and pulsed at 150 ns: within 1.6 %, for 137 s
   of CPU. With 10 ns after each kp turn the same comparison is within 3.7 % for 91 s; the bench keeps 30 ns.
+  At ff on the drawn core, 4 refused kp 5: its edges moved 0.12 ps against the reference's before its pulses.
+- Jitter, ninth attempt (model bench, `signoff sim` model, drawn core, kp 3, ki 1, dt_p from 4, four seeds): at
+  tt 54.6 ps worst over the seeds and mismatch cases (nominal 46.7 ps mean, spread 13.9 ps), loop gain 0.026,
+  bandwidth 0.20 MHz; ss and ff gave no figures (dt_p above). The feed's 1/f corner of 9.5 MHz set it.
+- Jitter, tenth attempt (as the ninth, with the rebuilt dac_int, whose unit is a twelfth of a band step): the
+  feed's noise at tt fell to -105.3 dBc/Hz at 1 MHz with a 456 kHz corner (-102.0 dBc/Hz and 9.5 MHz before),
+  the band step over the unit reads 12.03, and the jitter is 2.90 ps (nominal 2.80 ps mean, spread 0.17 ps),
+  the loop gain 0.285, the bandwidth 1.01 MHz, and with the DCO's noise 3 dB higher 5.19 ps. Nothing in the
+  model assumes 16 units a band step: lock_codes, the period tables and the spur sweep take the measured band
+  step and unit currents.
 - The edges of two cores read from a 20 ps grid by straight lines between samples beat against each other by up to
   0.07 ps as the cores' edges part, by where each edge falls on the grid (kp 7's edges 0.12 ps peak to peak
   before its pulses in 4); a cubic through the four samples around each crossing leaves a smooth 0.05 ps drift.
