@@ -433,7 +433,8 @@ transistors (the ten-cycle run). The failures met on the way:
   on it. On the redesigned prop_pulse's schematic (in the schematic dco_core, tt, the characterisation's decks
   by hand) 4 reads kp 3, 4 and 7 at 2.648 / 2.565, 3.265 / 3.177 and 5.015 / 5.143 ps against 2.668 / 2.560,
   3.260 / 3.229 and 5.020 / 5.226 ps on cores held at those kps and pulsed at 150 ns: within 1.6 %, for 137 s
-  of CPU. With 10 ns after each kp turn the same comparison is within 3.7 % for 91 s; the bench keeps 30 ns.
+  of CPU. With 10 ns after each kp turn the same comparison is within 3.7 % (91 s), with 20 ns within 4.9 %
+  (88 s): a few per cent is the reading's own scatter, and the bench keeps 30 ns.
   At ff on the drawn core, 4 refused kp 5: its edges moved 0.12 ps against the reference's before its pulses.
 - Jitter, ninth attempt (model bench, `signoff sim` model, drawn core, kp 3, ki 1, dt_p from 4, four seeds): at
   tt 54.6 ps worst over the seeds and mismatch cases (nominal 46.7 ps mean, spread 13.9 ps), loop gain 0.026,
