@@ -32,6 +32,8 @@ DTP_START = 150e-9
 DTP_GAP = 11e-9
 DTP_KP_SETTLE = 30e-9
 DTP_TMAX = "20p"
+DTP_EDGE = 200e-12       # the pulse and kp sources' edges, ahead of their kit-device buffers: with 50 ps
+                         # the first pulse after a kp turn stopped at ss with "timestep too small"
 
 KICKS = 20
 KICK_CHARGE = 5e-15
@@ -288,15 +290,15 @@ def kp_source(bit, kps, slots, vdd_text="{vdd}"):
     for k in range(1, len(kps)):
         if level[k] != level[k - 1]:
             at = slots[k] - DTP_KP_SETTLE
-            points += [f"{at:.4e} {level[k - 1]}", f"{at + 50e-12:.4e} {level[k]}"]
+            points += [f"{at:.4e} {level[k - 1]}", f"{at + DTP_EDGE:.4e} {level[k]}"]
     return f"vkp{bit} kp{bit}_src 0 pwl({' '.join(points)})\nxkp{bit} kp{bit}_src kp{bit} vdd 0 bench_buf\n"
 
 
 def pulse_source(name, starts, width, vdd_text="{vdd}"):
     points = ["0 0"]
     for start in starts:
-        points += [f"{start:.4e} 0", f"{start + 50e-12:.4e} {vdd_text}", f"{start + width:.4e} {vdd_text}",
-                   f"{start + width + 50e-12:.4e} 0"]
+        points += [f"{start:.4e} 0", f"{start + DTP_EDGE:.4e} {vdd_text}", f"{start + width:.4e} {vdd_text}",
+                   f"{start + width + DTP_EDGE:.4e} 0"]
     return f"v{name} {name}_src 0 pwl({' '.join(points)})\nx{name} {name}_src {name} vdd 0 bench_buf\n"
 
 
