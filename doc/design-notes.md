@@ -443,10 +443,10 @@ transistors (the ten-cycle run). The failures met on the way:
   steps carry the error above on this prop_pulse. At ss, 4 stopped with "timestep too small" at the up pulse
   after the first kp turn (202 ns), with the pulses moved by 0.137 ns, without KLU, with rshunt 1e12 and with the
   kp lines driven straight from their sources alike; gear integration ran through, but at tt it reads up 7 to
-  14 % lower and dn 18 to 40 % higher than trap on the same deck. The drawn prop_pulse's unit nodes float
-  while their kp bit is off, which leaves its steps, dn above all, at the mercy of the integration; its
-  redesign without floating nodes (review finding D3) is the fix, and the choice between 2 and 4 is made again
-  on it. On the redesigned prop_pulse's schematic (in the schematic dco_core, tt, the characterisation's decks
+  14 % lower and dn 18 to 40 % higher than trap on the same deck, so the drawn prop_pulse's steps, dn above
+  all, were at the mercy of the integration. The stop recurred on the redesigned prop_pulse (no floating
+  node) at the same pulse, so it is the bench's: with 200 ps edges on the pulse and kp sources ahead of their
+  kit-device buffers (50 ps before) the deck runs through at ss. On the redesigned prop_pulse's schematic (in the schematic dco_core, tt, the characterisation's decks
   by hand) 4 reads kp 3, 4 and 7 at 2.648 / 2.565, 3.265 / 3.177 and 5.015 / 5.143 ps against 2.668 / 2.560,
   3.260 / 3.229 and 5.020 / 5.226 ps on cores held at those kps and pulsed at 150 ns: within 1.6 %, for 137 s
   of CPU. With 10 ns after each kp turn the same comparison is within 3.7 % (91 s), with 20 ns within 4.9 %
