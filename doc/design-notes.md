@@ -446,7 +446,10 @@ transistors (the ten-cycle run). The failures met on the way:
   14 % lower and dn 18 to 40 % higher than trap on the same deck, so the drawn prop_pulse's steps, dn above
   all, were at the mercy of the integration. The stop recurred on the redesigned prop_pulse (no floating
   node) at the same pulse, so it is the bench's: with 200 ps edges on the pulse and kp sources ahead of their
-  kit-device buffers (50 ps before) the deck runs through at ss. On the redesigned prop_pulse's schematic (in the schematic dco_core, tt, the characterisation's decks
+  kit-device buffers (50 ps before) the deck runs through at ss. On the drawn redesigned core (the model bench
+  at tt, 200 ps edges) 4 reads kp 2 at 1.254 / 1.338 ps and kp 7 at 3.157 / 3.313 ps, against 1.270 / 1.342 and
+  3.182 / 3.595 ps on a core held at that kp and pulsed at 150 ns: within 1.3 % at kp 2, and 0.8 % (up) and
+  7.8 % (dn) low at kp 7, the slot after five kp turns. On the redesigned prop_pulse's schematic (in the schematic dco_core, tt, the characterisation's decks
   by hand) 4 reads kp 3, 4 and 7 at 2.648 / 2.565, 3.265 / 3.177 and 5.015 / 5.143 ps against 2.668 / 2.560,
   3.260 / 3.229 and 5.020 / 5.226 ps on cores held at those kps and pulsed at 150 ns: within 1.6 %, for 137 s
   of CPU. With 10 ns after each kp turn the same comparison is within 3.7 % (91 s), with 20 ns within 4.9 %
