@@ -24,13 +24,13 @@ FRACTION_BITS = 8
 WORD_FULL = (1 << WORD_BITS) - 1
 SD_DIVIDE = 4
 
-# tracking settings, the logic's reset values: with the DCO's whole measured noise (ring and
-# feed) kp 3 (about 1.8 ps) is the largest step whose loop gain stays within 0.35 at every
-# corner; on the drawn dco_core, whose up and dn steps differ, it is also the largest whose every
-# model figure is measured at every corner (at kp 4 the quiet DCO's jitter transfer at ff is
-# already -13 dB at 200 kHz); ki 1 is two LSBs (1/128 unit) a cycle
-KP_DEFAULT = 3
-KI_TRACK = 1
+# tracking settings, the logic's reset values, chosen by the sweep (model/sweep.py, make kp-sweep) on the
+# parameter sets of the drawn core with the redesigned prop_pulse and the rebuilt dac_int: of the pairs whose
+# loop gain is within 0.35 at every corner and whose bandwidth with the DCO's noise 5 dB lower is within 5 MHz,
+# kp 2 (about 1.3 ps) and ki 0 (one LSB, 1/256 unit, a cycle) give the least jitter at the worst corner
+# (3.1 ps at ff over four seeds); kp 3 holds a loop gain of 0.36 to 0.44
+KP_DEFAULT = 2
+KI_TRACK = 0
 
 
 class LoopError(ValueError):
