@@ -485,8 +485,8 @@ transistors (the ten-cycle run). The failures met on the way:
   worst corner is chosen: kp 2, ki 0 (3.1 ps at ff). Each cell gives the jitter row's figure (worst over the seeds
   and the mismatch cases; the nominal mean over the seeds +- half the spread), the loop gain, the bandwidth with
   the DCO 5 dB quieter, and the jitter with it 3 dB noisier. "under 0.01 MHz" is a loop that holds the DCO's noise
-  down at no offset read (its jitter is in ns); ki 3 and 4 slew at every kp, and kp 3 and above hold loop gains of
-  0.36 to 0.79.
+  down at no offset read (its jitter is in ns); ki 3 and 4 slew at nearly every kp; at ki 0 and 1, kp 3 and above
+  hold loop gains of 0.36 to 0.79, and kp 3 with ki 2, admitted, gives 7.8 ps at ff.
 
   | kp | ki | tt_027C_1v80: jitter, gain, bandwidth at -5 dB, jitter at +3 dB | ss_105C_1v71: jitter, gain, bandwidth at -5 dB, jitter at +3 dB | ff_n40C_1v89: jitter, gain, bandwidth at -5 dB, jitter at +3 dB | admitted |
   |---|---|---|---|---|---|
