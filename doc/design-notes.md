@@ -566,6 +566,14 @@ transistors (the ten-cycle run). The failures met on the way:
   | ff_n40C_1v89 | x 1.25 | -5 dB | 1.98 ps (1.93 +- 0.04) | 0.479 | 2.11 MHz (2.06) |
   | ff_n40C_1v89 | x 1.25 | +0 dB | 2.58 ps (2.55 +- 0.03) | 0.404 | 2.17 MHz (2.04) |
   | ff_n40C_1v89 | x 1.25 | +5 dB | 7.10 ps (6.90 +- 0.24) | 0.194 | 0.87 MHz (0.85) |
+- Jitter, eleventh attempt (model bench, `signoff sim` model at each corner, drawn core with the redesigned
+  prop_pulse and the rebuilt dac_int, dt_p from the stepped deck, kp 2, ki 0, four seeds; model): 2.58 / 2.80 /
+  3.06 ps (tt / ss / ff, worst over the seeds and the mismatch cases), the nominal case 2.50 / 2.78 / 2.98 ps mean
+  over the seeds with spreads of 0.09 / 0.04 / 0.06 ps; with the DCO 3 dB noisier 5.12 / 6.15 / 5.96 ps; loop gain
+  0.306 / 0.260 / 0.294; bandwidth 1.75 / 1.57 / 1.33 MHz (means 1.66 / 1.56 / 1.31), and 2.02 / 2.02 / 1.82 MHz
+  with the DCO 5 dB quieter. Met at every corner. The cocotb suite around the model still runs the logic's own
+  reset values (kp 3, ki 1) until the logic follows kp 2 and ki 0. The bench took 283 / 320 / 372 s of CPU on this
+  machine (dt_p's deck 152 / 188 / 210 s of it), against 138 s at tt before dt_p was stepped through every kp.
 
 ## dco_core layout
 
