@@ -25,11 +25,11 @@ WORD_FULL = (1 << WORD_BITS) - 1
 SD_DIVIDE = 4
 
 # tracking settings, the logic's reset values, chosen by the sweep (model/sweep.py, make kp-sweep) on the
-# parameter sets of the drawn core with the redesigned prop_pulse and the rebuilt dac_int: of the pairs whose
-# loop gain is within 0.35 at every corner and whose bandwidth with the DCO's noise 5 dB lower is within 5 MHz,
-# kp 2 (about 1.3 ps) and ki 0 (one LSB, 1/256 unit, a cycle) give the least jitter at the worst corner
-# (3.1 ps at ff over four seeds); at kp 3 the loop gain is 0.36 to 0.44 with ki 0 or 1
-KP_DEFAULT = 2
+# parameter sets of the drawn core with the redesigned prop_pulse (source units that follow pb) and the rebuilt
+# dac_int: of the pairs whose loop gain is within 0.35 at every corner and whose bandwidth with the DCO's noise
+# 5 dB lower is within 5 MHz, kp 1 (about 1 ps) and ki 0 (one LSB, 1/256 unit, a cycle) give the least jitter at
+# the worst corner (3.8 ps at ff over four seeds); kp 2 holds a loop gain of 0.40 to 0.47 at tt and ss
+KP_DEFAULT = 1
 KI_TRACK = 0
 
 
