@@ -25,9 +25,15 @@ RING_STOP = 20e-9
 RING_FROM = 10e-9
 RING_TMAX = "25p"
 
-DTP_SETTLE = 12e-9
+# dt_p: the first pulse after the drawn sink mirror's ~100 ns of settling from the ring's start,
+# 11 ns from a pulse to the next for vring's 2 ns pole, and each later kp set 30 ns before its
+# pulse (a kp bit's turn moves the edges for some 20 ns)
+DTP_START = 150e-9
 DTP_GAP = 11e-9
+DTP_KP_SETTLE = 30e-9
 DTP_TMAX = "20p"
+DTP_EDGE = 200e-12       # the pulse and kp sources' edges, ahead of their kit-device buffers: with 50 ps
+                         # the first pulse after a kp turn stopped at ss with "timestep too small"
 
 KICKS = 20
 KICK_CHARGE = 5e-15
@@ -107,8 +113,9 @@ def enable_lines():
 
 
 def core_lines(tag, up="0", dn="0", kp=(0, 0, 0), feed=None):
-    """A dco_core fed by a bench current into vring, the level restorer and its load on its outputs."""
-    kp_nodes = " ".join("vdd" if bit else "0" for bit in kp)
+    """A dco_core fed by a bench current into vring, the level restorer and its load on its outputs;
+    kp as three bits, or as the names of its three nodes."""
+    kp_nodes = " ".join(kp) if all(isinstance(bit, str) for bit in kp) else " ".join("vdd" if bit else "0" for bit in kp)
     text = f"xdco_{tag} vring_{tag} dco_en {up} {dn} {kp_nodes} pb nb php_{tag} phn_{tag} vdd 0 dco_core\n"
     text += f"xres_{tag} php_{tag} phn_{tag} ck_{tag} ckb_{tag} vdd 0 level_restore\n"
     text += f"cck_{tag} ck_{tag} 0 8f\ncckb_{tag} ckb_{tag} 0 8f\n"
@@ -137,6 +144,26 @@ def frequency_of(data, tag, t_from):
     if both.size < 3:
         raise CharacteriseError(f"{tag}: {both.size} output crossings after {t_from:.2e} s")
     return (both.size - 1) / 2 / (both[-1] - both[0])
+
+
+def crossings_cubic(time, wave, level):
+    """Rising crossings, each from a cubic through the two samples either side: on a 20 ps
+    grid a straight line between samples reads an edge up to 0.07 ps off, by the edge's
+    place on the grid, so two cores whose edges sit apart beat against each other."""
+    above = wave >= level
+    hits = np.nonzero(~above[:-1] & above[1:])[0]
+    hits = hits[(hits >= 1) & (hits + 2 < wave.size)]
+    out = np.empty(hits.size)
+    for n, k in enumerate(hits):
+        t0, span = time[k], time[k + 1] - time[k]
+        x = (time[k - 1:k + 3] - t0) / span
+        roots = np.roots(np.polyfit(x, wave[k - 1:k + 3] - level, 3))
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        if len(inside) != 1:
+            linear = (level - wave[k]) / (wave[k + 1] - wave[k])
+            inside = [linear]
+        out[n] = t0 + inside[0] * span
+    return out
 
 
 def differential_edges(data, tag, t_from, t_to=math.inf):
@@ -241,30 +268,58 @@ def read_dac(text):
     return float(zero), float(band), float(unit)
 
 
-# proportional step: cores at 800 MHz, one a kp, against a core with no pulses
+# proportional step: one core at 800 MHz stepped through the kps, against a core with no pulses
 
-def pulse_source(name, start, width, vdd_text="{vdd}"):
-    return (f"v{name} {name}_src 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd_text}"
-            f" {start + width:.4e} {vdd_text} {start + width + 50e-12:.4e} 0)\n"
-            f"x{name} {name}_src {name} vdd 0 bench_buf\n")
+def dtp_order(kps):
+    """The kps in Gray-code order, so that each change turns one kp bit."""
+    gray = [k ^ (k >> 1) for k in range(8)]
+    wanted = set(kps)
+    return [k for k in gray if k in wanted]
+
+
+def dtp_slots(kps):
+    """Up-pulse time of each kp's slot: the first after the bias has settled from the ring's
+    start, each later one DTP_KP_SETTLE after its kp was set."""
+    return [DTP_START + k * (DTP_KP_SETTLE + 2 * DTP_GAP) for k in range(len(kps))]
+
+
+def kp_source(bit, kps, slots, vdd_text="{vdd}"):
+    """kp bit from a kit-device buffer: each slot's value from DTP_KP_SETTLE before its up pulse."""
+    level = [vdd_text if (kp >> bit) & 1 else "0" for kp in kps]
+    points = [f"0 {level[0]}"]
+    for k in range(1, len(kps)):
+        if level[k] != level[k - 1]:
+            at = slots[k] - DTP_KP_SETTLE
+            points += [f"{at:.4e} {level[k - 1]}", f"{at + DTP_EDGE:.4e} {level[k]}"]
+    return f"vkp{bit} kp{bit}_src 0 pwl({' '.join(points)})\nxkp{bit} kp{bit}_src kp{bit} vdd 0 bench_buf\n"
+
+
+def pulse_source(name, starts, width, vdd_text="{vdd}"):
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.4e} 0", f"{start + DTP_EDGE:.4e} {vdd_text}", f"{start + width:.4e} {vdd_text}",
+                   f"{start + width + DTP_EDGE:.4e} 0"]
+    return f"v{name} {name}_src 0 pwl({' '.join(points)})\nx{name} {name}_src {name} vdd 0 bench_buf\n"
 
 
 def dtp_deck(kps, current_a, width_s):
-    t_up = DTP_SETTLE
-    t_dn = DTP_SETTLE + DTP_GAP
+    """One core stepped through the kps, against an unpulsed core on the same bias_gen, as a
+    core is on the chip. Eight cores pulsed side by side on one bias line read no step, and
+    with a bias_gen each they cost 8 CPU-minutes a corner (design notes)."""
+    kps = dtp_order(kps)
+    slots = dtp_slots(kps)
     body = enable_lines()
-    body += pulse_source("up", t_up, width_s) + pulse_source("dn", t_dn, width_s)
+    body += pulse_source("up", slots, width_s) + pulse_source("dn", [t + DTP_GAP for t in slots], width_s)
+    body += "".join(kp_source(bit, kps, slots) for bit in range(3))
     body += core_lines("ref", feed=current_a)
-    for kp in kps:
-        bits = tuple((kp >> b) & 1 for b in range(3))
-        body += core_lines(f"k{kp}", "up", "dn", bits, feed=current_a)
-    tags = ["ref"] + [f"k{kp}" for kp in kps]
-    vectors = " ".join(f"v(php_{tag}) v(phn_{tag})" for tag in tags)
+    body += core_lines("dut", "up", "dn", ("kp0", "kp1", "kp2"), feed=current_a)
+    vectors = " ".join(f"v(php_{tag}) v(phn_{tag})" for tag in ("ref", "dut"))
     body += f"""
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1p {t_dn + DTP_GAP:.4e} 0 {DTP_TMAX}
+save {vectors}
+tran 1p {slots[-1] + 2 * DTP_GAP:.4e} 0 {DTP_TMAX}
 wrdata dtp.dat {vectors}
 quit
 .endc
@@ -273,22 +328,27 @@ quit
 
 
 def read_dtp(path, kps, width_s):
-    tags = ["ref"] + [f"k{kp}" for kp in kps]
-    data = read_wrdata(path, [f"v({p}_{tag})" for tag in tags for p in ("php", "phn")])
+    """{kp: (up, dn)} and the reference's frequency from the deck's output, edges read by cubics."""
+    kps = dtp_order(kps)
+    slots = dtp_slots(kps)
+    data = read_wrdata(path, [f"v({p}_{tag})" for tag in ("ref", "dut") for p in ("php", "phn")])
     data = {key.replace("v(", "").replace(")", ""): value for key, value in data.items()}
-    t_up, t_dn = DTP_SETTLE, DTP_SETTLE + DTP_GAP
 
-    def lag(tag, t0, t1, pulse_end=None):
-        """Edge time of tag minus the reference core's over a window; after a pulse, the
-        settled value of a fit s + b exp(-(t - pulse_end) / tau) (vring's pole)."""
-        ref = differential_edges(data, "ref", t0, t1)
-        own = differential_edges(data, tag, t0 - 0.6e-9, t1 + 0.6e-9)
-        if ref.size < 3:
-            raise CharacteriseError(f"dt_p: {ref.size} reference edges in {t0:.3e} to {t1:.3e}")
+    def edges(tag, t0, t1):
+        found = crossings_cubic(data["time"], data[f"php_{tag}"] - data[f"phn_{tag}"], 0.0)
+        return found[(found > t0) & (found < t1)]
+
+    def lag(t0, t1, kp, pulse_end=None):
+        """Edge time of the pulsed core minus the reference core's over a window; after a pulse,
+        the settled value of a fit s + b exp(-(t - pulse_end) / tau) (vring's pole)."""
+        ref = edges("ref", t0, t1)
+        own = edges("dut", t0 - 0.6e-9, t1 + 0.6e-9)
+        if ref.size < 3 or own.size < 3:
+            raise CharacteriseError(f"dt_p kp {kp}: {ref.size} and {own.size} edges in {t0:.3e} to {t1:.3e}")
         shifts = np.array([own[np.argmin(np.abs(own - e))] - e for e in ref])
         if pulse_end is None:
             if np.ptp(shifts) > 0.05e-12:
-                raise CharacteriseError(f"dt_p {tag}: edges drift before the pulses, {np.round(shifts * 1e12, 3)} ps")
+                raise CharacteriseError(f"dt_p kp {kp}: edges drift before the pulses, {np.round(shifts * 1e12, 3)} ps")
             return float(np.mean(shifts))
         best = None
         for tau in np.linspace(1e-9, 4e-9, 13):
@@ -298,32 +358,36 @@ def read_dtp(path, kps, width_s):
             if best is None or residual < best[0]:
                 best = (residual, solution[0])
         if math.sqrt(best[0] / ref.size) > max(0.05e-12, 0.03 * abs(best[1])):
-            raise CharacteriseError(f"dt_p {tag}: the step does not settle as one pole, {np.round(shifts * 1e12, 3)} ps")
+            raise CharacteriseError(f"dt_p kp {kp}: the step does not settle as one pole, {np.round(shifts * 1e12, 3)} ps")
         return float(best[1])
 
-    steps_end = (t_up + width_s + 0.1e-9, t_dn + width_s + 0.1e-9)
-    ref = differential_edges(data, "ref", t_up - 2e-9, t_dn + DTP_GAP)
+    ref = edges("ref", slots[0] - 2e-9, slots[-1] + 2 * DTP_GAP)
+    if ref.size < 3:
+        raise CharacteriseError(f"dt_p: {ref.size} reference edges")
     steps = {"frequency": (ref.size - 1) / (ref[-1] - ref[0])}
-    for kp in kps:
-        tag = f"k{kp}"
-        before = lag(tag, t_up - 4.5e-9, t_up - 0.3e-9)
-        after_up = lag(tag, steps_end[0] + 1.5e-9, t_dn - 0.8e-9, steps_end[0])
-        after_dn = lag(tag, steps_end[1] + 1.5e-9, t_dn + DTP_GAP - 0.8e-9, steps_end[1])
+    for kp, t_up in zip(kps, slots):
+        t_dn = t_up + DTP_GAP
+        up_end, dn_end = t_up + width_s + 0.1e-9, t_dn + width_s + 0.1e-9
+        before = lag(t_up - 4.5e-9, t_up - 0.3e-9, kp)
+        after_up = lag(up_end + 1.5e-9, t_dn - 0.8e-9, kp, up_end)
+        after_dn = lag(dn_end + 1.5e-9, t_dn + DTP_GAP - 0.8e-9, kp, dn_end)
         up = before - after_up
         dn = after_dn - after_up
         if not (up > 0 and dn > 0):
             raise CharacteriseError(f"dt_p at kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps, wrong sign")
         steps[kp] = (up, dn)
-        log(f"dt_p kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps ({width_s * 1e9:.2f} ns pulses)")
+        log(f"dt_p kp {kp}: up {up * 1e12:.3f} ps, dn {dn * 1e12:.3f} ps ({width_s * 1e9:.2f} ns pulses,"
+            f" up at {t_up * 1e9:.0f} ns)")
     return steps
 
 
 def measure_dtp(kps=range(8), current_a=None, width_s=None, corner=None, **where):
     """dt_p up and down (seconds) of dco_core at 800 MHz at the corner, at each kp given.
 
-    The cores are fed by a bench current into vring (current_a; found from a ring
-    table at the corner when not given) and pulsed by kit-device drivers for width_s
-    (the detector's own up or dn width at the corner when not given).
+    One core, stepped through the kps, and an unpulsed reference core are fed by a bench
+    current into vring (current_a; found from a ring table at the corner when not given)
+    and pulsed by kit-device drivers for width_s (the detector's own up or dn width at the
+    corner when not given), the first pulse at DTP_START (150 ns) after the bias has settled.
     Returns {kp: (up, down)} and, under "frequency", the unpulsed core's frequency;
     where: work, header, netlist, vdd, as Corner takes them.
     """
@@ -996,7 +1060,7 @@ def fit_white_flicker(freq, density, what="spectrum"):
 
 # the whole parameter set
 
-def characterise(corner, kps=(3, 7)):
+def characterise(corner, kps=tuple(range(8))):
     """Every block measurement at the corner, composed into a Params; prints each figure."""
     figures = {}
 
@@ -1040,12 +1104,12 @@ def characterise(corner, kps=(3, 7)):
     log(f"spot check band {band}, 64 units: {f_spot / 1e6:.2f} MHz through the dacs (vring {vring_spot:.4f} V),"
         f" composed {compose(band, 64) / 1e6:.2f} MHz, error {spot_error:+.2f} %")
 
-    # dt_p is linear in kp + 1 by construction (1 + kp units); the fit fills the steps not run
-    kp_axis = np.array(sorted(steps), dtype=float)
-    ups = np.polyfit(kp_axis, [steps[k][0] for k in sorted(steps)], 1)
-    dns = np.polyfit(kp_axis, [steps[k][1] for k in sorted(steps)], 1)
-    dtp_up = [float(steps[k][0]) if k in steps else float(np.polyval(ups, k)) for k in range(8)]
-    dtp_dn = [float(steps[k][1]) if k in steps else float(np.polyval(dns, k)) for k in range(8)]
+    # every kp the logic uses is simulated: none comes from a line through others
+    missing = [k for k in range(8) if k not in steps]
+    if missing:
+        raise CharacteriseError(f"dt_p: kp {missing} not simulated")
+    dtp_up = [float(steps[k][0]) for k in range(8)]
+    dtp_dn = [float(steps[k][1]) for k in range(8)]
 
     # the ring's noise was found a few MHz off 800 MHz: at one offset L scales as f0 squared
     l_800 = l_1mhz + 20 * math.log10(F_TARGET / f_dtp)
@@ -1065,8 +1129,8 @@ def characterise(corner, kps=(3, 7)):
     figures.update({
         "f_spot_mhz": f_spot / 1e6, "spot_error_pct": spot_error, "band_800": band,
         "unit_khz": (compose(band, 65) - compose(band, 64)) / 1e3,
-        "dtp_up_kp3_ps": dtp_up[3] * 1e12, "dtp_dn_kp3_ps": dtp_dn[3] * 1e12,
-        "dtp_up_kp7_ps": dtp_up[7] * 1e12, "dtp_dn_kp7_ps": dtp_dn[7] * 1e12,
+        **{f"dtp_{way}_kp{k}_ps": steps[k][i] * 1e12 for k in range(8) for i, way in enumerate(("up", "dn"))},
+        "band_over_unit": band_step / unit,
         "detector_offset_ps": offset * 1e12, "detector_noise_ps": noise_s * 1e12, "pulse_ns": width * 1e9,
         "fb_delay_ps": fb_delay * 1e12, "clk_div_extra_ck": extra,
         "l_1mhz_dbc": l_800, "flicker_corner_khz": flicker / 1e3,

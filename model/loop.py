@@ -24,13 +24,13 @@ FRACTION_BITS = 8
 WORD_FULL = (1 << WORD_BITS) - 1
 SD_DIVIDE = 4
 
-# tracking settings, the logic's reset values: with the DCO's whole measured noise (ring and
-# feed) kp 3 (about 1.8 ps) is the largest step whose loop gain stays within 0.35 at every
-# corner; on the drawn dco_core, whose up and dn steps differ, it is also the largest whose every
-# model figure is measured at every corner (at kp 4 the quiet DCO's jitter transfer at ff is
-# already -13 dB at 200 kHz); ki 1 is two LSBs (1/128 unit) a cycle
-KP_DEFAULT = 3
-KI_TRACK = 1
+# tracking settings, the logic's reset values, chosen by the sweep (model/sweep.py, make kp-sweep) on the
+# parameter sets of the drawn core with the redesigned prop_pulse (source units that follow pb) and the rebuilt
+# dac_int: of the pairs whose loop gain is within 0.35 at every corner and whose bandwidth with the DCO's noise
+# 5 dB lower is within 5 MHz, kp 1 (about 1 ps) and ki 0 (one LSB, 1/256 unit, a cycle) give the least jitter at
+# the worst corner (3.8 ps at ff over four seeds); kp 2 holds a loop gain of 0.40 to 0.47 at tt and ss
+KP_DEFAULT = 1
+KI_TRACK = 0
 
 
 class LoopError(ValueError):
@@ -111,7 +111,8 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
     """Run an ensemble of loops for a number of reference cycles from lock-like reset state.
 
     tables: DCO periods per units on, (members, 129); tables_end, if given, is reached by
-    a linear ramp over the run, or by ramp_schedule's weight (0 to 1) at each cycle (drift). dtp_up, dtp_dn, offset, word0, x0: per member or scalar.
+    a linear ramp over the run, or by ramp_schedule's weight (0 to 1) at each cycle (drift).
+    dtp_up, dtp_dn, offset, ki, word0, x0: per member or scalar.
     The integrator, synchroniser and modulator start as the logic leaves them after a
     preset: word0 loaded and already captured.
     """
@@ -128,7 +129,10 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
     dtp_up, dtp_dn, offset, x = each(dtp_up), each(dtp_dn), each(offset), each(x0)
     ideal = T_REF / n_div
     rows = np.arange(members)
-    step = 1 << ki
+    ki = each(ki)
+    if np.any((ki < 0) | (ki > 7) | (ki != np.round(ki))):
+        raise LoopError(f"ki must be a whole number 0 to 7, got {sorted(set(ki.tolist()))}")
+    step = np.left_shift(1, ki.astype(np.int64))
 
     # integrator: acc, two-flop synchroniser, hand-off copy with its hold
     acc = np.rint(each(word0)).astype(np.int64)

@@ -576,6 +576,169 @@ transistors (the ten-cycle run). The failures met on the way:
   (`make drift`) rails the integral at N = 8 and 16 and loses lock. The plan's 2 band steps of drift hold only with a
   bias whose temperature coefficient cancels the ring's, or with band hopping in the logic (band +-1 with the word
   moved by 16 units before a rail). Not built; on signoff/pending.
+- dt_p was read from pulses at 12 and 23 ns, while the drawn sink mirror settles for about 100 ns after the ring
+  starts, and kp 0 to 2 and 4 to 6 came from a line through kp 3 and 7 (review finding D5). Every kp is now
+  simulated and no pulse comes before 150 ns. Ways tried on the drawn core at tt (the characterisation's own decks,
+  914.7 uA, 1.37 ns pulses; CPU on this machine):
+  1. eight pulsed cores, one a kp, and an unpulsed reference in one deck on one bias_gen and one pair of pulse
+     buffers, pulses at 150 and 161 ns: every core read the same -0.003 ps, no step at all;
+  2. as 1 with a bias_gen and pulse buffers for each core: kp 3 1.523 / 0.912 ps and kp 7 3.592 / 1.890 ps (up /
+     dn), within 3 % of a core held at that kp and pulsed at 400 ns (1.535 / 0.889 and 3.600 / 1.882 ps), but
+     482 s of CPU at tt and 480 s at ss (the whole model bench 10.5 minutes at ss against 8); with a 40 ps step
+     limit the same deck read the dn steps 17 to 20 % lower (kp 7 3.470 / 1.559 ps) for 309 s;
+  3. one core beside the reference, stepped through the kps in Gray order (one kp bit turned a slot), each kp
+     set 10 ns before its pulses: kp 5's edges still moved 0.09 ps against the reference's before its pulses;
+  4. as 3 with 30 ns after each kp turn: every kp reads, and up is within 4 % of a core held at its kp from the
+     start and pulsed at 150 ns (kp 1, 3, 4, 5, 7), but dn is -7 to +32 % off it (kp 7 3.49 / 2.36 ps against
+     3.61 / 1.79 and 3.60 / 1.88 at 400 ns): each earlier kp turn and dn pulse leaves the sink side moved;
+  5. as 4 with the core's own edges before each pulse as the line (no reference core): kp 0's dn read 0.003 ps
+     against 0.222 ps, because the core's period still drifts at 150 ns, common to both cores, and only a
+     reference core takes it out.
+  The bench keeps 4 (2 cores over 536 ns, 177 s of CPU at tt) for its CPU; held cores pulsed at 150 ns read
+  within 5 % of 400 ns ones (kp 3 and 7 at tt), so each kp on a core of its own is the exact reading, and 4's dn
+  steps carry the error above on this prop_pulse. At ss, 4 stopped with "timestep too small" at the up pulse
+  after the first kp turn (202 ns), with the pulses moved by 0.137 ns, without KLU, with rshunt 1e12 and with the
+  kp lines driven straight from their sources alike; gear integration ran through, but at tt it reads up 7 to
+  14 % lower and dn 18 to 40 % higher than trap on the same deck, so the drawn prop_pulse's steps, dn above
+  all, were at the mercy of the integration. The stop recurred on the redesigned prop_pulse (no floating
+  node) at the same pulse, so it is the bench's: with 200 ps edges on the pulse and kp sources ahead of their
+  kit-device buffers (50 ps before) the deck runs through at ss. On the drawn redesigned core (the model bench
+  at tt, 200 ps edges) 4 reads kp 2 at 1.254 / 1.338 ps and kp 7 at 3.157 / 3.313 ps, against 1.270 / 1.342 and
+  3.182 / 3.595 ps on a core held at that kp and pulsed at 150 ns: within 1.3 % at kp 2, and 0.8 % (up) and
+  7.8 % (dn) low at kp 7, the slot after five kp turns. On the redesigned prop_pulse's schematic (in the schematic dco_core, tt, the characterisation's decks
+  by hand) 4 reads kp 3, 4 and 7 at 2.648 / 2.565, 3.265 / 3.177 and 5.015 / 5.143 ps against 2.668 / 2.560,
+  3.260 / 3.229 and 5.020 / 5.226 ps on cores held at those kps and pulsed at 150 ns: within 1.6 %, for 137 s
+  of CPU. With 10 ns after each kp turn the same comparison is within 3.7 % (91 s), with 20 ns within 4.9 %
+  (88 s): a few per cent is the reading's own scatter, and the bench keeps 30 ns.
+  At ff on the drawn core, 4 refused kp 5: its edges moved 0.12 ps against the reference's before its pulses.
+- Jitter, ninth attempt (model bench, `signoff sim` model, drawn core, kp 3, ki 1, dt_p from 4, four seeds): at
+  tt 54.6 ps worst over the seeds and mismatch cases (nominal 46.7 ps mean, spread 13.9 ps), loop gain 0.026,
+  bandwidth 0.20 MHz; ss and ff gave no figures (dt_p above). The feed's 1/f corner of 9.5 MHz set it.
+- Jitter, tenth attempt (as the ninth, with the rebuilt dac_int, whose unit is a twelfth of a band step): the
+  feed's noise at tt fell to -105.3 dBc/Hz at 1 MHz with a 456 kHz corner (-102.0 dBc/Hz and 9.5 MHz before),
+  the band step over the unit reads 12.03, and the jitter is 2.90 ps (nominal 2.80 ps mean, spread 0.17 ps),
+  the loop gain 0.285, the bandwidth 1.01 MHz, and with the DCO's noise 3 dB higher 5.19 ps. Nothing in the
+  model assumes 16 units a band step: lock_codes, the period tables and the spur sweep take the measured band
+  step and unit currents.
+- The edges of two cores read from a 20 ps grid by straight lines between samples beat against each other by up to
+  0.07 ps as the cores' edges part, by where each edge falls on the grid (kp 7's edges 0.12 ps peak to peak
+  before its pulses in 4); a cubic through the four samples around each crossing leaves a smooth 0.05 ps drift.
+- The tone method's bandwidth had no -3 dB point in the limit-cycle regime and measured the tones' own error when
+  the loop was quiet (review finding D2), so the bench stopped at kp 4. The bandwidth is now the DCO noise's
+  high-pass corner: one member of the ensemble carries the DCO's noise alone, the same noise sequence integrated
+  open gives the free-running DCO, and the corner is the offset above which the closed loop's density stays
+  within 3 dB of the free DCO's (10 log bins a decade, 10 kHz to 25 MHz). Where the loop does not hold the DCO's
+  noise down at any offset read (kp 0 to 2, or ki 3 and 4 at tt on the drawn core's sets), the corner lies under
+  10 kHz and the sweep takes it as such; the bench fails on it.
+- Jitter, loop gain and bandwidth are read over four seeds (analysis.SEEDS); each row takes the worst over the
+  seeds (and over the detector-offset and step-asymmetry cases for jitter), with the mean and the spread (largest
+  less smallest) printed beside it. At kp 3 on the committed tt set the nominal jitter is 63.2 ps mean over the
+  seeds with a spread of 22.2 ps (worst 76.7 ps), so one seed could read anywhere in that range.
+- kp and ki by a sweep (`make kp-sweep`, model/sweep.py, on tests/cases/params_*.toml as regenerated by the model
+  bench at each corner on the drawn core with the redesigned prop_pulse (its second version, source units that
+  follow pb) and the rebuilt dac_int; model, four seeds). A pair is admitted when at every corner the loop gain (worst over the seeds) is within 0.35 and the
+  bandwidth with the DCO's noise 5 dB lower (worst over the seeds) within 5 MHz; of those the least jitter at the
+  worst corner is chosen: kp 1, ki 0 (3.8 ps at ff); on the first version of the redesigned prop_pulse the same
+  sweep chose kp 2, ki 0 (3.1 ps at ff), whose steps were about 20 % smaller. Each cell gives the jitter row's figure (worst over the seeds
+  and the mismatch cases; the nominal mean over the seeds +- half the spread), the loop gain, the bandwidth with
+  the DCO 5 dB quieter, and the jitter with it 3 dB noisier. "under 0.01 MHz" is a loop that holds the DCO's noise
+  down at no offset read (its jitter is in ns); ki 3 and 4 slew at nearly every kp; at ki 0 and 1, kp 2 and above
+  hold loop gains over 0.35 at tt or ss.
+
+  | kp | ki | tt_027C_1v80: jitter, gain, bandwidth at -5 dB, jitter at +3 dB | ss_105C_1v71: jitter, gain, bandwidth at -5 dB, jitter at +3 dB | ff_n40C_1v89: jitter, gain, bandwidth at -5 dB, jitter at +3 dB | admitted |
+  |---|---|---|---|---|---|
+  | 0 | 0 | 14.6 ps (10.5 +- 0.7), 0.041, 0.62 MHz, 24.7 ps | 9.0 ps (7.9 +- 0.9), 0.054, 0.58 MHz, 21.9 ps | 72.1 ps (38.3 +- 9.4), 0.014, 0.39 MHz, 140.7 ps | yes |
+  | 0 | 1 | 1421.3 ps (1219.7 +- 139.4), 0.000, 0.05 MHz, 1416.5 ps | 63.2 ps (41.2 +- 5.4), 0.011, 0.29 MHz, 69.2 ps | 5100.5 ps (4141.1 +- 478.3), 0.000, 0.02 MHz, 5139.1 ps | yes |
+  | 0 | 2 | 10198.5 ps (9526.3 +- 445.0), 0.000, under 0.01 MHz, 9642.1 ps | 6023.4 ps (5700.8 +- 243.9), 0.000, under 0.01 MHz, 5997.1 ps | 16348.2 ps (15599.5 +- 685.6), 0.000, under 0.01 MHz, 15909.9 ps | yes |
+  | 0 | 3 | 26977.9 ps (26221.7 +- 492.8), 0.000, under 0.01 MHz, 26942.0 ps | 18951.8 ps (18376.7 +- 620.9), 0.000, under 0.01 MHz, 18471.4 ps | 38665.3 ps (37858.6 +- 610.2), 0.000, under 0.01 MHz, 39110.6 ps | yes |
+  | 0 | 4 | 61614.2 ps (59546.4 +- 1097.3), 0.000, under 0.01 MHz, 61406.3 ps | 44552.8 ps (43345.2 +- 1080.8), 0.000, under 0.01 MHz, 44220.2 ps | 85746.5 ps (83847.7 +- 561.5), 0.000, under 0.01 MHz, 84380.8 ps | yes |
+  | 1 | 0 | 2.8 ps (2.7 +- 0.1), 0.233, 1.59 MHz, 5.3 ps | 2.6 ps (2.6 +- 0.0), 0.248, 1.65 MHz, 5.1 ps | 3.8 ps (3.6 +- 0.1), 0.185, 0.96 MHz, 7.7 ps | yes |
+  | 1 | 1 | 4.3 ps (4.0 +- 0.2), 0.177, 1.18 MHz, 9.0 ps | 3.5 ps (3.3 +- 0.1), 0.202, 1.19 MHz, 7.0 ps | 11.3 ps (8.6 +- 0.9), 0.097, 0.87 MHz, 31.3 ps | yes |
+  | 1 | 2 | 2984.9 ps (2411.3 +- 181.8), 0.000, 0.04 MHz, 2784.0 ps | 23.1 ps (16.5 +- 2.2), 0.051, 0.59 MHz, 28.9 ps | 8822.3 ps (7829.9 +- 823.5), 0.000, 0.02 MHz, 7968.8 ps | yes |
+  | 1 | 3 | 19794.5 ps (19243.0 +- 222.7), 0.000, under 0.01 MHz, 19082.9 ps | 11714.7 ps (11522.0 +- 158.6), 0.000, under 0.01 MHz, 11379.3 ps | 31119.6 ps (30280.2 +- 357.1), 0.000, under 0.01 MHz, 30540.9 ps | yes |
+  | 1 | 4 | 54429.0 ps (53259.0 +- 921.1), 0.000, under 0.01 MHz, 53294.4 ps | 37850.6 ps (36869.1 +- 736.1), 0.000, under 0.01 MHz, 37394.2 ps | 77751.4 ps (75619.3 +- 2111.7), 0.000, under 0.01 MHz, 77407.8 ps | yes |
+  | 2 | 0 | 2.0 ps (2.0 +- 0.0), 0.415, 2.49 MHz, 3.1 ps | 1.9 ps (1.9 +- 0.0), 0.470, 1.90 MHz, 2.9 ps | 2.5 ps (2.4 +- 0.0), 0.338, 1.33 MHz, 4.0 ps | no |
+  | 2 | 1 | 2.2 ps (2.1 +- 0.0), 0.399, 2.08 MHz, 3.6 ps | 2.0 ps (2.0 +- 0.0), 0.443, 1.93 MHz, 3.3 ps | 3.0 ps (2.9 +- 0.0), 0.308, 1.17 MHz, 5.3 ps | no |
+  | 2 | 2 | 4.4 ps (3.9 +- 0.2), 0.268, 1.41 MHz, 9.0 ps | 2.7 ps (2.6 +- 0.1), 0.364, 1.45 MHz, 5.1 ps | 379.9 ps (207.7 +- 71.5), 0.011, 0.43 MHz, 334.2 ps | no |
+  | 2 | 3 | 12570.6 ps (12019.1 +- 720.2), 0.000, under 0.01 MHz, 11834.2 ps | 4563.0 ps (4247.4 +- 326.3), 0.000, 0.03 MHz, 4617.6 ps | 23630.6 ps (22979.1 +- 227.2), 0.000, under 0.01 MHz, 22991.7 ps | yes |
+  | 2 | 4 | 47123.7 ps (45104.3 +- 405.8), 0.000, under 0.01 MHz, 45825.9 ps | 30714.0 ps (29841.1 +- 849.8), 0.000, under 0.01 MHz, 30185.7 ps | 69968.1 ps (68521.6 +- 431.4), 0.000, under 0.01 MHz, 70064.8 ps | yes |
+  | 3 | 0 | 2.0 ps (1.9 +- 0.0), 0.535, 2.80 MHz, 2.5 ps | 1.9 ps (1.8 +- 0.0), 0.635, 1.96 MHz, 2.4 ps | 2.3 ps (2.3 +- 0.0), 0.448, 1.50 MHz, 3.1 ps | no |
+  | 3 | 1 | 2.0 ps (2.0 +- 0.0), 0.530, 2.74 MHz, 2.7 ps | 1.9 ps (1.8 +- 0.0), 0.619, 1.94 MHz, 2.5 ps | 2.4 ps (2.4 +- 0.0), 0.435, 1.28 MHz, 3.4 ps | no |
+  | 3 | 2 | 2.3 ps (2.3 +- 0.0), 0.490, 1.89 MHz, 3.8 ps | 2.0 ps (2.0 +- 0.0), 0.573, 1.83 MHz, 3.0 ps | 3.6 ps (3.4 +- 0.1), 0.359, 1.28 MHz, 8.1 ps | no |
+  | 3 | 3 | 5987.7 ps (5510.7 +- 438.7), 0.000, 0.03 MHz, 5861.3 ps | 4.7 ps (4.3 +- 0.3), 0.306, 1.49 MHz, 13.2 ps | 16930.9 ps (16107.5 +- 518.1), 0.000, under 0.01 MHz, 17425.9 ps | yes |
+  | 3 | 4 | 40247.1 ps (38452.0 +- 484.4), 0.000, under 0.01 MHz, 40242.3 ps | 23426.0 ps (22203.1 +- 331.8), 0.000, under 0.01 MHz, 23553.3 ps | 63248.8 ps (61539.2 +- 790.6), 0.000, under 0.01 MHz, 62248.0 ps | yes |
+  | 4 | 0 | 2.1 ps (2.0 +- 0.0), 0.664, 2.72 MHz, 2.4 ps | 1.9 ps (1.9 +- 0.0), 0.776, 1.93 MHz, 2.3 ps | 2.4 ps (2.3 +- 0.0), 0.548, 1.38 MHz, 2.8 ps | no |
+  | 4 | 1 | 2.1 ps (2.1 +- 0.0), 0.662, 2.64 MHz, 2.4 ps | 1.9 ps (1.9 +- 0.0), 0.756, 1.94 MHz, 2.3 ps | 2.4 ps (2.4 +- 0.0), 0.545, 1.27 MHz, 3.0 ps | no |
+  | 4 | 2 | 2.2 ps (2.1 +- 0.0), 0.654, 2.33 MHz, 2.7 ps | 2.0 ps (2.0 +- 0.0), 0.732, 2.00 MHz, 2.4 ps | 2.6 ps (2.5 +- 0.0), 0.523, 1.25 MHz, 3.6 ps | no |
+  | 4 | 3 | 4.3 ps (3.5 +- 0.3), 0.460, 1.62 MHz, 7.5 ps | 2.2 ps (2.2 +- 0.0), 0.643, 1.73 MHz, 3.7 ps | 9087.5 ps (7951.7 +- 377.0), 0.000, 0.02 MHz, 8485.1 ps | no |
+  | 4 | 4 | 32159.0 ps (30848.8 +- 693.1), 0.000, under 0.01 MHz, 32431.4 ps | 16663.8 ps (15684.3 +- 184.4), 0.000, under 0.01 MHz, 15549.7 ps | 55151.0 ps (53271.7 +- 474.9), 0.000, under 0.01 MHz, 55703.8 ps | yes |
+  | 5 | 0 | 2.2 ps (2.2 +- 0.0), 0.747, 2.50 MHz, 2.4 ps | 2.1 ps (2.1 +- 0.0), 0.881, 1.90 MHz, 2.3 ps | 2.5 ps (2.5 +- 0.0), 0.633, 1.34 MHz, 2.8 ps | no |
+  | 5 | 1 | 2.2 ps (2.2 +- 0.0), 0.747, 2.53 MHz, 2.5 ps | 2.1 ps (2.1 +- 0.0), 0.869, 1.92 MHz, 2.3 ps | 2.5 ps (2.5 +- 0.0), 0.633, 1.27 MHz, 2.8 ps | no |
+  | 5 | 2 | 2.3 ps (2.2 +- 0.0), 0.743, 2.45 MHz, 2.5 ps | 2.1 ps (2.1 +- 0.0), 0.847, 2.00 MHz, 2.4 ps | 2.6 ps (2.5 +- 0.0), 0.622, 1.24 MHz, 3.0 ps | no |
+  | 5 | 3 | 2.5 ps (2.4 +- 0.0), 0.686, 1.86 MHz, 3.4 ps | 2.1 ps (2.1 +- 0.0), 0.805, 1.86 MHz, 2.6 ps | 18.6 ps (4.5 +- 0.4), 0.446, 1.22 MHz, 27.0 ps | no |
+  | 5 | 4 | 25611.5 ps (24858.4 +- 741.0), 0.000, under 0.01 MHz, 26177.6 ps | 8984.7 ps (8204.3 +- 371.2), 0.000, 0.02 MHz, 8264.8 ps | 47521.3 ps (46240.5 +- 957.6), 0.000, under 0.01 MHz, 45996.6 ps | yes |
+  | 6 | 0 | 2.3 ps (2.3 +- 0.0), 0.811, 2.38 MHz, 2.5 ps | 2.2 ps (2.2 +- 0.0), 0.940, 1.82 MHz, 2.4 ps | 2.6 ps (2.6 +- 0.0), 0.672, 1.33 MHz, 2.9 ps | no |
+  | 6 | 1 | 2.3 ps (2.3 +- 0.0), 0.812, 2.45 MHz, 2.5 ps | 2.2 ps (2.2 +- 0.0), 0.928, 1.82 MHz, 2.4 ps | 2.6 ps (2.6 +- 0.0), 0.671, 1.22 MHz, 2.9 ps | no |
+  | 6 | 2 | 2.4 ps (2.3 +- 0.0), 0.809, 2.38 MHz, 2.6 ps | 2.2 ps (2.2 +- 0.0), 0.911, 1.98 MHz, 2.4 ps | 2.7 ps (2.6 +- 0.0), 0.667, 1.23 MHz, 3.0 ps | no |
+  | 6 | 3 | 2.4 ps (2.4 +- 0.0), 0.771, 1.91 MHz, 2.9 ps | 2.2 ps (2.2 +- 0.0), 0.869, 1.87 MHz, 2.5 ps | 3.4 ps (3.1 +- 0.1), 0.600, 1.28 MHz, 6.1 ps | no |
+  | 6 | 4 | 21135.9 ps (19870.4 +- 694.6), 0.000, under 0.01 MHz, 20245.9 ps | 10.0 ps (4.8 +- 0.4), 0.469, 1.59 MHz, 1678.7 ps | 43669.0 ps (42197.3 +- 1173.7), 0.000, under 0.01 MHz, 42581.4 ps | no |
+  | 7 | 0 | 2.5 ps (2.5 +- 0.0), 0.883, 2.30 MHz, 2.6 ps | 2.3 ps (2.3 +- 0.0), 1.002, 1.79 MHz, 2.5 ps | 2.8 ps (2.8 +- 0.0), 0.741, 1.27 MHz, 3.0 ps | no |
+  | 7 | 1 | 2.5 ps (2.5 +- 0.0), 0.880, 2.34 MHz, 2.7 ps | 2.3 ps (2.3 +- 0.0), 0.992, 1.77 MHz, 2.5 ps | 2.8 ps (2.8 +- 0.0), 0.741, 1.13 MHz, 3.0 ps | no |
+  | 7 | 2 | 2.5 ps (2.5 +- 0.0), 0.878, 2.30 MHz, 2.7 ps | 2.3 ps (2.3 +- 0.0), 0.978, 1.91 MHz, 2.5 ps | 2.8 ps (2.8 +- 0.0), 0.735, 1.14 MHz, 3.0 ps | no |
+  | 7 | 3 | 2.6 ps (2.5 +- 0.0), 0.862, 1.94 MHz, 2.8 ps | 2.4 ps (2.3 +- 0.0), 0.942, 1.84 MHz, 2.6 ps | 3.0 ps (2.9 +- 0.0), 0.720, 1.24 MHz, 3.4 ps | no |
+  | 7 | 4 | 13099.8 ps (12511.4 +- 388.5), 0.000, under 0.01 MHz, 13315.8 ps | 2.7 ps (2.7 +- 0.0), 0.792, 1.87 MHz, 4.0 ps | 36080.3 ps (34272.1 +- 1046.1), 0.000, under 0.01 MHz, 35219.6 ps | no |
+
+- The chosen kp 1 and ki 0 with the step x 0.75 / 1 / 1.25 and the DCO's noise -5 / 0 / +5 dB at each corner
+  (the same sweep; jitter of the nominal case, worst over four seeds, with the mean +- half the spread; the
+  bandwidth is the DCO noise's high-pass corner). With the DCO 5 dB noisier the jitter reaches 10.0 / 10.3 /
+  14.3 ps (tt / ss / ff), and 15.8 to 34.1 ps with the step also 25 % low; with the step 25 % high and the DCO
+  5 dB quieter the loop gain reaches 0.34 to 0.53 (review finding E4: one kp cannot hold the gain in a narrow band
+  over that spread).
+
+  | corner | step | DCO noise | jitter, worst (mean +- half spread) | loop gain, worst | bandwidth, worst (mean) |
+  |---|---|---|---|---|---|
+  | tt_027C_1v80 | x 0.75 | -5 dB | 1.71 ps (1.69 +- 0.04) | 0.240 | 1.00 MHz (0.97) |
+  | tt_027C_1v80 | x 0.75 | +0 dB | 4.33 ps (4.16 +- 0.18) | 0.134 | 0.60 MHz (0.58) |
+  | tt_027C_1v80 | x 0.75 | +5 dB | 19.25 ps (15.85 +- 2.37) | 0.041 | 0.29 MHz (0.25) |
+  | tt_027C_1v80 | x 1.00 | -5 dB | 1.47 ps (1.45 +- 0.01) | 0.333 | 1.59 MHz (1.56) |
+  | tt_027C_1v80 | x 1.00 | +0 dB | 2.76 ps (2.69 +- 0.05) | 0.233 | 1.01 MHz (0.98) |
+  | tt_027C_1v80 | x 1.00 | +5 dB | 9.98 ps (8.84 +- 1.05) | 0.096 | 0.44 MHz (0.40) |
+  | tt_027C_1v80 | x 1.25 | -5 dB | 1.46 ps (1.45 +- 0.01) | 0.413 | 2.17 MHz (2.09) |
+  | tt_027C_1v80 | x 1.25 | +0 dB | 2.19 ps (2.18 +- 0.01) | 0.327 | 1.92 MHz (1.83) |
+  | tt_027C_1v80 | x 1.25 | +5 dB | 6.18 ps (6.06 +- 0.13) | 0.153 | 0.65 MHz (0.64) |
+  | ss_105C_1v71 | x 0.75 | -5 dB | 1.63 ps (1.62 +- 0.01) | 0.275 | 1.05 MHz (1.03) |
+  | ss_105C_1v71 | x 0.75 | +0 dB | 3.96 ps (3.80 +- 0.13) | 0.141 | 0.58 MHz (0.56) |
+  | ss_105C_1v71 | x 0.75 | +5 dB | 15.83 ps (13.81 +- 1.65) | 0.046 | 0.27 MHz (0.25) |
+  | ss_105C_1v71 | x 1.00 | -5 dB | 1.46 ps (1.45 +- 0.01) | 0.407 | 1.65 MHz (1.57) |
+  | ss_105C_1v71 | x 1.00 | +0 dB | 2.60 ps (2.57 +- 0.03) | 0.248 | 1.25 MHz (1.19) |
+  | ss_105C_1v71 | x 1.00 | +5 dB | 10.29 ps (8.83 +- 1.22) | 0.093 | 0.42 MHz (0.37) |
+  | ss_105C_1v71 | x 1.25 | -5 dB | 1.44 ps (1.43 +- 0.01) | 0.525 | 1.86 MHz (1.80) |
+  | ss_105C_1v71 | x 1.25 | +0 dB | 2.11 ps (2.10 +- 0.01) | 0.357 | 2.27 MHz (2.20) |
+  | ss_105C_1v71 | x 1.25 | +5 dB | 6.30 ps (6.04 +- 0.26) | 0.151 | 0.70 MHz (0.67) |
+  | ff_n40C_1v89 | x 0.75 | -5 dB | 2.39 ps (2.36 +- 0.02) | 0.185 | 0.80 MHz (0.77) |
+  | ff_n40C_1v89 | x 0.75 | +0 dB | 7.20 ps (6.41 +- 0.57) | 0.095 | 0.46 MHz (0.44) |
+  | ff_n40C_1v89 | x 0.75 | +5 dB | 34.11 ps (27.15 +- 5.56) | 0.026 | 0.25 MHz (0.21) |
+  | ff_n40C_1v89 | x 1.00 | -5 dB | 1.89 ps (1.87 +- 0.03) | 0.272 | 0.96 MHz (0.94) |
+  | ff_n40C_1v89 | x 1.00 | +0 dB | 3.74 ps (3.65 +- 0.08) | 0.185 | 0.76 MHz (0.74) |
+  | ff_n40C_1v89 | x 1.00 | +5 dB | 14.25 ps (12.65 +- 1.36) | 0.070 | 0.37 MHz (0.33) |
+  | ff_n40C_1v89 | x 1.25 | -5 dB | 1.78 ps (1.76 +- 0.01) | 0.342 | 1.13 MHz (1.12) |
+  | ff_n40C_1v89 | x 1.25 | +0 dB | 2.85 ps (2.79 +- 0.06) | 0.269 | 1.10 MHz (1.07) |
+  | ff_n40C_1v89 | x 1.25 | +5 dB | 8.47 ps (8.17 +- 0.32) | 0.122 | 0.54 MHz (0.52) |
+- Jitter, eleventh attempt (model bench, `signoff sim` model at each corner, drawn core with the redesigned
+  prop_pulse and the rebuilt dac_int, dt_p from the stepped deck, kp 2, ki 0, four seeds; model): 2.58 / 2.80 /
+  3.06 ps (tt / ss / ff, worst over the seeds and the mismatch cases), the nominal case 2.50 / 2.78 / 2.98 ps mean
+  over the seeds with spreads of 0.09 / 0.04 / 0.06 ps; with the DCO 3 dB noisier 5.12 / 6.15 / 5.96 ps; loop gain
+  0.306 / 0.260 / 0.294; bandwidth 1.75 / 1.57 / 1.33 MHz (means 1.66 / 1.56 / 1.31), and 2.02 / 2.02 / 1.82 MHz
+  with the DCO 5 dB quieter. Met at every corner. The cocotb suite around the model still runs the logic's own
+  reset values (kp 3, ki 1) until the logic follows kp 2 and ki 0. The bench took 283 / 320 / 372 s of CPU on this
+  machine (dt_p's deck 152 / 188 / 210 s of it), against 138 s at tt before dt_p was stepped through every kp.
+- Jitter, twelfth attempt (as the eleventh, on prop_pulse's second version, whose source units follow pb; model
+  bench at kp 2, ki 0): 2.02 / 1.90 / 2.49 ps, but the loop gain rose to 0.415 / 0.470 / 0.338 with steps about
+  20 % larger (kp 2 1.51 / 1.56 ps at tt), so kp 2 no longer holds the gain row at tt and ss; the sweep on these
+  sets chose kp 1, ki 0: 2.76 / 2.60 / 3.74 ps nominal worst over the seeds (the jitter row, with the mismatch
+  cases, 2.8 / 2.6 / 3.8 ps), loop gain 0.233 / 0.248 / 0.185, bandwidth with the DCO 5 dB quieter 1.59 / 1.65 /
+  0.96 MHz, jitter with it 3 dB noisier 5.3 / 5.1 / 7.7 ps (make kp-sweep; the model bench was not rerun at kp 1).
+  The bench took 405 / 311 / 383 s of CPU (dt_p 248 / 159 / 204 s) on this machine, under other helpers' load.
 
 ## dco_core layout
 
