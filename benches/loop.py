@@ -26,7 +26,8 @@ import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
-from loop_deck import F_TARGET, KI, KP, BenchError, Runner, deck, log, mixed_netlist  # noqa: E402
+from loop_deck import F_TARGET, KP, T_REF, BenchError, Runner, deck, log, mixed_netlist  # noqa: E402
+from loop_settling import KI_TRACK, KP_DEFAULT  # noqa: E402
 
 START_STEPS = 8         # the transistor run's phase step, in proportional steps: well past the detector's offset
 
@@ -70,18 +71,22 @@ def main():
         log(f"codes for {F_TARGET / 1e6:.0f} MHz: band {codes['band']}, integral {codes['word']:.3f},"
             f" {codes['per_unit_hz'] / 1e3:.1f} kHz a unit, vring {codes['vring']:.4f} V")
 
-        # dt_p at the run's kp, from the model's characterisation
+        # dt_p at each kp the runs use, from the model's characterisation
         i_target = float(np.interp(F_TARGET, [row[2] for row in table], [row[0] for row in table]))
-        dtp = measure_dtp(kps=[KP], current_a=i_target, work=os.path.join(work, "dtp"), header=header,
-                          netlist=netlist, vdd=vdd, corner=None)[KP]
-        step = 0.5 * (dtp[0] + dtp[1])
-        log(f"dt_p at kp {KP}: up {dtp[0] * 1e12:.3f} ps, down {dtp[1] * 1e12:.3f} ps")
+        dtp = measure_dtp(kps=sorted({KP, KP_DEFAULT}), current_a=i_target, work=os.path.join(work, "dtp"),
+                          header=header, netlist=netlist, vdd=vdd, corner=None)
+        step = 0.5 * (dtp[KP][0] + dtp[KP][1])
+        for kp in sorted({KP, KP_DEFAULT}):
+            log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
 
         # the two runs need only the codes, so they run side by side, one thread each
-        settle_job = runner.start("settle", deck("settle", header, mixed, loop_settling.body(codes, vdd), stand_ins=True),
-                                  ["settle.dat"])
         lock_job = runner.start("lock", deck("lock", header, netlist,
                                              loop_transistor.body(codes, -START_STEPS * step, vdd)), ["lock.dat"])
+        align, = runner.run("settle_align", deck("settle_align", header, mixed, loop_settling.align_body(codes, vdd),
+                                                 stand_ins=True), ["align.txt"])
+        settle_job = runner.start("settle", deck("settle", header, mixed,
+                                                 loop_settling.body(codes, vdd, *loop_settling.read_alignment(align)),
+                                                 stand_ins=True), ["settle.dat"])
         for job, stops in ((settle_job, loop_settling.STOPS), (lock_job, loop_transistor.STOPS)):
             try:
                 paths[job.name], = runner.finish(job, stops=stops)
@@ -95,13 +100,23 @@ def main():
     # each run's figures and each comparison stand alone: one that cannot be made fails
     # the bench, and what the others measured is still printed
     settle = run = params = None
+    for name in runner.cpu:
+        log(f"{name}: {runner.cpu[name]:.0f} s CPU")
     if "settle" in paths:
         try:
-            settled, settle_ref, settle_skew, settle_start, trace = loop_settling.analyse(paths["settle"], vdd)
+            settled, settle, trace, problems = loop_settling.analyse(paths["settle"], vdd,
+                                                                     settle_job.log.read_text(errors="replace"),
+                                                                     codes["per_unit_hz"])
             figures.update(settled)
             np.savetxt(os.path.join(work, "lock_trace.csv"), trace, delimiter=",",
                        header="t_ref_s,skew_ps,vring_v", comments="")
-            settle = (settle_skew, settle_start)
+            events = settle["events"]
+            log(f"settling run: gears at {[round(g[4] * 1e6, 3) for g in events['gears']]} us, tracking at"
+                f" {(events['tracking'] or 0) * 1e6:.3f} us, settled at {(events['settled'] or 0) * 1e6:.3f} us;"
+                f" held skew ps: {np.round(settle['skew'][settle['hold']] * 1e12, 1).tolist()}")
+            for problem in problems:
+                log(f"loop: settling run: {problem}")
+                failed = True
         except ERRORS as err:
             log(f"loop: settling run: {err}")
             failed = True
@@ -147,12 +162,21 @@ def main():
         except ERRORS as err:
             log(f"loop: model against the transistor run: {err}")
             failed = True
-    if settle is not None and params is not None:
+    if settle is not None and params is not None and settle["events"]["tracking"] is not None:
         try:
-            word = loop_transistor.corrections(settle_job.log.read_text(errors="replace"),
-                                               len(loop_settling.T_CORRECT))[-1][1]
-            modelled, figures["model_err_settling_pct"] = loop_model.compare(params, codes["band"], word,
-                                                                             settle[1], settle[0], KI)
+            # tracking only: the model has no gears. It starts at the first reference edge of
+            # tracking on the integral word logged there, at the DCO's frequency over the
+            # reference cycle before it, and runs to the end of the hold window.
+            events = settle["events"]
+            ref, skew = settle["ref"], settle["skew"]
+            first = int(np.searchsorted(ref, events["tracking"]))
+            t, phase = settle["phase"]
+            f_before = float(np.diff(np.interp([ref[first] - T_REF, ref[first]], t, phase))[0]) / T_REF
+            record = skew[first:settle["hold"].stop]
+            modelled, figures["model_err_settling_pct"] = loop_model.compare(
+                params, codes["band"], events["tracking_word"], f_before, record, KI_TRACK, kp=KP_DEFAULT)
+            log(f"settling run's tracking against the model, skew ps: {np.round(record * 1e12, 1).tolist()}"
+                f" against {np.round(modelled * 1e12, 1).tolist()}")
         except ERRORS as err:
             log(f"loop: model against the settling run: {err}")
             failed = True

@@ -16,7 +16,7 @@ T_ENABLE = 0.1e-9       # dco_en rises: the DACs charge vring while the ring is 
 T_RELEASE = 4e-9        # rst_n rises
 C_CLK_OUT = 250e-15     # the port's load on clk_out
 TMAX = "25p"            # transistor decks: 50 steps a DCO cycle
-TMAX_SETTLE = "100p"    # decks with stand-ins: the fastest edges are the dividers'
+TMAX_SETTLE = "400p"    # decks with stand-ins, between the edges that the settling run's comb resolves
 
 # signoff starts a command in the project's root
 ROOT = os.getcwd()
@@ -117,10 +117,14 @@ def ratio_ties(n_div=N_DIV):
 
 
 def static_controls(band, kp=KP, n_div=N_DIV, enabled=False):
-    """Static codes; dco_en rises at T_ENABLE, or is high from the start when enabled."""
+    """Static codes; dco_en rises at T_ENABLE, or is high from the start when enabled.
+
+    kp None leaves kp0..kp2 to the logic (logic_lines with gears).
+    """
     text = ratio_ties(n_div)
-    for bit in range(3):
-        text += tie(f"kp{bit}", (kp >> bit) & 1)
+    if kp is not None:
+        for bit in range(3):
+            text += tie(f"kp{bit}", (kp >> bit) & 1)
     for bit in range(6):
         text += tie(f"b{bit}", (band >> bit) & 1)
     text += tie("en", True) + tie("win", False) + tie("gate_en", True)
@@ -183,11 +187,15 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
-def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=()):
+def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears=None):
     """The integral path and modulator in Icarus through d_cosim, preset shown from time 0.
 
     With code_cells the 127 code lines and sd reach the top through kit inverters on
     their own metered supply (vlogic), as the logic's output cells would drive them.
+    With gears (a dict: run_after in s, kp_track, ki_track, settle_window, settle_flips,
+    hold_cycles) the logic's loop control runs the integrator from run_after, drives
+    kp0..kp2, and raises the node done hold_cycles reference cycles after its
+    settling criterion; the preset is then loaded as the loop starts.
     """
     vvp = os.path.join(ROOT, "build", "rtl", "pundex_loop_cosim.vvp")
     if not os.path.exists(vvp):
@@ -197,9 +205,19 @@ def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=()):
         args.append("+freeze_cycles=1000000")
     for name, time in zip(("correct_after", "correct_again"), correct_at):
         args.append(f"+{name}={int(round(time * 1e12))}")
+    if gears is not None:
+        args += ["+gears=1", f"+run_after={int(round(gears['run_after'] * 1e12))}",
+                 f"+kp_track={gears['kp_track']}", f"+ki_track={gears['ki_track']}",
+                 f"+settle_window={gears['settle_window']}", f"+settle_flips={gears['settle_flips']}",
+                 f"+hold_cycles={gears['hold_cycles']}"]
     digital = bus("dt", 127) + " dsd"
     lines = [f"t{i}" for i in range(127)] + ["sd"]
     driven = [f"tx{i}" for i in range(127)] + ["sdx"] if code_cells else lines
+    # the fifth port: done, kp2, kp1, kp0
+    status, status_nodes = "", []
+    if gears is not None:
+        status = " ddone dkp2 dkp1 dkp0"
+        status_nodes = ["done", "kp2", "kp1", "kp0"]
     # preset at the operating point
     # The bridges sit at 0 V there, and .ic cannot move a node that a bridge drives,
     # so a line that must start high gets a source in series that carries it at the
@@ -214,10 +232,10 @@ def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=()):
 * integral path and modulator: Icarus through d_cosim
 alogic_in [rst_n clk_div ck_sd dec] [drst ddiv dcksd ddec] to_logic
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
-alogic [drst ddiv dcksd ddec] [{digital}] pundex_logic
+alogic [drst ddiv dcksd ddec] [{digital}{status}] pundex_logic
 .model pundex_logic d_cosim simulation="ivlng"
 + sim_args=[{' '.join(f'"{a}"' for a in args)}]
-alogic_out [{digital}] [{' '.join(bridged)}] to_analog
+alogic_out [{digital}{status}] [{' '.join(bridged + status_nodes)}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
 """
     for h, source, node in zip(high, bridged, driven):

@@ -13,8 +13,9 @@ def parameters(corner, table, codes, delays, dtp, f_ck):
 
     The ring's table is the fit's; the integral unit and band step come from the
     codes found on the settling deck, turned into currents by the ring's slope
-    at the target. dt_p at the other kp settings scales with kp + 1, and the
-    comparison reads only the run's kp.
+    at the target. dtp maps each simulated kp to its (up, down) steps; a kp that
+    was not simulated takes the nearest simulated one's steps scaled by kp + 1,
+    and no comparison reads it.
     """
     from model.params import Params, check
 
@@ -28,7 +29,13 @@ def parameters(corner, table, codes, delays, dtp, f_ck):
     slope = abs((freqs[near[1]] - freqs[near[0]]) / (currents[near[1]] - currents[near[0]]))
     i_unit = codes["per_unit_hz"] / slope
     i_band = codes["per_band_hz"] / slope
-    up, down = dtp
+    simulated = sorted(k for k in dtp if isinstance(k, int))
+    if not simulated:
+        raise BenchError("model parameters: no dt_p")
+
+    def steps(k, which):
+        near = min(simulated, key=lambda m: (abs(m - k), m))
+        return dtp[near][which] * (k + 1) / (near + 1)
     params = Params(
         corner=corner,
         i_base_a=i_target - codes["band"] * i_band - codes["word"] * i_unit,
@@ -36,8 +43,8 @@ def parameters(corner, table, codes, delays, dtp, f_ck):
         i_unit_a=i_unit,
         ring_i_a=currents.tolist(),
         ring_f_hz=freqs.tolist(),
-        dtp_up_s=[up * (k + 1) / (KP + 1) for k in range(8)],
-        dtp_dn_s=[down * (k + 1) / (KP + 1) for k in range(8)],
+        dtp_up_s=[steps(k, 0) for k in range(8)],
+        dtp_dn_s=[steps(k, 1) for k in range(8)],
         offset_s=0.0,
         detector_noise_s=1e-18,
         fb_delay_s=delays["fb_ck"] / f_ck,
@@ -50,7 +57,7 @@ def parameters(corner, table, codes, delays, dtp, f_ck):
     return params
 
 
-def compare(params, band, word_lsb, f_start, skew, ki, offset_s=None):
+def compare(params, band, word_lsb, f_start, skew, ki, offset_s=None, kp=KP):
     """Model skew at each reference edge from the run's first skew and frequency, and the error in %.
 
     offset_s is the detector's offset seen in the run, where it was measured.
@@ -60,7 +67,7 @@ def compare(params, band, word_lsb, f_start, skew, ki, offset_s=None):
     f_model = params.frequency(band, word_lsb / 256)
     if not math.isfinite(f_model):
         raise BenchError("model comparison: the codes are outside the ring table")
-    modelled = np.asarray(phase_step(params, N_DIV, KP, float(skew[0]), len(skew), freq_offset_hz=f_start - f_model,
+    modelled = np.asarray(phase_step(params, N_DIV, kp, float(skew[0]), len(skew), freq_offset_hz=f_start - f_model,
                                      ki=ki, word=word_lsb, band=band, offset_s=offset_s), dtype=float)
     if modelled.shape != (len(skew),):
         raise BenchError(f"model comparison: {modelled.shape} skews from the model, {len(skew)} wanted")

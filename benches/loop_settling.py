@@ -1,97 +1,200 @@
-"""The settling run: the loop from a phase error to lock, with the ring and dividers as fitted stand-ins."""
+"""The settling run: the loop from a phase error to lock, with the ring and dividers as fitted stand-ins.
+
+The run starts as the logic leaves the loop after calibration: the integral word at
+the fitted oscillator's lock point, computed from the characterisation at the corner,
+and the reference a phase step away. The logic's loop control then runs its
+acquisition gears and tracking at the default kp and ki, and the run stops on the
+control's settling criterion, or at a cap. lock_hold is judged on the reference
+cycles that follow the criterion.
+"""
+
+import os
+import re
+import sys
 
 import numpy as np
 
 import measure
 import spice
-from loop_deck import (BENCH_CELLS, F_TARGET, KI, KP, N_DIV, T_REF, BenchError, logic_lines, reference_alignment,
+from loop_deck import (BENCH_CELLS, F_TARGET, N_DIV, T_REF, BenchError, logic_lines, reference_alignment,
                        reference_lines, release_lines, static_controls, top_line)
 
+sys.path.insert(0, os.getcwd())
+from model.loop import KI_TRACK, KP_DEFAULT  # noqa: E402  the tracking settings have one source
+
 START_SKEW = -320e-12   # fb ahead of the reference at its first edge, so the stale first decision agrees
-# the word is corrected twice on the stand-in's frequency: the first window still holds
-# vring's recovery from the start, the second the corrected codes; 20 and 40 ns are four
-# and eight ck_sd periods, over which a quarter-unit word's modulator pattern repeats.
-# The logic takes each word at the first ck_sd edge after the window, up to 5 ns on.
-T_CORRECT = ((12e-9, 32e-9), (40e-9, 80e-9))
-T_ALIGN = 102e-9
-STOPS = len(T_CORRECT) + 1
-LENGTH = 2.8e-6         # within 100 ps after about 100 cycles from the start step, then the 20 cycles held
+# the reference is aligned on fb at T_ALIGN, once vring and the DACs have settled from the operating point
+T_ALIGN = 62e-9
 HOLD_CYCLES = 20
+# settling criterion: the decision, as the integrator takes it, has flipped SETTLE_FLIPS
+# times in the last SETTLE_WINDOW reference cycles of tracking, so the skew is crossing
+# zero at least every eight cycles; the hold window is the HOLD_CYCLES cycles after it
+SETTLE_WINDOW = 16
+SETTLE_FLIPS = 4
+# the gears take 5 x 48 + 96 cycles; the cap leaves 80 cycles of tracking
+GEAR_CYCLES = 5 * 48 + 96
+CAP = T_ALIGN + (GEAR_CYCLES + 4 + 80) * T_REF
+TMAX_ALIGN = "100p"      # fb's last edge before the alignment is read from this deck's steps
+STOPS = 1               # the criterion's done, or the cap
+# Time points every COMB_STEP within COMB_HALF of each reference edge at the detector,
+# where ref and fb race: elsewhere the deck steps up to TMAX_SETTLE, which would
+# otherwise step over the edges and quantise both the detector's race and the
+# measured skew by tens of ps. Each comb source puts four corners, COMB_STEP apart.
+COMB_STEP = 50e-12
+COMB_HALF = 0.4e-9
+COMB_SOURCES = int(round(2 * COMB_HALF / (4 * COMB_STEP)))
 SPUR_OFFSETS = (25e6, 50e6)
 SPUR_WINDOW = 1.0e-6
 VECTORS = ["v(ref)", "v(fb)", "v(dco_phase)", "v(vring)"]
 
 
+def gears():
+    return {"run_after": T_ALIGN, "kp_track": KP_DEFAULT, "ki_track": KI_TRACK,
+            "settle_window": SETTLE_WINDOW, "settle_flips": SETTLE_FLIPS, "hold_cycles": HOLD_CYCLES + 1}
+
+
 def stop_time():
-    return T_ALIGN + LENGTH
+    return CAP
 
 
-def body(char, vdd, skew=START_SKEW):
-    """From the characterised codes, the reference placed on fb's next edge less the skew.
-
-    A frequency error of 0.15 MHz already holds the loop at ki 1 over 100 ps for
-    most of the run, and the codes deck's reading carries some of vring's start,
-    so the run corrects its word twice on its own frequency before the reference
-    starts. The word is kept to quarter units, so that the windows read it whole.
-    """
-    text = BENCH_CELLS + static_controls(char["band"], KP, enabled=True)
-    width = T_REF / 2 - 100e-12
-    text += reference_lines(width)
+def _common(char):
+    text = BENCH_CELLS + static_controls(char["band"], None, enabled=True)
     text += release_lines()
     text += top_line()
-    text += logic_lines(64 * int(round(char["word"] * 4)), KI, correct_at=[end + 0.5e-9 for _, end in T_CORRECT])
+    text += logic_lines(int(round(char["word"] * 256)), KI_TRACK, gears=gears())
     text += f".ic v(vring)={char['vring']:.4f}\n"
+    return text
+
+
+def align_body(char, vdd, skew=START_SKEW):
+    """The run's first T_ALIGN with the reference held low: fb's next edge, and the reference's start.
+
+    The code lines carry the lock point's word from the operating point on, so the
+    DACs start settled. The run itself repeats this part exactly, so the reference and
+    the comb can be placed in its netlist, where they set their breakpoints from the start
+    (a pulse altered at a stop sets none).
+    """
+    width = T_REF / 2 - 100e-12
+    text = _common(char) + reference_lines(width)
     half = vdd / 2
-    names = " ".join(VECTORS)
     period_lines = (f"meas tran phase_a find v(dco_phase) at={T_ALIGN - 15e-9:.4e}\n"
                     f"meas tran phase_b find v(dco_phase) at={T_ALIGN:.4e}\n"
                     f"let period = {N_DIV}*{15e-9:.4e}/(phase_b - phase_a)\n")
-    text += f"\n.control\nsave {names} v(refcopy_src) v(refcopy)\n"
-    text += "".join(f"stop when time = {end:.4e}\n" for _, end in T_CORRECT)
-    text += f"stop when time = {T_ALIGN:.4e}\ntran 1p {stop_time():.4e} 0 @TMAX@\n"
-    text += f"let word = {round(char['word'] * 4) / 4:.4f}\n"
-    for k, (start, end) in enumerate(T_CORRECT):
-        text += f"""
-* the word for the target from the stand-in's own frequency
-meas tran phase_c find v(dco_phase) at={start:.4e}
-meas tran phase_d find v(dco_phase) at={end:.4e}
-let f_read = (phase_d - phase_c)/{end - start:.4e}
-let word = floor((word + ({F_TARGET:.6e} - f_read)/{char['per_unit_hz']:.6e})*4 + 0.5)/4
-let code = 256*word
-echo measured {k} $&f_read corrected $&code
-echo $&code > correction
-resume
-"""
-    text += f"""
+    return text + f"""
+.control
+save v(fb) v(dco_phase) v(refcopy_src) v(refcopy)
+tran 1p {T_ALIGN:.4e} 0 {TMAX_ALIGN}
 * fb's period from the stand-in's phase: its first edge comes as the phase leaves 0, too soon
 {reference_alignment(skew, half, T_ALIGN, period_lines)}
-alter @vref[pulse] = [ 0 {vdd:.4f} $&delay 100p 100p {width:.6e} {T_REF:.6e} ]
-resume
+echo $&delay $&ref_delay > align.txt
+quit
+.endc
+"""
+
+
+def read_alignment(path):
+    """The reference's start and its bench buffer's delay, written by the alignment deck."""
+    try:
+        words = open(path).read().split()
+        delay, ref_delay = float(words[0]), float(words[1])
+    except (OSError, ValueError, IndexError) as err:
+        raise BenchError(f"settling run: no alignment in {path}: {err}") from None
+    if not (T_ALIGN < delay < T_ALIGN + 2 * T_REF and 0 < ref_delay < 1e-9):
+        raise BenchError(f"settling run: alignment {delay:.4e} s, buffer {ref_delay:.4e} s out of reason")
+    return delay, ref_delay
+
+
+def body(char, vdd, delay, ref_delay):
+    """The run: the reference from delay on, the comb on its edges at the detector, gears, tracking, stop."""
+    width = T_REF / 2 - 100e-12
+    text = _common(char)
+    text += (f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 100p 100p {width:.6e} {T_REF:.6e})\n"
+             "xref ref_src ref vddb 0 bench_buf\n")
+    text += "* breakpoint comb around the reference edges at the detector\n"
+    for k in range(COMB_SOURCES):
+        at = delay + 50e-12 + ref_delay - COMB_HALF + 4 * k * COMB_STEP
+        text += (f"vcomb{k} comb{k} 0 pulse(0 1m {at:.6e} {COMB_STEP:.3e} {COMB_STEP:.3e} {COMB_STEP:.3e}"
+                 f" {T_REF:.6e})\nrcomb{k} comb{k} 0 1meg\n")
+    half = vdd / 2
+    names = " ".join(VECTORS)
+    return text + f"""
+.control
+save {names} v(done)
+stop when v(done) > {half:.4f}
+stop when time = {CAP:.4e}
+tran 1p {CAP + 1e-9:.4e} 0 @TMAX@
 wrdata settle.dat {names}
 quit
 .endc
 """
-    return text
 
 
-def analyse(path, vdd):
+def events(log_text):
+    """The logic's gears, tracking start (with its word), criterion and end, from the wrapper's messages."""
+    found = {"gears": [], "tracking": None, "tracking_word": None, "settled": None, "done": None}
+    for line in log_text.splitlines():
+        if line.startswith("pundex_loop_cosim: error"):
+            raise BenchError(f"settling run: {line}")
+        match = re.match(r"pundex_loop_cosim: gear (\d+) kp (\d+) ki (\d+) boost (\d+) at (\d+)$", line.strip())
+        if match:
+            found["gears"].append(tuple(int(x) for x in match.groups()[:4]) + (int(match.group(5)) * 1e-12,))
+            continue
+        match = re.match(r"pundex_loop_cosim: tracking kp (\d+) ki (\d+) word ([0-9a-f]+) at (\d+)$", line.strip())
+        if match:
+            found["tracking"] = int(match.group(4)) * 1e-12
+            found["tracking_word"] = int(match.group(3), 16)
+            continue
+        for key in ("settled", "done"):
+            match = re.match(rf"pundex_loop_cosim: {key} at (\d+)$", line.strip())
+            if match:
+                found[key] = int(match.group(1)) * 1e-12
+    if [g[0] for g in found["gears"]] != list(range(6)):
+        raise BenchError(f"settling run: gears {[g[0] for g in found['gears']]} logged, 0 to 5 wanted")
+    return found
+
+
+def analyse(path, vdd, log_text, per_unit_hz):
+    """Figures of the settling run; a run that never met its criterion fails after printing them."""
     data = spice.read_wrdata(path, ["ref", "fb", "phase", "vring"])
     t = data["time"]
-    t_stop = stop_time()
+    found = events(log_text)
+    problems = []
     ref = measure.edges(t, data["ref"], vdd / 2)
     fb = measure.edges(t, data["fb"], vdd / 2)
-    ref = ref[ref < t_stop - 2e-9]
+    ref = ref[ref < t[-1] - 2e-9]
     skew = measure.skews(ref, fb, T_REF)
-    if skew.size < HOLD_CYCLES + 10:
+    if skew.size < GEAR_CYCLES:
         raise BenchError(f"settling run: only {skew.size} reference cycles compared")
-    t_end = t_stop - 1e-9
-    figures = {
-        "start_err_ps": abs(skew[0]) * 1e12,
-        "hold_err_ps": float(np.max(np.abs(skew[-HOLD_CYCLES:]))) * 1e12,
-        "spur_settling_dbc": measure.spur_from_phase(t, data["phase"], F_TARGET, SPUR_OFFSETS,
-                                                     t_end - SPUR_WINDOW, t_end),
-    }
+    if found["settled"] is None:
+        problems.append(f"no settling within the cap of {CAP * 1e6:.2f} us; the hold window is the last"
+                        f" {HOLD_CYCLES} cycles")
+        hold = slice(skew.size - HOLD_CYCLES, skew.size)
+    else:
+        first = int(np.searchsorted(ref, found["settled"]))
+        hold = slice(first, first + HOLD_CYCLES)
+        if hold.stop > skew.size:
+            raise BenchError(f"settling run: {skew.size - first} reference cycles after the criterion,"
+                             f" {HOLD_CYCLES} wanted")
+    if found["tracking"] is None:
+        problems.append("the loop never reached tracking")
+    held = skew[hold]
+    t_end = ref[hold][-1] + T_REF / 2
+    start = max(t_end - SPUR_WINDOW, found["tracking"] or 0.0)
+    # the DCO's frequency on the lock point's word before the reference starts
     before = (t > T_ALIGN - 15e-9) & (t < ref[0])
     f_start = float(np.polyfit(t[before], data["phase"][before], 1)[0])
+    figures = {
+        "start_err_ps": abs(skew[0]) * 1e12,
+        "hold_err_ps": float(np.max(np.abs(held))) * 1e12,
+        "hold_mean_ps": float(np.mean(held)) * 1e12,
+        "settling_start_word_err_units": (f_start - F_TARGET) / per_unit_hz,
+        "settling_us": ((found["settled"] or t[-1]) - ref[0]) * 1e6,
+        "tracking_cycles": int(np.count_nonzero(ref[:hold.stop] > found["tracking"])) if found["tracking"] else 0,
+    }
+    try:
+        figures["spur_settling_dbc"] = measure.spur_from_phase(t, data["phase"], F_TARGET, SPUR_OFFSETS, start, t_end)
+    except measure.MeasureError as err:
+        problems.append(f"spur: {err}")
     trace = np.column_stack([ref[:skew.size], skew * 1e12, np.interp(ref[:skew.size], t, data["vring"])])
-    return figures, ref[:skew.size], skew, f_start, trace
+    return figures, {"ref": ref[:skew.size], "skew": skew, "f_start": f_start, "events": found, "hold": hold,
+                     "phase": (t, data["phase"])}, trace, problems

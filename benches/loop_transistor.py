@@ -22,9 +22,11 @@ STOPS = len(T_MEASURE) + 1
 # readings when the word moved by a few units between them, within a range.
 SECANT_UNITS = 4
 GAIN_RANGE = (0.7, 2.5)
+# the bias network's lines and filtered nodes, whose drift over the run moves ck
+BIAS_NODES = ["xtop.pb", "xtop.pcas", "xtop.nb", "xtop.xband.gate_f", "xtop.xband.pcas_f", "xtop.xint.nbias"]
 VECTORS = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(clk_out)", "v(dec)", "v(clk_div)", "v(up)", "v(dn)", "v(vring)",
-           "i(vsup)", "i(vlogic)"]
-NAMES = ["ref", "fb", "ck", "clk_out", "dec", "clk_div", "up", "dn", "vring", "isup", "ilogic"]
+           "i(vsup)", "i(vlogic)"] + [f"v({node})" for node in BIAS_NODES]
+NAMES = ["ref", "fb", "ck", "clk_out", "dec", "clk_div", "up", "dn", "vring", "isup", "ilogic"] + BIAS_NODES
 
 
 def stop_time():
@@ -88,6 +90,7 @@ let word_before = word
 let word = floor((word + ({F_TARGET:.6e} - f_read)/gain)*4 + 0.5)/4
 let code = 256*word
 echo measured {k} $&f_read corrected $&code
+echo unit gain {k} $&gain
 echo $&code > correction
 resume
 """
@@ -104,6 +107,15 @@ quit
 .endc
 """
     return text
+
+
+def unit_gains(log_text, count=len(T_MEASURE)):
+    """The unit gain (Hz a unit) that each correction used."""
+    gains = [float(line.split()[3]) for line in log_text.splitlines()
+             if line.startswith("unit gain ") and len(line.split()) == 4]
+    if len(gains) != count or not all(g > 0 for g in gains):
+        raise BenchError(f"transistor run: unit gains {gains} logged, {count} positive wanted")
+    return gains
 
 
 def corrections(log_text, count=len(T_MEASURE)):
@@ -136,6 +148,7 @@ def analyse(path, vdd, log_text):
         raise BenchError(f"transistor run: {ref.size} reference edges, {CYCLES} wanted")
     skew = measure.skews(ref, fb, T_REF)
     readings = corrections(log_text)
+    gain = unit_gains(log_text)[-1]
     word = readings[-1][1]
 
     # frequency on the corrected codes before the reference starts
@@ -229,7 +242,20 @@ def analyse(path, vdd, log_text):
         "start_offset_mhz": (f_start - F_TARGET) / 1e6,
         "up_pulses": len(up_steps),
         "dn_pulses": len(dn_steps),
+        # E6: the word's error at the reference's start, in units of the gain the last correction used,
+        # and the decisions judged (the first, on fb's held edge, is not)
+        "start_word_err_units": (f_start - F_TARGET) / gain,
+        "up_decisions": int(np.count_nonzero(dec_after[1:])),
+        "dn_decisions": int(np.count_nonzero(~dec_after[1:])),
     }
+    # the bias network over the compared cycles: a drift here moves ck during the run
+    drifts = []
+    for node in BIAS_NODES:
+        a, b = (float(np.interp(x, t, data[node])) for x in (ref[0], ref[-1]))
+        drifts.append(f"{node} {a:.5f} V {1e3 * (b - a):+.3f} mV")
+    log("bias over the compared cycles: " + "; ".join(drifts))
+    figures["bias_drift_mv"] = max(abs(float(np.interp(ref[-1], t, data[n]) - np.interp(ref[0], t, data[n])))
+                                   for n in BIAS_NODES) * 1e3
     if spur is not None:
         figures["spur_dbc"] = spur
     if offset is not None:

@@ -1,12 +1,14 @@
 `timescale 1ps/1ps
 // d_cosim takes the first node as a port's top bit. Icarus' shim carries
-// at most 32 bits a port, so the 128 output nodes leave as four ports in a row.
+// at most 32 bits a port, so the 128 output nodes leave as four ports in a row,
+// and the loop control's kp and status as a fifth, which a deck may leave off.
 module pundex_loop_cosim (
   input  logic [3:0]  drive,  // rst_n clk_div ck_sd dec
   output logic [31:0] code0,
   output logic [31:0] code1,
   output logic [31:0] code2,
-  output logic [31:0] code3   // t0 .. t126, sd
+  output logic [31:0] code3,  // t0 .. t126, sd
+  output logic [3:0]  status  // done, kp2 .. kp0
 );
 
   logic rst_n, clk_div, ck_sd, dec;
@@ -23,6 +25,13 @@ module pundex_loop_cosim (
   int unsigned corrections = 0;
   longint unsigned correct_after = 0;
   longint unsigned correct_again = 0;
+  int unsigned gears = 0;
+  longint unsigned run_after = 0;
+  int unsigned kp_static = 7;
+  int unsigned kp_track = 3;
+  int unsigned settle_window = 16;
+  int unsigned settle_flips = 4;
+  int unsigned hold_cycles = 20;
 
   // plusargs in the model's sim_args; track_cycles 0 keeps ki
   initial begin
@@ -37,8 +46,20 @@ module pundex_loop_cosim (
     if ($value$plusargs("correct_after=%d", correct_after)) corrections = 1;
     if (corrections != 0 && $value$plusargs("correct_again=%d", correct_again)) corrections = 2;
     void'($value$plusargs("invert_codes=%d", invert_codes));
+    void'($value$plusargs("gears=%d", gears));
+    void'($value$plusargs("run_after=%d", run_after));
+    void'($value$plusargs("kp=%d", kp_static));
+    void'($value$plusargs("kp_track=%d", kp_track));
+    void'($value$plusargs("settle_window=%d", settle_window));
+    void'($value$plusargs("settle_flips=%d", settle_flips));
+    void'($value$plusargs("hold_cycles=%d", hold_cycles));
+    if (settle_window == 0 || settle_window > 32 || settle_flips > settle_window)
+      $display("pundex_loop_cosim: error: settle_window %0d and settle_flips %0d", settle_window, settle_flips);
     $display("pundex_loop_cosim: preset %h load %0d ki %0d freeze %0d ki_track %0d after %0d",
              preset_value[14:0], load_at_release, ki_start, freeze_cycles, ki_track, track_cycles);
+    if (gears != 0)
+      $display("pundex_loop_cosim: gears from %0d ps, tracking kp %0d ki %0d, settled at %0d flips in %0d cycles, then %0d cycles",
+               run_after, kp_track, ki_track, settle_flips, settle_window, hold_cycles);
   end
 
   // clk_div cycles since release: two in the integrator's reset flops, two of load
@@ -56,16 +77,124 @@ module pundex_loop_cosim (
   logic        preset_load;
   logic        freeze;
   logic [2:0]  ki;
-  assign ready       = reads == corrections;
-  assign preset_load = load_at_release != 0 && since_release >= 2 && ready && loads < 2;
-  assign freeze      = load_at_release != 0 ? (loads < 2 || frozen_left != 0) : since_release < 4 + freeze_cycles;
-  assign ki          = (track_cycles != 0 && since_release >= 4 + track_cycles) ? 3'(ki_track) : 3'(ki_start);
+  logic        bench_load;
+  logic        bench_freeze;
+  logic [2:0]  bench_ki;
+  assign ready        = reads == corrections;
+  assign bench_load   = load_at_release != 0 && since_release >= 2 && ready && loads < 2;
+  assign bench_freeze = load_at_release != 0 ? (loads < 2 || frozen_left != 0) : since_release < 4 + freeze_cycles;
+  assign bench_ki     = (track_cycles != 0 && since_release >= 4 + track_cycles) ? 3'(ki_track) : 3'(ki_start);
+
+  // with gears the logic's loop control runs the integrator from run_after (ps) on:
+  // preset, acquisition gears (boost halving, kp and ki by gear), then tracking
+  logic        loop_run;
+  logic        control_freeze;
+  logic        control_load;
+  logic [2:0]  control_ki;
+  logic [6:0]  control_boost;
+  logic [2:0]  control_kp;
+  logic        lock_enable;
+  logic        gate_open;
+  logic [6:0]  boost;
+  logic [2:0]  kp;
+  initial loop_run = 1'b0;
+  always @(posedge clk_div) if (gears != 0 && $time >= run_after) loop_run <= 1'b1;
+
+  pundex_loop_control control (
+    .clk_div, .rst_n, .gate_rst_n(rst_n), .loop_run, .dec,
+    .kp_track(3'(kp_track)), .ki_track(3'(ki_track)), .ratio(5'd16), .auto_gate(1'b0),
+    .lor(1'b0), .lock(1'b0),
+    .freeze(control_freeze), .preset_load(control_load), .ki(control_ki), .boost(control_boost),
+    .kp(control_kp), .lock_enable, .gate_open
+  );
+
+  assign preset_load = gears != 0 ? control_load : bench_load;
+  assign freeze      = gears != 0 ? control_freeze : bench_freeze;
+  assign ki          = gears != 0 ? control_ki : bench_ki;
+  assign boost       = gears != 0 ? control_boost : 7'd0;
+  // before its first reset edge the control's kp is unknown: the lines rest at kp 0
+  assign kp          = gears == 0 ? 3'(kp_static) : $isunknown(control_kp) ? 3'd0 : control_kp;
+
+  logic preset_seen;
+  initial preset_seen = 1'b0;
+  always @(posedge clk_div) if (gears != 0 && control_load) preset_seen <= 1'b1;
+
+  // each gear and the start of tracking, as the logic runs them
+  logic       acquired;
+  logic [2:0] gear_seen;
+  initial begin
+    acquired  = 1'b0;
+    gear_seen = 3'd7;
+  end
+  always @(posedge clk_div) begin
+    if (control.acquiring && control.gear != gear_seen) begin
+      gear_seen <= control.gear;
+      $display("pundex_loop_cosim: gear %0d kp %0d ki %0d boost %0d at %0d", control.gear, control.AcquireKp,
+               control_ki, control_boost, $time);
+    end
+    if (control.acquiring) acquired <= 1'b1;
+  end
+
+  // settling criterion in tracking: the decision, as the integrator takes it, has flipped
+  // settle_flips times within the last settle_window cycles; done hold_cycles later
+  logic        tracking;
+  logic        decided_last;
+  logic [31:0] flip_history;
+  logic        settled;
+  int unsigned flips_seen;
+  int unsigned after_settled;
+  logic        done;
+  assign tracking = acquired && !control.acquiring;
+  initial begin
+    decided_last  = 1'b0;
+    flip_history  = '0;
+    settled       = 1'b0;
+    after_settled = 0;
+    done          = 1'b0;
+  end
+  always_comb begin
+    flips_seen = 0;
+    for (int i = 0; i < 32; i++) if (i < settle_window && flip_history[i]) flips_seen++;
+  end
+  // a bench process, with its messages
+  always @(posedge clk_div or negedge rst_n)
+    if (!rst_n) begin
+      decided_last  <= 1'b0;
+      flip_history  <= '0;
+      settled       <= 1'b0;
+      after_settled <= 0;
+      done          <= 1'b0;
+    end else begin
+      decided_last <= integ.dec_sync[1];
+      if (!tracking) begin
+        flip_history <= '0;
+      end else if (!settled) begin
+        flip_history <= {flip_history[30:0], integ.dec_sync[1] != decided_last};
+        if (flips_seen >= settle_flips) begin
+          settled <= 1'b1;
+          $display("pundex_loop_cosim: settled at %0d", $time);
+        end
+      end else if (!done) begin
+        after_settled <= after_settled + 1;
+        if (after_settled + 1 >= hold_cycles) begin
+          done <= 1'b1;
+          $display("pundex_loop_cosim: done at %0d", $time);
+        end
+      end
+    end
+  logic tracking_seen;
+  initial tracking_seen = 1'b0;
+  always @(posedge clk_div)
+    if (tracking && !tracking_seen) begin
+      tracking_seen <= 1'b1;
+      $display("pundex_loop_cosim: tracking kp %0d ki %0d word %h at %0d", kp_track, ki_track, integ.acc, $time);
+    end
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
       loads       <= 0;
       frozen_left <= 0;
-    end else if (preset_load) begin
+    end else if (bench_load) begin
       loads       <= loads + 1;
       frozen_left <= freeze_cycles;
     end else if (frozen_left != 0) begin
@@ -80,7 +209,7 @@ module pundex_loop_cosim (
 
   pundex_integ integ (
     .clk_div, .rst_n, .dec, .ki, .freeze,
-    .preset(load_word), .preset_load, .boost(7'd0),
+    .preset(load_word), .preset_load, .boost,
     .word, .int_rail, .word_toggle
   );
 
@@ -127,10 +256,13 @@ module pundex_loop_cosim (
       if (file != 0) $fclose(file);
       reads <= reads + 1;
     end
-    if (!handed && loads >= 2 && word == shown_word) begin
+    if (!handed && gears == 0 && loads >= 2 && word == shown_word) begin
       handover_edges <= handover_edges + 1;
       if (handover_edges == 3) handed <= 1'b1;
     end
+    // with gears the first word after the control's preset may carry a boost:
+    // the modulator below takes over as it captures that word
+    if (!handed && gears != 0 && preset_seen && sdm.capture) handed <= 1'b1;
   end
 
   logic [127:0] nodes;
@@ -140,5 +272,6 @@ module pundex_loop_cosim (
   end
   // a deck whose code lines pass through inverting output cells asks for them inverted
   assign {code0, code1, code2, code3} = invert_codes != 0 ? ~nodes : nodes;
+  assign status = {done, kp};
 
 endmodule

@@ -8,6 +8,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop_characterise  # noqa: E402
 import loop_deck  # noqa: E402
+import loop_model  # noqa: E402
+import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
 import spice  # noqa: E402
 
@@ -75,3 +77,74 @@ def test_runner_counts_stops(tmp_path):
         runner.finish(runner.start("stop", STOP_DECK, ["stop.dat"]), stops=2)
     with pytest.raises(spice.SimulationError):
         runner.finish(runner.start("stop", STOP_DECK, ["absent.dat"]), stops=1)
+
+
+def test_unit_gains_read():
+    with open(os.path.join(CASES, "loop_lock_log.txt")) as handle:
+        text = handle.read()
+    assert loop_transistor.unit_gains(text) == [pytest.approx(626874.7), pytest.approx(1.1052e6)]
+    with pytest.raises(loop_deck.BenchError):
+        loop_transistor.unit_gains(text.replace("unit gain 1 1.105200E+06", ""))
+    with pytest.raises(loop_deck.BenchError):
+        loop_transistor.unit_gains(text.replace("unit gain 1 1.105200E+06", "unit gain 1 -1.1E+06"))
+    with pytest.raises(ValueError):
+        loop_transistor.unit_gains(text.replace("unit gain 1 1.105200E+06", "unit gain 1 fast"))
+
+
+SETTLE_LOG = """pundex_loop_cosim: gears from 62000 ps, tracking kp 3 ki 1, settled at 4 flips in 16 cycles, then 21 cycles
+pundex_loop_cosim: gear 0 kp 7 ki 6 boost 16 at 150273
+pundex_loop_cosim: gear 1 kp 7 ki 5 boost 8 at 1110273
+pundex_loop_cosim: gear 2 kp 7 ki 4 boost 4 at 2070273
+pundex_loop_cosim: gear 3 kp 7 ki 3 boost 2 at 3030273
+pundex_loop_cosim: gear 4 kp 7 ki 2 boost 1 at 3990273
+pundex_loop_cosim: gear 5 kp 7 ki 1 boost 0 at 4950273
+pundex_loop_cosim: tracking kp 3 ki 1 word 3c06 at 6870273
+pundex_loop_cosim: settled at 7030273
+pundex_loop_cosim: done at 7450273
+"""
+
+
+def test_settling_events_read():
+    found = loop_settling.events(SETTLE_LOG)
+    assert [g[0] for g in found["gears"]] == list(range(6))
+    assert [g[3] for g in found["gears"]] == [16, 8, 4, 2, 1, 0]
+    assert found["gears"][5][4] == pytest.approx(4.950273e-6)
+    assert found["tracking"] == pytest.approx(6.870273e-6)
+    assert found["tracking_word"] == 0x3c06
+    assert found["settled"] == pytest.approx(7.030273e-6)
+    assert found["done"] == pytest.approx(7.450273e-6)
+    # a run cut off before its criterion has no settling time
+    cut = loop_settling.events(SETTLE_LOG.split("pundex_loop_cosim: settled")[0])
+    assert cut["settled"] is None and cut["done"] is None
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.events(SETTLE_LOG.replace("gear 3 kp", "gear 9 kp"))
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.events(SETTLE_LOG + "pundex_loop_cosim: error: settle_window 40 and settle_flips 4\n")
+
+
+def test_alignment_read(tmp_path):
+    path = tmp_path / "align.txt"
+    path.write_text("8.03352E-08 6.72619E-11\n")
+    delay, ref_delay = loop_settling.read_alignment(path)
+    assert delay == pytest.approx(80.3352e-9) and ref_delay == pytest.approx(67.2619e-12)
+    for text in ("", "8.03352E-08\n", "late 6.7E-11\n", "3.0E-08 6.7E-11\n", "8.03352E-08 -6.7E-11\n"):
+        path.write_text(text)
+        with pytest.raises(loop_deck.BenchError):
+            loop_settling.read_alignment(path)
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.read_alignment(tmp_path / "absent.txt")
+
+
+def test_model_parameters_take_each_kp():
+    table = [(600e-6, 1.00, 520e6), (900e-6, 1.09, 795e6), (930e-6, 1.10, 805e6), (1.5e-3, 1.25, 1200e6)]
+    codes = {"band": 41, "word": 60.0, "per_unit_hz": 627e3, "per_band_hz": 10.9e6}
+    delays = {"fb_ck": 0.07, "clk_div_ck": 8.14}
+    dtp = {3: (1.6e-12, 0.6e-12), 7: (3.9e-12, 1.8e-12)}
+    params = loop_model.parameters("tt", table, codes, delays, dtp, 800e6)
+    assert params.dtp(3, True) == pytest.approx(1.6e-12) and params.dtp(3, False) == pytest.approx(0.6e-12)
+    assert params.dtp(7, True) == pytest.approx(3.9e-12) and params.dtp(7, False) == pytest.approx(1.8e-12)
+    # an unsimulated kp scales the nearest simulated one: kp 1 from kp 3, kp 5 from kp 3 (ties go low)
+    assert params.dtp(1, True) == pytest.approx(1.6e-12 / 2)
+    assert params.dtp(5, False) == pytest.approx(0.6e-12 * 6 / 4)
+    with pytest.raises(loop_deck.BenchError):
+        loop_model.parameters("tt", table, codes, delays, {}, 800e6)

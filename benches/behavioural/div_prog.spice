@@ -4,7 +4,7 @@
 .subckt div_prog ck n0 n1 n2 n3 n4 rst_n win fb clk_div ck_sd cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vpwr vgnd
 .param fb_ck=@FB_CK@ clk_div_ck=@CLK_DIV_CK@ ck_sd_ck=@CK_SD_CK@
 bratio ratio vgnd v=max(u(v(n0)-{vdd/2}) + 2*u(v(n1)-{vdd/2}) + 4*u(v(n2)-{vdd/2}) + 8*u(v(n3)-{vdd/2}) + 16*u(v(n4)-{vdd/2}), 1)
-bfb fbi vgnd v={vdd}*(0.5 + 0.5*tanh(150*sin(6.283185307*(v(dco_phase)-{fb_ck})/v(ratio))))
+bfb fbi vgnd v={vdd}*(0.5 + 0.5*tanh(70*sin(6.283185307*(v(dco_phase)-{fb_ck})/v(ratio))))
 bdiv divi vgnd v={vdd}*(0.5 + 0.5*tanh(150*sin(6.283185307*(v(dco_phase)-{fb_ck}-{clk_div_ck})/v(ratio))))
 bsd sdi vgnd v={vdd}*(0.5 + 0.5*tanh(40*sin(6.283185307*(v(dco_phase)-{fb_ck}-{ck_sd_ck})/4)))
 * output devices' on-resistance
