@@ -293,7 +293,26 @@ def find_codes(runner, header, netlist, vring_ic, log):
     if not 4 <= word <= 122:
         raise BenchError(f"codes: integral code {word:.2f} outside its span at band {band}")
 
-    # one reading at the word itself takes out the DAC's bow between the two words
+    # the lock point: a quadratic through the band's three readings (the DAC's bow between
+    # the two words), solved for the target near the secant's word
     f_word, vring = freq_at(band, word)
-    word = round((word + (F_TARGET - f_word) / per_unit) * 256) / 256
-    return {"band": band, "word": word, "per_unit_hz": per_unit, "vring": vring, "per_band_hz": per_band}
+    word = lock_point([MID, other, word], [f_band, f_other, f_word], F_TARGET)
+    return {"band": band, "word": round(word * 256) / 256, "per_unit_hz": per_unit, "vring": vring,
+            "per_band_hz": per_band}
+
+
+def lock_point(words, freqs, target):
+    """The word at which a quadratic through three (word, frequency) readings reaches the target.
+
+    The root taken is the one within the readings' span where the fit rises; none there is an error.
+    """
+    if len(words) != 3 or len(set(words)) != 3:
+        raise BenchError(f"lock point: three distinct words wanted, got {words}")
+    a, b, c = np.polyfit(np.asarray(words, dtype=float), np.asarray(freqs, dtype=float) - target, 2)
+    roots = np.roots([a, b, c]) if abs(a) > 1e-12 * abs(b) else np.array([-c / b])
+    low, high = min(words) - 1, max(words) + 1
+    inside = [float(r.real) for r in np.atleast_1d(roots)
+              if abs(r.imag) < 1e-9 and low <= r.real <= high and 2 * a * r.real + b > 0]
+    if len(inside) != 1:
+        raise BenchError(f"lock point: {len(inside)} rising roots within {low:.1f} to {high:.1f}")
+    return inside[0]

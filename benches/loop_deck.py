@@ -187,6 +187,9 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
+STATUS_UNITS = (123, 124, 125, 126)   # with gears: done, kp2, kp1, kp0 in the wrapper
+
+
 def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears=None):
     """The integral path and modulator in Icarus through d_cosim, preset shown from time 0.
 
@@ -213,11 +216,14 @@ def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears
     digital = bus("dt", 127) + " dsd"
     lines = [f"t{i}" for i in range(127)] + ["sd"]
     driven = [f"tx{i}" for i in range(127)] + ["sdx"] if code_cells else lines
-    # the fifth port: done, kp2, kp1, kp0
-    status, status_nodes = "", []
+    ties = ""
     if gears is not None:
-        status = " ddone dkp2 dkp1 dkp0"
-        status_nodes = ["done", "kp2", "kp1", "kp0"]
+        # done and kp leave on the places of the top four units, which are tied off
+        if code_cells:
+            raise BenchError("logic lines: gears and code cells together are not built")
+        for unit, name in zip(STATUS_UNITS, ("done", "kp2", "kp1", "kp0")):
+            driven[unit] = name
+            ties += tie(f"t{unit}", False)
     # preset at the operating point
     # The bridges sit at 0 V there, and .ic cannot move a node that a bridge drives,
     # so a line that must start high gets a source in series that carries it at the
@@ -232,11 +238,11 @@ def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears
 * integral path and modulator: Icarus through d_cosim
 alogic_in [rst_n clk_div ck_sd dec] [drst ddiv dcksd ddec] to_logic
 .model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
-alogic [drst ddiv dcksd ddec] [{digital}{status}] pundex_logic
+alogic [drst ddiv dcksd ddec] [{digital}] pundex_logic
 .model pundex_logic d_cosim simulation="ivlng"
 + sim_args=[{' '.join(f'"{a}"' for a in args)}]
-alogic_out [{digital}{status}] [{' '.join(bridged + status_nodes)}] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
+alogic_out [{digital}] [{' '.join(bridged)}] to_analog
+{ties}.model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
 """
     for h, source, node in zip(high, bridged, driven):
         if h:

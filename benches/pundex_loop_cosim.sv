@@ -1,14 +1,15 @@
 `timescale 1ps/1ps
 // d_cosim takes the first node as a port's top bit. Icarus' shim carries
-// at most 32 bits a port, so the 128 output nodes leave as four ports in a row,
-// and the loop control's kp and status as a fifth, which a deck may leave off.
+// at most 32 bits a port, so the 128 output nodes leave as four ports in a row.
+// With gears the loop control's done and kp leave on the places of t123 .. t126
+// (STATUS_UNITS), which the settling run's word never reaches: its deck ties
+// those units off and reads the four lines, and a word that reaches them is an error.
 module pundex_loop_cosim (
   input  logic [3:0]  drive,  // rst_n clk_div ck_sd dec
   output logic [31:0] code0,
   output logic [31:0] code1,
   output logic [31:0] code2,
-  output logic [31:0] code3,  // t0 .. t126, sd
-  output logic [3:0]  status  // done, kp2 .. kp0
+  output logic [31:0] code3   // t0 .. t126, sd
 );
 
   logic rst_n, clk_div, ck_sd, dec;
@@ -271,7 +272,15 @@ module pundex_loop_cosim (
     nodes[0] = handed ? sd : shown_sd;
   end
   // a deck whose code lines pass through inverting output cells asks for them inverted
-  assign {code0, code1, code2, code3} = invert_codes != 0 ? ~nodes : nodes;
-  assign status = {done, kp};
+  localparam int StatusUnits = 123;
+  logic [127:0] lines;
+  always_comb begin
+    lines = nodes;
+    if (gears != 0) lines[4:1] = {done, kp};   // t123 .. t126
+  end
+  assign {code0, code1, code2, code3} = invert_codes != 0 ? ~lines : lines;
+  always @(posedge ck_sd)
+    if (gears != 0 && (nodes[127 - StatusUnits] === 1'b1 || word[14:8] >= 7'(StatusUnits)))
+      $display("pundex_loop_cosim: error: the word reaches unit %0d, which carries the status lines", StatusUnits);
 
 endmodule

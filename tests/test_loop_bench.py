@@ -148,3 +148,19 @@ def test_model_parameters_take_each_kp():
     assert params.dtp(5, False) == pytest.approx(0.6e-12 * 6 / 4)
     with pytest.raises(loop_deck.BenchError):
         loop_model.parameters("tt", table, codes, delays, {}, 800e6)
+
+
+def test_lock_point_from_three_readings():
+    # a bowed curve: f = 800 MHz + 0.63 MHz (w - 60) + 2 kHz (w - 60)^2
+    def f(w):
+        return 800e6 + 0.63e6 * (w - 60) + 2e3 * (w - 60) ** 2
+    words = [64.5, 48.5, 60.3]
+    assert loop_characterise.lock_point(words, [f(w) for w in words], 800e6) == pytest.approx(60.0, abs=1e-6)
+    assert loop_characterise.lock_point(words[::-1], [f(w) for w in words[::-1]], f(62.0)) == pytest.approx(62.0)
+    # a falling curve or a target out of reach has no lock point
+    with pytest.raises(loop_deck.BenchError):
+        loop_characterise.lock_point(words, [-f(w) for w in words], -800e6)
+    with pytest.raises(loop_deck.BenchError):
+        loop_characterise.lock_point(words, [f(w) for w in words], 900e6)
+    with pytest.raises(loop_deck.BenchError):
+        loop_characterise.lock_point([64.5, 64.5, 60.0], [f(64.5), f(64.5), f(60.0)], 800e6)
