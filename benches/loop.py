@@ -114,6 +114,10 @@ def main():
             log(f"settling run: gears at {[round(g[4] * 1e6, 3) for g in events['gears']]} us, tracking at"
                 f" {(events['tracking'] or 0) * 1e6:.3f} us, settled at {(events['settled'] or 0) * 1e6:.3f} us;"
                 f" held skew ps: {np.round(settle['skew'][settle['hold']] * 1e12, 1).tolist()}")
+            logic = settle["logic"]
+            ends = [float(np.interp(g[4], logic["time"], logic["acc"])) / 256 for g in events["gears"][1:]]
+            log(f"settling run: integral at each gear's end {np.round(ends, 3).tolist()} units, lock point"
+                f" {codes['word']:.3f}; at the end {logic['acc'][-1] / 256:.3f}")
             for problem in problems:
                 log(f"loop: settling run: {problem}")
                 failed = True

@@ -31,16 +31,16 @@ HOLD_CYCLES = 20
 # zero at least every eight cycles; the hold window is the HOLD_CYCLES cycles after it
 SETTLE_WINDOW = 16
 SETTLE_FLIPS = 4
-# the gears take 5 x 48 + 96 cycles; the cap leaves 80 cycles of tracking
+# the gears take 5 x 48 + 96 cycles; the cap leaves 60 cycles of tracking
 GEAR_CYCLES = 5 * 48 + 96
-CAP = T_ALIGN + (GEAR_CYCLES + 4 + 80) * T_REF
+CAP = T_ALIGN + (GEAR_CYCLES + 4 + 60) * T_REF
 TMAX_ALIGN = "100p"      # fb's last edge before the alignment is read from this deck's steps
 STOPS = 1               # the criterion's done, or the cap
 # Time points every COMB_STEP within COMB_HALF of each reference edge at the detector,
 # where ref and fb race: elsewhere the deck steps up to TMAX_SETTLE, which would
 # otherwise step over the edges and quantise both the detector's race and the
 # measured skew by tens of ps. Each comb source puts four corners, COMB_STEP apart.
-COMB_STEP = 50e-12
+COMB_STEP = 100e-12
 COMB_HALF = 0.4e-9
 COMB_SOURCES = int(round(2 * COMB_HALF / (4 * COMB_STEP)))
 SPUR_OFFSETS = (25e6, 50e6)
@@ -153,11 +153,36 @@ def events(log_text):
     return found
 
 
+TRACE_COLUMNS = ["time_ps", "acc", "word", "up", "ki", "boost", "kp"]
+
+
+def read_trace(path):
+    """The logic's state at each clk_div edge of the run (logic_trace.txt), as arrays; time in s."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as err:
+        raise BenchError(f"settling run: no logic trace: {err}") from None
+    if header != TRACE_COLUMNS or not rows or any(len(row) != len(header) for row in rows):
+        raise BenchError(f"settling run: logic trace {path} is garbled")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise BenchError(f"settling run: logic trace {path} holds a value that is not a number") from None
+    trace = {name: table[:, k] for k, name in enumerate(header)}
+    trace["time"] = trace.pop("time_ps") * 1e-12
+    if np.any(np.diff(trace["time"]) <= 0):
+        raise BenchError(f"settling run: logic trace {path} does not advance in time")
+    return trace
+
+
 def analyse(path, vdd, log_text, per_unit_hz):
     """Figures of the settling run; a run that never met its criterion fails after printing them."""
     data = spice.read_wrdata(path, ["ref", "fb", "phase", "vring"])
     t = data["time"]
     found = events(log_text)
+    logic = read_trace(os.path.join(os.path.dirname(str(path)), "logic_trace.txt"))
     problems = []
     ref = measure.edges(t, data["ref"], vdd / 2)
     fb = measure.edges(t, data["fb"], vdd / 2)
@@ -187,7 +212,9 @@ def analyse(path, vdd, log_text, per_unit_hz):
         "start_err_ps": abs(skew[0]) * 1e12,
         "hold_err_ps": float(np.max(np.abs(held))) * 1e12,
         "hold_mean_ps": float(np.mean(held)) * 1e12,
-        "settling_start_word_err_units": (f_start - F_TARGET) / per_unit_hz,
+        # the sign is in start_offset_settling_mhz
+        "settling_start_word_err_units": abs(f_start - F_TARGET) / per_unit_hz,
+        "start_offset_settling_mhz": (f_start - F_TARGET) / 1e6,
         "settling_us": ((found["settled"] or t[-1]) - ref[0]) * 1e6,
         "tracking_cycles": int(np.count_nonzero(ref[:hold.stop] > found["tracking"])) if found["tracking"] else 0,
     }
@@ -197,4 +224,4 @@ def analyse(path, vdd, log_text, per_unit_hz):
         problems.append(f"spur: {err}")
     trace = np.column_stack([ref[:skew.size], skew * 1e12, np.interp(ref[:skew.size], t, data["vring"])])
     return figures, {"ref": ref[:skew.size], "skew": skew, "f_start": f_start, "events": found, "hold": hold,
-                     "phase": (t, data["phase"])}, trace, problems
+                     "phase": (t, data["phase"]), "logic": logic}, trace, problems

@@ -244,7 +244,7 @@ def analyse(path, vdd, log_text):
         "dn_pulses": len(dn_steps),
         # E6: the word's error at the reference's start, in units of the gain the last correction used,
         # and the decisions judged (the first, on fb's held edge, is not)
-        "start_word_err_units": (f_start - F_TARGET) / gain,
+        "start_word_err_units": abs(f_start - F_TARGET) / gain,
         "up_decisions": int(np.count_nonzero(dec_after[1:])),
         "dn_decisions": int(np.count_nonzero(~dec_after[1:])),
     }

@@ -183,6 +183,19 @@ module pundex_loop_cosim (
         end
       end
     end
+  // with gears, each clk_div edge's integral, word sent on, decision taken, ki, boost and kp
+  // go to logic_trace.txt in the run folder
+  int trace_file;
+  initial trace_file = 0;
+  always @(posedge clk_div)
+    if (gears != 0 && loop_run) begin
+      if (trace_file == 0) begin
+        trace_file = $fopen("logic_trace.txt", "w");
+        $fdisplay(trace_file, "time_ps acc word up ki boost kp");
+      end
+      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d", $time, integ.acc, integ.word, integ.dec_sync[1], ki, boost, kp);
+    end
+
   logic tracking_seen;
   initial tracking_seen = 1'b0;
   always @(posedge clk_div)

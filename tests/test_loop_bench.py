@@ -164,3 +164,20 @@ def test_lock_point_from_three_readings():
         loop_characterise.lock_point(words, [f(w) for w in words], 900e6)
     with pytest.raises(loop_deck.BenchError):
         loop_characterise.lock_point([64.5, 64.5, 60.0], [f(64.5), f(64.5), f(60.0)], 800e6)
+
+
+def test_logic_trace_read(tmp_path):
+    path = tmp_path / "logic_trace.txt"
+    path.write_text("time_ps acc word up ki boost kp\n150273 15366 19462 1 6 16 7\n170273 15430 11334 0 6 16 7\n")
+    trace = loop_settling.read_trace(path)
+    assert trace["time"].tolist() == [pytest.approx(150.273e-9), pytest.approx(170.273e-9)]
+    assert trace["acc"].tolist() == [15366, 15430] and trace["up"].tolist() == [1, 0]
+    for text in ("time_ps acc word up ki boost kp\n", "time acc\n1 2\n",
+                 "time_ps acc word up ki boost kp\n150273 15366 19462 1 6 16\n",
+                 "time_ps acc word up ki boost kp\n150273 15366 19462 1 6 16 x\n",
+                 "time_ps acc word up ki boost kp\n170273 1 1 1 1 1 1\n150273 1 1 1 1 1 1\n"):
+        path.write_text(text)
+        with pytest.raises(loop_deck.BenchError):
+            loop_settling.read_trace(path)
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.read_trace(tmp_path / "absent.txt")
