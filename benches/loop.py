@@ -26,7 +26,8 @@ import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
-from loop_deck import F_TARGET, KP, T_REF, BenchError, Runner, deck, log, mixed_netlist  # noqa: E402
+from loop_deck import (F_TARGET, KP, T_REF, BenchError, Runner, deck, log, merged_units, mixed_netlist,  # noqa: E402
+                       unit_window)
 from loop_settling import KI_TRACK, KP_DEFAULT  # noqa: E402
 
 START_STEPS = 8         # the transistor run's phase step, in proportional steps: well past the detector's offset
@@ -79,14 +80,19 @@ def main():
         for kp in sorted({KP, KP_DEFAULT}):
             log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
 
-        # the two runs need only the codes, so they run side by side, one thread each
-        lock_job = runner.start("lock", deck("lock", header, netlist,
+        # the two runs need only the codes, so they run side by side, one thread each; the integral
+        # units that their words cannot reach are merged (merged_units)
+        window = unit_window(codes["word"])
+        log(f"integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
+        lock_job = runner.start("lock", deck("lock", header, merged_units(netlist, work, "netlist_lock.spice", window),
                                              loop_transistor.body(codes, -START_STEPS * step, vdd)), ["lock.dat"])
+        # the settling run holds the integral's fraction over microseconds: no device bypass
+        mixed = merged_units(mixed, work, "netlist_settling_merged.spice", window)
         align, = runner.run("settle_align", deck("settle_align", header, mixed, loop_settling.align_body(codes, vdd),
-                                                 stand_ins=True), ["align.txt"])
+                                                 stand_ins=True, bypass=False), ["align.txt"])
         settle_job = runner.start("settle", deck("settle", header, mixed,
                                                  loop_settling.body(codes, vdd, *loop_settling.read_alignment(align)),
-                                                 stand_ins=True), ["settle.dat"])
+                                                 stand_ins=True, bypass=False), ["settle.dat"])
         for job, stops in ((settle_job, loop_settling.STOPS), (lock_job, loop_transistor.STOPS)):
             try:
                 paths[job.name], = runner.finish(job, stops=stops)
@@ -115,6 +121,19 @@ def main():
                 f" {(events['tracking'] or 0) * 1e6:.3f} us, settled at {(events['settled'] or 0) * 1e6:.3f} us;"
                 f" held skew ps: {np.round(settle['skew'][settle['hold']] * 1e12, 1).tolist()}")
             logic = settle["logic"]
+            np.savetxt(os.path.join(work, "settling_logic.csv"),
+                       np.column_stack([logic["time"], logic["acc"] / 256, logic["word"] / 256, logic["ki"],
+                                        logic["boost"], logic["kp"]]), delimiter=",",
+                       header="t_s,integral_units,word_units,ki,boost,kp", comments="")
+            with open(os.path.join(work, "settling_events.csv"), "w") as handle:
+                handle.write("event,t_s\n")
+                for gear in events["gears"]:
+                    handle.write(f"gear {gear[0]},{gear[4]:.6e}\n")
+                for key in ("tracking", "settled"):
+                    if events[key] is not None:
+                        handle.write(f"{key},{events[key]:.6e}\n")
+                hold = settle["ref"][settle["hold"]]
+                handle.write(f"hold start,{hold[0]:.6e}\nhold end,{hold[-1]:.6e}\n")
             ends = [float(np.interp(g[4], logic["time"], logic["acc"])) / 256 for g in events["gears"][1:]]
             log(f"settling run: integral at each gear's end {np.round(ends, 3).tolist()} units, lock point"
                 f" {codes['word']:.3f}; at the end {logic['acc'][-1] / 256:.3f}")

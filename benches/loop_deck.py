@@ -68,8 +68,12 @@ class Runner(spice.Runner):
         return paths
 
 
-def deck(title, header, netlist, body, top=True, stand_ins=False):
-    """A whole deck around the corner's header and netlist."""
+def deck(title, header, netlist, body, top=True, stand_ins=False, bypass=True):
+    """A whole deck around the corner's header and netlist.
+
+    bypass False evaluates every device at every step: a run whose integral path must
+    hold a fraction of a unit over microseconds needs it (design notes, "Closing the loop").
+    """
     text = f"pundex {title}\n.include {header}\n.include {netlist}\n"
     with open(netlist) as handle:
         listed = handle.read()
@@ -83,7 +87,7 @@ def deck(title, header, netlist, body, top=True, stand_ins=False):
     # that the bridges here do not need; the standard 7 halves the steps
     text += ".options xtrtol=7\n"
     # most DAC units and every static control sit still: bypass skips re-evaluating them
-    text += ".options bypass=1\n"
+    text += f".options bypass={int(bypass)}\n"
     text += body.replace("@TMAX@", TMAX_SETTLE if stand_ins else TMAX)
     return text + ".end\n"
 
@@ -190,7 +194,7 @@ def kit_cell(name):
 STATUS_UNITS = (123, 124, 125, 126)   # with gears: done, kp2, kp1, kp0 in the wrapper
 
 
-def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears=None):
+def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears=None, window=None):
     """The integral path and modulator in Icarus through d_cosim, preset shown from time 0.
 
     With code_cells the 127 code lines and sd reach the top through kit inverters on
@@ -198,12 +202,16 @@ def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears
     With gears (a dict: run_after in s, kp_track, ki_track, settle_window, settle_flips,
     hold_cycles) the logic's loop control runs the integrator from run_after, drives
     kp0..kp2, and raises the node done hold_cycles reference cycles after its
-    settling criterion; the preset is then loaded as the loop starts.
+    settling criterion; the preset is then loaded as the loop starts. With window
+    (low, high) the wrapper fails the run if a unit below low turns off or one from
+    high turns on (merged_units).
     """
     vvp = os.path.join(ROOT, "build", "rtl", "pundex_loop_cosim.vvp")
     if not os.path.exists(vvp):
         raise BenchError(f"{vvp} is missing: make rtl-cosim")
     args = [vvp, f"+preset={preset:x}", f"+ki={ki}", "+show_preset=1", f"+invert_codes={int(code_cells)}"]
+    if window is not None:
+        args += [f"+units_low={window[0]}", f"+units_high={window[1]}"]
     if frozen:
         args.append("+freeze_cycles=1000000")
     for name, time in zip(("correct_after", "correct_again"), correct_at):
@@ -283,6 +291,51 @@ def drawn_core(work, stand_ins):
             handle.write(f".include {source}\n")
     stand_ins["dco_core"] = path
     return stand_ins
+
+
+UNIT_MARGIN = 24        # units kept switching on each side of the word in a merged netlist
+
+
+def unit_window(word, margin=UNIT_MARGIN):
+    """The integral units that a run near word may switch: low .. high - 1."""
+    return max(0, int(word) - margin), min(STATUS_UNITS[0], int(word) + 1 + margin)
+
+
+def merged_units(netlist, work, name, window):
+    """The netlist with dac_int's units below window[0] as one instance (m) on t0 and those from
+    window[1] as one on their first line.
+
+    The units are identical and share every node but their own drain, so units that
+    never switch carry the same currents and charges as one instance of m of them;
+    the logic wrapper fails a run whose code leaves the window.
+    """
+    low, high = window
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    inside, units, kept = False, {}, []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "dac_int"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        match = re.match(r"xunit(\d+) t(\d+) (.*)$", line, re.IGNORECASE) if inside else None
+        if match and match.group(1) == match.group(2):
+            k = int(match.group(1))
+            units[k] = match.group(3)
+            if k == low - 1:
+                kept.append(f"xunit_on t0 {match.group(3)} m={low}")
+            elif k == high:
+                kept.append(f"xunit_off t{high} {match.group(3)} m={127 - high}")
+            if k < low or k >= high:
+                continue
+        kept.append(line)
+    if sorted(units) != list(range(127)) or len(set(units.values())) != 1:
+        raise BenchError(f"merged units: dac_int's 127 units not found alike in {netlist}")
+    path = os.path.join(work, name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    return path
 
 
 def mixed_netlist(netlist, work, stand_ins, name):

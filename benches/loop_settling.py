@@ -17,7 +17,7 @@ import numpy as np
 import measure
 import spice
 from loop_deck import (BENCH_CELLS, F_TARGET, N_DIV, T_REF, BenchError, logic_lines, reference_alignment,
-                       reference_lines, release_lines, static_controls, top_line)
+                       reference_lines, release_lines, static_controls, top_line, unit_window)
 
 sys.path.insert(0, os.getcwd())
 from model.loop import KI_TRACK, KP_DEFAULT  # noqa: E402  the tracking settings have one source
@@ -41,7 +41,7 @@ STOPS = 1               # the criterion's done, or the cap
 # otherwise step over the edges and quantise both the detector's race and the
 # measured skew by tens of ps. Each comb source puts four corners, COMB_STEP apart.
 COMB_STEP = 100e-12
-COMB_HALF = 0.4e-9
+COMB_HALF = 0.2e-9
 COMB_SOURCES = int(round(2 * COMB_HALF / (4 * COMB_STEP)))
 SPUR_OFFSETS = (25e6, 50e6)
 SPUR_WINDOW = 1.0e-6
@@ -61,7 +61,7 @@ def _common(char):
     text = BENCH_CELLS + static_controls(char["band"], None, enabled=True)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(char["word"] * 256)), KI_TRACK, gears=gears())
+    text += logic_lines(int(round(char["word"] * 256)), KI_TRACK, gears=gears(), window=unit_window(char["word"]))
     text += f".ic v(vring)={char['vring']:.4f}\n"
     return text
 

@@ -5,7 +5,7 @@ import numpy as np
 import measure
 import spice
 from loop_deck import (BENCH_CELLS, F_TARGET, KP, N_DIV, T_REF, BenchError, log, logic_lines, reference_alignment,
-                       reference_lines, release_lines, static_controls, top_line)
+                       reference_lines, release_lines, static_controls, top_line, unit_window)
 
 CYCLES = 10             # reference cycles compared
 KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its quarter over the run
@@ -52,7 +52,7 @@ def body(char, skew, vdd, t_stop=None):
     text += release_lines()
     text += top_line()
     text += logic_lines(64 * int(round(char["word"] * 4)), KI_RUN, code_cells=True,
-                        correct_at=[end + 0.5e-9 for _, end in T_MEASURE])
+                        correct_at=[end + 0.5e-9 for _, end in T_MEASURE], window=unit_window(char["word"]))
     # the restorer's latch sits on its trip point while the ring is held, a metastable
     # operating point on which the .op of the whole top fails at ff; it starts decided
     text += f".ic v(vring)={char['vring']:.4f} v(xtop.xrestore.a2p)=0 v(xtop.xrestore.a2n)={vdd:.4f}\n"

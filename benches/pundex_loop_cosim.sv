@@ -33,6 +33,8 @@ module pundex_loop_cosim (
   int unsigned settle_window = 16;
   int unsigned settle_flips = 4;
   int unsigned hold_cycles = 20;
+  int unsigned units_low = 0;
+  int unsigned units_high = 127;
 
   // plusargs in the model's sim_args; track_cycles 0 keeps ki
   initial begin
@@ -54,6 +56,8 @@ module pundex_loop_cosim (
     void'($value$plusargs("settle_window=%d", settle_window));
     void'($value$plusargs("settle_flips=%d", settle_flips));
     void'($value$plusargs("hold_cycles=%d", hold_cycles));
+    void'($value$plusargs("units_low=%d", units_low));
+    void'($value$plusargs("units_high=%d", units_high));
     if (settle_window == 0 || settle_window > 32 || settle_flips > settle_window)
       $display("pundex_loop_cosim: error: settle_window %0d and settle_flips %0d", settle_window, settle_flips);
     $display("pundex_loop_cosim: preset %h load %0d ki %0d freeze %0d ki_track %0d after %0d",
@@ -292,6 +296,22 @@ module pundex_loop_cosim (
     if (gears != 0) lines[4:1] = {done, kp};   // t123 .. t126
   end
   assign {code0, code1, code2, code3} = invert_codes != 0 ? ~lines : lines;
+  // a deck that merges the units which its word never moves (units_low .. units_high - 1 switch)
+  // relies on every line below units_low staying high and every one from units_high staying low
+  logic window_left;
+  initial window_left = 1'b0;
+  int outside;
+  always @(posedge ck_sd)
+    if (!window_left) begin
+      outside = -1;
+      for (int i = 126; i >= 0; i--)
+        if ((i < units_low && nodes[127 - i] !== 1'b1) || (i >= units_high && nodes[127 - i] !== 1'b0)) outside = i;
+      if (outside >= 0) begin
+        window_left <= 1'b1;
+        $display("pundex_loop_cosim: error: unit %0d left the deck's window %0d to %0d at %0d", outside, units_low,
+                 units_high, $time);
+      end
+    end
   always @(posedge ck_sd)
     if (gears != 0 && (nodes[127 - StatusUnits] === 1'b1 || word[14:8] >= 7'(StatusUnits)))
       $display("pundex_loop_cosim: error: the word reaches unit %0d, which carries the status lines", StatusUnits);

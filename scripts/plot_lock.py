@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 def load(path, columns):
     if not os.path.exists(path):
         raise SystemExit(f"plot: {path} is missing; run the loop bench first")
-    data = np.genfromtxt(path, delimiter=",", names=True)
+    data = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
     for name in columns:
         if name not in data.dtype.names:
             raise SystemExit(f"plot: {path} has no column {name}")
@@ -22,16 +22,26 @@ def load(path, columns):
 
 def lock_plot(run, out):
     trace = load(os.path.join(run, "lock_trace.csv"), ["t_ref_s", "skew_ps", "vring_v"])
+    logic = load(os.path.join(run, "settling_logic.csv"), ["t_s", "integral_units", "word_units"])
+    events = load(os.path.join(run, "settling_events.csv"), ["event", "t_s"])
     step = load(os.path.join(run, "transistor_trace.csv"), ["t_ref_s", "skew_ps", "model_skew_ps"])
-    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.0))
-    top.plot(trace["t_ref_s"] * 1e6, trace["skew_ps"], ".-", ms=3, lw=0.8)
+    marks = {str(name): float(t) for name, t in zip(events["event"], events["t_s"])}
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.6))
+    for axis in (top, middle):
+        for name, t in marks.items():
+            if name.startswith("gear") or name == "tracking":
+                axis.axvline(t * 1e6, color="grey", lw=0.4, ls=":")
+        if "hold start" in marks:
+            axis.axvspan(marks["hold start"] * 1e6, marks["hold end"] * 1e6, color="tab:green", alpha=0.15)
+    top.plot(trace["t_ref_s"] * 1e6, trace["skew_ps"], ".-", ms=2, lw=0.6)
     top.axhline(0, color="grey", lw=0.5)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title("Settling run at tt: skew and vring at each reference edge", fontsize=9)
-    middle.plot(trace["t_ref_s"] * 1e6, trace["vring_v"] * 1e3, lw=0.8)
-    middle.set_ylabel("vring (mV)")
-    middle.ticklabel_format(axis="y", useOffset=False)
+    top.set_title("Settling run at tt: gears 0 to 5 (dotted), tracking, hold window (green)", fontsize=9)
+    middle.plot(logic["t_s"] * 1e6, logic["word_units"], lw=0.5, color="tab:orange", label="word sent on")
+    middle.plot(logic["t_s"] * 1e6, logic["integral_units"], lw=0.9, color="tab:blue", label="integral")
+    middle.set_ylabel("integral units")
     middle.set_xlabel("time (us)")
+    middle.legend(fontsize=7, loc="upper right")
     cycles = np.arange(step["skew_ps"].size)
     bottom.plot(cycles, step["skew_ps"], "o-", ms=4, lw=0.8, label="transistors")
     bottom.plot(cycles, step["model_skew_ps"], "s--", ms=3, lw=0.8, label="model")

@@ -181,3 +181,25 @@ def test_logic_trace_read(tmp_path):
             loop_settling.read_trace(path)
     with pytest.raises(loop_deck.BenchError):
         loop_settling.read_trace(tmp_path / "absent.txt")
+
+
+def test_merged_units(tmp_path):
+    units = "".join(f"xunit{k} t{k} sum nbias dump_bias vdd vss dac_int_unit\n" for k in range(127))
+    text = (".subckt dac_int_unit t sum nbias dump_bias vdd vss\n.ends\n.subckt dac_int t0 sd pb pcas vring vdd vss\n"
+            f"xfeed nbias pb vdd vdd pfet\n{units}xunit_sd sd sum nbias dump_bias vdd vss dac_int_unit\n.ends dac_int\n")
+    source = tmp_path / "cells.spice"
+    source.write_text(text)
+    path = loop_deck.merged_units(str(source), str(tmp_path), "merged.spice", (36, 85))
+    merged = open(path).read().splitlines()
+    assert "xunit_on t0 sum nbias dump_bias vdd vss dac_int_unit m=36" in merged
+    assert "xunit_off t85 sum nbias dump_bias vdd vss dac_int_unit m=42" in merged
+    kept = [line for line in merged if line.startswith("xunit") and "m=" not in line and "xunit_sd" not in line]
+    assert [line.split()[1] for line in kept] == [f"t{k}" for k in range(36, 85)]
+    assert sum(1 for line in merged if line.startswith("xunit_sd")) == 1
+    assert loop_deck.unit_window(60.02) == (36, 85) and loop_deck.unit_window(110.5) == (86, 123)
+    # a unit missing or unlike the others cannot be merged
+    for broken in (text.replace("xunit7 t7 sum nbias dump_bias vdd vss dac_int_unit\n", ""),
+                   text.replace("xunit7 t7 sum nbias", "xunit7 t7 sum2 nbias")):
+        source.write_text(broken)
+        with pytest.raises(loop_deck.BenchError):
+            loop_deck.merged_units(str(source), str(tmp_path), "merged.spice", (36, 85))
