@@ -312,6 +312,48 @@ transistors (the ten-cycle run). The failures met on the way:
   ten cycles; model_match at ff is 22.3 % for the same reason. The ff deck rerun with the bias nodes saved shows pcas
   rising 1.3 mV over the run while pb, nb and the band gate stay within 0.1 mV. Not mended; the rows are on
   signoff/pending.
+- The settling run now starts as the logic leaves the loop after calibration: the integral word at the fitted
+  oscillator's lock point from the first reference edge on, a phase step of 320 ps, the logic's own loop control
+  (pundex_loop_control in the d_cosim image: five boosted gears of 48 cycles, boost 16 units halving, kp 7, ki 6 down
+  to 1, a 96-cycle tail at ki 1) and then tracking at model/loop.py's KP_DEFAULT and KI_TRACK. The lock point is a
+  quadratic through the band's three codes readings solved for 800 MHz; the run's own frequency before the
+  reference put the word 0.003 unit from it at tt (scratch settling runs on the tt characterisation). The run stops
+  21 reference cycles after the control's settling criterion (the decision, as the integrator takes it, has flipped
+  four times in the last 16 cycles of tracking) or at a cap of 60 tracking cycles; lock_hold is judged on the 20
+  reference cycles after the criterion, and a run that never meets it fails the bench.
+- With 100 ps steps at most, the stand-in divider's fb edge (40 ps) and the buffered reference edge were stepped over:
+  the crossings spanned whole 100 ps steps at fb and 50 to 100 ps at ref, so the detector's race and the measured
+  skew were quantised by up to about 50 ps, half of lock_hold's limit. Mended with a comb of breakpoints around each
+  reference edge at the detector (pulse sources whose corners are 100 ps apart within 0.2 ns), fb's stand-in edge
+  widened to about 100 ps (tanh 70), and 400 ps steps elsewhere: ref crossings now span 7 ps and fb's 10 to 25 ps.
+- A pulse source altered at a `stop` sets no breakpoints (the comb placed at the alignment stop gave none). The
+  alignment is now a short deck of its own (the run's first 62 ns, reference held low), and the run repeats it with
+  the reference and the comb in its netlist from the start.
+- A fifth output port on the d_cosim wrapper (kp and done) broke cosim_tb ("mismatched XSPICE/co-simulator output
+  counts: 128/132"). With gears the wrapper puts done and kp on the places of t123 to t126, which the settling run's
+  word never reaches: the deck ties those units off and reads the lines, and the wrapper fails a run whose word
+  reaches them.
+- lock_hold, fourth attempt (scratch settling run at tt on the tt characterisation, schematic feed, device bypass
+  on, 50 ps comb within 0.4 ns): the gears ran, but through the 96-cycle tail the skew walked from 0 to +235 ps with
+  every decision up, and in tracking it swung on to -604 ps by the cap at 8.46 us (603.9 ps over the last 20
+  cycles, no settling). The DCO's frequency did not follow the integral: over the tail the integral rose 0.4 unit
+  while the frequency stayed 0.25 unit low. The noiseless sampled model with the same gears, steps and delays
+  (a scratch copy of model/loop.py's run with boost) settles within 5 ps from gear 5 on, so the gears are not the
+  cause.
+- lock_hold, fifth attempt (as the fourth with a 100 ps comb, device bypass on, cap 8.06 us): not settled by the
+  cap; 31.3 ps over the last 20 cycles, but the skew swung between -72 and +84 ps over about 1.5 us with the
+  integral lagging the phase by 0.5 to 1 us (logic trace), so the criterion never held.
+- The cause is device bypass: the same deck held at the lock word (codes deck, 1.5 us) wanders by +-0.08 MHz with
+  pcas, pcas_f and dac_int's nbias moving by 0.1 mV, and stays within 0.05 MHz with every bias node still to 10 uV
+  with bypass off (scratch runs fz1, fz0 at tt). In the loop the stale charges follow the switching, so the
+  integral path's gain lags. An `option bypass=0` given at a `stop` is not applied on `resume` (the run's CPU was
+  unchanged), so bypass cannot be turned off for the tail alone.
+- lock_hold, sixth attempt (as the fifth with device bypass off): the gears settle as the model does (skew within
+  8 ps through the tail), the criterion holds 4 cycles into tracking, and the 20 cycles after it hold 21.6 ps. It
+  cost 1780 s of CPU against 853 s with bypass. Merging the integral units that a run's word cannot reach (24 units
+  each side of it; the units are alike and share every node but their drain) into one instance on each side cuts
+  the deck by 23 % with the frequency unchanged to 0.1 kHz (800.0128 MHz both, codes deck at tt with bypass off);
+  the wrapper fails a run whose code leaves the window.
 
 ## Range, duty and gate benches
 
