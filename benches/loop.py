@@ -84,8 +84,16 @@ def main():
         # units that their words cannot reach are merged (merged_units)
         window = unit_window(codes["word"])
         log(f"integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
-        lock_job = runner.start("lock", deck("lock", header, merged_units(netlist, work, "netlist_lock.spice", window),
-                                             loop_transistor.body(codes, -START_STEPS * step, vdd)), ["lock.dat"])
+        lock_netlist = merged_units(netlist, work, "netlist_lock.spice", window)
+        # the transistor run's start word from two probes of its own deck
+        probe_jobs = [runner.start(f"probe{k}", deck(f"probe{k}", header, lock_netlist,
+                                                     loop_transistor.probe_body(codes, word, vdd, f"probe{k}")),
+                                   [f"probe{k}.dat"]) for k, word in enumerate(loop_transistor.probe_words(codes))]
+        probes = [loop_transistor.probe_frequency(runner.finish(job)[0], vdd) for job in probe_jobs]
+        lock_word, lock_gain = loop_transistor.start_word(codes, probes)
+        lock_job = runner.start("lock", deck("lock", header, lock_netlist,
+                                             loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd)),
+                                ["lock.dat"])
         # the settling run holds the integral's fraction over microseconds: no device bypass
         mixed = merged_units(mixed, work, "netlist_settling_merged.spice", window)
         align, = runner.run("settle_align", deck("settle_align", header, mixed, loop_settling.align_body(codes, vdd),
@@ -145,8 +153,8 @@ def main():
             failed = True
     if "lock" in paths:
         try:
-            locked, run, problems = loop_transistor.analyse(paths["lock"], vdd,
-                                                            lock_job.log.read_text(errors="replace"))
+            locked, run, problems = loop_transistor.analyse(paths["lock"], vdd, lock_job.log.read_text(errors="replace"),
+                                                            lock_word, lock_gain, probes)
             figures.update(locked)
             for problem in problems:
                 log(f"loop: transistor run: {problem}")

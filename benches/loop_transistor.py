@@ -9,19 +9,19 @@ from loop_deck import (BENCH_CELLS, F_TARGET, KP, N_DIV, T_REF, BenchError, log,
 
 CYCLES = 10             # reference cycles compared
 KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its quarter over the run
-# the word is corrected twice on the run's own ck period: the first reading is taken
-# while vring still recovers from the ring's start, the second on the corrected codes
-T_MEASURE = ((11e-9, 33e-9), (42e-9, 64e-9))
+# The run starts on its word from the operating point, so no code step disturbs the
+# bias network before or during the run. The word comes from two probes of the same
+# deck without a reference, at the stand-in's lock point and PROBE_UNITS above it:
+# the transistor ring's unit gain differs from the stand-in's where the DACs'
+# headroom is small (about twice at ss), so it is taken from the probes, within a range.
+PROBE_UNITS = 4
+GAIN_RANGE = (0.7, 2.5)
+T_PROBE = (14e-9, 34e-9)    # after vring's recovery from the ring's start
 MEASURE_PERIODS = 16    # four ck_sd periods: a quarter-unit modulator pattern repeats over each
-T_ALIGN = 74.5e-9       # about 3 ns before an fb edge: the reference starts on it
+T_ALIGN = 38e-9         # the reference starts on fb's next edge after this
 ALIGN_PERIODS = 8
 SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on its fourth bin
-STOPS = len(T_MEASURE) + 1
-# The transistor ring's unit gain differs from the stand-in's where the DACs' headroom
-# is small (about twice at ss), so the second correction takes it from the first two
-# readings when the word moved by a few units between them, within a range.
-SECANT_UNITS = 4
-GAIN_RANGE = (0.7, 2.5)
+STOPS = 1
 # the bias network's lines and filtered nodes, whose drift over the run moves ck
 BIAS_NODES = ["xtop.pb", "xtop.pcas", "xtop.nb", "xtop.xband.gate_f", "xtop.xband.pcas_f", "xtop.xint.nbias"]
 VECTORS = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(clk_out)", "v(dec)", "v(clk_div)", "v(up)", "v(dn)", "v(vring)",
@@ -30,70 +30,78 @@ NAMES = ["ref", "fb", "ck", "clk_out", "dec", "clk_div", "up", "dn", "vring", "i
 
 
 def stop_time():
-    return T_ALIGN + 6e-9 + (CYCLES - 1) * T_REF + 2e-9
+    return T_ALIGN + 21e-9 + (CYCLES - 1) * T_REF + 2e-9
 
 
-def body(char, skew, vdd, t_stop=None):
-    """The deck; char carries band, word, vring and per_unit_hz from the characterisation.
+def quarter(word):
+    """The word kept to quarter units: with N_DIV a multiple of 4 the modulator's pattern
+    then repeats every reference cycle, so its unit's phase wander is the same at every edge."""
+    return round(word * 4) / 4
 
-    At the end of each window of T_MEASURE the run reads its own ck period and
-    writes the word that puts the DCO on F_TARGET, which the logic takes before
-    the reference starts. The word is kept to quarter units: with N_DIV a
-    multiple of 4 the modulator's pattern then repeats every reference cycle, so
-    its unit's phase wander is the same at every reference edge. At T_ALIGN it predicts fb's next edge from its last
-    edge and the ck period, and starts the reference there less the skew, whose
-    sign is chosen so that what is left of the DCO's frequency error carries it
-    back through zero.
-    """
-    t_stop = t_stop or stop_time()
+
+def _common(char, word, vdd):
     text = BENCH_CELLS + static_controls(char["band"], KP)
-    width = T_REF / 2 - 100e-12
-    text += reference_lines(width)
     text += release_lines()
     text += top_line()
-    text += logic_lines(64 * int(round(char["word"] * 4)), KI_RUN, code_cells=True,
-                        correct_at=[end + 0.5e-9 for _, end in T_MEASURE], window=unit_window(char["word"]))
+    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=unit_window(char["word"]))
     # the restorer's latch sits on its trip point while the ring is held, a metastable
     # operating point on which the .op of the whole top fails at ff; it starts decided
     text += f".ic v(vring)={char['vring']:.4f} v(xtop.xrestore.a2p)=0 v(xtop.xrestore.a2n)={vdd:.4f}\n"
+    return text
+
+
+def probe_words(char):
+    return quarter(char["word"]), quarter(char["word"]) + PROBE_UNITS
+
+
+def probe_body(char, word, vdd, name):
+    """The run's deck up to T_PROBE's end at a trial word, the reference held low; ck to name.dat."""
+    text = _common(char, word, vdd) + "vref ref 0 0\n"
+    return text + f"""
+.control
+save v(xtop.ck)
+tran 1p {T_PROBE[1] + 1e-9:.4e} 0 @TMAX@
+wrdata {name}.dat v(xtop.ck)
+quit
+.endc
+"""
+
+
+def probe_frequency(path, vdd):
+    """ck's frequency over MEASURE_PERIODS whole periods from T_PROBE's start."""
+    data = spice.read_wrdata(path, ["ck"])
+    ck = measure.edges(data["time"], data["ck"], vdd / 2)
+    ck = ck[ck > T_PROBE[0]]
+    if ck.size < MEASURE_PERIODS + 1 or ck[MEASURE_PERIODS] > T_PROBE[1] + 1e-9:
+        raise BenchError(f"transistor probe: {ck.size} ck edges after {T_PROBE[0]:.2e} s")
+    return MEASURE_PERIODS / (ck[MEASURE_PERIODS] - ck[0])
+
+
+def start_word(char, freqs):
+    """The quarter-unit word for F_TARGET from the two probes' frequencies, and the unit gain used."""
+    words = probe_words(char)
+    gain = (freqs[1] - freqs[0]) / (words[1] - words[0])
+    if not gain > 0:
+        raise BenchError(f"transistor probes: {freqs[0] / 1e6:.3f} and {freqs[1] / 1e6:.3f} MHz at words {words}:"
+                         " the frequency does not rise with the word")
+    gain = min(max(gain, GAIN_RANGE[0] * char["per_unit_hz"]), GAIN_RANGE[1] * char["per_unit_hz"])
+    return quarter(words[0] + (F_TARGET - freqs[0]) / gain), gain
+
+
+def body(char, word, skew, vdd, t_stop=None):
+    """The run at its start word from the operating point; the reference on fb's next edge less the skew.
+
+    At T_ALIGN it predicts fb's next edge from its last edge and the ck period, and
+    starts the reference there less the skew, whose sign is chosen so that what is
+    left of the DCO's frequency error carries it back through zero.
+    """
+    t_stop = t_stop or stop_time()
+    width = T_REF / 2 - 100e-12
+    text = _common(char, word, vdd) + reference_lines(width)
     half = vdd / 2
     names = " ".join(VECTORS)
     text += f"\n.control\nsave {names} v(refcopy_src) v(refcopy)\n"
-    text += "".join(f"stop when time = {end:.4e}\n" for _, end in T_MEASURE)
-    text += f"stop when time = {T_ALIGN:.4e}\ntran 1p {t_stop:.4e} 0 @TMAX@\nlet word = {round(char['word'] * 4) / 4:.4f}\n"
-    gain = char["per_unit_hz"]
-    for k, (start, end) in enumerate(T_MEASURE):
-        periods = MEASURE_PERIODS
-        text += f"""
-* frequency on the codes so far, and the word for the target
-meas tran ck_first when v(xtop.ck)={half:.4f} rise=1 td={start:.4e}
-meas tran ck_last when v(xtop.ck)={half:.4f} rise={periods + 1} td={start:.4e}
-let f_read = {periods}/(ck_last - ck_first)
-"""
-        if k:
-            # the unit's gain from the last two readings, where the word moved enough to show it
-            text += f"""let gain = {gain:.6e}
-if abs(word - word_before) > {SECANT_UNITS - 0.1}
-  let gain = (f_read - f_before)/(word - word_before)
-end
-if gain < {GAIN_RANGE[0] * gain:.6e}
-  let gain = {GAIN_RANGE[0] * gain:.6e}
-end
-if gain > {GAIN_RANGE[1] * gain:.6e}
-  let gain = {GAIN_RANGE[1] * gain:.6e}
-end
-"""
-        else:
-            text += f"let gain = {gain:.6e}\n"
-        text += f"""let f_before = f_read
-let word_before = word
-let word = floor((word + ({F_TARGET:.6e} - f_read)/gain)*4 + 0.5)/4
-let code = 256*word
-echo measured {k} $&f_read corrected $&code
-echo unit gain {k} $&gain
-echo $&code > correction
-resume
-"""
+    text += f"stop when time = {T_ALIGN:.4e}\ntran 1p {t_stop:.4e} 0 @TMAX@\n"
     period_lines = (f"meas tran ck_a when v(xtop.ck)={half:.4f} rise=1 td={T_ALIGN - (ALIGN_PERIODS + 1.5) / F_TARGET:.4e}\n"
                     f"meas tran ck_b when v(xtop.ck)={half:.4f} rise={ALIGN_PERIODS + 1}"
                     f" td={T_ALIGN - (ALIGN_PERIODS + 1.5) / F_TARGET:.4e}\n"
@@ -109,32 +117,11 @@ quit
     return text
 
 
-def unit_gains(log_text, count=len(T_MEASURE)):
-    """The unit gain (Hz a unit) that each correction used."""
-    gains = [float(line.split()[3]) for line in log_text.splitlines()
-             if line.startswith("unit gain ") and len(line.split()) == 4]
-    if len(gains) != count or not all(g > 0 for g in gains):
-        raise BenchError(f"transistor run: unit gains {gains} logged, {count} positive wanted")
-    return gains
-
-
-def corrections(log_text, count=len(T_MEASURE)):
-    """The frequency read in each window and the word written after it, checked against the logic's reads."""
-    readings, loaded = [], []
+def analyse(path, vdd, log_text, word, gain, probes):
+    """The run's figures; word (units) and gain (Hz a unit) are the start word and the probes' gain."""
     for line in log_text.splitlines():
-        words = line.split()
-        if len(words) == 5 and words[0] == "measured" and words[3] == "corrected":
-            readings.append((float(words[2]), int(float(words[4]))))
-        if line.startswith("pundex_loop_cosim: corrected word"):
-            loaded.append(int(line.split()[3], 16))
         if line.startswith("pundex_loop_cosim: error"):
             raise BenchError(f"transistor run: {line}")
-    if len(readings) != count or [code for _, code in readings] != loaded:
-        raise BenchError(f"transistor run: corrections written {readings}, read by the logic {loaded}")
-    return readings
-
-
-def analyse(path, vdd, log_text):
     data = spice.read_wrdata(path, NAMES)
     t = data["time"]
     t_stop = stop_time()
@@ -147,9 +134,6 @@ def analyse(path, vdd, log_text):
     if ref.size < CYCLES:
         raise BenchError(f"transistor run: {ref.size} reference edges, {CYCLES} wanted")
     skew = measure.skews(ref, fb, T_REF)
-    readings = corrections(log_text)
-    gain = unit_gains(log_text)[-1]
-    word = readings[-1][1]
 
     # frequency on the corrected codes before the reference starts
     before = ck[(ck > ref[0] - 12e-9) & (ck < ref[0])]
@@ -237,8 +221,8 @@ def analyse(path, vdd, log_text):
         "power_code_lines_mw": codes,
         "dec_to_clkdiv_ns": min(before_div) * 1e9,
         "clkdiv_to_dec_ns": min(after_div) * 1e9,
-        "preset_offset_mhz": (readings[0][0] - F_TARGET) / 1e6,
-        "corrected_offset_mhz": (readings[1][0] - F_TARGET) / 1e6,
+        "preset_offset_mhz": (probes[0] - F_TARGET) / 1e6,
+        "probe_gain_khz": gain / 1e3,
         "start_offset_mhz": (f_start - F_TARGET) / 1e6,
         "up_pulses": len(up_steps),
         "dn_pulses": len(dn_steps),
@@ -264,12 +248,12 @@ def analyse(path, vdd, log_text):
     inside = ck[(ck > ref[1]) & (ck < ref[-1])]
     net_up = (np.count_nonzero((up_rise > ref[1]) & (up_rise < ref[-1]))
               - np.count_nonzero((dn_rise > ref[1]) & (dn_rise < ref[-1])))
-    run = {"ref": ref, "skew": skew, "word": word, "decision_offset": offset, "f_start": f_start, "net_up": int(net_up),
+    run = {"ref": ref, "skew": skew, "word": int(round(word * 256)), "decision_offset": offset, "f_start": f_start, "net_up": int(net_up),
            "f_mean": (inside.size - 1) / (inside[-1] - inside[0]), "cycles_mean": inside.size - 1,
            "pulse_width": float(np.mean(up_widths + dn_widths)) if up_widths or dn_widths else None}
     log(f"fb periods in ck edges: {counts}; skew ps: {np.round(skew * 1e12, 1).tolist()}")
     log(f"vring steps: up {np.round(np.array(up_steps) * 1e3, 3).tolist()} mV,"
         f" dn {np.round(np.array(dn_steps) * 1e3, 3).tolist()} mV, quiet {base * 1e3:.3f} mV")
-    log(f"frequency and word after each reading: {[(round(f / 1e6, 3), round(w / 256, 3)) for f, w in readings]},"
+    log(f"probes: {probes[0] / 1e6:.3f} and {probes[1] / 1e6:.3f} MHz, {gain / 1e3:.1f} kHz a unit; word {word:.2f},"
         f" then {f_start / 1e6:.3f} MHz before the reference")
     return figures, run, problems

@@ -13,7 +13,6 @@ import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
 import spice  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def test_monotone_cubic_through_points():
@@ -38,17 +37,38 @@ def test_dense_table_ends_and_order():
     assert rows[1][2] == pytest.approx(470e6) and rows[-2][1] == pytest.approx(1.5e-3)
 
 
-def test_corrections_read_and_checked():
-    with open(os.path.join(CASES, "loop_lock_log.txt")) as handle:
-        text = handle.read()
-    readings = loop_transistor.corrections(text)
-    assert readings == [(788.042e6, 18744), (801.9e6, 18742)]
+def test_transistor_start_word():
+    char = {"word": 60.07, "per_unit_hz": 633e3}
+    assert loop_transistor.probe_words(char) == (60.0, 64.0)
+    # a ring at 1.2 MHz a unit, 0.6 MHz fast at word 60: the word for 800 MHz is 59.5
+    word, gain = loop_transistor.start_word(char, [800.6e6, 800.6e6 + 4 * 1.2e6])
+    assert word == pytest.approx(59.5) and gain == pytest.approx(1.2e6)
+    # slow by the same: 60.5; kept to quarter units
+    assert loop_transistor.start_word(char, [799.4e6, 799.4e6 + 4 * 1.2e6])[0] == pytest.approx(60.5)
+    assert loop_transistor.start_word(char, [799.5e6, 799.5e6 + 4 * 1.2e6])[0] == pytest.approx(60.5)
+    # the gain is held within 0.7 to 2.5 of the characterised one
+    assert loop_transistor.start_word(char, [800e6, 800e6 + 4 * 5e6])[1] == pytest.approx(2.5 * 633e3)
+    assert loop_transistor.start_word(char, [800e6, 800e6 + 4 * 0.1e6])[1] == pytest.approx(0.7 * 633e3)
     with pytest.raises(loop_deck.BenchError):
-        loop_transistor.corrections(text.replace("corrected word 4936", "corrected word 4938"))
+        loop_transistor.start_word(char, [800.6e6, 800.5e6])
+
+
+def test_probe_frequency(tmp_path):
+    t = np.arange(0, 36e-9, 5e-12)
+    path = tmp_path / "probe.dat"
+
+    def write(freq):
+        ck = 0.9 + 0.9 * np.sin(2 * np.pi * freq * t)
+        np.savetxt(path, np.column_stack([t, ck]))
+
+    write(801.3e6)
+    assert loop_transistor.probe_frequency(path, 1.8) == pytest.approx(801.3e6, rel=2e-5)
+    write(400e6)
     with pytest.raises(loop_deck.BenchError):
-        loop_transistor.corrections(text + "pundex_loop_cosim: error: no correction read\n")
-    with pytest.raises(loop_deck.BenchError):
-        loop_transistor.corrections("\n".join(line for line in text.splitlines() if "measured 1" not in line))
+        loop_transistor.probe_frequency(path, 1.8)
+    path.write_text("")
+    with pytest.raises(spice.SimulationError):
+        loop_transistor.probe_frequency(path, 1.8)
 
 
 STOP_DECK = """stop test
@@ -77,18 +97,6 @@ def test_runner_counts_stops(tmp_path):
         runner.finish(runner.start("stop", STOP_DECK, ["stop.dat"]), stops=2)
     with pytest.raises(spice.SimulationError):
         runner.finish(runner.start("stop", STOP_DECK, ["absent.dat"]), stops=1)
-
-
-def test_unit_gains_read():
-    with open(os.path.join(CASES, "loop_lock_log.txt")) as handle:
-        text = handle.read()
-    assert loop_transistor.unit_gains(text) == [pytest.approx(626874.7), pytest.approx(1.1052e6)]
-    with pytest.raises(loop_deck.BenchError):
-        loop_transistor.unit_gains(text.replace("unit gain 1 1.105200E+06", ""))
-    with pytest.raises(loop_deck.BenchError):
-        loop_transistor.unit_gains(text.replace("unit gain 1 1.105200E+06", "unit gain 1 -1.1E+06"))
-    with pytest.raises(ValueError):
-        loop_transistor.unit_gains(text.replace("unit gain 1 1.105200E+06", "unit gain 1 fast"))
 
 
 SETTLE_LOG = """pundex_loop_cosim: gears from 62000 ps, tracking kp 3 ki 1, settled at 4 flips in 16 cycles, then 21 cycles
