@@ -23,7 +23,7 @@ ALIGN_PERIODS = 8
 SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on its fourth bin
 STOPS = 1
 # the bias network's lines and filtered nodes, whose drift over the run moves ck
-BIAS_NODES = ["xtop.pb", "xtop.pcas", "xtop.nb", "xtop.xband.gate_f", "xtop.xband.pcas_f", "xtop.xint.nbias"]
+BIAS_NODES = ["xtop.pb", "xtop.pcas", "xtop.nb", "xtop.xband.gate_f", "xtop.xband.pcas_f", "xtop.xint.gate_f"]
 VECTORS = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(clk_out)", "v(dec)", "v(clk_div)", "v(up)", "v(dn)", "v(vring)",
            "i(vsup)", "i(vlogic)"] + [f"v({node})" for node in BIAS_NODES]
 NAMES = ["ref", "fb", "ck", "clk_out", "dec", "clk_div", "up", "dn", "vring", "isup", "ilogic"] + BIAS_NODES
