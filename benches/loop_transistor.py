@@ -16,9 +16,9 @@ KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its
 # headroom is small (about twice at ss), so it is taken from the probes, within a range.
 PROBE_UNITS = 4
 GAIN_RANGE = (0.7, 2.5)
-T_PROBE = (14e-9, 34e-9)    # after vring's recovery from the ring's start
+T_PROBE = (34e-9, 54e-9)    # after vring's recovery from the ring's start, which takes about 30 ns
 MEASURE_PERIODS = 16    # four ck_sd periods: a quarter-unit modulator pattern repeats over each
-T_ALIGN = 38e-9         # the reference starts on fb's next edge after this
+T_ALIGN = 56e-9         # the reference starts on fb's next edge after this
 ALIGN_PERIODS = 8
 SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on its fourth bin
 STOPS = 1

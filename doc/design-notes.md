@@ -354,6 +354,21 @@ transistors (the ten-cycle run). The failures met on the way:
   each side of it; the units are alike and share every node but their drain) into one instance on each side cuts
   the deck by 23 % with the frequency unchanged to 0.1 kHz (800.0128 MHz both, codes deck at tt with bypass off);
   the wrapper fails a run whose code leaves the window.
+- The ten-cycle transistor run corrected its word twice inside the run (at about 33 and 64 ns), and each code step
+  left the DACs and the bias network recovering while the reference started: at ss the ck period read before the
+  alignment fell by about 1.2 MHz just after the second correction's load at about 69 ns, which chose the wrong sign
+  for the phase step and let every decision come out up (the recorded lock_sign_corners miss). The run now starts on
+  its word from the operating point and never steps it: two probes of the same deck without a reference (the
+  stand-in's lock point and 4 units above it) give the transistor ring's unit gain and the quarter-unit word for
+  800 MHz, and the reference starts on fb's first edge after the probes' window. The run prints its start-word error
+  in that gain, its up and down decisions, and each bias node's drift over the compared cycles.
+- The first probes read ck from 14 to 34 ns and the reference started after 38 ns. At tt on the feed's dac_int
+  (loop bench at tt, scratch) the probes gave 800.153 and 803.243 MHz, 772.5 kHz a unit against the stand-in's
+  810.0, and word 67.50, but the run then ran at 799.558 MHz before the reference, 0.57 unit off against E6's 0.26:
+  ck was still falling from 800.13 MHz at 13 ns to about 799.6 MHz at 37 ns as vring recovered from the ring's
+  start. The probes now read from 34 to 54 ns and the reference starts after 56 ns. That run met lock_skew
+  (43.3 ps) and lock_sign (six up, three down); over its compared cycles pcas_f fell 0.35 mV and dac_int's gate_f
+  rose 0.09 mV, while pcas jumps by 3 mV at the modulator unit's steps (its inverters' sources sit on pcas).
 
 ## Range, duty and gate benches
 
