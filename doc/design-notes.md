@@ -369,6 +369,16 @@ transistors (the ten-cycle run). The failures met on the way:
   start. The probes now read from 34 to 54 ns and the reference starts after 56 ns. That run met lock_skew
   (43.3 ps) and lock_sign (six up, three down); over its compared cycles pcas_f fell 0.35 mV and dac_int's gate_f
   rose 0.09 mV, while pcas jumps by 3 mV at the modulator unit's steps (its inverters' sources sit on pcas).
+- lock_hold, seventh attempt: the loop bench at tt on the feed's dac_int (PMOS units on a filtered gate, a twelfth of
+  a band step; `signoff sim` loop at tt, schematic feed and extracted dco_core): the settling run started 0.025 unit
+  from the lock point (67.707 units at band 38, 810.0 kHz a unit) and 371 ps out, the gears left the integral at
+  68.71 / 67.96 / 67.71 / 67.71 / 67.83 units at their ends, the criterion held 4 cycles into tracking (6.95 us), and
+  the 20 cycles after it held 4.8 ps (met). Its tracking against the noiseless model started on the same word and
+  skew: 111 % of a 2.3 ps start, both within 7 ps. The bench took 26.9 CPU-minutes: settling run 947 s, transistor
+  run 433 s, probes 116 s.
+- model_match on that run: 25.2 % against 20, the transistor run's skew from -22.8 ps against the model's (dt_p at
+  kp 7 of 3.80 / 0.84 ps up / down from measure_dtp), with the DCO still creeping up by about 0.2 MHz over the
+  compared cycles after starting 0.44 MHz low (the early probe window above).
 
 ## Range, duty and gate benches
 
