@@ -180,8 +180,9 @@ def main():
             # The DCO runs at its mean frequency over the compared cycles less what the net
             # proportional steps added; the frequency read before the reference still carries
             # the DACs' recovery from the last correction.
+            # An up pulse advances the edges by dt_p up, a down pulse delays them by dt_p down.
             cycles = run["cycles_mean"]
-            f_free = cycles / (cycles / run["f_mean"] + run["net_up"] * step)
+            f_free = cycles / (cycles / run["f_mean"] + run["n_up"] * dtp[KP][0] - run["n_dn"] * dtp[KP][1])
             figures["free_offset_mhz"] = (f_free - F_TARGET) / 1e6
             modelled, figures["model_err_pct"] = loop_model.compare(params, codes["band"], run["word"], f_free,
                                                                     run["skew"][first:], loop_transistor.KI_RUN,

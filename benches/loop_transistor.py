@@ -246,9 +246,10 @@ def analyse(path, vdd, log_text, word, gain, probes):
         figures["decision_offset_ps"] = offset * 1e12
     # the DCO's mean frequency over the compared cycles, and the net count of proportional steps in them
     inside = ck[(ck > ref[1]) & (ck < ref[-1])]
-    net_up = (np.count_nonzero((up_rise > ref[1]) & (up_rise < ref[-1]))
-              - np.count_nonzero((dn_rise > ref[1]) & (dn_rise < ref[-1])))
-    run = {"ref": ref, "skew": skew, "word": int(round(word * 256)), "decision_offset": offset, "f_start": f_start, "net_up": int(net_up),
+    n_up = int(np.count_nonzero((up_rise > ref[1]) & (up_rise < ref[-1])))
+    n_dn = int(np.count_nonzero((dn_rise > ref[1]) & (dn_rise < ref[-1])))
+    run = {"ref": ref, "skew": skew, "word": int(round(word * 256)), "decision_offset": offset, "f_start": f_start,
+           "n_up": n_up, "n_dn": n_dn,
            "f_mean": (inside.size - 1) / (inside[-1] - inside[0]), "cycles_mean": inside.size - 1,
            "pulse_width": float(np.mean(up_widths + dn_widths)) if up_widths or dn_widths else None}
     log(f"fb periods in ck edges: {counts}; skew ps: {np.round(skew * 1e12, 1).tolist()}")
