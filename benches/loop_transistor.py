@@ -16,9 +16,9 @@ KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its
 # headroom is small (about twice at ss), so it is taken from the probes, within a range.
 PROBE_UNITS = 4
 GAIN_RANGE = (0.7, 2.5)
-T_PROBE = (34e-9, 54e-9)    # after vring's recovery from the ring's start, which takes about 30 ns
+T_PROBE = (34e-9, 57e-9)    # after vring's recovery from the ring's start, which takes about 30 ns
 MEASURE_PERIODS = 16    # four ck_sd periods: a quarter-unit modulator pattern repeats over each
-T_ALIGN = 56e-9         # the reference starts on fb's next edge after this
+T_ALIGN = 58e-9         # the reference starts on fb's next edge after this
 ALIGN_PERIODS = 8
 SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on its fourth bin
 STOPS = 1
@@ -60,7 +60,7 @@ def probe_body(char, word, vdd, name):
     return text + f"""
 .control
 save v(xtop.ck)
-tran 1p {T_PROBE[1] + 1e-9:.4e} 0 @TMAX@
+tran 1p {T_PROBE[1]:.4e} 0 @TMAX@
 wrdata {name}.dat v(xtop.ck)
 quit
 .endc
@@ -72,7 +72,7 @@ def probe_frequency(path, vdd):
     data = spice.read_wrdata(path, ["ck"])
     ck = measure.edges(data["time"], data["ck"], vdd / 2)
     ck = ck[ck > T_PROBE[0]]
-    if ck.size < MEASURE_PERIODS + 1 or ck[MEASURE_PERIODS] > T_PROBE[1] + 1e-9:
+    if ck.size < MEASURE_PERIODS + 1:
         raise BenchError(f"transistor probe: {ck.size} ck edges after {T_PROBE[0]:.2e} s")
     return MEASURE_PERIODS / (ck[MEASURE_PERIODS] - ck[0])
 

@@ -366,7 +366,7 @@ transistors (the ten-cycle run). The failures met on the way:
   (loop bench at tt, scratch) the probes gave 800.153 and 803.243 MHz, 772.5 kHz a unit against the stand-in's
   810.0, and word 67.50, but the run then ran at 799.558 MHz before the reference, 0.57 unit off against E6's 0.26:
   ck was still falling from 800.13 MHz at 13 ns to about 799.6 MHz at 37 ns as vring recovered from the ring's
-  start. The probes now read from 34 to 54 ns and the reference starts after 56 ns. That run met lock_skew
+  start. The probes now read 16 periods from 34 ns (their deck runs to 57 ns) and the reference starts after 58 ns. That run met lock_skew
   (43.3 ps) and lock_sign (six up, three down); over its compared cycles pcas_f fell 0.35 mV and dac_int's gate_f
   rose 0.09 mV, while pcas jumps by 3 mV at the modulator unit's steps (its inverters' sources sit on pcas).
 - lock_hold, seventh attempt: the loop bench at tt on the feed's dac_int (PMOS units on a filtered gate, a twelfth of
