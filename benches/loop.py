@@ -30,7 +30,9 @@ from loop_deck import (F_TARGET, KP, T_REF, BenchError, Runner, deck, log, merge
                        unit_window)
 from loop_settling import KI_TRACK, KP_DEFAULT  # noqa: E402
 
-START_STEPS = 8         # the transistor run's phase step, in proportional steps: well past the detector's offset
+# the transistor run's phase step, in proportional steps: well past the detector's offset in the top (about 8 ps)
+# and the alignment's error (about 13 ps at ss), so that the first decisions have the step's sign
+START_STEPS = 16
 
 
 def main():

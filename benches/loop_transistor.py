@@ -234,12 +234,19 @@ def analyse(path, vdd, log_text, word, gain, probes):
     }
     # the bias network over the compared cycles: a drift here moves ck during the run
     drifts = []
+    # each node's mean over the reference cycle before the first and before the last compared edge:
+    # pcas carries steps of a few mV at each modulator step, which a sample would catch
+    def cycle_mean(node, end):
+        inside = (t > end - T_REF) & (t <= end)
+        return float(np.trapz(data[node][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+    worst = 0.0
     for node in BIAS_NODES:
-        a, b = (float(np.interp(x, t, data[node])) for x in (ref[0], ref[-1]))
+        a, b = cycle_mean(node, ref[0]), cycle_mean(node, ref[-1])
         drifts.append(f"{node} {a:.5f} V {1e3 * (b - a):+.3f} mV")
+        worst = max(worst, abs(b - a))
     log("bias over the compared cycles: " + "; ".join(drifts))
-    figures["bias_drift_mv"] = max(abs(float(np.interp(ref[-1], t, data[n]) - np.interp(ref[0], t, data[n])))
-                                   for n in BIAS_NODES) * 1e3
+    figures["bias_drift_mv"] = worst * 1e3
     if spur is not None:
         figures["spur_dbc"] = spur
     if offset is not None:
