@@ -132,6 +132,22 @@ is named, and come from the bench named beside them.
 - dco_tb's prop_match (kp 7, -0.7 % at tt) and prop_mismatch (+3.3 %) disagree, because dco_tb places the dn pulse
   12.5 ns after the up pulse and shares one bias between its cores. A shared bias let the cores kick each other and
   swung kp 0 from -8 % to +28 %, so prop_mismatch gives each core its own.
+- prop_pulse redrawn so that no switched node floats (design review D3): each unit's current goes all the time
+  through a static kp pair, either to its side's cascode (kp bit on) or to vdump (kp bit off), and the cascode's
+  drain through a steering pair to vring or vdump. The first cascode biases left the sink units at 43 mV of vds
+  (ncas diode 0.42 / 3 um) and +Ip and -Ip 3 to 15 % apart over corners (schematic operating points at vring
+  1.07 V, kp 3); the ncas diode went to L 12 on a source copy at L 2 and the pcas diode to L 6, so the units keep
+  0.34 / 0.38 / 0.28 V (sinks) and 0.41 / 0.49 / 0.34 V (sources) at tt / ss / ff, and +Ip against -Ip is
+  1.0 / 0.5 / 2.0 % apart, flat within 0.5 % from vring 0.8 to 1.25 V (same operating points).
+- With one inverter for each drive, the pfet pair's vring switch turned on only as its gate fell past about
+  0.25 V, a stage after the dump switch was off, and the nfet pair's alike: for most of each edge neither switch
+  conducted. In the drawn block the internal drives carry about 25 fF, so that lasted about 1 ns, the cascode went
+  into triode, and the dn step nearly vanished (extracted, kp 7: 2.62 / 0.27 ps up / dn). Each side now has a
+  small input stage and two strong stages (pfet 2.52, nfet 1.26 um) one stage apart, and the dump switch's gate
+  leads on both sides: at a pulse's end the dump switch is on before the vring switch is off, and the gap at its
+  start only holds the unit current on the common node, which then goes to vring. Aligning the two gates with a
+  transmission gate instead (within 20 ps at every corner) left both switches off through the middle of every
+  edge and gave 2.69 / 3.53 ps at kp 7 (+31 %, extracted, dco_step_tb at tt), so it was dropped.
 
 ## Level restorer and output buffer
 
@@ -592,6 +608,144 @@ transistors (the ten-cycle run). The failures met on the way:
   case stays in as a listed miss (logic_bench on signoff/pending).
 - The decap sits over prop_pulse only, not over the ring: the ring channel's metal3 drops would short to the MIM's
   metal3 bottom plate. The block is 144.4 x 71.8 um against the floorplan's 66 x 66 um.
+- prop_pulse redrawn with the cascoded units (design review D3). Attempts, each extracted and run with the
+  pulses from a settled bias (dco_step_tb's deck or its two-core form at tt; steps up / dn in ps):
+  1. drive tracks at each row's edge behind a shield track tied to that row's rail, the drive inverters at the
+     rows' start: 2.62 / 0.27 at kp 7. The drives' couplings into vring (0.2 to 0.8 fF), the unit node sm
+     (0.66 fF) and the sink gate sg (0.26 fF) came from drive drops crossing the whole channel and from unit drops
+     crossing the drive tracks;
+  2. prop_pulse in two segments: the inverters first, then the steering pairs, cascodes, kp pairs and units. The
+     drive tracks span only the inverters and the pairs, every drive drop has a complementary partner on the same
+     device or pair that crosses the same tracks, and the unit, bias and vring tracks reach back over both pairs:
+     the unit and bias nodes see under 0.02 fF of net drive coupling. kp 0 then read 0.24 / 0.47 against the
+     schematic's 0.40 / 0.43 (core at 1.15 GHz, so only as a comparison of up against dn);
+  3. the pairs' common nodes su and sd still took 0.57 fF from each of their two gate drives, through their
+     tracks and drops. Moving only those couplings to ground in the extracted netlist gave kp 0 0.36 / 0.34 against
+     0.24 / 0.39: the two gates swing a stage apart, so the two charges reach different rails. su and sd are now
+     each switch's source, joined to the cascode along the row's rail side, with no track or drop: 0.03 to 0.06 fF;
+  4. the vring drop of the first switch now has both gate drops beside it at one drop pitch.
+  The kept block: dco_step_tb at tt (`signoff sim`, extracted): kp 0 0.420 / 0.460, kp 3 1.772 / 1.830, kp 7
+  3.526 / 3.671 ps; prop_match +4.1 %; the mean at kp 3 1.80 ps, -10.0 % from 2.0 ps. At ss 0.250 / 0.295,
+  1.162 / 1.222, 2.324 / 2.439 ps (prop_match +4.9 %, mean -40.4 %) and at ff 0.592 / 0.627, 2.369 / 2.497,
+  4.627 / 4.976 ps (+7.5 %, +21.6 %): see below for the corners. The block is 197 x 76 um (16.7k um2; extracted
+  175 devices against 151 before); dco_core_f_fed 829.3 MHz at ss as before.
+- dco_step_tb's three pulsed cores shared one up and one dn driver: their load moved the steps (kp 3 up 1.49 ps with
+  three cores on it, 1.64 ps with one). Each core now has its own kit drivers, as the detector drives one core.
+- The sink mirror's 100 ns of settling came from the bench's own start, not from the ring's: with vring charged from
+  0 V through the feed's boost, sg was still 2.5 mV (about 4 % of the sink current) off 160 ns after the release
+  (kp 0 core, 20 ps steps, extracted). From an operating point with vring held at its running value and the ring
+  held (.ic, released at 0.2 ns), sg stays within 0.54 mV and is within 0.05 mV of its final value after 30 ns,
+  pcas within 0.8 mV. dco_step_tb now starts there and pulses at 30 ns, with the phase drift over the 10 ns before
+  the first pulse checked (under 0.007 ps at every corner); 10 ps steps read within 1 % of 5 ps steps at kp 0 and 7.
+- An ideal 1.36 uA, 1.5 ns pulse (four units' charge) into the drawn core's vring at 800 MHz gives 1.70 / 1.67 ps
+  up / dn (tt, extracted): the drawn ring makes 0.42 ps of a 0.52 fC unit, not the 0.5 ps the unit was sized for
+  at 0.75 MHz/uA, and its up and dn responses differ by 2 % on their own.
+
+## DCO noise budget
+
+The model bench prints the plan's four budget figures at every corner, each a row: the ring's own L(1 MHz)
+(ring_l_1mhz_dbc, at most -103 dBc/Hz) and its 1/f^3 corner (ring_corner_khz, at most 200 kHz), from the ISF of 20
+charge kicks and .noise at 24 bias points of the cycle; the feed's white floor over the ring's L(1 MHz)
+(feed_white_over_ring_db, at most 3 dB) and its 1/f corner (feed_corner_khz, at most 200 kHz), from a fit
+S(f) = W (1 + fc / f) of .noise of the current into vring, held at its 800 MHz voltage at the lock codes, turned into
+phase noise by the ring's measured gain. W is the floor of that fit, not S(1 MHz), which is W (1 + fc / 1 MHz).
+
+- The feed's fit read 1 kHz to 10 MHz at one point a decade. It never saw the white floor, which the spectrum reaches
+  above about 50 MHz at tt, and it took the band filter's 1/f^2 tail under 10 kHz for flicker: 16.6 pA/rtHz with a
+  9.5 MHz corner, against a floor of 12.8 to 13.5 pA/rtHz (.noise at five points a decade up to 1 GHz), and the
+  spectrum lay up to 15 dB from the fit. The fit now reads 100 kHz to 100 MHz at five points a decade, from a decade
+  under the loop's bandwidth to the model's Nyquist at ck_sd: 12.81 pA/rtHz and 16.8 MHz at tt, the spectrum within
+  1.8 dB of the fit. With that reading the model's jitter is 79.1 / 22.8 / 290.0 ps (tt / ss / ff) against 73.6 /
+  22.9 / 370.1 ps before (`signoff sim` model at each corner on the feed before its rebuild; schematic feed,
+  extracted dco_core). The fit now fails
+  on a spectrum that rises with frequency, too few points or a bad value, where it set a negative flicker to zero; a
+  ring bias point whose noise falls towards low frequencies fails too (tests/test_noise_budget.py).
+- The kit's xhigh_po resistor body, whose value depends on its voltage, is noiseless in ngspice, so the feed's .noise
+  left out every such resistor's 4kT/R (its heads, and the high_po and generic_po bodies, are plain resistors).
+  The model bench's feed deck now sets beside each a plain resistor of its value and one of minus its value,
+  noiseless, so that the pair adds 4kT/R and no conductance, the value read by .op of a copy of the resistor at the
+  same node voltage and the corner's temperature. The budget script counts each body instead from a current source's
+  transfer to vring; both give the same feed figures (19.9 MHz at tt), and counted that way a resistor head's 4kT/R
+  agreed with ngspice's own noise of that head (ff, -40 C). The band DAC's 4 Mohm gate filter is 17 to 21 % of the
+  DCO's noise at 100 kHz and 1 % at 1 MHz, but its 1/f^2 tail (7.1 pA/rtHz at vring at 1 MHz, tt) alone fits as a
+  1.0 MHz corner over the 12.4 pA/rtHz floor: the budget's 200 kHz needs it under 2.2 pA/rtHz, about three times the
+  capacitance. With the bodies the feed's corner reads 19.9 / 11.6 / 38.4 MHz (tt / ss / ff) against 16.8 / 9.6 /
+  32.6 MHz without, and the model's jitter is 83.7 / 32.3 / 709.8 ps; at ff the model no longer holds lock
+  (model_lock_held 0) and its cold lock takes 34.9 us against 25 (`signoff sim` model at each corner, on the feed
+  before its rebuild).
+- The ring's 1/f^3 corner took the flicker of the whole current into p1 as one source modulated over the cycle.
+  The devices' flickers are independent, and the chain's NMOS and PMOS and the latch devices are noisy in different
+  parts of the cycle, where the ISF has opposite signs, so as one source they cancelled. The ring noise deck now
+  writes every device's part, each device's flicker reaches the phase through its own ISF-weighted mean, and the
+  squares add: 270.7 / 307.4 / 450.7 kHz (tt / ss / ff, model bench) against 26.9 / 5.7 / 158.5 kHz by the old sum,
+  over the budget's 200 kHz at every corner. At ff the largest parts are the chain's xp1 (187 kHz), the latch's
+  xln1 (161 kHz) and the chain's xn1 (98 kHz). The old sum was a small difference of large terms: two runs of it at
+  tt gave 26.9 and 17.5 kHz (model bench; budget script, whose kicks are spaced from an unpulsed core alone), where
+  the new one gives 270.7 and 276.2 kHz. With both readings mended the model's jitter is 86.0 / 32.2 / 543.0 ps, and
+  at ff it still loses lock, with a cold lock of 34.9 us (`signoff sim` model at each corner, on the feed before its
+  rebuild). Not mended here: the ring's devices are dco_core's.
+
+On the rebuilt feed (dac_int's PMOS units on a filtered gate, every DAC filter bypassed only while cal is high) the
+model bench gives the ring's L(1 MHz) as -104.9 / -103.9 / -104.0 dBc/Hz with a 1/f^3 corner of 269.9 / 307.4 /
+451.1 kHz, the feed's white floor -0.4 / -1.9 / -1.3 dB from the ring's with a 1/f corner of 1243.5 / 972.2 /
+1630.6 kHz (the spectrum within 5.1 / 4.5 / 5.8 dB of the fit), and the model's jitter 4.5 / 3.5 / 7.2 ps (tt / ss /
+ff; `signoff sim` model at each corner). Both corners miss the budget's 200 kHz at every corner.
+
+Each source's share of the DCO's noise at 100 kHz and 1 MHz, by device from one .noise of bias_gen, dac_band and
+dac_int at the lock codes (band nearest 800 MHz at 64 units), with the xhigh_po bodies counted by hand; the ring's own
+noise is the same script's kick and .noise run.
+
+Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; bias_gen, dac_band and dac_int as schematics, dco_core extracted), on the rebuilt feed. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
+
+| source | tt_027C_1v80 100 kHz | tt_027C_1v80 1 MHz | ss_105C_1v71 100 kHz | ss_105C_1v71 1 MHz | ff_n40C_1v89 100 kHz | ff_n40C_1v89 1 MHz |
+|---|---|---|---|---|---|---|
+| ring (dco_core's own) | -79.2 (9 %) | -103.9 (44 %) | -78.3 (16 %) | -103.1 (55 %) | -76.5 (10 %) | -102.3 (49 %) |
+| bias_gen | -82.3 (4 %) | -125.1 (0 %) | -85.0 (3 %) | -127.1 (0 %) | -79.3 (5 %) | -122.9 (0 %) |
+| dac_band: local feed | -88.8 (1 %) | -132.8 (0 %) | -91.4 (1 %) | -134.5 (0 %) | -85.9 (1 %) | -130.9 (0 %) |
+| dac_band: filters (switches, resistor heads) | -112.1 (0 %) | -152.1 (0 %) | -114.8 (0 %) | -154.8 (0 %) | -110.2 (0 %) | -150.2 (0 %) |
+| dac_band: cells | -80.6 (6 %) | -104.4 (40 %) | -81.7 (7 %) | -105.0 (35 %) | -79.7 (5 %) | -104.0 (33 %) |
+| dac_int: units and the modulator unit | -95.0 (0 %) | -115.7 (3 %) | -96.5 (0 %) | -117.1 (2 %) | -93.7 (0 %) | -114.7 (3 %) |
+| dac_int: filter (switches, resistor heads) | -135.7 (0 %) | -175.7 (0 %) | -139.9 (0 %) | -179.9 (0 %) | -132.3 (0 %) | -172.3 (0 %) |
+| dac_int: local feed and bias | -106.4 (0 %) | -148.9 (0 %) | -110.3 (0 %) | -152.1 (0 %) | -102.3 (0 %) | -145.7 (0 %) |
+| bias_gen: resistor bodies, 4kT/R by hand | -101.2 (0 %) | -141.2 (0 %) | -102.5 (0 %) | -142.5 (0 %) | -100.0 (0 %) | -139.9 (0 %) |
+| dac_band: filter resistor bodies, 4kT/R by hand | -69.6 (79 %) | -109.6 (12 %) | -71.7 (72 %) | -111.7 (8 %) | -67.7 (77 %) | -107.7 (14 %) |
+| dac_int: filter resistor bodies, 4kT/R by hand | -93.2 (0 %) | -133.2 (0 %) | -96.8 (0 %) | -136.8 (0 %) | -89.8 (0 %) | -129.8 (0 %) |
+| the whole DCO | -68.6 | -100.4 | -70.3 | -100.5 | -66.6 | -99.2 |
+| bias_gen with dac_int's bias inputs held (its path through dac_band) | -82.9 (4 %) | -125.7 (0 %) | -85.5 (3 %) | -127.6 (0 %) | -80.0 (5 %) | -123.6 (0 %) |
+
+| figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| ring L(1 MHz), dBc/Hz (budget <= -103) | -105.0 | -104.3 | -103.9 |
+| ring 1/f^3 corner, kHz (<= 200) | 276.2 | 295.2 | 457.2 |
+| feed white floor over the ring's, dB (<= 3) | -0.4 | -1.6 | -1.3 |
+| feed 1/f corner, kHz (<= 200) | 1243.5 | 972.2 | 1630.6 |
+| the same without the xhigh_po bodies, dB | 0.1 | -1.1 | -0.8 |
+| the same without the xhigh_po bodies, kHz | 281.2 | 209.6 | 402.5 |
+| feed spectrum's worst distance from its fit, dB | 5.1 | 4.5 | 5.8 |
+
+Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
+
+- tt_027C_1v80 (band 38, 64 units, 0.675 MHz/uA): xband.xgate_r body 79 / 12 %; xband.xb5_mirror 4 / 23 %; xband.xbase_mirror 2 / 12 %; xband.xb2_mirror 0 / 3 %; xbias.xm6 2 / 0 %; xband.xb1_mirror 0 / 1 %
+- ss_105C_1v71 (band 50, 64 units, 0.579 MHz/uA): xband.xgate_r body 72 / 8 %; xband.xb5_mirror 3 / 17 %; xband.xbase_mirror 2 / 9 %; xband.xb4_mirror 2 / 8 %; xbias.xm6 1 / 0 %; xband.xb1_mirror 0 / 1 %
+- ff_n40C_1v89 (band 28, 64 units, 0.760 MHz/uA): xband.xgate_r body 77 / 14 %; xband.xbase_mirror 2 / 12 %; xband.xb4_mirror 2 / 12 %; xband.xb3_mirror 1 / 6 %; xband.xb2_mirror 0 / 3 %; xbias.xm6 2 / 0 %
+
+- The band DAC's 4 Mohm gate filter sets the feed's corner with its own 4kT/R: its body is 72 to 79 % of the DCO's
+  noise at 100 kHz and 8 to 14 % at 1 MHz, about 7 pA/rtHz at vring at 1 MHz at tt, falling as 1/f above the
+  filter's pole. Without the bodies the feed's corner would read 281 / 210 / 403 kHz. The budget needs that tail
+  more than three times smaller in amplitude (about three times the capacitance, or ten times the resistance), and
+  the band cells' own flicker (the b5, b4 and base mirrors; 33 to 40 % at 1 MHz) then still leaves a corner of 210 to
+  403 kHz. dac_int's units and modulator unit are 2 to 3 % at 1 MHz, its own filter's body under 0.1 %, and bias_gen 5 %
+  or less at 100 kHz and nothing at 1 MHz: with dac_int's units on a filtered gate, bias_gen's noise no longer
+  reaches vring through dac_int.
+- The ring's own noise is 44 to 55 % of the whole at 1 MHz, and its corner misses at every corner.
+- The whole DCO is -100.4 / -100.5 / -99.2 dBc/Hz at 1 MHz with both corners, against the plan's -100 for ring and
+  feed together; the model bench's dco_noise row reads the white parts alone (-102.1 / -101.8 / -101.6 dBc/Hz).
+- `make noise-budget` runs model/noise_budget.py at each corner through signoff (80 to 119 s of CPU a corner) and
+  writes the table to build/noise_budget/table.md; it is not part of CI. On the feed before its rebuild it gave
+  the nb diode (xm6) and pb sink (xm7) of bias_gen 56 to 70 % of the DCO's noise at both offsets, three quarters or
+  more of bias_gen's part reaching vring through dac_int's unfiltered mirror from pb (held off dac_int, bias_gen's
+  part fell by 6.1 to 7.6 dB), and the band filter's body 17 to 21 % at 100 kHz; the whole DCO was -62.2 / -64.7 /
+  -59.5 dBc/Hz at 100 kHz and -90.4 / -92.4 / -88.0 at 1 MHz.
 
 ## Crossing runs
 
