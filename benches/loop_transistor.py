@@ -238,7 +238,7 @@ def analyse(path, vdd, log_text, word, gain, probes):
     # pcas carries steps of a few mV at each modulator step, which a sample would catch
     def cycle_mean(node, end):
         inside = (t > end - T_REF) & (t <= end)
-        return float(np.trapz(data[node][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+        return float(np.trapezoid(data[node][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
     worst = 0.0
     for node in BIAS_NODES:
