@@ -395,6 +395,14 @@ transistors (the ten-cycle run). The failures met on the way:
 - model_match on that run: 25.2 % against 20, the transistor run's skew from -22.8 ps against the model's (dt_p at
   kp 7 of 3.80 / 0.84 ps up / down from measure_dtp), with the DCO still creeping up by about 0.2 MHz over the
   compared cycles after starting 0.44 MHz low (the early probe window above).
+- lock_sign_corners at ss, first attempt of this release (loop bench at ss on the feed's dac_int, before the
+  prop_pulse rebuild; the settling run was stopped for the merge): the probes gave 800.735 and 803.382 MHz (661.8 kHz
+  a unit against the stand-in's 644.7) and word 65.75, the run started 0.11 unit off, and ck held 800.04 to
+  800.16 MHz over 20 ns windows through the run: the 1.2 MHz drop is gone with the in-run corrections. But the phase
+  step came out +4.6 ps where 8 steps of 2.27 ps were asked for (the alignment fell 13 ps short), under the
+  detector's offset in the top of about 8 ps, so all nine decisions were down and sign_ok was 0 (skew within
+  13.2 ps). The step is now 16 proportional steps. Over the run pcas_f fell 0.43 mV (device bypass; pcas itself
+  stays within 0.3 mV over whole reference cycles) with ck steady to 0.1 MHz, so the transistor run keeps bypass.
 
 ## Range, duty and gate benches
 
