@@ -16,10 +16,10 @@ KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its
 # headroom is small (about twice at ss), so it is taken from the probes, within a range.
 PROBE_UNITS = 4
 GAIN_RANGE = (0.7, 2.5)
-T_PROBE = (34e-9, 57e-9)    # after vring's recovery from the ring's start, which takes about 30 ns
+T_PROBE = (50e-9, 73e-9)    # after the ring's start: ck still falls by 0.2 MHz from 34 to 54 ns at tt
 MEASURE_PERIODS = 16    # four ck_sd periods: a quarter-unit modulator pattern repeats over each
-T_ALIGN = 58e-9         # the reference starts on fb's next edge after this
-ALIGN_PERIODS = 8
+T_ALIGN = 74e-9         # the reference starts on fb's next edge after this
+ALIGN_PERIODS = 16      # four ck_sd periods: whole modulator patterns for a quarter-unit word
 SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on its fourth bin
 STOPS = 1
 # the bias network's lines and filtered nodes, whose drift over the run moves ck
@@ -135,11 +135,13 @@ def analyse(path, vdd, log_text, word, gain, probes):
         raise BenchError(f"transistor run: {ref.size} reference edges, {CYCLES} wanted")
     skew = measure.skews(ref, fb, T_REF)
 
-    # frequency on the corrected codes before the reference starts
-    before = ck[(ck > ref[0] - 12e-9) & (ck < ref[0])]
-    if before.size < 6:
+    # frequency on the start word before the reference: 16 ck periods up to fb's edge before the
+    # reference's first, on which the detector raises dn and holds it until the reference comes
+    held = fb[fb < ref[0] - T_REF / 2]
+    before = ck[ck <= held[-1]][-(MEASURE_PERIODS + 1):] if held.size else np.array([])
+    if before.size < MEASURE_PERIODS + 1:
         raise BenchError("transistor run: too few ck edges before the reference")
-    f_start = (before.size - 1) / (before[-1] - before[0])
+    f_start = MEASURE_PERIODS / (before[-1] - before[0])
 
     # the count: ck edges in each fb period
     fb_run = fb[fb > ref[0] - T_REF]

@@ -54,7 +54,7 @@ def test_transistor_start_word():
 
 
 def test_probe_frequency(tmp_path):
-    t = np.arange(0, 57e-9, 5e-12)
+    t = np.arange(0, 73e-9, 5e-12)
     path = tmp_path / "probe.dat"
 
     def write(freq):
