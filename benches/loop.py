@@ -26,7 +26,7 @@ import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
-from loop_deck import (F_TARGET, KP, T_REF, BenchError, Runner, deck, log, merged_units, mixed_netlist,  # noqa: E402
+from loop_deck import (F_TARGET, KP, BenchError, Runner, deck, log, merged_units, mixed_netlist,  # noqa: E402
                        unit_window)
 from loop_settling import KI_TRACK, KP_DEFAULT  # noqa: E402
 
@@ -199,16 +199,17 @@ def main():
     if settle is not None and params is not None and settle["events"]["tracking"] is not None:
         try:
             # tracking only: the model has no gears. It starts at the first reference edge of
-            # tracking on the integral word logged there, at the DCO's frequency over the
-            # reference cycle before it, and runs to the end of the hold window.
+            # tracking on the integral word logged there, with the DCO at the frequency that the
+            # run read on the lock point's word before its reference, moved by the model's own
+            # table to the tracking word, and runs to the end of the hold window.
             events = settle["events"]
             ref, skew = settle["ref"], settle["skew"]
             first = int(np.searchsorted(ref, events["tracking"]))
-            t, phase = settle["phase"]
-            f_before = float(np.diff(np.interp([ref[first] - T_REF, ref[first]], t, phase))[0]) / T_REF
+            f_word = (settle["f_start"] + params.frequency(codes["band"], events["tracking_word"] / 256)
+                      - params.frequency(codes["band"], codes["word"]))
             record = skew[first:settle["hold"].stop]
             modelled, figures["model_err_settling_pct"] = loop_model.compare(
-                params, codes["band"], events["tracking_word"], f_before, record, KI_TRACK, kp=KP_DEFAULT)
+                params, codes["band"], events["tracking_word"], f_word, record, KI_TRACK, kp=KP_DEFAULT)
             log(f"settling run's tracking against the model, skew ps: {np.round(record * 1e12, 1).tolist()}"
                 f" against {np.round(modelled * 1e12, 1).tolist()}")
         except ERRORS as err:
