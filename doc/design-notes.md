@@ -403,6 +403,21 @@ transistors (the ten-cycle run). The failures met on the way:
   detector's offset in the top of about 8 ps, so all nine decisions were down and sign_ok was 0 (skew within
   13.2 ps). The step is now 16 proportional steps. Over the run pcas_f fell 0.43 mV (device bypass; pcas itself
   stays within 0.3 mV over whole reference cycles) with ck steady to 0.1 MHz, so the transistor run keeps bypass.
+- The loop bench at tt on the merged feed and prop blocks (`signoff sim` loop at tt; schematic feed, drawn dco_core
+  with the cascoded prop_pulse, dt_p at kp 3 and 7 of 1.745 / 1.702 and 3.327 / 3.409 ps up / down): lock_hold,
+  eighth attempt, 5.9 ps (met; settled 5 cycles into tracking at 6.97 us, start 0.038 unit from the lock point and
+  344 ps out); model_match 5.2 % (met); lock_skew 88.7 ps (met); spur -54.2 dBc; power 5.14 mW. The transistor run
+  missed lock_sign and the start word: its probes (34 to 54 ns) read 799.960 MHz on the lock point's word, but ck
+  fell on to about 799.72 MHz by 44 to 54 ns and 799.71 MHz before the reference, 0.38 unit off, and the alignment's
+  8-period reading called the DCO fast, so the step went in late (+53 ps) and drifted on to +88.7 ps with all nine
+  decisions up. The probes now read from 50 ns, the reference starts after 74 ns, and the alignment reads 16
+  periods. The run took 30.4 CPU-minutes: settling run 961 s, transistor run 475 s, probes 244 s.
+- The detector holds dn from fb's last edge before the reference until the reference's first edge (up to a period),
+  which slows the DCO by about 0.3 MHz there (loop bench at tt): the start frequency is read over 16 ck periods up to
+  that fb edge.
+- The settling run's tracking against the model stays a poor comparison: the loop holds within 6 ps, and a word
+  0.23 unit from the open-loop lock point (the closed loop's) or a 0.1 unit error in the model's start frequency
+  walks the model 2 ps a cycle away (570 % at tt). It is printed, not a row.
 
 ## Range, duty and gate benches
 
