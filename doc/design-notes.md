@@ -418,6 +418,15 @@ transistors (the ten-cycle run). The failures met on the way:
 - The settling run's tracking against the model stays a poor comparison: the loop holds within 6 ps, and a word
   0.23 unit from the open-loop lock point (the closed loop's) or a 0.1 unit error in the model's start frequency
   walks the model 2 ps a cycle away (570 % at tt). It is printed, not a row.
+- The loop bench at ss on the merged blocks (`signoff sim` loop at ss, probes from 50 ns, reference after 74 ns, a
+  16-step phase step): lock_hold 3.9 ps (met; 0.002 unit from the lock point, 427 ps out, settled at 6.95 us);
+  model_match 12.6 % (met); lock_skew 35.4 ps and lock_sign_corners 1 (met: three decisions up, six down, with the
+  detector deciding at 12.1 ps of port skew); spur -46.7 dBc; 24.9 CPU-minutes (settling run 716 s, transistor run
+  412 s, probes 256 s). The start word missed E6 by a little: the probes gave 800.878 and 803.537 MHz at 67.00 and
+  71.00 units (664.9 kHz a unit against the stand-in's 642.0), the quarter-unit word 65.75 was to give
+  800.047 MHz, and the run read 800.192 MHz before the reference, 0.289 unit off against 0.26. The quarter-unit
+  rounding alone leaves up to 0.125 unit, and 16-period readings of one word on two decks of the same start differ
+  by up to 0.15 MHz (tt: 799.960 against 799.895 MHz at 34 ns, before either deck's reference).
 
 ## Range, duty and gate benches
 
