@@ -427,6 +427,13 @@ transistors (the ten-cycle run). The failures met on the way:
   800.047 MHz, and the run read 800.192 MHz before the reference, 0.289 unit off against 0.26. The quarter-unit
   rounding alone leaves up to 0.125 unit, and 16-period readings of one word on two decks of the same start differ
   by up to 0.15 MHz (tt: 799.960 against 799.895 MHz at 34 ns, before either deck's reference).
+- The loop bench at ff on the merged blocks (`signoff sim` loop at ff), transistor run: lock_skew 66.7 ps (met),
+  decisions three up and six down with the detector deciding at 5.5 ps, but lock_sign_corners 0: the third up pulse
+  moved vring by 0.087 mV against a quiet cycle's +0.103 mV, because vring rose through the run while pcas_f fell
+  1.04 mV over the compared cycles, a wander under device bypass (pb, pcas and nb stay within 0.07 mV over whole
+  reference cycles). The start word missed E6 as at ss: probes 800.870 and 805.380 MHz (1127.5 kHz a unit against
+  the stand-in's 1107.1), word 62.25, and 799.591 MHz before the reference, 0.36 unit off. Turning device bypass off
+  in the transistor run (about 1.75 times its CPU) is the next step for both.
 
 ## Range, duty and gate benches
 
