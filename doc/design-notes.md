@@ -433,7 +433,10 @@ transistors (the ten-cycle run). The failures met on the way:
   1.04 mV over the compared cycles, a wander under device bypass (pb, pcas and nb stay within 0.07 mV over whole
   reference cycles). The start word missed E6 as at ss: probes 800.870 and 805.380 MHz (1127.5 kHz a unit against
   the stand-in's 1107.1), word 62.25, and 799.591 MHz before the reference, 0.36 unit off. Turning device bypass off
-  in the transistor run (about 1.75 times its CPU) is the next step for both.
+  in the transistor run (about 1.75 times its CPU) is the next step for both. The settling run at ff: lock_hold
+  7.4 ps (met; settled at 7.01 us), model_match 15.0 % (met), but it started 0.120 unit from the lock point
+  (lock_start_word, 0.1): at 1107 kHz a unit the codes deck's three readings fit the curve to 0.13 MHz. The bench
+  took 37.1 CPU-minutes at ff (settling run 1264 s, transistor run 538 s, probes 277 s), against 22.
 
 ## Range, duty and gate benches
 
