@@ -26,9 +26,13 @@ import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
-from loop_deck import F_TARGET, KI, KP, BenchError, Runner, deck, log, mixed_netlist  # noqa: E402
+from loop_deck import (F_TARGET, KP, BenchError, Runner, deck, log, merged_units, mixed_netlist,  # noqa: E402
+                       unit_window)
+from loop_settling import KI_TRACK, KP_DEFAULT  # noqa: E402
 
-START_STEPS = 8         # the transistor run's phase step, in proportional steps: well past the detector's offset
+# the transistor run's phase step, in proportional steps: well past the detector's offset in the top (about 8 ps)
+# and the alignment's error (about 13 ps at ss), so that the first decisions have the step's sign
+START_STEPS = 16
 
 
 def main():
@@ -70,18 +74,35 @@ def main():
         log(f"codes for {F_TARGET / 1e6:.0f} MHz: band {codes['band']}, integral {codes['word']:.3f},"
             f" {codes['per_unit_hz'] / 1e3:.1f} kHz a unit, vring {codes['vring']:.4f} V")
 
-        # dt_p at the run's kp, from the model's characterisation
+        # dt_p at each kp the runs use, from the model's characterisation
         i_target = float(np.interp(F_TARGET, [row[2] for row in table], [row[0] for row in table]))
-        dtp = measure_dtp(kps=[KP], current_a=i_target, work=os.path.join(work, "dtp"), header=header,
-                          netlist=netlist, vdd=vdd, corner=None)[KP]
-        step = 0.5 * (dtp[0] + dtp[1])
-        log(f"dt_p at kp {KP}: up {dtp[0] * 1e12:.3f} ps, down {dtp[1] * 1e12:.3f} ps")
+        dtp = measure_dtp(kps=sorted({KP, KP_DEFAULT}), current_a=i_target, work=os.path.join(work, "dtp"),
+                          header=header, netlist=netlist, vdd=vdd, corner=None)
+        step = 0.5 * (dtp[KP][0] + dtp[KP][1])
+        for kp in sorted({KP, KP_DEFAULT}):
+            log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
 
-        # the two runs need only the codes, so they run side by side, one thread each
-        settle_job = runner.start("settle", deck("settle", header, mixed, loop_settling.body(codes, vdd), stand_ins=True),
-                                  ["settle.dat"])
-        lock_job = runner.start("lock", deck("lock", header, netlist,
-                                             loop_transistor.body(codes, -START_STEPS * step, vdd)), ["lock.dat"])
+        # the two runs need only the codes, so they run side by side, one thread each; the integral
+        # units that their words cannot reach are merged (merged_units)
+        window = unit_window(codes["word"])
+        log(f"integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
+        lock_netlist = merged_units(netlist, work, "netlist_lock.spice", window)
+        # the transistor run's start word from two probes of its own deck
+        probe_jobs = [runner.start(f"probe{k}", deck(f"probe{k}", header, lock_netlist,
+                                                     loop_transistor.probe_body(codes, word, vdd, f"probe{k}")),
+                                   [f"probe{k}.dat"]) for k, word in enumerate(loop_transistor.probe_words(codes))]
+        probes = [loop_transistor.probe_frequency(runner.finish(job)[0], vdd) for job in probe_jobs]
+        lock_word, lock_gain = loop_transistor.start_word(codes, probes)
+        lock_job = runner.start("lock", deck("lock", header, lock_netlist,
+                                             loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd)),
+                                ["lock.dat"])
+        # the settling run holds the integral's fraction over microseconds: no device bypass
+        mixed = merged_units(mixed, work, "netlist_settling_merged.spice", window)
+        align, = runner.run("settle_align", deck("settle_align", header, mixed, loop_settling.align_body(codes, vdd),
+                                                 stand_ins=True, bypass=False), ["align.txt"])
+        settle_job = runner.start("settle", deck("settle", header, mixed,
+                                                 loop_settling.body(codes, vdd, *loop_settling.read_alignment(align)),
+                                                 stand_ins=True, bypass=False), ["settle.dat"])
         for job, stops in ((settle_job, loop_settling.STOPS), (lock_job, loop_transistor.STOPS)):
             try:
                 paths[job.name], = runner.finish(job, stops=stops)
@@ -95,20 +116,47 @@ def main():
     # each run's figures and each comparison stand alone: one that cannot be made fails
     # the bench, and what the others measured is still printed
     settle = run = params = None
+    for name in runner.cpu:
+        log(f"{name}: {runner.cpu[name]:.0f} s CPU")
     if "settle" in paths:
         try:
-            settled, settle_ref, settle_skew, settle_start, trace = loop_settling.analyse(paths["settle"], vdd)
+            settled, settle, trace, problems = loop_settling.analyse(paths["settle"], vdd,
+                                                                     settle_job.log.read_text(errors="replace"),
+                                                                     codes["per_unit_hz"])
             figures.update(settled)
             np.savetxt(os.path.join(work, "lock_trace.csv"), trace, delimiter=",",
                        header="t_ref_s,skew_ps,vring_v", comments="")
-            settle = (settle_skew, settle_start)
+            events = settle["events"]
+            log(f"settling run: gears at {[round(g[4] * 1e6, 3) for g in events['gears']]} us, tracking at"
+                f" {(events['tracking'] or 0) * 1e6:.3f} us, settled at {(events['settled'] or 0) * 1e6:.3f} us;"
+                f" held skew ps: {np.round(settle['skew'][settle['hold']] * 1e12, 1).tolist()}")
+            logic = settle["logic"]
+            np.savetxt(os.path.join(work, "settling_logic.csv"),
+                       np.column_stack([logic["time"], logic["acc"] / 256, logic["word"] / 256, logic["ki"],
+                                        logic["boost"], logic["kp"]]), delimiter=",",
+                       header="t_s,integral_units,word_units,ki,boost,kp", comments="")
+            with open(os.path.join(work, "settling_events.csv"), "w") as handle:
+                handle.write("event,t_s\n")
+                for gear in events["gears"]:
+                    handle.write(f"gear {gear[0]},{gear[4]:.6e}\n")
+                for key in ("tracking", "settled"):
+                    if events[key] is not None:
+                        handle.write(f"{key},{events[key]:.6e}\n")
+                hold = settle["ref"][settle["hold"]]
+                handle.write(f"hold start,{hold[0]:.6e}\nhold end,{hold[-1]:.6e}\n")
+            ends = [float(np.interp(g[4], logic["time"], logic["acc"])) / 256 for g in events["gears"][1:]]
+            log(f"settling run: integral at each gear's end {np.round(ends, 3).tolist()} units, lock point"
+                f" {codes['word']:.3f}; at the end {logic['acc'][-1] / 256:.3f}")
+            for problem in problems:
+                log(f"loop: settling run: {problem}")
+                failed = True
         except ERRORS as err:
             log(f"loop: settling run: {err}")
             failed = True
     if "lock" in paths:
         try:
-            locked, run, problems = loop_transistor.analyse(paths["lock"], vdd,
-                                                            lock_job.log.read_text(errors="replace"))
+            locked, run, problems = loop_transistor.analyse(paths["lock"], vdd, lock_job.log.read_text(errors="replace"),
+                                                            lock_word, lock_gain, probes)
             figures.update(locked)
             for problem in problems:
                 log(f"loop: transistor run: {problem}")
@@ -134,8 +182,9 @@ def main():
             # The DCO runs at its mean frequency over the compared cycles less what the net
             # proportional steps added; the frequency read before the reference still carries
             # the DACs' recovery from the last correction.
+            # An up pulse advances the edges by dt_p up, a down pulse delays them by dt_p down.
             cycles = run["cycles_mean"]
-            f_free = cycles / (cycles / run["f_mean"] + run["net_up"] * step)
+            f_free = cycles / (cycles / run["f_mean"] + run["n_up"] * dtp[KP][0] - run["n_dn"] * dtp[KP][1])
             figures["free_offset_mhz"] = (f_free - F_TARGET) / 1e6
             modelled, figures["model_err_pct"] = loop_model.compare(params, codes["band"], run["word"], f_free,
                                                                     run["skew"][first:], loop_transistor.KI_RUN,
@@ -147,12 +196,22 @@ def main():
         except ERRORS as err:
             log(f"loop: model against the transistor run: {err}")
             failed = True
-    if settle is not None and params is not None:
+    if settle is not None and params is not None and settle["events"]["tracking"] is not None:
         try:
-            word = loop_transistor.corrections(settle_job.log.read_text(errors="replace"),
-                                               len(loop_settling.T_CORRECT))[-1][1]
-            modelled, figures["model_err_settling_pct"] = loop_model.compare(params, codes["band"], word,
-                                                                             settle[1], settle[0], KI)
+            # tracking only: the model has no gears. It starts at the first reference edge of
+            # tracking on the integral word logged there, with the DCO at the frequency that the
+            # run read on the lock point's word before its reference, moved by the model's own
+            # table to the tracking word, and runs to the end of the hold window.
+            events = settle["events"]
+            ref, skew = settle["ref"], settle["skew"]
+            first = int(np.searchsorted(ref, events["tracking"]))
+            f_word = (settle["f_start"] + params.frequency(codes["band"], events["tracking_word"] / 256)
+                      - params.frequency(codes["band"], codes["word"]))
+            record = skew[first:settle["hold"].stop]
+            modelled, figures["model_err_settling_pct"] = loop_model.compare(
+                params, codes["band"], events["tracking_word"], f_word, record, KI_TRACK, kp=KP_DEFAULT)
+            log(f"settling run's tracking against the model, skew ps: {np.round(record * 1e12, 1).tolist()}"
+                f" against {np.round(modelled * 1e12, 1).tolist()}")
         except ERRORS as err:
             log(f"loop: model against the settling run: {err}")
             failed = True

@@ -16,7 +16,7 @@ T_ENABLE = 0.1e-9       # dco_en rises: the DACs charge vring while the ring is 
 T_RELEASE = 4e-9        # rst_n rises
 C_CLK_OUT = 250e-15     # the port's load on clk_out
 TMAX = "25p"            # transistor decks: 50 steps a DCO cycle
-TMAX_SETTLE = "100p"    # decks with stand-ins: the fastest edges are the dividers'
+TMAX_SETTLE = "400p"    # decks with stand-ins, between the edges that the settling run's comb resolves
 
 # signoff starts a command in the project's root
 ROOT = os.getcwd()
@@ -68,8 +68,12 @@ class Runner(spice.Runner):
         return paths
 
 
-def deck(title, header, netlist, body, top=True, stand_ins=False):
-    """A whole deck around the corner's header and netlist."""
+def deck(title, header, netlist, body, top=True, stand_ins=False, bypass=True):
+    """A whole deck around the corner's header and netlist.
+
+    bypass False evaluates every device at every step: a run whose integral path must
+    hold a fraction of a unit over microseconds needs it (design notes, "Closing the loop").
+    """
     text = f"pundex {title}\n.include {header}\n.include {netlist}\n"
     with open(netlist) as handle:
         listed = handle.read()
@@ -83,7 +87,7 @@ def deck(title, header, netlist, body, top=True, stand_ins=False):
     # that the bridges here do not need; the standard 7 halves the steps
     text += ".options xtrtol=7\n"
     # most DAC units and every static control sit still: bypass skips re-evaluating them
-    text += ".options bypass=1\n"
+    text += f".options bypass={int(bypass)}\n"
     text += body.replace("@TMAX@", TMAX_SETTLE if stand_ins else TMAX)
     return text + ".end\n"
 
@@ -117,10 +121,14 @@ def ratio_ties(n_div=N_DIV):
 
 
 def static_controls(band, kp=KP, n_div=N_DIV, enabled=False):
-    """Static codes; dco_en rises at T_ENABLE, or is high from the start when enabled."""
+    """Static codes; dco_en rises at T_ENABLE, or is high from the start when enabled.
+
+    kp None leaves kp0..kp2 to the logic (logic_lines with gears).
+    """
     text = ratio_ties(n_div)
-    for bit in range(3):
-        text += tie(f"kp{bit}", (kp >> bit) & 1)
+    if kp is not None:
+        for bit in range(3):
+            text += tie(f"kp{bit}", (kp >> bit) & 1)
     for bit in range(6):
         text += tie(f"b{bit}", (band >> bit) & 1)
     text += tie("en", True) + tie("win", False) + tie("cal", False) + tie("gate_en", True)
@@ -183,23 +191,47 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
-def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=()):
+STATUS_UNITS = (123, 124, 125, 126)   # with gears: done, kp2, kp1, kp0 in the wrapper
+
+
+def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears=None, window=None):
     """The integral path and modulator in Icarus through d_cosim, preset shown from time 0.
 
     With code_cells the 127 code lines and sd reach the top through kit inverters on
     their own metered supply (vlogic), as the logic's output cells would drive them.
+    With gears (a dict: run_after in s, kp_track, ki_track, settle_window, settle_flips,
+    hold_cycles) the logic's loop control runs the integrator from run_after, drives
+    kp0..kp2, and raises the node done hold_cycles reference cycles after its
+    settling criterion; the preset is then loaded as the loop starts. With window
+    (low, high) the wrapper fails the run if a unit below low turns off or one from
+    high turns on (merged_units).
     """
     vvp = os.path.join(ROOT, "build", "rtl", "pundex_loop_cosim.vvp")
     if not os.path.exists(vvp):
         raise BenchError(f"{vvp} is missing: make rtl-cosim")
     args = [vvp, f"+preset={preset:x}", f"+ki={ki}", "+show_preset=1", f"+invert_codes={int(code_cells)}"]
+    if window is not None:
+        args += [f"+units_low={window[0]}", f"+units_high={window[1]}"]
     if frozen:
         args.append("+freeze_cycles=1000000")
     for name, time in zip(("correct_after", "correct_again"), correct_at):
         args.append(f"+{name}={int(round(time * 1e12))}")
+    if gears is not None:
+        args += ["+gears=1", f"+run_after={int(round(gears['run_after'] * 1e12))}",
+                 f"+kp_track={gears['kp_track']}", f"+ki_track={gears['ki_track']}",
+                 f"+settle_window={gears['settle_window']}", f"+settle_flips={gears['settle_flips']}",
+                 f"+hold_cycles={gears['hold_cycles']}"]
     digital = bus("dt", 127) + " dsd"
     lines = [f"t{i}" for i in range(127)] + ["sd"]
     driven = [f"tx{i}" for i in range(127)] + ["sdx"] if code_cells else lines
+    ties = ""
+    if gears is not None:
+        # done and kp leave on the places of the top four units, which are tied off
+        if code_cells:
+            raise BenchError("logic lines: gears and code cells together are not built")
+        for unit, name in zip(STATUS_UNITS, ("done", "kp2", "kp1", "kp0")):
+            driven[unit] = name
+            ties += tie(f"t{unit}", False)
     # preset at the operating point
     # The bridges sit at 0 V there, and .ic cannot move a node that a bridge drives,
     # so a line that must start high gets a source in series that carries it at the
@@ -218,7 +250,7 @@ alogic [drst ddiv dcksd ddec] [{digital}] pundex_logic
 .model pundex_logic d_cosim simulation="ivlng"
 + sim_args=[{' '.join(f'"{a}"' for a in args)}]
 alogic_out [{digital}] [{' '.join(bridged)}] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
+{ties}.model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
 """
     for h, source, node in zip(high, bridged, driven):
         if h:
@@ -259,6 +291,51 @@ def drawn_core(work, stand_ins):
             handle.write(f".include {source}\n")
     stand_ins["dco_core"] = path
     return stand_ins
+
+
+UNIT_MARGIN = 24        # units kept switching on each side of the word in a merged netlist
+
+
+def unit_window(word, margin=UNIT_MARGIN):
+    """The integral units that a run near word may switch: low .. high - 1."""
+    return max(0, int(word) - margin), min(STATUS_UNITS[0], int(word) + 1 + margin)
+
+
+def merged_units(netlist, work, name, window):
+    """The netlist with dac_int's units below window[0] as one instance (m) on t0 and those from
+    window[1] as one on their first line.
+
+    The units are identical and share every node but their own drain, so units that
+    never switch carry the same currents and charges as one instance of m of them;
+    the logic wrapper fails a run whose code leaves the window.
+    """
+    low, high = window
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    inside, units, kept = False, {}, []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "dac_int"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        match = re.match(r"xunit(\d+) t(\d+) (.*)$", line, re.IGNORECASE) if inside else None
+        if match and match.group(1) == match.group(2):
+            k = int(match.group(1))
+            units[k] = match.group(3)
+            if k == low - 1:
+                kept.append(f"xunit_on t0 {match.group(3)} m={low}")
+            elif k == high:
+                kept.append(f"xunit_off t{high} {match.group(3)} m={127 - high}")
+            if k < low or k >= high:
+                continue
+        kept.append(line)
+    if sorted(units) != list(range(127)) or len(set(units.values())) != 1:
+        raise BenchError(f"merged units: dac_int's 127 units not found alike in {netlist}")
+    path = os.path.join(work, name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    return path
 
 
 def mixed_netlist(netlist, work, stand_ins, name):

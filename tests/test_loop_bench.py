@@ -8,10 +8,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop_characterise  # noqa: E402
 import loop_deck  # noqa: E402
+import loop_model  # noqa: E402
+import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
 import spice  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def test_monotone_cubic_through_points():
@@ -36,17 +37,38 @@ def test_dense_table_ends_and_order():
     assert rows[1][2] == pytest.approx(470e6) and rows[-2][1] == pytest.approx(1.5e-3)
 
 
-def test_corrections_read_and_checked():
-    with open(os.path.join(CASES, "loop_lock_log.txt")) as handle:
-        text = handle.read()
-    readings = loop_transistor.corrections(text)
-    assert readings == [(788.042e6, 18744), (801.9e6, 18742)]
+def test_transistor_start_word():
+    char = {"word": 60.07, "per_unit_hz": 633e3}
+    assert loop_transistor.probe_words(char) == (60.0, 64.0)
+    # a ring at 1.2 MHz a unit, 0.6 MHz fast at word 60: the word for 800 MHz is 59.5
+    word, gain = loop_transistor.start_word(char, [800.6e6, 800.6e6 + 4 * 1.2e6])
+    assert word == pytest.approx(59.5) and gain == pytest.approx(1.2e6)
+    # slow by the same: 60.5; kept to quarter units
+    assert loop_transistor.start_word(char, [799.4e6, 799.4e6 + 4 * 1.2e6])[0] == pytest.approx(60.5)
+    assert loop_transistor.start_word(char, [799.5e6, 799.5e6 + 4 * 1.2e6])[0] == pytest.approx(60.5)
+    # the gain is held within 0.7 to 2.5 of the characterised one
+    assert loop_transistor.start_word(char, [800e6, 800e6 + 4 * 5e6])[1] == pytest.approx(2.5 * 633e3)
+    assert loop_transistor.start_word(char, [800e6, 800e6 + 4 * 0.1e6])[1] == pytest.approx(0.7 * 633e3)
     with pytest.raises(loop_deck.BenchError):
-        loop_transistor.corrections(text.replace("corrected word 4936", "corrected word 4938"))
+        loop_transistor.start_word(char, [800.6e6, 800.5e6])
+
+
+def test_probe_frequency(tmp_path):
+    t = np.arange(0, 73e-9, 5e-12)
+    path = tmp_path / "probe.dat"
+
+    def write(freq):
+        ck = 0.9 + 0.9 * np.sin(2 * np.pi * freq * t)
+        np.savetxt(path, np.column_stack([t, ck]))
+
+    write(801.3e6)
+    assert loop_transistor.probe_frequency(path, 1.8) == pytest.approx(801.3e6, rel=2e-5)
+    write(400e6)
     with pytest.raises(loop_deck.BenchError):
-        loop_transistor.corrections(text + "pundex_loop_cosim: error: no correction read\n")
-    with pytest.raises(loop_deck.BenchError):
-        loop_transistor.corrections("\n".join(line for line in text.splitlines() if "measured 1" not in line))
+        loop_transistor.probe_frequency(path, 1.8)
+    path.write_text("")
+    with pytest.raises(spice.SimulationError):
+        loop_transistor.probe_frequency(path, 1.8)
 
 
 STOP_DECK = """stop test
@@ -75,3 +97,117 @@ def test_runner_counts_stops(tmp_path):
         runner.finish(runner.start("stop", STOP_DECK, ["stop.dat"]), stops=2)
     with pytest.raises(spice.SimulationError):
         runner.finish(runner.start("stop", STOP_DECK, ["absent.dat"]), stops=1)
+
+
+SETTLE_LOG = """pundex_loop_cosim: gears from 62000 ps, tracking kp 3 ki 1, settled at 4 flips in 16 cycles, then 21 cycles
+pundex_loop_cosim: gear 0 kp 7 ki 6 boost 16 at 150273
+pundex_loop_cosim: gear 1 kp 7 ki 5 boost 8 at 1110273
+pundex_loop_cosim: gear 2 kp 7 ki 4 boost 4 at 2070273
+pundex_loop_cosim: gear 3 kp 7 ki 3 boost 2 at 3030273
+pundex_loop_cosim: gear 4 kp 7 ki 2 boost 1 at 3990273
+pundex_loop_cosim: gear 5 kp 7 ki 1 boost 0 at 4950273
+pundex_loop_cosim: tracking kp 3 ki 1 word 3c06 at 6870273
+pundex_loop_cosim: settled at 7030273
+pundex_loop_cosim: done at 7450273
+"""
+
+
+def test_settling_events_read():
+    found = loop_settling.events(SETTLE_LOG)
+    assert [g[0] for g in found["gears"]] == list(range(6))
+    assert [g[3] for g in found["gears"]] == [16, 8, 4, 2, 1, 0]
+    assert found["gears"][5][4] == pytest.approx(4.950273e-6)
+    assert found["tracking"] == pytest.approx(6.870273e-6)
+    assert found["tracking_word"] == 0x3c06
+    assert found["settled"] == pytest.approx(7.030273e-6)
+    assert found["done"] == pytest.approx(7.450273e-6)
+    # a run cut off before its criterion has no settling time
+    cut = loop_settling.events(SETTLE_LOG.split("pundex_loop_cosim: settled")[0])
+    assert cut["settled"] is None and cut["done"] is None
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.events(SETTLE_LOG.replace("gear 3 kp", "gear 9 kp"))
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.events(SETTLE_LOG + "pundex_loop_cosim: error: settle_window 40 and settle_flips 4\n")
+
+
+def test_alignment_read(tmp_path):
+    path = tmp_path / "align.txt"
+    path.write_text("8.03352E-08 6.72619E-11\n")
+    delay, ref_delay = loop_settling.read_alignment(path)
+    assert delay == pytest.approx(80.3352e-9) and ref_delay == pytest.approx(67.2619e-12)
+    for text in ("", "8.03352E-08\n", "late 6.7E-11\n", "3.0E-08 6.7E-11\n", "8.03352E-08 -6.7E-11\n"):
+        path.write_text(text)
+        with pytest.raises(loop_deck.BenchError):
+            loop_settling.read_alignment(path)
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.read_alignment(tmp_path / "absent.txt")
+
+
+def test_model_parameters_take_each_kp():
+    table = [(600e-6, 1.00, 520e6), (900e-6, 1.09, 795e6), (930e-6, 1.10, 805e6), (1.5e-3, 1.25, 1200e6)]
+    codes = {"band": 41, "word": 60.0, "per_unit_hz": 627e3, "per_band_hz": 10.9e6}
+    delays = {"fb_ck": 0.07, "clk_div_ck": 8.14}
+    dtp = {3: (1.6e-12, 0.6e-12), 7: (3.9e-12, 1.8e-12)}
+    params = loop_model.parameters("tt", table, codes, delays, dtp, 800e6)
+    assert params.dtp(3, True) == pytest.approx(1.6e-12) and params.dtp(3, False) == pytest.approx(0.6e-12)
+    assert params.dtp(7, True) == pytest.approx(3.9e-12) and params.dtp(7, False) == pytest.approx(1.8e-12)
+    # an unsimulated kp scales the nearest simulated one: kp 1 from kp 3, kp 5 from kp 3 (ties go low)
+    assert params.dtp(1, True) == pytest.approx(1.6e-12 / 2)
+    assert params.dtp(5, False) == pytest.approx(0.6e-12 * 6 / 4)
+    with pytest.raises(loop_deck.BenchError):
+        loop_model.parameters("tt", table, codes, delays, {}, 800e6)
+
+
+def test_lock_point_from_three_readings():
+    # a bowed curve: f = 800 MHz + 0.63 MHz (w - 60) + 2 kHz (w - 60)^2
+    def f(w):
+        return 800e6 + 0.63e6 * (w - 60) + 2e3 * (w - 60) ** 2
+    words = [64.5, 48.5, 60.3]
+    assert loop_characterise.lock_point(words, [f(w) for w in words], 800e6) == pytest.approx(60.0, abs=1e-6)
+    assert loop_characterise.lock_point(words[::-1], [f(w) for w in words[::-1]], f(62.0)) == pytest.approx(62.0)
+    # a falling curve or a target out of reach has no lock point
+    with pytest.raises(loop_deck.BenchError):
+        loop_characterise.lock_point(words, [-f(w) for w in words], -800e6)
+    with pytest.raises(loop_deck.BenchError):
+        loop_characterise.lock_point(words, [f(w) for w in words], 900e6)
+    with pytest.raises(loop_deck.BenchError):
+        loop_characterise.lock_point([64.5, 64.5, 60.0], [f(64.5), f(64.5), f(60.0)], 800e6)
+
+
+def test_logic_trace_read(tmp_path):
+    path = tmp_path / "logic_trace.txt"
+    path.write_text("time_ps acc word up ki boost kp\n150273 15366 19462 1 6 16 7\n170273 15430 11334 0 6 16 7\n")
+    trace = loop_settling.read_trace(path)
+    assert trace["time"].tolist() == [pytest.approx(150.273e-9), pytest.approx(170.273e-9)]
+    assert trace["acc"].tolist() == [15366, 15430] and trace["up"].tolist() == [1, 0]
+    for text in ("time_ps acc word up ki boost kp\n", "time acc\n1 2\n",
+                 "time_ps acc word up ki boost kp\n150273 15366 19462 1 6 16\n",
+                 "time_ps acc word up ki boost kp\n150273 15366 19462 1 6 16 x\n",
+                 "time_ps acc word up ki boost kp\n170273 1 1 1 1 1 1\n150273 1 1 1 1 1 1\n"):
+        path.write_text(text)
+        with pytest.raises(loop_deck.BenchError):
+            loop_settling.read_trace(path)
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.read_trace(tmp_path / "absent.txt")
+
+
+def test_merged_units(tmp_path):
+    units = "".join(f"xunit{k} t{k} sum nbias dump_bias vdd vss dac_int_unit\n" for k in range(127))
+    text = (".subckt dac_int_unit t sum nbias dump_bias vdd vss\n.ends\n.subckt dac_int t0 sd pb pcas vring vdd vss\n"
+            f"xfeed nbias pb vdd vdd pfet\n{units}xunit_sd sd sum nbias dump_bias vdd vss dac_int_unit\n.ends dac_int\n")
+    source = tmp_path / "cells.spice"
+    source.write_text(text)
+    path = loop_deck.merged_units(str(source), str(tmp_path), "merged.spice", (36, 85))
+    merged = open(path).read().splitlines()
+    assert "xunit_on t0 sum nbias dump_bias vdd vss dac_int_unit m=36" in merged
+    assert "xunit_off t85 sum nbias dump_bias vdd vss dac_int_unit m=42" in merged
+    kept = [line for line in merged if line.startswith("xunit") and "m=" not in line and "xunit_sd" not in line]
+    assert [line.split()[1] for line in kept] == [f"t{k}" for k in range(36, 85)]
+    assert sum(1 for line in merged if line.startswith("xunit_sd")) == 1
+    assert loop_deck.unit_window(60.02) == (36, 85) and loop_deck.unit_window(110.5) == (86, 123)
+    # a unit missing or unlike the others cannot be merged
+    for broken in (text.replace("xunit7 t7 sum nbias dump_bias vdd vss dac_int_unit\n", ""),
+                   text.replace("xunit7 t7 sum nbias", "xunit7 t7 sum2 nbias")):
+        source.write_text(broken)
+        with pytest.raises(loop_deck.BenchError):
+            loop_deck.merged_units(str(source), str(tmp_path), "merged.spice", (36, 85))

@@ -408,6 +408,115 @@ transistors (the ten-cycle run). The failures met on the way:
   ten cycles; model_match at ff is 22.3 % for the same reason. The ff deck rerun with the bias nodes saved shows pcas
   rising 1.3 mV over the run while pb, nb and the band gate stay within 0.1 mV. Not mended; the rows are on
   signoff/pending.
+- The settling run now starts as the logic leaves the loop after calibration: the integral word at the fitted
+  oscillator's lock point from the first reference edge on, a phase step of 320 ps, the logic's own loop control
+  (pundex_loop_control in the d_cosim image: five boosted gears of 48 cycles, boost 16 units halving, kp 7, ki 6 down
+  to 1, a 96-cycle tail at ki 1) and then tracking at model/loop.py's KP_DEFAULT and KI_TRACK. The lock point is a
+  quadratic through the band's three codes readings solved for 800 MHz; the run's own frequency before the
+  reference put the word 0.003 unit from it at tt (scratch settling runs on the tt characterisation). The run stops
+  21 reference cycles after the control's settling criterion (the decision, as the integrator takes it, has flipped
+  four times in the last 16 cycles of tracking) or at a cap of 60 tracking cycles; lock_hold is judged on the 20
+  reference cycles after the criterion, and a run that never meets it fails the bench.
+- With 100 ps steps at most, the stand-in divider's fb edge (40 ps) and the buffered reference edge were stepped over:
+  the crossings spanned whole 100 ps steps at fb and 50 to 100 ps at ref, so the detector's race and the measured
+  skew were quantised by up to about 50 ps, half of lock_hold's limit. Mended with a comb of breakpoints around each
+  reference edge at the detector (pulse sources whose corners are 100 ps apart within 0.2 ns), fb's stand-in edge
+  widened to about 100 ps (tanh 70), and 400 ps steps elsewhere: ref crossings now span 7 ps and fb's 10 to 25 ps.
+- A pulse source altered at a `stop` sets no breakpoints (the comb placed at the alignment stop gave none). The
+  alignment is now a short deck of its own (the run's first 62 ns, reference held low), and the run repeats it with
+  the reference and the comb in its netlist from the start.
+- A fifth output port on the d_cosim wrapper (kp and done) broke cosim_tb ("mismatched XSPICE/co-simulator output
+  counts: 128/132"). With gears the wrapper puts done and kp on the places of t123 to t126, which the settling run's
+  word never reaches: the deck ties those units off and reads the lines, and the wrapper fails a run whose word
+  reaches them.
+- lock_hold, fourth attempt (scratch settling run at tt on the tt characterisation, schematic feed, device bypass
+  on, 50 ps comb within 0.4 ns): the gears ran, but through the 96-cycle tail the skew walked from 0 to +235 ps with
+  every decision up, and in tracking it swung on to -604 ps by the cap at 8.46 us (603.9 ps over the last 20
+  cycles, no settling). The DCO's frequency did not follow the integral: over the tail the integral rose 0.4 unit
+  while the frequency stayed 0.25 unit low. The noiseless sampled model with the same gears, steps and delays
+  (a scratch copy of model/loop.py's run with boost) settles within 5 ps from gear 5 on, so the gears are not the
+  cause.
+- lock_hold, fifth attempt (as the fourth with a 100 ps comb, device bypass on, cap 8.06 us): not settled by the
+  cap; 31.3 ps over the last 20 cycles, but the skew swung between -72 and +84 ps over about 1.5 us with the
+  integral lagging the phase by 0.5 to 1 us (logic trace), so the criterion never held.
+- The cause is device bypass: the same deck held at the lock word (codes deck, 1.5 us) wanders by +-0.08 MHz with
+  pcas, pcas_f and dac_int's nbias moving by 0.1 mV, and stays within 0.05 MHz with every bias node still to 10 uV
+  with bypass off (scratch runs fz1, fz0 at tt). In the loop the stale charges follow the switching, so the
+  integral path's gain lags. An `option bypass=0` given at a `stop` is not applied on `resume` (the run's CPU was
+  unchanged), so bypass cannot be turned off for the tail alone.
+- lock_hold, sixth attempt (as the fifth with device bypass off): the gears settle as the model does (skew within
+  8 ps through the tail), the criterion holds 4 cycles into tracking, and the 20 cycles after it hold 21.6 ps. It
+  cost 1780 s of CPU against 853 s with bypass. Merging the integral units that a run's word cannot reach (24 units
+  each side of it; the units are alike and share every node but their drain) into one instance on each side cuts
+  the deck by 23 % with the frequency unchanged to 0.1 kHz (800.0128 MHz both, codes deck at tt with bypass off);
+  the wrapper fails a run whose code leaves the window.
+- The ten-cycle transistor run corrected its word twice inside the run (at about 33 and 64 ns), and each code step
+  left the DACs and the bias network recovering while the reference started: at ss the ck period read before the
+  alignment fell by about 1.2 MHz just after the second correction's load at about 69 ns, which chose the wrong sign
+  for the phase step and let every decision come out up (the recorded lock_sign_corners miss). The run now starts on
+  its word from the operating point and never steps it: two probes of the same deck without a reference (the
+  stand-in's lock point and 4 units above it) give the transistor ring's unit gain and the quarter-unit word for
+  800 MHz, and the reference starts on fb's first edge after the probes' window. The run prints its start-word error
+  in that gain, its up and down decisions, and each bias node's drift over the compared cycles.
+- The first probes read ck from 14 to 34 ns and the reference started after 38 ns. At tt on the feed's dac_int
+  (loop bench at tt, scratch) the probes gave 800.153 and 803.243 MHz, 772.5 kHz a unit against the stand-in's
+  810.0, and word 67.50, but the run then ran at 799.558 MHz before the reference, 0.57 unit off against E6's 0.26:
+  ck was still falling from 800.13 MHz at 13 ns to about 799.6 MHz at 37 ns as vring recovered from the ring's
+  start. The probes now read 16 periods from 34 ns (their deck runs to 57 ns) and the reference starts after 58 ns. That run met lock_skew
+  (43.3 ps) and lock_sign (six up, three down); over its compared cycles pcas_f fell 0.35 mV and dac_int's gate_f
+  rose 0.09 mV, while pcas jumps by 3 mV at the modulator unit's steps (its inverters' sources sit on pcas).
+- lock_hold, seventh attempt: the loop bench at tt on the feed's dac_int (PMOS units on a filtered gate, a twelfth of
+  a band step; `signoff sim` loop at tt, schematic feed and extracted dco_core): the settling run started 0.025 unit
+  from the lock point (67.707 units at band 38, 810.0 kHz a unit) and 371 ps out, the gears left the integral at
+  68.71 / 67.96 / 67.71 / 67.71 / 67.83 units at their ends, the criterion held 4 cycles into tracking (6.95 us), and
+  the 20 cycles after it held 4.8 ps (met). Its tracking against the noiseless model started on the same word and
+  skew: 111 % of a 2.3 ps start, both within 7 ps. The bench took 26.9 CPU-minutes: settling run 947 s, transistor
+  run 433 s, probes 116 s.
+- model_match on that run: 25.2 % against 20, the transistor run's skew from -22.8 ps against the model's (dt_p at
+  kp 7 of 3.80 / 0.84 ps up / down from measure_dtp), with the DCO still creeping up by about 0.2 MHz over the
+  compared cycles after starting 0.44 MHz low (the early probe window above).
+- lock_sign_corners at ss, first attempt of this release (loop bench at ss on the feed's dac_int, before the
+  prop_pulse rebuild; the settling run was stopped for the merge): the probes gave 800.735 and 803.382 MHz (661.8 kHz
+  a unit against the stand-in's 644.7) and word 65.75, the run started 0.11 unit off, and ck held 800.04 to
+  800.16 MHz over 20 ns windows through the run: the 1.2 MHz drop is gone with the in-run corrections. But the phase
+  step came out +4.6 ps where 8 steps of 2.27 ps were asked for (the alignment fell 13 ps short), under the
+  detector's offset in the top of about 8 ps, so all nine decisions were down and sign_ok was 0 (skew within
+  13.2 ps). The step is now 16 proportional steps. Over the run pcas_f fell 0.43 mV (device bypass; pcas itself
+  stays within 0.3 mV over whole reference cycles) with ck steady to 0.1 MHz, so the transistor run keeps bypass.
+- The loop bench at tt on the merged feed and prop blocks (`signoff sim` loop at tt; schematic feed, drawn dco_core
+  with the cascoded prop_pulse, dt_p at kp 3 and 7 of 1.745 / 1.702 and 3.327 / 3.409 ps up / down): lock_hold,
+  eighth attempt, 5.9 ps (met; settled 5 cycles into tracking at 6.97 us, start 0.038 unit from the lock point and
+  344 ps out); model_match 5.2 % (met); lock_skew 88.7 ps (met); spur -54.2 dBc; power 5.14 mW. The transistor run
+  missed lock_sign and the start word: its probes (34 to 54 ns) read 799.960 MHz on the lock point's word, but ck
+  fell on to about 799.72 MHz by 44 to 54 ns and 799.71 MHz before the reference, 0.38 unit off, and the alignment's
+  8-period reading called the DCO fast, so the step went in late (+53 ps) and drifted on to +88.7 ps with all nine
+  decisions up. The probes now read from 50 ns, the reference starts after 74 ns, and the alignment reads 16
+  periods. The run took 30.4 CPU-minutes: settling run 961 s, transistor run 475 s, probes 244 s.
+- The detector holds dn from fb's last edge before the reference until the reference's first edge (up to a period),
+  which slows the DCO by about 0.3 MHz there (loop bench at tt): the start frequency is read over 16 ck periods up to
+  that fb edge.
+- The settling run's tracking against the model stays a poor comparison: the loop holds within 6 ps, and a word
+  0.23 unit from the open-loop lock point (the closed loop's) or a 0.1 unit error in the model's start frequency
+  walks the model 2 ps a cycle away (570 % at tt). It is printed, not a row.
+- The loop bench at ss on the merged blocks (`signoff sim` loop at ss, probes from 50 ns, reference after 74 ns, a
+  16-step phase step): lock_hold 3.9 ps (met; 0.002 unit from the lock point, 427 ps out, settled at 6.95 us);
+  model_match 12.6 % (met); lock_skew 35.4 ps and lock_sign_corners 1 (met: three decisions up, six down, with the
+  detector deciding at 12.1 ps of port skew); spur -46.7 dBc; 24.9 CPU-minutes (settling run 716 s, transistor run
+  412 s, probes 256 s). The start word missed E6 by a little: the probes gave 800.878 and 803.537 MHz at 67.00 and
+  71.00 units (664.9 kHz a unit against the stand-in's 642.0), the quarter-unit word 65.75 was to give
+  800.047 MHz, and the run read 800.192 MHz before the reference, 0.289 unit off against 0.26. The quarter-unit
+  rounding alone leaves up to 0.125 unit, and 16-period readings of one word on two decks of the same start differ
+  by up to 0.15 MHz (tt: 799.960 against 799.895 MHz at 34 ns, before either deck's reference).
+- The loop bench at ff on the merged blocks (`signoff sim` loop at ff), transistor run: lock_skew 66.7 ps (met),
+  decisions three up and six down with the detector deciding at 5.5 ps, but lock_sign_corners 0: the third up pulse
+  moved vring by 0.087 mV against a quiet cycle's +0.103 mV, because vring rose through the run while pcas_f fell
+  1.04 mV over the compared cycles, a wander under device bypass (pb, pcas and nb stay within 0.07 mV over whole
+  reference cycles). The start word missed E6 as at ss: probes 800.870 and 805.380 MHz (1127.5 kHz a unit against
+  the stand-in's 1107.1), word 62.25, and 799.591 MHz before the reference, 0.36 unit off. Turning device bypass off
+  in the transistor run (about 1.75 times its CPU) is the next step for both. The settling run at ff: lock_hold
+  7.4 ps (met; settled at 7.01 us), model_match 15.0 % (met), but it started 0.120 unit from the lock point
+  (lock_start_word, 0.1): at 1107 kHz a unit the codes deck's three readings fit the curve to 0.13 MHz. The bench
+  took 37.1 CPU-minutes at ff (settling run 1264 s, transistor run 538 s, probes 277 s), against 22.
 
 ## Range, duty and gate benches
 
