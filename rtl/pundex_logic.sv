@@ -1,6 +1,6 @@
 module pundex_logic #(
-  parameter int DefaultKp = 3,       // tracking kp until written; 1.1 ps mean on the drawn core
-  parameter int DefaultKi = 1,       // tracking ki until written; 1/128 unit a cycle at N = 15, 16
+  parameter int DefaultKp = 1,       // tracking kp until written; about 1 ps mean on the drawn core
+  parameter int DefaultKi = 0,       // tracking ki until written; 1/256 unit a cycle at N = 15, 16
   parameter int AcquireKp = 7,
   parameter int AcquireKi = 6,
   parameter int AcquireBoost = 12    // one band step of integral units

@@ -1,6 +1,6 @@
 module pundex_regs #(
-  parameter int DefaultKp = 3,
-  parameter int DefaultKi = 1
+  parameter int DefaultKp = 1,
+  parameter int DefaultKi = 0
 ) (
   input  logic       pclk,
   input  logic       rst_n,

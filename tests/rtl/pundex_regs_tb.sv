@@ -64,11 +64,11 @@ module pundex_regs_tb;
     // reset values: a normal enable at N = 16 with no write
     expect_read(4'h0, 8'h01, "reset control: auto_gate");
     expect_read(4'h1, 8'd16, "reset ratio");
-    expect_read(4'h2, 8'd3, "reset kp");
-    expect_read(4'h3, 8'd1, "reset ki");
+    expect_read(4'h2, 8'd1, "reset kp");
+    expect_read(4'h3, 8'd0, "reset ki");
     expect_read(4'h4, 8'd32, "reset band override");
     expect_read(4'h5, 8'h00, "reset status");
-    check(auto_gate && !band_manual && ndiv == 5'd16 && kp == 3'd3 && ki == 3'd1 && band_override == 6'd32,
+    check(auto_gate && !band_manual && ndiv == 5'd16 && kp == 3'd1 && ki == 3'd0 && band_override == 6'd32,
           "reset outputs");
 
     // writes and read-back
@@ -135,7 +135,7 @@ module pundex_regs_tb;
 
     // reset returns every setting
     rst_n = 1'b0;
-    #1 check(auto_gate && !band_manual && ndiv == 5'd16 && kp == 3'd3 && ki == 3'd1 && band_override == 6'd32,
+    #1 check(auto_gate && !band_manual && ndiv == 5'd16 && kp == 3'd1 && ki == 3'd0 && band_override == 6'd32,
              "asynchronous reset");
     #20000 rst_n = 1'b1;
 
