@@ -17,6 +17,9 @@ from model.loop import KP_DEFAULT  # noqa: E402
 from spice import Runner, SimulationError, read_wrdata  # noqa: E402
 from spice.kit import kit_cells  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from prop_mismatch import BenchError, frequency, rising_crossings  # noqa: E402
+
 F_TARGET = 800e6
 UNIT_PS = 0.5  # dt_p = (kp + 1) x 0.5 ps at 800 MHz by design
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
@@ -53,10 +56,6 @@ CAL_GAIN = 0.75e12
 CAL_STOP = 25e-9
 CAL_FROM = 15e-9
 F_TOLERANCE = 0.02
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def log(*args):
@@ -144,26 +143,6 @@ wrdata {out} {vectors}
 .endc
 .end
 """
-
-
-def rising_crossings(time, wave):
-    """Times at which wave rises through zero, interpolated linearly."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.size != wave.size or time.size < 2:
-        raise BenchError("crossings: empty or mismatched waveform")
-    above = wave >= 0
-    hits = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = wave[hits], wave[hits + 1]
-    t0, t1 = time[hits], time[hits + 1]
-    return t0 - v0 / (v1 - v0) * (t1 - t0)
-
-
-def frequency(edges, start, stop):
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 3:
-        raise BenchError(f"fewer than three ring edges between {start:.3e} and {stop:.3e} s")
-    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
 def lead(reference, edges):
