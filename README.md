@@ -28,42 +28,49 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's `signoff run signoff/pundex.toml` in `make test` on a fresh clone (SIGNOFF OPEN, every failed
-item on `signoff/pending`; 193.1 CPU-minutes for the whole test command). The datasheet (`doc/datasheet.md`) has the rest, and `signoff/pending` lists
-every figure not yet met and every part not yet built.
+from this release's CI run (`make test` on a fresh clone: SIGNOFF OPEN, 166.1 CPU-minutes for the whole test
+command) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
+jitter is also given as the mean with half the spread. The datasheet (`doc/datasheet.md`) has the rest, and
+`signoff/pending` lists every figure not yet met and every part not yet built.
 
 | figure (the specification's limit) | tt / ss / ff | bench | kind |
 |---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz (at most 12 ps) | 73.6 / 22.9 / 370.1 ps, missed | model | model |
-| Loop bandwidth (at most 5 MHz) | 0.99 / 0.91 / 2.10 MHz | model | model |
-| Cold start to lock, worst of N = 8, 9, 12, 16 (at most 25 us) | 23.37 / 19.53 / 23.37 us | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds (at most 12 ps) | 2.76 / 2.61 / 3.80 ps (mean 2.69 / 2.57 / 3.65 ps) | model | model |
+| The same with the DCO noise 3 dB higher (at most 12 ps) | 5.33 / 5.13 / 7.75 ps | model | model |
+| Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 1.01 / 1.25 / 0.76 MHz | model | model |
+| The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.59 / 1.65 / 0.96 MHz | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16 over four seeds (at most 25 us) | 19.53 / 20.81 / 20.81 us | model | model |
 | Loss of reference flagged (at most 8 periods) | 2.18 periods | model | model |
-| Loss of reference flagged in the logic's bench (at most 8 periods) | 3.94 periods | logic_tb | model |
+| Loss of reference flagged in the logic's bench (at most 8 periods) | 4.00 periods | logic_tb | model |
 | Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
 | A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
 | Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
-| Range, band 0 at integral 0 (at most 400 MHz) | 267.09 / 259.06 / 274.99 MHz | dco_range | extracted layout |
-| Range, band 63 at integral full (at least 800 MHz) | 1042.7 / 896.9 / 1227.0 MHz | dco_range | extracted layout |
-| Least overlap of adjacent bands (at least 0.5 %) | 6.23 / 5.81 / 6.69 % | dco_range | extracted layout |
-| Duty at 800 MHz (45 to 55 %) | 49.70 / 50.17 / 49.74 %; 48.00 to 50.52 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
-| Shortest phase while the gate opens or closes (at least 40 %) | 49.48 / 49.84 / 49.57 % | gate | extracted layout |
-| Loop: phase error at the start of the settling run (at least 250 ps) | 317.3 / 372.3 / 330.4 ps | loop, settling run | extracted layout (ring fitted to it) |
-| Loop: largest skew over the last 20 reference cycles (at most 100 ps) | 763.4 / 61.4 / 333.6 ps, missed at tt and ff | loop, settling run | extracted layout (ring fitted to it) |
-| Largest spur at 25 or 50 MHz (at most -35 dBc) | -48.3 / -50.5 / -50.2 dBc | loop, transistor run | extracted layout |
-| Power in lock at 800 MHz, code-line drivers included (at most 14 mW) | 5.12 mW at tt | loop, transistor run | extracted layout |
-| Model against the transistor run on a phase step (at most 20 %) | 16.5 / 14.3 / 28.8 %, missed at ff | loop | extracted layout and model |
+| Range, band 0 at integral 0 (at most 400 MHz) | 262.07 / 253.80 / 269.52 MHz | dco_range | extracted layout |
+| Range, band 63 at integral full (at least 800 MHz) | 1068.2 / 915.8 / 1260.6 MHz | dco_range | extracted layout |
+| Least overlap of adjacent bands (at least 0.5 %) | 8.61 / 8.08 / 9.26 % | dco_range | extracted layout |
+| Duty at 800 MHz (45 to 55 %) | 49.64 / 49.72 / 49.72 %; 48.56 to 50.76 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
+| Shortest phase while the gate opens or closes (at least 40 %) | 49.43 / 49.87 / 49.60 % | gate | extracted layout |
+| The loop on transistors: start, hold, skew, spur, power, model match | no value: the settling run never reaches tracking (below) | loop | extracted layout |
 
-dco_core, the ring with prop_pulse and its decap, is drawn by a Magic script (`layout/dco_core.tcl`, plotted in
-`doc/dco_core_layout.png`, 144.4 x 71.8 um): this release's `signoff run signoff/dco_core.toml` passes its DRC, LVS
-and extraction and its own row (829.3 MHz at ss at a 1.0 mA feed, 868.6 MHz at most), and catches the planted layout
-fault; every bench of `signoff/pundex.toml` that lists dco_core simulates its extracted netlist. The drawn ring runs
-at 0.90 to 0.94 of the schematic with its old wire-load estimates (dco_tb at each corner, design notes). The drawn
-prop_pulse's up and dn steps differ (-17.4 % at kp 7 in dco_step_tb at tt, -46 % once its sink mirror has settled;
-the schematic's 0.8 %), which the model
-carries: it sets the missed jitter, the model match at ff and the prop_pulse mismatch rows, and the settling run
-misses its hold at tt and ff. These, the decisions of one sign in the ss transistor run, the detector's offset over
-mismatch, the crossing runs' findings and the temperature drift case of the design review stand on
-`signoff/pending` with their figures and attempts.
+The DCO's current feed was rebuilt for noise. dac_int's 127 + 1 units are PMOS sources on one filtered gate, steered
+between vring and a dump, with no shared mirror between them and vring, and its unit is a twelfth of a band step
+(12.00 / 11.99 / 12.01, and 12.09 at ss -40 C, dac_tb and dac_ratio_tb); the band cells, the band filter and the
+bias chain were given area, and the logic's output cal bypasses every DAC filter from en until the band search has
+ended. The feed's white part at 1 MHz is now at or below the ring's (-105.0 / -105.5 / -104.8 against -105.0 /
+-104.4 / -104.1 dBc/Hz), and the model's jitter fell from 73.6 / 22.9 / 370.1 ps to the figures above at the new
+tracking kp 1 and ki 0, chosen by `make kp-sweep` for a loop gain of 0.23 / 0.25 / 0.18. prop_pulse was rebuilt so
+that no switched node floats (cascoded units, always-on steering between vring and vdump, complementary drives,
+shielded drive tracks) and redrawn: dco_core is 206.1 x 80.1 um (`doc/dco_core_layout.png`), passes its DRC, LVS,
+extraction and its own row in `signoff run signoff/dco_core.toml`, and its mean step at the default kp is within
++2.2 / +7.0 / -8.5 % of its design value of 1.0 ps (dco_step_tb, row prop_step).
+
+Still open, each on `signoff/pending` with its figure: the loop bench gives no value in this release, because the
+logic's last acquisition gear now holds kp 7 until lock and the loop's d_cosim wrapper ties the lock input low, so
+the settling run never reaches tracking (its earlier scratch runs at each corner, before that logic change, held
+lock within 5.86 / 3.93 / 7.38 ps and matched the model within 5.2 / 12.6 / 15.0 %); the ring's and the feed's 1/f
+corners (280 / 299 / 425 and 255 / 202 / 337 kHz against the budget's 200); prop_pulse's up and dn asymmetry
+(up to -9.8 % at ff against 5); the detector's offset over mismatch; the temperature drift, supply sensitivity and
+start-phase cases of the design review; the crossing runs on the redrawn core; and the logic's flow.
 
 ## Tools
 
@@ -85,6 +92,8 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog 13, Magic (for the
 | `make phase-noise` | `doc/phase_noise.png`, phase noise by source from the model on the committed tt parameter set |
 | `make logic-tb` | the logic's cocotb bench alone |
 | `make drift` | the temperature drift case of the design review (R7), on the model, outside CI |
+| `make noise-budget` | each source's share of the DCO's noise at 100 kHz and 1 MHz at every corner (.noise by device and the poly bodies' 4kT/R), outside CI |
+| `make kp-sweep` | the model's sweep of kp and ki at every corner over four seeds, and of the step +-25 % and the DCO noise +-5 dB, outside CI |
 | `make crossings` | each block's shortest bench at the specification's crossing corners, outside CI |
 
 One bench at one corner: `signoff sim signoff/pundex.toml BENCH --corner tt_027C_1v80`.

@@ -11,57 +11,68 @@ CORNER`.
 
 ## Key figures at 800 MHz
 
+Model figures are read over four noise seeds at each corner; a row takes the worst, and the jitter is also given
+as the mean over the seeds with half their spread.
+
 | figure | limit | tt / ss / ff | bench | kind |
 |---|---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz | at most 12 ps (stretch 9) | 73.6 / 22.9 / 370.1 ps, missed | model | model |
-| Loop bandwidth, jitter transfer -3 dB | at most 5 MHz | 0.99 / 0.91 / 2.10 MHz | model | model |
-| Bang-bang loop gain at the default kp 3 | plan: at most 0.35 | 0.012 / 0.049 / 0.005 | model | model |
-| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -57.5 / -59.5 / -55.2 dBc | model | model |
-| DCO L(1 MHz), white part of ring and current feed | plan: at most -95 dBc/Hz | -100.2 / -100.2 / -98.8 dBc/Hz | model | model (.noise and ISF on the extracted core) |
-| Cold start to lock, worst of N = 8, 9, 12, 16 | at most 25 us | 23.37 / 19.53 / 23.37 us | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds | at most 12 ps (stretch 9) | 2.76 / 2.61 / 3.80 ps | model | model |
+| Integrated random jitter, mean of four seeds | | 2.69 +- 0.05 / 2.57 +- 0.03 / 3.65 +- 0.08 ps | model | model |
+| Jitter with the DCO noise 3 dB higher | at most 12 ps | 5.33 / 5.13 / 7.75 ps | model | model |
+| Loop bandwidth, where the closed loop's phase noise from the DCO comes within 3 dB of the free-running DCO's | at most 5 MHz | 1.01 / 1.25 / 0.76 MHz (mean 0.98 / 1.19 / 0.74) | model | model |
+| Loop bandwidth with the DCO noise 5 dB lower | at most 5 MHz | 1.59 / 1.65 / 0.96 MHz | model | model |
+| Bang-bang loop gain at the default kp 1 | plan: at most 0.35 | 0.233 / 0.248 / 0.185 | model | model |
+| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -55.5 / -57.2 / -53.5 dBc | model | model |
+| Ring's own L(1 MHz) | plan: at most -103 dBc/Hz | -105.0 / -104.4 / -104.1 dBc/Hz | model | model (.noise and ISF on the extracted core) |
+| Ring's 1/f^3 corner | plan: at most 200 kHz | 280 / 299 / 425 kHz, missed | model | model (.noise and ISF on the extracted core) |
+| Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.04 / -1.15 / -0.72 dB | model | model (.noise of the feed, schematic) |
+| Feed's 1/f corner | plan: at most 200 kHz | 255 / 202 / 337 kHz, missed | model | model (.noise of the feed, schematic) |
+| Cold start to lock, worst of N = 8, 9, 12, 16 over four seeds | at most 25 us | 19.53 / 20.81 / 20.81 us | model | model |
 | Loss of reference flagged | at most 8 periods | 2.18 periods at each corner | model | model |
-| Relock after the reference returns | stretch: 5 us | 5.05 / 5.23 / 4.93 us | model | model |
-| Lowest frequency, band 0, integral 0 | at most 400 MHz | 267.09 / 259.06 / 274.99 MHz | dco_range | extracted layout |
-| Highest frequency, band 63, integral full | at least 800 MHz | 1042.7 / 896.9 / 1227.0 MHz | dco_range | extracted layout |
-| Least overlap of adjacent bands | at least 0.5 % | 6.23 / 5.81 / 6.69 % | dco_range | extracted layout |
-| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.70 / 50.17 / 49.74 % | ring_buffer | extracted layout |
-| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.00 to 50.52 % | ring_buffer | extracted layout |
-| Shortest output phase while the gate opens or closes | at least 40 % | 49.48 / 49.84 / 49.57 % | gate | extracted layout |
-| Phase error at the start of the settling run | at least 250 ps | 317.3 / 372.3 / 330.4 ps | loop, settling run | extracted layout (ring fitted to it) |
-| Largest skew over the last 20 reference cycles | at most 100 ps | 763.4 / 61.4 / 333.6 ps, missed at tt and ff | loop, settling run | extracted layout (ring fitted to it) |
-| Largest spur at 25 or 50 MHz | at most -35 dBc | -48.3 / -50.5 / -50.2 dBc | loop, transistor run | extracted layout |
-| Power in lock, code-line drivers included | at most 14 mW | 5.12 mW at tt | loop, transistor run | extracted layout |
-| Model against the transistor run on a phase step | at most 20 % | 16.5 / 14.3 / 28.8 %, missed at ff | loop | extracted layout and model |
+| Relock after the reference returns, worst of four seeds | stretch: 5 us | 4.97 / 5.23 / 4.85 us | model | model |
+| Lowest frequency, band 0, integral 0 | at most 400 MHz | 262.07 / 253.80 / 269.52 MHz | dco_range | extracted layout |
+| Highest frequency, band 63, integral full | at least 800 MHz | 1068.2 / 915.8 / 1260.6 MHz | dco_range | extracted layout |
+| Least overlap of adjacent bands | at least 0.5 % | 8.61 / 8.08 / 9.26 % | dco_range | extracted layout |
+| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.64 / 49.72 / 49.72 % | ring_buffer | extracted layout |
+| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.56 to 50.76 % | ring_buffer | extracted layout |
+| Shortest output phase while the gate opens or closes | at least 40 % | 49.43 / 49.87 / 49.60 % | gate | extracted layout |
+| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled, model match | at least 250 ps, at most 100 ps, at most 20 % | no value in this release (below) | loop | extracted layout |
+| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW | no value in this release; 5.09 mW at tt in its transistor run | loop, transistor run | extracted layout |
 
-The drawn prop_pulse's up and dn steps differ (dt_p 1.61 / 0.59 ps at kp 3 at tt in the model's characterisation;
--17.4 % in dco_step_tb at kp 7 and -46 % once the sink mirror has settled, against 0.8 % on the schematic), and the model carries that: it sets the jitter,
-the model match at ff and the prop_pulse mismatch rows. The settling run misses its hold at tt and ff, and every
-decision of the ss transistor run is up. These, the detector's offset over mismatch and the crossing runs' findings
-stand on `signoff/pending` with their figures. The band DAC's gate and cascode filters hold their capacitance in
-MIM (10.8 pF on the gate, 10 pF on the cascode), since the loop benches' transients under device bypass let a
-smaller or MOS-capacitor filter node wander by up to 1.3 mV (design notes).
+The loop bench gives no value in this release. The logic's last acquisition gear now holds kp 7 until lock, and the
+loop's d_cosim wrapper ties the loop control's lock input low, so the settling run never reaches tracking; the fix
+(the logic's lock detector in the wrapper) is in the design notes. Before that logic change the bench's scratch runs
+at each corner started 343.7 / 427.4 / 321.7 ps out, held within 5.86 / 3.93 / 7.38 ps over the 20 cycles after the
+settling criterion, and matched the model within 5.2 / 12.6 / 15.0 %, with a spur of -54.2 / -46.7 / -49.6 dBc and
+5.14 mW at tt. These rows, the 1/f corners, prop_pulse's up and dn asymmetry, the detector's offset over mismatch
+and the crossing runs' findings stand on `signoff/pending` with their figures.
 
 ## Loop
 
 The loop is a dual-path bang-bang PLL. The detector's up and dn pulses steer a current of (kp + 1) units into or
-out of vring for about 1.4 ns, which moves the DCO's phase by dt_p at once; the decision also steps a 7.8-bit
-integral word by 2^ki LSBs a reference cycle, whose integer part drives 127 thermometer units and whose fraction a
-first-order modulator at fdco/4 puts on one more unit. A 6-bit band DAC sets the range; one integral unit is about
-1/16 of a band step. The default kp is 3 (dt_p 1.61 / 1.51 / 1.69 ps up and 0.59 / 0.63 / 0.47 ps down at tt / ss / ff on the drawn
-core), the largest step whose loop gain stays within 0.35 with the DCO's whole measured noise and, on the drawn core,
-the largest at which the model measures every figure at every corner (at kp 4 the quiet DCO's jitter transfer at ff
-is already -13 dB at 200 kHz); ki 1 tracks, halved from N = 12 down.
+out of vring for about 1.4 ns, which moves the DCO's phase by dt_p = (kp + 1) x 0.5 ps at once; the decision also
+steps a 7.8-bit integral word by 2^ki LSBs a reference cycle (a half or a quarter of that at low ratios), whose
+integer part drives 127 thermometer units and whose fraction a first-order modulator at fdco/4 puts on one more
+unit. A 6-bit band DAC sets the range; one integral unit is a twelfth of a band step, so the integral spans 10.1 to
+10.3 band steps. The default kp is 1 (dt_p 1.02 / 1.07 / 0.91 ps mean at tt / ss / ff on the drawn core,
+dco_step_tb) and ki 0, chosen by a sweep of kp and ki at every corner over four seeds (`make kp-sweep`) for the
+least jitter with the loop gain within 0.35 at every corner and the bandwidth within 5 MHz with the DCO noise 5 dB
+lower. With the step 25 % low and the DCO noise 5 dB higher the jitter reaches 15.8 to 34.1 ps, and with the step
+25 % high and the DCO noise 5 dB lower the loop gain reaches 0.34 to 0.53 (design notes, Loop model).
 
-Phase noise by source at tt is in `phase_noise.png`. The DCO's current feed (bias and both DACs) dominates below
-about 10 MHz: its white part is -102.0 / -102.7 / -100.4 dBc/Hz at 1 MHz against the drawn ring's -104.9 / -103.9 /
--104.0, but the integral units' flicker gives it a 1/f corner of 9.5 / 5.9 / 12.5 MHz (model bench, .noise of the feed at
-the lock codes), which sets the jitter.
+Phase noise by source at tt is in `phase_noise.png`. The ring and its current feed are budgeted separately. The
+feed's white part at 1 MHz is now at or below the ring's own, since dac_int's units sit on one filtered gate with no
+shared mirror before vring and the band cells and bias chain have area; the feed's 1/f corner (255 / 202 / 337 kHz)
+is set by the band filter's own 4kT/R and the band cells' flicker, and the ring's 1/f^3 corner (280 / 299 / 425
+kHz) by its chain and latch devices at minimum length. `make noise-budget` gives each source's share at 100 kHz and
+1 MHz at every corner (design notes, DCO noise budget).
 
-The loop bench runs two simulations a corner, since a whole transistor run would take hours: a settling run of
-2.8 us in which only the ring (with the restorer as its output stage) and the dividers are stand-ins fitted at the
-corner, and a ten-cycle run of the whole analog top on transistors, with 250 fF on clk_out and the code lines driven
-through kit inverters on a metered supply, started from a known phase step. Spur and power come from the
-transistor run; the model is compared with it on the same phase step.
+The loop bench runs two simulations a corner, since a whole transistor run would take hours: a settling run in which
+only the ring (with the restorer as its output stage) and the dividers are stand-ins fitted at the corner, started
+at the fitted lock point with a phase error, running the logic's acquisition gears and then tracking until a
+settling criterion holds, and a ten-cycle run of the whole analog top on transistors, with 250 fF on clk_out and the
+code lines driven through kit inverters on a metered supply, started on a word probed from its own deck. Spur and
+power come from the transistor run; the model is compared with it on the same phase step.
 
 ## Start-up and loss of reference
 
@@ -70,9 +81,9 @@ transistor run; the model is compared with it on the same phase step.
 | off | en, synchronised into the reference domain |
 | gate | gate_on low; then band 32, ndiv 16, the modulator in reset, div_rst_n low |
 | bias | bias_ok, then 16 reference cycles; div_rst_n released |
-| search | six binary steps of 78 cycles (8 to settle, 64 counting ck_sd with win high, 6 to read), compared with 16 N; band 0 is judged at integral 0 and band 63 at integral full |
+| search | six binary steps of 78 cycles (8 to settle, 64 counting ck_sd with win high, 6 to read), compared with 16 N; band 0 is judged at integral 0 and band 63 at integral full; cal holds every DAC filter bypassed from en until the search has ended |
 | align | cal_done; div_rst_n held 4 cycles while ndiv becomes N, released on a reference edge |
-| run | acquisition at kp 7 with a boost of 16 units halving over five gears of 48 cycles, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
+| run | acquisition at kp 7 with a boost of 12 units (one band step) halving over five gears of 48 cycles, the last gear held at kp 7 until lock, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
 | fail | cal_fail: no band reaches 16 N, or the watchdog finds the reference too slow |
 
 bias_en is en or gate_on, and dco_en is (en and bias_ok) or gate_on, so nothing waits on a clock that is not
@@ -86,10 +97,10 @@ on, and when the reference returns the loop relocks through boosted gears withou
 
 | figure | value | bench | kind |
 |---|---|---|---|
-| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 18.25 to 20.81 us, band within one step of ideal | logic_tb | model |
-| Cold start from half a band step of residual (N = 8 and 16) | 18.2 to 23.4 us | logic_tb | model |
-| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 3.94 periods (3.37 in lock) | logic_tb | model |
-| References too slow (10, 14.9, 23.3 MHz at ff) or too fast (71.1 MHz at ss) | cal_fail in 2.6 to 25.3 us | logic_tb | model |
+| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 18.25 to 20.81 us, band within one step of ideal; cal high from en until the search ends | logic_tb | model |
+| Cold start from half a band step of residual (N = 8 and 16) | 18.23 to 19.52 us | logic_tb | model |
+| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 4.00 periods (3.37 in lock) | logic_tb | model |
+| References too slow or too fast for any band (at ff and ss) | cal_fail in 2.7 to 27.0 us | logic_tb | model |
 | Lock held over 10,000 periods with the measured DCO noise | no drop | logic_tb | model |
 | Outputs unknown after reset, clocks still or running | 0 | logic_reset | RTL (Icarus) |
 
@@ -112,6 +123,7 @@ on, and when the reference returns the loop relocks through boosted gears withou
 | kp[2:0] | out | clk_div | prop_pulse |
 | ndiv[4:0] | out | ref | div_prog n0..n4 |
 | win | out | ref | div_prog's counting window |
+| cal | out | ref | bypasses every DAC filter, high from en until the band search has ended |
 | div_rst_n | out | ref | rst_n of the divider, detector and output gate |
 | bias_en | out | combinational | en or gate_on |
 | dco_en | out | combinational | (en and bias_ok) or gate_on |
@@ -127,8 +139,8 @@ values pass two pclk flops.
 |---|---|---|---|---|
 | 0 | control | rw | [0] auto_gate, [1] band_manual | 0x01 |
 | 1 | ratio | rw | [4:0] N, clamped to 8..16 | 16 |
-| 2 | kp | rw | [2:0] tracking kp, dt_p about (kp + 1) x 0.4 ps up and (kp + 1) x 0.15 ps down at 800 MHz (drawn core, tt) | 3 |
-| 3 | ki | rw | [2:0] tracking ki, 2^ki / 256 unit a cycle (one less from N = 12 down) | 1 |
+| 2 | kp | rw | [2:0] tracking kp, dt_p about (kp + 1) x 0.5 ps at 800 MHz (drawn core) | 1 |
+| 3 | ki | rw | [2:0] tracking ki, 2^ki / 256 unit a cycle at N = 15 and 16, half that from N = 14 to 10 and a quarter at N = 8 and 9 | 0 |
 | 4 | band | rw | [5:0] band used when band_manual is set | 32 |
 | 5 | status | ro | [0] lock, [1] lor, [2] cal_fail, [3] cal_done, [4] int_rail | 0 |
 | 6 | band_read | ro | [5:0] band in use | 32 |
@@ -148,6 +160,7 @@ values pass two pclk flops.
 | b0..b5 | in | band code |
 | t0..t126, sd | in | integral thermometer code and the modulator unit |
 | win | in | counting window of the ck_sd ripple counter |
+| cal | in | high: every filter of both DACs bypassed |
 | gate_en | in | opens the output gate on a low phase |
 | clk_out | out | forwarded clock, 250 fF load |
 | gate_on | out | the gate is open or still closing |
@@ -158,26 +171,25 @@ values pass two pclk flops.
 
 ## Blocks at tt_027C_1v80
 
-The DAC rows come from dac_tb run alone at tt (`signoff sim`; CI does not run it) on the previous release's DACs
-with the band filter's capacitors still MOS, which leaves its DC currents as they are; the dco_core rows from dco_tb
-on the extracted core (`signoff sim`, as this release's CI runs it), the detector and prop_pulse rows from this
-release's `signoff run`. The others come from the previous release's
-`signoff run`, before the floorplan's wire loads went into the analog top; those blocks' own netlists are unchanged.
+The bias, DAC, dco_core and prop_pulse rows come from this release's CI run (`make test` on a fresh clone); the
+restorer, divider, detector and output buffer rows come from earlier releases' runs of the same benches, whose blocks
+are unchanged here.
 
 | block | figure | value | bench | kind |
 |---|---|---|---|---|
-| bias_gen | reference current | 10.0 uA | bias_gen_tb | schematic |
-| bias_gen | bias_ok after en | 0.245 us | bias_gen_tb | schematic |
-| bias_gen | power | 0.142 mW | bias_gen_tb | schematic |
-| dac_band | band LSB | 14.87 uA | dac_tb | schematic |
-| dac_int | unit | 0.926 uA, 1/16.05 of a band LSB | dac_tb | schematic |
-| dac_int | modulator unit toggling at 100 MHz, error against its duty | 0.019 units (ss 0.079, ff 0.005 in the previous release) | dac_tb | schematic |
-| dac_int | unit error at the top vring against 0.9 V | -0.06 % at every corner | dco_headroom | schematic |
-| DACs | vring at band 63, integral full | 1.184 V (ss: 1.156 V) | dco_headroom | schematic |
+| bias_gen | reference current | 9.995 uA | bias_gen_tb | schematic |
+| bias_gen | bias_ok after en | 0.37 us | bias_gen_tb | schematic |
+| bias_gen | power | 0.141 mW | bias_gen_tb | schematic |
+| dac_band | band LSB | 14.99 uA | dac_tb | schematic |
+| dac_int | unit | 1.249 uA, 1/12.00 of a band LSB (1/11.99 at ss, 1/12.01 at ff, 1/12.09 at ss -40 C) | dac_tb, dac_ratio_tb | schematic |
+| dac_int | a 2-unit step into vring held at 1.07 V: share reached after 20 ns, further move over 200 ns | 100.0 % and 0.003 % (worst over the corners 99.997 % and -0.009 %) | dac_tb | schematic |
+| dac_int | modulator unit toggling as a square wave, error against its duty | -0.020 units (ss -0.016, ff -0.008) | dac_tb | schematic |
+| dac_int | unit error at the top vring against 0.9 V | -0.33 % (ss -0.38, ff -0.30) | dco_headroom | schematic |
+| DACs | vring at band 63, integral full | 1.193 V (ss 1.163 V, ff 1.218 V) | dco_headroom | schematic |
 | dco_core | current for 800 MHz | 914 uA | dco_tb | extracted layout |
 | dco_core | gain at 800 MHz | 0.70 MHz/uA | dco_tb | extracted layout |
 | dco_core | frequency at 297 uA and 1544 uA | 305 MHz, 1173 MHz | dco_tb | extracted layout |
-| prop_pulse | dt_p at kp 3 and kp 7 (up / dn) | 1.61 / 0.59 ps, 3.60 / 1.22 ps | model (characterisation) | extracted layout |
+| prop_pulse | dt_p at kp 0, 1 and 7 (up / dn) | 0.47 / 0.53, 0.99 / 1.05, 4.05 / 4.16 ps | dco_step_tb | extracted layout |
 | dco_core | vring pole | 2.1 ns (schematic estimate) | dco_tb | schematic |
 | level_restore | ck duty at 800 MHz | 49.9 % | restore_tb | schematic |
 | level_restore | power at 800 MHz | 0.31 mW | restore_tb | schematic |
@@ -200,29 +212,28 @@ transient in `lock_transient.png`.
 dco_core (the ring, prop_pulse and the 8.3 pF vring decap) is the one drawn block: `layout/dco_core.tcl`, a Magic
 script that `make layout` runs, writes its GDS, and `signoff run signoff/dco_core.toml` passes its DRC (KLayout and
 Magic), LVS against the schematic, and capacitance extraction; every bench of `signoff/pundex.toml` that lists
-dco_core simulates that extracted netlist. The figures below are from this release's `signoff run
-signoff/dco_core.toml`, and the comparison from dco_tb on the extracted core (`signoff sim` at each corner) against
-the last release's CI run of the schematic with its 27 fF wire-load estimates.
+dco_core simulates that extracted netlist. prop_pulse is drawn in two segments, its drives first and then its
+steering pairs, cascodes, kp pairs and units; every drive drop has a complementary partner crossing the same tracks,
+shield tracks on the rails separate the drives from the unit nodes, and each pair's common node is strapped to its
+cascode along the row. The figures below are from this release's CI run.
 
 ![dco_core layout](dco_core_layout.png)
 
 | figure | value | bench | kind |
 |---|---|---|---|
-| Area | 10374 um2 (144.4 x 71.8 um) | dco_core lvs | extracted layout |
-| Devices in the extracted netlist | 151 (ring fingers 6 um p, 4 um n) | dco_core pex | extracted layout |
-| Extracted wiring capacitance | 1506 fF | dco_core pex | extracted layout |
-| Ring nodes p0..p3, n0..n3 | 26.7 to 41.6 fF, against the schematic's old 27 fF estimate | extraction | extracted layout |
-| Frequency at a 1.0 mA feed (own row: at least 785 MHz) | 829.3 MHz at ss, at most 868.6 MHz | dco_core_tb | extracted layout |
-| Extracted ring against the schematic with its wire loads | 0.90 to 0.94 of its frequency at 297 uA to 1.55 mA | dco_tb | extracted layout and schematic |
-| Feed current for 800 MHz | 914 / 951 / 918 uA (schematic 831 / 875 / 823) | dco_tb | extracted layout |
-| dt_p up and dn at kp 7, (dn - up) / up | -17.4 % at tt (schematic 0.8 %; -46 % in a deck that pulses after the sink mirror has settled, design notes) | dco_step_tb | extracted layout |
+| Area | 16506 um2 (206.1 x 80.1 um) | dco_core lvs | extracted layout |
+| LVS | 116 devices and 13 ports match | dco_core lvs | extracted layout |
+| Frequency at a 1.0 mA feed (own row: at least 785 MHz) | 829.4 MHz at ss, at most 868.8 MHz | dco_core_tb | extracted layout |
+| Mean step (up + dn) / 2 at the default kp 1 against its design value of 1.0 ps | +2.2 / +7.0 / -8.5 % | dco_step_tb | extracted layout |
+| dt_p up and dn at kp 7, (dn - up) / up | +2.7 % at tt (+0.8 % at ss, +3.2 % at ff) | dco_step_tb | extracted layout |
 
 ## Mismatch
 
 | figure | value | bench | kind |
 |---|---|---|---|
-| Detector offset, 3 sigma over 20 samples at tt (plan: 2 ps) | 3.39 ps (mean -0.18, sigma 1.07 ps); nominal 0.03 / 0.04 / 0.04 ps | bbpd_mismatch | schematic |
-| dt_p asymmetry, kp 0 / 1 / 7, nominal and over 20 samples at tt (plan: 5 %) | no value on the drawn core: prop_mismatch reads kp 0's step of the wrong sign; on the schematic core +21.8 / +11.3 / +3.3 % at tt and -17 to +77 % over the samples | prop_mismatch | extracted layout |
+| Detector offset, 3 sigma over 20 samples at tt (plan: 2 ps) | 3.39 ps (mean -0.18, sigma 1.07 ps) | bbpd_mismatch | schematic |
+| dt_p asymmetry (up - dn) / mean, worst of kp 0, 1 and 7, nominal (limit 5 %) | -4.4 / -9.0 / -9.8 % | prop_mismatch | extracted layout |
+| dt_p asymmetry at kp 0 over 10 samples at tt (limit 5 %) | no value: one sample stops on its pulse fit; -38.4 to +16.2 % over the others in scratch runs | prop_mismatch | extracted layout |
 
 ## Open
 

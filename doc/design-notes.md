@@ -517,6 +517,17 @@ transistors (the ten-cycle run). The failures met on the way:
   7.4 ps (met; settled at 7.01 us), model_match 15.0 % (met), but it started 0.120 unit from the lock point
   (lock_start_word, 0.1): at 1107 kHz a unit the codes deck's three readings fit the curve to 0.13 MHz. The bench
   took 37.1 CPU-minutes at ff (settling run 1264 s, transistor run 538 s, probes 277 s), against 22.
+- The loop bench gave no value at any corner in this release's CI run. The logic's last acquisition gear now holds
+  kp 7 until lock (see "Logic"), while the loop's d_cosim wrapper ties the loop control's lock input low, so the
+  settling run never left acquisition ("the loop never reached tracking" at the 8.06 us cap at tt and ss), and at
+  ff the bench reached its 30-minute limit. The transistor run had finished at tt before the bench stopped: fb
+  counted N ck periods each cycle, decision to clk_div 9.73 ns and back 10.12 ns, power 5.09 mW, skew within
+  56.5 ps, start-word error 0.087 unit, but all nine decisions up. The mend is the logic's own lock detector
+  (pundex_lockdet) in the wrapper, on the control's lock_enable, and a cap that allows the detector's two
+  balanced 64-cycle windows (up to 192 cycles with their phase) before tracking. That lengthens the settling run,
+  which runs without device bypass, by about a quarter, so the loop bench at ff would pass its 30-minute limit
+  and CI its 200 CPU-minutes (166.1 in this release's CI run) unless the run is shortened elsewhere: one probe
+  with the characterised unit gain saves about 130 s a corner. Not run to the end in this release.
 
 ## Range, duty and gate benches
 
@@ -847,7 +858,7 @@ transistors (the ten-cycle run). The failures met on the way:
   sets chose kp 1, ki 0: 2.76 / 2.60 / 3.74 ps nominal worst over the seeds (the jitter row, with the mismatch
   cases, 2.8 / 2.6 / 3.8 ps), loop gain 0.233 / 0.248 / 0.185, bandwidth with the DCO 5 dB quieter 1.59 / 1.65 /
   0.96 MHz, jitter with it 3 dB noisier 5.3 / 5.1 / 7.7 ps (make kp-sweep; the model bench was not rerun at kp 1).
-  The bench took 405 / 311 / 383 s of CPU (dt_p 248 / 159 / 204 s) on this machine, under other helpers' load.
+  The bench took 405 / 311 / 383 s of CPU (dt_p 248 / 159 / 204 s) on this machine, under the load of other simulations.
 
 ## dco_core layout
 

@@ -1,8 +1,8 @@
 # Design review findings and their tests
 
-Four readings found the failing cases below: the plan's review (R1 to R9), a second reading of the plan (C1 to C6,
-kept in design_review.rst with their fixes), the review of the first built loop (L1 to L8) and the review of the
-work plan (W1 to W5). Each row names the test that answers the finding and its result, with the run that made it.
+Six readings found the failing cases below: the plan's review (R1 to R9), a second reading of the plan (C1 to C6,
+kept in design_review.rst with their fixes), the review of the first built loop (L1 to L8), the review of the
+work plan (W1 to W5), the review of the drawn loop (D1 to D7) and the review of the revised plan (E1 to E6). Each row names the test that answers the finding and its result, with the run that made it.
 A finding still open stands on `signoff/pending` with its best figure.
 
 ## Review of the plan
@@ -11,12 +11,12 @@ A finding still open stands on `signoff/pending` with its best figure.
 |---|---|---|---|
 | R1 | sequencer clocked by the oscillator it starts; bias wait shorter than the bias start-up | cocotb enable, disable and re-enable with bias_ok 1 us late and no clk_div until dco_en; Icarus reset test with clk_div and ck_sd still | logic_tb enable_disable_enable passes (lock 18.25 us both times, dco_en only after bias_ok, dco_en and bias_en fall after gate_on); logic_reset: 0 unknown outputs. The transistor start-up on a 10 us supply ramp at ss and ff is not run yet |
 | R2 | loss-of-reference watchdog aliased during the band search | cocotb cold starts at N = 8, 9, 12, 16 with lor never raised; reference stopped high and low in each search step and in lock, returned at 8 phases | logic_tb: no lor in any cold start; the 16 loss cases pass, lor within 3.61 periods (3.37 in lock). The watchdog samples on ck_sd, not clk_div (design notes) |
-| R3 | default proportional step put the bandwidth above 5 MHz | the model prints loop_gain and bandwidth_mhz at every corner, again with the DCO noise 5 dB lower, and the worst spur over all modulator fractions | model bench: default kp 3 (the largest with a loop gain within 0.35 at every corner with the DCO's whole measured noise), this release's signoff run: loop gain 0.078 / 0.137 / 0.047, bandwidth 2.14 / 2.17 / 2.05 MHz; with the DCO noise 5 dB lower 0.35 / 0.46 / 0.27 and 2.96 / 3.62 / 2.75 MHz; worst 25 or 50 MHz spur over all 256 modulator fractions -55.8 / -60.5 / -53.6 dBc (tt / ss / ff, model) |
+| R3 | default proportional step put the bandwidth above 5 MHz | the model prints loop_gain and bandwidth_mhz at every corner, again with the DCO noise 5 dB lower, and the worst spur over all modulator fractions | model bench, this release's CI run, default kp 1 and ki 0 chosen by `make kp-sweep`: loop gain 0.233 / 0.248 / 0.185, bandwidth from the DCO noise's high-pass corner 1.01 / 1.25 / 0.76 MHz over four seeds; with the DCO noise 5 dB lower the loop gain is 0.35 / 0.47 / 0.28 and the bandwidth 1.59 / 1.65 / 0.96 MHz; worst 25 or 50 MHz spur over all 256 modulator fractions -55.5 / -57.2 / -53.5 dBc (tt / ss / ff, model) |
 | R4 | detector decision sampled as it changed | r4_timing: div_prog and bbpd alone, N = 8 and 16, every corner; rows at least 5 ns each way | decision to clk_div rise and back: 9.62 and 10.18 / 9.53 and 10.27 / 9.67 and 10.14 ns at N = 16, 9.61 and 10.19 / 9.52 and 10.29 / 9.67 and 10.14 ns at N = 8 (tt / ss / ff, r4_timing, schematic) |
 | R5 | no headroom for vring at the top of the range at ss | dco_headroom and dco_range print vring at the top code and the DAC's compliance | vring at the top code 1.184 / 1.156 / 1.205 V and the unit current within 0.06 % of its 0.9 V value (dco_headroom); rows vring_headroom and dac_compliance at every corner. range_high 1042.7 / 896.9 / 1227.0 MHz on the extracted dco_core (dco_range, this release's signoff run) |
 | R6 | band search too coarse; band 0 judged at mid-code | cocotb with the model's tt, ss and ff parameters at N = 8 and 16 | logic_tb: band within one step of the model's ideal at every corner and N, no false cal_fail, cold lock 18.25 to 19.53 us |
 | R7 | integral span could not hold calibration residual plus drift | model case calibrated at one temperature end and ramped to the other over 1 ms, N = 8 and 16 (`make drift`) | not met: at fixed codes the DCO speeds up 11.4 % from -40 to 105 C (about 150 integral units) and every ramp rails the integral at N = 8 and 16 (`make drift`, model at tt). The 128 units span 7.60 to 7.77 band steps (dco_range) against the plan's 8. Both on signoff/pending |
-| R8 | benches could not fit CI | `make test` prints CPU minutes for each bench and corner and its total, held to 200 CPU-minutes | this release's `make test` on a fresh clone took 193.1 CPU-minutes with the drawn dco_core in every bench (38.0 minutes of wall time on 8 cores; 203.3 in the run before ring_buffer's start current and dco_step_tb were trimmed), within the 200-minute bound but over the 150 aimed at; the loop bench takes about 24 to 31 CPU-minutes a corner and the model bench about 5 (CPU table of `make test`) |
+| R8 | benches could not fit CI | `make test` prints CPU minutes for each bench and corner and its total, held to 200 CPU-minutes | this release's `make test` on a fresh clone took 166.1 CPU-minutes (38.5 minutes of wall time on 8 cores), within the 200-minute bound but over the 150 aimed at; the loop bench took 32.2 and 30.9 CPU-minutes at tt and ss and reached its 30-minute limit at ff, and the model bench 5.8 to 6.9 (CPU table of `make test`) |
 | R9 | the power row left out the logic | logic_flow prints the logic's power; a goal holds the sum to 14 mW | open: the flow is not built yet |
 
 ## Second reading of the plan
@@ -51,4 +51,22 @@ A finding still open stands on `signoff/pending` with its best figure.
 | W2 | a circuit fault in prop_pulse cannot move a model row once dco_core is drawn | both circuit faults in blocks that stay schematic | open: the circuit faults come with the flow and datasheet work |
 | W3 | mismatch results cannot feed the model bench | mismatch benches with rows of their own; the model sweeps each row's bound | bbpd_mismatch and prop_mismatch hold rows bbpd_offset_3sigma and prop_asymmetry; the model bench reads both bounds from the configuration and reports the worst of the four corners of the sweep. Both rows miss their bounds, so the model sweeps the plan's bounds, not the measured spread |
 | W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | built: model_err_pct against the ten-cycle transistor run, 16.1 / 8.8 / 22.3 % (tt / ss / ff); model_err_settling_pct prints beside it. ff is on signoff/pending |
-| W5 | the CPU budget had no room for the layout, flow and fault reruns | aim at 150 CPU-minutes after this work, 200 through the layout and flow | not met: this release's `make test` on a fresh clone took 193.1 CPU-minutes with the drawn dco_core in every bench (38.0 minutes of wall time on 8 cores), within the 200-minute bound but over the 150 aimed at; the loop bench takes about 24 to 31 CPU-minutes a corner, and its 2.8 us settling run is the first to shorten |
+| W5 | the CPU budget had no room for the layout, flow and fault reruns | aim at 150 CPU-minutes after this work, 200 through the layout and flow | this release's `make test` on a fresh clone took 166.1 CPU-minutes (38.5 minutes of wall time on 8 cores), within the 200-minute bound but over the 150 aimed at; the loop bench took 32.2 and 30.9 CPU-minutes at tt and ss and reached its 30-minute limit at ff, and the model bench 5.8 to 6.9 (CPU table of `make test`) |
+
+## Review of the drawn loop and of the revised plan
+
+| finding | failing case | test that answers it | result |
+|---|---|---|---|
+| D1 | the DCO's current feed set the jitter: a 6 to 12 MHz 1/f corner, mostly from dac_int's shared chain | rows of the model bench at every corner for the ring's L(1 MHz) and 1/f^3 corner and the feed's white part and 1/f corner; dac_tb's 2-unit step; `make noise-budget` for each source's share | dac_int rebuilt as PMOS units on a filtered gate, steered between vring and a dump; band cells, band filter and bias chain given area. Ring and feed in the model bench (this release's CI run): the ring's L(1 MHz) -105.0 / -104.4 / -104.1 dBc/Hz, the feed's white part +0.04 / -1.15 / -0.72 dB against the ring's, both met; the 1/f corners 280 / 299 / 425 kHz (ring) and 255 / 202 / 337 kHz (feed) against 200, on signoff/pending. The 2-unit step reaches 99.997 % or more in 20 ns and moves at most 0.009 % over 200 ns at every corner (dac_tb). The source shares at 100 kHz and 1 MHz are in the design notes (DCO noise budget) |
+| D2 | at kp 3 the loop slewed under the feed's flicker, and the tone method's bandwidth moved from 0.99 to 2.04 MHz between seeds | jitter, loop gain and bandwidth over four seeds, the bandwidth from the DCO noise's high-pass corner; a kp and ki sweep at every corner (`make kp-sweep`) | kp 1 and ki 0 chosen by `make kp-sweep` (design notes, Loop model); this release's CI run: jitter 2.76 / 2.61 / 3.80 ps worst of four seeds (mean 2.69 / 2.57 / 3.65 ps), loop gain 0.233 / 0.248 / 0.185, bandwidth 1.01 / 1.25 / 0.76 MHz (model). |
+| D3 | the drawn proportional step was 38 % below the schematic's and unpredictable, its units on nodes that the drives reached | dco_step_tb on the extracted core at every corner from a settled operating point, row prop_step (mean step at the default kp within 25 % of (kp + 1) x 0.5 ps); prop_mismatch | prop_pulse rebuilt with cascoded units, always-on steering pairs, complementary drives and shield tracks. Mean step at the default kp 1 within +2.2 / +7.0 / -8.5 % of 1.0 ps, prop_match +2.7 % at tt (dco_step_tb, this release's CI run); the drawn prop_pulse within -3 to +10.4 % of the schematic's at kp 0, 3 and 7 with an ideal current pulse on each core (design notes). prop_mismatch: -4.4 / -9.0 / -9.8 % nominal, on signoff/pending. |
+| D4 | the DCO drifted 11.4 % from -40 to 105 C at fixed codes, past the integral span | a drift row at every corner; `make drift` at N = 8 and 16, both directions | not built yet (review-D4-drift and review-R7 on signoff/pending) |
+| D5 | dt_p was read before the drawn sink mirror settled and interpolated between kp 3 and 7; the settling run started 0.35 to 0.49 MHz off and ran a fixed 2.8 us | dt_p simulated at every kp 0 to 7 from 150 ns, 30 ns after each kp change; the settling run from the fitted lock point through the logic's gears to a settling criterion; lock_hold and model_match at every corner | dt_p within 1.3 % of a core held at kp 2 (design notes). The settling run's scratch runs held 5.86 / 3.93 / 7.38 ps and model_match 5.2 / 12.6 / 15.0 % before the logic's last gear was held at kp 7 until lock; in this release's CI run the loop bench gives no value, since its wrapper ties the lock input low (on signoff/pending). |
+| D6 | the DCO moved 2.6 % per 100 mV of vdd at fixed codes | a supply sensitivity row; the model through a 5 % supply ramp | not built yet (review-D6-supply on signoff/pending) |
+| D7 | the cocotb cold start missed 25 us on two of twenty other seeds at N = 8 | cold lock, lor and relock in the model suite over four seeds each, worst with the spread | The model suite over four seeds each: cold lock 19.53 / 20.81 / 20.81 us and relock 4.97 / 5.23 / 4.85 us worst (model bench, this release's CI run); the N = 8 cold start on the rebuilt prop_pulse's sets locked in 48 of 48 seeds within 20.8 us (design notes, Logic). |
+| E1 | a slow DAC filter could still be settling at the band search's first count | the logic's output cal bypasses every DAC filter from en until the search has ended; checks in the logic's unit and cocotb benches; a start-up bench from en | cal built in dac_band, dac_int, the analog top and the logic, which replaces the band DAC's timer; pundex_logic_tb and every cocotb cold lock check that cal rises with en and falls before acquisition, and stays low through a relock. The start-up bench is not built yet (review-E1-startup) |
+| E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | not built yet (review-E2-phases) |
+| E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.01, and 12.09 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb, this release's CI run); the span is 10.08 to 10.30 band steps (dco_range). The R7 ramp from both ends is not rerun yet. |
+| E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.33 / 5.13 / 7.75 ps and bandwidth with it 5 dB lower 1.59 / 1.65 / 0.96 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model). |
+| E5 | the plan's text reset the codes on en falling with the gate open | logic_tb's disable_with_gate_open | disable_with_gate_open passes again: 0 failed checks in the 39 cases (logic_tb, this release's CI run). |
+| E6 | the ten-cycle transistor run needs its start word within about 0.26 unit | the transistor run prints its start-word error and its up and down counts; row lock_start_word_transistor | In this release's CI run the transistor run at tt started 0.087 unit from its word with nine up and no down decisions before the bench stopped; lock_start_word_transistor is on signoff/pending (0.289 to 0.383 unit in the scratch runs). |
