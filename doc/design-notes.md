@@ -527,7 +527,12 @@ transistors (the ten-cycle run). The failures met on the way:
   balanced 64-cycle windows (up to 192 cycles with their phase) before tracking. That lengthens the settling run,
   which runs without device bypass, by about a quarter, so the loop bench at ff would pass its 30-minute limit
   and CI its 200 CPU-minutes (166.1 in this release's CI run) unless the run is shortened elsewhere: one probe
-  with the characterised unit gain saves about 130 s a corner. Not run to the end in this release.
+  with the characterised unit gain saves about 130 s a corner. A scratch run of that mend at each corner (`signoff
+  sim` loop, lock detector in the wrapper, the cap at 5 x 48 + 192 gear cycles) still gave no value: its settling
+  runs ended after 398 / 398 / 401 compared reference cycles, under the 432 that the analysis then asked, so the
+  run's end and the analysis' count need reworking together; its transistor runs gave skews within 56.5 / 48.0 /
+  65.6 ps, a model match of 7.8 / 7.6 / 10.6 %, decisions of both signs at ss only, and start-word errors of
+  0.087 / 0.506 / 0.089 unit, in 30.3 / 29.1 / 36.9 CPU-minutes. The mend is not in this release.
 
 ## Range, duty and gate benches
 
