@@ -205,24 +205,26 @@ set pins(prop) {}
 # in each group the p chain's devices mirror the n chain's
 set ringp {
     {{xenp p 1 0.15 1 enb en vring}}
-    {{xp0e p 48 0.15 8 p0s enb vring} {xp0 p 24 0.15 4 p0 n3 p0s} {xlp0 p 18 0.15 3 p0 n0 vring}
-     {xlq0 p 18 0.15 3 n0 p0 vring} {xq0 p 24 0.15 4 n0 p3 n0s_p} {xq0e p 48 0.15 8 n0s_p enb vring}}
-    {{xp3 p 24 0.15 4 p3 p2 vring} {xlp3 p 18 0.15 3 p3 n3 vring}
-     {xlq3 p 18 0.15 3 n3 p3 vring} {xq3 p 24 0.15 4 n3 n2 vring}}
-    {{xp1 p 24 0.15 4 p1 p0 vring} {xlp1 p 18 0.15 3 p1 n1 vring}
-     {xlq1 p 18 0.15 3 n1 p1 vring} {xq1 p 24 0.15 4 n1 n0 vring}}
-    {{xp2 p 24 0.15 4 p2 p1 vring} {xlp2 p 18 0.15 3 p2 n2 vring} {xbp p 3 0.15 1 ph_p p2 vring}
-     {xbq p 3 0.15 1 ph_n n2 vring} {xlq2 p 18 0.15 3 n2 p2 vring} {xq2 p 24 0.15 4 n2 n1 vring}}
+    {{xp0e p 48 0.15 8 p0s enb vring} {xp0 p 24 0.15 4 p0 n3 p0s} {xlp0 p 12 0.15 2 p0 n0 vring}
+     {xlq0 p 12 0.15 2 n0 p0 vring} {xq0 p 24 0.15 4 n0 p3 n0s_p} {xq0e p 48 0.15 8 n0s_p enb vring}}
+    {{xp3 p 24 0.15 4 p3 p2 vring} {xlp3 p 12 0.15 2 p3 n3 vring}
+     {xlq3 p 12 0.15 2 n3 p3 vring} {xq3 p 24 0.15 4 n3 n2 vring}}
+    {{xp1 p 24 0.15 4 p1 p0 vring} {xlp1 p 12 0.15 2 p1 n1 vring}
+     {xlq1 p 12 0.15 2 n1 p1 vring} {xq1 p 24 0.15 4 n1 n0 vring}}
+    {{xp2 p 24 0.15 4 p2 p1 vring} {xlp2 p 12 0.15 2 p2 n2 vring} {xbp p 3 0.15 1 ph_p p2 vring}
+     {xbq p 3 0.15 1 ph_n n2 vring} {xlq2 p 12 0.15 2 n2 p2 vring} {xq2 p 24 0.15 4 n2 n1 vring}}
     {{xn0hold p 0.84 0.15 1 n0 en vring}}
 }
 set ringn {
     {{xenn n 1 0.15 1 enb en vss}}
-    {{xn0e n 12 0.15 3 n0s en vss} {xn0 nl 12 0.15 3 p0 n3 n0s} {xm0 nl 12 0.15 3 n0 p3 n0s_n}
-     {xm0e n 12 0.15 3 n0s_n en vss}}
-    {{xn3 nl 12 0.15 3 p3 p2 vss} {xm3 nl 12 0.15 3 n3 n2 vss}}
-    {{xn1 nl 12 0.15 3 p1 p0 vss} {xm1 nl 12 0.15 3 n1 n0 vss}}
-    {{xn2 nl 12 0.15 3 p2 p1 vss} {xbn nl 1 0.15 1 ph_p p2 vss}
-     {xbm nl 1 0.15 1 ph_n n2 vss} {xm2 nl 12 0.15 3 n2 n1 vss}}
+    {{xn0e n 8 0.15 2 n0s en vss} {xn0 nl 8 0.15 2 p0 n3 n0s} {xln0 nl 2 0.15 1 p0 n0 vss}
+     {xlm0 nl 2 0.15 1 n0 p0 vss} {xm0 nl 8 0.15 2 n0 p3 n0s_n} {xm0e n 8 0.15 2 n0s_n en vss}}
+    {{xn3 nl 8 0.15 2 p3 p2 vss} {xln3 nl 2 0.15 1 p3 n3 vss}
+     {xlm3 nl 2 0.15 1 n3 p3 vss} {xm3 nl 8 0.15 2 n3 n2 vss}}
+    {{xn1 nl 8 0.15 2 p1 p0 vss} {xln1 nl 2 0.15 1 p1 n1 vss}
+     {xlm1 nl 2 0.15 1 n1 p1 vss} {xm1 nl 8 0.15 2 n1 n0 vss}}
+    {{xn2 nl 8 0.15 2 p2 p1 vss} {xln2 nl 2 0.15 1 p2 n2 vss} {xbn nl 1 0.15 1 ph_p p2 vss}
+     {xbm nl 1 0.15 1 ph_n n2 vss} {xlm2 nl 2 0.15 1 n2 p2 vss} {xm2 nl 8 0.15 2 n2 n1 vss}}
     {{xp0hold n 0.84 0.15 1 p0 enb vss}}
 }
 # prop_pulse in two segments. The first holds the inverters: kp's, then the drives'. The second
