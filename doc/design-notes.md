@@ -229,6 +229,76 @@ is named, and come from the bench named beside them.
   whose vring carried 125 fF less wiring); half a nanosecond later both cores hold 0.92 V of differential. The
   window sat on that edge, so it now covers the last nanosecond before the release at 13 ns (12 to 12.9 ns).
 
+### Ring flicker
+
+The row ring_flicker_corner (each device's flicker through its own ISF-weighted mean) read 280.5 / 299.2 /
+425.3 kHz (tt / ss / ff, model bench, CI run) against 200. Each device's part below is 8 (mean of gamma sqrt K)^2
+over the white sum, from a ring noise run outside the benches: the model bench's own ring, kick and .noise decks on
+the drawn core's extracted netlist, at the current that gives 800 MHz, with each device printed. An in-place run
+resizes the ring's devices in that extracted netlist and keeps its wiring. On the drawn core as it is the run gives
+434.5 / 289.7 / 314.6 kHz (ff / ss / tt) against the model bench's 425.3 / 299.2 / 280.5.
+
+| device (drawn core, ff) | part, kHz | share of the white | K over its own white | conducts |
+|---|---|---|---|---|
+| xp1, chain pfet 24/0.15 | 173.9 | 65 % | 1.35 MHz | p1's rise, ISF +0.003 to +0.0045 rad/fC |
+| xln1, latch nfet 2/0.15 | 157.9 | 9 % | 6.0 MHz | the start of p1's rise, with n1 still high |
+| xn1, chain nfet 8/0.15 | 99.1 | 9 % | 4.5 MHz | p1's fall, ISF -0.001 to -0.0024 rad/fC |
+| xlp1, latch pfet 12/0.15 | 3.6 | 17 % | 0.18 MHz | the end of p1's rise |
+
+At ss the same run gives xn1 176.0, xp1 91.9 and xln1 21.4 kHz, at tt xn1 144.5, xp1 113.2 and xln1 54.6 kHz.
+
+- The latch nfet fights each rise. p1 starts to rise once p0 has fallen through a fast nfet, but n1 falls only once
+  n0 has risen through a slow pfet, so for the first part of p1's rise xln1 has n1 at full gate drive (1.07 to
+  1.16 V at ff), at the highest current density in the ring, where p1's ISF is large. The fight also slows the early
+  rise and so raises the ISF there: with the latch nfets all but removed (0.42/0.5, in place) xp1's part fell from
+  174 to 47 kHz and the corner to 224 kHz at ff.
+- A device's flicker K goes as Id^2 / W at one length (nfet_01v8_lvt at 300 uA, ff: 6.3e-16 A^2 at 2 um, 1.5e-16 at
+  8 um) and falls only weakly with length in the kit's models: at equal current 16/0.3 gives 0.59 times the K of
+  8/0.15, not a quarter, and pfet_01v8_lvt 12/0.35 0.69 times that of pfet_01v8 24/0.15 (single-device .noise at ff,
+  |vds| 0.5 V). Twice the minimum length buys little here at four times the gate area; the current density and the
+  part of the cycle in which a device conducts set each part. In place at ff: chain and latch pfets as
+  pfet_01v8_lvt at L 0.35 ran 800 MHz at 857 uA and vring 1.016 V (against 920 uA and 1.099 V) with L(1 MHz) 2.8 dB
+  lower, but the corner rose to 597 kHz, the white falling with the flicker; chain nfets at 8/0.25 and 12/0.3
+  (latch nfets removed) gave 365 and 246 kHz against 224 at 8/0.15; chain pfets of 36 um gave 529 kHz at 1040 uA.
+- The chain nfet's part goes with its current density in the fall: with the latch nfets removed, 8, 12 and 16 um
+  gave 173, 77 and 13 kHz of xn1 at ff (in place; corners 224, 133 and 89 kHz, 851, 903 and 963 uA at 800 MHz).
+- The stronger the latch nfet, the larger xp1's and xln1's parts (ff, in place, chain nfets 12 um: latch nfets
+  2/0.3 gave 356 kHz, 1/0.3 200.4 kHz; on attempt 2's drawn core, chain nfets 16 um: 1/0.15 gave 282 kHz against
+  1/0.3's 156). But the latch nfets also hold the stages' duty cycles: see attempt 1.
+
+Attempts (each drawn, DRC and LVS clean through `signoff run signoff/dco_core.toml --only drawn`; the model bench is
+`signoff sim` model on the drawn core, the rest of the loop as schematics):
+
+1. Latches of pfets alone, chain nfets (and stage 0's enables) 12 um. In place: 133.1 / 132.5 / 162.7 kHz
+   (ff / tt / ss), 903 / 906 / 926 uA at 800 MHz, vring 1.070 / 1.062 / 1.062 V. Drawn, the model bench at ff stopped
+   in dt_p ("kp 3: the step does not settle as one pole", shifts -1.45 to -1.68 and back to -1.57 ps; kp 1 up 0.95,
+   dn 1.25 ps), so it gave no figure. Cause, measured with one kp 7 pulse pair on the drawn core at ff against an
+   unpulsed core: vring returns to the reference's within 10 ns (within 5 uV), but the phase against the reference
+   relaxes from +0.64 to +0.30 ps over 55 ns, where the drawn core before holds +0.31 ps within 0.04 ps. The slow
+   state is the split of the cycle among the stages: each ring node's mean level over 10 ns (its duty) differs from
+   the reference's by up to 89 uV 6 to 16 ns after the pulses and still by 58 uV 40 ns later, alternating in sign from
+   stage to stage, against 14 and 3 uV on the drawn core before; the outputs' p-against-n skew stays within
+   0.02 ps between the pulses. Without latch nfets the stages' duties are held only weakly, and a pulse moves the frequency for tens
+   of nanoseconds.
+2. Latch nfets 1/0.3, chain nfets 16 um. In place at ff: 155.9 kHz, 969 uA, vring 1.071 V, L(1 MHz) -106.9 dBc/Hz,
+   and dt_p settled at kp 1, 3 and 7. Drawn: the model bench at ss met the corner at 123.6 kHz with L(1 MHz)
+   -106.1 dBc/Hz and every dt_p, but 800 MHz took band 57 of 63 and relock_stretch read 5.23 us against 5; at ff it
+   stopped in dt_p ("kp 2: edges drift before the pulses", -1.645, -1.706, -1.769 ps; kp 3 up 2.48, dn 1.97 ps), the
+   cause of attempt 1 with a latch nfet too weak to hold the duties. The drawn ring needed about 1000 uA for 800 MHz
+   at ff and 1020 uA at ss, 7 to 9 % more than before, from the wider chain nfets.
+3. Latches of pfets alone at 18 um (three quarters of the chain pfet), chain nfets 12 um, so that the stronger latch
+   pfets hold the duties. In place: 153.0 / 133.2 / 128.0 kHz (ff / tt / ss), 952 / 972 / 1023 uA, and dt_p at all
+   eight kps at ff (kp 0 up 0.48, dn 0.56 ps). Drawn, the ring took about 915 uA for 800 MHz at ff (as before), but
+   the model bench at ff stopped in dt_p ("kp 2: the step does not settle as one pole", -0.875 to -1.099 and back to
+   -0.969 ps; kp 3 up 1.72, dn 2.32 ps): attempt 1's cause again.
+
+No attempt kept dt_p at ff, so the model bench gave no figure there and its rows (jitter, lock, noise) were lost;
+the ring stays as drawn before. The in-place runs did not foresee the drawn core's dt_p: their wiring is the old
+core's. The trade found: the latch nfet that holds the stages' duties fights every rise and, with the slower rise it
+makes, sets over half the corner at ff. A ring whose rise and fall are equally fast would let the latch nfet hold
+the duties without the fight; chain pfets of 36 um were not that ring (529 kHz, in place: xn1's part rose to 273 kHz
+against 99, xln1's stayed at 141). Runs: build/ring_explore (not committed), about 90 CPU-minutes in all with the four model bench runs.
+
 ## Level restorer and output buffer
 
 - A DCVSL restorer was rejected before simulation: nfet_01v8_lvt carries only 0.24 uA/um at 0.5 V of gate drive
@@ -1166,6 +1236,12 @@ Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
   more of bias_gen's part reaching vring through dac_int's unfiltered mirror from pb (held off dac_int, bias_gen's
   part fell by 6.1 to 7.6 dB), and the band filter's body 17 to 21 % at 100 kHz; the whole DCO was -62.2 / -64.7 /
   -59.5 dBc/Hz at 100 kHz and -90.4 / -92.4 / -88.0 at 1 MHz.
+
+The ring's own 1/f^3 corner stays at 280.5 / 299.2 / 425.3 kHz after three attempts on the ring (DCO core, Ring
+flicker): one reached 123.6 kHz at ss on a drawn core, but each lost the model bench's dt_p at ff. At ff over half
+the corner comes from the latch nfets' fight with each rise (xln1's own flicker and the larger ISF that the slower
+rise gives xp1) and most of the rest from the chain nfet's current density in the fall; the latch nfets also hold
+the stages' duty cycles, and with them weakened a prop pulse moves the frequency for tens of nanoseconds.
 
 ## Crossing runs
 
