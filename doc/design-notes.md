@@ -295,9 +295,9 @@ Attempts (each drawn, DRC and LVS clean through `signoff run signoff/dco_core.to
 No attempt kept dt_p at ff, so the model bench gave no figure there and its rows (jitter, lock, noise) were lost;
 the ring stays as drawn before. The in-place runs did not foresee the drawn core's dt_p: their wiring is the old
 core's. The trade found: the latch nfet that holds the stages' duties fights every rise and, with the slower rise it
-makes, sets over half the corner at ff. A ring whose rise and fall are equally fast would let the latch nfet hold
-the duties without the fight; chain pfets of 36 um were not that ring (529 kHz, in place: xn1's part rose to 273 kHz
-against 99, xln1's stayed at 141). Runs: build/ring_explore (not committed), about 90 CPU-minutes in all with the four model bench runs.
+makes, sets over half the corner at ff. A faster rise did not remove the fight: chain pfets of 36 um (in place,
+ff) gave 529 kHz at 1040 uA, xn1's part rising to 273 kHz against 99 and xln1's staying at 141. Runs:
+build/ring_explore (not committed), about 90 CPU-minutes in all with the four model bench runs.
 
 ## Level restorer and output buffer
 
