@@ -278,8 +278,8 @@ Attempts (each drawn, DRC and LVS clean through `signoff run signoff/dco_core.to
    state is the split of the cycle among the stages: each ring node's mean level over 10 ns (its duty) differs from
    the reference's by up to 89 uV 6 to 16 ns after the pulses and still by 58 uV 40 ns later, alternating in sign from
    stage to stage, against 14 and 3 uV on the drawn core before; the outputs' p-against-n skew stays within
-   0.02 ps between the pulses. Without latch nfets the stages' duties are held only weakly, and a pulse moves the frequency for tens
-   of nanoseconds.
+   0.02 ps between the pulses. Without latch nfets the stages' duties are held only weakly, and a pulse moves the
+   frequency for tens of nanoseconds.
 2. Latch nfets 1/0.3, chain nfets 16 um. In place at ff: 155.9 kHz, 969 uA, vring 1.071 V, L(1 MHz) -106.9 dBc/Hz,
    and dt_p settled at kp 1, 3 and 7. Drawn: the model bench at ss met the corner at 123.6 kHz with L(1 MHz)
    -106.1 dBc/Hz and every dt_p, but 800 MHz took band 57 of 63 and relock_stretch read 5.23 us against 5; at ff it
