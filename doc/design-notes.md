@@ -292,6 +292,10 @@ Attempts (each drawn, DRC and LVS clean through `signoff run signoff/dco_core.to
    the model bench at ff stopped in dt_p ("kp 2: the step does not settle as one pole", -0.875 to -1.099 and back to
    -0.969 ps; kp 3 up 1.72, dn 2.32 ps): attempt 1's cause again.
 
+One kp 7 pulse pair on each drawn core at ff, as in attempt 1's cause: from 12 to 64 ns after the pulses the phase
+against the unpulsed core moved by +0.03 ps on the core before, by -0.32 ps on attempt 1, by -0.36 ps on attempt 2
+(still speeding up at the end) and by -0.20 ps on attempt 3, against dt_p steps of 0.5 to 4 ps.
+
 No attempt kept dt_p at ff, so the model bench gave no figure there and its rows (jitter, lock, noise) were lost;
 the ring stays as drawn before. The in-place runs did not foresee the drawn core's dt_p: their wiring is the old
 core's. The trade found: the latch nfet that holds the stages' duties fights every rise and, with the slower rise it
