@@ -10,13 +10,13 @@ xdiode diode_drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7
 xdiode_cascode gate pcas_f diode_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ low-voltage cascode on the filtered line as the cells': diode and cells at one vds
 
 * gate filter: the cells' gate (9 mS of gm at band 35) would carry the noise of the
-* whole chain from the reference at a gain of 26 to 78; behind 8 Mohm and 30 pF
-* (0.67 kHz) only the cells' own noise and the filter's reach vring.  The bypass
+* whole chain from the reference at a gain of 26 to 78; behind 32 Mohm and 30 pF
+* (0.17 kHz) only the cells' own noise and the filter's reach vring.  The bypass
 * holds the filter shorted while cal is high, through the band search, and the
 * bits steer rather than switch, so nothing kicks gate_f once the bypass is open
-xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=1084 $ 8 Mohm; ngspice gives the kit's poly body no noise: its 4kT/R reaches vring as about 2 pA/rtHz at 1 MHz
+xgate_r gate gate_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=4336 $ 32 Mohm: its 4kT/R, which ngspice leaves out of the kit's poly body, falls above the pole as 1/(R C^2); with the pcas filter's, the fit read these bodies as 199 kHz of the feed's 1/f corner at 8 Mohm and 71 kHz at 32 (.noise, tt)
 xgate_c1 gate_f vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3 $ 5.4 pF of MIM: a linear capacitor, which device bypass in transient leaves exact (a MOS capacitor let gate_f wander 0.8 mV)
-xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ 5.4 pF stacked over xgate_c1; 30 pF with the cells' 18.8 pF (op at tt), 36 % of it linear: gate_f moved 0.04 mV in dac_tb's transient under device bypass
+xgate_c2 gate_f vdd sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=3 mult=3 $ 5.4 pF stacked over xgate_c1; 30 pF with the cells' 18.8 pF (op at tt), 36 % of it linear: gate_f moves at most 1.9 uV in dac_tb's transient under device bypass (32 Mohm)
 xgate_byp_p gate_f cal_n gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate: gate falls from vdd to 0.68 V; 0.1 fC of injection is 10 uV on gate_f
 xgate_byp_n gate_f cal gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgate_byp_p
 

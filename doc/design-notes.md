@@ -182,6 +182,56 @@ is named, and come from the bench named beside them.
   have fewer while its switch into vring is a PMOS that needs its line inverted; the nodeset saves 20 to 27 s of
   DAC sweeps at ss and ff.
 
+### Feed flicker, seventh to ninth attempts
+
+The row feed_flicker_corner (the fit S(f) = W (1 + fc / f) of the current into vring over 100 kHz to 100 MHz, at
+most 200 kHz) read 254.9 / 202.4 / 336.6 kHz (tt / ss / ff) after the six attempts above. `make noise-budget` stops
+in its ring part (characterise.dtp_deck with no kp: "IndexError: list index out of range" at kp_source), so each
+prediction here is the budget script's own feed deck (model/noise_budget.py's budget_deck: one .noise of bias_gen,
+dac_band and dac_int at the model bench's lock codes, band 39 / 51 / 29 and 64 units, each xhigh_po body's 4kT/R
+counted through its transfer to vring), run alone at each corner with a scratch driver, with the same fit as the
+model bench; it gave the model bench's figures to the digit on the block as it was. All schematic feed.
+
+- Analysis on the block as it was: the 8 Mohm gate filter's body (xgate_r) is 64 / 64 / 62 % of the feed's noise
+  at 100 kHz and 3 / 3 / 4 % at 1 MHz, a 1/f^2 tail above the filter's 0.66 kHz pole that the fit reads as flicker.
+  Refitted without dac_band's filter bodies (the gate's, and the pcas filter's at 2 to 7 % of the noise at 100 kHz)
+  the corner is 55.9 / 35.4 / 94.6 kHz: their tails make 199 / 167 / 242 kHz of it, the cells' own flicker (b5,
+  b4, base and b3 mirrors) the rest. Above the pole the tail's power is
+  4kT/R (gm / (2 pi f C))^2, falling as 1/(R C^2), with gm the cells' and C the 30 pF on gate_f (10.8 pF of MIM and
+  18.8 pF of the cells' gates). Within the 0.4 V of headroom the cells' gm at their current is fixed, so R or C.
+  Four times the resistance costs 2766 um2 of resistor (below); the same from capacitance, twice the 30 pF, needs
+  30 pF more of MIM, about 7500 um2 stacked two high.
+- Seventh attempt, kept: xgate_r at 32 Mohm (W 0.35, L 4336 um; 27.2 / 31.97 / 36.8 Mohm at ff / tt / ss), the
+  capacitance as it was. Predicted 119.2 / 85.4 / 178.6 kHz, with the body then 32 / 32 / 30 % of the noise at
+  100 kHz; the model bench (`signoff sim` model at each corner) gives 119.2 / 85.4 / 178.6 kHz, met at every corner.
+  Refitted without dac_band's filter bodies it is 48.2 / 29.5 / 83.3 kHz, the cells' flicker; the pcas filter's
+  2 Mohm body is now 8 / 5 / 13 % of the noise at 100 kHz and dac_int's 4 Mohm gate body 5 / 3 / 8 %. Added area: no MIM;
+  resistor body 1518 um2 against 379 (0.35 x 4336 um), and by the kit's xhigh_po generator in Magic (snaked, no
+  guard ring) 32.7 x 111.1 um = 3635 um2 in 40 strips of 108.4 um against 7.8 x 111.1 um = 869 um2 in 10, so
+  2766 um2 more. The pole falls to 0.17 kHz (a time constant of about 1 ms), which cal's bypass keeps out of the
+  band search. Leakage on the larger resistance: gate_f sits 17 / -3 / 17 uV from gate at the lock codes (.op of
+  the feed deck at tt / ss 105 C / ff; 5 / -1 / 4 uV at 8 Mohm) and 28.9 uV at ss -40 C (dac_ratio_tb's operating
+  point; 7.2 uV at 8 Mohm), under 0.05 % of the band current at the cells' gm/ID. Under device bypass gate_f moves
+  1.4 / 1.1 / 1.9 uV peak to peak over dac_tb's transient (its deck with a probe added, tt / ss / ff).
+- The other rows on this block (`signoff sim` at each corner, schematic feed, extracted dco_core where listed):
+  dac_tb's ratio 11.997 / 11.989 / 12.005, settle 100 / 100.009 / 100 %, creep 0 / -0.009 / 0 %, modulator offsets
+  -0.020 / -0.016 / -0.008 units (square) and -0.017 / -0.015 / -0.011 (17 of 25), as before; dco_range 262.11 /
+  253.77 / 269.47 MHz low, 1067.8 / 916.27 / 1260.8 MHz high, overlap 8.61 / 8.08 / 9.25 %, composition error
+  0.15 / 0.19 / 0.12 %; dco_headroom 1.193 / 1.164 / 1.218 V at the top code, unit error -0.33 / -0.38 / -0.30 %.
+  dac_ratio_tb at ss -40 C reads 12.068 against 12.086: its band LSB fell 0.11 % at ngspice's default reltol of
+  1e-3, and with reltol 1e-6, abstol 1e-15 and vntol 1e-10 the all-on band current of the two blocks agrees within
+  2.5 ppm, so that move is the simulator's tolerance, not the resistor. bias_gen_tb has no dac_band.
+  The model bench: jitter 2.68 / 2.55 / 3.73 ps (mean 2.59 / 2.50 / 3.61) against 2.76 / 2.61 / 3.80, with the
+  DCO 3 dB higher 5.06 / 4.94 / 7.13 ps, bandwidth 1.02 / 1.43 / 0.78 MHz (1.01 / 1.25 / 0.76 before), loop gain
+  0.238 / 0.256 / 0.190 (0.233 / 0.248 / 0.185), spur
+  -55.5 / -57.4 / -53.1 dBc, feed white part +0.18 / -1.01 / -0.58 dB over the ring's (the fit's floor now lies
+  nearer the spectrum's, within 0.9 / 1.2 / 1.1 dB of it against 2.0 / 1.8 / 2.3), dco_noise -101.9 / -101.8 /
+  -101.4 dBc/Hz, cold lock 20.81 / 20.81 / 19.53 us, lock held at every corner. Relock (a stretch row at 5 us) is
+  5.05 / 5.15 / 4.91 us against 4.97 / 5.23 / 4.85: the worst of four seeds whose own spread is 0.14 us at tt, and
+  a feed with another corner draws other noise sequences, so tt now reads 0.05 us over the stretch (four reference
+  periods later than before) and ss 0.08 us earlier.
+- The eighth and ninth attempts were not needed and not made.
+
 ## DCO core
 
 - The first ring (NMOS 2 um, PMOS 8 um) drew only 0.25 mA at 800 MHz, too little for phase noise. The pfet's
