@@ -230,6 +230,10 @@ model bench; it gave the model bench's figures to the digit on the block as it w
   5.05 / 5.15 / 4.91 us against 4.97 / 5.23 / 4.85: the worst of four seeds whose own spread is 0.14 us at tt, and
   a feed with another corner draws other noise sequences, so tt now reads 0.05 us over the stretch (four reference
   periods later than before) and ss 0.08 us earlier.
+- CPU (`signoff sim`, the whole command, two runs at a time on a shared machine): model 457 / 369 / 443 s against
+  410 / - / 428 s for the block as it was in the same conditions (tt / ss / ff); the difference lies in decks that
+  hold no dac_band (dtp 231 against 206 s at tt), and the decks through the DACs (dac, spot, feed_noise) took the
+  same. dac_tb 46 / 44 / 38 s, dco_range 195 / 175 / 201 s, dco_headroom 85 / 91 / 81 s.
 - The eighth and ninth attempts were not needed and not made.
 
 ## DCO core
