@@ -233,7 +233,7 @@ model bench; it gave the model bench's figures to the digit on the block as it w
 - CPU (`signoff sim`, the whole command, two runs at a time on a shared machine): model 457 / 369 / 443 s against
   410 / - / 428 s for the block as it was in the same conditions (tt / ss / ff); the difference lies in decks that
   hold no dac_band (dtp 231 against 206 s at tt), and the decks through the DACs (dac, spot, feed_noise) took the
-  same. dac_tb 46 / 44 / 38 s, dco_range 195 / 175 / 201 s, dco_headroom 85 / 91 / 81 s.
+  same. dac_tb 46 / 44 / 38 s, dco_range 195 / 176 / 201 s, dco_headroom 85 / 91 / 81 s.
 - The eighth and ninth attempts were not needed and not made.
 
 ## DCO core
