@@ -317,8 +317,8 @@ At ss the same run gives xn1 176.0, xp1 91.9 and xln1 21.4 kHz, at tt xn1 144.5,
 - The chain nfet's part goes with its current density in the fall: with the latch nfets removed, 8, 12 and 16 um
   gave 173, 77 and 13 kHz of xn1 at ff (in place; corners 224, 133 and 89 kHz, 851, 903 and 963 uA at 800 MHz).
 - The stronger the latch nfet, the larger xp1's and xln1's parts (ff, in place, chain nfets 12 um: latch nfets
-  2/0.3 gave 356 kHz, 1/0.3 200.4 kHz; on attempt 2's drawn core, chain nfets 16 um: 1/0.15 gave 282 kHz against
-  1/0.3's 156). But the latch nfets also hold the stages' duty cycles: see attempt 1.
+  2/0.3 gave 356 kHz, 1/0.3 200.4 kHz; on attempt 2's drawn core, chain nfets 16 um: 1/0.15 gave 282 kHz, and 1/0.3
+  156 in place on the core before). But the latch nfets also hold the stages' duty cycles: see attempt 1.
 
 Attempts (each drawn, DRC and LVS clean through `signoff run signoff/dco_core.toml --only drawn`; the model bench is
 `signoff sim` model on the drawn core, the rest of the loop as schematics):
@@ -355,7 +355,7 @@ the ring stays as drawn before. The in-place runs did not foresee the drawn core
 core's. The trade found: the latch nfet that holds the stages' duties fights every rise and, with the slower rise it
 makes, sets over half the corner at ff. A faster rise did not remove the fight: chain pfets of 36 um (in place,
 ff) gave 529 kHz at 1040 uA, xn1's part rising to 273 kHz against 99 and xln1's staying at 141. Runs:
-build/ring_explore (not committed), about 90 CPU-minutes in all with the four model bench runs.
+build/ring_explore (not committed), about 90 CPU-minutes in all with the five model bench runs.
 
 ## Level restorer and output buffer
 
