@@ -26,13 +26,15 @@ import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
-from loop_deck import (F_TARGET, KP, BenchError, Runner, deck, log, merged_units, mixed_netlist,  # noqa: E402
-                       unit_window)
+from loop_deck import F_TARGET, KP, BenchError, Runner, deck, log, merged_units, mixed_netlist  # noqa: E402
 from loop_settling import KI_TRACK, KP_DEFAULT  # noqa: E402
 
-# the transistor run's phase step, in proportional steps: well past the detector's offset in the top (about 8 ps)
-# and the alignment's error (about 13 ps at ss), so that the first decisions have the step's sign
-START_STEPS = 16
+# The transistor run's phase step, in proportional steps at kp 7 (about 3.5 ps each). The decisions
+# must turn within the run's nine: against up to about 1.6 ps a cycle of frequency error left in the
+# run (tt: 62 kHz slow in the run where the deck read 68 kHz fast before the reference) and the
+# detector's offset in the top (about +6 ps at tt), 16 steps never crossed at tt or ff; six cross
+# within about eight decisions even against that drift, and stay past the offset
+START_STEPS = 6
 
 
 def main():
@@ -55,8 +57,9 @@ def main():
     failed = False
     codes = dtp = None
     paths = {}
+    settle_job = lock_job = None
+    runner = Runner(work)
     try:
-        runner = Runner(work)
 
         # stand-ins fitted at the corner
         table, delays, loads = loop_characterise.fit_ring(runner, header, netlist, vdd)
@@ -74,6 +77,18 @@ def main():
         log(f"codes for {F_TARGET / 1e6:.0f} MHz: band {codes['band']}, integral {codes['word']:.3f},"
             f" {codes['per_unit_hz'] / 1e3:.1f} kHz a unit, vring {codes['vring']:.4f} V")
 
+        # The settling run needs only the codes and is the longest, so it starts first and the rest
+        # runs beside it, one thread each; the integral units that the runs' words cannot reach are
+        # merged (merged_units). It holds the integral's fraction over microseconds: no device bypass.
+        window = loop_settling.window(codes)
+        log(f"settling run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
+        mixed = merged_units(mixed, work, "netlist_settling_merged.spice", window)
+        align, = runner.run("settle_align", deck("settle_align", header, mixed, loop_settling.align_body(codes, vdd),
+                                                 stand_ins=True, bypass=False), ["align.txt"])
+        settle_job = runner.start("settle", deck("settle", header, mixed,
+                                                 loop_settling.body(codes, vdd, *loop_settling.read_alignment(align)),
+                                                 stand_ins=True, bypass=False), ["settle.dat"])
+
         # dt_p at each kp the runs use, from the model's characterisation
         i_target = float(np.interp(F_TARGET, [row[2] for row in table], [row[0] for row in table]))
         dtp = measure_dtp(kps=sorted({KP, KP_DEFAULT}), current_a=i_target, work=os.path.join(work, "dtp"),
@@ -82,37 +97,31 @@ def main():
         for kp in sorted({KP, KP_DEFAULT}):
             log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
 
-        # the two runs need only the codes, so they run side by side, one thread each; the integral
-        # units that their words cannot reach are merged (merged_units)
-        window = unit_window(codes["word"])
-        log(f"integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
+        window = loop_transistor.window(codes)
+        log(f"transistor run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
         lock_netlist = merged_units(netlist, work, "netlist_lock.spice", window)
         # the transistor run's start word from two probes of its own deck
         probe_jobs = [runner.start(f"probe{k}", deck(f"probe{k}", header, lock_netlist,
-                                                     loop_transistor.probe_body(codes, word, vdd, f"probe{k}")),
+                                                     loop_transistor.probe_body(codes, word, vdd, f"probe{k}"),
+                                                     bypass=False),
                                    [f"probe{k}.dat"]) for k, word in enumerate(loop_transistor.probe_words(codes))]
         probes = [loop_transistor.probe_frequency(runner.finish(job)[0], vdd) for job in probe_jobs]
         lock_word, lock_gain = loop_transistor.start_word(codes, probes)
         lock_job = runner.start("lock", deck("lock", header, lock_netlist,
-                                             loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd)),
-                                ["lock.dat"])
-        # the settling run holds the integral's fraction over microseconds: no device bypass
-        mixed = merged_units(mixed, work, "netlist_settling_merged.spice", window)
-        align, = runner.run("settle_align", deck("settle_align", header, mixed, loop_settling.align_body(codes, vdd),
-                                                 stand_ins=True, bypass=False), ["align.txt"])
-        settle_job = runner.start("settle", deck("settle", header, mixed,
-                                                 loop_settling.body(codes, vdd, *loop_settling.read_alignment(align)),
-                                                 stand_ins=True, bypass=False), ["settle.dat"])
-        for job, stops in ((settle_job, loop_settling.STOPS), (lock_job, loop_transistor.STOPS)):
-            try:
-                paths[job.name], = runner.finish(job, stops=stops)
-            except spice.SimulationError as err:
-                log(f"loop: {err}")
-                failed = True
-
+                                             loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd),
+                                             bypass=False), ["lock.dat"])
     except ERRORS as err:
         log(f"loop: {err}")
         failed = True
+    # a run that has started is finished and read, whatever failed beside it
+    for job, stops in ((settle_job, loop_settling.STOPS), (lock_job, loop_transistor.STOPS)):
+        if job is None:
+            continue
+        try:
+            paths[job.name], = runner.finish(job, stops=stops)
+        except spice.SimulationError as err:
+            log(f"loop: {err}")
+            failed = True
     # each run's figures and each comparison stand alone: one that cannot be made fails
     # the bench, and what the others measured is still printed
     settle = run = params = None
@@ -127,7 +136,8 @@ def main():
             np.savetxt(os.path.join(work, "lock_trace.csv"), trace, delimiter=",",
                        header="t_ref_s,skew_ps,vring_v", comments="")
             events = settle["events"]
-            log(f"settling run: gears at {[round(g[4] * 1e6, 3) for g in events['gears']]} us, tracking at"
+            log(f"settling run: gears at {[round(g[4] * 1e6, 3) for g in events['gears']]} us, lock at"
+                f" {(events['lock'] or 0) * 1e6:.3f} us, tracking at"
                 f" {(events['tracking'] or 0) * 1e6:.3f} us, settled at {(events['settled'] or 0) * 1e6:.3f} us;"
                 f" held skew ps: {np.round(settle['skew'][settle['hold']] * 1e12, 1).tolist()}")
             logic = settle["logic"]

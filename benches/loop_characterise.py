@@ -259,8 +259,10 @@ def find_codes(runner, header, netlist, vring_ic, log):
     def freq_at(band, word):
         if (band, word) not in cache:
             name = f"codes_b{band}_w{int(round(word * 256))}"
-            path, = runner.run(name, deck(name, header, netlist, codes_body(band, word, vring_ic), stand_ins=True),
-                               ["codes.dat"])
+            # without device bypass, as the settling run: with it a reading at tt lay 0.2 MHz (a quarter
+            # of a unit) above the same deck's without, and the settling run started that far off
+            path, = runner.run(name, deck(name, header, netlist, codes_body(band, word, vring_ic), stand_ins=True,
+                                          bypass=False), ["codes.dat"])
             cache[(band, word)] = read_codes(path)
             log(f"codes band {band} word {word:.3f}: {cache[(band, word)][0] / 1e6:.3f} MHz,"
                 f" vring {cache[(band, word)][1]:.4f} V")

@@ -293,7 +293,7 @@ def drawn_core(work, stand_ins):
     return stand_ins
 
 
-UNIT_MARGIN = 24        # units kept switching on each side of the word in a merged netlist
+UNIT_MARGIN = 24        # units kept switching on each side of the word in a merged netlist, by default
 
 
 def unit_window(word, margin=UNIT_MARGIN):

@@ -31,8 +31,12 @@ HOLD_CYCLES = 20
 # zero at least every eight cycles; the hold window is the HOLD_CYCLES cycles after it
 SETTLE_WINDOW = 16
 SETTLE_FLIPS = 4
-# the gears take 5 x 48 + 96 cycles; the cap leaves 60 cycles of tracking
-GEAR_CYCLES = 5 * 48 + 96
+# The timed gears take 5 x 48 cycles; the last gear then holds kp's acquisition step until the
+# logic's lock detector has seen two balanced 64-cycle windows in a row, 128 cycles at the least.
+# A record shorter than both cannot hold tracking. The cap allows one window more and 60 cycles
+# of tracking.
+LEAST_CYCLES = 5 * 48 + 2 * 64
+GEAR_CYCLES = LEAST_CYCLES + 64
 CAP = T_ALIGN + (GEAR_CYCLES + 4 + 60) * T_REF
 TMAX_ALIGN = "100p"      # fb's last edge before the alignment is read from this deck's steps
 STOPS = 1               # the criterion's done, or the cap
@@ -43,6 +47,10 @@ STOPS = 1               # the criterion's done, or the cap
 COMB_STEP = 100e-12
 COMB_HALF = 0.2e-9
 COMB_SOURCES = int(round(2 * COMB_HALF / (4 * COMB_STEP)))
+# integral units kept switching each side of the lock point: the first gear's boost of 12 units,
+# and the integral's own excursion through the gears (within 1.1 units at ss) with room to spare;
+# the wrapper fails a run whose code leaves them
+UNIT_MARGIN = 16
 SPUR_OFFSETS = (25e6, 50e6)
 SPUR_WINDOW = 1.0e-6
 VECTORS = ["v(ref)", "v(fb)", "v(dco_phase)", "v(vring)"]
@@ -57,11 +65,16 @@ def stop_time():
     return CAP
 
 
+def window(char):
+    """The integral units that the settling run may switch."""
+    return unit_window(char["word"], UNIT_MARGIN)
+
+
 def _common(char):
     text = BENCH_CELLS + static_controls(char["band"], None, enabled=True)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(char["word"] * 256)), KI_TRACK, gears=gears(), window=unit_window(char["word"]))
+    text += logic_lines(int(round(char["word"] * 256)), KI_TRACK, gears=gears(), window=window(char))
     text += f".ic v(vring)={char['vring']:.4f}\n"
     return text
 
@@ -130,8 +143,8 @@ quit
 
 
 def events(log_text):
-    """The logic's gears, tracking start (with its word), criterion and end, from the wrapper's messages."""
-    found = {"gears": [], "tracking": None, "tracking_word": None, "settled": None, "done": None}
+    """The logic's gears, lock, tracking start (with its word), criterion and end, from the wrapper's messages."""
+    found = {"gears": [], "lock": None, "tracking": None, "tracking_word": None, "settled": None, "done": None}
     for line in log_text.splitlines():
         if line.startswith("pundex_loop_cosim: error"):
             raise BenchError(f"settling run: {line}")
@@ -144,7 +157,7 @@ def events(log_text):
             found["tracking"] = int(match.group(4)) * 1e-12
             found["tracking_word"] = int(match.group(3), 16)
             continue
-        for key in ("settled", "done"):
+        for key in ("lock", "settled", "done"):
             match = re.match(rf"pundex_loop_cosim: {key} at (\d+)$", line.strip())
             if match:
                 found[key] = int(match.group(1)) * 1e-12
@@ -188,8 +201,8 @@ def analyse(path, vdd, log_text, per_unit_hz):
     fb = measure.edges(t, data["fb"], vdd / 2)
     ref = ref[ref < t[-1] - 2e-9]
     skew = measure.skews(ref, fb, T_REF)
-    if skew.size < GEAR_CYCLES:
-        raise BenchError(f"settling run: only {skew.size} reference cycles compared")
+    if skew.size < LEAST_CYCLES:
+        raise BenchError(f"settling run: only {skew.size} reference cycles compared, {LEAST_CYCLES} at the least")
     if found["settled"] is None:
         problems.append(f"no settling within the cap of {CAP * 1e6:.2f} us; the hold window is the last"
                         f" {HOLD_CYCLES} cycles")

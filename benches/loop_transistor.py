@@ -14,12 +14,18 @@ KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its
 # deck without a reference, at the stand-in's lock point and PROBE_UNITS above it:
 # the transistor ring's unit gain differs from the stand-in's where the DACs'
 # headroom is small (about twice at ss), so it is taken from the probes, within a range.
+# Probes and run evaluate every device at every step (no device bypass): with bypass the
+# same deck at tt read 0.8 MHz higher and crept by 0.1 MHz over 50 ns, and at ff fell by
+# 0.4 MHz; without it ck holds within 0.05 MHz (tt, ss) and 0.07 MHz (ff) from 24 ns on.
 PROBE_UNITS = 4
 GAIN_RANGE = (0.7, 2.5)
-T_PROBE = (50e-9, 73e-9)    # after the ring's start: ck still falls by 0.2 MHz from 34 to 54 ns at tt
+T_PROBE = (24e-9, 46e-9)    # 16 ck periods from 24 ns, after the ring's start has settled
 MEASURE_PERIODS = 16    # four ck_sd periods: a quarter-unit modulator pattern repeats over each
-T_ALIGN = 74e-9         # the reference starts on fb's next edge after this
+T_ALIGN = 45e-9         # the reference starts on fb's next edge after this
 ALIGN_PERIODS = 16      # four ck_sd periods: whole modulator patterns for a quarter-unit word
+# integral units kept switching each side of the lock point: the probe PROBE_UNITS above it and the
+# run's word, which the probes put within a few units of it; the wrapper fails a run outside them
+UNIT_MARGIN = 8
 SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on its fourth bin
 STOPS = 1
 # the bias network's lines and filtered nodes, whose drift over the run moves ck
@@ -33,6 +39,11 @@ def stop_time():
     return T_ALIGN + 21e-9 + (CYCLES - 1) * T_REF + 2e-9
 
 
+def window(char):
+    """The integral units that the probes and the run may switch."""
+    return unit_window(char["word"], UNIT_MARGIN)
+
+
 def quarter(word):
     """The word kept to quarter units: with N_DIV a multiple of 4 the modulator's pattern
     then repeats every reference cycle, so its unit's phase wander is the same at every edge."""
@@ -43,7 +54,7 @@ def _common(char, word, vdd):
     text = BENCH_CELLS + static_controls(char["band"], KP)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=unit_window(char["word"]))
+    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char))
     # the restorer's latch sits on its trip point while the ring is held, a metastable
     # operating point on which the .op of the whole top fails at ff; it starts decided
     text += f".ic v(vring)={char['vring']:.4f} v(xtop.xrestore.a2p)=0 v(xtop.xrestore.a2n)={vdd:.4f}\n"

@@ -105,10 +105,14 @@ module pundex_loop_cosim (
   initial loop_run = 1'b0;
   always @(posedge clk_div) if (gears != 0 && $time >= run_after) loop_run <= 1'b1;
 
+  // the last acquisition gear holds kp's acquisition step until lock, so the logic's own
+  // lock detector runs here as in pundex_logic, on the integrator's rail (below)
+  logic locked;
+
   pundex_loop_control control (
     .clk_div, .rst_n, .gate_rst_n(rst_n), .loop_run, .dec,
     .kp_track(3'(kp_track)), .ki_track(3'(ki_track)), .ratio(5'd16), .auto_gate(1'b0),
-    .lor(1'b0), .lock(1'b0),
+    .lor(1'b0), .lock(locked),
     .freeze(control_freeze), .preset_load(control_load), .ki(control_ki), .boost(control_boost),
     .kp(control_kp), .lock_enable, .gate_open
   );
@@ -187,8 +191,8 @@ module pundex_loop_cosim (
         end
       end
     end
-  // with gears, each clk_div edge's integral, word sent on, decision taken, ki, boost and kp
-  // go to logic_trace.txt in the run folder
+  // with gears, each clk_div edge's integral (7.8, the accumulator less its two guard bits), word
+  // sent on, decision taken, ki, boost and kp go to logic_trace.txt in the run folder
   int trace_file;
   initial trace_file = 0;
   always @(posedge clk_div)
@@ -197,7 +201,15 @@ module pundex_loop_cosim (
         trace_file = $fopen("logic_trace.txt", "w");
         $fdisplay(trace_file, "time_ps acc word up ki boost kp");
       end
-      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d", $time, integ.acc, integ.word, integ.dec_sync[1], ki, boost, kp);
+      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d", $time, integ.acc[16:2], integ.word, integ.dec_sync[1], ki, boost, kp);
+    end
+
+  logic lock_seen;
+  initial lock_seen = 1'b0;
+  always @(posedge clk_div)
+    if (gears != 0 && locked === 1'b1 && !lock_seen) begin
+      lock_seen <= 1'b1;
+      $display("pundex_loop_cosim: lock at %0d", $time);
     end
 
   logic tracking_seen;
@@ -205,7 +217,8 @@ module pundex_loop_cosim (
   always @(posedge clk_div)
     if (tracking && !tracking_seen) begin
       tracking_seen <= 1'b1;
-      $display("pundex_loop_cosim: tracking kp %0d ki %0d word %h at %0d", kp_track, ki_track, integ.acc, $time);
+      $display("pundex_loop_cosim: tracking kp %0d ki %0d word %h at %0d", kp_track, ki_track, integ.acc[16:2],
+               $time);
     end
 
   always_ff @(posedge clk_div or negedge rst_n)
@@ -229,6 +242,10 @@ module pundex_loop_cosim (
     .clk_div, .rst_n, .dec, .ki, .freeze,
     .preset(load_word), .preset_load, .boost,
     .word, .int_rail, .word_toggle
+  );
+
+  pundex_lockdet lock_detect (
+    .clk_div, .rst_n, .enable(lock_enable), .dec, .int_rail, .lor(1'b0), .lock(locked)
   );
 
   pundex_sdm sdm (

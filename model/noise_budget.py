@@ -145,9 +145,10 @@ def measure(corner, temp_c):
                            np.diff(ring_f) / np.diff(ring_i)))
     log(f"lock codes: band {band}, {UNITS_AT_LOCK} units; vring {vring:.4f} V; gain {gain * 1e-12:.4f} MHz/uA")
 
-    # the ring's own: the model bench's method at the unpulsed core's frequency
-    steps = characterise.read_dtp(corner.finish(corner.start("dtp", characterise.dtp_deck([], current, 1e-9),
-                                                             ["dtp.dat"]))[0], [], 1e-9)
+    # the ring's own: the model bench's method at the unpulsed core's frequency (the dt_p deck reads it
+    # beside one pulsed core, whose steps are not used here)
+    steps = characterise.read_dtp(corner.finish(corner.start("dtp", characterise.dtp_deck([0], current, 1e-9),
+                                                             ["dtp.dat"]))[0], [0], 1e-9)
     f_ring = steps["frequency"]
     l_ring, ring_corner, _ = characterise.phase_noise(corner, current, vring, f_ring)
     l_ring += 20 * math.log10(characterise.F_TARGET / f_ring)

@@ -4,7 +4,8 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 RTL_FLAGS = -g2012 -Wall -Wno-sensitivity-entire-vector -Wno-timescale -I tests/rtl
 
-RTL_LOOP = rtl/pundex_reset_sync.sv rtl/pundex_sync.sv rtl/pundex_integ.sv rtl/pundex_sdm.sv rtl/pundex_loop_control.sv
+RTL_LOOP = rtl/pundex_reset_sync.sv rtl/pundex_sync.sv rtl/pundex_integ.sv rtl/pundex_sdm.sv rtl/pundex_lockdet.sv \
+	rtl/pundex_loop_control.sv
 RTL_LOGIC = rtl/pundex_reset_sync.sv rtl/pundex_sync.sv rtl/pundex_integ.sv rtl/pundex_sdm.sv \
 	rtl/pundex_lor.sv rtl/pundex_lockdet.sv rtl/pundex_band.sv rtl/pundex_seq.sv \
 	rtl/pundex_loop_control.sv rtl/pundex_regs.sv rtl/pundex_logic.sv

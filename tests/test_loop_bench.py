@@ -54,7 +54,7 @@ def test_transistor_start_word():
 
 
 def test_probe_frequency(tmp_path):
-    t = np.arange(0, 73e-9, 5e-12)
+    t = np.arange(0, loop_transistor.T_PROBE[1], 5e-12)
     path = tmp_path / "probe.dat"
 
     def write(freq):
@@ -106,6 +106,7 @@ pundex_loop_cosim: gear 2 kp 7 ki 4 boost 4 at 2070273
 pundex_loop_cosim: gear 3 kp 7 ki 3 boost 2 at 3030273
 pundex_loop_cosim: gear 4 kp 7 ki 2 boost 1 at 3990273
 pundex_loop_cosim: gear 5 kp 7 ki 1 boost 0 at 4950273
+pundex_loop_cosim: lock at 6850273
 pundex_loop_cosim: tracking kp 3 ki 1 word 3c06 at 6870273
 pundex_loop_cosim: settled at 7030273
 pundex_loop_cosim: done at 7450273
@@ -117,6 +118,7 @@ def test_settling_events_read():
     assert [g[0] for g in found["gears"]] == list(range(6))
     assert [g[3] for g in found["gears"]] == [16, 8, 4, 2, 1, 0]
     assert found["gears"][5][4] == pytest.approx(4.950273e-6)
+    assert found["lock"] == pytest.approx(6.850273e-6)
     assert found["tracking"] == pytest.approx(6.870273e-6)
     assert found["tracking_word"] == 0x3c06
     assert found["settled"] == pytest.approx(7.030273e-6)
@@ -124,6 +126,8 @@ def test_settling_events_read():
     # a run cut off before its criterion has no settling time
     cut = loop_settling.events(SETTLE_LOG.split("pundex_loop_cosim: settled")[0])
     assert cut["settled"] is None and cut["done"] is None
+    unlocked = loop_settling.events(SETTLE_LOG.split("pundex_loop_cosim: lock")[0])
+    assert unlocked["lock"] is None and unlocked["tracking"] is None
     with pytest.raises(loop_deck.BenchError):
         loop_settling.events(SETTLE_LOG.replace("gear 3 kp", "gear 9 kp"))
     with pytest.raises(loop_deck.BenchError):

@@ -662,6 +662,57 @@ transistors (the ten-cycle run). The failures met on the way:
   65.6 ps, a model match of 7.8 / 7.6 / 10.6 %, decisions of both signs at ss only, and start-word errors of
   0.087 / 0.506 / 0.089 unit, in 30.3 / 29.1 / 36.9 CPU-minutes. The mend is not in this release.
 
+- The loop bench gives values again (`signoff sim` loop at each corner, three runs on this tree; schematic feed with
+  the 32 Mohm band filter, drawn dco_core). What was mended, in the order met:
+  1. The loop's d_cosim wrapper now runs the logic's own lock detector (pundex_lockdet, on the control's
+     lock_enable and the integrator's rail), so the last acquisition gear ends on lock as in pundex_logic; the
+     wrapper logs the lock. With it the settling runs locked 128 cycles into the last gear (the least: two
+     balanced 64-cycle windows) at every corner and ended after 398 to 401 compared cycles. The analysis asked for
+     the gears' 432 cycles (5 x 48 timed, plus the windows with one to spare, which sets the cap), so it failed a
+     run that had met its criterion; it now asks for the 368 that tracking needs at the least.
+  2. The wrapper's logic trace and its tracking line gave the integrator's accumulator with its two guard bits, four
+     times the 7.8 word (286.6 units for 71.66), so the model's comparison with the settling run stopped on a word
+     out of range. Both now give the accumulator less its guard bits.
+  3. The settling run starts first, on the codes alone, and dt_p, the probes and the transistor run run beside it,
+     so the bench's wall time is the settling run's and not the sum (an error in the later parts still lets the
+     settling run finish and be read). The units merged outside each run's window are set by run: 16 each side of
+     the lock point for the settling run (the first gear's boost of 12 units, and the integral within 1.1 units of
+     the lock point through the gears at ss), 8 for the probes and the transistor run (the second probe is 4 units
+     up). Merging does not move the frequency: the codes deck at 56.324 units at tt read 799.809 MHz whole,
+     799.797 with 16 units kept and 799.795 with 24 (scratch decks, no device bypass).
+  4. The codes deck now runs without device bypass, as the settling run does: with bypass, at tt it read 800.01 MHz
+     over its 15 to 40 ns window at 56.324 units and then fell to 799.82 MHz by 60 to 80 ns, against 799.80 MHz
+     held flat without bypass.
+  5. The probes and the transistor run run without device bypass. With bypass the probe deck at tt read
+     799.83 to 799.94 MHz from 14 to 80 ns, without it 799.02 to 799.12 MHz from 24 ns on; at ff with bypass ck
+     fell from 800.28 to 799.89 MHz over the same time, without it it held 800.07 to 800.20 MHz (scratch probe
+     decks of 90 ns). The start word came 0.40 / 0.45 unit off with bypass in the second run, 0.11 / 0.12 / 0.001
+     unit without (tt / ss / ff). Without bypass the frequency is steady from 24 ns, so the probes read from 24 ns
+     (their deck ends at 46 ns instead of 73) and the reference starts after 45 ns instead of 74: the transistor
+     run took 465 / 417 / 608 s of CPU for 248 ns, against 466 / 430 / 545 s for 277 ns with bypass.
+  6. The transistor run's phase step is six proportional steps at kp 7 (about 21 to 23 ps) instead of 16: with
+     16 the decisions never turned within the run's nine at tt or ff (tt: 48.5 down to 35.1 ps, all up; ff: -65.6
+     up to +1.0 ps, all down; scratch run before these mends), since a step of 3.5 to 3.9 ps less up to 1.6 ps a
+     cycle of frequency error left in the run brings the skew back by only 2 to 4 ps a cycle, so lock_sign and
+     lock_sign_corners could not be read. The step stays past the detector's offset in the top (+3.0 to +8.4 ps).
+  7. The loop bench's time-out is 60 minutes: it takes 23 to 37 CPU-minutes a corner in at most three threads, and
+     under the load of three corners and other runs on this machine the tt and ff runs passed 30 minutes of wall
+     time (first run of this list).
+  The third run (all of the above): lock_hold 3.86 / 4.19 / 9.28 ps, lock_start 314.2 / 302.0 / 317.8 ps, the
+  settling run locked at 7.511 us and settled at 7.831 / 7.611 / 7.711 us; transistor run: lock_skew 19.6 / 30.7 /
+  33.2 ps, model_match 8.2 / 10.0 / 14.3 %, sign_ok 1 at every corner (six up and three down at tt, one up and eight
+  down at ss and ff, the detector deciding at +6.5 / +8.4 / +3.0 ps), start word 0.109 / 0.119 / 0.001 unit (E6's
+  0.26 met), bias drift over the run at most 1.97 mV (pcas at tt, the modulator unit's steps) and 0.06 mV on every
+  filtered node, power 5.09 mW at tt, spur -54.2 / -47.8 / -49.2 dBc, 26.3 / 23.1 / 33.9 CPU-minutes.
+- lock_start_word at tt, 0.660 unit against 0.1 in that run (ss 0.014, ff 0.064): the settling deck ran at 800.45
+  to 800.70 MHz on the lock point's word (56.742 units) from 10 ns on, where the codes deck without bypass reads
+  799.983 MHz on the same word, and a sweep of the codes deck from 56.0 to 57.5 units in quarter units rose
+  monotonically by 0.15 to 0.26 MHz a quarter (no step at the modulator unit). The two decks differ in the merged
+  units (which moved nothing above), the kp lines (7 in the codes deck, the control's 0 in the settling deck until
+  the loop runs) and the reference's bench sources; which of them moves ck by 0.5 MHz at tt is not yet found.
+  Attempts so far: codes read with bypass (0.038 / 0.002 / 0.120 before the logic's lock detector came in; 0.278
+  at tt in the first run of this list) and without (this run).
+
 ## Range, duty and gate benches
 
 - The range bench's .dc sweeps took 67 s at ss and 49 s at ff against 4 s at tt: at ss and ff bias_gen's operating
@@ -1300,6 +1351,16 @@ flicker): one reached 123.6 kHz at ss on a drawn core, but each lost the model b
 the corner comes from the latch nfets' fight with each rise (xln1's own flicker and the larger ISF that the slower
 rise gives xp1) and most of the rest from the chain nfet's current density in the fall; the latch nfets also hold
 the stages' duty cycles, and with them weakened a prop pulse moves the frequency for tens of nanoseconds.
+
+- The ring's kick fit chooses its recovery time constant from 0.3, 0.5, 0.8 and 1.2 cycles, and in every kick run
+  read (every ring tried, every corner) it chose 1.2, the grid's top. A grid reaching to 4.0 cycles chose 4.0 at tt
+  and moved the ring's L(1 MHz) from -105.0 to -99.4 dBc/Hz, its corner from 281 to 79 kHz and the model's jitter
+  from 2.7 to 5.5 ps (`signoff sim` model at tt): with the kicks 3.4 cycles apart, a recovery longer than their
+  spacing trades against the permanent shifts that the fit is for, so the fit cannot tell them apart. The grid
+  stays as it was; a fit that can read a longer recovery needs kicks spaced further apart (more CPU), and the
+  figures rest on a recovery at the grid's edge (listed on signoff/pending).
+- `make noise-budget` stopped in model/noise_budget.py, which asked the dt_p deck for no kp at all (an index error
+  in the kp lines); it now asks for kp 0 and reads only the unpulsed core's frequency.
 
 ## Crossing runs
 
