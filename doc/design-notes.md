@@ -709,9 +709,16 @@ transistors (the ten-cycle run). The failures met on the way:
   799.983 MHz on the same word, and a sweep of the codes deck from 56.0 to 57.5 units in quarter units rose
   monotonically by 0.15 to 0.26 MHz a quarter (no step at the modulator unit). The two decks differ in the merged
   units (which moved nothing above), the kp lines (7 in the codes deck, the control's 0 in the settling deck until
-  the loop runs) and the reference's bench sources; which of them moves ck by 0.5 MHz at tt is not yet found.
-  Attempts so far: codes read with bypass (0.038 / 0.002 / 0.120 before the logic's lock detector came in; 0.278
-  at tt in the first run of this list) and without (this run).
+  the loop runs) and the reference's bench sources. The settling run's own first 62 ns (its alignment deck, no
+  device bypass, scratch copies at tt) read 800.529 / 800.594 MHz over 15 to 40 / 40 to 62 ns as it stands,
+  800.527 / 800.592 with no unit merged, and 799.813 / 799.876 with the kp lines held at 7 instead of the
+  control's 0: it is the kp lines. With up and dn low, prop_pulse's idle current into vring depends on kp, about
+  0.7 MHz (near 0.9 uA) between kp 0 and 7 at tt, so the codes deck (kp 7) and the settling run's start (kp 0
+  until its loop runs, some 60 ns after the reference starts) see different oscillators. On the chip the band
+  search counts at kp 0 too and the loop then starts at kp 7 (listed on signoff/pending). A codes deck at kp 0
+  (scratch, no bypass) did not finish its 80 ns within 15 minutes, against about a minute at kp 7, and was not
+  traced further. Attempts so far: codes read with bypass (0.038 / 0.002 / 0.120 before the logic's lock
+  detector came in; 0.278 at tt in the first run of this list) and without (this run).
 
 ## Range, duty and gate benches
 
