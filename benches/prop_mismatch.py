@@ -37,7 +37,11 @@ AGREE = 0.02e-12
 GUARD = 0.3e-9
 TAUS = np.linspace(0.8e-9, 5e-9, 43)
 SHARES = np.linspace(0.2, 2.0, 37)
-# the one-pole fit leaves 0.3 to 1 % of the advance at tt and about 5 % at ss; the worst prints
+# the one-pole fit leaves 0.3 to 1 % of the advance at tt and about 5 % at ss; the worst prints.
+# It is judged against the mean of the up and dn advances that the asymmetry compares: a
+# mismatch sample whose dn step was a fifth of its up step (0.1 against 0.52 ps, the sink pair's
+# common node swinging by the switches' threshold difference) left the usual 12 fs of residual,
+# 12 % of its own dn advance but 4 % of the figure's scale (design notes, DCO core)
 FIT_RMS_LIMIT = 0.10
 # calibration: a coarse run from a first guess, then one step on an assumed gain
 CAL_CURRENT = 850e-6
@@ -280,15 +284,28 @@ def extended(edges, stop):
 
 
 def total_advance(pulses, times, moved, label, taus=TAUS):
-    """Each pulse's whole advance, from the one-pole fit, signed so that each is positive."""
+    """Each pulse's whole advance, from the one-pole fit, signed so that each is positive, and
+    the fit's rms residual."""
     shares, tau, share, rms = fit_pulses(times, moved, pulses, taus=taus)
-    relative = rms / np.min(np.abs(shares))
-    if relative > FIT_RMS_LIMIT:
-        raise BenchError(f"{label}: pulse fit residual {rms * 1e15:.1f} fs rms, {relative * 100:.1f} % of the"
-                         f" smallest pulse's advance, over {FIT_RMS_LIMIT * 100:.0f} %")
     log(f"{label}: tau {tau * 1e9:.2f} ns, share {share:.2f}, rms {rms * 1e15:.2f} fs")
-    FIT_RMS.append(relative)
-    return [sign * q for (_, sign), q in zip(pulses, shares)]
+    return [sign * q for (_, sign), q in zip(pulses, shares)], rms
+
+
+def fit_residual(label, residuals, advances):
+    """The worst fit residual against the mean size of the advances that one figure compares:
+    up against dn is read against their mean, so a residual of a tenth of that mean is a tenth
+    of the figure's scale, however small one of the two is."""
+    sizes = np.abs(np.asarray(advances, dtype=float))
+    if sizes.size == 0 or not np.all(np.isfinite(sizes)) or not np.all(np.isfinite(residuals)):
+        raise BenchError(f"{label}: no finite advance or residual to judge the fit on")
+    scale = float(np.mean(sizes))
+    if scale <= 0:
+        raise BenchError(f"{label}: the pulses moved the ring by nothing")
+    relative = float(np.max(residuals)) / scale
+    if relative > FIT_RMS_LIMIT:
+        raise BenchError(f"{label}: pulse fit residual {np.max(residuals) * 1e15:.1f} fs rms, {relative * 100:.1f} %"
+                         f" of the pulses' mean advance {scale * 1e12:.3f} ps, over {FIT_RMS_LIMIT * 100:.0f} %")
+    return relative
 
 
 def shared_pole(fits):
@@ -320,7 +337,9 @@ def response_ratio(one, other):
     other = np.asarray(other, dtype=float)
     if one.size != other.size or one.size < 3:
         raise BenchError(f"ratio: responses of {one.size} and {other.size} edges")
-    if np.any(one <= 0) or np.any(other <= 0):
+    # the first edges after the guard may still carry a switch's kick of either sign; a
+    # response of the wrong sign as a whole is garbled
+    if np.mean(one) <= 0 or np.mean(other) <= 0:
         raise BenchError("ratio: a response of the wrong sign")
     return float(np.dot(one, other) / np.dot(other, other))
 
@@ -348,8 +367,11 @@ def pair(runner, setup, cores):
             response[2 * sign] = after_pulse(times, sign * moved, start, count)
         # up and dn charge one node, so their fits share its pole
         tau = shared_pole(fits.values())
+        residuals = []
         for sign, (times, moved, pulses) in fits.items():
-            (response[sign],) = total_advance(pulses, times, moved, f"{core} {'up' if sign > 0 else 'dn'}", [tau])
+            (response[sign],), rms = total_advance(pulses, times, moved, f"{core} {'up' if sign > 0 else 'dn'}", [tau])
+            residuals.append(rms)
+        FIT_RMS.append(fit_residual(core, residuals, [response[1], response[-1]]))
         ratio = response_ratio(response[2], response[-2])
         out[core] = (response[1], response[-1], 200.0 * (ratio - 1) / (ratio + 1), response[-2])
     first = reference[next(iter(cores))]

@@ -124,3 +124,29 @@ def test_after_pulse_and_extended():
     longer = pm.extended(edges, 30e-9)
     assert longer[-1] >= 30e-9
     assert np.allclose(np.diff(longer), PERIOD)
+
+
+def test_fit_residual_against_the_pairs_mean_in_both_orders():
+    # 12 fs on a 0.1 ps dn and a 0.52 ps up: 12 % of the dn, 3.9 % of the pair's mean
+    for advances in ((0.52e-12, 0.10e-12), (0.10e-12, 0.52e-12)):
+        assert pm.fit_residual("x", [12e-15, 5e-15], advances) == pytest.approx(12e-15 / 0.31e-12)
+        assert pm.fit_residual("x", [5e-15, 12e-15], advances) == pytest.approx(12e-15 / 0.31e-12)
+    # a factor of 2 more residual than the limit allows fails
+    with pytest.raises(pm.BenchError):
+        pm.fit_residual("x", [2 * pm.FIT_RMS_LIMIT * 0.5e-12, 0.0], [0.5e-12, 0.5e-12])
+
+
+def test_fit_residual_garbled_fails():
+    with pytest.raises(pm.BenchError):
+        pm.fit_residual("x", [1e-15], [])
+    with pytest.raises(pm.BenchError):
+        pm.fit_residual("x", [float("nan")], [0.5e-12, 0.5e-12])
+    with pytest.raises(pm.BenchError):
+        pm.fit_residual("x", [1e-15], [0.0, 0.0])
+
+
+def test_response_ratio_with_a_kick_of_the_other_sign():
+    shape = 1 - 0.8 * np.exp(-np.arange(6) * PERIOD / 2.2e-9)
+    kicked = shape.copy()
+    kicked[0] = -0.3
+    assert pm.response_ratio(2 * kicked, kicked) == pytest.approx(2.0)
