@@ -88,8 +88,8 @@ xdx2 da2 kpb1 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xdk3 da3 kp2 dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
 xdx3 da3 kpb2 vdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdk1
 xdc sd ncas dm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=4.26 ps=4.26 $ 1 uA/um at kp 3, gm/ID near 17 (tables/gmid)
-xsdn vring dnd sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, less charge
-xsdx vdump dnb sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsdn, kicks cancel
+xsdn vring dnd sd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low vt: with its source near vring, a regular nfet at 0.7 V of vgs sat in weak inversion, so sd swung by the pair's threshold difference at each edge; minimum for less charge
+xsdx vdump dnb sd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsdn, kicks cancel
 
 * vdump follower, a unity-gain ota; idle source and sink currents cancel in vdump
 xft ft nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA: slews 75 mV/ns after a band step

@@ -239,7 +239,7 @@ set propn1 {
     {xdbn n 1.26 0.15 1 dnb dns vss} {xddn n 1.26 0.15 1 dnd dnb vss}
     {xuan n 0.42 0.15 1 upa up vss} {xudn n 1.26 0.15 1 upd upa vss} {xubn n 1.26 0.15 1 upb upd vss}
 }
-set pairn {{xsdn n 0.42 0.15 1 vring dnd sd} {xsdx n 0.42 0.15 1 vdump dnb sd} {xdc n 1.68 0.5 1 dm ncas sd}}
+set pairn {{xsdn nl 0.42 0.15 1 vring dnd sd} {xsdx nl 0.42 0.15 1 vdump dnb sd} {xdc n 1.68 0.5 1 dm ncas sd}}
 set pairp {{xsup p 0.42 0.15 1 vring upb su} {xsux p 0.42 0.15 1 vdump upd su} {xsc p 3.36 0.5 1 sm pcas su}}
 set propn2 {
     {xdk1 n 0.42 0.15 1 da1 kp0 dm} {xdx1 n 0.42 0.15 1 da1 kpb0 vdump}
