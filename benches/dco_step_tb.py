@@ -161,6 +161,25 @@ def lead(reference, edges):
     return reference, gaps
 
 
+def in_phase(reference, rises, falls):
+    """The core's rising or falling crossings of ph_p - ph_n, whichever pair with the reference's
+    rising ones within a quarter period: a ring released from the held state may start in either
+    sense (ss, kp 7 core: half a period from the reference), which moves every edge alike and
+    not the step."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 4:
+        raise BenchError(f"too few reference edges: {reference.size}")
+    period = np.median(np.diff(reference))
+    for edges in (np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)):
+        if edges.size < 4:
+            continue
+        index = np.clip(np.searchsorted(edges, reference), 1, edges.size - 1)
+        gaps = np.minimum(np.abs(edges[index - 1] - reference), np.abs(edges[index] - reference))
+        if np.median(gaps) < 0.25 * period:
+            return edges
+    raise BenchError("a core's edges pair with the reference's in neither sense")
+
+
 def mean_in(times, values, start, stop):
     inside = (times >= start) & (times < stop)
     if np.count_nonzero(inside) < 2:
@@ -290,6 +309,9 @@ def main():
         names = ["ref"] + [f"kp{code}" for code in codes]
         data = read_wrdata(path, [f"v(d_{name})" for name in names])
         edges = {name: rising_crossings(data["time"], data[f"v(d_{name})"]) for name in names}
+        for name in names[1:]:
+            falls = rising_crossings(data["time"], -data[f"v(d_{name})"])
+            edges[name] = in_phase(edges["ref"], edges[name], falls)
         f_run = frequency(edges["ref"], start, STOP)
         figures["f_mhz"] = f_run / 1e6
         figures["ring_current_ua"] = current * 1e6

@@ -121,3 +121,24 @@ def test_pulse_widths_of_known_pulses():
 def test_pulse_widths_refuse_a_garbled_wave():
     with pytest.raises(st.BenchError):
         st.pulse_widths(np.arange(5.0), np.arange(4.0), 0.9)
+
+
+def test_in_phase_takes_the_sense_that_pairs_in_both_orders():
+    reference = edges()
+    rises = edges(lambda t: 2e-12)
+    falls = rises + 0.5 * PERIOD
+    # a core that started in the reference's sense: its rising crossings
+    assert st.in_phase(reference, rises, falls) is not None
+    assert np.allclose(st.in_phase(reference, rises, falls), rises)
+    # one that started in the other sense: its falling crossings, whichever order they come in
+    assert np.allclose(st.in_phase(reference, falls, rises), rises)
+
+
+def test_in_phase_refuses_edges_that_pair_in_neither_sense():
+    reference = edges()
+    with pytest.raises(st.BenchError):
+        st.in_phase(reference, reference + 0.35 * PERIOD, reference + 0.65 * PERIOD)
+    with pytest.raises(st.BenchError):
+        st.in_phase(reference[:3], reference[:3], reference[:3])
+    with pytest.raises(st.BenchError):
+        st.in_phase(reference, [], [])
