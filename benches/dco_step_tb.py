@@ -4,6 +4,7 @@ from a settled operating point, and the pulses come once the ring has run 25 ns 
 dco_core layout). The default kp is the loop model's KP_DEFAULT."""
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -73,6 +74,28 @@ def design_ps(kp):
     return (kp + 1) * UNIT_PS
 
 
+def ring_node(netlist_text, core, node):
+    """A ring node of core as the deck names it: the extracted dco_core is flat (p0), the
+    schematic holds the ring as xring (xring.p0)."""
+    found = re.search(r"^\.subckt\s+dco_core\b(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("the netlist has no dco_core")
+    flat = any(line.split()[1:5].count(node) for line in found.group(1).splitlines()
+               if line[:1] in "xXmM" and "sky130_fd_pr__" in line)
+    return f"xdut_{core}.{node}" if flat else f"xdut_{core}.xring.{node}"
+
+
+def held_nodesets(netlist_text, cores, vring):
+    """The held ring's state (p0 low, n0 at vring) as a starting guess for each core's operating
+    point: from the held ring, Newton may settle on a second solution (ss, kp 7 core: p0 0.76 V,
+    n0 0.28 V), from which the ring starts half a period late and runs 0.05 % slow."""
+    lines = []
+    for core in cores:
+        lines.append(f".nodeset v({ring_node(netlist_text, core, 'p0')})=0"
+                     f" v({ring_node(netlist_text, core, 'n0')})={vring:.5f}")
+    return "\n".join(lines)
+
+
 def deck(header, netlist, cells, current, vring, codes, stop, step, start, out, pulses=True, widths=(1.5e-9, 1.5e-9)):
     """A reference core without pulses and one core for each kp code, each fed current into vring
     through a wide pmos mirror, with its own pb and nb diodes. The run starts from the operating
@@ -105,6 +128,7 @@ ed_{name} d_{name} 0 php_{name} phn_{name} 1
 .ic v(vring_{name})={vring:.5f}
 """
     vectors = " ".join(f"v(d_{name})" for name in names) + f" v(vring_{names[0]})"
+    held = held_nodesets(Path(netlist).read_text(), names, vring)
     edge = 0.05e-9
     return f"""dco_step_tb
 .include {header}
@@ -135,6 +159,7 @@ xen2 en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 bup up_src 0 v = {{vdd}} * 0.5 * (tanh((time - {UP_AT:.6e}) / {EDGE_TAU:.3e}) - tanh((time - {UP_AT + widths[0]:.6e}) / {EDGE_TAU:.3e}))
 bdn dn_src 0 v = {{vdd}} * 0.5 * (tanh((time - {DN_AT:.6e}) / {EDGE_TAU:.3e}) - tanh((time - {DN_AT + widths[1]:.6e}) / {EDGE_TAU:.3e}))
 {body}
+{held}
 .control
 tran {step} {stop:.6e} {start:.6e}
 set wr_singlescale

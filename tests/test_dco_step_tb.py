@@ -142,3 +142,25 @@ def test_in_phase_refuses_edges_that_pair_in_neither_sense():
         st.in_phase(reference[:3], reference[:3], reference[:3])
     with pytest.raises(st.BenchError):
         st.in_phase(reference, [], [])
+
+
+FLAT = """.subckt dco_core vring en up dn kp0 kp1 kp2 pb nb ph_p ph_n vdd vss
+X7 n0 p0 vring vring sky130_fd_pr__pfet_01v8 ad=0.87 pd=6.29 as=1.74 ps=12.58 w=6 l=0.15
+.ends
+"""
+NESTED = """.subckt dco_core vring en up dn kp0 kp1 kp2 pb nb ph_p ph_n vdd vss
+xring vring en ph_p ph_n p0 p1 p2 p3 n0 n1 n2 n3 vss dco_ring
+xc0 vring vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends dco_core
+"""
+
+
+def test_held_nodesets_name_the_ring_nodes_flat_and_nested():
+    assert st.held_nodesets(FLAT, ["ref", "kp7"], 1.1) == (
+        ".nodeset v(xdut_ref.p0)=0 v(xdut_ref.n0)=1.10000\n.nodeset v(xdut_kp7.p0)=0 v(xdut_kp7.n0)=1.10000")
+    assert st.held_nodesets(NESTED, ["ref"], 1.05) == ".nodeset v(xdut_ref.xring.p0)=0 v(xdut_ref.xring.n0)=1.05000"
+
+
+def test_held_nodesets_without_dco_core_fails():
+    with pytest.raises(st.BenchError):
+        st.held_nodesets(".subckt other a b\n.ends\n", ["ref"], 1.1)
