@@ -229,6 +229,62 @@ is named, and come from the bench named beside them.
   whose vring carried 125 fF less wiring); half a nanosecond later both cores hold 0.92 V of differential. The
   window sat on that edge, so it now covers the last nanosecond before the release at 13 ns (12 to 12.9 ns).
 
+### Proportional step asymmetry
+
+Figures are extracted unless marked schematic. "Charge deck" is a scratch deck (ngspice's default settings, not
+signoff's) that forces vring to 1.07 V with the ring held and integrates the charge that one 1.45 ns pulse at kp 0
+puts into vring, on prop_pulse alone (schematic) or on the drawn dco_core.
+
+- prop_mismatch's sample 2 stopped on its dn fit: 11.6 fs of residual against a dn advance of 0.097 ps, while up
+  was 0.516 ps. The residual was the usual one (2 to 14 fs over the samples); the dn step itself was a fifth of
+  the up step, with a first edge of the wrong sign after the guard. The residual is now judged against the mean of
+  the up and dn advances, the scale of the figure it feeds (3.8 % there), and the early ratio takes a response
+  whose mean has the right sign. Before the redesign below, `signoff sim --samples 10` at tt then read -38.4 to
+  +139.9 % (sample 2: +139.9 %, 9 of 10 outside 5 %).
+- Cause. The nfet steering pair ran in weak inversion: with the gates at 1.8 V and sources near 1 V, sd sat a
+  threshold below the gates, not at vdump (operating point, drawn, tt: sd 0.952 V, vdump 1.0645 V), so sd moved by
+  the two switches' threshold difference whenever the current changed switch, and C_sd times that came out of
+  the dn step. In sample 2 (prop_mismatch's own decks, probed) sd sat at 0.996 V on the dump switch and 0.958 V
+  on the vring switch. The pfet pair runs in triode (su 12.7 mV above vdump). Charge deck, 10 seeds at tt,
+  schematic: -27.6 to +24.1 %. Nominally, the drawn core's kp 0 charge was 0.600 / 0.680 fC up / dn (-12.5 %,
+  as dco_step_tb's kp 0) where the schematic gives +0.2 %; moving the drives' extracted couplings to ground
+  took it to -5.6 %.
+- Attempt 1, kept: the dn pair in low-vt nfets (same size, redrawn; DRC, LVS and the layout fault pass in
+  `signoff run signoff/dco_core.toml`). prop_mismatch (`signoff sim`, nominal): -3.54 / -9.49 / +5.81 % at tt / ss /
+  ff (worst of kp 0, 1 and 7: kp 7, kp 7, kp 0), against -3.9 / -9.0 / -9.8 % before; 10 samples at tt:
+  -13.66 to +4.79 % (5 outside), up 0.462 to 0.541 ps, dn 0.492 to 0.568 ps. dco_step_tb (`signoff sim`, with the
+  held-state start below) at tt / ss / ff: prop_step +4.1 / +8.5 / -12.4 %, prop_match +2.1 / +2.5 / +0.9 %, kp 0
+  up / dn 0.500 / 0.512, 0.500 / 0.555 and 0.452 / 0.365 ps.
+  It is only part of the cure: even a low-vt nfet with its source near 1 V stays out of triode at ss (dco_step_tb's
+  deck, probed: sd 0.968 V at kp 0 and 0.859 V at kp 7 against vdump 1.101 V), and the ss error grows with kp
+  (-2.7 / -6.7 / -9.5 % at kp 0 / 1 / 7), as a width or current difference does.
+- Attempt 2, schematic only (charge deck): the dn pair as pfets on a copy of the up drive chain, so that both
+  common nodes are in triode: -3.9 / -12.0 / -14.6 % at tt / ss / ff, 10 seeds at tt -15.4 to +6.5 %. Two causes,
+  each measured: the vdump follower sits 5.3 to 5.9 mV below vring (the load pair at 1.08 against 0.74 V of vsd),
+  and each common node moves by that when it changes switch, taking C times it from up and adding it to dn; and
+  with both pairs of one polarity the gate kicks at the pulse's end, where the dump switch turns on first, no
+  longer cancel (with an ideal vdump: +0.4 / -6.8 / -11.1 %).
+- Attempt 3, schematic only: both pairs in pfets, each side's drive nested so that both edges break before they
+  make (dump gate from a fast-rise, slow-fall stage, vring gate through a slow-rise, fast-fall stage; gaps 114 /
+  151 / 90 ps at the start and 62 / 86 / 46 ps at the end, tt / ss / ff, with 20 fF on each drive), and the
+  follower's output load at W 9.2 against 8 (offset +2.5 / +3.8 / +1.4 mV). Charge deck: -0.2 / -0.1 / -0.6 % at
+  kp 0 and -1.4 / -0.9 / -1.6 % at kp 7; 10 seeds at tt -6.1 to +6.7 % (the units' own mismatch, up to 6.4 % in
+  idle current, and the follower's offset, -4.9 to +7.4 mV). In prop_mismatch on the schematic core at ss (a
+  scratch copy with a second calibration step) it read +11.7 / +5.5 / +6.0 % at kp 0 / 1 / 7, against +5.2 / +2.9 /
+  0.0 % for the kept schematic, so it was not drawn. vring ripples 5 mV peak to peak at 800 MHz, and a common node
+  in triode follows it: the suspect, not yet measured.
+- At kp 0 one source unit meets one sink unit, and their idle currents differ by up to 6.4 % over 10 seeds
+  (schematic), so prop_asymmetry needs units of more area as well as a steering pair that ties its node.
+- With the real switches' drains moved to vdump and ideal 0.4 uA pulses into vring, prop_mismatch at ss read up
+  0.468 / dn 0.369 ps (+23.7 %, scratch, drawn core): each pulse advanced the ring by about 41 fs whatever its
+  sign, which the figure reads as asymmetry. Not traced further.
+- dco_step_tb at ss gave no value on the redrawn core: the kp 7 core's operating point settled, with its ring
+  held, on a second solution (p0 0.76 V, n0 0.28 V), so its ring started about half a period late and ran 0.05 %
+  slow. Each core's operating point now starts from the held state (.nodeset p0 low, n0 at vring), and a core
+  whose ring starts in the other sense is read on its falling crossings.
+- prop_mismatch took 253 / 240 / 236 CPU-seconds at tt / ss / ff (nominal) and 18 to 30 s a sample; dco_step_tb
+  137 / 119 / 146 s.
+
 ## Level restorer and output buffer
 
 - A DCVSL restorer was rejected before simulation: nfet_01v8_lvt carries only 0.24 uA/um at 0.5 V of gate drive
