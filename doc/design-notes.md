@@ -182,6 +182,60 @@ is named, and come from the bench named beside them.
   have fewer while its switch into vring is a PMOS that needs its line inverted; the nodeset saves 20 to 27 s of
   DAC sweeps at ss and ff.
 
+### Feed flicker, seventh to ninth attempts
+
+The row feed_flicker_corner (the fit S(f) = W (1 + fc / f) of the current into vring over 100 kHz to 100 MHz, at
+most 200 kHz) read 254.9 / 202.4 / 336.6 kHz (tt / ss / ff) after the six attempts above. `make noise-budget` stops
+in its ring part (characterise.dtp_deck with no kp: "IndexError: list index out of range" at kp_source), so each
+prediction here is the budget script's own feed deck (model/noise_budget.py's budget_deck: one .noise of bias_gen,
+dac_band and dac_int at the model bench's lock codes, band 39 / 51 / 29 and 64 units, each xhigh_po body's 4kT/R
+counted through its transfer to vring), run alone at each corner with a scratch driver, with the same fit as the
+model bench; it gave the model bench's figures to the digit on the block as it was. All schematic feed.
+
+- Analysis on the block as it was: the 8 Mohm gate filter's body (xgate_r) is 64 / 64 / 62 % of the feed's noise
+  at 100 kHz and 3 / 3 / 4 % at 1 MHz, a 1/f^2 tail above the filter's 0.66 kHz pole that the fit reads as flicker.
+  Refitted without dac_band's filter bodies (the gate's, and the pcas filter's at 2 to 7 % of the noise at 100 kHz)
+  the corner is 55.9 / 35.4 / 94.6 kHz: their tails make 199 / 167 / 242 kHz of it, the cells' own flicker (b5,
+  b4, base and b3 mirrors) the rest. Above the pole the tail's power is
+  4kT/R (gm / (2 pi f C))^2, falling as 1/(R C^2), with gm the cells' and C the 30 pF on gate_f (10.8 pF of MIM and
+  18.8 pF of the cells' gates). Within the 0.4 V of headroom the cells' gm at their current is fixed, so R or C.
+  Four times the resistance costs 2766 um2 of resistor (below); the same from capacitance, twice the 30 pF, needs
+  30 pF more of MIM, about 7500 um2 stacked two high.
+- Seventh attempt, kept: xgate_r at 32 Mohm (W 0.35, L 4336 um; 27.2 / 31.97 / 36.8 Mohm at ff / tt / ss), the
+  capacitance as it was. Predicted 119.2 / 85.4 / 178.6 kHz, with the body then 32 / 32 / 30 % of the noise at
+  100 kHz; the model bench (`signoff sim` model at each corner) gives 119.2 / 85.4 / 178.6 kHz, met at every corner.
+  Refitted without dac_band's filter bodies it is 48.2 / 29.5 / 83.3 kHz, the cells' flicker; the pcas filter's
+  2 Mohm body is now 8 / 5 / 13 % of the noise at 100 kHz and dac_int's 4 Mohm gate body 5 / 3 / 8 %. Added area: no MIM;
+  resistor body 1518 um2 against 379 (0.35 x 4336 um), and by the kit's xhigh_po generator in Magic (snaked, no
+  guard ring) 32.7 x 111.1 um = 3635 um2 in 40 strips of 108.4 um against 7.8 x 111.1 um = 869 um2 in 10, so
+  2766 um2 more. The pole falls to 0.17 kHz (a time constant of about 1 ms), which cal's bypass keeps out of the
+  band search. Leakage on the larger resistance: gate_f sits 17 / -3 / 17 uV from gate at the lock codes (.op of
+  the feed deck at tt / ss 105 C / ff; 5 / -1 / 4 uV at 8 Mohm) and 28.9 uV at ss -40 C (dac_ratio_tb's operating
+  point; 7.2 uV at 8 Mohm), under 0.05 % of the band current at the cells' gm/ID. Under device bypass gate_f moves
+  1.4 / 1.1 / 1.9 uV peak to peak over dac_tb's transient (its deck with a probe added, tt / ss / ff).
+- The other rows on this block (`signoff sim` at each corner, schematic feed, extracted dco_core where listed):
+  dac_tb's ratio 11.997 / 11.989 / 12.005, settle 100 / 100.009 / 100 %, creep 0 / -0.009 / 0 %, modulator offsets
+  -0.020 / -0.016 / -0.008 units (square) and -0.017 / -0.015 / -0.011 (17 of 25), as before; dco_range 262.11 /
+  253.77 / 269.47 MHz low, 1067.8 / 916.27 / 1260.8 MHz high, overlap 8.61 / 8.08 / 9.25 %, composition error
+  0.15 / 0.19 / 0.12 %; dco_headroom 1.193 / 1.164 / 1.218 V at the top code, unit error -0.33 / -0.38 / -0.30 %.
+  dac_ratio_tb at ss -40 C reads 12.068 against 12.086: its band LSB fell 0.11 % at ngspice's default reltol of
+  1e-3, and with reltol 1e-6, abstol 1e-15 and vntol 1e-10 the all-on band current of the two blocks agrees within
+  2.5 ppm, so that move is the simulator's tolerance, not the resistor. bias_gen_tb has no dac_band.
+  The model bench: jitter 2.68 / 2.55 / 3.73 ps (mean 2.59 / 2.50 / 3.61) against 2.76 / 2.61 / 3.80, with the
+  DCO 3 dB higher 5.06 / 4.94 / 7.13 ps, bandwidth 1.02 / 1.43 / 0.78 MHz (1.01 / 1.25 / 0.76 before), loop gain
+  0.238 / 0.256 / 0.190 (0.233 / 0.248 / 0.185), spur
+  -55.5 / -57.4 / -53.1 dBc, feed white part +0.18 / -1.01 / -0.58 dB over the ring's (the fit's floor now lies
+  nearer the spectrum's, within 0.9 / 1.2 / 1.1 dB of it against 2.0 / 1.8 / 2.3), dco_noise -101.9 / -101.8 /
+  -101.4 dBc/Hz, cold lock 20.81 / 20.81 / 19.53 us, lock held at every corner. Relock (a stretch row at 5 us) is
+  5.05 / 5.15 / 4.91 us against 4.97 / 5.23 / 4.85: the worst of four seeds whose own spread is 0.14 us at tt, and
+  a feed with another corner draws other noise sequences, so tt now reads 0.05 us over the stretch (four reference
+  periods later than before) and ss 0.08 us earlier.
+- CPU (`signoff sim`, the whole command, two runs at a time on a shared machine): model 457 / 369 / 443 s against
+  410 / - / 428 s for the block as it was in the same conditions (tt / ss / ff); the difference lies in decks that
+  hold no dac_band (dtp 231 against 206 s at tt), and the decks through the DACs (dac, spot, feed_noise) took the
+  same. dac_tb 46 / 44 / 38 s, dco_range 195 / 176 / 201 s, dco_headroom 85 / 91 / 81 s.
+- The eighth and ninth attempts were not needed and not made.
+
 ## DCO core
 
 - The first ring (NMOS 2 um, PMOS 8 um) drew only 0.25 mA at 800 MHz, too little for phase noise. The pfet's
@@ -284,6 +338,80 @@ puts into vring, on prop_pulse alone (schematic) or on the drawn dco_core.
   whose ring starts in the other sense is read on its falling crossings.
 - prop_mismatch took 253 / 240 / 236 CPU-seconds at tt / ss / ff (nominal) and 18 to 30 s a sample; dco_step_tb
   137 / 119 / 146 s.
+
+### Ring flicker
+
+The row ring_flicker_corner (each device's flicker through its own ISF-weighted mean) read 280.5 / 299.2 /
+425.3 kHz (tt / ss / ff, model bench, CI run) against 200. Each device's part below is 8 (mean of gamma sqrt K)^2
+over the white sum, from a ring noise run outside the benches: the model bench's own ring, kick and .noise decks on
+the drawn core's extracted netlist, at the current that gives 800 MHz, with each device printed. An in-place run
+resizes the ring's devices in that extracted netlist and keeps its wiring. On the drawn core as it is the run gives
+434.5 / 289.7 / 314.6 kHz (ff / ss / tt) against the model bench's 425.3 / 299.2 / 280.5.
+
+| device (drawn core, ff) | part, kHz | share of the white | K over its own white | conducts |
+|---|---|---|---|---|
+| xp1, chain pfet 24/0.15 | 173.9 | 65 % | 1.35 MHz | p1's rise, ISF +0.003 to +0.0045 rad/fC |
+| xln1, latch nfet 2/0.15 | 157.9 | 9 % | 6.0 MHz | the start of p1's rise, with n1 still high |
+| xn1, chain nfet 8/0.15 | 99.1 | 9 % | 4.5 MHz | p1's fall, ISF -0.001 to -0.0024 rad/fC |
+| xlp1, latch pfet 12/0.15 | 3.6 | 17 % | 0.18 MHz | the end of p1's rise |
+
+At ss the same run gives xn1 176.0, xp1 91.9 and xln1 21.4 kHz, at tt xn1 144.5, xp1 113.2 and xln1 54.6 kHz.
+
+- The latch nfet fights each rise. p1 starts to rise once p0 has fallen through a fast nfet, but n1 falls only once
+  n0 has risen through a slow pfet, so for the first part of p1's rise xln1 has n1 at full gate drive (1.07 to
+  1.16 V at ff), at the highest current density in the ring, where p1's ISF is large. The fight also slows the early
+  rise and so raises the ISF there: with the latch nfets all but removed (0.42/0.5, in place) xp1's part fell from
+  174 to 47 kHz and the corner to 224 kHz at ff.
+- A device's flicker K goes as Id^2 / W at one length (nfet_01v8_lvt at 300 uA, ff: 6.3e-16 A^2 at 2 um, 1.5e-16 at
+  8 um) and falls only weakly with length in the kit's models: at equal current 16/0.3 gives 0.59 times the K of
+  8/0.15, not a quarter, and pfet_01v8_lvt 12/0.35 0.69 times that of pfet_01v8 24/0.15 (single-device .noise at ff,
+  |vds| 0.5 V). Twice the minimum length buys little here at four times the gate area; the current density and the
+  part of the cycle in which a device conducts set each part. In place at ff: chain and latch pfets as
+  pfet_01v8_lvt at L 0.35 ran 800 MHz at 857 uA and vring 1.016 V (against 920 uA and 1.099 V) with L(1 MHz) 2.8 dB
+  lower, but the corner rose to 597 kHz, the white falling with the flicker; chain nfets at 8/0.25 and 12/0.3
+  (latch nfets removed) gave 365 and 246 kHz against 224 at 8/0.15; chain pfets of 36 um gave 529 kHz at 1040 uA.
+- The chain nfet's part goes with its current density in the fall: with the latch nfets removed, 8, 12 and 16 um
+  gave 173, 77 and 13 kHz of xn1 at ff (in place; corners 224, 133 and 89 kHz, 851, 903 and 963 uA at 800 MHz).
+- The stronger the latch nfet, the larger xp1's and xln1's parts (ff, in place, chain nfets 12 um: latch nfets
+  2/0.3 gave 356 kHz, 1/0.3 200.4 kHz; on attempt 2's drawn core, chain nfets 16 um: 1/0.15 gave 282 kHz, and 1/0.3
+  156 in place on the core before). But the latch nfets also hold the stages' duty cycles: see attempt 1.
+
+Attempts (each drawn, DRC and LVS clean through `signoff run signoff/dco_core.toml --only drawn`; the model bench is
+`signoff sim` model on the drawn core, the rest of the loop as schematics):
+
+1. Latches of pfets alone, chain nfets (and stage 0's enables) 12 um. In place: 133.1 / 132.5 / 162.7 kHz
+   (ff / tt / ss), 903 / 906 / 926 uA at 800 MHz, vring 1.070 / 1.062 / 1.062 V. Drawn, the model bench at ff stopped
+   in dt_p ("kp 3: the step does not settle as one pole", shifts -1.45 to -1.68 and back to -1.57 ps; kp 1 up 0.95,
+   dn 1.25 ps), so it gave no figure. Cause, measured with one kp 7 pulse pair on the drawn core at ff against an
+   unpulsed core: vring returns to the reference's within 10 ns (within 5 uV), but the phase against the reference
+   relaxes from +0.64 to +0.30 ps over 55 ns, where the drawn core before holds +0.31 ps within 0.04 ps. The slow
+   state is the split of the cycle among the stages: each ring node's mean level over 10 ns (its duty) differs from
+   the reference's by up to 89 uV 6 to 16 ns after the pulses and still by 58 uV 40 ns later, alternating in sign from
+   stage to stage, against 14 and 3 uV on the drawn core before; the outputs' p-against-n skew stays within
+   0.02 ps between the pulses. Without latch nfets the stages' duties are held only weakly, and a pulse moves the
+   frequency for tens of nanoseconds.
+2. Latch nfets 1/0.3, chain nfets 16 um. In place at ff: 155.9 kHz, 969 uA, vring 1.071 V, L(1 MHz) -106.9 dBc/Hz,
+   and dt_p settled at kp 1, 3 and 7. Drawn: the model bench at ss met the corner at 123.6 kHz with L(1 MHz)
+   -106.1 dBc/Hz and every dt_p, but 800 MHz took band 57 of 63 and relock_stretch read 5.23 us against 5; at ff it
+   stopped in dt_p ("kp 2: edges drift before the pulses", -1.645, -1.706, -1.769 ps; kp 3 up 2.48, dn 1.97 ps), the
+   cause of attempt 1 with a latch nfet too weak to hold the duties. The drawn ring needed about 1000 uA for 800 MHz
+   at ff and 1020 uA at ss, 7 to 9 % more than before, from the wider chain nfets.
+3. Latches of pfets alone at 18 um (three quarters of the chain pfet), chain nfets 12 um, so that the stronger latch
+   pfets hold the duties. In place: 153.0 / 133.2 / 128.0 kHz (ff / tt / ss), 952 / 972 / 1023 uA, and dt_p at all
+   eight kps at ff (kp 0 up 0.48, dn 0.56 ps). Drawn, the ring took about 915 uA for 800 MHz at ff (as before), but
+   the model bench at ff stopped in dt_p ("kp 2: the step does not settle as one pole", -0.875 to -1.099 and back to
+   -0.969 ps; kp 3 up 1.72, dn 2.32 ps): attempt 1's cause again.
+
+One kp 7 pulse pair on each drawn core at ff, as in attempt 1's cause: from 12 to 64 ns after the pulses the phase
+against the unpulsed core moved by +0.03 ps on the core before, by -0.32 ps on attempt 1, by -0.36 ps on attempt 2
+(still speeding up at the end) and by -0.20 ps on attempt 3, against dt_p steps of 0.5 to 4 ps.
+
+No attempt kept dt_p at ff, so the model bench gave no figure there and its rows (jitter, lock, noise) were lost;
+the ring stays as drawn before. The in-place runs did not foresee the drawn core's dt_p: their wiring is the old
+core's. The trade found: the latch nfet that holds the stages' duties fights every rise and, with the slower rise it
+makes, sets over half the corner at ff. A faster rise did not remove the fight: chain pfets of 36 um (in place,
+ff) gave 529 kHz at 1040 uA, xn1's part rising to 273 kHz against 99 and xln1's staying at 141. Runs:
+build/ring_explore (not committed), about 90 CPU-minutes in all with the five model bench runs.
 
 ## Level restorer and output buffer
 
@@ -1222,6 +1350,12 @@ Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
   more of bias_gen's part reaching vring through dac_int's unfiltered mirror from pb (held off dac_int, bias_gen's
   part fell by 6.1 to 7.6 dB), and the band filter's body 17 to 21 % at 100 kHz; the whole DCO was -62.2 / -64.7 /
   -59.5 dBc/Hz at 100 kHz and -90.4 / -92.4 / -88.0 at 1 MHz.
+
+The ring's own 1/f^3 corner stays at 280.5 / 299.2 / 425.3 kHz after three attempts on the ring (DCO core, Ring
+flicker): one reached 123.6 kHz at ss on a drawn core, but each lost the model bench's dt_p at ff. At ff over half
+the corner comes from the latch nfets' fight with each rise (xln1's own flicker and the larger ISF that the slower
+rise gives xp1) and most of the rest from the chain nfet's current density in the fall; the latch nfets also hold
+the stages' duty cycles, and with them weakened a prop pulse moves the frequency for tens of nanoseconds.
 
 ## Crossing runs
 
