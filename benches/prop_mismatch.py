@@ -49,8 +49,10 @@ CAL_GAIN = 0.75e12
 CAL_STOP = 12e-9
 CAL_WINDOW = 5e-9
 CAL_STEP = "25p"
-# 10 ps steps: dt_p within 2 % and the asymmetry within 0.3 % of 5 ps steps; 15 ps is 3 % off
-STEP = "10p"
+# 5 ps steps. Each pulsed run's time grid differs from its reference run's, and the ring's numerical
+# phase error with it, by the same sign for up and dn: ideal, equal 0.4 uA pulses into the drawn core's vring
+# (prop_pulse quiet) read +8.3 % at kp 0 with 10 ps steps and +2.3 % with 5 ps (tt), at 27 % more CPU
+STEP = "5p"
 F_TOLERANCE = 0.02
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 FIT_RMS = []
