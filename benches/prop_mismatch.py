@@ -28,6 +28,7 @@ SAMPLE_QUARTERS = (0,)
 MEMORY_KP = 7
 FIRST_PULSE = 10e-9
 MEMORY_CYCLES_APART = 4
+MEMORY_UPS = 10
 TAIL = 8e-9
 # edges before a core's pulse must agree between its reference and pulsed runs: the other
 # cores' pulses move the shared time grid by a few fs, other devices would move it by ps
@@ -49,9 +50,10 @@ CAL_GAIN = 0.75e12
 CAL_STOP = 12e-9
 CAL_WINDOW = 5e-9
 CAL_STEP = "25p"
-# 5 ps steps. Each pulsed run's time grid differs from its reference run's, and the ring's numerical
-# phase error with it, by the same sign for up and dn: ideal, equal 0.4 uA pulses into the drawn core's vring
-# (prop_pulse quiet) read +8.3 % at kp 0 with 10 ps steps and +2.3 % with 5 ps (tt), at 27 % more CPU
+# 5 ps steps; the memory runs end once their dn pulse is read, which pays for them. Each pulsed
+# run's time grid differs from its reference run's, and the ring's numerical phase error with it,
+# by the same sign for up and dn: ideal, equal 0.4 uA pulses into the drawn core's vring (prop_pulse
+# quiet) read +8.3 % at kp 0 with 10 ps steps and +2.3 % with 5 ps (tt)
 STEP = "5p"
 F_TOLERANCE = 0.02
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
@@ -384,10 +386,11 @@ def memory(runner, setup, lone, reference):
     """Response of a dn pulse four cycles after a run of ten up pulses, four cycles apart,
     against that of a lone dn pulse on the same ring: the run with it less the run without.
     Each pulse starts on a rising edge."""
-    stop = FIRST_PULSE + 41 * MEMORY_CYCLES_APART / F_TARGET + PULSE + TAIL
+    # the dn pulse comes MEMORY_CYCLES_APART after the last up, and its response is read for TAIL
+    stop = FIRST_PULSE + (MEMORY_UPS * MEMORY_CYCLES_APART + 2) / F_TARGET + PULSE + TAIL
     core = f"kp{MEMORY_KP}_q0"
     cores = {core: (MEMORY_KP, 0)}
-    ups = on_edges(extended(reference, stop), [+1] * 10, FIRST_PULSE, MEMORY_CYCLES_APART)
+    ups = on_edges(extended(reference, stop), [+1] * MEMORY_UPS, FIRST_PULSE, MEMORY_CYCLES_APART)
     edges_ups = pulsed_run(runner, setup, cores, {core: ups}, stop, "memory_up")[core]
     # the dn pulse goes on the edge of the ring as the up pulses have left it
     last = int(np.argmin(np.abs(edges_ups - ups[-1][0])))
