@@ -294,7 +294,7 @@ puts into vring, on prop_pulse alone (schematic) or on the drawn dco_core.
   the up step, with a first edge of the wrong sign after the guard. The residual is now judged against the mean of
   the up and dn advances, the scale of the figure it feeds (3.8 % there), and the early ratio takes a response
   whose mean has the right sign. Before the redesign below, `signoff sim --samples 10` at tt then read -38.4 to
-  +139.9 % (sample 2: +139.9 %, 9 of 10 outside 5 %).
+  +139.9 % with 10 ps steps (sample 2: +139.9 %, 9 of 10 outside 5 %).
 - Cause. The nfet steering pair ran in weak inversion: with the gates at 1.8 V and sources near 1 V, sd sat a
   threshold below the gates, not at vdump (operating point, drawn, tt: sd 0.952 V, vdump 1.0645 V), so sd moved by
   the two switches' threshold difference whenever the current changed switch, and C_sd times that came out of
@@ -303,15 +303,25 @@ puts into vring, on prop_pulse alone (schematic) or on the drawn dco_core.
   schematic: -27.6 to +24.1 %. Nominally, the drawn core's kp 0 charge was 0.600 / 0.680 fC up / dn (-12.5 %,
   as dco_step_tb's kp 0) where the schematic gives +0.2 %; moving the drives' extracted couplings to ground
   took it to -5.6 %.
+- prop_mismatch's 10 ps steps were too coarse for kp 0. Ideal, equal 0.4 uA up and dn pulses into the drawn
+  core's vring, with prop_pulse's drives tied off, read +8.3 % at tt with 10 ps steps (up 0.493 / dn 0.454 ps)
+  and +2.3 / +1.6 / +0.9 % at tt / ss / ff with 5 ps (scratch runs through the bench's own code). Both runs move
+  the ring by the same 16 fs at the pulse's first edge: each pulsed run's time grid differs from its reference
+  run's, and the ring's numerical phase error moves with it, with the same sign for up and dn. The bench now steps
+  at 5 ps, and its memory runs stop once their dn pulse is read (72 ns against 224 ns) to pay for it. Every
+  figure below at 10 ps is marked so; the earlier prop_asymmetry_corners figures (-3.9 / -9.0 / -9.8 %) were at
+  10 ps.
 - Attempt 1, kept: the dn pair in low-vt nfets (same size, redrawn; DRC, LVS and the layout fault pass in
-  `signoff run signoff/dco_core.toml`). prop_mismatch (`signoff sim`, nominal): -3.54 / -9.49 / +5.81 % at tt / ss /
-  ff (worst of kp 0, 1 and 7: kp 7, kp 7, kp 0), against -3.9 / -9.0 / -9.8 % before; 10 samples at tt:
-  -13.66 to +4.79 % (5 outside), up 0.462 to 0.541 ps, dn 0.492 to 0.568 ps. dco_step_tb (`signoff sim`, with the
-  held-state start below) at tt / ss / ff: prop_step +4.1 / +8.5 / -12.4 %, prop_match +2.1 / +2.5 / +0.9 %, kp 0
-  up / dn 0.500 / 0.512, 0.500 / 0.555 and 0.452 / 0.365 ps.
-  It is only part of the cure: even a low-vt nfet with its source near 1 V stays out of triode at ss (dco_step_tb's
-  deck, probed: sd 0.968 V at kp 0 and 0.859 V at kp 7 against vdump 1.101 V), and the ss error grows with kp
-  (-2.7 / -6.7 / -9.5 % at kp 0 / 1 / 7), as a width or current difference does.
+  `signoff run signoff/dco_core.toml`). prop_mismatch with 5 ps steps (`signoff sim`, nominal): -6.81 / -13.83 /
+  +15.26 % at tt / ss / ff (worst of kp 0, 1 and 7, each at kp 0; kp 1 -5.38 / -11.75 / +4.93 %, kp 7 -3.53 /
+  -11.32 / +0.11 %). The regular-vt pair, run through the same bench on its own extracted netlist (scratch, the
+  corners' headers from signoff): -10.93 / -14.81 / -2.37 % (kp 0 -10.93 / -14.81 / -1.48 %). So the low-vt pair
+  is better at tt and ss and worse at ff, where its kp 0 dn step falls (0.490 against 0.579 ps). 10 samples at
+  tt (5 ps): -20.00 to -1.61 % (7 outside 5 %), up 0.452 to 0.532 ps, dn 0.497 to 0.575 ps. With 10 ps steps it
+  read -3.54 / -9.49 / +5.81 % and samples -13.66 to +4.79 %, where the regular-vt pair read -38.4 to +139.9 %. dco_step_tb (`signoff sim`, with the held-state start below) at tt / ss /
+  ff: prop_step +4.1 / +8.5 / -12.4 %, prop_match +2.1 / +2.5 / +0.9 %, kp 0 up / dn 0.500 / 0.512, 0.500 / 0.555
+  and 0.452 / 0.365 ps. It is only part of the cure: even a low-vt nfet with its source near 1 V stays out of
+  triode at ss (dco_step_tb's deck, probed: sd 0.968 V at kp 0 and 0.859 V at kp 7 against vdump 1.101 V).
 - Attempt 2, schematic only (charge deck): the dn pair as pfets on a copy of the up drive chain, so that both
   common nodes are in triode: -3.9 / -12.0 / -14.6 % at tt / ss / ff, 10 seeds at tt -15.4 to +6.5 %. Two causes,
   each measured: the vdump follower sits 5.3 to 5.9 mV below vring (the load pair at 1.08 against 0.74 V of vsd),
@@ -325,19 +335,24 @@ puts into vring, on prop_pulse alone (schematic) or on the drawn dco_core.
   kp 0 and -1.4 / -0.9 / -1.6 % at kp 7; 10 seeds at tt -6.1 to +6.7 % (the units' own mismatch, up to 6.4 % in
   idle current, and the follower's offset, -4.9 to +7.4 mV). In prop_mismatch on the schematic core at ss (a
   scratch copy with a second calibration step) it read +11.7 / +5.5 / +6.0 % at kp 0 / 1 / 7, against +5.2 / +2.9 /
-  0.0 % for the kept schematic, so it was not drawn. vring ripples 5 mV peak to peak at 800 MHz, and a common node
-  in triode follows it: the suspect, not yet measured.
+  0.0 % for the kept schematic (both with 10 ps steps), so it was not drawn. With both pairs in pfets the charges
+  held over a pulse take one sign for up and dn (below); vring's 5 mV of ripple at 1.6 GHz, which a common node in
+  triode follows, is a second suspect, not measured.
 - At kp 0 one source unit meets one sink unit, and their idle currents differ by up to 6.4 % over 10 seeds
   (schematic), so prop_asymmetry needs units of more area as well as a steering pair that ties its node.
-- With the real switches' drains moved to vdump and ideal 0.4 uA pulses into vring, prop_mismatch at ss read up
-  0.468 / dn 0.369 ps (+23.7 %, scratch, drawn core): each pulse advanced the ring by about 41 fs whatever its
-  sign, which the figure reads as asymmetry. Not traced further.
+- The charge deck and prop_mismatch disagree by several points (the low-vt pair: charge deck -4.9 % at tt and
+  +10.0 % at ff on the drawn core, where the bench read +1.2 % and +1.4 % at kp 0 with 10 ps steps). The ring
+  integrates vring's voltage, so a charge that a switch or a drive coupling takes from vring at a pulse's start and
+  returns at its end moves the phase as a net charge held for the pulse's width would, while the charge deck sees
+  none of it. With both pairs of one polarity (attempts 2 and 3) such terms take one sign for up and dn and read as
+  asymmetry; with a pfet and an nfet pair they take opposite signs. A figure for prop_pulse is read in the ring.
 - dco_step_tb at ss gave no value on the redrawn core: the kp 7 core's operating point settled, with its ring
   held, on a second solution (p0 0.76 V, n0 0.28 V), so its ring started about half a period late and ran 0.05 %
   slow. Each core's operating point now starts from the held state (.nodeset p0 low, n0 at vring), and a core
   whose ring starts in the other sense is read on its falling crossings.
-- prop_mismatch took 253 / 240 / 236 CPU-seconds at tt / ss / ff (nominal) and 18 to 30 s a sample; dco_step_tb
-  137 / 119 / 146 s.
+- CPU (`signoff sim`): prop_mismatch with 10 ps steps 253 / 240 / 236 s at tt / ss / ff and 18 to 30 s a sample;
+  with 5 ps steps and the old memory runs 412 / 406 / 394 s; with the shorter memory runs 335 s at tt and 40 to
+  47 s a sample. dco_step_tb 137 / 119 / 146 s.
 
 ### Ring flicker
 
