@@ -321,7 +321,8 @@ puts into vring, on prop_pulse alone (schematic) or on the drawn dco_core.
   read -3.54 / -9.49 / +5.81 % and samples -13.66 to +4.79 %, where the regular-vt pair read -38.4 to +139.9 %.
   dco_step_tb (`signoff sim`, with the held-state start below) at tt / ss / ff: prop_step +4.1 / +8.5 / -12.4 %,
   prop_match +2.1 / +2.5 / +0.9 %, kp 0 up / dn 0.500 / 0.512, 0.500 / 0.555 and 0.452 / 0.365 ps. It is only
-  part of the cure: even a low-vt nfet with its source near 1 V stays out of triode at ss (dco_step_tb's deck, probed: sd 0.968 V at kp 0 and 0.859 V at kp 7 against vdump 1.101 V).
+  part of the cure: even a low-vt nfet with its source near 1 V stays out of triode at ss (dco_step_tb's deck,
+  probed: sd 0.968 V at kp 0 and 0.859 V at kp 7 against vdump 1.101 V).
 - Attempt 2, schematic only (charge deck): the dn pair as pfets on a copy of the up drive chain, so that both
   common nodes are in triode: -3.9 / -12.0 / -14.6 % at tt / ss / ff, 10 seeds at tt -15.4 to +6.5 %. Two causes,
   each measured: the vdump follower sits 5.3 to 5.9 mV below vring (the load pair at 1.08 against 0.74 V of vsd),
