@@ -351,9 +351,9 @@ puts into vring, on prop_pulse alone (schematic) or on the drawn dco_core.
   held, on a second solution (p0 0.76 V, n0 0.28 V), so its ring started about half a period late and ran 0.05 %
   slow. Each core's operating point now starts from the held state (.nodeset p0 low, n0 at vring), and a core
   whose ring starts in the other sense is read on its falling crossings.
-- CPU (`signoff sim`): prop_mismatch with 10 ps steps 253 / 240 / 236 s at tt / ss / ff and 18 to 30 s a sample;
-  with 5 ps steps and the old memory runs 412 / 406 / 394 s; with the shorter memory runs 335 s at tt (beside
-  the samples' runs), 213 s at ff (the same bench outside signoff) and 40 to 47 s a sample. dco_step_tb 137 / 119 / 146 s.
+- CPU (`signoff sim`): prop_mismatch with 10 ps steps 253 / 240 / 236 s at tt / ss / ff and 18 to 30 s a
+  sample; with 5 ps steps and the old memory runs 412 / 406 / 394 s; with the shorter memory runs 335 s at tt
+  (beside the samples' runs), 213 s at ff (the same bench outside signoff) and 40 to 47 s a sample. dco_step_tb 137 / 119 / 146 s.
 
 ### Ring flicker
 
