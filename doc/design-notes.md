@@ -353,7 +353,8 @@ puts into vring, on prop_pulse alone (schematic) or on the drawn dco_core.
   whose ring starts in the other sense is read on its falling crossings.
 - CPU (`signoff sim`): prop_mismatch with 10 ps steps 253 / 240 / 236 s at tt / ss / ff and 18 to 30 s a
   sample; with 5 ps steps and the old memory runs 412 / 406 / 394 s; with the shorter memory runs 335 s at tt
-  (beside the samples' runs), 213 s at ff (the same bench outside signoff) and 40 to 47 s a sample. dco_step_tb 137 / 119 / 146 s.
+  (beside the samples' runs), 213 s at ff (the same bench outside signoff) and 40 to 47 s a sample.
+  dco_step_tb 137 / 119 / 146 s.
 
 ### Ring flicker
 
