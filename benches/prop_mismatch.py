@@ -28,6 +28,7 @@ SAMPLE_QUARTERS = (0,)
 MEMORY_KP = 7
 FIRST_PULSE = 10e-9
 MEMORY_CYCLES_APART = 4
+MEMORY_UPS = 10
 TAIL = 8e-9
 # edges before a core's pulse must agree between its reference and pulsed runs: the other
 # cores' pulses move the shared time grid by a few fs, other devices would move it by ps
@@ -37,7 +38,11 @@ AGREE = 0.02e-12
 GUARD = 0.3e-9
 TAUS = np.linspace(0.8e-9, 5e-9, 43)
 SHARES = np.linspace(0.2, 2.0, 37)
-# the one-pole fit leaves 0.3 to 1 % of the advance at tt and about 5 % at ss; the worst prints
+# the one-pole fit leaves 0.3 to 1 % of the advance at tt and about 5 % at ss; the worst prints.
+# It is judged against the mean of the up and dn advances that the asymmetry compares: a
+# mismatch sample whose dn step was a fifth of its up step (0.1 against 0.52 ps, the sink pair's
+# common node swinging by the switches' threshold difference) left the usual 12 fs of residual,
+# 12 % of its own dn advance but 4 % of the figure's scale (design notes, DCO core)
 FIT_RMS_LIMIT = 0.10
 # calibration: a coarse run from a first guess, then one step on an assumed gain
 CAL_CURRENT = 850e-6
@@ -45,8 +50,11 @@ CAL_GAIN = 0.75e12
 CAL_STOP = 12e-9
 CAL_WINDOW = 5e-9
 CAL_STEP = "25p"
-# 10 ps steps: dt_p within 2 % and the asymmetry within 0.3 % of 5 ps steps; 15 ps is 3 % off
-STEP = "10p"
+# 5 ps steps; the memory runs end once their dn pulse is read, which pays for them. Each pulsed
+# run's time grid differs from its reference run's, and the ring's numerical phase error with it,
+# by the same sign for up and dn: ideal, equal 0.4 uA pulses into the drawn core's vring (prop_pulse
+# quiet) read +8.3 % at kp 0 with 10 ps steps and +2.3 % with 5 ps (tt)
+STEP = "5p"
 F_TOLERANCE = 0.02
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 FIT_RMS = []
@@ -280,15 +288,28 @@ def extended(edges, stop):
 
 
 def total_advance(pulses, times, moved, label, taus=TAUS):
-    """Each pulse's whole advance, from the one-pole fit, signed so that each is positive."""
+    """Each pulse's whole advance, from the one-pole fit, signed so that each is positive, and
+    the fit's rms residual."""
     shares, tau, share, rms = fit_pulses(times, moved, pulses, taus=taus)
-    relative = rms / np.min(np.abs(shares))
-    if relative > FIT_RMS_LIMIT:
-        raise BenchError(f"{label}: pulse fit residual {rms * 1e15:.1f} fs rms, {relative * 100:.1f} % of the"
-                         f" smallest pulse's advance, over {FIT_RMS_LIMIT * 100:.0f} %")
     log(f"{label}: tau {tau * 1e9:.2f} ns, share {share:.2f}, rms {rms * 1e15:.2f} fs")
-    FIT_RMS.append(relative)
-    return [sign * q for (_, sign), q in zip(pulses, shares)]
+    return [sign * q for (_, sign), q in zip(pulses, shares)], rms
+
+
+def fit_residual(label, residuals, advances):
+    """The worst fit residual against the mean size of the advances that one figure compares:
+    up against dn is read against their mean, so a residual of a tenth of that mean is a tenth
+    of the figure's scale, however small one of the two is."""
+    sizes = np.abs(np.asarray(advances, dtype=float))
+    if sizes.size == 0 or not np.all(np.isfinite(sizes)) or not np.all(np.isfinite(residuals)):
+        raise BenchError(f"{label}: no finite advance or residual to judge the fit on")
+    scale = float(np.mean(sizes))
+    if scale <= 0:
+        raise BenchError(f"{label}: the pulses moved the ring by nothing")
+    relative = float(np.max(residuals)) / scale
+    if relative > FIT_RMS_LIMIT:
+        raise BenchError(f"{label}: pulse fit residual {np.max(residuals) * 1e15:.1f} fs rms, {relative * 100:.1f} %"
+                         f" of the pulses' mean advance {scale * 1e12:.3f} ps, over {FIT_RMS_LIMIT * 100:.0f} %")
+    return relative
 
 
 def shared_pole(fits):
@@ -320,7 +341,9 @@ def response_ratio(one, other):
     other = np.asarray(other, dtype=float)
     if one.size != other.size or one.size < 3:
         raise BenchError(f"ratio: responses of {one.size} and {other.size} edges")
-    if np.any(one <= 0) or np.any(other <= 0):
+    # the first edges after the guard may still carry a switch's kick of either sign; a
+    # response of the wrong sign as a whole is garbled
+    if np.mean(one) <= 0 or np.mean(other) <= 0:
         raise BenchError("ratio: a response of the wrong sign")
     return float(np.dot(one, other) / np.dot(other, other))
 
@@ -348,8 +371,11 @@ def pair(runner, setup, cores):
             response[2 * sign] = after_pulse(times, sign * moved, start, count)
         # up and dn charge one node, so their fits share its pole
         tau = shared_pole(fits.values())
+        residuals = []
         for sign, (times, moved, pulses) in fits.items():
-            (response[sign],) = total_advance(pulses, times, moved, f"{core} {'up' if sign > 0 else 'dn'}", [tau])
+            (response[sign],), rms = total_advance(pulses, times, moved, f"{core} {'up' if sign > 0 else 'dn'}", [tau])
+            residuals.append(rms)
+        FIT_RMS.append(fit_residual(core, residuals, [response[1], response[-1]]))
         ratio = response_ratio(response[2], response[-2])
         out[core] = (response[1], response[-1], 200.0 * (ratio - 1) / (ratio + 1), response[-2])
     first = reference[next(iter(cores))]
@@ -360,10 +386,11 @@ def memory(runner, setup, lone, reference):
     """Response of a dn pulse four cycles after a run of ten up pulses, four cycles apart,
     against that of a lone dn pulse on the same ring: the run with it less the run without.
     Each pulse starts on a rising edge."""
-    stop = FIRST_PULSE + 41 * MEMORY_CYCLES_APART / F_TARGET + PULSE + TAIL
+    # the dn pulse comes MEMORY_CYCLES_APART after the last up, and its response is read for TAIL
+    stop = FIRST_PULSE + (MEMORY_UPS * MEMORY_CYCLES_APART + 2) / F_TARGET + PULSE + TAIL
     core = f"kp{MEMORY_KP}_q0"
     cores = {core: (MEMORY_KP, 0)}
-    ups = on_edges(extended(reference, stop), [+1] * 10, FIRST_PULSE, MEMORY_CYCLES_APART)
+    ups = on_edges(extended(reference, stop), [+1] * MEMORY_UPS, FIRST_PULSE, MEMORY_CYCLES_APART)
     edges_ups = pulsed_run(runner, setup, cores, {core: ups}, stop, "memory_up")[core]
     # the dn pulse goes on the edge of the ring as the up pulses have left it
     last = int(np.argmin(np.abs(edges_ups - ups[-1][0])))

@@ -121,3 +121,46 @@ def test_pulse_widths_of_known_pulses():
 def test_pulse_widths_refuse_a_garbled_wave():
     with pytest.raises(st.BenchError):
         st.pulse_widths(np.arange(5.0), np.arange(4.0), 0.9)
+
+
+def test_in_phase_takes_the_sense_that_pairs_in_both_orders():
+    reference = edges()
+    rises = edges(lambda t: 2e-12)
+    falls = rises + 0.5 * PERIOD
+    # a core that started in the reference's sense: its rising crossings
+    assert st.in_phase(reference, rises, falls) is not None
+    assert np.allclose(st.in_phase(reference, rises, falls), rises)
+    # one that started in the other sense: its falling crossings, whichever order they come in
+    assert np.allclose(st.in_phase(reference, falls, rises), rises)
+
+
+def test_in_phase_refuses_edges_that_pair_in_neither_sense():
+    reference = edges()
+    with pytest.raises(st.BenchError):
+        st.in_phase(reference, reference + 0.35 * PERIOD, reference + 0.65 * PERIOD)
+    with pytest.raises(st.BenchError):
+        st.in_phase(reference[:3], reference[:3], reference[:3])
+    with pytest.raises(st.BenchError):
+        st.in_phase(reference, [], [])
+
+
+FLAT = """.subckt dco_core vring en up dn kp0 kp1 kp2 pb nb ph_p ph_n vdd vss
+X7 n0 p0 vring vring sky130_fd_pr__pfet_01v8 ad=0.87 pd=6.29 as=1.74 ps=12.58 w=6 l=0.15
+.ends
+"""
+NESTED = """.subckt dco_core vring en up dn kp0 kp1 kp2 pb nb ph_p ph_n vdd vss
+xring vring en ph_p ph_n p0 p1 p2 p3 n0 n1 n2 n3 vss dco_ring
+xc0 vring vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends dco_core
+"""
+
+
+def test_held_nodesets_name_the_ring_nodes_flat_and_nested():
+    assert st.held_nodesets(FLAT, ["ref", "kp7"], 1.1) == (
+        ".nodeset v(xdut_ref.p0)=0 v(xdut_ref.n0)=1.10000\n.nodeset v(xdut_kp7.p0)=0 v(xdut_kp7.n0)=1.10000")
+    assert st.held_nodesets(NESTED, ["ref"], 1.05) == ".nodeset v(xdut_ref.xring.p0)=0 v(xdut_ref.xring.n0)=1.05000"
+
+
+def test_held_nodesets_without_dco_core_fails():
+    with pytest.raises(st.BenchError):
+        st.held_nodesets(".subckt other a b\n.ends\n", ["ref"], 1.1)
