@@ -788,7 +788,9 @@ transistors (the ten-cycle run). The failures met on the way:
   control's 0: it is the kp lines. With up and dn low, prop_pulse's idle current into vring depends on kp, about
   0.7 MHz (near 0.9 uA) between kp 0 and 7 at tt, so the codes deck (kp 7) and the settling run's start (kp 0
   until its loop runs, some 60 ns after the reference starts) see different oscillators. On the chip the band
-  search counts at kp 0 too and the loop then starts at kp 7 (listed on signoff/pending). A codes deck at kp 0
+  search counts at kp 0 too and the loop then starts at kp 7 (listed on signoff/pending). With prop_pulse's dn
+  steering pair in low-vt nfets (DCO core, Proportional step asymmetry) the same two decks read 800.030 and
+  799.813 MHz over 15 to 40 ns: 0.22 MHz between kp 0 and 7 instead of 0.72. A codes deck at kp 0
   (scratch, no bypass) did not finish its 80 ns within 15 minutes, against about a minute at kp 7, and was not
   traced further. Attempts so far: codes read with bypass (0.038 / 0.002 / 0.120 before the logic's lock
   detector came in; 0.278 at tt in the first run of this list) and without (this run).
