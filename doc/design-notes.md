@@ -1374,41 +1374,45 @@ ff; `signoff sim` model at each corner). Both corners miss the budget's 200 kHz 
 
 Each source's share of the DCO's noise at 100 kHz and 1 MHz, by device from one .noise of bias_gen, dac_band and
 dac_int at the lock codes (band nearest 800 MHz at 64 units), with the xhigh_po bodies counted by hand; the ring's own
-noise is the same script's kick and .noise run.
+noise is the same script's kick and .noise run. This release's run: the band filter at 32 Mohm and prop_pulse's dn
+pair in low-vt nfets (the table that stood here, on the 4 Mohm filter, had the filter's body at 72 to 79 % of the
+DCO's noise at 100 kHz; it is now 10 to 14 %).
 
-Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; bias_gen, dac_band and dac_int as schematics, dco_core extracted), on the rebuilt feed. Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
+Made by `make noise-budget` (signoff sim model/noise_budget.toml noise_budget at each corner; bias_gen, dac_band and dac_int as schematics, dco_core extracted). Each cell: L in dBc/Hz at 800 MHz (share of the DCO's total).
 
 | source | tt_027C_1v80 100 kHz | tt_027C_1v80 1 MHz | ss_105C_1v71 100 kHz | ss_105C_1v71 1 MHz | ff_n40C_1v89 100 kHz | ff_n40C_1v89 1 MHz |
 |---|---|---|---|---|---|---|
-| ring (dco_core's own) | -79.2 (9 %) | -103.9 (44 %) | -78.3 (16 %) | -103.1 (55 %) | -76.5 (10 %) | -102.3 (49 %) |
-| bias_gen | -82.3 (4 %) | -125.1 (0 %) | -85.0 (3 %) | -127.1 (0 %) | -79.3 (5 %) | -122.9 (0 %) |
-| dac_band: local feed | -88.8 (1 %) | -132.8 (0 %) | -91.4 (1 %) | -134.5 (0 %) | -85.9 (1 %) | -130.9 (0 %) |
-| dac_band: filters (switches, resistor heads) | -112.1 (0 %) | -152.1 (0 %) | -114.8 (0 %) | -154.8 (0 %) | -110.2 (0 %) | -150.2 (0 %) |
-| dac_band: cells | -80.6 (6 %) | -104.4 (40 %) | -81.7 (7 %) | -105.0 (35 %) | -79.7 (5 %) | -104.0 (33 %) |
-| dac_int: units and the modulator unit | -95.0 (0 %) | -115.7 (3 %) | -96.5 (0 %) | -117.1 (2 %) | -93.7 (0 %) | -114.7 (3 %) |
-| dac_int: filter (switches, resistor heads) | -135.7 (0 %) | -175.7 (0 %) | -139.9 (0 %) | -179.9 (0 %) | -132.3 (0 %) | -172.3 (0 %) |
-| dac_int: local feed and bias | -106.4 (0 %) | -148.9 (0 %) | -110.3 (0 %) | -152.1 (0 %) | -102.3 (0 %) | -145.7 (0 %) |
-| bias_gen: resistor bodies, 4kT/R by hand | -101.2 (0 %) | -141.2 (0 %) | -102.5 (0 %) | -142.5 (0 %) | -100.0 (0 %) | -139.9 (0 %) |
-| dac_band: filter resistor bodies, 4kT/R by hand | -69.6 (79 %) | -109.6 (12 %) | -71.7 (72 %) | -111.7 (8 %) | -67.7 (77 %) | -107.7 (14 %) |
-| dac_int: filter resistor bodies, 4kT/R by hand | -93.2 (0 %) | -133.2 (0 %) | -96.8 (0 %) | -136.8 (0 %) | -89.8 (0 %) | -129.8 (0 %) |
-| the whole DCO | -68.6 | -100.4 | -70.3 | -100.5 | -66.6 | -99.2 |
-| bias_gen with dac_int's bias inputs held (its path through dac_band) | -82.9 (4 %) | -125.7 (0 %) | -85.5 (3 %) | -127.6 (0 %) | -80.0 (5 %) | -123.6 (0 %) |
+| ring (dco_core's own) | -79.2 (58 %) | -104.0 (54 %) | -78.4 (70 %) | -103.2 (62 %) | -76.9 (62 %) | -102.6 (60 %) |
+| bias_gen | -95.6 (1 %) | -137.2 (0 %) | -98.9 (1 %) | -140.2 (0 %) | -91.6 (2 %) | -133.7 (0 %) |
+| dac_band: local feed | -116.6 (0 %) | -156.1 (0 %) | -117.9 (0 %) | -157.6 (0 %) | -115.0 (0 %) | -154.4 (0 %) |
+| dac_band: filters (switches, resistor heads) | -130.2 (0 %) | -170.1 (0 %) | -133.8 (0 %) | -173.8 (0 %) | -126.8 (0 %) | -166.8 (0 %) |
+| dac_band: cells | -83.8 (20 %) | -105.0 (42 %) | -84.6 (16 %) | -105.6 (36 %) | -83.2 (15 %) | -104.7 (36 %) |
+| dac_int: units and the modulator unit | -95.0 (2 %) | -115.8 (4 %) | -96.5 (1 %) | -117.1 (3 %) | -93.7 (1 %) | -114.8 (4 %) |
+| dac_int: filter (switches, resistor heads) | -135.8 (0 %) | -175.8 (0 %) | -140.0 (0 %) | -180.0 (0 %) | -132.4 (0 %) | -172.4 (0 %) |
+| dac_int: local feed and bias | -108.0 (0 %) | -149.5 (0 %) | -111.5 (0 %) | -152.5 (0 %) | -104.4 (0 %) | -146.5 (0 %) |
+| bias_gen: resistor bodies, 4kT/R by hand | -111.9 (0 %) | -152.1 (0 %) | -114.2 (0 %) | -154.5 (0 %) | -109.4 (0 %) | -149.5 (0 %) |
+| dac_band: filter resistor bodies, 4kT/R by hand | -84.5 (17 %) | -124.5 (0 %) | -86.3 (11 %) | -126.3 (0 %) | -82.7 (16 %) | -122.7 (1 %) |
+| dac_int: filter resistor bodies, 4kT/R by hand | -93.3 (2 %) | -133.3 (0 %) | -96.9 (1 %) | -136.9 (0 %) | -89.9 (3 %) | -129.9 (0 %) |
+| the whole DCO | -76.8 | -101.3 | -76.8 | -101.1 | -74.8 | -100.3 |
+| bias_gen with dac_int's bias inputs held (its path through dac_band) | -97.6 (1 %) | -139.2 (0 %) | -100.9 (0 %) | -142.1 (0 %) | -93.5 (1 %) | -135.6 (0 %) |
 
 | figure | tt_027C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| ring L(1 MHz), dBc/Hz (budget <= -103) | -105.0 | -104.3 | -103.9 |
-| ring 1/f^3 corner, kHz (<= 200) | 276.2 | 295.2 | 457.2 |
-| feed white floor over the ring's, dB (<= 3) | -0.4 | -1.6 | -1.3 |
-| feed 1/f corner, kHz (<= 200) | 1243.5 | 972.2 | 1630.6 |
-| the same without the xhigh_po bodies, dB | 0.1 | -1.1 | -0.8 |
-| the same without the xhigh_po bodies, kHz | 281.2 | 209.6 | 402.5 |
-| feed spectrum's worst distance from its fit, dB | 5.1 | 4.5 | 5.8 |
+| ring L(1 MHz), dBc/Hz (budget <= -103) | -105.0 | -104.4 | -104.1 |
+| ring 1/f^3 corner, kHz (<= 200) | 281.6 | 298.8 | 424.4 |
+| feed white floor over the ring's, dB (<= 3) | 0.2 | -1.0 | -0.6 |
+| feed 1/f corner, kHz (<= 200) | 119.2 | 85.4 | 178.6 |
+| the same without the xhigh_po bodies, dB | 0.3 | -0.9 | -0.4 |
+| the same without the xhigh_po bodies, kHz | 37.2 | 23.9 | 61.5 |
+| feed spectrum's worst distance from its fit, dB | 0.9 | 1.2 | 1.1 |
 
 Largest devices (share of the DCO's total at 100 kHz / 1 MHz):
 
-- tt_027C_1v80 (band 38, 64 units, 0.675 MHz/uA): xband.xgate_r body 79 / 12 %; xband.xb5_mirror 4 / 23 %; xband.xbase_mirror 2 / 12 %; xband.xb2_mirror 0 / 3 %; xbias.xm6 2 / 0 %; xband.xb1_mirror 0 / 1 %
-- ss_105C_1v71 (band 50, 64 units, 0.579 MHz/uA): xband.xgate_r body 72 / 8 %; xband.xb5_mirror 3 / 17 %; xband.xbase_mirror 2 / 9 %; xband.xb4_mirror 2 / 8 %; xbias.xm6 1 / 0 %; xband.xb1_mirror 0 / 1 %
-- ff_n40C_1v89 (band 28, 64 units, 0.760 MHz/uA): xband.xgate_r body 77 / 14 %; xband.xbase_mirror 2 / 12 %; xband.xb4_mirror 2 / 12 %; xband.xb3_mirror 1 / 6 %; xband.xb2_mirror 0 / 3 %; xbias.xm6 2 / 0 %
+- tt_027C_1v80 (band 39, 64 units, 0.675 MHz/uA): xband.xb5_mirror 11 / 24 %; xband.xgate_r body 14 / 0 %; xband.xbase_mirror 6 / 13 %; xband.xpcas_r body 3 / 0 %; xband.xb2_mirror 1 / 3 %; xint.xgate_r body 2 / 0 %
+- ss_105C_1v71 (band 51, 64 units, 0.580 MHz/uA): xband.xb5_mirror 8 / 16 %; xband.xgate_r body 10 / 0 %; xband.xbase_mirror 4 / 9 %; xband.xb4_mirror 4 / 8 %; xband.xpcas_r body 1 / 0 %; xband.xb1_mirror 0 / 1 %
+- ff_n40C_1v89 (band 29, 64 units, 0.760 MHz/uA): xband.xbase_mirror 5 / 13 %; xband.xb4_mirror 5 / 12 %; xband.xgate_r body 11 / 0 %; xband.xb3_mirror 3 / 6 %; xband.xpcas_r body 5 / 0 %; xint.xgate_r body 3 / 0 %
+
+On the 4 Mohm filter (the run before this release's) the list read:
 
 - The band DAC's 4 Mohm gate filter sets the feed's corner with its own 4kT/R: its body is 72 to 79 % of the DCO's
   noise at 100 kHz and 8 to 14 % at 1 MHz, about 7 pA/rtHz at vring at 1 MHz at tt, falling as 1/f above the
