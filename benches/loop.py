@@ -103,13 +103,13 @@ def main():
         # the transistor run's start word from two probes of its own deck
         probe_jobs = [runner.start(f"probe{k}", deck(f"probe{k}", header, lock_netlist,
                                                      loop_transistor.probe_body(codes, word, vdd, f"probe{k}"),
-                                                     bypass=False),
+                                                     bypass=False, shunt=True),
                                    [f"probe{k}.dat"]) for k, word in enumerate(loop_transistor.probe_words(codes))]
         probes = [loop_transistor.probe_frequency(runner.finish(job)[0], vdd) for job in probe_jobs]
         lock_word, lock_gain = loop_transistor.start_word(codes, probes)
         lock_job = runner.start("lock", deck("lock", header, lock_netlist,
                                              loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd),
-                                             bypass=False), ["lock.dat"])
+                                             bypass=False, shunt=True), ["lock.dat"])
     except ERRORS as err:
         log(f"loop: {err}")
         failed = True

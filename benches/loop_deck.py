@@ -68,11 +68,14 @@ class Runner(spice.Runner):
         return paths
 
 
-def deck(title, header, netlist, body, top=True, stand_ins=False, bypass=True):
+def deck(title, header, netlist, body, top=True, stand_ins=False, bypass=True, shunt=False):
     """A whole deck around the corner's header and netlist.
 
     bypass False evaluates every device at every step: a run whose integral path must
     hold a fraction of a unit over microseconds needs it (design notes, "Closing the loop").
+    shunt puts 1 Tohm from every node to ground, for the whole top on transistors: at ff its
+    operating point failed gmin and source stepping (a singular matrix at the restorer's
+    AC-coupled input) and the transient's own operating point then crawled for over 20 minutes.
     """
     text = f"pundex {title}\n.include {header}\n.include {netlist}\n"
     with open(netlist) as handle:
@@ -88,6 +91,8 @@ def deck(title, header, netlist, body, top=True, stand_ins=False, bypass=True):
     text += ".options xtrtol=7\n"
     # most DAC units and every static control sit still: bypass skips re-evaluating them
     text += f".options bypass={int(bypass)}\n"
+    if shunt:
+        text += ".options rshunt=1e12\n"
     text += body.replace("@TMAX@", TMAX_SETTLE if stand_ins else TMAX)
     return text + ".end\n"
 

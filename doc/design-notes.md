@@ -793,7 +793,15 @@ transistors (the ten-cycle run). The failures met on the way:
   799.813 MHz over 15 to 40 ns: 0.22 MHz between kp 0 and 7 instead of 0.72. A codes deck at kp 0
   (scratch, no bypass) did not finish its 80 ns within 15 minutes, against about a minute at kp 7, and was not
   traced further. Attempts so far: codes read with bypass (0.038 / 0.002 / 0.120 before the logic's lock
-  detector came in; 0.278 at tt in the first run of this list) and without (this run).
+  detector came in; 0.278 at tt in the first run of this list) and without (this run). With the low-vt pair the CI
+  run of this release gives 0.072 / 0.044 / 0.039 unit (met).
+- In that CI run the transistor run's first probe at ff never started: the whole top's operating point failed gmin
+  and source stepping (a singular matrix at the restorer's AC-coupled input), and the transient's own operating
+  point then crawled for over 22 CPU-minutes, where the same deck with the regular-vt dn pair had converged (135 s
+  for the probe). With 1 Tohm from every node to ground (`.options rshunt=1e12`) the same deck converged at once
+  and finished in under 2.5 minutes (scratch copy); the probes and the transistor run now carry it. It loads the
+  band DAC's 32 Mohm gate filter by 3e-5 of gate_f, about 0.1 MHz, the same in the probes and the run, which are
+  read against each other.
 
 ## Range, duty and gate benches
 
