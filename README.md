@@ -28,49 +28,56 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's CI run (`make test` on a fresh clone: SIGNOFF OPEN, 166.1 CPU-minutes for the whole test
-command) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
+from this release's CI run (`make test` on a fresh clone: 163.5 CPU-minutes and 30.1 minutes of wall time for the
+whole test command) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
 jitter is also given as the mean with half the spread. The datasheet (`doc/datasheet.md`) has the rest, and
 `signoff/pending` lists every figure not yet met and every part not yet built.
 
 | figure (the specification's limit) | tt / ss / ff | bench | kind |
 |---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds (at most 12 ps) | 2.76 / 2.61 / 3.80 ps (mean 2.69 / 2.57 / 3.65 ps) | model | model |
-| The same with the DCO noise 3 dB higher (at most 12 ps) | 5.33 / 5.13 / 7.75 ps | model | model |
-| Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 1.01 / 1.25 / 0.76 MHz | model | model |
-| The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.59 / 1.65 / 0.96 MHz | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds (at most 12 ps) | 2.69 / 2.57 / 3.67 ps (mean 2.61 / 2.51 / 3.50 ps) | model | model |
+| The same with the DCO noise 3 dB higher (at most 12 ps) | 5.32 / 5.02 / 7.29 ps | model | model |
+| Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 0.99 / 1.34 / 0.81 MHz | model | model |
+| The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.47 / 1.93 / 1.13 MHz | model | model |
 | Cold start to lock, worst of N = 8, 9, 12, 16 over four seeds (at most 25 us) | 19.53 / 20.81 / 20.81 us | model | model |
 | Loss of reference flagged (at most 8 periods) | 2.18 periods | model | model |
 | Loss of reference flagged in the logic's bench (at most 8 periods) | 4.00 periods | logic_tb | model |
 | Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
 | A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
 | Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
-| Range, band 0 at integral 0 (at most 400 MHz) | 262.07 / 253.80 / 269.52 MHz | dco_range | extracted layout |
-| Range, band 63 at integral full (at least 800 MHz) | 1068.2 / 915.8 / 1260.6 MHz | dco_range | extracted layout |
-| Least overlap of adjacent bands (at least 0.5 %) | 8.61 / 8.08 / 9.26 % | dco_range | extracted layout |
-| Duty at 800 MHz (45 to 55 %) | 49.64 / 49.72 / 49.72 %; 48.56 to 50.76 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
-| Shortest phase while the gate opens or closes (at least 40 %) | 49.43 / 49.87 / 49.60 % | gate | extracted layout |
-| The loop on transistors: start, hold, skew, spur, power, model match | no value: the settling run never reaches tracking (below) | loop | extracted layout |
+| Range, band 0 at integral 0 (at most 400 MHz) | 262.1 / 253.8 / 269.7 MHz | dco_range | extracted layout |
+| Range, band 63 at integral full (at least 800 MHz) | 1068 / 916.0 / 1260 MHz | dco_range | extracted layout |
+| Least overlap of adjacent bands (at least 0.5 %) | 8.61 / 8.08 / 9.25 % | dco_range | extracted layout |
+| Duty at 800 MHz (45 to 55 %) | 49.71 / 49.72 / 49.73 %; 48.47 to 51.12 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
+| Shortest phase while the gate opens or closes (at least 40 %) | 49.38 / 49.87 / 49.53 % | gate | extracted layout |
+| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 396.1 / 406.0 / 314.1 ps, 3.81 / 2.98 / 3.92 ps | loop | extracted layout |
+| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 24.1 / 13.1 / 24.8 ps, yes at every corner, -45.8 / -48.0 / -44.1 dBc, 5.09 mW | loop | extracted layout |
+| Model against the transistor run (at most 20 %) | 28.1 / 20.3 / 11.5 %, missed at tt and ss | loop | extracted layout and model |
 
 The DCO's current feed was rebuilt for noise. dac_int's 127 + 1 units are PMOS sources on one filtered gate, steered
 between vring and a dump, with no shared mirror between them and vring, and its unit is a twelfth of a band step
 (12.00 / 11.99 / 12.01, and 12.09 at ss -40 C, dac_tb and dac_ratio_tb); the band cells, the band filter and the
 bias chain were given area, and the logic's output cal bypasses every DAC filter from en until the band search has
-ended. The feed's white part at 1 MHz is now at or below the ring's (-105.0 / -105.5 / -104.8 against -105.0 /
--104.4 / -104.1 dBc/Hz), and the model's jitter fell from 73.6 / 22.9 / 370.1 ps to the figures above at the new
-tracking kp 1 and ki 0, chosen by `make kp-sweep` for a loop gain of 0.23 / 0.25 / 0.18. prop_pulse was rebuilt so
+ended. The feed's white part at 1 MHz is now within 0.2 dB of the ring's or below it (+0.18 / -1.01 / -0.59 dB
+against the ring's -105.0 / -104.4 / -104.1 dBc/Hz), and the model's jitter fell from 73.6 / 22.9 / 370.1 ps to the figures above at the new
+tracking kp 1 and ki 0, chosen by `make kp-sweep` for a loop gain of 0.23 / 0.25 / 0.19. prop_pulse was rebuilt so
 that no switched node floats (cascoded units, always-on steering between vring and vdump, complementary drives,
 shielded drive tracks) and redrawn: dco_core is 206.1 x 80.1 um (`doc/dco_core_layout.png`), passes its DRC, LVS,
 extraction and its own row in `signoff run signoff/dco_core.toml`, and its mean step at the default kp is within
-+2.2 / +7.0 / -8.5 % of its design value of 1.0 ps (dco_step_tb, row prop_step).
++4.1 / +8.5 / -12.4 % of its design value of 1.0 ps (dco_step_tb, row prop_step).
 
-Still open, each on `signoff/pending` with its figure: the loop bench gives no value in this release, because the
-logic's last acquisition gear now holds kp 7 until lock and the loop's d_cosim wrapper ties the lock input low, so
-the settling run never reaches tracking (its earlier scratch runs at each corner, before that logic change, held
-lock within 5.86 / 3.93 / 7.38 ps and matched the model within 5.2 / 12.6 / 15.0 %); the ring's and the feed's 1/f
-corners (280 / 299 / 425 and 255 / 202 / 337 kHz against the budget's 200); prop_pulse's up and dn asymmetry
-(up to -9.8 % at ff against 5); the detector's offset over mismatch; the temperature drift, supply sensitivity and
-start-phase cases of the design review; the crossing runs on the redrawn core; and the logic's flow.
+The loop bench gives values again. Its settling run now carries the logic's own lock detector, so the last
+acquisition gear ends on lock as on the chip, and the codes, probes and transistor run evaluate every device at every
+step (device bypass moved the whole top's frequency by up to 0.8 MHz); the feed's 1/f corner is within the plan after
+the band DAC's gate filter went to 32 Mohm (119 / 85 / 179 kHz); prop_pulse's dn steering pair is in low-vt nfets,
+which narrowed its up and dn asymmetry over mismatch from -38 to +140 % to -20 to -1.6 % (prop_mismatch at 5 ps steps,
+10 samples at tt) and cut its kp-dependent idle current into vring to a third.
+
+Still open, each on `signoff/pending` with its figure and attempts: the model's match with the transistor run at tt
+and ss (28.1 and 20.3 % against 20); the ring's 1/f^3 corner (281 / 299 / 425 kHz against the budget's 200, three
+attempts on the ring, none kept); prop_pulse's up and dn asymmetry (-6.8 / -13.8 / +15.3 % nominal, -20 to -1.6 %
+over mismatch, against 5); the detector's offset over mismatch; the temperature drift, supply sensitivity, start-up
+and start-phase cases of the design review; the crossing runs on the redrawn core; and the logic's flow.
 
 ## Tools
 

@@ -16,36 +16,38 @@ as the mean over the seeds with half their spread.
 
 | figure | limit | tt / ss / ff | bench | kind |
 |---|---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds | at most 12 ps (stretch 9) | 2.76 / 2.61 / 3.80 ps | model | model |
-| Integrated random jitter, mean of four seeds | | 2.69 +- 0.05 / 2.57 +- 0.03 / 3.65 +- 0.08 ps | model | model |
-| Jitter with the DCO noise 3 dB higher | at most 12 ps | 5.33 / 5.13 / 7.75 ps | model | model |
-| Loop bandwidth, where the closed loop's phase noise from the DCO comes within 3 dB of the free-running DCO's | at most 5 MHz | 1.01 / 1.25 / 0.76 MHz (mean 0.98 / 1.19 / 0.74) | model | model |
-| Loop bandwidth with the DCO noise 5 dB lower | at most 5 MHz | 1.59 / 1.65 / 0.96 MHz | model | model |
-| Bang-bang loop gain at the default kp 1 | plan: at most 0.35 | 0.233 / 0.248 / 0.185 | model | model |
-| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -55.5 / -57.2 / -53.5 dBc | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds | at most 12 ps (stretch 9) | 2.69 / 2.57 / 3.67 ps | model | model |
+| Integrated random jitter, mean of four seeds | | 2.61 +- 0.03 / 2.51 +- 0.04 / 3.50 +- 0.12 ps | model | model |
+| Jitter with the DCO noise 3 dB higher | at most 12 ps | 5.32 / 5.02 / 7.29 ps | model | model |
+| Loop bandwidth, where the closed loop's phase noise from the DCO comes within 3 dB of the free-running DCO's | at most 5 MHz | 0.99 / 1.34 / 0.81 MHz (mean 0.97 / 1.23 / 0.79) | model | model |
+| Loop bandwidth with the DCO noise 5 dB lower | at most 5 MHz | 1.47 / 1.93 / 1.13 MHz | model | model |
+| Bang-bang loop gain at the default kp 1 | plan: at most 0.35 | 0.234 / 0.252 / 0.194 | model | model |
+| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -55.6 / -57.1 / -52.4 dBc | model | model |
 | Ring's own L(1 MHz) | plan: at most -103 dBc/Hz | -105.0 / -104.4 / -104.1 dBc/Hz | model | model (.noise and ISF on the extracted core) |
-| Ring's 1/f^3 corner | plan: at most 200 kHz | 280 / 299 / 425 kHz, missed | model | model (.noise and ISF on the extracted core) |
-| Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.04 / -1.15 / -0.72 dB | model | model (.noise of the feed, schematic) |
-| Feed's 1/f corner | plan: at most 200 kHz | 255 / 202 / 337 kHz, missed | model | model (.noise of the feed, schematic) |
+| Ring's 1/f^3 corner | plan: at most 200 kHz | 281 / 299 / 425 kHz, missed | model | model (.noise and ISF on the extracted core) |
+| Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.18 / -1.01 / -0.59 dB | model | model (.noise of the feed, schematic) |
+| Feed's 1/f corner | plan: at most 200 kHz | 119 / 85 / 179 kHz | model | model (.noise of the feed, schematic) |
 | Cold start to lock, worst of N = 8, 9, 12, 16 over four seeds | at most 25 us | 19.53 / 20.81 / 20.81 us | model | model |
 | Loss of reference flagged | at most 8 periods | 2.18 periods at each corner | model | model |
-| Relock after the reference returns, worst of four seeds | stretch: 5 us | 4.97 / 5.23 / 4.85 us | model | model |
-| Lowest frequency, band 0, integral 0 | at most 400 MHz | 262.07 / 253.80 / 269.52 MHz | dco_range | extracted layout |
-| Highest frequency, band 63, integral full | at least 800 MHz | 1068.2 / 915.8 / 1260.6 MHz | dco_range | extracted layout |
-| Least overlap of adjacent bands | at least 0.5 % | 8.61 / 8.08 / 9.26 % | dco_range | extracted layout |
-| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.64 / 49.72 / 49.72 % | ring_buffer | extracted layout |
-| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.56 to 50.76 % | ring_buffer | extracted layout |
-| Shortest output phase while the gate opens or closes | at least 40 % | 49.43 / 49.87 / 49.60 % | gate | extracted layout |
-| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled, model match | at least 250 ps, at most 100 ps, at most 20 % | no value in this release (below) | loop | extracted layout |
-| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW | no value in this release; 5.09 mW at tt in its transistor run | loop, transistor run | extracted layout |
+| Relock after the reference returns, worst of four seeds | stretch: 5 us | 4.95 / 5.17 / 4.85 us | model | model |
+| Lowest frequency, band 0, integral 0 | at most 400 MHz | 262.1 / 253.8 / 269.7 MHz | dco_range | extracted layout |
+| Highest frequency, band 63, integral full | at least 800 MHz | 1068 / 916.0 / 1260 MHz | dco_range | extracted layout |
+| Least overlap of adjacent bands | at least 0.5 % | 8.61 / 8.08 / 9.25 % | dco_range | extracted layout |
+| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.71 / 49.72 / 49.73 % | ring_buffer | extracted layout |
+| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.47 to 51.12 % | ring_buffer | extracted layout |
+| Shortest output phase while the gate opens or closes | at least 40 % | 49.38 / 49.87 / 49.53 % | gate | extracted layout |
+| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 396.1 / 406.0 / 314.1 ps, 3.81 / 2.98 / 3.92 ps | loop, settling run | extracted layout (ring and dividers fitted) |
+| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 24.1 / 13.1 / 24.8 ps; yes at every corner | loop, transistor run | extracted layout |
+| Model against the transistor run on the same phase step | at most 20 % | 28.1 / 20.3 / 11.5 %, missed at tt and ss | loop | extracted layout and model |
+| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -45.8 / -48.0 / -44.1 dBc, 5.09 mW at tt (4.41 / 6.02 mW at ss / ff) | loop, transistor run | extracted layout |
 
-The loop bench gives no value in this release. The logic's last acquisition gear now holds kp 7 until lock, and the
-loop's d_cosim wrapper ties the loop control's lock input low, so the settling run never reaches tracking; the fix
-(the logic's lock detector in the wrapper) is in the design notes. Before that logic change the bench's scratch runs
-at each corner started 343.7 / 427.4 / 321.7 ps out, held within 5.86 / 3.93 / 7.38 ps over the 20 cycles after the
-settling criterion, and matched the model within 5.2 / 12.6 / 15.0 %, with a spur of -54.2 / -46.7 / -49.6 dBc and
-5.14 mW at tt. These rows, the 1/f corners, prop_pulse's up and dn asymmetry, the detector's offset over mismatch
-and the crossing runs' findings stand on `signoff/pending` with their figures.
+The settling run locked 128 cycles into the last acquisition gear at every corner (the least the lock detector allows)
+and settled within 5 cycles of tracking, starting 0.072 / 0.044 / 0.038 unit from the fitted lock point; the
+transistor run started 0.099 / 0.066 / 0.016 unit from its own word. The model matched the transistor run within
+8.2 / 10.0 / 14.3 % in the loop bench's run before prop_pulse's low-vt dn pair and the transistor run's 1 Tohm shunts,
+and within 28.1 / 20.3 / 11.5 % after them (this release); the cause is not traced. That row, the ring's 1/f^3 corner,
+prop_pulse's up and dn asymmetry, the detector's offset over mismatch and the crossing runs' findings stand on
+`signoff/pending` with their figures.
 
 ## Loop
 
@@ -54,25 +56,29 @@ out of vring for about 1.4 ns, which moves the DCO's phase by dt_p = (kp + 1) x 
 steps a 7.8-bit integral word by 2^ki LSBs a reference cycle (a half or a quarter of that at low ratios), whose
 integer part drives 127 thermometer units and whose fraction a first-order modulator at fdco/4 puts on one more
 unit. A 6-bit band DAC sets the range; one integral unit is a twelfth of a band step, so the integral spans 10.1 to
-10.3 band steps. The default kp is 1 (dt_p 1.02 / 1.07 / 0.91 ps mean at tt / ss / ff on the drawn core,
-dco_step_tb) and ki 0, chosen by a sweep of kp and ki at every corner over four seeds (`make kp-sweep`) for the
+10.3 band steps. The default kp is 1 (dt_p 1.04 / 1.09 / 0.88 ps mean at tt / ss / ff on the drawn core,
+dco_step_tb) and ki 0, chosen by a sweep of kp and ki at every corner over four seeds (`make kp-sweep`, run on the
+previous release's parameter sets and not rerun on this release's) for the
 least jitter with the loop gain within 0.35 at every corner and the bandwidth within 5 MHz with the DCO noise 5 dB
 lower. With the step 25 % low and the DCO noise 5 dB higher the jitter reaches 15.8 to 34.1 ps, and with the step
 25 % high and the DCO noise 5 dB lower the loop gain reaches 0.34 to 0.53 (design notes, Loop model).
 
 Phase noise by source at tt is in `phase_noise.png`. The ring and its current feed are budgeted separately. The
 feed's white part at 1 MHz is now at or below the ring's own, since dac_int's units sit on one filtered gate with no
-shared mirror before vring and the band cells and bias chain have area; the feed's 1/f corner (255 / 202 / 337 kHz)
-is set by the band filter's own 4kT/R and the band cells' flicker, and the ring's 1/f^3 corner (280 / 299 / 425
-kHz) by its chain and latch devices at minimum length. `make noise-budget` gives each source's share at 100 kHz and
+shared mirror before vring and the band cells and bias chain have area; the feed's 1/f corner (119 / 85 / 179 kHz,
+within the plan's 200) is set by the band cells' flicker now that the band filter is 32 Mohm, and the ring's 1/f^3
+corner (281 / 299 / 425 kHz, over the plan's 200) by its latch nfets' fight with each rise and its chain devices. `make noise-budget` gives each source's share at 100 kHz and
 1 MHz at every corner (design notes, DCO noise budget).
 
 The loop bench runs two simulations a corner, since a whole transistor run would take hours: a settling run in which
 only the ring (with the restorer as its output stage) and the dividers are stand-ins fitted at the corner, started
 at the fitted lock point with a phase error, running the logic's acquisition gears and then tracking until a
 settling criterion holds, and a ten-cycle run of the whole analog top on transistors, with 250 fF on clk_out and the
-code lines driven through kit inverters on a metered supply, started on a word probed from its own deck. Spur and
-power come from the transistor run; the model is compared with it on the same phase step.
+code lines driven through kit inverters on a metered supply, started on a word probed from its own deck and a phase
+step of six proportional steps at kp 7. The settling run carries the logic's loop control and lock detector, so its
+last acquisition gear ends on lock as on the chip. Both runs evaluate every device at every step (no device bypass,
+which moved the top's frequency by up to 0.8 MHz). Spur and power come from the transistor run; the model is compared
+with it on the same phase step.
 
 ## Start-up and loss of reference
 
@@ -205,7 +211,8 @@ are unchanged here.
 | out_buf | power at 800 MHz, 250 fF | 1.30 mW | out_buf_tb | schematic |
 
 The tuning curves of every band at each corner are in `tuning_curve.png` (dco_range), and the loop bench's lock
-transient in `lock_transient.png`.
+transient in `lock_transient.png` (this release's CI run at tt: the settling run through the gears and tracking, and the
+transistor run against the model).
 
 ## dco_core layout
 
@@ -224,16 +231,16 @@ cascode along the row. The figures below are from this release's CI run.
 | Area | 16506 um2 (206.1 x 80.1 um) | dco_core lvs | extracted layout |
 | LVS | 116 devices and 13 ports match | dco_core lvs | extracted layout |
 | Frequency at a 1.0 mA feed (own row: at least 785 MHz) | 829.4 MHz at ss, at most 868.8 MHz | dco_core_tb | extracted layout |
-| Mean step (up + dn) / 2 at the default kp 1 against its design value of 1.0 ps | +2.2 / +7.0 / -8.5 % | dco_step_tb | extracted layout |
-| dt_p up and dn at kp 7, (dn - up) / up | +2.7 % at tt (+0.8 % at ss, +3.2 % at ff) | dco_step_tb | extracted layout |
+| Mean step (up + dn) / 2 at the default kp 1 against its design value of 1.0 ps | +4.1 / +8.5 / -12.4 % | dco_step_tb | extracted layout |
+| dt_p up and dn at kp 7, (dn - up) / up | +2.1 % at tt | dco_step_tb | extracted layout |
 
 ## Mismatch
 
 | figure | value | bench | kind |
 |---|---|---|---|
 | Detector offset, 3 sigma over 20 samples at tt (plan: 2 ps) | 3.39 ps (mean -0.18, sigma 1.07 ps) | bbpd_mismatch | schematic |
-| dt_p asymmetry (up - dn) / mean, worst of kp 0, 1 and 7, nominal (limit 5 %) | -4.4 / -9.0 / -9.8 % | prop_mismatch | extracted layout |
-| dt_p asymmetry at kp 0 over 10 samples at tt (limit 5 %) | no value: one sample stops on its pulse fit; -38.4 to +16.2 % over the others in scratch runs | prop_mismatch | extracted layout |
+| dt_p asymmetry (up - dn) / mean, worst of kp 0, 1 and 7, nominal (limit 5 %) | -6.8 / -13.8 / +15.3 %, each at kp 0 | prop_mismatch | extracted layout |
+| dt_p asymmetry at kp 0 over 10 samples at tt (limit 5 %) | -20.0 to -1.6 % (7 of 10 outside) | prop_mismatch | extracted layout |
 
 ## Open
 

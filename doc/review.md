@@ -57,16 +57,16 @@ A finding still open stands on `signoff/pending` with its best figure.
 
 | finding | failing case | test that answers it | result |
 |---|---|---|---|
-| D1 | the DCO's current feed set the jitter: a 6 to 12 MHz 1/f corner, mostly from dac_int's shared chain | rows of the model bench at every corner for the ring's L(1 MHz) and 1/f^3 corner and the feed's white part and 1/f corner; dac_tb's 2-unit step; `make noise-budget` for each source's share | dac_int rebuilt as PMOS units on a filtered gate, steered between vring and a dump; band cells, band filter and bias chain given area. Ring and feed in the model bench (this release's CI run): the ring's L(1 MHz) -105.0 / -104.4 / -104.1 dBc/Hz, the feed's white part +0.04 / -1.15 / -0.72 dB against the ring's, both met; the 1/f corners 280 / 299 / 425 kHz (ring) and 255 / 202 / 337 kHz (feed) against 200, on signoff/pending. The 2-unit step reaches 99.997 % or more in 20 ns and moves at most 0.009 % over 200 ns at every corner (dac_tb). The source shares at 100 kHz and 1 MHz are in the design notes (DCO noise budget) |
-| D2 | at kp 3 the loop slewed under the feed's flicker, and the tone method's bandwidth moved from 0.99 to 2.04 MHz between seeds | jitter, loop gain and bandwidth over four seeds, the bandwidth from the DCO noise's high-pass corner; a kp and ki sweep at every corner (`make kp-sweep`) | kp 1 and ki 0 chosen by `make kp-sweep` (design notes, Loop model); this release's CI run: jitter 2.76 / 2.61 / 3.80 ps worst of four seeds (mean 2.69 / 2.57 / 3.65 ps), loop gain 0.233 / 0.248 / 0.185, bandwidth 1.01 / 1.25 / 0.76 MHz (model). |
-| D3 | the drawn proportional step was 38 % below the schematic's and unpredictable, its units on nodes that the drives reached | dco_step_tb on the extracted core at every corner from a settled operating point, row prop_step (mean step at the default kp within 25 % of (kp + 1) x 0.5 ps); prop_mismatch | prop_pulse rebuilt with cascoded units, always-on steering pairs, complementary drives and shield tracks. Mean step at the default kp 1 within +2.2 / +7.0 / -8.5 % of 1.0 ps, prop_match +2.7 % at tt (dco_step_tb, this release's CI run); the drawn prop_pulse within -3 to +10.4 % of the schematic's at kp 0, 3 and 7 with an ideal current pulse on each core (design notes). prop_mismatch: -4.4 / -9.0 / -9.8 % nominal, on signoff/pending. |
+| D1 | the DCO's current feed set the jitter: a 6 to 12 MHz 1/f corner, mostly from dac_int's shared chain | rows of the model bench at every corner for the ring's L(1 MHz) and 1/f^3 corner and the feed's white part and 1/f corner; dac_tb's 2-unit step; `make noise-budget` for each source's share | dac_int rebuilt as PMOS units on a filtered gate, steered between vring and a dump; band cells, bias chain and a 32 Mohm band filter given area. Model bench (this release's CI run): the ring's L(1 MHz) -105.0 / -104.4 / -104.1 dBc/Hz and the feed's white part +0.18 / -1.01 / -0.59 dB against the ring's, both met; the feed's 1/f corner 119 / 85 / 179 kHz, met; the ring's 1/f^3 corner 281 / 299 / 425 kHz against 200, on signoff/pending after three attempts on the ring. The 2-unit step reaches 99.99 % or more in 20 ns and moves at most 0.009 % over 200 ns at every corner (dac_tb). The source shares at 100 kHz and 1 MHz are in the design notes (DCO noise budget) |
+| D2 | at kp 3 the loop slewed under the feed's flicker, and the tone method's bandwidth moved from 0.99 to 2.04 MHz between seeds | jitter, loop gain and bandwidth over four seeds, the bandwidth from the DCO noise's high-pass corner; a kp and ki sweep at every corner (`make kp-sweep`) | kp 1 and ki 0 chosen by `make kp-sweep` on the previous release's parameter sets (design notes, Loop model); this release's CI run: jitter 2.69 / 2.57 / 3.67 ps worst of four seeds (mean 2.61 / 2.51 / 3.50 ps), loop gain 0.234 / 0.252 / 0.194, bandwidth 0.99 / 1.34 / 0.81 MHz (model). |
+| D3 | the drawn proportional step was 38 % below the schematic's and unpredictable, its units on nodes that the drives reached | dco_step_tb on the extracted core at every corner from a settled operating point, row prop_step (mean step at the default kp within 25 % of (kp + 1) x 0.5 ps); prop_mismatch | prop_pulse rebuilt with cascoded units, always-on steering pairs (the dn pair in low-vt nfets), complementary drives and shield tracks. Mean step at the default kp 1 within +4.1 / +8.5 / -12.4 % of 1.0 ps, prop_match +2.1 % at tt (dco_step_tb, this release's CI run); the drawn prop_pulse within -3 to +10.4 % of the schematic's at kp 0, 3 and 7 with an ideal current pulse on each core (design notes). prop_mismatch at 5 ps steps: -6.8 / -13.8 / +15.3 % nominal and -20.0 to -1.6 % over 10 samples, on signoff/pending after three attempts. |
 | D4 | the DCO drifted 11.4 % from -40 to 105 C at fixed codes, past the integral span | a drift row at every corner; `make drift` at N = 8 and 16, both directions | not built yet (review-D4-drift and review-R7 on signoff/pending) |
-| D5 | dt_p was read before the drawn sink mirror settled and interpolated between kp 3 and 7; the settling run started 0.35 to 0.49 MHz off and ran a fixed 2.8 us | dt_p simulated at every kp 0 to 7 from 150 ns, 30 ns after each kp change; the settling run from the fitted lock point through the logic's gears to a settling criterion; lock_hold and model_match at every corner | dt_p within 1.3 % of a core held at kp 2 (design notes). The settling run's scratch runs held 5.86 / 3.93 / 7.38 ps and model_match 5.2 / 12.6 / 15.0 % before the logic's last gear was held at kp 7 until lock; in this release's CI run the loop bench gives no value, since its wrapper ties the lock input low (on signoff/pending). |
+| D5 | dt_p was read before the drawn sink mirror settled and interpolated between kp 3 and 7; the settling run started 0.35 to 0.49 MHz off and ran a fixed 2.8 us | dt_p simulated at every kp 0 to 7 from 150 ns, 30 ns after each kp change; the settling run from the fitted lock point through the logic's gears to a settling criterion; lock_hold and model_match at every corner | dt_p within 1.3 % of a core held at kp 2 (design notes). This release's CI run: the settling run, with the logic's lock detector in its wrapper, started 396 / 406 / 314 ps out and 0.072 / 0.044 / 0.038 unit from the lock point, locked 128 cycles into the last gear and held 3.81 / 2.98 / 3.92 ps over the 20 cycles after its criterion (lock_hold met); model_match 28.1 / 20.3 / 11.5 % against the transistor run, on signoff/pending (8.2 / 10.0 / 14.3 % in the run before the low-vt dn pair and the 1 Tohm shunts). |
 | D6 | the DCO moved 2.6 % per 100 mV of vdd at fixed codes | a supply sensitivity row; the model through a 5 % supply ramp | not built yet (review-D6-supply on signoff/pending) |
-| D7 | the cocotb cold start missed 25 us on two of twenty other seeds at N = 8 | cold lock, lor and relock in the model suite over four seeds each, worst with the spread | The model suite over four seeds each: cold lock 19.53 / 20.81 / 20.81 us and relock 4.97 / 5.23 / 4.85 us worst (model bench, this release's CI run); the N = 8 cold start on the rebuilt prop_pulse's sets locked in 48 of 48 seeds within 20.8 us (design notes, Logic). |
+| D7 | the cocotb cold start missed 25 us on two of twenty other seeds at N = 8 | cold lock, lor and relock in the model suite over four seeds each, worst with the spread | The model suite over four seeds each: cold lock 19.53 / 20.81 / 20.81 us and relock 4.95 / 5.17 / 4.85 us worst (model bench, this release's CI run); the N = 8 cold start on the rebuilt prop_pulse's sets locked in 48 of 48 seeds within 20.8 us (design notes, Logic). |
 | E1 | a slow DAC filter could still be settling at the band search's first count | the logic's output cal bypasses every DAC filter from en until the search has ended; checks in the logic's unit and cocotb benches; a start-up bench from en | cal built in dac_band, dac_int, the analog top and the logic, which replaces the band DAC's timer; pundex_logic_tb and every cocotb cold lock check that cal rises with en and falls before acquisition, and stays low through a relock. The start-up bench is not built yet (review-E1-startup) |
 | E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | not built yet (review-E2-phases) |
-| E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.01, and 12.09 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb, this release's CI run); the span is 10.08 to 10.30 band steps (dco_range). The R7 ramp from both ends is not rerun yet. |
-| E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.33 / 5.13 / 7.75 ps and bandwidth with it 5 dB lower 1.59 / 1.65 / 0.96 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model). |
+| E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.01, and 12.07 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb, this release's CI run); the span is 10.08 to 10.30 band steps (dco_range). The R7 ramp from both ends is not rerun yet. |
+| E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.32 / 5.02 / 7.29 ps and bandwidth with it 5 dB lower 1.47 / 1.93 / 1.13 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model), on the previous release's parameter sets. |
 | E5 | the plan's text reset the codes on en falling with the gate open | logic_tb's disable_with_gate_open | disable_with_gate_open passes again: 0 failed checks in the 39 cases (logic_tb, this release's CI run). |
-| E6 | the ten-cycle transistor run needs its start word within about 0.26 unit | the transistor run prints its start-word error and its up and down counts; row lock_start_word_transistor | In this release's CI run the transistor run at tt started 0.087 unit from its word with nine up and no down decisions before the bench stopped; lock_start_word_transistor is on signoff/pending (0.289 to 0.383 unit in the scratch runs). |
+| E6 | the ten-cycle transistor run needs its start word within about 0.26 unit | the transistor run prints its start-word error and its up and down counts; row lock_start_word_transistor | This release's CI run: the transistor run, probes and run without device bypass, started 0.099 / 0.066 / 0.016 unit from its word (lock_start_word_transistor met) with decisions of both signs at every corner (lock_sign_corners met: 8 up and 1 down at tt, 5 and 4 at ss, 6 and 3 at ff) and skews within 24.1 / 13.1 / 24.8 ps. |
