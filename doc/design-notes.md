@@ -803,6 +803,18 @@ transistors (the ten-cycle run). The failures met on the way:
   band DAC's 32 Mohm gate filter by 3e-5 of gate_f, about 0.1 MHz, the same in the probes and the run, which are
   read against each other.
 
+- model_match in this release's CI run: 28.1 / 20.3 / 11.5 % against 20, where the run before the low-vt dn pair
+  and the 1 Tohm shunts gave 8.2 / 10.0 / 14.3 %. The rest of the loop bench held: lock_hold 3.81 / 2.98 / 3.92
+  ps, lock_start 396 / 406 / 314 ps, lock_start_word 0.072 / 0.044 / 0.038 unit (met with the low-vt pair),
+  lock_skew 24.1 / 13.1 / 24.8 ps, both signs at every corner, start word 0.099 / 0.066 / 0.016 unit, spur -45.8 /
+  -48.0 / -44.1 dBc, power 5.09 mW at tt, 24.2 / 23.0 / 31.2 CPU-minutes. At tt the transistor run's skew read
+  14.0, 24.1, 22.9, 15.8, 14.1, ... 3.3 ps (eight up, one down): the phase step came out 14.0 ps where 22.5 were
+  asked, rose by 10.1 ps to the first compared edge, then fell by 1.2 and 7.1 ps before settling to about 2 ps a
+  cycle; the model from 24.1 ps read 21.9, 25.0, 22.8 ... 6.6 ps, a dn step at its third point where the run fell by
+  7.1 ps. The first compared edges carry the detector's dn held from fb's last edge until the reference's first edge
+  (up to a period) and its stale first decision; the run and the model disagree on when those land. Not yet
+  traced further; the comparison's start (which edge, and the held dn's charge in the model) is the first suspect.
+
 ## Range, duty and gate benches
 
 - The range bench's .dc sweeps took 67 s at ss and 49 s at ff against 4 s at tt: at ss and ff bias_gen's operating
