@@ -73,8 +73,10 @@ crossings: setup all
 test:
 	@$(PYTHON) scripts/cpu_total.py $(MAKE) --no-print-directory test-steps
 
-# the CPU table and the pending list print whatever the verdict
-test-steps: setup all layout unit rtl-test
+# the CPU table and the pending list print whatever the verdict; the gm/ID and delay tables are a
+# design aid that no test reads (their scripts' unit tests run on tests/cases), so `make tables` builds
+# them outside the test command, whose CPU they would take (about 5 CPU-minutes)
+test-steps: setup rtl-cosim layout unit rtl-test
 	@status=0; $(MAKE) --no-print-directory signoff-all || status=1; \
 	$(MAKE) --no-print-directory cpu || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
@@ -82,10 +84,13 @@ test-steps: setup all layout unit rtl-test
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# signoff's jobs: one a physical core (scripts/cores.py)
+SIGNOFF_JOBS ?= $(shell $(PYTHON) scripts/cores.py)
+
 signoff-all:
 	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  echo "== signoff run $$c -j $(SIGNOFF_JOBS)"; \
+	  $(SIGNOFF) run $$c -j $(SIGNOFF_JOBS) | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; \
 	done
 

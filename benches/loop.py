@@ -7,9 +7,11 @@ A transistor run of 2.5 us would take well over the bench's CPU share, so:
   and the dividers by stand-ins fitted at the corner. It starts from preset codes
   with the reference well off and gives start_err_ps and hold_err_ps;
 - the transistor run is the whole analog top on transistors for ten reference
-  cycles, started on frequency with a phase step of four proportional steps. It
+  cycles, started on frequency with a phase step of six proportional steps. It
   gives the count, the signs, the skew, spur, power and decision timing;
-- the loop model is run on the same phase step as each run and compared.
+- the loop model is run on the same phase step as each run and compared; against
+  the transistor run it starts from the logic's own state (integrator and modulator)
+  as the wrapper traced it at the first compared edge.
 """
 
 import os
@@ -100,12 +102,15 @@ def main():
         window = loop_transistor.window(codes)
         log(f"transistor run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
         lock_netlist = merged_units(netlist, work, "netlist_lock.spice", window)
-        # the transistor run's start word from two probes of its own deck
-        probe_jobs = [runner.start(f"probe{k}", deck(f"probe{k}", header, lock_netlist,
-                                                     loop_transistor.probe_body(codes, word, vdd, f"probe{k}"),
-                                                     bypass=False, shunt=True),
-                                   [f"probe{k}.dat"]) for k, word in enumerate(loop_transistor.probe_words(codes))]
-        probes = [loop_transistor.probe_frequency(runner.finish(job)[0], vdd) for job in probe_jobs]
+        # the transistor run's start word from two probes of its own deck, one after the other: beside
+        # the settling run the bench then keeps two simulations running, and one signoff job's share
+        # of the machine is not crowded by a third
+        probes = []
+        for k, word in enumerate(loop_transistor.probe_words(codes)):
+            path, = runner.run(f"probe{k}", deck(f"probe{k}", header, lock_netlist,
+                                                 loop_transistor.probe_body(codes, word, vdd, f"probe{k}"),
+                                                 bypass=False, shunt=True), [f"probe{k}.dat"])
+            probes.append(loop_transistor.probe_frequency(path, vdd))
         lock_word, lock_gain = loop_transistor.start_word(codes, probes)
         lock_job = runner.start("lock", deck("lock", header, lock_netlist,
                                              loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd),
@@ -186,9 +191,11 @@ def main():
     # the model on the same phase steps
     if run is not None and params is not None:
         try:
-            # The first decision is made on fb's edge held since the release, always "fb first":
-            # with fb early it is the right one and the comparison starts there, else at the second edge.
-            first = 0 if run["skew"][0] < 0 else 1
+            # The model starts at the first edge after the stale one on which the logic runs on its
+            # own word, from the integrator's and the modulator's state as the wrapper traced it there:
+            # a unit's ck_sd slot moves fb by more than a proportional step, so the modulator's phase
+            # must be the run's
+            first = run["first"]
             # The DCO runs at its mean frequency over the compared cycles less what the net
             # proportional steps added; the frequency read before the reference still carries
             # the DACs' recovery from the last correction.
@@ -196,9 +203,12 @@ def main():
             cycles = run["cycles_mean"]
             f_free = cycles / (cycles / run["f_mean"] + run["n_up"] * dtp[KP][0] - run["n_dn"] * dtp[KP][1])
             figures["free_offset_mhz"] = (f_free - F_TARGET) / 1e6
-            modelled, figures["model_err_pct"] = loop_model.compare(params, codes["band"], run["word"], f_free,
+            modelled, figures["model_err_pct"] = loop_model.compare(params, codes["band"], run["state"].word, f_free,
                                                                     run["skew"][first:], loop_transistor.KI_RUN,
-                                                                    offset_s=run["decision_offset"])
+                                                                    offset_s=run["decision_offset"],
+                                                                    start=run["state"], sd_offset=run["sd_offset"])
+            log(f"model started at reference edge {first} with the logic's state {run['state']},"
+                f" ck_sd {run['sd_offset']} DCO edges after fb")
             log(f"model skew ps: {np.round(modelled * 1e12, 1).tolist()}")
             np.savetxt(os.path.join(work, "transistor_trace.csv"),
                        np.column_stack([run["ref"][first:], run["skew"][first:] * 1e12, modelled * 1e12]),

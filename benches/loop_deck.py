@@ -199,7 +199,8 @@ def kit_cell(name):
 STATUS_UNITS = (123, 124, 125, 126)   # with gears: done, kp2, kp1, kp0 in the wrapper
 
 
-def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears=None, window=None):
+def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears=None, window=None,
+                state_trace=False):
     """The integral path and modulator in Icarus through d_cosim, preset shown from time 0.
 
     With code_cells the 127 code lines and sd reach the top through kit inverters on
@@ -209,7 +210,8 @@ def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears
     kp0..kp2, and raises the node done hold_cycles reference cycles after its
     settling criterion; the preset is then loaded as the loop starts. With window
     (low, high) the wrapper fails the run if a unit below low turns off or one from
-    high turns on (merged_units).
+    high turns on (merged_units). With state_trace the wrapper writes the integrator's and
+    the modulator's state before each ck_sd and clk_div edge to state_trace.txt.
     """
     vvp = os.path.join(ROOT, "build", "rtl", "pundex_loop_cosim.vvp")
     if not os.path.exists(vvp):
@@ -219,6 +221,8 @@ def logic_lines(preset, ki, frozen=False, code_cells=False, correct_at=(), gears
         args += [f"+units_low={window[0]}", f"+units_high={window[1]}"]
     if frozen:
         args.append("+freeze_cycles=1000000")
+    if state_trace:
+        args.append("+state_trace=1")
     for name, time in zip(("correct_after", "correct_again"), correct_at):
         args.append(f"+{name}={int(round(time * 1e12))}")
     if gears is not None:

@@ -57,10 +57,11 @@ def parameters(corner, table, codes, delays, dtp, f_ck):
     return params
 
 
-def compare(params, band, word_lsb, f_start, skew, ki, offset_s=None, kp=KP):
+def compare(params, band, word_lsb, f_start, skew, ki, offset_s=None, kp=KP, start=None, sd_offset=0):
     """Model skew at each reference edge from the run's first skew and frequency, and the error in %.
 
-    offset_s is the detector's offset seen in the run, where it was measured.
+    offset_s is the detector's offset seen in the run, where it was measured; start and
+    sd_offset the logic's state and ck_sd's place at the first edge (model.loop.run).
     """
     from model.loop import phase_step
 
@@ -68,7 +69,8 @@ def compare(params, band, word_lsb, f_start, skew, ki, offset_s=None, kp=KP):
     if not math.isfinite(f_model):
         raise BenchError("model comparison: the codes are outside the ring table")
     modelled = np.asarray(phase_step(params, N_DIV, kp, float(skew[0]), len(skew), freq_offset_hz=f_start - f_model,
-                                     ki=ki, word=word_lsb, band=band, offset_s=offset_s), dtype=float)
+                                     ki=ki, word=word_lsb, band=band, offset_s=offset_s, start=start,
+                                     sd_offset=sd_offset), dtype=float)
     if modelled.shape != (len(skew),):
         raise BenchError(f"model comparison: {modelled.shape} skews from the model, {len(skew)} wanted")
     return modelled, measure.step_response_error_pct(skew, modelled)

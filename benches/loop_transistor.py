@@ -1,5 +1,7 @@
 """The ten-cycle run: the whole analog top on transistors, started in lock with a known skew."""
 
+import os
+
 import numpy as np
 
 import measure
@@ -50,11 +52,11 @@ def quarter(word):
     return round(word * 4) / 4
 
 
-def _common(char, word, vdd):
+def _common(char, word, vdd, trace=False):
     text = BENCH_CELLS + static_controls(char["band"], KP)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char))
+    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char), state_trace=trace)
     # the restorer's latch sits on its trip point while the ring is held, a metastable
     # operating point on which the .op of the whole top fails at ff; it starts decided
     text += f".ic v(vring)={char['vring']:.4f} v(xtop.xrestore.a2p)=0 v(xtop.xrestore.a2n)={vdd:.4f}\n"
@@ -108,7 +110,7 @@ def body(char, word, skew, vdd, t_stop=None):
     """
     t_stop = t_stop or stop_time()
     width = T_REF / 2 - 100e-12
-    text = _common(char, word, vdd) + reference_lines(width)
+    text = _common(char, word, vdd, trace=True) + reference_lines(width)
     half = vdd / 2
     names = " ".join(VECTORS)
     text += f"\n.control\nsave {names} v(refcopy_src) v(refcopy)\n"
@@ -128,6 +130,67 @@ quit
     return text
 
 
+STATE_TRACE = "state_trace.txt"
+STATE_COLUMNS = ("time_ps clock handed freeze acc guard word toggle hold dec0 dec1 rail tsync0 tsync1 tsync2 units"
+                 " fraction phase sd").split()
+
+
+def read_state_trace(path):
+    """The wrapper's state lines as a dict of integer columns, time in seconds."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as err:
+        raise BenchError(f"logic state trace: {err}") from None
+    if not lines or lines[0].split() != STATE_COLUMNS:
+        raise BenchError(f"logic state trace {path}: unexpected header")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(STATE_COLUMNS) or not all(w.isdigit() for w in words):
+            raise BenchError(f"logic state trace {path}, line {number}: {line!r}")
+        rows.append([int(w) for w in words])
+    if not rows:
+        raise BenchError(f"logic state trace {path}: no lines")
+    table = np.array(rows, dtype=np.int64)
+    trace = {name: table[:, k] for k, name in enumerate(STATE_COLUMNS)}
+    trace["time"] = trace.pop("time_ps") * 1e-12
+    return trace
+
+
+def logic_state(trace, fb_edge, f_ck):
+    """The logic's state as fb's edge leaves it, for the model (model.loop.State), and sd_offset.
+
+    The wrapper prints each clock edge's state before the edge: the first line later than
+    half a DCO period before fb's edge (a ck_sd edge on fb's own DCO edge belongs to the
+    cycle that fb starts) holds it. sd_offset counts DCO edges from fb's to ck_sd's next.
+    Returns None where the bench still shows its own word or the integrator is frozen then
+    or later, since the model has neither.
+    """
+    from model.loop import State
+
+    after = np.nonzero(trace["time"] > fb_edge - 0.5 / f_ck)[0]
+    sd_edges = after[trace["clock"][after] == 0]
+    if after.size == 0 or sd_edges.size == 0:
+        raise BenchError(f"logic state trace: no edge after fb's at {fb_edge:.4e} s")
+    if not (np.all(trace["handed"][after] == 1) and np.all(trace["freeze"][after] == 0)):
+        return None
+    k = after[0]
+    sd_offset = int(round((trace["time"][sd_edges[0]] - fb_edge) * f_ck))
+    if not 0 <= sd_offset <= 3:
+        raise BenchError(f"logic state trace: ck_sd {sd_offset} DCO edges after fb")
+
+    def at(name):
+        return int(trace[name][k])
+    if at("guard"):
+        raise BenchError(f"logic state trace: the accumulator's guard bits are {at('guard')}, which the model lacks")
+    state = State(acc=at("acc"), word=at("word"), toggle=bool(at("toggle")), hold=bool(at("hold")),
+                  sync0=bool(at("dec0")), sync1=bool(at("dec1")), rail=bool(at("rail")),
+                  tsync=(bool(at("tsync0")), bool(at("tsync1")), bool(at("tsync2"))), units=at("units"),
+                  fraction=at("fraction"), phase=at("phase"), sd=at("sd"))
+    return state, sd_offset
+
+
 def analyse(path, vdd, log_text, word, gain, probes):
     """The run's figures; word (units) and gain (Hz a unit) are the start word and the probes' gain."""
     for line in log_text.splitlines():
@@ -145,6 +208,17 @@ def analyse(path, vdd, log_text, word, gain, probes):
     if ref.size < CYCLES:
         raise BenchError(f"transistor run: {ref.size} reference edges, {CYCLES} wanted")
     skew = measure.skews(ref, fb, T_REF)
+
+    # the first edge from which the model can follow: fb's first edge was held since the release
+    # (a stale decision), and the bench shows its own word until the logic has loaded and taken it
+    trace = read_state_trace(os.path.join(os.path.dirname(path), STATE_TRACE))
+    logic_start = None
+    for first_edge in range(1, CYCLES - 2):
+        logic_start = logic_state(trace, ref[first_edge] + skew[first_edge], F_TARGET)
+        if logic_start is not None:
+            break
+    if logic_start is None:
+        raise BenchError("transistor run: the logic never runs on its own word before the run's last cycles")
 
     # frequency on the start word before the reference: 16 ck periods up to fb's edge before the
     # reference's first, on which the detector raises dn and holds it until the reference comes
@@ -269,6 +343,7 @@ def analyse(path, vdd, log_text, word, gain, probes):
     n_up = int(np.count_nonzero((up_rise > ref[1]) & (up_rise < ref[-1])))
     n_dn = int(np.count_nonzero((dn_rise > ref[1]) & (dn_rise < ref[-1])))
     run = {"ref": ref, "skew": skew, "word": int(round(word * 256)), "decision_offset": offset, "f_start": f_start,
+           "first": first_edge, "state": logic_start[0], "sd_offset": logic_start[1],
            "n_up": n_up, "n_dn": n_dn,
            "f_mean": (inside.size - 1) / (inside[-1] - inside[0]), "cycles_mean": inside.size - 1,
            "pulse_width": float(np.mean(up_widths + dn_widths)) if up_widths or dn_widths else None}

@@ -35,6 +35,7 @@ module pundex_loop_cosim (
   int unsigned hold_cycles = 20;
   int unsigned units_low = 0;
   int unsigned units_high = 127;
+  int unsigned state_trace = 0;
 
   // plusargs in the model's sim_args; track_cycles 0 keeps ki
   initial begin
@@ -58,6 +59,7 @@ module pundex_loop_cosim (
     void'($value$plusargs("hold_cycles=%d", hold_cycles));
     void'($value$plusargs("units_low=%d", units_low));
     void'($value$plusargs("units_high=%d", units_high));
+    void'($value$plusargs("state_trace=%d", state_trace));
     if (settle_window == 0 || settle_window > 32 || settle_flips > settle_window)
       $display("pundex_loop_cosim: error: settle_window %0d and settle_flips %0d", settle_window, settle_flips);
     $display("pundex_loop_cosim: preset %h load %0d ki %0d freeze %0d ki_track %0d after %0d",
@@ -299,6 +301,24 @@ module pundex_loop_cosim (
     // the modulator below takes over as it captures that word
     if (!handed && gears != 0 && preset_seen && sdm.capture) handed <= 1'b1;
   end
+
+  // with state_trace, the integrator's and the modulator's state before each ck_sd (clock 0) and
+  // clk_div (clock 1) edge goes to state_trace.txt in the run folder: what a model started at that
+  // instant needs (acc as 7.8 with its guard bits below, the synchronisers' bits newest first)
+  int state_file;
+  initial state_file = 0;
+  task automatic trace_state(input int clock);
+    if (state_file == 0) begin
+      state_file = $fopen("state_trace.txt", "w");
+      $fdisplay(state_file, "time_ps clock handed freeze acc guard word toggle hold dec0 dec1 rail tsync0 tsync1 tsync2 units fraction phase sd");
+    end
+    $fdisplay(state_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time, clock,
+              handed, freeze, integ.acc[16:2], integ.acc[1:0], integ.word, integ.word_toggle, integ.hold,
+              integ.dec_sync[0], integ.dec_sync[1], integ.int_rail, sdm.toggle_sync[0], sdm.toggle_sync[1],
+              sdm.toggle_sync[2], $countones(sdm.tcode), sdm.fraction, sdm.phase, sdm.sd);
+  endtask
+  always @(posedge ck_sd) if (state_trace != 0) trace_state(0);
+  always @(posedge clk_div) if (state_trace != 0) trace_state(1);
 
   logic [127:0] nodes;
   always_comb begin

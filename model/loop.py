@@ -61,6 +61,35 @@ class Record:
     detector_input: np.ndarray = field(default=None)   # skew - offset + noise
 
 
+@dataclass
+class State:
+    """The integrator's and the modulator's state at a reference edge, as the logic holds it.
+
+    acc and word in LSBs of 1/256 unit (the accumulator less its guard bits), toggle and hold
+    the hand-off's, sync0 and sync1 the decision synchroniser's (sync1 the one the step takes),
+    tsync the modulator's toggle synchroniser newest first, units the integer captured, fraction
+    and phase the first-order modulator's, sd its carry now on.
+    """
+    acc: object
+    word: object
+    toggle: object = False
+    hold: object = False
+    sync0: object = False
+    sync1: object = False
+    rail: object = False
+    tsync: tuple = (False, False, False)
+    units: object = None
+    fraction: object = None
+    phase: object = 0
+    sd: object = 0
+
+    @classmethod
+    def preset(cls, word0):
+        """word0 loaded and already captured, every synchroniser quiet."""
+        word = np.rint(np.asarray(word0, dtype=float)).astype(np.int64)
+        return cls(acc=word, word=word, units=word >> FRACTION_BITS, fraction=word & 0xff)
+
+
 def lock_codes(params, n_div, band=None):
     """Band whose mid-code frequency lies nearest the target, and the word (LSBs) that reaches it.
 
@@ -107,14 +136,16 @@ def period_table(params, band, freq_offset_hz=0.0):
 
 
 def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=None, tables_end=None,
-        ramp_schedule=None, freeze_from=None, keep_sd=True):
+        ramp_schedule=None, freeze_from=None, keep_sd=True, start=None, sd_offset=0):
     """Run an ensemble of loops for a number of reference cycles from lock-like reset state.
 
     tables: DCO periods per units on, (members, 129); tables_end, if given, is reached by
     a linear ramp over the run, or by ramp_schedule's weight (0 to 1) at each cycle (drift).
     dtp_up, dtp_dn, offset, ki, word0, x0: per member or scalar.
     The integrator, synchroniser and modulator start as the logic leaves them after a
-    preset: word0 loaded and already captured.
+    preset: word0 loaded and already captured. start, a State, starts them instead as the
+    logic held them at the first reference edge (word0 is then unused); sd_offset is the
+    number of DCO edges from fb's edge to the next ck_sd edge, 0 to 3.
     """
     tables = np.atleast_2d(np.asarray(tables, dtype=float))
     members = tables.shape[0]
@@ -135,22 +166,33 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
     step = np.left_shift(1, ki.astype(np.int64))
 
     # integrator: acc, two-flop synchroniser, hand-off copy with its hold
-    acc = np.rint(each(word0)).astype(np.int64)
-    if np.any((acc < 0) | (acc > WORD_FULL)):
+    if start is None:
+        start = State.preset(word0)
+    if not 0 <= sd_offset < SD_DIVIDE:
+        raise LoopError(f"sd_offset {sd_offset} is outside 0 to {SD_DIVIDE - 1}")
+
+    def flag(value):
+        return each(value).astype(bool)
+
+    def count(value):
+        return np.rint(each(value)).astype(np.int64)
+
+    acc, word = count(start.acc), count(start.word)
+    if np.any((acc < 0) | (acc > WORD_FULL) | (word < 0) | (word > WORD_FULL)):
         raise LoopError("start word outside 0 to 127 + 255/256")
-    word = acc.copy()
-    toggle = np.zeros(members, dtype=bool)
-    hold = np.zeros(members, dtype=bool)
-    sync0 = np.zeros(members, dtype=bool)
-    sync1 = np.zeros(members, dtype=bool)
-    rail = np.zeros(members, dtype=bool)
+    toggle, hold = flag(start.toggle), flag(start.hold)
+    sync0, sync1 = flag(start.sync0), flag(start.sync1)
+    rail = flag(start.rail)
 
     # modulator: toggle synchroniser, captured integer and fraction, first-order phase
-    tsync = np.zeros((3, members), dtype=bool)
-    tcode = word >> FRACTION_BITS
-    fraction = word & 0xff
-    sd_phase = np.zeros(members, dtype=np.int64)
-    sd = np.zeros(members, dtype=np.int64)
+    tsync = np.stack([flag(bit) for bit in start.tsync])
+    tcode = count(start.units)
+    fraction = count(start.fraction)
+    sd_phase = count(start.phase)
+    sd = count(start.sd)
+    if np.any((tcode < 0) | (tcode > UNITS - 1) | (fraction < 0) | (fraction > 255) | (sd_phase < 0)
+              | (sd_phase > 255) | (sd < 0) | (sd > 1)):
+        raise LoopError("modulator start state out of range")
 
     total_sd = (cycles * n_div) // SD_DIVIDE + 1
     if noise is not None:
@@ -188,9 +230,9 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
             x = x - np.where(up, dtp_up, -dtp_dn)
 
         # the cycle's events by DCO edge: ck_sd every fourth, clk_div at floor(N/2)
-        start = k * n_div
-        first_sd = -(-start // SD_DIVIDE) * SD_DIVIDE
-        events = [(c - start, "sd") for c in range(first_sd, start + n_div, SD_DIVIDE)]
+        start_edge = k * n_div
+        first_sd = start_edge + (sd_offset - start_edge) % SD_DIVIDE
+        events = [(c - start_edge, "sd") for c in range(first_sd, start_edge + n_div, SD_DIVIDE)]
         events.append((clkdiv_at, "div"))
         events.sort(key=lambda e: (e[0], e[1] == "div"))
         position = 0
@@ -229,13 +271,14 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
 
 
 def phase_step(params, n_div, kp, skew0_s, cycles, freq_offset_hz=0.0, ki=KI_TRACK, word=None, band=None,
-               offset_s=None):
+               offset_s=None, start=None, sd_offset=0):
     """Noiseless skew (fb minus ref, seconds) at each reference edge after a phase step of skew0_s.
 
     The DCO starts at params.frequency(band, word) + freq_offset_hz; band and word default
     to the codes that give n_div x 50 MHz (lock_codes), word in LSBs of 1/256 unit. The
     detector's offset defaults to the parameter set's; dt_p is the set's 800 MHz step,
-    scaled to n_div by dtp_scale (1 at N = 16).
+    scaled to n_div by dtp_scale (1 at N = 16). start and sd_offset, where given, set the
+    logic's state and the modulator's edges as run() takes them.
     """
     if not 0 <= kp <= 7:
         raise LoopError(f"kp {kp} is outside 0 to 7")
@@ -246,5 +289,5 @@ def phase_step(params, n_div, kp, skew0_s, cycles, freq_offset_hz=0.0, ki=KI_TRA
     offset = params.offset_s if offset_s is None else offset_s
     scale = dtp_scale(params, n_div)
     record = run(tables, n_div, scale * params.dtp(kp, True), scale * params.dtp(kp, False), offset, ki, word, cycles,
-                 x0=skew0_s, keep_sd=False)
+                 x0=skew0_s, keep_sd=False, start=start, sd_offset=sd_offset)
     return record.skew[0]

@@ -215,3 +215,30 @@ def test_merged_units(tmp_path):
         source.write_text(broken)
         with pytest.raises(loop_deck.BenchError):
             loop_deck.merged_units(str(source), str(tmp_path), "merged.spice", (36, 85))
+
+
+def _state_trace(tmp_path):
+    """The committed excerpt of a transistor run's state trace, without its note line."""
+    lines = open(os.path.join(os.path.dirname(__file__), "cases", "loop_state_trace.txt")).read().splitlines()
+    path = tmp_path / "state_trace.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith("#")) + "\n")
+    return path
+
+
+def test_logic_state_at_fb_edge(tmp_path):
+    trace = loop_transistor.read_state_trace(_state_trace(tmp_path))
+    # fb's second edge in the run (76.892 ns): the bench still shows its own word
+    assert loop_transistor.logic_state(trace, 76.892e-9, 800e6) is None
+    # fb's third (96.891 ns): the line before ck_sd's edge at 98.315 ns, a DCO edge later
+    state, sd_offset = loop_transistor.logic_state(trace, 96.891e-9, 800e6)
+    assert sd_offset == 1
+    assert (state.acc, state.word, state.units, state.fraction, state.phase, state.sd) == (14527, 14527, 56, 192, 64, 1)
+    assert (state.toggle, state.hold, state.sync0, state.sync1) == (False, True, True, False)
+    assert state.tsync == (False, False, True)
+
+
+def test_state_trace_rejects_a_bad_line(tmp_path):
+    path = _state_trace(tmp_path)
+    path.write_text(path.read_text() + "139000 0 1 0 x\n")
+    with pytest.raises(loop_deck.BenchError, match="line"):
+        loop_transistor.read_state_trace(path)

@@ -465,3 +465,20 @@ def test_sweep_refuses_gain_bandwidth_or_an_unread_corner_at_any_corner():
     assert sweep.choose(tables) == (3, 2)
     tables["ff"][(3, 2)]["loop_gain"] = 0.4
     assert sweep.choose(tables) is None
+
+
+def test_run_from_a_logic_state():
+    """A State as the logic leaves a preset runs as the preset; a pending capture takes the new word."""
+    periods = loop.T_REF / 16 * (1 - 1e-3 * (np.arange(129) - 56))
+    word = 56 * 256 + 192
+    plain = loop.run(periods[None, :], 16, 2e-12, 2e-12, 0.0, 0, word, 6, x0=20e-12, keep_sd=False)
+    preset = loop.run(periods[None, :], 16, 2e-12, 2e-12, 0.0, 0, None, 6, x0=20e-12, keep_sd=False,
+                      start=loop.State.preset(word))
+    assert np.array_equal(plain.skew, preset.skew)
+    pending = loop.State(acc=word - 1, word=word - 1, hold=True, sync0=True, tsync=(False, False, True), units=56,
+                         fraction=192, phase=64, sd=1)
+    moved = loop.run(periods[None, :], 16, 2e-12, 2e-12, 0.0, 0, None, 6, x0=20e-12, keep_sd=False, start=pending,
+                     sd_offset=1)
+    assert not np.allclose(moved.skew, plain.skew, rtol=0, atol=0.1e-12)
+    with pytest.raises(loop.LoopError):
+        loop.run(periods[None, :], 16, 2e-12, 2e-12, 0.0, 0, word, 2, keep_sd=False, sd_offset=4)

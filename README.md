@@ -91,7 +91,8 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog 13, Magic (for the
 
 | command | what it does |
 |---|---|
-| `make test` | the test command that CI calls: builds the tables and the d_cosim image, runs the unit tests and the RTL unit benches, then `signoff run` on each configuration in `signoff/`; prints the CPU minutes of each bench and corner, `signoff/pending`, and the whole command's CPU, which must stay within 200 CPU-minutes |
+| `make test` | the test command that CI calls: builds the d_cosim image, runs the unit tests and the RTL unit benches, then `signoff run` on each configuration in `signoff/`; prints the CPU minutes of each bench and corner, `signoff/pending`, and the whole command's CPU, which must stay within 200 CPU-minutes |
+| `make tables` | the gm/ID and delay tables at the three corners in `build/tables`, outside the test command (about 5 CPU-minutes) |
 | `make layout` | dco_core's GDS from `layout/dco_core.tcl` |
 | `make layout-png` | `doc/dco_core_layout.png` |
 | `make lock` | the loop bench at tt_027C_1v80, and `doc/lock_transient.png` |
