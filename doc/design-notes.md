@@ -768,9 +768,9 @@ transistors (the ten-cycle run). The failures met on the way:
      up to +1.0 ps, all down; scratch run before these mends), since a step of 3.5 to 3.9 ps less up to 1.6 ps a
      cycle of frequency error left in the run brings the skew back by only 2 to 4 ps a cycle, so lock_sign and
      lock_sign_corners could not be read. The step stays past the detector's offset in the top (+3.0 to +8.4 ps).
-  7. The loop bench's time-out is 60 minutes: it takes 23 to 37 CPU-minutes a corner in at most three threads, and
-     under the load of three corners and other runs on this machine the tt and ff runs passed 30 minutes of wall
-     time (first run of this list).
+  7. The loop bench's time-out was 60 minutes (90 since; see below): it takes 23 to 37 CPU-minutes a corner in at
+     most three threads (two since), and under the load of three corners and other runs on this machine the tt
+     and ff runs passed 30 minutes of wall time (first run of this list).
   The third run (all of the above): lock_hold 3.86 / 4.19 / 9.28 ps, lock_start 314.2 / 302.0 / 317.8 ps, the
   settling run locked at 7.511 us and settled at 7.831 / 7.611 / 7.711 us; transistor run: lock_skew 19.6 / 30.7 /
   33.2 ps, model_match 8.2 / 10.0 / 14.3 %, sign_ok 1 at every corner (six up and three down at tt, one up and eight
@@ -814,6 +814,32 @@ transistors (the ten-cycle run). The failures met on the way:
   7.1 ps. The first compared edges carry the detector's dn held from fb's last edge until the reference's first edge
   (up to a period) and its stale first decision; the run and the model disagree on when those land. Not yet
   traced further; the comparison's start (which edge, and the held dn's charge in the model) is the first suspect.
+- Cause of that model_match: the model started from the wrong logic state, not from a different loop. The model
+  began each comparison as the logic leaves a preset (word loaded and captured, the modulator's phase at 0, every
+  synchroniser quiet), but at the first compared edge the run's logic was elsewhere: the integrator loads the preset
+  two clk_div cycles after the release (about 54 and 74 ns), the wrapper shows its own word until the modulator has
+  taken the loaded one (about 83 ns at tt), the stale first decision (dn) reaches the integrator a cycle later, and
+  the modulator then sits on a quarter-unit fraction with its phase on a carry boundary, where one LSB either way
+  moves a unit's ck_sd slot. A slot is one unit for four DCO periods, 5.5 ps at tt, more than a proportional step
+  (3.7 ps), so the model and the run put slot moves in different cycles (the model's +3.1 ps at its third point, the
+  run's -7.1 ps). The same model from a preset state at the third edge reads 35.0 / 26.4 / 61.4 % (tt / ss / ff).
+  Fix: the wrapper writes the integrator's and the modulator's state before every ck_sd and clk_div edge
+  (`+state_trace`), and the comparison starts at the first edge after the stale one on which the logic runs on its
+  own word and is not frozen (the third edge at every corner), from that state, with ck_sd's place against fb (one
+  DCO edge after it). The model takes the state (model.loop.State) and ck_sd's place (sd_offset) as arguments of
+  run() and phase_step(). On the same transistor runs (scratch reruns of this release's lock decks with the trace
+  on; the decks are otherwise the CI run's and gave the same skews) model_match is 15.1 / 11.0 / 18.9 %. At ff the
+  model now follows the run's +12.4 ps first step (a slot move with the word on a whole unit going one LSB down,
+  60 units and 255/256); what is left is a few ps in single cycles (ff: 3.9 ps in the run against 8.2 in the
+  model at the seventh edge), where the run's ck periods also carry about +-2 ps a period from the unit's slot and
+  the dividers' load at each phase, which the model's instant unit does not have.
+- In a CI run of a fresh clone beside other work on this machine (225 CPU-minutes against 164 alone), the model
+  bench passed its 10-minute time-out at tt and ss and gave no values; its time-out is now signoff's usual 30
+  minutes, and the loop bench's 90 (its ff run took 38 minutes of wall time there). The same figures of a run are
+  counted as up to half as much CPU again when the machine is crowded (the transistor run's deck at tt: 432 s in
+  the CI run, 632 s in a scratch copy beside that CI run), so the loop bench now keeps two simulations running
+  (the probes one after the other beside the settling run) and `make test` runs signoff with one job a physical
+  core (scripts/cores.py), and the tables, which no test reads, are built by `make tables` outside it.
 
 ## Range, duty and gate benches
 
