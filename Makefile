@@ -57,6 +57,29 @@ noise-budget: setup layout
 	@for c in $(NOISE_CORNERS); do $(SIGNOFF) sim model/noise_budget.toml noise_budget --corner $$c || exit 1; done
 	$(PYTHON) model/noise_budget.py --table build/noise_budget/table.md
 
+# E2, outside CI: cold starts over 16 start phases of fb and relocks over 16 return phases, N = 8 and 16,
+# four seeds, around each committed parameter set (CI's model suite runs every fourth phase)
+PHASE_SETS ?= tests/cases/params_tt_027C_1v80.toml tests/cases/params_ss_105C_1v71.toml tests/cases/params_ff_n40C_1v89.toml
+.PHONY: phases
+phases: setup
+	@mkdir -p build/phases
+	@status=0; for p in $(PHASE_SETS); do c=$$(basename $$p .toml); \
+	  echo "== phases $$c"; \
+	  $(PYTHON) tests/cocotb/run.py --suite phases --params $$p --build build/phases/$$c \
+	    > build/phases/$$c.out 2> build/phases/$$c.log || status=1; \
+	  grep -E '^(cold start|relock) N' build/phases/$$c.log; cat build/phases/$$c.out; \
+	done; exit $$status
+
+# D6: the model through a 5 % supply ramp over 10 us at N = 8 and 16 on each committed parameter set, at the
+# plan's 1 % per 100 mV and today's 2.6 % at tt (SUPPLY_SENSITIVITY="1.0 tt_027C_1v80=2.6 ss_105C_1v71=..." for
+# measured figures)
+SUPPLY_SENSITIVITY ?= 1.0 tt_027C_1v80=2.6
+.PHONY: supply
+supply: setup
+	@mkdir -p build/supply
+	$(PYTHON) model/supply.py $(PHASE_SETS) --sensitivity $(SUPPLY_SENSITIVITY) 2> build/supply/ramps.log
+	@echo "each ramp: build/supply/ramps.log"
+
 # R7, outside CI: calibrated at one temperature end, ramped to the other in lock
 drift: setup all
 	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)

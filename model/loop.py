@@ -291,3 +291,161 @@ def phase_step(params, n_div, kp, skew0_s, cycles, freq_offset_hz=0.0, ki=KI_TRA
     record = run(tables, n_div, scale * params.dtp(kp, True), scale * params.dtp(kp, False), offset, ki, word, cycles,
                  x0=skew0_s, keep_sd=False, start=start, sd_offset=sd_offset)
     return record.skew[0]
+
+
+# ---- tracking as the logic runs it: guard bits, ratio scaling and the slew gear (supply steps)
+
+GUARD_BITS = 2
+
+
+@dataclass
+class SlewGear:
+    """pundex_loop_control's slew gear: each run of `run` decisions equal to the one before raises
+    ki by one, up to `gears`; each `dwell` cycles without such a run gives one back."""
+    run: int = 16
+    gears: int = 6
+    dwell: int = 64
+
+
+NO_SLEW = SlewGear(gears=0)
+
+
+def fine_shift(n_div):
+    """The logic's tracking scale: ki's step over 2**fine, fine 0 from N = 15, 1 from 10, 2 below."""
+    return 0 if n_div >= 15 else 1 if n_div >= 10 else 2
+
+
+def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise=None, tables_end=None,
+                 ramp_schedule=None, slew=SlewGear(), fine=None):
+    """Tracking as pundex_integ and pundex_loop_control run it, for a number of reference cycles.
+
+    The equations are run()'s, from a preset (word0 loaded and captured, sd_offset 0), with
+    the integrator's two guard bits: each clk_div edge adds or takes 2**(ki + 2 - fine) quarter
+    LSBs, ki being the tracking ki plus the slew gear (at most 7) and fine the ratio's scaling
+    (fine_shift(n_div) unless given). The slew gear takes the same synchronised decision as the
+    integrator. Returns run()'s Record without x_sd, and the gear at each reference edge,
+    (members, cycles).
+    """
+    tables = np.atleast_2d(np.asarray(tables, dtype=float))
+    members = tables.shape[0]
+    if tables.shape[1] != UNITS + 1:
+        raise LoopError("a period table needs 129 entries")
+    if not 8 <= n_div <= 16:
+        raise LoopError(f"divide ratio {n_div} is outside 8 to 16")
+    fine = fine_shift(n_div) if fine is None else fine
+    if not 0 <= fine <= GUARD_BITS:
+        raise LoopError(f"fine {fine} is outside 0 to {GUARD_BITS}")
+    if slew.run < 2 or slew.dwell < 1 or not 0 <= slew.gears <= 7:
+        raise LoopError(f"slew gear {slew} is out of range")
+
+    def each(value):
+        return np.broadcast_to(np.asarray(value, dtype=float), (members,)).copy()
+
+    dtp_up, dtp_dn, offset = each(dtp_up), each(dtp_dn), each(offset)
+    x = np.zeros(members)
+    ideal = T_REF / n_div
+    rows = np.arange(members)
+    ki = each(ki)
+    if np.any((ki < 0) | (ki > 7) | (ki != np.round(ki))):
+        raise LoopError(f"ki must be a whole number 0 to 7, got {sorted(set(ki.tolist()))}")
+    ki = ki.astype(np.int64)
+
+    start = State.preset(word0)
+    word = np.broadcast_to(start.word, (members,)).astype(np.int64).copy()
+    if np.any((word < 0) | (word > WORD_FULL)):
+        raise LoopError("start word outside 0 to 127 + 255/256")
+    acc = word << GUARD_BITS
+    acc_full = ((WORD_FULL + 1) << GUARD_BITS) - 1
+    toggle = np.zeros(members, dtype=bool)
+    hold = np.zeros(members, dtype=bool)
+    sync0 = np.zeros(members, dtype=bool)
+    sync1 = np.zeros(members, dtype=bool)
+    rail = np.zeros(members, dtype=bool)
+    tsync = np.zeros((3, members), dtype=bool)
+    tcode = word >> FRACTION_BITS
+    fraction = word & 0xff
+    sd_phase = np.zeros(members, dtype=np.int64)
+    sd = np.zeros(members, dtype=np.int64)
+
+    # the slew gear's state
+    gear = np.zeros(members, dtype=np.int64)
+    same = np.zeros(members, dtype=np.int64)
+    dwell = np.zeros(members, dtype=np.int64)
+    up_prev = np.zeros(members, dtype=bool)
+
+    total_sd = (cycles * n_div) // SD_DIVIDE + 1
+    if noise is not None:
+        for name, shape in (("dco", (members, total_sd)), ("detector", (members, cycles)),
+                            ("reference", (members, cycles))):
+            got = getattr(noise, name).shape
+            if got[0] != members or got[1] < shape[1]:
+                raise LoopError(f"{name} noise is {got}, the run needs {shape}")
+
+    skew_out = np.empty((members, cycles))
+    dec_out = np.empty((members, cycles), dtype=np.int8)
+    word_out = np.empty((members, cycles), dtype=np.int64)
+    seen_out = np.empty((members, cycles))
+    gear_out = np.empty((members, cycles), dtype=np.int64)
+    sd_count = 0
+    table = tables
+    ramp = None if tables_end is None else np.asarray(tables_end, dtype=float) - tables
+    if ramp is not None and ramp_schedule is None:
+        ramp_schedule = np.linspace(0.0, 1.0, cycles)
+    for k in range(cycles):
+        if ramp is not None:
+            table = tables + ramp * ramp_schedule[k]
+        period = table[rows, tcode + sd] - ideal
+
+        r = noise.reference[:, k] if noise is not None else 0.0
+        skew = x - r
+        seen = skew - offset + (noise.detector[:, k] if noise is not None else 0.0)
+        up = seen > 0
+        skew_out[:, k], dec_out[:, k], word_out[:, k], seen_out[:, k] = skew, up, acc >> GUARD_BITS, seen
+        gear_out[:, k] = gear
+        x = x - np.where(up, dtp_up, -dtp_dn)
+
+        start_edge = k * n_div
+        first_sd = start_edge + (-start_edge) % SD_DIVIDE
+        events = [(c - start_edge, "sd") for c in range(first_sd, start_edge + n_div, SD_DIVIDE)]
+        events.append((n_div // 2, "div"))
+        events.sort(key=lambda e: (e[0], e[1] == "div"))
+        position = 0
+        for at, kind in events:
+            x = x + (at - position) * period
+            position = at
+            if kind == "sd":
+                if noise is not None:
+                    x = x + noise.dco[:, sd_count]
+                sd_count += 1
+                capture = tsync[2] ^ tsync[1]
+                total = sd_phase + fraction
+                sd, sd_phase = total >> FRACTION_BITS, total & 0xff
+                tcode = np.where(capture, word >> FRACTION_BITS, tcode)
+                fraction = np.where(capture, word & 0xff, fraction)
+                tsync = np.stack([toggle, tsync[0], tsync[1]])
+                period = table[rows, tcode + sd] - ideal
+            else:
+                going_up = sync1
+                step = np.left_shift(1, np.minimum(ki + gear, 7) + GUARD_BITS - fine)
+                after = np.where(going_up, acc + step, acc - step)
+                rail = rail | (after > acc_full) | (after < 0)
+                acc = np.clip(after, 0, acc_full)
+                acc_word = acc >> GUARD_BITS
+                publish = ~hold & (acc_word != word)
+                word = np.where(publish, acc_word, word)
+                toggle = toggle ^ publish
+                hold = publish
+                # the gear, on the same synchronised decision, after the step that used it
+                one_way = (going_up == up_prev) & (same == slew.run - 1)
+                give_back = ~one_way & (dwell == slew.dwell - 1)
+                gear = np.where(one_way, np.minimum(gear + 1, slew.gears),
+                                np.where(give_back, np.maximum(gear - 1, 0), gear))
+                same = np.where(one_way | (going_up != up_prev), 0, same + 1)
+                dwell = np.where(one_way | give_back, 0, dwell + 1)
+                up_prev = going_up
+                sync1, sync0 = sync0, up
+        x = x + (n_div - position) * period
+
+    record = Record(skew=skew_out, decision=dec_out, word=word_out, x_sd=None, t_sd=np.empty(0), rail=rail,
+                    detector_input=seen_out)
+    return record, gear_out

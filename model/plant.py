@@ -14,6 +14,15 @@ the flicker corner is left out.
 
 A proportional pulse moves the ring's phase by dtp(kp, up) of its own time at the
 later of the two detector edges: forward (earlier edges) when fb was late.
+
+Two stresses of the loop's acquisition and tracking:
+- start_phase (a fraction of a reference period, or None): the divider's release after the
+  band search is delayed, by less than a reference period, so that fb's first edge falls at
+  that phase after a reference rise (fb late by start_phase periods, or early by the rest);
+  the release before the search is left as it is;
+- supply (a function of time giving a fractional frequency shift, or None): the ring runs at
+  f (1 + supply(t)), the DCO's supply sensitivity at fixed codes times the supply's step.
+  The shift is read at each event, so it should move little between events.
 """
 
 import math
@@ -108,8 +117,15 @@ class Plant:
     returns; both act at the plant's own time, now.
     """
 
-    def __init__(self, params, seed=1, reference=None, bias_delay_s=BIAS_DELAY_S, noise=True):
+    def __init__(self, params, seed=1, reference=None, bias_delay_s=BIAS_DELAY_S, noise=True,
+                 start_phase=None, supply=None):
+        if start_phase is not None and not 0.0 <= start_phase < 1.0:
+            raise PlantError(f"start_phase {start_phase} is outside 0 to 1")
         self.params = params
+        self.start_phase = start_phase
+        self.supply = supply
+        self.searched = False
+        self.release_delays = []
         self.rng = np.random.default_rng(seed)
         self.reference = reference or Reference()
         self.bias_delay = bias_delay_s
@@ -182,6 +198,8 @@ class Plant:
             self.divider = "releasing"
             self.release_at = math.floor(self.phase + TIME_EPS) + 2
             self.ratio = self.ratio_next = new["ndiv"]
+            if self.searched and self.start_phase is not None and not self.release_delays:
+                self._delay_release()
             self._gate_schedule()
 
         # the Johnson ring takes a lower ratio from its next terminal count, and can lock
@@ -197,6 +215,7 @@ class Plant:
                 self.ratio = self.ratio_next = new["ndiv"]
 
         if new["win"] and not old["win"]:
+            self.searched = True
             self.count = 0
             self._post(t, "drive", ("cnt", 0))
 
@@ -204,6 +223,18 @@ class Plant:
             self._gate_schedule()
 
         self._set_ring()
+
+    def _delay_release(self):
+        """Delay the divider's release so that fb's first edge falls start_phase periods after a reference rise."""
+        if not self.running or self.reference.last_rise is None:
+            raise PlantError("start_phase: the divider was released with no ring or no reference edge")
+        period = self.reference.period
+        first = self.release_at + math.ceil(self.ratio / 2) + 1
+        natural = self.now + (first - self.phase) / self.frequency + self.params.fb_delay_s
+        phase = ((natural - self.reference.last_rise) / period) % 1.0
+        delay = ((self.start_phase - phase) % 1.0) * period
+        self.release_at += delay * self.frequency
+        self.release_delays.append(delay)
 
     def _check_ratio(self, ratio):
         if not 8 <= ratio <= 16:
@@ -216,7 +247,7 @@ class Plant:
             f = self.params.frequency(self.logic["band"], units)
             if not math.isfinite(f):
                 raise PlantError(f"band {self.logic['band']} units {units} is outside the ring's table")
-            self.frequency = f
+            self.frequency = f * (1.0 + self.supply(self.now)) if self.supply else f
         else:
             self.frequency = 0.0
         self.running = running
@@ -263,6 +294,8 @@ class Plant:
         dt = t - self.now
         if dt <= 0:
             return
+        if self.supply and self.running:
+            self._set_ring()
         if self.running:
             step = self.frequency * dt
             if self.diffusion:

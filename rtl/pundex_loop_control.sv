@@ -9,7 +9,13 @@ module pundex_loop_control #(
   parameter int GearCycles = 48,
   parameter int RelockGearCycles = 96,
   parameter int RelockFlips = 2,
-  parameter int RelockTailCycles = 32
+  parameter int RelockTailCycles = 32,
+  // Slew gear (supply steps): a run of this many equal decisions in tracking
+  // raises ki by one, up to SlewGears; a gear is given back after SlewDwell
+  // cycles without such a run
+  parameter int SlewRun = 16,
+  parameter int SlewGears = 6,
+  parameter int SlewDwell = 64
 ) (
   input  logic       clk_div,
   input  logic       rst_n,
@@ -29,7 +35,8 @@ module pundex_loop_control #(
   output logic [6:0] boost,
   output logic [2:0] kp,
   output logic       lock_enable,
-  output logic       gate_open
+  output logic       gate_open,
+  output logic [2:0] slew
 );
 
   logic       running;
@@ -146,10 +153,59 @@ module pundex_loop_control #(
       end
     end
 
+  // Slew gear. A supply step moves the DCO at fixed codes faster than the
+  // tracking integral slews (ki 0 moves about 0.16 MHz a microsecond at
+  // 800 MHz, a 5 % supply ramp over 10 us about 0.7 to 1.9 MHz a microsecond).
+  // While the loop cannot follow, the decisions run one way: each run of
+  // SlewRun equal decisions raises ki by one gear, and each SlewDwell cycles
+  // without a run gives one back, so ki settles at the least gear that
+  // follows the ramp and returns to the register's once it has passed. kp,
+  // the lock detector and the gate are left alone: lock holds.
+  logic       tracking;
+  logic       up_prev;
+  logic [4:0] same;
+  logic [6:0] dwell;
+  logic       one_way;
+  logic [3:0] ki_slewed;
+
+  assign tracking = running && !acquiring && !lor;
+  assign one_way  = up == up_prev && same == 5'(SlewRun - 1);
+
+  always_ff @(posedge clk_div or negedge rst_n)
+    if (!rst_n) begin
+      up_prev <= 1'b0;
+      same    <= 5'd0;
+      dwell   <= 7'd0;
+      slew    <= 3'd0;
+    end else if (!tracking) begin
+      up_prev <= up;
+      same    <= 5'd0;
+      dwell   <= 7'd0;
+      slew    <= 3'd0;
+    end else begin
+      up_prev <= up;
+      if (one_way) begin
+        same  <= 5'd0;
+        dwell <= 7'd0;
+        if (slew != 3'(SlewGears)) slew <= slew + 3'd1;
+      end else begin
+        same <= up == up_prev ? same + 5'd1 : 5'd0;
+        if (dwell == 7'(SlewDwell - 1)) begin
+          dwell <= 7'd0;
+          if (slew != 3'd0) slew <= slew - 3'd1;
+        end else begin
+          dwell <= dwell + 7'd1;
+        end
+      end
+    end
+
+  assign ki_slewed = {1'b0, ki_setting} + {1'b0, slew};
+
   // integral from mid-code when the loop starts; lor, en and the relock's boost freeze it
   assign preset_load = running && !running_last;
   assign freeze      = !running || lor || (acquiring && relocking && gear != 3'(Gears));
-  assign ki          = (!acquiring || relocking) ? ki_setting
+  assign ki          = !acquiring ? (ki_slewed[3] ? 3'd7 : ki_slewed[2:0])
+                     : relocking ? ki_setting
                      : AcquireKi > gear ? 3'(AcquireKi) - gear : 3'd0;
   assign fine        = (!acquiring || relocking || boost == 7'd0) ? fine_tracking : 2'd0;
   assign boost       = (acquiring && !lor) ? 7'(AcquireBoost) >> gear : 7'd0;

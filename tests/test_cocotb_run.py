@@ -52,22 +52,74 @@ def test_unmeasured_figures_are_not_printed(capsys):
     assert not cocotb_run.report("logic", [record("a", lor_periods=5.0)])
 
 
+def phase_records():
+    """A start phase's cold starts and a relock case, four seeds each, with unequal figures."""
+    return ([record(f"phase_cold_start_n8_p04_seed{320 + 100 * k}", lock_us=v)
+             for k, v in enumerate([10.0, 12.5, 11.0, 9.0])]
+            + [record(f"phase_relock_n16_seed{516 + 100 * k}", lor_periods=2.0, relock_us=max(a, b),
+                      relock_us_p00=a, relock_us_p04=b)
+               for k, (a, b) in enumerate([(3.0, 1.5), (2.0, 4.5), (1.0, 2.0), (3.5, 0.5)])])
+
+
 def model_records():
-    """Two cold starts and a loss, four seeds each, with unequal figures."""
+    """Two cold starts and a loss, four seeds each, with unequal figures, and the phase cases."""
     return ([record(f"cold_n8_seed{8 + 100 * k}", lock_us=v) for k, v in enumerate([18.5, 26.0, 19.0, 18.25])]
             + [record(f"cold_n16_seed{16 + 100 * k}", lock_us=v) for k, v in enumerate([30.0, 29.0, 31.0, 29.5])]
             + [record(f"loss_seed{80 + k}", lor_periods=p, relock_us=u)
-               for k, (p, u) in enumerate([(5.5, 4.5), (3.0, 9.0), (4.25, 4.0), (3.5, 5.0)])])
+               for k, (p, u) in enumerate([(5.5, 4.5), (3.0, 9.0), (4.25, 4.0), (3.5, 5.0)])]
+            + phase_records())
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_model_figures_worst_and_spread_over_the_seeds(capsys, order):
     records = model_records()[::order]
     assert cocotb_run.report("model", records)
-    # worst over every case and seed; spread the widest over one case's seeds (n8: 26 - 18.25)
+    # worst over every case and seed; spread the widest over one case's seeds (n8: 26 - 18.25); the
+    # phase cases' own worst and spread beside them (12.5 - 9; relock 4.5 - 2.0 over the seeds' worst)
     assert printed(capsys) == {"seeds": "4", "cold_lock_us": "31", "cold_lock_spread_us": "7.75",
                                "lor_periods": "5.5", "lor_periods_spread": "2.5",
-                               "relock_us": "9", "relock_spread_us": "5"}
+                               "relock_us": "9", "relock_spread_us": "5",
+                               "cold_lock_phases_us": "12.5", "cold_lock_phases_spread_us": "3.5",
+                               "relock_phases_us": "4.5", "relock_phases_spread_us": "2.5"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_figures_take_the_worst_phase(capsys, order):
+    # the phase cases alone lead the suite's figures when they are the worst
+    late = [record(f"phase_cold_start_n16_p15_seed{k}", lock_us=v) for k, v in enumerate([24.0, 40.0, 22.0, 23.0])]
+    records = (model_records() + late)[::order]
+    assert cocotb_run.report("model", records)
+    figures = printed(capsys)
+    assert figures["cold_lock_us"] == "40" and figures["cold_lock_phases_us"] == "40"
+    assert figures["cold_lock_phases_spread_us"] == "18"
+
+
+def test_model_figures_need_the_phase_cases(capsys):
+    for prefix in ("phase_cold_start", "phase_relock"):
+        records = [r for r in model_records() if not r["case"].startswith(prefix)]
+        assert not cocotb_run.report("model", records)
+    records = model_records()
+    records[-1] = record("phase_relock_n16_seed816", ["no relock"], relock_us_unmeasured=1)
+    assert not cocotb_run.report("model", records)
+    assert "relock_phases_us" not in printed(capsys)
+
+
+def test_phase_table():
+    lines = cocotb_run.phase_table(cocotb_run.seeded_cases(phase_records()))
+    assert lines[0].startswith("cold start N = 8, fb at 4 / 16: worst 12.50 us over 4 of 4 seeds")
+    assert lines[1] == "relock N = 16, return 0 / 16: worst 3.50 us over 4 of 4 seeds"
+    assert lines[2] == "relock N = 16, return 4 / 16: worst 4.50 us over 4 of 4 seeds"
+
+
+def test_supply_ramp_figure(capsys):
+    base = [record("a", lor_periods=5.0, cal_fail_flagged=1)]
+    ramps = [record("supply_ramp_falling_n8", supply_skew_ps=41.0), record("supply_ramp_rising_n16", supply_skew_ps=57.5)]
+    for order in (1, -1):
+        assert cocotb_run.report("logic", (base + ramps)[::order])
+        assert printed(capsys)["supply_skew_ps"] == "57.5"
+    ramps[0] = record("supply_ramp_falling_n8", ["lock fell"], supply_skew_ps_unmeasured=1)
+    cocotb_run.report("logic", base + ramps)
+    assert "supply_skew_ps" not in printed(capsys)
 
 
 def test_model_figures_need_every_case():

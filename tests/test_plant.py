@@ -248,3 +248,55 @@ def test_the_band_step_in_units_comes_from_the_parameter_set(ring):
     assert plant.frequency == pytest.approx(f, rel=1e-12)
     plant.apply(dict(band=31, ones=24))
     assert plant.frequency == pytest.approx(f - 4 * twelfth.i_unit_a * 1e12, rel=1e-9)
+
+
+def released_after_search(ring, start_phase, release_s=0.5013e-6, ndiv=16, search=True):
+    """A plant run through a search window and a divider restart at release_s; fb's edges after it."""
+    plant = Plant(ring, seed=3, noise=False, reference=Reference(phase=0.0), bias_delay_s=10e-9,
+                  start_phase=start_phase)
+    plant.apply(dict(RUNNING, ndiv=ndiv))
+    run(plant, 0.2e-6)
+    if search:
+        plant.apply(dict(win=1))
+        run(plant, 0.3e-6)
+        plant.apply(dict(win=0))
+    run(plant, 0.4e-6)
+    plant.apply(dict(div_rst_n=0))
+    run(plant, release_s)
+    plant.apply(dict(div_rst_n=1))
+    run(plant, release_s + 0.2e-6)
+    return plant, np.array([t for t in plant.fb_times if t > release_s])
+
+
+@pytest.mark.parametrize("phase", [0.25, 0.75, 0.0625])
+@pytest.mark.parametrize("ndiv", [8, 16])
+def test_start_phase_places_fb_after_a_reference_rise(ring, phase, ndiv):
+    plant, fb = released_after_search(ring, phase, ndiv=ndiv)
+    period = plant.reference.period
+    assert len(plant.release_delays) == 1 and 0 <= plant.release_delays[0] < period
+    # fb's first edge and the ones after it sit at the phase (a late fb is not an early one)
+    assert ((fb[:3] / period) % 1.0) == pytest.approx([phase] * 3, abs=2e-12 / period)
+
+
+def test_start_phase_leaves_the_search_and_a_plain_run_alone(ring):
+    plant, fb = released_after_search(ring, 0.25, search=False)
+    assert plant.release_delays == []
+    plain, plain_fb = released_after_search(ring, None)
+    assert plain.release_delays == []
+    # without the delay fb comes 2 + 9 ring cycles and the divider's delay after the release
+    f = ring.frequency(36, 64)
+    assert plain_fb[0] - 0.5013e-6 == pytest.approx(11 / f + ring.fb_delay_s, abs=1 / f)
+    with pytest.raises(PlantError):
+        Plant(ring, start_phase=1.0)
+    with pytest.raises(PlantError):
+        Plant(ring, start_phase=-0.1)
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.035])
+def test_supply_shift_scales_the_ring(ring, shift):
+    plant = started(ring, ndiv=12)
+    f = ring.frequency(36, 64)
+    plant.supply = lambda t: shift
+    events = run(plant, 1e-6)
+    ck_sd = rises(events, "ck_sd")
+    assert np.allclose(np.diff(ck_sd[5:]), 4 / (f * (1 + shift)), rtol=1e-9)

@@ -45,12 +45,13 @@ def parameter_set(corner):
 class Bench:
     """The plant around pundex_logic_bench, with the case's checks and figures."""
 
-    def __init__(self, dut, case, params, seed=1, reference=None, bias_delay_s=1e-6, noise=True):
+    def __init__(self, dut, case, params, seed=1, reference=None, bias_delay_s=1e-6, noise=True,
+                 start_phase=None, supply=None):
         self.dut = dut
         self.case = case
         self.params = params
         self.plant = Plant(params, seed=seed, reference=reference or Reference(),
-                           bias_delay_s=bias_delay_s, noise=noise)
+                           bias_delay_s=bias_delay_s, noise=noise, start_phase=start_phase, supply=supply)
         self.state = dict(decode(0), thermometer=1)
         self.log = []
         self.writes = []

@@ -20,9 +20,16 @@ from model import params as model_params  # noqa: E402
 
 TOP = "pundex_logic_bench"
 SUITES = {
-    "logic": [["test_lock"], ["test_reference_loss"]],
-    "model": [["test_model_suite"]],
+    "logic": [["test_lock"], ["test_reference_loss", "test_supply_ramp"]],
+    "model": [["test_model_suite"], ["test_phases"]],
+    "phases": [["test_phases"]],
 }
+# the set of start and return phases each suite runs (tests/cocotb/test_phases.py)
+PHASE_SETS = {"model": "ci", "phases": "full"}
+# figures of the phase cases alone: (printed name, case figure, case name prefix)
+PHASE_FIGURES = [("cold_lock_phases_us", "lock_us", "phase_cold_start_"),
+                 ("relock_phases_us", "relock_us", "phase_relock_")]
+PHASE_CASE = re.compile(r"^phase_(cold_start|relock)_n(\d+)(?:_p(\d+))?$")
 # the model suite reads every figure over at least this many noise seeds of each case
 MODEL_SEEDS = 4
 SEEDED = re.compile(r"^(\w+)_seed(\d+)$")
@@ -104,6 +111,8 @@ def run_suite(suite, params, build_dir, jobs, cases):
         env = {"PUNDEX_PARAMS": os.pathsep.join(os.path.abspath(p) for p in params),
                "PUNDEX_RESULTS": os.path.join(test_dir, "cases.jsonl"),
                "PYTHONPATH": os.pathsep.join([HERE, ROOT, os.environ.get("PYTHONPATH", "")])}
+        if suite in PHASE_SETS:
+            env["PUNDEX_PHASES"] = PHASE_SETS[suite]
         if cases:
             env["COCOTB_TEST_FILTER"] = cases
         if os.environ.get("PUNDEX_TRACE"):
@@ -154,6 +163,30 @@ def spread(cases, name):
     return max(spreads) if spreads else None
 
 
+def phase_table(cases):
+    """Lines of the phase cases' worst figures over their seeds, by ratio and phase (sixteenths)."""
+    lines = []
+    for case in sorted(cases):
+        found = PHASE_CASE.match(case)
+        if not found:
+            continue
+        runs = cases[case]
+        if found.group(1) == "cold_start":
+            values = [r["figures"].get("lock_us") for r in runs]
+            late = [v for v in values if v is not None]
+            lines.append(f"cold start N = {found.group(2)}, fb at {int(found.group(3))} / 16: "
+                         f"worst {max(late) if late else float('nan'):.2f} us over {len(late)} of {len(runs)} seeds"
+                         f" ({', '.join('none' if v is None else f'{v:.2f}' for v in values)})")
+        else:
+            keys = sorted({k for r in runs for k in r["figures"] if k.startswith("relock_us_p")})
+            for key in keys:
+                values = [r["figures"].get(key) for r in runs]
+                got = [v for v in values if v is not None]
+                lines.append(f"relock N = {found.group(2)}, return {int(key[-2:])} / 16: worst "
+                             f"{max(got) if got else float('nan'):.2f} us over {len(got)} of {len(runs)} seeds")
+    return lines
+
+
 def report(suite, records):
     """Print the suite's figures; False when one of them could not be measured."""
     failures = sum(len(r["failures"]) for r in records)
@@ -186,6 +219,13 @@ def report(suite, records):
                  and "lock_us" in r["figures"]]
         if locks:
             print(f"cold_lock_us = {max(locks):.4g}")
+        # the supply ramps' skew: printed only when every ramp case measured it
+        ramps = [r for r in records if r["case"].startswith("supply_ramp")]
+        if ramps and all("supply_skew_ps" in r["figures"] for r in ramps):
+            print(f"supply_skew_ps = {worst(ramps, 'supply_skew_ps'):.4g}")
+        elif ramps:
+            log(f"supply_skew_ps not printed: {[r['case'] for r in ramps if 'supply_skew_ps' not in r['figures']]}"
+                " did not measure it")
     else:
         # each figure is the worst over the cases and their seeds, its spread the largest over one case's seeds
         names = [("cold_lock_us", "lock_us"), ("lor_periods", "lor_periods"), ("relock_us", "relock_us")]
@@ -195,6 +235,20 @@ def report(suite, records):
             log(f"cases run over fewer than {MODEL_SEEDS} seeds: {few}")
             measured = False
         print(f"seeds = {min(len(runs) for runs in cases.values())}")
+        for line in phase_table(cases):
+            log(line)
+        # the phase cases' own worst and spread, beside the suite's
+        for printed, name, prefix in PHASE_FIGURES:
+            own = {case: runs for case, runs in cases.items() if case.startswith(prefix)}
+            runs = [r for group in own.values() for r in group]
+            value = worst(runs, name)
+            unmeasured = [r["case"] for r in runs if name + "_unmeasured" in r["figures"]]
+            if value is None or unmeasured:
+                log(f"{printed} could not be measured in {unmeasured or 'any case'}")
+                measured = False
+            else:
+                print(f"{printed} = {value:.4g}")
+                print(f"{printed.removesuffix('_us')}_spread_us = {spread(own, name):.4g}")
     for printed, name in names:
         value = worst(records, name)
         unmeasured = [r["case"] for r in records if name + "_unmeasured" in r["figures"]]
@@ -203,7 +257,7 @@ def report(suite, records):
             measured = False
         else:
             print(f"{printed} = {value:.4g}")
-            if suite == "model":
+            if suite != "logic":
                 print(f"{printed.removesuffix('_us')}_spread{'_us' if printed.endswith('_us') else ''} = "
                       f"{spread(cases, name):.4g}")
     return measured
@@ -219,8 +273,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     params = args.params or [os.path.join(ROOT, p) for p in LOGIC_PARAMS]
-    if args.suite == "model" and len(params) != 1:
-        log("the model suite takes one parameter set")
+    if args.suite in PHASE_SETS and len(params) != 1:
+        log(f"the {args.suite} suite takes one parameter set")
         return 2
     default = os.path.join(os.environ["SIGNOFF_DIR"], f"cocotb_{args.suite}") if os.environ.get("SIGNOFF_DIR") \
         else os.path.join(ROOT, "build", "cocotb", args.suite)

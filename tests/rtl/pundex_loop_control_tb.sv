@@ -20,6 +20,7 @@ module pundex_loop_control_tb;
   logic [2:0] kp;
   logic       lock_enable;
   logic       gate_open;
+  logic [2:0] slew;
 
   `include "pundex_check.svh"
 
@@ -27,11 +28,13 @@ module pundex_loop_control_tb;
 
   always #10000 clk_div = ~clk_div;
 
-  // a loop in lock: the decision flips every few cycles
+  // a loop in lock: the decision flips every few cycles; one_way holds it at one_way_dec
   int cycle = 0;
+  bit one_way = 1'b0;
+  bit one_way_dec = 1'b1;
   always @(negedge clk_div) begin
     cycle++;
-    dec = (cycle / 3) % 2;
+    dec = one_way ? one_way_dec : (cycle / 3) % 2;
   end
 
   // wait for acquisition to start and then end, at most a count of cycles
@@ -119,6 +122,67 @@ module pundex_loop_control_tb;
       check(ki == ki_track && fine == ratio_case[k][9:8],
             $sformatf("N %0d ki %0d: tracking ki %0d fine %0d", ratio, ki_track, ki, fine));
       check(!freeze && boost == 0 && kp == kp_track, "tracking: integral runs, no boost, kp from the register");
+    end
+
+    // slew gear: decisions one way raise ki by a gear each 16 cycles, up to six, with kp,
+    // the acquisition and lock_enable left alone; flipping decisions give a gear back
+    // each 64 cycles
+    ratio = 5'd16;
+    ki_track = 3'd0;
+    settle();
+    check(slew == 0 && ki == 3'd0, "slew: no gear while the decisions flip");
+    begin
+      int first_gear;
+      int top_gear;
+      bit calm;
+      int back;
+      first_gear = 0;
+      top_gear = 0;
+      calm = 1'b1;
+      one_way = 1'b1;
+      one_way_dec = 1'b0;
+      for (int c = 1; c <= 150; c++) begin
+        @(posedge clk_div);
+        #1;
+        if (ki != 3'd0 && first_gear == 0) first_gear = c;
+        if (ki == 3'd6 && top_gear == 0) top_gear = c;
+        calm &= !dut.acquiring && kp == kp_track && lock_enable && !freeze && boost == 0;
+      end
+      check(first_gear >= 16 && first_gear <= 20,
+            $sformatf("slew: the first gear after %0d one-way decisions, not 16 to 20", first_gear));
+      check(top_gear > 0 && top_gear <= 6 * 17 + 4 && slew == 3'd6 && ki == 3'd6,
+            $sformatf("slew: ki %0d, six gears at cycle %0d", ki, top_gear));
+      check(calm, "slew: kp, lock_enable, the integral and the acquisition untouched");
+      ki_track = 3'd3;
+      settle();
+      check(ki == 3'd7, $sformatf("slew: ki %0d saturates at 7 from the register's 3", ki));
+      ki_track = 3'd0;
+      one_way = 1'b0;
+      back = 0;
+      for (int c = 1; c <= 600; c++) begin
+        @(posedge clk_div);
+        #1;
+        if (ki == 3'd0) begin
+          back = c;
+          break;
+        end
+      end
+      check(back > 5 * 64 && back <= 6 * 64 + 4,
+            $sformatf("slew: ki back to the register's after %0d cycles, not 6 gears of 64", back));
+      check(lock_enable && !dut.acquiring, "slew: still tracking after the gear's exit");
+      // the same on up decisions, and lor ends the gear at once
+      one_way = 1'b1;
+      one_way_dec = 1'b1;
+      repeat (40) @(posedge clk_div);
+      #1;
+      check(slew == 3'd2, $sformatf("slew: %0d gears after 40 up decisions, not 2", slew));
+      one_way = 1'b0;
+      @(negedge clk_div) lor = 1'b1;
+      settle();
+      check(slew == 3'd0, "slew: lor clears the gear");
+      @(negedge clk_div) lor = 1'b0;
+      until_tracking(1000, done);
+      check(done, "slew: the relock after lor ends");
     end
 
     // lor freezes the integral and zeroes kp

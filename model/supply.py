@@ -1,0 +1,235 @@
+"""A supply ramp in lock: the DCO's supply sensitivity at fixed codes as a frequency shift.
+
+From a parameter set, the loop settles in lock at N = 8 and 16 on the lock codes, then vdd
+moves by 5 % over 10 us (down from the corner's vdd, or back up to it), and the DCO's
+frequency at every code follows by S per 100 mV of vdd:
+
+    f_end(code) = f(code) (1 + s 0.05 vdd / 0.1 V S),  s = -1 falling, +1 rising
+
+S is the sensitivity in percent per 100 mV: the plan's budget, 1 % per 100 mV, at every
+corner, and today's 2.6 % per 100 mV at tt (the drawn core with bias_gen at fixed codes);
+a measured figure per corner can be given as CORNER=S. The loop runs as the logic tracks
+(model.loop.run_tracking: the integrator's guard bits, the ratio's ki scaling and the slew
+gear), and once with the slew gear off to show what the integral alone does. Lock is judged
+on the decisions by pundex_lockdet's rule; the skew is fb minus ref at each reference edge.
+
+    python3 model/supply.py tests/cases/params_*.toml [--sensitivity 1.0 tt_027C_1v80=2.6]
+"""
+
+import argparse
+import dataclasses
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+
+from model import params as model_params  # noqa: E402
+from model.loop import (KI_TRACK, KP_DEFAULT, NO_SLEW, LoopError, SlewGear, dtp_scale, lock_codes,  # noqa: E402
+                        period_table, run_tracking)
+from model.noise import sequences  # noqa: E402
+
+STEP = 0.05                # the supply's step, a fraction of vdd
+RAMP_S = 10e-6
+SETTLE_CYCLES = 2000
+AFTER_CYCLES = 2500
+SKEW_LIMIT_S = 100e-12
+SEEDS = (4101, 4111, 4121, 4131)
+RATIOS = (8, 16)
+DIRECTIONS = (("falling", -1), ("rising", 1))
+BUDGET = 1.0               # percent per 100 mV
+TODAY = {"tt_027C_1v80": 2.6}
+
+# pundex_lockdet
+WINDOW = 64
+HALF = 32
+LOCK_LIMIT = 10
+LOSS_LIMIT = 16
+LOSS_WINDOWS = 4
+
+
+class SupplyError(ValueError):
+    pass
+
+
+def corner_vdd(corner):
+    """vdd from a corner's name (tt_027C_1v80: 1.80 V)."""
+    found = re.search(r"_(\d)v(\d\d)(?:_|$)", corner or "")
+    if not found:
+        raise SupplyError(f"no supply in the corner name {corner!r}")
+    return int(found.group(1)) + int(found.group(2)) / 100
+
+
+def frequency_shift(sensitivity_pct, vdd, sign):
+    """Fractional frequency shift of a 5 % supply step at S percent per 100 mV."""
+    if not sensitivity_pct >= 0:
+        raise SupplyError(f"sensitivity {sensitivity_pct} must be at least 0")
+    return sign * sensitivity_pct / 100 * STEP * vdd / 0.1
+
+
+def lock_drops(decisions, rail_cycle=None):
+    """Windows at which pundex_lockdet would clear lock, for a loop in lock at the first decision.
+
+    decisions: 0 / 1 at each reference edge; lock clears after LOSS_WINDOWS windows in a row
+    whose up count is more than LOSS_LIMIT from HALF, and at once on a rail (rail_cycle).
+    Returns the cycles at which lock fell (empty if it held).
+    """
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size < WINDOW:
+        raise SupplyError(f"lock_drops needs at least {WINDOW} decisions in a row, got {decisions.shape}")
+    if not np.isin(decisions, (0, 1)).all():
+        raise SupplyError("decisions must be 0 or 1")
+    drops = []
+    bad = 0
+    for start in range(0, decisions.size - WINDOW + 1, WINDOW):
+        if rail_cycle is not None and rail_cycle < start + WINDOW:
+            drops.append(int(rail_cycle))
+            break
+        ups = int(decisions[start:start + WINDOW].sum())
+        if abs(ups - HALF) > LOSS_LIMIT:
+            bad += 1
+            if bad == LOSS_WINDOWS:
+                drops.append(start + WINDOW - 1)
+                bad = 0
+        else:
+            bad = 0
+    return drops
+
+
+def balanced(decisions):
+    """Whether the last two whole windows would hold pundex_lockdet's lock (up count within 32 +- 10)."""
+    decisions = np.asarray(decisions)
+    if decisions.size < 2 * WINDOW:
+        raise SupplyError("balanced needs two windows")
+    tail = decisions[decisions.size - 2 * WINDOW:]
+    return all(abs(int(tail[i:i + WINDOW].sum()) - HALF) <= LOCK_LIMIT for i in (0, WINDOW))
+
+
+def ramp_case(params, n_div, sensitivities, slew, kp=KP_DEFAULT, ki=KI_TRACK):
+    """Every seed, sensitivity and direction as one ensemble; a result for each member."""
+    vdd = corner_vdd(params.corner)
+    band, word = lock_codes(params, n_div)
+    table = period_table(params, band)
+    ramp_cycles = int(round(RAMP_S * 50e6))
+    cycles = SETTLE_CYCLES + ramp_cycles + AFTER_CYCLES
+    schedule = np.concatenate([np.zeros(SETTLE_CYCLES), np.linspace(0, 1, ramp_cycles), np.ones(AFTER_CYCLES)])
+    members = [(seed, s, name, sign) for s in sensitivities for name, sign in DIRECTIONS for seed in SEEDS]
+    # rising: from 5 % below back to vdd, so the settled table is the low one
+    starts, ends = [], []
+    for _, s, _, sign in members:
+        low = table / (1 + frequency_shift(s, vdd, -1))
+        starts.append(table if sign < 0 else low)
+        ends.append(low if sign < 0 else table)
+    noise = [sequences(params, n_div, cycles, 1, seed + n_div) for seed, _, _, _ in members]
+    stacked = dataclasses.replace(noise[0], dco=np.vstack([n.dco for n in noise]),
+                                  detector=np.vstack([n.detector for n in noise]),
+                                  reference=np.vstack([n.reference for n in noise]))
+    scale = dtp_scale(params, n_div)
+    # the lock word of each member's own start table
+    words = [lock_word(params, n_div, band, start) for start in starts]
+    record, gears = run_tracking(np.array(starts), n_div, scale * params.dtp(kp, True), scale * params.dtp(kp, False),
+                                 params.offset_s, ki, np.array(words), cycles, noise=stacked,
+                                 tables_end=np.array(ends), ramp_schedule=schedule, slew=slew)
+    results = []
+    for m, (seed, s, name, sign) in enumerate(members):
+        skew = record.skew[m, SETTLE_CYCLES // 2:]
+        words_m = record.word[m] / 256
+        rail_at = None
+        if record.rail[m]:
+            hits = np.nonzero((record.word[m] <= 0) | (record.word[m] >= 32767))[0]
+            rail_at = int(hits[0]) - SETTLE_CYCLES if hits.size else 0
+        locked = balanced(record.decision[m, :SETTLE_CYCLES])
+        drops = lock_drops(record.decision[m, SETTLE_CYCLES:], rail_at)
+        results.append({"seed": seed, "sensitivity": s, "direction": name, "n": n_div,
+                        "skew_ps": float(np.max(np.abs(skew))) * 1e12, "locked": locked, "drops": len(drops),
+                        "rail": bool(record.rail[m]), "gear_max": int(gears[m].max()),
+                        "word_low": float(words_m.min()), "word_high": float(words_m.max())})
+    return results
+
+
+def lock_word(params, n_div, band, periods):
+    """The word (LSBs) at which a period table reaches n_div x 50 MHz, as lock_codes finds it."""
+    ideal = 1.0 / (n_div * 50e6)
+    below = np.nonzero(periods[:-2] >= ideal)[0]
+    if below.size == 0 or periods[127] > ideal:
+        raise SupplyError(f"{n_div * 50} MHz is outside band {band}'s span at this supply")
+    unit = int(below[-1])
+    share = (periods[unit] - ideal) / (periods[unit] - periods[unit + 1])
+    return (unit + share) * 256
+
+
+def sensitivities_for(corner, given):
+    """The sensitivities to run at a corner: plain values everywhere, CORNER=S at that corner."""
+    plain, named = [], []
+    for item in given:
+        if "=" in item:
+            name, _, value = item.partition("=")
+            if name == corner:
+                named.append(float(value))
+        else:
+            plain.append(float(item))
+    values = sorted(set(plain + named))
+    if not values:
+        raise SupplyError(f"no sensitivity for {corner}")
+    return values
+
+
+def main(argv=None):
+    try:
+        return ramps(argv)
+    finally:
+        usage = os.times()
+        seconds = usage.user + usage.system + usage.children_user + usage.children_system
+        print(f"supply: cpu {seconds:.1f} s", file=sys.stderr)
+        if os.environ.get("SIGNOFF_DIR"):
+            with open(os.path.join(os.environ["SIGNOFF_DIR"], "cpu_seconds.txt"), "w") as handle:
+                handle.write(f"{seconds:.1f}\n")
+
+
+def ramps(argv):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("params", nargs="+", help="parameter sets (one a corner)")
+    parser.add_argument("--sensitivity", nargs="+",
+                        default=[str(BUDGET)] + [f"{c}={s}" for c, s in TODAY.items()],
+                        help="percent per 100 mV: a value for every corner, or CORNER=VALUE")
+    args = parser.parse_args(argv)
+    failed = False
+    worst = {"geared": 0.0, "alone": 0.0}
+    drops_total = 0
+    try:
+        for path in args.params:
+            params = model_params.load(path)
+            corner = params.corner
+            sens = sensitivities_for(corner, args.sensitivity)
+            tag = corner.split("_")[0]
+            corner_worst = 0.0
+            for n_div in RATIOS:
+                for label, slew in (("geared", SlewGear()), ("alone", NO_SLEW)):
+                    for r in ramp_case(params, n_div, sens, slew):
+                        print(f"{corner} N = {n_div} {r['sensitivity']:.2f} %/100 mV {r['direction']} seed {r['seed']}"
+                              f" {label}: skew {r['skew_ps']:.1f} ps, lock drops {r['drops']}, rail {int(r['rail'])},"
+                              f" locked before {int(r['locked'])}, gear up to {r['gear_max']},"
+                              f" word {r['word_low']:.2f} to {r['word_high']:.2f}", file=sys.stderr)
+                        worst[label] = max(worst[label], r["skew_ps"])
+                        if label == "geared":
+                            corner_worst = max(corner_worst, r["skew_ps"])
+                            drops_total += r["drops"] + int(r["rail"])
+                            failed |= not r["locked"]
+            print(f"skew_{tag}_ps = {corner_worst:.4g}")
+    except (SupplyError, LoopError, model_params.ParamsError, OSError) as err:
+        print(f"supply: {err}", file=sys.stderr)
+        return 1
+    print(f"skew_ps = {worst['geared']:.4g}")
+    print(f"lock_drops = {drops_total}")
+    print(f"skew_integral_alone_ps = {worst['alone']:.4g}")
+    if failed:
+        print("supply: a member was not in lock before the ramp", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

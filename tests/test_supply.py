@@ -1,0 +1,104 @@
+import os
+
+import numpy as np
+import pytest
+
+from model import params as model_params
+from model import supply
+from model.loop import NO_SLEW, SlewGear, lock_codes, period_table, run, run_tracking, LoopError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+@pytest.fixture
+def tt():
+    return model_params.load(os.path.join(CASES, "params_tt_027C_1v80.toml"))
+
+
+def test_corner_vdd():
+    assert supply.corner_vdd("ss_105C_1v71") == pytest.approx(1.71)
+    assert supply.corner_vdd("ff_n40C_1v89_rchigh") == pytest.approx(1.89)
+    for garbled in ("tt_027C", "", None):
+        with pytest.raises(supply.SupplyError):
+            supply.corner_vdd(garbled)
+
+
+def test_frequency_shift():
+    # 1 % per 100 mV over 5 % of 1.8 V (90 mV) is 0.9 %, down when the supply falls
+    assert supply.frequency_shift(1.0, 1.8, -1) == pytest.approx(-0.009)
+    assert supply.frequency_shift(2.6, 1.8, 1) == pytest.approx(0.0234)
+    with pytest.raises(supply.SupplyError):
+        supply.frequency_shift(-1.0, 1.8, 1)
+
+
+def test_lock_drops():
+    w = supply.WINDOW
+    alternate = np.arange(8 * w) % 2
+    assert supply.lock_drops(alternate) == []
+    # four windows one way clear lock at the fourth's end, three do not; 49 ups of 64 is beyond 16
+    assert supply.lock_drops(np.r_[np.ones(4 * w, int), alternate]) == [4 * w - 1]
+    assert supply.lock_drops(np.r_[np.zeros(3 * w, int), alternate]) == []
+    beyond = np.r_[np.ones(49, int), np.zeros(15, int)]
+    assert supply.lock_drops(np.tile(beyond, 4)) == [4 * w - 1]
+    assert supply.lock_drops(np.tile(np.r_[np.ones(48, int), np.zeros(16, int)], 4)) == []
+    assert supply.lock_drops(alternate, rail_cycle=10) == [10]
+    for garbled in (np.ones(10, int), np.full(2 * w, 2), np.ones((2, w), int)):
+        with pytest.raises(supply.SupplyError):
+            supply.lock_drops(garbled)
+
+
+def test_balanced():
+    w = supply.WINDOW
+    assert supply.balanced(np.arange(2 * w) % 2)
+    assert not supply.balanced(np.r_[np.arange(w) % 2, np.ones(w, int)])
+    assert not supply.balanced(np.r_[np.ones(w, int), np.arange(w) % 2])
+    with pytest.raises(supply.SupplyError):
+        supply.balanced(np.ones(w, int))
+
+
+def test_sensitivities_for():
+    given = ["1.0", "tt_027C_1v80=2.6"]
+    assert supply.sensitivities_for("tt_027C_1v80", given) == [1.0, 2.6]
+    assert supply.sensitivities_for("ss_105C_1v71", given) == [1.0]
+    with pytest.raises(supply.SupplyError):
+        supply.sensitivities_for("ss_105C_1v71", ["tt_027C_1v80=2.6"])
+
+
+def test_tracking_without_gear_is_run(tt):
+    # N = 16 (fine 0) with the slew gear off: the same equations as run(), 0.3 MHz off the lock point
+    band, word = lock_codes(tt, 16)
+    table = period_table(tt, band, 0.3e6)[None, :]
+    plain = run(table, 16, 1e-12, 1.2e-12, 0.0, 1, word, 300, keep_sd=False)
+    tracked, gears = run_tracking(table, 16, 1e-12, 1.2e-12, 0.0, 1, word, 300, slew=NO_SLEW)
+    assert np.array_equal(plain.skew, tracked.skew) and np.array_equal(plain.word, tracked.word)
+    assert not gears.any()
+    # at N = 8 the ratio's quarter steps make the integral four times slower than run()'s
+    band8, word8 = lock_codes(tt, 8)
+    table8 = period_table(tt, band8, 0.3e6)[None, :]
+    whole, _ = run_tracking(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 200, slew=NO_SLEW, fine=0)
+    quarter, _ = run_tracking(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 200, slew=NO_SLEW)
+    moved = lambda r: abs(int(r.word[0, -1]) - int(r.word[0, 0]))  # noqa: E731
+    assert moved(whole) == pytest.approx(4 * moved(quarter), rel=0.3)
+    with pytest.raises(LoopError):
+        run_tracking(table[:, :100], 16, 1e-12, 1e-12, 0.0, 0, word, 10)
+    with pytest.raises(LoopError):
+        run_tracking(table, 16, 1e-12, 1e-12, 0.0, 0, word, 10, fine=3)
+
+
+def test_slew_gear_follows_a_ramp(tt):
+    # 2.34 % down over 10 us at N = 16, noiseless: the integral alone falls far behind, the gear follows
+    band, word = lock_codes(tt, 16)
+    table = period_table(tt, band)
+    end = table / (1 + supply.frequency_shift(2.6, 1.8, -1))
+    schedule = np.r_[np.zeros(200), np.linspace(0, 1, 500), np.ones(800)]
+    tables = np.vstack([table, table])
+    alone, _ = run_tracking(table[None, :], 16, 1e-12, 1e-12, 0.0, 0, word, 1500, tables_end=end[None, :],
+                            ramp_schedule=schedule, slew=NO_SLEW)
+    geared, gears = run_tracking(table[None, :], 16, 1e-12, 1e-12, 0.0, 0, word, 1500, tables_end=end[None, :],
+                                 ramp_schedule=schedule, slew=SlewGear())
+    assert np.max(np.abs(alone.skew)) > 1e-9
+    assert np.max(np.abs(geared.skew)) < 0.2 * np.max(np.abs(alone.skew))
+    assert gears.max() >= 3 and gears[0, -1] == 0
+    # no ramp: the gear stays down
+    _, idle = run_tracking(tables, 16, 1e-12, 1e-12, 0.0, 0, word, 600, slew=SlewGear())
+    assert not idle.any()
