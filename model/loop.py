@@ -300,14 +300,16 @@ GUARD_BITS = 2
 
 @dataclass
 class SlewGear:
-    """pundex_loop_control's slew gear: each run of `run` decisions equal to the one before raises
-    ki by one, up to `gears`; each `dwell` cycles without such a run gives one back."""
-    run: int = 16
-    gears: int = 6
-    dwell: int = 64
+    """pundex_loop_control's slew gear: a run of `run` decisions equal to the one before enters
+    it, and `hold` cycles without such a run leave it. In the gear ki is the tracking ki plus
+    `ki_add` (at most 7) and kp is the acquisition's; ki_add 0 turns the gear off."""
+    run: int = 8
+    ki_add: int = 3
+    hold: int = 128
+    fine_max: int = 1
 
 
-NO_SLEW = SlewGear(gears=0)
+NO_SLEW = SlewGear(ki_add=0)
 
 
 def fine_shift(n_div):
@@ -316,14 +318,15 @@ def fine_shift(n_div):
 
 
 def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise=None, tables_end=None,
-                 ramp_schedule=None, slew=SlewGear(), fine=None):
+                 ramp_schedule=None, slew=SlewGear(), fine=None, slew_dtp=None):
     """Tracking as pundex_integ and pundex_loop_control run it, for a number of reference cycles.
 
     The equations are run()'s, from a preset (word0 loaded and captured, sd_offset 0), with
     the integrator's two guard bits: each clk_div edge adds or takes 2**(ki + 2 - fine) quarter
-    LSBs, ki being the tracking ki plus the slew gear (at most 7) and fine the ratio's scaling
-    (fine_shift(n_div) unless given). The slew gear takes the same synchronised decision as the
-    integrator. Returns run()'s Record without x_sd, and the gear at each reference edge,
+    LSBs, ki being the tracking ki and fine the ratio's scaling (fine_shift(n_div) unless given).
+    The slew gear takes the same synchronised decision as the integrator; in it ki is the tracking ki plus ki_add (at most 7), scaled by the ratio's fine
+    at most fine_max, and the proportional steps are slew_dtp (up, dn), the acquisition kp's.
+    Returns run()'s Record without x_sd, and whether the gear was in at each reference edge,
     (members, cycles).
     """
     tables = np.atleast_2d(np.asarray(tables, dtype=float))
@@ -335,13 +338,16 @@ def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise
     fine = fine_shift(n_div) if fine is None else fine
     if not 0 <= fine <= GUARD_BITS:
         raise LoopError(f"fine {fine} is outside 0 to {GUARD_BITS}")
-    if slew.run < 2 or slew.dwell < 1 or not 0 <= slew.gears <= 7:
+    if slew.run < 2 or slew.hold < 1 or not 0 <= slew.ki_add <= 7:
         raise LoopError(f"slew gear {slew} is out of range")
+    if slew.ki_add and slew_dtp is None:
+        raise LoopError("the slew gear needs its proportional steps, slew_dtp")
 
     def each(value):
         return np.broadcast_to(np.asarray(value, dtype=float), (members,)).copy()
 
     dtp_up, dtp_dn, offset = each(dtp_up), each(dtp_dn), each(offset)
+    slew_up, slew_dn = (dtp_up, dtp_dn) if slew_dtp is None else (each(slew_dtp[0]), each(slew_dtp[1]))
     x = np.zeros(members)
     ideal = T_REF / n_div
     rows = np.arange(members)
@@ -368,9 +374,9 @@ def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise
     sd = np.zeros(members, dtype=np.int64)
 
     # the slew gear's state
-    gear = np.zeros(members, dtype=np.int64)
+    gear = np.zeros(members, dtype=bool)
     same = np.zeros(members, dtype=np.int64)
-    dwell = np.zeros(members, dtype=np.int64)
+    held = np.zeros(members, dtype=np.int64)
     up_prev = np.zeros(members, dtype=bool)
 
     total_sd = (cycles * n_div) // SD_DIVIDE + 1
@@ -385,7 +391,7 @@ def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise
     dec_out = np.empty((members, cycles), dtype=np.int8)
     word_out = np.empty((members, cycles), dtype=np.int64)
     seen_out = np.empty((members, cycles))
-    gear_out = np.empty((members, cycles), dtype=np.int64)
+    gear_out = np.empty((members, cycles), dtype=bool)
     sd_count = 0
     table = tables
     ramp = None if tables_end is None else np.asarray(tables_end, dtype=float) - tables
@@ -402,7 +408,7 @@ def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise
         up = seen > 0
         skew_out[:, k], dec_out[:, k], word_out[:, k], seen_out[:, k] = skew, up, acc >> GUARD_BITS, seen
         gear_out[:, k] = gear
-        x = x - np.where(up, dtp_up, -dtp_dn)
+        x = x - np.where(up, np.where(gear, slew_up, dtp_up), -np.where(gear, slew_dn, dtp_dn))
 
         start_edge = k * n_div
         first_sd = start_edge + (-start_edge) % SD_DIVIDE
@@ -426,7 +432,9 @@ def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise
                 period = table[rows, tcode + sd] - ideal
             else:
                 going_up = sync1
-                step = np.left_shift(1, np.minimum(ki + gear, 7) + GUARD_BITS - fine)
+                step = np.where(gear, np.left_shift(1, np.minimum(ki + slew.ki_add, 7) + GUARD_BITS
+                                                    - min(fine, slew.fine_max)),
+                                np.left_shift(1, ki + GUARD_BITS - fine))
                 after = np.where(going_up, acc + step, acc - step)
                 rail = rail | (after > acc_full) | (after < 0)
                 acc = np.clip(after, 0, acc_full)
@@ -436,12 +444,11 @@ def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise
                 toggle = toggle ^ publish
                 hold = publish
                 # the gear, on the same synchronised decision, after the step that used it
-                one_way = (going_up == up_prev) & (same == slew.run - 1)
-                give_back = ~one_way & (dwell == slew.dwell - 1)
-                gear = np.where(one_way, np.minimum(gear + 1, slew.gears),
-                                np.where(give_back, np.maximum(gear - 1, 0), gear))
+                one_way = (going_up == up_prev) & (same == slew.run - 1) & (slew.ki_add > 0)
+                leave = gear & ~one_way & (held == slew.hold - 1)
+                gear = (gear | one_way) & ~leave
                 same = np.where(one_way | (going_up != up_prev), 0, same + 1)
-                dwell = np.where(one_way | give_back, 0, dwell + 1)
+                held = np.where(one_way | ~gear, 0, held + 1)
                 up_prev = going_up
                 sync1, sync0 = sync0, up
         x = x + (n_div - position) * period

@@ -42,6 +42,7 @@ RATIOS = (8, 16)
 DIRECTIONS = (("falling", -1), ("rising", 1))
 BUDGET = 1.0               # percent per 100 mV
 TODAY = {"tt_027C_1v80": 2.6}
+ACQUIRE_KP = 7             # pundex_loop_control's AcquireKp, the slew gear's kp
 
 # pundex_lockdet
 WINDOW = 64
@@ -132,7 +133,8 @@ def ramp_case(params, n_div, sensitivities, slew, kp=KP_DEFAULT, ki=KI_TRACK):
     words = [lock_word(params, n_div, band, start) for start in starts]
     record, gears = run_tracking(np.array(starts), n_div, scale * params.dtp(kp, True), scale * params.dtp(kp, False),
                                  params.offset_s, ki, np.array(words), cycles, noise=stacked,
-                                 tables_end=np.array(ends), ramp_schedule=schedule, slew=slew)
+                                 tables_end=np.array(ends), ramp_schedule=schedule, slew=slew,
+                                 slew_dtp=(scale * params.dtp(ACQUIRE_KP, True), scale * params.dtp(ACQUIRE_KP, False)))
     results = []
     for m, (seed, s, name, sign) in enumerate(members):
         skew = record.skew[m, SETTLE_CYCLES // 2:]
@@ -145,7 +147,8 @@ def ramp_case(params, n_div, sensitivities, slew, kp=KP_DEFAULT, ki=KI_TRACK):
         drops = lock_drops(record.decision[m, SETTLE_CYCLES:], rail_at)
         results.append({"seed": seed, "sensitivity": s, "direction": name, "n": n_div,
                         "skew_ps": float(np.max(np.abs(skew))) * 1e12, "locked": locked, "drops": len(drops),
-                        "rail": bool(record.rail[m]), "gear_max": int(gears[m].max()),
+                        "rail": bool(record.rail[m]), "gear_share": float(gears[m, SETTLE_CYCLES:].mean()),
+                        "gear_before": float(gears[m, SETTLE_CYCLES // 2:SETTLE_CYCLES].mean()),
                         "word_low": float(words_m.min()), "word_high": float(words_m.max())})
     return results
 
@@ -211,7 +214,8 @@ def ramps(argv):
                     for r in ramp_case(params, n_div, sens, slew):
                         print(f"{corner} N = {n_div} {r['sensitivity']:.2f} %/100 mV {r['direction']} seed {r['seed']}"
                               f" {label}: skew {r['skew_ps']:.1f} ps, lock drops {r['drops']}, rail {int(r['rail'])},"
-                              f" locked before {int(r['locked'])}, gear up to {r['gear_max']},"
+                              f" locked before {int(r['locked'])}, in the gear {r['gear_before']:.2f} of the lock before"
+                              f" and {r['gear_share']:.2f} from the ramp,"
                               f" word {r['word_low']:.2f} to {r['word_high']:.2f}", file=sys.stderr)
                         worst[label] = max(worst[label], r["skew_ps"])
                         if label == "geared":

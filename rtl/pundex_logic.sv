@@ -148,7 +148,7 @@ module pundex_logic #(
     .loop_run, .dec,
     .kp_track(kp_setting), .ki_track(ki_setting), .ratio, .auto_gate,
     .lor(lost_div), .lock(locked),
-    .freeze, .preset_load, .ki, .fine, .boost, .kp, .lock_enable, .gate_open, .slew()
+    .freeze, .preset_load, .ki, .fine, .boost, .kp, .lock_enable, .gate_open, .slewing()
   );
 
   pundex_integ integ (

@@ -10,12 +10,13 @@ module pundex_loop_control #(
   parameter int RelockGearCycles = 96,
   parameter int RelockFlips = 2,
   parameter int RelockTailCycles = 32,
-  // Slew gear (supply steps): a run of this many equal decisions in tracking
-  // raises ki by one, up to SlewGears; a gear is given back after SlewDwell
-  // cycles without such a run
-  parameter int SlewRun = 16,
-  parameter int SlewGears = 6,
-  parameter int SlewDwell = 64
+  // Slew gear (supply steps): a run of SlewRun decisions each equal to the one
+  // before enters it, SlewHold cycles without such a run leave it; in it ki is
+  // the register's plus SlewKi, at most halved by the ratio, and kp the
+  // acquisition's
+  parameter int SlewRun = 8,
+  parameter int SlewKi = 3,
+  parameter int SlewHold = 128
 ) (
   input  logic       clk_div,
   input  logic       rst_n,
@@ -36,7 +37,7 @@ module pundex_loop_control #(
   output logic [2:0] kp,
   output logic       lock_enable,
   output logic       gate_open,
-  output logic [2:0] slew
+  output logic       slewing
 );
 
   logic       running;
@@ -153,18 +154,22 @@ module pundex_loop_control #(
       end
     end
 
-  // Slew gear. A supply step moves the DCO at fixed codes faster than the
-  // tracking integral slews (ki 0 moves about 0.16 MHz a microsecond at
-  // 800 MHz, a 5 % supply ramp over 10 us about 0.7 to 1.9 MHz a microsecond).
-  // While the loop cannot follow, the decisions run one way: each run of
-  // SlewRun equal decisions raises ki by one gear, and each SlewDwell cycles
-  // without a run gives one back, so ki settles at the least gear that
-  // follows the ramp and returns to the register's once it has passed. kp,
-  // the lock detector and the gate are left alone: lock holds.
+  // Slew gear. A supply ramp moves the DCO at fixed codes faster than the
+  // tracking integral slews: 5 % over 10 us at 1 % per 100 mV is 0.36 ps a
+  // cycle squared of phase at 800 MHz, against 0.08 for ki 0. While the loop
+  // cannot follow, the decisions run one way; a run of SlewRun enters the gear,
+  // whose integral (ki + 3, 0.64 ps a cycle squared at N = 16, the ratio's
+  // scaling at most a halving) outruns the ramp, and whose kp is the
+  // acquisition's, since a bang-bang loop stays damped only while kp's step
+  // exceeds the integral's phase ramp over the loop's four to five cycles of
+  // delay (kp 7, 3.7 ps, against 2.9 ps). ki + 4 would break that bound at
+  // N = 16 (a limit cycle of hundreds of ps in the model). The gear leaves
+  // SlewHold cycles after its last run. The lock detector, the gate and the
+  // acquisition are left alone.
   logic       tracking;
   logic       up_prev;
   logic [4:0] same;
-  logic [6:0] dwell;
+  logic [7:0] held;
   logic       one_way;
   logic [3:0] ki_slewed;
 
@@ -175,39 +180,39 @@ module pundex_loop_control #(
     if (!rst_n) begin
       up_prev <= 1'b0;
       same    <= 5'd0;
-      dwell   <= 7'd0;
-      slew    <= 3'd0;
+      held    <= 8'd0;
+      slewing <= 1'b0;
     end else if (!tracking) begin
       up_prev <= up;
       same    <= 5'd0;
-      dwell   <= 7'd0;
-      slew    <= 3'd0;
+      held    <= 8'd0;
+      slewing <= 1'b0;
     end else begin
       up_prev <= up;
+      same    <= one_way || up != up_prev ? 5'd0 : same + 5'd1;
       if (one_way) begin
-        same  <= 5'd0;
-        dwell <= 7'd0;
-        if (slew != 3'(SlewGears)) slew <= slew + 3'd1;
-      end else begin
-        same <= up == up_prev ? same + 5'd1 : 5'd0;
-        if (dwell == 7'(SlewDwell - 1)) begin
-          dwell <= 7'd0;
-          if (slew != 3'd0) slew <= slew - 3'd1;
+        slewing <= 1'b1;
+        held    <= 8'd0;
+      end else if (slewing) begin
+        if (held == 8'(SlewHold - 1)) begin
+          slewing <= 1'b0;
+          held    <= 8'd0;
         end else begin
-          dwell <= dwell + 7'd1;
+          held <= held + 8'd1;
         end
       end
     end
 
-  assign ki_slewed = {1'b0, ki_setting} + {1'b0, slew};
+  assign ki_slewed = {1'b0, ki_setting} + 4'(SlewKi);
 
   // integral from mid-code when the loop starts; lor, en and the relock's boost freeze it
   assign preset_load = running && !running_last;
   assign freeze      = !running || lor || (acquiring && relocking && gear != 3'(Gears));
-  assign ki          = !acquiring ? (ki_slewed[3] ? 3'd7 : ki_slewed[2:0])
+  assign ki          = !acquiring ? (!slewing ? ki_setting : ki_slewed[3] ? 3'd7 : ki_slewed[2:0])
                      : relocking ? ki_setting
                      : AcquireKi > gear ? 3'(AcquireKi) - gear : 3'd0;
-  assign fine        = (!acquiring || relocking || boost == 7'd0) ? fine_tracking : 2'd0;
+  assign fine        = slewing && fine_tracking == 2'd2 ? 2'd1
+                     : (!acquiring || relocking || boost == 7'd0) ? fine_tracking : 2'd0;
   assign boost       = (acquiring && !lor) ? 7'(AcquireBoost) >> gear : 7'd0;
   assign lock_enable = running && (!acquiring || gear == 3'(Gears)) && !lor;
 
@@ -215,7 +220,7 @@ module pundex_loop_control #(
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n)        kp <= 3'd0;
     else if (lor)      kp <= 3'd0;
-    else if (running)  kp <= acquiring || starting ? 3'(AcquireKp) : kp_setting;
+    else if (running)  kp <= acquiring || starting || slewing ? 3'(AcquireKp) : kp_setting;
 
   // lock opens the gate; only en closes it
   always_ff @(posedge clk_div or negedge gate_rst_n)

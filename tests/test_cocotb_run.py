@@ -100,6 +100,7 @@ def test_model_figures_need_the_phase_cases(capsys):
         assert not cocotb_run.report("model", records)
     records = model_records()
     records[-1] = record("phase_relock_n16_seed816", ["no relock"], relock_us_unmeasured=1)
+    capsys.readouterr()
     assert not cocotb_run.report("model", records)
     assert "relock_phases_us" not in printed(capsys)
 
@@ -123,7 +124,8 @@ def test_supply_ramp_figure(capsys):
 
 
 def test_model_figures_need_every_case():
-    records = [r for r in model_records() if not r["case"].startswith("loss")]
+    # without the reference-loss cases (the plain one and the phase relocks) lor is not measured
+    records = [r for r in model_records() if not r["case"].startswith(("loss", "phase_relock"))]
     assert not cocotb_run.report("model", records)
 
 

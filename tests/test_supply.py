@@ -72,13 +72,14 @@ def test_tracking_without_gear_is_run(tt):
     tracked, gears = run_tracking(table, 16, 1e-12, 1.2e-12, 0.0, 1, word, 300, slew=NO_SLEW)
     assert np.array_equal(plain.skew, tracked.skew) and np.array_equal(plain.word, tracked.word)
     assert not gears.any()
-    # at N = 8 the ratio's quarter steps make the integral four times slower than run()'s
+    # at N = 8 the ratio's quarter steps: 20 MHz off, the decisions run one way and the word moves a
+    # quarter as fast as with whole steps (4 LSB against 1 a cycle at ki 2)
     band8, word8 = lock_codes(tt, 8)
-    table8 = period_table(tt, band8, 0.3e6)[None, :]
-    whole, _ = run_tracking(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 200, slew=NO_SLEW, fine=0)
-    quarter, _ = run_tracking(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 200, slew=NO_SLEW)
-    moved = lambda r: abs(int(r.word[0, -1]) - int(r.word[0, 0]))  # noqa: E731
-    assert moved(whole) == pytest.approx(4 * moved(quarter), rel=0.3)
+    table8 = period_table(tt, band8, 20e6)[None, :]
+    whole, _ = run_tracking(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 100, slew=NO_SLEW, fine=0)
+    quarter, _ = run_tracking(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 100, slew=NO_SLEW)
+    assert int(whole.word[0, 0]) - int(whole.word[0, -1]) == pytest.approx(4 * 97, abs=8)
+    assert int(quarter.word[0, 0]) - int(quarter.word[0, -1]) == pytest.approx(97, abs=4)
     with pytest.raises(LoopError):
         run_tracking(table[:, :100], 16, 1e-12, 1e-12, 0.0, 0, word, 10)
     with pytest.raises(LoopError):
@@ -86,19 +87,19 @@ def test_tracking_without_gear_is_run(tt):
 
 
 def test_slew_gear_follows_a_ramp(tt):
-    # 2.34 % down over 10 us at N = 16, noiseless: the integral alone falls far behind, the gear follows
+    # 0.9 % down over 10 us at N = 16 (1 % per 100 mV), noiseless: the integral alone falls far
+    # behind, the gear follows and leaves once the ramp has passed
     band, word = lock_codes(tt, 16)
     table = period_table(tt, band)
-    end = table / (1 + supply.frequency_shift(2.6, 1.8, -1))
+    end = table / (1 + supply.frequency_shift(1.0, 1.8, -1))
     schedule = np.r_[np.zeros(200), np.linspace(0, 1, 500), np.ones(800)]
-    tables = np.vstack([table, table])
-    alone, _ = run_tracking(table[None, :], 16, 1e-12, 1e-12, 0.0, 0, word, 1500, tables_end=end[None, :],
-                            ramp_schedule=schedule, slew=NO_SLEW)
-    geared, gears = run_tracking(table[None, :], 16, 1e-12, 1e-12, 0.0, 0, word, 1500, tables_end=end[None, :],
-                                 ramp_schedule=schedule, slew=SlewGear())
+    steps = dict(slew_dtp=(tt.dtp(7, True), tt.dtp(7, False)))
+    alone, _ = run_tracking(table[None, :], 16, tt.dtp(1, True), tt.dtp(1, False), 0.0, 0, word, 1500,
+                            tables_end=end[None, :], ramp_schedule=schedule, slew=NO_SLEW)
+    geared, gears = run_tracking(table[None, :], 16, tt.dtp(1, True), tt.dtp(1, False), 0.0, 0, word, 1500,
+                                 tables_end=end[None, :], ramp_schedule=schedule, slew=SlewGear(), **steps)
     assert np.max(np.abs(alone.skew)) > 1e-9
-    assert np.max(np.abs(geared.skew)) < 0.2 * np.max(np.abs(alone.skew))
-    assert gears.max() >= 3 and gears[0, -1] == 0
-    # no ramp: the gear stays down
-    _, idle = run_tracking(tables, 16, 1e-12, 1e-12, 0.0, 0, word, 600, slew=SlewGear())
-    assert not idle.any()
+    assert np.max(np.abs(geared.skew)) < 100e-12
+    assert not gears[0, :200].any() and gears[0, 200:700].mean() > 0.5
+    with pytest.raises(LoopError):
+        run_tracking(table[None, :], 16, 1e-12, 1e-12, 0.0, 0, word, 10, slew=SlewGear())

@@ -20,7 +20,7 @@ module pundex_loop_control_tb;
   logic [2:0] kp;
   logic       lock_enable;
   logic       gate_open;
-  logic [2:0] slew;
+  logic       slewing;
 
   `include "pundex_check.svh"
 
@@ -124,62 +124,67 @@ module pundex_loop_control_tb;
       check(!freeze && boost == 0 && kp == kp_track, "tracking: integral runs, no boost, kp from the register");
     end
 
-    // slew gear: decisions one way raise ki by a gear each 16 cycles, up to six, with kp,
-    // the acquisition and lock_enable left alone; flipping decisions give a gear back
-    // each 64 cycles
+    // slew gear: eight decisions one way enter it (ki + 3, kp 7, the ratio's scaling at most a
+    // halving) with the acquisition and lock_enable left alone; 128 cycles without such a run
+    // leave it
     ratio = 5'd16;
     ki_track = 3'd0;
     settle();
-    check(slew == 0 && ki == 3'd0, "slew: no gear while the decisions flip");
+    check(!slewing && ki == 3'd0, "slew: no gear while the decisions flip");
     begin
-      int first_gear;
-      int top_gear;
+      int entered;
       bit calm;
+      bit geared;
       int back;
-      first_gear = 0;
-      top_gear = 0;
+      entered = 0;
       calm = 1'b1;
+      geared = 1'b1;
       one_way = 1'b1;
       one_way_dec = 1'b0;
       for (int c = 1; c <= 150; c++) begin
         @(posedge clk_div);
         #1;
-        if (ki != 3'd0 && first_gear == 0) first_gear = c;
-        if (ki == 3'd6 && top_gear == 0) top_gear = c;
-        calm &= !dut.acquiring && kp == kp_track && lock_enable && !freeze && boost == 0;
+        if (slewing && entered == 0) entered = c;
+        if (entered != 0 && c > entered + 1) geared &= slewing && ki == 3'd3 && fine == 2'd0 && kp == 3'd7;
+        calm &= !dut.acquiring && lock_enable && !freeze && boost == 0;
       end
-      check(first_gear >= 16 && first_gear <= 20,
-            $sformatf("slew: the first gear after %0d one-way decisions, not 16 to 20", first_gear));
-      check(top_gear > 0 && top_gear <= 6 * 17 + 4 && slew == 3'd6 && ki == 3'd6,
-            $sformatf("slew: ki %0d, six gears at cycle %0d", ki, top_gear));
-      check(calm, "slew: kp, lock_enable, the integral and the acquisition untouched");
-      ki_track = 3'd3;
+      check(entered >= 8 && entered <= 12,
+            $sformatf("slew: the gear after %0d one-way decisions, not 8 to 12", entered));
+      check(geared, "slew: ki 3 over the register's 0, whole steps at N = 16, kp 7 while in the gear");
+      check(calm, "slew: lock_enable, the integral and the acquisition untouched");
+      ki_track = 3'd5;
       settle();
-      check(ki == 3'd7, $sformatf("slew: ki %0d saturates at 7 from the register's 3", ki));
+      check(ki == 3'd7, $sformatf("slew: ki %0d saturates at 7 from the register's 5", ki));
       ki_track = 3'd0;
+      ratio = 5'd8;
+      settle();
+      check(slewing && ki == 3'd3 && fine == 2'd1, $sformatf("slew: N = 8 halves the gear's ki (fine %0d)", fine));
       one_way = 1'b0;
       back = 0;
       for (int c = 1; c <= 600; c++) begin
         @(posedge clk_div);
         #1;
-        if (ki == 3'd0) begin
+        if (!slewing) begin
           back = c;
           break;
         end
       end
-      check(back > 5 * 64 && back <= 6 * 64 + 4,
-            $sformatf("slew: ki back to the register's after %0d cycles, not 6 gears of 64", back));
-      check(lock_enable && !dut.acquiring, "slew: still tracking after the gear's exit");
+      check(back >= 125 && back <= 132,
+            $sformatf("slew: the gear left %0d cycles after the decisions began to flip, not 128", back));
+      @(posedge clk_div);
+      #1;
+      check(ki == 3'd0 && fine == 2'd2 && kp == kp_track && lock_enable && !dut.acquiring,
+            "slew: tracking's ki, fine and kp after the gear");
       // the same on up decisions, and lor ends the gear at once
       one_way = 1'b1;
       one_way_dec = 1'b1;
-      repeat (40) @(posedge clk_div);
+      repeat (20) @(posedge clk_div);
       #1;
-      check(slew == 3'd2, $sformatf("slew: %0d gears after 40 up decisions, not 2", slew));
+      check(slewing, "slew: up decisions enter the gear too");
       one_way = 1'b0;
       @(negedge clk_div) lor = 1'b1;
       settle();
-      check(slew == 3'd0, "slew: lor clears the gear");
+      check(!slewing && kp == 3'd0, "slew: lor clears the gear");
       @(negedge clk_div) lor = 1'b0;
       until_tracking(1000, done);
       check(done, "slew: the relock after lor ends");
