@@ -70,8 +70,8 @@ phases: setup
 	  grep -E '^(cold start|relock) N' build/phases/$$c.log; cat build/phases/$$c.out; \
 	done; exit $$status
 
-# D6: the model through a 5 % supply ramp over 10 us at N = 8 and 16 on each committed parameter set, at the
-# plan's 1 % per 100 mV and today's 2.6 % at tt (SUPPLY_SENSITIVITY="1.0 tt_027C_1v80=2.6 ss_105C_1v71=..." for
+# D6, outside CI: the model through a 5 % supply ramp over 10 us at N = 8 and 16 on each committed parameter
+# set, at the plan's 1 % per 100 mV and today's 2.6 % at tt, and the logic's cocotb ramps (slew gear on) (SUPPLY_SENSITIVITY="1.0 tt_027C_1v80=2.6 ss_105C_1v71=..." for
 # measured figures)
 SUPPLY_SENSITIVITY ?= 1.0 tt_027C_1v80=2.6
 .PHONY: supply
@@ -79,6 +79,9 @@ supply: setup
 	@mkdir -p build/supply
 	$(PYTHON) model/supply.py $(PHASE_SETS) --sensitivity $(SUPPLY_SENSITIVITY) 2> build/supply/ramps.log
 	@echo "each ramp: build/supply/ramps.log"
+	$(PYTHON) tests/cocotb/run.py --suite supply --params tests/cases/params_tt_027C_1v80.toml \
+	  --build build/supply/cocotb 2> build/supply/cocotb.log
+	@echo "the logic's ramps with its slew gear on: build/supply/cocotb.log"
 
 # R7, outside CI: calibrated at one temperature end, ramped to the other in lock
 drift: setup all

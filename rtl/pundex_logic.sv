@@ -3,7 +3,9 @@ module pundex_logic #(
   parameter int DefaultKi = 0,       // tracking ki until written; 1/256 unit a cycle at N = 15, 16
   parameter int AcquireKp = 7,
   parameter int AcquireKi = 6,
-  parameter int AcquireBoost = 12    // one band step of integral units
+  parameter int AcquireBoost = 12,   // one band step of integral units
+  // the slew gear's ki over tracking's; 0, off: see pundex_loop_control
+  parameter int SlewKi = 0
 ) (
   input  logic         rst_n,
   input  logic         en,
@@ -142,7 +144,7 @@ module pundex_logic #(
   pundex_sync lor_sync (.clk(clk_div), .rst_n(div_rst_sync_n), .d(lost), .q(lost_div));
 
   pundex_loop_control #(
-    .AcquireKp(AcquireKp), .AcquireKi(AcquireKi), .AcquireBoost(AcquireBoost)
+    .AcquireKp(AcquireKp), .AcquireKi(AcquireKi), .AcquireBoost(AcquireBoost), .SlewKi(SlewKi)
   ) control (
     .clk_div, .rst_n(div_rst_sync_n), .gate_rst_n,
     .loop_run, .dec,

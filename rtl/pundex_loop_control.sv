@@ -10,12 +10,15 @@ module pundex_loop_control #(
   parameter int RelockGearCycles = 96,
   parameter int RelockFlips = 2,
   parameter int RelockTailCycles = 32,
+  // a cold acquisition's first gear holds the integral and its timer until the
+  // decision first flips, at most this many cycles
+  parameter int PullCycles = 255,
   // Slew gear (supply steps): a run of SlewRun decisions each equal to the one
   // before enters it, SlewHold cycles without such a run leave it; in it ki is
   // the register's plus SlewKi, at most halved by the ratio, and kp the
-  // acquisition's
+  // acquisition's; SlewKi 0 turns the gear off
   parameter int SlewRun = 8,
-  parameter int SlewKi = 3,
+  parameter int SlewKi = 0,
   parameter int SlewHold = 128
 ) (
   input  logic       clk_div,
@@ -101,11 +104,23 @@ module pundex_loop_control #(
   logic       up;
   logic       up_last;
   logic [1:0] flips;
+  logic       pulled;
+  logic [7:0] pull_timer;
+  logic       pulling;
 
   pundex_sync decision_sync (.clk(clk_div), .rst_n, .d(dec), .q(up));
 
   // the loop starts, or the reference has returned: acquisition from this cycle
   assign starting = !running_last || (lor_last && !lor);
+
+  // Pull-in. fb may start anywhere in the reference period (the divider's
+  // restart leaves a few ck periods; a late restart or a slow corner more): at
+  // ss, N = 16, fb half a period late, the first gear's integral (ki 6) wound up
+  // some 10 units while the boost pulled the phase in, and the weaker gears
+  // after it swung +-7 ns for tens of us. Until the decision first flips the
+  // boost alone pulls the phase in, with the integral held at the search's
+  // value, whose residual (at most about 9 units) is less than the boost.
+  assign pulling = acquiring && !relocking && gear == 3'd0 && !pulled;
 
   assign gear_done = relocking ? timer == 7'(RelockGearCycles - 1) || flips == 2'(RelockFlips)
                                : timer == 7'(GearCycles - 1);
@@ -119,6 +134,8 @@ module pundex_loop_control #(
       timer     <= 7'd0;
       flips     <= 2'd0;
       up_last   <= 1'b0;
+      pulled    <= 1'b0;
+      pull_timer <= 8'd0;
     end else if (!running) begin
       acquiring <= 1'b0;
       relocking <= 1'b0;
@@ -127,6 +144,8 @@ module pundex_loop_control #(
       timer     <= 7'd0;
       flips     <= 2'd0;
       up_last   <= up;
+      pulled    <= 1'b0;
+      pull_timer <= 8'd0;
     end else if (starting) begin
       acquiring <= 1'b1;
       relocking <= settled;
@@ -134,10 +153,18 @@ module pundex_loop_control #(
       timer     <= 7'd0;
       flips     <= 2'd0;
       up_last   <= up;
+      pulled    <= 1'b0;
+      pull_timer <= 8'd0;
     end else if (lor) begin
       gear  <= 3'd0;
       timer <= 7'd0;
       flips <= 2'd0;
+    end else if (pulling) begin
+      up_last    <= up;
+      pull_timer <= pull_timer + 8'd1;
+      // the first decisions reach up through the detector and the synchroniser
+      // about three cycles after the start, so a change before then is stale
+      if ((up != up_last && pull_timer >= 8'd4) || pull_timer == 8'(PullCycles - 1)) pulled <= 1'b1;
     end else if (acquiring) begin
       timer   <= timer + 7'd1;
       up_last <= up;
@@ -164,8 +191,10 @@ module pundex_loop_control #(
   // exceeds the integral's phase ramp over the loop's four to five cycles of
   // delay (kp 7, 3.7 ps, against 2.9 ps). ki + 4 would break that bound at
   // N = 16 (a limit cycle of hundreds of ps in the model). The gear leaves
-  // SlewHold cycles after its last run. The lock detector, the gate and the
-  // acquisition are left alone.
+  // SlewHold cycles after its last run. Only a loop in lock enters it: right
+  // after a relock at N = 8 the gear's larger steps held the loop off lock for
+  // 40 us in the cocotb bench. The lock detector, the gate and the acquisition
+  // are left alone.
   logic       tracking;
   logic       up_prev;
   logic [4:0] same;
@@ -174,7 +203,7 @@ module pundex_loop_control #(
   logic [3:0] ki_slewed;
 
   assign tracking = running && !acquiring && !lor;
-  assign one_way  = up == up_prev && same == 5'(SlewRun - 1);
+  assign one_way  = SlewKi != 0 && lock && up == up_prev && same == 5'(SlewRun - 1);
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
@@ -207,7 +236,7 @@ module pundex_loop_control #(
 
   // integral from mid-code when the loop starts; lor, en and the relock's boost freeze it
   assign preset_load = running && !running_last;
-  assign freeze      = !running || lor || (acquiring && relocking && gear != 3'(Gears));
+  assign freeze      = !running || lor || pulling || (acquiring && relocking && gear != 3'(Gears));
   assign ki          = !acquiring ? (!slewing ? ki_setting : ki_slewed[3] ? 3'd7 : ki_slewed[2:0])
                      : relocking ? ki_setting
                      : AcquireKi > gear ? 3'(AcquireKi) - gear : 3'd0;

@@ -113,13 +113,13 @@ def test_phase_table():
 
 
 def test_supply_ramp_figure(capsys):
-    base = [record("a", lor_periods=5.0, cal_fail_flagged=1)]
-    ramps = [record("supply_ramp_falling_n8", supply_skew_ps=41.0), record("supply_ramp_rising_n16", supply_skew_ps=57.5)]
+    ramps = [record("supply_ramp_falling_n8_10", supply_skew_ps=41.0, lock_drops=0),
+             record("supply_ramp_rising_n16_26", ["lock fell"], supply_skew_ps=157.5, lock_drops=2)]
     for order in (1, -1):
-        assert cocotb_run.report("logic", (base + ramps)[::order])
-        assert printed(capsys)["supply_skew_ps"] == "57.5"
-    ramps[0] = record("supply_ramp_falling_n8", ["lock fell"], supply_skew_ps_unmeasured=1)
-    cocotb_run.report("logic", base + ramps)
+        assert cocotb_run.report("supply", ramps[::order])
+        assert printed(capsys) == {"failures": "1", "supply_skew_ps": "157.5", "lock_drops": "2"}
+    ramps[0] = record("supply_ramp_falling_n8_10", ["no lock"], supply_skew_ps_unmeasured=1)
+    assert not cocotb_run.report("supply", ramps)
     assert "supply_skew_ps" not in printed(capsys)
 
 

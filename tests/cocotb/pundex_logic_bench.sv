@@ -1,6 +1,8 @@
 `timescale 1ps/1ps
 
-module pundex_logic_bench (
+module pundex_logic_bench #(
+  parameter int SlewKi = 0   // pundex_logic's slew gear, off unless a suite turns it on
+) (
   input  logic        rst_n,
   input  logic        en,
   input  logic        \ref ,
@@ -37,7 +39,7 @@ module pundex_logic_bench (
   logic         thermometer;
   logic [6:0]   ones;
 
-  pundex_logic dut (.*);
+  pundex_logic #(.SlewKi(SlewKi)) dut (.*);
 
   // one read a plant event: every output packed, tcode as its count of ones
   assign thermometer = (tcode & (tcode + 127'd1)) == 127'd0;

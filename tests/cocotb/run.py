@@ -20,10 +20,13 @@ from model import params as model_params  # noqa: E402
 
 TOP = "pundex_logic_bench"
 SUITES = {
-    "logic": [["test_lock"], ["test_reference_loss", "test_supply_ramp"]],
+    "logic": [["test_lock"], ["test_reference_loss"]],
     "model": [["test_model_suite"], ["test_phases"]],
     "phases": [["test_phases"]],
+    "supply": [["test_supply_ramp"]],
 }
+# RTL parameters a suite builds with: the supply ramps run with pundex_logic's slew gear on
+BUILD_PARAMETERS = {"supply": {"SlewKi": 3}}
 # the set of start and return phases each suite runs (tests/cocotb/test_phases.py)
 PHASE_SETS = {"model": "ci", "phases": "full"}
 # figures of the phase cases alone: (printed name, case figure, case name prefix)
@@ -45,13 +48,13 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def build(build_dir):
+def build(build_dir, parameters=None):
     sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "pundex_*.sv")))
     sources.append(os.path.join(HERE, "pundex_logic_bench.sv"))
     runner = get_runner("icarus")
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
-                     timescale=("1ps", "1ps"), build_args=["-g2012"],
+                     timescale=("1ps", "1ps"), build_args=["-g2012"], parameters=parameters or {},
                      log_file=os.path.join(build_dir, "build.log"))
     except (SystemExit, Exception) as err:
         raise RunError(f"the RTL did not build ({err}); see {build_dir}/build.log") from None
@@ -96,7 +99,7 @@ def run_suite(suite, params, build_dir, jobs, cases):
     os.makedirs(build_dir, exist_ok=True)
     for path in params:
         model_params.load(path)
-    runner = build(os.path.join(build_dir, "sim_build"))
+    runner = build(os.path.join(build_dir, "sim_build"), BUILD_PARAMETERS.get(suite))
 
     groups = SUITES[suite]
     if jobs < 2:
@@ -196,7 +199,17 @@ def report(suite, records):
         log(f"{'ok  ' if not r['failures'] else 'miss'} {r['case']}: {r['checks']} checks, "
             f"{len(r['failures'])} failed {json.dumps(r['figures'])}")
     measured = True
-    if suite == "logic":
+    if suite == "supply":
+        print(f"failures = {failures}")
+        names = []
+        ramps = [r for r in records if r["case"].startswith("supply_ramp")]
+        if not ramps or not all("supply_skew_ps" in r["figures"] for r in ramps):
+            log("supply_skew_ps could not be measured in every ramp case")
+            measured = False
+        else:
+            print(f"supply_skew_ps = {worst(ramps, 'supply_skew_ps'):.4g}")
+        print(f"lock_drops = {sum(int(r['figures'].get('lock_drops', 0)) for r in records)}")
+    elif suite == "logic":
         print(f"failures = {failures}")
         print(f"cases = {len(records)}")
         calfail = [r["figures"]["cal_fail_flagged"] for r in records if "cal_fail_flagged" in r["figures"]]
@@ -219,13 +232,7 @@ def report(suite, records):
                  and "lock_us" in r["figures"]]
         if locks:
             print(f"cold_lock_us = {max(locks):.4g}")
-        # the supply ramps' skew: printed only when every ramp case measured it
-        ramps = [r for r in records if r["case"].startswith("supply_ramp")]
-        if ramps and all("supply_skew_ps" in r["figures"] for r in ramps):
-            print(f"supply_skew_ps = {worst(ramps, 'supply_skew_ps'):.4g}")
-        elif ramps:
-            log(f"supply_skew_ps not printed: {[r['case'] for r in ramps if 'supply_skew_ps' not in r['figures']]}"
-                " did not measure it")
+
     else:
         # each figure is the worst over the cases and their seeds, its spread the largest over one case's seeds
         names = [("cold_lock_us", "lock_us"), ("lor_periods", "lor_periods"), ("relock_us", "relock_us")]

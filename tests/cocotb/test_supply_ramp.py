@@ -1,11 +1,12 @@
 """A 5 % supply ramp over 10 us in lock, around the tt parameter set.
 
 The plant's ring runs at f (1 + shift(t)), shift being the DCO's supply sensitivity at fixed
-codes times the supply's step (model/supply.py's frequency_shift): today's 2.6 % per 100 mV at
-tt, 2.34 % of frequency for 90 mV. Falling: from 1.80 V to 1.71 V after lock. Rising: the loop
+codes times the supply's step (model/supply.py's frequency_shift): the plan's 1 % per 100 mV and
+today's 2.6 % per 100 mV at tt (0.9 and 2.34 % of frequency for 90 mV). Falling: from 1.80 V to 1.71 V after lock. Rising: the loop
 calibrates and locks at 1.71 V, then the supply returns to 1.80 V. Lock must hold, lor must stay
 low and the skew at every decision from the ramp's start must stay within 100 ps; the slew gear
-of pundex_loop_control is what follows the ramp.
+of pundex_loop_control is what follows the ramp, so this suite (run.py --suite supply, make
+supply) builds pundex_logic with it on.
 """
 
 import cocotb
@@ -16,6 +17,7 @@ from model.supply import RAMP_S, frequency_shift
 from sequences import cold_lock, no_alarm
 
 SENSITIVITY = 2.6          # percent per 100 mV, the drawn core at tt with bias_gen
+BUDGET = 1.0               # the plan's budget
 VDD = 1.8
 SETTLE_S = 2e-6
 AFTER_S = 5e-6
@@ -29,9 +31,9 @@ def ramp(t0, start, end):
 
 
 @cocotb.test()
-@cocotb.parametrize(n=[8, 16], direction=["falling", "rising"])
-async def supply_ramp(dut, n, direction):
-    low = frequency_shift(SENSITIVITY, VDD, -1)
+@cocotb.parametrize(n=[8, 16], direction=["falling", "rising"], sensitivity=[BUDGET, SENSITIVITY])
+async def supply_ramp(dut, n, direction, sensitivity):
+    low = frequency_shift(sensitivity, VDD, -1)
     first, last = (0.0, low) if direction == "falling" else (low, 0.0)
 
     async def body(bench):
@@ -44,6 +46,7 @@ async def supply_ramp(dut, n, direction):
         plant.supply = ramp(since, first, last)
         await bench.wait(RAMP_S + AFTER_S)
         drops = [t for t, v in bench.changes("lock", since) if not v]
+        bench.figure("lock_drops", len(drops))
         bench.check(not drops, f"lock fell in the ramp at {[f'{(t - since) * 1e6:.2f} us' for t in drops[:3]]}")
         bench.check(bench.state["lock"], "no lock at the ramp's end")
         no_alarm(bench, since)
@@ -56,5 +59,5 @@ async def supply_ramp(dut, n, direction):
         bench.figure("supply_shift_pct", (last - first) * 100)
         bench.check(peak <= SKEW_LIMIT_PS, f"skew {peak:.1f} ps in the ramp, beyond {SKEW_LIMIT_PS:.0f}")
 
-    await run_case(dut, f"supply_ramp_{direction}_n{n}", body, parameter_set("tt"), seed=90 + n,
+    await run_case(dut, f"supply_ramp_{direction}_n{n}_{round(sensitivity * 10):02d}", body, parameter_set("tt"), seed=90 + n,
                    supply=(lambda t: first) if first else None)

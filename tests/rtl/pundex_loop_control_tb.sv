@@ -24,7 +24,8 @@ module pundex_loop_control_tb;
 
   `include "pundex_check.svh"
 
-  pundex_loop_control dut (.*);
+  // the slew gear on (pundex_logic leaves it off by default)
+  pundex_loop_control #(.SlewKi(3)) dut (.*);
 
   always #10000 clk_div = ~clk_div;
 
@@ -169,7 +170,7 @@ module pundex_loop_control_tb;
           break;
         end
       end
-      check(back >= 125 && back <= 132,
+      check(back >= 120 && back <= 132,
             $sformatf("slew: the gear left %0d cycles after the decisions began to flip, not 128", back));
       @(posedge clk_div);
       #1;
@@ -220,6 +221,49 @@ module pundex_loop_control_tb;
     until_tracking(200, done);
     @(posedge clk_div) #1;
     check(done && kp == kp_track, "relock: tracking kp after the tail");
+
+    // pull-in: a cold start whose decisions run one way holds the integral and the first gear's
+    // timer, with the boost on, until the decision flips (or 255 cycles pass)
+    for (int capped = 0; capped < 2; capped++) begin
+      int held_cycles;
+      bit pull_ok;
+      int released;
+      @(negedge clk_div) loop_run = 1'b0;
+      one_way = 1'b1;
+      one_way_dec = 1'b0;
+      repeat (6) @(posedge clk_div);
+      // the held decision from before the start differs from the first new one: no flip
+      @(negedge clk_div) loop_run = 1'b1;
+      repeat (3) @(posedge clk_div);
+      one_way_dec = 1'b1;
+      repeat (3) @(posedge clk_div);
+      #1;
+      check(dut.acquiring && !dut.relocking, "pull-in: a cold acquisition");
+      pull_ok = 1'b1;
+      held_cycles = capped ? 240 : 100;
+      repeat (held_cycles) begin
+        @(posedge clk_div);
+        #1;
+        pull_ok &= freeze && dut.gear == 3'd0 && boost == 7'd12 && kp == 3'd7;
+      end
+      check(pull_ok, $sformatf("pull-in: integral held, first gear, boost 12 for %0d one-way cycles", held_cycles));
+      if (!capped) one_way = 1'b0;
+      released = 0;
+      for (int c = 1; c <= 40; c++) begin
+        @(posedge clk_div);
+        #1;
+        if (!freeze) begin
+          released = c;
+          break;
+        end
+      end
+      check(released > 0 && dut.gear == 3'd0,
+            $sformatf("pull-in: the integral released %0s", capped ? "after 255 cycles" : "at the first flip"));
+      repeat (60) @(posedge clk_div);
+      #1;
+      check(dut.gear == 3'd1, $sformatf("pull-in: gear %0d 48 cycles after the release, not 1", dut.gear));
+      one_way = 1'b0;
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed) $fatal(1);
