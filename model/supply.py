@@ -9,9 +9,12 @@ frequency at every code follows by S per 100 mV of vdd:
 S is the sensitivity in percent per 100 mV: the plan's budget, 1 % per 100 mV, at every
 corner, and today's 2.6 % per 100 mV at tt (the drawn core with bias_gen at fixed codes);
 a measured figure per corner can be given as CORNER=S. The loop runs as the logic tracks
-(model.loop.run_tracking: the integrator's guard bits, the ratio's ki scaling and the slew
-gear), and once with the slew gear off to show what the integral alone does. Lock is judged
-on the decisions by pundex_lockdet's rule; the skew is fb minus ref at each reference edge.
+(model.loop.run_tracking: the integrator's guard bits and the ratio's ki scaling), once with
+the slew gear as pundex_logic is built (LOGIC_SLEW_KI; printed as skew_ps and lock_drops) and
+once with it on (SlewKi 3; slew_gear_skew_ps, slew_gear_lock_drops). The model's gear does not
+wait for lock as the logic's does. Lock is judged on the decisions by pundex_lockdet's rule
+(lock_drops counts its losses and rails over every member); the skew is fb minus ref at each
+reference edge, from the middle of the settling on.
 
     python3 model/supply.py tests/cases/params_*.toml [--sensitivity 1.0 tt_027C_1v80=2.6]
 """
@@ -43,6 +46,7 @@ DIRECTIONS = (("falling", -1), ("rising", 1))
 BUDGET = 1.0               # percent per 100 mV
 TODAY = {"tt_027C_1v80": 2.6}
 ACQUIRE_KP = 7             # pundex_loop_control's AcquireKp, the slew gear's kp
+LOGIC_SLEW_KI = 0          # pundex_logic's SlewKi: the slew gear as the logic is built (0, off)
 
 # pundex_lockdet
 WINDOW = 64
@@ -199,39 +203,43 @@ def ramps(argv):
                         default=[str(BUDGET)] + [f"{c}={s}" for c, s in TODAY.items()],
                         help="percent per 100 mV: a value for every corner, or CORNER=VALUE")
     args = parser.parse_args(argv)
-    failed = False
-    worst = {"geared": 0.0, "alone": 0.0}
-    drops_total = 0
+    variants = (("logic", SlewGear(ki_add=LOGIC_SLEW_KI) if LOGIC_SLEW_KI else NO_SLEW), ("slew_gear", SlewGear()))
+    worst = {label: 0.0 for label, _ in variants}
+    drops = {label: 0 for label, _ in variants}
+    unlocked = []
     try:
         for path in args.params:
             params = model_params.load(path)
             corner = params.corner
             sens = sensitivities_for(corner, args.sensitivity)
             tag = corner.split("_")[0]
-            corner_worst = 0.0
+            corner_worst = {label: 0.0 for label, _ in variants}
             for n_div in RATIOS:
-                for label, slew in (("geared", SlewGear()), ("alone", NO_SLEW)):
+                for label, slew in variants:
                     for r in ramp_case(params, n_div, sens, slew):
                         print(f"{corner} N = {n_div} {r['sensitivity']:.2f} %/100 mV {r['direction']} seed {r['seed']}"
                               f" {label}: skew {r['skew_ps']:.1f} ps, lock drops {r['drops']}, rail {int(r['rail'])},"
                               f" locked before {int(r['locked'])}, in the gear {r['gear_before']:.2f} of the lock before"
                               f" and {r['gear_share']:.2f} from the ramp,"
                               f" word {r['word_low']:.2f} to {r['word_high']:.2f}", file=sys.stderr)
-                        worst[label] = max(worst[label], r["skew_ps"])
-                        if label == "geared":
-                            corner_worst = max(corner_worst, r["skew_ps"])
-                            drops_total += r["drops"] + int(r["rail"])
-                            failed |= not r["locked"]
-            print(f"skew_{tag}_ps = {corner_worst:.4g}")
+                        corner_worst[label] = max(corner_worst[label], r["skew_ps"])
+                        drops[label] += r["drops"] + int(r["rail"])
+                        if not r["locked"]:
+                            unlocked.append(f"{corner} N = {n_div} {label} seed {r['seed']}")
+            for label, _ in variants:
+                worst[label] = max(worst[label], corner_worst[label])
+                print(f"{'' if label == 'logic' else label + '_'}skew_{tag}_ps = {corner_worst[label]:.4g}")
     except (SupplyError, LoopError, model_params.ParamsError, OSError) as err:
         print(f"supply: {err}", file=sys.stderr)
         return 1
-    print(f"skew_ps = {worst['geared']:.4g}")
-    print(f"lock_drops = {drops_total}")
-    print(f"skew_integral_alone_ps = {worst['alone']:.4g}")
-    if failed:
-        print("supply: a member was not in lock before the ramp", file=sys.stderr)
+    if unlocked:
+        # a ramp that starts out of lock measures nothing
+        print(f"supply: not in lock before the ramp: {unlocked}", file=sys.stderr)
         return 1
+    print(f"skew_ps = {worst['logic']:.4g}")
+    print(f"lock_drops = {drops['logic']}")
+    print(f"slew_gear_skew_ps = {worst['slew_gear']:.4g}")
+    print(f"slew_gear_lock_drops = {drops['slew_gear']}")
     return 0
 
 

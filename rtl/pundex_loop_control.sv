@@ -191,9 +191,10 @@ module pundex_loop_control #(
   // exceeds the integral's phase ramp over the loop's four to five cycles of
   // delay (kp 7, 3.7 ps, against 2.9 ps). ki + 4 would break that bound at
   // N = 16 (a limit cycle of hundreds of ps in the model). The gear leaves
-  // SlewHold cycles after its last run. Only a loop in lock enters it: right
+  // SlewHold cycles after its last run. Only a loop in lock enters it (right
   // after a relock at N = 8 the gear's larger steps held the loop off lock for
-  // 40 us in the cocotb bench. The lock detector, the gate and the acquisition
+  // 40 us in the cocotb bench), but a run in the gear keeps it in after lock
+  // has fallen, since the lock detector's balance rule may drop lock in a ramp. The lock detector, the gate and the acquisition
   // are left alone.
   logic       tracking;
   logic       up_prev;
@@ -203,7 +204,7 @@ module pundex_loop_control #(
   logic [3:0] ki_slewed;
 
   assign tracking = running && !acquiring && !lor;
-  assign one_way  = SlewKi != 0 && lock && up == up_prev && same == 5'(SlewRun - 1);
+  assign one_way  = SlewKi != 0 && (lock || slewing) && up == up_prev && same == 5'(SlewRun - 1);
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin

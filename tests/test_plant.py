@@ -263,9 +263,10 @@ def released_after_search(ring, start_phase, release_s=0.5013e-6, ndiv=16, searc
     run(plant, 0.4e-6)
     plant.apply(dict(div_rst_n=0))
     run(plant, release_s)
+    plant.released = plant.now
     plant.apply(dict(div_rst_n=1))
     run(plant, release_s + 0.2e-6)
-    return plant, np.array([t for t in plant.fb_times if t > release_s])
+    return plant, np.array([t for t in plant.fb_times if t > plant.released])
 
 
 @pytest.mark.parametrize("phase", [0.25, 0.75, 0.0625])
@@ -285,9 +286,10 @@ def test_start_phase_leaves_the_search_and_a_plain_run_alone(ring):
     assert plant.release_delays == []
     plain, plain_fb = released_after_search(ring, None)
     assert plain.release_delays == []
-    # without the delay fb comes 2 + 9 ring cycles and the divider's delay after the release
+    # without the delay fb comes 10 to 11 ring cycles (the next whole cycle, one more and 9) and the
+    # divider's delay after the release
     f = ring.frequency(36, 64)
-    assert plain_fb[0] - 0.5013e-6 == pytest.approx(11 / f + ring.fb_delay_s, abs=1 / f)
+    assert 10 / f - 1e-12 <= plain_fb[0] - plain.released - ring.fb_delay_s <= 11 / f + 1e-12
     with pytest.raises(PlantError):
         Plant(ring, start_phase=1.0)
     with pytest.raises(PlantError):

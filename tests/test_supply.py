@@ -103,3 +103,11 @@ def test_slew_gear_follows_a_ramp(tt):
     assert not gears[0, :200].any() and gears[0, 200:700].mean() > 0.5
     with pytest.raises(LoopError):
         run_tracking(table[None, :], 16, 1e-12, 1e-12, 0.0, 0, word, 10, slew=SlewGear())
+
+
+def test_the_logic_slew_gear_as_built():
+    # model/supply.py's shipped gear follows pundex_logic's SlewKi default
+    import re
+    text = open(os.path.join(os.path.dirname(__file__), "..", "rtl", "pundex_logic.sv")).read()
+    found = re.search(r"parameter int SlewKi = (\d+)", text)
+    assert found and int(found.group(1)) == supply.LOGIC_SLEW_KI

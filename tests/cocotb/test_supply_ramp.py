@@ -3,11 +3,13 @@
 The plant's ring runs at f (1 + shift(t)), shift being the DCO's supply sensitivity at fixed
 codes times the supply's step (model/supply.py's frequency_shift): the plan's 1 % per 100 mV and
 today's 2.6 % per 100 mV at tt (0.9 and 2.34 % of frequency for 90 mV). Falling: from 1.80 V to 1.71 V after lock. Rising: the loop
-calibrates and locks at 1.71 V, then the supply returns to 1.80 V. Lock must hold, lor must stay
+calibrates and locks at 1.71 V (the ring's table shifted), then the supply returns to 1.80 V. Lock must hold, lor must stay
 low and the skew at every decision from the ramp's start must stay within 100 ps; the slew gear
 of pundex_loop_control is what follows the ramp, so this suite (run.py --suite supply, make
 supply) builds pundex_logic with it on.
 """
+
+import dataclasses
 
 import cocotb
 import numpy as np
@@ -33,8 +35,14 @@ def ramp(t0, start, end):
 @cocotb.test()
 @cocotb.parametrize(n=[8, 16], direction=["falling", "rising"], sensitivity=[BUDGET, SENSITIVITY])
 async def supply_ramp(dut, n, direction, sensitivity):
+    # rising: the ring is calibrated and locked on the low supply's table, then returns to the nominal one
     low = frequency_shift(sensitivity, VDD, -1)
-    first, last = (0.0, low) if direction == "falling" else (low, 0.0)
+    params = parameter_set("tt")
+    if direction == "falling":
+        first, last = 0.0, low
+    else:
+        params = dataclasses.replace(params, ring_f_hz=[f * (1 + low) for f in params.ring_f_hz])
+        first, last = 0.0, 1 / (1 + low) - 1
 
     async def body(bench):
         plant = bench.plant
@@ -59,5 +67,4 @@ async def supply_ramp(dut, n, direction, sensitivity):
         bench.figure("supply_shift_pct", (last - first) * 100)
         bench.check(peak <= SKEW_LIMIT_PS, f"skew {peak:.1f} ps in the ramp, beyond {SKEW_LIMIT_PS:.0f}")
 
-    await run_case(dut, f"supply_ramp_{direction}_n{n}_{round(sensitivity * 10):02d}", body, parameter_set("tt"), seed=90 + n,
-                   supply=(lambda t: first) if first else None)
+    await run_case(dut, f"supply_ramp_{direction}_n{n}_{round(sensitivity * 10):02d}", body, params, seed=90 + n)

@@ -961,6 +961,43 @@ transistors (the ten-cycle run). The failures met on the way:
   same after the reference returned. kp now takes the acquisition step from that cycle (pundex_loop_control_tb checks
   that kp is 0 or 7 from the start to the first lock).
 
+### Pull-in from any phase (E2)
+
+- The cocotb bench's phase cases (tests/cocotb/test_phases.py): a cold start delays the divider's release after the
+  band search by less than a reference period, so that fb's first edge falls k / 16 of a period after a reference
+  rise (the plant's start_phase); a relock case locks once and then loses the reference and brings it back moved by
+  k / 16 of a period against fb, for each k in turn. The full set, k = 0 to 15 at N = 8 and 16 over four seeds (128
+  cold starts and 128 relocks a parameter set), is `make phases`; the model suite in CI runs every fourth k (0, 4, 8,
+  12) at both N over four seeds, a rule fixed before any run. One cold start costs 1.0 CPU-s and one relock 0.33 CPU-s
+  (run.py --suite phases on the tt set, this machine); the full set took 180.0 / 176.3 / 183.5 CPU-s (tt / ss / ff
+  sets), so it stays outside CI.
+- First full run (make phases on tests/cases' sets; model plant, RTL): at ss, N = 16, fb 8 to 10 sixteenths late
+  (10 to 12.5 ns), 4 seeds locked late (34.89 us) and 8 did not lock within 40 us; tt and ff locked every cold start
+  within 20.81 and 22.09 us. The trace (fb 11.0 ns late): the first gear's boost pulled the phase in within 33
+  cycles, but its integral (ki 6) had risen about 8 units with the one-way decisions meanwhile, and that error, a
+  phase pull-in counted as frequency, was more than the weaker gears after it could take out: the phase swung
+  between -7.6 and +5.4 ns over about 25 us. The restart on a reference edge leaves only a few ck periods, so a natural start never
+  met this.
+- Fix, first attempt: a cold acquisition's first gear holds the integral and its timer until the decision first
+  flips (at most 255 cycles), so the boost alone (12 units, more than the search's residual of at most about 9) pulls
+  the phase in. No change at ss (p08 27.23 to 29.79 us, p09 and p10 no lock): the decision held from before the
+  loop's start differed from the first new one and counted as the flip at once (the word rose a quarter unit a cycle
+  from the start in the trace). Second attempt, kept: a flip counts only from the fourth cycle, once the first
+  decisions have come through the detector and the synchroniser (pundex_loop_control_tb starts a pull-in with the
+  held decision opposite to the new ones, and fails on the first attempt's logic).
+- With it (make phases, this tree, the slew gear off; model plant, RTL, four seeds; worst over the seeds, with the
+  phase in sixteenths):
+
+  | set | N = 8 cold lock, worst (phase) | N = 16 cold lock, worst (phase) | N = 8 relock, worst (return) | N = 16 relock, worst (return) |
+  |---|---|---|---|---|
+  | tt_027C_1v80 | 21.15 us (3) | 19.11 us (10) | 7.25 us (0) | 5.79 us (0) |
+  | ss_105C_1v71 | 21.29 us (12) | 20.05 us (11) | 5.55 us (15) | 6.79 us (1) |
+  | ff_n40C_1v89 | 22.63 us (6) | 20.17 us (5) | 7.93 us (10) | 5.39 us (15) |
+
+  Every cold start locked within 25 us (best 18.35 us; spread over the seeds at most 3.84 us), and every relock
+  within 7.93 us (best 4.31 us), against the 5 us stretch row: a relock waits for two balanced 64-cycle lock windows
+  (2.56 us) after its gears, so it cannot come much under 5 us. lor came within 3.37 periods throughout.
+
 ## Logic bench
 
 - Reading each output through the simulator cost about 20 us a signal an event. The bench's top packs every output
