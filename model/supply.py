@@ -75,42 +75,47 @@ def frequency_shift(sensitivity_pct, vdd, sign):
     return sign * sensitivity_pct / 100 * STEP * vdd / 0.1
 
 
-def lock_drops(decisions, rail_cycle=None):
-    """Windows at which pundex_lockdet would clear lock, for a loop in lock at the first decision.
+def lockdet(decisions, locked=False, rail_cycle=None):
+    """pundex_lockdet on a run of decisions: (lock at the end, cycles at which lock fell).
 
-    decisions: 0 / 1 at each reference edge; lock clears after LOSS_WINDOWS windows in a row
-    whose up count is more than LOSS_LIMIT from HALF, and at once on a rail (rail_cycle).
-    Returns the cycles at which lock fell (empty if it held).
+    decisions: 0 / 1 at each reference edge, from a window's start. Lock rises after two
+    windows in a row whose up count is within LOCK_LIMIT of HALF, and falls after LOSS_WINDOWS
+    windows in a row more than LOSS_LIMIT from it, or at once on a rail (rail_cycle; lock then
+    stays down, since a railed integral is not a lock).
     """
     decisions = np.asarray(decisions)
     if decisions.ndim != 1 or decisions.size < WINDOW:
-        raise SupplyError(f"lock_drops needs at least {WINDOW} decisions in a row, got {decisions.shape}")
+        raise SupplyError(f"lockdet needs at least {WINDOW} decisions in a row, got {decisions.shape}")
     if not np.isin(decisions, (0, 1)).all():
         raise SupplyError("decisions must be 0 or 1")
-    drops = []
+    falls = []
+    good = False
     bad = 0
     for start in range(0, decisions.size - WINDOW + 1, WINDOW):
         if rail_cycle is not None and rail_cycle < start + WINDOW:
-            drops.append(int(rail_cycle))
-            break
-        ups = int(decisions[start:start + WINDOW].sum())
-        if abs(ups - HALF) > LOSS_LIMIT:
+            if locked:
+                falls.append(int(max(rail_cycle, 0)))
+            return False, falls
+        distance = abs(int(decisions[start:start + WINDOW].sum()) - HALF)
+        balanced = distance <= LOCK_LIMIT
+        if balanced and good:
+            locked = True
+        good = balanced
+        if distance > LOSS_LIMIT:
             bad += 1
             if bad == LOSS_WINDOWS:
-                drops.append(start + WINDOW - 1)
                 bad = 0
+                if locked:
+                    falls.append(start + WINDOW - 1)
+                locked = False
         else:
             bad = 0
-    return drops
+    return locked, falls
 
 
-def balanced(decisions):
-    """Whether the last two whole windows would hold pundex_lockdet's lock (up count within 32 +- 10)."""
-    decisions = np.asarray(decisions)
-    if decisions.size < 2 * WINDOW:
-        raise SupplyError("balanced needs two windows")
-    tail = decisions[decisions.size - 2 * WINDOW:]
-    return all(abs(int(tail[i:i + WINDOW].sum()) - HALF) <= LOCK_LIMIT for i in (0, WINDOW))
+def lock_drops(decisions, rail_cycle=None):
+    """Cycles at which lock fell, for a loop in lock at the first decision (lockdet from lock)."""
+    return lockdet(decisions, locked=True, rail_cycle=rail_cycle)[1]
 
 
 def ramp_case(params, n_div, sensitivities, slew, kp=KP_DEFAULT, ki=KI_TRACK):
@@ -147,7 +152,7 @@ def ramp_case(params, n_div, sensitivities, slew, kp=KP_DEFAULT, ki=KI_TRACK):
         if record.rail[m]:
             hits = np.nonzero((record.word[m] <= 0) | (record.word[m] >= 32767))[0]
             rail_at = int(hits[0]) - SETTLE_CYCLES if hits.size else 0
-        locked = balanced(record.decision[m, :SETTLE_CYCLES])
+        locked, _ = lockdet(record.decision[m, :SETTLE_CYCLES])
         drops = lock_drops(record.decision[m, SETTLE_CYCLES:], rail_at)
         results.append({"seed": seed, "sensitivity": s, "direction": name, "n": n_div,
                         "skew_ps": float(np.max(np.abs(skew))) * 1e12, "locked": locked, "drops": len(drops),

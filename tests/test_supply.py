@@ -47,13 +47,18 @@ def test_lock_drops():
             supply.lock_drops(garbled)
 
 
-def test_balanced():
+def test_lockdet_rises_after_two_balanced_windows():
     w = supply.WINDOW
-    assert supply.balanced(np.arange(2 * w) % 2)
-    assert not supply.balanced(np.r_[np.arange(w) % 2, np.ones(w, int)])
-    assert not supply.balanced(np.r_[np.ones(w, int), np.arange(w) % 2])
-    with pytest.raises(supply.SupplyError):
-        supply.balanced(np.ones(w, int))
+    alternate = np.arange(w) % 2
+    one_way = np.ones(w, int)
+    assert supply.lockdet(np.r_[alternate, alternate]) == (True, [])
+    assert supply.lockdet(np.r_[alternate, one_way, alternate]) == (False, [])
+    # from lock: 20 ups of 64 is off balance for the rise but within 16 for the loss
+    lean = np.r_[np.ones(20, int), np.zeros(44, int)]
+    assert supply.lockdet(np.tile(lean, 6), locked=True) == (True, [])
+    assert supply.lockdet(np.tile(lean, 6)) == (False, [])
+    # a rail drops lock for good
+    assert supply.lockdet(np.tile(alternate, 6), locked=True, rail_cycle=70) == (False, [70])
 
 
 def test_sensitivities_for():
