@@ -997,6 +997,43 @@ transistors (the ten-cycle run). The failures met on the way:
   Every cold start locked within 25 us (best 18.35 us; spread over the seeds at most 3.84 us), and every relock
   within 7.93 us (best 4.31 us), against the 5 us stretch row: a relock waits for two balanced 64-cycle lock windows
   (2.56 us) after its gears, so it cannot come much under 5 us. lor came within 3.37 periods throughout.
+- The model suite with the CI subset (run.py --suite model on the committed ff set, this tree) took 74.4 CPU-s
+  against about 21 before (the whole model bench, about 6 CPU-minutes a corner, grows by about 53 s) and printed
+  cold_lock_us 21.09, cold_lock_phases_us 20.45, relock_us 6.292 (the phase relocks), lor_periods 2.872.
+
+### Slew gear for supply ramps (D6)
+
+- A 5 % supply ramp over 10 us moves the DCO at fixed codes 0.9 % at the plan's 1 % per 100 mV: 0.36 ps a cycle
+  squared of phase at N = 16, against 0.08 for tracking's ki 0 (0.93 at today's 2.6 % per 100 mV at tt). The
+  integral alone falls 120 to 270 ns behind (supply_ramp bench, model). pundex_loop_control has a slew gear for
+  this, an acquisition gear re-entered in tracking when the decisions run one way; it is built with SlewKi 0 (off)
+  in pundex_logic, for the reasons below, and runs on in the supply suite (`make supply`) and its unit test.
+- First attempt (model, model.loop.run_tracking at tt and ff, four seeds): ki up one gear for each run of 16 equal
+  decisions, to ki + 6, one gear back each 64 cycles, kp unchanged. Self-excited in lock at N = 16 (in the gear 24 %
+  of the lock before the ramp, skew 590 ps rms) and 37 ns behind in the ramp: above ki 1 at kp 1 the loop is
+  undamped, since kp's step must exceed the phase ramp that the integral builds over the loop's delay of about 4.5
+  cycles.
+- Second attempt, the gear kept: kp the acquisition's (7, 3.7 ps at tt) and ki + 3 (0.64 ps a cycle squared at
+  N = 16; the ratio's scaling at most a halving, so ki + 3 over 2 at N = 8 and 9), entered on a run of 8 decisions
+  each equal to the one before, left 128 cycles after the last run. Swept over ki + 2 / 3 / 4, runs of 6 / 8 / 12 /
+  16 / 24 and holds of 128 / 256 / 512 (tt and ff sets, 1 and 2.6 %): ki + 4 breaks the damping at N = 16 (548 ps
+  rms in lock at tt), ki + 2 is too slow (5.8 to 7.1 ns at 1 %), and runs of 16 or 24 react too late (142 and
+  305 ps at N = 16, 438 and 654 ps at N = 8, at 1 % at tt). At 2.6 % every variant loses the ramp (13.5 ns at N = 8,
+  60 ns at N = 16, tt).
+- It is off because no run length both reacts within the ramp's first 10 to 15 cycles and ignores the tracking
+  loop's own noise: in lock at N = 16 (kp 1, ki 0, loop gain about 0.2) runs of 8 equal decisions come 21 to 24
+  times in 1000 cycles at every corner, of 16 2.7 to 4.3 times and of 24 0.2 to 0.6 times (longest 33 to 38; model,
+  20000 cycles, four seeds). A gear fast enough for the ramp is in 73 to 89 % of the lock at N = 16, which would
+  replace the sweep's tracking settings with kp 7, ki 3, whose loop gain (0.72 to 0.94) misses the 0.35 bound. In
+  the RTL it also slowed N = 8 relocks: entered anywhere in tracking, 2 of 4 seeds (tt) and 4 of 4 (ff) found no
+  relock within 40 us after some return phases, and tcode moved after kp had fallen to 0 with lor high in three
+  relocks (ss, ff); entered only in lock, the worst relock was 22.89 us (tt) and 30.85 us (ff) with one tcode check failing,
+  against 7.25 and 7.93 us with the gear off (make phases).
+- A ramp the gear follows still leaves the decisions one-sided: an integral of alpha tracking a ramp of a needs
+  (1 + a / alpha) / 2 of up votes, 0.78 at 1 % and N = 16 (50 of 64), beyond the lock detector's 32 +- 16, so lock
+  falls after four windows however small the skew (cocotb, tt, N = 16, rising at 1 %: skew 11.8 ps, lock fell at
+  5.7 us). Holding lock needs alpha of twice the ramp, 0.72, at the damping bound of kp 7 (3.7 ps over 4.5 cycles,
+  about 0.8). The gear, once in, stays in while its runs go on after lock has fallen.
 
 ## Logic bench
 
@@ -1208,6 +1245,34 @@ transistors (the ten-cycle run). The failures met on the way:
   cases, 2.8 / 2.6 / 3.8 ps), loop gain 0.233 / 0.248 / 0.185, bandwidth with the DCO 5 dB quieter 1.59 / 1.65 /
   0.96 MHz, jitter with it 3 dB noisier 5.3 / 5.1 / 7.7 ps (make kp-sweep; the model bench was not rerun at kp 1).
   The bench took 405 / 311 / 383 s of CPU (dt_p 248 / 159 / 204 s) on this machine, under the load of other simulations.
+
+### Supply ramp (D6)
+
+- model/supply.py (bench supply_ramp in CI, 10.2 CPU-s; `make supply` adds the logic's cocotb ramps) settles the
+  loop in lock on each committed parameter set at N = 8 and 16, then moves the DCO's period table by the supply
+  sensitivity times a 5 % step over 10 us, down from the corner's vdd and back up to it, four seeds each, at the
+  plan's 1 % per 100 mV at every corner and today's 2.6 % at tt (a measured figure per corner is given as
+  CORNER=S). It runs model.loop.run_tracking, run()'s equations with the integrator's two guard bits, the ratio's
+  ki scaling and the slew gear, once as pundex_logic is built (gear off) and once with the gear on (whose entry
+  does not wait for lock as the logic's does), and judges lock by pundex_lockdet's rule on the decisions.
+- Results (`signoff sim` supply_ramp, model; worst skew over the seeds and both directions, lock losses of 8):
+
+  | set | N | S (% per 100 mV) | logic as built | slew gear on (in the gear: lock before, ramp) |
+  |---|---|---|---|---|
+  | tt_027C_1v80 | 8 | 1.0 | 243 ns, 8 losses | 90.8 ps, 0 losses (0.00, 0.19) |
+  | tt_027C_1v80 | 16 | 1.0 | 160 ns, 8 | 55.0 ps, 8 (0.88, 0.85) |
+  | tt_027C_1v80 | 8 | 2.6 | 1057 ns, 8 | 13.5 ns, 8 |
+  | tt_027C_1v80 | 16 | 2.6 | 950 ns, 8 | 61.7 ns, 8 |
+  | ss_105C_1v71 | 8 | 1.0 | 268 ns, 8 | 86.4 ps, 2 (0.00, 0.23) |
+  | ss_105C_1v71 | 16 | 1.0 | 202 ns, 8 | 43.7 ps, 8 (0.89, 0.84) |
+  | ff_n40C_1v89 | 8 | 1.0 | 218 ns, 8 | 95.9 ps, 0 (0.85, 0.85) |
+  | ff_n40C_1v89 | 16 | 1.0 | 122 ns, 8 | 60.6 ps, 0 (0.88, 0.87) |
+
+  The rows supply_ramp_skew (1057000 ps against 100) and supply_ramp_lock (64 losses against 0) miss. With the
+  gear, the skew holds at 1 % at every corner but lock falls by the detector's balance rule at N = 16 at tt and ss,
+  and 2.6 % is lost at both ratios (see "Logic", Slew gear). The logic's own ramps (`make supply`, cocotb, tt set,
+  gear on): at 1 % N = 8 held lock with 60.8 / 69.3 ps (falling / rising); N = 16 lost lock in both directions
+  (13.5 ns falling; 11.8 ps rising, lock lost by the balance rule); 2.6 % lost lock at both ratios (13.9 to 20.1 ns).
 
 ## dco_core layout
 
