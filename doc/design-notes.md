@@ -1273,6 +1273,13 @@ transistors (the ten-cycle run). The failures met on the way:
   and 2.6 % is lost at both ratios (see "Logic", Slew gear). The logic's own ramps (`make supply`, cocotb, tt set,
   gear on): at 1 % N = 8 held lock with 60.8 / 69.3 ps (falling / rising); N = 16 lost lock in both directions
   (13.5 ns falling; 11.8 ps rising, lock lost by the balance rule); 2.6 % lost lock at both ratios (13.9 to 20.1 ns).
+- The sensitivity each holds (model/supply.py on the committed sets at 0.05 to 0.8 % per 100 mV, every corner, both
+  ratios and directions, four seeds; model): the logic as built holds skew and lock only to 0.05 % per 100 mV (at
+  most 38.4 ps, no loss); at 0.1 % lock falls by the balance rule at N = 8 (tt, ss, ff) and N = 16 at ss with the
+  skew still within 55 ps, and from 0.2 % the skew leaves 100 ps (1.5 to 4.0 ns at N = 8). With the slew gear on it
+  holds to 0.6 % per 100 mV at every corner (at most 90.7 ps, ff N = 8; no loss); at 0.8 % ff N = 8 reaches 102.7 ps
+  and ss N = 16 loses lock in all 8. So the ramp row needs the DCO's supply sensitivity at fixed codes under about
+  0.6 % per 100 mV with the gear, or 0.05 % without it, or a slower ramp.
 
 ## dco_core layout
 
