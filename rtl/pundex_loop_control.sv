@@ -191,10 +191,11 @@ module pundex_loop_control #(
   // exceeds the integral's phase ramp over the loop's four to five cycles of
   // delay (kp 7, 3.7 ps, against 2.9 ps). ki + 4 would break that bound at
   // N = 16 (a limit cycle of hundreds of ps in the model). The gear leaves
-  // SlewHold cycles after its last run. Only a loop in lock enters it (right
-  // after a relock at N = 8 the gear's larger steps held the loop off lock for
-  // 40 us in the cocotb bench), but a run in the gear keeps it in after lock
-  // has fallen, since the lock detector's balance rule may drop lock in a ramp. The lock detector, the gate and the acquisition
+  // SlewHold cycles after its last run. Only a loop that has locked since its
+  // last acquisition enters it (right after a relock at N = 8 the gear's larger
+  // steps held the loop off lock for 40 us in the cocotb bench), and it may
+  // enter again after lock has fallen, since the lock detector's balance rule
+  // can drop lock in a ramp that the gear follows. The lock detector, the gate and the acquisition
   // are left alone.
   logic       tracking;
   logic       up_prev;
@@ -202,9 +203,10 @@ module pundex_loop_control #(
   logic [7:0] held;
   logic       one_way;
   logic [3:0] ki_slewed;
+  logic       armed;
 
   assign tracking = running && !acquiring && !lor;
-  assign one_way  = SlewKi != 0 && (lock || slewing) && up == up_prev && same == 5'(SlewRun - 1);
+  assign one_way  = SlewKi != 0 && armed && up == up_prev && same == 5'(SlewRun - 1);
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
@@ -212,13 +214,16 @@ module pundex_loop_control #(
       same    <= 5'd0;
       held    <= 8'd0;
       slewing <= 1'b0;
+      armed   <= 1'b0;
     end else if (!tracking) begin
       up_prev <= up;
       same    <= 5'd0;
       held    <= 8'd0;
       slewing <= 1'b0;
+      armed   <= 1'b0;
     end else begin
       up_prev <= up;
+      if (lock) armed <= 1'b1;
       same    <= one_way || up != up_prev ? 5'd0 : same + 5'd1;
       if (one_way) begin
         slewing <= 1'b1;

@@ -20,6 +20,7 @@ from sequences import cold_lock, no_alarm
 
 SENSITIVITY = 2.6          # percent per 100 mV, the drawn core at tt with bias_gen
 BUDGET = 1.0               # the plan's budget
+GEAR_LIMIT = 0.6           # the most the slew gear holds in the model (model/supply.py, every corner)
 VDD = 1.8
 SETTLE_S = 2e-6
 AFTER_S = 5e-6
@@ -33,7 +34,7 @@ def ramp(t0, start, end):
 
 
 @cocotb.test()
-@cocotb.parametrize(n=[8, 16], direction=["falling", "rising"], sensitivity=[BUDGET, SENSITIVITY])
+@cocotb.parametrize(n=[8, 16], direction=["falling", "rising"], sensitivity=[GEAR_LIMIT, BUDGET, SENSITIVITY])
 async def supply_ramp(dut, n, direction, sensitivity):
     # rising: the ring is calibrated and locked on the low supply's table, then returns to the nominal one
     low = frequency_shift(sensitivity, VDD, -1)

@@ -73,9 +73,10 @@ module pundex_loop_control_tb;
 
   // a lock detector: lock two 64-cycle windows after lock_enable, cleared with it
   int enabled_cycles = 0;
+  bit lock_held_low = 1'b0;
   always @(posedge clk_div) begin
     enabled_cycles = lock_enable ? enabled_cycles + 1 : 0;
-    lock <= enabled_cycles >= 128;
+    lock <= !lock_held_low && enabled_cycles >= 128;
   end
 
   // the acquisition boost starts at one band step, 12 integral units; a cold
@@ -189,6 +190,30 @@ module pundex_loop_control_tb;
       @(negedge clk_div) lor = 1'b0;
       until_tracking(1000, done);
       check(done, "slew: the relock after lor ends");
+
+      // armed: after a relock the gear waits for lock, and once locked it may enter after lock falls
+      lock_held_low = 1'b1;
+      @(negedge clk_div) lor = 1'b1;
+      settle();
+      @(negedge clk_div) lor = 1'b0;
+      until_tracking(1000, done);
+      one_way = 1'b1;
+      one_way_dec = 1'b0;
+      repeat (40) @(posedge clk_div);
+      #1;
+      check(done && !slewing, "slew: no gear before lock after a relock");
+      one_way = 1'b0;
+      lock_held_low = 1'b0;
+      repeat (140) @(posedge clk_div);
+      #1;
+      check(lock, "slew: lock after the relock");
+      lock_held_low = 1'b1;
+      one_way = 1'b1;
+      repeat (20) @(posedge clk_div);
+      #1;
+      check(!lock && slewing, "slew: the gear enters after lock has fallen, once locked");
+      one_way = 1'b0;
+      lock_held_low = 1'b0;
     end
 
     // lor freezes the integral and zeroes kp

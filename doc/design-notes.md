@@ -1020,15 +1020,22 @@ transistors (the ten-cycle run). The failures met on the way:
   rms in lock at tt), ki + 2 is too slow (5.8 to 7.1 ns at 1 %), and runs of 16 or 24 react too late (142 and
   305 ps at N = 16, 438 and 654 ps at N = 8, at 1 % at tt). At 2.6 % every variant loses the ramp (13.5 ns at N = 8,
   60 ns at N = 16, tt).
-- It is off because no run length both reacts within the ramp's first 10 to 15 cycles and ignores the tracking
-  loop's own noise: in lock at N = 16 (kp 1, ki 0, loop gain about 0.2) runs of 8 equal decisions come 21 to 24
-  times in 1000 cycles at every corner, of 16 2.7 to 4.3 times and of 24 0.2 to 0.6 times (longest 33 to 38; model,
-  20000 cycles, four seeds). A gear fast enough for the ramp is in 73 to 89 % of the lock at N = 16, which would
-  replace the sweep's tracking settings with kp 7, ki 3, whose loop gain (0.72 to 0.94) misses the 0.35 bound. In
-  the RTL it also slowed N = 8 relocks: entered anywhere in tracking, 2 of 4 seeds (tt) and 4 of 4 (ff) found no
-  relock within 40 us after some return phases, and tcode moved after kp had fallen to 0 with lor high in three
-  relocks (ss, ff); entered only in lock, the worst relock was 22.89 us (tt) and 30.85 us (ff) with one tcode check failing,
-  against 7.25 and 7.93 us with the gear off (make phases).
+- Its entry. Entered anywhere in tracking, it slowed N = 8 relocks (make phases with the gear on: no relock within
+  40 us after some return phases in 2 of 4 seeds at tt and 4 of 4 at ff, and tcode moved after kp had fallen to 0
+  with lor high in three relocks, ss and ff), since it took the loop's settling after a relock for a ramp. Entered
+  only while lock was high, relocks came within 22.89 us (tt) and 30.85 us (ff, one tcode check failing), and in
+  the cocotb ramp at N = 16 and 1 % lock fell by the balance rule below, the gear could not come back, and the
+  skew reached 13.5 ns. Kept: entered once the loop has locked since its last acquisition, and again after lock
+  has fallen; the relocks then match the gear off (phase relocks over 16 returns, both N, four seeds: worst 6.49 /
+  7.51 / 5.65 us at tt / ss / ff, no failed check), and pundex_loop_control_tb checks that it waits for lock after
+  a relock and re-enters after lock falls.
+- It is built off (pundex_logic's SlewKi 0) because no run length both reacts within the ramp's first 10 to 15
+  cycles and ignores the tracking loop's own noise: in lock at N = 16 (kp 1, ki 0, loop gain about 0.2) runs of 8
+  equal decisions come 21 to 24 times in 1000 cycles at every corner, of 16 2.7 to 4.3 times and of 24 0.2 to 0.6
+  times (longest 33 to 38; model, 20000 cycles, four seeds). A gear fast enough for the ramp is in 73 to 89 % of
+  the lock at N = 16 (model), so the loop would track at kp 7 and ki 3 most of the time, whose loop gain (0.72 to
+  0.94 in the sweep) misses the 0.35 bound, and the jitter, loop gain and bandwidth rows, read from the model
+  without the gear, would no longer describe it. Turning it on needs those rows with the gear in the model.
 - A ramp the gear follows still leaves the decisions one-sided: an integral of alpha tracking a ramp of a needs
   (1 + a / alpha) / 2 of up votes, 0.78 at 1 % and N = 16 (50 of 64), beyond the lock detector's 32 +- 16, so lock
   falls after four windows however small the skew (cocotb, tt, N = 16, rising at 1 %: skew 11.8 ps, lock fell at
@@ -1270,9 +1277,10 @@ transistors (the ten-cycle run). The failures met on the way:
 
   The rows supply_ramp_skew (1057000 ps against 100) and supply_ramp_lock (64 losses against 0) miss. With the
   gear, the skew holds at 1 % at every corner but lock falls by the detector's balance rule at N = 16 at tt and ss,
-  and 2.6 % is lost at both ratios (see "Logic", Slew gear). The logic's own ramps (`make supply`, cocotb, tt set,
-  gear on): at 1 % N = 8 held lock with 60.8 / 69.3 ps (falling / rising); N = 16 lost lock in both directions
-  (13.5 ns falling; 11.8 ps rising, lock lost by the balance rule); 2.6 % lost lock at both ratios (13.9 to 20.1 ns).
+  and 2.6 % is lost at both ratios (see "Logic", Slew gear). The logic's own ramps (`make supply`, cocotb around
+  the RTL with the gear on, tt set, one seed each; 23.7 CPU-s): at 0.6 % every ramp held lock within 73.7 ps; at
+  1 % N = 8 held lock (71.1 / 69.3 ps falling / rising) and N = 16 kept the skew within 17.1 ps but lost lock by the
+  balance rule in both directions; 2.6 % lost lock at both ratios (10.1 to 20.1 ns).
 - The sensitivity each holds (model/supply.py on the committed sets at 0.05 to 0.8 % per 100 mV, every corner, both
   ratios and directions, four seeds; model): the logic as built holds skew and lock only to 0.05 % per 100 mV (at
   most 38.4 ps, no loss); at 0.1 % lock falls by the balance rule at N = 8 (tt, ss, ff) and N = 16 at ss with the
