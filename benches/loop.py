@@ -219,17 +219,22 @@ def main():
     if settle is not None and params is not None and settle["events"]["tracking"] is not None:
         try:
             # tracking only: the model has no gears. It starts at the first reference edge of
-            # tracking on the integral word logged there, with the DCO at the frequency that the
-            # run read on the lock point's word before its reference, moved by the model's own
-            # table to the tracking word, and runs to the end of the hold window.
+            # tracking on the integral word logged there and runs to the end of the hold window,
+            # with the DCO at the run's own mean frequency over those cycles less what the net
+            # proportional steps added, as against the transistor run: the frequency read before the
+            # reference is 7.5 us older, and the feed's filtered gates and kp's idle current into
+            # vring have moved since (at tt the model from it ran 0.2 MHz fast and read 1830 %)
             events = settle["events"]
             ref, skew = settle["ref"], settle["skew"]
             first = int(np.searchsorted(ref, events["tracking"]))
-            f_word = (settle["f_start"] + params.frequency(codes["band"], events["tracking_word"] / 256)
-                      - params.frequency(codes["band"], codes["word"]))
             record = skew[first:settle["hold"].stop]
-            modelled, figures["model_err_settling_pct"] = loop_model.compare(
-                params, codes["band"], events["tracking_word"], f_word, record, KI_TRACK, kp=KP_DEFAULT)
+            f_word = loop_settling.free_frequency(settle, first, settle["hold"].stop - 1, dtp[KP_DEFAULT])
+            modelled, _ = loop_model.compare(params, codes["band"], events["tracking_word"], f_word, record,
+                                             KI_TRACK, kp=KP_DEFAULT)
+            # in tracking the skew dithers about zero, so the two are compared by their rms, not by the
+            # phase step's error over the first skew (which is a fraction of a ps here)
+            figures["tracking_rms_ps"] = float(np.sqrt(np.mean(record ** 2))) * 1e12
+            figures["model_tracking_rms_ps"] = float(np.sqrt(np.mean(modelled ** 2))) * 1e12
             log(f"settling run's tracking against the model, skew ps: {np.round(record * 1e12, 1).tolist()}"
                 f" against {np.round(modelled * 1e12, 1).tolist()}")
         except ERRORS as err:

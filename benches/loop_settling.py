@@ -190,6 +190,26 @@ def read_trace(path):
     return trace
 
 
+def free_frequency(settle, first, last, steps):
+    """The DCO's mean frequency from reference edge first to last, less what the proportional steps
+    (up, dn in seconds at the tracking kp) added: each decision's pulse follows its reference edge,
+    and the logic trace gives the decision that clk_div took two edges later."""
+    t, phase = settle["phase"]
+    ref = settle["ref"]
+    if not 0 <= first < last < ref.size:
+        raise BenchError(f"settling run: no cycles from edge {first} to {last}")
+    inside = (t >= ref[first]) & (t <= ref[last])
+    cycles = float(np.interp(ref[last], t, phase) - np.interp(ref[first], t, phase))
+    f_mean = cycles / (ref[last] - ref[first])
+    logic = settle["logic"]
+    taken = (logic["time"] > ref[first] + 2 * T_REF) & (logic["time"] <= ref[last] + 2 * T_REF)
+    if not np.any(inside) or np.count_nonzero(taken) != last - first:
+        raise BenchError(f"settling run: {np.count_nonzero(taken)} decisions logged for {last - first} cycles")
+    n_up = int(np.count_nonzero(logic["up"][taken] > 0.5))
+    n_dn = last - first - n_up
+    return cycles / (cycles / f_mean + n_up * steps[0] - n_dn * steps[1])
+
+
 def analyse(path, vdd, log_text, per_unit_hz):
     """Figures of the settling run; a run that never met its criterion fails after printing them."""
     data = spice.read_wrdata(path, ["ref", "fb", "phase", "vring"])

@@ -242,3 +242,24 @@ def test_state_trace_rejects_a_bad_line(tmp_path):
     path.write_text(path.read_text() + "139000 0 1 0 x\n")
     with pytest.raises(loop_deck.BenchError, match="line"):
         loop_transistor.read_state_trace(path)
+
+
+def test_settling_free_frequency():
+    """Mean frequency less the net proportional steps: 10 cycles at 800.1 MHz with 7 up and 3 down."""
+    t = np.linspace(0, 400e-9, 40001)
+    f = 800.1e6
+    ref = np.arange(20) * loop_deck.T_REF + 1e-9
+    times = ref + 10e-9
+    ups = np.zeros(times.size)
+    ups[2:9] = 1     # the decisions of edges 0 .. 6, taken two clk_div edges later
+    logic = {"time": times, "up": ups}
+    settle = {"phase": (t, f * t), "ref": ref, "logic": logic}
+    up, dn = 2e-12, 1e-12
+    got = loop_settling.free_frequency(settle, 0, 10, (up, dn))
+    cycles = f * (ref[10] - ref[0])
+    assert got == pytest.approx(cycles / (cycles / f + 7 * up - 3 * dn), rel=1e-9)
+    assert got < f
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.free_frequency(settle, 10, 10, (up, dn))
+    with pytest.raises(loop_deck.BenchError):
+        loop_settling.free_frequency({**settle, "logic": {"time": times[:5], "up": ups[:5]}}, 0, 10, (up, dn))
