@@ -84,8 +84,8 @@ test-steps: setup rtl-cosim layout unit rtl-test
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# signoff's jobs: one a physical core (scripts/cores.py)
-SIGNOFF_JOBS ?= $(shell $(PYTHON) scripts/cores.py)
+# signoff's jobs: half the physical cores, so that the decks do not crowd each other's caches (scripts/cores.py)
+SIGNOFF_JOBS ?= $(shell $(PYTHON) scripts/cores.py --half)
 
 signoff-all:
 	@set -e; for c in $(CONFIGS); do \

@@ -93,11 +93,12 @@ def main():
 
         # dt_p at each kp the runs use, from the model's characterisation
         i_target = float(np.interp(F_TARGET, [row[2] for row in table], [row[0] for row in table]))
-        dtp = measure_dtp(kps=sorted({KP, KP_DEFAULT}), current_a=i_target, work=os.path.join(work, "dtp"),
+        # (the settling run's tracking comparison, on no row, takes kp 1's from kp 7's by kp + 1; the
+        # model bench measures every kp)
+        dtp = measure_dtp(kps=[KP], current_a=i_target, work=os.path.join(work, "dtp"),
                           header=header, netlist=netlist, vdd=vdd, corner=None)
         step = 0.5 * (dtp[KP][0] + dtp[KP][1])
-        for kp in sorted({KP, KP_DEFAULT}):
-            log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
+        log(f"dt_p at kp {KP}: up {dtp[KP][0] * 1e12:.3f} ps, down {dtp[KP][1] * 1e12:.3f} ps")
 
         window = loop_transistor.window(codes)
         log(f"transistor run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
@@ -228,7 +229,8 @@ def main():
             ref, skew = settle["ref"], settle["skew"]
             first = int(np.searchsorted(ref, events["tracking"]))
             record = skew[first:settle["hold"].stop]
-            f_word = loop_settling.free_frequency(settle, first, settle["hold"].stop - 1, dtp[KP_DEFAULT])
+            f_word = loop_settling.free_frequency(settle, first, settle["hold"].stop - 1,
+                                                  (params.dtp(KP_DEFAULT, True), params.dtp(KP_DEFAULT, False)))
             modelled, _ = loop_model.compare(params, codes["band"], events["tracking_word"], f_word, record,
                                              KI_TRACK, kp=KP_DEFAULT)
             # in tracking the skew dithers about zero, so the two are compared by their rms, not by the

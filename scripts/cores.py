@@ -1,9 +1,12 @@
-"""Print how many physical cores this process may run on: signoff's job count for the test command.
+"""Print signoff's job count for the test command: physical cores, or half of them with --half.
 
 Two hardware threads of one core share its arithmetic units and caches, so a simulation on
-each runs slower and the same work is counted as more CPU time; one job a core keeps the test
-command's CPU close to the work itself. Where the topology cannot be read, every allowed CPU
-counts as a core.
+each runs slower and the same work is counted as more CPU time. The benches' transistor decks
+also share the caches and memory of the whole machine: on this project's 8-core machine one
+transistor deck took 432 s of CPU in a CI run and 632 s when rerun beside another CI run, and the
+whole test command took 164 CPU-minutes on a quiet machine and 215 beside other simulations. With --half (what `make test` uses) the jobs, and the loop bench's
+second simulation beside each of its corners, leave cores free. Where the topology cannot be
+read, every allowed CPU counts as a core.
 """
 
 import os
@@ -23,7 +26,16 @@ def physical_cores():
     return max(1, len(cores))
 
 
+def main(argv):
+    if argv not in ([], ["--half"]):
+        print("usage: cores.py [--half]", file=sys.stderr)
+        return 2
+    cores = physical_cores()
+    jobs = max(1, cores // 2) if argv else cores
+    print(f"cores.py: {cores} physical cores of {len(os.sched_getaffinity(0))} CPUs; {jobs} jobs", file=sys.stderr)
+    print(jobs)
+    return 0
+
+
 if __name__ == "__main__":
-    count = physical_cores()
-    print(f"cores.py: {count} physical cores of {len(os.sched_getaffinity(0))} CPUs", file=sys.stderr)
-    print(count)
+    sys.exit(main(sys.argv[1:]))
