@@ -36,11 +36,16 @@ UNITS_ON = 64           # the modulator in reset holds the integral word at mid-
 # the ring's vring at 800 MHz (model bench's ring table on the drawn core, design notes)
 VRING = {"tt_027C_1v80": 1.07, "ss_105C_1v71": 1.105, "ff_n40C_1v89": 1.098}
 RAMP = 10e-6
-EN_AT = 0.2e-6          # en rising on a settled supply
+# en rising on a settled supply: the supply comes up with en low first, since bias_gen's operating point
+# with en low is no solution (design notes, Start-up)
+SUPPLY_UP = 1e-6
+EN_AT = 3e-6
 EDGE = 100e-12
 AFTER_CAL = 0.5e-6      # run on after cal falls, for the filters' step
 TMAX = "10n"
-OPTIONS = "klu"
+# at ngspice's default reltol of 1e-3 the settled currents read up to 0.11 band step off in the transient;
+# at 1e-5 they agree within 0.001 band step of a run at 1e-6 (design notes, Start-up)
+OPTIONS = "klu reltol=1e-5 abstol=1e-14 vntol=1e-9"
 CASES = ("ramp", "en")
 PROBES = ("i(vmband)", "i(vmint)", "v(bias_ok)", "v(vdd)", "v(cal)", "v(xband.gate_f)", "v(xint.gate_f)",
           "v(pb)", "v(xband.pcas_f)")
@@ -96,6 +101,17 @@ def search_path(frequency_of, n_div=N_DIV):
     return trials, decided
 
 
+def decisions(currents, ring_i, ring_f, n_div=N_DIV):
+    """pundex_band's keep (True) or drop for each window's mean current, through the ring table."""
+    keeps = []
+    for current in currents:
+        frequency = float(np.interp(current, ring_i, ring_f, left=math.nan, right=math.nan))
+        if not math.isfinite(frequency):
+            raise BenchError(f"{current * 1e6:.1f} uA lies outside the ring table")
+        keeps.append(window_count(frequency) <= 16 * n_div + SEARCH_OFFSET)
+    return keeps
+
+
 def band_frequency(zero, bits, integral, ring_i, ring_f):
     """DCO frequency by band code: the band DAC composed from its bits, plus the integral DAC, through the ring table."""
     def frequency_of(band):
@@ -130,6 +146,17 @@ def sample(time, wave, at):
     if np.any(at < time[0]) or np.any(at > time[-1]):
         raise BenchError(f"sample: {at.min():.4e} to {at.max():.4e} s lies outside the run")
     return np.interp(at, time, wave)
+
+
+def window_mean(time, wave, start, stop):
+    """Mean of wave from start to stop (trapezoids, ends interpolated)."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if not stop > start:
+        raise BenchError("window mean: an empty window")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    w = np.concatenate((sample(time, wave, [start]), wave[inside], sample(time, wave, [stop])))
+    return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (stop - start))
 
 
 def errors(measured, settled, step):
@@ -290,8 +317,9 @@ def start_deck(env, case, times=None, path=None):
         vring_source = pwl([(0.0, 0), (RAMP, f"{vring:.4f}")])
         t_en = 0.0
     elif case == "en":
-        body = "vsup vdd 0 {vdd}\n" + driver("en", level_changes(False, [(EN_AT, True)]))
-        vring_source = f"{vring:.4f}"
+        body = (f"vsup vdd 0 pwl(0 0 {SUPPLY_UP:.4e} {{vdd}})\n"
+                + driver("en", level_changes(False, [(EN_AT, True)])))
+        vring_source = pwl([(0.0, 0), (SUPPLY_UP, f"{vring:.4f}")])
         t_en = EN_AT
     else:
         raise BenchError(f"no case {case}")
@@ -301,7 +329,7 @@ def start_deck(env, case, times=None, path=None):
         codes = path[0][1:] + [path[1]]
         band_changes = list(zip(times["changes"], codes))
         cal_changes.append((times["cal_fall"], False))
-        stop = times["cal_fall"] + AFTER_CAL
+        stop = times["cal_fall"] + AFTER_CAL + 20e-9
     else:
         stop = (RAMP if case == "ramp" else EN_AT) + 20e-6
     body += driver("cal", level_changes(case == "ramp", cal_changes))
@@ -398,13 +426,13 @@ def run(env):
         job, times = jobs[case]
         (data_path,) = runner.finish(job)
         data = read_wrdata(data_path, list(PROBES))
-        results[case] = measure(data, times, trials, final, settled_path, lsb, unit, found[case])
+        results[case] = measure(data, times, trials, final, settled_path, lsb, unit, found[case], ring_i, ring_f)
     report(env, results, starts, lsb, unit, final)
     for name, seconds in runner.cpu.items():
         log(f"cpu {name}: {seconds:.1f} s")
 
 
-def measure(data, times, trials, final, settled_path, lsb, unit, t_found):
+def measure(data, times, trials, final, settled_path, lsb, unit, t_found, ring_i, ring_f):
     time = data["time"]
     t_ok = bias_ok_time(data)
     if abs(t_ok - t_found) > 2e-9:
@@ -418,12 +446,19 @@ def measure(data, times, trials, final, settled_path, lsb, unit, t_found):
     int_settled = [settled_path[f"band{code}"][1] for code in trials]
     band_err = errors(band_now, band_settled, lsb)
     int_err = errors(int_now, int_settled, lsb)
+    window = WINDOW_CYCLES * T_REF
+    total = data["i(vmband)"] + data["i(vmint)"]
+    means = [window_mean(time, total, end - window, end) for end in ends]
+    window_err = errors(means, np.add(band_settled, int_settled), lsb)
+    keeps = decisions(means, ring_i, ring_f)
+    wrong = sum(k != s for k, s in zip(keeps, decisions(np.add(band_settled, int_settled), ring_i, ring_f)))
     before, after = times["cal_fall"] - 2e-9, times["cal_fall"] + AFTER_CAL
     band_cal = sample(time, data["i(vmband)"], [before, after])
     int_cal = sample(time, data["i(vmint)"], [before, after])
     final_band, final_int = settled_path[f"band{final}"]
     return {
         "t_ok": t_ok, "t_up": t_up, "band_err": band_err, "int_err": int_err, "sum_err": band_err + int_err,
+        "window_err": window_err, "wrong": wrong,
         "band_cal_step": (band_cal[1] - band_cal[0]) / unit, "int_cal_step": (int_cal[1] - int_cal[0]) / unit,
         "band_after": (band_cal[1] - final_band) / unit, "int_after": (int_cal[1] - final_int) / unit,
         "cal_fall": times["cal_fall"],
@@ -440,6 +475,8 @@ def report(env, results, starts, lsb, unit, final):
         for name in ("band", "int", "sum"):
             for j, value in enumerate(r[f"{name}_err"], start=1):
                 figure(f"{name}_err_{case}_{j}", value)
+        figure(f"window_err_{case}", worst(r["window_err"]))
+        figure(f"wrong_decisions_{case}", r["wrong"])
         figure(f"bias_ok_from_en_{case}_us", (r["t_ok"] - starts[case]) * 1e6)
         figure(f"cal_fall_{case}_us", r["cal_fall"] * 1e6)
         figure(f"band_cal_step_{case}_units", r["band_cal_step"])

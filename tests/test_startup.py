@@ -96,6 +96,27 @@ def test_crossing_and_sample_known_answer():
         startup.crossing(time[:1], supply[:1], 0.5)
 
 
+def test_window_mean_known_answer():
+    time = np.linspace(0, 10e-6, 1001)
+    assert startup.window_mean(time, 3 * time, 2e-6, 4e-6) == pytest.approx(9e-6)
+    assert startup.window_mean(time, 3 * time, 2.005e-6, 2.015e-6) == pytest.approx(3 * 2.01e-6)
+    step = np.where(time >= 5e-6, 1.0, 0.0)
+    assert startup.window_mean(time, step, 4e-6, 8e-6) == pytest.approx(0.75, abs=0.003)
+    with pytest.raises(startup.BenchError):
+        startup.window_mean(time, step, 8e-6, 4e-6)
+    with pytest.raises(startup.BenchError, match="outside the run"):
+        startup.window_mean(time, step, 8e-6, 12e-6)
+
+
+def test_decisions_known_answer():
+    ring_i, ring_f = np.array([0.0, 2e-3]), np.array([0.0, 2e9])
+    # 800 MHz is 256 counts, kept up to 258; 806.25 MHz is 258, 809.375 MHz 259
+    assert startup.decisions([0.7e-3, 0.8e-3, 0.80625e-3, 0.809375e-3, 0.9e-3], ring_i, ring_f) == \
+        [True, True, True, False, False]
+    with pytest.raises(startup.BenchError, match="outside the ring table"):
+        startup.decisions([3e-3], ring_i, ring_f)
+
+
 def test_errors_and_worst_in_both_orders():
     assert startup.errors([1.1e-3, 0.9e-3], [1.0e-3, 1.0e-3], 1e-4) == pytest.approx([1.0, -1.0])
     assert startup.worst([0.02, -0.05, 0.03]) == pytest.approx(-0.05)
@@ -150,7 +171,7 @@ def test_level_changes_and_settled_lines():
 
 TESTBENCH = """`timescale 1ps/1ps
 module startup_tb;
-  logic rst_n = 1'b0, en = 1'b0, reference = 1'b0, bias_ok = 1'b0, ck_sd = 1'b0;
+  logic rst_n = 1'b1, en = 1'b0, reference = 1'b0, bias_ok = 1'b0, ck_sd = 1'b0;
   logic [9:0] cnt;
   logic [5:0] band;
   logic win, cal;
@@ -170,7 +191,9 @@ module startup_tb;
   always @(negedge win) $display("count %0d", $time);
   always @(negedge cal) $display("calfall %0d", $time);
   initial begin
-    #50000 rst_n = 1'b1;
+    // a falling edge resets the register block, whose clock never runs here
+    #1000 rst_n = 1'b0;
+    #49000 rst_n = 1'b1;
     #(EN - 50000) en = 1'b1;
     #(OK - EN) bias_ok = 1'b1;
     #(12000000);
@@ -189,15 +212,24 @@ def test_schedule_against_the_logic(tmp_path, phase, en, ok):
     sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
     subprocess.run(["iverilog", "-g2012", "-s", "startup_tb", "-o", str(image), *sources, str(tb)], check=True)
     out = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
-    bands = [(int(w[1]) * 1e-12, int(w[2])) for w in (line.split() for line in out.splitlines()) if w[:1] == ["band"]]
-    counts = [int(line.split()[1]) * 1e-12 for line in out.splitlines() if line.startswith("count")]
-    falls = [int(line.split()[1]) * 1e-12 for line in out.splitlines() if line.startswith("calfall")]
+    bands = [(int(w[1]) * 1e-12, int(w[2])) for w in (line.split() for line in out.splitlines()) if w[:1] == ["band"]
+             and w[2].isdigit()]
+    # x to 0 at time 0 reads as a falling edge
+    counts = [int(line.split()[1]) * 1e-12 for line in out.splitlines() if line.startswith("count ")]
+    falls = [int(line.split()[1]) * 1e-12 for line in out.splitlines() if line.startswith("calfall ")]
+    counts, falls = [t for t in counts if t > 0], [t for t in falls if t > 0]
 
     # the bench's grid has an edge at bias_ok; here the first edge after it
     times = startup.schedule(en * 1e-12, ok * 1e-12, phase=phase * 1e-12)
     trials, final = startup.search_path(lambda band: frequency_for(counts_of(band)))
     assert counts == pytest.approx(times["count_ends"], abs=1e-12)
     changes = [(t, b) for t, b in bands if t > 0]
-    assert [b for _, b in changes] == trials[1:] + [final]
-    assert [t for t, _ in changes] == pytest.approx(times["changes"], abs=1e-12)
+    # a change to the code already set leaves no event
+    expected, code = [], startup.START_BAND
+    for at, new in zip(times["changes"], trials[1:] + [final]):
+        if new != code:
+            expected.append((at, new))
+            code = new
+    assert [b for _, b in changes] == [b for _, b in expected]
+    assert [t for t, _ in changes] == pytest.approx([t for t, _ in expected], abs=1e-12)
     assert falls == pytest.approx([times["cal_fall"]], abs=1e-12)
