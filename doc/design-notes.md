@@ -866,17 +866,17 @@ supply ramp, and en rising 2 us after the supply has come up. All figures below 
   5.3 s at tt.
 - startup_dac_settle misses at every corner, at the first count only: 2.29 / 7.38 / 0.25 band steps (tt / ss / ff,
   both DACs together, en on a settled supply), where the band DAC is -0.10 / -3.04 / -0.001 and dac_int -2.19 /
-  -4.34 / -0.25 band steps off; counts 2 to 6 are within 0.009 band step at every corner in both cases. On the
-  ramp the first count is -0.03 / -1.65 / +0.0002 band steps off. The cause is the filters' capacitors: cal
+  -4.34 / -0.25 band steps off. Counts 2 to 6 are within 0.009 band step at every corner in both cases, but for
+  the second count at ss after en (-0.070, dac_int still settling). On the ramp the first count is -0.03 / -1.65 / +0.0002 band steps off. The cause is the filters' capacitors: cal
   shorts the filter resistors, but dac_band's gate_f (10.8 pF of MIM and 18.8 pF of cell gates) still slews from
   vdd on its diodes' 30 uA, dac_int's gate_f (16 pF) on 10 uA and pcas_f (10 pF) on xm9's 20 uA. bias_ok, which
   judges a pb copy, rises 0.29 / 0.35 / 0.24 us after en, and the first count ends 1.8 us after it (17 and 73
   reference cycles), while both DACs come within 0.1 band step of their settled current only 2.50 / 3.21 / 1.94 us
   after bias_ok. The first window's mean current is 21.8 / 32.5 / 13.5 band steps low, so the first count reads
   far below its band. At ff, where the target band (29) lies under the first trial (32), the first count keeps
-  bit 5 wrongly and the search would end 3 to 4 bands high; at tt and ss the right decision there is to keep, so
-  the low count does no harm at N = 16. By the same arithmetic, not run, a target band between about 10 and 31 at
-  tt would be decided wrongly. On the ramp bias_ok rises at 84 / 80 / 87 % of the supply, 0.58 / 1.05 / 0.27 us
+  bit 5 wrongly and the search would end on band 32, 3 bands high; at tt and ss the right decision there is to keep, so
+  the low count does no harm at N = 16. By the same arithmetic, not run, a target band between about 11 and 31 at
+  tt would be decided wrongly. On the ramp bias_ok rises at 84 / 79 / 87 % of the supply, 0.58 / 1.05 / 0.27 us
   before it reaches 90 %, and the first count at ss runs while the supply still rises.
 - Attempts, each a scratch run of the bench with the logic's bias wait (BiasCycles in pundex_seq, 16) lengthened
   and the logic itself unchanged: 60 / 80 / 100 / 125 / 150 cycles at ss give 0.64 / 0.17 / 0.045 / 0.0086 /
@@ -887,7 +887,7 @@ supply ramp, and en rising 2 us after the supply has come up. All figures below 
   is high would serve as well and is not tried.
 - After each band change the total current settles over about 1 us with an overshoot of up to 0.12 band step at
   300 ns (pcas_f is kicked 25 mV by the bits' inverters), so the mean over windows 2 to 4 is 0.02 to 0.09 band
-  step off where each count's end is within 0.009. The bench prints it as window_err.
+  step off where each count's end is within 0.009 once the DACs have settled. The bench prints it as window_err.
 - When cal falls the DACs step by +0.16 / +0.14 / +0.19 integral units (+0.14 / +0.12 / +0.16 from dac_band, the
   rest from dac_int), the bypass gates' charge, which the filters then hold. At ss the search ends with a band
   change (53 to 52) one reference cycle before cal falls, and the DACs end 0.22 units below their settled current
