@@ -885,9 +885,9 @@ rising 2 us after the supply has come up. All figures below are schematic.
   at every corner and 150 puts the first window's mean within 0.1 band step, for 1.7 or 2.7 us more of cold start.
   The wait is the logic's, so it is not changed here; a faster slew of the DAC gates while cal is high would serve
   as well and is not tried.
-- After each band change the total current settles over about 1 us with an overshoot of up to 0.12 band step at 300
-  ns (pcas_f is kicked 25 mV by the bits' inverters), so the mean over windows 2 to 4 is 0.02 to 0.09 band step off
-  where each count's end is within 0.009 once the DACs have settled. The bench prints it as window_err.
+- After each band change the total current settles over about 1 us with an overshoot of up to 0.12 band step at
+  300 ns (pcas_f is kicked 25 mV by the bits' inverters), so the mean over windows 2 to 4 is 0.02 to 0.09 band step
+  off where each count's end is within 0.009 once the DACs have settled. The bench prints it as window_err.
 - When cal falls the DACs step by +0.16 / +0.14 / +0.19 integral units (+0.14 / +0.12 / +0.16 from dac_band, the
   rest from dac_int), the bypass gates' charge, which the filters then hold. At ss the search ends with a band
   change (53 to 52) one reference cycle before cal falls, and the DACs end 0.22 units below their settled current
