@@ -847,11 +847,11 @@ The start-up bench (benches/startup.py, `signoff sim` startup) runs bias_gen, da
 with prop_pulse's schematic as the load on pb and nb and the top's wire loads, each DAC into its own meter held at
 the ring's 800 MHz vring (1.07 / 1.105 / 1.098 V at tt / ss / ff). cal and the band code follow the logic: cal high
 from en until the search ends, and the trial codes stepping six reference cycles after each 64-cycle count, for
-800 MHz at the corner (the path comes from the bench's own DAC currents through the ring table of the corner's committed
-parameter set). The integral word stays at mid-code, whose 127 static units run as two merged instances. The first
-reference edge comes as bias_ok rises, the earliest search the logic can make, and a unit test runs the logic in
-Icarus against the bench's schedule. Two cases run at each corner: en high through a 10 us supply ramp, and en
-rising 2 us after the supply has come up. All figures below are schematic.
+800 MHz at the corner (the path comes from the bench's own DAC currents through the ring table of the corner's
+committed parameter set). The integral word stays at mid-code, whose 127 static units run as two merged instances.
+The first reference edge comes as bias_ok rises, the earliest search the logic can make, and a unit test runs the
+logic in Icarus against the bench's schedule. Two cases run at each corner: en high through a 10 us supply ramp, and
+en rising 2 us after the supply has come up. All figures below are schematic.
 
 - The first deck started with en low on a settled supply, and bias_ok rose 0.3 ns after en, before pb carried any
   current. bias_gen's operating point with en low is no solution: sense at -121.6 kV and det at 1.97e9 V, the nodes
@@ -868,16 +868,16 @@ rising 2 us after the supply has come up. All figures below are schematic.
   -4.34 / -0.25 band steps off. Counts 2 to 6 are within 0.009 band step at every corner in both cases, but for the
   second count at ss after en (-0.070, dac_int still settling). On the ramp the first count is -0.03 / -1.65 /
   +0.0002 band steps off. The cause is the filters' capacitors: cal shorts the filter resistors, but dac_band's
-  gate_f (10.8 pF of MIM and 18.8 pF of cell gates) still slews from vdd on its diodes' 30 uA, dac_int's gate_f (16
-  pF) on 10 uA and pcas_f (10 pF) on xm9's 20 uA. bias_ok, which judges a pb copy, rises 0.29 / 0.35 / 0.24 us after
-  en, and the first count ends 1.8 us after it (17 and 73 reference cycles), while both DACs come within 0.1 band
-  step of their settled current only 2.50 / 3.21 / 1.94 us after bias_ok. The first window's mean current is 21.8 /
-  32.5 / 13.5 band steps low, so the first count reads far below its band. At ff, where the target band (29) lies
-  under the first trial (32), the first count keeps bit 5 wrongly and the search would end on band 32, 3 bands high;
-  at tt and ss the right decision there is to keep, so the low count does no harm at N = 16. By the same arithmetic,
-  not run, a target band between about 11 and 31 at tt would be decided wrongly. On the ramp bias_ok rises at 84 /
-  79 / 87 % of the supply, 0.58 / 1.05 / 0.27 us before it reaches 90 %, and the first count at ss runs while the
-  supply still rises.
+  gate_f (10.8 pF of MIM and 18.8 pF of cell gates) still slews from vdd on its diodes' 30 uA, dac_int's gate_f
+  (16 pF) on 10 uA and pcas_f (10 pF) on xm9's 20 uA. bias_ok, which judges a pb copy, rises 0.29 / 0.35 / 0.24 us
+  after en, and the first count ends 1.8 us after it (17 and 73 reference cycles), while both DACs come within 0.1
+  band step of their settled current only 2.50 / 3.21 / 1.94 us after bias_ok. The first window's mean current is
+  21.8 / 32.5 / 13.5 band steps low, so the first count reads far below its band. At ff, where the target band (29)
+  lies under the first trial (32), the first count keeps bit 5 wrongly and the search would end on band 32, 3 bands
+  high; at tt and ss the right decision there is to keep, so the low count does no harm at N = 16. By the same
+  arithmetic, not run, a target band between about 11 and 31 at tt would be decided wrongly. On the ramp bias_ok
+  rises at 84 / 79 / 87 % of the supply, 0.58 / 1.05 / 0.27 us before it reaches 90 %, and the first count at ss
+  runs while the supply still rises.
 - Attempts, each a scratch run of the bench with the logic's bias wait (BiasCycles in pundex_seq, 16) lengthened and
   the logic itself unchanged: 60 / 80 / 100 / 125 / 150 cycles at ss give 0.64 / 0.17 / 0.045 / 0.0086 / 0.0017 band
   steps, with the first window's mean -5.79 / -2.15 / -0.69 / -0.14 / +0.03 band steps (en case); 100 and 150 cycles
