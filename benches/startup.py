@@ -20,15 +20,35 @@ from model import params as parameter_sets  # noqa: E402
 from spice import SimulationError, kit_cells, read_wrdata  # noqa: E402
 import loop_deck  # noqa: E402
 
-# the logic's search, from rtl/pundex_logic.sv, pundex_seq.sv and pundex_band.sv
+
+
+class BenchError(Exception):
+    pass
+
+
+def rtl_default(module, name):
+    """A parameter's default in one of the logic's modules."""
+    path = os.path.join(ROOT, "rtl", f"{module}.sv")
+    try:
+        with open(path) as handle:
+            found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", handle.read())
+    except OSError as err:
+        raise BenchError(f"logic: {err}") from None
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} defaults for {name}")
+    return int(found[0])
+
+
+# the logic's search (pundex_logic sets none of these parameters)
 T_REF = 20e-9
 N_DIV = 16
-EN_EDGES = 21           # en to the search: reset release 2, en's synchroniser 2, Off and Gate 2, bias wait 15
-BIAS_EDGES = 17         # bias_ok to the search: its synchroniser 2, bias wait 15
-SETTLE_CYCLES = 8
-WINDOW_CYCLES = 64
-READ_CYCLES = 6
-SEARCH_OFFSET = 2
+BIAS_CYCLES = rtl_default("pundex_seq", "BiasCycles")
+EN_EDGES = 5 + BIAS_CYCLES      # en to the search: reset release 2, en's synchroniser 2, Off and Gate 2, bias wait
+BIAS_EDGES = 1 + BIAS_CYCLES    # bias_ok to the search: its synchroniser 2, bias wait
+SETTLE_CYCLES = rtl_default("pundex_band", "SettleCycles")
+WINDOW_CYCLES = rtl_default("pundex_band", "WindowCycles")
+READ_CYCLES = rtl_default("pundex_band", "ReadCycles")
+SEARCH_OFFSET = rtl_default("pundex_band", "SearchOffset")
 STEPS = 6
 START_BAND = 32
 UNITS_ON = 64           # the modulator in reset holds the integral word at mid-code
@@ -51,10 +71,6 @@ PROBES = ("i(vmband)", "i(vmint)", "v(bias_ok)", "v(vdd)", "v(cal)", "v(xband.ga
           "v(pb)", "v(xband.pcas_f)")
 BUFFER = "sky130_fd_sc_hd__buf_2"
 LOADED = ("pb", "pcas", "nb", "b0", "b1", "b2", "b3", "b4", "b5")
-
-
-class BenchError(Exception):
-    pass
 
 
 def log(*args):

@@ -17,7 +17,29 @@ RTL = ["pundex_reset_sync", "pundex_sync", "pundex_integ", "pundex_sdm", "pundex
        "pundex_band", "pundex_seq", "pundex_loop_control", "pundex_regs", "pundex_logic"]
 
 
-def test_schedule_known_answer():
+@pytest.fixture
+def logic_as_designed(monkeypatch):
+    """The search's timing of the logic as first built, for the known answers."""
+    for name, value in (("EN_EDGES", 21), ("BIAS_EDGES", 17), ("SETTLE_CYCLES", 8), ("WINDOW_CYCLES", 64),
+                        ("READ_CYCLES", 6), ("SEARCH_OFFSET", 2)):
+        monkeypatch.setattr(startup, name, value)
+
+
+def test_rtl_defaults_read_and_fail(tmp_path, monkeypatch):
+    assert startup.rtl_default("pundex_band", "WindowCycles") == 64
+    assert startup.BIAS_EDGES == startup.BIAS_CYCLES + 1
+    with pytest.raises(startup.BenchError, match="0 defaults for NoSuchCycles"):
+        startup.rtl_default("pundex_band", "NoSuchCycles")
+    monkeypatch.setattr(startup, "ROOT", str(tmp_path))
+    with pytest.raises(startup.BenchError, match="logic"):
+        startup.rtl_default("pundex_band", "WindowCycles")
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pundex_band.sv").write_text("parameter int WindowCycles = 64,\nparameter int WindowCycles = 32\n")
+    with pytest.raises(startup.BenchError, match="2 defaults"):
+        startup.rtl_default("pundex_band", "WindowCycles")
+
+
+def test_schedule_known_answer(logic_as_designed):
     times = startup.schedule(0.1e-6, 1.0e-6, phase=1.0e-6)
     assert times["start"] == pytest.approx(1.34e-6, abs=1e-12)
     assert times["count_ends"][0] == pytest.approx(1.34e-6 + 73 * T, abs=1e-12)
@@ -27,7 +49,7 @@ def test_schedule_known_answer():
     assert np.diff(times["count_ends"]) == pytest.approx([78 * T] * 5, abs=1e-12)
 
 
-def test_schedule_takes_the_later_of_en_and_bias_ok():
+def test_schedule_takes_the_later_of_en_and_bias_ok(logic_as_designed):
     # bias_ok 60 ns after en: the en path (21 edges) ends later than bias_ok's (17)
     early = startup.schedule(1.0e-6, 1.06e-6, phase=1.06e-6)
     assert early["start"] == pytest.approx(1.0e-6 + 21 * T, abs=1e-12)
@@ -52,7 +74,7 @@ def frequency_for(count):
     return (count + 0.5) * 4 / (startup.WINDOW_CYCLES * T)
 
 
-def test_search_path_known_answer():
+def test_search_path_known_answer(logic_as_designed):
     # 256 + 2 counts is kept: band 39 (256) and not 40 (260)
     trials, final = startup.search_path(lambda band: frequency_for(counts_of(band)))
     assert trials == [32, 48, 40, 36, 38, 39]
@@ -108,7 +130,7 @@ def test_window_mean_known_answer():
         startup.window_mean(time, step, 8e-6, 12e-6)
 
 
-def test_decisions_known_answer():
+def test_decisions_known_answer(logic_as_designed):
     ring_i, ring_f = np.array([0.0, 2e-3]), np.array([0.0, 2e9])
     # 800 MHz is 256 counts, kept up to 258; 806.25 MHz is 258, 809.375 MHz 259
     assert startup.decisions([0.7e-3, 0.8e-3, 0.80625e-3, 0.809375e-3, 0.9e-3], ring_i, ring_f) == \
