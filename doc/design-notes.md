@@ -851,8 +851,9 @@ from en until the search ends, and the trial codes stepping six reference cycles
 committed parameter set). The integral word stays at mid-code, whose 127 static units run as two merged instances.
 The first reference edge comes as bias_ok rises, the earliest search the logic can make, and a unit test runs the
 logic in Icarus against the bench's schedule. Two cases run at each corner: en high through a 10 us supply ramp with
-the logic out of reset throughout, and en rising 2 us after the supply has come up. All figures below are schematic. Held 50 mV lower or higher at tt,
-vring moves the row by less than 0.001 band step and leaves the path as it is (scratch runs).
+the logic out of reset throughout, and en rising 2 us after the supply has come up. All figures below are schematic.
+Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band step and leaves the path as it is
+(scratch runs).
 
 - The first deck started with en low on a settled supply, and bias_ok rose 0.3 ns after en, before pb carried any
   current. bias_gen's operating point with en low is no solution: sense at -121.6 kV and det at 1.97e9 V, the nodes
