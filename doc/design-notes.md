@@ -895,8 +895,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   change (53 to 52) one reference cycle before cal falls, and the DACs end 0.22 units below their settled current
   with that step's transient held by the filter; 0.17 / 0.18 units above it at tt / ff.
 - bias_ok: 0.29 / 0.35 / 0.24 us after en on a settled supply (startup_bias_ok, met). CPU of the whole bench
-  (`signoff sim` startup, one corner at a time): 19.3 / 19.3 / 20.0 s at tt / ss / ff, about 28 s on a loaded
-  machine.
+  (`signoff sim` startup, one corner at a time): 19.3 / 19.3 / 20.0 s at tt / ss / ff, and 27.0 / 27.8 / 29.8 s in
+  the last runs on a busier machine.
 
 ## Range, duty and gate benches
 
