@@ -1,5 +1,8 @@
 module pundex_seq #(
-  parameter int BiasCycles = 16,
+  // the search's first count waits this long after bias_ok: cal shorts the DAC filters' resistors, but
+  // the gates still slew on their feeds into the filter capacitors (30 pF on 30 uA in dac_band) and come
+  // within 0.1 band step 1.9 to 3.2 us after bias_ok (startup bench); 100 cycles meets that at every corner
+  parameter int BiasCycles = 100,
   parameter int AlignCycles = 4,
   // After the reference returns, lor needs eight count changes to clear. At
   // the /16 search clk_div may be 20 MHz, so that takes up to about 30

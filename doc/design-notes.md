@@ -885,8 +885,10 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   steps, with the first window's mean -5.79 / -2.15 / -0.69 / -0.14 / +0.03 band steps (en case); 100 and 150 cycles
   give at most 0.006 band step at tt and ff, and no wrong decision anywhere. A bias wait of 100 cycles meets the row
   at every corner and 150 puts the first window's mean within 0.1 band step, for 1.7 or 2.7 us more of cold start.
-  The wait is the logic's, so it is not changed here; a faster slew of the DAC gates while cal is high would serve
-  as well and is not tried.
+  A faster slew of the DAC gates while cal is high would serve as well and is not tried.
+- Fix: the logic's bias wait (BiasCycles in pundex_seq) is 100 reference cycles. With it the logic's cocotb bench
+  (`make logic-tb`, committed parameter sets) passes its 39 cases with cold_lock_us 21.21 us (2 us more than with
+  16), and the RTL unit benches pass.
 - After each band change the total current settles over about 1 us with an overshoot of up to 0.12 band step at
   300 ns (pcas_f is kicked 25 mV by the bits' inverters), so the mean over windows 2 to 4 is 0.02 to 0.09 band step
   off where each count's end is within 0.009 once the DACs have settled. The bench prints it as window_err.
