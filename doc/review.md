@@ -50,7 +50,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 | W1 | crossings run before the layout resizes the blocks | the crossing runs again on the extracted dco_core and every block resized in the layout work | open: the crossing runs on the extracted dco_core and the 10 pF pcas_f filter are not yet recorded for this release; on signoff/pending |
 | W2 | a circuit fault in prop_pulse cannot move a model row once dco_core is drawn | both circuit faults in blocks that stay schematic | open: the circuit faults come with the flow and datasheet work |
 | W3 | mismatch results cannot feed the model bench | mismatch benches with rows of their own; the model sweeps each row's bound | bbpd_mismatch and prop_mismatch hold rows bbpd_offset_3sigma and prop_asymmetry; the model bench reads both bounds from the configuration and reports the worst of the four corners of the sweep. Both rows miss their bounds, so the model sweeps the plan's bounds, not the measured spread |
-| W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | built: model_err_pct against the ten-cycle transistor run, 16.1 / 8.8 / 22.3 % (tt / ss / ff); model_err_settling_pct prints beside it. ff is on signoff/pending |
+| W4 | model_match against the settling run is partly circular | the model against the ten-cycle transistor run on a known phase step, the settling run's comparison beside it | built: model_err_pct against the ten-cycle transistor run, 15.1 / 11.0 / 18.9 % (tt / ss / ff, met); beside it the settling run's tracking and the model on the run's own mean frequency print their rms skews (tracking_rms_ps, model_tracking_rms_ps) |
 | W5 | the CPU budget had no room for the layout, flow and fault reruns | aim at 150 CPU-minutes after this work, 200 through the layout and flow | this release's `make test` on a fresh clone took 166.1 CPU-minutes (38.5 minutes of wall time on 8 cores), within the 200-minute bound but over the 150 aimed at; the loop bench took 32.2 and 30.9 CPU-minutes at tt and ss and reached its 30-minute limit at ff, and the model bench 5.8 to 6.9 (CPU table of `make test`) |
 
 ## Review of the drawn loop and of the revised plan
@@ -61,10 +61,10 @@ A finding still open stands on `signoff/pending` with its best figure.
 | D2 | at kp 3 the loop slewed under the feed's flicker, and the tone method's bandwidth moved from 0.99 to 2.04 MHz between seeds | jitter, loop gain and bandwidth over four seeds, the bandwidth from the DCO noise's high-pass corner; a kp and ki sweep at every corner (`make kp-sweep`) | kp 1 and ki 0 chosen by `make kp-sweep` on the previous release's parameter sets (design notes, Loop model); this release's CI run: jitter 2.69 / 2.57 / 3.67 ps worst of four seeds (mean 2.61 / 2.51 / 3.50 ps), loop gain 0.234 / 0.252 / 0.194, bandwidth 0.99 / 1.34 / 0.81 MHz (model). |
 | D3 | the drawn proportional step was 38 % below the schematic's and unpredictable, its units on nodes that the drives reached | dco_step_tb on the extracted core at every corner from a settled operating point, row prop_step (mean step at the default kp within 25 % of (kp + 1) x 0.5 ps); prop_mismatch | prop_pulse rebuilt with cascoded units, always-on steering pairs (the dn pair in low-vt nfets), complementary drives and shield tracks. Mean step at the default kp 1 within +4.1 / +8.5 / -12.4 % of 1.0 ps, prop_match +2.1 % at tt (dco_step_tb, this release's CI run); the drawn prop_pulse within -3 to +10.4 % of the schematic's at kp 0, 3 and 7 with an ideal current pulse on each core (design notes). prop_mismatch at 5 ps steps: -6.8 / -13.8 / +15.3 % nominal and -20.0 to -1.6 % over 10 samples, on signoff/pending after three attempts. |
 | D4 | the DCO drifted 11.4 % from -40 to 105 C at fixed codes, past the integral span | a drift row at every corner; `make drift` at N = 8 and 16, both directions | not built yet (review-D4-drift and review-R7 on signoff/pending) |
-| D5 | dt_p was read before the drawn sink mirror settled and interpolated between kp 3 and 7; the settling run started 0.35 to 0.49 MHz off and ran a fixed 2.8 us | dt_p simulated at every kp 0 to 7 from 150 ns, 30 ns after each kp change; the settling run from the fitted lock point through the logic's gears to a settling criterion; lock_hold and model_match at every corner | dt_p within 1.3 % of a core held at kp 2 (design notes). This release's CI run: the settling run, with the logic's lock detector in its wrapper, started 396 / 406 / 314 ps out and 0.072 / 0.044 / 0.038 unit from the lock point, locked 128 cycles into the last gear and held 3.81 / 2.98 / 3.92 ps over the 20 cycles after its criterion (lock_hold met); model_match 28.1 / 20.3 / 11.5 % against the transistor run, on signoff/pending (8.2 / 10.0 / 14.3 % in the run before the low-vt dn pair and the 1 Tohm shunts). |
+| D5 | dt_p was read before the drawn sink mirror settled and interpolated between kp 3 and 7; the settling run started 0.35 to 0.49 MHz off and ran a fixed 2.8 us | dt_p simulated at every kp 0 to 7 from 150 ns, 30 ns after each kp change; the settling run from the fitted lock point through the logic's gears to a settling criterion; lock_hold and model_match at every corner | dt_p within 1.3 % of a core held at kp 2 (design notes). This release's CI run: the settling run, with the logic's lock detector in its wrapper, started 396 / 406 / 314 ps out and 0.072 / 0.044 / 0.038 unit from the lock point, locked 128 cycles into the last gear and held 3.81 / 2.98 / 3.92 ps over the 20 cycles after its criterion (lock_hold met); model_match 15.1 / 11.0 / 18.9 % against the transistor run, met, with the model started from the logic's own state at the first compared edge as the wrapper traced it (28.1 / 20.3 / 11.5 % from a preset state: design notes, Closing the loop). |
 | D6 | the DCO moved 2.6 % per 100 mV of vdd at fixed codes | a supply sensitivity row; the model through a 5 % supply ramp | not built yet (review-D6-supply on signoff/pending) |
 | D7 | the cocotb cold start missed 25 us on two of twenty other seeds at N = 8 | cold lock, lor and relock in the model suite over four seeds each, worst with the spread | The model suite over four seeds each: cold lock 19.53 / 20.81 / 20.81 us and relock 4.95 / 5.17 / 4.85 us worst (model bench, this release's CI run); the N = 8 cold start on the rebuilt prop_pulse's sets locked in 48 of 48 seeds within 20.8 us (design notes, Logic). |
-| E1 | a slow DAC filter could still be settling at the band search's first count | the logic's output cal bypasses every DAC filter from en until the search has ended; checks in the logic's unit and cocotb benches; a start-up bench from en | cal built in dac_band, dac_int, the analog top and the logic, which replaces the band DAC's timer; pundex_logic_tb and every cocotb cold lock check that cal rises with en and falls before acquisition, and stays low through a relock. The start-up bench is not built yet (review-E1-startup) |
+| E1 | a slow DAC filter could still be settling at the band search's first count | the logic's output cal bypasses every DAC filter from en until the search has ended; checks in the logic's unit and cocotb benches; a start-up bench from en | cal built in dac_band, dac_int, the analog top and the logic, which replaces the band DAC's timer; pundex_logic_tb and every cocotb cold lock check that cal rises with en and falls before acquisition, and stays low through a relock. The start-up bench (startup, bias_gen and both DACs on the schematic, en on a settled supply and on a 10 us supply ramp) showed the gates still slewing into the filter capacitors at the first count: 2.29 / 7.38 / 0.25 band steps off with the logic's 16-cycle bias wait, and bit 5 kept wrongly at ff; the bias wait is now 100 reference cycles (startup_dac_settle 0.045 band step at ss, `signoff sim` startup; bias_ok 0.29 / 0.35 / 0.24 us after en, startup_bias_ok) |
 | E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | not built yet (review-E2-phases) |
 | E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.01, and 12.07 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb, this release's CI run); the span is 10.08 to 10.30 band steps (dco_range). The R7 ramp from both ends is not rerun yet. |
 | E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.32 / 5.02 / 7.29 ps and bandwidth with it 5 dB lower 1.47 / 1.93 / 1.13 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model), on the previous release's parameter sets. |
