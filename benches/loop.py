@@ -93,11 +93,12 @@ def main():
 
         # dt_p at each kp the runs use, from the model's characterisation
         i_target = float(np.interp(F_TARGET, [row[2] for row in table], [row[0] for row in table]))
-        dtp = measure_dtp(kps=sorted({KP, KP_DEFAULT}), current_a=i_target, work=os.path.join(work, "dtp"),
+        # (the settling run's tracking comparison, on no row, takes kp 1's from kp 7's by kp + 1; the
+        # model bench measures every kp)
+        dtp = measure_dtp(kps=[KP], current_a=i_target, work=os.path.join(work, "dtp"),
                           header=header, netlist=netlist, vdd=vdd, corner=None)
         step = 0.5 * (dtp[KP][0] + dtp[KP][1])
-        for kp in sorted({KP, KP_DEFAULT}):
-            log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
+        log(f"dt_p at kp {KP}: up {dtp[KP][0] * 1e12:.3f} ps, down {dtp[KP][1] * 1e12:.3f} ps")
 
         window = loop_transistor.window(codes)
         log(f"transistor run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
@@ -219,17 +220,23 @@ def main():
     if settle is not None and params is not None and settle["events"]["tracking"] is not None:
         try:
             # tracking only: the model has no gears. It starts at the first reference edge of
-            # tracking on the integral word logged there, with the DCO at the frequency that the
-            # run read on the lock point's word before its reference, moved by the model's own
-            # table to the tracking word, and runs to the end of the hold window.
+            # tracking on the integral word logged there and runs to the end of the hold window,
+            # with the DCO at the run's own mean frequency over those cycles less what the net
+            # proportional steps added, as against the transistor run: the frequency read before the
+            # reference is 7.5 us older, and the feed's filtered gates and kp's idle current into
+            # vring have moved since (at tt the model from it ran 0.2 MHz fast and read 1830 %)
             events = settle["events"]
             ref, skew = settle["ref"], settle["skew"]
             first = int(np.searchsorted(ref, events["tracking"]))
-            f_word = (settle["f_start"] + params.frequency(codes["band"], events["tracking_word"] / 256)
-                      - params.frequency(codes["band"], codes["word"]))
             record = skew[first:settle["hold"].stop]
-            modelled, figures["model_err_settling_pct"] = loop_model.compare(
-                params, codes["band"], events["tracking_word"], f_word, record, KI_TRACK, kp=KP_DEFAULT)
+            f_word = loop_settling.free_frequency(settle, first, settle["hold"].stop - 1,
+                                                  (params.dtp(KP_DEFAULT, True), params.dtp(KP_DEFAULT, False)))
+            modelled, _ = loop_model.compare(params, codes["band"], events["tracking_word"], f_word, record,
+                                             KI_TRACK, kp=KP_DEFAULT)
+            # in tracking the skew dithers about zero, so the two are compared by their rms, not by the
+            # phase step's error over the first skew (which is a fraction of a ps here)
+            figures["tracking_rms_ps"] = float(np.sqrt(np.mean(record ** 2))) * 1e12
+            figures["model_tracking_rms_ps"] = float(np.sqrt(np.mean(modelled ** 2))) * 1e12
             log(f"settling run's tracking against the model, skew ps: {np.round(record * 1e12, 1).tolist()}"
                 f" against {np.round(modelled * 1e12, 1).tolist()}")
         except ERRORS as err:
