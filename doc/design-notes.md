@@ -1028,8 +1028,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   k / 16 of a period against fb, for each k in turn. The full set, k = 0 to 15 at N = 8 and 16 over four seeds (128
   cold starts and 128 relocks a parameter set), is `make phases`; the model suite in CI runs every fourth k (0, 4, 8,
   12) at both N over four seeds, a rule fixed before any run. One cold start costs 1.0 CPU-s and one relock 0.33 CPU-s
-  (run.py --suite phases on the tt set, this machine); the full set took 180.0 / 176.3 / 183.5 CPU-s (tt / ss / ff
-  sets), so it stays outside CI.
+  (run.py --suite phases on the tt set, this machine); the full set takes about 3.3 CPU-minutes a set, so it stays
+  outside CI.
 - First full run (make phases on tests/cases' sets; model plant, RTL): at ss, N = 16, fb 8 to 10 sixteenths late
   (10 to 12.5 ns), 4 seeds locked late (34.89 us) and 8 did not lock within 40 us; tt and ff locked every cold start
   within 20.81 and 22.09 us. The trace (fb 11.0 ns late): the first gear's boost pulled the phase in within 33
@@ -1044,21 +1044,23 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   from the start in the trace). Second attempt, kept: a flip counts only from the fourth cycle, once the first
   decisions have come through the detector and the synchroniser (pundex_loop_control_tb starts a pull-in with the
   held decision opposite to the new ones, and fails on the first attempt's logic).
-- With it (make phases, this tree, the slew gear off; model plant, RTL, four seeds; worst over the seeds, with the
-  phase in sixteenths):
+- With it (make phases, this tree with the search's first count 100 reference cycles after bias_ok, the slew gear
+  off; model plant, RTL, four seeds; worst over the seeds with the phase in sixteenths, and the best case):
 
-  | set | N = 8 cold lock, worst (phase) | N = 16 cold lock, worst (phase) | N = 8 relock, worst (return) | N = 16 relock, worst (return) |
+  | set | N = 8 cold lock | N = 16 cold lock | N = 8 relock (return) | N = 16 relock (return) |
   |---|---|---|---|---|
-  | tt_027C_1v80 | 21.15 us (3) | 19.11 us (10) | 7.25 us (0) | 5.79 us (0) |
-  | ss_105C_1v71 | 21.29 us (12) | 20.05 us (11) | 5.55 us (15) | 6.79 us (1) |
-  | ff_n40C_1v89 | 22.63 us (6) | 20.17 us (5) | 7.93 us (10) | 5.39 us (15) |
+  | tt_027C_1v80 | 24.09 us (10), best 20.03 | 20.79 us (10), best 20.09 | 7.89 us (9), best 4.89 | 5.87 us (0), best 4.37 |
+  | ss_105C_1v71 | 24.15 us (9), best 20.15 | 21.73 us (11), best 20.09 | 5.59 us (14), best 4.85 | 6.07 us (0), best 4.29 |
+  | ff_n40C_1v89 | 24.11 us (13), best 20.05 | 21.11 us (10), best 20.05 | 7.67 us (6), best 5.05 | 5.51 us (0), best 4.39 |
 
-  Every cold start locked within 25 us (best 18.35 us; spread over the seeds at most 3.84 us), and every relock
-  within 7.93 us (best 4.31 us), against the 5 us stretch row: a relock waits for two balanced 64-cycle lock windows
-  (2.56 us) after its gears, so it cannot come much under 5 us. lor came within 3.37 periods throughout.
-- The model suite with the CI subset (run.py --suite model on the committed ff set, this tree) took 74.4 CPU-s
-  against about 21 before (the whole model bench, about 6 CPU-minutes a corner, grows by about 53 s) and printed
-  cold_lock_us 21.09, cold_lock_phases_us 20.45, relock_us 6.292 (the phase relocks), lor_periods 2.872.
+  Every cold start locked within 25 us (spread over one phase's seeds at most 3.84 us: whole lock windows), but
+  with 0.85 us to spare at N = 8; before the search's first count waited 100 reference cycles (16 then) the same
+  set's worst was 21.15 / 21.29 / 22.63 us. Every relock came within 7.89 us (best 4.29 us) against the 5 us
+  stretch row: a relock waits for two balanced 64-cycle lock windows (2.56 us) after its gears, so it cannot come
+  much under 5 us. lor came within 3.37 periods throughout. CPU: 198.6 / 192.4 / 201.8 s (tt / ss / ff sets).
+- The model suite with the CI subset (run.py --suite model on the committed ff set, this tree) took 84.5 CPU-s
+  against about 21 before (the whole model bench, about 6 CPU-minutes a corner, grows by about a minute) and
+  printed cold_lock_us 23.93, cold_lock_phases_us 23.93, relock_us 5.432 (the phase relocks), lor_periods 2.872.
 
 ### Slew gear for supply ramps (D6)
 
