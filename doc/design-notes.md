@@ -1061,6 +1061,12 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - The model suite with the CI subset (run.py --suite model on the committed ff set, this tree) took 84.5 CPU-s
   against about 21 before (the whole model bench, about 6 CPU-minutes a corner, grows by about a minute) and
   printed cold_lock_us 23.93, cold_lock_phases_us 23.93, relock_us 5.432 (the phase relocks), lor_periods 2.872.
+- The pull-in's hold also runs in the loop bench's settling run, which goes through the logic's gears on
+  transistors: at tt (`signoff sim` loop, schematic, this tree before main's latest loop-bench changes were merged)
+  its first gear took 1.10 us against 0.96 for the others, and every row was met (model_match 15.13 %, lock_hold
+  3.72 ps, lock_skew 24.13 ps), 2100 CPU-s. ss and ff were not run.
+- logic_tb on the merged tree (`signoff sim` logic_tb): 39 cases, no failed check, cold lock at most 23.05 us,
+  lor within 3.67 periods, relock at most 5.73 us, 96.3 CPU-s.
 
 ### Slew gear for supply ramps (D6)
 
