@@ -1035,8 +1035,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   within 20.81 and 22.09 us. The trace (fb 11.0 ns late): the first gear's boost pulled the phase in within 33
   cycles, but its integral (ki 6) had risen about 8 units with the one-way decisions meanwhile, and that error, a
   phase pull-in counted as frequency, was more than the weaker gears after it could take out: the phase swung
-  between -7.6 and +5.4 ns over about 25 us. The restart on a reference edge leaves only a few ck periods, so a natural start never
-  met this.
+  between -7.6 and +5.4 ns over about 25 us. The restart on a reference edge leaves only a few ck periods, so a
+  natural start never met this.
 - Fix, first attempt: a cold acquisition's first gear holds the integral and its timer until the decision first
   flips (at most 255 cycles), so the boost alone (12 units, more than the search's residual of at most about 9) pulls
   the phase in. No change at ss (p08 27.23 to 29.79 us, p09 and p10 no lock): the decision held from before the
@@ -1090,9 +1090,9 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - Its entry. Entered anywhere in tracking, it slowed N = 8 relocks (make phases with the gear on: no relock within
   40 us after some return phases in 2 of 4 seeds at tt and 4 of 4 at ff, and tcode moved after kp had fallen to 0
   with lor high in three relocks, ss and ff), since it took the loop's settling after a relock for a ramp. Entered
-  only while lock was high, relocks came within 22.89 us (tt) and 30.85 us (ff, one tcode check failing), and in
-  the cocotb ramp at N = 16 and 1 % lock fell by the balance rule below, the gear could not come back, and the
-  skew reached 13.5 ns. Kept: entered once the loop has locked since its last acquisition, and again after lock
+  only while lock was high (or while already in the gear), the worst relock was 7.57 us at tt but 30.85 us at ff
+  with one tcode check failing, and in the cocotb ramp at N = 16 and 1 % lock fell by the balance rule below, the
+  gear could not come back, and the skew reached 13.5 ns. Kept: entered once the loop has locked since its last acquisition, and again after lock
   has fallen; the relocks then match the gear off (phase relocks over 16 returns, both N, four seeds: worst 6.49 /
   7.51 / 5.65 us at tt / ss / ff, no failed check), and pundex_loop_control_tb checks that it waits for lock after
   a relock and re-enters after lock falls.
@@ -1107,7 +1107,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   (1 + a / alpha) / 2 of up votes, 0.78 at 1 % and N = 16 (50 of 64), beyond the lock detector's 32 +- 16, so lock
   falls after four windows however small the skew (cocotb, tt, N = 16, rising at 1 %: skew 11.8 ps, lock fell at
   5.7 us). Holding lock needs alpha of twice the ramp, 0.72, at the damping bound of kp 7 (3.7 ps over 4.5 cycles,
-  about 0.8). The gear, once in, stays in while its runs go on after lock has fallen.
+  about 0.8). With the kept entry rule the gear goes on after lock has fallen, so the skew holds (17.1 and 11.8 ps
+  at N = 16 and 1 %, cocotb) though lock does not.
 
 ## Logic bench
 
