@@ -1,11 +1,12 @@
-"""Print signoff's job count for the test command: physical cores, or half of them with --half.
+"""Print signoff's job count for the test command: physical cores, or half of them (at least 2) with --half.
 
 Two hardware threads of one core share its arithmetic units and caches, so a simulation on
 each runs slower and the same work is counted as more CPU time. The benches' transistor decks
 also share the caches and memory of the whole machine: on this project's 8-core machine one
 transistor deck took 432 s of CPU in a CI run and 632 s when rerun beside another CI run, and the
 whole test command took 164 CPU-minutes on a quiet machine and 215 beside other simulations. With --half (what `make test` uses) the jobs, and the loop bench's
-second simulation beside each of its corners, leave cores free. Where the topology cannot be
+second simulation beside each of its corners, leave cores free; at least two jobs run, so that
+a 2-core machine still finishes the test command within CI's time. Where the topology cannot be
 read, every allowed CPU counts as a core.
 """
 
@@ -31,7 +32,7 @@ def main(argv):
         print("usage: cores.py [--half]", file=sys.stderr)
         return 2
     cores = physical_cores()
-    jobs = max(1, cores // 2) if argv else cores
+    jobs = max(2, cores // 2) if argv else cores
     print(f"cores.py: {cores} physical cores of {len(os.sched_getaffinity(0))} CPUs; {jobs} jobs", file=sys.stderr)
     print(jobs)
     return 0
