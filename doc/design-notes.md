@@ -1346,9 +1346,11 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   The rows supply_ramp_skew (1057000 ps against 100) and supply_ramp_lock (64 losses against 0) miss. With the
   gear, the skew holds at 1 % at every corner but lock falls by the detector's balance rule at N = 16 at tt and ss,
   and 2.6 % is lost at both ratios (see "Logic", Slew gear). The logic's own ramps (`make supply`, cocotb around
-  the RTL with the gear on, tt set, one seed each; 23.7 CPU-s): at 0.6 % every ramp held lock within 73.7 ps; at
-  1 % N = 8 held lock (71.1 / 69.3 ps falling / rising) and N = 16 kept the skew within 17.1 ps but lost lock by the
-  balance rule in both directions; 2.6 % lost lock at both ratios (10.1 to 20.1 ns).
+  the RTL with the gear on, tt set, one seed each, this tree after main's longer bias wait): at 0.6 % every ramp
+  held lock within 44.9 ps; at 1 % N = 8 held lock (69.0 / 99.2 ps falling / rising) and N = 16 kept the skew
+  within 26.3 ps but lost lock by the balance rule falling (held rising, 16.3 ps); 2.6 % lost lock at both ratios
+  (13.4 to 20.1 ns). Before that merge the same cases gave 73.7 ps at 0.6 % and lost lock at N = 16 in both
+  directions at 1 %: the balance rule's loss at 1 % is marginal and turns on the noise.
 - The sensitivity each holds (model/supply.py on the committed sets at 0.05 to 0.8 % per 100 mV, every corner, both
   ratios and directions, four seeds; model): the logic as built holds skew and lock only to 0.05 % per 100 mV (at
   most 38.4 ps, no loss); at 0.1 % lock falls by the balance rule at N = 8 (tt, ss, ff) and N = 16 at ss with the
