@@ -1105,10 +1105,10 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   without the gear, would no longer describe it. Turning it on needs those rows with the gear in the model.
 - A ramp the gear follows still leaves the decisions one-sided: an integral of alpha tracking a ramp of a needs
   (1 + a / alpha) / 2 of up votes, 0.78 at 1 % and N = 16 (50 of 64), beyond the lock detector's 32 +- 16, so lock
-  falls after four windows however small the skew (cocotb, tt, N = 16, rising at 1 %: skew 11.8 ps, lock fell at
-  5.7 us). Holding lock needs alpha of twice the ramp, 0.72, at the damping bound of kp 7 (3.7 ps over 4.5 cycles,
-  about 0.8). With the kept entry rule the gear goes on after lock has fallen, so the skew holds (17.1 and 11.8 ps
-  at N = 16 and 1 %, cocotb) though lock does not.
+  falls after four windows however small the skew (cocotb, tt, N = 16, rising at 1 %, before main's longer bias
+  wait was merged: skew 11.8 ps, lock fell at 5.7 us). Holding lock needs alpha of twice the ramp, 0.72, at the damping bound of kp 7 (3.7 ps over 4.5 cycles,
+  about 0.8). With the kept entry rule the gear goes on after lock has fallen, so the skew holds though lock may
+  not (N = 16 at 1 %, cocotb on the merged tree: 26.3 ps with lock lost falling, 16.3 ps with lock held rising).
 
 ## Logic bench
 
