@@ -93,12 +93,14 @@ def main():
 
         # dt_p at each kp the runs use, from the model's characterisation
         i_target = float(np.interp(F_TARGET, [row[2] for row in table], [row[0] for row in table]))
-        # (the settling run's tracking comparison, on no row, takes kp 1's from kp 7's by kp + 1; the
-        # model bench measures every kp)
-        dtp = measure_dtp(kps=[KP], current_a=i_target, work=os.path.join(work, "dtp"),
+        # kp 1 first and kp 7 in the deck's second slot: measured alone in the first slot (150 ns) kp 7
+        # read 3.98 / 4.05 ps at tt and 3.52 / 4.48 ps at ff against 3.88 / 3.59 and 3.49 / 3.59 in the
+        # second, and the transistor run's phase step and model_match moved with it (design notes)
+        dtp = measure_dtp(kps=sorted({KP, KP_DEFAULT}), current_a=i_target, work=os.path.join(work, "dtp"),
                           header=header, netlist=netlist, vdd=vdd, corner=None)
         step = 0.5 * (dtp[KP][0] + dtp[KP][1])
-        log(f"dt_p at kp {KP}: up {dtp[KP][0] * 1e12:.3f} ps, down {dtp[KP][1] * 1e12:.3f} ps")
+        for kp in sorted({KP, KP_DEFAULT}):
+            log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
 
         window = loop_transistor.window(codes)
         log(f"transistor run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
@@ -229,8 +231,7 @@ def main():
             ref, skew = settle["ref"], settle["skew"]
             first = int(np.searchsorted(ref, events["tracking"]))
             record = skew[first:settle["hold"].stop]
-            f_word = loop_settling.free_frequency(settle, first, settle["hold"].stop - 1,
-                                                  (params.dtp(KP_DEFAULT, True), params.dtp(KP_DEFAULT, False)))
+            f_word = loop_settling.free_frequency(settle, first, settle["hold"].stop - 1, dtp[KP_DEFAULT])
             modelled, _ = loop_model.compare(params, codes["band"], events["tracking_word"], f_word, record,
                                              KI_TRACK, kp=KP_DEFAULT)
             # in tracking the skew dithers about zero, so the two are compared by their rms, not by the

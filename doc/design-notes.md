@@ -841,6 +841,14 @@ transistors (the ten-cycle run). The failures met on the way:
   (the probes one after the other beside the settling run) and `make test` runs signoff with one job a physical
   core (scripts/cores.py), and the tables, which no test reads, are built by `make tables` outside it.
 
+- The loop bench measured dt_p at kp 7 alone to save its kp-1 slot (about 25 s a corner): kp 7 then sat in the dt_p
+  deck's first slot, 150 ns in, and read up / dn 3.98 / 4.05 ps at tt, 3.78 / 4.00 at ss and 3.52 / 4.48 at ff,
+  against 3.88 / 3.59, 3.48 / 3.46 and 3.49 / 3.59 in the second slot (202 ns, 30 ns after the kp change) where it sat
+  before. The transistor run's phase step (six steps) moved with it, and model_match read 12.5 / 26.6 / 32.4 %
+  (CI run of a fresh clone) where the same bench with kp 1 first gave 15.1 / 11.0 / 18.9. The change is reverted.
+  The first slot is not settled, mostly in dn; the model bench's dt_p deck has kp 0 there (listed on
+  signoff/pending). model_match at ff, 18.9 % against 20, moves by several % with a 10 % change of the step.
+
 ## Start-up
 
 The start-up bench (benches/startup.py, `signoff sim` startup) runs bias_gen, dac_band and dac_int as schematics,
