@@ -28,8 +28,8 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's CI run (`make test` on a fresh clone: 163.5 CPU-minutes and 30.1 minutes of wall time for the
-whole test command) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
+from this release's CI run (`make test` on a fresh clone: 182.9 CPU-minutes and 35.0 minutes of wall time for the
+whole test command, its first quarter beside two other loop-bench runs on the same machine) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
 jitter is also given as the mean with half the spread. The datasheet (`doc/datasheet.md`) has the rest, and
 `signoff/pending` lists every figure not yet met and every part not yet built.
 
@@ -39,9 +39,11 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | The same with the DCO noise 3 dB higher (at most 12 ps) | 5.32 / 5.02 / 7.29 ps | model | model |
 | Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 0.99 / 1.34 / 0.81 MHz | model | model |
 | The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.47 / 1.93 / 1.13 MHz | model | model |
-| Cold start to lock, worst of N = 8, 9, 12, 16 over four seeds (at most 25 us) | 19.53 / 20.81 / 20.81 us | model | model |
-| Loss of reference flagged (at most 8 periods) | 2.18 periods | model | model |
-| Loss of reference flagged in the logic's bench (at most 8 periods) | 4.00 periods | logic_tb | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16 and of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16, over four seeds (at most 25 us) | 23.99 / 22.97 / 23.93 us | model | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds (`make phases`, outside CI; at most 25 us) | 24.09 / 24.15 / 24.11 us on the committed parameter sets | logic's cocotb bench | model |
+| Relock over the reference's return phases (stretch: at most 5 us) | 5.77 / 7.97 / 5.43 us, missed (stretch) | model | model |
+| Loss of reference flagged (at most 8 periods) | 2.87 periods at each corner | model | model |
+| Loss of reference flagged in the logic's bench (at most 8 periods) | 3.67 periods | logic_tb | model |
 | Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
 | A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
 | Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
@@ -50,9 +52,11 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | Least overlap of adjacent bands (at least 0.5 %) | 8.61 / 8.08 / 9.25 % | dco_range | extracted layout |
 | Duty at 800 MHz (45 to 55 %) | 49.71 / 49.72 / 49.73 %; 48.47 to 51.12 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
 | Shortest phase while the gate opens or closes (at least 40 %) | 49.38 / 49.87 / 49.53 % | gate | extracted layout |
-| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 396.1 / 406.0 / 314.1 ps, 3.81 / 2.98 / 3.92 ps | loop | extracted layout |
+| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 396.1 / 406.0 / 314.1 ps, 3.72 / 3.28 / 4.05 ps | loop | extracted layout |
 | Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 24.1 / 13.1 / 24.8 ps, yes at every corner, -45.8 / -48.0 / -44.1 dBc, 5.09 mW | loop | extracted layout |
-| Model against the transistor run (at most 20 %) | 28.1 / 20.3 / 11.5 %, missed at tt and ss | loop | extracted layout and model |
+| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 15.1 / 11.0 / 18.9 % | loop | extracted layout and model |
+| Start-up from en: worst DAC current error at the band search's six counts (at most 0.1 band step), bias_ok after en (at most 1 us) | 0.001 / 0.045 / 0.006 band step, 0.29 / 0.35 / 0.24 us | startup | schematic |
+| The model through a 5 % supply ramp over 10 us at N = 8 and 16 with the DCO at 1 and 2.6 % per 100 mV (skew at most 100 ps, no loss of lock) | 1057 ns and 64 losses of 64, missed | supply_ramp | model |
 
 The DCO's current feed was rebuilt for noise. dac_int's 127 + 1 units are PMOS sources on one filtered gate, steered
 between vring and a dump, with no shared mirror between them and vring, and its unit is a twelfth of a band step
@@ -73,11 +77,21 @@ the band DAC's gate filter went to 32 Mohm (119 / 85 / 179 kHz); prop_pulse's dn
 which narrowed its up and dn asymmetry over mismatch from -38 to +140 % to -20 to -1.6 % (prop_mismatch at 5 ps steps,
 10 samples at tt) and cut its kp-dependent idle current into vring to a third.
 
-Still open, each on `signoff/pending` with its figure and attempts: the model's match with the transistor run at tt
-and ss (28.1 and 20.3 % against 20); the ring's 1/f^3 corner (281 / 299 / 425 kHz against the budget's 200, three
-attempts on the ring, none kept); prop_pulse's up and dn asymmetry (-6.8 / -13.8 / +15.3 % nominal, -20 to -1.6 %
-over mismatch, against 5); the detector's offset over mismatch; the temperature drift, supply sensitivity, start-up
-and start-phase cases of the design review; the crossing runs on the redrawn core; and the logic's flow.
+The model now meets the transistor run on the same phase step: it starts from the integrator's and the modulator's
+state as the logic held it at the first compared edge (the d_cosim wrapper traces it), since a unit's ck_sd slot moves
+fb by more than a proportional step. The start-up bench from en (bias_gen and both DACs with their filters on the
+schematic, on a 10 us supply ramp and on a settled supply) showed the DAC gates still slewing into their filter
+capacitors at the band search's first count, so the logic now waits 100 reference cycles after bias_ok before it;
+and a cold acquisition's first gear holds the integral until the decision first flips, so that the boost alone
+pulls fb in from any start phase. The test command runs signoff with half the physical cores as jobs
+(`scripts/cores.py`), since the decks' CPU time grows with what runs beside them, and builds no tables.
+
+Still open, each on `signoff/pending` with its figure and attempts: the ring's 1/f^3 corner (281 / 299 / 425 kHz
+against the budget's 200, three attempts on the ring, none kept); prop_pulse's up and dn asymmetry (-6.8 / -13.8 /
++15.3 % nominal, -20 to -1.6 % over mismatch, against 5); the detector's offset over mismatch; the supply ramp, which
+the tracking loop follows only to 0.05 % per 100 mV (a slew gear is built and left off); the temperature drift and
+supply sensitivity rows, the crossing runs on the redrawn core, the floorplan with the drawn blocks, and the logic's
+flow, which are not built in this release.
 
 ## Tools
 
@@ -102,6 +116,8 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog 13, Magic (for the
 | `make drift` | the temperature drift case of the design review (R7), on the model, outside CI |
 | `make noise-budget` | each source's share of the DCO's noise at 100 kHz and 1 MHz at every corner (.noise by device and the poly bodies' 4kT/R), outside CI |
 | `make kp-sweep` | the model's sweep of kp and ki at every corner over four seeds, and of the step +-25 % and the DCO noise +-5 dB, outside CI |
+| `make phases` | cold starts over 16 start phases of fb and relocks over 16 return phases, N = 8 and 16, four seeds, on each committed parameter set, outside CI |
+| `make supply` | the model and the logic's cocotb bench through a 5 % supply ramp over 10 us, outside CI |
 | `make crossings` | each block's shortest bench at the specification's crossing corners, outside CI |
 
 One bench at one corner: `signoff sim signoff/pundex.toml BENCH --corner tt_027C_1v80`.

@@ -27,27 +27,31 @@ as the mean over the seeds with half their spread.
 | Ring's 1/f^3 corner | plan: at most 200 kHz | 281 / 299 / 425 kHz, missed | model | model (.noise and ISF on the extracted core) |
 | Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.18 / -1.01 / -0.59 dB | model | model (.noise of the feed, schematic) |
 | Feed's 1/f corner | plan: at most 200 kHz | 119 / 85 / 179 kHz | model | model (.noise of the feed, schematic) |
-| Cold start to lock, worst of N = 8, 9, 12, 16 over four seeds | at most 25 us | 19.53 / 20.81 / 20.81 us | model | model |
-| Loss of reference flagged | at most 8 periods | 2.18 periods at each corner | model | model |
-| Relock after the reference returns, worst of four seeds | stretch: 5 us | 4.95 / 5.17 / 4.85 us | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16 and of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16, over four seeds | at most 25 us | 23.99 / 22.97 / 23.93 us | model | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds (`make phases`, committed parameter sets) | at most 25 us | 24.09 / 24.15 / 24.11 us | logic's cocotb bench, outside CI | model |
+| Loss of reference flagged | at most 8 periods | 2.87 / 2.87 / 2.87 periods | model | model |
+| Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 5.77 / 7.97 / 5.43 us, missed | model | model |
+| Start-up: worst DAC current error at the band search's six counts, on a 10 us supply ramp and from en | at most 0.1 band step | 0.001 / 0.045 / 0.006 band step | startup | schematic |
+| Start-up: bias_ok after en | at most 1 us | 0.29 / 0.35 / 0.24 us | startup | schematic |
+| The model through a 5 % supply ramp over 10 us, N = 8 and 16, DCO at 1 and 2.6 % per 100 mV | skew at most 100 ps, no loss of lock | 1057 ns, 64 losses of 64 ramps: missed | supply_ramp | model |
 | Lowest frequency, band 0, integral 0 | at most 400 MHz | 262.1 / 253.8 / 269.7 MHz | dco_range | extracted layout |
 | Highest frequency, band 63, integral full | at least 800 MHz | 1068 / 916.0 / 1260 MHz | dco_range | extracted layout |
 | Least overlap of adjacent bands | at least 0.5 % | 8.61 / 8.08 / 9.25 % | dco_range | extracted layout |
 | Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.71 / 49.72 / 49.73 % | ring_buffer | extracted layout |
 | Duty over 20 mismatch samples at tt | 45 to 55 % | 48.47 to 51.12 % | ring_buffer | extracted layout |
 | Shortest output phase while the gate opens or closes | at least 40 % | 49.38 / 49.87 / 49.53 % | gate | extracted layout |
-| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 396.1 / 406.0 / 314.1 ps, 3.81 / 2.98 / 3.92 ps | loop, settling run | extracted layout (ring and dividers fitted) |
+| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 396.1 / 406.0 / 314.1 ps, 3.72 / 3.28 / 4.05 ps | loop, settling run | extracted layout (ring and dividers fitted) |
 | Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 24.1 / 13.1 / 24.8 ps; yes at every corner | loop, transistor run | extracted layout |
-| Model against the transistor run on the same phase step | at most 20 % | 28.1 / 20.3 / 11.5 %, missed at tt and ss | loop | extracted layout and model |
+| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 15.1 / 11.0 / 18.9 % | loop | extracted layout and model |
 | Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -45.8 / -48.0 / -44.1 dBc, 5.09 mW at tt (4.41 / 6.02 mW at ss / ff) | loop, transistor run | extracted layout |
 
 The settling run locked 128 cycles into the last acquisition gear at every corner (the least the lock detector allows)
 and settled within 5 cycles of tracking, starting 0.072 / 0.044 / 0.038 unit from the fitted lock point; the
-transistor run started 0.099 / 0.066 / 0.016 unit from its own word. The model matched the transistor run within
-8.2 / 10.0 / 14.3 % in the loop bench's run before prop_pulse's low-vt dn pair and the transistor run's 1 Tohm shunts,
-and within 28.1 / 20.3 / 11.5 % after them (this release); the cause is not traced. That row, the ring's 1/f^3 corner,
-prop_pulse's up and dn asymmetry, the detector's offset over mismatch and the crossing runs' findings stand on
-`signoff/pending` with their figures.
+transistor run started 0.099 / 0.066 / 0.016 unit from its own word. The model, started as the logic leaves a preset, read
+28.1 / 20.3 / 11.5 % against the transistor run: the logic's modulator sat elsewhere at the first compared edge, and a
+unit's ck_sd slot moves fb by more than a proportional step; started from the state that the logic held there, it reads
+the figures above. The ring's 1/f^3 corner, prop_pulse's up and dn asymmetry, the detector's offset over mismatch, the
+supply ramp and the crossing runs' findings stand on `signoff/pending` with their figures.
 
 ## Loop
 
@@ -86,10 +90,10 @@ with it on the same phase step.
 |---|---|
 | off | en, synchronised into the reference domain |
 | gate | gate_on low; then band 32, ndiv 16, the modulator in reset, div_rst_n low |
-| bias | bias_ok, then 16 reference cycles; div_rst_n released |
+| bias | bias_ok, then 100 reference cycles, for the DAC gates to slew into their filter capacitors (startup bench); div_rst_n released |
 | search | six binary steps of 78 cycles (8 to settle, 64 counting ck_sd with win high, 6 to read), compared with 16 N; band 0 is judged at integral 0 and band 63 at integral full; cal holds every DAC filter bypassed from en until the search has ended |
 | align | cal_done; div_rst_n held 4 cycles while ndiv becomes N, released on a reference edge |
-| run | acquisition at kp 7 with a boost of 12 units (one band step) halving over five gears of 48 cycles, the last gear held at kp 7 until lock, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
+| run | acquisition at kp 7 with a boost of 12 units (one band step) halving over five gears of 48 cycles (after a cold start the first gear holds the integral until the decision first flips, at most 255 cycles, so the boost alone pulls fb in from any start phase), the last gear held at kp 7 until lock, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
 | fail | cal_fail: no band reaches 16 N, or the watchdog finds the reference too slow |
 
 bias_en is en or gate_on, and dco_en is (en and bias_ok) or gate_on, so nothing waits on a clock that is not
@@ -103,10 +107,10 @@ on, and when the reference returns the loop relocks through boosted gears withou
 
 | figure | value | bench | kind |
 |---|---|---|---|
-| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 18.25 to 20.81 us, band within one step of ideal; cal high from en until the search ends | logic_tb | model |
-| Cold start from half a band step of residual (N = 8 and 16) | 18.23 to 19.52 us | logic_tb | model |
-| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 4.00 periods (3.37 in lock) | logic_tb | model |
-| References too slow or too fast for any band (at ff and ss) | cal_fail in 2.7 to 27.0 us | logic_tb | model |
+| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 20.13 to 23.05 us, band within one step of ideal; cal high from en until the search ends | logic_tb | model |
+| Cold start from half a band step of residual (N = 8 and 16) | 20.24 to 21.64 us | logic_tb | model |
+| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 3.67 periods (3.37 in lock) | logic_tb | model |
+| References too slow or too fast for any band (at ff and ss) | cal_fail in 8.7 to 30.9 us | logic_tb | model |
 | Lock held over 10,000 periods with the measured DCO noise | no drop | logic_tb | model |
 | Outputs unknown after reset, clocks still or running | 0 | logic_reset | RTL (Icarus) |
 
