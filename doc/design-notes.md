@@ -838,8 +838,15 @@ transistors (the ten-cycle run). The failures met on the way:
   minutes, and the loop bench's 90 (its ff run took 38 minutes of wall time there). The same figures of a run are
   counted as up to half as much CPU again when the machine is crowded (the transistor run's deck at tt: 432 s in
   the CI run, 632 s in a scratch copy beside that CI run), so the loop bench now keeps two simulations running
-  (the probes one after the other beside the settling run) and `make test` runs signoff with one job a physical
-  core (scripts/cores.py), and the tables, which no test reads, are built by `make tables` outside it.
+  (the probes one after the other beside the settling run) and `make test` runs signoff with half the physical
+  cores as jobs, at least two (scripts/cores.py), and the tables, which no test reads, are built by `make tables`
+  outside it. A CI run of a fresh clone with 4 jobs on this 8-core machine took 182.9 CPU-minutes and 35.0 minutes
+  of wall time (its first quarter beside two other loop-bench runs), where 8 jobs took 214.6 and 34.6 beside other
+  work: the loop bench's corners start first and set the wall time either way. The same work counted 163.5 on a
+  quiet machine with 8 jobs and 257.4 on the CI machine, so the budget's margin depends on the machine.
+- With the cold acquisition's first gear holding the integral until the decision first flips (design notes, Logic),
+  the settling run's first gear lasts 1.10 us instead of 0.96 and the run locks at 7.651 us; lock_hold is 3.72 /
+  3.28 / 4.05 ps and lock_start 396.1 / 406.0 / 314.1 ps (CI run of this release); the transistor run is unchanged.
 
 - The loop bench measured dt_p at kp 7 alone to save its kp-1 slot (about 25 s a corner): kp 7 then sat in the dt_p
   deck's first slot, 150 ns in, and read up / dn 3.98 / 4.05 ps at tt, 3.78 / 4.00 at ss and 3.52 / 4.48 at ff,
