@@ -842,8 +842,10 @@ transistors (the ten-cycle run). The failures met on the way:
   cores as jobs, at least two (scripts/cores.py), and the tables, which no test reads, are built by `make tables`
   outside it. A CI run of a fresh clone with 4 jobs on this 8-core machine took 182.9 CPU-minutes and 35.0 minutes
   of wall time (its first quarter beside two other loop-bench runs), where 8 jobs took 214.6 and 34.6 beside other
-  work: the loop bench's corners start first and set the wall time either way. The same work counted 163.5 on a
-  quiet machine with 8 jobs and 257.4 on the CI machine, so the budget's margin depends on the machine.
+  work: the loop bench's corners start first and set the wall time either way. On a quiet machine the release's
+  CI run took 163.6 CPU-minutes and 30.6 minutes with 4 jobs (the loop bench 83.8, the model bench 20.0); the last
+  release's work counted 163.5 here with 8 jobs and 257.4 on the CI machine, so the budget's margin depends on the
+  machine.
 - With the cold acquisition's first gear holding the integral until the decision first flips (design notes, Logic),
   the settling run's first gear lasts 1.10 us instead of 0.96 and the run locks at 7.651 us; lock_hold is 3.72 /
   3.28 / 4.05 ps and lock_start 396.1 / 406.0 / 314.1 ps (CI run of this release); the transistor run is unchanged.
