@@ -195,32 +195,6 @@ def worst(values):
 
 # deck pieces
 
-def merged_units(netlist_text, on=UNITS_ON):
-    """The netlist with dac_int's 127 units as two instances: on units (m) on t0 and off units on t<on>.
-
-    The units are identical and share every node but their own drain, and none switches here, so each
-    group carries the currents and charges of one instance of m of them.
-    """
-    inside, units, kept = False, {}, []
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "dac_int"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            inside = False
-        match = re.match(r"xunit(\d+) t(\d+) (.*)$", line, re.IGNORECASE) if inside else None
-        if match and match.group(1) == match.group(2):
-            units[int(match.group(1))] = match.group(3)
-            if int(match.group(1)) == 0:
-                kept.append(f"xunit_on t0 {match.group(3)} m={on}")
-                kept.append(f"xunit_off t{on} {match.group(3)} m={127 - on}")
-            continue
-        kept.append(line)
-    if sorted(units) != list(range(127)) or len(set(units.values())) != 1:
-        raise BenchError("merged units: dac_int's 127 units not found alike")
-    return "\n".join(kept) + "\n"
-
-
 def wire_loads(nets=LOADED):
     """The analog top's wire loads on the given nets."""
     loads = {}
@@ -280,9 +254,10 @@ def merge_netlist(env):
     """The corner's netlist with dac_int's units merged, once for every deck of the run."""
     with open(env["netlist"]) as handle:
         netlist = handle.read()
-    env["merged"] = os.path.join(env["work"], "netlist_merged.spice")
-    with open(env["merged"], "w") as handle:
-        handle.write(merged_units(netlist))
+    # no unit switches here: the UNITS_ON units below the window go on t0 as one instance and the
+    # rest on t<UNITS_ON>, as the loop bench merges the units outside its window
+    env["merged"] = loop_deck.merged_units(env["netlist"], env["work"], "netlist_merged.spice",
+                                           (UNITS_ON, UNITS_ON))
     env["cells"] = kit_cells(netlist, [BUFFER])
 
 
@@ -511,7 +486,7 @@ def main():
     env = environment()
     try:
         run(env)
-    except (BenchError, SimulationError) as err:
+    except (BenchError, loop_deck.BenchError, SimulationError) as err:
         log(f"startup: {err}")
         return 1
     finally:

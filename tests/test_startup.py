@@ -162,21 +162,16 @@ xfeed feed pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 """
 
 
-def test_merged_units_two_groups():
+def test_merged_units_two_groups(tmp_path):
     units = "\n".join(f"xunit{k} t{k} gate_f vring vdd vss dac_int_unit" for k in range(127))
-    text = startup.merged_units(NETLIST.format(units=units), on=64)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.format(units=units))
+    env = {"netlist": str(netlist), "work": str(tmp_path)}
+    startup.merge_netlist(env)
+    text = open(env["merged"]).read()
     assert "xunit_on t0 gate_f vring vdd vss dac_int_unit m=64" in text
     assert "xunit_off t64 gate_f vring vdd vss dac_int_unit m=63" in text
-    assert "xunit5 " not in text and "xfeed" in text
-
-
-def test_merged_units_fails_on_missing_or_unlike_units():
-    units = "\n".join(f"xunit{k} t{k} gate_f vring vdd vss dac_int_unit" for k in range(126))
-    with pytest.raises(startup.BenchError, match="not found alike"):
-        startup.merged_units(NETLIST.format(units=units))
-    units += "\nxunit126 t126 other vring vdd vss dac_int_unit"
-    with pytest.raises(startup.BenchError, match="not found alike"):
-        startup.merged_units(NETLIST.format(units=units))
+    assert "xunit5 " not in text and "xunit64 " not in text and "xfeed" in text
 
 
 def test_level_changes_and_settled_lines():
