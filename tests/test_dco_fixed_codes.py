@@ -1,0 +1,201 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import dco_fixed_codes as fixed  # noqa: E402
+from ring_buffer import BenchError  # noqa: E402
+from spice import SimulationError  # noqa: E402
+
+HEADER = """* tt_027C_1v80
+.include models.spice
+.option seed=1
+.temp 27
+.param vdd=1.8
+"""
+
+
+# the header at another temperature and supply
+
+def test_header_text_replaces_temperature_and_supply():
+    text = fixed.header_text(HEADER, temp=-40, vdd=1.71)
+    assert ".temp -40\n" in text and ".param vdd=1.71\n" in text
+    assert ".temp 27" not in text and "vdd=1.8" not in text
+    assert ".include models.spice" in text
+
+
+def test_header_text_without_or_with_two_temperature_lines_fails():
+    with pytest.raises(BenchError):
+        fixed.header_text(HEADER.replace(".temp 27\n", ""), temp=105)
+    with pytest.raises(BenchError):
+        fixed.header_text(HEADER + ".temp 50\n", temp=105)
+    with pytest.raises(BenchError):
+        fixed.header_text(HEADER.replace(".param vdd=1.8\n", ""), vdd=1.7)
+
+
+def test_header_value_garbled_fails():
+    with pytest.raises(BenchError):
+        fixed.header_value(HEADER.replace(".temp 27", ".temp hot"), fixed.TEMP_LINE, ".temp line")
+    assert fixed.header_value(HEADER, fixed.TEMP_LINE, ".temp line") == 27
+
+
+def test_cases_at_each_corner():
+    assert [c[0] for c in fixed.cases(27, 1.8)] == ["corner", "low_supply", "cold", "hot"]
+    assert [c[0] for c in fixed.cases(105, 1.71)] == ["corner", "low_supply", "cold"]
+    assert [c[0] for c in fixed.cases(-40, 1.89)] == ["corner", "low_supply", "hot"]
+    assert fixed.cases(105, 1.71)[1] == ("low_supply", 105, pytest.approx(1.6245))
+
+
+# the feed's currents
+
+def test_code_lines():
+    bits, lines = fixed.code_lines(37, 5)
+    assert bits == ["high", "low", "high", "low", "low", "high"]
+    assert lines.count("high") == 5 and lines[:5] == ["high"] * 5 and len(lines) == 128
+    with pytest.raises(BenchError):
+        fixed.code_lines(64, 0)
+    with pytest.raises(BenchError):
+        fixed.code_lines(3, 128)
+
+
+def test_sweep_points_uneven_fails():
+    assert fixed.sweep_points([0.9, 1.0, 1.1]) == pytest.approx((0.9, 1.1, 0.1))
+    with pytest.raises(BenchError):
+        fixed.sweep_points([0.9, 1.0, 1.2])
+    with pytest.raises(BenchError):
+        fixed.sweep_points([1.1, 1.0, 0.9])
+
+
+def write_feed(path, vrings, columns):
+    with open(path, "w") as handle:
+        for k, v in enumerate(vrings):
+            handle.write(" ".join(f"{v:.6e} {col[k]:.6e}" for col in columns) + "\n")
+
+
+def test_read_feed_known(tmp_path):
+    path = tmp_path / "feed.dat"
+    vrings = [1.0, 1.03, 1.06]
+    write_feed(path, vrings, [[900e-6, 899e-6, 898e-6], [910e-6, 909e-6, 908e-6], [10e-6, 10e-6, 10e-6]])
+    dacs, pb = fixed.read_feed(path, 2, vrings)
+    assert dacs[1][0] == pytest.approx(910e-6) and pb[2] == pytest.approx(10e-6)
+
+
+def test_read_feed_garbled_or_short_or_negative_fails(tmp_path):
+    vrings = [1.0, 1.03, 1.06]
+    path = tmp_path / "feed.dat"
+    write_feed(path, vrings[:2], [[900e-6, 899e-6], [10e-6, 10e-6]])
+    with pytest.raises(BenchError):
+        fixed.read_feed(path, 1, vrings)
+    write_feed(path, vrings, [[900e-6, -899e-6, 898e-6], [10e-6, 10e-6, 10e-6]])
+    with pytest.raises(BenchError):
+        fixed.read_feed(path, 1, vrings)
+    path.write_text("1.0 9e-4 1.0 1e-5\n1.03 nonsense 1.03 1e-5\n1.06 9e-4 1.06 1e-5\n")
+    with pytest.raises(SimulationError):
+        fixed.read_feed(path, 1, vrings)
+    with pytest.raises(SimulationError):
+        fixed.read_feed(tmp_path / "missing.dat", 1, vrings)
+
+
+# the arithmetic
+
+RING = [{"current": 900e-6, "vring": 1.05, "freq": 770e6},
+        {"current": 1000e-6, "vring": 1.10, "freq": 840e6}]
+
+
+def test_line_and_current_for():
+    assert fixed.line_through(RING, "freq", 950e-6) == pytest.approx(805e6)
+    assert fixed.line_through(RING, "vring", 1100e-6) == pytest.approx(1.15)
+    assert fixed.current_for(RING, 800e6) == pytest.approx(900e-6 + 30e6 / 0.7e12)
+
+
+def test_rising_fails_when_frequency_falls():
+    with pytest.raises(BenchError):
+        fixed.rising([RING[0], dict(RING[1], freq=760e6)])
+
+
+def test_compose_known_answer():
+    # a feed of 950 uA at every vring meets the ring at 950 uA: 805 MHz, vring 1.075 V
+    freq, vring, current = fixed.compose(RING, [1.0, 1.1, 1.2], [950e-6] * 3)
+    assert freq == pytest.approx(805e6, rel=1e-9)
+    assert vring == pytest.approx(1.075, abs=1e-9)
+    assert current == pytest.approx(950e-6, rel=1e-9)
+    # a feed that falls 100 uA/V: 950 - 100 * (1.075 + 0.5 (I - 950u) / 100u ... ) solved exactly
+    feed = [950e-6 - 1e-4 * (v - 1.0) for v in (1.0, 1.1, 1.2)]
+    _, _, current = fixed.compose(RING, [1.0, 1.1, 1.2], feed)
+    # I = 950u - 1e-4 (vring(I) - 1), vring(I) = 1.05 + 500 (I - 900u)
+    expected = (950e-6 - 1e-4 * (1.05 - 1.0) + 1e-4 * 500 * 900e-6) / (1 + 1e-4 * 500)
+    assert current == pytest.approx(expected, rel=1e-9)
+
+
+def test_compose_outside_fails():
+    with pytest.raises(BenchError):
+        fixed.compose(RING, [1.2, 1.3, 1.4], [950e-6] * 3)
+    with pytest.raises(BenchError):
+        fixed.compose(RING, [1.0, 1.1], [950e-6] * 3)
+
+
+def dac_currents(zero=300e-6, lsb=12e-6, unit=1e-6):
+    currents = {"zero": zero, "mid": zero + fixed.MID_UNITS * unit}
+    currents.update({f"bit{k}": zero + lsb * (1 << k) for k in range(6)})
+    return currents
+
+
+def test_lock_codes_known_answer():
+    # band 40 at mid-code: 300 + 480 + 64 = 844 uA; 842 uA lies 62 units into band 40
+    band, units = fixed.lock_codes(dac_currents(), 842e-6)
+    assert band == 40 and units == pytest.approx(62.0)
+    # a target between two bands' mid-codes picks the nearer, in either order
+    assert fixed.lock_codes(dac_currents(), 851e-6)[0] == 41
+    assert fixed.lock_codes(dac_currents(), 849e-6)[0] == 40
+
+
+def test_lock_codes_dead_bit_or_out_of_reach_fails():
+    currents = dac_currents()
+    currents["bit3"] = currents["zero"]
+    with pytest.raises(BenchError):
+        fixed.lock_codes(currents, 842e-6)
+    with pytest.raises(BenchError):
+        fixed.lock_codes(dac_currents(), 2e-3)
+
+
+def test_at_word():
+    assert fixed.at_word((10.0, 12.0), 63.25) == pytest.approx(10.5)
+    assert fixed.at_word((10.0, 12.0), 63.0) == pytest.approx(10.0)
+
+
+def test_drift_steps_either_sign_and_bad_step():
+    assert fixed.drift_steps(800e6, 830e6, 800e6, 810e6) == pytest.approx(3.0)
+    assert fixed.drift_steps(830e6, 800e6, 800e6, 810e6) == pytest.approx(3.0)
+    assert fixed.drift_steps(800e6, 815e6, 800e6, 820e6) == pytest.approx(0.75)
+    with pytest.raises(BenchError):
+        fixed.drift_steps(800e6, 830e6, 810e6, 800e6)
+
+
+def test_supply_slope_sign_and_scale():
+    # 8 MHz over 90 mV at 800 MHz: 1 % over 90 mV, 1.111 % per 100 mV
+    assert fixed.supply_pct_per_100mv(800e6, 792e6, 1.8, 1.71) == pytest.approx(1.0 / 0.9)
+    assert fixed.supply_pct_per_100mv(800e6, 808e6, 1.8, 1.71) == pytest.approx(-1.0 / 0.9)
+    with pytest.raises(BenchError):
+        fixed.supply_pct_per_100mv(800e6, 792e6, 1.71, 1.8)
+
+
+def test_case_configs():
+    assert fixed.case_configs(40, 62.3, True) == [(40, 62), (40, 63), (41, 62)]
+    assert fixed.case_configs(63, 10.0, True)[2] == (62, 10)
+    assert fixed.case_configs(40, 62.3, False) == [(40, 62), (40, 63)]
+
+
+def test_main_without_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit):
+        fixed.main()
+
+
+def test_feed_body_names_every_config():
+    text = fixed.feed_body([(40, 62), (40, 63)], [1.0, 1.06, 1.12], "feed.dat")
+    assert "xband1 low low low high low high 0 pb pcas vring1" in text
+    assert "dc vsweep 1.00000 1.13500 0.06000" in text
+    assert np.char.count(text, "vmeter").item() >= 4
