@@ -115,58 +115,77 @@ def sweep_points(vrings):
     return float(vrings[0]), float(vrings[-1]), float(steps[0])
 
 
-def feed_body(configs, vrings, out):
-    """bias_gen and both DACs with vring forced: for each (band, units) in configs a dac_band and a
-    dac_int of their own into a meter on the one swept vring (in DC the DACs load bias_gen's lines
-    with gates alone, so they share one bias_gen). A copy of the pb diode, its drain held at pb so
-    that it sees the diode's own vds, meters bias_gen's output current."""
+def unit_groups(configs):
+    """dac_int's unit lines in groups that each config turns wholly on or off: the bounds
+    between groups are the configs' unit counts."""
+    bounds = sorted({units for _, units in configs} | {0, UNITS})
+    return [(lo, hi) for lo, hi in zip(bounds, bounds[1:])]
+
+
+def feed_body(configs, vrings, out, vdd):
+    """bias_gen and one dac_band and dac_int into vring forced by a swept source: for each
+    (band, units) in configs the bit and unit-group sources are altered and the sweep run again,
+    into out with the config's index. A copy of the pb diode, its drain held at pb so that it
+    sees the diode's own vds, meters bias_gen's output current."""
     start, stop, step = sweep_points(vrings)
+    for band, units in configs:
+        code_lines(band, units)
+    groups = unit_groups(configs)
+    lines = [f"g{k}" for k, (lo, hi) in enumerate(groups) for _ in range(lo, hi)] + ["low"]
     body = ("vsup vdd 0 {vdd}\n"
-            "vhigh high 0 {vdd}\nvlow low 0 0\n"
+            "vlow low 0 0\n"
             "xbias vdd pb pcas nb bias_ok vdd 0 bias_gen\n"
             "xpb_copy pb_copy pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             "vpb_meter pb_copy pb_hold 0\n"
-            "epb_hold pb_hold 0 pb 0 1\n"
-            f"vsweep sweep 0 {start:.5f}\n"
-            # a node named like a parameter is replaced on instance lines past about 98 nodes
-            "vdd_int vdd vdd_int 0\n")
+            "epb_hold pb_hold 0 pb 0 1\n")
+    body += "".join(f"vb{k} b{k} 0 0\n" for k in range(6))
+    body += "".join(f"vg{k} g{k} 0 0\n" for k in range(len(groups)))
+    body += "xband b0 b1 b2 b3 b4 b5 0 pb pcas vring vdd 0 dac_band\n"
+    # a node named like a parameter is replaced on instance lines past about 98 nodes
+    body += "vdd_int vdd vdd_int 0\n"
+    body += f"xint {' '.join(lines)} 0 pb pcas vring vdd_int 0 dac_int\n"
+    body += f"vforce vring 0 {start:.5f}\n"
+    control = ".control\nsave i(vforce) i(vpb_meter)\n"
+    on = set()
     for k, (band, units) in enumerate(configs):
-        bits, lines = code_lines(band, units)
-        body += f"xband{k} {' '.join(bits)} 0 pb pcas vring{k} vdd 0 dac_band\n"
-        body += f"xint{k} {' '.join(lines)} 0 pb pcas vring{k} vdd_int 0 dac_int\n"
-        body += f"vmeter{k} vring{k} sweep 0\n"
-    vectors = " ".join(f"i(vmeter{k})" for k in range(len(configs))) + " i(vpb_meter)"
-    return body + f"""
-.control
-save {vectors}
-dc vsweep {start:.5f} {stop + step / 4:.5f} {step:.5f}
-wrdata {out} {vectors}
-quit
-.endc
-"""
+        wanted = {f"vb{b}" for b in range(6) if band >> b & 1}
+        wanted |= {f"vg{g}" for g, (_, hi) in enumerate(groups) if hi <= units}
+        for source in sorted(on - wanted):
+            control += f"alter {source} dc = 0\n"
+        for source in sorted(wanted - on):
+            control += f"alter {source} dc = {vdd:.6g}\n"
+        on = wanted
+        control += f"dc vforce {start:.5f} {stop + step / 4:.5f} {step:.5f}\n"
+        control += f"wrdata {out}{k}.dat i(vforce) i(vpb_meter)\n"
+    return body + control + "quit\n.endc\n"
 
 
-def read_feed(path, n_configs, vrings):
-    """Each config's current into vring and the pb copy's current, at each vring point."""
-    names = [f"dac{k}" for k in range(n_configs)] + ["pb"]
-    data = read_wrdata(path, names)
-    if data["time"].size != len(vrings) or not np.allclose(data["time"], vrings, atol=1e-6):
-        raise BenchError(f"feed: {path} holds other vring points than the sweep's")
-    dacs = np.array([data[f"dac{k}"] for k in range(n_configs)])
-    if np.any(dacs <= 0) or np.any(data["pb"] <= 0):
-        raise BenchError(f"feed: {path}: a current into vring or out of the pb copy is not positive")
-    return dacs, data["pb"]
+def read_feed(paths, vrings):
+    """Each config's current out of the DACs into vring and the pb copy's current, at each vring point."""
+    dacs, pbs = [], []
+    for path in paths:
+        data = read_wrdata(path, ["force", "pb"])
+        if data["time"].size != len(vrings) or not np.allclose(data["time"], vrings, atol=1e-6):
+            raise BenchError(f"feed: {path} holds other vring points than the sweep's")
+        # the forcing source takes the DACs' current in at its positive node
+        dacs.append(data["force"])
+        pbs.append(data["pb"])
+    dacs = np.array(dacs)
+    if np.any(dacs <= 0) or np.any(np.array(pbs) <= 0):
+        raise BenchError("feed: a current into vring or out of the pb copy is not positive")
+    return dacs, np.mean(pbs, axis=0)
 
 
 def run_feed(runner, env, name, configs, vrings):
-    text = bench.deck(env, f"dco_fixed_codes {name}", feed_body(configs, vrings, f"{name}.dat"), cells=())
-    return runner.start(name, text, [f"{name}.dat"]), (configs, vrings)
+    outputs = [f"{name}{k}.dat" for k in range(len(configs))]
+    text = bench.deck(env, f"dco_fixed_codes {name}", feed_body(configs, vrings, name, env["vdd"]), cells=())
+    return runner.start(name, text, outputs), (configs, vrings)
 
 
 def finish_feed(runner, job, layout):
     configs, vrings = layout
-    (path,) = runner.finish(job)
-    dacs, pb = read_feed(path, len(configs), vrings)
+    paths = runner.finish(job)
+    dacs, pb = read_feed(paths, vrings)
     return {"vring": np.array(vrings), "dacs": dict(zip(configs, dacs)), "pb": pb}
 
 

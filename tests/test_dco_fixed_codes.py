@@ -75,27 +75,34 @@ def write_feed(path, vrings, columns):
 
 
 def test_read_feed_known(tmp_path):
-    path = tmp_path / "feed.dat"
     vrings = [1.0, 1.03, 1.06]
-    write_feed(path, vrings, [[900e-6, 899e-6, 898e-6], [910e-6, 909e-6, 908e-6], [10e-6, 10e-6, 10e-6]])
-    dacs, pb = fixed.read_feed(path, 2, vrings)
-    assert dacs[1][0] == pytest.approx(910e-6) and pb[2] == pytest.approx(10e-6)
+    paths = [tmp_path / "feed0.dat", tmp_path / "feed1.dat"]
+    write_feed(paths[0], vrings, [[900e-6, 899e-6, 898e-6], [10e-6, 10e-6, 10e-6]])
+    write_feed(paths[1], vrings, [[910e-6, 909e-6, 908e-6], [10e-6, 10e-6, 10e-6]])
+    dacs, pb = fixed.read_feed(paths, vrings)
+    assert dacs[1][0] == pytest.approx(910e-6) and dacs[0][2] == pytest.approx(898e-6)
+    assert pb[2] == pytest.approx(10e-6)
 
 
 def test_read_feed_garbled_or_short_or_negative_fails(tmp_path):
     vrings = [1.0, 1.03, 1.06]
-    path = tmp_path / "feed.dat"
+    path = tmp_path / "feed0.dat"
     write_feed(path, vrings[:2], [[900e-6, 899e-6], [10e-6, 10e-6]])
     with pytest.raises(BenchError):
-        fixed.read_feed(path, 1, vrings)
+        fixed.read_feed([path], vrings)
     write_feed(path, vrings, [[900e-6, -899e-6, 898e-6], [10e-6, 10e-6, 10e-6]])
     with pytest.raises(BenchError):
-        fixed.read_feed(path, 1, vrings)
+        fixed.read_feed([path], vrings)
     path.write_text("1.0 9e-4 1.0 1e-5\n1.03 nonsense 1.03 1e-5\n1.06 9e-4 1.06 1e-5\n")
     with pytest.raises(SimulationError):
-        fixed.read_feed(path, 1, vrings)
+        fixed.read_feed([path], vrings)
     with pytest.raises(SimulationError):
-        fixed.read_feed(tmp_path / "missing.dat", 1, vrings)
+        fixed.read_feed([tmp_path / "missing.dat"], vrings)
+
+
+def test_unit_groups():
+    assert fixed.unit_groups([(40, 62), (40, 63), (41, 62)]) == [(0, 62), (62, 63), (63, 127)]
+    assert fixed.unit_groups([(0, 0), (1, 0), (0, 64)]) == [(0, 64), (64, 127)]
 
 
 # the arithmetic
@@ -194,8 +201,17 @@ def test_main_without_signoff_fails(monkeypatch):
         fixed.main()
 
 
-def test_feed_body_names_every_config():
-    text = fixed.feed_body([(40, 62), (40, 63)], [1.0, 1.06, 1.12], "feed.dat")
-    assert "xband1 low low low high low high 0 pb pcas vring1" in text
-    assert "dc vsweep 1.00000 1.13500 0.06000" in text
-    assert np.char.count(text, "vmeter").item() >= 4
+def test_feed_body_alters_each_config():
+    text = fixed.feed_body([(40, 62), (40, 63), (41, 62)], [1.0, 1.06, 1.12], "feed", 1.8)
+    control = text[text.index(".control"):]
+    # band 40 = bits 3 and 5, the first 62 units; then unit 62; then band 41 without unit 62
+    first = control[:control.index("dc vforce")]
+    assert sorted(first.split("\n")[2:-1]) == ["alter vb3 dc = 1.8", "alter vb5 dc = 1.8", "alter vg0 dc = 1.8"]
+    assert control.count("dc vforce 1.00000 1.13500 0.06000") == 3
+    assert "alter vg1 dc = 1.8" in control and "alter vb0 dc = 1.8" in control
+    assert control.index("alter vg1 dc = 0") > control.index("alter vg1 dc = 1.8")
+    assert "wrdata feed2.dat" in control
+    units = text[text.index("xint "):].split("\n")[0].split()[1:129]
+    assert units.count("g0") == 62 and units.count("g1") == 1 and units[-1] == "low"
+    with pytest.raises(BenchError):
+        fixed.feed_body([(64, 0)], [1.0, 1.1], "feed", 1.8)
