@@ -5,11 +5,14 @@
 xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 
-* reference: iref = vgs(xm1) / r1, 10 uA
-* vgs near its zero-tc point cancels most of the temperature drift; r1 sets the process spread
-xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA/um, gm/ID 10 at L 1, tables/gmid: vgs 0.67 V
+* reference: iref = vgs(xm1) / r1, 10 uA at 27 C
+* the ring runs faster hot at a fixed current, so iref falls with temperature: vgs(xm1) in weak
+* inversion falls faster (about -3300 ppm/K) than the xhigh_po r1 (-2470 ppm/K), and iref falls
+* about 13 % from -40 to 105 C at tt (a .dc temperature sweep of bias_gen); xm1's low vgs also leaves
+* xm2 its headroom under pref at ss -40 C, where vgs(xm1) + vsg(xm3) once reached the supply
+xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.83 uA/um, gm/ID about 17 at L 1 (tables/gmid): vgs 0.53 V; W 2 (gm/ID 10) rose 1 % hot, W 8 fell 11 %, W 16 fell 14 % (design notes)
 xm2 pref drive core vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, lvt and wide to fit under pref
-xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.5 $ 67 kohm, 2 kohm/sq
+xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=16.1 $ 52.6 kohm, 2 kohm/sq: vgs(xm1) / 10 uA at tt 27 C
 xm3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 0.13 uA/um, gm/ID 17: low vsg keeps xm2 above core
 xm4 drive pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of xm3 into xm1
 
@@ -22,7 +25,10 @@ xkick drive start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 p
 xkick_off start_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no kick while en is low
 
 * outputs
-xm5 nb pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of xm3, 10 uA
+* xm5 at vsd = vsg(xm3) - vsg(xm5c), which does not follow vdd: uncascoded its drain at nb put
+* 0.38 % per 100 mV of vdd on nb and pb
+xm5 nb_c pref vdd vdd sky130_fd_pr__pfet_01v8 w=82 l=1 ad=23.78 as=23.78 pd=164.58 ps=164.58 $ copy of xm3 at 102.5 % of its width: 10 uA at its 0.44 V of vsd against xm3's 1.03 V (op at tt)
+xm5c nb pref nb_c vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode on pref: low-vt, so its vsg sits about 0.44 V under xm3's and xm5 stays saturated; it starts with the core, as pref does
 xm6 nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the nb diode: W/L 2 of the bias convention at 64 times its first area, gm/ID 9.5 (op at tt), since its flicker reached vring through every DAC (design notes)
 xm7 pb nb vss vss sky130_fd_pr__nfet_01v8 w=15.65 l=8 ad=4.54 as=4.54 pd=31.88 ps=31.88 $ copy of xm6 at 98 % of its width: 10 uA at tt at pb's lower vds
 xm8 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pb diode of the bias convention
@@ -42,8 +48,8 @@ xoff_nb nb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * bias_ok: sense = 5 uA x r2 = 1.25 x iref x r1, so xdet, a scaled xm1,
 * reaches vgs(xm1) and takes r3's current when iref passes 80 %
 xok sense pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pb diode: judges the output, 5 uA
-xr2 sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=51.25 $ 2.5 x r1
-xdet det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=1 ad=0.26 as=0.26 pd=2.70 ps=2.70 $ 0.45 x xm1 for r3's 4.5 uA
+xr2 sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=40.25 $ 2.5 x r1
+xdet det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1 ad=1.57 as=1.57 pd=11.38 ps=11.38 $ 0.45 x xm1 for r3's 4.5 uA
 xr3 vdd det vss sky130_fd_pr__res_xhigh_po w=0.69 l=60 $ 190 kohm pull-up, 4.5 uA at the nor threshold
 * bias_ok = nor(det, en_n)
 xnor_p1 nor_mid det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n, series pair
@@ -54,5 +60,5 @@ xnor_n2 bias_ok en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * a first guess for the operating point near the running state: from all nodes at
 * zero, Newton fails at ff on xr1's voltage-dependent body and ngspice falls back to
 * gmin stepping at every .dc point (a nodeset only seeds the first iterations)
-.nodeset v(core)=0.67 v(pref)=0.78 v(drive)=1.3
+.nodeset v(core)=0.53 v(pref)=0.78 v(drive)=1.15
 .ends bias_gen

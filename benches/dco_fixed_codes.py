@@ -39,7 +39,14 @@ REACH = 0.06                            # a third ring run where the target lies
 RING_CYCLES = (8, 6)                    # settling and measured cycles of a ring run (about 18 ns at 800 MHz)
 SETTLE_LIMIT = 3e-3                     # frequency change across the window that passes as settled
 CODES_VRING = (-0.03, 0.0, 0.03)        # the codes deck's vring points about the 800 MHz run's
-CASE_VRING = (-0.12, -0.06, 0.0, 0.06, 0.12)  # a case's feed points about the corner's lock vring
+# a case's feed points about the corner's lock vring: the ring needs a higher vring cold and a lower one
+# hot, by up to 0.16 V over the range (ff, schematic feed)
+CASE_VRING = {"corner": (-0.12, -0.06, 0.0, 0.06, 0.12),
+              "low_supply": (-0.12, -0.06, 0.0, 0.06, 0.12),
+              "cold": (-0.06, 0.0, 0.06, 0.12, 0.18, 0.24),
+              "hot": (-0.24, -0.18, -0.12, -0.06, 0.0, 0.06)}
+CASE_FREQ = 0.75                        # a case's first guess of its frequency, against the target: the
+                                        # measured window must hold four periods where a cold ring runs slow
 PARALLEL = 2
 
 
@@ -400,10 +407,10 @@ def main():
 
         # each case's feed at the codes, two decks at a time
         feeds, names = {}, list(envs)
-        vrings = [vring_800 + dv for dv in CASE_VRING]
         for start in range(0, len(names), PARALLEL):
             jobs = [(name,) + run_feed(runner, envs[name], f"feed_{name}",
-                                       case_configs(band, units, name == "corner"), vrings)
+                                       case_configs(band, units, name == "corner"),
+                                       [vring_800 + dv for dv in CASE_VRING[name]])
                     for name in names[start:start + PARALLEL]]
             for name, job, layout in jobs:
                 feeds[name] = finish_feed(runner, job, layout)
@@ -416,7 +423,8 @@ def main():
             low, high = (feed["dacs"][config] for config in case_configs(band, units, False))
             current = float(np.interp(vring_800, feed["vring"], at_word((low, high), units)))
             ring = ring_runs(runner, envs[name], f"ring_{name}",
-                             [current * (1 - CASE_SPREAD), current * (1 + CASE_SPREAD)], vring_800, F_TARGET)
+                             [current * (1 - CASE_SPREAD), current * (1 + CASE_SPREAD)], vring_800,
+                             CASE_FREQ * F_TARGET)
             rising(ring)
             rings[name] = ring
 
