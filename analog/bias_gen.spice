@@ -10,14 +10,14 @@ xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * inversion falls faster (about -3300 ppm/K) than the xhigh_po r1 (-2470 ppm/K), and iref falls
 * about 13 % from -40 to 105 C at tt (a .dc temperature sweep of bias_gen); xm1's low vgs also leaves
 * xm2 its headroom under pref at ss -40 C, where vgs(xm1) + vsg(xm3) once reached the supply
-xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.83 uA/um, gm/ID about 17 at L 1 (tables/gmid): vgs 0.53 V; W 2 (gm/ID 10) rose 1 % hot, W 8 fell 11 %, W 16 fell 14 % (design notes)
+xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.25 uA/um, gm/ID about 16 at L 1 (tables/gmid); iref from -40 to 105 C: W 2 (gm/ID 10) +1 %, W 8 -11 %, W 12 -13 %, W 16 -14 % at tt, and the ring wants -10 to -12 % at every corner (design notes)
 xm2 pref drive core vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, lvt and wide to fit under pref
-xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=16.1 $ 52.6 kohm, 2 kohm/sq: vgs(xm1) / 10 uA at tt 27 C
-xm3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 0.13 uA/um, gm/ID 17: low vsg keeps xm2 above core
-xm4 drive pref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of xm3 into xm1
+xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=16.83 $ 55.1 kohm at 2 kohm/sq: vgs(xm1), 0.551 V, over 10 uA at tt 27 C (op)
+xm3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 0.03 uA/um, deep in weak inversion (under gm/ID 15's 0.26 uA/um in tables/gmid): low vsg keeps xm2 above core; at W 80 vsg(xm3) + vgs(xm1) reached 1.71 V at ss -40 C and xm2 went into triode
+xm4 drive pref vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ copy of xm3 into xm1
 
 * start-up: while pref carries no current, start_b is low and xkick lifts drive
-xsense start_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half of xm3, 5 uA against the hold stack
+xsense start_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ half of xm3, 5 uA against the hold stack
 xhold1 start_b en hold1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series: 1.3 to 4 uA
 xhold2 hold1 en hold2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold1; L 20 has no valid ss model
 xhold3 hold2 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold1
@@ -27,10 +27,13 @@ xkick_off start_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * outputs
 * xm5 at vsd = vsg(xm3) - vsg(xm5c), which does not follow vdd: uncascoded its drain at nb put
 * 0.38 % per 100 mV of vdd on nb and pb
-xm5 nb_c pref vdd vdd sky130_fd_pr__pfet_01v8 w=82 l=1 ad=23.78 as=23.78 pd=164.58 ps=164.58 $ copy of xm3 at 102.5 % of its width: 10 uA at its 0.44 V of vsd against xm3's 1.03 V (op at tt)
+xm5 nb_c pref vdd vdd sky130_fd_pr__pfet_01v8 w=328 l=1 ad=95.12 as=95.12 pd=656.58 ps=656.58 $ copy of xm3 at 102.5 % of its width: 10 uA at its lower vsd (op at tt)
 xm5c nb pref nb_c vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode on pref: low-vt, so its vsg sits about 0.44 V under xm3's and xm5 stays saturated; it starts with the core, as pref does
 xm6 nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the nb diode: W/L 2 of the bias convention at 64 times its first area, gm/ID 9.5 (op at tt), since its flicker reached vring through every DAC (design notes)
-xm7 pb nb vss vss sky130_fd_pr__nfet_01v8 w=15.65 l=8 ad=4.54 as=4.54 pd=31.88 ps=31.88 $ copy of xm6 at 98 % of its width: 10 uA at tt at pb's lower vds
+* xm7 under a cascode on nb, so that its vds does not follow pb, which moves with vdd: uncascoded
+* it put 0.31 % per 100 mV of vdd on pb, and its L does not set that (L 16 gave the same)
+xm7 pb_c nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xm6: 10 uA at tt at its 0.24 V of vds
+xm7c pb nb pb_c vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode on nb: low-vt and 0.13 uA/um (weak inversion), so its vgs leaves xm7 0.24 V; pb keeps 0.23 V over pb_c at ss 1.62 V
 xm8 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pb diode of the bias convention
 xm9 pcas nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2x xm6, 20 uA: recovers pcas after a band switch
 * pcas = vdd - vsg of a diode at twice pb's current density, which tracks the
@@ -48,8 +51,8 @@ xoff_nb nb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * bias_ok: sense = 5 uA x r2 = 1.25 x iref x r1, so xdet, a scaled xm1,
 * reaches vgs(xm1) and takes r3's current when iref passes 80 %
 xok sense pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pb diode: judges the output, 5 uA
-xr2 sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=40.25 $ 2.5 x r1
-xdet det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=1 ad=1.57 as=1.57 pd=11.38 ps=11.38 $ 0.45 x xm1 for r3's 4.5 uA
+xr2 sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=42.08 $ 2.5 x r1
+xdet det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 0.45 x xm1 for r3's 4.5 uA
 xr3 vdd det vss sky130_fd_pr__res_xhigh_po w=0.69 l=60 $ 190 kohm pull-up, 4.5 uA at the nor threshold
 * bias_ok = nor(det, en_n)
 xnor_p1 nor_mid det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n, series pair
@@ -60,5 +63,7 @@ xnor_n2 bias_ok en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * a first guess for the operating point near the running state: from all nodes at
 * zero, Newton fails at ff on xr1's voltage-dependent body and ngspice falls back to
 * gmin stepping at every .dc point (a nodeset only seeds the first iterations)
-.nodeset v(core)=0.53 v(pref)=0.78 v(drive)=1.15
+* (xm5c's node nb_c added one more: with it unseeded, gmin stepping at ff -40 C ended on a
+* non-solution with 0.7 mA in the pb copy)
+.nodeset v(core)=0.55 v(pref)=0.85 v(drive)=1.18 v(nb_c)=1.42 v(nb)=0.73 v(pb)=0.54
 .ends bias_gen

@@ -48,6 +48,8 @@ CASE_VRING = {"corner": (-0.12, -0.06, 0.0, 0.06, 0.12),
 CASE_FREQ = 0.75                        # a case's first guess of its frequency, against the target: the
                                         # measured window must hold four periods where a cold ring runs slow
 PARALLEL = 2
+PB_MAX = 50e-6                          # bias_gen's pb current is 10 uA +-25 % at every corner
+FEED_MAX = 3e-3                         # both DACs at full code draw about 1.3 mA
 
 
 # the corner's header at another temperature or supply
@@ -180,6 +182,10 @@ def read_feed(paths, vrings):
     dacs = np.array(dacs)
     if np.any(dacs <= 0) or np.any(np.array(pbs) <= 0):
         raise BenchError("feed: a current into vring or out of the pb copy is not positive")
+    # gmin stepping can end on a non-solution of the self-biased reference (milliamperes in the pb copy)
+    if np.any(np.array(pbs) > PB_MAX) or np.any(dacs > FEED_MAX):
+        raise BenchError(f"feed: pb copy up to {np.max(pbs) * 1e6:.1f} uA, DACs up to {np.max(dacs) * 1e3:.2f} mA: "
+                         "not an operating point of the feed")
     return dacs, np.mean(pbs, axis=0)
 
 

@@ -93,6 +93,9 @@ def test_read_feed_garbled_or_short_or_negative_fails(tmp_path):
     write_feed(path, vrings, [[900e-6, -899e-6, 898e-6], [10e-6, 10e-6, 10e-6]])
     with pytest.raises(BenchError):
         fixed.read_feed([path], vrings)
+    write_feed(path, vrings, [[0.125, 0.120, 0.116], [692e-6, 692e-6, 692e-6]])
+    with pytest.raises(BenchError):
+        fixed.read_feed([path], vrings)
     path.write_text("1.0 9e-4 1.0 1e-5\n1.03 nonsense 1.03 1e-5\n1.06 9e-4 1.06 1e-5\n")
     with pytest.raises(SimulationError):
         fixed.read_feed([path], vrings)
