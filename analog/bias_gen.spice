@@ -10,9 +10,9 @@ xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * inversion falls faster (about -3300 ppm/K) than the xhigh_po r1 (-2470 ppm/K), and iref falls
 * about 13 % from -40 to 105 C at tt (a .dc temperature sweep of bias_gen); xm1's low vgs also leaves
 * xm2 its headroom under pref at ss -40 C, where vgs(xm1) + vsg(xm3) once reached the supply
-xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.25 uA/um, gm/ID about 16 at L 1 (tables/gmid); iref from -40 to 105 C: W 2 (gm/ID 10) +1 %, W 8 -11 %, W 12 -13 %, W 16 -14 % at tt, and the ring wants -10 to -12 % at every corner (design notes)
+xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1.4 uA/um, gm/ID about 15 at L 1 (tables/gmid); iref from -40 to 105 C at tt: W 2 (gm/ID 10) +1 %, W 7 -10 %, W 8 -11 %, W 12 -13 %, W 16 -14 %, where the ring at each corner's lock codes wants -7 to -12 % (design notes)
 xm2 pref drive core vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, lvt and wide to fit under pref
-xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=16.83 $ 55.1 kohm at 2 kohm/sq: vgs(xm1), 0.551 V, over 10 uA at tt 27 C (op)
+xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=17.1 $ 56.0 kohm at 2 kohm/sq: vgs(xm1), 0.560 V, over 10 uA at tt 27 C (op)
 xm3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 0.03 uA/um, deep in weak inversion (under gm/ID 15's 0.26 uA/um in tables/gmid): low vsg keeps xm2 above core; at W 80 vsg(xm3) + vgs(xm1) reached 1.71 V at ss -40 C and xm2 went into triode
 xm4 drive pref vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ copy of xm3 into xm1
 
@@ -51,8 +51,8 @@ xoff_nb nb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * bias_ok: sense = 5 uA x r2 = 1.25 x iref x r1, so xdet, a scaled xm1,
 * reaches vgs(xm1) and takes r3's current when iref passes 80 %
 xok sense pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pb diode: judges the output, 5 uA
-xr2 sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=42.08 $ 2.5 x r1
-xdet det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 0.45 x xm1 for r3's 4.5 uA
+xr2 sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=42.75 $ 2.5 x r1
+xdet det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=3.15 l=1 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ 0.45 x xm1 for r3's 4.5 uA
 xr3 vdd det vss sky130_fd_pr__res_xhigh_po w=0.69 l=60 $ 190 kohm pull-up, 4.5 uA at the nor threshold
 * bias_ok = nor(det, en_n)
 xnor_p1 nor_mid det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x n, series pair
@@ -65,5 +65,5 @@ xnor_n2 bias_ok en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * gmin stepping at every .dc point (a nodeset only seeds the first iterations)
 * (xm5c's node nb_c added one more: with it unseeded, gmin stepping at ff -40 C ended on a
 * non-solution with 0.7 mA in the pb copy)
-.nodeset v(core)=0.55 v(pref)=0.85 v(drive)=1.18 v(nb_c)=1.42 v(nb)=0.73 v(pb)=0.54
+.nodeset v(core)=0.56 v(pref)=0.85 v(drive)=1.18 v(nb_c)=1.42 v(nb)=0.73 v(pb)=0.54
 .ends bias_gen
