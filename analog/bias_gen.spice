@@ -6,10 +6,10 @@ xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 
 * reference: iref = vgs(xm1) / r1, 10 uA at 27 C
-* the ring runs faster hot at a fixed current, so iref falls with temperature: vgs(xm1) in weak
-* inversion falls faster (about -3300 ppm/K) than the xhigh_po r1 (-2470 ppm/K), and iref falls
-* about 13 % from -40 to 105 C at tt (a .dc temperature sweep of bias_gen); xm1's low vgs also leaves
-* xm2 its headroom under pref at ss -40 C, where vgs(xm1) + vsg(xm3) once reached the supply
+* the ring runs faster hot at a fixed current, so iref falls with temperature: vgs(xm1) near weak
+* inversion falls faster (about -3200 ppm/K) than the xhigh_po r1 (-2470 ppm/K), and iref falls
+* 10 % from -40 to 105 C at every corner (.dc temperature sweeps of bias_gen); xm1's low vgs also
+* leaves xm2 its headroom under pref at ss -40 C, where vgs(xm1) + vsg(xm3) once reached the supply
 xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1.4 uA/um, gm/ID about 15 at L 1 (tables/gmid); iref from -40 to 105 C at tt: W 2 (gm/ID 10) +1 %, W 7 -10 %, W 8 -11 %, W 12 -13 %, W 16 -14 %, where the ring at each corner's lock codes wants -7 to -12 % (design notes)
 xm2 pref drive core vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, lvt and wide to fit under pref
 xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=17.1 $ 56.0 kohm at 2 kohm/sq: vgs(xm1), 0.560 V, over 10 uA at tt 27 C (op)
@@ -28,12 +28,12 @@ xkick_off start_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * xm5 at vsd = vsg(xm3) - vsg(xm5c), which does not follow vdd: uncascoded its drain at nb put
 * 0.38 % per 100 mV of vdd on nb and pb
 xm5 nb_c pref vdd vdd sky130_fd_pr__pfet_01v8 w=328 l=1 ad=95.12 as=95.12 pd=656.58 ps=656.58 $ copy of xm3 at 102.5 % of its width: 10 uA at its lower vsd (op at tt)
-xm5c nb pref nb_c vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode on pref: low-vt, so its vsg sits about 0.44 V under xm3's and xm5 stays saturated; it starts with the core, as pref does
+xm5c nb pref nb_c vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode on pref: low-vt, so its vsg sits about 0.38 V under xm3's (op at tt) and xm5 stays saturated; it starts with the core, as pref does
 xm6 nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the nb diode: W/L 2 of the bias convention at 64 times its first area, gm/ID 9.5 (op at tt), since its flicker reached vring through every DAC (design notes)
 * xm7 under a cascode on nb, so that its vds does not follow pb, which moves with vdd: uncascoded
 * it put 0.31 % per 100 mV of vdd on pb, and its L does not set that (L 16 gave the same)
 xm7 pb_c nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xm6: 10 uA at tt at its 0.24 V of vds
-xm7c pb nb pb_c vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode on nb: low-vt and 0.13 uA/um (weak inversion), so its vgs leaves xm7 0.24 V; pb keeps 0.23 V over pb_c at ss 1.62 V
+xm7c pb nb pb_c vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode on nb: low-vt and 0.13 uA/um (weak inversion), so its vgs leaves xm7 0.24 V; pb keeps at least 0.16 V over pb_c (ss -40 C 1.71 V, op)
 xm8 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pb diode of the bias convention
 xm9 pcas nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2x xm6, 20 uA: recovers pcas after a band switch
 * pcas = vdd - vsg of a diode at twice pb's current density, which tracks the
