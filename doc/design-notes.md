@@ -236,6 +236,79 @@ model bench; it gave the model bench's figures to the digit on the block as it w
   same. dac_tb 46 / 44 / 38 s, dco_range 195 / 176 / 201 s, dco_headroom 85 / 91 / 81 s.
 - The eighth and ninth attempts were not needed and not made.
 
+### Temperature and supply
+
+The DCO at fixed codes is judged by dco_fixed_codes (a command bench; rows dco_drift, at most 3 band steps, and
+dco_supply, at most 1 % per 100 mV, at every corner). At the corner's process, supply and passives it finds the lock
+codes for 800 MHz (the band whose mid-code lies nearest, and the integral word), then holds them at -40 and 105 C
+and at 5 % below the corner's supply. Each case's feed (bias_gen and both DACs on transistors) gives its current by
+.dc into vring held over a few points, the drawn ring fed from a bench current gives vring and frequency by two
+transients of 14 cycles (about 18 ns) near that current, and the case's frequency is where the two meet. The band
+step is the composed frequency of the next band at the same units. The feed decks alter one DAC pair between codes:
+a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 4 s. All figures below are
+`signoff sim` of dco_fixed_codes with the schematic feed and the extracted dco_core, unless named otherwise.
+
+- Baseline, the first attempt's (bias_gen as it was; tt / ss / ff): drift 8.29 / 22.19 / 3.87 band steps (82.8 /
+  166.3 / 51.9 MHz over band steps of 9.98 / 7.49 / 13.40 MHz), supply 1.37 / 1.28 / 4.50 % per 100 mV, of which
+  bias_gen's pb current alone moved 1.25 / 0.84 / 4.63 % and the feed's current 1.81 / 1.41 / 5.15 %. At the
+  lock current the ring itself ran 9 % slower at -40 C than at 27 C at tt and 10.5 % slower at -40 C than at
+  105 C at ss, while the reference barely moved (pb at -40 / 27 / 105 C at tt: 9.77 / 10.09 / 9.84 uA).
+- A design failure under it: at ss -40 C 1.71 V the reference current was 7.22 uA (bias_gen_tb), under its 7.5 uA
+  floor. Cause: vsg(xm3) (1.14 V there) and vgs(xm1) (0.57 V) left the follower xm2 4 mV of vds (pref 0.571 V,
+  core 0.567 V, drive at 1.705 V, an operating point of bias_gen alone), so the loop ran out of headroom and iref
+  fell with it. The same limit made the ff move with supply: at ff -40 C the core voltage fell 4 % per 100 mV
+  below 1.89 V. Fix: xm1 at a lower current density (lower vgs) and the reference mirror (xm3, xm4, xm5, xsense)
+  four times wider, deeper in weak inversion (lower vsg): pref stands 15 mV over core at ss -40 C 1.71 V and iref
+  is 9.25 uA there.
+- The coefficient's means, each from a .dc temperature sweep of bias_gen alone (a pb copy into 0.9 V as in
+  bias_gen_tb, iref at 105 C over iref at -40 C, tt 1.8 V): as it was 1.011; r1 with 20 / 30 / 40 % of its
+  resistance in high_po (body +514 ppm/K) 0.990 / 0.981 / 0.972; with 25 % in n-diffusion (+1422 ppm/K) 0.956;
+  xm1 at W 4 and 8 with r1 unchanged 0.912 and 0.884. With r1 reset for 10 uA at tt 27 C: xm1 at W 8 / 12 / 16
+  gave 0.893 / 0.875 / 0.863 at tt and 0.890 / 0.872 / 0.859 at ff; W 8 and 12 with 25 and 15 % n-diffusion
+  0.843 and 0.845. xhigh_po's body is the most negative of the kit's resistors (-2470 ppm/K), so a second type
+  only makes iref's coefficient more negative, as a lower xm1 density does; the density alone reaches it and
+  leaves r1's process spread as it was. A PTAT share was not needed. At ss every variant read 7.21 to 7.22 uA at
+  -40 C, the headroom limit above.
+- What the ring asks, from the first attempt's runs (each corner's lock codes, drift against the log of the
+  hot-over-cold reference ratio, about 630 MHz a unit at tt and ss and 560 at ff): a ratio of 0.843 to 0.927 at
+  tt, 0.875 to 0.937 at ss and 0.814 to 0.939 at ff keeps the drift within 3 band steps; 0.90 sits inside all
+  three.
+- First attempt: xm1 W 12 (r1 52.6 kohm) and xm5 cascoded (below): drift 0.94 / 1.29 band steps and supply
+  0.86 / 0.98 % per 100 mV at tt / ss. At ff the codes deck's operating point was a non-solution (0.125 A into
+  vring, 0.69 mA in the pb copy): gmin stepping at ff -40 C ended there once the cascode's node nb_c was added.
+  Fixed by seeding nb_c, nb and pb in bias_gen's nodeset; the bench now fails on such a point (pb copy over 50 uA
+  or a DAC over 3 mA). Then ff: 0.26 band steps, 0.85 % per 100 mV.
+- Second attempt, xm7 cascoded too (below): drift 1.29 / 0.65 and supply 0.64 / 0.82 at tt / ss; but at ss -40 C
+  iref was still headroom-limited (pref 5 mV over core, drive at 1.68 V), which flattened ss's coefficient by luck.
+- Third attempt, kept in part: xm1 W 8 and the reference mirror at W 320: drift 0.08 / 1.61 / 0.50 band steps,
+  supply 0.64 / 0.83 / 0.59 % per 100 mV.
+- Fourth attempt, kept: xm1 W 7 (r1 56.0 kohm, 1.4 uA/um, gm/ID about 15), centring the drift between the
+  corners: drift 0.48 / 0.95 / 0.79 band steps (+4.8 / -6.9 / +10.8 MHz over steps of 10.00 / 7.28 / 13.72 MHz),
+  supply 0.65 / 0.83 / 0.59 % per 100 mV. iref (bias_gen_tb) 9.992 / 8.329 / 12.187 uA, and 9.251 uA at ss
+  -40 C 1.71 V. By the .dc sweep (pb copy into 0.9 V) iref falls 10.4 / 10.0 / 10.5 % from -40 to 105 C; at the
+  crossings 10.82 uA (ff 105 C 1.71 V), 11.74 uA (ss 105 C 1.71 V, passives low) and 8.73 uA (ff -40 C 1.89 V,
+  passives high). With ss's process and low passives at 1.71 V iref passes 12.5 uA between about -30 and 0 C
+  (12.76 uA at -25.5 C), which is no corner or crossing of the specification.
+- Supply: bias_gen's outputs followed vdd through its mirrors as well as its headroom. With the headroom mended
+  at W 12, pb still moved 0.70 % per 100 mV at tt (the core 0.06 %): the PMOS copy xm5, whose drain sits at nb,
+  0.38 %, and the NMOS copy xm7, whose drain is pb itself, 0.31 % (meters in the branches, .dc of vdd; xm7 at
+  L 16 gave the same). xm5 now runs under a low-vt PMOS cascode with its gate on pref, so its vsd is vsg(xm3) -
+  vsg(xm5c), 0.38 V at tt, whatever vdd is; xm7 runs under a low-vt NMOS cascode with its gate on nb, at 0.24 V of
+  vds. pb now moves 0.11 / 0.14 / 0.10 % per 100 mV (tt / ss / ff) and the feed's current 0.69 / 0.71 / 0.69 %: the
+  DACs' own output resistance carries about 0.58 % of it at every corner (their pb mirrors, xfeed into an NMOS
+  diode, see vdd directly). The DCO's 0.65 / 0.83 / 0.59 % is that feed move by the ring's gain exponent (0.77 /
+  0.69 / 0.87, 0.53 / 0.49 / 0.60 %) and the ring's own move at a fixed current, +0.14 / +0.33 / +0.00 % per
+  100 mV (its enable devices' gates and the restorer are on vdd). The DACs were not changed.
+- Cost: bias_ok's delay after en (bias_gen_tb) is 0.66 / 0.77 / 0.56 us against 0.37 / 0.43 / 0.31 us before, the
+  four-times-wider mirror on pref charging slower; the reference draws the same 142 / 111 / 185 uW. Gate area rises
+  by about 1000 um2 (xm3, xm4, xm5 at W 320 to 328, xsense at 160, the two W 80 cascodes).
+- The bench's own failures: its first ss run found four rising edges in the cold ring's window (the window was
+  set for 800 MHz and the cold ring ran at about 600 MHz), so the other cases' first guess is 0.75 of the target;
+  its first ff run's feed points ended above the hot ring's vring (0.94 V against the corner's 1.10 V), so each
+  case's .dc points reach 0.24 V toward where its ring lies.
+- CPU of dco_fixed_codes (the whole command, `signoff sim`, two runs at a time on a shared machine): 60.0 / 40.7 /
+  43.7 s (tt / ss / ff), within the 1.5 CPU-minutes a corner. ss and ff have one temperature case fewer.
+
 ## DCO core
 
 - The first ring (NMOS 2 um, PMOS 8 um) drew only 0.25 mA at 800 MHz, too little for phase noise. The pfet's
