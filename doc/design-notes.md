@@ -251,8 +251,9 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
 - Baseline, the first attempt's (bias_gen as it was; tt / ss / ff): drift 8.29 / 22.19 / 3.87 band steps (82.8 /
   166.3 / 51.9 MHz over band steps of 9.98 / 7.49 / 13.40 MHz), supply 1.37 / 1.28 / 4.50 % per 100 mV, of which
   bias_gen's pb current alone moved 1.25 / 0.84 / 4.63 % and the feed's current 1.81 / 1.41 / 5.15 %. At the
-  lock current the ring itself ran 9 % slower at -40 C than at 27 C at tt and 10.5 % slower at -40 C than at
-  105 C at ss, while the reference barely moved (pb at -40 / 27 / 105 C at tt: 9.77 / 10.09 / 9.84 uA).
+  same current the ring itself ran 6.4 % slower at -40 C than at 27 C at tt (886 uA) and about 9 % slower at
+  -40 C than at 105 C at ss (840 uA; lines through each temperature's two ring runs), while the reference barely
+  moved (pb at -40 / 27 / 105 C at tt: 9.77 / 10.09 / 9.84 uA).
 - A design failure under it: at ss -40 C 1.71 V the reference current was 7.22 uA (bias_gen_tb), under its 7.5 uA
   floor. Cause: vsg(xm3) (1.14 V there) and vgs(xm1) (0.57 V) left the follower xm2 4 mV of vds (pref 0.571 V,
   core 0.567 V, drive at 1.705 V, an operating point of bias_gen alone), so the loop ran out of headroom and iref
@@ -300,7 +301,8 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   0.69 / 0.87, 0.53 / 0.49 / 0.60 %) and the ring's own move at a fixed current, +0.14 / +0.33 / +0.00 % per
   100 mV (its enable devices' gates and the restorer are on vdd). The DACs were not changed.
 - Cost: bias_ok's delay after en (bias_gen_tb) is 0.66 / 0.77 / 0.56 us against 0.37 / 0.43 / 0.31 us before, the
-  four-times-wider mirror on pref charging slower; the reference draws the same 142 / 111 / 185 uW. Gate area rises
+  four-times-wider mirror on pref charging slower; bias_gen draws 141.9 / 111.6 / 184.1 uW against 141.1 / 113.4 /
+  179.8 uW, and 4 to 7 nW with en low against 0.4 to 1.5 nW. Gate area rises
   by about 1000 um2 (xm3, xm4, xm5 at W 320 to 328, xsense at 160, the two W 80 cascodes).
 - The bench's own failures: its first ss run found four rising edges in the cold ring's window (the window was
   set for 800 MHz and the cold ring ran at about 600 MHz), so the other cases' first guess is 0.75 of the target;
