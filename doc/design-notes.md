@@ -304,6 +304,15 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   four-times-wider mirror on pref charging slower; bias_gen draws 141.9 / 111.6 / 184.1 uW against 141.1 / 113.4 /
   179.8 uW, and 4 to 7 nW with en low against 0.4 to 1.5 nW. Gate area rises
   by about 1000 um2 (xm3, xm4, xm5 at W 320 to 328, xsense at 160, the two W 80 cascodes).
+- The composition against full transients (the bench's `--full`, once, fourth attempt's design): each case run
+  for 14 cycles through bias_gen, both DACs and the drawn ring at the lock band and the whole units below the word
+  (band 39 / 55 / 29, 68 / 58 / 59 units at tt / ss / ff). Composed against full: corner +0.008 / -0.023 / -0.061 %,
+  low supply -0.172 / -0.302 / -0.070 %, cold -0.036 / -0.161 % (tt / ss), hot -0.152 / -0.121 % (tt / ff). From
+  the full transients alone the drift is 0.59 / 1.09 / 0.84 band steps and the supply move 0.45 / 0.51 / 0.58 %
+  per 100 mV, against the bench's 0.48 / 0.95 / 0.79 and 0.65 / 0.83 / 0.59: the drift agrees within 0.15 band
+  step, and the supply figure reads high at tt and ss by 0.20 and 0.32 % per 100 mV, since the composition's error
+  is larger at the low supply than at the corner's. The full transients cost 91 / 55 / 47 s of CPU for the four or
+  three cases, which the bench's budget does not hold.
 - The bench's own failures: its first ss run found four rising edges in the cold ring's window (the window was
   set for 800 MHz and the cold ring ran at about 600 MHz), so the other cases' first guess is 0.75 of the target;
   its first ff run's feed points ended above the hot ring's vring (0.94 V against the corner's 1.10 V), so each
