@@ -222,8 +222,16 @@ quit
 """
 
 
+def ring_times(freq_guess):
+    """Stop, window start and largest step of a ring run: the window holds RING_CYCLES at the guessed
+    frequency, and the step is a 60th of a period at the guess or at the target, whichever is faster
+    (trap reads a ring 0.06 % low at 60 steps a cycle and 0.3 % low at 30)."""
+    t_stop, t_from, tmax = bench.timing(freq_guess, RING_CYCLES)
+    return t_stop, t_from, min(tmax, 1 / (F_TARGET * bench.STEPS_A_CYCLE))
+
+
 def start_ring(runner, env, name, current, vring_guess, freq_guess):
-    times = bench.timing(freq_guess, RING_CYCLES)
+    times = ring_times(freq_guess)
     text = bench.deck(env, f"dco_fixed_codes {name}", ring_body(current, vring_guess, times, f"{name}.dat"))
     return runner.start(name, text, [f"{name}.dat"]), times
 
@@ -510,7 +518,7 @@ def full_check(runner, envs, band, units, rings, feeds):
     for name in envs:
         feed = feeds[name]
         f_comp, v_comp, i_comp = compose(rings[name], feed["vring"], feed["dacs"][(band, whole)])
-        times = bench.timing(f_comp, RING_CYCLES)
+        times = ring_times(f_comp)
         label = f"full_{name}"
         text = bench.deck(envs[name], f"dco_fixed_codes {label}",
                           full_body(band, whole, v_comp, i_comp, times, f"{label}.dat"))

@@ -218,3 +218,11 @@ def test_feed_body_alters_each_config():
     assert units.count("g0") == 62 and units.count("g1") == 1 and units[-1] == "low"
     with pytest.raises(BenchError):
         fixed.feed_body([(64, 0)], [1.0, 1.1], "feed", 1.8)
+
+
+def test_ring_times_step_never_coarser_than_the_target_asks():
+    slow = fixed.ring_times(0.75 * fixed.F_TARGET)
+    fast = fixed.ring_times(fixed.F_TARGET)
+    assert slow[2] == pytest.approx(fast[2])
+    assert slow[0] - slow[1] == pytest.approx(6 / (0.75 * fixed.F_TARGET))
+    assert fixed.ring_times(2 * fixed.F_TARGET)[2] == pytest.approx(fast[2] / 2)
