@@ -40,11 +40,12 @@ RING_CYCLES = (8, 6)                    # settling and measured cycles of a ring
 SETTLE_LIMIT = 3e-3                     # frequency change across the window that passes as settled
 CODES_VRING = (-0.03, 0.0, 0.03)        # the codes deck's vring points about the 800 MHz run's
 # a case's feed points about the corner's lock vring: the ring needs a higher vring cold and a lower one
-# hot, by up to 0.16 V over the range (ff, schematic feed)
-CASE_VRING = {"corner": (-0.12, -0.06, 0.0, 0.06, 0.12),
-              "low_supply": (-0.12, -0.06, 0.0, 0.06, 0.12),
-              "cold": (-0.06, 0.0, 0.06, 0.12, 0.18, 0.24),
-              "hot": (-0.24, -0.18, -0.12, -0.06, 0.0, 0.06)}
+# hot, by up to 0.17 V over the range (ff, schematic feed). Every point of a case away from the corner
+# costs a gmin stepping, so three points a case: the feed's current is nearly linear in vring
+CASE_VRING = {"corner": (-0.06, 0.0, 0.06),
+              "low_supply": (-0.06, 0.0, 0.06),
+              "cold": (0.0, 0.1, 0.2),
+              "hot": (-0.2, -0.1, 0.0)}
 CASE_FREQ = 0.75                        # a case's first guess of its frequency, against the target: the
                                         # measured window must hold four periods where a cold ring runs slow
 PARALLEL = 2
