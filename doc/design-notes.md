@@ -285,7 +285,9 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   supply 0.64 / 0.83 / 0.59 % per 100 mV.
 - Fourth attempt, kept: xm1 W 7 (r1 56.0 kohm, 1.4 uA/um, gm/ID about 15), centring the drift between the
   corners: drift 0.48 / 0.95 / 0.79 band steps (+4.8 / -6.9 / +10.8 MHz over steps of 10.00 / 7.28 / 13.72 MHz),
-  supply 0.65 / 0.83 / 0.59 % per 100 mV. iref (bias_gen_tb) 9.992 / 8.329 / 12.187 uA, and 9.251 uA at ss
+  supply 0.65 / 0.83 / 0.59 % per 100 mV, read before the bench's time-step mend below; with the mended bench
+  (three feed points a case) the same design reads drift 0.58 / 0.94 / 0.86 band steps (+5.8 / -6.8 / +11.8 MHz)
+  and supply 0.54 / 0.68 / 0.55 % per 100 mV, all met. iref (bias_gen_tb) 9.992 / 8.329 / 12.187 uA, and 9.251 uA at ss
   -40 C 1.71 V. By the .dc sweep (pb copy into 0.9 V) iref falls 10.4 / 10.0 / 10.5 % from -40 to 105 C; at the
   crossings 10.82 uA (ff 105 C 1.71 V), 11.74 uA (ss 105 C 1.71 V, passives low) and 8.73 uA (ff -40 C 1.89 V,
   passives high). With ss's process and low passives at 1.71 V iref passes 12.5 uA between about -30 and 0 C
@@ -297,28 +299,46 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   vsg(xm5c), 0.38 V at tt, whatever vdd is; xm7 runs under a low-vt NMOS cascode with its gate on nb, at 0.24 V of
   vds. pb now moves 0.11 / 0.14 / 0.10 % per 100 mV (tt / ss / ff) and the feed's current 0.69 / 0.71 / 0.69 %: the
   DACs' own output resistance carries about 0.58 % of it at every corner (their pb mirrors, xfeed into an NMOS
-  diode, see vdd directly). The DCO's 0.65 / 0.83 / 0.59 % is that feed move by the ring's gain exponent (0.77 /
-  0.69 / 0.87, 0.53 / 0.49 / 0.60 %) and the ring's own move at a fixed current, +0.14 / +0.33 / +0.00 % per
+  diode, see vdd directly). The DCO's 0.54 / 0.68 / 0.55 % is that feed move by the ring's gain exponent (0.77 /
+  0.69 / 0.87, 0.53 / 0.49 / 0.60 %) and the ring's own move at a fixed current, +0.04 / +0.19 / -0.02 % per
   100 mV (its enable devices' gates and the restorer are on vdd). The DACs were not changed.
 - Cost: bias_ok's delay after en (bias_gen_tb) is 0.66 / 0.77 / 0.56 us against 0.37 / 0.43 / 0.31 us before, the
   four-times-wider mirror on pref charging slower; bias_gen draws 141.9 / 111.6 / 184.1 uW against 141.1 / 113.4 /
   179.8 uW, and 4 to 7 nW with en low against 0.4 to 1.5 nW. Gate area rises
   by about 1000 um2 (xm3, xm4, xm5 at W 320 to 328, xsense at 160, the two W 80 cascodes).
-- The composition against full transients (the bench's `--full`, once, fourth attempt's design): each case run
-  for 14 cycles through bias_gen, both DACs and the drawn ring at the lock band and the whole units below the word
-  (band 39 / 55 / 29, 68 / 58 / 59 units at tt / ss / ff). Composed against full: corner +0.008 / -0.023 / -0.061 %,
-  low supply -0.172 / -0.302 / -0.070 %, cold -0.036 / -0.161 % (tt / ss), hot -0.152 / -0.121 % (tt / ff). From
-  the full transients alone the drift is 0.59 / 1.09 / 0.84 band steps and the supply move 0.45 / 0.51 / 0.58 %
-  per 100 mV, against the bench's 0.48 / 0.95 / 0.79 and 0.65 / 0.83 / 0.59: the drift agrees within 0.15 band
-  step, and the supply figure reads high at tt and ss by 0.20 and 0.32 % per 100 mV, since the composition's error
-  is larger at the low supply than at the corner's. The full transients cost 91 / 55 / 47 s of CPU for the four or
-  three cases, which the bench's budget does not hold.
+- The composition against full transients (the bench's `--full`, `signoff sim` with a scratch configuration that
+  adds it as a bench): each case run for 14 cycles through bias_gen, both DACs and the drawn ring at the lock band
+  and the whole units below the word (band 39 / 55 / 29, 68 / 58 / 59 units at tt / ss / ff). First run: composed
+  against full, corner +0.008 / -0.023 / -0.061 %, low supply -0.172 / -0.302 / -0.070 %, cold -0.036 / -0.161 %
+  (tt / ss), hot -0.152 / -0.121 % (tt / ff), so the bench read the supply move 0.20 and 0.32 % per 100 mV high at
+  tt and ss. The DACs' mean current in the full transient at ss lay within 0.08 / 0.11 % (corner / low supply) of
+  their .dc current at the mean vring (a meter added to that deck), so the error was the ring's: the cases other
+  than the corner guessed 600 MHz for their window and so ran 45 time steps a cycle at 800 MHz, which reads a
+  trap-integrated ring slow. The step is now a 60th of the faster of the guess and the target. Second run,
+  composed against full: corner -0.001 / -0.046 / -0.043 %, low supply -0.084 / -0.180 / -0.008 %, cold -0.070 /
+  -0.090 %, hot 0.000 / -0.009 %. From the full transients alone the drift is 0.54 / 0.98 / 0.85 band steps and the
+  supply move 0.45 / 0.53 / 0.59 % per 100 mV, against the bench's 0.58 / 0.94 / 0.86 and 0.54 / 0.68 / 0.55: the
+  drift agrees within 0.04 band step; the supply figure reads 0.09 / 0.16 % per 100 mV high at tt / ss and 0.04 low
+  at ff, from the remaining composition error at the low supply. The full transients cost 91 / 60 / 57 s of CPU
+  for the four or three cases, which the bench's budget does not hold. Three feed points a case instead of five
+  or six moved the drift by under 0.003 band step and the supply figure by under 0.0001 %.
 - The bench's own failures: its first ss run found four rising edges in the cold ring's window (the window was
   set for 800 MHz and the cold ring ran at about 600 MHz), so the other cases' first guess is 0.75 of the target;
   its first ff run's feed points ended above the hot ring's vring (0.94 V against the corner's 1.10 V), so each
   case's .dc points reach 0.24 V toward where its ring lies.
-- CPU of dco_fixed_codes (the whole command, `signoff sim`, two runs at a time on a shared machine): 60.0 / 40.7 /
-  43.7 s (tt / ss / ff), within the 1.5 CPU-minutes a corner. ss and ff have one temperature case fewer.
+- CPU of dco_fixed_codes (the whole command, `signoff sim`, two runs at a time on a shared, loaded machine): 64.2 /
+  43.8 / 41.2 s (tt / ss / ff), within the 1.5 CPU-minutes a corner; ss and ff have one temperature case fewer.
+  The dearest decks are tt's cold and low-supply feeds (11.0 and 8.1 s), where every .dc point of bias_gen starts
+  a dynamic gmin stepping; the corner's feed needs none. bias_gen_tb runs in about 1 s a corner.
+- `make drift` at tt (`signoff sim` of model/drift.toml, the model on characterisations at -40 and 105 C with this
+  bias_gen, schematic feed, extracted dco_core; 957 s of CPU): at N = 16 both ramps hold, 16.85 ps (warming) and
+  16.94 ps (cooling) of largest skew, the word between 61.0 and 67.6 units, no rail. At N = 8 both ramps rail (the
+  word from 59.65 to 0 warming and from 64.48 to 128 cooling). On the same two parameter sets, at the 400 MHz lock
+  codes the DCO moves +17.2 % from -40 to 105 C (band 8, 59.7 units, calibrated cold: +5.08 band steps) and
+  -19.4 % from 105 to -40 C (band 2, 64.5 units, calibrated hot: -6.31 band steps), against +0.42 and -0.70 band
+  steps at 800 MHz. The ring's own temperature coefficient at a fixed current grows at the low currents of the
+  400 MHz bands, and one coefficient of the reference, a scale on every code, cannot cancel both ends of the
+  range: dco_drift judges the 800 MHz lock codes only. Not mended here.
 
 ## DCO core
 
