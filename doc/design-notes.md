@@ -319,7 +319,7 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   -0.090 %, hot 0.000 / -0.009 %. From the full transients alone the drift is 0.54 / 0.98 / 0.85 band steps and the
   supply move 0.45 / 0.53 / 0.59 % per 100 mV, against the bench's 0.58 / 0.94 / 0.86 and 0.54 / 0.68 / 0.55: the
   drift agrees within 0.04 band step; the supply figure reads 0.09 / 0.16 % per 100 mV high at tt / ss and 0.04 low
-  at ff, from the remaining composition error at the low supply. The full transients cost 91 / 60 / 57 s of CPU
+  at ff, from the remaining composition error at the low supply. The full transients cost 91 / 57 / 57 s of CPU
   for the four or three cases, which the bench's budget does not hold. Three feed points a case instead of five
   or six moved the drift by under 0.003 band step and the supply figure by under 0.0001 %.
 - The bench's own failures: its first ss run found four rising edges in the cold ring's window (the window was
