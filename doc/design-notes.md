@@ -330,6 +330,16 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   43.8 / 41.2 s (tt / ss / ff), within the 1.5 CPU-minutes a corner; ss and ff have one temperature case fewer.
   The dearest decks are tt's cold and low-supply feeds (11.0 and 8.1 s), where every .dc point of bias_gen starts
   a dynamic gmin stepping; the corner's feed needs none. bias_gen_tb runs in about 1 s a corner.
+- The other rows on the kept design (`signoff sim`, schematic feed, extracted dco_core where listed; tt / ss / ff):
+  bias_current 9.992 / 8.329 / 12.187 uA and bias_current_ss_n40C 9.251 uA; dac_tb's ratio 11.997 / 11.989 /
+  12.006, settle 100 / 100.01 / 99.997 %, creep 0 / -0.010 / 0.003 %, as before; dac_ratio_tb at ss -40 C 12.074
+  (12.068 before); dco_range at ss / ff 247.78 / 275.92 MHz low (253.77 / 269.47 before), 898.25 / 1282.2 MHz high
+  (916.27 / 1260.8), overlap 8.13 / 9.20 % (8.08 / 9.25), composition error 0.18 / 0.08 % (0.19 / 0.12), since
+  iref at ss 105 C fell from 8.58 to 8.33 uA and at ff -40 C rose from 11.91 to 12.19 uA; dco_headroom 1.193 /
+  1.155 / 1.224 V at the top code, unit error -0.33 / -0.36 / -0.31 %. At the crossing ss -40 C 1.71 V
+  (benches/crossings.toml): bias_gen_tb 9.251 uA, and dco_headroom's top frequency 931.5 MHz against 759.1 MHz
+  before, with vring at the top code 1.297 V (limit 1.31) and unit error -0.51 %. The other crossings' iref:
+  10.82 uA (ff 105 C 1.71 V), 11.73 uA (ss 105 C 1.71 V, passives low), 8.73 uA (ff -40 C 1.89 V, passives high).
 - `make drift` at tt (`signoff sim` of model/drift.toml, the model on characterisations at -40 and 105 C with this
   bias_gen, schematic feed, extracted dco_core; 957 s of CPU): at N = 16 both ramps hold, 16.85 ps (warming) and
   16.94 ps (cooling) of largest skew, the word between 61.0 and 67.6 units, no rail. At N = 8 both ramps rail (the
