@@ -9,7 +9,17 @@ module pundex_loop_control #(
   parameter int GearCycles = 48,
   parameter int RelockGearCycles = 96,
   parameter int RelockFlips = 2,
-  parameter int RelockTailCycles = 32
+  parameter int RelockTailCycles = 32,
+  // a cold acquisition's first gear holds the integral and its timer until the
+  // decision first flips, at most this many cycles
+  parameter int PullCycles = 255,
+  // Slew gear (supply steps): a run of SlewRun decisions each equal to the one
+  // before enters it, SlewHold cycles without such a run leave it; in it ki is
+  // the register's plus SlewKi, at most halved by the ratio, and kp the
+  // acquisition's; SlewKi 0 turns the gear off
+  parameter int SlewRun = 8,
+  parameter int SlewKi = 0,
+  parameter int SlewHold = 128
 ) (
   input  logic       clk_div,
   input  logic       rst_n,
@@ -29,7 +39,8 @@ module pundex_loop_control #(
   output logic [6:0] boost,
   output logic [2:0] kp,
   output logic       lock_enable,
-  output logic       gate_open
+  output logic       gate_open,
+  output logic       slewing
 );
 
   logic       running;
@@ -93,11 +104,23 @@ module pundex_loop_control #(
   logic       up;
   logic       up_last;
   logic [1:0] flips;
+  logic       pulled;
+  logic [7:0] pull_timer;
+  logic       pulling;
 
   pundex_sync decision_sync (.clk(clk_div), .rst_n, .d(dec), .q(up));
 
   // the loop starts, or the reference has returned: acquisition from this cycle
   assign starting = !running_last || (lor_last && !lor);
+
+  // Pull-in. fb may start anywhere in the reference period (the divider's
+  // restart leaves a few ck periods; a late restart or a slow corner more): at
+  // ss, N = 16, fb half a period late, the first gear's integral (ki 6) wound up
+  // some 10 units while the boost pulled the phase in, and the weaker gears
+  // after it swung +-7 ns for tens of us. Until the decision first flips the
+  // boost alone pulls the phase in, with the integral held at the search's
+  // value, whose residual (at most about 9 units) is less than the boost.
+  assign pulling = acquiring && !relocking && gear == 3'd0 && !pulled;
 
   assign gear_done = relocking ? timer == 7'(RelockGearCycles - 1) || flips == 2'(RelockFlips)
                                : timer == 7'(GearCycles - 1);
@@ -111,6 +134,8 @@ module pundex_loop_control #(
       timer     <= 7'd0;
       flips     <= 2'd0;
       up_last   <= 1'b0;
+      pulled    <= 1'b0;
+      pull_timer <= 8'd0;
     end else if (!running) begin
       acquiring <= 1'b0;
       relocking <= 1'b0;
@@ -119,6 +144,8 @@ module pundex_loop_control #(
       timer     <= 7'd0;
       flips     <= 2'd0;
       up_last   <= up;
+      pulled    <= 1'b0;
+      pull_timer <= 8'd0;
     end else if (starting) begin
       acquiring <= 1'b1;
       relocking <= settled;
@@ -126,10 +153,18 @@ module pundex_loop_control #(
       timer     <= 7'd0;
       flips     <= 2'd0;
       up_last   <= up;
+      pulled    <= 1'b0;
+      pull_timer <= 8'd0;
     end else if (lor) begin
       gear  <= 3'd0;
       timer <= 7'd0;
       flips <= 2'd0;
+    end else if (pulling) begin
+      up_last    <= up;
+      pull_timer <= pull_timer + 8'd1;
+      // the first decisions reach up through the detector and the synchroniser
+      // about three cycles after the start, so a change before then is stale
+      if ((up != up_last && pull_timer >= 8'd4) || pull_timer == 8'(PullCycles - 1)) pulled <= 1'b1;
     end else if (acquiring) begin
       timer   <= timer + 7'd1;
       up_last <= up;
@@ -146,12 +181,73 @@ module pundex_loop_control #(
       end
     end
 
+  // Slew gear. A supply ramp moves the DCO at fixed codes faster than the
+  // tracking integral slews: 5 % over 10 us at 1 % per 100 mV is 0.36 ps a
+  // cycle squared of phase at 800 MHz, against 0.08 for ki 0. While the loop
+  // cannot follow, the decisions run one way; a run of SlewRun enters the gear,
+  // whose integral (ki + 3, 0.64 ps a cycle squared at N = 16, the ratio's
+  // scaling at most a halving) outruns the ramp, and whose kp is the
+  // acquisition's, since a bang-bang loop stays damped only while kp's step
+  // exceeds the integral's phase ramp over the loop's four to five cycles of
+  // delay (kp 7, 3.7 ps, against 2.9 ps). ki + 4 would break that bound at
+  // N = 16 (a limit cycle of hundreds of ps in the model). The gear leaves
+  // SlewHold cycles after its last run. Only a loop that has locked since its
+  // last acquisition enters it (right after a relock at N = 8 the gear's larger
+  // steps held the loop off lock for 40 us in the cocotb bench), and it may
+  // enter again after lock has fallen, since the lock detector's balance rule
+  // can drop lock in a ramp that the gear follows. The lock detector, the gate and the acquisition
+  // are left alone.
+  logic       tracking;
+  logic       up_prev;
+  logic [4:0] same;
+  logic [7:0] held;
+  logic       one_way;
+  logic [3:0] ki_slewed;
+  logic       armed;
+
+  assign tracking = running && !acquiring && !lor;
+  assign one_way  = SlewKi != 0 && armed && up == up_prev && same == 5'(SlewRun - 1);
+
+  always_ff @(posedge clk_div or negedge rst_n)
+    if (!rst_n) begin
+      up_prev <= 1'b0;
+      same    <= 5'd0;
+      held    <= 8'd0;
+      slewing <= 1'b0;
+      armed   <= 1'b0;
+    end else if (!tracking) begin
+      up_prev <= up;
+      same    <= 5'd0;
+      held    <= 8'd0;
+      slewing <= 1'b0;
+      armed   <= 1'b0;
+    end else begin
+      up_prev <= up;
+      if (lock) armed <= 1'b1;
+      same    <= one_way || up != up_prev ? 5'd0 : same + 5'd1;
+      if (one_way) begin
+        slewing <= 1'b1;
+        held    <= 8'd0;
+      end else if (slewing) begin
+        if (held == 8'(SlewHold - 1)) begin
+          slewing <= 1'b0;
+          held    <= 8'd0;
+        end else begin
+          held <= held + 8'd1;
+        end
+      end
+    end
+
+  assign ki_slewed = {1'b0, ki_setting} + 4'(SlewKi);
+
   // integral from mid-code when the loop starts; lor, en and the relock's boost freeze it
   assign preset_load = running && !running_last;
-  assign freeze      = !running || lor || (acquiring && relocking && gear != 3'(Gears));
-  assign ki          = (!acquiring || relocking) ? ki_setting
+  assign freeze      = !running || lor || pulling || (acquiring && relocking && gear != 3'(Gears));
+  assign ki          = !acquiring ? (!slewing ? ki_setting : ki_slewed[3] ? 3'd7 : ki_slewed[2:0])
+                     : relocking ? ki_setting
                      : AcquireKi > gear ? 3'(AcquireKi) - gear : 3'd0;
-  assign fine        = (!acquiring || relocking || boost == 7'd0) ? fine_tracking : 2'd0;
+  assign fine        = slewing && fine_tracking == 2'd2 ? 2'd1
+                     : (!acquiring || relocking || boost == 7'd0) ? fine_tracking : 2'd0;
   assign boost       = (acquiring && !lor) ? 7'(AcquireBoost) >> gear : 7'd0;
   assign lock_enable = running && (!acquiring || gear == 3'(Gears)) && !lor;
 
@@ -159,7 +255,7 @@ module pundex_loop_control #(
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n)        kp <= 3'd0;
     else if (lor)      kp <= 3'd0;
-    else if (running)  kp <= acquiring || starting ? 3'(AcquireKp) : kp_setting;
+    else if (running)  kp <= acquiring || starting || slewing ? 3'(AcquireKp) : kp_setting;
 
   // lock opens the gate; only en closes it
   always_ff @(posedge clk_div or negedge gate_rst_n)

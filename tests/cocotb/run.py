@@ -21,8 +21,18 @@ from model import params as model_params  # noqa: E402
 TOP = "pundex_logic_bench"
 SUITES = {
     "logic": [["test_lock"], ["test_reference_loss"]],
-    "model": [["test_model_suite"]],
+    "model": [["test_model_suite"], ["test_phases"]],
+    "phases": [["test_phases"]],
+    "supply": [["test_supply_ramp"]],
 }
+# RTL parameters a suite builds with: the supply ramps run with pundex_logic's slew gear on
+BUILD_PARAMETERS = {"supply": {"SlewKi": 3}}
+# the set of start and return phases each suite runs (tests/cocotb/test_phases.py)
+PHASE_SETS = {"model": "ci", "phases": "full"}
+# figures of the phase cases alone: (printed name, case figure, case name prefix)
+PHASE_FIGURES = [("cold_lock_phases_us", "lock_us", "phase_cold_start_"),
+                 ("relock_phases_us", "relock_us", "phase_relock_")]
+PHASE_CASE = re.compile(r"^phase_(cold_start|relock)_n(\d+)(?:_p(\d+))?$")
 # the model suite reads every figure over at least this many noise seeds of each case
 MODEL_SEEDS = 4
 SEEDED = re.compile(r"^(\w+)_seed(\d+)$")
@@ -38,13 +48,13 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def build(build_dir):
+def build(build_dir, parameters=None):
     sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "pundex_*.sv")))
     sources.append(os.path.join(HERE, "pundex_logic_bench.sv"))
     runner = get_runner("icarus")
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
-                     timescale=("1ps", "1ps"), build_args=["-g2012"],
+                     timescale=("1ps", "1ps"), build_args=["-g2012"], parameters=parameters or {},
                      log_file=os.path.join(build_dir, "build.log"))
     except (SystemExit, Exception) as err:
         raise RunError(f"the RTL did not build ({err}); see {build_dir}/build.log") from None
@@ -89,7 +99,7 @@ def run_suite(suite, params, build_dir, jobs, cases):
     os.makedirs(build_dir, exist_ok=True)
     for path in params:
         model_params.load(path)
-    runner = build(os.path.join(build_dir, "sim_build"))
+    runner = build(os.path.join(build_dir, "sim_build"), BUILD_PARAMETERS.get(suite))
 
     groups = SUITES[suite]
     if jobs < 2:
@@ -104,6 +114,8 @@ def run_suite(suite, params, build_dir, jobs, cases):
         env = {"PUNDEX_PARAMS": os.pathsep.join(os.path.abspath(p) for p in params),
                "PUNDEX_RESULTS": os.path.join(test_dir, "cases.jsonl"),
                "PYTHONPATH": os.pathsep.join([HERE, ROOT, os.environ.get("PYTHONPATH", "")])}
+        if suite in PHASE_SETS:
+            env["PUNDEX_PHASES"] = PHASE_SETS[suite]
         if cases:
             env["COCOTB_TEST_FILTER"] = cases
         if os.environ.get("PUNDEX_TRACE"):
@@ -154,6 +166,30 @@ def spread(cases, name):
     return max(spreads) if spreads else None
 
 
+def phase_table(cases):
+    """Lines of the phase cases' worst figures over their seeds, by ratio and phase (sixteenths)."""
+    lines = []
+    for case in sorted(cases):
+        found = PHASE_CASE.match(case)
+        if not found:
+            continue
+        runs = cases[case]
+        if found.group(1) == "cold_start":
+            values = [r["figures"].get("lock_us") for r in runs]
+            late = [v for v in values if v is not None]
+            lines.append(f"cold start N = {found.group(2)}, fb at {int(found.group(3))} / 16: "
+                         f"worst {max(late) if late else float('nan'):.2f} us over {len(late)} of {len(runs)} seeds"
+                         f" ({', '.join('none' if v is None else f'{v:.2f}' for v in values)})")
+        else:
+            keys = sorted({k for r in runs for k in r["figures"] if k.startswith("relock_us_p")})
+            for key in keys:
+                values = [r["figures"].get(key) for r in runs]
+                got = [v for v in values if v is not None]
+                lines.append(f"relock N = {found.group(2)}, return {int(key[-2:])} / 16: worst "
+                             f"{max(got) if got else float('nan'):.2f} us over {len(got)} of {len(runs)} seeds")
+    return lines
+
+
 def report(suite, records):
     """Print the suite's figures; False when one of them could not be measured."""
     failures = sum(len(r["failures"]) for r in records)
@@ -163,7 +199,17 @@ def report(suite, records):
         log(f"{'ok  ' if not r['failures'] else 'miss'} {r['case']}: {r['checks']} checks, "
             f"{len(r['failures'])} failed {json.dumps(r['figures'])}")
     measured = True
-    if suite == "logic":
+    if suite == "supply":
+        print(f"failures = {failures}")
+        names = []
+        ramps = [r for r in records if r["case"].startswith("supply_ramp")]
+        if not ramps or not all("supply_skew_ps" in r["figures"] for r in ramps):
+            log("supply_skew_ps could not be measured in every ramp case")
+            measured = False
+        else:
+            print(f"supply_skew_ps = {worst(ramps, 'supply_skew_ps'):.4g}")
+        print(f"lock_drops = {sum(int(r['figures'].get('lock_drops', 0)) for r in records)}")
+    elif suite == "logic":
         print(f"failures = {failures}")
         print(f"cases = {len(records)}")
         calfail = [r["figures"]["cal_fail_flagged"] for r in records if "cal_fail_flagged" in r["figures"]]
@@ -186,6 +232,7 @@ def report(suite, records):
                  and "lock_us" in r["figures"]]
         if locks:
             print(f"cold_lock_us = {max(locks):.4g}")
+
     else:
         # each figure is the worst over the cases and their seeds, its spread the largest over one case's seeds
         names = [("cold_lock_us", "lock_us"), ("lor_periods", "lor_periods"), ("relock_us", "relock_us")]
@@ -195,6 +242,20 @@ def report(suite, records):
             log(f"cases run over fewer than {MODEL_SEEDS} seeds: {few}")
             measured = False
         print(f"seeds = {min(len(runs) for runs in cases.values())}")
+        for line in phase_table(cases):
+            log(line)
+        # the phase cases' own worst and spread, beside the suite's
+        for printed, name, prefix in PHASE_FIGURES:
+            own = {case: runs for case, runs in cases.items() if case.startswith(prefix)}
+            runs = [r for group in own.values() for r in group]
+            value = worst(runs, name)
+            unmeasured = [r["case"] for r in runs if name + "_unmeasured" in r["figures"]]
+            if value is None or unmeasured:
+                log(f"{printed} could not be measured in {unmeasured or 'any case'}")
+                measured = False
+            else:
+                print(f"{printed} = {value:.4g}")
+                print(f"{printed.removesuffix('_us')}_spread_us = {spread(own, name):.4g}")
     for printed, name in names:
         value = worst(records, name)
         unmeasured = [r["case"] for r in records if name + "_unmeasured" in r["figures"]]
@@ -203,7 +264,7 @@ def report(suite, records):
             measured = False
         else:
             print(f"{printed} = {value:.4g}")
-            if suite == "model":
+            if suite != "logic":
                 print(f"{printed.removesuffix('_us')}_spread{'_us' if printed.endswith('_us') else ''} = "
                       f"{spread(cases, name):.4g}")
     return measured
@@ -219,8 +280,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     params = args.params or [os.path.join(ROOT, p) for p in LOGIC_PARAMS]
-    if args.suite == "model" and len(params) != 1:
-        log("the model suite takes one parameter set")
+    if args.suite in PHASE_SETS and len(params) != 1:
+        log(f"the {args.suite} suite takes one parameter set")
         return 2
     default = os.path.join(os.environ["SIGNOFF_DIR"], f"cocotb_{args.suite}") if os.environ.get("SIGNOFF_DIR") \
         else os.path.join(ROOT, "build", "cocotb", args.suite)

@@ -20,18 +20,22 @@ module pundex_loop_control_tb;
   logic [2:0] kp;
   logic       lock_enable;
   logic       gate_open;
+  logic       slewing;
 
   `include "pundex_check.svh"
 
-  pundex_loop_control dut (.*);
+  // the slew gear on (pundex_logic leaves it off by default)
+  pundex_loop_control #(.SlewKi(3)) dut (.*);
 
   always #10000 clk_div = ~clk_div;
 
-  // a loop in lock: the decision flips every few cycles
+  // a loop in lock: the decision flips every few cycles; one_way holds it at one_way_dec
   int cycle = 0;
+  bit one_way = 1'b0;
+  bit one_way_dec = 1'b1;
   always @(negedge clk_div) begin
     cycle++;
-    dec = (cycle / 3) % 2;
+    dec = one_way ? one_way_dec : (cycle / 3) % 2;
   end
 
   // wait for acquisition to start and then end, at most a count of cycles
@@ -69,9 +73,10 @@ module pundex_loop_control_tb;
 
   // a lock detector: lock two 64-cycle windows after lock_enable, cleared with it
   int enabled_cycles = 0;
+  bit lock_held_low = 1'b0;
   always @(posedge clk_div) begin
     enabled_cycles = lock_enable ? enabled_cycles + 1 : 0;
-    lock <= enabled_cycles >= 128;
+    lock <= !lock_held_low && enabled_cycles >= 128;
   end
 
   // the acquisition boost starts at one band step, 12 integral units; a cold
@@ -121,6 +126,96 @@ module pundex_loop_control_tb;
       check(!freeze && boost == 0 && kp == kp_track, "tracking: integral runs, no boost, kp from the register");
     end
 
+    // slew gear: eight decisions one way enter it (ki + 3, kp 7, the ratio's scaling at most a
+    // halving) with the acquisition and lock_enable left alone; 128 cycles without such a run
+    // leave it
+    ratio = 5'd16;
+    ki_track = 3'd0;
+    settle();
+    check(!slewing && ki == 3'd0, "slew: no gear while the decisions flip");
+    begin
+      int entered;
+      bit calm;
+      bit geared;
+      int back;
+      entered = 0;
+      calm = 1'b1;
+      geared = 1'b1;
+      one_way = 1'b1;
+      one_way_dec = 1'b0;
+      for (int c = 1; c <= 150; c++) begin
+        @(posedge clk_div);
+        #1;
+        if (slewing && entered == 0) entered = c;
+        if (entered != 0 && c > entered + 1) geared &= slewing && ki == 3'd3 && fine == 2'd0 && kp == 3'd7;
+        calm &= !dut.acquiring && lock_enable && !freeze && boost == 0;
+      end
+      check(entered >= 8 && entered <= 12,
+            $sformatf("slew: the gear after %0d one-way decisions, not 8 to 12", entered));
+      check(geared, "slew: ki 3 over the register's 0, whole steps at N = 16, kp 7 while in the gear");
+      check(calm, "slew: lock_enable, the integral and the acquisition untouched");
+      ki_track = 3'd5;
+      settle();
+      check(ki == 3'd7, $sformatf("slew: ki %0d saturates at 7 from the register's 5", ki));
+      ki_track = 3'd0;
+      ratio = 5'd8;
+      settle();
+      check(slewing && ki == 3'd3 && fine == 2'd1, $sformatf("slew: N = 8 halves the gear's ki (fine %0d)", fine));
+      one_way = 1'b0;
+      back = 0;
+      for (int c = 1; c <= 600; c++) begin
+        @(posedge clk_div);
+        #1;
+        if (!slewing) begin
+          back = c;
+          break;
+        end
+      end
+      check(back >= 120 && back <= 132,
+            $sformatf("slew: the gear left %0d cycles after the decisions began to flip, not 128", back));
+      @(posedge clk_div);
+      #1;
+      check(ki == 3'd0 && fine == 2'd2 && kp == kp_track && lock_enable && !dut.acquiring,
+            "slew: tracking's ki, fine and kp after the gear");
+      // the same on up decisions, and lor ends the gear at once
+      one_way = 1'b1;
+      one_way_dec = 1'b1;
+      repeat (20) @(posedge clk_div);
+      #1;
+      check(slewing, "slew: up decisions enter the gear too");
+      one_way = 1'b0;
+      @(negedge clk_div) lor = 1'b1;
+      settle();
+      check(!slewing && kp == 3'd0, "slew: lor clears the gear");
+      @(negedge clk_div) lor = 1'b0;
+      until_tracking(1000, done);
+      check(done, "slew: the relock after lor ends");
+
+      // armed: after a relock the gear waits for lock, and once locked it may enter after lock falls
+      lock_held_low = 1'b1;
+      @(negedge clk_div) lor = 1'b1;
+      settle();
+      @(negedge clk_div) lor = 1'b0;
+      until_tracking(1000, done);
+      one_way = 1'b1;
+      one_way_dec = 1'b0;
+      repeat (40) @(posedge clk_div);
+      #1;
+      check(done && !slewing, "slew: no gear before lock after a relock");
+      one_way = 1'b0;
+      lock_held_low = 1'b0;
+      repeat (140) @(posedge clk_div);
+      #1;
+      check(lock, "slew: lock after the relock");
+      lock_held_low = 1'b1;
+      one_way = 1'b1;
+      repeat (20) @(posedge clk_div);
+      #1;
+      check(!lock && slewing, "slew: the gear enters after lock has fallen, once locked");
+      one_way = 1'b0;
+      lock_held_low = 1'b0;
+    end
+
     // lor freezes the integral and zeroes kp
     ratio = 5'd8;
     ki_track = 3'd2;
@@ -151,6 +246,49 @@ module pundex_loop_control_tb;
     until_tracking(200, done);
     @(posedge clk_div) #1;
     check(done && kp == kp_track, "relock: tracking kp after the tail");
+
+    // pull-in: a cold start whose decisions run one way holds the integral and the first gear's
+    // timer, with the boost on, until the decision flips (or 255 cycles pass)
+    for (int capped = 0; capped < 2; capped++) begin
+      int held_cycles;
+      bit pull_ok;
+      int released;
+      @(negedge clk_div) loop_run = 1'b0;
+      one_way = 1'b1;
+      one_way_dec = 1'b0;
+      repeat (6) @(posedge clk_div);
+      // the held decision from before the start differs from the first new one: no flip
+      @(negedge clk_div) loop_run = 1'b1;
+      repeat (3) @(posedge clk_div);
+      one_way_dec = 1'b1;
+      repeat (3) @(posedge clk_div);
+      #1;
+      check(dut.acquiring && !dut.relocking, "pull-in: a cold acquisition");
+      pull_ok = 1'b1;
+      held_cycles = capped ? 240 : 100;
+      repeat (held_cycles) begin
+        @(posedge clk_div);
+        #1;
+        pull_ok &= freeze && dut.gear == 3'd0 && boost == 7'd12 && kp == 3'd7;
+      end
+      check(pull_ok, $sformatf("pull-in: integral held, first gear, boost 12 for %0d one-way cycles", held_cycles));
+      if (!capped) one_way = 1'b0;
+      released = 0;
+      for (int c = 1; c <= 40; c++) begin
+        @(posedge clk_div);
+        #1;
+        if (!freeze) begin
+          released = c;
+          break;
+        end
+      end
+      check(released > 0 && dut.gear == 3'd0,
+            $sformatf("pull-in: the integral released %0s", capped ? "after 255 cycles" : "at the first flip"));
+      repeat (60) @(posedge clk_div);
+      #1;
+      check(dut.gear == 3'd1, $sformatf("pull-in: gear %0d 48 cycles after the release, not 1", dut.gear));
+      one_way = 1'b0;
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed) $fatal(1);

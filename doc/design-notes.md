@@ -955,6 +955,65 @@ transistors (the ten-cycle run). The failures met on the way:
   (the probes one after the other beside the settling run) and `make test` runs signoff with one job a physical
   core (scripts/cores.py), and the tables, which no test reads, are built by `make tables` outside it.
 
+## Start-up
+
+The start-up bench (benches/startup.py, `signoff sim` startup) runs bias_gen, dac_band and dac_int as schematics,
+with prop_pulse's schematic as the load on pb and nb and the top's wire loads, each DAC into its own meter held at
+the ring's 800 MHz vring (1.07 / 1.105 / 1.098 V at tt / ss / ff). cal and the band code follow the logic: cal high
+from en until the search ends, and the trial codes stepping six reference cycles after each 64-cycle count, for
+800 MHz at the corner (the path comes from the bench's own DAC currents through the ring table of the corner's
+committed parameter set). The integral word stays at mid-code, whose 127 static units run as two merged instances.
+The first reference edge comes as bias_ok rises, the earliest search the logic can make, and a unit test runs the
+logic in Icarus against the bench's schedule. Two cases run at each corner: en high through a 10 us supply ramp with
+the logic out of reset throughout, and en rising 2 us after the supply has come up. All figures below are schematic.
+Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band step and leaves the path as it is
+(scratch runs).
+
+- The first deck started with en low on a settled supply, and bias_ok rose 0.3 ns after en, before pb carried any
+  current. bias_gen's operating point with en low is no solution: sense at -121.6 kV and det at 1.97e9 V, the nodes
+  of the two xhigh_po resistors of its bias_ok detector, and a 1.5 us transient from that point stopped on "timestep
+  too small" at tt. The cause inside bias_gen is not found (its .nodeset near the running state is the first
+  suspect). The bench now brings the supply up over 1 us with en low and raises en at 3 us, where the parked state
+  comes from the transient.
+- At ngspice's default reltol of 1e-3 the DAC currents at counts 2 to 6, long settled, read up to 0.11 band step off
+  their operating points at the same codes (0.10 with reltol 1e-4), which is the row's whole limit. With reltol
+  1e-5, abstol 1e-14 and vntol 1e-9 they agree within 0.0011 band step, and within 0.001 of a run at reltol 1e-6;
+  device bypass on or off changed nothing at 1e-5. The en case's transient takes 7.5 s of CPU against 5.3 s at tt.
+- startup_dac_settle misses at every corner, at the first count only: 2.29 / 7.38 / 0.25 band steps (tt / ss / ff,
+  both DACs together, en on a settled supply), where the band DAC is -0.10 / -3.04 / -0.001 and dac_int -2.19 /
+  -4.34 / -0.25 band steps off. Counts 2 to 6 are within 0.009 band step at every corner in both cases, but for the
+  second count at ss after en (-0.070, dac_int still settling). On the ramp the first count is -0.03 / -1.65 /
+  +0.0002 band steps off. The cause is the filters' capacitors: cal shorts the filter resistors, but dac_band's
+  gate_f (10.8 pF of MIM and 18.8 pF of cell gates) still slews from vdd on its diodes' 30 uA, dac_int's gate_f
+  (16 pF) on 10 uA and pcas_f (10 pF) on xm9's 20 uA. bias_ok, which judges a pb copy, rises 0.29 / 0.35 / 0.24 us
+  after en, and the first count ends 1.8 us after it (17 and 73 reference cycles), while both DACs come within 0.1
+  band step of their settled current only 2.50 / 3.21 / 1.94 us after bias_ok. The first window's mean current is
+  21.8 / 32.5 / 13.5 band steps low, so the first count reads far below its band. At ff, where the target band (29)
+  lies under the first trial (32), the first count keeps bit 5 wrongly and the search would end on band 32, 3 bands
+  high; at tt and ss the right decision there is to keep, so the low count does no harm at N = 16. By the same
+  arithmetic, not run, a target band between about 11 and 31 at tt would be decided wrongly. On the ramp bias_ok
+  rises at 84 / 79 / 87 % of the supply, 0.58 / 1.05 / 0.27 us before it reaches 90 %, and the first count at ss
+  runs while the supply still rises.
+- Attempts, each a scratch run of the bench with the logic's bias wait (BiasCycles in pundex_seq, 16) lengthened and
+  the logic itself unchanged: 60 / 80 / 100 / 125 / 150 cycles at ss give 0.64 / 0.17 / 0.045 / 0.0086 / 0.0017 band
+  steps, with the first window's mean -5.79 / -2.15 / -0.69 / -0.14 / +0.03 band steps (en case); 100 and 150 cycles
+  give at most 0.006 band step at tt and ff, and no wrong decision anywhere. A bias wait of 100 cycles meets the row
+  at every corner and 150 puts the first window's mean within 0.1 band step, for 1.7 or 2.7 us more of cold start.
+  A faster slew of the DAC gates while cal is high would serve as well and is not tried.
+- Fix: the logic's bias wait (BiasCycles in pundex_seq) is 100 reference cycles. With it the logic's cocotb bench
+  (`make logic-tb`, committed parameter sets) passes its 39 cases with cold_lock_us 21.21 us (2 us more than with
+  16), and the RTL unit benches pass.
+- After each band change the total current settles over about 1 us with an overshoot of up to 0.12 band step at
+  300 ns (pcas_f is kicked 25 mV by the bits' inverters), so the mean over windows 2 to 4 is 0.02 to 0.09 band step
+  off where each count's end is within 0.009 once the DACs have settled. The bench prints it as window_err.
+- When cal falls the DACs step by +0.16 / +0.14 / +0.19 integral units (+0.14 / +0.12 / +0.16 from dac_band, the
+  rest from dac_int), the bypass gates' charge, which the filters then hold. At ss the search ends with a band
+  change (53 to 52) one reference cycle before cal falls, and the DACs end 0.22 units below their settled current
+  with that step's transient held by the filter; 0.17 / 0.18 units above it at tt / ff.
+- bias_ok: 0.29 / 0.35 / 0.24 us after en on a settled supply (startup_bias_ok, met). CPU of the whole bench
+  (`signoff sim` startup, one corner at a time): 19.3 / 19.3 / 20.0 s at tt / ss / ff, and 27.0 / 27.8 / 29.8 s in
+  the last runs on a busier machine.
+
 ## Range, duty and gate benches
 
 - The range bench's .dc sweeps took 67 s at ss and 49 s at ff against 4 s at tt: at ss and ff bias_gen's operating
@@ -1074,6 +1133,96 @@ transistors (the ten-cycle run). The failures met on the way:
 - In those runs kp took the register's value for the one cycle between the loop's start and acquisition's, and the
   same after the reference returned. kp now takes the acquisition step from that cycle (pundex_loop_control_tb checks
   that kp is 0 or 7 from the start to the first lock).
+
+### Pull-in from any phase (E2)
+
+- The cocotb bench's phase cases (tests/cocotb/test_phases.py): a cold start delays the divider's release after the
+  band search by less than a reference period, so that fb's first edge falls k / 16 of a period after a reference
+  rise (the plant's start_phase); a relock case locks once and then loses the reference and brings it back moved by
+  k / 16 of a period against fb, for each k in turn. The full set, k = 0 to 15 at N = 8 and 16 over four seeds (128
+  cold starts and 128 relocks a parameter set), is `make phases`; the model suite in CI runs every fourth k (0, 4, 8,
+  12) at both N over four seeds, a rule fixed before any run. One cold start costs 1.0 CPU-s and one relock 0.33 CPU-s
+  (run.py --suite phases on the tt set, this machine); the full set takes about 3.3 CPU-minutes a set, so it stays
+  outside CI.
+- First full run (make phases on tests/cases' sets; model plant, RTL): at ss, N = 16, fb 8 to 10 sixteenths late
+  (10 to 12.5 ns), 4 seeds locked late (34.89 us) and 8 did not lock within 40 us; tt and ff locked every cold start
+  within 20.81 and 22.09 us. The trace (fb 11.0 ns late): the first gear's boost pulled the phase in within 33
+  cycles, but its integral (ki 6) had risen about 8 units with the one-way decisions meanwhile, and that error, a
+  phase pull-in counted as frequency, was more than the weaker gears after it could take out: the phase swung
+  between -7.6 and +5.4 ns over about 25 us. The restart on a reference edge leaves only a few ck periods, so a
+  natural start never met this.
+- Fix, first attempt: a cold acquisition's first gear holds the integral and its timer until the decision first
+  flips (at most 255 cycles), so the boost alone (12 units, more than the search's residual of at most about 9) pulls
+  the phase in. No change at ss (p08 27.23 to 29.79 us, p09 and p10 no lock): the decision held from before the
+  loop's start differed from the first new one and counted as the flip at once (the word rose a quarter unit a cycle
+  from the start in the trace). Second attempt, kept: a flip counts only from the fourth cycle, once the first
+  decisions have come through the detector and the synchroniser (pundex_loop_control_tb starts a pull-in with the
+  held decision opposite to the new ones, and fails on the first attempt's logic).
+- With it (make phases, this tree with the search's first count 100 reference cycles after bias_ok, the slew gear
+  off; model plant, RTL, four seeds; worst over the seeds with the phase in sixteenths, and the best case):
+
+  | set | N = 8 cold lock | N = 16 cold lock | N = 8 relock (return) | N = 16 relock (return) |
+  |---|---|---|---|---|
+  | tt_027C_1v80 | 24.09 us (10), best 20.03 | 20.79 us (10), best 20.09 | 7.89 us (9), best 4.89 | 5.87 us (0), best 4.37 |
+  | ss_105C_1v71 | 24.15 us (9), best 20.15 | 21.73 us (11), best 20.09 | 5.59 us (14), best 4.85 | 6.07 us (0), best 4.29 |
+  | ff_n40C_1v89 | 24.11 us (13), best 20.05 | 21.11 us (10), best 20.05 | 7.67 us (6), best 5.05 | 5.51 us (0), best 4.39 |
+
+  Every cold start locked within 25 us (spread over one phase's seeds at most 3.84 us: whole lock windows), but
+  with 0.85 us to spare at N = 8; before the search's first count waited 100 reference cycles (16 then) the same
+  set's worst was 21.15 / 21.29 / 22.63 us. Every relock came within 7.89 us (best 4.29 us) against the 5 us
+  stretch row: a relock waits for two balanced 64-cycle lock windows (2.56 us) after its gears, so it cannot come
+  much under 5 us. lor came within 3.37 periods throughout. CPU: 198.6 / 192.4 / 201.8 s (tt / ss / ff sets).
+- The model suite with the CI subset (run.py --suite model on the committed ff set, this tree) took 84.5 CPU-s
+  against about 21 before (the whole model bench, about 6 CPU-minutes a corner, grows by about a minute) and
+  printed cold_lock_us 23.93, cold_lock_phases_us 23.93, relock_us 5.432 (the phase relocks), lor_periods 2.872.
+- The pull-in's hold also runs in the loop bench's settling run, which goes through the logic's gears on
+  transistors: at tt (`signoff sim` loop, schematic, this tree before main's latest loop-bench changes were merged)
+  its first gear took 1.10 us against 0.96 for the others, and every row was met (model_match 15.13 %, lock_hold
+  3.72 ps, lock_skew 24.13 ps), 2100 CPU-s. ss and ff were not run.
+- logic_tb on the merged tree (`signoff sim` logic_tb): 39 cases, no failed check, cold lock at most 23.05 us,
+  lor within 3.67 periods, relock at most 5.73 us, 96.3 CPU-s.
+
+### Slew gear for supply ramps (D6)
+
+- A 5 % supply ramp over 10 us moves the DCO at fixed codes 0.9 % at the plan's 1 % per 100 mV: 0.36 ps a cycle
+  squared of phase at N = 16, against 0.08 for tracking's ki 0 (0.93 at today's 2.6 % per 100 mV at tt). The
+  integral alone falls 120 to 270 ns behind (supply_ramp bench, model). pundex_loop_control has a slew gear for
+  this, an acquisition gear re-entered in tracking when the decisions run one way; it is built with SlewKi 0 (off)
+  in pundex_logic, for the reasons below, and runs on in the supply suite (`make supply`) and its unit test.
+- First attempt (model, model.loop.run_tracking at tt and ff, four seeds): ki up one gear for each run of 16 equal
+  decisions, to ki + 6, one gear back each 64 cycles, kp unchanged. Self-excited in lock at N = 16 (in the gear 24 %
+  of the lock before the ramp, skew 590 ps rms) and 37 ns behind in the ramp: above ki 1 at kp 1 the loop is
+  undamped, since kp's step must exceed the phase ramp that the integral builds over the loop's delay of about 4.5
+  cycles.
+- Second attempt, the gear kept: kp the acquisition's (7, 3.7 ps at tt) and ki + 3 (0.64 ps a cycle squared at
+  N = 16; the ratio's scaling at most a halving, so ki + 3 over 2 at N = 8 and 9), entered on a run of 8 decisions
+  each equal to the one before, left 128 cycles after the last run. Swept over ki + 2 / 3 / 4, runs of 6 / 8 / 12 /
+  16 / 24 and holds of 128 / 256 / 512 (tt and ff sets, 1 and 2.6 %): ki + 4 breaks the damping at N = 16 (548 ps
+  rms in lock at tt), ki + 2 is too slow (5.8 to 7.1 ns at 1 %), and runs of 16 or 24 react too late (142 and
+  305 ps at N = 16, 438 and 654 ps at N = 8, at 1 % at tt). At 2.6 % every variant loses the ramp (13.5 ns at N = 8,
+  60 ns at N = 16, tt).
+- Its entry. Entered anywhere in tracking, it slowed N = 8 relocks (make phases with the gear on: no relock within
+  40 us after some return phases in 2 of 4 seeds at tt and 4 of 4 at ff, and tcode moved after kp had fallen to 0
+  with lor high in three relocks, ss and ff), since it took the loop's settling after a relock for a ramp. Entered
+  only while lock was high (or while already in the gear), the worst relock was 7.57 us at tt but 30.85 us at ff
+  with one tcode check failing, and in the cocotb ramp at N = 16 and 1 % lock fell by the balance rule below, the
+  gear could not come back, and the skew reached 13.5 ns. Kept: entered once the loop has locked since its last acquisition, and again after lock
+  has fallen; the relocks then match the gear off (phase relocks over 16 returns, both N, four seeds: worst 6.49 /
+  7.51 / 5.65 us at tt / ss / ff, no failed check), and pundex_loop_control_tb checks that it waits for lock after
+  a relock and re-enters after lock falls.
+- It is built off (pundex_logic's SlewKi 0) because no run length both reacts within the ramp's first 10 to 15
+  cycles and ignores the tracking loop's own noise: in lock at N = 16 (kp 1, ki 0, loop gain about 0.2) runs of 8
+  equal decisions come 21 to 24 times in 1000 cycles at every corner, of 16 2.7 to 4.3 times and of 24 0.2 to 0.6
+  times (longest 33 to 38; model, 20000 cycles, four seeds). A gear fast enough for the ramp is in 73 to 89 % of
+  the lock at N = 16 (model), so the loop would track at kp 7 and ki 3 most of the time, whose loop gain (0.72 to
+  0.94 in the sweep) misses the 0.35 bound, and the jitter, loop gain and bandwidth rows, read from the model
+  without the gear, would no longer describe it. Turning it on needs those rows with the gear in the model.
+- A ramp the gear follows still leaves the decisions one-sided: an integral of alpha tracking a ramp of a needs
+  (1 + a / alpha) / 2 of up votes, 0.78 at 1 % and N = 16 (50 of 64), beyond the lock detector's 32 +- 16, so lock
+  falls after four windows however small the skew (cocotb, tt, N = 16, rising at 1 %, before main's longer bias
+  wait was merged: skew 11.8 ps, lock fell at 5.7 us). Holding lock needs alpha of twice the ramp, 0.72, at the damping bound of kp 7 (3.7 ps over 4.5 cycles,
+  about 0.8). With the kept entry rule the gear goes on after lock has fallen, so the skew holds though lock may
+  not (N = 16 at 1 %, cocotb on the merged tree: 26.3 ps with lock lost falling, 16.3 ps with lock held rising).
 
 ## Logic bench
 
@@ -1285,6 +1434,44 @@ transistors (the ten-cycle run). The failures met on the way:
   cases, 2.8 / 2.6 / 3.8 ps), loop gain 0.233 / 0.248 / 0.185, bandwidth with the DCO 5 dB quieter 1.59 / 1.65 /
   0.96 MHz, jitter with it 3 dB noisier 5.3 / 5.1 / 7.7 ps (make kp-sweep; the model bench was not rerun at kp 1).
   The bench took 405 / 311 / 383 s of CPU (dt_p 248 / 159 / 204 s) on this machine, under the load of other simulations.
+
+### Supply ramp (D6)
+
+- model/supply.py (bench supply_ramp in CI, 10.2 CPU-s; `make supply` adds the logic's cocotb ramps) settles the
+  loop in lock on each committed parameter set at N = 8 and 16, then moves the DCO's period table by the supply
+  sensitivity times a 5 % step over 10 us, down from the corner's vdd and back up to it, four seeds each, at the
+  plan's 1 % per 100 mV at every corner and today's 2.6 % at tt (a measured figure per corner is given as
+  CORNER=S). It runs model.loop.run_tracking, run()'s equations with the integrator's two guard bits, the ratio's
+  ki scaling and the slew gear, once as pundex_logic is built (gear off) and once with the gear on (whose entry
+  does not wait for lock as the logic's does), and judges lock by pundex_lockdet's rule on the decisions.
+- Results (`signoff sim` supply_ramp, model; worst skew over the seeds and both directions, lock losses of 8):
+
+  | set | N | S (% per 100 mV) | logic as built | slew gear on (in the gear: lock before, ramp) |
+  |---|---|---|---|---|
+  | tt_027C_1v80 | 8 | 1.0 | 243 ns, 8 losses | 90.8 ps, 0 losses (0.00, 0.19) |
+  | tt_027C_1v80 | 16 | 1.0 | 160 ns, 8 | 55.0 ps, 8 (0.88, 0.85) |
+  | tt_027C_1v80 | 8 | 2.6 | 1057 ns, 8 | 13.5 ns, 8 |
+  | tt_027C_1v80 | 16 | 2.6 | 950 ns, 8 | 61.7 ns, 8 |
+  | ss_105C_1v71 | 8 | 1.0 | 268 ns, 8 | 86.4 ps, 2 (0.00, 0.23) |
+  | ss_105C_1v71 | 16 | 1.0 | 202 ns, 8 | 43.7 ps, 8 (0.89, 0.84) |
+  | ff_n40C_1v89 | 8 | 1.0 | 218 ns, 8 | 95.9 ps, 0 (0.85, 0.85) |
+  | ff_n40C_1v89 | 16 | 1.0 | 122 ns, 8 | 60.6 ps, 0 (0.88, 0.87) |
+
+  The rows supply_ramp_skew (1057000 ps against 100) and supply_ramp_lock (64 losses against 0) miss. With the
+  gear, the skew holds at 1 % at every corner but lock falls by the detector's balance rule at N = 16 at tt and ss,
+  and 2.6 % is lost at both ratios (see "Logic", Slew gear). The logic's own ramps (`make supply`, cocotb around
+  the RTL with the gear on, tt set, one seed each, this tree after main's longer bias wait): at 0.6 % every ramp
+  held lock within 44.9 ps; at 1 % N = 8 held lock (69.0 / 99.2 ps falling / rising) and N = 16 kept the skew
+  within 26.3 ps but lost lock by the balance rule falling (held rising, 16.3 ps); 2.6 % lost lock at both ratios
+  (13.4 to 20.1 ns). Before that merge the same cases gave 73.7 ps at 0.6 % and lost lock at N = 16 in both
+  directions at 1 %: the balance rule's loss at 1 % is marginal and turns on the noise.
+- The sensitivity each holds (model/supply.py on the committed sets at 0.05 to 0.8 % per 100 mV, every corner, both
+  ratios and directions, four seeds; model): the logic as built holds skew and lock only to 0.05 % per 100 mV (at
+  most 38.4 ps, no loss); at 0.1 % lock falls by the balance rule at N = 8 (tt, ss, ff) and N = 16 at ss with the
+  skew still within 55 ps, and from 0.2 % the skew leaves 100 ps (1.5 to 4.0 ns at N = 8). With the slew gear on it
+  holds to 0.6 % per 100 mV at every corner (at most 90.7 ps, ff N = 8; no loss); at 0.8 % ff N = 8 reaches 102.7 ps
+  and ss N = 16 loses lock in all 8. So the ramp row needs the DCO's supply sensitivity at fixed codes under about
+  0.6 % per 100 mV with the gear, or 0.05 % without it, or a slower ramp.
 
 ## dco_core layout
 
