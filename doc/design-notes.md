@@ -340,6 +340,10 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   (benches/crossings.toml): bias_gen_tb 9.251 uA, and dco_headroom's top frequency 931.5 MHz against 759.1 MHz
   before, with vring at the top code 1.297 V (limit 1.31) and unit error -0.51 %. The other crossings' iref:
   10.82 uA (ff 105 C 1.71 V), 11.73 uA (ss 105 C 1.71 V, passives low), 8.73 uA (ff -40 C 1.89 V, passives high).
+- The start-up bench (merged from the start-up work, `signoff sim` startup) on the kept bias_gen: startup_dac_settle
+  0.0011 / 0.058 / 0.010 band steps and startup_bias_ok 0.58 / 0.69 / 0.49 us (tt / ss / ff), both met; bias_ok
+  comes later than the 0.29 / 0.35 / 0.24 us recorded in "Start-up", from the wider reference mirror. CPU 24.7 /
+  25.5 / 31.1 s.
 - `make drift` at tt (`signoff sim` of model/drift.toml, the model on characterisations at -40 and 105 C with this
   bias_gen, schematic feed, extracted dco_core; 957 s of CPU): at N = 16 both ramps hold, 16.85 ps (warming) and
   16.94 ps (cooling) of largest skew, the word between 61.0 and 67.6 units, no rail. At N = 8 both ramps rail (the
