@@ -1,11 +1,12 @@
 """Floorplan of the analog top: block sizes, a placement, each net's length and wire load.
 
 Each block's size is counted from its netlist in analog/ (devices' footprints times a routing overhead),
-dco_core's from the outline and pin labels of its drawn GDS; the placement is the table PLACEMENT below;
-each net between blocks gets a length from its pins' box and a load from the kit's metal capacitance.
-It prints the load table and the analog top's cw_ lines, and draws doc/floorplan.png.
+dco_core's from the outline and pin labels of its drawn GDS; place() below sets the placement; each net
+between blocks gets a length from its pins' box and a load from the kit's metal capacitance. It prints
+the block and load tables of doc/floorplan.md and the analog top's cw_ lines, and draws doc/floorplan.png.
 
     python3 scripts/floorplan.py [--png doc/floorplan.png] [--gds build/layout/dco_core.gds]
+                                 [--check analog/pundex_analog.spice] [--scale 2]
 """
 
 import argparse
@@ -146,10 +147,12 @@ def read_netlists(folder):
 # a transistor takes (W + 0.27) x (L + 1.1) um: diffusion, contacts and spacing at its ends
 FET_DW, FET_DL = 0.27, 1.1
 # a short poly resistor (W + 0.8) x (L + 2.5) um; one longer than a strip is snaked as the kit's
-# xhigh_po generator in Magic draws it: strips at W + 0.48 um pitch less 0.02, 2.7 um of contact
-# heads on each strip, strips of at most 108.4 um (32 Mohm at W 0.35: 40 strips, 32.7 x 111.1 um)
+# xhigh_po generator in Magic draws it (snake 1, guard 0): strips of at most 108.4 um at W + 0.48 um
+# pitch, 2.68 um of contact heads along an even count of strips and 5.36 along an odd count, whose
+# ends lie on opposite sides (drawn: 40 strips of 108.4 um at W 0.35, 32.72 x 111.08 um; 10, 7.82 x
+# 111.08; 5, 3.67 x 113.76; 3 of 90.33, 2.01 x 95.69)
 RES_DW, RES_DL = 0.8, 2.5
-SNAKE_SPACE, SNAKE_TRIM, SNAKE_HEADS, SNAKE_STRIP = 0.48, 0.02, 2.7, 108.4
+SNAKE_SPACE, SNAKE_HEADS_EVEN, SNAKE_HEADS_ODD, SNAKE_STRIP = 0.48, 2.68, 5.36, 108.4
 # a MIM capacitor takes its plates plus 0.25 um a side; the two MIM layers stack
 MIM_EDGE = 0.25
 MIM_LAYERS = {"sky130_fd_pr__cap_mim_m3_1": "capm", "sky130_fd_pr__cap_mim_m3_2": "capm2"}
@@ -159,7 +162,8 @@ RES_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.
 def snake_outline(width, length):
     """The kit generator's snake of a long resistor: (across, along) in um."""
     strips = math.ceil(length / SNAKE_STRIP - 1e-9)
-    return strips * (width + SNAKE_SPACE) - SNAKE_SPACE - SNAKE_TRIM, length / strips + SNAKE_HEADS
+    heads = SNAKE_HEADS_EVEN if strips % 2 == 0 else SNAKE_HEADS_ODD
+    return strips * (width + SNAKE_SPACE) - SNAKE_SPACE, length / strips + heads
 
 
 def resistor_area(width, length):
@@ -359,9 +363,6 @@ def drawn_block(path):
                                        (found.right - box.left, found.top - box.bottom))
                         break
     return (box.width(), box.height()), pins, rails
-
-
-ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
 
 
 def orient(point, size, orientation):
@@ -599,8 +600,11 @@ def expand(name):
     return nets
 
 
-def build(root=ROOT, gds=None, tech=None, lef=None):
-    """Blocks (outline, place, devices) and nets (length, load) of the analog top."""
+def build(root=ROOT, gds=None, tech=None, lef=None, scale=1.0):
+    """Blocks (outline, place, devices) and nets (length, load) of the analog top; scale multiplies
+    every estimated block's area (and its chosen width by its square root), for the loads' spread."""
+    if scale <= 0:
+        raise FloorplanError(f"scale {scale}")
     pdk = os.environ.get("PDK_ROOT")
     if (tech is None or lef is None) and not pdk:
         raise FloorplanError("PDK_ROOT is not set")
@@ -611,8 +615,8 @@ def build(root=ROOT, gds=None, tech=None, lef=None):
     blocks = {}
     for name, (kind, width) in ESTIMATED.items():
         devices = tally(subckts, name, cells)
-        area = estimated_area(devices, kind)
-        blocks[name] = {"kind": kind, "devices": devices, "area": area, "size": outline(area, width),
+        area = scale * estimated_area(devices, kind)
+        blocks[name] = {"kind": kind, "devices": devices, "area": area, "size": outline(area, width * math.sqrt(scale)),
                         "pins": {}, "orientation": "R0"}
     for name, (path, orientation) in DRAWN.items():
         size, labels, rails = drawn_block(gds or os.path.join(root, path))
@@ -691,7 +695,7 @@ def block_table(blocks):
         d = block["devices"]
         parts = [f"{d.fets} transistors"]
         if d.resistors:
-            parts.append(f"{d.resistors} resistors")
+            parts.append(f"{d.resistors} resistor{'s' if d.resistors > 1 else ''}")
         if d.cells:
             parts.append(f"{d.cells} kit cells")
         if d.mim_count:
@@ -719,11 +723,13 @@ def cw_lines(nets, per_um):
     for net in nets:
         names = expand(net["name"])
         if len(names) > 1:
-            text += f"* {net['name']}: {net['length']:.0f} um each from {net['blocks'][0]} to the logic\n"
+            text += f"\n* {net['name']}: {net['length']:.0f} um each from {net['blocks'][0]} to the logic\n"
         for name in names:
             line = f"cw_{name} {name} vgnd {net['load']:.1f}f"
             if len(names) == 1:
                 line += f" $ {net['length']:.0f} um"
+                if net["route"] == "strap":
+                    line += " of 5 um metal4 strap"
                 if net["beside"]:
                     line += f", run beside {net['beside']} for one load"
             text += line + "\n"
@@ -775,7 +781,7 @@ def draw(blocks, nets, path):
         axis.add_patch(Rectangle((x, y), w, h, facecolor=COLOURS[block["kind"]], edgecolor="black", lw=0.8))
         label = name if block["kind"] != "drawn" else f"{name}\n(drawn, {block['orientation']})"
         axis.text(x + w / 2, y + h / 2, label.replace("_", "_\n") if w < 30 else label, ha="center",
-                  va="center", fontsize=7 if w < 30 else 8)
+                  va="center", fontsize=5.5 if w < 30 else 8)
     for net in nets:
         colour, width = ROUTE_STYLE[net["route"]]
         points = []
@@ -810,9 +816,11 @@ def main(argv=None):
     parser.add_argument("--png", help="draw the floorplan into this PNG")
     parser.add_argument("--gds", help="dco_core's GDS (default build/layout/dco_core.gds)")
     parser.add_argument("--check", metavar="NETLIST", help="compare a netlist's cw_ lines with the loads")
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="multiply every estimated block's area, to see how the loads follow")
     args = parser.parse_args(argv)
     try:
-        blocks, nets, per_um = build(gds=args.gds)
+        blocks, nets, per_um = build(gds=args.gds, scale=args.scale)
         print(block_table(blocks))
         print()
         right = max(b["at"][0] + b["size"][0] for b in blocks.values())

@@ -70,15 +70,15 @@ def test_known_block_area(tmp_path):
     fets = 3 * 2.27 * 2.1 + (2.27 + 1.27 + 1.27 + 0.77) * 1.25
     assert devices.fets == 7
     assert devices.fet_area == pytest.approx(fets, rel=1e-9)
-    # a short resistor straight, a long one snaked as the kit's generator draws it (32.7 x 111.1 um)
+    # a short resistor straight, a long one snaked as the kit's generator draws it (32.72 x 111.08 um)
     assert devices.resistors == 2
-    assert devices.res_area == pytest.approx(1.15 * 22.5 + 32.7 * 111.1, rel=1e-9)
+    assert devices.res_area == pytest.approx(1.15 * 22.5 + 32.72 * 111.08, rel=1e-9)
     assert devices.cells == 1 and devices.cell_area == pytest.approx(1.38 * 2.72)
     # MIM: the two layers stack, so the larger layer counts
     assert devices.mim["capm"] == pytest.approx(2 * 30.5 * 30.5)
     assert devices.mim["capm2"] == pytest.approx(10.5 * 10.5)
     assert devices.mim_area == pytest.approx(2 * 30.5 * 30.5)
-    footprint = fets + 1.15 * 22.5 + 32.7 * 111.1 + 1.38 * 2.72
+    footprint = fets + 1.15 * 22.5 + 32.72 * 111.08 + 1.38 * 2.72
     assert floorplan.estimated_area(devices, "dac") == pytest.approx(2 * footprint, rel=1e-9)
     assert floorplan.estimated_area(devices, "fast") == pytest.approx(3 * footprint, rel=1e-9)
 
@@ -90,8 +90,11 @@ def test_mim_larger_than_devices_sets_the_area(tmp_path):
 
 
 def test_snake_outline_matches_the_kit_generator():
-    assert floorplan.snake_outline(0.35, 4336) == pytest.approx((32.7, 111.1))
-    assert floorplan.snake_outline(0.35, 1084) == pytest.approx((7.8, 111.1))
+    # outlines that Magic's xhigh_po generator drew at W 0.35 (snake, no guard ring)
+    assert floorplan.snake_outline(0.35, 4336) == pytest.approx((32.72, 111.08))
+    assert floorplan.snake_outline(0.35, 1084) == pytest.approx((7.82, 111.08))
+    assert floorplan.snake_outline(0.35, 542) == pytest.approx((3.67, 113.76))
+    assert floorplan.snake_outline(0.35, 271) == pytest.approx((2.01, 95.69), abs=0.005)
     assert floorplan.resistor_area(0.69, 20.5) == pytest.approx(1.49 * 23.0)
 
 
