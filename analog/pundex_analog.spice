@@ -20,163 +20,169 @@ xdiv ck n0 n1 n2 n3 n4 rst_n win fb clk_div ck_sd cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 
 xpd ref fb rst_n up dn dec vpwr vgnd bbpd
 xout ck ckb gate_en rst_n clk_out gate_on vpwr vgnd out_buf
 
-* wire loads between the blocks' pins, from the floorplan of the analog top; the
-* kit's metal2 and metal3 with a neighbour each side come to 0.27 fF/um, 0.30 at bus pitch
-cw_vring vring vgnd 8.5f $ 74 um of 5 um metal4 strap, 0.115 fF/um
-cw_ph_p ph_p vgnd 6.3f $ 23 um
-cw_ph_n ph_n vgnd 6.3f $ as ph_p
-cw_ck ck vgnd 12.3f $ 45 um to out_buf and the divider
-cw_ckb ckb vgnd 12.3f $ run beside ck to the divider, so both phases see one load
-cw_fb fb vgnd 4.4f $ 16 um
-cw_ref ref vgnd 6.0f $ 22 um from the south edge
-cw_up up vgnd 4.4f $ 16 um
-cw_dn dn vgnd 4.4f $ as up
-cw_dec dec vgnd 6.0f $ 22 um to the south edge
-cw_clk_div clk_div vgnd 4.4f $ 16 um to the south edge
-cw_ck_sd ck_sd vgnd 4.4f $ as clk_div
-cw_pb pb vgnd 34.8f $ 128 um to both dacs and prop_pulse
-cw_pcas pcas vgnd 21.0f $ 77 um to both dacs
-cw_nb nb vgnd 4.4f $ 16 um to prop_pulse
+* wire loads between the blocks' pins, from the floorplan of the analog top
+* (scripts/floorplan.py prints these lines): metal2 and metal3 with a neighbour each side come to
+* 0.272 fF/um, 0.301 at bus pitch, the 5 um metal4 vring strap to 0.115
+cw_vring vring vgnd 17.1f $ 148 um of 5 um metal4 strap
+cw_ph_p ph_p vgnd 11.7f $ 43 um
+cw_ph_n ph_n vgnd 11.7f $ 43 um, run beside ph_p for one load
+cw_ck ck vgnd 29.8f $ 109 um
+cw_ckb ckb vgnd 29.8f $ 109 um, run beside ck for one load
+cw_fb fb vgnd 5.8f $ 21 um
+cw_ref ref vgnd 11.4f $ 42 um
+cw_up up vgnd 9.1f $ 34 um
+cw_dn dn vgnd 9.1f $ 34 um, run beside up for one load
+cw_dec dec vgnd 11.4f $ 42 um
+cw_clk_div clk_div vgnd 4.4f $ 16 um
+cw_ck_sd ck_sd vgnd 4.4f $ 16 um
+cw_pb pb vgnd 85.7f $ 315 um
+cw_pcas pcas vgnd 45.3f $ 166 um
+cw_nb nb vgnd 51.7f $ 190 um
 
-* code lines from the logic on the south edge: integral 26 um, band 69 um up the
-* channel beside the dacs, proportional step and ratio 16 um
-cw_t0 t0 vgnd 7.8f
-cw_t1 t1 vgnd 7.8f
-cw_t2 t2 vgnd 7.8f
-cw_t3 t3 vgnd 7.8f
-cw_t4 t4 vgnd 7.8f
-cw_t5 t5 vgnd 7.8f
-cw_t6 t6 vgnd 7.8f
-cw_t7 t7 vgnd 7.8f
-cw_t8 t8 vgnd 7.8f
-cw_t9 t9 vgnd 7.8f
-cw_t10 t10 vgnd 7.8f
-cw_t11 t11 vgnd 7.8f
-cw_t12 t12 vgnd 7.8f
-cw_t13 t13 vgnd 7.8f
-cw_t14 t14 vgnd 7.8f
-cw_t15 t15 vgnd 7.8f
-cw_t16 t16 vgnd 7.8f
-cw_t17 t17 vgnd 7.8f
-cw_t18 t18 vgnd 7.8f
-cw_t19 t19 vgnd 7.8f
-cw_t20 t20 vgnd 7.8f
-cw_t21 t21 vgnd 7.8f
-cw_t22 t22 vgnd 7.8f
-cw_t23 t23 vgnd 7.8f
-cw_t24 t24 vgnd 7.8f
-cw_t25 t25 vgnd 7.8f
-cw_t26 t26 vgnd 7.8f
-cw_t27 t27 vgnd 7.8f
-cw_t28 t28 vgnd 7.8f
-cw_t29 t29 vgnd 7.8f
-cw_t30 t30 vgnd 7.8f
-cw_t31 t31 vgnd 7.8f
-cw_t32 t32 vgnd 7.8f
-cw_t33 t33 vgnd 7.8f
-cw_t34 t34 vgnd 7.8f
-cw_t35 t35 vgnd 7.8f
-cw_t36 t36 vgnd 7.8f
-cw_t37 t37 vgnd 7.8f
-cw_t38 t38 vgnd 7.8f
-cw_t39 t39 vgnd 7.8f
-cw_t40 t40 vgnd 7.8f
-cw_t41 t41 vgnd 7.8f
-cw_t42 t42 vgnd 7.8f
-cw_t43 t43 vgnd 7.8f
-cw_t44 t44 vgnd 7.8f
-cw_t45 t45 vgnd 7.8f
-cw_t46 t46 vgnd 7.8f
-cw_t47 t47 vgnd 7.8f
-cw_t48 t48 vgnd 7.8f
-cw_t49 t49 vgnd 7.8f
-cw_t50 t50 vgnd 7.8f
-cw_t51 t51 vgnd 7.8f
-cw_t52 t52 vgnd 7.8f
-cw_t53 t53 vgnd 7.8f
-cw_t54 t54 vgnd 7.8f
-cw_t55 t55 vgnd 7.8f
-cw_t56 t56 vgnd 7.8f
-cw_t57 t57 vgnd 7.8f
-cw_t58 t58 vgnd 7.8f
-cw_t59 t59 vgnd 7.8f
-cw_t60 t60 vgnd 7.8f
-cw_t61 t61 vgnd 7.8f
-cw_t62 t62 vgnd 7.8f
-cw_t63 t63 vgnd 7.8f
-cw_t64 t64 vgnd 7.8f
-cw_t65 t65 vgnd 7.8f
-cw_t66 t66 vgnd 7.8f
-cw_t67 t67 vgnd 7.8f
-cw_t68 t68 vgnd 7.8f
-cw_t69 t69 vgnd 7.8f
-cw_t70 t70 vgnd 7.8f
-cw_t71 t71 vgnd 7.8f
-cw_t72 t72 vgnd 7.8f
-cw_t73 t73 vgnd 7.8f
-cw_t74 t74 vgnd 7.8f
-cw_t75 t75 vgnd 7.8f
-cw_t76 t76 vgnd 7.8f
-cw_t77 t77 vgnd 7.8f
-cw_t78 t78 vgnd 7.8f
-cw_t79 t79 vgnd 7.8f
-cw_t80 t80 vgnd 7.8f
-cw_t81 t81 vgnd 7.8f
-cw_t82 t82 vgnd 7.8f
-cw_t83 t83 vgnd 7.8f
-cw_t84 t84 vgnd 7.8f
-cw_t85 t85 vgnd 7.8f
-cw_t86 t86 vgnd 7.8f
-cw_t87 t87 vgnd 7.8f
-cw_t88 t88 vgnd 7.8f
-cw_t89 t89 vgnd 7.8f
-cw_t90 t90 vgnd 7.8f
-cw_t91 t91 vgnd 7.8f
-cw_t92 t92 vgnd 7.8f
-cw_t93 t93 vgnd 7.8f
-cw_t94 t94 vgnd 7.8f
-cw_t95 t95 vgnd 7.8f
-cw_t96 t96 vgnd 7.8f
-cw_t97 t97 vgnd 7.8f
-cw_t98 t98 vgnd 7.8f
-cw_t99 t99 vgnd 7.8f
-cw_t100 t100 vgnd 7.8f
-cw_t101 t101 vgnd 7.8f
-cw_t102 t102 vgnd 7.8f
-cw_t103 t103 vgnd 7.8f
-cw_t104 t104 vgnd 7.8f
-cw_t105 t105 vgnd 7.8f
-cw_t106 t106 vgnd 7.8f
-cw_t107 t107 vgnd 7.8f
-cw_t108 t108 vgnd 7.8f
-cw_t109 t109 vgnd 7.8f
-cw_t110 t110 vgnd 7.8f
-cw_t111 t111 vgnd 7.8f
-cw_t112 t112 vgnd 7.8f
-cw_t113 t113 vgnd 7.8f
-cw_t114 t114 vgnd 7.8f
-cw_t115 t115 vgnd 7.8f
-cw_t116 t116 vgnd 7.8f
-cw_t117 t117 vgnd 7.8f
-cw_t118 t118 vgnd 7.8f
-cw_t119 t119 vgnd 7.8f
-cw_t120 t120 vgnd 7.8f
-cw_t121 t121 vgnd 7.8f
-cw_t122 t122 vgnd 7.8f
-cw_t123 t123 vgnd 7.8f
-cw_t124 t124 vgnd 7.8f
-cw_t125 t125 vgnd 7.8f
-cw_t126 t126 vgnd 7.8f
-cw_sd sd vgnd 7.8f
-cw_b0 b0 vgnd 20.8f
-cw_b1 b1 vgnd 20.8f
-cw_b2 b2 vgnd 20.8f
-cw_b3 b3 vgnd 20.8f
-cw_b4 b4 vgnd 20.8f
-cw_b5 b5 vgnd 20.8f
-cw_kp0 kp0 vgnd 4.8f
-cw_kp1 kp1 vgnd 4.8f
-cw_kp2 kp2 vgnd 4.8f
+* t0..t126, sd: 16 um each from dac_int to the logic
+cw_t0 t0 vgnd 4.8f
+cw_t1 t1 vgnd 4.8f
+cw_t2 t2 vgnd 4.8f
+cw_t3 t3 vgnd 4.8f
+cw_t4 t4 vgnd 4.8f
+cw_t5 t5 vgnd 4.8f
+cw_t6 t6 vgnd 4.8f
+cw_t7 t7 vgnd 4.8f
+cw_t8 t8 vgnd 4.8f
+cw_t9 t9 vgnd 4.8f
+cw_t10 t10 vgnd 4.8f
+cw_t11 t11 vgnd 4.8f
+cw_t12 t12 vgnd 4.8f
+cw_t13 t13 vgnd 4.8f
+cw_t14 t14 vgnd 4.8f
+cw_t15 t15 vgnd 4.8f
+cw_t16 t16 vgnd 4.8f
+cw_t17 t17 vgnd 4.8f
+cw_t18 t18 vgnd 4.8f
+cw_t19 t19 vgnd 4.8f
+cw_t20 t20 vgnd 4.8f
+cw_t21 t21 vgnd 4.8f
+cw_t22 t22 vgnd 4.8f
+cw_t23 t23 vgnd 4.8f
+cw_t24 t24 vgnd 4.8f
+cw_t25 t25 vgnd 4.8f
+cw_t26 t26 vgnd 4.8f
+cw_t27 t27 vgnd 4.8f
+cw_t28 t28 vgnd 4.8f
+cw_t29 t29 vgnd 4.8f
+cw_t30 t30 vgnd 4.8f
+cw_t31 t31 vgnd 4.8f
+cw_t32 t32 vgnd 4.8f
+cw_t33 t33 vgnd 4.8f
+cw_t34 t34 vgnd 4.8f
+cw_t35 t35 vgnd 4.8f
+cw_t36 t36 vgnd 4.8f
+cw_t37 t37 vgnd 4.8f
+cw_t38 t38 vgnd 4.8f
+cw_t39 t39 vgnd 4.8f
+cw_t40 t40 vgnd 4.8f
+cw_t41 t41 vgnd 4.8f
+cw_t42 t42 vgnd 4.8f
+cw_t43 t43 vgnd 4.8f
+cw_t44 t44 vgnd 4.8f
+cw_t45 t45 vgnd 4.8f
+cw_t46 t46 vgnd 4.8f
+cw_t47 t47 vgnd 4.8f
+cw_t48 t48 vgnd 4.8f
+cw_t49 t49 vgnd 4.8f
+cw_t50 t50 vgnd 4.8f
+cw_t51 t51 vgnd 4.8f
+cw_t52 t52 vgnd 4.8f
+cw_t53 t53 vgnd 4.8f
+cw_t54 t54 vgnd 4.8f
+cw_t55 t55 vgnd 4.8f
+cw_t56 t56 vgnd 4.8f
+cw_t57 t57 vgnd 4.8f
+cw_t58 t58 vgnd 4.8f
+cw_t59 t59 vgnd 4.8f
+cw_t60 t60 vgnd 4.8f
+cw_t61 t61 vgnd 4.8f
+cw_t62 t62 vgnd 4.8f
+cw_t63 t63 vgnd 4.8f
+cw_t64 t64 vgnd 4.8f
+cw_t65 t65 vgnd 4.8f
+cw_t66 t66 vgnd 4.8f
+cw_t67 t67 vgnd 4.8f
+cw_t68 t68 vgnd 4.8f
+cw_t69 t69 vgnd 4.8f
+cw_t70 t70 vgnd 4.8f
+cw_t71 t71 vgnd 4.8f
+cw_t72 t72 vgnd 4.8f
+cw_t73 t73 vgnd 4.8f
+cw_t74 t74 vgnd 4.8f
+cw_t75 t75 vgnd 4.8f
+cw_t76 t76 vgnd 4.8f
+cw_t77 t77 vgnd 4.8f
+cw_t78 t78 vgnd 4.8f
+cw_t79 t79 vgnd 4.8f
+cw_t80 t80 vgnd 4.8f
+cw_t81 t81 vgnd 4.8f
+cw_t82 t82 vgnd 4.8f
+cw_t83 t83 vgnd 4.8f
+cw_t84 t84 vgnd 4.8f
+cw_t85 t85 vgnd 4.8f
+cw_t86 t86 vgnd 4.8f
+cw_t87 t87 vgnd 4.8f
+cw_t88 t88 vgnd 4.8f
+cw_t89 t89 vgnd 4.8f
+cw_t90 t90 vgnd 4.8f
+cw_t91 t91 vgnd 4.8f
+cw_t92 t92 vgnd 4.8f
+cw_t93 t93 vgnd 4.8f
+cw_t94 t94 vgnd 4.8f
+cw_t95 t95 vgnd 4.8f
+cw_t96 t96 vgnd 4.8f
+cw_t97 t97 vgnd 4.8f
+cw_t98 t98 vgnd 4.8f
+cw_t99 t99 vgnd 4.8f
+cw_t100 t100 vgnd 4.8f
+cw_t101 t101 vgnd 4.8f
+cw_t102 t102 vgnd 4.8f
+cw_t103 t103 vgnd 4.8f
+cw_t104 t104 vgnd 4.8f
+cw_t105 t105 vgnd 4.8f
+cw_t106 t106 vgnd 4.8f
+cw_t107 t107 vgnd 4.8f
+cw_t108 t108 vgnd 4.8f
+cw_t109 t109 vgnd 4.8f
+cw_t110 t110 vgnd 4.8f
+cw_t111 t111 vgnd 4.8f
+cw_t112 t112 vgnd 4.8f
+cw_t113 t113 vgnd 4.8f
+cw_t114 t114 vgnd 4.8f
+cw_t115 t115 vgnd 4.8f
+cw_t116 t116 vgnd 4.8f
+cw_t117 t117 vgnd 4.8f
+cw_t118 t118 vgnd 4.8f
+cw_t119 t119 vgnd 4.8f
+cw_t120 t120 vgnd 4.8f
+cw_t121 t121 vgnd 4.8f
+cw_t122 t122 vgnd 4.8f
+cw_t123 t123 vgnd 4.8f
+cw_t124 t124 vgnd 4.8f
+cw_t125 t125 vgnd 4.8f
+cw_t126 t126 vgnd 4.8f
+cw_sd sd vgnd 4.8f
+
+* b0..b5: 173 um each from dac_band to the logic
+cw_b0 b0 vgnd 52.1f
+cw_b1 b1 vgnd 52.1f
+cw_b2 b2 vgnd 52.1f
+cw_b3 b3 vgnd 52.1f
+cw_b4 b4 vgnd 52.1f
+cw_b5 b5 vgnd 52.1f
+
+* kp0..kp2: 77 um each from dco_core to the logic
+cw_kp0 kp0 vgnd 23.1f
+cw_kp1 kp1 vgnd 23.1f
+cw_kp2 kp2 vgnd 23.1f
+
+* n0..n4: 16 um each from div_prog to the logic
 cw_n0 n0 vgnd 4.8f
 cw_n1 n1 vgnd 4.8f
 cw_n2 n2 vgnd 4.8f

@@ -1,52 +1,84 @@
 # Floorplan of the analog top
 
-This is an estimate of the analog top's layout, made before any block except dco_core is drawn. It sets the size and
-place of each block and the length of every net between blocks, and from the length the wire load that the
-schematics carry (design review, finding L5). The loads between the blocks' pins are in the analog top's netlist;
-wiring inside a block up to its pin stays with the block. When a block is drawn, its extraction replaces its own
-loads, and the loads between blocks stay until the top itself is drawn.
+This is an estimate of the analog top's layout. It sets the size and place of each block and the length of every net
+between blocks, and from the length the wire load that the analog top's netlist carries (design review, finding
+L5). The loads between the blocks' pins are the `cw_` lines of the analog top; wiring inside a block up to its pin
+stays with the block. A drawn block brings its own wiring in its extraction; the loads between blocks stay until the
+top itself is drawn. dco_core is drawn; every other block is estimated from its netlist.
+
+The tables, the loads and the plot below are made by scripts/floorplan.py (`python3 scripts/floorplan.py --png
+doc/floorplan.png`), which reads the netlists in analog/, dco_core's GDS from `make layout`, the kit's cell LEF and
+its Magic technology file. It prints the tables of this page and the analog top's `cw_` lines, and with `--check
+analog/pundex_analog.spice` it fails if the netlist's loads differ from the floorplan's.
 
 ![floorplan](floorplan.png)
 
+## What changed
+
+The first estimate was made before any block but dco_core was drawn, and placed dco_core as a 66 x 66 um square of
+its MIM. dco_core is now drawn at 206.1 x 80.1 um (16506 um2, 3.8 times that square): prop_pulse's cascoded
+long-channel units and its two segments set its length, and its decap sits over prop_pulse only. Both DACs were
+rebuilt: dac_band has 82 cells at W 30 L 1.5 um, a 32 Mohm xhigh_po gate filter 4336 um long and 10 pF of MIM on
+pcas_f, and dac_int 127 + 1 PMOS units on a filtered gate with 10.8 pF of stacked MIM. Both were left at their
+predecessors' outlines, and the filtered dac_band was not placed. This estimate places every block as it now stands.
+The top grows from 256 x 120 um (30,700 um2) to 250 x 307 um (76,900 um2): dac_band alone is 26,600 um2.
+
+The placement keeps the signal path of the first estimate: both DACs face dco_core across one channel, so vring is
+one strap; the detector sits between the divider's fb and prop_pulse's corner; bias_gen reaches both DACs and
+prop_pulse. What moved is set by the drawn dco_core's pins:
+
+- vring is a metal1 rail along one long edge of dco_core, the ring's outputs ph_p and ph_n are 18 and 22 um inside
+  that same edge, 67 um along it from the end where prop_pulse's inputs are, and up, dn, kp0 to kp2 and en lie at
+  that end. dco_core is therefore placed turned a quarter counter-clockwise (R90): its vring edge faces west, across
+  a 10 um channel, to a column that holds both DACs, and its input end faces the logic on the south edge.
+- The restorer sits in that column at the height of ph_p and ph_n, and out_buf under it; bias_gen is beside them.
+  dac_int lies at the column's foot on the logic's edge, so its 128 code lines are short, and dac_band above.
+- The divider and the detector lie under dco_core on the logic's edge, the detector under prop_pulse's up and dn
+  pins and the divider beside it, so fb, up and dn stay short. The price is ck and ckb: they run 109 um from the
+  restorer down the vring channel to the divider, where the first estimate had 45 um.
+- The channel west of dco_core is 10 um wide: the 5 um metal4 vring strap and the ck, ckb pair beside it.
+
 ## Block sizes
 
-Each block's area is its devices' footprint times a routing overhead. A transistor takes (W + 0.27) x (L + 1.1) um
-(diffusion, contacts and spacing at its ends), a MIM capacitor its plates plus 0.25 um a side, a poly resistor
-(W + 0.8) x (L + 2.5) um, and a kit cell its size in the kit's sky130_fd_sc_hd LEF. The overhead is 2 for the
-matched DAC arrays, 2.5 for analog blocks with guard rings and 3 for the small fast blocks, whose wiring dominates.
-dco_core's four MIM capacitors sit over its ring and prop_pulse, so its size is the capacitors'.
+Each estimated block's area is its devices' footprint times a routing overhead, or its MIM if that is larger (the
+MIM sits on metal3 to metal5 over the devices, and its two layers stack). A transistor takes (W + 0.27) x (L + 1.1) um
+for each of its m (diffusion, contacts and spacing at its ends). A poly resistor up to 108.4 um long takes (W + 0.8) x
+(L + 2.5) um; a longer one is snaked as the kit's xhigh_po generator in Magic draws it (snake, no guard ring), in
+strips of at most 108.4 um at W + 0.48 um pitch, with 2.68 um of contact heads along an even count of strips and 5.36
+um along an odd count, whose two ends lie on opposite sides. The generator drew, at W 0.35 um, 40 strips of 108.4 um
+(the 32 Mohm band filter) in 32.72 x 111.08 um, 3635 um2, 10 strips in 7.82 x 111.08, 5 in 3.67 x 113.76, and 3 of
+90.33 um in 2.01 x 95.69. A MIM capacitor takes its plates plus 0.25 um a side, and a kit cell its size
+in the kit's sky130_fd_sc_hd LEF. The overhead is 2 for the matched DAC arrays, 2.5 for bias_gen with its guard rings
+and 3 for the small fast blocks, whose wiring dominates; the height is rounded up at the chosen width, which gives
+the realised overhead in brackets. Subcircuits are counted through, with their parameters.
 
-| block | devices | device area (um2) | overhead | width x height (um) | lower left corner (um) |
-|---|---|---|---|---|---|
-| dac_int | 451 transistors | 2194 | 2.2 | 110 x 44 | 0, 0 |
-| dac_band | 181 transistors (with m) | 2750 | 2.0 | 110 x 50 | 0, 50 |
-| dac_band, filtered | 272 transistors (with m), 2 resistors, 3 MIM stacked over them | 5114 under 3836 of MIM | 2.0 | 110 x 93 | not placed |
-| bias_gen | 29 transistors, 3 resistors | 908 | 2.5 | 48 x 48 | 116, 72 |
-| dco_core | 88 transistors, 4 MIM of 32 x 32 um | 831 under 4225 of MIM | MIM area | 66 x 66 | 116, 0 |
-| level_restore | 29 transistors, 2 MIM, 2 resistors | 142 | 3.1 | 21 x 21 | 188, 40 |
-| bbpd | 122 transistors | 161 | 3.0 | 22 x 22 | 188, 6 |
-| div_prog | 216 transistors, 28 kit cells | 395 + 425 of cells | 1.9 | 40 x 39 | 216, 0 |
-| out_buf | 19 transistors, 4 kit cells | 131 + 74 of cells | 2.1 | 22 x 20 | 216, 45 |
+| block | devices | device area (um2) | MIM (um2) | overhead | width x height (um) | lower left (um) |
+|---|---|---|---|---|---|---|
+| dac_int | 657 transistors, 1 resistor, 6 MIM | 3008 | 2791 | 2 (2.02) | 160 x 38 | 0, 0 |
+| dac_band | 262 transistors, 2 resistors, 16 MIM | 13306 | 8018 | 2 (2.01) | 160 x 167 | 0, 140 |
+| bias_gen | 29 transistors, 3 resistors | 1468 | 0 | 2.5 (2.54) | 61 x 61 | 68, 73 |
+| level_restore | 29 transistors, 2 resistors, 2 MIM | 117 | 24 | 3 (3.07) | 19 x 19 | 141, 115 |
+| out_buf | 19 transistors, 4 kit cells | 205 | 0 | 3 (3.05) | 25 x 25 | 135, 84 |
+| div_prog | 216 transistors, 28 kit cells | 820 | 0 | 3 (3.05) | 49 x 51 | 170, 0 |
+| bbpd | 122 transistors | 206 | 0 | 3 (3.04) | 25 x 25 | 225, 26 |
+| dco_core | 112 transistors, 4 MIM | 928 | 4225 | drawn, 17.8 | 80.1 x 206.1 (R90) | 170, 57 |
 
-The second dac_band row is the block with its gate and cascode filters, start-up timer and steered bits, counted
-from its netlist after the loads below were set; its taller outline has not been placed, and the loads were not
-recomputed for it.
+dac_band's device area is 9479 um2 of transistors (the 82 cells alone 6453) and 3827 of resistors (the snaked 32
+Mohm filter 3635), and its 10.8 pF gate MIM and 10 pF pcas_f MIM (8018 um2 on the upper MIM layer) fit over them.
+dco_core's outline is its GDS's top cell, turned R90, and its pins are its GDS's labels; its drawn area is 17.8 times
+its devices' footprint by this method, and 3.9 times what the method gives it (its MIM, 4225 um2). The estimated
+blocks may therefore be larger when drawn: the last section gives the loads with every estimated block at twice its
+area.
 
-The top is 256 x 120 um, 30,700 um2 with 6 um channels between blocks. The synthesised logic lies along the south
-edge, where the code lines, dec, clk_div, ck_sd and ref cross; its 256 x 60 um is a place-holder until the flow
-sizes it. The free north-east corner takes supply decoupling.
-
-The placement follows the signal path. Both DACs face dco_core across one channel, so vring is a short strap. The
-restorer sits at dco_core's east edge beside the ring's output buffers, and the divider and out_buf share its
-outputs. The detector sits between the divider's fb and prop_pulse's corner of dco_core, over the logic's
-synchroniser, so fb, up, dn and dec are all under 25 um. bias_gen sits above dco_core, reaching both DACs and
-prop_pulse.
+The top's blocks take 56,848 um2 of the 250 x 307 um. The synthesised logic lies along the south edge, where every
+code line, ref, dec, clk_div and ck_sd cross; its outline is a place-holder until the flow sizes it. The free space
+west of bias_gen (about 68 x 90 um) and above dco_core (80 x 44 um) takes supply decoupling.
 
 ## Metal capacitance
 
 From the kit's Magic technology file (sky130A.tech, extract section, "Parasitic capacitance values", nominal
 variant): area capacitance in aF/um2, fringe (perimeter) in aF/um for each edge, and sidewall coupling to a
-neighbour at space s as C/(s + offset) in aF/um.
+neighbour at space s as C/(s + offset) in aF/um. The generator reads them from the file.
 
 | layer | area (aF/um2) | fringe (aF/um) | sidewall C (aF/um), offset (um) |
 |---|---|---|---|
@@ -66,32 +98,70 @@ shields, so the estimate errs high:
 ## Nets between blocks
 
 A net's length is the half-perimeter of its pins' box (the rectilinear Steiner length for two and three pins; 1.1
-times it for four), plus 5 um a pin for the via stack and the escape from the block's edge.
+times it for four), plus 5 um a pin for the via stack and the escape from the block's edge. An estimated block's pin
+lies on the side that faces the block it goes to; a drawn block's pin is its label, and dco_core's vring rail is
+reached at its point nearest the other pins. A code line runs straight down to the logic's edge. Pairs that must see
+one load run side by side and take the longer length: ph_n beside ph_p, ckb beside ck (to the divider, which does
+not take ckb, as the restorer's and out_buf's dummy gates on ckb intend), and dn beside up.
 
-| net | blocks | length (um) | route | load (fF) | where |
-|---|---|---|---|---|---|
-| vring | dac_int, dac_band, dco_core | 74 | vring strap | 8.5 | top |
-| vring inside dco_core | prop_pulse, ring, decap | 66 | vring strap | 7.6 | dco_core |
-| ph_p, ph_n | dco_core to level_restore | 23 each | signal | 6.3 each | top |
-| ck | level_restore to out_buf and div_prog | 45 | signal | 12.3 | top |
-| ckb | level_restore to out_buf, run beside ck to div_prog | 45 | signal | 12.3 | top |
-| fb | div_prog to bbpd | 16 | signal | 4.4 | top |
-| ref | south edge to bbpd | 22 | signal | 6.0 | top |
-| up, dn | bbpd to dco_core (prop_pulse) | 16 each | signal | 4.4 each | top |
-| dec | bbpd to the south edge | 22 | signal | 6.0 | top |
-| clk_div, ck_sd | div_prog to the south edge | 16 each | signal | 4.4 each | top |
-| pb | bias_gen to dac_band, dac_int and dco_core | 128 | signal | 34.8 | top |
-| pcas | bias_gen to dac_band and dac_int | 77 | signal | 21.0 | top |
-| nb | bias_gen to dco_core | 16 | signal | 4.4 | top |
-| t0..t126, sd | south edge to dac_int | 26 each | code bus | 7.8 each | top |
-| b0..b5 | south edge to dac_band, up the channel beside dac_int | 69 each | code bus | 20.8 each | top |
-| kp0..kp2 | south edge to dco_core | 16 each | code bus | 4.8 each | top |
-| n0..n4 | south edge to div_prog | 16 each | code bus | 4.8 each | top |
+| net | blocks | length (um) | route | load (fF) |
+|---|---|---|---|---|
+| vring | dac_int, dac_band, dco_core | 148 | vring strap | 17.1 |
+| ph_p | dco_core, level_restore | 43 | signal | 11.7 |
+| ph_n | dco_core, level_restore | 43 | signal | 11.7 |
+| ck | level_restore, out_buf, div_prog | 109 | signal | 29.8 |
+| ckb | level_restore, out_buf, div_prog | 109 | signal | 29.8 |
+| fb | div_prog, bbpd | 21 | signal | 5.8 |
+| ref | bbpd, logic | 42 | signal | 11.4 |
+| up | bbpd, dco_core | 34 | signal | 9.1 |
+| dn | bbpd, dco_core | 34 | signal | 9.1 |
+| dec | bbpd, logic | 42 | signal | 11.4 |
+| clk_div | div_prog, logic | 16 | signal | 4.4 |
+| ck_sd | div_prog, logic | 16 | signal | 4.4 |
+| pb | bias_gen, dac_band, dac_int, dco_core | 315 | signal | 85.7 |
+| pcas | bias_gen, dac_band, dac_int | 166 | signal | 45.3 |
+| nb | bias_gen, dco_core | 190 | signal | 51.7 |
+| t0..t126, sd | dac_int, logic | 16 each | code bus | 4.8 each |
+| b0..b5 | dac_band, logic | 173 each | code bus | 52.1 each |
+| kp0..kp2 | dco_core, logic | 77 each | code bus | 23.1 each |
+| n0..n4 | div_prog, logic | 16 each | code bus | 4.8 each |
 
-ckb runs beside ck to the divider although nothing there takes it: the two phases then carry one load, as the
-restorer's and out_buf's dummy gates on ckb intend, and out_buf's duty keeps to its two phases.
+The loads are the top's wiring only. Inside the drawn dco_core, prop_pulse's own up and dn nets carry 14.5 and 13.7
+fF and ph_p and ph_n 6.7 and 6.6 fF (its extraction), which stay with the block: the whole up net is 23.6 fF of
+wiring and dn 22.8. up's label lies 8.4 um deeper in dco_core than dn's, so dn alone would have been 25 um (6.9 fF);
+it runs beside up instead. ref carries twice fb's load (11.4 against 5.8 fF), since ref comes from the logic's edge
+and fb from the divider beside the detector.
 
-dac_int's summing node stays inside dac_int, so it has no load here. Its rows of units make it the longest net in
-the top, about 8 rows of 110 um and a 44 um spine, near 0.25 pF at 0.272 fF/um; it belongs in dac_int's own wire
-load or its layout. rst_n, en, dco_en, win, gate_en, bias_ok, gate_on and cnt0..cnt9 are static or read long after
-they settle, and carry no load.
+pb, pcas and nb are bias lines: their loads only add to the filtering of nodes set by diodes. pb and nb reach
+prop_pulse at their labels, 100 and 160 um along dco_core; the lines run on inside the block. The code lines b0..b5
+and kp0..kp2 are long but switch only during the band search and when kp is set; kp0..kp2 pass the detector through
+the channel beside it, which the estimate leaves out. dac_int has no summing node any more (its units feed vring
+directly), so no net inside it is left to this table. rst_n, en, dco_en, cal, win, gate_en, bias_ok, gate_on and
+cnt0..cnt9 are static or read long after they settle, and carry no load.
+
+## Old and new loads
+
+The analog top's `cw_` lines before and after this estimate (fF):
+
+| net | first estimate | this estimate | change |
+|---|---|---|---|
+| vring | 8.5 | 17.1 | +8.6 (+101 %) |
+| ph_p, ph_n | 6.3 each | 11.7 each | +5.4 (+86 %) |
+| ck, ckb | 12.3 each | 29.8 each | +17.5 (+142 %) |
+| fb | 4.4 | 5.8 | +1.4 (+32 %) |
+| ref | 6.0 | 11.4 | +5.4 (+90 %) |
+| up, dn | 4.4 each | 9.1 each | +4.7 (+107 %) |
+| dec | 6.0 | 11.4 | +5.4 (+90 %) |
+| clk_div, ck_sd | 4.4 each | 4.4 each | 0 |
+| pb | 34.8 | 85.7 | +50.9 (+146 %) |
+| pcas | 21.0 | 45.3 | +24.3 (+116 %) |
+| nb | 4.4 | 51.7 | +47.3 (+1075 %) |
+| t0..t126, sd | 7.8 each | 4.8 each | -3.0 (-38 %) |
+| b0..b5 | 20.8 each | 52.1 each | +31.3 (+150 %) |
+| kp0..kp2 | 4.8 each | 23.1 each | +18.3 (+381 %) |
+| n0..n4 | 4.8 each | 4.8 each | 0 |
+
+With every estimated block at twice its area (`python3 scripts/floorplan.py --scale 2`, the same placement rules),
+the loads become: vring 19.3, ph_p and ph_n 11.9, ck and ckb 30.9, fb 6.4, ref and dec 14.4, up and dn 15.5 (the
+detector no longer fits under prop_pulse's pins beside the larger divider), pb 96.5, pcas 54.2, nb 54.1, b0..b5
+61.7 and kp0..kp2 29.4 fF; the others are unchanged.
