@@ -28,7 +28,7 @@ cw_ph_p ph_p vgnd 11.7f $ 43 um
 cw_ph_n ph_n vgnd 11.7f $ 43 um, run beside ph_p for one load
 cw_ck ck vgnd 29.8f $ 109 um
 cw_ckb ckb vgnd 29.8f $ 109 um, run beside ck for one load
-cw_fb fb vgnd 5.8f $ 21 um
+cw_fb fb vgnd 11.4f $ 42 um, run beside ref for one load
 cw_ref ref vgnd 11.4f $ 42 um
 cw_up up vgnd 9.1f $ 34 um
 cw_dn dn vgnd 9.1f $ 34 um, run beside up for one load

@@ -567,7 +567,9 @@ NETS = (
     ("ck", "signal", (("level_restore", "ck"), ("out_buf", "ck"), ("div_prog", "ck"))),
     # ckb runs beside ck to the divider, which does not take it, so both phases carry one load
     ("ckb", "signal", (("level_restore", "ckb"), ("out_buf", "ckb"), ("div_prog", "ck")), "ck"),
-    ("fb", "signal", (("div_prog", "fb"), ("bbpd", "fb"))),
+    # the detector's two inputs carry one wire load: fb, from the divider beside the detector, takes ref's
+    # length in a detour (unequal loads move the detector's decision point; design notes, Floorplan)
+    ("fb", "signal", (("div_prog", "fb"), ("bbpd", "fb")), "ref"),
     ("ref", "signal", (("bbpd", "ref"), ("logic", ""))),
     ("up", "signal", (("bbpd", "up"), ("dco_core", "up"))),
     # dn runs beside up as a matched pair, so the detector's two outputs carry one load
