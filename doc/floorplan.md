@@ -34,8 +34,9 @@ prop_pulse. What moved is set by the drawn dco_core's pins:
 - The restorer sits in that column at the height of ph_p and ph_n, and out_buf under it; bias_gen is beside them.
   dac_int lies at the column's foot on the logic's edge, so its 128 code lines are short, and dac_band above.
 - The divider and the detector lie under dco_core on the logic's edge, the detector under prop_pulse's up and dn
-  pins and the divider beside it, so fb, up and dn stay short. The price is ck and ckb: they run 109 um from the
-  restorer down the vring channel to the divider, where the first estimate had 45 um.
+  pins and the divider beside it, so up and dn stay short and fb needs no more than ref's length. The price is ck
+  and ckb: they run 109 um from the restorer down the vring channel to the divider, where the first estimate had
+  45 um.
 - The channel west of dco_core is 10 um wide: the 5 um metal4 vring strap and the ck, ckb pair beside it.
 
 ## Block sizes
@@ -102,7 +103,8 @@ times it for four), plus 5 um a pin for the via stack and the escape from the bl
 lies on the side that faces the block it goes to; a drawn block's pin is its label, and dco_core's vring rail is
 reached at its point nearest the other pins. A code line runs straight down to the logic's edge. Pairs that must see
 one load run side by side and take the longer length: ph_n beside ph_p, ckb beside ck (to the divider, which does
-not take ckb, as the restorer's and out_buf's dummy gates on ckb intend), and dn beside up.
+not take ckb, as the restorer's and out_buf's dummy gates on ckb intend), dn beside up, and fb, which would need 21 um
+from the divider beside the detector, takes ref's 42 um in a detour, so the detector's two inputs carry one load.
 
 | net | blocks | length (um) | route | load (fF) |
 |---|---|---|---|---|
@@ -111,7 +113,7 @@ not take ckb, as the restorer's and out_buf's dummy gates on ckb intend), and dn
 | ph_n | dco_core, level_restore | 43 | signal | 11.7 |
 | ck | level_restore, out_buf, div_prog | 109 | signal | 29.8 |
 | ckb | level_restore, out_buf, div_prog | 109 | signal | 29.8 |
-| fb | div_prog, bbpd | 21 | signal | 5.8 |
+| fb | div_prog, bbpd | 42 | signal | 11.4 |
 | ref | bbpd, logic | 42 | signal | 11.4 |
 | up | bbpd, dco_core | 34 | signal | 9.1 |
 | dn | bbpd, dco_core | 34 | signal | 9.1 |
@@ -129,8 +131,10 @@ not take ckb, as the restorer's and out_buf's dummy gates on ckb intend), and dn
 The loads are the top's wiring only. Inside the drawn dco_core, prop_pulse's own up and dn nets carry 14.5 and 13.7
 fF and ph_p and ph_n 6.7 and 6.6 fF (its extraction), which stay with the block: the whole up net is 23.6 fF of
 wiring and dn 22.8. up's label lies 8.4 um deeper in dco_core than dn's, so dn alone would have been 25 um (6.9 fF);
-it runs beside up instead. ref carries twice fb's load (11.4 against 5.8 fF), since ref comes from the logic's edge
-and fb from the divider beside the detector.
+it runs beside up instead. The detector decides on its inputs' edges, not on their midpoints: in bbpd_tb's deck
+(scratch copies at tt, schematic, kit inverters driving both inputs) its offset is +0.03 ps with no wire or 11.4 fF
+on both inputs, +2.41 ps with the first estimate's 6.0 fF on ref and 4.4 on fb, +3.97 ps with 11.4 on ref and 5.8
+on fb (this floorplan's loads before fb took ref's length) and -3.97 ps with the two swapped. Hence fb's detour.
 
 pb, pcas and nb are bias lines: their loads only add to the filtering of nodes set by diodes. pb and nb reach
 prop_pulse at their labels, 100 and 160 um along dco_core; the lines run on inside the block. The code lines b0..b5
@@ -148,7 +152,7 @@ The analog top's `cw_` lines before and after this estimate (fF):
 | vring | 8.5 | 17.1 | +8.6 (+101 %) |
 | ph_p, ph_n | 6.3 each | 11.7 each | +5.4 (+86 %) |
 | ck, ckb | 12.3 each | 29.8 each | +17.5 (+142 %) |
-| fb | 4.4 | 5.8 | +1.4 (+32 %) |
+| fb | 4.4 | 11.4 | +7.0 (+159 %) |
 | ref | 6.0 | 11.4 | +5.4 (+90 %) |
 | up, dn | 4.4 each | 9.1 each | +4.7 (+107 %) |
 | dec | 6.0 | 11.4 | +5.4 (+90 %) |
@@ -162,6 +166,42 @@ The analog top's `cw_` lines before and after this estimate (fF):
 | n0..n4 | 4.8 each | 4.8 each | 0 |
 
 With every estimated block at twice its area (`python3 scripts/floorplan.py --scale 2`, the same placement rules),
-the loads become: vring 19.3, ph_p and ph_n 11.9, ck and ckb 30.9, fb 6.4, ref and dec 14.4, up and dn 15.5 (the
-detector no longer fits under prop_pulse's pins beside the larger divider), pb 96.5, pcas 54.2, nb 54.1, b0..b5
+the loads become: vring 19.1, ph_p and ph_n 11.9, ck and ckb 30.9, fb, ref and dec 14.4, up and dn 15.5 (the
+detector no longer fits under prop_pulse's pins beside the larger divider), pb 96.2, pcas 53.9, nb 54.1, b0..b5
 61.7 and kp0..kp2 29.4 fF; the others are unchanged.
+
+## What the new loads moved
+
+Runs at tt_027C_1v80 with `signoff sim`, on the first estimate's loads and then on these (extracted dco_core, the
+other blocks schematic):
+
+- dco_tb and bbpd_tb: no figure moved. Their decks hold dco_core and bbpd with the benches' own loads and do not
+  read the analog top.
+- ring_buffer and gate (nominal sample), which take vring, ph_p, ph_n, ck and ckb from the top: duty 49.71 to 49.49
+  %, the ring at 800.39 to 795.01 MHz on the same 925 uA (-0.67 %, the heavier ph and ck loads); gate's shortest
+  phase 49.375 to 49.373 %, at en's fall 49.64 to 49.70 %. gate's en-fall run at its 405 uA start came out at 393.98
+  MHz, outside its 1 % window, and took a second run at 411 uA.
+- loop, whose runs hold the whole top (settling run with fitted stand-ins, ten-cycle transistor run):
+
+| figure | first estimate | these loads, fb at 21 um (5.8 fF) | these loads |
+|---|---|---|---|
+| lock_start (ps) | 396.1 | 365.9 | 324.2 |
+| lock_hold (ps) | 3.81 | 6.73 | 5.28 |
+| held skew's mean (ps) | -0.95 | +4.54 | +3.09 |
+| lock_skew (ps) | 24.1 | 17.7 | 14.2 |
+| decisions up / down | 8 / 1 | 5 / 4 | 4 / 5 |
+| decision offset in the transistor run (ps) | 4.8 | 12.0 | 9.0 |
+| transistor run's first skew (ps) | 14.0 | 1.4 | -3.2 |
+| model_match (%, at most 20) | 15.1 | 24.4 | 49.5 |
+| spur (dBc) | -45.8 | -50.2 | -54.3 |
+| power (mW) | 5.09 | 5.16 | 5.16 |
+| integral code for 800 MHz | 56.75 | 63.48 | 63.51 |
+| CPU (minutes) | 30.3 | 34.9 | 30.0 |
+
+The ring needs 6.7 integral units more for 800 MHz on the new loads. The held skew's mean is the detector's decision
+point in the top: it moved by +5.5 ps with these loads and came back by 1.45 ps when fb took ref's length, as the
+detector's own deck predicts. model_match missed at tt on the new loads. Its suspected cause is the transistor run's
+start rather than the loop: the deck places the reference's first edge from a copy of its driver loaded with 8 fF,
+which matched the first estimate's 6.0 fF of wire and the detector's input but not 11.4 fF, so the phase step that
+the run asks (about 22 ps) came out 14.0, 1.4 and -3.2 ps, near the decision point, and the error is taken against a
+smaller step. This is not traced further here.
