@@ -199,8 +199,9 @@ other blocks schematic):
 | CPU (minutes) | 30.3 | 34.9 | 30.0 |
 
 The ring needs 6.7 integral units more for 800 MHz on the new loads. The held skew's mean is the detector's decision
-point in the top: it moved by +5.5 ps with these loads and came back by 1.45 ps when fb took ref's length, as the
-detector's own deck predicts. model_match missed at tt on the new loads. Its suspected cause is the transistor run's
+point in the top: it moved by +5.5 ps with these loads and came back by 1.45 ps when fb took ref's length, the
+direction that the detector's own deck shows (there both inputs have one driver; here ref's bench buffer is half as
+strong as the divider's output stage). model_match missed at tt on the new loads. Its suspected cause is the transistor run's
 start rather than the loop: the deck places the reference's first edge from a copy of its driver loaded with 8 fF,
 which matched the first estimate's 6.0 fF of wire and the detector's input but not 11.4 fF, so the phase step that
 the run asks (about 22 ps) came out 14.0, 1.4 and -3.2 ps, near the decision point, and the error is taken against a
