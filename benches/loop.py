@@ -93,6 +93,9 @@ def main():
 
         # dt_p at each kp the runs use, from the model's characterisation
         i_target = float(np.interp(F_TARGET, [row[2] for row in table], [row[0] for row in table]))
+        # kp 1 first and kp 7 in the deck's second slot: measured alone in the first slot (150 ns) kp 7
+        # read 3.98 / 4.05 ps at tt and 3.52 / 4.48 ps at ff against 3.88 / 3.59 and 3.49 / 3.59 in the
+        # second, and the transistor run's phase step and model_match moved with it (design notes)
         dtp = measure_dtp(kps=sorted({KP, KP_DEFAULT}), current_a=i_target, work=os.path.join(work, "dtp"),
                           header=header, netlist=netlist, vdd=vdd, corner=None)
         step = 0.5 * (dtp[KP][0] + dtp[KP][1])
