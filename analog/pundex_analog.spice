@@ -37,7 +37,7 @@ cw_clk_div clk_div vgnd 4.4f $ 16 um
 cw_ck_sd ck_sd vgnd 4.4f $ 16 um
 cw_pb pb vgnd 85.7f $ 315 um
 cw_pcas pcas vgnd 45.3f $ 166 um
-cw_nb nb vgnd 51.7f $ 190 um
+cw_nb nb vgnd 52.8f $ 194 um
 
 * t0..t126, sd: 16 um each from dac_int to the logic
 cw_t0 t0 vgnd 4.8f

@@ -494,7 +494,7 @@ VRING_CHANNEL = 10.0  # the channel west of dco_core: the 5 um vring strap and t
 ESTIMATED = {
     "dac_int": ("dac", 160.0),
     "dac_band": ("dac", 160.0),
-    "bias_gen": ("analog", 61.0),
+    "bias_gen": ("analog", 100.0),
     "level_restore": ("fast", 19.0),
     "out_buf": ("fast", 25.0),
     "div_prog": ("fast", 49.0),
