@@ -59,12 +59,43 @@ ed_ref d_ref 0 php_ref phn_ref 1
 
 .control
 set num_threads=1
-tran 20p 50n
+* the run lasts until every core has given its window's edges after 37 ns (4 rising edges of the
+* 300 uA core, 9 of the 830 and 900 uA cores, 14 of the 1.6 mA core): 50 ns, and 5 ns more at a
+* time where a slow corner needs it, up to 100 ns
+stop when time > 50n
+tran 20p 100n
+let tend = 50n
+let short = 1
+while short
+  let n = length(time)
+  let late = time[1,n-1] gt 37n
+  let s = v(d_low) gt 0
+  let e_low = mean(((s[1,n-1] - s[0,n-2]) gt 0) * late) * (n - 1)
+  let s = v(d_ref) gt 0
+  let e_ref = mean(((s[1,n-1] - s[0,n-2]) gt 0) * late) * (n - 1)
+  let s = v(d_upper) gt 0
+  let e_upper = mean(((s[1,n-1] - s[0,n-2]) gt 0) * late) * (n - 1)
+  let s = v(d_high) gt 0
+  let e_high = mean(((s[1,n-1] - s[0,n-2]) gt 0) * late) * (n - 1)
+  let short = (e_low lt 3.5) + (e_ref lt 8.5) + (e_upper lt 8.5) + (e_high lt 13.5)
+  if tend ge 100n
+    break
+  end
+  if short
+    let tend = tend + 5n
+    delete all
+    stop when time > $&tend
+    resume
+  end
+end
+let t_end_ns = time[length(time)-1] * 1e9
+echo t_end_ns = $&t_end_ns
 
-* held while en is low (php high, phn low), then running; the held levels form only once
-* vring passes about 0.93 V, which the boost reaches at 11 ns at ss, so the check is the last ns before the release
-meas tran held_low_min min v(d_low) from=12n to=12.9n
-meas tran held_ref_min min v(d_ref) from=12n to=12.9n
+* held while en is low (php high, phn low), then running; the held levels form only once vring
+* passes about 0.93 V at ss 105 C (at 11 ns) and 1.11 V at ss -40 C with high passives (at 12.2 ns),
+* so the check is the last 0.3 ns before the release, the state that the ring starts from
+meas tran held_low_min min v(d_low) from=12.6n to=12.9n
+meas tran held_ref_min min v(d_ref) from=12.6n to=12.9n
 meas tran run_low_pp pp v(d_low) from=38n to=50n
 meas tran run_ref_pp pp v(d_ref) from=38n to=50n
 meas tran run_upper_pp pp v(d_upper) from=38n to=50n
