@@ -87,12 +87,16 @@ supply: setup
 drift: setup all
 	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)
 
-# the specification's crossing corners, once, outside CI: each block's shortest bench
-CROSSING_BENCHES = cosim_tb bias_gen_tb dac_tb div_tb restore_tb out_buf_tb dco_headroom dco_tb dco_step_tb bbpd_tb
-CROSSING_CORNERS = ss_n40C_1v71 ff_105C_1v71 ss_105C_1v71_rclow ff_n40C_1v89_rchigh
-crossings: setup all
-	@for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $$c --samples 0 || echo "crossing run $$b at $$c failed"; \
+# the specification's crossing corners, once, outside CI: each block's shortest bench, and the drawn dco_core's
+# benches; each corner is NAME:TEMP, and the run is held at the corner's own temperature, since a bench whose
+# rows all sit at one temperature (dac_ratio_tb) would otherwise run there
+CROSSING_BENCHES = cosim_tb bias_gen_tb dac_tb dac_ratio_tb div_tb restore_tb out_buf_tb dco_headroom dco_tb \
+  dco_core_tb dco_step_tb bbpd_tb startup dco_fixed_codes
+CROSSING_CORNERS = ss_n40C_1v71:-40 ff_105C_1v71:105 ss_105C_1v71_rclow:105 ff_n40C_1v89_rchigh:-40
+crossings: setup all layout
+	@for b in $(CROSSING_BENCHES); do for ct in $(CROSSING_CORNERS); do c=$${ct%%:*}; t=$${ct##*:}; \
+	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $$c --at temp=$$t --samples 0 \
+	    || echo "crossing run $$b at $$c failed"; \
 	done; done
 
 # the command CI calls: everything below, with its total CPU printed and held to the budget
