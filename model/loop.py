@@ -59,6 +59,7 @@ class Record:
     t_sd: np.ndarray               # ideal time of each ck_sd edge, (sd_edges,)
     rail: np.ndarray               # any clamp of the integral word, per member
     detector_input: np.ndarray = field(default=None)   # skew - offset + noise
+    gear: np.ndarray = field(default=None)             # the slew gear in, (members, cycles)
 
 
 @dataclass
@@ -135,8 +136,46 @@ def period_table(params, band, freq_offset_hz=0.0):
     return 1.0 / freqs
 
 
+# ---- the logic's tracking: the integrator's guard bits, the ratio's scaling and the slew gear
+
+GUARD_BITS = 2
+
+
+@dataclass
+class SlewGear:
+    """pundex_loop_control's slew gear: a run of `run` decisions equal to the one before enters
+    it, and `hold` cycles without such a run leave it. In the gear ki is the tracking ki plus
+    `ki_add` (at most 7) and kp is the acquisition's; ki_add 0 turns the gear off."""
+    run: int = 8
+    ki_add: int = 3
+    hold: int = 128
+    fine_max: int = 1
+
+    def check(self):
+        if self.run < 2 or self.hold < 1 or not 0 <= self.ki_add <= 7:
+            raise LoopError(f"slew gear {self} is out of range")
+
+    def advance(self, gear, same, held, going_up, up_prev):
+        """The gear's state after a clk_div edge's synchronised decision: (gear, same, held)."""
+        one_way = (going_up == up_prev) & (same == self.run - 1) & (self.ki_add > 0)
+        leave = gear & ~one_way & (held == self.hold - 1)
+        gear = (gear | one_way) & ~leave
+        same = np.where(one_way | (going_up != up_prev), 0, same + 1)
+        held = np.where(one_way | ~gear, 0, held + 1)
+        return gear, same, held
+
+
+NO_SLEW = SlewGear(ki_add=0)
+
+
+def fine_shift(n_div):
+    """The logic's tracking scale: ki's step over 2**fine, fine 0 from N = 15, 1 from 10, 2 below."""
+    return 0 if n_div >= 15 else 1 if n_div >= 10 else 2
+
+
 def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=None, tables_end=None,
-        ramp_schedule=None, freeze_from=None, keep_sd=True, start=None, sd_offset=0):
+        ramp_schedule=None, freeze_from=None, keep_sd=True, start=None, sd_offset=0, fine=0, slew=None,
+        slew_dtp=None):
     """Run an ensemble of loops for a number of reference cycles from lock-like reset state.
 
     tables: DCO periods per units on, (members, 129); tables_end, if given, is reached by
@@ -146,6 +185,13 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
     preset: word0 loaded and already captured. start, a State, starts them instead as the
     logic held them at the first reference edge (word0 is then unused); sd_offset is the
     number of DCO edges from fb's edge to the next ck_sd edge, 0 to 3.
+    The accumulator carries pundex_integ's two guard bits: each clk_div edge adds or takes
+    2**(ki + 2 - fine) quarter LSBs, fine being the ratio's scaling as the logic's tracking
+    takes it (fine_shift(n_div); 0, whole LSBs, unless given). slew, a SlewGear, adds
+    pundex_loop_control's slew gear on the same synchronised decision as the integrator; in
+    it ki is ki plus ki_add (at most 7) over 2**min(fine, fine_max), and the proportional
+    steps are slew_dtp (up, dn), the acquisition kp's. Record.gear is whether the gear was
+    in at each reference edge.
     """
     tables = np.atleast_2d(np.asarray(tables, dtype=float))
     members = tables.shape[0]
@@ -153,19 +199,28 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
         raise LoopError("a period table needs 129 entries")
     if not 8 <= n_div <= 16:
         raise LoopError(f"divide ratio {n_div} is outside 8 to 16")
+    if not 0 <= fine <= GUARD_BITS:
+        raise LoopError(f"fine {fine} is outside 0 to {GUARD_BITS}")
+    slew = NO_SLEW if slew is None else slew
+    slew.check()
+    if slew.ki_add and slew_dtp is None:
+        raise LoopError("the slew gear needs its proportional steps, slew_dtp")
 
     def each(value):
         return np.broadcast_to(np.asarray(value, dtype=float), (members,)).copy()
 
     dtp_up, dtp_dn, offset, x = each(dtp_up), each(dtp_dn), each(offset), each(x0)
+    slew_up, slew_dn = (dtp_up, dtp_dn) if slew_dtp is None else (each(slew_dtp[0]), each(slew_dtp[1]))
     ideal = T_REF / n_div
     rows = np.arange(members)
     ki = each(ki)
     if np.any((ki < 0) | (ki > 7) | (ki != np.round(ki))):
         raise LoopError(f"ki must be a whole number 0 to 7, got {sorted(set(ki.tolist()))}")
-    step = np.left_shift(1, ki.astype(np.int64))
+    ki = ki.astype(np.int64)
+    step_track = np.left_shift(1, ki + GUARD_BITS - fine)
+    step_slew = np.left_shift(1, np.minimum(ki + slew.ki_add, 7) + GUARD_BITS - min(fine, slew.fine_max))
 
-    # integrator: acc, two-flop synchroniser, hand-off copy with its hold
+    # integrator: acc (with its guard bits), two-flop synchroniser, hand-off copy with its hold
     if start is None:
         start = State.preset(word0)
     if not 0 <= sd_offset < SD_DIVIDE:
@@ -180,6 +235,8 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
     acc, word = count(start.acc), count(start.word)
     if np.any((acc < 0) | (acc > WORD_FULL) | (word < 0) | (word > WORD_FULL)):
         raise LoopError("start word outside 0 to 127 + 255/256")
+    acc = acc << GUARD_BITS
+    acc_full = ((WORD_FULL + 1) << GUARD_BITS) - 1
     toggle, hold = flag(start.toggle), flag(start.hold)
     sync0, sync1 = flag(start.sync0), flag(start.sync1)
     rail = flag(start.rail)
@@ -194,6 +251,12 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
               | (sd_phase > 255) | (sd < 0) | (sd > 1)):
         raise LoopError("modulator start state out of range")
 
+    # the slew gear: in or not, the run of equal decisions so far, cycles since the last run
+    gear = np.zeros(members, dtype=bool)
+    same = np.zeros(members, dtype=np.int64)
+    held = np.zeros(members, dtype=np.int64)
+    up_prev = np.zeros(members, dtype=bool)
+
     total_sd = (cycles * n_div) // SD_DIVIDE + 1
     if noise is not None:
         for name, shape in (("dco", (members, total_sd)), ("detector", (members, cycles)),
@@ -206,6 +269,7 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
     dec_out = np.empty((members, cycles), dtype=np.int8)
     word_out = np.empty((members, cycles), dtype=np.int64)
     seen_out = np.empty((members, cycles))
+    gear_out = np.empty((members, cycles), dtype=bool)
     x_sd = np.empty((members, total_sd)) if keep_sd else None
     t_sd = np.arange(total_sd) * SD_DIVIDE * ideal
     sd_count = 0
@@ -220,14 +284,15 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
             table = tables + ramp * ramp_schedule[k]
         period = table[rows, tcode + sd] - ideal
 
-        # reference edge k: detector decision and proportional pulse
+        # reference edge k: detector decision and proportional pulse (the gear's kp while in it)
         r = noise.reference[:, k] if noise is not None else 0.0
         skew = x - r
         seen = skew - offset + (noise.detector[:, k] if noise is not None else 0.0)
         up = seen > 0
-        skew_out[:, k], dec_out[:, k], word_out[:, k], seen_out[:, k] = skew, up, acc, seen
+        skew_out[:, k], dec_out[:, k], word_out[:, k], seen_out[:, k] = skew, up, acc >> GUARD_BITS, seen
+        gear_out[:, k] = gear
         if freeze_from is None or k < freeze_from:
-            x = x - np.where(up, dtp_up, -dtp_dn)
+            x = x - np.where(up, np.where(gear, slew_up, dtp_up), -np.where(gear, slew_dn, dtp_dn))
 
         # the cycle's events by DCO edge: ck_sd every fourth, clk_div at floor(N/2)
         start_edge = k * n_div
@@ -254,20 +319,24 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
                 period = table[rows, tcode + sd] - ideal
             elif freeze_from is None or k < freeze_from:
                 going_up = sync1
+                step = np.where(gear, step_slew, step_track)
                 after = np.where(going_up, acc + step, acc - step)
-                rail = rail | (after > WORD_FULL) | (after < 0)
-                acc_next = np.clip(after, 0, WORD_FULL)
-                publish = ~hold & (acc_next != word)
-                word = np.where(publish, acc_next, word)
+                rail = rail | (after > acc_full) | (after < 0)
+                acc = np.clip(after, 0, acc_full)
+                acc_word = acc >> GUARD_BITS
+                publish = ~hold & (acc_word != word)
+                word = np.where(publish, acc_word, word)
                 toggle = toggle ^ publish
                 hold = publish
-                acc = acc_next
+                # the gear, on the same synchronised decision, after the step that used it
+                gear, same, held = slew.advance(gear, same, held, going_up, up_prev)
+                up_prev = going_up
                 sync1, sync0 = sync0, up
         x = x + (n_div - position) * period
 
     return Record(skew=skew_out, decision=dec_out, word=word_out,
                   x_sd=x_sd[:, :sd_count] if keep_sd else None, t_sd=t_sd[:sd_count], rail=rail,
-                  detector_input=seen_out)
+                  detector_input=seen_out, gear=gear_out)
 
 
 def phase_step(params, n_div, kp, skew0_s, cycles, freq_offset_hz=0.0, ki=KI_TRACK, word=None, band=None,
@@ -291,168 +360,3 @@ def phase_step(params, n_div, kp, skew0_s, cycles, freq_offset_hz=0.0, ki=KI_TRA
     record = run(tables, n_div, scale * params.dtp(kp, True), scale * params.dtp(kp, False), offset, ki, word, cycles,
                  x0=skew0_s, keep_sd=False, start=start, sd_offset=sd_offset)
     return record.skew[0]
-
-
-# ---- tracking as the logic runs it: guard bits, ratio scaling and the slew gear (supply steps)
-
-GUARD_BITS = 2
-
-
-@dataclass
-class SlewGear:
-    """pundex_loop_control's slew gear: a run of `run` decisions equal to the one before enters
-    it, and `hold` cycles without such a run leave it. In the gear ki is the tracking ki plus
-    `ki_add` (at most 7) and kp is the acquisition's; ki_add 0 turns the gear off."""
-    run: int = 8
-    ki_add: int = 3
-    hold: int = 128
-    fine_max: int = 1
-
-
-NO_SLEW = SlewGear(ki_add=0)
-
-
-def fine_shift(n_div):
-    """The logic's tracking scale: ki's step over 2**fine, fine 0 from N = 15, 1 from 10, 2 below."""
-    return 0 if n_div >= 15 else 1 if n_div >= 10 else 2
-
-
-def run_tracking(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, noise=None, tables_end=None,
-                 ramp_schedule=None, slew=SlewGear(), fine=None, slew_dtp=None):
-    """Tracking as pundex_integ and pundex_loop_control run it, for a number of reference cycles.
-
-    The equations are run()'s, from a preset (word0 loaded and captured, sd_offset 0), with
-    the integrator's two guard bits: each clk_div edge adds or takes 2**(ki + 2 - fine) quarter
-    LSBs, ki being the tracking ki and fine the ratio's scaling (fine_shift(n_div) unless given).
-    The slew gear takes the same synchronised decision as the integrator; in it ki is the tracking ki plus ki_add (at most 7), scaled by the ratio's fine
-    at most fine_max, and the proportional steps are slew_dtp (up, dn), the acquisition kp's.
-    Returns run()'s Record without x_sd, and whether the gear was in at each reference edge,
-    (members, cycles).
-    """
-    tables = np.atleast_2d(np.asarray(tables, dtype=float))
-    members = tables.shape[0]
-    if tables.shape[1] != UNITS + 1:
-        raise LoopError("a period table needs 129 entries")
-    if not 8 <= n_div <= 16:
-        raise LoopError(f"divide ratio {n_div} is outside 8 to 16")
-    fine = fine_shift(n_div) if fine is None else fine
-    if not 0 <= fine <= GUARD_BITS:
-        raise LoopError(f"fine {fine} is outside 0 to {GUARD_BITS}")
-    if slew.run < 2 or slew.hold < 1 or not 0 <= slew.ki_add <= 7:
-        raise LoopError(f"slew gear {slew} is out of range")
-    if slew.ki_add and slew_dtp is None:
-        raise LoopError("the slew gear needs its proportional steps, slew_dtp")
-
-    def each(value):
-        return np.broadcast_to(np.asarray(value, dtype=float), (members,)).copy()
-
-    dtp_up, dtp_dn, offset = each(dtp_up), each(dtp_dn), each(offset)
-    slew_up, slew_dn = (dtp_up, dtp_dn) if slew_dtp is None else (each(slew_dtp[0]), each(slew_dtp[1]))
-    x = np.zeros(members)
-    ideal = T_REF / n_div
-    rows = np.arange(members)
-    ki = each(ki)
-    if np.any((ki < 0) | (ki > 7) | (ki != np.round(ki))):
-        raise LoopError(f"ki must be a whole number 0 to 7, got {sorted(set(ki.tolist()))}")
-    ki = ki.astype(np.int64)
-
-    start = State.preset(word0)
-    word = np.broadcast_to(start.word, (members,)).astype(np.int64).copy()
-    if np.any((word < 0) | (word > WORD_FULL)):
-        raise LoopError("start word outside 0 to 127 + 255/256")
-    acc = word << GUARD_BITS
-    acc_full = ((WORD_FULL + 1) << GUARD_BITS) - 1
-    toggle = np.zeros(members, dtype=bool)
-    hold = np.zeros(members, dtype=bool)
-    sync0 = np.zeros(members, dtype=bool)
-    sync1 = np.zeros(members, dtype=bool)
-    rail = np.zeros(members, dtype=bool)
-    tsync = np.zeros((3, members), dtype=bool)
-    tcode = word >> FRACTION_BITS
-    fraction = word & 0xff
-    sd_phase = np.zeros(members, dtype=np.int64)
-    sd = np.zeros(members, dtype=np.int64)
-
-    # the slew gear's state
-    gear = np.zeros(members, dtype=bool)
-    same = np.zeros(members, dtype=np.int64)
-    held = np.zeros(members, dtype=np.int64)
-    up_prev = np.zeros(members, dtype=bool)
-
-    total_sd = (cycles * n_div) // SD_DIVIDE + 1
-    if noise is not None:
-        for name, shape in (("dco", (members, total_sd)), ("detector", (members, cycles)),
-                            ("reference", (members, cycles))):
-            got = getattr(noise, name).shape
-            if got[0] != members or got[1] < shape[1]:
-                raise LoopError(f"{name} noise is {got}, the run needs {shape}")
-
-    skew_out = np.empty((members, cycles))
-    dec_out = np.empty((members, cycles), dtype=np.int8)
-    word_out = np.empty((members, cycles), dtype=np.int64)
-    seen_out = np.empty((members, cycles))
-    gear_out = np.empty((members, cycles), dtype=bool)
-    sd_count = 0
-    table = tables
-    ramp = None if tables_end is None else np.asarray(tables_end, dtype=float) - tables
-    if ramp is not None and ramp_schedule is None:
-        ramp_schedule = np.linspace(0.0, 1.0, cycles)
-    for k in range(cycles):
-        if ramp is not None:
-            table = tables + ramp * ramp_schedule[k]
-        period = table[rows, tcode + sd] - ideal
-
-        r = noise.reference[:, k] if noise is not None else 0.0
-        skew = x - r
-        seen = skew - offset + (noise.detector[:, k] if noise is not None else 0.0)
-        up = seen > 0
-        skew_out[:, k], dec_out[:, k], word_out[:, k], seen_out[:, k] = skew, up, acc >> GUARD_BITS, seen
-        gear_out[:, k] = gear
-        x = x - np.where(up, np.where(gear, slew_up, dtp_up), -np.where(gear, slew_dn, dtp_dn))
-
-        start_edge = k * n_div
-        first_sd = start_edge + (-start_edge) % SD_DIVIDE
-        events = [(c - start_edge, "sd") for c in range(first_sd, start_edge + n_div, SD_DIVIDE)]
-        events.append((n_div // 2, "div"))
-        events.sort(key=lambda e: (e[0], e[1] == "div"))
-        position = 0
-        for at, kind in events:
-            x = x + (at - position) * period
-            position = at
-            if kind == "sd":
-                if noise is not None:
-                    x = x + noise.dco[:, sd_count]
-                sd_count += 1
-                capture = tsync[2] ^ tsync[1]
-                total = sd_phase + fraction
-                sd, sd_phase = total >> FRACTION_BITS, total & 0xff
-                tcode = np.where(capture, word >> FRACTION_BITS, tcode)
-                fraction = np.where(capture, word & 0xff, fraction)
-                tsync = np.stack([toggle, tsync[0], tsync[1]])
-                period = table[rows, tcode + sd] - ideal
-            else:
-                going_up = sync1
-                step = np.where(gear, np.left_shift(1, np.minimum(ki + slew.ki_add, 7) + GUARD_BITS
-                                                    - min(fine, slew.fine_max)),
-                                np.left_shift(1, ki + GUARD_BITS - fine))
-                after = np.where(going_up, acc + step, acc - step)
-                rail = rail | (after > acc_full) | (after < 0)
-                acc = np.clip(after, 0, acc_full)
-                acc_word = acc >> GUARD_BITS
-                publish = ~hold & (acc_word != word)
-                word = np.where(publish, acc_word, word)
-                toggle = toggle ^ publish
-                hold = publish
-                # the gear, on the same synchronised decision, after the step that used it
-                one_way = (going_up == up_prev) & (same == slew.run - 1) & (slew.ki_add > 0)
-                leave = gear & ~one_way & (held == slew.hold - 1)
-                gear = (gear | one_way) & ~leave
-                same = np.where(one_way | (going_up != up_prev), 0, same + 1)
-                held = np.where(one_way | ~gear, 0, held + 1)
-                up_prev = going_up
-                sync1, sync0 = sync0, up
-        x = x + (n_div - position) * period
-
-    record = Record(skew=skew_out, decision=dec_out, word=word_out, x_sd=None, t_sd=np.empty(0), rail=rail,
-                    detector_input=seen_out)
-    return record, gear_out

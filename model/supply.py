@@ -9,7 +9,7 @@ frequency at every code follows by S per 100 mV of vdd:
 S is the sensitivity in percent per 100 mV: the plan's budget, 1 % per 100 mV, at every
 corner, and today's 2.6 % per 100 mV at tt (the drawn core with bias_gen at fixed codes);
 a measured figure per corner can be given as CORNER=S. The loop runs as the logic tracks
-(model.loop.run_tracking: the integrator's guard bits and the ratio's ki scaling), once with
+(model.loop.run with the integrator's guard bits and the ratio's ki scaling), once with
 the slew gear as pundex_logic is built (LOGIC_SLEW_KI; printed as skew_ps and lock_drops) and
 once with it on (SlewKi 3; slew_gear_skew_ps, slew_gear_lock_drops). The model's gear does not
 wait for lock as the logic's does. Lock is judged on the decisions by pundex_lockdet's rule
@@ -31,8 +31,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 
 from model import params as model_params  # noqa: E402
-from model.loop import (KI_TRACK, KP_DEFAULT, NO_SLEW, LoopError, SlewGear, dtp_scale, lock_codes,  # noqa: E402
-                        period_table, run_tracking)
+from model.loop import (KI_TRACK, KP_DEFAULT, NO_SLEW, LoopError, SlewGear, dtp_scale, fine_shift,  # noqa: E402
+                        lock_codes, period_table, run)
 from model.noise import sequences  # noqa: E402
 
 STEP = 0.05                # the supply's step, a fraction of vdd
@@ -140,10 +140,11 @@ def ramp_case(params, n_div, sensitivities, slew, kp=KP_DEFAULT, ki=KI_TRACK):
     scale = dtp_scale(params, n_div)
     # the lock word of each member's own start table
     words = [lock_word(params, n_div, band, start) for start in starts]
-    record, gears = run_tracking(np.array(starts), n_div, scale * params.dtp(kp, True), scale * params.dtp(kp, False),
-                                 params.offset_s, ki, np.array(words), cycles, noise=stacked,
-                                 tables_end=np.array(ends), ramp_schedule=schedule, slew=slew,
-                                 slew_dtp=(scale * params.dtp(ACQUIRE_KP, True), scale * params.dtp(ACQUIRE_KP, False)))
+    record = run(np.array(starts), n_div, scale * params.dtp(kp, True), scale * params.dtp(kp, False), params.offset_s,
+                 ki, np.array(words), cycles, noise=stacked, tables_end=np.array(ends), ramp_schedule=schedule,
+                 keep_sd=False, fine=fine_shift(n_div), slew=slew,
+                 slew_dtp=(scale * params.dtp(ACQUIRE_KP, True), scale * params.dtp(ACQUIRE_KP, False)))
+    gears = record.gear
     results = []
     for m, (seed, s, name, sign) in enumerate(members):
         skew = record.skew[m, SETTLE_CYCLES // 2:]

@@ -5,7 +5,7 @@ import pytest
 
 from model import params as model_params
 from model import supply
-from model.loop import NO_SLEW, SlewGear, lock_codes, period_table, run, run_tracking, LoopError
+from model.loop import NO_SLEW, SlewGear, fine_shift, lock_codes, period_table, run, LoopError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -69,26 +69,28 @@ def test_sensitivities_for():
         supply.sensitivities_for("ss_105C_1v71", ["tt_027C_1v80=2.6"])
 
 
-def test_tracking_without_gear_is_run(tt):
-    # N = 16 (fine 0) with the slew gear off: the same equations as run(), 0.3 MHz off the lock point
+def test_run_guard_bits_and_ratio_scaling(tt):
+    # the step is 2**(ki + 2 - fine) quarter LSBs: ki 2 over 2**1 is ki 1 in whole LSBs, to the bit,
+    # and the gear off is the default
     band, word = lock_codes(tt, 16)
     table = period_table(tt, band, 0.3e6)[None, :]
     plain = run(table, 16, 1e-12, 1.2e-12, 0.0, 1, word, 300, keep_sd=False)
-    tracked, gears = run_tracking(table, 16, 1e-12, 1.2e-12, 0.0, 1, word, 300, slew=NO_SLEW)
-    assert np.array_equal(plain.skew, tracked.skew) and np.array_equal(plain.word, tracked.word)
-    assert not gears.any()
+    halved = run(table, 16, 1e-12, 1.2e-12, 0.0, 2, word, 300, keep_sd=False, fine=1, slew=NO_SLEW)
+    assert np.array_equal(plain.skew, halved.skew) and np.array_equal(plain.word, halved.word)
+    assert not plain.gear.any()
     # at N = 8 the ratio's quarter steps: 20 MHz off, the decisions run one way and the word moves a
     # quarter as fast as with whole steps (4 LSB against 1 a cycle at ki 2)
     band8, word8 = lock_codes(tt, 8)
     table8 = period_table(tt, band8, 20e6)[None, :]
-    whole, _ = run_tracking(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 100, slew=NO_SLEW, fine=0)
-    quarter, _ = run_tracking(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 100, slew=NO_SLEW)
+    whole = run(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 100, keep_sd=False)
+    quarter = run(table8, 8, 1e-12, 1e-12, 0.0, 2, word8, 100, keep_sd=False, fine=fine_shift(8))
     assert int(whole.word[0, 0]) - int(whole.word[0, -1]) == pytest.approx(4 * 97, abs=8)
     assert int(quarter.word[0, 0]) - int(quarter.word[0, -1]) == pytest.approx(97, abs=4)
+    assert fine_shift(8) == 2 and fine_shift(12) == 1 and fine_shift(16) == 0
     with pytest.raises(LoopError):
-        run_tracking(table[:, :100], 16, 1e-12, 1e-12, 0.0, 0, word, 10)
+        run(table[:, :100], 16, 1e-12, 1e-12, 0.0, 0, word, 10)
     with pytest.raises(LoopError):
-        run_tracking(table, 16, 1e-12, 1e-12, 0.0, 0, word, 10, fine=3)
+        run(table, 16, 1e-12, 1e-12, 0.0, 0, word, 10, fine=3)
 
 
 def test_slew_gear_follows_a_ramp(tt):
@@ -99,15 +101,16 @@ def test_slew_gear_follows_a_ramp(tt):
     end = table / (1 + supply.frequency_shift(1.0, 1.8, -1))
     schedule = np.r_[np.zeros(200), np.linspace(0, 1, 500), np.ones(800)]
     steps = dict(slew_dtp=(tt.dtp(7, True), tt.dtp(7, False)))
-    alone, _ = run_tracking(table[None, :], 16, tt.dtp(1, True), tt.dtp(1, False), 0.0, 0, word, 1500,
-                            tables_end=end[None, :], ramp_schedule=schedule, slew=NO_SLEW)
-    geared, gears = run_tracking(table[None, :], 16, tt.dtp(1, True), tt.dtp(1, False), 0.0, 0, word, 1500,
-                                 tables_end=end[None, :], ramp_schedule=schedule, slew=SlewGear(), **steps)
+    alone = run(table[None, :], 16, tt.dtp(1, True), tt.dtp(1, False), 0.0, 0, word, 1500, keep_sd=False,
+                tables_end=end[None, :], ramp_schedule=schedule, slew=NO_SLEW)
+    geared = run(table[None, :], 16, tt.dtp(1, True), tt.dtp(1, False), 0.0, 0, word, 1500, keep_sd=False,
+                 tables_end=end[None, :], ramp_schedule=schedule, slew=SlewGear(), **steps)
+    gears = geared.gear
     assert np.max(np.abs(alone.skew)) > 1e-9
     assert np.max(np.abs(geared.skew)) < 100e-12
     assert not gears[0, :200].any() and gears[0, 200:700].mean() > 0.5
     with pytest.raises(LoopError):
-        run_tracking(table[None, :], 16, 1e-12, 1e-12, 0.0, 0, word, 10, slew=SlewGear())
+        run(table[None, :], 16, 1e-12, 1e-12, 0.0, 0, word, 10, slew=SlewGear())
 
 
 def test_the_logic_slew_gear_as_built():

@@ -1462,9 +1462,17 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   loop in lock on each committed parameter set at N = 8 and 16, then moves the DCO's period table by the supply
   sensitivity times a 5 % step over 10 us, down from the corner's vdd and back up to it, four seeds each, at the
   plan's 1 % per 100 mV at every corner and today's 2.6 % at tt (a measured figure per corner is given as
-  CORNER=S). It runs model.loop.run_tracking, run()'s equations with the integrator's two guard bits, the ratio's
+  CORNER=S). It runs model.loop.run with the integrator's two guard bits, the ratio's
   ki scaling and the slew gear, once as pundex_logic is built (gear off) and once with the gear on (whose entry
   does not wait for lock as the logic's does), and judges lock by pundex_lockdet's rule on the decisions.
+- model.loop.run_tracking repeated run()'s equations with the guard bits and the slew gear added; run() now takes
+  both (fine, 0 unless given, and slew, off unless given) and run_tracking is gone. Unchanged to the printed digit
+  (model, this machine, before and after): model/supply.py on the tt set at 1 and 2.6 % per 100 mV, every one of
+  its 64 member lines and skew_ps 1.057e+06, lock_drops 32, slew_gear_skew_ps 6.172e+04, slew_gear_lock_drops 24;
+  and model.drift.ramp (make drift's ramp) shortened to 20 us from the committed tt set to the ss and ff sets' tables
+  at N = 8 and 16, every figure to ten digits (hold 528951.8629 / 609278.0087 ps at N = 8, 1362604.506 /
+  1279859.326 ps at N = 16; a ramp of a corner's worth in 20 us is far beyond the loop, and only the identity is
+  read). make drift's own characterisation at two temperatures (about 16 CPU-minutes) was not rerun.
 - Results (`signoff sim` supply_ramp, model; worst skew over the seeds and both directions, lock losses of 8):
 
   | set | N | S (% per 100 mV) | logic as built | slew gear on (in the gear: lock before, ramp) |
