@@ -143,26 +143,50 @@ GUARD_BITS = 2
 
 @dataclass
 class SlewGear:
-    """pundex_loop_control's slew gear: a run of `run` decisions equal to the one before enters
-    it, and `hold` cycles without such a run leave it. In the gear ki is the tracking ki plus
-    `ki_add` (at most 7) and kp is the acquisition's; ki_add 0 turns the gear off."""
-    run: int = 8
+    """pundex_loop_control's slew gear, in tracking.
+
+    A run of `run` decisions, each equal to the one before, enters it (`run_low` at N = 8 and 9,
+    where the ratio's scaling quarters tracking's ki); in it the up decisions are counted over
+    windows of `window` cycles from its entry, and it leaves at the end of a window whose count
+    lies within `balance` of half. In the gear ki is the tracking ki plus `ki_add` (at most 7),
+    over 2**min(fine, fine_max), and kp is the acquisition's; ki_add 0 turns the gear off.
+    """
+    run: int = 24
+    run_low: int = 16
     ki_add: int = 3
-    hold: int = 128
+    window: int = 64
+    balance: int = 4
     fine_max: int = 1
 
     def check(self):
-        if self.run < 2 or self.hold < 1 or not 0 <= self.ki_add <= 7:
+        if min(self.run, self.run_low) < 2 or not 0 <= self.ki_add <= 7 or self.window < 2 \
+                or not 0 <= self.balance <= self.window // 2:
             raise LoopError(f"slew gear {self} is out of range")
 
-    def advance(self, gear, same, held, going_up, up_prev):
-        """The gear's state after a clk_div edge's synchronised decision: (gear, same, held)."""
-        one_way = (going_up == up_prev) & (same == self.run - 1) & (self.ki_add > 0)
-        leave = gear & ~one_way & (held == self.hold - 1)
-        gear = (gear | one_way) & ~leave
-        same = np.where(one_way | (going_up != up_prev), 0, same + 1)
-        held = np.where(one_way | ~gear, 0, held + 1)
-        return gear, same, held
+    def run_for(self, fine):
+        """The entry run at the ratio's tracking scale (fine 2 at N = 8 and 9)."""
+        return self.run_low if fine == GUARD_BITS else self.run
+
+    def start(self, members):
+        """The gear's state: in or not, the run of equal decisions, the window's cycles and up decisions, the last decision."""
+        zeros = np.zeros(members, dtype=np.int64)
+        return {"gear": np.zeros(members, dtype=bool), "same": zeros, "held": zeros.copy(), "ups": zeros.copy(),
+                "up_prev": np.zeros(members, dtype=bool)}
+
+    def advance(self, state, going_up, fine):
+        """The gear's state after a clk_div edge's synchronised decision; returns whether it is in."""
+        gear, same, held, ups, up_prev = (state[k] for k in ("gear", "same", "held", "ups", "up_prev"))
+        one_way = ~gear & (going_up == up_prev) & (same == self.run_for(fine) - 1) & (self.ki_add > 0)
+        ups_next = ups + going_up
+        ended = gear & (held == self.window - 1)
+        leave = ended & (np.abs(2 * ups_next - self.window) <= 2 * self.balance)
+        gear_next = (gear | one_way) & ~leave
+        state.update(gear=gear_next,
+                     same=np.where(gear_next | (going_up != up_prev), 0, same + 1),
+                     held=np.where(~gear | ended, 0, held + 1),
+                     ups=np.where(~gear | ended, 0, ups_next),
+                     up_prev=going_up.copy())
+        return gear_next
 
 
 NO_SLEW = SlewGear(ki_add=0)
@@ -251,11 +275,9 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
               | (sd_phase > 255) | (sd < 0) | (sd > 1)):
         raise LoopError("modulator start state out of range")
 
-    # the slew gear: in or not, the run of equal decisions so far, cycles since the last run
-    gear = np.zeros(members, dtype=bool)
-    same = np.zeros(members, dtype=np.int64)
-    held = np.zeros(members, dtype=np.int64)
-    up_prev = np.zeros(members, dtype=bool)
+    # the slew gear's state
+    gearing = slew.start(members)
+    gear = gearing["gear"]
 
     total_sd = (cycles * n_div) // SD_DIVIDE + 1
     if noise is not None:
@@ -329,8 +351,7 @@ def run(tables, n_div, dtp_up, dtp_dn, offset, ki, word0, cycles, x0=0.0, noise=
                 toggle = toggle ^ publish
                 hold = publish
                 # the gear, on the same synchronised decision, after the step that used it
-                gear, same, held = slew.advance(gear, same, held, going_up, up_prev)
-                up_prev = going_up
+                gear = slew.advance(gearing, going_up, fine)
                 sync1, sync0 = sync0, up
         x = x + (n_div - position) * period
 

@@ -6,17 +6,20 @@ frequency at every code follows by S per 100 mV of vdd:
 
     f_end(code) = f(code) (1 + s 0.05 vdd / 0.1 V S),  s = -1 falling, +1 rising
 
-S is the sensitivity in percent per 100 mV: the plan's budget, 1 % per 100 mV, at every
-corner, and today's 2.6 % per 100 mV at tt (the drawn core with bias_gen at fixed codes);
-a measured figure per corner can be given as CORNER=S. The loop runs as the logic tracks
-(model.loop.run with the integrator's guard bits and the ratio's ki scaling), once with
-the slew gear as pundex_logic is built (LOGIC_SLEW_KI; printed as skew_ps and lock_drops) and
-once with it on (SlewKi 3; slew_gear_skew_ps, slew_gear_lock_drops). The model's gear does not
-wait for lock as the logic's does. Lock is judged on the decisions by pundex_lockdet's rule
-(lock_drops counts its losses and rails over every member); the skew is fb minus ref at each
-reference edge, from the middle of the settling on.
+S is the corner's measured sensitivity, the row dco_supply's figure as committed in
+tests/cases/dco_supply.toml (printed as skew_ps, lock_drops), and the plan's budget, 1 % per
+100 mV, as a second case (budget_skew_ps, budget_lock_drops); more values can be given with
+--sensitivity (a value for every corner, or CORNER=S). Every seed also runs in lock with no
+ramp, and the share of those cycles in the slew gear at N = 16 is printed
+(slew_gear_quiet_share, the worst corner). The loop runs as the logic tracks (model.loop.run
+with the integrator's guard bits and the ratio's ki scaling), once with the slew gear as
+pundex_logic is built (LOGIC_SLEW_KI) and once with it on (SlewKi 3; the figures prefixed
+slew_gear_). The model's gear does not wait for lock as the logic's does. Lock is judged on
+the decisions by pundex_lockdet's rule (lock_drops counts its losses and rails over every
+member); the skew is fb minus ref at each reference edge, from the middle of the settling on.
 
-    python3 model/supply.py tests/cases/params_*.toml [--sensitivity 1.0 tt_027C_1v80=2.6]
+    python3 model/supply.py tests/cases/params_*.toml [--measured tests/cases/dco_supply.toml]
+        [--sensitivity 1.0 tt_027C_1v80=2.6]
 """
 
 import argparse
@@ -24,6 +27,7 @@ import dataclasses
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -44,7 +48,8 @@ SEEDS = (4101, 4111, 4121, 4131)
 RATIOS = (8, 16)
 DIRECTIONS = (("falling", -1), ("rising", 1))
 BUDGET = 1.0               # percent per 100 mV
-TODAY = {"tt_027C_1v80": 2.6}
+MEASURED = os.path.join(ROOT, "tests", "cases", "dco_supply.toml")
+QUIET_N = 16               # the ratio at which the gear's share of a quiet lock is judged
 ACQUIRE_KP = 7             # pundex_loop_control's AcquireKp, the slew gear's kp
 LOGIC_SLEW_KI = 0          # pundex_logic's SlewKi: the slew gear as the logic is built (0, off)
 
@@ -174,6 +179,19 @@ def lock_word(params, n_div, band, periods):
     return (unit + share) * 256
 
 
+def measured_sensitivity(path, corner):
+    """The row dco_supply's figure at a corner, from the committed file (percent per 100 mV)."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)["supply_pct_per_100mv"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as err:
+        raise SupplyError(f"{path}: no supply_pct_per_100mv table ({err})") from None
+    value = table.get(corner)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10:
+        raise SupplyError(f"{path}: no measured sensitivity for {corner} (got {value!r})")
+    return float(value)
+
+
 def sensitivities_for(corner, given):
     """The sensitivities to run at a corner: plain values everywhere, CORNER=S at that corner."""
     plain, named = [], []
@@ -184,10 +202,7 @@ def sensitivities_for(corner, given):
                 named.append(float(value))
         else:
             plain.append(float(item))
-    values = sorted(set(plain + named))
-    if not values:
-        raise SupplyError(f"no sensitivity for {corner}")
-    return values
+    return sorted(set(plain + named))
 
 
 def main(argv=None):
@@ -205,36 +220,53 @@ def main(argv=None):
 def ramps(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("params", nargs="+", help="parameter sets (one a corner)")
-    parser.add_argument("--sensitivity", nargs="+",
-                        default=[str(BUDGET)] + [f"{c}={s}" for c, s in TODAY.items()],
-                        help="percent per 100 mV: a value for every corner, or CORNER=VALUE")
+    parser.add_argument("--measured", default=MEASURED, help="the row dco_supply's figure at each corner")
+    parser.add_argument("--sensitivity", nargs="*", default=[],
+                        help="further percent per 100 mV: a value for every corner, or CORNER=VALUE")
     args = parser.parse_args(argv)
     variants = (("logic", SlewGear(ki_add=LOGIC_SLEW_KI) if LOGIC_SLEW_KI else NO_SLEW), ("slew_gear", SlewGear()))
-    worst = {label: 0.0 for label, _ in variants}
-    drops = {label: 0 for label, _ in variants}
+    # figures by (variant, case): case "measured", "budget" or "extra"
+    worst, drops = {}, {}
+    quiet = {label: 0.0 for label, _ in variants}
     unlocked = []
     try:
         for path in args.params:
             params = model_params.load(path)
             corner = params.corner
-            sens = sensitivities_for(corner, args.sensitivity)
+            measured = measured_sensitivity(args.measured, corner)
+            cases = {"measured": [measured], "budget": [BUDGET],
+                     "extra": sensitivities_for(corner, args.sensitivity) if args.sensitivity else []}
+            sens = sorted({0.0, measured, BUDGET, *cases["extra"]})
             tag = corner.split("_")[0]
-            corner_worst = {label: 0.0 for label, _ in variants}
+            corner_worst = {}
             for n_div in RATIOS:
                 for label, slew in variants:
-                    for r in ramp_case(params, n_div, sens, slew):
-                        print(f"{corner} N = {n_div} {r['sensitivity']:.2f} %/100 mV {r['direction']} seed {r['seed']}"
+                    results = ramp_case(params, n_div, sens, slew)
+                    for r in results:
+                        print(f"{corner} N = {n_div} {r['sensitivity']:.4g} %/100 mV {r['direction']} seed {r['seed']}"
                               f" {label}: skew {r['skew_ps']:.1f} ps, lock drops {r['drops']}, rail {int(r['rail'])},"
-                              f" locked before {int(r['locked'])}, in the gear {r['gear_before']:.2f} of the lock before"
-                              f" and {r['gear_share']:.2f} from the ramp,"
+                              f" locked before {int(r['locked'])}, in the gear {r['gear_before']:.3f} of the lock"
+                              f" before and {r['gear_share']:.3f} from the ramp,"
                               f" word {r['word_low']:.2f} to {r['word_high']:.2f}", file=sys.stderr)
-                        corner_worst[label] = max(corner_worst[label], r["skew_ps"])
-                        drops[label] += r["drops"] + int(r["rail"])
                         if not r["locked"]:
                             unlocked.append(f"{corner} N = {n_div} {label} seed {r['seed']}")
-            for label, _ in variants:
-                worst[label] = max(worst[label], corner_worst[label])
-                print(f"{'' if label == 'logic' else label + '_'}skew_{tag}_ps = {corner_worst[label]:.4g}")
+                    still = [r for r in results if r["sensitivity"] == 0.0]
+                    if n_div == QUIET_N:
+                        share = float(np.mean([r["gear_share"] for r in still]))
+                        quiet[label] = max(quiet[label], share)
+                        print(f"{corner} N = {n_div} {label}: in the gear {share:.4f} of a quiet lock", file=sys.stderr)
+                    for case, values in cases.items():
+                        for value in values:
+                            picked = [r for r in results if r["sensitivity"] == value]
+                            key = (label, case)
+                            skew = max(r["skew_ps"] for r in picked)
+                            corner_worst[key] = max(corner_worst.get(key, 0.0), skew)
+                            worst[key] = max(worst.get(key, 0.0), skew)
+                            drops[key] = drops.get(key, 0) + sum(r["drops"] + int(r["rail"]) for r in picked)
+            for (label, case), skew in sorted(corner_worst.items()):
+                prefix = ("" if label == "logic" else label + "_") + ("" if case == "measured" else case + "_")
+                print(f"{prefix}skew_{tag}_ps = {skew:.4g}")
+            print(f"measured_{tag}_pct_per_100mv = {measured:.4g}")
     except (SupplyError, LoopError, model_params.ParamsError, OSError) as err:
         print(f"supply: {err}", file=sys.stderr)
         return 1
@@ -242,10 +274,15 @@ def ramps(argv):
         # a ramp that starts out of lock measures nothing
         print(f"supply: not in lock before the ramp: {unlocked}", file=sys.stderr)
         return 1
-    print(f"skew_ps = {worst['logic']:.4g}")
-    print(f"lock_drops = {drops['logic']}")
-    print(f"slew_gear_skew_ps = {worst['slew_gear']:.4g}")
-    print(f"slew_gear_lock_drops = {drops['slew_gear']}")
+    for label, _ in variants:
+        for case in ("measured", "budget", "extra"):
+            if (label, case) not in worst:
+                continue
+            prefix = ("" if label == "logic" else label + "_") + ("" if case == "measured" else case + "_")
+            print(f"{prefix}skew_ps = {worst[(label, case)]:.4g}")
+            print(f"{prefix}lock_drops = {drops[(label, case)]}")
+    print(f"slew_gear_quiet_share = {quiet['slew_gear']:.4f}")
+    print(f"logic_quiet_share = {quiet['logic']:.4f}")
     return 0
 
 

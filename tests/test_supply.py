@@ -65,8 +65,7 @@ def test_sensitivities_for():
     given = ["1.0", "tt_027C_1v80=2.6"]
     assert supply.sensitivities_for("tt_027C_1v80", given) == [1.0, 2.6]
     assert supply.sensitivities_for("ss_105C_1v71", given) == [1.0]
-    with pytest.raises(supply.SupplyError):
-        supply.sensitivities_for("ss_105C_1v71", ["tt_027C_1v80=2.6"])
+    assert supply.sensitivities_for("ss_105C_1v71", ["tt_027C_1v80=2.6"]) == []
 
 
 def test_run_guard_bits_and_ratio_scaling(tt):
@@ -94,11 +93,11 @@ def test_run_guard_bits_and_ratio_scaling(tt):
 
 
 def test_slew_gear_follows_a_ramp(tt):
-    # 0.9 % down over 10 us at N = 16 (1 % per 100 mV), noiseless: the integral alone falls far
-    # behind, the gear follows and leaves once the ramp has passed
+    # 0.51 % down over 10 us at N = 16 (tt's measured 0.565 % per 100 mV), noiseless: the integral
+    # alone falls far behind, the gear follows and leaves once the ramp has passed
     band, word = lock_codes(tt, 16)
     table = period_table(tt, band)
-    end = table / (1 + supply.frequency_shift(1.0, 1.8, -1))
+    end = table / (1 + supply.frequency_shift(0.565, 1.8, -1))
     schedule = np.r_[np.zeros(200), np.linspace(0, 1, 500), np.ones(800)]
     steps = dict(slew_dtp=(tt.dtp(7, True), tt.dtp(7, False)))
     alone = run(table[None, :], 16, tt.dtp(1, True), tt.dtp(1, False), 0.0, 0, word, 1500, keep_sd=False,
@@ -119,3 +118,48 @@ def test_the_logic_slew_gear_as_built():
     text = open(os.path.join(os.path.dirname(__file__), "..", "rtl", "pundex_logic.sv")).read()
     found = re.search(r"parameter int SlewKi = (\d+)", text)
     assert found and int(found.group(1)) == supply.LOGIC_SLEW_KI
+
+
+def test_slew_gear_entry_and_exit():
+    # pundex_loop_control's rule on one member: a run of 24 equal decisions enters at N = 16 (16 at N = 8
+    # and 9, fine 2), 23 does not; a 64-cycle window 16 beyond half keeps it, one within 4 of half ends it
+    gear = SlewGear()
+
+    def feed(decisions, fine, state=None):
+        state = state or gear.start(1)
+        ins = [bool(gear.advance(state, np.array([bool(d)]), fine)[0]) for d in decisions]
+        return ins, state
+
+    flips = [c % 2 for c in range(10)]
+    ins, _ = feed(flips + [1] * 23 + [0], 0)
+    assert not any(ins)
+    ins, state = feed([0] + [1] * 30, 0)
+    assert ins.index(True) == 25          # the 24th up equal to the one before it enters it
+    ins8, _ = feed([0] + [1] * 20, 2)
+    assert ins8.index(True) == 17
+    ins, _ = feed(([1, 1, 1, 0] * 16) * 3, 0, state)
+    assert all(ins)
+    ins, _ = feed([c // 3 % 2 for c in range(130)], 0, state)
+    assert not ins[-1] and ins.index(False) < 64
+    nothing = NO_SLEW.start(1)
+    assert not any(NO_SLEW.advance(nothing, np.array([True]), 0)[0] for _ in range(40))
+    with pytest.raises(LoopError):
+        SlewGear(balance=40).check()
+
+
+def test_measured_sensitivity(tmp_path):
+    committed = os.path.join(CASES, "dco_supply.toml")
+    values = [supply.measured_sensitivity(committed, c) for c in ("tt_027C_1v80", "ss_105C_1v71", "ff_n40C_1v89")]
+    assert all(0 < v <= 1.0 for v in values)
+    good = tmp_path / "good.toml"
+    good.write_text("[supply_pct_per_100mv]\ntt_027C_1v80 = 0.5\nss_105C_1v71 = 0.8\n")
+    assert supply.measured_sensitivity(str(good), "ss_105C_1v71") == pytest.approx(0.8)
+    assert supply.measured_sensitivity(str(good), "tt_027C_1v80") == pytest.approx(0.5)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[supply_pct_per_100mv\ntt = ")
+    wrong = tmp_path / "wrong.toml"
+    wrong.write_text("[supply_pct_per_100mv]\ntt_027C_1v80 = \"0.5\"\nss_105C_1v71 = -0.2\n")
+    for path, corner in ((garbled, "tt_027C_1v80"), (tmp_path / "missing.toml", "tt_027C_1v80"),
+                         (good, "ff_n40C_1v89"), (wrong, "tt_027C_1v80"), (wrong, "ss_105C_1v71")):
+        with pytest.raises(supply.SupplyError):
+            supply.measured_sensitivity(str(path), corner)

@@ -33,9 +33,10 @@ module pundex_loop_control_tb;
   int cycle = 0;
   bit one_way = 1'b0;
   bit one_way_dec = 1'b1;
+  bit lean = 1'b0;         // three ups in four
   always @(negedge clk_div) begin
     cycle++;
-    dec = one_way ? one_way_dec : (cycle / 3) % 2;
+    dec = one_way ? one_way_dec : lean ? (cycle % 4) != 0 : (cycle / 3) % 2;
   end
 
   // wait for acquisition to start and then end, at most a count of cycles
@@ -126,9 +127,10 @@ module pundex_loop_control_tb;
       check(!freeze && boost == 0 && kp == kp_track, "tracking: integral runs, no boost, kp from the register");
     end
 
-    // slew gear: eight decisions one way enter it (ki + 3, kp 7, the ratio's scaling at most a
-    // halving) with the acquisition and lock_enable left alone; 128 cycles without such a run
-    // leave it
+    // slew gear: 24 decisions one way enter it at N = 16 (ki + 3, kp 7, the ratio's scaling at
+    // most a halving) with the acquisition and lock_enable left alone; a run of 20 does not; it
+    // stays while each 64-cycle window's up count lies beyond 4 of 32, and leaves at the end of a
+    // window within it
     ratio = 5'd16;
     ki_track = 3'd0;
     settle();
@@ -138,6 +140,15 @@ module pundex_loop_control_tb;
       bit calm;
       bit geared;
       int back;
+      int stayed;
+      // a run of 20 down decisions, then flipping again: no gear
+      one_way = 1'b1;
+      one_way_dec = 1'b0;
+      repeat (20) @(negedge clk_div);
+      one_way = 1'b0;
+      repeat (30) @(posedge clk_div);
+      #1;
+      check(!slewing, "slew: a run of 20 at N = 16 does not enter the gear");
       entered = 0;
       calm = 1'b1;
       geared = 1'b1;
@@ -150,8 +161,8 @@ module pundex_loop_control_tb;
         if (entered != 0 && c > entered + 1) geared &= slewing && ki == 3'd3 && fine == 2'd0 && kp == 3'd7;
         calm &= !dut.acquiring && lock_enable && !freeze && boost == 0;
       end
-      check(entered >= 8 && entered <= 12,
-            $sformatf("slew: the gear after %0d one-way decisions, not 8 to 12", entered));
+      check(entered >= 24 && entered <= 28,
+            $sformatf("slew: the gear after %0d one-way decisions at N = 16, not 24 to 28", entered));
       check(geared, "slew: ki 3 over the register's 0, whole steps at N = 16, kp 7 while in the gear");
       check(calm, "slew: lock_enable, the integral and the acquisition untouched");
       ki_track = 3'd5;
@@ -161,7 +172,18 @@ module pundex_loop_control_tb;
       ratio = 5'd8;
       settle();
       check(slewing && ki == 3'd3 && fine == 2'd1, $sformatf("slew: N = 8 halves the gear's ki (fine %0d)", fine));
+      // three ups in four (48 of 64, 16 beyond half) hold it; flipping every third cycle (32 +- 1) ends it
+      // at the end of a window
       one_way = 1'b0;
+      lean = 1'b1;
+      stayed = 1;
+      for (int c = 1; c <= 200; c++) begin
+        @(posedge clk_div);
+        #1;
+        stayed &= slewing;
+      end
+      check(stayed, "slew: a window 16 beyond half keeps the gear");
+      lean = 1'b0;
       back = 0;
       for (int c = 1; c <= 600; c++) begin
         @(posedge clk_div);
@@ -171,16 +193,39 @@ module pundex_loop_control_tb;
           break;
         end
       end
-      check(back >= 120 && back <= 132,
-            $sformatf("slew: the gear left %0d cycles after the decisions began to flip, not 128", back));
+      check(back >= 2 && back <= 130,
+            $sformatf("slew: the gear left %0d cycles after the decisions began to flip, not within two windows", back));
       @(posedge clk_div);
       #1;
       check(ki == 3'd0 && fine == 2'd2 && kp == kp_track && lock_enable && !dut.acquiring,
             "slew: tracking's ki, fine and kp after the gear");
+      // at N = 8 a run of 16 enters it, one of 12 does not
+      one_way = 1'b1;
+      one_way_dec = 1'b1;
+      repeat (12) @(negedge clk_div);
+      one_way = 1'b0;
+      repeat (30) @(posedge clk_div);
+      #1;
+      check(!slewing, "slew: a run of 12 at N = 8 does not enter the gear");
+      entered = 0;
+      one_way = 1'b1;
+      for (int c = 1; c <= 40; c++) begin
+        @(posedge clk_div);
+        #1;
+        if (slewing && entered == 0) entered = c;
+      end
+      check(entered >= 16 && entered <= 20,
+            $sformatf("slew: the gear after %0d one-way decisions at N = 8, not 16 to 20", entered));
+      one_way = 1'b0;
+      repeat (300) @(posedge clk_div);
+      #1;
+      check(!slewing, "slew: the gear leaves once the decisions flip again");
+      ratio = 5'd16;
+      settle();
       // the same on up decisions, and lor ends the gear at once
       one_way = 1'b1;
       one_way_dec = 1'b1;
-      repeat (20) @(posedge clk_div);
+      repeat (30) @(posedge clk_div);
       #1;
       check(slewing, "slew: up decisions enter the gear too");
       one_way = 1'b0;
@@ -199,7 +244,7 @@ module pundex_loop_control_tb;
       until_tracking(1000, done);
       one_way = 1'b1;
       one_way_dec = 1'b0;
-      repeat (40) @(posedge clk_div);
+      repeat (60) @(posedge clk_div);
       #1;
       check(done && !slewing, "slew: no gear before lock after a relock");
       one_way = 1'b0;
@@ -209,7 +254,7 @@ module pundex_loop_control_tb;
       check(lock, "slew: lock after the relock");
       lock_held_low = 1'b1;
       one_way = 1'b1;
-      repeat (20) @(posedge clk_div);
+      repeat (30) @(posedge clk_div);
       #1;
       check(!lock && slewing, "slew: the gear enters after lock has fallen, once locked");
       one_way = 1'b0;
