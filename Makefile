@@ -71,13 +71,14 @@ phases: setup
 	done; exit $$status
 
 # D6, outside CI: the model through a 5 % supply ramp over 10 us at N = 8 and 16 on each committed parameter
-# set, at the plan's 1 % per 100 mV and today's 2.6 % at tt, and the logic's cocotb ramps (slew gear on) (SUPPLY_SENSITIVITY="1.0 tt_027C_1v80=2.6 ss_105C_1v71=..." for
-# measured figures)
-SUPPLY_SENSITIVITY ?= 1.0 tt_027C_1v80=2.6
+# set, at the corner's measured sensitivity (tests/cases/dco_supply.toml) and the plan's 1 % per 100 mV, and the
+# logic's cocotb ramps around the tt set with the slew gear on (SUPPLY_SENSITIVITY="2.6 tt_027C_1v80=..." adds cases)
+SUPPLY_SENSITIVITY ?=
 .PHONY: supply
 supply: setup
 	@mkdir -p build/supply
-	$(PYTHON) model/supply.py $(PHASE_SETS) --sensitivity $(SUPPLY_SENSITIVITY) 2> build/supply/ramps.log
+	$(PYTHON) model/supply.py $(PHASE_SETS) $(if $(strip $(SUPPLY_SENSITIVITY)),--sensitivity $(SUPPLY_SENSITIVITY)) \
+	  2> build/supply/ramps.log
 	@echo "each ramp: build/supply/ramps.log"
 	$(PYTHON) tests/cocotb/run.py --suite supply --params tests/cases/params_tt_027C_1v80.toml \
 	  --build build/supply/cocotb 2> build/supply/cocotb.log

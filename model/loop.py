@@ -145,47 +145,52 @@ GUARD_BITS = 2
 class SlewGear:
     """pundex_loop_control's slew gear, in tracking.
 
-    A run of `run` decisions, each equal to the one before, enters it (`run_low` at N = 8 and 9,
-    where the ratio's scaling quarters tracking's ki); in it the up decisions are counted over
-    windows of `window` cycles from its entry, and it leaves at the end of a window whose count
-    lies within `balance` of half. In the gear ki is the tracking ki plus `ki_add` (at most 7),
-    over 2**min(fine, fine_max), and kp is the acquisition's; ki_add 0 turns the gear off.
+    Two counts, one for each direction, add one for each decision their way and take `back` for
+    each decision the other way, never below 0; either reaching `run` enters the gear (`run_low`
+    at N = 8 and 9, where the ratio's scaling quarters tracking's ki), and both restart at 0. In
+    the gear the up decisions are counted over windows of `window` cycles from its entry, and it
+    leaves at the end of a window whose count lies within `balance` of half. In it ki is the
+    tracking ki plus `ki_add` (at most 7), over 2**min(fine, fine_max), and kp is the
+    acquisition's; ki_add 0 turns the gear off.
     """
     run: int = 24
     run_low: int = 16
+    back: int = 2
     ki_add: int = 3
     window: int = 64
     balance: int = 4
     fine_max: int = 1
 
     def check(self):
-        if min(self.run, self.run_low) < 2 or not 0 <= self.ki_add <= 7 or self.window < 2 \
+        if min(self.run, self.run_low) < 2 or self.back < 1 or not 0 <= self.ki_add <= 7 or self.window < 2 \
                 or not 0 <= self.balance <= self.window // 2:
             raise LoopError(f"slew gear {self} is out of range")
 
     def run_for(self, fine):
-        """The entry run at the ratio's tracking scale (fine 2 at N = 8 and 9)."""
+        """The count that enters the gear at the ratio's tracking scale (fine 2 at N = 8 and 9)."""
         return self.run_low if fine == GUARD_BITS else self.run
 
     def start(self, members):
-        """The gear's state: in or not, the run of equal decisions, the window's cycles and up decisions, the last decision."""
+        """The gear's state: in or not, the two counts, the window's cycles and up decisions."""
         zeros = np.zeros(members, dtype=np.int64)
-        return {"gear": np.zeros(members, dtype=bool), "same": zeros, "held": zeros.copy(), "ups": zeros.copy(),
-                "up_prev": np.zeros(members, dtype=bool)}
+        return {"gear": np.zeros(members, dtype=bool), "ups_run": zeros, "downs_run": zeros.copy(),
+                "held": zeros.copy(), "ups": zeros.copy()}
 
     def advance(self, state, going_up, fine):
         """The gear's state after a clk_div edge's synchronised decision; returns whether it is in."""
-        gear, same, held, ups, up_prev = (state[k] for k in ("gear", "same", "held", "ups", "up_prev"))
-        one_way = ~gear & (going_up == up_prev) & (same == self.run_for(fine) - 1) & (self.ki_add > 0)
+        gear, held, ups = state["gear"], state["held"], state["ups"]
+        ups_run = np.maximum(state["ups_run"] + np.where(going_up, 1, -self.back), 0)
+        downs_run = np.maximum(state["downs_run"] + np.where(going_up, -self.back, 1), 0)
+        one_way = ~gear & (np.maximum(ups_run, downs_run) >= self.run_for(fine)) & (self.ki_add > 0)
         ups_next = ups + going_up
         ended = gear & (held == self.window - 1)
         leave = ended & (np.abs(2 * ups_next - self.window) <= 2 * self.balance)
         gear_next = (gear | one_way) & ~leave
         state.update(gear=gear_next,
-                     same=np.where(gear_next | (going_up != up_prev), 0, same + 1),
+                     ups_run=np.where(gear_next, 0, ups_run),
+                     downs_run=np.where(gear_next, 0, downs_run),
                      held=np.where(~gear | ended, 0, held + 1),
-                     ups=np.where(~gear | ended, 0, ups_next),
-                     up_prev=going_up.copy())
+                     ups=np.where(~gear | ended, 0, ups_next))
         return gear_next
 
 

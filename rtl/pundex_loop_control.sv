@@ -13,13 +13,14 @@ module pundex_loop_control #(
   // a cold acquisition's first gear holds the integral and its timer until the
   // decision first flips, at most this many cycles
   parameter int PullCycles = 255,
-  // Slew gear (supply steps): a run of SlewRun decisions each equal to the one
-  // before enters it (SlewRunLow at N = 8 and 9); it leaves at the end of a
-  // window of SlewWindow cycles whose up count lies within SlewBalance of half;
-  // in it ki is the register's plus SlewKi, at most halved by the ratio, and kp
-  // the acquisition's; SlewKi 0 turns the gear off
+  // Slew gear (supply steps): SlewRun decisions one way enter it (SlewRunLow at
+  // N = 8 and 9), each decision the other way taking SlewBack of them back; it
+  // leaves at the end of a window of SlewWindow cycles whose up count lies
+  // within SlewBalance of half; in it ki is the register's plus SlewKi, at most
+  // halved by the ratio, and kp the acquisition's; SlewKi 0 turns the gear off
   parameter int SlewRun = 24,
   parameter int SlewRunLow = 16,
+  parameter int SlewBack = 2,
   parameter int SlewKi = 0,
   parameter int SlewWindow = 64,
   parameter int SlewBalance = 4
@@ -188,21 +189,24 @@ module pundex_loop_control #(
   // tracking integral slews: 5 % over 10 us at 0.56 to 0.78 % per 100 mV (the
   // corners' measured sensitivity) is 0.20 to 0.27 ps a cycle squared of phase,
   // against 0.08 for ki 0 at N = 16. While the loop cannot follow, the
-  // decisions run one way; a run enters the gear, whose integral (ki + 3, 0.64
-  // ps a cycle squared at N = 16, the ratio's scaling at most a halving)
+  // decisions run one way; such a run enters the gear, whose integral (ki + 3,
+  // 0.64 ps a cycle squared at N = 16, the ratio's scaling at most a halving)
   // outruns the ramp, and whose kp is the acquisition's, since a bang-bang loop
   // stays damped only while kp's step exceeds the integral's phase ramp over
   // the loop's four to five cycles of delay (kp 7, 3.7 ps, against 2.9 ps).
-  // ki + 4 would break that bound at N = 16. The run is 24 decisions: in a
-  // quiet lock at N = 16 (kp 1, ki 0, loop gain about 0.2) runs of 8 come 21
-  // to 24 times in 1000 cycles and runs of 24 0.2 to 0.6 times, so a shorter
-  // run would hold the gear through most of a quiet lock. At N = 8 and 9 the
-  // ratio quarters tracking's ki, the phase leaves faster before the run ends,
-  // and a quiet lock there holds few runs of 8, so 16 decisions enter it.
-  // Inside the gear its own limit cycle makes runs of 8, so it leaves on
-  // balance, not on runs: at the end of each 64-cycle window from its entry,
-  // if the up count lies within 4 of 32, the integral moved less than a
-  // tracking integral could (ki + 3 is 8 times ki), and tracking takes over.
+  // ki + 4 would break that bound at N = 16.
+  // Entry: a count for each direction adds one for each decision its way and
+  // takes two for each decision the other way, never below 0; 24 enters the
+  // gear. In a quiet lock at N = 16 (kp 1, ki 0, loop gain about 0.2) runs of 8
+  // come 21 to 24 times in 1000 cycles and runs of 24 0.2 to 0.6 times, so a
+  // shorter count would hold the gear through much of a quiet lock; a noise
+  // decision inside a ramp's run costs two, not the whole run. At N = 8 and 9
+  // the ratio quarters tracking's ki and the phase leaves faster, and a quiet
+  // lock there holds few runs, so 16 enters it.
+  // Exit: inside the gear its own limit cycle makes short runs, so it leaves on
+  // balance, not on runs: at the end of each 64-cycle window from its entry, if
+  // the up count lies within 4 of 32 the integral moved no more than a tracking
+  // integral could (ki + 3 is 8 times ki), and tracking takes over.
   // Only a loop that has locked since its last acquisition enters it (right
   // after a relock at N = 8 the gear's larger steps held the loop off lock for
   // 40 us in the cocotb bench), and it may enter again after lock has fallen,
@@ -210,9 +214,11 @@ module pundex_loop_control #(
   // gear follows. The lock detector, the gate and the acquisition are left
   // alone.
   logic       tracking;
-  logic       up_prev;
-  logic [4:0] same;
   logic [4:0] run_end;
+  logic [4:0] ups_run;
+  logic [4:0] downs_run;
+  logic [4:0] ups_run_next;
+  logic [4:0] downs_run_next;
   logic [5:0] held;
   logic [6:0] ups;
   logic [6:0] ups_total;
@@ -220,40 +226,46 @@ module pundex_loop_control #(
   logic       window_end;
   logic       one_way;
   logic       leave;
+  logic       slewing_next;
   logic [3:0] ki_slewed;
   logic       armed;
 
-  assign tracking   = running && !acquiring && !lor;
-  assign run_end    = fine_tracking == 2'd2 ? 5'(SlewRunLow - 1) : 5'(SlewRun - 1);
-  assign one_way    = SlewKi != 0 && armed && !slewing && up == up_prev && same == run_end;
-  assign ups_total  = ups + 7'(up);
-  assign distance   = ups_total >= 7'(SlewWindow / 2) ? ups_total - 7'(SlewWindow / 2)
-                                                      : 7'(SlewWindow / 2) - ups_total;
-  assign window_end = slewing && held == 6'(SlewWindow - 1);
-  assign leave      = window_end && distance <= 7'(SlewBalance);
+  assign tracking       = running && !acquiring && !lor;
+  assign run_end        = fine_tracking == 2'd2 ? 5'(SlewRunLow) : 5'(SlewRun);
+  // each count saturates at its end, where it waits for the gear to be armed
+  assign ups_run_next   = up ? (ups_run == run_end ? run_end : ups_run + 5'd1)
+                             : (ups_run > 5'(SlewBack) ? ups_run - 5'(SlewBack) : 5'd0);
+  assign downs_run_next = !up ? (downs_run == run_end ? run_end : downs_run + 5'd1)
+                              : (downs_run > 5'(SlewBack) ? downs_run - 5'(SlewBack) : 5'd0);
+  assign one_way        = SlewKi != 0 && armed && !slewing
+                          && (ups_run_next == run_end || downs_run_next == run_end);
+  assign ups_total      = ups + 7'(up);
+  assign distance       = ups_total >= 7'(SlewWindow / 2) ? ups_total - 7'(SlewWindow / 2)
+                                                          : 7'(SlewWindow / 2) - ups_total;
+  assign window_end     = slewing && held == 6'(SlewWindow - 1);
+  assign leave          = window_end && distance <= 7'(SlewBalance);
+  assign slewing_next   = (slewing || one_way) && !leave;
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
-      up_prev <= 1'b0;
-      same    <= 5'd0;
-      held    <= 6'd0;
-      ups     <= 7'd0;
-      slewing <= 1'b0;
-      armed   <= 1'b0;
+      ups_run   <= 5'd0;
+      downs_run <= 5'd0;
+      held      <= 6'd0;
+      ups       <= 7'd0;
+      slewing   <= 1'b0;
+      armed     <= 1'b0;
     end else if (!tracking) begin
-      up_prev <= up;
-      same    <= 5'd0;
-      held    <= 6'd0;
-      ups     <= 7'd0;
-      slewing <= 1'b0;
-      armed   <= 1'b0;
+      ups_run   <= 5'd0;
+      downs_run <= 5'd0;
+      held      <= 6'd0;
+      ups       <= 7'd0;
+      slewing   <= 1'b0;
+      armed     <= 1'b0;
     end else begin
-      up_prev <= up;
       if (lock) armed <= 1'b1;
-      // the run of equal decisions, held at its end until the gear may enter
-      if ((slewing && !leave) || one_way || up != up_prev) same <= 5'd0;
-      else if (same != run_end)                same <= same + 5'd1;
-      slewing <= (slewing || one_way) && !leave;
+      ups_run   <= slewing_next ? 5'd0 : ups_run_next;
+      downs_run <= slewing_next ? 5'd0 : downs_run_next;
+      slewing   <= slewing_next;
       // up decisions over each window from the gear's entry
       held <= !slewing || window_end ? 6'd0 : held + 6'd1;
       ups  <= !slewing || window_end ? 7'd0 : ups_total;

@@ -121,8 +121,9 @@ def test_the_logic_slew_gear_as_built():
 
 
 def test_slew_gear_entry_and_exit():
-    # pundex_loop_control's rule on one member: a run of 24 equal decisions enters at N = 16 (16 at N = 8
-    # and 9, fine 2), 23 does not; a 64-cycle window 16 beyond half keeps it, one within 4 of half ends it
+    # pundex_loop_control's rule on one member: 24 decisions one way enter at N = 16 (16 at N = 8 and 9,
+    # fine 2), each decision the other way taking two back; a 64-cycle window 16 beyond half keeps it,
+    # one within 4 of half ends it
     gear = SlewGear()
 
     def feed(decisions, fine, state=None):
@@ -130,21 +131,26 @@ def test_slew_gear_entry_and_exit():
         ins = [bool(gear.advance(state, np.array([bool(d)]), fine)[0]) for d in decisions]
         return ins, state
 
-    flips = [c % 2 for c in range(10)]
-    ins, _ = feed(flips + [1] * 23 + [0], 0)
+    ins, _ = feed([1, 0] * 5 + [1] * 23 + [0], 0)
     assert not any(ins)
     ins, state = feed([0] + [1] * 30, 0)
-    assert ins.index(True) == 25          # the 24th up equal to the one before it enters it
-    ins8, _ = feed([0] + [1] * 20, 2)
-    assert ins8.index(True) == 17
+    assert ins.index(True) == 24          # the 24th up
+    ins8, _ = feed([0] + [0, 1] * 3 + [1] * 20, 2)
+    assert ins8.index(True) == 6 + 15     # 16 ups, the first of them before the run
+    # 16 down, one up (two back), then 8 more reach 22, 10 more 24
+    ins, _ = feed([0] * 16 + [1] + [0] * 9, 0)
+    assert not any(ins)
+    ins, _ = feed([0] * 16 + [1] + [0] * 10, 0)
+    assert ins.index(True) == 26
     ins, _ = feed(([1, 1, 1, 0] * 16) * 3, 0, state)
     assert all(ins)
     ins, _ = feed([c // 3 % 2 for c in range(130)], 0, state)
     assert not ins[-1] and ins.index(False) < 64
     nothing = NO_SLEW.start(1)
     assert not any(NO_SLEW.advance(nothing, np.array([True]), 0)[0] for _ in range(40))
-    with pytest.raises(LoopError):
-        SlewGear(balance=40).check()
+    for wrong in (SlewGear(balance=40), SlewGear(back=0), SlewGear(run=1)):
+        with pytest.raises(LoopError):
+            wrong.check()
 
 
 def test_measured_sensitivity(tmp_path):

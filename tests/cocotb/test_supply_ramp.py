@@ -1,8 +1,8 @@
 """A 5 % supply ramp over 10 us in lock, around the tt parameter set.
 
 The plant's ring runs at f (1 + shift(t)), shift being the DCO's supply sensitivity at fixed
-codes times the supply's step (model/supply.py's frequency_shift): the plan's 1 % per 100 mV and
-today's 2.6 % per 100 mV at tt (0.9 and 2.34 % of frequency for 90 mV). Falling: from 1.80 V to 1.71 V after lock. Rising: the loop
+codes times the supply's step (model/supply.py's frequency_shift): tt's measured sensitivity (the
+row dco_supply's figure in tests/cases/dco_supply.toml) and the plan's 1 % per 100 mV. Falling: from 1.80 V to 1.71 V after lock. Rising: the loop
 calibrates and locks at 1.71 V (the ring's table shifted), then the supply returns to 1.80 V. Lock must hold, lor must stay
 low and the skew at every decision from the ramp's start must stay within 100 ps; the slew gear
 of pundex_loop_control is what follows the ramp, so this suite (run.py --suite supply, make
@@ -15,12 +15,10 @@ import cocotb
 import numpy as np
 
 from harness import parameter_set, run_case
-from model.supply import RAMP_S, frequency_shift
+from model.supply import BUDGET, MEASURED, RAMP_S, frequency_shift, measured_sensitivity
 from sequences import cold_lock, no_alarm
 
-SENSITIVITY = 2.6          # percent per 100 mV, the drawn core at tt with bias_gen
-BUDGET = 1.0               # the plan's budget
-GEAR_LIMIT = 0.6           # the most the slew gear holds in the model (model/supply.py, every corner)
+SENSITIVITY = measured_sensitivity(MEASURED, "tt_027C_1v80")   # percent per 100 mV
 VDD = 1.8
 SETTLE_S = 2e-6
 AFTER_S = 5e-6
@@ -34,7 +32,7 @@ def ramp(t0, start, end):
 
 
 @cocotb.test()
-@cocotb.parametrize(n=[8, 16], direction=["falling", "rising"], sensitivity=[GEAR_LIMIT, BUDGET, SENSITIVITY])
+@cocotb.parametrize(n=[8, 16], direction=["falling", "rising"], sensitivity=[SENSITIVITY, BUDGET])
 async def supply_ramp(dut, n, direction, sensitivity):
     # rising: the ring is calibrated and locked on the low supply's table, then returns to the nominal one
     low = frequency_shift(sensitivity, VDD, -1)
@@ -68,4 +66,4 @@ async def supply_ramp(dut, n, direction, sensitivity):
         bench.figure("supply_shift_pct", (last - first) * 100)
         bench.check(peak <= SKEW_LIMIT_PS, f"skew {peak:.1f} ps in the ramp, beyond {SKEW_LIMIT_PS:.0f}")
 
-    await run_case(dut, f"supply_ramp_{direction}_n{n}_{round(sensitivity * 10):02d}", body, params, seed=90 + n)
+    await run_case(dut, f"supply_ramp_{direction}_n{n}_{round(sensitivity * 100):03d}", body, params, seed=90 + n)

@@ -128,9 +128,10 @@ module pundex_loop_control_tb;
     end
 
     // slew gear: 24 decisions one way enter it at N = 16 (ki + 3, kp 7, the ratio's scaling at
-    // most a halving) with the acquisition and lock_enable left alone; a run of 20 does not; it
-    // stays while each 64-cycle window's up count lies beyond 4 of 32, and leaves at the end of a
-    // window within it
+    // most a halving) with the acquisition and lock_enable left alone; a run of 20 does not, two
+    // runs of 16 with one decision between them do (each decision against a run takes two back);
+    // it stays while each 64-cycle window's up count lies beyond 4 of 32, and leaves at the end of
+    // a window within it
     ratio = 5'd16;
     ki_track = 3'd0;
     settle();
@@ -161,8 +162,9 @@ module pundex_loop_control_tb;
         if (entered != 0 && c > entered + 1) geared &= slewing && ki == 3'd3 && fine == 2'd0 && kp == 3'd7;
         calm &= !dut.acquiring && lock_enable && !freeze && boost == 0;
       end
-      check(entered >= 24 && entered <= 28,
-            $sformatf("slew: the gear after %0d one-way decisions at N = 16, not 24 to 28", entered));
+      // 24 one-way decisions, up to three of them from the flipping before, and the synchroniser's two
+      check(entered >= 21 && entered <= 28,
+            $sformatf("slew: the gear after %0d one-way decisions at N = 16, not 21 to 28", entered));
       check(geared, "slew: ki 3 over the register's 0, whole steps at N = 16, kp 7 while in the gear");
       check(calm, "slew: lock_enable, the integral and the acquisition untouched");
       ki_track = 3'd5;
@@ -214,12 +216,31 @@ module pundex_loop_control_tb;
         #1;
         if (slewing && entered == 0) entered = c;
       end
-      check(entered >= 16 && entered <= 20,
-            $sformatf("slew: the gear after %0d one-way decisions at N = 8, not 16 to 20", entered));
+      check(entered >= 13 && entered <= 20,
+            $sformatf("slew: the gear after %0d one-way decisions at N = 8, not 13 to 20", entered));
       one_way = 1'b0;
       repeat (300) @(posedge clk_div);
       #1;
       check(!slewing, "slew: the gear leaves once the decisions flip again");
+      // N = 16: 16 down, one up, 16 down
+      ratio = 5'd16;
+      settle();
+      // the bench drives dec on falling edges, so the pattern is set between them
+      @(posedge clk_div);
+      one_way = 1'b1;
+      one_way_dec = 1'b0;
+      repeat (16) @(posedge clk_div);
+      one_way_dec = 1'b1;
+      @(posedge clk_div);
+      one_way_dec = 1'b0;
+      repeat (16) @(posedge clk_div);
+      one_way = 1'b0;
+      repeat (3) @(posedge clk_div);
+      #1;
+      check(slewing, "slew: a run broken by one decision still enters the gear");
+      repeat (300) @(posedge clk_div);
+      #1;
+      check(!slewing, "slew: and leaves once the decisions flip again");
       ratio = 5'd16;
       settle();
       // the same on up decisions, and lor ends the gear at once
