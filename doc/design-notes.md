@@ -1245,6 +1245,69 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   about 0.8). With the kept entry rule the gear goes on after lock has fallen, so the skew holds though lock may
   not (N = 16 at 1 %, cocotb on the merged tree: 26.3 ps with lock lost falling, 16.3 ps with lock held rising).
 
+- Re-entry at the measured sensitivity. The row dco_supply on this tree reads 0.565 / 0.784 / 0.562 % per 100 mV
+  (tt / ss / ff; `signoff sim` dco_fixed_codes, schematic feed, extracted dco_core), against the 0.54 / 0.68 / 0.55
+  recorded under "Temperature and supply" on an earlier tree; tests/cases/dco_supply.toml carries this tree's
+  figures to the supply ramp. A 5 % ramp over 10 us then drives the phase at 0.203 / 0.268 / 0.212 ps a cycle
+  squared, against a tracking integral (ki 0) of 0.080 / 0.060 / 0.108 at N = 16 and 0.056 / 0.044 / 0.067 at
+  N = 8, and a gear (ki + 3) of 0.642 / 0.483 / 0.866 at N = 16 and 0.890 / 0.709 / 1.076 at N = 8 (one LSB's
+  frequency step at the lock codes of the committed sets).
+- The first gear at these sensitivities (runs of 8, left 128 cycles after the last run; model, model/supply.py's
+  ramps on the committed sets, four seeds, both directions): ramps within 75.4 ps, but lock lost in all 8 at ss
+  N = 16, and in the gear 71.2 / 75.1 / 81.2 % of a quiet lock at N = 16 (tt / ss / ff). Besides the tracking loop's
+  own runs of 8, the gear's limit cycle (kp 7 against ki + 3) makes runs of 8 itself, so once in it seldom left.
+  The exit is now on balance: at the end of each 64-cycle window from the entry, an up count within 4 of 32 (the
+  integral moved no more than tracking's could, ki + 3 being 8 times ki) leaves it.
+- Entry attempts with that exit (same runs; skew worst over the seeds and directions at the measured
+  sensitivity, N = 8 and 16 at tt / ss / ff, lock losses of 8 where any; in the gear, the share of a quiet lock
+  at N = 16 over 5000 cycles of each of 8 members; rows 1 to 6 ran tt at 0.54 %):
+
+  | entry | N = 8 skew (ps) | N = 16 skew (ps) | quiet lock in the gear, N = 16 |
+  |---|---|---|---|
+  | 1. runs of 16 | 78.0 / 91.0 / 81.3 | 62.1 / 94.7 (7 losses) / 82.1 | 14.3 / 17.9 / 20.8 % |
+  | 2. runs of 20 | 92.7 / 110.1 / 107.8 | 73.5 / 139.7 (7) / 89.9 | 4.3 / 8.0 / 16.3 % |
+  | 3. runs of 24 | 113.1 / 144.3 / 121.8 | 88.1 / 170.3 (8) / 97.7 | 2.1 / 2.7 / 5.0 % |
+  | 4. runs of 32 | 163.5 / 214.3 / 184.5 | 122.8 / 274.5 (8) / 141.1 | 0 / 0 / 1.1 % |
+  | 5. a leaky count (c +- 16, less c over 2**4, level 14 x 16) | 278.4 / 517.2 / 296.5 | 301.9 / 976.3 (4) / 2616.8 | 0 / 0 / 0 % |
+  | 6. runs of 24, ki + 6 for the gear's first cycle | 113.1 / 144.3 / 121.8 | 88.1 / 134.1 (7) / 154.8 | 2.1 / 2.1 / 6.1 % |
+  | 7. runs of 16 at N = 8 and 9, 24 above | 105.9 / 80.7 / 88.1 | 100.5 / 165.2 (8) / 161.7 | 2.1 / 2.7 / 5.0 % |
+  | 8. as 7, two balanced windows to leave | 105.9 / 80.7 / 82.9 | 100.5 / 161.6 (8) / 109.4 | 5.3 / 5.7 / 4.9 % |
+  | 9. as 7, each decision against the run taking two back (kept) | 64.0 / 66.3 / 96.4 | 96.4 / 132.1 (8) / 104.2 | 3.2 / 4.1 / 6.1 % |
+  | 10. as 9, three back | 71.1 / 72.7 / 75.8 | 96.4 / 155.9 (8) / 104.2 | 3.2 / 3.6 / 7.1 % |
+  | 11. as 9, two balanced windows to leave | 64.0 / 66.3 / 72.1 | 96.4 / 171.6 (8) / 104.2 | 7.5 / 10.3 / 7.5 % |
+
+  A leaky count reacts later than a run (5); a kick of the integral at the entry (6) cannot help N = 8, whose peak
+  comes before the entry, and with two cycles of it the gear excited itself at ff (457 ps, 46.7 % of a quiet lock
+  in the gear). In 7 the ff N = 16 peak came from an exit in mid-ramp (the gear there is 4.1 times the ramp, so its
+  windows lean only about 8 of 32 and one fell within 4) and a re-entry 24 decisions later; at tt N = 8 a noise
+  decision broke the run a few cycles before its end and restarted it. Taking two back for a decision against
+  the run (9) keeps the count through such a decision; both windows' and count's variants (8, 10, 11) moved the
+  worst case between corners without removing it.
+- Kept (9): two counts, one a direction, each adding one for a decision its way and taking two for one the other
+  way, never below 0; 24 enters the gear (16 at N = 8 and 9, where the ratio quarters tracking's ki and a quiet
+  lock holds few runs); left at the end of a 64-cycle window within 4 of half. pundex_loop_control_tb checks a run
+  of 20 (N = 16) and 12 (N = 8) without entry, entry after 24 and 16, entry on two runs of 16 with one decision
+  between them, a window 16 beyond half holding it, and the exit once the decisions flip (it fails on the counts
+  reset by a decision against them, and on entries of 16 or 10). The model's gear (model.loop.SlewGear) and the
+  RTL's agree cycle for cycle on 19754 cycles of random decisions leaning one way and the other at N = 16 and at
+  N = 8 (17 and 12 entries; a scratch bench of pundex_loop_control against SlewGear.advance, not committed).
+- It stays built off (pundex_logic's SlewKi 0), for three measured causes:
+  1. at ss N = 16 following the ramp needs (1 + 0.268 / 0.483) / 2 of up votes, 49.7 of 64, beyond the lock
+     detector's 32 + 16, so lock falls after four windows however small the skew (lost in 8 of 8 in the model);
+     holding lock there needs ki + 4 (0.97 ps a cycle squared), whose ramp over the loop's 4.5 cycles of delay
+     (4.4 ps) exceeds kp 7's 3.6 / 3.8 ps steps (up / dn) at ss, and breaks the damping;
+  2. at N = 16 the ramp's phase leaves while the count builds: about (a - alpha) (24 + 8)**2 / 2, 63 ps at tt and
+     106 ps at ss before the loop's delay, so tt and ff reach 96.4 and 104.2 ps; a quiet lock at N = 16 (kp 1,
+     ki 0, loop gain about 0.2) holds runs of 24 to 38 decisions from the DCO's low-frequency noise, so a count
+     short enough for the ramp (16, row 1) spends 14 to 21 % of the lock in the gear;
+  3. even at 24 the gear holds 3.2 / 4.1 / 6.1 % of a quiet lock at N = 16 (8.5 % at ff N = 8), where the jitter,
+     loop-gain and bandwidth rows are read from the model without the gear.
+  The logic's own ramps with it on (`make supply`: cocotb around the RTL with SlewKi 3 on the tt set, one seed a
+  case): at tt's 0.565 % every ramp held lock, within 69.1 / 45.0 ps at N = 8 (falling / rising) and 26.8 /
+  61.6 ps at N = 16; at 1 % N = 8 reached 175.9 / 136.2 ps and N = 16 lost lock at 5.68 us in both directions
+  (91.0 / 97.8 ps). Before the kept entry (rule 7, runs) the same cases gave 86.4 / 187.3 ps at N = 8 and 27.5 /
+  84.8 ps at N = 16 at 0.565 %.
+
 ## Logic bench
 
 - Reading each output through the simulator cost about 20 us a signal an event. The bench's top packs every output
@@ -1458,13 +1521,17 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 
 ### Supply ramp (D6)
 
-- model/supply.py (bench supply_ramp in CI, 10.2 CPU-s; `make supply` adds the logic's cocotb ramps) settles the
-  loop in lock on each committed parameter set at N = 8 and 16, then moves the DCO's period table by the supply
-  sensitivity times a 5 % step over 10 us, down from the corner's vdd and back up to it, four seeds each, at the
-  plan's 1 % per 100 mV at every corner and today's 2.6 % at tt (a measured figure per corner is given as
-  CORNER=S). It runs model.loop.run with the integrator's two guard bits, the ratio's
-  ki scaling and the slew gear, once as pundex_logic is built (gear off) and once with the gear on (whose entry
-  does not wait for lock as the logic's does), and judges lock by pundex_lockdet's rule on the decisions.
+- model/supply.py (bench supply_ramp in CI; `make supply` adds the logic's cocotb ramps) settles the loop in lock
+  on each committed parameter set at N = 8 and 16, then moves the DCO's period table by the supply sensitivity
+  times a 5 % step over 10 us, down from the corner's vdd and back up to it, four seeds each. The sensitivity is
+  the corner's row dco_supply figure, read from tests/cases/dco_supply.toml (skew_ps and lock_drops, the rows
+  supply_ramp_skew and supply_ramp_lock), with the plan's 1 % per 100 mV as a second printed case (budget_skew_ps,
+  budget_lock_drops); further values are given with --sensitivity. Each seed also runs without a ramp, and the
+  share of those cycles in the slew gear at N = 16 is printed (slew_gear_quiet_share, worst corner). It runs
+  model.loop.run with the integrator's two guard bits, the ratio's ki scaling and the slew gear, once as
+  pundex_logic is built (gear off) and once with the gear on (whose entry does not wait for lock as the logic's
+  does), and judges lock by pundex_lockdet's rule on the decisions. Until this release it ran 1 % at every corner
+  and 2.6 % at tt.
 - model.loop.run_tracking repeated run()'s equations with the guard bits and the slew gear added; run() now takes
   both (fine, 0 unless given, and slew, off unless given) and run_tracking is gone. Unchanged to the printed digit
   (model, this machine, before and after): model/supply.py on the tt set at 1 and 2.6 % per 100 mV, every one of
@@ -1473,7 +1540,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   at N = 8 and 16, every figure to ten digits (hold 528951.8629 / 609278.0087 ps at N = 8, 1362604.506 /
   1279859.326 ps at N = 16; a ramp of a corner's worth in 20 us is far beyond the loop, and only the identity is
   read). make drift's own characterisation at two temperatures (about 16 CPU-minutes) was not rerun.
-- Results (`signoff sim` supply_ramp, model; worst skew over the seeds and both directions, lock losses of 8):
+- First results (`signoff sim` supply_ramp, model, the first gear: runs of 8, left 128 cycles after the last run;
+  worst skew over the seeds and both directions, lock losses of 8):
 
   | set | N | S (% per 100 mV) | logic as built | slew gear on (in the gear: lock before, ramp) |
   |---|---|---|---|---|
@@ -1494,13 +1562,32 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   within 26.3 ps but lost lock by the balance rule falling (held rising, 16.3 ps); 2.6 % lost lock at both ratios
   (13.4 to 20.1 ns). Before that merge the same cases gave 73.7 ps at 0.6 % and lost lock at N = 16 in both
   directions at 1 %: the balance rule's loss at 1 % is marginal and turns on the noise.
-- The sensitivity each holds (model/supply.py on the committed sets at 0.05 to 0.8 % per 100 mV, every corner, both
-  ratios and directions, four seeds; model): the logic as built holds skew and lock only to 0.05 % per 100 mV (at
+- The sensitivity each holds with the first gear (model/supply.py on the committed sets at 0.05 to 0.8 % per 100 mV,
+  every corner, both ratios and directions, four seeds; model): the logic as built holds skew and lock only to 0.05 % per 100 mV (at
   most 38.4 ps, no loss); at 0.1 % lock falls by the balance rule at N = 8 (tt, ss, ff) and N = 16 at ss with the
   skew still within 55 ps, and from 0.2 % the skew leaves 100 ps (1.5 to 4.0 ns at N = 8). With the slew gear on it
   holds to 0.6 % per 100 mV at every corner (at most 90.7 ps, ff N = 8; no loss); at 0.8 % ff N = 8 reaches 102.7 ps
   and ss N = 16 loses lock in all 8. So the ramp row needs the DCO's supply sensitivity at fixed codes under about
   0.6 % per 100 mV with the gear, or 0.05 % without it, or a slower ramp.
+- At the measured sensitivity (`signoff sim` supply_ramp on this tree, model; 0.565 / 0.784 / 0.562 % per 100 mV
+  from tests/cases/dco_supply.toml; worst skew over the seeds and both directions, lock losses of 8; the gear as
+  kept under "Logic", Slew gear, with the share of its members' cycles in the gear from the ramp on):
+
+  | set | N | logic as built, measured | slew gear on, measured | logic as built, 1 % | slew gear on, 1 % |
+  |---|---|---|---|---|---|
+  | tt_027C_1v80 | 8 | 65.96 ns, 8 losses | 64.0 ps, 0 (0.18) | 243 ns, 8 | 109.7 ps, 0 |
+  | tt_027C_1v80 | 16 | 39.95 ns, 8 | 96.4 ps, 0 (0.22) | 160 ns, 8 | 186.6 ps, 8 |
+  | ss_105C_1v71 | 8 | 165.3 ns, 8 | 66.3 ps, 0 (0.19) | 268 ns, 8 | 85.6 ps, 0 |
+  | ss_105C_1v71 | 16 | 116.8 ns, 8 | 132.1 ps, 8 (0.24) | 202 ns, 8 | 313.6 ps, 8 |
+  | ff_n40C_1v89 | 8 | 56.22 ns, 8 | 96.4 ps, 0 (0.21) | 218 ns, 8 | 133.1 ps, 0 |
+  | ff_n40C_1v89 | 16 | 26.98 ns, 8 | 104.2 ps, 0 (0.21) | 122 ns, 8 | 228.8 ps, 0 |
+
+  Printed: skew_ps 1.653e+05, lock_drops 48, budget_skew_ps 2.68e+05, budget_lock_drops 48, slew_gear_skew_ps
+  132.1, slew_gear_lock_drops 8, slew_gear_budget_skew_ps 313.6, slew_gear_budget_lock_drops 16,
+  slew_gear_quiet_share 0.0608 (tt / ss / ff 0.0320 / 0.0408 / 0.0608). The rows miss with the logic as built (the
+  gear is off; see "Logic", Slew gear, for why). 11.3 CPU-s under `signoff sim` on this machine while another model
+  bench ran; the bench as it was took 13.5 and 15.9 CPU-s on the same loaded machine (12.2 and 12.8 for the new
+  one run the same way), so it has not grown.
 
 ## dco_core layout
 
