@@ -1073,6 +1073,20 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - The first R4 deck found fb in a probe run and then placed ref, 6 CPU-minutes at tt. fb's first edge is now
   predicted from the ck-edge count plus 0.21 ns, and the skews at the pins are checked; both ratios run in one
   process, about 1.5 CPU-minutes a corner.
+- The first floorplan's wire loads were set for blocks that no longer existed: dco_core as a 66 x 66 um square of its
+  MIM (drawn, it is 206.1 x 80.1 um) and both DACs at their predecessors' outlines. scripts/floorplan.py now reads
+  the netlists and dco_core's GDS and prints the top's cw_ lines, and `--check` fails when the netlist's loads
+  differ (doc/floorplan.md). Every load between blocks grew, most by 1.9 to 2.5 times.
+- dn's label in the drawn dco_core lies 8.4 um deeper than up's, so dn alone would have carried 2.2 fF less than up
+  into the detector's output; dn runs beside up instead, for one load.
+- The detector's offset follows its input loads (bbpd_tb deck copies at tt, schematic): +0.03 ps with equal loads,
+  +2.41 ps with the first estimate's 6.0 fF on ref and 4.4 on fb, +3.97 ps with 11.4 and 5.8. fb therefore takes
+  ref's length (11.4 fF each).
+- On the new loads the ring at tt runs 0.67 % slower at the same feed (ring_buffer 800.39 to 795.01 MHz at 925 uA),
+  from the heavier ph and ck lines; gate's en-fall start at 405 uA came out of its 1 % window.
+- bias_gen with its temperature coefficient (3586 um2 of devices, was 1468) no longer fitted at 61 um wide under the
+  clock group (the script stopped: dac_int did not fit under it); it is placed 100 um wide (100 x 90 um), which
+  moves only nb, 51.7 to 52.8 fF.
 
 ## Logic
 

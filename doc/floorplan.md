@@ -57,7 +57,7 @@ the realised overhead in brackets. Subcircuits are counted through, with their p
 |---|---|---|---|---|---|---|
 | dac_int | 657 transistors, 1 resistor, 6 MIM | 3008 | 2791 | 2 (2.02) | 160 x 38 | 0, 0 |
 | dac_band | 262 transistors, 2 resistors, 16 MIM | 13306 | 8018 | 2 (2.01) | 160 x 167 | 0, 140 |
-| bias_gen | 29 transistors, 3 resistors | 1468 | 0 | 2.5 (2.54) | 61 x 61 | 68, 73 |
+| bias_gen | 31 transistors, 3 resistors | 3586 | 0 | 2.5 (2.51) | 100 x 90 | 29, 44 |
 | level_restore | 29 transistors, 2 resistors, 2 MIM | 117 | 24 | 3 (3.07) | 19 x 19 | 141, 115 |
 | out_buf | 19 transistors, 4 kit cells | 205 | 0 | 3 (3.05) | 25 x 25 | 135, 84 |
 | div_prog | 216 transistors, 28 kit cells | 820 | 0 | 3 (3.05) | 49 x 51 | 170, 0 |
@@ -71,9 +71,9 @@ its devices' footprint by this method, and 3.9 times what the method gives it (i
 blocks may therefore be larger when drawn: the last section gives the loads with every estimated block at twice its
 area.
 
-The top's blocks take 56,848 um2 of the 250 x 307 um. The synthesised logic lies along the south edge, where every
+The top's blocks take 62,145 um2 of the 250 x 307 um. The synthesised logic lies along the south edge, where every
 code line, ref, dec, clk_div and ck_sd cross; its outline is a place-holder until the flow sizes it. The free space
-west of bias_gen (about 68 x 90 um) and above dco_core (80 x 44 um) takes supply decoupling.
+west of bias_gen (about 29 x 90 um) and above dco_core (80 x 44 um) takes supply decoupling.
 
 ## Metal capacitance
 
@@ -122,7 +122,7 @@ from the divider beside the detector, takes ref's 42 um in a detour, so the dete
 | ck_sd | div_prog, logic | 16 | signal | 4.4 |
 | pb | bias_gen, dac_band, dac_int, dco_core | 315 | signal | 85.7 |
 | pcas | bias_gen, dac_band, dac_int | 166 | signal | 45.3 |
-| nb | bias_gen, dco_core | 190 | signal | 51.7 |
+| nb | bias_gen, dco_core | 194 | signal | 52.8 |
 | t0..t126, sd | dac_int, logic | 16 each | code bus | 4.8 each |
 | b0..b5 | dac_band, logic | 173 each | code bus | 52.1 each |
 | kp0..kp2 | dco_core, logic | 77 each | code bus | 23.1 each |
@@ -159,16 +159,19 @@ The analog top's `cw_` lines before and after this estimate (fF):
 | clk_div, ck_sd | 4.4 each | 4.4 each | 0 |
 | pb | 34.8 | 85.7 | +50.9 (+146 %) |
 | pcas | 21.0 | 45.3 | +24.3 (+116 %) |
-| nb | 4.4 | 51.7 | +47.3 (+1075 %) |
+| nb | 4.4 | 52.8 | +48.4 (+1100 %) |
 | t0..t126, sd | 7.8 each | 4.8 each | -3.0 (-38 %) |
 | b0..b5 | 20.8 each | 52.1 each | +31.3 (+150 %) |
 | kp0..kp2 | 4.8 each | 23.1 each | +18.3 (+381 %) |
 | n0..n4 | 4.8 each | 4.8 each | 0 |
 
-With every estimated block at twice its area (`python3 scripts/floorplan.py --scale 2`, the same placement rules),
+With every estimated block at twice its area (`python3 scripts/floorplan.py --scale 2`, the same placement rules;
+run on the bias_gen before its temperature coefficient, 1468 um2 of devices at 61 um wide),
 the loads become: vring 19.1, ph_p and ph_n 11.9, ck and ckb 30.9, fb, ref and dec 14.4, up and dn 15.5 (the
 detector no longer fits under prop_pulse's pins beside the larger divider), pb 96.2, pcas 53.9, nb 54.1, b0..b5
-61.7 and kp0..kp2 29.4 fF; the others are unchanged.
+61.7 and kp0..kp2 29.4 fF; the others are unchanged. bias_gen with its temperature coefficient has 3586 um2 of
+devices and is placed 100 um wide; at twice every estimated area dac_int then no longer fits under the clock group
+(the script stops), so the placement rules would have to change for a block that grows that much.
 
 ## What the new loads moved
 
