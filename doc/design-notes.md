@@ -1289,6 +1289,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   | 9. as 7, each decision against the run taking two back (kept) | 64.0 / 66.3 / 96.4 | 96.4 / 132.1 (8) / 104.2 | 3.2 / 4.1 / 6.1 % |
   | 10. as 9, three back | 71.1 / 72.7 / 75.8 | 96.4 / 155.9 (8) / 104.2 | 3.2 / 3.6 / 7.1 % |
   | 11. as 9, two balanced windows to leave | 64.0 / 66.3 / 72.1 | 96.4 / 171.6 (8) / 104.2 | 7.5 / 10.3 / 7.5 % |
+  | 12. as 9, 20 at N = 16, the first window 16 cycles, within 2 of half | 64.0 / 66.3 / 87.2 | 79.6 / 106.2 (8) / 80.5 | 2.6 / 4.4 / 7.7 % |
+  | 13. as 12, the first window 32 cycles, within 4 | 64.0 / 66.3 / 106.1 | 77.6 / 106.3 (8) / 103.1 | 6.0 / 7.4 / 9.8 % |
 
   A leaky count reacts later than a run (5); a kick of the integral at the entry (6) cannot help N = 8, whose peak
   comes before the entry, and with two cycles of it the gear excited itself at ff (457 ps, 46.7 % of a quiet lock
@@ -1296,7 +1298,12 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   windows lean only about 8 of 32 and one fell within 4) and a re-entry 24 decisions later; at tt N = 8 a noise
   decision broke the run a few cycles before its end and restarted it. Taking two back for a decision against
   the run (9) keeps the count through such a decision; both windows' and count's variants (8, 10, 11) moved the
-  worst case between corners without removing it.
+  worst case between corners without removing it. A short first window (12, 13) lets a false entry leave sooner and
+  so allows a shorter count at N = 16, but ss N = 16 still loses lock, and the gear disturbs the quiet lock it
+  enters: the quiet members' own skew at ff N = 16 reached 65.0 ps (12) and 126.6 ps (13), against 48.6 ps with
+  the kept rule and 22.6 ps with the gear off. At the sensitivities recorded before this tree (0.54 / 0.68 / 0.55 %)
+  the kept rule holds lock in every ramp, within 60.6 / 57.2 / 85.8 ps at N = 8 and 85.2 / 126.4 / 71.2 ps at
+  N = 16 (12: 78.4 / 103.6 / 90.1 ps at N = 16): ss N = 16 misses on the skew alone there.
 - Kept (9): two counts, one a direction, each adding one for a decision its way and taking two for one the other
   way, never below 0; 24 enters the gear (16 at N = 8 and 9, where the ratio quarters tracking's ki and a quiet
   lock holds few runs); left at the end of a 64-cycle window within 4 of half. pundex_loop_control_tb checks a run
