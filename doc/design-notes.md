@@ -1934,27 +1934,84 @@ the stages' duty cycles, and with them weakened a prop pulse moves the frequency
 
 ## Crossing runs
 
-Each block's shortest bench ran once at the specification's crossings (`make crossings`, benches/crossings.toml):
-A ss -40 C 1.71 V with res and cap high, B ff 105 C 1.71 V low, C ss 105 C 1.71 V with res and cap low (passives
-against transistors), D ff -40 C 1.89 V with res and cap high. These runs were made on the blocks before the feed
-noise changes to bias_gen, dac_band and dac_int.
+Each block's shortest bench, and every bench on the drawn dco_core, ran once at the specification's crossings
+(`make crossings`, benches/crossings.toml): A ss -40 C 1.71 V with res and cap high, B ff 105 C 1.71 V low, C ss
+105 C 1.71 V with res and cap low (passives against transistors), D ff -40 C 1.89 V with res and cap high. Every
+figure below is `signoff sim` of benches/crossings.toml at the crossing and its own temperature, schematic blocks
+with the extracted dco_core, on bias_gen as of commit 13601dd (the temperature-compensated reference, xm1 at W 7).
+The first crossing runs, made before the feed was rebuilt, dco_core drawn and bias_gen compensated, found bias_gen's
+current at A 7.11 uA (floor 7.5), dac_int's unit collapsed there (band LSB over unit 27.6), a top frequency of
+747 MHz at A (759.1 MHz on the rebuilt feed), dco_headroom's ring stuck at vring 1.069 V at C and dco_tb's window
+void at A; the other benches met.
 
 | bench | A | B | C | D |
 |---|---|---|---|---|
 | cosim_tb ones_preset | 80 | 80 | 80 | 80 |
-| bias_gen_tb iref (7.5 to 12.5 uA) | 7.11, missed | 11.26 | 12.22 | 8.50 |
-| dac_tb band LSB over unit (16) | 27.6 (unit 0.374 uA) | 16.06 | 15.83 | 16.40 |
+| bias_gen_tb iref (7.5 to 12.5 uA), bias_ok delay | 9.251, 0.778 us | 10.820, 0.583 us | 11.735, 0.629 us | 8.730, 0.715 us |
+| dac_tb band LSB over unit, 2-unit step settle (%) | 12.074, 100.009 | 11.975, 99.993 | 11.992, 100.010 | 11.995, 100.000 |
+| dac_ratio_tb band LSB over unit | 12.074 | 11.975 | 11.992 | 11.995 |
 | div_tb period and count | met | met | met | met |
 | restore_tb duty (%) | 50.04 | 50.10 | 50.21 | 49.95 |
-| out_buf_tb quiet and empties | met | met | met | met |
-| dco_headroom vring_top (V), unit error, top frequency | 1.222, -0.11 %, 747 MHz | 1.083, -0.08 %, 1273 MHz | void: the ring never ran | 1.131, -0.14 %, 1033 MHz |
-| dco_tb held, started, prop_match | void: window too short | 1, 1, 1.23 % | 1, 1, 0.33 % | 1, 1, 0.96 % |
+| out_buf_tb quiet, empties, duty (%) | 1, 1, 49.25 | 1, 1, 50.19 | 1, 1, 50.03 | 1, 1, 49.95 |
+| dco_headroom vring_top (V), unit error, top frequency | 1.2974, -0.51 %, 931.5 MHz | 1.0794, -0.25 %, 1193.1 MHz | 1.2639, -0.75 %, 1120.7 MHz | 1.1472, -0.21 %, 994.0 MHz |
+| dco_top_tb band 63, integral DAC empty (CI row at A) | 843.0 MHz | | | |
+| dco_tb held, started, f_low, run's end | 1, 1, 237.96 MHz, 55 ns | 1, 1, 375.33 MHz, 50 ns | 1, 1, 329.72 MHz, 50 ns | 1, 1, 265.70 MHz, 55 ns |
+| dco_core_tb frequency at its 1.0 mA feed (MHz) | 773.86 | 931.87 | 829.77 | 869.12 |
+| dco_step_tb prop_step, prop_match (%) | +28.57, +13.70: both missed | -1.32, -4.56 | +10.97, +5.48: missed | -13.01, +1.22 |
 | bbpd_tb wrong decisions | 0 | 0 | 0 | 0 |
+| dco_fixed_codes drift (band steps), supply (% per 100 mV) | 0.765, 12.41: missed | 1.288, 0.593 | 2.537, 0.761 | 0.458, 0.582 |
+| startup | cannot run | cannot run | cannot run | cannot run |
 
-- At A bias_gen's reference current is 5 % under its floor and dac_int's unit collapses to 0.374 uA, so the top
-  frequency is 747 MHz and range_high would miss at slow and cold. The unit's local mirror and dump follower need
-  headroom at cold.
-- At C dco_headroom starts the ring with en high from t = 0 and it stuck at vring 1.069 V; held to 60 ns it ran at
-  1183 MHz. The top's sequencing holds dco_en until bias_ok, but the bench should hold the ring as dco_tb does.
-- At A dco_tb's f_low window of 13 ns holds fewer than four edges at 300 uA, so the run is void.
-Each is listed on signoff/pending.
+- Top frequency at A: 931.5 MHz at the top code (dco_headroom), with vring there 1.2974 V against the 1.31 V of
+  vring_headroom, a 12.6 mV margin. CI holds it by the row range_high_floor_ss_n40C (at least 800 MHz, ss corner at
+  -40 C): dco_top_tb runs the ring on band 63 with the integral DAC left out, a floor of the top frequency since the
+  integral units only add current, 843.0 MHz in about 9 CPU-seconds (`signoff sim` of signoff/pundex.toml,
+  ss_105C_1v71 at -40 C). The top code itself did not fit the 10 CPU-seconds: dac_int's 640 devices cost about
+  20 s of transient CPU even standing still. A scratch deck that held both DACs on a node following vring's mean
+  through two 2 ns poles, and copied their current into vring, read 929.3 MHz (vring 1.2967 V) against
+  dco_headroom's 931.5 MHz in 36 s of CPU; with the DACs on a fixed 1.297 V the run still took 25 s (19 s with
+  KLU), against 4 s for the ring alone.
+- dco_headroom at C now starts and runs (1120.7 MHz): the ring is held to 10 ns with vring clamped at 1.2 V and the
+  feed settled from the operating point on (en high from the start, as the top's sequencing releases the ring only
+  after bias_ok), which the feed noise work had already put in; the earlier stuck run was on the deck before it.
+- dco_tb's window at A: the 300 uA core ran at 238 MHz, so 37 to 50 ns held three rising edges of the four needed,
+  and the 830 uA core (642 MHz) reached its ninth at 50.5 ns. The run now lasts until each core's window holds its
+  edges: it stops at 50 ns, counts each core's rising edges after 37 ns, and resumes 5 ns at a time, up to 100 ns
+  (tests/test_dco_tb_window.py runs those lines on sources of known frequency). At A and D it ends at 55 ns, at
+  the three CI corners, B and C at 50 ns as before. f_low at A, 237.96 MHz, agrees with a 120 ns scratch run
+  (238.0 MHz from 37 ns on).
+- dco_tb's held check at A then read 0.152 V against 0.3 V: the held levels form only once vring passes about
+  1.11 V there, which the boost reaches at 12.2 ns (differential 0.15 V at 12.0 ns, 1.01 V at 12.6 ns). First
+  attempt: the late cores' boost to 12.5 ns, so that vring rose past that level sooner; it held, but dco_tb then
+  took 88.3 s of CPU at ff against 76.9 s (the same deck run outside signoff, both on a shared machine), so it was
+  dropped. Kept: the check is the last 0.3 ns before the release (12.6 to 12.9 ns), the state that the ring starts
+  from; held_low_min 1.023 V at A.
+- dco_step_tb misses at A (prop_step +28.57 %, prop_match +13.70 %) and C (prop_match +5.48 %). A scratch charge
+  deck (the drawn dco_core with its ring held, vring forced to its 800 MHz value, pb and nb from 10 uA as in
+  dco_step_tb, the detector's pulse width of the corner through two kit inverters; ngspice with signoff's
+  settings) gave at kp 7 up / dn 5.81 / 6.71 fC at A (vring 1.27 V, 1.868 ns), 4.76 / 4.97 fC at tt (1.07 V,
+  1.40 ns), 4.82 / 4.84 fC at B and 3.83 / 3.87 fC at D: a unit's pulse current is 0.389 / 0.449 uA up / dn at A
+  against 0.425 / 0.444 at tt. So at A the up units lose 12 % of their current: with vring at 1.27 V the up
+  cascode (xsc) keeps 0.10 V of vsd through a pulse against 0.34 V at tt (sm - su; the source units 0.21 against
+  0.30 V), with the PMOS thresholds at their highest. The mean
+  step follows the detector's pulse, 1.868 ns at A against about 1.40 ns at tt: the kp 1 charge is 31.8 % over
+  tt's for 33 % more width. C's charge deck gave no clean figure (its held ring's current was still moving), so
+  C's cause is not measured. dco_step_tb feeds prop_pulse from ideal 10 uA sources, where bias_gen gives 9.25 uA at
+  A. Listed on signoff/pending; prop_pulse was not changed here.
+- dco_fixed_codes at A: the supply figure is 12.41 % per 100 mV, because at 5 % below 1.71 V (1.6245 V) bias_gen's
+  reference falls to 8.16 uA from 9.25 (bias_gen_tb with the supply at 1.6245 V). An operating point of bias_gen
+  alone there (pb copy into 0.9 V) puts xm2's vds (pref - core) at 15 mV at 1.71 V and 5 mV at 1.6245 V, with
+  drive 8 mV under vdd: the headroom limit of "Temperature and supply" returns below 1.71 V cold. Listed on
+  signoff/pending; bias_gen was not changed here.
+- startup cannot run at a crossing: its 800 MHz vring and its ring table (tests/cases/params_CORNER.toml) exist for
+  the three CI corners only, and it stops with "no 800 MHz vring for corner". Listed on signoff/pending.
+- dac_ratio_tb's only row sits at -40 C, so its first crossing runs at B and C ran at -40 C; make crossings now
+  holds each run at the crossing's own temperature (`--at temp=`).
+- dco_core_tb at A reads 773.86 MHz at its fixed 1.0 mA feed (vring 1.2475 V): the ring is slowest cold and slow,
+  and the loop there locks 800 MHz at 1074 uA (dco_step_tb's calibration), within the feed's 1243 uA at the top code.
+- CPU of each crossing run (`signoff sim`, user seconds, two runs at a time on a shared machine; A / B / C / D):
+  cosim_tb 20.8 / 17.8 / 18.9 / 22.4, bias_gen_tb 3.0 / 3.0 / 2.5 / 2.6, dac_tb 50.4 / 44.1 / 34.7 / 58.5,
+  dac_ratio_tb 4.3 / - / - / 3.8, div_tb 181.6 / 221.7 / 159.7 / 196.9, restore_tb 20.6 / 18.7 / 17.7 / 18.7,
+  out_buf_tb 28.7 / 30.2 / 34.2 / 37.6, dco_headroom 76 (wall) / 46.7 / 76 (wall) / 66.0, dco_tb 73.8 / 68.9 /
+  56.8 / 53.2, dco_core_tb 8.1 / 7.0 / 6.4 / 6.4, dco_step_tb 77.5 / 63.2 / 67.0 / 64.0, bbpd_tb 81.1 / 69.2 /
+  64.8 / 63.6, dco_fixed_codes 27.2 / 30.0 / 22.3 / 24.1.
