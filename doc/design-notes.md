@@ -1988,16 +1988,16 @@ void at A; the other benches met.
   from; held_low_min 1.023 V at A.
 - dco_step_tb misses at A (prop_step +28.57 %, prop_match +13.70 %) and C (prop_match +5.48 %). A scratch charge
   deck (the drawn dco_core with its ring held, vring forced to its 800 MHz value, pb and nb from 10 uA as in
-  dco_step_tb, the detector's pulse width of the corner through two kit inverters; ngspice with signoff's
-  settings) gave at kp 7 up / dn 5.81 / 6.71 fC at A (vring 1.27 V, 1.868 ns), 4.76 / 4.97 fC at tt (1.07 V,
-  1.40 ns), 4.82 / 4.84 fC at B and 3.83 / 3.87 fC at D: a unit's pulse current is 0.389 / 0.449 uA up / dn at A
-  against 0.425 / 0.444 at tt. So at A the up units lose 12 % of their current: with vring at 1.27 V the up
-  cascode (xsc) keeps 0.10 V of vsd through a pulse against 0.34 V at tt (sm - su; the source units 0.21 against
-  0.30 V), with the PMOS thresholds at their highest. The mean
-  step follows the detector's pulse, 1.868 ns at A against about 1.40 ns at tt: the kp 1 charge is 31.8 % over
-  tt's for 33 % more width. C's charge deck gave no clean figure (its held ring's current was still moving), so
-  C's cause is not measured. dco_step_tb feeds prop_pulse from ideal 10 uA sources, where bias_gen gives 9.25 uA at
-  A. Listed on signoff/pending; prop_pulse was not changed here.
+  dco_step_tb, the detector's pulse width of the corner through two kit inverters, pulses 40 ns after the start;
+  ngspice with signoff's settings) gave at kp 7 up / dn 5.81 / 6.67 fC at A (vring 1.27 V, 1.868 ns), 6.08 / 6.65
+  fC at C (1.115 V, 1.958 ns), 4.76 / 4.95 fC at tt (1.07 V, 1.40 ns), 4.82 / 4.81 fC at B and 3.83 / 3.86 fC at
+  D: a unit's pulse current up / dn is 0.389 / 0.446 uA at A and 0.388 / 0.424 uA at C against 0.425 / 0.442 at
+  tt. So at the two slow crossings the up units lose 9 to 12 % of their current: through a pulse the up cascode
+  (xsc) keeps 0.10 V of vsd (sm - su) at A and C, against 0.34 V at tt, 0.32 V at B and 0.47 V at D, since vring
+  at 1.27 V (A), or the source units' 0.35 V of vsd (C, against 0.21 V at A and 0.30 V at tt), leaves the stack
+  too little of 1.71 V. The mean step follows the detector's pulse, 1.868 ns at A against about 1.40 ns at tt:
+  the kp 1 charge is 31.8 % over tt's for 33 % more width. dco_step_tb feeds prop_pulse from ideal 10 uA sources,
+  where bias_gen gives 9.25 uA at A. Listed on signoff/pending; prop_pulse was not changed here.
 - dco_fixed_codes at A: the supply figure is 12.41 % per 100 mV, because at 5 % below 1.71 V (1.6245 V) bias_gen's
   reference falls to 8.16 uA from 9.25 (bias_gen_tb with the supply at 1.6245 V). An operating point of bias_gen
   alone there (pb copy into 0.9 V) puts xm2's vds (pref - core) at 15 mV at 1.71 V and 5 mV at 1.6245 V, with
