@@ -5,7 +5,7 @@ dco_top_tb: a floor of the top frequency, band 63 with the integral DAC empty, a
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xbias en pb pcas nb bias_ok vdd 0 bias_gen
-cbias_ok bias_ok 0 3f
+cbias_ok bias_ok 0 3f $ the logic's synchroniser on bias_ok, as in dco_headroom
 
 * band 63, filters acting as in lock
 xband vdd vdd vdd vdd vdd vdd 0 pb pcas vring vdd 0 dac_band
@@ -18,12 +18,12 @@ ven_ring en_ring_src 0 pwl(0 0 2n 0 2.1n {vdd})
 xenr1 en_ring_src 0 0 vdd vdd en_ring_b sky130_fd_sc_hd__inv_1
 xenr2 en_ring_b 0 0 vdd vdd en_ring sky130_fd_sc_hd__inv_2
 xdco vring en_ring 0 0 0 0 0 pb nb ph_p ph_n vdd 0 dco_core
-vclamp clamp 0 1.25
+vclamp clamp 0 1.25 $ near vring's running value at band 63, 1.27 V at ss -40 C
 sclamp vring clamp en_ring_b 0 hold_switch
-.model hold_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
+.model hold_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12 $ 10 ohm: 11 mV over the clamp at the band current
 xrestore ph_p ph_n ck ckb vdd 0 level_restore
-cck ck 0 5f
-cckb ckb 0 5f
+cck ck 0 5f $ the restorer's load, as in dco_headroom
+cckb ckb 0 5f $ as cck
 
 .control
 set num_threads=1
