@@ -9,8 +9,11 @@ current; a case's frequency is where the two meet. It prints
 
     drift_band_steps      |f(105 C) - f(-40 C)| over the band step at the lock codes at the corner
     supply_pct_per_100mv  |f(vdd) - f(0.95 vdd)| / f(vdd), in % per 100 mV
+    n8_drift_band_steps   the same drift at the lock codes for 400 MHz (N = 8), where the ring's own
+                          temperature coefficient at a fixed current is larger
 
-and the figures they come from. `--full` also runs each case's transient through the real DACs at the
+and the figures they come from. The 400 MHz codes are found and held as the 800 MHz ones are, without
+the low-supply case. `--full` also runs each case's transient through the real DACs at the
 lock band and the whole unit count below the word and prints the composition's error against it.
 """
 
@@ -27,13 +30,17 @@ from ring_buffer import BenchError, log  # noqa: E402
 from spice import Runner, SimulationError, read_wrdata  # noqa: E402
 
 F_TARGET = 800e6
+F_LOW = 400e6                           # N = 8: the plan holds the ramps at N = 8 and 16
 ENDS_C = (-40.0, 105.0)
 SUPPLY_DROP = 0.05                      # the low-supply case: 5 % below the corner's
 BANDS = 64
 UNITS = 127                             # thermometer units; the modulator unit stays off
 MID_UNITS = 64                          # the band search runs at the integral mid-code
 START_800 = bench.START_800             # 800 MHz at 930 to 990 uA of the bench feed over the corners
+START_LOW_SHARE = 0.43                  # 400 MHz at 0.41 to 0.45 of the 800 MHz current (ring tables of the
+                                        # committed parameter sets: the ring's current has an offset)
 RING_SPREAD = 0.04                      # the corner's two ring runs at START_800 -+ 4 %
+LOW_SPREAD = 0.06                       # and at the 400 MHz guess -+ 6 %
 CASE_SPREAD = 0.02                      # a case's two ring runs at its feed current -+ 2 %
 REACH = 0.06                            # a third ring run where the target lies further out than this
 RING_CYCLES = (8, 6)                    # settling and measured cycles of a ring run (about 18 ns at 800 MHz)
@@ -46,6 +53,11 @@ CASE_VRING = {"corner": (-0.06, 0.0, 0.06),
               "low_supply": (-0.06, 0.0, 0.06),
               "cold": (0.0, 0.1, 0.2),
               "hot": (-0.2, -0.1, 0.0)}
+# the same about the 400 MHz lock vring, where the ring's coefficient is larger (cold ring at the
+# corner's codes about 15 % slow at tt, the feed nearly flat in vring)
+CASE_VRING_LOW = {"corner": (-0.06, 0.0, 0.06),
+                  "cold": (-0.05, 0.1, 0.25),
+                  "hot": (-0.25, -0.1, 0.05)}
 CASE_FREQ = 0.75                        # a case's first guess of its frequency, against the target: the
                                         # measured window must hold four periods where a cold ring runs slow
 PARALLEL = 2
@@ -132,15 +144,18 @@ def unit_groups(configs):
     return [(lo, hi) for lo, hi in zip(bounds, bounds[1:])]
 
 
-def feed_body(configs, vrings, out, vdd):
-    """bias_gen and one dac_band and dac_int into vring forced by a swept source: for each
-    (band, units) in configs the bit and unit-group sources are altered and the sweep run again,
-    into out with the config's index. A copy of the pb diode, its drain held at pb so that it
-    sees the diode's own vds, meters bias_gen's output current."""
-    start, stop, step = sweep_points(vrings)
-    for band, units in configs:
+def feed_body(groups, out, vdd):
+    """bias_gen and one dac_band and dac_int into vring forced by a swept source: groups holds
+    (configs, vrings) pairs, and for each (band, units) in a group's configs the bit and unit-group
+    sources are altered and the group's sweep run again, into out with the config's index counted
+    over all groups. A copy of the pb diode, its drain held at pb so that it sees the diode's own
+    vds, meters bias_gen's output current."""
+    sweeps = [(config, sweep_points(vrings)) for configs, vrings in groups for config in configs]
+    if not sweeps:
+        raise BenchError("feed: no configs")
+    for (band, units), _ in sweeps:
         code_lines(band, units)
-    groups = unit_groups(configs)
+    groups = unit_groups([config for config, _ in sweeps])
     lines = [f"g{k}" for k, (lo, hi) in enumerate(groups) for _ in range(lo, hi)] + ["low"]
     body = ("vsup vdd 0 {vdd}\n"
             "vlow low 0 0\n"
@@ -154,10 +169,10 @@ def feed_body(configs, vrings, out, vdd):
     # a node named like a parameter is replaced on instance lines past about 98 nodes
     body += "vdd_int vdd vdd_int 0\n"
     body += f"xint {' '.join(lines)} 0 pb pcas vring vdd_int 0 dac_int\n"
-    body += f"vforce vring 0 {start:.5f}\n"
+    body += f"vforce vring 0 {sweeps[0][1][0]:.5f}\n"
     control = ".control\nsave i(vforce) i(vpb_meter)\n"
     on = set()
-    for k, (band, units) in enumerate(configs):
+    for k, ((band, units), (start, stop, step)) in enumerate(sweeps):
         wanted = {f"vb{b}" for b in range(6) if band >> b & 1}
         wanted |= {f"vg{g}" for g, (_, hi) in enumerate(groups) if hi <= units}
         for source in sorted(on - wanted):
@@ -190,17 +205,22 @@ def read_feed(paths, vrings):
     return dacs, np.mean(pbs, axis=0)
 
 
-def run_feed(runner, env, name, configs, vrings):
-    outputs = [f"{name}{k}.dat" for k in range(len(configs))]
-    text = bench.deck(env, f"dco_fixed_codes {name}", feed_body(configs, vrings, name, env["vdd"]), cells=())
-    return runner.start(name, text, outputs), (configs, vrings)
+def run_feed(runner, env, name, groups):
+    """One feed deck for groups of (configs, vrings)."""
+    outputs = [f"{name}{k}.dat" for k in range(sum(len(configs) for configs, _ in groups))]
+    text = bench.deck(env, f"dco_fixed_codes {name}", feed_body(groups, name, env["vdd"]), cells=())
+    return runner.start(name, text, outputs), groups
 
 
-def finish_feed(runner, job, layout):
-    configs, vrings = layout
+def finish_feed(runner, job, groups):
+    """Each group's feed: its vring points, each config's DAC current and the pb copy's current."""
     paths = runner.finish(job)
-    dacs, pb = read_feed(paths, vrings)
-    return {"vring": np.array(vrings), "dacs": dict(zip(configs, dacs)), "pb": pb}
+    feeds, first = [], 0
+    for configs, vrings in groups:
+        dacs, pb = read_feed(paths[first:first + len(configs)], vrings)
+        feeds.append({"vring": np.array(vrings), "dacs": dict(zip(configs, dacs)), "pb": pb})
+        first += len(configs)
+    return feeds
 
 
 # the ring at set currents
@@ -223,16 +243,16 @@ quit
 """
 
 
-def ring_times(freq_guess):
+def ring_times(freq_guess, target=F_TARGET):
     """Stop, window start and largest step of a ring run: the window holds RING_CYCLES at the guessed
     frequency, and the step is a 60th of a period at the guess or at the target, whichever is faster
     (trap reads a ring 0.06 % low at 60 steps a cycle and 0.3 % low at 30)."""
     t_stop, t_from, tmax = bench.timing(freq_guess, RING_CYCLES)
-    return t_stop, t_from, min(tmax, 1 / (F_TARGET * bench.STEPS_A_CYCLE))
+    return t_stop, t_from, min(tmax, 1 / (target * bench.STEPS_A_CYCLE))
 
 
-def start_ring(runner, env, name, current, vring_guess, freq_guess):
-    times = ring_times(freq_guess)
+def start_ring(runner, env, name, current, vring_guess, freq_guess, target):
+    times = ring_times(freq_guess, target)
     text = bench.deck(env, f"dco_fixed_codes {name}", ring_body(current, vring_guess, times, f"{name}.dat"))
     return runner.start(name, text, [f"{name}.dat"]), times
 
@@ -249,14 +269,14 @@ def read_ring(path, times):
             "current": float(np.mean(data["current"][span]))}
 
 
-def ring_runs(runner, env, label, currents, vring_guess, freq_guess):
+def ring_runs(runner, env, label, currents, vring_guess, freq_guess, target=F_TARGET):
     """Ring runs at the given currents, two at a time, sorted by their metered current."""
     points = []
     for start in range(0, len(currents), PARALLEL):
         jobs = []
         for current in currents[start:start + PARALLEL]:
             name = f"{label}_{current * 1e6:.0f}ua"
-            jobs.append((name,) + start_ring(runner, env, name, current, vring_guess, freq_guess))
+            jobs.append((name,) + start_ring(runner, env, name, current, vring_guess, freq_guess, target))
         paths = bench.finish_all(runner, [job for _, job, _ in jobs])
         for (name, _, times), (path,) in zip(jobs, paths):
             point = read_ring(path, times)
@@ -375,32 +395,33 @@ def supply_pct_per_100mv(f_corner, f_low, vdd, vdd_low):
 
 # the bench
 
-def find_codes(runner, env):
-    """The corner's ring near 800 MHz and the lock codes there."""
-    currents = [START_800 * (1 - RING_SPREAD), START_800 * (1 + RING_SPREAD)]
-    vring_guess = bench.VRING_START + bench.VRING_PER_AMP * START_800
-    points = ring_runs(runner, env, "ring_corner", currents, vring_guess, F_TARGET)
+def corner_ring(runner, env, freq, start, spread, prefix):
+    """The corner's ring near freq from two runs at start -+ spread (a third where the target lies
+    beyond REACH): its points, the current for freq and the vring there."""
+    currents = [start * (1 - spread), start * (1 + spread)]
+    vring_guess = bench.VRING_START + bench.VRING_PER_AMP * start
+    points = ring_runs(runner, env, f"{prefix}ring_corner", currents, vring_guess, freq, freq)
     rising(points)
-    target = current_for(points, F_TARGET)
+    target = current_for(points, freq)
     nearest = min(abs(p["current"] / target - 1) for p in points)
     if nearest > REACH:
-        points += ring_runs(runner, env, "ring_corner_reach", [target], line_through(points, "vring", target),
-                            F_TARGET)
+        points += ring_runs(runner, env, f"{prefix}ring_corner_reach", [target],
+                            line_through(points, "vring", target), freq, freq)
         points.sort(key=lambda p: p["current"])
         rising(points)
-        target = current_for(points, F_TARGET)
-    vring_800 = line_through(points, "vring", target)
-    configs = [(0, 0)] + [(1 << k, 0) for k in range(6)] + [(0, MID_UNITS)]
-    names = ["zero"] + [f"bit{k}" for k in range(6)] + ["mid"]
-    vrings = [vring_800 + dv for dv in CODES_VRING]
-    job, layout = run_feed(runner, env, "codes", configs, vrings)
-    feed = finish_feed(runner, job, layout)
-    at_800 = {name: float(np.interp(vring_800, feed["vring"], feed["dacs"][config]))
-              for name, config in zip(names, configs)}
-    band, units = lock_codes(at_800, target)
-    log(f"codes: 800 MHz at {target * 1e6:.1f} uA, vring {vring_800:.4f} V: band {band}, {units:.3f} units, "
-        f"{runner.cpu['codes']:.1f} s CPU")
-    return points, vring_800, band, units
+        target = current_for(points, freq)
+    return points, target, line_through(points, "vring", target)
+
+
+CODE_CONFIGS = [(0, 0)] + [(1 << k, 0) for k in range(6)] + [(0, MID_UNITS)]
+CODE_NAMES = ["zero"] + [f"bit{k}" for k in range(6)] + ["mid"]
+
+
+def codes_at(feed, vring_lock, target):
+    """The lock codes for a target current from a codes feed (CODE_CONFIGS) about vring_lock."""
+    at_lock = {name: float(np.interp(vring_lock, feed["vring"], feed["dacs"][config]))
+               for name, config in zip(CODE_NAMES, CODE_CONFIGS)}
+    return lock_codes(at_lock, target)
 
 
 def case_configs(band, units, corner):
@@ -411,6 +432,116 @@ def case_configs(band, units, corner):
     return configs
 
 
+def with_slopes(point, reference, spread=CASE_SPREAD):
+    """A single ring run made a line: a second point spread above it in current, on the slopes in
+    vring and frequency of the two reference points nearest it in frequency (the corner's runs at
+    the same target)."""
+    if len(reference) < 2:
+        raise BenchError("ring: a single run needs two reference points for its slopes")
+    (a, b) = sorted(sorted(reference, key=lambda p: abs(p["freq"] - point["freq"]))[:2], key=lambda p: p["current"])
+    span = b["current"] - a["current"]
+    if not span > 0:
+        raise BenchError("ring: the reference points lie at one current")
+    step = point["current"] * spread
+    return [point, {"current": point["current"] + step,
+                    "vring": point["vring"] + (b["vring"] - a["vring"]) / span * step,
+                    "freq": point["freq"] + (b["freq"] - a["freq"]) / span * step}]
+
+
+class Target:
+    """One lock frequency: the corner's ring and codes, each case's feed, ring and frequency."""
+
+    def __init__(self, freq, names, case_vring, prefix, single):
+        self.freq, self.names, self.case_vring, self.prefix, self.single = freq, names, case_vring, prefix, single
+        self.points = self.target = self.vring = self.band = self.units = None
+        self.feeds, self.rings, self.results = {}, {}, {}
+
+    def groups(self, name):
+        return [(case_configs(self.band, self.units, name == "corner"),
+                 [self.vring + dv for dv in self.case_vring[name]])]
+
+    def ring_current(self, name):
+        """The case's feed current at the vring its ring is expected at: the middle of its points."""
+        feed = self.feeds[name]
+        low, high = (feed["dacs"][config] for config in case_configs(self.band, self.units, False))
+        middle = self.vring + self.case_vring[name][len(self.case_vring[name]) // 2] if self.single else self.vring
+        return float(np.interp(middle, feed["vring"], at_word((low, high), self.units))), middle
+
+    def compose_all(self, envs):
+        for name in self.names:
+            feed = self.feeds[name]
+            low, high = (feed["dacs"][config] for config in case_configs(self.band, self.units, False))
+            freq, vring, current = compose(self.rings[name], feed["vring"], at_word((low, high), self.units))
+            pb = float(np.interp(vring, feed["vring"], feed["pb"]))
+            # the ring's own current for the target at the case's temperature and supply, on its line:
+            # what the feed would have to give there (a record for the design, not a figure)
+            need = current_for(self.rings[name], self.freq)
+            log(f"{self.prefix}{name} ({envs[name]['temp']:g} C, {envs[name]['vdd']:g} V): {freq / 1e6:.3f} MHz, "
+                f"vring {vring:.4f} V, feed {current * 1e6:.1f} uA, pb {pb * 1e6:.3f} uA, "
+                f"ring at {self.freq / 1e6:.0f} MHz {need * 1e6:.1f} uA")
+            self.results[name] = (freq, vring, current, pb)
+
+    def band_step(self):
+        """Frequencies at the lock band and the next band up, both at the corner and the whole units."""
+        feed = self.feeds["corner"]
+        other = case_configs(self.band, self.units, True)[2]
+        f_other, _, _ = compose(self.points, feed["vring"], feed["dacs"][other])
+        f_whole, _, _ = compose(self.points, feed["vring"], feed["dacs"][(self.band, math.floor(self.units))])
+        return (f_whole, f_other) if other[0] > self.band else (f_other, f_whole)
+
+
+def measure(runner, envs, targets):
+    """Both targets through shared decks: the corner's rings, one codes deck, one feed deck a case,
+    then each case's rings (two runs, or one on the corner's slopes where the target is single)."""
+    corner = envs["corner"]
+    for t, start, spread in targets:
+        t.points, t.target, t.vring = corner_ring(runner, corner, t.freq, start, spread, t.prefix)
+    codes_groups = [(CODE_CONFIGS, [t.vring + dv for dv in CODES_VRING]) for t, _, _ in targets]
+    job, groups = run_feed(runner, corner, "codes", codes_groups)
+    for (t, _, _), feed in zip(targets, finish_feed(runner, job, groups)):
+        t.band, t.units = codes_at(feed, t.vring, t.target)
+        log(f"{t.prefix}codes: {t.freq / 1e6:.0f} MHz at {t.target * 1e6:.1f} uA, vring {t.vring:.4f} V: "
+            f"band {t.band}, {t.units:.3f} units")
+    log(f"codes: {runner.cpu['codes']:.1f} s CPU")
+
+    names = list(envs)
+    for start in range(0, len(names), PARALLEL):
+        jobs = []
+        for name in names[start:start + PARALLEL]:
+            owners = [t for t, _, _ in targets if name in t.names]
+            job, groups = run_feed(runner, envs[name], f"feed_{name}", sum((t.groups(name) for t in owners), []))
+            jobs.append((name, owners, job, groups))
+        for name, owners, job, groups in jobs:
+            for t, feed in zip(owners, finish_feed(runner, job, groups)):
+                t.feeds[name] = feed
+            log(f"feed {name}: {runner.cpu[f'feed_{name}']:.1f} s CPU")
+
+    for t, _, _ in targets:
+        t.rings["corner"] = t.points
+        for name in t.names[1:]:
+            current, middle = t.ring_current(name)
+            if t.single:
+                (point,) = ring_runs(runner, envs[name], f"{t.prefix}ring_{name}", [current], middle,
+                                     CASE_FREQ * t.freq, t.freq)
+                t.rings[name] = with_slopes(point, t.points)
+            else:
+                ring = ring_runs(runner, envs[name], f"{t.prefix}ring_{name}",
+                                 [current * (1 - CASE_SPREAD), current * (1 + CASE_SPREAD)], middle,
+                                 CASE_FREQ * t.freq, t.freq)
+                rising(ring)
+                t.rings[name] = ring
+        t.compose_all(envs)
+
+
+def end_frequencies(results, corner_temp):
+    """{-40: f, 105: f} from the corner and the cold or hot case."""
+    ends = {temp: results["corner"][0] for temp in ENDS_C if math.isclose(temp, corner_temp)}
+    ends.update({temp: results[name][0] for name, temp in zip(("cold", "hot"), ENDS_C) if name in results})
+    if sorted(ends) != sorted(ENDS_C):
+        raise BenchError(f"drift: frequencies at {sorted(ends)} C, not at both ends")
+    return ends
+
+
 def main():
     full = "--full" in sys.argv[1:]
     env = bench.environment()
@@ -418,57 +549,29 @@ def main():
     try:
         envs, corner_temp = case_envs(env, env["header"])
         runner = Runner(env["work"])
-        points, vring_800, band, units = find_codes(runner, envs["corner"])
+        names = list(envs)
+        # 800 MHz (N = 16) at every case, two ring runs a case; 400 MHz (N = 8) at the corner and the
+        # other end of the range, one ring run a case on the corner's slopes
+        high = Target(F_TARGET, names, CASE_VRING, "", single=False)
+        low = Target(F_LOW, [name for name in names if name != "low_supply"], CASE_VRING_LOW, "n8_", single=True)
+        measure(runner, envs, [(high, START_800, RING_SPREAD), (low, START_LOW_SHARE * START_800, LOW_SPREAD)])
 
-        # each case's feed at the codes, two decks at a time
-        feeds, names = {}, list(envs)
-        for start in range(0, len(names), PARALLEL):
-            jobs = [(name,) + run_feed(runner, envs[name], f"feed_{name}",
-                                       case_configs(band, units, name == "corner"),
-                                       [vring_800 + dv for dv in CASE_VRING[name]])
-                    for name in names[start:start + PARALLEL]]
-            for name, job, layout in jobs:
-                feeds[name] = finish_feed(runner, job, layout)
-                log(f"feed {name}: {runner.cpu[f'feed_{name}']:.1f} s CPU")
-
-        # each other case's ring about its feed's current at the corner's lock vring
-        rings = {"corner": points}
-        for name in names[1:]:
-            feed = feeds[name]
-            low, high = (feed["dacs"][config] for config in case_configs(band, units, False))
-            current = float(np.interp(vring_800, feed["vring"], at_word((low, high), units)))
-            ring = ring_runs(runner, envs[name], f"ring_{name}",
-                             [current * (1 - CASE_SPREAD), current * (1 + CASE_SPREAD)], vring_800,
-                             CASE_FREQ * F_TARGET)
-            rising(ring)
-            rings[name] = ring
-
-        results = {}
         for name in names:
-            feed = feeds[name]
-            low, high = (feed["dacs"][config] for config in case_configs(band, units, False))
-            results[name] = compose(rings[name], feed["vring"], at_word((low, high), units))
-            pb = float(np.interp(results[name][1], feed["vring"], feed["pb"]))
-            log(f"{name} ({envs[name]['temp']:g} C, {envs[name]['vdd']:g} V): {results[name][0] / 1e6:.3f} MHz, "
-                f"vring {results[name][1]:.4f} V, feed {results[name][2] * 1e6:.1f} uA, pb {pb * 1e6:.3f} uA")
-            figures[f"f_{name}_mhz"] = results[name][0] / 1e6
-            figures[f"feed_{name}_ua"] = results[name][2] * 1e6
+            freq, _, current, pb = high.results[name]
+            figures[f"f_{name}_mhz"] = freq / 1e6
+            figures[f"feed_{name}_ua"] = current * 1e6
             figures[f"pb_{name}_ua"] = pb * 1e6
-
-        corner_feed = feeds["corner"]
-        other = case_configs(band, units, True)[2]
-        f_other, _, _ = compose(points, corner_feed["vring"], corner_feed["dacs"][other])
-        f_whole, _, _ = compose(points, corner_feed["vring"], corner_feed["dacs"][(band, math.floor(units))])
-        f_band, f_next = (f_whole, f_other) if other[0] > band else (f_other, f_whole)
-        step = f_next - f_band
-        ends = {temp: results["corner"][0] for temp in ENDS_C if math.isclose(temp, corner_temp)}
-        ends.update({temp: results[name][0] for name, temp in zip(("cold", "hot"), ENDS_C) if name in results})
-        figures["lock_band"] = band
-        figures["lock_units"] = units
-        figures["band_step_mhz"] = step / 1e6
-        figures["drift_mhz"] = (ends[ENDS_C[1]] - ends[ENDS_C[0]]) / 1e6
-        figures["drift_band_steps"] = drift_steps(ends[ENDS_C[0]], ends[ENDS_C[1]], f_band, f_next)
-        slope = supply_pct_per_100mv(results["corner"][0], results["low_supply"][0], envs["corner"]["vdd"],
+        for t in (high, low):
+            ends = end_frequencies(t.results, corner_temp)
+            f_band, f_next = t.band_step()
+            figures[f"{t.prefix}lock_band"] = t.band
+            figures[f"{t.prefix}lock_units"] = t.units
+            figures[f"{t.prefix}band_step_mhz"] = (f_next - f_band) / 1e6
+            figures[f"{t.prefix}drift_mhz"] = (ends[ENDS_C[1]] - ends[ENDS_C[0]]) / 1e6
+            figures[f"{t.prefix}drift_band_steps"] = drift_steps(ends[ENDS_C[0]], ends[ENDS_C[1]], f_band, f_next)
+        for name in low.names:
+            figures[f"n8_f_{name}_mhz"] = low.results[name][0] / 1e6
+        slope = supply_pct_per_100mv(high.results["corner"][0], high.results["low_supply"][0], envs["corner"]["vdd"],
                                      envs["low_supply"]["vdd"])
         figures["supply_signed_pct_per_100mv"] = slope
         figures["supply_pct_per_100mv"] = abs(slope)
@@ -479,7 +582,7 @@ def main():
                                           envs["corner"]["vdd"], envs["low_supply"]["vdd"])
         figures["feed_supply_pct_per_100mv"] = feed_slope
         if full:
-            figures.update(full_check(runner, envs, band, units, rings, feeds))
+            figures.update(full_check(runner, envs, high.band, high.units, high.rings, high.feeds))
     except (BenchError, SimulationError) as err:
         log(f"dco_fixed_codes: {err}")
         sys.exit(1)

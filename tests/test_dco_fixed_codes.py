@@ -205,7 +205,7 @@ def test_main_without_signoff_fails(monkeypatch):
 
 
 def test_feed_body_alters_each_config():
-    text = fixed.feed_body([(40, 62), (40, 63), (41, 62)], [1.0, 1.06, 1.12], "feed", 1.8)
+    text = fixed.feed_body([([(40, 62), (40, 63), (41, 62)], [1.0, 1.06, 1.12])], "feed", 1.8)
     control = text[text.index(".control"):]
     # band 40 = bits 3 and 5, the first 62 units; then unit 62; then band 41 without unit 62
     first = control[:control.index("dc vforce")]
@@ -217,7 +217,43 @@ def test_feed_body_alters_each_config():
     units = text[text.index("xint "):].split("\n")[0].split()[1:129]
     assert units.count("g0") == 62 and units.count("g1") == 1 and units[-1] == "low"
     with pytest.raises(BenchError):
-        fixed.feed_body([(64, 0)], [1.0, 1.1], "feed", 1.8)
+        fixed.feed_body([([(64, 0)], [1.0, 1.1])], "feed", 1.8)
+    with pytest.raises(BenchError):
+        fixed.feed_body([], "feed", 1.8)
+
+
+def test_feed_body_two_groups_sweep_their_own_points():
+    text = fixed.feed_body([([(40, 62), (40, 63)], [1.0, 1.06, 1.12]), ([(5, 62), (5, 63)], [0.9, 0.95, 1.0])],
+                           "feed", 1.8)
+    control = text[text.index(".control"):]
+    sweeps = [line for line in control.split("\n") if line.startswith("dc vforce")]
+    assert sweeps == ["dc vforce 1.00000 1.13500 0.06000"] * 2 + ["dc vforce 0.90000 1.01250 0.05000"] * 2
+    assert [f"wrdata feed{k}.dat" in control for k in range(4)] == [True] * 4
+    # band 40 (bits 3, 5) to band 5 (bits 0, 2): bits 3 and 5 off, 0 and 2 on, in that order
+    third = control.split("dc vforce")[2]
+    assert "alter vb3 dc = 0" in third and "alter vb5 dc = 0" in third
+    assert "alter vb0 dc = 1.8" in third and "alter vb2 dc = 1.8" in third
+
+
+def test_finish_feed_splits_the_groups(tmp_path):
+    paths = []
+    for k, scale in enumerate((1.0, 1.1, 0.4, 0.5)):
+        path = tmp_path / f"feed{k}.dat"
+        vrings = [1.0, 1.1] if k < 2 else [0.9, 1.0]
+        path.write_text("".join(f"{v} {scale * 1e-3} {v} 1e-5\n" for v in vrings))
+        paths.append(str(path))
+
+    class Runner:
+        def finish(self, job):
+            return paths
+
+    groups = [([(40, 62), (40, 63)], [1.0, 1.1]), ([(5, 62), (5, 63)], [0.9, 1.0])]
+    high, low = fixed.finish_feed(Runner(), None, groups)
+    assert high["dacs"][(40, 63)] == pytest.approx([1.1e-3, 1.1e-3])
+    assert low["dacs"][(5, 62)] == pytest.approx([0.4e-3, 0.4e-3])
+    assert low["vring"] == pytest.approx([0.9, 1.0])
+    with pytest.raises(BenchError):
+        fixed.finish_feed(Runner(), None, [(groups[0][0], [0.9, 1.0]), groups[1]])
 
 
 def test_ring_times_step_never_coarser_than_the_target_asks():
@@ -226,3 +262,49 @@ def test_ring_times_step_never_coarser_than_the_target_asks():
     assert slow[2] == pytest.approx(fast[2])
     assert slow[0] - slow[1] == pytest.approx(6 / (0.75 * fixed.F_TARGET))
     assert fixed.ring_times(2 * fixed.F_TARGET)[2] == pytest.approx(fast[2] / 2)
+
+
+def test_ring_times_at_the_low_target():
+    # a 400 MHz run steps at a 60th of its own period, twice the 800 MHz step, and never coarser
+    low = fixed.ring_times(fixed.F_LOW, fixed.F_LOW)
+    assert low[2] == pytest.approx(2 * fixed.ring_times(fixed.F_TARGET)[2])
+    assert low[0] - low[1] == pytest.approx(6 / fixed.F_LOW)
+    assert fixed.ring_times(0.75 * fixed.F_LOW, fixed.F_LOW)[2] == pytest.approx(low[2])
+
+
+def test_end_frequencies_at_each_corner():
+    results = {"corner": (400e6,), "low_supply": (398e6,), "cold": (380e6,), "hot": (430e6,)}
+    assert fixed.end_frequencies(results, 27.0) == {-40.0: 380e6, 105.0: 430e6}
+    # the slow corner is hot: its corner is the 105 C end, and the low supply is no end
+    assert fixed.end_frequencies({"corner": (400e6,), "cold": (370e6,)}, 105.0) == {-40.0: 370e6, 105.0: 400e6}
+    assert fixed.end_frequencies({"corner": (400e6,), "hot": (420e6,)}, -40.0) == {-40.0: 400e6, 105.0: 420e6}
+    with pytest.raises(BenchError):
+        fixed.end_frequencies({"corner": (400e6,), "low_supply": (398e6,)}, 27.0)
+    with pytest.raises(BenchError):
+        fixed.end_frequencies({"corner": (400e6,), "cold": (380e6,)}, 27.0)
+
+
+def test_case_vrings_reach_toward_each_ring():
+    # the cold ring needs a higher vring at the corner's codes and the hot ring a lower one
+    for table in (fixed.CASE_VRING, fixed.CASE_VRING_LOW):
+        assert max(table["cold"]) > max(table["corner"])
+        assert min(table["hot"]) < min(table["corner"])
+        for points in table.values():
+            fixed.sweep_points(points)
+
+
+def test_with_slopes_takes_the_reference_lines():
+    # reference: 0.7 MHz/uA and 0.3 V/mA; the single run at 400 uA gets a second point 2 % above it
+    reference = [{"current": 380e-6, "vring": 0.94, "freq": 386e6}, {"current": 420e-6, "vring": 0.952, "freq": 414e6},
+                 {"current": 900e-6, "vring": 1.09, "freq": 790e6}]
+    point = {"current": 400e-6, "vring": 1.05, "freq": 355e6}
+    first, second = fixed.with_slopes(point, reference)
+    assert first == point
+    assert second["current"] == pytest.approx(408e-6)
+    assert second["freq"] == pytest.approx(355e6 + 0.7e12 * 8e-6)
+    assert second["vring"] == pytest.approx(1.05 + 300 * 8e-6)
+    assert fixed.line_through([first, second], "freq", 410e-6) == pytest.approx(355e6 + 0.7e12 * 10e-6)
+    with pytest.raises(BenchError):
+        fixed.with_slopes(point, reference[:1])
+    with pytest.raises(BenchError):
+        fixed.with_slopes(point, [reference[0], dict(reference[1], current=380e-6)])
