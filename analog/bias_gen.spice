@@ -65,5 +65,8 @@ xnor_n2 bias_ok en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * gmin stepping at every .dc point (a nodeset only seeds the first iterations)
 * (xm5c's node nb_c added one more: with it unseeded, gmin stepping at ff -40 C ended on a
 * non-solution with 0.7 mA in the pb copy)
-.nodeset v(core)=0.56 v(pref)=0.85 v(drive)=1.18 v(nb_c)=1.42 v(nb)=0.73 v(pb)=0.54
+* sense and det, seeded too, sit behind xhigh_po bodies alone: unseeded, Newton from the start of an
+* en-low operating point once threw them to -121.6 kV and 1.97e9 V, where the kit's body expression
+* turns negative, and a non-solution passed the relative tolerance there (design notes, Start-up)
+.nodeset v(core)=0.56 v(pref)=0.85 v(drive)=1.18 v(nb_c)=1.42 v(nb)=0.73 v(pb)=0.54 v(sense)=0.76 v(det)=0.05
 .ends bias_gen
