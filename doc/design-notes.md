@@ -354,6 +354,103 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   400 MHz bands, and one coefficient of the reference, a scale on every code, cannot cancel both ends of the
   range: dco_drift judges the 800 MHz lock codes only. Not mended here.
 
+#### The 400 MHz lock codes (N = 8)
+
+- dco_fixed_codes now also prints the drift at the corner's 400 MHz lock codes (n8_drift_band_steps, no row).
+  The 400 MHz corner ring runs beside the 800 MHz ones, one codes deck and one feed deck a case carry both
+  targets' configs on their own .dc points, and each case away from the corner has one ring run at its feed's
+  current at its expected vring, made a line on the corner's 400 MHz slopes. At tt cold the single run composed
+  358.252 MHz against 358.032 MHz from two runs (0.017 band step), and the 800 MHz figures were unchanged to the
+  last printed digit. All figures here are `signoff sim` dco_fixed_codes, schematic feed, extracted dco_core.
+- n8_drift_band_steps 4.91 / 5.90 / 4.11 (tt / ss / ff; +64.6 / +59.5 / +68.3 MHz over band steps of 13.16 /
+  10.08 / 16.58 MHz, at band 5 62.3 units / band 8 69.9 units / band 2 66.9 units), against 0.54 / 0.86 / 0.82 at
+  800 MHz. CPU of the whole bench (one run at a time, beside a `make drift` run): 79.6 / 53.7 / 55.4 s against
+  66.3 / 39.0 / 41.2 s before, +13.3 / +14.7 / +14.2 s; later runs of the same bench read 59.1 to 74.2 s at tt on
+  the shared machine.
+- What the ring asks (each case's "ring at" figure in the bench's log: the ring's own current for the target at
+  that temperature, on the line through its runs). tt: 998.7 / 932.7 / 900.4 uA at 800 MHz and 473.5 / 407.5 /
+  359.8 uA at 400 MHz (-40 / 27 / 105 C); ss: 1054.1 / 970.1 uA and 497.1 / 386.2 uA (-40 / 105 C); ff: 936.0 /
+  828.3 uA and 448.1 / 329.7 uA (-40 / 105 C). From cold to hot the ring wants 98 / 84 / 108 uA less at 800 MHz
+  and 114 / 111 / 118 uA less at 400 MHz: nearly a fixed offset, not a fixed share. A reference that scales every
+  code alike gives a fixed share, so it takes 2.3 to 2.5 times as much current off the 800 MHz codes as off the
+  400 MHz ones.
+- Fifth attempt, by arithmetic on those figures (not built): the hot-to-cold ratio of the reference that brings the
+  400 MHz drift down while dco_drift stays within 3. Each 1 % of that ratio moves the 800 MHz drift by 0.62 / 0.75 /
+  0.53 band steps and the 400 MHz drift by 0.27 / 0.30 / 0.25. ss's 800 MHz drift (-0.86 signed) reaches -3 at 2.9 %
+  more negative a ratio (0.874 against today's 0.90), and there the 400 MHz drift is still 4.14 / 5.05 / 3.40.
+  No single coefficient keeps the 8 units at N = 8: `make drift` calibrated at the worst residual leaves 64 - 8 -
+  about 15 units, 41 units or about 3.4 band steps, for the drift.
+- A split coefficient does: the band DAC's base current (17 cells, 255 uA at tt, 27 % of the 800 MHz feed and
+  63 % of the 400 MHz one) carries the offset and the band and integral cells the share. Solving both targets'
+  figures for the two ratios (105 C over -40 C): base 0.631 / 0.649 / 0.599 and cells 1.029 / 1.048 / 1.022 (tt /
+  ss / ff), where both follow pb's 0.90 today. The base then wants about -3200 ppm/K (a vgs/R reference with a
+  resistor of lower magnitude coefficient than xhigh_po's, e.g. high_po, gives about -3700 ppm/K) and pb about
+  +200 ppm/K. Model check (model/drift.py's ramps, worst residual, on the parameter sets of `signoff sim
+  model/drift.toml drift`, with the hot set's base and cell currents replaced by the ratios times the cold set's;
+  development script, not a bench): at ff, base 0.60 and cells 1.022 hold N = 8 and 16 both ways with 47.0 to 48.3
+  units from a rail and at most 67 ps of skew (the DCO at N = 8's codes moves +-0.95 % against +18.6 / -17.6 %
+  today); base 0.70 / cells 1.0 leaves 28.2 units and base 0.80 7.8. At tt, base 0.631 / cells 1.029 leaves 25.1
+  to 33.0 units, base 0.60 / cells 1.03 31.7 to 37.9, base 0.70 / cells 1.03 11.1 to 18.9; skew at most 57.6 ps at
+  N = 8 and 24.8 ps at N = 16. A base ratio of 0.55 to 0.65 with the cells at 1.02 to 1.05 keeps the plan's 8
+  units at both ratios at tt and ff; ss has no model check (below). It needs a base current of its own
+  coefficient in dac_band, from a second reference line of bias_gen (a port on both and on the top) or a local
+  reference inside dac_band, with its own filter since the base's noise reaches vring as the cells' does; and
+  pb's coefficient set to the cells' ratio. Not built here: dac_band and the top are other blocks.
+
+#### `make drift` (R7, E3)
+
+model/drift.py now tracks as the logic does (model.loop.run_tracking: the ratio's ki scaling and the slew gear,
+as model/supply.py runs it) and starts each ramp from the search's worst residual with the drift's sign: the lock
+band's frequency is offset, as a band DAC error at a binary carry would offset it, so that the word starts one
+band step and one count (3.125 MHz) from mid-code toward the rail the drift heads for (15.4 units at tt N = 16);
+an end band (0 or 63), which the search cannot overshoot, starts where it locks. It prints each ramp's least
+distance to a rail and fails under 8 units. Figures are `signoff sim model/drift.toml drift` on today's bias_gen
+(schematic feed, extracted dco_core).
+
+- tt (599.6 s of CPU): N = 16 holds, 37.89 units from a rail warming (word 48.61 to 37.89) and 45.28 cooling
+  (80.35 to 82.72), skew 20.42 / 22.81 ps. N = 8 rails both ways: warming from 49.28 to 0 (band 8), cooling from
+  79.04 to 128 (band 2). drift_ok 0.
+- ff (799.7 s, the run with the former drift.py: lock codes at mid-band, the loop without the ratio's scaling and
+  the slew gear): all four held, N = 8 warming down to 3.42 units (63.27 to 3.42) and cooling 27.27 to 87.30, skew
+  75.6 / 75.4 ps; N = 16 51.98 to 65.57 and 63.88 to 77.56, 15.5 / 24.1 ps. The new ramps on that run's parameter
+  sets (development script): N = 8 warming rails (49.8 to 0, band 2), N = 8 cooling from band 0 27.4 to 87.3 units
+  (27.4 from a rail, 64.1 ps), N = 16 33.0 and 37.8 units from a rail, 23.5 / 23.6 ps.
+- ss: no result. The characterisation at -40 C stopped on "dt_p kp 6: edges drift before the pulses" (1.224 /
+  1.192 / 1.239 / 1.167 ps, 0.07 ps of spread against 0.05 allowed): model/characterise.py's kp 6 slot at ss -40 C
+  starts before the edges have settled from the kp change. Not mended here (model/characterise.py is not this
+  block's).
+
+#### bias_gen's operating point and gmin stepping
+
+- One operating point. With bias_gen's loop opened at pref (pref forced, the current into the forcing source
+  swept 0 to 1.89 V by .dc, bias_gen alone) the current crosses zero once at each of tt -40 / 27 / 105 C, tt 27 C
+  1.71 V, ss -40 / 105 C and ff -40 / 105 C, at the running point (pref 0.718 to 1.100 V); with pref near vdd the
+  start-up kick still drives xm2, so there is no zero-current point either. Two further sign changes, each at one
+  sweep point (ff -40 C pref 1.250 V, tt 27 C 1.680 V), were non-solutions with core at 84.6 kV: a Newton step
+  threw core past the point where the kit's xhigh_po body expression turns negative (about 300 V across r2's
+  length), and ngspice's relative tolerance, volts at such a node, passed it. From no nodeset, today's nodeset,
+  one relative to vdd and one at the exact solution, bias_gen alone reaches the same pb current to five digits.
+- Where it happens: bias_gen alone on 18 operating points (tt / ss / ff, -40 / 27 / 105 C, vdd and 5 % below)
+  needs gmin stepping at tt -40 C (1.8 and 1.71 V), tt 27 C 1.71 V and ss 27 C (1.71 and 1.6245 V), none at the
+  three corners; without its nodeset at 12 of 18. The nodeset is in volts from ground while pref, drive, nb_c and
+  pb follow vdd: one relative to vdd removed it at the low supplies (dco_fixed_codes' tt low-supply feed deck 5.45
+  to 1.97 s) but added it at ff -40 C 1.89 V, a corner, so it is not taken. The feed decks' gmin stepping at tt
+  -40 C at every .dc point is not bias_gen's: with bias_gen replaced by ideal sources at its operating point it
+  stays; it goes with dac_band's bits removed, and with one bit's first inverter (xb0_off, xb0_on) alone it stays;
+  with xb0_on's source on pcas instead of the filtered pcas_f it goes (a change to measure in dac_band: the bits'
+  low rail). A one-inverter deck with pcas_f behind 2 Mohm does not show it, so the rest of the cause is in the
+  filter's node. dco_range at ss today has no gmin stepping in its DAC deck (`signoff sim` dco_range at ss; the
+  whole bench 179 s of CPU), where "Range, duty and gate benches" found it at every point, and a feed deck swept 0.75 to
+  1.35 V at the ss and ff corners has none; at ss 27 C 1.71 V it has it at every point. dco_fixed_codes fails on a
+  non-solution (pb copy over 50 uA, a DAC over 3 mA).
+- sense and det are now in bias_gen's nodeset (0.76 V and 0.05 V, the running state): both sit behind xhigh_po
+  bodies alone, and the former bias_gen's en-low operating point ran them to -121.6 kV and 1.97e9 V (Start-up).
+  Rows on it (`signoff sim`, tt / ss / ff): bias_current 9.99227 / 8.32897 / 12.1867 uA and bias_current_ss_n40C
+  9.2514 uA as before; dco_drift 0.537337 / 0.863162 / 0.815089 band steps and dco_supply 0.565025 / 0.785831 /
+  0.562268 % per 100 mV (0.538484 / 0.863026 / 0.814934 and 0.564918 / 0.783698 / 0.561805 before: the feed decks'
+  gmin stepping now ends at a point 0.1 % away within ngspice's tolerance); startup_dac_settle 0.00222 / 0.0577 /
+  0.0137 band steps and startup_bias_ok 0.5925 / 0.6997 / 0.5015 us, all met.
+
 ## DCO core
 
 - The first ring (NMOS 2 um, PMOS 8 um) drew only 0.25 mA at 800 MHz, too little for phase noise. The pfet's
@@ -1034,6 +1131,19 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - bias_ok: 0.29 / 0.35 / 0.24 us after en on a settled supply (startup_bias_ok, met). CPU of the whole bench
   (`signoff sim` startup, one corner at a time): 19.3 / 19.3 / 20.0 s at tt / ss / ff, and 27.0 / 27.8 / 29.8 s in
   the last runs on a busier machine.
+- The en-low operating point on a settled supply (the first deck's failure above) is bias_gen's, not the deck's.
+  The start-up bench's en deck with the supply settled from the start and en low, run to its operating point:
+  with the former bias_gen (before the temperature coefficient) sense -121.6 kV and det 1.97e9 V at tt with the
+  bench's options and with KLU alone, as recorded; with today's bias_gen the parked state (pb and det at vdd,
+  sense 0.26 uV, bias_ok 8 nV) at tt 27 C, ss 105 and -40 C, ff -40 and 105 C and tt -40 C, after gmin stepping.
+  The former bias_gen reaches the parked state too once sense and det are seeded near the running state, so they
+  are now in bias_gen's nodeset. The runaway: both nodes hang on xhigh_po bodies alone, whose expression turns
+  negative beyond a few hundred volts, and ngspice's relative tolerance passed the point there.
+- A deck starting en from that operating point (settled supply, en at 0.2 us, a check that pb is at vdd and
+  bias_ok low before en) reads at ss startup_dac_settle 0.0203 band steps and window_err 0.237, against 0.0577 and
+  -0.814 from the bench's supply brought up with en low over 1 us and en at 3 us: the DAC filters' nodes (gate_f
+  behind 32 Mohm) start elsewhere, and the bench's case is the worse one. The bench keeps its case; the operating
+  point case would be a third case at about 9 s of CPU a corner, not added.
 
 ## Range, duty and gate benches
 
