@@ -354,6 +354,31 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   400 MHz bands, and one coefficient of the reference, a scale on every code, cannot cancel both ends of the
   range: dco_drift judges the 800 MHz lock codes only. Not mended here.
 
+#### r1's temperature coefficient as ngspice gives it (a design failure, open)
+
+- The coefficient above rests on r1, an xhigh_po, whose body in the kit is a resistor with an expression in its own
+  voltage; ngspice applies no tc1 or tc2 to such a resistor, so the body is flat in temperature (kit r1 at tt: 53.93
+  / 53.94 / 53.91 kohm at -40 / 27 / 105 C; a plain 1 kohm resistor with tc1 -2.47e-3 reads 1161 / 995 / 802 ohm
+  at the same points, and the same 1 kohm written as an expression holding v() reads 1000 at all three). The kit's
+  card gives the body tc1 -1.47e-3 - 5e-7 x 2000 ohm/sq = -2.47e-3 /K and tc2 2.7e-6. high_po, generic_po,
+  generic_nd and generic_pd keep their coefficients in ngspice (R(105 C) / R(-40 C) 1.075 / 1.138 / 1.228 / 1.200
+  at tt). The "-2470 ppm/K" of the notes above is the card's and was never simulated: today's -10 % of iref is
+  vgs(xm1)'s alone (core 0.595 / 0.560 / 0.522 V at tt), and r1 and r2 as plain resistors carrying the card's
+  coefficients (R0 from the kit's r1 and r2 at 25 C; scratch decks of bias_gen alone, pb copy into 0.9 V as in
+  bias_gen_tb, one operating point per temperature) give iref 8.824 / 10.048 / 11.814 uA at tt (-40 / 27 / 105
+  C), 7.792 / 8.880 / 10.430 uA at ss and 10.225 / 11.649 / 13.718 uA at ff: iref rises 34 % from -40 to 105 C
+  at every corner (ratio 1.339 / 1.339 / 1.342) against 0.896 / 0.900 / 0.895 as simulated, and passes 12.5 uA at
+  ff 105 C. By dco_fixed_codes' sensitivity (0.53 to 0.75 band steps for each 1 % of the ratio at 800 MHz) the DCO
+  would drift some 25 to 35 band steps at fixed codes, against dco_drift's 3: D4 is not answered on the card's
+  resistor. Cause: the kit's poly body model and ngspice. Fix, not built: the coefficient from resistors whose
+  coefficient ngspice applies (high_po: +530 ppm/K), with vgs(xm1) near its zero-temperature-coefficient density
+  so that iref keeps its 0.90. Scratch trials with r1 and r2 in high_po (w 0.35, l 58 and 145) and xdet at 0.45 x
+  xm1: xm1 W 2 / 3 / 4 give iref ratios 0.885 / 0.859 / 0.840 at tt and 0.882 / 0.857 / 0.838 at ff, but at ss -40
+  C 1.71 V iref stops at 9.27 uA for every width, pref 6 mV over core: the loop's headroom (vgs(xm1) + vsg(xm3)
+  under vdd) binds once r1 is lower cold, so the fix needs that headroom too (a lower-threshold mirror, which then
+  moves xm5c's bias). The DAC filters' and level_restore's xhigh_po carry the same omission (their poles and the
+  restorer's bias move with temperature on the card and not in simulation).
+
 #### The 400 MHz lock codes (N = 8)
 
 - dco_fixed_codes now also prints the drift at the corner's 400 MHz lock codes (n8_drift_band_steps, no row).
