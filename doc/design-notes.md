@@ -369,8 +369,12 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   C), 7.792 / 8.880 / 10.430 uA at ss and 10.225 / 11.649 / 13.718 uA at ff: iref rises 34 % from -40 to 105 C
   at every corner (ratio 1.339 / 1.339 / 1.342) against 0.896 / 0.900 / 0.895 as simulated, and passes 12.5 uA at
   ff 105 C. By dco_fixed_codes' sensitivity (0.53 to 0.75 band steps for each 1 % of the ratio at 800 MHz) the DCO
-  would drift some 25 to 35 band steps at fixed codes, against dco_drift's 3: D4 is not answered on the card's
-  resistor. Cause: the kit's poly body model and ngspice. Fix, not built: the coefficient from resistors whose
+  would drift some 25 to 35 band steps at fixed codes, against dco_drift's 3. Measured: with r1 and r2 in
+  bias_gen written as plain resistors with the card's coefficients (value from the corner's sheet resistance,
+  17.04 and 42.69 squares plus 185 ohm of heads; a scratch edit, not committed) `signoff sim` dco_fixed_codes at
+  tt reads dco_drift 25.10 band steps (668.73 MHz cold to 918.12 MHz hot, pb 8.92 / 10.14 / 11.91 uA) and
+  n8_drift_band_steps 15.40, with dco_supply 0.564 % per 100 mV as before; bias_gen_tb 10.046 uA at tt and
+  8.823 uA at tt -40 C. D4 is not answered on the card's resistor. Cause: the kit's poly body model and ngspice. Fix, not built: the coefficient from resistors whose
   coefficient ngspice applies (high_po: +530 ppm/K), with vgs(xm1) near its zero-temperature-coefficient density
   so that iref keeps its 0.90. Scratch trials with r1 and r2 in high_po (w 0.35, l 58 and 145) and xdet at 0.45 x
   xm1: xm1 W 2 / 3 / 4 give iref ratios 0.885 / 0.859 / 0.840 at tt and 0.882 / 0.857 / 0.838 at ff, but at ss -40
