@@ -468,8 +468,9 @@ distance to a rail and fails under 8 units. Figures are `signoff sim model/drift
   stays; it goes with dac_band's bits removed, and with one bit's first inverter (xb0_off, xb0_on) alone it stays;
   with xb0_on's source on pcas instead of the filtered pcas_f it goes (a change to measure in dac_band: the bits'
   low rail). A one-inverter deck with pcas_f behind 2 Mohm does not show it, so the rest of the cause is in the
-  filter's node. dco_range at ss today has no gmin stepping in its DAC deck (`signoff sim` dco_range at ss; the
-  whole bench 179 s of CPU), where "Range, duty and gate benches" found it at every point, and a feed deck swept 0.75 to
+  filter's node. dco_range at ss and ff today has no gmin stepping in its DAC deck (`signoff sim` dco_range; the
+  whole bench 179 / 92 s of CPU, all its rows met), where "Range, duty and gate benches" found it at every point
+  (its ring decks, which hold no bias_gen, still start with it at ff), and a feed deck swept 0.75 to
   1.35 V at the ss and ff corners has none; at ss 27 C 1.71 V it has it at every point. dco_fixed_codes fails on a
   non-solution (pb copy over 50 uA, a DAC over 3 mA).
 - sense and det are now in bias_gen's nodeset (0.76 V and 0.05 V, the running state): both sit behind xhigh_po
