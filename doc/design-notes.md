@@ -393,9 +393,9 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   last printed digit. All figures here are `signoff sim` dco_fixed_codes, schematic feed, extracted dco_core.
 - n8_drift_band_steps 4.91 / 5.90 / 4.11 (tt / ss / ff; +64.6 / +59.5 / +68.3 MHz over band steps of 13.16 /
   10.08 / 16.58 MHz, at band 5 62.3 units / band 8 69.9 units / band 2 66.9 units), against 0.54 / 0.86 / 0.82 at
-  800 MHz. CPU of the whole bench (one run at a time, beside a `make drift` run): 79.6 / 53.7 / 55.4 s against
-  66.3 / 39.0 / 41.2 s before, +13.3 / +14.7 / +14.2 s; later runs of the same bench read 59.1 to 74.2 s at tt on
-  the shared machine.
+  800 MHz. CPU of the whole bench, the former and this one run back to back at each corner beside a `make
+  drift` run: 33.1 and 34.1 against 47.2 and 47.2 s at tt, 23.4 against 32.5 s at ss, 25.1 against 39.6 s at ff
+  (+13.6 / +9.1 / +14.5 s); on a busier machine the same bench read 53.7 to 79.6 s.
 - What the ring asks (each case's "ring at" figure in the bench's log: the ring's own current for the target at
   that temperature, on the line through its runs). tt: 998.7 / 932.7 / 900.4 uA at 800 MHz and 473.5 / 407.5 /
   359.8 uA at 400 MHz (-40 / 27 / 105 C); ss: 1054.1 / 970.1 uA and 497.1 / 386.2 uA (-40 / 105 C); ff: 936.0 /
