@@ -439,11 +439,13 @@ distance to a rail and fails under 8 units. Figures are `signoff sim model/drift
 - tt (599.6 s of CPU): N = 16 holds, 37.89 units from a rail warming (word 48.61 to 37.89) and 45.28 cooling
   (80.35 to 82.72), skew 20.42 / 22.81 ps. N = 8 rails both ways: warming from 49.28 to 0 (band 8), cooling from
   79.04 to 128 (band 2). drift_ok 0.
-- ff (799.7 s, the run with the former drift.py: lock codes at mid-band, the loop without the ratio's scaling and
-  the slew gear): all four held, N = 8 warming down to 3.42 units (63.27 to 3.42) and cooling 27.27 to 87.30, skew
-  75.6 / 75.4 ps; N = 16 51.98 to 65.57 and 63.88 to 77.56, 15.5 / 24.1 ps. The new ramps on that run's parameter
-  sets (development script): N = 8 warming rails (49.8 to 0, band 2), N = 8 cooling from band 0 27.4 to 87.3 units
-  (27.4 from a rail, 64.1 ps), N = 16 33.0 and 37.8 units from a rail, 23.5 / 23.6 ps.
+- ff (402.7 s): N = 16 holds, 32.68 units from a rail warming (49.25 to 32.68, band 28) and 37.40 cooling (79.25
+  to 90.60, band 27), skew 30.03 / 28.04 ps. N = 8 warming rails (49.79 to 0, band 2, carry offset +19.06 MHz);
+  N = 8 cooling starts in band 0 where it locks (27.31 units; the search has no band below) and holds, 27.28 to
+  87.32 units, 27.28 from a rail, 52.76 ps. drift_ok 0. The slew gear is in for 68 to 81 % of each ramp's cycles.
+  The former drift.py (lock codes at mid-band, the loop without the ratio's scaling and the slew gear; 799.7 s)
+  had held all four there: N = 8 warming down to 3.42 units, cooling 27.27 to 87.30, 75.6 / 75.4 ps; N = 16 51.98
+  to 65.57 and 63.88 to 77.56, 15.5 / 24.1 ps.
 - ss: no result. The characterisation at -40 C stopped on "dt_p kp 6: edges drift before the pulses" (1.224 /
   1.192 / 1.239 / 1.167 ps, 0.07 ps of spread against 0.05 allowed): model/characterise.py's kp 6 slot at ss -40 C
   starts before the edges have settled from the kp change. Not mended here (model/characterise.py is not this
