@@ -2,8 +2,8 @@
 
 The corner's process and supply are kept and its temperature is replaced by each
 end of the range; the blocks are characterised at both ends and the DCO's period
-table moves linearly from one to the other while the loop tracks as the logic does
-(model.loop.run_tracking: the ratio's ki scaling and the slew gear) at N = 8 and 16.
+table moves linearly from one to the other while the loop tracks as the logic is built
+(model.loop.run_tracking: the ratio's ki scaling; the slew gear is built off) at N = 8 and 16.
 Each ramp starts from the band search's worst residual with the drift of the same
 sign: the lock band's frequency is offset, as a band DAC error at a binary carry
 would offset it, so that the word starts one band step and one count of the search
@@ -23,11 +23,11 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
 from model import characterise, params  # noqa: E402
-from model.loop import (FRACTION_BITS, KI_TRACK, KP_DEFAULT, T_REF, LoopError, SlewGear, dtp_scale,  # noqa: E402
+from model.loop import (FRACTION_BITS, KI_TRACK, KP_DEFAULT, NO_SLEW, T_REF, LoopError, dtp_scale,  # noqa: E402
                         lock_codes, period_table, run_tracking)
 from model.noise import sequences  # noqa: E402
 from model.params import BANDS, UNITS  # noqa: E402
-from model.supply import ACQUIRE_KP, lock_word  # noqa: E402
+from model.supply import lock_word  # noqa: E402
 
 ENDS_C = (-40.0, 105.0)
 RAMP_S = 1e-3
@@ -102,17 +102,16 @@ def ramp(start, end, n_div, kp=KP_DEFAULT, ki=KI_TRACK):
     quiet_feed = dataclasses.replace(start, dac_l_1mhz_dbc=None, dac_flicker_corner_hz=None)
     noise = sequences(quiet_feed, n_div, cycles, 1, SEED + n_div)
     scale = dtp_scale(start, n_div)
-    record, gears = run_tracking(table_start[None, :], n_div, scale * start.dtp(kp, True), scale * start.dtp(kp, False),
-                                 start.offset_s, ki, np.array([word]), cycles, noise=noise,
-                                 tables_end=table_end[None, :], ramp_schedule=schedule, slew=SlewGear(),
-                                 slew_dtp=(scale * start.dtp(ACQUIRE_KP, True), scale * start.dtp(ACQUIRE_KP, False)))
+    # pundex_logic builds the slew gear off (SlewKi 0): tracking at the default kp and ki throughout
+    record, _ = run_tracking(table_start[None, :], n_div, scale * start.dtp(kp, True), scale * start.dtp(kp, False),
+                             start.offset_s, ki, np.array([word]), cycles, noise=noise,
+                             tables_end=table_end[None, :], ramp_schedule=schedule, slew=NO_SLEW)
     skew = record.skew[0, SETTLE_CYCLES // 2:]
     words = record.word[0] / (1 << FRACTION_BITS)
     low, high = float(words.min()), float(words.max())
     return {"band": band, "offset_mhz": offset / 1e6, "word_start": word / (1 << FRACTION_BITS), "word_low": low,
             "word_high": high, "rail_distance": rail_distance(max(low, 0.0), min(high, UNITS)),
-            "hold_ps": float(np.max(np.abs(skew))) * 1e12, "rail": bool(record.rail[0]),
-            "gear_share": float(gears[0, SETTLE_CYCLES:].mean())}
+            "hold_ps": float(np.max(np.abs(skew))) * 1e12, "rail": bool(record.rail[0])}
 
 
 def main():
@@ -146,7 +145,6 @@ def main():
             print(f"{tag}_band = {result['band']}")
             print(f"{tag}_carry_offset_mhz = {result['offset_mhz']:.4g}")
             print(f"{tag}_rail_distance = {result['rail_distance']:.4g}")
-            print(f"{tag}_gear_share = {result['gear_share']:.4g}")
             least = min(least, result["rail_distance"])
             largest = max(largest, result["hold_ps"])
             failed |= result["rail"] or result["hold_ps"] > HOLD_LIMIT_S * 1e12 or result["rail_distance"] < RAIL_MARGIN
