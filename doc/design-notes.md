@@ -412,15 +412,18 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
 - A split coefficient does: the band DAC's base current (17 cells, 255 uA at tt, 27 % of the 800 MHz feed and
   63 % of the 400 MHz one) carries the offset and the band and integral cells the share. Solving both targets'
   figures for the two ratios (105 C over -40 C): base 0.631 / 0.649 / 0.599 and cells 1.029 / 1.048 / 1.022 (tt /
-  ss / ff), where both follow pb's 0.90 today. The base then wants about -3200 ppm/K (a vgs/R reference with a
-  resistor of lower magnitude coefficient than xhigh_po's, e.g. high_po, gives about -3700 ppm/K) and pb about
-  +200 ppm/K. Model check (model/drift.py's ramps, worst residual, on the parameter sets of `signoff sim
-  model/drift.toml drift`, with the hot set's base and cell currents replaced by the ratios times the cold set's;
-  development script, not a bench): at ff, base 0.60 and cells 1.022 hold N = 8 and 16 both ways with 47.0 to 48.3
-  units from a rail and at most 67 ps of skew (the DCO at N = 8's codes moves +-0.95 % against +18.6 / -17.6 %
-  today); base 0.70 / cells 1.0 leaves 28.2 units and base 0.80 7.8. At tt, base 0.631 / cells 1.029 leaves 25.1
-  to 33.0 units, base 0.60 / cells 1.03 31.7 to 37.9, base 0.70 / cells 1.03 11.1 to 18.9; skew at most 57.6 ps at
-  N = 8 and 24.8 ps at N = 16. A base ratio of 0.55 to 0.65 with the cells at 1.02 to 1.05 keeps the plan's 8
+  ss / ff), where both follow pb's 0.90 today. The base then wants about -3200 ppm/K and pb about +200 ppm/K. On
+  resistors whose coefficient ngspice applies (all rise with temperature, previous subsection) a vgs/R current
+  reaches about 0.70 at best (vgs(xm1)'s 0.86 to 0.88 over generic_nd's 1.228), so both lines need a PTAT share
+  (a delta-vgs over R current) mixed with a vgs/R one, as a bandgap-style current reference does. Model check (model/drift.py's ramps as committed, the slew gear off, worst residual, on the parameter
+  sets of `signoff sim model/drift.toml drift`, with the hot set's base and cell currents replaced by the ratios
+  times the cold set's; development script, not a bench): at ff, base 0.60 and cells 1.022 hold N = 8 and 16 both
+  ways with 47.1 to 48.4 units from a rail and at most 64.6 ps of skew at N = 8 and 31.3 ps at N = 16 (the DCO at
+  N = 8's codes moves +-0.95 % against +18.6 / -17.6 % today, where both N = 8 ramps lose lock); base 0.70 / cells
+  1.0 leaves 28.2 units (46.3 ps), and base 0.80 7.9 units with lock lost at N = 8 (7.8 ns: the integral's quarter
+  step at N = 8 does not follow 14 % in 1 ms). At tt, base 0.631 / cells 1.029 leaves 25.1 to 33.0 units (36.3 ps
+  at N = 8, 16.0 at N = 16), base 0.60 / cells 1.03 31.7 to 38.0 (34.9 ps), base 0.70 / cells 1.03 11.1 to 19.0
+  (71.9 ps). A base ratio of 0.55 to 0.65 with the cells at 1.02 to 1.05 keeps the plan's 8
   units at both ratios at tt and ff; ss has no model check (below). It needs a base current of its own
   coefficient in dac_band, from a second reference line of bias_gen (a port on both and on the top) or a local
   reference inside dac_band, with its own filter since the base's noise reaches vring as the cells' does; and
