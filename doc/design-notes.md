@@ -431,17 +431,20 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
 
 #### `make drift` (R7, E3)
 
-model/drift.py now tracks as the logic does (model.loop.run_tracking: the ratio's ki scaling and the slew gear,
-as model/supply.py runs it) and starts each ramp from the search's worst residual with the drift's sign: the lock
+model/drift.py now tracks as the logic is built (model.loop.run_tracking: the ratio's ki scaling, which `run`
+left out; the slew gear off, as pundex_logic builds it with SlewKi 0) and starts each ramp from the search's worst residual with the drift's sign: the lock
 band's frequency is offset, as a band DAC error at a binary carry would offset it, so that the word starts one
 band step and one count (3.125 MHz) from mid-code toward the rail the drift heads for (15.4 units at tt N = 16);
 an end band (0 or 63), which the search cannot overshoot, starts where it locks. It prints each ramp's least
 distance to a rail and fails under 8 units. Figures are `signoff sim model/drift.toml drift` on today's bias_gen
 (schematic feed, extracted dco_core).
 
-- tt (599.6 s of CPU): N = 16 holds, 37.89 units from a rail warming (word 48.61 to 37.89) and 45.28 cooling
-  (80.35 to 82.72), skew 20.42 / 22.81 ps. N = 8 rails both ways: warming from 49.28 to 0 (band 8), cooling from
-  79.04 to 128 (band 2). drift_ok 0.
+- tt (403.2 s of CPU): N = 16 holds, 37.96 units from a rail warming (word 48.61 to 37.96, band 40) and 45.33
+  cooling (80.35 to 82.67), skew 16.10 / 16.74 ps. N = 8 loses lock both ways: warming from 49.28 to 0.49 units
+  (band 8, carry offset +11.93 MHz), cooling from 79.04 to 127.84 (band 2, -14.96 MHz), skew 16.5 and 34.2 us; the
+  model's rail flag stays 0 there, and the bench fails on the distance (0.16 units) and the skew. drift_ok 0. With
+  the slew gear on (an earlier run of this script, 599.6 s) N = 16 read 37.89 / 45.28 units and 20.42 / 22.81 ps,
+  and N = 8 railed both ways.
 - ff (402.7 s): N = 16 holds, 32.68 units from a rail warming (49.25 to 32.68, band 28) and 37.40 cooling (79.25
   to 90.60, band 27), skew 30.03 / 28.04 ps. N = 8 warming rails (49.79 to 0, band 2, carry offset +19.06 MHz);
   N = 8 cooling starts in band 0 where it locks (27.31 units; the search has no band below) and holds, 27.28 to
