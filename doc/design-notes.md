@@ -445,13 +445,13 @@ distance to a rail and fails under 8 units. Figures are `signoff sim model/drift
   model's rail flag stays 0 there, and the bench fails on the distance (0.16 units) and the skew. drift_ok 0. With
   the slew gear on (an earlier run of this script, 599.6 s) N = 16 read 37.89 / 45.28 units and 20.42 / 22.81 ps,
   and N = 8 railed both ways.
-- ff (402.7 s): N = 16 holds, 32.68 units from a rail warming (49.25 to 32.68, band 28) and 37.40 cooling (79.25
-  to 90.60, band 27), skew 30.03 / 28.04 ps. N = 8 warming rails (49.79 to 0, band 2, carry offset +19.06 MHz);
-  N = 8 cooling starts in band 0 where it locks (27.31 units; the search has no band below) and holds, 27.28 to
-  87.32 units, 27.28 from a rail, 52.76 ps. drift_ok 0. The slew gear is in for 68 to 81 % of each ramp's cycles.
-  The former drift.py (lock codes at mid-band, the loop without the ratio's scaling and the slew gear; 799.7 s)
-  had held all four there: N = 8 warming down to 3.42 units, cooling 27.27 to 87.30, 75.6 / 75.4 ps; N = 16 51.98
-  to 65.57 and 63.88 to 77.56, 15.5 / 24.1 ps.
+- ff (399.2 s): N = 16 holds, 32.77 units from a rail warming (49.25 to 32.77, band 28, +18.47 MHz) and 37.45
+  cooling (79.25 to 90.55, band 27), skew 23.13 / 30.23 ps. N = 8 loses lock both ways: warming from 49.79 to 1.23
+  units (band 2, +19.06 MHz), skew 10.4 us; cooling starts in band 0 where it locks (27.31 units; the search has no
+  band below) and stays 27.28 units from a rail (to 76.11) but loses lock, skew 31.1 us: the DCO at those codes
+  falls 17.6 % in 1 ms and tracking's ki 0 at N = 8's quarter step does not follow. drift_ok 0. With the slew gear
+  on (402.7 s) N = 8 warming railed and cooling held (52.76 ps); with the former drift.py (lock codes at mid-band,
+  `run` without the ratio's scaling; 799.7 s) all four had held, N = 8 warming down to 3.42 units.
 - ss: no result. The characterisation at -40 C stopped on "dt_p kp 6: edges drift before the pulses" (1.224 /
   1.192 / 1.239 / 1.167 ps, 0.07 ps of spread against 0.05 allowed): model/characterise.py's kp 6 slot at ss -40 C
   starts before the edges have settled from the kp change. Not mended here (model/characterise.py is not this
