@@ -3,7 +3,7 @@
 The corner's process and supply are kept and its temperature is replaced by each
 end of the range; the blocks are characterised at both ends and the DCO's period
 table moves linearly from one to the other while the loop tracks as the logic is built
-(model.loop.run_tracking: the ratio's ki scaling; the slew gear is built off) at N = 8 and 16.
+(model.loop.run with the ratio's ki scaling; the slew gear is built off) at N = 8 and 16.
 Each ramp starts from the band search's worst residual with the drift of the same
 sign: the lock band's frequency is offset, as a band DAC error at a binary carry
 would offset it, so that the word starts one band step and one count of the search
@@ -24,7 +24,7 @@ sys.path.insert(0, ROOT)
 
 from model import characterise, params  # noqa: E402
 from model.loop import (FRACTION_BITS, KI_TRACK, KP_DEFAULT, NO_SLEW, T_REF, LoopError, dtp_scale,  # noqa: E402
-                        lock_codes, period_table, run_tracking)
+                        fine_shift, lock_codes, period_table, run)
 from model.noise import sequences  # noqa: E402
 from model.params import BANDS, UNITS  # noqa: E402
 from model.supply import lock_word  # noqa: E402
@@ -103,9 +103,9 @@ def ramp(start, end, n_div, kp=KP_DEFAULT, ki=KI_TRACK):
     noise = sequences(quiet_feed, n_div, cycles, 1, SEED + n_div)
     scale = dtp_scale(start, n_div)
     # pundex_logic builds the slew gear off (SlewKi 0): tracking at the default kp and ki throughout
-    record, _ = run_tracking(table_start[None, :], n_div, scale * start.dtp(kp, True), scale * start.dtp(kp, False),
-                             start.offset_s, ki, np.array([word]), cycles, noise=noise,
-                             tables_end=table_end[None, :], ramp_schedule=schedule, slew=NO_SLEW)
+    record = run(table_start[None, :], n_div, scale * start.dtp(kp, True), scale * start.dtp(kp, False), start.offset_s,
+                 ki, np.array([word]), cycles, noise=noise, tables_end=table_end[None, :], ramp_schedule=schedule,
+                 keep_sd=False, fine=fine_shift(n_div), slew=NO_SLEW)
     skew = record.skew[0, SETTLE_CYCLES // 2:]
     words = record.word[0] / (1 << FRACTION_BITS)
     low, high = float(words.min()), float(words.max())

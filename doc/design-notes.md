@@ -356,32 +356,33 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
 
 #### r1's temperature coefficient as ngspice gives it (a design failure, open)
 
-- The coefficient above rests on r1, an xhigh_po, whose body in the kit is a resistor with an expression in its own
-  voltage; ngspice applies no tc1 or tc2 to such a resistor, so the body is flat in temperature (kit r1 at tt: 53.93
-  / 53.94 / 53.91 kohm at -40 / 27 / 105 C; a plain 1 kohm resistor with tc1 -2.47e-3 reads 1161 / 995 / 802 ohm
-  at the same points, and the same 1 kohm written as an expression holding v() reads 1000 at all three). The kit's
-  card gives the body tc1 -1.47e-3 - 5e-7 x 2000 ohm/sq = -2.47e-3 /K and tc2 2.7e-6. high_po, generic_po,
-  generic_nd and generic_pd keep their coefficients in ngspice (R(105 C) / R(-40 C) 1.075 / 1.138 / 1.228 / 1.200
-  at tt). The "-2470 ppm/K" of the notes above is the card's and was never simulated: today's -10 % of iref is
-  vgs(xm1)'s alone (core 0.595 / 0.560 / 0.522 V at tt), and r1 and r2 as plain resistors carrying the card's
-  coefficients (R0 from the kit's r1 and r2 at 25 C; scratch decks of bias_gen alone, pb copy into 0.9 V as in
-  bias_gen_tb, one operating point per temperature) give iref 8.824 / 10.048 / 11.814 uA at tt (-40 / 27 / 105
-  C), 7.792 / 8.880 / 10.430 uA at ss and 10.225 / 11.649 / 13.718 uA at ff: iref rises 34 % from -40 to 105 C
-  at every corner (ratio 1.339 / 1.339 / 1.342) against 0.896 / 0.900 / 0.895 as simulated, and passes 12.5 uA at
-  ff 105 C. By dco_fixed_codes' sensitivity (0.53 to 0.75 band steps for each 1 % of the ratio at 800 MHz) the DCO
-  would drift some 25 to 35 band steps at fixed codes, against dco_drift's 3. Measured: with r1 and r2 in
-  bias_gen written as plain resistors with the card's coefficients (value from the corner's sheet resistance,
-  17.04 and 42.69 squares plus 185 ohm of heads; a scratch edit, not committed) `signoff sim` dco_fixed_codes at
-  tt reads dco_drift 25.10 band steps (668.73 MHz cold to 918.12 MHz hot, pb 8.92 / 10.14 / 11.91 uA) and
-  n8_drift_band_steps 15.40, with dco_supply 0.564 % per 100 mV as before; bias_gen_tb 10.046 uA at tt and
-  8.823 uA at tt -40 C. D4 is not answered on the card's resistor. Cause: the kit's poly body model and ngspice. Fix, not built: the coefficient from resistors whose
-  coefficient ngspice applies (high_po: +530 ppm/K), with vgs(xm1) near its zero-temperature-coefficient density
-  so that iref keeps its 0.90. Scratch trials with r1 and r2 in high_po (w 0.35, l 58 and 145) and xdet at 0.45 x
-  xm1: xm1 W 2 / 3 / 4 give iref ratios 0.885 / 0.859 / 0.840 at tt and 0.882 / 0.857 / 0.838 at ff, but at ss -40
-  C 1.71 V iref stops at 9.27 uA for every width, pref 6 mV over core: the loop's headroom (vgs(xm1) + vsg(xm3)
-  under vdd) binds once r1 is lower cold, so the fix needs that headroom too (a lower-threshold mirror, which then
-  moves xm5c's bias). The DAC filters' and level_restore's xhigh_po carry the same omission (their poles and the
-  restorer's bias move with temperature on the card and not in simulation).
+- The coefficient above rests on r1, an xhigh_po, whose body in the kit is a resistor with an expression in its
+  own voltage; ngspice applies no tc1 or tc2 to such a resistor, so the body is flat in temperature (kit r1 at
+  tt: 53.93 / 53.94 / 53.91 kohm at -40 / 27 / 105 C; a plain 1 kohm resistor with tc1 -2.47e-3 reads 1161 / 995
+  / 802 ohm at the same points, and the same 1 kohm written as an expression holding v() reads 1000 at all
+  three). The kit's card gives the body tc1 -1.47e-3 - 5e-7 x 2000 ohm/sq = -2.47e-3 /K and tc2 2.7e-6. high_po,
+  generic_po, generic_nd and generic_pd keep their coefficients in ngspice (R(105 C) / R(-40 C) 1.075 / 1.138 /
+  1.228 / 1.200 at tt). The "-2470 ppm/K" of the notes above is the card's and was never simulated: today's -10
+  % of iref is vgs(xm1)'s alone (core 0.595 / 0.560 / 0.522 V at tt), and r1 and r2 as plain resistors carrying
+  the card's coefficients (R0 from the kit's r1 and r2 at 25 C; scratch decks of bias_gen alone, pb copy into
+  0.9 V as in bias_gen_tb, one operating point per temperature) give iref 8.824 / 10.048 / 11.814 uA at tt (-40
+  / 27 / 105 C), 7.792 / 8.880 / 10.430 uA at ss and 10.225 / 11.649 / 13.718 uA at ff: iref rises 34 % from -40
+  to 105 C at every corner (ratio 1.339 / 1.339 / 1.342) against 0.896 / 0.900 / 0.895 as simulated, and passes
+  12.5 uA at ff 105 C. By dco_fixed_codes' sensitivity (0.53 to 0.75 band steps for each 1 % of the ratio at 800
+  MHz) the DCO would drift some 25 to 35 band steps at fixed codes, against dco_drift's 3. Measured: with r1 and
+  r2 in bias_gen written as plain resistors with the card's coefficients (value from the corner's sheet
+  resistance, 17.04 and 42.69 squares plus 185 ohm of heads; a scratch edit, not committed) `signoff sim`
+  dco_fixed_codes at tt reads dco_drift 25.10 band steps (668.73 MHz cold to 918.12 MHz hot, pb 8.92 / 10.14 /
+  11.91 uA) and n8_drift_band_steps 15.40, with dco_supply 0.564 % per 100 mV as before; bias_gen_tb 10.046 uA
+  at tt and 8.823 uA at tt -40 C. D4 is not answered on the card's resistor. Cause: the kit's poly body model
+  and ngspice. Fix, not built: the coefficient from resistors whose coefficient ngspice applies (high_po: +530
+  ppm/K), with vgs(xm1) near its zero-temperature-coefficient density so that iref keeps its 0.90. Scratch
+  trials with r1 and r2 in high_po (w 0.35, l 58 and 145) and xdet at 0.45 x xm1: xm1 W 2 / 3 / 4 give iref
+  ratios 0.885 / 0.859 / 0.840 at tt and 0.882 / 0.857 / 0.838 at ff, but at ss -40 C 1.71 V iref stops at 9.27
+  uA for every width, pref 6 mV over core: the loop's headroom (vgs(xm1) + vsg(xm3) under vdd) binds once r1 is
+  lower cold, so the fix needs that headroom too (a lower-threshold mirror, which then moves xm5c's bias). The
+  DAC filters' and level_restore's xhigh_po carry the same omission (their poles and the restorer's bias move
+  with temperature on the card and not in simulation).
 
 #### The 400 MHz lock codes (N = 8)
 
@@ -409,35 +410,36 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   more negative a ratio (0.874 against today's 0.90), and there the 400 MHz drift is still 4.14 / 5.05 / 3.40.
   No single coefficient keeps the 8 units at N = 8: `make drift` calibrated at the worst residual leaves 64 - 8 -
   about 15 units, 41 units or about 3.4 band steps, for the drift.
-- A split coefficient does: the band DAC's base current (17 cells, 255 uA at tt, 27 % of the 800 MHz feed and
-  63 % of the 400 MHz one) carries the offset and the band and integral cells the share. Solving both targets'
-  figures for the two ratios (105 C over -40 C): base 0.631 / 0.649 / 0.599 and cells 1.029 / 1.048 / 1.022 (tt /
-  ss / ff), where both follow pb's 0.90 today. The base then wants about -3200 ppm/K and pb about +200 ppm/K. On
-  resistors whose coefficient ngspice applies (all rise with temperature, previous subsection) a vgs/R current
-  reaches about 0.70 at best (vgs(xm1)'s 0.86 to 0.88 over generic_nd's 1.228), so both lines need a PTAT share
-  (a delta-vgs over R current) mixed with a vgs/R one, as a bandgap-style current reference does. Model check (model/drift.py's ramps as committed, the slew gear off, worst residual, on the parameter
-  sets of `signoff sim model/drift.toml drift`, with the hot set's base and cell currents replaced by the ratios
-  times the cold set's; development script, not a bench): at ff, base 0.60 and cells 1.022 hold N = 8 and 16 both
-  ways with 47.1 to 48.4 units from a rail and at most 64.6 ps of skew at N = 8 and 31.3 ps at N = 16 (the DCO at
-  N = 8's codes moves +-0.95 % against +18.6 / -17.6 % today, where both N = 8 ramps lose lock); base 0.70 / cells
-  1.0 leaves 28.2 units (46.3 ps), and base 0.80 7.9 units with lock lost at N = 8 (7.8 ns: the integral's quarter
-  step at N = 8 does not follow 14 % in 1 ms). At tt, base 0.631 / cells 1.029 leaves 25.1 to 33.0 units (36.3 ps
-  at N = 8, 16.0 at N = 16), base 0.60 / cells 1.03 31.7 to 38.0 (34.9 ps), base 0.70 / cells 1.03 11.1 to 19.0
-  (71.9 ps). A base ratio of 0.55 to 0.65 with the cells at 1.02 to 1.05 keeps the plan's 8
-  units at both ratios at tt and ff; ss has no model check (below). It needs a base current of its own
-  coefficient in dac_band, from a second reference line of bias_gen (a port on both and on the top) or a local
-  reference inside dac_band, with its own filter since the base's noise reaches vring as the cells' does; and
-  pb's coefficient set to the cells' ratio. Not built here: dac_band and the top are other blocks.
+- A split coefficient does: the band DAC's base current (17 cells, 255 uA at tt, 27 % of the 800 MHz feed and 63
+  % of the 400 MHz one) carries the offset and the band and integral cells the share. Solving both targets'
+  figures for the two ratios (105 C over -40 C): base 0.631 / 0.649 / 0.599 and cells 1.029 / 1.048 / 1.022 (tt
+  / ss / ff), where both follow pb's 0.90 today. The base then wants about -3200 ppm/K and pb about +200 ppm/K.
+  On resistors whose coefficient ngspice applies (all rise with temperature, previous subsection) a vgs/R
+  current reaches about 0.70 at best (vgs(xm1)'s 0.86 to 0.88 over generic_nd's 1.228), so both lines need a
+  PTAT share (a delta-vgs over R current) mixed with a vgs/R one, as a bandgap-style current reference does.
+  Model check (model/drift.py's ramps as committed, the slew gear off, worst residual, on the parameter sets of
+  `signoff sim model/drift.toml drift`, with the hot set's base and cell currents replaced by the ratios times
+  the cold set's; development script, not a bench): at ff, base 0.60 and cells 1.022 hold N = 8 and 16 both ways
+  with 47.1 to 48.4 units from a rail and at most 64.6 ps of skew at N = 8 and 31.3 ps at N = 16 (the DCO at N =
+  8's codes moves +-0.95 % against +18.6 / -17.6 % today, where both N = 8 ramps lose lock); base 0.70 / cells
+  1.0 leaves 28.2 units (46.3 ps), and base 0.80 7.9 units with lock lost at N = 8 (7.8 ns: the integral's
+  quarter step at N = 8 does not follow 14 % in 1 ms). At tt, base 0.631 / cells 1.029 leaves 25.1 to 33.0 units
+  (36.3 ps at N = 8, 16.0 at N = 16), base 0.60 / cells 1.03 31.7 to 38.0 (34.9 ps), base 0.70 / cells 1.03 11.1
+  to 19.0 (71.9 ps). A base ratio of 0.55 to 0.65 with the cells at 1.02 to 1.05 keeps the plan's 8 units at
+  both ratios at tt and ff; ss has no model check (below). It needs a base current of its own coefficient in
+  dac_band, from a second reference line of bias_gen (a port on both and on the top) or a local reference inside
+  dac_band, with its own filter since the base's noise reaches vring as the cells' does; and pb's coefficient
+  set to the cells' ratio. Not built here: dac_band and the top are other blocks.
 
 #### `make drift` (R7, E3)
 
-model/drift.py now tracks as the logic is built (model.loop.run_tracking: the ratio's ki scaling, which `run`
-left out; the slew gear off, as pundex_logic builds it with SlewKi 0) and starts each ramp from the search's worst residual with the drift's sign: the lock
-band's frequency is offset, as a band DAC error at a binary carry would offset it, so that the word starts one
-band step and one count (3.125 MHz) from mid-code toward the rail the drift heads for (15.4 units at tt N = 16);
-an end band (0 or 63), which the search cannot overshoot, starts where it locks. It prints each ramp's least
-distance to a rail and fails under 8 units. Figures are `signoff sim model/drift.toml drift` on today's bias_gen
-(schematic feed, extracted dco_core).
+model/drift.py now tracks as the logic is built (model.loop.run with the ratio's ki scaling, which it left out
+before; the slew gear off, as pundex_logic builds it with SlewKi 0) and starts each ramp from the search's worst
+residual with the drift's sign: the lock band's frequency is offset, as a band DAC error at a binary carry would
+offset it, so that the word starts one band step and one count (3.125 MHz) from mid-code toward the rail the drift
+heads for (15.4 units at tt N = 16); an end band (0 or 63), which the search cannot overshoot, starts where it
+locks. It prints each ramp's least distance to a rail and fails under 8 units. Figures are `signoff sim
+model/drift.toml drift` on today's bias_gen (schematic feed, extracted dco_core).
 
 - tt (403.2 s of CPU): N = 16 holds, 37.96 units from a rail warming (word 48.61 to 37.96, band 40) and 45.33
   cooling (80.35 to 82.67), skew 16.10 / 16.74 ps. N = 8 loses lock both ways: warming from 49.28 to 0.49 units
