@@ -373,16 +373,18 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   r2 in bias_gen written as plain resistors with the card's coefficients (value from the corner's sheet
   resistance, 17.04 and 42.69 squares plus 185 ohm of heads; a scratch edit, not committed) `signoff sim`
   dco_fixed_codes at tt reads dco_drift 25.10 band steps (668.73 MHz cold to 918.12 MHz hot, pb 8.92 / 10.14 /
-  11.91 uA) and n8_drift_band_steps 15.40, with dco_supply 0.564 % per 100 mV as before; bias_gen_tb 10.046 uA
-  at tt and 8.823 uA at tt -40 C. D4 is not answered on the card's resistor. Cause: the kit's poly body model
-  and ngspice. Fix, not built: the coefficient from resistors whose coefficient ngspice applies (high_po: +530
-  ppm/K), with vgs(xm1) near its zero-temperature-coefficient density so that iref keeps its 0.90. Scratch
-  trials with r1 and r2 in high_po (w 0.35, l 58 and 145) and xdet at 0.45 x xm1: xm1 W 2 / 3 / 4 give iref
-  ratios 0.885 / 0.859 / 0.840 at tt and 0.882 / 0.857 / 0.838 at ff, but at ss -40 C 1.71 V iref stops at 9.27
-  uA for every width, pref 6 mV over core: the loop's headroom (vgs(xm1) + vsg(xm3) under vdd) binds once r1 is
-  lower cold, so the fix needs that headroom too (a lower-threshold mirror, which then moves xm5c's bias). The
-  DAC filters' and level_restore's xhigh_po carry the same omission (their poles and the restorer's bias move
-  with temperature on the card and not in simulation).
+  11.91 uA) and n8_drift_band_steps 15.40, with dco_supply 0.564 % per 100 mV as before; at ff dco_drift 23.26
+  band steps (800 to 1066.36 MHz hot) and n8_drift_band_steps 16.87; at ss the bench stopped, its cold ring
+  below the window's 600 MHz guess (four edges in the window); bias_gen_tb 10.046 uA at tt and 8.823 uA at tt
+  -40 C. D4 is not answered on the card's resistor. Cause: the kit's poly body model and ngspice. Fix, not
+  built: the coefficient from resistors whose coefficient ngspice applies (high_po: +530 ppm/K), with vgs(xm1)
+  near its zero-temperature-coefficient density so that iref keeps its 0.90. Scratch trials with r1 and r2 in
+  high_po (w 0.35, l 58 and 145) and xdet at 0.45 x xm1: xm1 W 2 / 3 / 4 give iref ratios 0.885 / 0.859 / 0.840
+  at tt and 0.882 / 0.857 / 0.838 at ff, but at ss -40 C 1.71 V iref stops at 9.27 uA for every width, pref 6 mV
+  over core: the loop's headroom (vgs(xm1) + vsg(xm3) under vdd) binds once r1 is lower cold, so the fix needs
+  that headroom too (a lower-threshold mirror, which then moves xm5c's bias). The DAC filters' and
+  level_restore's xhigh_po carry the same omission (their poles and the restorer's bias move with temperature on
+  the card and not in simulation).
 
 #### The 400 MHz lock codes (N = 8)
 
