@@ -6,10 +6,12 @@ xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, min size
 
 * reference: iref = vgs(xm1) / r1, 10 uA at 27 C
-* the ring runs faster hot at a fixed current, so iref falls with temperature: vgs(xm1) near weak
-* inversion falls faster (about -3200 ppm/K) than the xhigh_po r1 (-2470 ppm/K), and iref falls
-* 10 % from -40 to 105 C at every corner (.dc temperature sweeps of bias_gen); xm1's low vgs also
-* leaves xm2 its headroom under pref at ss -40 C, where vgs(xm1) + vsg(xm3) once reached the supply
+* the ring runs faster hot at a fixed current, so iref falls with temperature: vgs(xm1) falls about
+* 900 ppm/K at its density (core 0.595 / 0.560 / 0.522 V at tt -40 / 27 / 105 C), and iref falls 10 %
+* from -40 to 105 C at every corner as simulated. ngspice holds r1's xhigh_po body flat in temperature
+* (an expression resistor takes no tc1); on the kit card's -2470 ppm/K iref would rise 34 % instead
+* (design notes, Temperature and supply: open). xm1's low vgs also leaves xm2 its headroom under pref
+* at ss -40 C, where vgs(xm1) + vsg(xm3) once reached the supply
 xm1 drive core vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1.4 uA/um, gm/ID about 15 at L 1 (tables/gmid); iref from -40 to 105 C at tt: W 2 (gm/ID 10) +1 %, W 7 -10 %, W 8 -11 %, W 12 -13 %, W 16 -14 %, where the ring at each corner's lock codes wants -7 to -12 % (design notes)
 xm2 pref drive core vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, lvt and wide to fit under pref
 xr1 core vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=17.1 $ 56.0 kohm at 2 kohm/sq: vgs(xm1), 0.560 V, over 10 uA at tt 27 C (op)
