@@ -2091,6 +2091,10 @@ Each block's shortest bench, and every bench on the drawn dco_core, ran once at 
 105 C 1.71 V with res and cap low (passives against transistors), D ff -40 C 1.89 V with res and cap high. Every
 figure below is `signoff sim` of benches/crossings.toml at the crossing and its own temperature, schematic blocks
 with the extracted dco_core, on bias_gen as of commit 13601dd (the temperature-compensated reference, xm1 at W 7).
+bias_gen_tb, dac_tb, dco_headroom and dco_fixed_codes ran again on bias_gen as of commit 25a16d7 (sense and det
+seeded in its nodeset, devices unchanged): iref the same to the printed digit, the top frequencies within 0.2 MHz
+(C 1120.5, D 994.2 MHz), dac_tb's step settle within 0.03 % (C 99.98 %). Both are as ngspice simulates the
+xhigh_po resistors, without their temperature coefficient ("Temperature and supply").
 The first crossing runs, made before the feed was rebuilt, dco_core drawn and bias_gen compensated, found bias_gen's
 current at A 7.11 uA (floor 7.5), dac_int's unit collapsed there (band LSB over unit 27.6), a top frequency of
 747 MHz at A (759.1 MHz on the rebuilt feed), dco_headroom's ring stuck at vring 1.069 V at C and dco_tb's window
@@ -2154,7 +2158,11 @@ void at A; the other benches met.
   reference falls to 8.16 uA from 9.25 (bias_gen_tb with the supply at 1.6245 V). An operating point of bias_gen
   alone there (pb copy into 0.9 V) puts xm2's vds (pref - core) at 15 mV at 1.71 V and 5 mV at 1.6245 V, with
   drive 8 mV under vdd: the headroom limit of "Temperature and supply" returns below 1.71 V cold. Listed on
-  signoff/pending; bias_gen was not changed here.
+  signoff/pending; bias_gen was not changed here. The bench as it now stands (with the 400 MHz lock codes' drift)
+  gives no value at A: its 400 MHz ring run at 382 uA moved 2.78 % across its window ("ring: not settled"), where
+  the ring at low current settles slowly cold, as dco_tb's 300 uA core does. At B, C and D it reads as before
+  (drift 1.288 / 2.541 / 0.458 band steps, supply 0.594 / 0.763 / 0.581 % per 100 mV) and prints the 400 MHz
+  codes' drift, 4.90 / 5.34 / 5.36 band steps (no row).
 - startup cannot run at a crossing: its 800 MHz vring and its ring table (tests/cases/params_CORNER.toml) exist for
   the three CI corners only, and it stops with "no 800 MHz vring for corner". Listed on signoff/pending.
 - dac_ratio_tb's only row sits at -40 C, so its first crossing runs at B and C ran at -40 C; make crossings now
@@ -2166,4 +2174,7 @@ void at A; the other benches met.
   dac_ratio_tb 4.3 / - / - / 3.8, div_tb 181.6 / 221.7 / 159.7 / 196.9, restore_tb 20.6 / 18.7 / 17.7 / 18.7,
   out_buf_tb 28.7 / 30.2 / 34.2 / 37.6, dco_headroom 76 (wall) / 46.7 / 76 (wall) / 66.0, dco_tb 73.8 / 68.9 /
   56.8 / 53.2, dco_core_tb 8.1 / 7.0 / 6.4 / 6.4, dco_step_tb 77.5 / 63.2 / 67.0 / 64.0, bbpd_tb 81.1 / 69.2 /
-  64.8 / 63.6, dco_fixed_codes 27.2 / 30.0 / 22.3 / 24.1.
+  64.8 / 63.6, dco_fixed_codes 27.2 / 30.0 / 22.3 / 24.1. The second runs, on a quieter machine: bias_gen_tb 1.4 to
+  1.5, dac_tb 26.9 / 20.1 / 23.3 / 36.6, dco_headroom 38.0 / 31.2 / 32.1 / 39.4, dco_fixed_codes (with the 400 MHz
+  codes) - / 41.4 / 31.7 / 37.3. dco_tb at the CI corners (tt / ss / ff) took 32.5 / 28.4 / 35.2 s against 32.6 /
+  33.0 / 36.7 s for the deck before its window change, run back to back, with the same figures.
