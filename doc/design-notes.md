@@ -2159,9 +2159,10 @@ void at A; the other benches met.
   alone there (pb copy into 0.9 V) puts xm2's vds (pref - core) at 15 mV at 1.71 V and 5 mV at 1.6245 V, with
   drive 8 mV under vdd: the headroom limit of "Temperature and supply" returns below 1.71 V cold. Listed on
   signoff/pending; bias_gen was not changed here. The bench as it now stands (with the 400 MHz lock codes' drift)
-  gives no value at A: its 400 MHz ring run at 382 uA moved 2.78 % across its window ("ring: not settled"); its
-  cause was not looked into here (dco_tb's 300 uA core at A settles to 0.1 % only about 24 ns after its release,
-  a 120 ns scratch run). At B, C and D it reads as before
+  gives no value at A: its 400 MHz ring run at 382 uA moved 2.78 % across its window ("ring: not settled"). That
+  run starts vring at 0.958 V by its .ic, where the ring runs at 1.095 V there: the ring sat still until the feed
+  had lifted vring to about 1.19 V (first cycle 5.2 to 12.9 ns), then ran fast and settled from above, 529 MHz
+  falling to 300.4 MHz by 33 ns, the end of the run (its own .dat). At B, C and D it reads as before
   (drift 1.288 / 2.541 / 0.458 band steps, supply 0.594 / 0.763 / 0.581 % per 100 mV) and prints the 400 MHz
   codes' drift, 4.90 / 5.34 / 5.36 band steps (no row).
 - startup cannot run at a crossing: its 800 MHz vring and its ring table (tests/cases/params_CORNER.toml) exist for
