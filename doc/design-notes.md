@@ -493,6 +493,61 @@ model/drift.toml drift` on today's bias_gen (schematic feed, extracted dco_core)
   gmin stepping now ends at a point 0.1 % away within ngspice's tolerance); startup_dac_settle 0.00222 / 0.0577 /
   0.0137 band steps and startup_bias_ok 0.5925 / 0.6997 / 0.5015 us, all met.
 
+#### r1 and r2 in high_po, with a low-vt reference mirror (D4)
+
+This answers "r1's temperature coefficient as ngspice gives it" above: the reference's coefficient now comes from
+resistors whose coefficient ngspice applies. The resistor first, from a scratch deck (one .op a temperature, 10 uA
+into each): high_po w 0.35 l 58 reads 57.02 / 58.67 / 61.39 kohm at tt -40 / 27 / 105 C (ratio 1.077), 62.79 /
+64.61 / 67.61 at ss and 50.30 / 51.76 / 54.16 at ff, while xhigh_po w 0.69 l 17.1 reads 53.93 / 53.94 / 53.91 kohm
+at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V as in bias_gen_tb, schematic);
+"iref ratio" is iref at 105 C over iref at -40 C at the corner's supply.
+
+- First attempt (before this subsection, scratch): r1 and r2 in high_po with the standard-vt mirror, xm1 W 2 / 3 /
+  4: at ss -40 C 1.71 V iref stopped at 9.27 uA, pref 6 mV over core. Cause: vgs(xm1) near its zero-TC density is
+  higher and vsg(xm3) of the standard-vt PMOS is about 1.1 V there. Fix: a low-vt mirror (xm3, xm4, xm5, xsense
+  in pfet_01v8_lvt), which lowers vsg(xm3) by about 0.35 V; xm5c, low-vt too, can then no longer take its gate
+  from pref, so its gate is a new node pcb, a standard-vt diode (xcbp) at the former mirror's density.
+- Second attempt, mirror low-vt at W 320 L 1, xm1 W 2, r1 w 0.35 l 67 (op): headroom mended (pref 0.40 V over
+  core at ss -40 C 1.71 V), but the iref ratio read 1.003 at tt while r1's current fell to 0.882. Cause: xm3's
+  vsd is its own vsg, which fell from 0.54 V cold to 0.25 V hot at 0.03 uA/um, against xm5's fixed 0.38 V, and a
+  low-vt PMOS at L 1 in weak inversion carries a strong drain-induced barrier lowering: the pb copy moved 14 %
+  against xm3 over temperature. Fix: a longer mirror at a higher density.
+- Third attempt, mirror L 2 W 80 (op): iref ratio 0.895 / 0.900 / 0.895 (tt / ss / ff), but the pb copy moved
+  0.61 % per 100 mV against 0.44 % for the former bias_gen (tt 27 C, 1.71 against 1.8 V). Cause (meters in each
+  branch): xm4's vsd follows vdd (its drain is drive, a ground-referred node), and xm4's current moved 1.41 % per
+  100 mV, core 0.23 %. No cascode fits there: at ss -40 C 1.71 V drive stands 0.28 V under vdd. Fix: L 4.
+- Fourth attempt, mirror L 4: W 80 with xm1 W 2 gave ratios 0.873 at tt; W 160 with xm1 W 2 0.881 / 0.883 / 0.883
+  and xm4 0.80 % per 100 mV, core 0.13 % (op); xm1 W 1.25 0.910 / 0.912 / 0.913; xm1 W 1.5 0.898 / 0.900 / 0.900,
+  the ratio that dco_fixed_codes' earlier figures rest on. Kept: xm1 W 1.5 (7 uA/um), mirror W 160 L 4, xsense W
+  80 L 4, r1 w 0.35 l 66.9 for 10 uA at tt, r2 w 0.35 l 167.6 (2.5 x r1), xdet W 0.675 (0.45 x xm1).
+- A design failure on the first build of it: bias_gen_tb read 7 nA into the pb copy at every corner and bias_ok
+  never rose. Cause: xcbn, pcb's current, took its gate from nb, so the output had a second state (no current in
+  xcbp, pcb near vdd, xm5c off, nb low) while the core ran. Fix: xcbn on core, a 0.42 um copy of xm1 (2.8 uA), so
+  that pcb carries current whenever the core does.
+- Rows on the kept design (`signoff sim`, schematic bias_gen and DACs, extracted dco_core; tt / ss / ff):
+  dco_drift 0.622 / 1.114 / 1.001 band steps (+6.2 / -8.4 / +13.2 MHz over steps of 9.92 / 7.56 / 13.21 MHz; pb
+  10.58 / 9.44 uA cold / hot at tt), dco_supply 0.659 / 0.905 / 0.613 % per 100 mV (0.565 / 0.786 / 0.562
+  before; the bench's pb move 0.24 / 0.31 / 0.16 % per 100 mV against 0.11 / 0.14 / 0.10 before: xm4's
+  output conductance above), n8_drift_band_steps 4.91 / 5.62 / 4.34 (no row). bias_gen_tb: bias_current 10.033 /
+  8.588 / 11.792 uA, bias_current_ss_n40C 9.566 uA, bias_ok 0.60 / 0.71 / 0.52 us after en, 146.7 / 117.7 /
+  185.1 uW, 0.005 / 0.011 / 0.003 uW with en low. startup: startup_dac_settle 0.0024 / 0.045 / 0.010 band steps,
+  startup_bias_ok 0.54 / 0.64 / 0.45 us. All met.
+- The crossings (`signoff sim benches/crossings.toml bias_gen_tb --corner C --samples 0`): bias_current 9.566 uA
+  (ss -40 C 1.71 V), 10.497 uA (ff 105 C 1.71 V; 0.21 uW with en low, the low-vt mirror's leakage), 12.227 uA (ss
+  105 C 1.71 V, passives low), 8.425 uA (ff -40 C 1.89 V, passives high), all met. The same runs hold
+  bias_current_ss_n40C at -40 C on each crossing's process and passives: 9.566 / 11.688 / 13.381 / 8.425 uA; the
+  13.381 uA (ss, passives low, -40 C, 1.71 V) misses 12.5 uA. That point is no corner or crossing of the
+  specification (the crossing with slow transistors and low passives is hot); the former bias_gen read 12.38 uA
+  there and 12.76 uA at -25 C (op). Cause: iref's spread is r1's (high_po 277 to 370 ohm/sq) times vgs(xm1)'s
+  (ss cold highest), and the former bias_gen was headroom-limited at ss cold, which flattened it. Open: a
+  reference centred at about 9.25 uA at tt would hold 7.77 to 12.34 uA over all of these points, at the cost of
+  every DAC code's current.
+- Cost: gate area of the mirror 640 um2 each at L 4 (xm3, xm4, xm5; xsense 320) against 320 (xm5 328) and 160 before, plus
+  xcbp (80 um2). CPU (`signoff sim`, three at a time): dco_fixed_codes 49.0 / 36.1 / 37.2 s (tt / ss / ff),
+  startup 16.7 / 16.0 / 18.7 s, bias_gen_tb about 2 s a corner or crossing. The mirror is now low-vt and longer:
+  its flicker reaches vring through pb as the former mirror's did, and the noise budget's .noise by source was
+  not rerun here.
+
 ## DCO core
 
 - The first ring (NMOS 2 um, PMOS 8 um) drew only 0.25 mA at 800 MHz, too little for phase noise. The pfet's
