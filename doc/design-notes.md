@@ -500,7 +500,8 @@ resistors whose coefficient ngspice applies. The resistor first, from a scratch 
 into each): high_po w 0.35 l 58 reads 57.02 / 58.67 / 61.39 kohm at tt -40 / 27 / 105 C (ratio 1.077), 62.79 /
 64.61 / 67.61 at ss and 50.30 / 51.76 / 54.16 at ff, while xhigh_po w 0.69 l 17.1 reads 53.93 / 53.94 / 53.91 kohm
 at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V as in bias_gen_tb, schematic);
-"iref ratio" is iref at 105 C over iref at -40 C at the corner's supply.
+"iref ratio" is iref at 105 C over iref at -40 C at the corner's supply; "supply" is the pb copy's move from vdd to
+5 % under it.
 
 - First attempt (before this subsection, scratch): r1 and r2 in high_po with the standard-vt mirror, xm1 W 2 / 3 /
   4: at ss -40 C 1.71 V iref stopped at 9.27 uA, pref 6 mV over core. Cause: vgs(xm1) near its zero-TC density is
@@ -512,41 +513,57 @@ at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V
   vsd is its own vsg, which fell from 0.54 V cold to 0.25 V hot at 0.03 uA/um, against xm5's fixed 0.38 V, and a
   low-vt PMOS at L 1 in weak inversion carries a strong drain-induced barrier lowering: the pb copy moved 14 %
   against xm3 over temperature. Fix: a longer mirror at a higher density.
-- Third attempt, mirror L 2 W 80 (op): iref ratio 0.895 / 0.900 / 0.895 (tt / ss / ff), but the pb copy moved
-  0.61 % per 100 mV against 0.44 % for the former bias_gen (tt 27 C, 1.71 against 1.8 V). Cause (meters in each
-  branch): xm4's vsd follows vdd (its drain is drive, a ground-referred node), and xm4's current moved 1.41 % per
-  100 mV, core 0.23 %. No cascode fits there: at ss -40 C 1.71 V drive stands 0.28 V under vdd. Fix: L 4.
-- Fourth attempt, mirror L 4: W 80 with xm1 W 2 gave ratios 0.873 at tt; W 160 with xm1 W 2 0.881 / 0.883 / 0.883
-  and xm4 0.80 % per 100 mV, core 0.13 % (op); xm1 W 1.25 0.910 / 0.912 / 0.913; xm1 W 1.5 0.898 / 0.900 / 0.900,
-  the ratio that dco_fixed_codes' earlier figures rest on. Kept: xm1 W 1.5 (7 uA/um), mirror W 160 L 4, xsense W
-  80 L 4, r1 w 0.35 l 66.9 for 10 uA at tt, r2 w 0.35 l 167.6 (2.5 x r1), xdet W 0.675 (0.45 x xm1).
+- Third attempt, mirror L 2 W 80 (op): iref ratio 0.895 / 0.900 / 0.895 (tt / ss / ff), but supply 0.61 % per
+  100 mV against 0.44 % for the former bias_gen (tt 27 C). Cause (meters in each branch): xm4's vsd follows vdd
+  (its drain is drive, a ground-referred node), and xm4's current moved 1.41 % per 100 mV, core 0.23 %. No
+  cascode fits there: at ss -40 C 1.71 V drive stands 0.25 V under vdd. Fix: longer devices.
+- Fourth attempt, mirror L 4 (op): W 80 with xm1 W 2 gave an iref ratio of 0.873 at tt; W 160 with xm1 W 2 0.881 /
+  0.883 / 0.883, xm1 W 1.25 0.910 / 0.912 / 0.913 and xm1 W 1.5 0.898 / 0.900 / 0.900, with xm4 moving 0.80 % per
+  100 mV and core 0.13 %. Built and committed with xm1 W 1.5, r1 w 0.35 l 66.9 (10 uA at tt), r2 w 0.35 l 167.6
+  (2.5 x r1), xdet 0.45 x xm1 (`signoff sim`, tt / ss / ff): dco_drift 0.622 / 1.114 / 1.001 band steps,
+  dco_supply 0.659 / 0.905 / 0.613 % per 100 mV, startup_bias_ok 0.54 / 0.64 / 0.45 us, all met, but dco_supply
+  at ss stood under 10 % from its limit.
 - A design failure on the first build of it: bias_gen_tb read 7 nA into the pb copy at every corner and bias_ok
   never rose. Cause: xcbn, pcb's current, took its gate from nb, so the output had a second state (no current in
-  xcbp, pcb near vdd, xm5c off, nb low) while the core ran. Fix: xcbn on core, a 0.42 um copy of xm1 (2.8 uA), so
-  that pcb carries current whenever the core does.
+  xcbp, pcb near vdd, xm5c off, nb low) while the core ran. Fix: xcbn on core, a 0.42 um copy of xm1 (about 3 uA),
+  so that pcb carries current whenever the core does.
+- Fifth attempt, xm4 alone longer, W 320 L 8, xm1 W 1.3 (xm1's current is xm4's, which need not match xm3; its
+  density sets vgs(xm1) alone): xm4 moved 0.46 % per 100 mV and core 0.08 % (op), and `signoff sim` read dco_drift
+  0.963 / 0.500 / 1.169 band steps and dco_supply 0.577 / 0.799 / 0.562 %, but startup_bias_ok 0.77 / 0.91 / 0.65 us
+  and bias_gen_tb's bias_ok 1.04 us after en at ss -40 C, over its 1 us. Cause: xm4's 2560 um2 of gate on pref,
+  which the start-up kick and xm2 must slew. With xm4 W 240 L 6 / W 200 L 5 / W 160 L 4 (xm1 W 1.4 / 1.45 / 1.5)
+  bias_gen_tb's bias_ok at ss -40 C is 0.87 / 0.80 / 0.74 us and the supply at ss 0.60 / 0.61 / 0.68 % per 100
+  mV (op).
+- Kept: xm4 W 200 L 5, xm1 W 1.45 (6.7 uA/um, core 0.723 / 0.705 / 0.682 V at tt -40 / 27 / 105 C), xdet W
+  0.65; xm3 and xm5 W 160 L 4, xsense W 80 L 4; pref 0.23 V over core at ss -40 C 1.71 V (op). iref ratio 0.896 /
+  0.899 / 0.898 (op). xm4 moves 0.72 % per 100 mV, core 0.12 %.
 - Rows on the kept design (`signoff sim`, schematic bias_gen and DACs, extracted dco_core; tt / ss / ff):
-  dco_drift 0.622 / 1.114 / 1.001 band steps (+6.2 / -8.4 / +13.2 MHz over steps of 9.92 / 7.56 / 13.21 MHz; pb
-  10.58 / 9.44 uA cold / hot at tt), dco_supply 0.659 / 0.905 / 0.613 % per 100 mV (0.565 / 0.786 / 0.562
-  before; the bench's pb move 0.24 / 0.31 / 0.16 % per 100 mV against 0.11 / 0.14 / 0.10 before: xm4's
-  output conductance above), n8_drift_band_steps 4.91 / 5.62 / 4.34 (no row). bias_gen_tb: bias_current 10.033 /
-  8.588 / 11.792 uA, bias_current_ss_n40C 9.566 uA, bias_ok 0.60 / 0.71 / 0.52 us after en, 146.7 / 117.7 /
-  185.1 uW, 0.005 / 0.011 / 0.003 uW with en low. startup: startup_dac_settle 0.0024 / 0.045 / 0.010 band steps,
-  startup_bias_ok 0.54 / 0.64 / 0.45 us. All met.
-- The crossings (`signoff sim benches/crossings.toml bias_gen_tb --corner C --samples 0`): bias_current 9.566 uA
-  (ss -40 C 1.71 V), 10.497 uA (ff 105 C 1.71 V; 0.21 uW with en low, the low-vt mirror's leakage), 12.227 uA (ss
-  105 C 1.71 V, passives low), 8.425 uA (ff -40 C 1.89 V, passives high), all met. The same runs hold
-  bias_current_ss_n40C at -40 C on each crossing's process and passives: 9.566 / 11.688 / 13.381 / 8.425 uA; the
-  13.381 uA (ss, passives low, -40 C, 1.71 V) misses 12.5 uA. That point is no corner or crossing of the
-  specification (the crossing with slow transistors and low passives is hot); the former bias_gen read 12.38 uA
-  there and 12.76 uA at -25 C (op). Cause: iref's spread is r1's (high_po 277 to 370 ohm/sq) times vgs(xm1)'s
-  (ss cold highest), and the former bias_gen was headroom-limited at ss cold, which flattened it. Open: a
-  reference centred at about 9.25 uA at tt would hold 7.77 to 12.34 uA over all of these points, at the cost of
-  every DAC code's current.
-- Cost: gate area of the mirror 640 um2 each at L 4 (xm3, xm4, xm5; xsense 320) against 320 (xm5 328) and 160 before, plus
-  xcbp (80 um2). CPU (`signoff sim`, three at a time): dco_fixed_codes 49.0 / 36.1 / 37.2 s (tt / ss / ff),
-  startup 16.7 / 16.0 / 18.7 s, bias_gen_tb about 2 s a corner or crossing. The mirror is now low-vt and longer:
-  its flicker reaches vring through pb as the former mirror's did, and the noise budget's .noise by source was
-  not rerun here.
+  dco_drift 0.643 / 1.047 / 0.993 band steps (+6.4 / -7.9 / +13.0 MHz over steps of 9.87 / 7.54 / 13.13 MHz; pb
+  10.52 / 9.39 uA cold / hot at tt), dco_supply 0.612 / 0.864 / 0.590 % per 100 mV (0.565 / 0.786 / 0.562 before;
+  the bench's pb move 0.18 / 0.25 / 0.14 % per 100 mV against 0.11 / 0.14 / 0.10, xm4's output conductance above),
+  n8_drift_band_steps 4.94 / 5.67 / 4.35 (no row). bias_gen_tb: bias_current 9.985 / 8.560 / 11.721 uA,
+  bias_current_ss_n40C 9.527 uA, bias_ok 0.65 / 0.76 / 0.55 us after en (0.80 us at ss -40 C), 144.8 / 116.4 /
+  182.3 uW, 0.005 / 0.010 / 0.003 uW with en low. startup: startup_dac_settle 0.0022 / 0.046 / 0.011 band steps,
+  startup_bias_ok 0.59 / 0.70 / 0.49 us. All met.
+- The crossings (`signoff sim benches/crossings.toml bias_gen_tb --corner C --samples 0`): bias_current 9.527 uA
+  (ss -40 C 1.71 V), 10.435 uA (ff 105 C 1.71 V; 0.19 uW with en low, the low-vt mirror's leakage), 12.199 uA (ss
+  105 C 1.71 V, passives low), 8.369 uA (ff -40 C 1.89 V, passives high), all met. The same runs hold
+  bias_current_ss_n40C at -40 C on each crossing's process and passives: 9.527 / 11.624 / 13.345 / 8.369 uA; the
+  13.345 uA (ss, passives low, -40 C, 1.71 V) misses 12.5 uA. That point is no corner or crossing of the
+  specification (the crossing with slow transistors and low passives is hot); the former bias_gen read 12.381 uA
+  there (the same command on it), on an r1 held flat in temperature. Cause: iref's spread is r1's (high_po 277 to
+  370 ohm/sq) times vgs(xm1)'s (highest at ss cold), raised by the loop itself (xm1's current is iref's copy, so
+  iref follows r1 as about 1 / r1^1.2: 12.10 / 9.99 / 8.56 uA at tt 27 C with r1 at 57.6 / 67.5 / 76.9 kohm, passives low / typical / high, op), with the 4 % by which iref rises from 27 to -40 C; the former
+  bias_gen was headroom-limited at ss cold, which flattened it. On the same design ff with high passives at 105 C
+  reads 7.36 uA (op), also no corner. Open: a reference centred at about 9.25 uA at tt would hold 7.77 to 12.34
+  uA over the corners, the crossings and these two points, at the cost of every DAC code's current.
+- Noise (scratch .noise of bias_gen alone, 1 kHz to 1 MHz, tt and ff -40 C): pb, nb and pcas voltage noise are
+  within 3 % of the former bias_gen's at every decade (pb 59.2 against 58.1 nV/rtHz at 100 kHz, tt): the output
+  mirrors (xm6 to xm10) set them, not the reference core.
+- Cost: gate area of xm3 and xm5 640 um2 each at L 4, xm4 1000 um2, xsense 320, against 320 (xm5 328) and 160
+  before, plus xcbp (80 um2); the resistors 0.35 x 66.9 and 0.35 x 167.6 um of high_po against 0.69 x 17.1 and
+  0.69 x 42.75 of xhigh_po. CPU (`signoff sim`, three at a time): dco_fixed_codes 47.0 / 38.8 / 42.9 s (tt / ss /
+  ff), startup 16.6 / 17.0 / 19.6 s, bias_gen_tb 2.0 s a corner or crossing (its two runs).
 
 ## DCO core
 
