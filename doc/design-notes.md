@@ -560,6 +560,15 @@ at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V
 - Noise (scratch .noise of bias_gen alone, 1 kHz to 1 MHz, tt and ff -40 C): pb, nb and pcas voltage noise are
   within 3 % of the former bias_gen's at every decade (pb 59.2 against 58.1 nV/rtHz at 100 kHz, tt): the output
   mirrors (xm6 to xm10) set them, not the reference core.
+- The model bench on the kept design (`signoff sim` model, schematic feed, extracted dco_core; tt / ss / ff):
+  feed_flicker_corner 118.7 / 86.0 / 178.3 kHz, feed_white +0.18 / -0.96 / -0.56 dB, dco_noise -101.94 / -101.82 /
+  -101.35 dBc/Hz, jitter 2.93 / 2.58 / 4.27 ps, bandwidth 0.93 / 1.34 / 0.68 MHz, loop gain 0.234 / 0.253 / 0.168,
+  cold_lock 22.13 / 21.71 / 23.99 us, spur -55.2 / -56.6 / -52.8 dBc, dco_composition 0.006 / 0.186 / -0.116 %, all
+  met; ring_flicker_corner (281.8 / 299.2 / 424.8 kHz) and the relock stretch rows (6.73 / 6.31 / 5.77 us) missed,
+  as they stand in signoff/pending for the ring and the logic. The same bench at ff on the former bias_gen, in the
+  same tree: feed_flicker_corner 176.7 kHz, jitter 4.11 ps, loop gain 0.181, cold_lock 23.99 us, relock 6.59 us,
+  ring_flicker_corner 424.9 kHz; the loop gain and jitter move with iref at ff (11.72 against 12.19 uA). CPU 245 /
+  240 / 264 s (tt / ss / ff), 281 s for the former at ff.
 - Cost: gate area of xm3 and xm5 640 um2 each at L 4, xm4 1000 um2, xsense 320, against 320 (xm5 328) and 160
   before, plus xcbp (80 um2); the resistors 0.35 x 66.9 and 0.35 x 167.6 um of high_po against 0.69 x 17.1 and
   0.69 x 42.75 of xhigh_po. CPU (`signoff sim`, three at a time): dco_fixed_codes 47.0 / 38.8 / 42.9 s (tt / ss /
