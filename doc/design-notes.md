@@ -569,6 +569,10 @@ at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V
   same tree: feed_flicker_corner 176.7 kHz, jitter 4.11 ps, loop gain 0.181, cold_lock 23.99 us, relock 6.59 us,
   ring_flicker_corner 424.9 kHz; the loop gain and jitter move with iref at ff (11.72 against 12.19 uA). CPU 245 /
   240 / 264 s (tt / ss / ff), 281 s for the former at ff.
+- Operating point: bias_gen alone (op, its nodeset) on the 18 points of "bias_gen's operating point and gmin
+  stepping" (tt / ss / ff, -40 / 27 / 105 C, vdd and 5 % below) needs gmin stepping at tt -40 C 1.71 V only,
+  against five points on the former bias_gen; the feed decks' own gmin stepping (dac_band's bits) was not
+  re-measured.
 - Cost: gate area of xm3 and xm5 640 um2 each at L 4, xm4 1000 um2, xsense 320, against 320 (xm5 328) and 160
   before, plus xcbp (80 um2); the resistors 0.35 x 66.9 and 0.35 x 167.6 um of high_po against 0.69 x 17.1 and
   0.69 x 42.75 of xhigh_po. CPU (`signoff sim`, three at a time): dco_fixed_codes 47.0 / 38.8 / 42.9 s (tt / ss /
