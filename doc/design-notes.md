@@ -574,7 +574,7 @@ at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V
   against five points on the former bias_gen; the feed decks' own gmin stepping (dac_band's bits) was not
   re-measured.
 - Cost: gate area of xm3 and xm5 640 um2 each at L 4, xm4 1000 um2, xsense 320, against 320 (xm5 328) and 160
-  before, plus xcbp (80 um2); the resistors 0.35 x 66.9 and 0.35 x 167.6 um of high_po against 0.69 x 17.1 and
+  before, plus xcbp (80 um2): the block's gate area (sum of W x L) 3386 um2 against 1842 before; the resistors 0.35 x 66.9 and 0.35 x 167.6 um of high_po against 0.69 x 17.1 and
   0.69 x 42.75 of xhigh_po. CPU (`signoff sim`, three at a time): dco_fixed_codes 47.0 / 38.8 / 42.9 s (tt / ss /
   ff), startup 16.6 / 17.0 / 19.6 s, bias_gen_tb 2.0 s a corner or crossing (its two runs).
 
