@@ -569,6 +569,12 @@ at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V
   same tree: feed_flicker_corner 176.7 kHz, jitter 4.11 ps, loop gain 0.181, cold_lock 23.99 us, relock 6.59 us,
   ring_flicker_corner 424.9 kHz; the loop gain and jitter move with iref at ff (11.72 against 12.19 uA). CPU 245 /
   240 / 264 s (tt / ss / ff), 281 s for the former at ff.
+- Other blocks' benches on the kept design (`signoff sim`, schematic feed, extracted dco_core): dco_range 259.97 /
+  251.54 / 263.68 MHz low, 1060.8 / 909.08 / 1236.6 MHz high, overlap 8.65 / 8.09 / 9.31 %, composition 0.18 / 0.27 /
+  0.15 % (tt / ss / ff), CPU 91 / 90 / 96 s; dco_headroom at ss / ff 1.163 / 1.214 V at the top code, unit error
+  -0.38 / -0.29 %, and at the crossing ss -40 C 1.71 V (benches/crossings.toml) 1.304 V against its 1.31 V with
+  the top at 953.1 MHz (1.297 V and 931.5 MHz before: iref there is 9.53 against 9.25 uA), unit error -0.54 %,
+  CPU 33 to 37 s. All met; dco_headroom at tt was not run.
 - Operating point: bias_gen alone (op, its nodeset) on the 18 points of "bias_gen's operating point and gmin
   stepping" (tt / ss / ff, -40 / 27 / 105 C, vdd and 5 % below) needs gmin stepping at tt -40 C 1.71 V only,
   against five points on the former bias_gen; the feed decks' own gmin stepping (dac_band's bits) was not
