@@ -23,7 +23,7 @@ xout ck ckb gate_en rst_n clk_out gate_on vpwr vgnd out_buf
 * wire loads between the blocks' pins, from the floorplan of the analog top
 * (scripts/floorplan.py prints these lines): metal2 and metal3 with a neighbour each side come to
 * 0.272 fF/um, 0.301 at bus pitch, the 5 um metal4 vring strap to 0.115
-cw_vring vring vgnd 17.1f $ 148 um of 5 um metal4 strap
+cw_vring vring vgnd 17.3f $ 150 um of 5 um metal4 strap
 cw_ph_p ph_p vgnd 11.7f $ 43 um
 cw_ph_n ph_n vgnd 11.7f $ 43 um, run beside ph_p for one load
 cw_ck ck vgnd 29.8f $ 109 um
@@ -36,8 +36,8 @@ cw_dec dec vgnd 11.4f $ 42 um
 cw_clk_div clk_div vgnd 4.4f $ 16 um
 cw_ck_sd ck_sd vgnd 4.4f $ 16 um
 cw_pb pb vgnd 85.7f $ 315 um
-cw_pcas pcas vgnd 45.3f $ 166 um
-cw_nb nb vgnd 52.8f $ 194 um
+cw_pcas pcas vgnd 45.7f $ 168 um
+cw_nb nb vgnd 53.1f $ 195 um
 
 * t0..t126, sd: 16 um each from dac_int to the logic
 cw_t0 t0 vgnd 4.8f
@@ -169,13 +169,13 @@ cw_t125 t125 vgnd 4.8f
 cw_t126 t126 vgnd 4.8f
 cw_sd sd vgnd 4.8f
 
-* b0..b5: 173 um each from dac_band to the logic
-cw_b0 b0 vgnd 52.1f
-cw_b1 b1 vgnd 52.1f
-cw_b2 b2 vgnd 52.1f
-cw_b3 b3 vgnd 52.1f
-cw_b4 b4 vgnd 52.1f
-cw_b5 b5 vgnd 52.1f
+* b0..b5: 175 um each from dac_band to the logic
+cw_b0 b0 vgnd 52.6f
+cw_b1 b1 vgnd 52.6f
+cw_b2 b2 vgnd 52.6f
+cw_b3 b3 vgnd 52.6f
+cw_b4 b4 vgnd 52.6f
+cw_b5 b5 vgnd 52.6f
 
 * kp0..kp2: 77 um each from dco_core to the logic
 cw_kp0 kp0 vgnd 23.1f

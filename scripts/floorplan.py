@@ -494,7 +494,7 @@ VRING_CHANNEL = 10.0  # the channel west of dco_core: the 5 um vring strap and t
 ESTIMATED = {
     "dac_int": ("dac", 160.0),
     "dac_band": ("dac", 160.0),
-    "bias_gen": ("analog", 100.0),
+    "bias_gen": ("analog", 129.0),
     "level_restore": ("fast", 19.0),
     "out_buf": ("fast", 25.0),
     "div_prog": ("fast", 49.0),
@@ -508,7 +508,8 @@ def place(sizes, core_pins):
 
     West column: dac_int on the logic's edge, dac_band at the top, and between them bias_gen and the
     clock group (restorer at the height of the ring's outputs, out_buf under it), all facing
-    dco_core across the vring channel.  Under dco_core: the divider and the detector, on the
+    dco_core across the vring channel; bias_gen's top is level with the restorer's, or bias_gen rests a
+    channel above dac_int where it is too tall for that.  Under dco_core: the divider and the detector, on the
     logic's edge, the detector under prop_pulse's corner.
     """
     w = {name: size[0] for name, size in sizes.items()}
@@ -523,9 +524,11 @@ def place(sizes, core_pins):
     ph = core_y + (core_pins["ph_p"][1] + core_pins["ph_n"][1]) / 2
     at["level_restore"] = (column - w["level_restore"], ph - h["level_restore"] / 2)
     at["out_buf"] = (column - w["out_buf"], at["level_restore"][1] - CHANNEL - h["out_buf"])
+    # bias_gen's top level with the restorer's, unless that would put it into dac_int: then it rests a channel
+    # above dac_int and dac_band moves up over it
     at["bias_gen"] = (column - w["out_buf"] - CHANNEL - w["bias_gen"],
-                      at["level_restore"][1] + h["level_restore"] - h["bias_gen"])
-    low = min(at["out_buf"][1], at["bias_gen"][1])
+                      max(at["level_restore"][1] + h["level_restore"] - h["bias_gen"], h["dac_int"] + CHANNEL))
+    low = at["out_buf"][1]
     if h["dac_int"] + CHANNEL > low + 1e-9:
         raise FloorplanError(f"dac_int ({h['dac_int']} um high) does not fit under the clock group at {low} um")
     top = max(at["level_restore"][1] + h["level_restore"], at["bias_gen"][1] + h["bias_gen"])

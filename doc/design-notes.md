@@ -1328,8 +1328,10 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - On the new loads the ring at tt runs 0.67 % slower at the same feed (ring_buffer 800.39 to 795.01 MHz at 925 uA),
   from the heavier ph and ck lines; gate's en-fall start at 405 uA came out of its 1 % window.
 - bias_gen with its temperature coefficient (3586 um2 of devices, was 1468) no longer fitted at 61 um wide under the
-  clock group (the script stopped: dac_int did not fit under it); it is placed 100 um wide (100 x 90 um), which
-  moves only nb, 51.7 to 52.8 fF.
+  clock group (the script stopped: dac_int did not fit under it); it was placed 100 um wide (100 x 90 um), which
+  moved only nb, 51.7 to 52.8 fF. On high_po with the low-vt mirror it has 4719 um2 and did not fit at any width
+  with its top level with the restorer's; the placement now rests it a channel above dac_int where it is too tall,
+  at 129 x 92 um, and dac_band moves up 2 um: vring 17.3, pcas 45.7, nb 53.1, b0..b5 52.6 fF.
 
 ## Logic
 

@@ -21,7 +21,7 @@ long-channel units and its two segments set its length, and its decap sits over 
 rebuilt: dac_band has 82 cells at W 30 L 1.5 um, a 32 Mohm xhigh_po gate filter 4336 um long and 10 pF of MIM on
 pcas_f, and dac_int 127 + 1 PMOS units on a filtered gate with 10.8 pF of stacked MIM. Both were left at their
 predecessors' outlines, and the filtered dac_band was not placed. This estimate places every block as it now stands.
-The top grows from 256 x 120 um (30,700 um2) to 250 x 307 um (76,900 um2): dac_band alone is 26,600 um2.
+The top grows from 256 x 120 um (30,700 um2) to 250 x 309 um (77,300 um2): dac_band alone is 26,600 um2.
 
 The placement keeps the signal path of the first estimate: both DACs face dco_core across one channel, so vring is
 one strap; the detector sits between the divider's fb and prop_pulse's corner; bias_gen reaches both DACs and
@@ -31,7 +31,8 @@ prop_pulse. What moved is set by the drawn dco_core's pins:
   that same edge, 67 um along it from the end where prop_pulse's inputs are, and up, dn, kp0 to kp2 and en lie at
   that end. dco_core is therefore placed turned a quarter counter-clockwise (R90): its vring edge faces west, across
   a 10 um channel, to a column that holds both DACs, and its input end faces the logic on the south edge.
-- The restorer sits in that column at the height of ph_p and ph_n, and out_buf under it; bias_gen is beside them.
+- The restorer sits in that column at the height of ph_p and ph_n, and out_buf under it; bias_gen is beside them, resting a
+  channel above dac_int (its top reaches 2 um over the restorer's).
   dac_int lies at the column's foot on the logic's edge, so its 128 code lines are short, and dac_band above.
 - The divider and the detector lie under dco_core on the logic's edge, the detector under prop_pulse's up and dn
   pins and the divider beside it, so up and dn stay short and fb needs no more than ref's length. The price is ck
@@ -56,8 +57,8 @@ the realised overhead in brackets. Subcircuits are counted through, with their p
 | block | devices | device area (um2) | MIM (um2) | overhead | width x height (um) | lower left (um) |
 |---|---|---|---|---|---|---|
 | dac_int | 657 transistors, 1 resistor, 6 MIM | 3008 | 2791 | 2 (2.02) | 160 x 38 | 0, 0 |
-| dac_band | 262 transistors, 2 resistors, 16 MIM | 13306 | 8018 | 2 (2.01) | 160 x 167 | 0, 140 |
-| bias_gen | 31 transistors, 3 resistors | 3586 | 0 | 2.5 (2.51) | 100 x 90 | 29, 44 |
+| dac_band | 262 transistors, 2 resistors, 16 MIM | 13306 | 8018 | 2 (2.01) | 160 x 167 | 0, 142 |
+| bias_gen | 33 transistors, 3 resistors | 4719 | 0 | 2.5 (2.51) | 129 x 92 | 0, 44 |
 | level_restore | 29 transistors, 2 resistors, 2 MIM | 117 | 24 | 3 (3.07) | 19 x 19 | 141, 115 |
 | out_buf | 19 transistors, 4 kit cells | 205 | 0 | 3 (3.05) | 25 x 25 | 135, 84 |
 | div_prog | 216 transistors, 28 kit cells | 820 | 0 | 3 (3.05) | 49 x 51 | 170, 0 |
@@ -71,9 +72,9 @@ its devices' footprint by this method, and 3.9 times what the method gives it (i
 blocks may therefore be larger when drawn: the last section gives the loads with every estimated block at twice its
 area.
 
-The top's blocks take 62,145 um2 of the 250 x 307 um. The synthesised logic lies along the south edge, where every
+The top's blocks take 64,977 um2 of the 250 x 309 um. The synthesised logic lies along the south edge, where every
 code line, ref, dec, clk_div and ck_sd cross; its outline is a place-holder until the flow sizes it. The free space
-west of bias_gen (about 29 x 90 um) and above dco_core (80 x 44 um) takes supply decoupling.
+above dco_core (80 x 46 um) takes supply decoupling.
 
 ## Metal capacitance
 
@@ -108,7 +109,7 @@ from the divider beside the detector, takes ref's 42 um in a detour, so the dete
 
 | net | blocks | length (um) | route | load (fF) |
 |---|---|---|---|---|
-| vring | dac_int, dac_band, dco_core | 148 | vring strap | 17.1 |
+| vring | dac_int, dac_band, dco_core | 150 | vring strap | 17.3 |
 | ph_p | dco_core, level_restore | 43 | signal | 11.7 |
 | ph_n | dco_core, level_restore | 43 | signal | 11.7 |
 | ck | level_restore, out_buf, div_prog | 109 | signal | 29.8 |
@@ -121,10 +122,10 @@ from the divider beside the detector, takes ref's 42 um in a detour, so the dete
 | clk_div | div_prog, logic | 16 | signal | 4.4 |
 | ck_sd | div_prog, logic | 16 | signal | 4.4 |
 | pb | bias_gen, dac_band, dac_int, dco_core | 315 | signal | 85.7 |
-| pcas | bias_gen, dac_band, dac_int | 166 | signal | 45.3 |
-| nb | bias_gen, dco_core | 194 | signal | 52.8 |
+| pcas | bias_gen, dac_band, dac_int | 168 | signal | 45.7 |
+| nb | bias_gen, dco_core | 195 | signal | 53.1 |
 | t0..t126, sd | dac_int, logic | 16 each | code bus | 4.8 each |
-| b0..b5 | dac_band, logic | 173 each | code bus | 52.1 each |
+| b0..b5 | dac_band, logic | 175 each | code bus | 52.6 each |
 | kp0..kp2 | dco_core, logic | 77 each | code bus | 23.1 each |
 | n0..n4 | div_prog, logic | 16 each | code bus | 4.8 each |
 
@@ -149,7 +150,7 @@ The analog top's `cw_` lines before and after this estimate (fF):
 
 | net | first estimate | this estimate | change |
 |---|---|---|---|
-| vring | 8.5 | 17.1 | +8.6 (+101 %) |
+| vring | 8.5 | 17.3 | +8.8 (+104 %) |
 | ph_p, ph_n | 6.3 each | 11.7 each | +5.4 (+86 %) |
 | ck, ckb | 12.3 each | 29.8 each | +17.5 (+142 %) |
 | fb | 4.4 | 11.4 | +7.0 (+159 %) |
@@ -158,10 +159,10 @@ The analog top's `cw_` lines before and after this estimate (fF):
 | dec | 6.0 | 11.4 | +5.4 (+90 %) |
 | clk_div, ck_sd | 4.4 each | 4.4 each | 0 |
 | pb | 34.8 | 85.7 | +50.9 (+146 %) |
-| pcas | 21.0 | 45.3 | +24.3 (+116 %) |
-| nb | 4.4 | 52.8 | +48.4 (+1100 %) |
+| pcas | 21.0 | 45.7 | +24.7 (+118 %) |
+| nb | 4.4 | 53.1 | +48.7 (+1107 %) |
 | t0..t126, sd | 7.8 each | 4.8 each | -3.0 (-38 %) |
-| b0..b5 | 20.8 each | 52.1 each | +31.3 (+150 %) |
+| b0..b5 | 20.8 each | 52.6 each | +31.8 (+153 %) |
 | kp0..kp2 | 4.8 each | 23.1 each | +18.3 (+381 %) |
 | n0..n4 | 4.8 each | 4.8 each | 0 |
 
@@ -169,8 +170,8 @@ With every estimated block at twice its area (`python3 scripts/floorplan.py --sc
 run on the bias_gen before its temperature coefficient, 1468 um2 of devices at 61 um wide),
 the loads become: vring 19.1, ph_p and ph_n 11.9, ck and ckb 30.9, fb, ref and dec 14.4, up and dn 15.5 (the
 detector no longer fits under prop_pulse's pins beside the larger divider), pb 96.2, pcas 53.9, nb 54.1, b0..b5
-61.7 and kp0..kp2 29.4 fF; the others are unchanged. bias_gen with its temperature coefficient has 3586 um2 of
-devices and is placed 100 um wide; at twice every estimated area dac_int then no longer fits under the clock group
+61.7 and kp0..kp2 29.4 fF; the others are unchanged. bias_gen with its temperature coefficient on high_po and a low-vt mirror has 4719 um2
+of devices and is placed 129 um wide, resting a channel above dac_int; at twice every estimated area dac_int then no longer fits under the clock group
 (the script stops), so the placement rules would have to change for a block that grows that much.
 
 ## What the new loads moved
