@@ -2183,44 +2183,49 @@ Each block's shortest bench, and every bench on the drawn dco_core, ran once at 
 (`make crossings`, benches/crossings.toml): A ss -40 C 1.71 V with res and cap high, B ff 105 C 1.71 V low, C ss
 105 C 1.71 V with res and cap low (passives against transistors), D ff -40 C 1.89 V with res and cap high. Every
 figure below is `signoff sim` of benches/crossings.toml at the crossing and its own temperature, schematic blocks
-with the extracted dco_core, on bias_gen as of commit 13601dd (the temperature-compensated reference, xm1 at W 7).
-bias_gen_tb, dac_tb, dco_headroom and dco_fixed_codes ran again on bias_gen as of commit 25a16d7 (sense and det
-seeded in its nodeset, devices unchanged): iref the same to the printed digit, the top frequencies within 0.2 MHz
-(C 1120.5, D 994.2 MHz), dac_tb's step settle within 0.03 % (C 99.98 %). Both are as ngspice simulates the
-xhigh_po resistors, without their temperature coefficient ("Temperature and supply").
+with the extracted dco_core. The benches that hold bias_gen (bias_gen_tb, dac_tb, dac_ratio_tb, dco_headroom,
+dco_top_tb, dco_fixed_codes) are on bias_gen as of commit 7d51d58 (high_po resistors, whose temperature coefficient
+ngspice applies, and the low-vt reference mirror); the others hold no bias_gen (cosim_tb, div_tb, restore_tb,
+out_buf_tb, dco_tb, dco_core_tb, dco_step_tb and bbpd_tb feed their blocks from bench sources).
 The first crossing runs, made before the feed was rebuilt, dco_core drawn and bias_gen compensated, found bias_gen's
 current at A 7.11 uA (floor 7.5), dac_int's unit collapsed there (band LSB over unit 27.6), a top frequency of
 747 MHz at A (759.1 MHz on the rebuilt feed), dco_headroom's ring stuck at vring 1.069 V at C and dco_tb's window
-void at A; the other benches met.
+void at A; the other benches met. On bias_gen as of commit 13601dd (xhigh_po resistors, which ngspice holds flat
+in temperature) and again as of 25a16d7 (its nodeset seeds only) the bias_gen benches read: iref 9.251 / 10.820 /
+11.735 / 8.730 uA (A / B / C / D), band LSB over unit 12.074 / 11.975 / 11.992 / 11.995, dco_headroom 1.2974 /
+1.0794 / 1.2639 / 1.1472 V at the top code and 931.5 / 1193.1 / 1120.7 / 994.0 MHz, dco_top_tb 843.0 MHz at A, and
+dco_fixed_codes drift 0.765 / 1.288 / 2.537 / 0.458 band steps and supply 12.41 (missed) / 0.593 / 0.761 / 0.582 %
+per 100 mV.
 
 | bench | A | B | C | D |
 |---|---|---|---|---|
 | cosim_tb ones_preset | 80 | 80 | 80 | 80 |
-| bias_gen_tb iref (7.5 to 12.5 uA), bias_ok delay | 9.251, 0.778 us | 10.820, 0.583 us | 11.735, 0.629 us | 8.730, 0.715 us |
-| dac_tb band LSB over unit, 2-unit step settle (%) | 12.074, 100.009 | 11.975, 99.993 | 11.992, 100.010 | 11.995, 100.000 |
-| dac_ratio_tb band LSB over unit | 12.074 | 11.975 | 11.992 | 11.995 |
+| bias_gen_tb iref (7.5 to 12.5 uA), bias_ok delay | 9.527, 0.795 us | 10.435, 0.563 us | 12.199, 0.628 us | 8.370, 0.692 us |
+| dac_tb band LSB over unit, 2-unit step settle (%) | 12.077, 100.01 | 11.975, 99.996 | 11.992, 100.01 | 11.994, 100.00 |
+| dac_ratio_tb band LSB over unit | 12.077 | 11.975 | 11.992 | 11.994 |
 | div_tb period and count | met | met | met | met |
 | restore_tb duty (%) | 50.04 | 50.10 | 50.21 | 49.95 |
 | out_buf_tb quiet, empties, duty (%) | 1, 1, 49.25 | 1, 1, 50.19 | 1, 1, 50.03 | 1, 1, 49.95 |
-| dco_headroom vring_top (V), unit error, top frequency | 1.2974, -0.51 %, 931.5 MHz | 1.0794, -0.25 %, 1193.1 MHz | 1.2639, -0.75 %, 1120.7 MHz | 1.1472, -0.21 %, 994.0 MHz |
-| dco_top_tb band 63, integral DAC empty (CI row at A) | 843.0 MHz | | | |
+| dco_headroom vring_top (V), unit error, top frequency | 1.3044, -0.54 %, 953.1 MHz | 1.0684, -0.23 %, 1166.3 MHz | 1.2774, -0.84 %, 1146.8 MHz | 1.1387, -0.20 %, 960.4 MHz |
+| dco_top_tb band 63, integral DAC empty (CI row at A) | 863.5 MHz | | | |
 | dco_tb held, started, f_low, run's end | 1, 1, 237.96 MHz, 55 ns | 1, 1, 375.33 MHz, 50 ns | 1, 1, 329.72 MHz, 50 ns | 1, 1, 265.70 MHz, 55 ns |
 | dco_core_tb frequency at its 1.0 mA feed (MHz) | 773.86 | 931.87 | 829.77 | 869.12 |
 | dco_step_tb prop_step, prop_match (%) | +28.57, +13.70: both missed | -1.32, -4.56 | +10.97, +5.48: missed | -13.01, +1.22 |
 | bbpd_tb wrong decisions | 0 | 0 | 0 | 0 |
-| dco_fixed_codes drift (band steps), supply (% per 100 mV) | 0.765, 12.41: missed | 1.288, 0.593 | 2.537, 0.761 | 0.458, 0.582 |
+| dco_fixed_codes drift (band steps), supply (% per 100 mV) | 0.869, 1.263: missed | 1.545, 0.632 | 0.212, 1.075: missed | 0.509, 0.616 |
 | startup | cannot run | cannot run | cannot run | cannot run |
 
-- Top frequency at A: 931.5 MHz at the top code (dco_headroom), with vring there 1.2974 V against the 1.31 V of
-  vring_headroom, a 12.6 mV margin. CI holds it by the row range_high_floor_ss_n40C (at least 800 MHz, ss corner at
+- Top frequency at A: 953.1 MHz at the top code (dco_headroom), with vring there 1.3044 V against the 1.31 V of
+  vring_headroom, a 5.6 mV margin (931.5 MHz and 1.2974 V, a 12.6 mV margin, on bias_gen as of 13601dd, whose iref
+  there was 9.25 against 9.53 uA). CI holds it by the row range_high_floor_ss_n40C (at least 800 MHz, ss corner at
   -40 C): dco_top_tb runs the ring on band 63 with the integral DAC left out, a floor of the top frequency since the
-  integral units only add current, 843.0 MHz in about 9 CPU-seconds (`signoff sim` of signoff/pundex.toml,
-  ss_105C_1v71 at -40 C). The top code itself did not fit the 10 CPU-seconds: dac_int's 640 devices cost about
-  20 s of transient CPU even standing still. A scratch deck that held both DACs on a node following vring's mean
-  through two 2 ns poles, and copied their current into vring, read 929.3 MHz (vring 1.2967 V) against
-  dco_headroom's 931.5 MHz in 36 s of CPU; with the DACs on a fixed 1.297 V the run still took 25 s (19 s with
-  KLU), against 4 s for the ring alone.
-- dco_headroom at C now starts and runs (1120.7 MHz): the ring is held to 10 ns with vring clamped at 1.2 V and the
+  integral units only add current, 863.5 MHz (843.0 on 13601dd) in 6.0 to 6.3 CPU-seconds (`signoff sim` of
+  signoff/pundex.toml, ss_105C_1v71 at -40 C; 8.9 s on a loaded machine). The top code itself did not fit the 10
+  CPU-seconds: dac_int's 640 devices cost about 20 s of transient CPU even standing still. A scratch deck (on
+  13601dd) that held both DACs on a node following vring's mean through two 2 ns poles, and copied their current
+  into vring, read 929.3 MHz (vring 1.2967 V) against dco_headroom's 931.5 MHz in 36 s of CPU; with the DACs on a
+  fixed 1.297 V the run still took 25 s (19 s with KLU), against 4 s for the ring alone.
+- dco_headroom at C now starts and runs (1146.8 MHz; 1120.7 MHz on 13601dd): the ring is held to 10 ns with vring clamped at 1.2 V and the
   feed settled from the operating point on (en high from the start, as the top's sequencing releases the ring only
   after bias_ok), which the feed noise work had already put in; the earlier stuck run was on the deck before it.
 - dco_tb's window at A: the 300 uA core ran at 238 MHz, so 37 to 50 ns held three rising edges of the four needed,
@@ -2247,23 +2252,25 @@ void at A; the other benches met.
   too little of 1.71 V. The mean step follows the detector's pulse, 1.868 ns at A against about 1.40 ns at tt:
   the kp 1 charge is 31.8 % over tt's for 33 % more width. dco_step_tb feeds prop_pulse from ideal 10 uA sources,
   where bias_gen gives 9.25 uA at A. Listed on signoff/pending; prop_pulse was not changed here.
-- dco_fixed_codes at A: the supply figure is 12.41 % per 100 mV, because at 5 % below 1.71 V (1.6245 V) bias_gen's
-  reference falls to 8.16 uA from 9.25 (bias_gen_tb with the supply at 1.6245 V). An operating point of bias_gen
-  alone there (pb copy into 0.9 V) puts xm2's vds (pref - core) at 15 mV at 1.71 V and 5 mV at 1.6245 V, with
-  drive 8 mV under vdd: the headroom limit of "Temperature and supply" returns below 1.71 V cold. Listed on
-  signoff/pending; bias_gen was not changed here. The bench as it now stands (with the 400 MHz lock codes' drift)
-  gives no value at A: its 400 MHz ring run at 382 uA moved 2.78 % across its window ("ring: not settled"). That
-  run starts vring at 0.958 V by its .ic, where the ring runs at 1.095 V there: the ring sat still until the feed
-  had lifted vring to about 1.19 V (first cycle 5.2 to 12.9 ns), then ran fast and settled from above, 529 MHz
-  falling to 300.4 MHz by 33 ns, the end of the run (its own .dat). At B, C and D it reads as before
-  (drift 1.288 / 2.541 / 0.458 band steps, supply 0.594 / 0.763 / 0.581 % per 100 mV) and prints the 400 MHz
-  codes' drift, 4.90 / 5.34 / 5.36 band steps (no row).
+- dco_fixed_codes misses its supply row at A and C: 1.263 and 1.075 % per 100 mV (at most 1). By the bench's own
+  split the feed moves 1.307 / 1.274 % per 100 mV there, of which bias_gen's pb copy moves 0.493 / 0.630 %; the rest
+  is the DACs' own mirrors, which see vdd directly ("Temperature and supply"), against 0.864 % at the CI ss corner.
+  Not mended here: it is bias_gen's and the DACs' (listed on signoff/pending). The history: on bias_gen as of
+  13601dd A read 12.41 % per 100 mV, because at 5 % below 1.71 V (1.6245 V) its reference fell to 8.16 uA from 9.25
+  (bias_gen_tb with the supply at 1.6245 V); an operating point of that bias_gen alone (pb copy into 0.9 V) put
+  xm2's vds (pref - core) at 15 mV at 1.71 V and 5 mV at 1.6245 V, with drive 8 mV under vdd, the headroom limit
+  that the low-vt reference mirror of 7d51d58 answers (pref 0.23 V over core there). On 25a16d7 the bench with the
+  400 MHz lock codes gave no value at A: its 400 MHz ring run at 382 uA moved 2.78 % across its window ("ring: not
+  settled"). That run started vring at 0.958 V by its .ic, where the ring runs at 1.095 V: the ring sat still until
+  the feed had lifted vring to about 1.19 V (first cycle 5.2 to 12.9 ns), then ran fast and settled from above,
+  529 MHz falling to 300.4 MHz by 33 ns, the end of the run (its own .dat). On 7d51d58 the run at A gives its value.
+  The 400 MHz codes' drift (printed, no row): 4.58 / 5.16 / 4.31 / 5.61 band steps (A / B / C / D).
 - startup cannot run at a crossing: its 800 MHz vring and its ring table (tests/cases/params_CORNER.toml) exist for
   the three CI corners only, and it stops with "no 800 MHz vring for corner". Listed on signoff/pending.
 - dac_ratio_tb's only row sits at -40 C, so its first crossing runs at B and C ran at -40 C; make crossings now
   holds each run at the crossing's own temperature (`--at temp=`).
 - dco_core_tb at A reads 773.86 MHz at its fixed 1.0 mA feed (vring 1.2475 V): the ring is slowest cold and slow,
-  and the loop there locks 800 MHz at 1074 uA (dco_step_tb's calibration), within the feed's 1243 uA at the top code.
+  and the loop there locks 800 MHz at 1074 uA (dco_step_tb's calibration), within the feed's 1246 uA at the top code (dac_tb, 13601dd).
 - CPU of each crossing run (`signoff sim`, user seconds, two runs at a time on a shared machine; A / B / C / D):
   cosim_tb 20.8 / 17.8 / 18.9 / 22.4, bias_gen_tb 3.0 / 3.0 / 2.5 / 2.6, dac_tb 50.4 / 44.1 / 34.7 / 58.5,
   dac_ratio_tb 4.3 / - / - / 3.8, div_tb 181.6 / 221.7 / 159.7 / 196.9, restore_tb 20.6 / 18.7 / 17.7 / 18.7,
@@ -2271,5 +2278,7 @@ void at A; the other benches met.
   56.8 / 53.2, dco_core_tb 8.1 / 7.0 / 6.4 / 6.4, dco_step_tb 77.5 / 63.2 / 67.0 / 64.0, bbpd_tb 81.1 / 69.2 /
   64.8 / 63.6, dco_fixed_codes 27.2 / 30.0 / 22.3 / 24.1. The second runs, on a quieter machine: bias_gen_tb 1.4 to
   1.5, dac_tb 26.9 / 20.1 / 23.3 / 36.6, dco_headroom 38.0 / 31.2 / 32.1 / 39.4, dco_fixed_codes (with the 400 MHz
-  codes) - / 41.4 / 31.7 / 37.3. dco_tb at the CI corners (tt / ss / ff) took 32.5 / 28.4 / 35.2 s against 32.6 /
+  codes) - / 41.4 / 31.7 / 37.3. On 7d51d58: bias_gen_tb 1.4 to 1.7, dac_tb 26.9 / 27.1 / 25.7 / 36.6, dac_ratio_tb
+  2.7 / 2.6 / 2.4 / 2.3, dco_headroom 37.6 / 43.1 / 39.4 / 40.9, dco_fixed_codes 42.6 / 43.6 / 33.0 / 33.4, and
+  dco_top_tb 6.0 at A (its only run). dco_tb at the CI corners (tt / ss / ff) took 32.5 / 28.4 / 35.2 s against 32.6 /
   33.0 / 36.7 s for the deck before its window change, run back to back, with the same figures.
