@@ -2225,9 +2225,10 @@ per 100 mV.
   13601dd) that held both DACs on a node following vring's mean through two 2 ns poles, and copied their current
   into vring, read 929.3 MHz (vring 1.2967 V) against dco_headroom's 931.5 MHz in 36 s of CPU; with the DACs on a
   fixed 1.297 V the run still took 25 s (19 s with KLU), against 4 s for the ring alone.
-- dco_headroom at C now starts and runs (1146.8 MHz; 1120.7 MHz on 13601dd): the ring is held to 10 ns with vring clamped at 1.2 V and the
-  feed settled from the operating point on (en high from the start, as the top's sequencing releases the ring only
-  after bias_ok), which the feed noise work had already put in; the earlier stuck run was on the deck before it.
+- dco_headroom at C now starts and runs (1146.8 MHz; 1120.7 MHz on 13601dd): the ring is held to 10 ns with vring
+  clamped at 1.2 V and the feed settled from the operating point on (en high from the start, as the top's
+  sequencing releases the ring only after bias_ok), which the feed noise work had already put in; the earlier
+  stuck run was on the deck before it.
 - dco_tb's window at A: the 300 uA core ran at 238 MHz, so 37 to 50 ns held three rising edges of the four needed,
   and the 830 uA core (642 MHz) reached its ninth at 50.5 ns. The run now lasts until each core's window holds its
   edges: it stops at 50 ns, counts each core's rising edges after 37 ns, and resumes 5 ns at a time, up to 100 ns
@@ -2251,7 +2252,7 @@ per 100 mV.
   at 1.27 V (A), or the source units' 0.35 V of vsd (C, against 0.21 V at A and 0.30 V at tt), leaves the stack
   too little of 1.71 V. The mean step follows the detector's pulse, 1.868 ns at A against about 1.40 ns at tt:
   the kp 1 charge is 31.8 % over tt's for 33 % more width. dco_step_tb feeds prop_pulse from ideal 10 uA sources,
-  where bias_gen gives 9.25 uA at A. Listed on signoff/pending; prop_pulse was not changed here.
+  where bias_gen gives 9.53 uA at A. Listed on signoff/pending; prop_pulse was not changed here.
 - dco_fixed_codes misses its supply row at A and C: 1.263 and 1.075 % per 100 mV (at most 1). By the bench's own
   split the feed moves 1.307 / 1.274 % per 100 mV there, of which bias_gen's pb copy moves 0.493 / 0.630 %; the rest
   is the DACs' own mirrors, which see vdd directly ("Temperature and supply"), against 0.864 % at the CI ss corner.
@@ -2270,7 +2271,8 @@ per 100 mV.
 - dac_ratio_tb's only row sits at -40 C, so its first crossing runs at B and C ran at -40 C; make crossings now
   holds each run at the crossing's own temperature (`--at temp=`).
 - dco_core_tb at A reads 773.86 MHz at its fixed 1.0 mA feed (vring 1.2475 V): the ring is slowest cold and slow,
-  and the loop there locks 800 MHz at 1074 uA (dco_step_tb's calibration), within the feed's 1246 uA at the top code (dac_tb, 13601dd).
+  and the loop there locks 800 MHz at 1074 uA (dco_step_tb's calibration), within the feed's 1246 uA at the top
+  code (dac_tb, 13601dd).
 - CPU of each crossing run (`signoff sim`, user seconds, two runs at a time on a shared machine; A / B / C / D):
   cosim_tb 20.8 / 17.8 / 18.9 / 22.4, bias_gen_tb 3.0 / 3.0 / 2.5 / 2.6, dac_tb 50.4 / 44.1 / 34.7 / 58.5,
   dac_ratio_tb 4.3 / - / - / 3.8, div_tb 181.6 / 221.7 / 159.7 / 196.9, restore_tb 20.6 / 18.7 / 17.7 / 18.7,
