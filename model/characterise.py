@@ -15,6 +15,7 @@ import numpy as np
 
 from spice import Runner, read_wrdata
 
+from .loop import KP_DEFAULT
 from .params import BANDS, UNITS, Params, check
 
 F_TARGET = 800e6
@@ -273,9 +274,14 @@ def read_dac(text):
 
 # proportional step: one core at 800 MHz stepped through the kps, against a core with no pulses
 
-def dtp_order(kps):
-    """The kps in Gray-code order, so that each change turns one kp bit."""
+def dtp_order(kps, first=KP_DEFAULT):
+    """The kps in Gray-code order, so that each change turns one kp bit, from `first` when it is
+    among them: the code is cyclic, and a kp bit's turn leaves the sink mirror's gate off for some
+    200 ns, so only the first slot reads a kp held from the start (design notes, DCO noise budget)."""
     gray = [k ^ (k >> 1) for k in range(8)]
+    if first in gray:
+        at = gray.index(first)
+        gray = gray[at:] + gray[:at]
     wanted = set(kps)
     return [k for k in gray if k in wanted]
 
