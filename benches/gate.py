@@ -16,8 +16,9 @@ from spice import Runner, SimulationError, read_wrdata  # noqa: E402
 
 TOGGLES = 20
 OPEN_CYCLES = 4
-START_400 = 405e-6                      # 400 MHz at about 405 uA at tt on the drawn core
-GAIN_400 = 1.0e12                       # Hz/A near 400 MHz
+START_400 = 412e-6                      # 400 MHz at about 412 / 391 / 454 uA at tt / ss / ff on the drawn core
+                                        # with the floorplan's wire loads; no one start is within 1 % of all three
+GAIN_400 = 0.86e12                      # Hz/A near 400 MHz: 0.86 / 0.83 / 0.89 at tt / ss / ff
 AFTER_CYCLES = 8                        # run on after en falls: the gate closes and the ring stops
 RAIL_SHARE = 0.25                       # a phase must reach within this share of vdd of its rail
 

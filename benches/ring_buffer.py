@@ -17,7 +17,8 @@ from spice import Runner, SimulationError, read_wrdata  # noqa: E402
 
 F_TARGET = 800e6
 F_TOLERANCE = 0.01
-START_800 = 945e-6          # 800 MHz at 930 to 990 uA of this bench's feed over the corners on the drawn core
+START_800 = 952e-6          # 800 MHz at about 952 uA of this bench's feed at tt and ff and 999 uA at ss, drawn core
+                            # with the floorplan's wire loads (945 uA gave 795.0 / 770.3 / 794.5 MHz)
 GAIN_800 = 0.70e12          # Hz/A near 800 MHz on the drawn core, 0.62 at ss to 0.78 at ff (dco_tb)
 VRING_START = 0.85          # vring near 0.85 V + 280 mV/mA
 VRING_PER_AMP = 280
