@@ -1816,6 +1816,45 @@ the stages' duty cycles, and with them weakened a prop pulse moves the frequency
 - `make noise-budget` stopped in model/noise_budget.py, which asked the dt_p deck for no kp at all (an index error
   in the kp lines); it now asks for kp 0 and reads only the unpulsed core's frequency.
 
+### The dt_p deck's slots
+
+The dt_p deck (model.characterise) steps one core through the kps in Gray order beside an unpulsed core, a slot
+of 52 ns a kp: kp set 30 ns before an up pulse, a dn pulse 11 ns after it. The loop bench had read kp 7 in the
+first slot (150 ns) at up / dn 3.98 / 4.05 ps and in the second, after kp 1, at 3.88 / 3.59 ps (tt), and the first
+slot was taken for the unsettled one. Scratch runs of the deck at tt (drawn core, 914.7 uA, 1.37 ns pulses, the
+model bench's header; schematic bias_gen) say it is the other way round:
+
+| deck (kps by slot at 150, 202, 254 ns ...) | kp 7 up / dn by slot, ps |
+|---|---|
+| 7, 7, 7: kp held, no lead-in | 3.724 / 4.256, 3.727 / 4.130, 3.717 / 4.158 |
+| 7, 7, 7 after one unread lead-in slot at 98 ns | 3.716 / 4.225, 3.725 / 4.135, 3.703 / 4.154 |
+| 7, 7, 7 after lead-in slots at 46 and 98 ns | 3.796 / 4.166, 3.756 / 4.219, 3.730 / 4.189 |
+| 1, 7, 1 (kp 7 30 ns after a turn of 6 units) | kp 7 3.645 / 3.590; kp 1 0.988 / 1.080 and 0.992 / 1.085 |
+| 1, 7, 7, 7, 7 (kp 7 30, 82, 134, 186 ns after the turn) | 3.645 / 3.590, 3.714 / 3.840, 3.709 / 3.941, 3.730 / 4.126 |
+
+- Held at one kp, the slots agree within the reading's own scatter (0.3 to 1.3 % from slot to slot): the first
+  slot's dn read 3.0 % above the mean of the next two without a lead-in, 2.2 % with one, -0.9 % with two; up
+  within 0.2 to 1.1 %. The deck now pulses once in an unread lead-in slot at the first kp, one slot (52 ns) before
+  the first read, inside the 150 ns that the bias takes anyway, so that every read has a pulse pair 52 ns before
+  it: the deck's CPU is unchanged (207.0 s against 223.6 s at tt on a loaded machine, model bench).
+- A kp bit's turn is what the reading does not survive. Units that join the sink side pull their drains from
+  vdump (1.09 V) to the cascode's source (0.30 V), and their gate-drain charge pulls the sink mirror's gate sg
+  down 25.4 mV, from which it recovers with a time constant of about 75 ns (6.0 mV left 128 ns after a 6-unit
+  turn; scratch run, node sg of the pulsed core). The dn step follows sg: 13 % low 30 ns after the turn, 0.3 %
+  low 186 ns after it. Units that leave the sink side push sg up: kp 1 read dn 1.182 ps 30 ns after a turn from
+  kp 7, against 1.080 held. Up moves by 2 % at most. So the loop bench's second-slot kp 7 (3.59 ps dn at tt) is
+  the unsettled reading and its first-slot one the settled one.
+- In the model bench's Gray order each slot but the first is read 30 ns after a turn of 1, 2 or 4 units, so its
+  dn steps carry errors of a few % to about 10 % (kp 6, read after 4 units joined: dn 3.306 ps, 9 % under the
+  3.63 ps that 7 of kp 7's 8 units give at its held 4.15). Settling each turn to 1 % takes about 200 ns against
+  the 30 ns, which would more than double the deck (the model bench's CPU would grow by more than half); eight
+  cores, each held at its kp, cost 482 s at tt against the deck's 177 s (Loop model, dt_p, way 2). The Gray order now starts at
+  the loop's default kp (KP_DEFAULT, 1), which the loop tracks with, so that kp is read held from the start; the
+  cycle then runs 1, 3, 2, 6, 7, 5, 4, 0, one bit a turn. The other kps keep the turn's error (listed on
+  signoff/pending).
+- The loop bench reads kp 1 and 7, kp 7 after kp 1's slot, so its kp 7 is the unsettled one; with the lead-in
+  slot, kp 7 alone in the first slot is the held reading, and it saves the kp 1 slot.
+
 ## Crossing runs
 
 Each block's shortest bench ran once at the specification's crossings (`make crossings`, benches/crossings.toml):
