@@ -1064,6 +1064,16 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   operating point, and the same deck started at gmin stepping (`.options noopiter`) reaches the same point (vring,
   the phases, ck, pb and nb equal to every printed digit, ss sample 2) with no error. The duty runs now start that
   way: 20 of 20 samples at ss (48.89 to 51.20 %) and at ff (48.64 to 51.14 %), `signoff sim` ring_buffer.
+- On the redrawn floorplan's wire loads (ph_p and ph_n 11.7 fF against 6.3, ck and ckb 29.8 fF against 12.3, vring
+  17.1 fF against 8.5) the ring at the benches' start of 945 uA ran at 795.0 / 770.3 / 794.5 MHz (tt / ss / ff,
+  `signoff sim` ring_buffer, extracted dco_core) against 800.4 MHz at tt before, so the duty search stopped on its
+  first run 0.6 % under 800 MHz at tt and ff and needed a second run at ss (and in 2 and 4 of the 20 mismatch samples at tt and ff).
+  The 800 MHz start is now 952 uA, from those runs' gain: 799.51 MHz on the first run at tt, duty 49.52 % (49.50 %
+  at 795.0 MHz), every mismatch sample in one run, 148 s of CPU against 198 s. The gate bench's en-fall search
+  started at 405 uA, which gave 394.0 / 411.8 / 356.7 MHz (tt / ss / ff) and took 2 / 2 / 3 runs: 400 MHz lies at
+  about 412 / 391 / 454 uA, 0.86 / 0.83 / 0.89 MHz/uA, so no one start is within the search's 1 % at every
+  corner. It now starts at 412 uA with a gain of 0.86 MHz/uA (1.0 before): one run at tt (400.03 MHz, gate's CPU
+  42.8 s against 88.8 s).
 
 ## Floorplan and R4
 
