@@ -28,13 +28,11 @@ RING_TMAX = "25p"
 
 # dt_p: the first pulse after the drawn sink mirror's ~100 ns of settling from the ring's start,
 # 11 ns from a pulse to the next for vring's 2 ns pole, and each later kp set 30 ns before its
-# pulse (a kp bit's turn moves the edges for some 20 ns). A lead-in slot at the first kp, one slot
-# before the first read and not read, gives the first read the pulse history of every later one:
-# without it kp 7's dn read 3 % high there (design notes, DCO noise budget)
+# pulse (a kp bit's turn moves the edges for some 20 ns, and the sink mirror's gate for some 200 ns:
+# only the first slot reads a kp held from the start; design notes, DCO noise budget)
 DTP_START = 150e-9
 DTP_GAP = 11e-9
 DTP_KP_SETTLE = 30e-9
-DTP_LEAD = DTP_KP_SETTLE + 2 * DTP_GAP
 DTP_TMAX = "20p"
 DTP_EDGE = 200e-12       # the pulse and kp sources' edges, ahead of their kit-device buffers: with 50 ps
                          # the first pulse after a kp turn stopped at ss with "timestep too small"
@@ -313,13 +311,12 @@ def pulse_source(name, starts, width, vdd_text="{vdd}"):
 
 def dtp_deck(kps, current_a, width_s):
     """One core stepped through the kps, against an unpulsed core on the same bias_gen, as a
-    core is on the chip, pulsed first in an unread lead-in slot at the first kp. Eight cores pulsed side by side on one bias line read no step, and
+    core is on the chip. Eight cores pulsed side by side on one bias line read no step, and
     with a bias_gen each they cost 8 CPU-minutes a corner (design notes)."""
     kps = dtp_order(kps)
     slots = dtp_slots(kps)
-    pulsed = [slots[0] - DTP_LEAD] + slots
     body = enable_lines()
-    body += pulse_source("up", pulsed, width_s) + pulse_source("dn", [t + DTP_GAP for t in pulsed], width_s)
+    body += pulse_source("up", slots, width_s) + pulse_source("dn", [t + DTP_GAP for t in slots], width_s)
     body += "".join(kp_source(bit, kps, slots) for bit in range(3))
     body += core_lines("ref", feed=current_a)
     body += core_lines("dut", "up", "dn", ("kp0", "kp1", "kp2"), feed=current_a)

@@ -353,7 +353,7 @@ def test_feed_noise_fit_white_and_flicker(tmp_path):
 def write_cores(path, shift, stop, freq=800e6):
     """A wrdata file of the reference core's and the pulsed core's differential outputs, the
     pulsed core's edges moved by shift(t)."""
-    t = np.arange(characterise.DTP_START - characterise.DTP_LEAD - 8e-9, stop, 2e-12)
+    t = np.arange(characterise.DTP_START - 8e-9, stop, 2e-12)
     wave = np.sin(2 * math.pi * freq * (t - shift(t)))
     columns = {"v(php_ref)": 0.5 * np.sin(2 * math.pi * freq * t), "v(phn_ref)": -0.5 * np.sin(2 * math.pi * freq * t),
                "v(php_dut)": 0.5 * wave, "v(phn_dut)": -0.5 * wave}
@@ -363,16 +363,15 @@ def write_cores(path, shift, stop, freq=800e6):
             handle.write(f"{t[k]:.12e} " + " ".join(f"{columns[n][k]:.9e}" for n in columns) + "\n")
 
 
-def stepped(truth, width, tau=2.5e-9, lead=(5e-12, 7e-12)):
-    """Edge shift of a core pulsed up and then dn in each kp's slot, each step through vring's pole,
-    after a lead-in slot whose steps (lead) are not the first kp's."""
+def stepped(truth, width, tau=2.5e-9):
+    """Edge shift of a core pulsed up and then dn in each kp's slot, each step through vring's pole."""
     kps = characterise.dtp_order(list(truth))
     slots = characterise.dtp_slots(kps)
 
     def shift(t):
         moved = np.zeros_like(t)
-        for kp, t_up in [(None, slots[0] - characterise.DTP_LEAD)] + list(zip(kps, slots)):
-            up, dn = lead if kp is None else truth[kp]
+        for kp, t_up in zip(kps, slots):
+            up, dn = truth[kp]
             for start, size in ((t_up, -up), (t_up + characterise.DTP_GAP, dn)):
                 end = start + width + 0.1e-9
                 moved += np.where(t > end, size * (1 - np.exp(-(t - end) / tau)), 0.0)
@@ -420,11 +419,9 @@ def test_dtp_deck_turns_one_kp_bit_a_slot_after_the_bias_settles():
     assert min(np.diff(slots)) >= 0.999 * (characterise.DTP_KP_SETTLE + 2 * characterise.DTP_GAP)
     deck = characterise.dtp_deck(list(range(8)), 0.9e-3, 1.3e-9)
     assert "xdco_dut vring_dut dco_en up dn kp0 kp1 kp2 pb nb" in deck
-    # an unread lead-in slot one slot before the first read, at the first kp (no kp bit turns before it)
-    lead = slots[0] - characterise.DTP_LEAD
-    assert lead >= 90e-9
-    assert f"vup up_src 0 pwl(0 0 {lead:.4e} 0" in deck and f"{slots[0]:.4e} 0" in deck
-    assert f"vdn dn_src 0 pwl(0 0 {lead + characterise.DTP_GAP:.4e} 0" in deck
+    # no pulse before the first slot, and no kp bit turns before the first slot's pulses
+    assert f"vup up_src 0 pwl(0 0 {slots[0]:.4e} 0" in deck
+    assert f"vdn dn_src 0 pwl(0 0 {slots[0] + characterise.DTP_GAP:.4e} 0" in deck
     first_turn = slots[1] - characterise.DTP_KP_SETTLE
     for line in deck.splitlines():
         if line.startswith("vkp"):
