@@ -1838,15 +1838,17 @@ model bench's header; schematic bias_gen) say it is the other way round:
 |---|---|
 | 7, 7, 7: kp held, no lead-in | 3.724 / 4.256, 3.727 / 4.130, 3.717 / 4.158 |
 | 7, 7, 7 after one unread lead-in slot at 98 ns | 3.716 / 4.225, 3.725 / 4.135, 3.703 / 4.154 |
-| 7, 7, 7 after lead-in slots at 46 and 98 ns | 3.796 / 4.166, 3.756 / 4.219, 3.730 / 4.189 |
 | 1, 7, 1 (kp 7 30 ns after a turn of 6 units) | kp 7 3.645 / 3.590; kp 1 0.988 / 1.080 and 0.992 / 1.085 |
 | 1, 7, 7, 7, 7 (kp 7 30, 82, 134, 186 ns after the turn) | 3.645 / 3.590, 3.714 / 3.840, 3.709 / 3.941, 3.730 / 4.126 |
 
-- Held at one kp, the slots agree within the reading's own scatter (0.3 to 1.3 % from slot to slot): the first
-  slot's dn read 3.0 % above the mean of the next two without a lead-in, 2.2 % with one, -0.9 % with two; up
-  within 0.2 to 1.1 %. The deck now pulses once in an unread lead-in slot at the first kp, one slot (52 ns) before
-  the first read, inside the 150 ns that the bias takes anyway, so that every read has a pulse pair 52 ns before
-  it: the deck's CPU is unchanged (207.0 s against 223.6 s at tt on a loaded machine, model bench).
+- Held at one kp, the first slot's dn reads 3.0 % above the mean of the next two (which differ by 0.7 %), and up
+  within 0.2 %. An unread lead-in slot at the first kp, one slot (52 ns) before the first read and inside the
+  150 ns that the bias takes anyway, left it 2.2 % above (0.5 % between the next two), at no cost in CPU (the
+  model bench's dt_p deck 207.0 s against 223.6 s at tt, on a loaded machine). At ss it stopped the deck with
+  "timestep too small" at the first read's up pulse (150 ns), with kp 0 or kp 1 first and with the slot moved
+  to 153 ns (scratch runs on the model bench's ss header, 950.3 uA, 1.87 ns pulses), as the stepped deck once
+  stopped at its second slot (Loop model). For under 1 % the lead-in was taken out again: the first slot is the
+  deck's best-settled one, not its worst.
 - A kp bit's turn is what the reading does not survive. Units that join the sink side pull their drains from
   vdump (1.09 V) to the cascode's source (0.30 V), and their gate-drain charge pulls the sink mirror's gate sg
   down 25.4 mV, from which it recovers with a time constant of about 75 ns (6.0 mV left 128 ns after a 6-unit
@@ -1862,8 +1864,8 @@ model bench's header; schematic bias_gen) say it is the other way round:
   the loop's default kp (KP_DEFAULT, 1), which the loop tracks with, so that kp is read held from the start; the
   cycle then runs 1, 3, 2, 6, 7, 5, 4, 0, one bit a turn. The other kps keep the turn's error (listed on
   signoff/pending).
-- The loop bench reads kp 1 and 7, kp 7 after kp 1's slot, so its kp 7 is the unsettled one; with the lead-in
-  slot, kp 7 alone in the first slot is the held reading, and it saves the kp 1 slot.
+- The loop bench reads kp 1 and 7, kp 7 after kp 1's slot, so its kp 7 is the unsettled one; kp 7 alone, in
+  the first slot, is the held reading, and it saves the kp 1 slot.
 
 ## Crossing runs
 
