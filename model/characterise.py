@@ -273,10 +273,11 @@ def read_dac(text):
 # proportional step: one core at 800 MHz stepped through the kps, against a core with no pulses
 
 def dtp_order(kps, first=KP_DEFAULT):
-    """The kps in Gray-code order, so that each change turns one kp bit, from `first` when it is
-    among them: the code is cyclic, and a kp bit's turn leaves the sink mirror's gate off for some
-    200 ns, so only the first slot reads a kp held from the start (design notes, DCO noise budget)."""
-    gray = [k ^ (k >> 1) for k in range(8)]
+    """The kps in Gray-code order, so that each change turns one kp bit, from `first`: a kp bit's
+    turn leaves the sink mirror's gate off for some 200 ns, so only the first slot reads a kp held
+    from the start (design notes, DCO noise budget). The cyclic code runs downwards, so that from
+    kp 1 the next is kp 0, one unit off, and kp 4 and 2, not kp 0, follow the turns of four units."""
+    gray = [k ^ (k >> 1) for k in range(8)][::-1]
     if first in gray:
         at = gray.index(first)
         gray = gray[at:] + gray[:at]

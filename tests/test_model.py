@@ -412,8 +412,10 @@ def test_dtp_deck_turns_one_kp_bit_a_slot_after_the_bias_settles():
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(kps, kps[1:]))
     # the loop's default kp is read first, held from the start; other sets keep their Gray order
     assert kps[0] == characterise.KP_DEFAULT
-    assert characterise.dtp_order([7, 3, 0], first=0) == [0, 3, 7]
-    assert characterise.dtp_order([7, 3], first=7) == [7, 3]
+    assert characterise.dtp_order(range(8), first=1) == [1, 0, 4, 5, 7, 6, 2, 3]
+    assert characterise.dtp_order([7, 3, 0], first=0) == [0, 7, 3]
+    assert characterise.dtp_order([3, 7], first=7) == [7, 3]
+    assert characterise.dtp_order([7, 1], first=1) == [1, 7]
     slots = characterise.dtp_slots(kps)
     assert slots[0] >= 150e-9
     assert min(np.diff(slots)) >= 0.999 * (characterise.DTP_KP_SETTLE + 2 * characterise.DTP_GAP)
