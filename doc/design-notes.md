@@ -1067,13 +1067,13 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - On the redrawn floorplan's wire loads (ph_p and ph_n 11.7 fF against 6.3, ck and ckb 29.8 fF against 12.3, vring
   17.1 fF against 8.5) the ring at the benches' start of 945 uA ran at 795.0 / 770.3 / 794.5 MHz (tt / ss / ff,
   `signoff sim` ring_buffer, extracted dco_core) against 800.4 MHz at tt before, so the duty search stopped on its
-  first run 0.6 % under 800 MHz at tt and ff and needed a second run at ss (and in 2 and 4 of the 20 mismatch samples at tt and ff).
-  The 800 MHz start is now 952 uA, from those runs' gain: 799.51 MHz on the first run at tt, duty 49.52 % (49.50 %
-  at 795.0 MHz), every mismatch sample in one run, 148 s of CPU against 198 s. The gate bench's en-fall search
-  started at 405 uA, which gave 394.0 / 411.8 / 356.7 MHz (tt / ss / ff) and took 2 / 2 / 3 runs: 400 MHz lies at
-  about 412 / 391 / 454 uA, 0.86 / 0.83 / 0.89 MHz/uA, so no one start is within the search's 1 % at every
-  corner. It now starts at 412 uA with a gain of 0.86 MHz/uA (1.0 before): one run at tt (400.03 MHz, gate's CPU
-  42.8 s against 88.8 s).
+  first run 0.6 % under 800 MHz at tt and ff and needed a second run at ss (and in 2 and 4 of the 20 mismatch
+  samples at tt and ff). The 800 MHz start is now 952 uA, from those runs' gain: 799.51 MHz on the first run at tt,
+  duty 49.52 % (49.50 % at 795.0 MHz), every mismatch sample in one run, 148 s of CPU against 198 s. The gate
+  bench's en-fall search started at 405 uA, which gave 394.0 / 411.8 / 356.7 MHz (tt / ss / ff) and took 2 / 2 / 3
+  runs: 400 MHz lies at about 412 / 391 / 454 uA, 0.86 / 0.83 / 0.89 MHz/uA, so no one start is within the search's
+  1 % at every corner. It now starts at 412 uA with a gain of 0.86 MHz/uA (1.0 before): one run at tt (400.03 MHz,
+  gate's CPU 42.8 s against 88.8 s).
 
 ## Floorplan and R4
 
@@ -1856,13 +1856,15 @@ model bench's header; schematic bias_gen) say it is the other way round:
   low 186 ns after it. Units that leave the sink side push sg up: kp 1 read dn 1.182 ps 30 ns after a turn from
   kp 7, against 1.080 held. Up moves by 2 % at most. So the loop bench's second-slot kp 7 (3.59 ps dn at tt) is
   the unsettled reading and its first-slot one the settled one.
-- In the model bench's Gray order each slot but the first is read 30 ns after a turn of 1, 2 or 4 units, so its
-  dn steps carry errors of a few % to about 10 % (kp 6, read after 4 units joined: dn 3.306 ps, 9 % under the
-  3.63 ps that 7 of kp 7's 8 units give at its held 4.15). Settling each turn to 1 % takes about 200 ns against
-  the 30 ns, which would more than double the deck (the model bench's CPU would grow by more than half); eight
-  cores, each held at its kp, cost 482 s at tt against the deck's 177 s (Loop model, dt_p, way 2). The Gray order now starts at
-  the loop's default kp (KP_DEFAULT, 1), which the loop tracks with, so that kp is read held from the start; the
-  cycle then runs 1, 3, 2, 6, 7, 5, 4, 0, one bit a turn. The other kps keep the turn's error (listed on
+- In the model bench's Gray order each slot but the first is read 30 ns after a turn of 1, 2 or 4 units, so its dn
+  steps carry errors of a few % to about 10 % (kp 6, read after 4 units joined: dn 3.306 ps, 9 % under the 3.63 ps
+  that 7 of kp 7's 8 units give at its held 4.15). Settling each turn to 1 % takes about 200 ns against the 30 ns,
+  which would more than double the deck (the model bench's CPU would grow by more than half); eight cores, each held
+  at its kp, cost 482 s at tt against the deck's 177 s (Loop model, dt_p, way 2). The Gray order now starts at the
+  loop's default kp (KP_DEFAULT, 1), which the loop tracks with, so that kp is read held from the start, and runs
+  downwards, 1, 0, 4, 5, 7, 6, 2, 3, one bit a turn. Upwards (1, 3, 2, 6, 7, 5, 4, 0) kp 0 came last, after four
+  units left, and read up / dn 0.352 / 0.599 ps at ss (model bench): on kp 0's single unit the turn's error is
+  largest, so the four-unit turns now fall on kp 4 and 2. The other kps keep the turn's error (listed on
   signoff/pending).
 - The loop bench reads kp 1 and 7, kp 7 after kp 1's slot, so its kp 7 is the unsettled one; kp 7 alone, in
   the first slot, is the held reading, and it saves the kp 1 slot.
