@@ -1870,7 +1870,7 @@ model bench's header; schematic bias_gen) say it is the other way round:
   the first slot, is the held reading, and it saves the kp 1 slot.
 - The reading has a scatter of its own of some 50 fs: kp 1 held in the first slot read up / dn 0.988 / 1.080 ps in
   a scratch deck at 914.70 uA (kp 7 next) and 0.994 / 1.006 ps in the model bench's deck at 914.54 uA (kp 0 next,
-  `signoff sim` model at tt), two decks alike up to the next kp turn at 172 ns, 22 ns after the read window ends.
+  `signoff sim` model at tt), two decks alike up to the next kp turn at 172 ns, just after the read window (to 171.2 ns).
   On kp 7's steps that is about 1 %, on kp 0 and 1 up to 7 %; the trap steps are at most 20 ps.
 
 ## Crossing runs
