@@ -232,8 +232,12 @@ def test_lock_codes_hold_the_frequency(tt):
     band, word = loop.lock_codes(tt, 16)
     tables = loop.period_table(tt, band)[None, :]
     record = loop.run(tables, 16, 1e-12, 1e-12, 0.0, 0, word, 256, freeze_from=0, keep_sd=False)
-    # with the loop open the modulator alone must hold the mean period: a drift of under 6 ps in 256 cycles
-    assert abs(record.skew[0, -1]) < 6e-12
+    # with the loop open the modulator alone must hold the mean period: over 256 cycles (4096 ck) the skew
+    # may move by no more than the word's rounding to a whole LSB allows, half an LSB's period step a ck
+    # cycle (10.3 ps on the tt set, which drifts 7.8 ps; its word one LSB higher or lower drifts 28.4 or 12.8 ps)
+    unit = int(word) >> loop.FRACTION_BITS
+    lsb_period = (tables[0, unit] - tables[0, unit + 1]) / (1 << loop.FRACTION_BITS)
+    assert abs(record.skew[0, -1]) < 0.5 * lsb_period * 256 * 16
 
 
 def test_run_rejects_bad_inputs(tt):
