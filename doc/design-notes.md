@@ -1074,6 +1074,14 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   runs: 400 MHz lies at about 412 / 391 / 454 uA, 0.86 / 0.83 / 0.89 MHz/uA, so no one start is within the search's
   1 % at every corner. It now starts at 412 uA with a gain of 0.86 MHz/uA (1.0 before): one run at tt (400.03 MHz,
   gate's CPU 42.8 s against 88.8 s).
+- The range bench on the merged blocks (`signoff sim` dco_range, extracted dco_core): band 0 at code 0 259.98 /
+  246.01 / 274.42 MHz, band 63 at full code 1061.1 / 892.7 / 1274.7 MHz, least overlap 8.64 / 8.12 / 9.21 %,
+  composition error 0.16 / 0.19 / 0.10 %, integral span 10.21 / 10.09 / 10.29 band steps (tt / ss / ff), against
+  262.1 / 253.8 / 269.7, 1068 / 916.0 / 1260 MHz and 8.61 / 8.08 / 9.25 % in the release's CI run. At ss the top
+  fell 2.5 %: the same top spot deck with the floorplan's former loads (vring 8.5, ph 6.3, ck 12.3 fF) ran at
+  898.1 MHz against 892.7 (scratch run), so 0.6 % is the loads and the rest bias_gen's coefficient, which lowers
+  the DAC currents at ss by 2.9 % (model bench's DAC deck, base 219.1 to 212.8 uA); at ff they rise 2.3 % and the
+  top rose 1.2 %. CPU 92.8 / 88.7 / 116.4 s.
 
 ## Floorplan and R4
 
