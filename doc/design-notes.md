@@ -1081,7 +1081,7 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   fell 2.5 %: the same top spot deck with the floorplan's former loads (vring 8.5, ph 6.3, ck 12.3 fF) ran at
   898.1 MHz against 892.7 (scratch run), so 0.6 % is the loads and the rest bias_gen's coefficient, which lowers
   the DAC currents at ss by 2.9 % (model bench's DAC deck, base 219.1 to 212.8 uA); at ff they rise 2.3 % and the
-  top rose 1.2 %. CPU 92.8 / 88.7 / 116.4 s.
+  top rose 1.2 %. CPU 96.5 / 88.7 / 116.4 s (the bench's own record).
 
 ## Floorplan and R4
 
