@@ -1068,12 +1068,17 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   17.1 fF against 8.5) the ring at the benches' start of 945 uA ran at 795.0 / 770.3 / 794.5 MHz (tt / ss / ff,
   `signoff sim` ring_buffer, extracted dco_core) against 800.4 MHz at tt before, so the duty search stopped on its
   first run 0.6 % under 800 MHz at tt and ff and needed a second run at ss (and in 2 and 4 of the 20 mismatch
-  samples at tt and ff). The 800 MHz start is now 952 uA, from those runs' gain: 799.51 MHz on the first run at tt,
-  duty 49.52 % (49.50 % at 795.0 MHz), every mismatch sample in one run, 148 s of CPU against 198 s. The gate
-  bench's en-fall search started at 405 uA, which gave 394.0 / 411.8 / 356.7 MHz (tt / ss / ff) and took 2 / 2 / 3
-  runs: 400 MHz lies at about 412 / 391 / 454 uA, 0.86 / 0.83 / 0.89 MHz/uA, so no one start is within the search's
-  1 % at every corner. It now starts at 412 uA with a gain of 0.86 MHz/uA (1.0 before): one run at tt (400.03 MHz,
-  gate's CPU 42.8 s against 88.8 s).
+  samples at tt and ff). The 800 MHz start is now 952 uA, from those runs' gain: 799.5 / 794.3 / 799.6 MHz, duty
+  49.53 / 49.59 / 49.61 % (one run at tt and ff, two at ss; 48.27 to 50.89, 48.40 to 51.77 and 48.50 to 50.82 % over
+  the 20 mismatch samples), against 49.71 / 49.72 / 49.73 % in the release's CI run. The loads, not the frequency,
+  moved the duty: the tt run's deck with the former loads gave 804.9 MHz and 49.69 % (scratch run), and the run at
+  945 uA read 49.50 % at 795.0 MHz. `signoff sim` ring_buffer took 155 / 203 / 124 s of CPU (nominal and 20 samples)
+  against 198 / 343 / 243 s from 945 uA, on a machine less loaded. The gate bench's en-fall search started at 405
+  uA, which gave 394.0 / 411.8 / 356.7 MHz and took 2 / 2 / 3 runs: 400 MHz lies at about 412 / 391 / 454 uA, 0.86 /
+  0.83 / 0.89 MHz/uA, so no one start is within the search's 1 % at every corner. It now starts at 412 uA with a
+  gain of 0.86 MHz/uA (1.0 before): 1 / 2 / 2 runs, shortest phase 49.39 / 49.68 / 49.48 % (49.34 / 49.77 / 49.47 %
+  from 945 and 405 uA; 49.38 / 49.87 / 49.53 % in the release's CI run), and the bench's CPU 42.8 / 46.7 / 47.1 s
+  against 88.8 / 74.7 / 85.3 s.
 - The range bench on the merged blocks (`signoff sim` dco_range, extracted dco_core): band 0 at code 0 259.98 /
   246.01 / 274.42 MHz, band 63 at full code 1061.1 / 892.7 / 1274.7 MHz, least overlap 8.64 / 8.12 / 9.21 %,
   composition error 0.16 / 0.19 / 0.10 %, integral span 10.21 / 10.09 / 10.29 band steps (tt / ss / ff), against
