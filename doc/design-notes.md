@@ -354,6 +354,145 @@ a deck with a DAC pair per code cost 32.5 s of CPU for the codes search against 
   400 MHz bands, and one coefficient of the reference, a scale on every code, cannot cancel both ends of the
   range: dco_drift judges the 800 MHz lock codes only. Not mended here.
 
+#### r1's temperature coefficient as ngspice gives it (a design failure, open)
+
+- The coefficient above rests on r1, an xhigh_po, whose body in the kit is a resistor with an expression in its
+  own voltage; ngspice applies no tc1 or tc2 to such a resistor, so the body is flat in temperature (kit r1 at
+  tt: 53.93 / 53.94 / 53.91 kohm at -40 / 27 / 105 C; a plain 1 kohm resistor with tc1 -2.47e-3 reads 1161 / 995
+  / 802 ohm at the same points, and the same 1 kohm written as an expression holding v() reads 1000 at all
+  three). The kit's card gives the body tc1 -1.47e-3 - 5e-7 x 2000 ohm/sq = -2.47e-3 /K and tc2 2.7e-6. high_po,
+  generic_po, generic_nd and generic_pd keep their coefficients in ngspice (R(105 C) / R(-40 C) 1.075 / 1.138 /
+  1.228 / 1.200 at tt). The "-2470 ppm/K" of the notes above is the card's and was never simulated: today's -10
+  % of iref is vgs(xm1)'s alone (core 0.595 / 0.560 / 0.522 V at tt), and r1 and r2 as plain resistors carrying
+  the card's coefficients (R0 from the kit's r1 and r2 at 25 C; scratch decks of bias_gen alone, pb copy into
+  0.9 V as in bias_gen_tb, one operating point per temperature) give iref 8.824 / 10.048 / 11.814 uA at tt (-40
+  / 27 / 105 C), 7.792 / 8.880 / 10.430 uA at ss and 10.225 / 11.649 / 13.718 uA at ff: iref rises 34 % from -40
+  to 105 C at every corner (ratio 1.339 / 1.339 / 1.342) against 0.896 / 0.900 / 0.895 as simulated, and passes
+  12.5 uA at ff 105 C. By dco_fixed_codes' sensitivity (0.53 to 0.75 band steps for each 1 % of the ratio at 800
+  MHz) the DCO would drift some 25 to 35 band steps at fixed codes, against dco_drift's 3. Measured: with r1 and
+  r2 in bias_gen written as plain resistors with the card's coefficients (value from the corner's sheet
+  resistance, 17.04 and 42.69 squares plus 185 ohm of heads; a scratch edit, not committed) `signoff sim`
+  dco_fixed_codes at tt reads dco_drift 25.10 band steps (668.73 MHz cold to 918.12 MHz hot, pb 8.92 / 10.14 /
+  11.91 uA) and n8_drift_band_steps 15.40, with dco_supply 0.564 % per 100 mV as before; at ff dco_drift 23.26
+  band steps (800 to 1066.36 MHz hot) and n8_drift_band_steps 16.87; at ss the bench stopped, its cold ring
+  below the window's 600 MHz guess (four edges in the window); bias_gen_tb 10.046 uA at tt and 8.823 uA at tt
+  -40 C. D4 is not answered on the card's resistor. Cause: the kit's poly body model and ngspice. Fix, not
+  built: the coefficient from resistors whose coefficient ngspice applies (high_po: +530 ppm/K), with vgs(xm1)
+  near its zero-temperature-coefficient density so that iref keeps its 0.90. Scratch trials with r1 and r2 in
+  high_po (w 0.35, l 58 and 145) and xdet at 0.45 x xm1: xm1 W 2 / 3 / 4 give iref ratios 0.885 / 0.859 / 0.840
+  at tt and 0.882 / 0.857 / 0.838 at ff, but at ss -40 C 1.71 V iref stops at 9.27 uA for every width, pref 6 mV
+  over core: the loop's headroom (vgs(xm1) + vsg(xm3) under vdd) binds once r1 is lower cold, so the fix needs
+  that headroom too (a lower-threshold mirror, which then moves xm5c's bias). The DAC filters' and
+  level_restore's xhigh_po carry the same omission (their poles and the restorer's bias move with temperature on
+  the card and not in simulation).
+
+#### The 400 MHz lock codes (N = 8)
+
+- dco_fixed_codes now also prints the drift at the corner's 400 MHz lock codes (n8_drift_band_steps, no row).
+  The 400 MHz corner ring runs beside the 800 MHz ones, one codes deck and one feed deck a case carry both
+  targets' configs on their own .dc points, and each case away from the corner has one ring run at its feed's
+  current at its expected vring, made a line on the corner's 400 MHz slopes. At tt cold the single run composed
+  358.252 MHz against 358.032 MHz from two runs (0.017 band step), and the 800 MHz figures were unchanged to the
+  last printed digit. All figures here are `signoff sim` dco_fixed_codes, schematic feed, extracted dco_core.
+- n8_drift_band_steps 4.91 / 5.90 / 4.11 (tt / ss / ff; +64.6 / +59.5 / +68.3 MHz over band steps of 13.16 /
+  10.08 / 16.58 MHz, at band 5 62.3 units / band 8 69.9 units / band 2 66.9 units), against 0.54 / 0.86 / 0.82 at
+  800 MHz. CPU of the whole bench, the former and this one run back to back at each corner beside a `make
+  drift` run: 33.1 and 34.1 against 47.2 and 47.2 s at tt, 23.4 against 32.5 s at ss, 25.1 against 39.6 s at ff
+  (+13.6 / +9.1 / +14.5 s); on a busier machine the same bench read 53.7 to 79.6 s.
+- What the ring asks (each case's "ring at" figure in the bench's log: the ring's own current for the target at
+  that temperature, on the line through its runs). tt: 998.7 / 932.7 / 900.4 uA at 800 MHz and 473.5 / 407.5 /
+  359.8 uA at 400 MHz (-40 / 27 / 105 C); ss: 1054.1 / 970.1 uA and 497.1 / 386.2 uA (-40 / 105 C); ff: 936.0 /
+  828.3 uA and 448.1 / 329.7 uA (-40 / 105 C). From cold to hot the ring wants 98 / 84 / 108 uA less at 800 MHz
+  and 114 / 111 / 118 uA less at 400 MHz: nearly a fixed offset, not a fixed share. A reference that scales every
+  code alike gives a fixed share, so it takes 2.3 to 2.5 times as much current off the 800 MHz codes as off the
+  400 MHz ones.
+- Fifth attempt, by arithmetic on those figures (not built): the hot-to-cold ratio of the reference that brings the
+  400 MHz drift down while dco_drift stays within 3. Each 1 % of that ratio moves the 800 MHz drift by 0.62 / 0.75 /
+  0.53 band steps and the 400 MHz drift by 0.27 / 0.30 / 0.25. ss's 800 MHz drift (-0.86 signed) reaches -3 at 2.9 %
+  more negative a ratio (0.874 against today's 0.90), and there the 400 MHz drift is still 4.14 / 5.05 / 3.40.
+  No single coefficient keeps the 8 units at N = 8: `make drift` calibrated at the worst residual leaves 64 - 8 -
+  about 15 units, 41 units or about 3.4 band steps, for the drift.
+- A split coefficient does: the band DAC's base current (17 cells, 255 uA at tt, 27 % of the 800 MHz feed and 63
+  % of the 400 MHz one) carries the offset and the band and integral cells the share. Solving both targets'
+  figures for the two ratios (105 C over -40 C): base 0.631 / 0.649 / 0.599 and cells 1.029 / 1.048 / 1.022 (tt
+  / ss / ff), where both follow pb's 0.90 today. The base then wants about -3200 ppm/K and pb about +200 ppm/K.
+  On resistors whose coefficient ngspice applies (all rise with temperature, previous subsection) a vgs/R
+  current reaches about 0.70 at best (vgs(xm1)'s 0.86 to 0.88 over generic_nd's 1.228), so both lines need a
+  PTAT share (a delta-vgs over R current) mixed with a vgs/R one, as a bandgap-style current reference does.
+  Model check (model/drift.py's ramps as committed, the slew gear off, worst residual, on the parameter sets of
+  `signoff sim model/drift.toml drift`, with the hot set's base and cell currents replaced by the ratios times
+  the cold set's; development script, not a bench): at ff, base 0.60 and cells 1.022 hold N = 8 and 16 both ways
+  with 47.1 to 48.4 units from a rail and at most 64.6 ps of skew at N = 8 and 31.3 ps at N = 16 (the DCO at N =
+  8's codes moves +-0.95 % against +18.6 / -17.6 % today, where both N = 8 ramps lose lock); base 0.70 / cells
+  1.0 leaves 28.2 units (46.3 ps), and base 0.80 7.9 units with lock lost at N = 8 (7.8 ns: the integral's
+  quarter step at N = 8 does not follow 14 % in 1 ms). At tt, base 0.631 / cells 1.029 leaves 25.1 to 33.0 units
+  (36.3 ps at N = 8, 16.0 at N = 16), base 0.60 / cells 1.03 31.7 to 38.0 (34.9 ps), base 0.70 / cells 1.03 11.1
+  to 19.0 (71.9 ps). A base ratio of 0.55 to 0.65 with the cells at 1.02 to 1.05 keeps the plan's 8 units at
+  both ratios at tt and ff; ss has no model check (below). It needs a base current of its own coefficient in
+  dac_band, from a second reference line of bias_gen (a port on both and on the top) or a local reference inside
+  dac_band, with its own filter since the base's noise reaches vring as the cells' does; and pb's coefficient
+  set to the cells' ratio. Not built here: dac_band and the top are other blocks.
+
+#### `make drift` (R7, E3)
+
+model/drift.py now tracks as the logic is built (model.loop.run with the ratio's ki scaling, which it left out
+before; the slew gear off, as pundex_logic builds it with SlewKi 0) and starts each ramp from the search's worst
+residual with the drift's sign: the lock band's frequency is offset, as a band DAC error at a binary carry would
+offset it, so that the word starts one band step and one count (3.125 MHz) from mid-code toward the rail the drift
+heads for (15.4 units at tt N = 16); an end band (0 or 63), which the search cannot overshoot, starts where it
+locks. It prints each ramp's least distance to a rail and fails under 8 units. Figures are `signoff sim
+model/drift.toml drift` on today's bias_gen (schematic feed, extracted dco_core).
+
+- tt (403.2 s of CPU): N = 16 holds, 37.96 units from a rail warming (word 48.61 to 37.96, band 40) and 45.33
+  cooling (80.35 to 82.67), skew 16.10 / 16.74 ps. N = 8 loses lock both ways: warming from 49.28 to 0.49 units
+  (band 8, carry offset +11.93 MHz), cooling from 79.04 to 127.84 (band 2, -14.96 MHz), skew 16.5 and 34.2 us; the
+  model's rail flag stays 0 there, and the bench fails on the distance (0.16 units) and the skew. drift_ok 0. With
+  the slew gear on (an earlier run of this script, 599.6 s) N = 16 read 37.89 / 45.28 units and 20.42 / 22.81 ps,
+  and N = 8 railed both ways.
+- ff (399.2 s): N = 16 holds, 32.77 units from a rail warming (49.25 to 32.77, band 28, +18.47 MHz) and 37.45
+  cooling (79.25 to 90.55, band 27), skew 23.13 / 30.23 ps. N = 8 loses lock both ways: warming from 49.79 to 1.23
+  units (band 2, +19.06 MHz), skew 10.4 us; cooling starts in band 0 where it locks (27.31 units; the search has no
+  band below) and stays 27.28 units from a rail (to 76.11) but loses lock, skew 31.1 us: the DCO at those codes
+  falls 17.6 % in 1 ms and tracking's ki 0 at N = 8's quarter step does not follow. drift_ok 0. With the slew gear
+  on (402.7 s) N = 8 warming railed and cooling held (52.76 ps); with the former drift.py (lock codes at mid-band,
+  `run` without the ratio's scaling; 799.7 s) all four had held, N = 8 warming down to 3.42 units.
+- ss: no result. The characterisation at -40 C stopped on "dt_p kp 6: edges drift before the pulses" (1.224 /
+  1.192 / 1.239 / 1.167 ps, 0.07 ps of spread against 0.05 allowed): model/characterise.py's kp 6 slot at ss -40 C
+  starts before the edges have settled from the kp change. Not mended here (model/characterise.py is not this
+  block's).
+
+#### bias_gen's operating point and gmin stepping
+
+- One operating point. With bias_gen's loop opened at pref (pref forced, the current into the forcing source
+  swept 0 to 1.89 V by .dc, bias_gen alone) the current crosses zero once at each of tt -40 / 27 / 105 C, tt 27 C
+  1.71 V, ss -40 / 105 C and ff -40 / 105 C, at the running point (pref 0.718 to 1.100 V); with pref near vdd the
+  start-up kick still drives xm2, so there is no zero-current point either. Two further sign changes, each at one
+  sweep point (ff -40 C pref 1.250 V, tt 27 C 1.680 V), were non-solutions with core at 84.6 kV: a Newton step
+  threw core past the point where the kit's xhigh_po body expression turns negative (about 300 V across r2's
+  length), and ngspice's relative tolerance, volts at such a node, passed it. From no nodeset, today's nodeset,
+  one relative to vdd and one at the exact solution, bias_gen alone reaches the same pb current to five digits.
+- Where it happens: bias_gen alone on 18 operating points (tt / ss / ff, -40 / 27 / 105 C, vdd and 5 % below)
+  needs gmin stepping at tt -40 C (1.8 and 1.71 V), tt 27 C 1.71 V and ss 27 C (1.71 and 1.6245 V), none at the
+  three corners; without its nodeset at 12 of 18. The nodeset is in volts from ground while pref, drive, nb_c and
+  pb follow vdd: one relative to vdd removed it at the low supplies (dco_fixed_codes' tt low-supply feed deck 5.45
+  to 1.97 s) but added it at ff -40 C 1.89 V, a corner, so it is not taken. The feed decks' gmin stepping at tt
+  -40 C at every .dc point is not bias_gen's: with bias_gen replaced by ideal sources at its operating point it
+  stays; it goes with dac_band's bits removed, and with one bit's first inverter (xb0_off, xb0_on) alone it stays;
+  with xb0_on's source on pcas instead of the filtered pcas_f it goes (a change to measure in dac_band: the bits'
+  low rail). A one-inverter deck with pcas_f behind 2 Mohm does not show it, so the rest of the cause is in the
+  filter's node. dco_range at ss and ff today has no gmin stepping in its DAC deck (`signoff sim` dco_range; the
+  whole bench 179 / 92 s of CPU, all its rows met), where "Range, duty and gate benches" found it at every point
+  (its ring decks, which hold no bias_gen, still start with it at ff), and a feed deck swept 0.75 to
+  1.35 V at the ss and ff corners has none; at ss 27 C 1.71 V it has it at every point. dco_fixed_codes fails on a
+  non-solution (pb copy over 50 uA, a DAC over 3 mA).
+- sense and det are now in bias_gen's nodeset (0.76 V and 0.05 V, the running state): both sit behind xhigh_po
+  bodies alone, and the former bias_gen's en-low operating point ran them to -121.6 kV and 1.97e9 V (Start-up).
+  Rows on it (`signoff sim`, tt / ss / ff): bias_current 9.99227 / 8.32897 / 12.1867 uA and bias_current_ss_n40C
+  9.2514 uA as before; dco_drift 0.537337 / 0.863162 / 0.815089 band steps and dco_supply 0.565025 / 0.785831 /
+  0.562268 % per 100 mV (0.538484 / 0.863026 / 0.814934 and 0.564918 / 0.783698 / 0.561805 before: the feed decks'
+  gmin stepping now ends at a point 0.1 % away within ngspice's tolerance); startup_dac_settle 0.00222 / 0.0577 /
+  0.0137 band steps and startup_bias_ok 0.5925 / 0.6997 / 0.5015 us, all met.
+
 ## DCO core
 
 - The first ring (NMOS 2 um, PMOS 8 um) drew only 0.25 mA at 800 MHz, too little for phase noise. The pfet's
@@ -1034,6 +1173,19 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - bias_ok: 0.29 / 0.35 / 0.24 us after en on a settled supply (startup_bias_ok, met). CPU of the whole bench
   (`signoff sim` startup, one corner at a time): 19.3 / 19.3 / 20.0 s at tt / ss / ff, and 27.0 / 27.8 / 29.8 s in
   the last runs on a busier machine.
+- The en-low operating point on a settled supply (the first deck's failure above) is bias_gen's, not the deck's.
+  The start-up bench's en deck with the supply settled from the start and en low, run to its operating point:
+  with the former bias_gen (before the temperature coefficient) sense -121.6 kV and det 1.97e9 V at tt with the
+  bench's options and with KLU alone, as recorded; with today's bias_gen the parked state (pb and det at vdd,
+  sense 0.26 uV, bias_ok 8 nV) at tt 27 C, ss 105 and -40 C, ff -40 and 105 C and tt -40 C, after gmin stepping.
+  The former bias_gen reaches the parked state too once sense and det are seeded near the running state, so they
+  are now in bias_gen's nodeset. The runaway: both nodes hang on xhigh_po bodies alone, whose expression turns
+  negative beyond a few hundred volts, and ngspice's relative tolerance passed the point there.
+- A deck starting en from that operating point (settled supply, en at 0.2 us, a check that pb is at vdd and
+  bias_ok low before en) reads at ss startup_dac_settle 0.0203 band steps and window_err 0.237, against 0.0577 and
+  -0.814 from the bench's supply brought up with en low over 1 us and en at 3 us: the DAC filters' nodes (gate_f
+  behind 32 Mohm) start elsewhere, and the bench's case is the worse one. The bench keeps its case; the operating
+  point case would be a third case at about 9 s of CPU a corner, not added.
 
 ## Range, duty and gate benches
 
@@ -1096,6 +1248,20 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - The first R4 deck found fb in a probe run and then placed ref, 6 CPU-minutes at tt. fb's first edge is now
   predicted from the ck-edge count plus 0.21 ns, and the skews at the pins are checked; both ratios run in one
   process, about 1.5 CPU-minutes a corner.
+- The first floorplan's wire loads were set for blocks that no longer existed: dco_core as a 66 x 66 um square of its
+  MIM (drawn, it is 206.1 x 80.1 um) and both DACs at their predecessors' outlines. scripts/floorplan.py now reads
+  the netlists and dco_core's GDS and prints the top's cw_ lines, and `--check` fails when the netlist's loads
+  differ (doc/floorplan.md). Every load between blocks grew, most by 1.9 to 2.5 times.
+- dn's label in the drawn dco_core lies 8.4 um deeper than up's, so dn alone would have carried 2.2 fF less than up
+  into the detector's output; dn runs beside up instead, for one load.
+- The detector's offset follows its input loads (bbpd_tb deck copies at tt, schematic): +0.03 ps with equal loads,
+  +2.41 ps with the first estimate's 6.0 fF on ref and 4.4 on fb, +3.97 ps with 11.4 and 5.8. fb therefore takes
+  ref's length (11.4 fF each).
+- On the new loads the ring at tt runs 0.67 % slower at the same feed (ring_buffer 800.39 to 795.01 MHz at 925 uA),
+  from the heavier ph and ck lines; gate's en-fall start at 405 uA came out of its 1 % window.
+- bias_gen with its temperature coefficient (3586 um2 of devices, was 1468) no longer fitted at 61 um wide under the
+  clock group (the script stopped: dac_int did not fit under it); it is placed 100 um wide (100 x 90 um), which
+  moves only nb, 51.7 to 52.8 fF.
 
 ## Logic
 
@@ -1267,6 +1433,76 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   wait was merged: skew 11.8 ps, lock fell at 5.7 us). Holding lock needs alpha of twice the ramp, 0.72, at the damping bound of kp 7 (3.7 ps over 4.5 cycles,
   about 0.8). With the kept entry rule the gear goes on after lock has fallen, so the skew holds though lock may
   not (N = 16 at 1 %, cocotb on the merged tree: 26.3 ps with lock lost falling, 16.3 ps with lock held rising).
+
+- Re-entry at the measured sensitivity. The row dco_supply on this tree reads 0.565 / 0.784 / 0.562 % per 100 mV
+  (tt / ss / ff; `signoff sim` dco_fixed_codes, schematic feed, extracted dco_core), against the 0.54 / 0.68 / 0.55
+  recorded under "Temperature and supply" on an earlier tree; tests/cases/dco_supply.toml carries this tree's
+  figures to the supply ramp. A 5 % ramp over 10 us then drives the phase at 0.203 / 0.268 / 0.212 ps a cycle
+  squared, against a tracking integral (ki 0) of 0.080 / 0.060 / 0.108 at N = 16 and 0.056 / 0.044 / 0.067 at
+  N = 8, and a gear (ki + 3) of 0.642 / 0.483 / 0.866 at N = 16 and 0.890 / 0.709 / 1.076 at N = 8 (one LSB's
+  frequency step at the lock codes of the committed sets).
+- The first gear at these sensitivities (runs of 8, left 128 cycles after the last run; model, model/supply.py's
+  ramps on the committed sets, four seeds, both directions): ramps within 75.4 ps, but lock lost in all 8 at ss
+  N = 16, and in the gear 71.2 / 75.1 / 81.2 % of a quiet lock at N = 16 (tt / ss / ff). Besides the tracking loop's
+  own runs of 8, the gear's limit cycle (kp 7 against ki + 3) makes runs of 8 itself, so once in it seldom left.
+  The exit is now on balance: at the end of each 64-cycle window from the entry, an up count within 4 of 32 (the
+  integral moved no more than tracking's could, ki + 3 being 8 times ki) leaves it.
+- Entry attempts with that exit (same runs; skew worst over the seeds and directions at the measured
+  sensitivity, N = 8 and 16 at tt / ss / ff, lock losses of 8 where any; in the gear, the share of a quiet lock
+  at N = 16 over 5000 cycles of each of 8 members; rows 1 to 6 ran tt at 0.54 %):
+
+  | entry | N = 8 skew (ps) | N = 16 skew (ps) | quiet lock in the gear, N = 16 |
+  |---|---|---|---|
+  | 1. runs of 16 | 78.0 / 91.0 / 81.3 | 62.1 / 94.7 (7 losses) / 82.1 | 14.3 / 17.9 / 20.8 % |
+  | 2. runs of 20 | 92.7 / 110.1 / 107.8 | 73.5 / 139.7 (7) / 89.9 | 4.3 / 8.0 / 16.3 % |
+  | 3. runs of 24 | 113.1 / 144.3 / 121.8 | 88.1 / 170.3 (8) / 97.7 | 2.1 / 2.7 / 5.0 % |
+  | 4. runs of 32 | 163.5 / 214.3 / 184.5 | 122.8 / 274.5 (8) / 141.1 | 0 / 0 / 1.1 % |
+  | 5. a leaky count (c +- 16, less c over 2**4, level 14 x 16) | 278.4 / 517.2 / 296.5 | 301.9 / 976.3 (4) / 2616.8 | 0 / 0 / 0 % |
+  | 6. runs of 24, ki + 6 for the gear's first cycle | 113.1 / 144.3 / 121.8 | 88.1 / 134.1 (7) / 154.8 | 2.1 / 2.1 / 6.1 % |
+  | 7. runs of 16 at N = 8 and 9, 24 above | 105.9 / 80.7 / 88.1 | 100.5 / 165.2 (8) / 161.7 | 2.1 / 2.7 / 5.0 % |
+  | 8. as 7, two balanced windows to leave | 105.9 / 80.7 / 82.9 | 100.5 / 161.6 (8) / 109.4 | 5.3 / 5.7 / 4.9 % |
+  | 9. as 7, each decision against the run taking two back (kept) | 64.0 / 66.3 / 96.4 | 96.4 / 132.1 (8) / 104.2 | 3.2 / 4.1 / 6.1 % |
+  | 10. as 9, three back | 71.1 / 72.7 / 75.8 | 96.4 / 155.9 (8) / 104.2 | 3.2 / 3.6 / 7.1 % |
+  | 11. as 9, two balanced windows to leave | 64.0 / 66.3 / 72.1 | 96.4 / 171.6 (8) / 104.2 | 7.5 / 10.3 / 7.5 % |
+  | 12. as 9, 20 at N = 16, the first window 16 cycles, within 2 of half | 64.0 / 66.3 / 87.2 | 79.6 / 106.2 (8) / 80.5 | 2.6 / 4.4 / 7.7 % |
+  | 13. as 12, the first window 32 cycles, within 4 | 64.0 / 66.3 / 106.1 | 77.6 / 106.3 (8) / 103.1 | 6.0 / 7.4 / 9.8 % |
+
+  A leaky count reacts later than a run (5); a kick of the integral at the entry (6) cannot help N = 8, whose peak
+  comes before the entry, and with two cycles of it the gear excited itself at ff (457 ps, 46.7 % of a quiet lock
+  in the gear). In 7 the ff N = 16 peak came from an exit in mid-ramp (the gear there is 4.1 times the ramp, so its
+  windows lean only about 8 of 32 and one fell within 4) and a re-entry 24 decisions later; at tt N = 8 a noise
+  decision broke the run a few cycles before its end and restarted it. Taking two back for a decision against
+  the run (9) keeps the count through such a decision; both windows' and count's variants (8, 10, 11) moved the
+  worst case between corners without removing it. A short first window (12, 13) lets a false entry leave sooner and
+  so allows a shorter count at N = 16, but ss N = 16 still loses lock, and the gear disturbs the quiet lock it
+  enters: the quiet members' own skew at ff N = 16 reached 65.0 ps (12) and 126.6 ps (13), against 48.6 ps with
+  the kept rule and 22.6 ps with the gear off. At the sensitivities recorded before this tree (0.54 / 0.68 / 0.55 %)
+  the kept rule holds lock in every ramp, within 60.6 / 57.2 / 85.8 ps at N = 8 and 85.2 / 126.4 / 71.2 ps at
+  N = 16 (12: 78.4 / 103.6 / 90.1 ps at N = 16): ss N = 16 misses on the skew alone there.
+- Kept (9): two counts, one a direction, each adding one for a decision its way and taking two for one the other
+  way, never below 0; 24 enters the gear (16 at N = 8 and 9, where the ratio quarters tracking's ki and a quiet
+  lock holds few runs); left at the end of a 64-cycle window within 4 of half. pundex_loop_control_tb checks a run
+  of 20 (N = 16) and 12 (N = 8) without entry, entry after 24 and 16, entry on two runs of 16 with one decision
+  between them, a window 16 beyond half holding it, and the exit once the decisions flip (it fails on the counts
+  reset by a decision against them, and on entries of 16 or 10). The model's gear (model.loop.SlewGear) and the
+  RTL's agree cycle for cycle on 19754 cycles of random decisions leaning one way and the other at N = 16 and at
+  N = 8 (17 and 12 entries; a scratch bench of pundex_loop_control against SlewGear.advance, not committed).
+- It stays built off (pundex_logic's SlewKi 0), for three measured causes:
+  1. at ss N = 16 following the ramp needs (1 + 0.268 / 0.483) / 2 of up votes, 49.7 of 64, beyond the lock
+     detector's 32 + 16, so lock falls after four windows however small the skew (lost in 8 of 8 in the model);
+     holding lock there needs ki + 4 (0.97 ps a cycle squared), whose ramp over the loop's 4.5 cycles of delay
+     (4.4 ps) exceeds kp 7's 3.6 / 3.8 ps steps (up / dn) at ss, and breaks the damping;
+  2. at N = 16 the ramp's phase leaves while the count builds: about (a - alpha) (24 + 8)**2 / 2, 63 ps at tt and
+     106 ps at ss before the loop's delay, so tt and ff reach 96.4 and 104.2 ps; a quiet lock at N = 16 (kp 1,
+     ki 0, loop gain about 0.2) holds runs of 24 to 38 decisions from the DCO's low-frequency noise, so a count
+     short enough for the ramp (16, row 1) spends 14 to 21 % of the lock in the gear;
+  3. even at 24 the gear holds 3.2 / 4.1 / 6.1 % of a quiet lock at N = 16 (8.5 % at ff N = 8), where the jitter,
+     loop-gain and bandwidth rows are read from the model without the gear.
+  The logic's own ramps with it on (`make supply`: cocotb around the RTL with SlewKi 3 on the tt set, one seed a
+  case): at tt's 0.565 % every ramp held lock, within 69.1 / 45.0 ps at N = 8 (falling / rising) and 26.8 /
+  61.6 ps at N = 16; at 1 % N = 8 reached 175.9 / 136.2 ps and N = 16 lost lock at 5.68 us in both directions
+  (91.0 / 97.8 ps). Before the kept entry (rule 7, runs) the same cases gave 86.4 / 187.3 ps at N = 8 and 27.5 /
+  84.8 ps at N = 16 at 0.565 %.
 
 ## Logic bench
 
@@ -1481,14 +1717,27 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 
 ### Supply ramp (D6)
 
-- model/supply.py (bench supply_ramp in CI, 10.2 CPU-s; `make supply` adds the logic's cocotb ramps) settles the
-  loop in lock on each committed parameter set at N = 8 and 16, then moves the DCO's period table by the supply
-  sensitivity times a 5 % step over 10 us, down from the corner's vdd and back up to it, four seeds each, at the
-  plan's 1 % per 100 mV at every corner and today's 2.6 % at tt (a measured figure per corner is given as
-  CORNER=S). It runs model.loop.run_tracking, run()'s equations with the integrator's two guard bits, the ratio's
-  ki scaling and the slew gear, once as pundex_logic is built (gear off) and once with the gear on (whose entry
-  does not wait for lock as the logic's does), and judges lock by pundex_lockdet's rule on the decisions.
-- Results (`signoff sim` supply_ramp, model; worst skew over the seeds and both directions, lock losses of 8):
+- model/supply.py (bench supply_ramp in CI; `make supply` adds the logic's cocotb ramps) settles the loop in lock
+  on each committed parameter set at N = 8 and 16, then moves the DCO's period table by the supply sensitivity
+  times a 5 % step over 10 us, down from the corner's vdd and back up to it, four seeds each. The sensitivity is
+  the corner's row dco_supply figure, read from tests/cases/dco_supply.toml (skew_ps and lock_drops, the rows
+  supply_ramp_skew and supply_ramp_lock), with the plan's 1 % per 100 mV as a second printed case (budget_skew_ps,
+  budget_lock_drops); further values are given with --sensitivity. Each seed also runs without a ramp, and the
+  share of those cycles in the slew gear at N = 16 is printed (slew_gear_quiet_share, worst corner). It runs
+  model.loop.run with the integrator's two guard bits, the ratio's ki scaling and the slew gear, once as
+  pundex_logic is built (gear off) and once with the gear on (whose entry does not wait for lock as the logic's
+  does), and judges lock by pundex_lockdet's rule on the decisions. Until this release it ran 1 % at every corner
+  and 2.6 % at tt.
+- model.loop.run_tracking repeated run()'s equations with the guard bits and the slew gear added; run() now takes
+  both (fine, 0 unless given, and slew, off unless given) and run_tracking is gone. Unchanged to the printed digit
+  (model, this machine, before and after): model/supply.py on the tt set at 1 and 2.6 % per 100 mV, every one of
+  its 64 member lines and skew_ps 1.057e+06, lock_drops 32, slew_gear_skew_ps 6.172e+04, slew_gear_lock_drops 24;
+  and model.drift.ramp (make drift's ramp) shortened to 20 us from the committed tt set to the ss and ff sets' tables
+  at N = 8 and 16, every figure to ten digits (hold 528951.8629 / 609278.0087 ps at N = 8, 1362604.506 /
+  1279859.326 ps at N = 16; a ramp of a corner's worth in 20 us is far beyond the loop, and only the identity is
+  read). make drift's own characterisation at two temperatures (about 16 CPU-minutes) was not rerun.
+- First results (`signoff sim` supply_ramp, model, the first gear: runs of 8, left 128 cycles after the last run;
+  worst skew over the seeds and both directions, lock losses of 8):
 
   | set | N | S (% per 100 mV) | logic as built | slew gear on (in the gear: lock before, ramp) |
   |---|---|---|---|---|
@@ -1509,13 +1758,32 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   within 26.3 ps but lost lock by the balance rule falling (held rising, 16.3 ps); 2.6 % lost lock at both ratios
   (13.4 to 20.1 ns). Before that merge the same cases gave 73.7 ps at 0.6 % and lost lock at N = 16 in both
   directions at 1 %: the balance rule's loss at 1 % is marginal and turns on the noise.
-- The sensitivity each holds (model/supply.py on the committed sets at 0.05 to 0.8 % per 100 mV, every corner, both
-  ratios and directions, four seeds; model): the logic as built holds skew and lock only to 0.05 % per 100 mV (at
+- The sensitivity each holds with the first gear (model/supply.py on the committed sets at 0.05 to 0.8 % per 100 mV,
+  every corner, both ratios and directions, four seeds; model): the logic as built holds skew and lock only to 0.05 % per 100 mV (at
   most 38.4 ps, no loss); at 0.1 % lock falls by the balance rule at N = 8 (tt, ss, ff) and N = 16 at ss with the
   skew still within 55 ps, and from 0.2 % the skew leaves 100 ps (1.5 to 4.0 ns at N = 8). With the slew gear on it
   holds to 0.6 % per 100 mV at every corner (at most 90.7 ps, ff N = 8; no loss); at 0.8 % ff N = 8 reaches 102.7 ps
   and ss N = 16 loses lock in all 8. So the ramp row needs the DCO's supply sensitivity at fixed codes under about
   0.6 % per 100 mV with the gear, or 0.05 % without it, or a slower ramp.
+- At the measured sensitivity (`signoff sim` supply_ramp on this tree, model; 0.565 / 0.784 / 0.562 % per 100 mV
+  from tests/cases/dco_supply.toml; worst skew over the seeds and both directions, lock losses of 8; the gear as
+  kept under "Logic", Slew gear, with the share of its members' cycles in the gear from the ramp on):
+
+  | set | N | logic as built, measured | slew gear on, measured | logic as built, 1 % | slew gear on, 1 % |
+  |---|---|---|---|---|---|
+  | tt_027C_1v80 | 8 | 65.96 ns, 8 losses | 64.0 ps, 0 (0.18) | 243 ns, 8 | 109.7 ps, 0 |
+  | tt_027C_1v80 | 16 | 39.95 ns, 8 | 96.4 ps, 0 (0.22) | 160 ns, 8 | 186.6 ps, 8 |
+  | ss_105C_1v71 | 8 | 165.3 ns, 8 | 66.3 ps, 0 (0.19) | 268 ns, 8 | 85.6 ps, 0 |
+  | ss_105C_1v71 | 16 | 116.8 ns, 8 | 132.1 ps, 8 (0.24) | 202 ns, 8 | 313.6 ps, 8 |
+  | ff_n40C_1v89 | 8 | 56.22 ns, 8 | 96.4 ps, 0 (0.21) | 218 ns, 8 | 133.1 ps, 0 |
+  | ff_n40C_1v89 | 16 | 26.98 ns, 8 | 104.2 ps, 0 (0.21) | 122 ns, 8 | 228.8 ps, 0 |
+
+  Printed: skew_ps 1.653e+05, lock_drops 48, budget_skew_ps 2.68e+05, budget_lock_drops 48, slew_gear_skew_ps
+  132.1, slew_gear_lock_drops 8, slew_gear_budget_skew_ps 313.6, slew_gear_budget_lock_drops 16,
+  slew_gear_quiet_share 0.0608 (tt / ss / ff 0.0320 / 0.0408 / 0.0608). The rows miss with the logic as built (the
+  gear is off; see "Logic", Slew gear, for why). 11.3 CPU-s under `signoff sim` on this machine while another model
+  bench ran; the bench as it was took 13.5 and 15.9 CPU-s on the same loaded machine (12.2 and 12.8 for the new
+  one run the same way), so it has not grown.
 
 ## dco_core layout
 
