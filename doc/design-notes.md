@@ -2156,36 +2156,40 @@ model bench's header; schematic bias_gen) say it is the other way round:
 
 ### The model bench on the temperature-compensated bias
 
-`signoff sim` model at each corner on the merged blocks (bias_gen with its temperature coefficient, dt_p in the
-Gray order down from kp 1; extracted dco_core, the rest schematic; the characterisation's decks carry no wire
-loads of the top, so the floorplan does not reach this bench). The DAC currents moved with bias_gen: base, band
-step and unit -0.0 / -2.9 / +2.3 % (tt / ss / ff). The parameter sets in tests/cases are these runs' own.
+`signoff sim` model at each corner on the merged tree (bias_gen with its temperature coefficient, the loop model's
+run() with the tracking terms, the logic with its slew gear built off; dt_p in the Gray order down from kp 1;
+extracted dco_core, the rest schematic; the characterisation's decks carry no wire loads of the top, so the
+floorplan does not reach this bench). The DAC currents moved with bias_gen: base, band step and unit -0.0 / -2.9
+/ +2.3 % (tt / ss / ff). The parameter sets in tests/cases are these runs' own.
 
 | figure (model) | tt | ss | ff | the release's CI run |
 |---|---|---|---|---|
-| jitter, worst of four seeds, ps | 2.76 | 2.56 | 4.26 | 2.69 / 2.57 / 3.67 |
-| jitter with the DCO 3 dB noisier, ps | 5.39 | 4.87 | 8.23 | 5.32 / 5.02 / 7.29 |
-| bandwidth, MHz | 1.03 | 1.50 | 0.71 | 0.99 / 1.34 / 0.81 |
-| bandwidth with the DCO 5 dB quieter, MHz | 1.41 | 2.13 | 0.84 | 1.47 / 1.93 / 1.13 |
-| loop gain at kp 1 | 0.235 | 0.254 | 0.170 | |
+| jitter, worst of four seeds, ps | 2.70 | 2.55 | 4.26 | 2.69 / 2.57 / 3.67 |
+| jitter with the DCO 3 dB noisier, ps | 5.06 | 4.87 | 8.23 | 5.32 / 5.02 / 7.29 |
+| bandwidth, MHz | 0.99 | 1.50 | 0.71 | 0.99 / 1.34 / 0.81 |
+| bandwidth with the DCO 5 dB quieter, MHz | 1.52 | 2.13 | 0.84 | 1.47 / 1.93 / 1.13 |
+| loop gain at kp 1 | 0.233 | 0.254 | 0.170 | |
 | cold lock (phases), us | 24.13 (24.13) | 23.11 (21.67) | 21.87 (21.65) | 23.99 / 22.97 / 23.93 |
-| relock (stretch 5 us), us | 5.79 | 6.13 | 5.53 | 5.77 / 7.97 / 5.43 |
+| relock (stretch 5 us), us | 5.73 | 6.31 | 5.53 | 5.77 / 7.97 / 5.43 |
+| loss of reference, periods | 2.872 | 2.869 | 2.873 | 2.87 |
 | ring L(1 MHz), dBc/Hz; 1/f^3 corner, kHz | -105.04; 281.7 | -104.38; 299.2 | -104.09; 424.9 | |
 | feed white over ring, dB; 1/f corner, kHz | 0.19; 118.6 | -0.95; 86.4 | -0.60; 176.7 | |
 | spur over fractions, dBc | -56.4 | -57.5 | -53.2 | |
 
-- The jitter at ff rose by 0.59 ps. The loop model on the parameter sets alone (model.analysis, the bench's seeds)
-  parts it: the release's ff set 3.67 ps, with this run's figures but the release's dt_p 4.01 ps, this run's set
-  4.26 ps; so 0.34 ps from the DAC currents 2.3 % higher with bias_gen's coefficient and 0.25 ps from kp 1 read
-  held (dn 0.983 ps against 1.065 after a turn). The bandwidth with the DCO 5 dB quieter fell from 1.13 to 0.87 MHz
-  with the other figures and to 0.84 with dt_p. At tt the same parting gives 2.69, 2.72 and 2.76 ps, at ss 2.57,
-  2.57 and 2.56 ps. The cocotb figures (cold lock, relock) were not parted.
-- Before the dt_p order changed, the same bench on main's blocks read relock 7.57 us at tt; with the lead-in slot
-  5.81 us, and with the order down from kp 1 5.79 us, with cold lock 24.13 us in all three: relock moves by
-  microseconds with dt_p changes of a few %, as a stretch figure at its edge.
-- CPU of the bench (user time of `signoff sim`): 237.7 / 226.6 / 260.2 s on a lightly loaded machine; the same
-  bench at tt read 432.5 s earlier beside four other workers' runs. The dt_p deck's length (536 ns) and pulses are
-  as before.
+- The jitter at ff rose by 0.59 ps. The loop model on the parameter sets alone (model.analysis, the bench's seeds,
+  merged tree) parts it: the release's ff set 3.67 ps, with this run's figures but the release's dt_p 4.01 ps, this
+  run's set 4.26 ps; so 0.34 ps from the DAC currents 2.3 % higher with bias_gen's coefficient and 0.25 ps from
+  kp 1 read held (dn 0.983 ps against 1.065 after a turn). The bandwidth with the DCO 5 dB quieter fell from 1.13 to
+  0.87 MHz with the other figures and to 0.84 with dt_p. At tt the same parting gives 2.69, 2.74 and 2.70 ps, at ss
+  2.57, 2.57 and 2.55 ps. The cocotb figures (cold lock, relock) were not parted.
+- The model's jitter moves by a few % with changes of dt_p far under the reading's scatter: the tt set of the run
+  before the merge, within 0.1 % of this one in every dt_p, read 2.76 ps on the model before the merge and 2.70 ps
+  on this run's. Relock moves by microseconds: 7.57 us at tt with the deck's former order on main's blocks, 5.81
+  with a lead-in slot, 5.79 with the order down from kp 1 and 5.73 on the merged tree, with cold lock 24.13 us in
+  all four.
+- CPU of the bench (its own record): 255.3 / 244.6 / 242.9 s, the dt_p deck 118.5 / 111.6 / 109.3 s of it, on a
+  lightly loaded machine; the same bench at tt recorded 435.3 s (dt_p 223.6 s) earlier beside four other workers'
+  runs. The dt_p deck's length (536 ns) and pulses are as before.
 
 ## Crossing runs
 
