@@ -2183,8 +2183,8 @@ floorplan does not reach this bench). The DAC currents moved with bias_gen: base
   0.87 MHz with the other figures and to 0.84 with dt_p. At tt the same parting gives 2.69, 2.74 and 2.70 ps, at ss
   2.57, 2.57 and 2.55 ps. The cocotb figures (cold lock, relock) were not parted.
 - The model's jitter moves by a few % with changes of dt_p far under the reading's scatter: the tt set of the run
-  before the merge, within 0.1 % of this one in every dt_p, read 2.76 ps on the model before the merge and 2.70 ps
-  on this run's. Relock moves by microseconds: 7.57 us at tt with the deck's former order on main's blocks, 5.81
+  before the merge, within 0.1 % of this one in every dt_p, reads 2.76 ps on the loop model before and after the
+  merge alike, against 2.70 ps for this one. Relock moves by microseconds: 7.57 us at tt with the deck's former order on main's blocks, 5.81
   with a lead-in slot, 5.79 with the order down from kp 1 and 5.73 on the merged tree, with cold lock 24.13 us in
   all four.
 - CPU of the bench (its own record): 255.3 / 244.6 / 242.9 s, the dt_p deck 118.5 / 111.6 / 109.3 s of it, on a
