@@ -2146,7 +2146,8 @@ model bench's header; schematic bias_gen) say it is the other way round:
   downwards, 1, 0, 4, 5, 7, 6, 2, 3, one bit a turn. Upwards (1, 3, 2, 6, 7, 5, 4, 0) kp 0 came last, after four
   units left, and read up / dn 0.352 / 0.599 ps at ss (model bench): on kp 0's single unit the turn's error is
   largest, so the four-unit turns now fall on kp 4 and 2. The other kps keep the turn's error (listed on
-  signoff/pending).
+  signoff/pending): kp 7, the acquisition's, now read after two units joined, gives 3.700 / 3.851 ps at tt (model
+  bench) against about 3.72 / 4.14 ps held, dn 7 % low.
 - The loop bench reads kp 1 and 7, kp 7 after kp 1's slot, so its kp 7 is the unsettled one; kp 7 alone, in
   the first slot, is the held reading, and it saves the kp 1 slot.
 - The reading has a scatter of its own of some 50 fs: kp 1 held in the first slot read up / dn 0.988 / 1.080 ps in
