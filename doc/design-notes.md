@@ -1231,6 +1231,12 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   gain of 0.86 MHz/uA (1.0 before): 1 / 2 / 2 runs, shortest phase 49.39 / 49.68 / 49.48 % (49.34 / 49.77 / 49.47 %
   from 945 and 405 uA; 49.38 / 49.87 / 49.53 % in the release's CI run), and the bench's CPU 42.8 / 46.7 / 47.1 s
   against 88.8 / 74.7 / 85.3 s.
+- dco_fixed_codes takes its two corner ring runs at START_800 -+ 4 %. At 952 uA its rows read dco_drift 0.535 /
+  0.967 band steps and dco_supply 0.548 / 0.691 %/100 mV (tt / ss, `signoff sim` dco_fixed_codes on the merged tree)
+  against 0.537 / 0.863 and 0.565 / 0.786 from 945 uA: at ss 800 MHz lies at about 999 uA, beyond both runs (914 and
+  990 uA against 907 and 983), and where the line through them is read moves the drift by a tenth. Both rows hold;
+  ff was not rerun. On the merged tree (bias_gen's seeds) ring_buffer reads 49.57 % at tt (48.27 to 50.89 % over the
+  samples) and dco_range 260.08 / 1061.0 MHz, 8.64 % and 0.15 % at tt.
 - The range bench on the merged blocks (`signoff sim` dco_range, extracted dco_core): band 0 at code 0 259.98 /
   246.01 / 274.42 MHz, band 63 at full code 1061.1 / 892.7 / 1274.7 MHz, least overlap 8.64 / 8.12 / 9.21 %,
   composition error 0.16 / 0.19 / 0.10 %, integral span 10.21 / 10.09 / 10.29 band steps (tt / ss / ff), against
