@@ -1245,6 +1245,12 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   898.1 MHz against 892.7 (scratch run), so 0.6 % is the loads and the rest bias_gen's coefficient, which lowers
   the DAC currents at ss by 2.9 % (model bench's DAC deck, base 219.1 to 212.8 uA); at ff they rise 2.3 % and the
   top rose 1.2 %. CPU 96.5 / 88.7 / 116.4 s (the bench's own record).
+- dco_step_tb and prop_mismatch hold pb and nb on diodes of their own and carry none of the top's wire loads, so
+  neither the bias nor the floorplan reaches them, and they read as in the release: prop_step +4.13 / +8.52 / -12.44
+  %, prop_match 2.14 / 2.52 / 0.91 % (dco_step_tb, 66.1 / 56.0 / 69.5 s of CPU), prop_asymmetry_corners -6.81 /
+  -13.83 / +15.26 % and prop_asymmetry -20.00 to -1.61 % over the 10 samples at tt, 7 outside 5 % (prop_mismatch,
+  416 s of CPU at tt with the samples, 161.4 / 163.1 s nominal at ss / ff; `signoff sim` at each corner, extracted
+  dco_core).
 
 ## Floorplan and R4
 
