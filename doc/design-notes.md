@@ -2262,40 +2262,44 @@ model bench's header; schematic bias_gen) say it is the other way round:
 
 ### The model bench on the temperature-compensated bias
 
-`signoff sim` model at each corner on the merged tree (bias_gen with its temperature coefficient, the loop model's
-run() with the tracking terms, the logic with its slew gear built off; dt_p in the Gray order down from kp 1;
-extracted dco_core, the rest schematic; the characterisation's decks carry no wire loads of the top, so the
-floorplan does not reach this bench). The DAC currents moved with bias_gen: base, band step and unit -0.0 / -2.9
-/ +2.3 % (tt / ss / ff). The parameter sets in tests/cases are these runs' own.
+`signoff sim` model at each corner on the merged tree (bias_gen on high_po resistors with a low-vt reference mirror,
+the loop model's run() with the tracking terms, the logic with its slew gear built off; dt_p in the Gray order down
+from kp 1; extracted dco_core, the rest schematic; the characterisation's decks carry no wire loads of the top, so
+the floorplan does not reach this bench). The DAC currents at the 800 MHz vring moved by -0.1 / -0.2 / -1.6 % (base
+254.47 / 218.72 / 298.17 uA; tt / ss / ff). The parameter sets in tests/cases are these runs' own.
 
 | figure (model) | tt | ss | ff | the release's CI run |
 |---|---|---|---|---|
-| jitter, worst of four seeds, ps | 2.70 | 2.55 | 4.26 | 2.69 / 2.57 / 3.67 |
-| jitter with the DCO 3 dB noisier, ps | 5.06 | 4.87 | 8.23 | 5.32 / 5.02 / 7.29 |
-| bandwidth, MHz | 0.99 | 1.50 | 0.71 | 0.99 / 1.34 / 0.81 |
-| bandwidth with the DCO 5 dB quieter, MHz | 1.52 | 2.13 | 0.84 | 1.47 / 1.93 / 1.13 |
-| loop gain at kp 1 | 0.233 | 0.254 | 0.170 | |
-| cold lock (phases), us | 24.13 (24.13) | 23.11 (21.67) | 21.87 (21.65) | 23.99 / 22.97 / 23.93 |
-| relock (stretch 5 us), us | 5.73 | 6.31 | 5.53 | 5.77 / 7.97 / 5.43 |
-| loss of reference, periods | 2.872 | 2.869 | 2.873 | 2.87 |
-| ring L(1 MHz), dBc/Hz; 1/f^3 corner, kHz | -105.04; 281.7 | -104.38; 299.2 | -104.09; 424.9 | |
-| feed white over ring, dB; 1/f corner, kHz | 0.19; 118.6 | -0.95; 86.4 | -0.60; 176.7 | |
-| spur over fractions, dBc | -56.4 | -57.5 | -53.2 | |
+| jitter, worst of four seeds, ps | 2.83 | 2.49 | 4.81 | 2.69 / 2.57 / 3.67 |
+| jitter with the DCO 3 dB noisier, ps | 5.18 | 4.70 | 9.31 | 5.32 / 5.02 / 7.29 |
+| bandwidth, MHz | 0.92 | 1.54 | 0.63 | 0.99 / 1.34 / 0.81 |
+| bandwidth with the DCO 5 dB quieter, MHz | 1.12 | 2.30 | 0.77 | 1.47 / 1.93 / 1.13 |
+| loop gain at kp 1 | 0.238 | 0.265 | 0.152 | |
+| cold lock (phases), us | 23.91 (22.13) | 22.85 (22.85) | 24.11 (24.11) | 23.99 / 22.97 / 23.93 |
+| relock (stretch 5 us), us | 7.51 | 6.09 | 5.77 | 5.77 / 7.97 / 5.43 |
+| loss of reference, periods | 2.872 | 2.870 | 2.873 | 2.87 |
+| ring L(1 MHz), dBc/Hz; 1/f^3 corner, kHz | -105.04; 281.8 | -104.38; 299.2 | -104.09; 424.9 | |
+| feed white over ring, dB; 1/f corner, kHz | 0.18; 118.7 | -0.96; 86.0 | -0.56; 178.3 | |
+| spur over fractions, dBc | -55.8 | -59.0 | -54.3 | |
 
-- The jitter at ff rose by 0.59 ps. The loop model on the parameter sets alone (model.analysis, the bench's seeds,
-  merged tree) parts it: the release's ff set 3.67 ps, with this run's figures but the release's dt_p 4.01 ps, this
-  run's set 4.26 ps; so 0.34 ps from the DAC currents 2.3 % higher with bias_gen's coefficient and 0.25 ps from
-  kp 1 read held (dn 0.983 ps against 1.065 after a turn). The bandwidth with the DCO 5 dB quieter fell from 1.13 to
-  0.87 MHz with the other figures and to 0.84 with dt_p. At tt the same parting gives 2.69, 2.74 and 2.70 ps, at ss
-  2.57, 2.57 and 2.55 ps. The cocotb figures (cold lock, relock) were not parted.
-- The model's jitter moves by a few % with changes of dt_p far under the reading's scatter: the tt set of the run
-  before the merge, within 0.1 % of this one in every dt_p, reads 2.76 ps on the loop model before and after the
-  merge alike, against 2.70 ps for this one. Relock moves by microseconds: 7.57 us at tt with the deck's former order on main's blocks, 5.81
-  with a lead-in slot, 5.79 with the order down from kp 1 and 5.73 on the merged tree, with cold lock 24.13 us in
-  all four.
-- CPU of the bench (its own record): 255.3 / 244.6 / 242.9 s, the dt_p deck 118.5 / 111.6 / 109.3 s of it, on a
-  lightly loaded machine; the same bench at tt recorded 435.3 s (dt_p 223.6 s) earlier beside four other workers'
-  runs. The dt_p deck's length (536 ns) and pulses are as before.
+- The jitter at ff rose by 1.14 ps, and the loop gain fell to 0.152. The loop model on the parameter sets alone
+  (model.analysis, the bench's seeds) parts it: the release's ff set 3.67 ps, with this run's figures but the
+  release's dt_p 3.98 ps (loop gain 0.191), this run's set 4.81 ps (0.152); at tt 2.69, 2.88 and 2.83 ps. So at ff
+  0.83 ps comes from dt_p: kp 1, now read held in the first slot, gives up / dn 1.000 / 0.900 ps against 1.057 /
+  1.065 after a turn. dco_step_tb, which holds each kp on a core of its own, reads kp 1 at ff at 0.908 / 0.844 ps,
+  dn over up 0.930, against 0.900 held and 1.008 after the turn (at tt 1.010 against 1.030 and 1.023, at ss 1.053
+  against 1.084 and 1.079): the held reading is the one that agrees. The move at ff is against the sign a turn of
+  one unit on gives (dn low), so it is no turn's error but the first slot's difference from the second at ff.
+- On bias_gen's former xhigh_po reference (the same bench before this merge) the rows read jitter 2.70 / 2.55 / 4.26
+  ps, loop gain 0.233 / 0.254 / 0.170, cold lock 24.13 / 23.11 / 21.87 us and relock 5.73 / 6.31 / 5.53 us, with
+  kp 1 at ff 1.047 / 0.983 ps. The model's jitter moves by a few % with dt_p changes under the reading's scatter: a
+  tt set within 0.1 % of another in every dt_p read 2.76 against 2.70 ps on the same loop model. Relock moves by
+  microseconds: 7.57 us at tt with the deck's former order, 5.81 with a lead-in slot, 5.79 with the order down
+  from kp 1 (all three on the former bias_gen), 7.51 on this one; cold lock read 21.87 to 24.13 us over these runs.
+  Neither was parted further.
+- CPU of the bench (its own record): 258.2 / 252.9 / 248.2 s, the dt_p deck 112.7 / 109.2 s of it at tt / ss, on
+  a lightly loaded machine; the same bench at tt recorded 435.3 s (dt_p 223.6 s) earlier beside four other
+  workers' runs. The dt_p deck's length (536 ns) and pulses are as before.
 
 ## Crossing runs
 
