@@ -2288,8 +2288,9 @@ the floorplan does not reach this bench). The DAC currents at the 800 MHz vring 
   0.83 ps comes from dt_p: kp 1, now read held in the first slot, gives up / dn 1.000 / 0.900 ps against 1.057 /
   1.065 after a turn. dco_step_tb, which holds each kp on a core of its own, reads kp 1 at ff at 0.908 / 0.844 ps,
   dn over up 0.930, against 0.900 held and 1.008 after the turn (at tt 1.010 against 1.030 and 1.023, at ss 1.053
-  against 1.084 and 1.079): the held reading is the one that agrees. The move at ff is against the sign a turn of
-  one unit on gives (dn low), so it is no turn's error but the first slot's difference from the second at ff.
+  against 1.084 and 1.079): the held reading is the one that agrees. The former second-slot reading erred with dn
+  high, against the sign that a unit joining gives (dn low), so at ff its error is not the turn's; its cause is
+  not found.
 - On bias_gen's former xhigh_po reference (the same bench before this merge) the rows read jitter 2.70 / 2.55 / 4.26
   ps, loop gain 0.233 / 0.254 / 0.170, cold lock 24.13 / 23.11 / 21.87 us and relock 5.73 / 6.31 / 5.53 us, with
   kp 1 at ff 1.047 / 0.983 ps. The model's jitter moves by a few % with dt_p changes under the reading's scatter: a
@@ -2297,7 +2298,7 @@ the floorplan does not reach this bench). The DAC currents at the 800 MHz vring 
   microseconds: 7.57 us at tt with the deck's former order, 5.81 with a lead-in slot, 5.79 with the order down
   from kp 1 (all three on the former bias_gen), 7.51 on this one; cold lock read 21.87 to 24.13 us over these runs.
   Neither was parted further.
-- CPU of the bench (its own record): 258.2 / 252.9 / 248.2 s, the dt_p deck 112.7 / 109.2 s of it at tt / ss, on
+- CPU of the bench (its own record): 258.2 / 252.9 / 248.2 s, the dt_p deck 112.7 / 109.2 / 110.4 s of it, on
   a lightly loaded machine; the same bench at tt recorded 435.3 s (dt_p 223.6 s) earlier beside four other
   workers' runs. The dt_p deck's length (536 ns) and pulses are as before.
 
