@@ -1328,14 +1328,16 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   990 uA against 907 and 983), and where the line through them is read moves the drift by a tenth. Both rows hold;
   ff was not rerun. On the merged tree (bias_gen's seeds) ring_buffer reads 49.57 % at tt (48.27 to 50.89 % over the
   samples) and dco_range 260.08 / 1061.0 MHz, 8.64 % and 0.15 % at tt.
-- The range bench on the merged blocks (`signoff sim` dco_range, extracted dco_core): band 0 at code 0 259.98 /
-  246.01 / 274.42 MHz, band 63 at full code 1061.1 / 892.7 / 1274.7 MHz, least overlap 8.64 / 8.12 / 9.21 %,
-  composition error 0.16 / 0.19 / 0.10 %, integral span 10.21 / 10.09 / 10.29 band steps (tt / ss / ff), against
-  262.1 / 253.8 / 269.7, 1068 / 916.0 / 1260 MHz and 8.61 / 8.08 / 9.25 % in the release's CI run. At ss the top
-  fell 2.5 %: the same top spot deck with the floorplan's former loads (vring 8.5, ph 6.3, ck 12.3 fF) ran at
-  898.1 MHz against 892.7 (scratch run), so 0.6 % is the loads and the rest bias_gen's coefficient, which lowers
-  the DAC currents at ss by 2.9 % (model bench's DAC deck, base 219.1 to 212.8 uA); at ff they rise 2.3 % and the
-  top rose 1.2 %. CPU 96.5 / 88.7 / 116.4 s (the bench's own record).
+- The range bench on the merged blocks (`signoff sim` dco_range, extracted dco_core), first on bias_gen's xhigh_po
+  reference: band 0 at code 0 259.98 / 246.01 / 274.42 MHz, band 63 at full code 1061.1 / 892.7 / 1274.7 MHz (tt /
+  ss / ff), against 262.1 / 253.8 / 269.7 and 1068 / 916.0 / 1260 MHz in the release's CI run. At ss the top fell
+  2.5 %: the same top spot deck with the floorplan's former loads (vring 8.5, ph 6.3, ck 12.3 fF) ran at 898.1 MHz
+  against 892.7 (scratch run), so 0.6 % is the loads and the rest that reference, which lowered the DAC currents at
+  ss by 2.9 % (model bench's DAC deck, base 219.1 to 212.8 uA). On the high_po reference now merged: 259.92 / 251.56
+  / 263.65 MHz, 1060.7 / 909.1 / 1236.8 MHz, least overlap 8.65 / 8.09 / 9.31 %, composition error 0.17 / 0.26 /
+  0.13 %, integral span 10.20 / 10.08 / 10.30 band steps, all met; the top at ss is 0.8 % under the release's, about
+  the loads' 0.6 %, and at ff 1.8 % under, with the DAC currents 1.6 % lower there. CPU 97.6 / 93.0 / 94.4 s (the
+  bench's own record).
 - dco_step_tb and prop_mismatch hold pb and nb on diodes of their own and carry none of the top's wire loads, so
   neither the bias nor the floorplan reaches them, and they read as in the release: prop_step +4.13 / +8.52 / -12.44
   %, prop_match 2.14 / 2.52 / 0.91 % (dco_step_tb, 66.1 / 56.0 / 69.5 s of CPU), prop_asymmetry_corners -6.81 /
