@@ -1323,11 +1323,14 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   from 945 and 405 uA; 49.38 / 49.87 / 49.53 % in the release's CI run), and the bench's CPU 42.8 / 46.7 / 47.1 s
   against 88.8 / 74.7 / 85.3 s.
 - dco_fixed_codes takes its two corner ring runs at START_800 -+ 4 %. At 952 uA its rows read dco_drift 0.535 /
-  0.967 band steps and dco_supply 0.548 / 0.691 %/100 mV (tt / ss, `signoff sim` dco_fixed_codes on the merged tree)
-  against 0.537 / 0.863 and 0.565 / 0.786 from 945 uA: at ss 800 MHz lies at about 999 uA, beyond both runs (914 and
-  990 uA against 907 and 983), and where the line through them is read moves the drift by a tenth. Both rows hold;
-  ff was not rerun. On the merged tree (bias_gen's seeds) ring_buffer reads 49.57 % at tt (48.27 to 50.89 % over the
-  samples) and dco_range 260.08 / 1061.0 MHz, 8.64 % and 0.15 % at tt.
+  0.967 band steps and dco_supply 0.548 / 0.691 %/100 mV (tt / ss, `signoff sim` dco_fixed_codes, on bias_gen's
+  xhigh_po reference with its seeds) against 0.537 / 0.863 and 0.565 / 0.786 from 945 uA: at ss 800 MHz lies at
+  about 999 uA, beyond both runs (914 and 990 uA against 907 and 983), and where the line through them is read moves
+  the drift by a tenth. Both rows hold; ff, and the high_po reference, were not run with the new start.
+- On bias_gen's high_po reference, merged last, ring_buffer reads 49.54 / 49.60 / 49.64 % (799.5 / 794.3 / 799.6
+  MHz; 47.98 to 51.13, 48.78 to 51.60 and 48.28 to 51.31 % over the 20 mismatch samples, whose draws now include the
+  new bias_gen's devices) in 108 / 211 / 128 s of CPU (`signoff sim`, nominal and samples), and gate 49.36 / 49.74 /
+  49.42 % in 37.5 / 44.1 / 49.4 s, the same run counts as above.
 - The range bench on the merged blocks (`signoff sim` dco_range, extracted dco_core), first on bias_gen's xhigh_po
   reference: band 0 at code 0 259.98 / 246.01 / 274.42 MHz, band 63 at full code 1061.1 / 892.7 / 1274.7 MHz (tt /
   ss / ff), against 262.1 / 253.8 / 269.7 and 1068 / 916.0 / 1260 MHz in the release's CI run. At ss the top fell
