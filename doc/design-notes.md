@@ -2304,8 +2304,8 @@ the floorplan does not reach this bench). The DAC currents at the 800 MHz vring 
   from kp 1 (all three on the former bias_gen), 7.51 on this one; cold lock read 21.87 to 24.13 us over these runs.
   Neither was parted further.
 - CPU of the bench (its own record): 258.2 / 252.9 / 248.2 s, the dt_p deck 112.7 / 109.2 / 110.4 s of it, on
-  a lightly loaded machine; the same bench at tt recorded 435.3 s (dt_p 223.6 s) earlier beside four other
-  workers' runs. The dt_p deck's length (536 ns) and pulses are as before.
+  a lightly loaded machine; the same bench at tt recorded 435.3 s (dt_p 223.6 s) earlier beside other
+  simulations on the machine. The dt_p deck's length (536 ns) and pulses are as before.
 
 ## Crossing runs
 
