@@ -15,6 +15,7 @@ import numpy as np
 
 from spice import Runner, read_wrdata
 
+from .loop import KP_DEFAULT
 from .params import BANDS, UNITS, Params, check
 
 F_TARGET = 800e6
@@ -27,7 +28,8 @@ RING_TMAX = "25p"
 
 # dt_p: the first pulse after the drawn sink mirror's ~100 ns of settling from the ring's start,
 # 11 ns from a pulse to the next for vring's 2 ns pole, and each later kp set 30 ns before its
-# pulse (a kp bit's turn moves the edges for some 20 ns)
+# pulse (a kp bit's turn moves the edges for some 20 ns, and the sink mirror's gate for some 200 ns:
+# only the first slot reads a kp held from the start; design notes, DCO noise budget)
 DTP_START = 150e-9
 DTP_GAP = 11e-9
 DTP_KP_SETTLE = 30e-9
@@ -270,9 +272,15 @@ def read_dac(text):
 
 # proportional step: one core at 800 MHz stepped through the kps, against a core with no pulses
 
-def dtp_order(kps):
-    """The kps in Gray-code order, so that each change turns one kp bit."""
-    gray = [k ^ (k >> 1) for k in range(8)]
+def dtp_order(kps, first=KP_DEFAULT):
+    """The kps in Gray-code order, so that each change turns one kp bit, from `first`: a kp bit's
+    turn leaves the sink mirror's gate off for some 200 ns, so only the first slot reads a kp held
+    from the start (design notes, DCO noise budget). The cyclic code runs downwards, so that from
+    kp 1 the next is kp 0, one unit off, and kp 4 and 2, not kp 0, follow the turns of four units."""
+    gray = [k ^ (k >> 1) for k in range(8)][::-1]
+    if first in gray:
+        at = gray.index(first)
+        gray = gray[at:] + gray[:at]
     wanted = set(kps)
     return [k for k in gray if k in wanted]
 
