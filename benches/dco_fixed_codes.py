@@ -36,7 +36,9 @@ SUPPLY_DROP = 0.05                      # the low-supply case: 5 % below the cor
 BANDS = 64
 UNITS = 127                             # thermometer units; the modulator unit stays off
 MID_UNITS = 64                          # the band search runs at the integral mid-code
-START_800 = bench.START_800             # 800 MHz at 930 to 990 uA of the bench feed over the corners
+START_800 = 975e-6                      # 800 MHz at about 950 to 999 uA of the bench feed over the corners on
+                                        # the floorplan's loads (ring_buffer's 945 uA ran 795.0 / 770.3 / 794.5
+                                        # MHz), so the two runs at -+ RING_SPREAD bracket it at every corner
 START_LOW_SHARE = 0.43                  # 400 MHz at 0.41 to 0.45 of the 800 MHz current (ring tables of the
                                         # committed parameter sets: the ring's current has an offset)
 RING_SPREAD = 0.04                      # the corner's two ring runs at START_800 -+ 4 %

@@ -3,6 +3,6 @@
 # schematic feed with the extracted dco_core. model/supply.py reads it for the supply ramp; copy the bench's new
 # figures here whenever the feed or the core changes.
 [supply_pct_per_100mv]
-tt_027C_1v80 = 0.612279
-ss_105C_1v71 = 0.86359
-ff_n40C_1v89 = 0.589902
+tt_027C_1v80 = 0.614561
+ss_105C_1v71 = 0.768745
+ff_n40C_1v89 = 0.60114

@@ -583,6 +583,15 @@ at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V
   before, plus xcbp (80 um2): the block's gate area (sum of W x L) 3386 um2 against 1842 before; the resistors 0.35 x 66.9 and 0.35 x 167.6 um of high_po against 0.69 x 17.1 and
   0.69 x 42.75 of xhigh_po. CPU (`signoff sim`, three at a time): dco_fixed_codes 47.0 / 38.8 / 42.9 s (tt / ss /
   ff), startup 16.6 / 17.0 / 19.6 s, bias_gen_tb 2.0 s a corner or crossing (its two runs).
+- dco_fixed_codes took its corner ring's start from ring_buffer's START_800, so moving ring_buffer's start (945 to
+  952 uA, for ring_buffer's own window) moved this bench's figures: dco_supply at ss 0.864 to 0.769 % per 100 mV,
+  dco_drift at ss 1.047 to 1.145 band steps. Cause: on the floorplan's loads 800 MHz at ss lies at about 975 uA of
+  ring current, outside both corner runs at 945 or 952 uA -+ 4 %, so the bench read its line beyond its points.
+  Fix: the bench has its own start, 975 uA of feed, whose two runs bracket 800 MHz at every corner (ring current
+  912.6 to 986.3 uA at ss, 766.5 to 808.8 MHz). `signoff sim` dco_fixed_codes (schematic feed, extracted dco_core,
+  tt / ss / ff): dco_drift 0.650 / 1.160 / 1.000 band steps, dco_supply 0.615 / 0.769 / 0.601 % per 100 mV,
+  n8_drift_band_steps 4.98 / 5.70 / 4.38; CPU 43.0 / 33.6 / 37.2 s. tests/cases/dco_supply.toml carries these
+  supply figures to supply_ramp.
 
 ## DCO core
 
