@@ -232,8 +232,12 @@ def test_lock_codes_hold_the_frequency(tt):
     band, word = loop.lock_codes(tt, 16)
     tables = loop.period_table(tt, band)[None, :]
     record = loop.run(tables, 16, 1e-12, 1e-12, 0.0, 0, word, 256, freeze_from=0, keep_sd=False)
-    # with the loop open the modulator alone must hold the mean period: a drift of under 6 ps in 256 cycles
-    assert abs(record.skew[0, -1]) < 6e-12
+    # with the loop open the modulator alone must hold the mean period: over 256 cycles (4096 ck) the skew
+    # may move by no more than the word's rounding to a whole LSB allows, half an LSB's period step a ck
+    # cycle (10.3 ps on the tt set, which drifts 7.8 ps; its word one LSB higher or lower drifts 28.4 or 12.8 ps)
+    unit = int(word) >> loop.FRACTION_BITS
+    lsb_period = (tables[0, unit] - tables[0, unit + 1]) / (1 << loop.FRACTION_BITS)
+    assert abs(record.skew[0, -1]) < 0.5 * lsb_period * 256 * 16
 
 
 def test_run_rejects_bad_inputs(tt):
@@ -410,12 +414,25 @@ def test_dtp_deck_turns_one_kp_bit_a_slot_after_the_bias_settles():
     kps = characterise.dtp_order(range(8))
     assert sorted(kps) == list(range(8))
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(kps, kps[1:]))
+    # the loop's default kp is read first, held from the start; other sets keep their Gray order
+    assert kps[0] == characterise.KP_DEFAULT
+    assert characterise.dtp_order(range(8), first=1) == [1, 0, 4, 5, 7, 6, 2, 3]
+    assert characterise.dtp_order([7, 3, 0], first=0) == [0, 7, 3]
+    assert characterise.dtp_order([3, 7], first=7) == [7, 3]
+    assert characterise.dtp_order([7, 1], first=1) == [1, 7]
     slots = characterise.dtp_slots(kps)
     assert slots[0] >= 150e-9
     assert min(np.diff(slots)) >= 0.999 * (characterise.DTP_KP_SETTLE + 2 * characterise.DTP_GAP)
     deck = characterise.dtp_deck(list(range(8)), 0.9e-3, 1.3e-9)
     assert "xdco_dut vring_dut dco_en up dn kp0 kp1 kp2 pb nb" in deck
-    assert "pwl(0 0 1.5000e-07 0" in deck
+    # no pulse before the first slot, and no kp bit turns before the first slot's pulses
+    assert f"vup up_src 0 pwl(0 0 {slots[0]:.4e} 0" in deck
+    assert f"vdn dn_src 0 pwl(0 0 {slots[0] + characterise.DTP_GAP:.4e} 0" in deck
+    first_turn = slots[1] - characterise.DTP_KP_SETTLE
+    for line in deck.splitlines():
+        if line.startswith("vkp"):
+            times = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+            assert min(t for t in times if t > 0) >= first_turn
 
 
 def test_cubic_crossings_of_a_coarse_sine():

@@ -583,6 +583,15 @@ at tt. Figures marked op are scratch decks of bias_gen alone (pb copy into 0.9 V
   before, plus xcbp (80 um2): the block's gate area (sum of W x L) 3386 um2 against 1842 before; the resistors 0.35 x 66.9 and 0.35 x 167.6 um of high_po against 0.69 x 17.1 and
   0.69 x 42.75 of xhigh_po. CPU (`signoff sim`, three at a time): dco_fixed_codes 47.0 / 38.8 / 42.9 s (tt / ss /
   ff), startup 16.6 / 17.0 / 19.6 s, bias_gen_tb 2.0 s a corner or crossing (its two runs).
+- dco_fixed_codes took its corner ring's start from ring_buffer's START_800, so moving ring_buffer's start (945 to
+  952 uA, for ring_buffer's own window) moved this bench's figures: dco_supply at ss 0.864 to 0.769 % per 100 mV,
+  dco_drift at ss 1.047 to 1.145 band steps. Cause: on the floorplan's loads 800 MHz at ss lies at about 975 uA of
+  ring current, outside both corner runs at 945 or 952 uA -+ 4 %, so the bench read its line beyond its points.
+  Fix: the bench has its own start, 975 uA of feed, whose two runs bracket 800 MHz at every corner (ring current
+  912.6 to 986.3 uA at ss, 766.5 to 808.8 MHz). `signoff sim` dco_fixed_codes (schematic feed, extracted dco_core,
+  tt / ss / ff): dco_drift 0.650 / 1.160 / 1.000 band steps, dco_supply 0.615 / 0.769 / 0.601 % per 100 mV,
+  n8_drift_band_steps 4.98 / 5.70 / 4.38; CPU 43.0 / 33.6 / 37.2 s. tests/cases/dco_supply.toml carries these
+  supply figures to supply_ramp.
 
 ## DCO core
 
@@ -1307,6 +1316,46 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   operating point, and the same deck started at gmin stepping (`.options noopiter`) reaches the same point (vring,
   the phases, ck, pb and nb equal to every printed digit, ss sample 2) with no error. The duty runs now start that
   way: 20 of 20 samples at ss (48.89 to 51.20 %) and at ff (48.64 to 51.14 %), `signoff sim` ring_buffer.
+- On the redrawn floorplan's wire loads (ph_p and ph_n 11.7 fF against 6.3, ck and ckb 29.8 fF against 12.3, vring
+  17.1 fF against 8.5) the ring at the benches' start of 945 uA ran at 795.0 / 770.3 / 794.5 MHz (tt / ss / ff,
+  `signoff sim` ring_buffer, extracted dco_core) against 800.4 MHz at tt before, so the duty search stopped on its
+  first run 0.6 % under 800 MHz at tt and ff and needed a second run at ss (and in 2 and 4 of the 20 mismatch
+  samples at tt and ff). The 800 MHz start is now 952 uA, from those runs' gain: 799.5 / 794.3 / 799.6 MHz, duty
+  49.53 / 49.59 / 49.61 % (one run at tt and ff, two at ss; 48.27 to 50.89, 48.40 to 51.77 and 48.50 to 50.82 % over
+  the 20 mismatch samples), against 49.71 / 49.72 / 49.73 % in the release's CI run. The loads, not the frequency,
+  moved the duty: the tt run's deck with the former loads gave 804.9 MHz and 49.69 % (scratch run), and the run at
+  945 uA read 49.50 % at 795.0 MHz. `signoff sim` ring_buffer took 155 / 203 / 124 s of CPU (nominal and 20 samples)
+  against 198 / 343 / 243 s from 945 uA, on a machine less loaded. The gate bench's en-fall search started at 405
+  uA, which gave 394.0 / 411.8 / 356.7 MHz and took 2 / 2 / 3 runs: 400 MHz lies at about 412 / 391 / 454 uA, 0.86 /
+  0.83 / 0.89 MHz/uA, so no one start is within the search's 1 % at every corner. It now starts at 412 uA with a
+  gain of 0.86 MHz/uA (1.0 before): 1 / 2 / 2 runs, shortest phase 49.39 / 49.68 / 49.48 % (49.34 / 49.77 / 49.47 %
+  from 945 and 405 uA; 49.38 / 49.87 / 49.53 % in the release's CI run), and the bench's CPU 42.8 / 46.7 / 47.1 s
+  against 88.8 / 74.7 / 85.3 s.
+- dco_fixed_codes takes its two corner ring runs at START_800 -+ 4 %. At 952 uA its rows read dco_drift 0.535 /
+  0.967 band steps and dco_supply 0.548 / 0.691 %/100 mV (tt / ss, `signoff sim` dco_fixed_codes, on bias_gen's
+  xhigh_po reference with its seeds) against 0.537 / 0.863 and 0.565 / 0.786 from 945 uA: at ss 800 MHz lies at
+  about 999 uA, beyond both runs (914 and 990 uA against 907 and 983), and where the line through them is read moves
+  the drift by a tenth. Both rows hold; ff, and the high_po reference, were not run with the new start.
+- On bias_gen's high_po reference, merged last, ring_buffer reads 49.54 / 49.60 / 49.64 % (799.5 / 794.3 / 799.6
+  MHz; 47.98 to 51.13, 48.78 to 51.60 and 48.28 to 51.31 % over the 20 mismatch samples, whose draws now include the
+  new bias_gen's devices) in 108 / 211 / 128 s of CPU (`signoff sim`, nominal and samples), and gate 49.36 / 49.74 /
+  49.42 % in 37.5 / 44.1 / 49.4 s, the same run counts as above.
+- The range bench on the merged blocks (`signoff sim` dco_range, extracted dco_core), first on bias_gen's xhigh_po
+  reference: band 0 at code 0 259.98 / 246.01 / 274.42 MHz, band 63 at full code 1061.1 / 892.7 / 1274.7 MHz (tt /
+  ss / ff), against 262.1 / 253.8 / 269.7 and 1068 / 916.0 / 1260 MHz in the release's CI run. At ss the top fell
+  2.5 %: the same top spot deck with the floorplan's former loads (vring 8.5, ph 6.3, ck 12.3 fF) ran at 898.1 MHz
+  against 892.7 (scratch run), so 0.6 % is the loads and the rest that reference, which lowered the DAC currents at
+  ss by 2.9 % (model bench's DAC deck, base 219.1 to 212.8 uA). On the high_po reference now merged: 259.92 / 251.56
+  / 263.65 MHz, 1060.7 / 909.1 / 1236.8 MHz, least overlap 8.65 / 8.09 / 9.31 %, composition error 0.17 / 0.26 /
+  0.13 %, integral span 10.20 / 10.08 / 10.30 band steps, all met; the top at ss is 0.8 % under the release's, about
+  the loads' 0.6 %, and at ff 1.8 % under, with the DAC currents 1.6 % lower there. CPU 97.6 / 93.0 / 94.4 s (the
+  bench's own record).
+- dco_step_tb and prop_mismatch hold pb and nb on diodes of their own and carry none of the top's wire loads, so
+  neither the bias nor the floorplan reaches them, and they read as in the release: prop_step +4.13 / +8.52 / -12.44
+  %, prop_match 2.14 / 2.52 / 0.91 % (dco_step_tb, 66.1 / 56.0 / 69.5 s of CPU), prop_asymmetry_corners -6.81 /
+  -13.83 / +15.26 % and prop_asymmetry -20.00 to -1.61 % over the 10 samples at tt, 7 outside 5 % (prop_mismatch,
+  416 s of CPU at tt with the samples, 161.4 / 163.1 s nominal at ss / ff; `signoff sim` at each corner, extracted
+  dco_core).
 
 ## Floorplan and R4
 
@@ -2176,6 +2225,96 @@ the stages' duty cycles, and with them weakened a prop pulse moves the frequency
   figures rest on a recovery at the grid's edge (listed on signoff/pending).
 - `make noise-budget` stopped in model/noise_budget.py, which asked the dt_p deck for no kp at all (an index error
   in the kp lines); it now asks for kp 0 and reads only the unpulsed core's frequency.
+
+### The dt_p deck's slots
+
+The dt_p deck (model.characterise) steps one core through the kps in Gray order beside an unpulsed core, a slot
+of 52 ns a kp: kp set 30 ns before an up pulse, a dn pulse 11 ns after it. The loop bench had read kp 7 in the
+first slot (150 ns) at up / dn 3.98 / 4.05 ps and in the second, after kp 1, at 3.88 / 3.59 ps (tt), and the first
+slot was taken for the unsettled one. Scratch runs of the deck at tt (drawn core, 914.7 uA, 1.37 ns pulses, the
+model bench's header; schematic bias_gen) say it is the other way round:
+
+| deck (kps by slot at 150, 202, 254 ns ...) | kp 7 up / dn by slot, ps |
+|---|---|
+| 7, 7, 7: kp held, no lead-in | 3.724 / 4.256, 3.727 / 4.130, 3.717 / 4.158 |
+| 7, 7, 7 after one unread lead-in slot at 98 ns | 3.716 / 4.225, 3.725 / 4.135, 3.703 / 4.154 |
+| 1, 7, 1 (kp 7 30 ns after a turn of 6 units) | kp 7 3.645 / 3.590; kp 1 0.988 / 1.080 and 0.992 / 1.085 |
+| 1, 7, 7, 7, 7 (kp 7 30, 82, 134, 186 ns after the turn) | 3.645 / 3.590, 3.714 / 3.840, 3.709 / 3.941, 3.730 / 4.126 |
+
+- Held at one kp, the first slot's dn reads 3.0 % above the mean of the next two (which differ by 0.7 %), and up
+  within 0.2 %. An unread lead-in slot at the first kp, one slot (52 ns) before the first read and inside the
+  150 ns that the bias takes anyway, left it 2.2 % above (0.5 % between the next two), at no cost in CPU (the
+  model bench's dt_p deck 207.0 s against 223.6 s at tt, on a loaded machine). At ss it stopped the deck with
+  "timestep too small" at the first read's up pulse (150 ns), with kp 0 or kp 1 first and with the slot moved
+  to 153 ns (scratch runs on the model bench's ss header, 950.3 uA, 1.87 ns pulses), as the stepped deck once
+  stopped at its second slot (Loop model). For under 1 % the lead-in was taken out again: the first slot is the
+  deck's best-settled one, not its worst.
+- A kp bit's turn is what the reading does not survive. Units that join the sink side pull their drains from
+  vdump (1.09 V) to the cascode's source (0.30 V), and their gate-drain charge pulls the sink mirror's gate sg
+  down 25.4 mV, from which it recovers with a time constant of about 75 ns (6.0 mV left 128 ns after a 6-unit
+  turn; scratch run, node sg of the pulsed core). The dn step follows sg: 13 % low 30 ns after the turn, 0.3 %
+  low 186 ns after it. Units that leave the sink side push sg up: kp 1 read dn 1.182 ps 30 ns after a turn from
+  kp 7, against 1.080 held. Up moves by 2 % at most. So the loop bench's second-slot kp 7 (3.59 ps dn at tt) is
+  the unsettled reading and its first-slot one the settled one.
+- In the model bench's Gray order each slot but the first is read 30 ns after a turn of 1, 2 or 4 units, so its dn
+  steps carry errors of a few % to about 10 % (kp 6, read after 4 units joined: dn 3.306 ps, 9 % under the 3.63 ps
+  that 7 of kp 7's 8 units give at its held 4.15). Settling each turn to 1 % takes about 200 ns against the 30 ns,
+  which would more than double the deck (the model bench's CPU would grow by more than half); eight cores, each held
+  at its kp, cost 482 s at tt against the deck's 177 s (Loop model, dt_p, way 2). The Gray order now starts at the
+  loop's default kp (KP_DEFAULT, 1), which the loop tracks with, so that kp is read held from the start, and runs
+  downwards, 1, 0, 4, 5, 7, 6, 2, 3, one bit a turn. Upwards (1, 3, 2, 6, 7, 5, 4, 0) kp 0 came last, after four
+  units left, and read up / dn 0.352 / 0.599 ps at ss (model bench): on kp 0's single unit the turn's error is
+  largest, so the four-unit turns now fall on kp 4 and 2. The other kps keep the turn's error (listed on
+  signoff/pending): kp 7, the acquisition's, now read after two units joined, gives 3.700 / 3.851 ps at tt (model
+  bench) against about 3.72 / 4.14 ps held, dn 7 % low.
+- The loop bench reads kp 1 and 7, kp 7 after kp 1's slot, so its kp 7 is the unsettled one; kp 7 alone, in
+  the first slot, is the held reading, and it saves the kp 1 slot.
+- The reading has a scatter of its own of some 50 fs: kp 1 held in the first slot read up / dn 0.988 / 1.080 ps in
+  a scratch deck at 914.70 uA (kp 7 next) and 0.994 / 1.006 ps in the model bench's deck at 914.54 uA (kp 0 next,
+  `signoff sim` model at tt), two decks alike up to the next kp turn at 172 ns, just after the read window (to 171.2 ns).
+  On kp 7's steps that is about 1 %, on kp 0 and 1 up to 7 %; the trap steps are at most 20 ps.
+
+### The model bench on the temperature-compensated bias
+
+`signoff sim` model at each corner on the merged tree (bias_gen on high_po resistors with a low-vt reference mirror,
+the loop model's run() with the tracking terms, the logic with its slew gear built off; dt_p in the Gray order down
+from kp 1; extracted dco_core, the rest schematic; the characterisation's decks carry no wire loads of the top, so
+the floorplan does not reach this bench). The DAC currents at the 800 MHz vring moved by -0.1 / -0.2 / -1.6 % (base
+254.47 / 218.72 / 298.17 uA; tt / ss / ff). The parameter sets in tests/cases are these runs' own.
+
+| figure (model) | tt | ss | ff | the release's CI run |
+|---|---|---|---|---|
+| jitter, worst of four seeds, ps | 2.83 | 2.49 | 4.81 | 2.69 / 2.57 / 3.67 |
+| jitter with the DCO 3 dB noisier, ps | 5.18 | 4.70 | 9.31 | 5.32 / 5.02 / 7.29 |
+| bandwidth, MHz | 0.92 | 1.54 | 0.63 | 0.99 / 1.34 / 0.81 |
+| bandwidth with the DCO 5 dB quieter, MHz | 1.12 | 2.30 | 0.77 | 1.47 / 1.93 / 1.13 |
+| loop gain at kp 1 | 0.238 | 0.265 | 0.152 | |
+| cold lock (phases), us | 23.91 (22.13) | 22.85 (22.85) | 24.11 (24.11) | 23.99 / 22.97 / 23.93 |
+| relock (stretch 5 us), us | 7.51 | 6.09 | 5.77 | 5.77 / 7.97 / 5.43 |
+| loss of reference, periods | 2.872 | 2.870 | 2.873 | 2.87 |
+| ring L(1 MHz), dBc/Hz; 1/f^3 corner, kHz | -105.04; 281.8 | -104.38; 299.2 | -104.09; 424.9 | |
+| feed white over ring, dB; 1/f corner, kHz | 0.18; 118.7 | -0.96; 86.0 | -0.56; 178.3 | |
+| spur over fractions, dBc | -55.8 | -59.0 | -54.3 | |
+
+- The jitter at ff rose by 1.14 ps, and the loop gain fell to 0.152. The loop model on the parameter sets alone
+  (model.analysis, the bench's seeds) parts it: the release's ff set 3.67 ps, with this run's figures but the
+  release's dt_p 3.98 ps (loop gain 0.191), this run's set 4.81 ps (0.152); at tt 2.69, 2.88 and 2.83 ps. So at ff
+  0.83 ps comes from dt_p: kp 1, now read held in the first slot, gives up / dn 1.000 / 0.900 ps against 1.057 /
+  1.065 after a turn. dco_step_tb, which holds each kp on a core of its own, reads kp 1 at ff at 0.908 / 0.844 ps,
+  dn over up 0.930, against 0.900 held and 1.008 after the turn (at tt 1.010 against 1.030 and 1.023, at ss 1.053
+  against 1.084 and 1.079): the held reading is the one that agrees. The former second-slot reading erred with dn
+  high, against the sign that a unit joining gives (dn low), so at ff its error is not the turn's; its cause is
+  not found.
+- On bias_gen's former xhigh_po reference (the same bench before this merge) the rows read jitter 2.70 / 2.55 / 4.26
+  ps, loop gain 0.233 / 0.254 / 0.170, cold lock 24.13 / 23.11 / 21.87 us and relock 5.73 / 6.31 / 5.53 us, with
+  kp 1 at ff 1.047 / 0.983 ps. The model's jitter moves by a few % with dt_p changes under the reading's scatter: a
+  tt set within 0.1 % of another in every dt_p read 2.76 against 2.70 ps on the same loop model. Relock moves by
+  microseconds: 7.57 us at tt with the deck's former order, 5.81 with a lead-in slot, 5.79 with the order down
+  from kp 1 (all three on the former bias_gen), 7.51 on this one; cold lock read 21.87 to 24.13 us over these runs.
+  Neither was parted further.
+- CPU of the bench (its own record): 258.2 / 252.9 / 248.2 s, the dt_p deck 112.7 / 109.2 / 110.4 s of it, on
+  a lightly loaded machine; the same bench at tt recorded 435.3 s (dt_p 223.6 s) earlier beside other
+  simulations on the machine. The dt_p deck's length (536 ns) and pulses are as before.
 
 ## Crossing runs
 
