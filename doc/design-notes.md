@@ -2324,7 +2324,7 @@ Each block's shortest bench, and every bench on the drawn dco_core, ran once at 
 figure below is `signoff sim` of benches/crossings.toml at the crossing and its own temperature, schematic blocks
 with the extracted dco_core. The benches that hold bias_gen (bias_gen_tb, dac_tb, dac_ratio_tb, dco_headroom,
 dco_top_tb, dco_fixed_codes) are on bias_gen as of commit 7d51d58 (high_po resistors, whose temperature coefficient
-ngspice applies, and the low-vt reference mirror); the others hold no bias_gen (cosim_tb, div_tb, restore_tb,
+ngspice applies, and the low-vt reference mirror), run twice on it with the same figures; the others hold no bias_gen (cosim_tb, div_tb, restore_tb,
 out_buf_tb, dco_tb, dco_core_tb, dco_step_tb and bbpd_tb feed their blocks from bench sources).
 The first crossing runs, made before the feed was rebuilt, dco_core drawn and bias_gen compensated, found bias_gen's
 current at A 7.11 uA (floor 7.5), dac_int's unit collapsed there (band LSB over unit 27.6), a top frequency of
@@ -2351,7 +2351,7 @@ per 100 mV.
 | dco_core_tb frequency at its 1.0 mA feed (MHz) | 773.86 | 931.87 | 829.77 | 869.12 |
 | dco_step_tb prop_step, prop_match (%) | +28.57, +13.70: both missed | -1.32, -4.56 | +10.97, +5.48: missed | -13.01, +1.22 |
 | bbpd_tb wrong decisions | 0 | 0 | 0 | 0 |
-| dco_fixed_codes drift (band steps), supply (% per 100 mV) | 0.869, 1.263: missed | 1.545, 0.632 | 0.212, 1.075: missed | 0.509, 0.616 |
+| dco_fixed_codes drift (band steps), supply (% per 100 mV) | 0.896, 1.343: missed | 1.548, 0.612 | 0.160, 1.014: missed | 0.498, 0.644 |
 | startup | cannot run | cannot run | cannot run | cannot run |
 
 - Top frequency at A: 953.1 MHz at the top code (dco_headroom), with vring there 1.3044 V against the 1.31 V of
@@ -2392,8 +2392,9 @@ per 100 mV.
   too little of 1.71 V. The mean step follows the detector's pulse, 1.868 ns at A against about 1.40 ns at tt:
   the kp 1 charge is 31.8 % over tt's for 33 % more width. dco_step_tb feeds prop_pulse from ideal 10 uA sources,
   where bias_gen gives 9.53 uA at A. Listed on signoff/pending; prop_pulse was not changed here.
-- dco_fixed_codes misses its supply row at A and C: 1.263 and 1.075 % per 100 mV (at most 1). By the bench's own
-  split the feed moves 1.307 / 1.274 % per 100 mV there, of which bias_gen's pb copy moves 0.493 / 0.630 %; the rest
+- dco_fixed_codes (as of commit 1909556, its own start bracketing 800 MHz) misses its supply row at A and C: 1.343
+  and 1.014 % per 100 mV (at most 1; 1.263 and 1.075 with the bench as of 54a8346). By the bench's own split the
+  feed moves 1.307 / 1.275 % per 100 mV there, of which bias_gen's pb copy moves 0.493 / 0.630 %; the rest
   is the DACs' own mirrors, which see vdd directly ("Temperature and supply"), against 0.864 % at the CI ss corner.
   Not mended here: it is bias_gen's and the DACs' (listed on signoff/pending). The history: on bias_gen as of
   13601dd A read 12.41 % per 100 mV, because at 5 % below 1.71 V (1.6245 V) its reference fell to 8.16 uA from 9.25
@@ -2404,7 +2405,7 @@ per 100 mV.
   settled"). That run started vring at 0.958 V by its .ic, where the ring runs at 1.095 V: the ring sat still until
   the feed had lifted vring to about 1.19 V (first cycle 5.2 to 12.9 ns), then ran fast and settled from above,
   529 MHz falling to 300.4 MHz by 33 ns, the end of the run (its own .dat). On 7d51d58 the run at A gives its value.
-  The 400 MHz codes' drift (printed, no row): 4.58 / 5.16 / 4.31 / 5.61 band steps (A / B / C / D).
+  The 400 MHz codes' drift (printed, no row): 4.58 / 5.19 / 4.36 / 5.63 band steps (A / B / C / D).
 - startup cannot run at a crossing: its 800 MHz vring and its ring table (tests/cases/params_CORNER.toml) exist for
   the three CI corners only, and it stops with "no 800 MHz vring for corner". Listed on signoff/pending.
 - dac_ratio_tb's only row sits at -40 C, so its first crossing runs at B and C ran at -40 C; make crossings now
@@ -2420,6 +2421,7 @@ per 100 mV.
   64.8 / 63.6, dco_fixed_codes 27.2 / 30.0 / 22.3 / 24.1. The second runs, on a quieter machine: bias_gen_tb 1.4 to
   1.5, dac_tb 26.9 / 20.1 / 23.3 / 36.6, dco_headroom 38.0 / 31.2 / 32.1 / 39.4, dco_fixed_codes (with the 400 MHz
   codes) - / 41.4 / 31.7 / 37.3. On 7d51d58: bias_gen_tb 1.4 to 1.7, dac_tb 26.9 / 27.1 / 25.7 / 36.6, dac_ratio_tb
-  2.7 / 2.6 / 2.4 / 2.3, dco_headroom 37.6 / 43.1 / 39.4 / 40.9, dco_fixed_codes 42.6 / 43.6 / 33.0 / 33.4, and
+  2.7 / 2.6 / 2.4 / 2.3, dco_headroom 37.6 / 43.1 / 39.4 / 40.9, dco_fixed_codes 42.6 / 43.6 / 33.0 / 33.4 (43.5 /
+  45.3 / 37.5 / 37.4 as of 1909556), and
   dco_top_tb 6.0 at A (its only run). dco_tb at the CI corners (tt / ss / ff) took 32.5 / 28.4 / 35.2 s against 32.6 /
   33.0 / 36.7 s for the deck before its window change, run back to back, with the same figures.
