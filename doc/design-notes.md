@@ -2318,27 +2318,110 @@ the floorplan does not reach this bench). The DAC currents at the 800 MHz vring 
 
 ## Crossing runs
 
-Each block's shortest bench ran once at the specification's crossings (`make crossings`, benches/crossings.toml):
-A ss -40 C 1.71 V with res and cap high, B ff 105 C 1.71 V low, C ss 105 C 1.71 V with res and cap low (passives
-against transistors), D ff -40 C 1.89 V with res and cap high. These runs were made on the blocks before the feed
-noise changes to bias_gen, dac_band and dac_int.
+Each block's shortest bench, and every bench on the drawn dco_core, ran once at the specification's crossings
+(`make crossings`, benches/crossings.toml): A ss -40 C 1.71 V with res and cap high, B ff 105 C 1.71 V low, C ss
+105 C 1.71 V with res and cap low (passives against transistors), D ff -40 C 1.89 V with res and cap high. Every
+figure below is `signoff sim` of benches/crossings.toml at the crossing and its own temperature, schematic blocks
+with the extracted dco_core. The benches that hold bias_gen (bias_gen_tb, dac_tb, dac_ratio_tb, dco_headroom,
+dco_top_tb, dco_fixed_codes) are on bias_gen as of commit 7d51d58 (high_po resistors, whose temperature coefficient
+ngspice applies, and the low-vt reference mirror), run twice on it with the same figures; the others hold no bias_gen (cosim_tb, div_tb, restore_tb,
+out_buf_tb, dco_tb, dco_core_tb, dco_step_tb and bbpd_tb feed their blocks from bench sources).
+The first crossing runs, made before the feed was rebuilt, dco_core drawn and bias_gen compensated, found bias_gen's
+current at A 7.11 uA (floor 7.5), dac_int's unit collapsed there (band LSB over unit 27.6), a top frequency of
+747 MHz at A (759.1 MHz on the rebuilt feed), dco_headroom's ring stuck at vring 1.069 V at C and dco_tb's window
+void at A; the other benches met. On bias_gen as of commit 13601dd (xhigh_po resistors, which ngspice holds flat
+in temperature) and again as of 25a16d7 (its nodeset seeds only) the bias_gen benches read: iref 9.251 / 10.820 /
+11.735 / 8.730 uA (A / B / C / D), band LSB over unit 12.074 / 11.975 / 11.992 / 11.995, dco_headroom 1.2974 /
+1.0794 / 1.2639 / 1.1472 V at the top code and 931.5 / 1193.1 / 1120.7 / 994.0 MHz, dco_top_tb 843.0 MHz at A, and
+dco_fixed_codes drift 0.765 / 1.288 / 2.537 / 0.458 band steps and supply 12.41 (missed) / 0.593 / 0.761 / 0.582 %
+per 100 mV.
 
 | bench | A | B | C | D |
 |---|---|---|---|---|
 | cosim_tb ones_preset | 80 | 80 | 80 | 80 |
-| bias_gen_tb iref (7.5 to 12.5 uA) | 7.11, missed | 11.26 | 12.22 | 8.50 |
-| dac_tb band LSB over unit (16) | 27.6 (unit 0.374 uA) | 16.06 | 15.83 | 16.40 |
+| bias_gen_tb iref (7.5 to 12.5 uA), bias_ok delay | 9.527, 0.795 us | 10.435, 0.563 us | 12.199, 0.628 us | 8.370, 0.692 us |
+| dac_tb band LSB over unit, 2-unit step settle (%) | 12.077, 100.01 | 11.975, 99.996 | 11.992, 100.01 | 11.994, 100.00 |
+| dac_ratio_tb band LSB over unit | 12.077 | 11.975 | 11.992 | 11.994 |
 | div_tb period and count | met | met | met | met |
 | restore_tb duty (%) | 50.04 | 50.10 | 50.21 | 49.95 |
-| out_buf_tb quiet and empties | met | met | met | met |
-| dco_headroom vring_top (V), unit error, top frequency | 1.222, -0.11 %, 747 MHz | 1.083, -0.08 %, 1273 MHz | void: the ring never ran | 1.131, -0.14 %, 1033 MHz |
-| dco_tb held, started, prop_match | void: window too short | 1, 1, 1.23 % | 1, 1, 0.33 % | 1, 1, 0.96 % |
+| out_buf_tb quiet, empties, duty (%) | 1, 1, 49.25 | 1, 1, 50.19 | 1, 1, 50.03 | 1, 1, 49.95 |
+| dco_headroom vring_top (V), unit error, top frequency | 1.3044, -0.54 %, 953.1 MHz | 1.0684, -0.23 %, 1166.3 MHz | 1.2774, -0.84 %, 1146.8 MHz | 1.1387, -0.20 %, 960.4 MHz |
+| dco_top_tb band 63, integral DAC empty (CI row at A) | 863.5 MHz | | | |
+| dco_tb held, started, f_low, run's end | 1, 1, 237.96 MHz, 55 ns | 1, 1, 375.33 MHz, 50 ns | 1, 1, 329.72 MHz, 50 ns | 1, 1, 265.70 MHz, 55 ns |
+| dco_core_tb frequency at its 1.0 mA feed (MHz) | 773.86 | 931.87 | 829.77 | 869.12 |
+| dco_step_tb prop_step, prop_match (%) | +28.57, +13.70: both missed | -1.32, -4.56 | +10.97, +5.48: missed | -13.01, +1.22 |
 | bbpd_tb wrong decisions | 0 | 0 | 0 | 0 |
+| dco_fixed_codes drift (band steps), supply (% per 100 mV) | 0.896, 1.343: missed | 1.548, 0.612 | 0.160, 1.014: missed | 0.498, 0.644 |
+| startup | cannot run | cannot run | cannot run | cannot run |
 
-- At A bias_gen's reference current is 5 % under its floor and dac_int's unit collapses to 0.374 uA, so the top
-  frequency is 747 MHz and range_high would miss at slow and cold. The unit's local mirror and dump follower need
-  headroom at cold.
-- At C dco_headroom starts the ring with en high from t = 0 and it stuck at vring 1.069 V; held to 60 ns it ran at
-  1183 MHz. The top's sequencing holds dco_en until bias_ok, but the bench should hold the ring as dco_tb does.
-- At A dco_tb's f_low window of 13 ns holds fewer than four edges at 300 uA, so the run is void.
-Each is listed on signoff/pending.
+- Top frequency at A: 953.1 MHz at the top code (dco_headroom), with vring there 1.3044 V against the 1.31 V of
+  vring_headroom, a 5.6 mV margin (931.5 MHz and 1.2974 V, a 12.6 mV margin, on bias_gen as of 13601dd, whose iref
+  there was 9.25 against 9.53 uA). CI holds it by the row range_high_floor_ss_n40C (at least 800 MHz, ss corner at
+  -40 C): dco_top_tb runs the ring on band 63 with the integral DAC left out, a floor of the top frequency since the
+  integral units only add current, 863.5 MHz (843.0 on 13601dd) in 6.0 to 6.3 CPU-seconds (`signoff sim` of
+  signoff/pundex.toml, ss_105C_1v71 at -40 C; 8.9 s on a loaded machine). The top code itself did not fit the 10
+  CPU-seconds: dac_int's 640 devices cost about 20 s of transient CPU even standing still. A scratch deck (on
+  13601dd) that held both DACs on a node following vring's mean through two 2 ns poles, and copied their current
+  into vring, read 929.3 MHz (vring 1.2967 V) against dco_headroom's 931.5 MHz in 36 s of CPU; with the DACs on a
+  fixed 1.297 V the run still took 25 s (19 s with KLU), against 4 s for the ring alone.
+- dco_headroom at C now starts and runs (1146.8 MHz; 1120.7 MHz on 13601dd): the ring is held to 10 ns with vring
+  clamped at 1.2 V and the feed settled from the operating point on (en high from the start, as the top's
+  sequencing releases the ring only after bias_ok), which the feed noise work had already put in; the earlier
+  stuck run was on the deck before it.
+- dco_tb's window at A: the 300 uA core ran at 238 MHz, so 37 to 50 ns held three rising edges of the four needed,
+  and the 830 uA core (642 MHz) reached its ninth at 50.5 ns. The run now lasts until each core's window holds its
+  edges: it stops at 50 ns, counts each core's rising edges after 37 ns, and resumes 5 ns at a time, up to 100 ns
+  (tests/test_dco_tb_window.py runs those lines on sources of known frequency). At A and D it ends at 55 ns, at
+  the three CI corners, B and C at 50 ns as before. f_low at A, 237.96 MHz, agrees with a 120 ns scratch run
+  (238.0 MHz from 37 ns on).
+- dco_tb's held check at A then read 0.152 V against 0.3 V: the held levels form only once vring passes about
+  1.11 V there, which the boost reaches at 12.2 ns (differential 0.15 V at 12.0 ns, 1.01 V at 12.6 ns). First
+  attempt: the late cores' boost to 12.5 ns, so that vring rose past that level sooner; it held, but dco_tb then
+  took 88.3 s of CPU at ff against 76.9 s (the same deck run outside signoff, both on a shared machine), so it was
+  dropped. Kept: the check is the last 0.3 ns before the release (12.6 to 12.9 ns), the state that the ring starts
+  from; held_low_min 1.023 V at A.
+- dco_step_tb misses at A (prop_step +28.57 %, prop_match +13.70 %) and C (prop_match +5.48 %). A scratch charge
+  deck (the drawn dco_core with its ring held, vring forced to its 800 MHz value, pb and nb from 10 uA as in
+  dco_step_tb, the detector's pulse width of the corner through two kit inverters, pulses 40 ns after the start;
+  ngspice with signoff's settings) gave at kp 7 up / dn 5.81 / 6.67 fC at A (vring 1.27 V, 1.868 ns), 6.08 / 6.65
+  fC at C (1.115 V, 1.958 ns), 4.76 / 4.95 fC at tt (1.07 V, 1.40 ns), 4.82 / 4.81 fC at B and 3.83 / 3.86 fC at
+  D: a unit's pulse current up / dn is 0.389 / 0.446 uA at A and 0.388 / 0.424 uA at C against 0.425 / 0.442 at
+  tt. So at the two slow crossings the up units lose 9 to 12 % of their current: through a pulse the up cascode
+  (xsc) keeps 0.10 V of vsd (sm - su) at A and C, against 0.34 V at tt, 0.32 V at B and 0.47 V at D, since vring
+  at 1.27 V (A), or the source units' 0.35 V of vsd (C, against 0.21 V at A and 0.30 V at tt), leaves the stack
+  too little of 1.71 V. The mean step follows the detector's pulse, 1.868 ns at A against about 1.40 ns at tt:
+  the kp 1 charge is 31.8 % over tt's for 33 % more width. dco_step_tb feeds prop_pulse from ideal 10 uA sources,
+  where bias_gen gives 9.53 uA at A. Listed on signoff/pending; prop_pulse was not changed here.
+- dco_fixed_codes (as of commit 1909556, its own start bracketing 800 MHz) misses its supply row at A and C: 1.343
+  and 1.014 % per 100 mV (at most 1; 1.263 and 1.075 with the bench as of 54a8346). By the bench's own split the
+  feed moves 1.307 / 1.275 % per 100 mV there, of which bias_gen's pb copy moves 0.493 / 0.630 %; the rest
+  is the DACs' own mirrors, which see vdd directly ("Temperature and supply"), against 0.864 % at the CI ss corner.
+  Not mended here: it is bias_gen's and the DACs' (listed on signoff/pending). The history: on bias_gen as of
+  13601dd A read 12.41 % per 100 mV, because at 5 % below 1.71 V (1.6245 V) its reference fell to 8.16 uA from 9.25
+  (bias_gen_tb with the supply at 1.6245 V); an operating point of that bias_gen alone (pb copy into 0.9 V) put
+  xm2's vds (pref - core) at 15 mV at 1.71 V and 5 mV at 1.6245 V, with drive 8 mV under vdd, the headroom limit
+  that the low-vt reference mirror of 7d51d58 answers (pref 0.23 V over core there). On 25a16d7 the bench with the
+  400 MHz lock codes gave no value at A: its 400 MHz ring run at 382 uA moved 2.78 % across its window ("ring: not
+  settled"). That run started vring at 0.958 V by its .ic, where the ring runs at 1.095 V: the ring sat still until
+  the feed had lifted vring to about 1.19 V (first cycle 5.2 to 12.9 ns), then ran fast and settled from above,
+  529 MHz falling to 300.4 MHz by 33 ns, the end of the run (its own .dat). On 7d51d58 the run at A gives its value.
+  The 400 MHz codes' drift (printed, no row): 4.58 / 5.19 / 4.36 / 5.63 band steps (A / B / C / D).
+- startup cannot run at a crossing: its 800 MHz vring and its ring table (tests/cases/params_CORNER.toml) exist for
+  the three CI corners only, and it stops with "no 800 MHz vring for corner". Listed on signoff/pending.
+- dac_ratio_tb's only row sits at -40 C, so its first crossing runs at B and C ran at -40 C; make crossings now
+  holds each run at the crossing's own temperature (`--at temp=`).
+- dco_core_tb at A reads 773.86 MHz at its fixed 1.0 mA feed (vring 1.2475 V): the ring is slowest cold and slow,
+  and the loop there locks 800 MHz at 1074 uA (dco_step_tb's calibration), within the feed's 1246 uA at the top
+  code (dac_tb, 13601dd).
+- CPU of each crossing run (`signoff sim`, user seconds, two runs at a time on a shared machine; A / B / C / D):
+  cosim_tb 20.8 / 17.8 / 18.9 / 22.4, bias_gen_tb 3.0 / 3.0 / 2.5 / 2.6, dac_tb 50.4 / 44.1 / 34.7 / 58.5,
+  dac_ratio_tb 4.3 / - / - / 3.8, div_tb 181.6 / 221.7 / 159.7 / 196.9, restore_tb 20.6 / 18.7 / 17.7 / 18.7,
+  out_buf_tb 28.7 / 30.2 / 34.2 / 37.6, dco_headroom 76 (wall) / 46.7 / 76 (wall) / 66.0, dco_tb 73.8 / 68.9 /
+  56.8 / 53.2, dco_core_tb 8.1 / 7.0 / 6.4 / 6.4, dco_step_tb 77.5 / 63.2 / 67.0 / 64.0, bbpd_tb 81.1 / 69.2 /
+  64.8 / 63.6, dco_fixed_codes 27.2 / 30.0 / 22.3 / 24.1. The second runs, on a quieter machine: bias_gen_tb 1.4 to
+  1.5, dac_tb 26.9 / 20.1 / 23.3 / 36.6, dco_headroom 38.0 / 31.2 / 32.1 / 39.4, dco_fixed_codes (with the 400 MHz
+  codes) - / 41.4 / 31.7 / 37.3. On 7d51d58: bias_gen_tb 1.4 to 1.7, dac_tb 26.9 / 27.1 / 25.7 / 36.6, dac_ratio_tb
+  2.7 / 2.6 / 2.4 / 2.3, dco_headroom 37.6 / 43.1 / 39.4 / 40.9, dco_fixed_codes 42.6 / 43.6 / 33.0 / 33.4 (43.5 /
+  45.3 / 37.5 / 37.4 as of 1909556), and
+  dco_top_tb 6.0 at A (its only run). dco_tb at the CI corners (tt / ss / ff) took 32.5 / 28.4 / 35.2 s against 32.6 /
+  33.0 / 36.7 s for the deck before its window change, run back to back, with the same figures.
