@@ -7,6 +7,11 @@ module pundex_loop_control #(
   parameter int AcquireBoost = 12,
   parameter int Gears = 5,
   parameter int GearCycles = 48,
+  // the last boosted gear (boost 1, ki 3: the integral's time constant 32
+  // cycles) runs three time constants, so the boost's share of the frequency
+  // is in the integral when the boost ends: one unit moves fb 45 to 68 ps a
+  // reference cycle at N = 8 (15 to 27 at N = 16), against kp 7's 3.8 ps
+  parameter int LastBoostCycles = 96,
   parameter int RelockGearCycles = 96,
   parameter int RelockFlips = 2,
   parameter int RelockTailCycles = 32,
@@ -126,8 +131,13 @@ module pundex_loop_control #(
   // value, whose residual (at most about 9 units) is less than the boost.
   assign pulling = acquiring && !relocking && gear == 3'd0 && !pulled;
 
+  // the last gear with boost: the next gear's boost is zero
+  logic last_boost;
+  assign last_boost = boost != 7'd0 && (7'(AcquireBoost) >> (gear + 3'd1)) == 7'd0;
+
   assign gear_done = relocking ? timer == 7'(RelockGearCycles - 1) || flips == 2'(RelockFlips)
-                               : timer == 7'(GearCycles - 1);
+                   : last_boost ? timer == 7'(LastBoostCycles - 1)
+                   : timer == 7'(GearCycles - 1);
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin

@@ -356,6 +356,34 @@ module pundex_loop_control_tb;
       one_way = 1'b0;
     end
 
+    // gear lengths of a cold acquisition: 48 cycles each, but 96 for the last boosted gear
+    // (boost 1), whose integral takes in the boost's share of the frequency
+    begin
+      int length [2:4];
+      int at;
+      bit boost_ok;
+      at = 0;
+      while (dut.gear != 3'd2 && at < 200) begin
+        @(posedge clk_div);
+        #1;
+        at++;
+      end
+      boost_ok = 1'b1;
+      for (int g = 2; g <= 4; g++) begin
+        length[g] = 0;
+        while (dut.gear == 3'(g) && length[g] < 300) begin
+          boost_ok &= boost == (g == 2 ? 7'd3 : g == 3 ? 7'd1 : 7'd0);
+          @(posedge clk_div);
+          #1;
+          length[g]++;
+        end
+      end
+      check(at < 200 && length[2] == 48 && length[3] == 96 && length[4] == 48,
+            $sformatf("gears 2, 3 and 4 ran %0d, %0d and %0d cycles, not 48, 96 and 48",
+                      length[2], length[3], length[4]));
+      check(boost_ok, "boost 3, 1 and 0 in gears 2, 3 and 4");
+    end
+
     $display("%0d passed, %0d failed", passed, failed);
     if (failed) $fatal(1);
     $finish;
