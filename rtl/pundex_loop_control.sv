@@ -6,12 +6,18 @@ module pundex_loop_control #(
   // step (9 units) without a cycle slip
   parameter int AcquireBoost = 12,
   parameter int Gears = 5,
-  parameter int GearCycles = 48,
+  // the timed gears keep their 240 cycles: four of 36 and the last boosted
+  // gear's 96
+  parameter int GearCycles = 36,
   // the last boosted gear (boost 1, ki 3: the integral's time constant 32
   // cycles) runs three time constants, so the boost's share of the frequency
   // is in the integral when the boost ends: one unit moves fb 45 to 68 ps a
   // reference cycle at N = 8 (15 to 27 at N = 16), against kp 7's 3.8 ps
   parameter int LastBoostCycles = 96,
+  // it then ends this many cycles after the decision next flips, the loop's
+  // delay, when the boost's limit cycle brings fb back through the reference
+  // edge; 128 cycles at most
+  parameter int BoostEndCycles = 4,
   parameter int RelockGearCycles = 96,
   parameter int RelockFlips = 2,
   parameter int RelockTailCycles = 32,
@@ -131,12 +137,23 @@ module pundex_loop_control #(
   // value, whose residual (at most about 9 units) is less than the boost.
   assign pulling = acquiring && !relocking && gear == 3'd0 && !pulled;
 
-  // the last gear with boost: the next gear's boost is zero
-  logic last_boost;
+  // The boost's end. With boost 1 the decisions drive a limit cycle of the
+  // boost's frequency step times the loop's delay: at N = 8, +-200 to 300 ps
+  // of phase with the integral still off by a fifth of a unit (make phases at
+  // ff, fb 10 / 16 late), so a gear that ended on its timer left fb anywhere
+  // in that swing, off frequency by some 14 ps a cycle, and kp 7 (3.8 ps) and
+  // the quartered ki took up to 160 one-way cycles and an overshoot to bring
+  // it back, holding lock off for several windows. The last boosted gear runs
+  // three of its integral's time constants, and then ends a loop delay after
+  // the decision flips, where the swing crosses the reference edge.
+  logic       last_boost;
+  logic       boost_flip;
+  logic [2:0] since_flip;
+
   assign last_boost = boost != 7'd0 && (7'(AcquireBoost) >> (gear + 3'd1)) == 7'd0;
 
   assign gear_done = relocking ? timer == 7'(RelockGearCycles - 1) || flips == 2'(RelockFlips)
-                   : last_boost ? timer == 7'(LastBoostCycles - 1)
+                   : last_boost ? (boost_flip && since_flip == 3'(BoostEndCycles - 1)) || timer == 7'd127
                    : timer == 7'(GearCycles - 1);
 
   always_ff @(posedge clk_div or negedge rst_n)
@@ -150,6 +167,8 @@ module pundex_loop_control #(
       up_last   <= 1'b0;
       pulled    <= 1'b0;
       pull_timer <= 8'd0;
+      boost_flip <= 1'b0;
+      since_flip <= 3'd0;
     end else if (!running) begin
       acquiring <= 1'b0;
       relocking <= 1'b0;
@@ -160,6 +179,8 @@ module pundex_loop_control #(
       up_last   <= up;
       pulled    <= 1'b0;
       pull_timer <= 8'd0;
+      boost_flip <= 1'b0;
+      since_flip <= 3'd0;
     end else if (starting) begin
       acquiring <= 1'b1;
       relocking <= settled;
@@ -169,10 +190,14 @@ module pundex_loop_control #(
       up_last   <= up;
       pulled    <= 1'b0;
       pull_timer <= 8'd0;
+      boost_flip <= 1'b0;
+      since_flip <= 3'd0;
     end else if (lor) begin
       gear  <= 3'd0;
       timer <= 7'd0;
       flips <= 2'd0;
+      boost_flip <= 1'b0;
+      since_flip <= 3'd0;
     end else if (pulling) begin
       up_last    <= up;
       pull_timer <= pull_timer + 8'd1;
@@ -183,11 +208,18 @@ module pundex_loop_control #(
       timer   <= timer + 7'd1;
       up_last <= up;
       if (up != up_last && flips != 2'(RelockFlips)) flips <= flips + 2'd1;
+      // the last boosted gear's end: the first flip once its timed cycles have run
+      if (boost_flip)
+        since_flip <= since_flip + 3'd1;
+      else if (!relocking && last_boost && timer >= 7'(LastBoostCycles - 1) && up != up_last)
+        boost_flip <= 1'b1;
       if (gear != 3'(Gears)) begin
         if (gear_done) begin
           gear  <= gear + 3'd1;
           timer <= 7'd0;
           flips <= 2'd0;
+          boost_flip <= 1'b0;
+          since_flip <= 3'd0;
         end
       end else if (relocking ? timer == 7'(RelockTailCycles - 1) : lock) begin
         acquiring <= 1'b0;

@@ -142,7 +142,10 @@ module pundex_loop_control_tb;
       bit geared;
       int back;
       int stayed;
-      // a run of 20 down decisions, then flipping again: no gear
+      // a run of 20 down decisions, then flipping again: no gear. The run starts after three
+      // flipping ups and the flipping goes on with at most one down, wherever the acquisition
+      // before has left the pattern
+      do @(posedge clk_div); while ((cycle + 1) % 6 != 0);
       one_way = 1'b1;
       one_way_dec = 1'b0;
       repeat (20) @(negedge clk_div);
@@ -350,20 +353,25 @@ module pundex_loop_control_tb;
       end
       check(released > 0 && dut.gear == 3'd0,
             $sformatf("pull-in: the integral released %0s", capped ? "after 255 cycles" : "at the first flip"));
-      repeat (60) @(posedge clk_div);
+      repeat (50) @(posedge clk_div);
       #1;
-      check(dut.gear == 3'd1, $sformatf("pull-in: gear %0d 48 cycles after the release, not 1", dut.gear));
+      check(dut.gear == 3'd1, $sformatf("pull-in: gear %0d 36 cycles after the release, not 1", dut.gear));
       one_way = 1'b0;
     end
 
-    // gear lengths of a cold acquisition: 48 cycles each, but 96 for the last boosted gear
-    // (boost 1), whose integral takes in the boost's share of the frequency
-    begin
+    // gear lengths of a cold acquisition: 36 cycles each, but the last boosted gear (boost 1)
+    // runs 96 and then ends 4 cycles after the decision next flips, 128 at most
+    for (int stuck = 0; stuck < 2; stuck++) begin
       int length [2:4];
       int at;
       bit boost_ok;
+      if (stuck) begin
+        @(negedge clk_div) loop_run = 1'b0;
+        repeat (6) @(posedge clk_div);
+        @(negedge clk_div) loop_run = 1'b1;
+      end
       at = 0;
-      while (dut.gear != 3'd2 && at < 200) begin
+      while (dut.gear != 3'd2 && at < 400) begin
         @(posedge clk_div);
         #1;
         at++;
@@ -371,6 +379,8 @@ module pundex_loop_control_tb;
       boost_ok = 1'b1;
       for (int g = 2; g <= 4; g++) begin
         length[g] = 0;
+        if (g == 3) one_way = stuck;
+        if (g == 4) one_way = 1'b0;
         while (dut.gear == 3'(g) && length[g] < 300) begin
           boost_ok &= boost == (g == 2 ? 7'd3 : g == 3 ? 7'd1 : 7'd0);
           @(posedge clk_div);
@@ -378,9 +388,11 @@ module pundex_loop_control_tb;
           length[g]++;
         end
       end
-      check(at < 200 && length[2] == 48 && length[3] == 96 && length[4] == 48,
-            $sformatf("gears 2, 3 and 4 ran %0d, %0d and %0d cycles, not 48, 96 and 48",
-                      length[2], length[3], length[4]));
+      // the decision flips every third cycle: the flip comes 1 to 3 cycles after the 96th
+      check(at < 400 && length[2] == 36 && length[4] == 36
+            && (stuck ? length[3] == 128 : length[3] >= 100 && length[3] <= 103),
+            $sformatf("gears 2, 3 and 4 ran %0d, %0d and %0d cycles, not 36, %0s and 36", length[2], length[3],
+                      length[4], stuck ? "128 (no flip)" : "100 to 103"));
       check(boost_ok, "boost 3, 1 and 0 in gears 2, 3 and 4");
     end
 

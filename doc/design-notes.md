@@ -1510,6 +1510,54 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   3.72 ps, lock_skew 24.13 ps), 2100 CPU-s. ss and ff were not run.
 - logic_tb on the merged tree (`signoff sim` logic_tb): 39 cases, no failed check, cold lock at most 23.05 us,
   lor within 3.67 periods, relock at most 5.73 us, 96.3 CPU-s.
+- On the parameter sets regenerated on the high_po bias_gen (tests/cases), make phases missed at ff: worst cold lock
+  23.35 / 22.89 / 26.71 us (tt / ss / ff), the ff misses at N = 8 (fb 10 / 16 late 26.71 us, 7 / 16 26.63 us), in
+  steps of one 64-cycle lock window (1.28 us). Repeated on this tree (run.py --suite phases on the ff set, model plant,
+  RTL): the same 26.71 us, relock 9.01 us, lor 3.373 periods, 122.9 CPU-s.
+- Cause. One integral unit moves fb 57 / 45 / 68 ps a reference cycle at N = 8 and 21 / 15 / 27 ps at N = 16 (tt / ss /
+  ff sets, from the sets' DCO tables), against kp 7's 3.7 to 3.8 ps. The last boosted gear (boost 1, ki 3) ran 48
+  cycles, one and a half of its integral's time constants (boost / ki, 32 cycles), and ended on its timer, so at
+  N = 8 it left fb anywhere in the boost's limit cycle (+-200 to 300 ps) and the integral still short of the boost's
+  share of the frequency. In the slowest ff start (fb 10 / 16, seed 326; the decision trace) the boost ended with fb
+  500 ps early and 14 ps a cycle off (a fifth of a unit): the decisions ran one way for 160 cycles while kp 7 and the
+  quartered ki of the unboosted gears turned it, fb reached 780 ps early, overshot to 260 ps late, and settled about
+  7 us after the boost ended, so the lock detector's windows stayed unbalanced (up counts 22, 64, 24 in one such run)
+  for five windows. The gears and the lock detector's vote counts were read from the RTL (cocotb monitor on gear,
+  pull-in, integral and window counts). The lock detector's rule was left as it is.
+- Attempts, each the phases suite (run.py --suite phases on the committed sets, 16 phases, N = 8 and 16, four seeds;
+  model plant, RTL) on a copy of this tree with the change; worst cold lock:
+  1. hold the integral and the gear's timer in the first unboosted gear until the decision flips (as the pull-in): tt
+     39.97, ss 34.43 us, ff 8 starts without lock within 40 us. The integral's error at the boost's end exceeds kp's
+     step at N = 8, so the decision never flipped and the hold ran its 255 cycles.
+  2. the ratio's scaling of ki only from the last gear (the first unboosted gear in whole steps, 0.5 ps a cycle squared
+     at ff N = 8): ff 38.19 us and 3 without lock, beyond kp's damping bound; halved there instead: ff 26.77 us.
+  3. lock judged from the first unboosted gear: ff 26.95 us (the earliest lock 1 us sooner, the tail not).
+  4. the last boosted gear 96 cycles (three time constants): tt 24.43, ss 24.89, ff 23.83 us; 80 cycles ff 24.55, 128
+     cycles ff 26.85, 96 with attempt 2's halving ff 27.67, 96 with attempt 3 tt 24.75 / ss 23.93 / ff 24.11, 96 with
+     the other gears at 36 cycles (the timed gears' 240 cycles kept) ff 25.49. The late starts left now began with fb
+     still 300 to 400 ps off when the boost ended (ss fb 2 / 16, seed 618: 125 one-way cycles for kp to bring it in).
+  5. 4 (96 cycles), and then the gear ends a loop delay after the decision next flips, where the boost's swing
+     crosses the reference edge: ends 4 cycles after the flip ff 22.79, ss 22.65 us; 2 cycles ff 23.77 us.
+  6. 5 with the other gears at 36 cycles, so the timed gears keep 240 cycles: tt 22.23, ss 21.93, ff 21.83 us. Kept
+     (pundex_loop_control: GearCycles 36, LastBoostCycles 96, BoostEndCycles 4, 128 cycles at most for the gear).
+- With it, make phases on this tree (model plant, RTL; worst over four seeds, with the phase in sixteenths; no failed
+  check):
+
+  | set | N = 8 cold lock | N = 16 cold lock | relock (return) | lor | CPU |
+  |---|---|---|---|---|---|
+  | tt_027C_1v80 | 22.23 us (11), best 20.11 | 21.07 us (10), best 20.13 | 8.11 us (N = 8, 10); N = 16 5.85 (15) | 3.372 periods | 115.0 s |
+  | ss_105C_1v71 | 21.93 us (11), best 20.15 | 21.49 us (11), best 20.17 | 6.59 us (N = 8, 13); N = 16 6.11 (0) | 3.370 periods | 116.8 s |
+  | ff_n40C_1v89 | 21.83 us (11), best 20.11 | 21.11 us (10), best 20.15 | 8.23 us (N = 8, 14); N = 16 5.55 (15) | 3.373 periods | 112.8 s |
+
+  Every cold start at ff N = 8 locked within 20.11 to 21.83 us, against 20.03 to 26.71 before, with 3.17 us to spare
+  at the worst corner. The relock logic is unchanged (its gears run on RelockGearCycles and flips); its worst moves
+  with the timing of the cold lock before it (5.83 / 6.09 / 9.01 us before) and stays above the 5 us stretch goal. pundex_loop_control_tb checks the gears' lengths
+  (36, 96 then 4 cycles after the next flip, 128 without a flip) and fails on the former logic. logic_tb (`signoff sim`
+  logic_tb, this tree): 39 cases, no failed check, cold lock at most 21.63 us, lor within 3.93 periods, relock at most
+  5.75 us, 54.6 CPU-s; logic_reset met (0 unknown outputs); make rtl-test and make rtl-synth pass.
+- The loop bench's settling run goes through these gears on transistors; its record length counts the timed gears as
+  5 x 48 cycles. They are now 4 x 36 + 96 = 240 cycles plus the wait for a flip and 4 cycles (at least 5, at most
+  32). The loop bench was not run on this logic.
 
 ### Slew gear for supply ramps (D6)
 
