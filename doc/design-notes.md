@@ -1549,8 +1549,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   | ss_105C_1v71 | 21.93 us (11), best 20.15 | 21.49 us (11), best 20.17 | 6.59 us (N = 8, 13); N = 16 6.11 (0) | 3.370 periods | 116.8 s |
   | ff_n40C_1v89 | 21.83 us (11), best 20.11 | 21.11 us (10), best 20.15 | 8.23 us (N = 8, 14); N = 16 5.55 (15) | 3.373 periods | 112.8 s |
 
-  Every cold start at ff N = 8 locked within 20.11 to 21.83 us, against 20.03 to 26.71 before, with 3.17 us to spare
-  at the worst corner. The relock logic is unchanged (its gears run on RelockGearCycles and flips); its worst moves
+  Every cold start at ff N = 8 locked within 20.11 to 21.83 us, against 20.03 to 26.71 before; the worst corner's
+  worst (tt, 22.23 us) leaves 2.77 us. The relock logic is unchanged (its gears run on RelockGearCycles and flips); its worst moves
   with the timing of the cold lock before it (5.83 / 6.09 / 9.01 us before) and stays above the 5 us stretch goal. pundex_loop_control_tb checks the gears' lengths
   (36, 96 then 4 cycles after the next flip, 128 without a flip) and fails on the former logic. logic_tb (`signoff sim`
   logic_tb, this tree): 39 cases, no failed check, cold lock at most 21.63 us, lor within 3.93 periods, relock at most
