@@ -1,5 +1,5 @@
 * pundex analog top
-.subckt pundex_analog vpwr vgnd ref en rst_n n0 n1 n2 n3 n4 kp0 kp1 kp2 b0 b1 b2 b3 b4 b5
+.subckt pundex_analog vpwr vgnd ref_in en rst_n n0 n1 n2 n3 n4 kp0 kp1 kp2 b0 b1 b2 b3 b4 b5
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80 t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95 t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111 t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126
 + sd win cal gate_en dco_en clk_out gate_on bias_ok dec clk_div ck_sd fb up dn
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
@@ -17,6 +17,9 @@ xdco vring dco_en up dn kp0 kp1 kp2 pb nb ph_p ph_n vpwr vgnd dco_core
 
 xrestore ph_p ph_n ck ckb vpwr vgnd level_restore
 xdiv ck n0 n1 n2 n3 n4 rst_n win fb clk_div ck_sd cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vpwr vgnd div_prog
+* ref enters through a copy of fb's last stage in div_prog and drives its wire to the detector as fb
+* does: the detector decides where its two inputs cross at one edge rate (design notes, Detector)
+xref_stage ref_in ref vpwr vgnd ref_stage
 xpd ref fb rst_n up dn dec vpwr vgnd bbpd
 xout ck ckb gate_en rst_n clk_out gate_on vpwr vgnd out_buf
 
@@ -189,3 +192,21 @@ cw_n2 n2 vgnd 4.8f
 cw_n3 n3 vgnd 4.8f
 cw_n4 n4 vgnd 4.8f
 .ends pundex_analog
+
+* the reference's stage at the analog top's ref pin: div_dff's output path in div_prog at wo=2,
+* so ref leaves it on fb's edge into the same wire and detector input
+* (with the loop bench's ref buffer and fb from div_dff, 11.4 fF each, the detector decided at +9.06 ps
+* of pin skew at tt; through this stage at -0.06 ps, and at -0.06 to +0.31 ps from a sharp kit inv_2 to
+* a bench buffer into 40 fF ahead of it)
+.subckt ref_stage a y vdd vss
+* 1.5 um: div_dff's qb pull-up xm9
+xm1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1 um: div_dff's qb pull-down xm10, the clock on top
+xm2 m a m_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um: div_dff's xm11, held on as xm11 is while fb rises
+xm3 m_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um: div_dff's driver pfet xm12 at wo=2
+xm4 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um: div_dff's driver nfet xm13 at wo=2
+xm5 y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends ref_stage

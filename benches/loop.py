@@ -23,6 +23,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.getcwd())
 import loop_characterise  # noqa: E402
+import loop_deck  # noqa: E402
 import loop_model  # noqa: E402
 import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
@@ -82,7 +83,7 @@ def main():
         # The settling run needs only the codes and is the longest, so it starts first and the rest
         # runs beside it, one thread each; the integral units that the runs' words cannot reach are
         # merged (merged_units). It holds the integral's fraction over microseconds: no device bypass.
-        window = loop_settling.window(codes)
+        window = loop_deck.window(codes, loop_settling.UNIT_MARGIN)
         log(f"settling run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
         mixed = merged_units(mixed, work, "netlist_settling_merged.spice", window)
         align, = runner.run("settle_align", deck("settle_align", header, mixed, loop_settling.align_body(codes, vdd),
@@ -102,7 +103,7 @@ def main():
         for kp in sorted({KP, KP_DEFAULT}):
             log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
 
-        window = loop_transistor.window(codes)
+        window = loop_deck.window(codes, loop_transistor.UNIT_MARGIN)
         log(f"transistor run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
         lock_netlist = merged_units(netlist, work, "netlist_lock.spice", window)
         # the transistor run's start word from two probes of its own deck, one after the other: beside

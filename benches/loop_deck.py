@@ -147,13 +147,20 @@ def enable_lines():
 
 
 def reference_lines(width):
-    """The reference through a bench buffer, with a copy that shows the buffer's delay before the run needs it."""
+    """The reference through a bench buffer, with a copy that shows its delay to the detector before the run needs it.
+
+    The copy carries what the top's ref carries: the top's ref_stage, ref's wire load from the
+    analog top and the detector's input flop, cleared by rst_n as the detector's is. The bench
+    buffer, the stage and the copy's flop sit on the bench supply.
+    """
     return (f"vref ref_src 0 pulse(0 {{vdd}} 1 100p 100p {width:.6e} {T_REF:.6e})\n"
             "xref ref_src ref vddb 0 bench_buf\n"
             f"vrefcopy refcopy_src 0 pulse(0 {{vdd}} 10n 100p 100p {width:.6e} 1)\n"
-            "xrefcopy refcopy_src refcopy vddb 0 bench_buf\n"
-            "* the detector's input and its wire\n"
-            "crefcopy refcopy 0 8f\n")
+            "xrefcopy refcopy_src refcopy_in vddb 0 bench_buf\n"
+            "* the top's ref stage, ref's wire and the detector's input\n"
+            "xrefcopy_stage refcopy_in refcopy vddb 0 ref_stage\n"
+            f"cw_refcopy refcopy 0 {wire_load('ref')}\n"
+            "xrefcopy_flop refcopy rst_n refcopy_q vddb 0 bbpd_flop\n")
 
 
 def reference_alignment(skew, half, t_align, period_lines, against_drift=False):
@@ -273,15 +280,35 @@ alogic_out [{digital}] [{' '.join(bridged)}] to_analog
     return text
 
 
+def top_wire_loads():
+    """The analog top's wire-load capacitors to vgnd in its order: net -> (name, value as written)."""
+    path = os.path.join(ROOT, "analog", "pundex_analog.spice")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as err:
+        raise BenchError(f"wire loads: {err}") from None
+    loads = {}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("cw") and words[2] == "vgnd":
+            loads[words[1]] = (words[0], words[3])
+    return loads
+
+
 def wire_loads(nets):
-    """The analog top's wire-load capacitors on the given nets, for decks built from blocks."""
-    text = ""
-    with open(os.path.join(ROOT, "analog", "pundex_analog.spice")) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 4 and words[0].lower().startswith("cw") and words[1] in nets and words[2] == "vgnd":
-                text += f"{words[0]} {words[1]} 0 {words[3]}\n"
-    return text
+    """The analog top's wire-load capacitors on the given nets, in the top's order, for decks built
+    from blocks; a net without one fails."""
+    loads = top_wire_loads()
+    missing = sorted(set(nets) - set(loads))
+    if missing:
+        raise BenchError(f"wire loads: none for {missing} in the analog top")
+    return "".join(f"{name} {net} 0 {value}\n" for net, (name, value) in loads.items() if net in nets)
+
+
+def wire_load(net):
+    """The analog top's wire load on one net, as written; a net without one fails."""
+    return wire_loads([net]).split()[3]
 
 
 def drawn_core(work, stand_ins):
@@ -302,12 +329,14 @@ def drawn_core(work, stand_ins):
     return stand_ins
 
 
-UNIT_MARGIN = 24        # units kept switching on each side of the word in a merged netlist, by default
-
-
-def unit_window(word, margin=UNIT_MARGIN):
-    """The integral units that a run near word may switch: low .. high - 1."""
+def unit_window(word, margin):
+    """The integral units that a run near word may switch, margin each side: low .. high - 1."""
     return max(0, int(word) - margin), min(STATUS_UNITS[0], int(word) + 1 + margin)
+
+
+def window(char, margin):
+    """The integral units that a run from the characterised lock point char may switch."""
+    return unit_window(char["word"], margin)
 
 
 def merged_units(netlist, work, name, window):

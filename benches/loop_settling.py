@@ -17,7 +17,7 @@ import numpy as np
 import measure
 import spice
 from loop_deck import (BENCH_CELLS, F_TARGET, N_DIV, T_REF, BenchError, logic_lines, reference_alignment,
-                       reference_lines, release_lines, static_controls, top_line, unit_window)
+                       reference_lines, release_lines, static_controls, top_line, window)
 
 sys.path.insert(0, os.getcwd())
 from model.loop import KI_TRACK, KP_DEFAULT  # noqa: E402  the tracking settings have one source
@@ -53,7 +53,8 @@ COMB_SOURCES = int(round(2 * COMB_HALF / (4 * COMB_STEP)))
 UNIT_MARGIN = 16
 SPUR_OFFSETS = (25e6, 50e6)
 SPUR_WINDOW = 1.0e-6
-VECTORS = ["v(ref)", "v(fb)", "v(dco_phase)", "v(vring)"]
+# ref and fb at the detector's inputs: the top's ref pin reaches the detector through ref_stage
+VECTORS = ["v(xtop.ref)", "v(fb)", "v(dco_phase)", "v(vring)"]
 
 
 def gears():
@@ -65,16 +66,11 @@ def stop_time():
     return CAP
 
 
-def window(char):
-    """The integral units that the settling run may switch."""
-    return unit_window(char["word"], UNIT_MARGIN)
-
-
 def _common(char):
     text = BENCH_CELLS + static_controls(char["band"], None, enabled=True)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(char["word"] * 256)), KI_TRACK, gears=gears(), window=window(char))
+    text += logic_lines(int(round(char["word"] * 256)), KI_TRACK, gears=gears(), window=window(char, UNIT_MARGIN))
     text += f".ic v(vring)={char['vring']:.4f}\n"
     return text
 

@@ -7,7 +7,7 @@ import numpy as np
 import measure
 import spice
 from loop_deck import (BENCH_CELLS, F_TARGET, KP, N_DIV, T_REF, BenchError, log, logic_lines, reference_alignment,
-                       reference_lines, release_lines, static_controls, top_line, unit_window)
+                       reference_lines, release_lines, static_controls, top_line, window)
 
 CYCLES = 10             # reference cycles compared
 KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its quarter over the run
@@ -32,18 +32,14 @@ SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on it
 STOPS = 1
 # the bias network's lines and filtered nodes, whose drift over the run moves ck
 BIAS_NODES = ["xtop.pb", "xtop.pcas", "xtop.nb", "xtop.xband.gate_f", "xtop.xband.pcas_f", "xtop.xint.gate_f"]
-VECTORS = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(clk_out)", "v(dec)", "v(clk_div)", "v(up)", "v(dn)", "v(vring)",
+# ref and fb at the detector's inputs: the top's ref pin reaches the detector through ref_stage
+VECTORS = ["v(xtop.ref)", "v(fb)", "v(xtop.ck)", "v(clk_out)", "v(dec)", "v(clk_div)", "v(up)", "v(dn)", "v(vring)",
            "i(vsup)", "i(vlogic)"] + [f"v({node})" for node in BIAS_NODES]
 NAMES = ["ref", "fb", "ck", "clk_out", "dec", "clk_div", "up", "dn", "vring", "isup", "ilogic"] + BIAS_NODES
 
 
 def stop_time():
     return T_ALIGN + 21e-9 + (CYCLES - 1) * T_REF + 2e-9
-
-
-def window(char):
-    """The integral units that the probes and the run may switch."""
-    return unit_window(char["word"], UNIT_MARGIN)
 
 
 def quarter(word):
@@ -56,7 +52,7 @@ def _common(char, word, vdd, trace=False):
     text = BENCH_CELLS + static_controls(char["band"], KP)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char), state_trace=trace)
+    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char, UNIT_MARGIN), state_trace=trace)
     # the restorer's latch sits on its trip point while the ring is held, a metastable
     # operating point on which the .op of the whole top fails at ff; it starts decided
     text += f".ic v(vring)={char['vring']:.4f} v(xtop.xrestore.a2p)=0 v(xtop.xrestore.a2n)={vdd:.4f}\n"

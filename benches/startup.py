@@ -195,20 +195,6 @@ def worst(values):
 
 # deck pieces
 
-def wire_loads(nets=LOADED):
-    """The analog top's wire loads on the given nets."""
-    loads = {}
-    with open(os.path.join(ROOT, "analog", "pundex_analog.spice")) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 4 and words[0].lower().startswith("cw") and words[1] in nets and words[2] == "vgnd":
-                loads[words[1]] = f"{words[0]} {words[1]} 0 {words[3]}\n"
-    missing = sorted(set(nets) - set(loads))
-    if missing:
-        raise BenchError(f"wire loads: none for {missing} in the analog top")
-    return "".join(loads[net] for net in nets)
-
-
 def pwl(points):
     if len(points) == 1:
         points = points + [(1.0, points[0][1])]
@@ -247,7 +233,7 @@ def blocks(vring_source):
             f"vtoff t_off 0 0\n"
             f"* the logic's input and its wire\n"
             f"cbias_ok bias_ok 0 2f\n"
-            f"{wire_loads()}")
+            f"{loop_deck.wire_loads(LOADED)}")
 
 
 def merge_netlist(env):

@@ -208,7 +208,8 @@ def test_merged_units(tmp_path):
     kept = [line for line in merged if line.startswith("xunit") and "m=" not in line and "xunit_sd" not in line]
     assert [line.split()[1] for line in kept] == [f"t{k}" for k in range(36, 85)]
     assert sum(1 for line in merged if line.startswith("xunit_sd")) == 1
-    assert loop_deck.unit_window(60.02) == (36, 85) and loop_deck.unit_window(110.5) == (86, 123)
+    assert loop_deck.unit_window(60.02, 24) == (36, 85) and loop_deck.unit_window(110.5, 24) == (86, 123)
+    assert loop_deck.window({"word": 60.02}, 8) == (52, 69) and loop_deck.window({"word": 3.5}, 8) == (0, 12)
     # a unit missing or unlike the others cannot be merged
     for broken in (text.replace("xunit7 t7 sum nbias dump_bias vdd vss dac_int_unit\n", ""),
                    text.replace("xunit7 t7 sum nbias", "xunit7 t7 sum2 nbias")):
@@ -263,3 +264,32 @@ def test_settling_free_frequency():
         loop_settling.free_frequency(settle, 10, 10, (up, dn))
     with pytest.raises(loop_deck.BenchError):
         loop_settling.free_frequency({**settle, "logic": {"time": times[:5], "up": ups[:5]}}, 0, 10, (up, dn))
+
+
+def _top(tmp_path, monkeypatch, text):
+    (tmp_path / "analog").mkdir(exist_ok=True)
+    (tmp_path / "analog" / "pundex_analog.spice").write_text(text)
+    monkeypatch.setattr(loop_deck, "ROOT", str(tmp_path))
+
+
+def test_wire_loads_from_the_top(tmp_path, monkeypatch):
+    _top(tmp_path, monkeypatch, "* top\ncw_ck ck vgnd 29.8f $ 109 um\nxpd ref fb bbpd\ncw_ref ref vgnd 23.4f $ 86 um\n"
+         "cw_fb fb vgnd 11.4f\nc_other up vgnd 9f\n")
+    # in the top's order, whatever the order asked
+    assert loop_deck.wire_loads({"ref", "ck"}) == "cw_ck ck 0 29.8f\ncw_ref ref 0 23.4f\n"
+    assert loop_deck.wire_loads(["ref", "ck"]) == "cw_ck ck 0 29.8f\ncw_ref ref 0 23.4f\n"
+    assert loop_deck.wire_load("ref") == "23.4f"
+    # the reference's copy carries ref's own load from the top, and the top's stage and the detector's flop
+    lines = loop_deck.reference_lines(9.9e-9)
+    assert "cw_refcopy refcopy 0 23.4f\n" in lines and "11.4f" not in lines
+    assert "refcopy_in refcopy vddb 0 ref_stage\n" in lines and "xrefcopy_flop refcopy rst_n" in lines
+    # a net the top does not load fails, as does a top that cannot be read
+    for nets in (["ref", "up"], ["dn"]):
+        with pytest.raises(loop_deck.BenchError):
+            loop_deck.wire_loads(nets)
+    _top(tmp_path, monkeypatch, "* top\ncw_fb fb vgnd 11.4f\n")
+    with pytest.raises(loop_deck.BenchError):
+        loop_deck.reference_lines(9.9e-9)
+    monkeypatch.setattr(loop_deck, "ROOT", str(tmp_path / "absent"))
+    with pytest.raises(loop_deck.BenchError):
+        loop_deck.wire_load("ref")
