@@ -52,7 +52,8 @@ def _common(char, word, vdd, trace=False):
     text = BENCH_CELLS + static_controls(char["band"], KP)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char, UNIT_MARGIN), state_trace=trace)
+    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char, UNIT_MARGIN),
+                        state_trace=trace)
     # the restorer's latch sits on its trip point while the ring is held, a metastable
     # operating point on which the .op of the whole top fails at ff; it starts decided
     text += f".ic v(vring)={char['vring']:.4f} v(xtop.xrestore.a2p)=0 v(xtop.xrestore.a2n)={vdd:.4f}\n"
