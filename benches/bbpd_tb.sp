@@ -23,12 +23,17 @@ xref2 ref_b 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xfb1 fb_src 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_1
 xfb2 fb_b 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 
+* the analog top's wires from the floorplan: ref and fb 11.4 fF each (one length)
+cwref ref 0 11.4f
+cwfb fb 0 11.4f
+
 xdut ref fb rst_n up dn dec vdd_dut 0 bbpd
-* prop_pulse switch gates
-cup up 0 10f
-cdn dn 0 10f
-* logic synchroniser input
-cdec dec 0 5f
+* up: prop_pulse's inverter gates 2 fF, the drawn dco_core's up net 14.5 fF, the top's wire 9.1 fF
+cup up 0 25.6f
+* dn: 2 fF of gates, the drawn dco_core's dn net 13.7 fF, the top's wire 9.1 fF
+cdn dn 0 24.8f
+* the logic's synchroniser input 5 fF and the top's wire 11.4 fF
+cdec dec 0 16.4f
 
 .control
 set num_threads=1

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from spice import Runner, SimulationError, read_wrdata  # noqa: E402
 from spice.kit import kit_cells  # noqa: E402
+from loop_deck import BenchError as LoadError, wire_loads  # noqa: E402
 
 # dco frequency for each ratio: the ends of the output range
 RATIOS = {16: 800e6, 8: 400e6}
@@ -29,8 +30,8 @@ CK_TO_FB = 0.21e-9
 SKEWS = (0.1e-9, -0.1e-9)
 SKEW_SPREAD = 75e-12
 REF_EDGE = 60e-12
-# the reference's two kit inverters
-DRIVER = 80e-12
+# the reference's two kit inverters and the analog top's ref stage (56 ps at tt)
+DRIVER = 136e-12
 STEPS_PER_CYCLE = 50
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 WAVES = ("fb", "ref", "dec", "clk_div")
@@ -76,6 +77,7 @@ def deck(header, netlist, cells, cases):
     return f"""r4 timing
 .include {header}
 .include {netlist}
+.include {ROOT / "analog" / "pundex_analog.spice"}
 {cells}
 {params}
 vdd vdd 0 {{vdd}}
@@ -97,21 +99,20 @@ vrst rst_src 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} {{vdd}})
 xrst1 rst_src 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2
 xrst2 rst_b 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_2
 
-* the reference through kit inverters, 6 fF of wire to the detector
+* the reference through kit inverters to the analog top's ref stage, and its wire to the detector
 {ref_source(len(SKEWS))}xref1 ref_src 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_2
-xref2 ref_b 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-cref ref 0 6f
+xref2 ref_b 0 0 vdd vdd ref_in sky130_fd_sc_hd__inv_2
+xref_stage ref_in ref vdd 0 ref_stage
 
 xdiv ck n0 n1 n2 n3 n4 rst_n win fb clk_div ck_sd cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vdd 0 div_prog
 xpd ref fb rst_n up dn dec vdd 0 bbpd
 
-* wires as in the analog top
-cfb fb 0 4.4f
-* prop_pulse's switch and inverter gates, 2 fF, and 4.4 fF of wire
-cup up 0 6.4f
-cdn dn 0 6.4f
-* the logic's synchroniser flop, 1.7 fF, and 6 fF of wire
-cdec dec 0 7.7f
+* wires as in the analog top, from its netlist
+{wire_loads(("ref", "fb", "up", "dn", "dec"))}* prop_pulse's inverter gates, 2 fF, and the drawn dco_core's own up and dn nets, 14.5 and 13.7 fF
+cup up 0 16.5f
+cdn dn 0 15.7f
+* the logic's synchroniser flop, 1.7 fF
+cdec dec 0 1.7f
 * clock roots of the logic, and 4.4 fF of wire each
 cdiv clk_div 0 24.4f
 csd ck_sd 0 24.4f
@@ -232,7 +233,7 @@ def main():
             figures[f"wrong_decisions_n{ratio}"] = wrong
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
-    except (SimulationError, BenchError, measure.MeasureError, KeyError, OSError) as error:
+    except (SimulationError, BenchError, LoadError, measure.MeasureError, KeyError, OSError) as error:
         log(f"r4_timing: {error}")
         status = 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
