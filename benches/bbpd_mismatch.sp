@@ -8,18 +8,33 @@ vrst rst_n 0 pwl(0 0 0.3n 0 0.4n {vdd})
 vref ref_src 0 pwl(0 0 1n 0 {1n+edge} {vdd})
 vfb fb_src 0 pwl(0 0 {1n+skew} 0 {1n+skew+edge} {vdd})
 
-* real edges: two kit inverters on each input
+* each input from two kit inverters through a copy of the analog top's ref_stage, itself a copy of
+* fb's last stage in div_prog: each input's edge comes from the devices that drive it in the top
+.subckt stage a y vdd vss
+xm1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2 m a m_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 m_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends stage
 xref1 ref_src 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_1
-xref2 ref_b 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
+xref2 ref_b 0 0 vdd vdd ref_c sky130_fd_sc_hd__inv_1
+xref3 ref_c ref vdd 0 stage
 xfb1 fb_src 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_1
-xfb2 fb_b 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+xfb2 fb_b 0 0 vdd vdd fb_c sky130_fd_sc_hd__inv_1
+xfb3 fb_c fb vdd 0 stage
+
+* the analog top's wires from the floorplan: ref and fb 11.4 fF each (one length)
+cwref ref 0 11.4f
+cwfb fb 0 11.4f
 
 xdut ref fb rst_n up dn dec vdd_dut 0 bbpd
-* prop_pulse switch gates
-cup up 0 10f
-cdn dn 0 10f
-* logic synchroniser input
-cdec dec 0 5f
+* up: prop_pulse's inverter gates 2 fF, the drawn dco_core's up net 14.5 fF, the top's wire 9.1 fF
+cup up 0 25.6f
+* dn: 2 fF of gates, the drawn dco_core's dn net 13.7 fF, the top's wire 9.1 fF
+cdn dn 0 24.8f
+* the logic's synchroniser input 5 fF and the top's wire 11.4 fF
+cdec dec 0 16.4f
 
 .control
 * bisection of the source skew in 11 runs: -20 ps and +20 ps must give dn and up, then nine
