@@ -11,11 +11,11 @@ vfb fb_src 0 pwl(0 0 {1n+skew} 0 {1n+skew+edge} {vdd})
 * each input from two kit inverters through a copy of the analog top's ref_stage, itself a copy of
 * fb's last stage in div_prog: each input's edge comes from the devices that drive it in the top
 .subckt stage a y vdd vss
-xm1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2 m a m_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3 m_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5 y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ div_dff's xm9
+xm2 m a m_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ div_dff's xm10
+xm3 m_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ div_dff's xm11
+xm4 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ div_dff's xm12 at wo=2
+xm5 y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ div_dff's xm13 at wo=2
 .ends stage
 xref1 ref_src 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_1
 xref2 ref_b 0 0 vdd vdd ref_c sky130_fd_sc_hd__inv_1
