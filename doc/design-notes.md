@@ -580,6 +580,38 @@ build/ring_explore (not committed), about 90 CPU-minutes in all with the five mo
 - The first own flop made up and dn 1.8 ns wide, because a minimum clear PMOS took 500 ps to lift its node. The
   clear PMOS went to 1.5 um and the delay chain to L 0.68 um, for 1.41 ns at tt.
 
+### Offset in the analog top
+
+- In the whole analog top the detector decided at +3.0 to +8.4 ps of skew at its pins (loop bench's transistor
+  runs), +8.98 ps at tt on the floorplan's loads (`signoff sim` loop at tt, schematic, before the fix below),
+  against 0.0 ps alone. Cause: unequal drivers. In the loop bench ref came from a bench buffer (two inverters,
+  1 um nfet) and fb from div_prog's last flop (div_dff at wo=2, 2 um nfet and 4 um pfet), each into 11.4 fF of
+  wire and the detector's input; ref rose in 73 ps (20 to 80 %) against fb's 45. The edge flop's clock nfet sits
+  on top of a stack of three, so the flop switches late in the edge, and the slower input is seen later. Scratch
+  decks of bbpd with one thing changed (schematic, tt; bisection of the pin skew in 0.125 ps steps): bench buffer
+  on ref and div_dff on fb +9.06 ps (ss +11.06, ff +7.56); bench buffers on both +0.06; div_dff on both +0.06;
+  the first pair without the wires +2.31.
+- Matched input stages inside bbpd (two inverters on each input, 1 / 2.8 um then 2 / 4 um) were tried first and
+  gave +10.81 ps with the same drivers: an inverter's delay grows with its input's edge time as the flop's does, so
+  identical stages carry the difference on. Not kept.
+- Fix: ref enters the analog top through ref_stage, a copy of div_dff's output path at wo=2 (qb's 1.5 um pull-up
+  and two 1 um nfets in series, then the 4 / 2 um driver), which drives ref's wire to the detector as fb's stage
+  drives fb's. Same scratch decks: -0.06 ps at tt, ss and ff; from a sharp kit inv_2 to a bench buffer into 40 fF
+  ahead of the stage -0.06 to +0.31 ps (a plain 0.5 / 1.5 um inverter ahead of the driver: +0.06 and +0.56 ps).
+  The stage delays ref by about 56 ps at tt (r4_timing's pin skews), a static phase between the IP's ref pin and
+  the detector that the loop takes up; every skew of the loop benches is read at the detector's pins.
+- The detector benches now carry the top's loads: up and dn prop_pulse's 2 fF of gates, the drawn dco_core's own
+  nets (14.5 and 13.7 fF) and the top's 9.1 fF wire; dec the synchroniser's 5 fF and the top's 11.4 fF; ref and fb
+  the top's 11.4 fF each. bbpd_tb at tt (`signoff sim`, schematic): offset +0.03 ps as before, no wrong decision,
+  up / dn 1.433 / 1.435 ns wide (1.444 / 1.445 before), later edge to dec 0.78 ns against 0.58, from dec's wire.
+  bbpd_mismatch at tt (20 samples): with the kit inverters on unloaded inputs as before, 3 sigma 3.39 ps (sigma
+  1.07); with the wires on the kit inverters' inputs 5.62 ps (sigma 1.79), the up, dn and dec loads moving nothing:
+  the kit drivers' own mismatch of edge rate is then read as offset. Each input is now driven as in the top, by a
+  copy of ref_stage (the devices of fb's last stage), into the wire: 2.58 ps (mean +0.12, sigma 0.82 ps), still
+  above the 2 ps. r4_timing at tt with ref through ref_stage and the top's loads on ref, fb, up, dn and dec (read
+  from the analog top's netlist): decision to clk_div and back 9.50 and 10.33 ns at N = 16, 9.49 and 10.32 ns at
+  N = 8, against 9.62 and 10.18, 9.61 and 10.19.
+
 ## Logic in the loop
 
 - d_cosim returned the 128-bit output scrambled, because Icarus' shim holds each port in one 32-bit word. The
