@@ -117,7 +117,7 @@ def main():
             probes.append(loop_transistor.probe_frequency(path, vdd))
         lock_word, lock_gain = loop_transistor.start_word(codes, probes)
         lock_job = runner.start("lock", deck("lock", header, lock_netlist,
-                                             loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd),
+                                             loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd, dtp[KP]),
                                              bypass=False, shunt=True), ["lock.dat"])
     except ERRORS as err:
         log(f"loop: {err}")

@@ -15,6 +15,7 @@ KI = 1                  # 2**ki LSBs of the 8 fractional bits a cycle
 T_ENABLE = 0.1e-9       # dco_en rises: the DACs charge vring while the ring is held
 T_RELEASE = 4e-9        # rst_n rises
 C_CLK_OUT = 250e-15     # the port's load on clk_out
+LEAD_EDGES = 2          # the transistor run's comparison starts at its third reference edge
 TMAX = "25p"            # transistor decks: 50 steps a DCO cycle
 TMAX_SETTLE = "400p"    # decks with stand-ins, between the edges that the settling run's comb resolves
 
@@ -118,7 +119,10 @@ def top_line():
             f"+ sd win cal gate_en dco_en clk_out gate_on bias_ok dec clk_div ck_sd fb up dn\n"
             f"+ {bus('cnt', 10)}\n"
             f"+ vring pundex_analog\n"
-            f"cclk_out clk_out 0 {C_CLK_OUT:.3e}\n")
+            f"cclk_out clk_out 0 {C_CLK_OUT:.3e}\n"
+            # ref is low at time 0 in every loop deck; without this the codes decks' operating point
+            # failed gmin and source stepping once ref_stage drove the detector (design notes)
+            ".ic v(xtop.ref)=0\n")
 
 
 def ratio_ties(n_div=N_DIV):
@@ -163,19 +167,28 @@ def reference_lines(width):
             "xrefcopy_flop refcopy rst_n refcopy_q vddb 0 bbpd_flop\n")
 
 
-def reference_alignment(skew, half, t_align, period_lines, against_drift=False):
+def reference_alignment(skew, half, t_align, period_lines, against_drift=False, lead=None):
     """Control lines that start the reference skew after fb's next edge, from the stop at t_align.
 
     With against_drift the skew takes the sign that the DCO's measured period
-    drifts back through zero: fb late when the DCO runs fast.
+    drifts back through zero: fb late when the DCO runs fast. With lead (dt_up, dt_dn)
+    the skew is the one asked LEAD_EDGES reference edges later, where the comparison
+    starts: the first edge carries the detector's stale down decision (fb's edge held
+    since the release), the second one decision of the step's sign, and both the drift
+    of the measured period.
     """
     sign = ""
     if against_drift:
         sign = f"if period < {T_REF:.6e}\n  let skew = {abs(skew):.4e}\nend\n"
+    lead_lines = ""
+    if lead is not None:
+        up, dn = lead
+        lead_lines = (f"let edge1 = {-dn:.4e}\nif skew > 0\n  let edge1 = {up:.4e}\nend\n"
+                      f"let skew = skew - {dn:.4e} + edge1 - {LEAD_EDGES}*(period - {T_REF:.6e})\n")
     return f"""meas tran fb_last when v(fb)={half:.4f} rise=LAST
 {period_lines}meas tran ref_delay trig v(refcopy_src) val={half:.4f} rise=1 targ v(refcopy) val={half:.4f} rise=1
 let skew = {-abs(skew) if against_drift else skew:.4e}
-{sign}let delay = fb_last + period - skew - 50p - ref_delay
+{sign}{lead_lines}let delay = fb_last + period - skew - 50p - ref_delay
 if delay < {t_align + 1e-9:.4e}
   let delay = delay + period
 end

@@ -98,12 +98,14 @@ def start_word(char, freqs):
     return quarter(words[0] + (F_TARGET - freqs[0]) / gain), gain
 
 
-def body(char, word, skew, vdd, t_stop=None):
+def body(char, word, skew, vdd, steps, t_stop=None):
     """The run at its start word from the operating point; the reference on fb's next edge less the skew.
 
     At T_ALIGN it predicts fb's next edge from its last edge and the ck period, and
-    starts the reference there less the skew, whose sign is chosen so that what is
-    left of the DCO's frequency error carries it back through zero.
+    starts the reference there so that the skew stands at the first compared edge,
+    two edges on, with the sign that what is left of the DCO's frequency error carries
+    back through zero; steps (dt_up, dt_dn) are the proportional steps of the two
+    decisions before it.
     """
     t_stop = t_stop or stop_time()
     width = T_REF / 2 - 100e-12
@@ -118,7 +120,7 @@ def body(char, word, skew, vdd, t_stop=None):
                     f"let period = {N_DIV}*(ck_b - ck_a)/{ALIGN_PERIODS}\n")
     text += f"""
 * the reference on fb's next edge less the skew
-{reference_alignment(skew, half, T_ALIGN, period_lines, against_drift=True)}alter @vref[pulse] = [ 0 {vdd:.4f} $&delay 100p 100p {width:.6e} {T_REF:.6e} ]
+{reference_alignment(skew, half, T_ALIGN, period_lines, against_drift=True, lead=steps)}alter @vref[pulse] = [ 0 {vdd:.4f} $&delay 100p 100p {width:.6e} {T_REF:.6e} ]
 resume
 wrdata lock.dat {names}
 quit

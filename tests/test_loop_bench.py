@@ -293,3 +293,15 @@ def test_wire_loads_from_the_top(tmp_path, monkeypatch):
     monkeypatch.setattr(loop_deck, "ROOT", str(tmp_path / "absent"))
     with pytest.raises(loop_deck.BenchError):
         loop_deck.wire_load("ref")
+
+
+def test_reference_alignment_leads_to_the_compared_edge():
+    plain = loop_deck.reference_alignment(21.4e-12, 0.9, 45e-9, "let period = 20.001n\n", against_drift=True)
+    assert "edge1" not in plain and "let skew = -2.1400e-11" in plain
+    # the skew asked stands at the third edge: the first edge's stale dn, the second's decision of the
+    # step's sign (dn when fb is early, up when late) and two periods of drift come off it
+    lead = loop_deck.reference_alignment(21.4e-12, 0.9, 45e-9, "let period = 20.001n\n", against_drift=True,
+                                         lead=(3.5e-12, 3.6e-12))
+    assert "let edge1 = -3.6000e-12\nif skew > 0\n  let edge1 = 3.5000e-12\nend\n" in lead
+    assert f"let skew = skew - 3.6000e-12 + edge1 - {loop_deck.LEAD_EDGES}*(period - 2.000000e-08)\n" in lead
+    assert lead.index("let edge1") > lead.index("let skew = 2.1400e-11") and lead.index("let delay") > lead.index("edge1 -")
