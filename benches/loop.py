@@ -32,11 +32,11 @@ import spice  # noqa: E402
 from loop_deck import F_TARGET, KP, BenchError, Runner, deck, log, merged_units, mixed_netlist  # noqa: E402
 from loop_settling import KI_TRACK, KP_DEFAULT  # noqa: E402
 
-# The transistor run's phase step, in proportional steps at kp 7 (about 3.5 ps each). The decisions
-# must turn within the run's nine: against up to about 1.6 ps a cycle of frequency error left in the
-# run (tt: 62 kHz slow in the run where the deck read 68 kHz fast before the reference) and the
-# detector's offset in the top (about +6 ps at tt), 16 steps never crossed at tt or ff; six cross
-# within about eight decisions even against that drift, and stay past the offset
+# The transistor run's phase step at its first compared edge, in proportional steps at kp 7 (about
+# 3.5 ps each). The decisions must turn within the run's nine: against up to about 1.6 ps a cycle of
+# frequency error left in the run (tt: 62 kHz slow in the run where the deck read 68 kHz fast before
+# the reference) and the detector's offset in the top (then about +6 ps at tt), 16 steps never crossed
+# at tt or ff; six cross within about eight decisions even against that drift
 START_STEPS = 6
 
 

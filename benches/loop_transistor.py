@@ -236,9 +236,9 @@ def analyse(path, vdd, log_text, word, gain, probes):
 
     # the sign: each decision against its skew, and vring against each pulse
     dec_after = np.interp(ref + 4e-9, t, data["dec"]) > half
-    # fb's first edge was held since the release: a stale decision. The detector in
-    # the top decides about 6 ps of port skew off zero at tt, so the decisions are
-    # judged on their order against the skew and the offset is printed
+    # fb's first edge was held since the release: a stale decision. The decisions are
+    # judged on their order against the skew at the detector's pins, and the skew that
+    # parts them is printed as the detector's offset in the top
     offset = measure.decision_offset(skew[1:], dec_after[1:])
     period = 1 / F_TARGET
 
