@@ -1008,6 +1008,43 @@ transistors (the ten-cycle run). The failures met on the way:
   The first slot is not settled, mostly in dn; the model bench's dt_p deck has kp 0 there (listed on
   signoff/pending). model_match at ff, 18.9 % against 20, moves by several % with a 10 % change of the step.
 
+### The floorplan's loads and the reference's stage
+
+- On the floorplan's wire loads the loop bench's model_match at tt read 31.1 % (`signoff sim` loop at tt,
+  schematic blocks with the drawn dco_core; 49.5 % in an earlier run on the same loads), with the detector
+  deciding at +8.98 ps and the settling run's held skew at a mean of +2.80 ps. Cause: the reference's copy, which
+  gives the alignment ref's delay to the detector, carried 8 fF for the old 6 fF wire. It read 74.2 ps, where the
+  real ref, with its 11.4 fF wire and the detector's input, reached the detector 96.3 ps after its source's
+  mid-edge, so ref came 22 ps late: the +21.4 ps step asked read +1.4 ps at the first edge, below the detector's
+  +9 ps, and the skew dithered between 7 and 11 ps (1.4, 7.3, 9.7, 9.9, 8.4, 9.5, 8.1, 11.0, 5.2, 7.9 ps).
+- Fix, with the detector's (see "Detector", "Offset in the analog top"): ref reaches the detector through the
+  top's ref_stage, and the copy carries what the top's ref carries, taken from the netlist: ref_stage, ref's
+  cw_ load from the analog top and the detector's input flop (bbpd_flop, cleared by rst_n as the detector's
+  is). The runs read ref at the detector's pin (xtop.ref). The copy now reads 150 ps at tt and the step stands
+  where it was asked (-21.4 ps asked, -21.4 ps read at the first edge).
+- In that first run the codes decks' operating point failed gmin and source stepping with ref_stage in the top;
+  the transient operating point that followed took 55 to 111 s of CPU a deck (4 to 13 before), and left the
+  feed elsewhere: the codes came 0.69 unit low (63.027 against 63.719) and lock_start_word read 0.584 units.
+  ref starts low by an initial condition in every loop deck (it is low at time 0 in all of them); the codes
+  decks then converge in 4 to 7 s and give 63.719 again.
+- In the same run the transistor run's skew read -21.4, -16.3, 0.4, 1.7, 1.0, 3.4, 3.8, 4.0, 4.2, 4.8 ps: the
+  stale dn of the first edge, the dn of the second and the DCO's drift (0.2 MHz slow over the compared cycles)
+  had taken the step to +0.4 ps by the third edge, where the comparison starts (the logic runs on its own word
+  from there), and model_match read 815.9 % of that 0.4 ps. The step was placed at the first edge since the
+  comparison moved to the third. The run now places ref's first edge so that the step asked stands at the third
+  edge: the skew at the first edge is the step less the stale dn's dt_p, less the second edge's decision (dn
+  for an early fb, up for a late one) and less two periods of the drift read at the alignment.
+- With both (`signoff sim` loop at tt; schematic blocks, drawn dco_core): skew 19.5, 25.8, 20.9 (the step, 21.4
+  asked), 17.3, 15.4, 11.9, 8.9, 6.6, 4.3, -3.5 ps; the model from 20.9 ps read 18.3, 14.3, 10.4, 6.4, 2.5,
+  -1.5, 0.4 ps; model_match 14.7 %, the detector deciding between -3.5 and +4.3 ps (decision_offset +0.43 ps),
+  lock_skew 25.8 ps, sign_ok 1 (eight up, one down), start word 0.124 unit, spur -49.2 dBc, power 5.16 mW,
+  settling run: lock_start 412 ps, lock_hold 8.32 ps, lock_start_word 0.041 unit; 14.6 CPU-minutes (28.9 in the
+  first run of this list, on a more crowded machine: the same settling deck took 802 s there and 422 s here).
+- The settling run's held skew now has a mean of -5.7 ps (+2.8 before): its stand-in divider drives fb through
+  a tanh and 1 kohm, which rises in 73 ps (20 to 80 %) where ref_stage rises in 48 ps, so the detector sees the
+  stand-in's fb late by the same mechanism. div_dff's fb rises in 45 ps; the stand-in's output is not yet matched
+  to it.
+
 ## Start-up
 
 The start-up bench (benches/startup.py, `signoff sim` startup) runs bias_gen, dac_band and dac_int as schematics,
