@@ -610,7 +610,13 @@ build/ring_explore (not committed), about 90 CPU-minutes in all with the five mo
   copy of ref_stage (the devices of fb's last stage), into the wire: 2.58 ps (mean +0.12, sigma 0.82 ps), still
   above the 2 ps. r4_timing at tt with ref through ref_stage and the top's loads on ref, fb, up, dn and dec (read
   from the analog top's netlist): decision to clk_div and back 9.50 and 10.33 ns at N = 16, 9.49 and 10.32 ns at
-  N = 8, against 9.62 and 10.18, 9.61 and 10.19.
+  N = 8, against 9.62 and 10.18, 9.61 and 10.19 (ss 9.35 and 10.44, 9.35 and 10.45; ff 9.59 and 10.26 at
+  both). bbpd_tb at ss: up / dn 1.95 ns, later edge to dec 1.09 ns with dec's wire, over the plan's 1 ns.
+- detector_top guards the stage: the detector's offset with ref through ref_stage and fb from div_dff at wo=2,
+  each into the top's wire (read from the analog top's netlist), by bisection of the pin skew after a reset, one
+  decision a run, in 0.125 ps steps. It reads +0.19 / +0.06 / +0.31 ps (tt / ss / ff, `signoff sim`, schematic,
+  about 21 s of CPU a corner), and +8.44 ps at tt with ref_stage replaced by the loop bench's old reference
+  buffer (scratch copy of its deck); the row holds it within the detector's 2 ps.
 
 ## Logic in the loop
 
@@ -1040,6 +1046,29 @@ transistors (the ten-cycle run). The failures met on the way:
   lock_skew 25.8 ps, sign_ok 1 (eight up, one down), start word 0.124 unit, spur -49.2 dBc, power 5.16 mW,
   settling run: lock_start 412 ps, lock_hold 8.32 ps, lock_start_word 0.041 unit; 14.6 CPU-minutes (28.9 in the
   first run of this list, on a more crowded machine: the same settling deck took 802 s there and 422 s here).
+- At every corner (`signoff sim` loop at tt, ss and ff, one after the other on this tree; schematic blocks, drawn
+  dco_core) every row of the loop bench is met:
+
+  | figure | tt | ss | ff |
+  |---|---|---|---|
+  | model_match (%) | 14.7 | 10.3 | 13.5 |
+  | transistor skew at the first compared edge, 21 ps asked (ps) | +20.9 | -24.1 | -19.0 |
+  | decision_offset (ps; between the highest down and the lowest up) | +0.43 | +0.11 | -1.26 |
+  | lock_skew (ps) | 25.8 | 34.5 | 36.1 |
+  | lock_sign_corners (up / down decisions) | 1 (8 / 1) | 1 (3 / 6) | 1 (4 / 5) |
+  | start word error, transistor run (units) | 0.124 | 0.158 | 0.124 |
+  | lock_start (ps) | 412.2 | 350.9 | 312.4 |
+  | lock_hold (ps; held mean) | 8.32 (-5.7) | 5.05 (-2.9) | 7.10 (-4.6) |
+  | lock_start_word, settling run (units) | 0.041 | 0.021 | 0.002 |
+  | spur (dBc) | -49.2 | -49.9 | -56.5 |
+  | power (mW) | 5.16 | 4.43 | 6.18 |
+  | decision to clk_div and back (ns) | 9.53 / 10.15 | 9.30 / 10.22 | 9.62 / 10.14 |
+  | CPU (minutes; settling run / transistor run, s) | 14.6 (422 / 248) | 13.8 (407 / 222) | 21.1 (628 / 314) |
+
+  The model from the step read -24.1, -10.9, -5.4, 0.0, 5.4 ps at ss against the run's -24.1, -11.7, -7.9, -2.5,
+  1.2, and -19.0, -12.0, -5.0, 2.0 at ff against -19.0, -7.4, -5.9, -0.1, 4.5. The CPU is less than the 23 to 31
+  minutes of earlier CI runs; the machine was quieter, and the loop's decks gained the ten devices of ref_stage and
+  the copy's stage and flop.
 - The settling run's held skew now has a mean of -5.7 ps (+2.8 before): its stand-in divider drives fb through
   a tanh and 1 kohm, which rises in 73 ps (20 to 80 %) where ref_stage rises in 48 ps, so the detector sees the
   stand-in's fb late by the same mechanism. div_dff's fb rises in 45 ps; the stand-in's output is not yet matched
