@@ -1208,6 +1208,13 @@ transistors (the ten-cycle run). The failures met on the way:
   1.2, and -19.0, -12.0, -5.0, 2.0 at ff against -19.0, -7.4, -5.9, -0.1, 4.5. The CPU is less than the 23 to 31
   minutes of earlier CI runs; the machine was quieter, and the loop's decks gained the ten devices of ref_stage and
   the copy's stage and flop.
+- After the merge of the loop control's new slew-gear entry rule (built off) the loop bench at tt (`signoff sim`)
+  met every row again: model_match 9.9 %, skew 22.9, 27.4, 24.8 (the step), 24.2, 18.6, 11.8, 8.8, 2.4, 3.9,
+  -9.4 ps against the model's 24.8, 21.9, 17.6, 13.4, 9.2, 5.0, 0.8, -4.8 ps, lock_skew 27.4 ps, sign_ok 1 (eight
+  up, one down), start word 0.127 unit, spur -49.2 dBc, power 5.16 mW, lock_start 354.8 ps, lock_hold 7.31 ps
+  (held mean -5.2), lock_start_word 0.039 unit, 27.9 CPU-minutes (settling run 1158 s for 81788 time points,
+  against 422 s for 65035 in the table's run and 870 s for 76087 in the first run of this list: the settling
+  run's time points vary by a quarter from run to run and its CPU a time point by two with the machine's load).
 - The settling run's held skew now has a mean of -5.7 ps (+2.8 before): its stand-in divider drives fb through
   a tanh and 1 kohm, which rises in 73 ps (20 to 80 %) where ref_stage rises in 48 ps, so the detector sees the
   stand-in's fb late by the same mechanism. div_dff's fb rises in 45 ps; the stand-in's output is not yet matched
