@@ -1215,6 +1215,11 @@ transistors (the ten-cycle run). The failures met on the way:
   (held mean -5.2), lock_start_word 0.039 unit, 27.9 CPU-minutes (settling run 1158 s for 81788 time points,
   against 422 s for 65035 in the table's run and 870 s for 76087 in the first run of this list: the settling
   run's time points vary by a quarter from run to run and its CPU a time point by two with the machine's load).
+  At ff after the merge: model_match 14.4 %, skew -36.1, -31.1, -20.5 (the step), -7.6, -3.7, 0.4, 3.5, -0.4,
+  12.4, 9.2 ps against the model's -20.5, -13.0, -5.5, 2.1, 2.5, 3.0, 3.5, 4.0 ps, decision_offset -0.03 ps,
+  lock_skew 36.1 ps, sign_ok 1 (four up, five down), start word 0.124 unit, spur -53.0 dBc, lock_start 327.6 ps,
+  lock_hold 8.82 ps (held mean -5.7), lock_start_word 0.002 unit, 19.9 CPU-minutes (settling run 593 s,
+  transistor run 319 s).
 - The settling run's held skew now has a mean of -5.7 ps (+2.8 before): its stand-in divider drives fb through
   a tanh and 1 kohm, which rises in 73 ps (20 to 80 %) where ref_stage rises in 48 ps, so the detector sees the
   stand-in's fb late by the same mechanism. div_dff's fb rises in 45 ps; the stand-in's output is not yet matched
