@@ -1219,7 +1219,9 @@ transistors (the ten-cycle run). The failures met on the way:
   12.4, 9.2 ps against the model's -20.5, -13.0, -5.5, 2.1, 2.5, 3.0, 3.5, 4.0 ps, decision_offset -0.03 ps,
   lock_skew 36.1 ps, sign_ok 1 (four up, five down), start word 0.124 unit, spur -53.0 dBc, lock_start 327.6 ps,
   lock_hold 8.82 ps (held mean -5.7), lock_start_word 0.002 unit, 19.9 CPU-minutes (settling run 593 s,
-  transistor run 319 s).
+  transistor run 319 s). At ss after the merge: model_match 11.2 %, decision_offset -0.07 ps, lock_skew 34.5 ps,
+  sign_ok 1 (three up, six down), start word 0.158 unit, spur -49.9 dBc, power 4.43 mW, lock_start 325.6 ps,
+  lock_hold 4.88 ps (held mean -2.7), lock_start_word 0.043 unit, 15.9 CPU-minutes.
 - The settling run's held skew now has a mean of -5.7 ps (+2.8 before): its stand-in divider drives fb through
   a tanh and 1 kohm, which rises in 73 ps (20 to 80 %) where ref_stage rises in 48 ps, so the detector sees the
   stand-in's fb late by the same mechanism. div_dff's fb rises in 45 ps; the stand-in's output is not yet matched
