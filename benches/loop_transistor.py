@@ -7,7 +7,7 @@ import numpy as np
 import measure
 import spice
 from loop_deck import (BENCH_CELLS, F_TARGET, KP, N_DIV, T_REF, BenchError, log, logic_lines, reference_alignment,
-                       reference_lines, release_lines, static_controls, top_line, unit_window)
+                       reference_lines, release_lines, static_controls, top_line, window)
 
 CYCLES = 10             # reference cycles compared
 KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its quarter over the run
@@ -32,18 +32,14 @@ SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on it
 STOPS = 1
 # the bias network's lines and filtered nodes, whose drift over the run moves ck
 BIAS_NODES = ["xtop.pb", "xtop.pcas", "xtop.nb", "xtop.xband.gate_f", "xtop.xband.pcas_f", "xtop.xint.gate_f"]
-VECTORS = ["v(ref)", "v(fb)", "v(xtop.ck)", "v(clk_out)", "v(dec)", "v(clk_div)", "v(up)", "v(dn)", "v(vring)",
+# ref and fb at the detector's inputs: the top's ref pin reaches the detector through ref_stage
+VECTORS = ["v(xtop.ref)", "v(fb)", "v(xtop.ck)", "v(clk_out)", "v(dec)", "v(clk_div)", "v(up)", "v(dn)", "v(vring)",
            "i(vsup)", "i(vlogic)"] + [f"v({node})" for node in BIAS_NODES]
 NAMES = ["ref", "fb", "ck", "clk_out", "dec", "clk_div", "up", "dn", "vring", "isup", "ilogic"] + BIAS_NODES
 
 
 def stop_time():
     return T_ALIGN + 21e-9 + (CYCLES - 1) * T_REF + 2e-9
-
-
-def window(char):
-    """The integral units that the probes and the run may switch."""
-    return unit_window(char["word"], UNIT_MARGIN)
 
 
 def quarter(word):
@@ -56,7 +52,8 @@ def _common(char, word, vdd, trace=False):
     text = BENCH_CELLS + static_controls(char["band"], KP)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char), state_trace=trace)
+    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char, UNIT_MARGIN),
+                        state_trace=trace)
     # the restorer's latch sits on its trip point while the ring is held, a metastable
     # operating point on which the .op of the whole top fails at ff; it starts decided
     text += f".ic v(vring)={char['vring']:.4f} v(xtop.xrestore.a2p)=0 v(xtop.xrestore.a2n)={vdd:.4f}\n"
@@ -101,12 +98,14 @@ def start_word(char, freqs):
     return quarter(words[0] + (F_TARGET - freqs[0]) / gain), gain
 
 
-def body(char, word, skew, vdd, t_stop=None):
+def body(char, word, skew, vdd, steps, t_stop=None):
     """The run at its start word from the operating point; the reference on fb's next edge less the skew.
 
     At T_ALIGN it predicts fb's next edge from its last edge and the ck period, and
-    starts the reference there less the skew, whose sign is chosen so that what is
-    left of the DCO's frequency error carries it back through zero.
+    starts the reference there so that the skew stands at the first compared edge,
+    two edges on, with the sign that what is left of the DCO's frequency error carries
+    back through zero; steps (dt_up, dt_dn) are the proportional steps of the two
+    decisions before it.
     """
     t_stop = t_stop or stop_time()
     width = T_REF / 2 - 100e-12
@@ -121,7 +120,7 @@ def body(char, word, skew, vdd, t_stop=None):
                     f"let period = {N_DIV}*(ck_b - ck_a)/{ALIGN_PERIODS}\n")
     text += f"""
 * the reference on fb's next edge less the skew
-{reference_alignment(skew, half, T_ALIGN, period_lines, against_drift=True)}alter @vref[pulse] = [ 0 {vdd:.4f} $&delay 100p 100p {width:.6e} {T_REF:.6e} ]
+{reference_alignment(skew, half, T_ALIGN, period_lines, against_drift=True, lead=steps)}alter @vref[pulse] = [ 0 {vdd:.4f} $&delay 100p 100p {width:.6e} {T_REF:.6e} ]
 resume
 wrdata lock.dat {names}
 quit
@@ -237,9 +236,9 @@ def analyse(path, vdd, log_text, word, gain, probes):
 
     # the sign: each decision against its skew, and vring against each pulse
     dec_after = np.interp(ref + 4e-9, t, data["dec"]) > half
-    # fb's first edge was held since the release: a stale decision. The detector in
-    # the top decides about 6 ps of port skew off zero at tt, so the decisions are
-    # judged on their order against the skew and the offset is printed
+    # fb's first edge was held since the release: a stale decision. The decisions are
+    # judged on their order against the skew at the detector's pins, and the skew that
+    # parts them is printed as the detector's offset in the top
     offset = measure.decision_offset(skew[1:], dec_after[1:])
     period = 1 / F_TARGET
 

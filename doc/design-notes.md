@@ -819,6 +819,44 @@ build/ring_explore (not committed), about 90 CPU-minutes in all with the five mo
 - The first own flop made up and dn 1.8 ns wide, because a minimum clear PMOS took 500 ps to lift its node. The
   clear PMOS went to 1.5 um and the delay chain to L 0.68 um, for 1.41 ns at tt.
 
+### Offset in the analog top
+
+- In the whole analog top the detector decided at +3.0 to +8.4 ps of skew at its pins (loop bench's transistor
+  runs), +8.98 ps at tt on the floorplan's loads (`signoff sim` loop at tt, schematic, before the fix below),
+  against 0.0 ps alone. Cause: unequal drivers. In the loop bench ref came from a bench buffer (two inverters,
+  1 um nfet) and fb from div_prog's last flop (div_dff at wo=2, 2 um nfet and 4 um pfet), each into 11.4 fF of
+  wire and the detector's input; ref rose in 73 ps (20 to 80 %) against fb's 45. The edge flop's clock nfet sits
+  on top of a stack of three, so the flop switches late in the edge, and the slower input is seen later. Scratch
+  decks of bbpd with one thing changed (schematic, tt; bisection of the pin skew in 0.125 ps steps): bench buffer
+  on ref and div_dff on fb +9.06 ps (ss +11.06, ff +7.56); bench buffers on both +0.06; div_dff on both +0.06;
+  the first pair without the wires +2.31.
+- Matched input stages inside bbpd (two inverters on each input, 1 / 2.8 um then 2 / 4 um) were tried first and
+  gave +10.81 ps with the same drivers: an inverter's delay grows with its input's edge time as the flop's does, so
+  identical stages carry the difference on. Not kept.
+- Fix: ref enters the analog top through ref_stage, a copy of div_dff's output path at wo=2 (qb's 1.5 um pull-up
+  and two 1 um nfets in series, then the 4 / 2 um driver), which drives ref's wire to the detector as fb's stage
+  drives fb's. Same scratch decks: -0.06 ps at tt, ss and ff; from a sharp kit inv_2 to a bench buffer into 40 fF
+  ahead of the stage -0.06 to +0.31 ps (a plain 0.5 / 1.5 um inverter ahead of the driver: +0.06 and +0.56 ps).
+  The stage delays ref by about 56 ps at tt (r4_timing's pin skews), a static phase between the IP's ref pin and
+  the detector that the loop takes up; every skew of the loop benches is read at the detector's pins.
+- The detector benches now carry the top's loads: up and dn prop_pulse's 2 fF of gates, the drawn dco_core's own
+  nets (14.5 and 13.7 fF) and the top's 9.1 fF wire; dec the synchroniser's 5 fF and the top's 11.4 fF; ref and fb
+  the top's 11.4 fF each. bbpd_tb at tt (`signoff sim`, schematic): offset +0.03 ps as before, no wrong decision,
+  up / dn 1.433 / 1.435 ns wide (1.444 / 1.445 before), later edge to dec 0.78 ns against 0.58, from dec's wire.
+  bbpd_mismatch at tt (20 samples): with the kit inverters on unloaded inputs as before, 3 sigma 3.39 ps (sigma
+  1.07); with the wires on the kit inverters' inputs 5.62 ps (sigma 1.79), the up, dn and dec loads moving nothing:
+  the kit drivers' own mismatch of edge rate is then read as offset. Each input is now driven as in the top, by a
+  copy of ref_stage (the devices of fb's last stage), into the wire: 2.58 ps (mean +0.12, sigma 0.82 ps), still
+  above the 2 ps. r4_timing at tt with ref through ref_stage and the top's loads on ref, fb, up, dn and dec (read
+  from the analog top's netlist): decision to clk_div and back 9.50 and 10.33 ns at N = 16, 9.49 and 10.32 ns at
+  N = 8, against 9.62 and 10.18, 9.61 and 10.19 (ss 9.35 and 10.44, 9.35 and 10.45; ff 9.59 and 10.26 at
+  both). bbpd_tb at ss: up / dn 1.95 ns, later edge to dec 1.09 ns with dec's wire, over the plan's 1 ns.
+- detector_top guards the stage: the detector's offset with ref through ref_stage and fb from div_dff at wo=2,
+  each into the top's wire (read from the analog top's netlist), by bisection of the pin skew after a reset, one
+  decision a run, in 0.125 ps steps. It reads +0.19 / +0.06 / +0.31 ps (tt / ss / ff, `signoff sim`, schematic,
+  about 21 s of CPU a corner), and +8.44 ps at tt with ref_stage replaced by the loop bench's old reference
+  buffer (scratch copy of its deck); the row holds it within the detector's 2 ps.
+
 ## Logic in the loop
 
 - d_cosim returned the 128-bit output scrambled, because Icarus' shim holds each port in one 32-bit word. The
@@ -1214,6 +1252,80 @@ transistors (the ten-cycle run). The failures met on the way:
   (CI run of a fresh clone) where the same bench with kp 1 first gave 15.1 / 11.0 / 18.9. The change is reverted.
   The first slot is not settled, mostly in dn; the model bench's dt_p deck has kp 0 there (listed on
   signoff/pending). model_match at ff, 18.9 % against 20, moves by several % with a 10 % change of the step.
+
+### The floorplan's loads and the reference's stage
+
+- On the floorplan's wire loads the loop bench's model_match at tt read 31.1 % (`signoff sim` loop at tt,
+  schematic blocks with the drawn dco_core; 49.5 % in an earlier run on the same loads), with the detector
+  deciding at +8.98 ps and the settling run's held skew at a mean of +2.80 ps. Cause: the reference's copy, which
+  gives the alignment ref's delay to the detector, carried 8 fF for the old 6 fF wire. It read 74.2 ps, where the
+  real ref, with its 11.4 fF wire and the detector's input, reached the detector 96.3 ps after its source's
+  mid-edge, so ref came 22 ps late: the +21.4 ps step asked read +1.4 ps at the first edge, below the detector's
+  +9 ps, and the skew dithered between 7 and 11 ps (1.4, 7.3, 9.7, 9.9, 8.4, 9.5, 8.1, 11.0, 5.2, 7.9 ps).
+- Fix, with the detector's (see "Detector", "Offset in the analog top"): ref reaches the detector through the
+  top's ref_stage, and the copy carries what the top's ref carries, taken from the netlist: ref_stage, ref's
+  cw_ load from the analog top and the detector's input flop (bbpd_flop, cleared by rst_n as the detector's
+  is). The runs read ref at the detector's pin (xtop.ref). The copy now reads 150 ps at tt and the step stands
+  where it was asked (-21.4 ps asked, -21.4 ps read at the first edge).
+- In that first run the codes decks' operating point failed gmin and source stepping with ref_stage in the top;
+  the transient operating point that followed took 55 to 111 s of CPU a deck (4 to 13 before), and left the
+  feed elsewhere: the codes came 0.69 unit low (63.027 against 63.719) and lock_start_word read 0.584 units.
+  ref starts low by an initial condition in every loop deck (it is low at time 0 in all of them); the codes
+  decks then converge in 4 to 7 s and give 63.719 again.
+- In the same run the transistor run's skew read -21.4, -16.3, 0.4, 1.7, 1.0, 3.4, 3.8, 4.0, 4.2, 4.8 ps: the
+  stale dn of the first edge, the dn of the second and the DCO's drift (0.2 MHz slow over the compared cycles)
+  had taken the step to +0.4 ps by the third edge, where the comparison starts (the logic runs on its own word
+  from there), and model_match read 815.9 % of that 0.4 ps. The step was placed at the first edge since the
+  comparison moved to the third. The run now places ref's first edge so that the step asked stands at the third
+  edge: the skew at the first edge is the step less the stale dn's dt_p, less the second edge's decision (dn
+  for an early fb, up for a late one) and less two periods of the drift read at the alignment.
+- With both (`signoff sim` loop at tt; schematic blocks, drawn dco_core): skew 19.5, 25.8, 20.9 (the step, 21.4
+  asked), 17.3, 15.4, 11.9, 8.9, 6.6, 4.3, -3.5 ps; the model from 20.9 ps read 18.3, 14.3, 10.4, 6.4, 2.5,
+  -1.5, 0.4 ps; model_match 14.7 %, the detector deciding between -3.5 and +4.3 ps (decision_offset +0.43 ps),
+  lock_skew 25.8 ps, sign_ok 1 (eight up, one down), start word 0.124 unit, spur -49.2 dBc, power 5.16 mW,
+  settling run: lock_start 412 ps, lock_hold 8.32 ps, lock_start_word 0.041 unit; 14.6 CPU-minutes (28.9 in the
+  first run of this list, on a more crowded machine: the same settling deck took 802 s there and 422 s here).
+- At every corner (`signoff sim` loop at tt, ss and ff, one after the other on this tree; schematic blocks, drawn
+  dco_core) every row of the loop bench is met:
+
+  | figure | tt | ss | ff |
+  |---|---|---|---|
+  | model_match (%) | 14.7 | 10.3 | 13.5 |
+  | transistor skew at the first compared edge, 21 ps asked (ps) | +20.9 | -24.1 | -19.0 |
+  | decision_offset (ps; between the highest down and the lowest up) | +0.43 | +0.11 | -1.26 |
+  | lock_skew (ps) | 25.8 | 34.5 | 36.1 |
+  | lock_sign_corners (up / down decisions) | 1 (8 / 1) | 1 (3 / 6) | 1 (4 / 5) |
+  | start word error, transistor run (units) | 0.124 | 0.158 | 0.124 |
+  | lock_start (ps) | 412.2 | 350.9 | 312.4 |
+  | lock_hold (ps; held mean) | 8.32 (-5.7) | 5.05 (-2.9) | 7.10 (-4.6) |
+  | lock_start_word, settling run (units) | 0.041 | 0.021 | 0.002 |
+  | spur (dBc) | -49.2 | -49.9 | -56.5 |
+  | power (mW) | 5.16 | 4.43 | 6.18 |
+  | decision to clk_div and back (ns) | 9.53 / 10.15 | 9.30 / 10.22 | 9.62 / 10.14 |
+  | CPU (minutes; settling run / transistor run, s) | 14.6 (422 / 248) | 13.8 (407 / 222) | 21.1 (628 / 314) |
+
+  The model from the step read -24.1, -10.9, -5.4, 0.0, 5.4 ps at ss against the run's -24.1, -11.7, -7.9, -2.5,
+  1.2, and -19.0, -12.0, -5.0, 2.0 at ff against -19.0, -7.4, -5.9, -0.1, 4.5. The CPU is less than the 23 to 31
+  minutes of earlier CI runs; the machine was quieter, and the loop's decks gained the ten devices of ref_stage and
+  the copy's stage and flop.
+- After the merge of the loop control's new slew-gear entry rule (built off) the loop bench at tt (`signoff sim`)
+  met every row again: model_match 9.9 %, skew 22.9, 27.4, 24.8 (the step), 24.2, 18.6, 11.8, 8.8, 2.4, 3.9,
+  -9.4 ps against the model's 24.8, 21.9, 17.6, 13.4, 9.2, 5.0, 0.8, -4.8 ps, lock_skew 27.4 ps, sign_ok 1 (eight
+  up, one down), start word 0.127 unit, spur -49.2 dBc, power 5.16 mW, lock_start 354.8 ps, lock_hold 7.31 ps
+  (held mean -5.2), lock_start_word 0.039 unit, 27.9 CPU-minutes (settling run 1158 s for 81788 time points,
+  against 422 s for 65035 in the table's run and 870 s for 76087 in the first run of this list: the settling
+  run's time points vary by a quarter from run to run and its CPU a time point by two with the machine's load).
+  At ff after the merge: model_match 14.4 %, skew -36.1, -31.1, -20.5 (the step), -7.6, -3.7, 0.4, 3.5, -0.4,
+  12.4, 9.2 ps against the model's -20.5, -13.0, -5.5, 2.1, 2.5, 3.0, 3.5, 4.0 ps, decision_offset -0.03 ps,
+  lock_skew 36.1 ps, sign_ok 1 (four up, five down), start word 0.124 unit, spur -53.0 dBc, lock_start 327.6 ps,
+  lock_hold 8.82 ps (held mean -5.7), lock_start_word 0.002 unit, 19.9 CPU-minutes (settling run 593 s,
+  transistor run 319 s). At ss after the merge: model_match 11.2 %, decision_offset -0.07 ps, lock_skew 34.5 ps,
+  sign_ok 1 (three up, six down), start word 0.158 unit, spur -49.9 dBc, power 4.43 mW, lock_start 325.6 ps,
+  lock_hold 4.88 ps (held mean -2.7), lock_start_word 0.043 unit, 15.9 CPU-minutes.
+- The settling run's held skew now has a mean of -5.7 ps (+2.8 before): its stand-in divider drives fb through
+  a tanh and 1 kohm, which rises in 73 ps (20 to 80 %) where ref_stage rises in 48 ps, so the detector sees the
+  stand-in's fb late by the same mechanism. div_dff's fb rises in 45 ps; the stand-in's output is not yet matched
+  to it.
 
 ## Start-up
 
