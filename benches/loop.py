@@ -23,6 +23,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.getcwd())
 import loop_characterise  # noqa: E402
+import loop_deck  # noqa: E402
 import loop_model  # noqa: E402
 import loop_settling  # noqa: E402
 import loop_transistor  # noqa: E402
@@ -31,11 +32,11 @@ import spice  # noqa: E402
 from loop_deck import F_TARGET, KP, BenchError, Runner, deck, log, merged_units, mixed_netlist  # noqa: E402
 from loop_settling import KI_TRACK, KP_DEFAULT  # noqa: E402
 
-# The transistor run's phase step, in proportional steps at kp 7 (about 3.5 ps each). The decisions
-# must turn within the run's nine: against up to about 1.6 ps a cycle of frequency error left in the
-# run (tt: 62 kHz slow in the run where the deck read 68 kHz fast before the reference) and the
-# detector's offset in the top (about +6 ps at tt), 16 steps never crossed at tt or ff; six cross
-# within about eight decisions even against that drift, and stay past the offset
+# The transistor run's phase step at its first compared edge, in proportional steps at kp 7 (about
+# 3.5 ps each). The decisions must turn within the run's nine: against up to about 1.6 ps a cycle of
+# frequency error left in the run (tt: 62 kHz slow in the run where the deck read 68 kHz fast before
+# the reference) and the detector's offset in the top (then about +6 ps at tt), 16 steps never crossed
+# at tt or ff; six cross within about eight decisions even against that drift
 START_STEPS = 6
 
 
@@ -82,7 +83,7 @@ def main():
         # The settling run needs only the codes and is the longest, so it starts first and the rest
         # runs beside it, one thread each; the integral units that the runs' words cannot reach are
         # merged (merged_units). It holds the integral's fraction over microseconds: no device bypass.
-        window = loop_settling.window(codes)
+        window = loop_deck.window(codes, loop_settling.UNIT_MARGIN)
         log(f"settling run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
         mixed = merged_units(mixed, work, "netlist_settling_merged.spice", window)
         align, = runner.run("settle_align", deck("settle_align", header, mixed, loop_settling.align_body(codes, vdd),
@@ -102,7 +103,7 @@ def main():
         for kp in sorted({KP, KP_DEFAULT}):
             log(f"dt_p at kp {kp}: up {dtp[kp][0] * 1e12:.3f} ps, down {dtp[kp][1] * 1e12:.3f} ps")
 
-        window = loop_transistor.window(codes)
+        window = loop_deck.window(codes, loop_transistor.UNIT_MARGIN)
         log(f"transistor run: integral units {window[0]} to {window[1] - 1} switch; those below and above are merged")
         lock_netlist = merged_units(netlist, work, "netlist_lock.spice", window)
         # the transistor run's start word from two probes of its own deck, one after the other: beside
@@ -116,7 +117,7 @@ def main():
             probes.append(loop_transistor.probe_frequency(path, vdd))
         lock_word, lock_gain = loop_transistor.start_word(codes, probes)
         lock_job = runner.start("lock", deck("lock", header, lock_netlist,
-                                             loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd),
+                                             loop_transistor.body(codes, lock_word, -START_STEPS * step, vdd, dtp[KP]),
                                              bypass=False, shunt=True), ["lock.dat"])
     except ERRORS as err:
         log(f"loop: {err}")
