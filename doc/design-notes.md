@@ -1667,6 +1667,9 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   (36, 96 then 4 cycles after the next flip, 128 without a flip) and fails on the former logic. logic_tb (`signoff sim`
   logic_tb, this tree): 39 cases, no failed check, cold lock at most 21.63 us, lor within 3.93 periods, relock at most
   5.75 us, 54.6 CPU-s; logic_reset met (0 unknown outputs); make rtl-test and make rtl-synth pass.
+- The model suite with the CI subset (run.py --suite model on the committed sets, this tree; the model bench itself,
+  which characterises its own sets first, was not run): cold_lock_phases_us 21.95 / 21.85 / 21.73, relock_us 6.472 /
+  7.912 / 7.452, lor_periods 2.871 / 2.870 / 2.872 (tt / ss / ff), 53.7 / 56.2 / 54.1 CPU-s, no failed check.
 - The loop bench's settling run goes through these gears on transistors; its record length counts the timed gears as
   5 x 48 cycles. They are now 4 x 36 + 96 = 240 cycles plus the wait for a flip and 4 cycles (at least 5, at most
   32). The loop bench was not run on this logic.
