@@ -31,7 +31,8 @@ HOLD_CYCLES = 20
 # zero at least every eight cycles; the hold window is the HOLD_CYCLES cycles after it
 SETTLE_WINDOW = 16
 SETTLE_FLIPS = 4
-# The timed gears take 5 x 48 cycles; the last gear then holds kp's acquisition step until the
+# The timed gears take 4 x 36 cycles and the last boosted gear's 96 (240 in all), plus up to 32 while that
+# gear waits for a decision flip; the last gear then holds kp's acquisition step until the
 # logic's lock detector has seen two balanced 64-cycle windows in a row, 128 cycles at the least.
 # A record shorter than both cannot hold tracking. The cap allows one window more and 60 cycles
 # of tracking.
