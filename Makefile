@@ -88,6 +88,12 @@ supply: setup
 drift: setup all
 	$(SIGNOFF) sim model/drift.toml drift --corner $(CORNER)
 
+# the analog top's floorplan: block sizes from the netlists and dco_core's GDS, each net's wire load, the plot,
+# and a check that the top's cw_ lines carry those loads
+.PHONY: floorplan
+floorplan: setup layout
+	$(PYTHON) scripts/floorplan.py --png doc/floorplan.png --check analog/pundex_analog.spice
+
 # the specification's crossing corners, once, outside CI: each block's shortest bench, and the drawn dco_core's
 # benches; each corner is NAME:TEMP, and the run is held at the corner's own temperature, since a bench whose
 # rows all sit at one temperature (dac_ratio_tb) would otherwise run there

@@ -35,63 +35,60 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 
 | figure (the specification's limit) | tt / ss / ff | bench | kind |
 |---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds (at most 12 ps) | 2.69 / 2.57 / 3.67 ps (mean 2.61 / 2.51 / 3.50 ps) | model | model |
-| The same with the DCO noise 3 dB higher (at most 12 ps) | 5.32 / 5.02 / 7.29 ps | model | model |
-| Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 0.99 / 1.34 / 0.81 MHz | model | model |
-| The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.47 / 1.93 / 1.13 MHz | model | model |
-| Cold start to lock, worst of N = 8, 9, 12, 16 and of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16, over four seeds (at most 25 us) | 23.99 / 22.97 / 23.93 us | model | model |
-| Cold start over all 16 start phases at N = 8 and 16, four seeds (`make phases`, outside CI; at most 25 us) | 24.09 / 24.15 / 24.11 us on the committed parameter sets | logic's cocotb bench | model |
-| Relock over the reference's return phases (stretch: at most 5 us) | 5.77 / 7.97 / 5.43 us, missed (stretch) | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds (at most 12 ps) | 2.83 / 2.49 / 4.81 ps (mean 2.74 / 2.43 / 4.48 ps) | model | model |
+| The same with the DCO noise 3 dB higher (at most 12 ps) | 5.18 / 4.70 / 9.31 ps | model | model |
+| Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 0.92 / 1.54 / 0.63 MHz | model | model |
+| The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.12 / 2.30 / 0.77 MHz | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16 and of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16, over four seeds (at most 25 us) | 21.95 / 21.85 / 21.73 us | model | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds (`make phases`, outside CI; at most 25 us) | 22.23 / 21.93 / 21.83 us on the committed parameter sets | logic's cocotb bench | model |
+| Relock over the reference's return phases (stretch: at most 5 us) | 6.47 / 7.91 / 7.45 us, missed (stretch) | model | model |
 | Loss of reference flagged (at most 8 periods) | 2.87 periods at each corner | model | model |
-| Loss of reference flagged in the logic's bench (at most 8 periods) | 3.67 periods | logic_tb | model |
+| Loss of reference flagged in the logic's bench (at most 8 periods) | 3.93 periods | logic_tb | model |
 | Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
 | A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
 | Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
-| Range, band 0 at integral 0 (at most 400 MHz) | 262.1 / 253.8 / 269.7 MHz | dco_range | extracted layout |
-| Range, band 63 at integral full (at least 800 MHz) | 1068 / 916.0 / 1260 MHz | dco_range | extracted layout |
-| Least overlap of adjacent bands (at least 0.5 %) | 8.61 / 8.08 / 9.25 % | dco_range | extracted layout |
-| Duty at 800 MHz (45 to 55 %) | 49.71 / 49.72 / 49.73 %; 48.47 to 51.12 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
-| Shortest phase while the gate opens or closes (at least 40 %) | 49.38 / 49.87 / 49.53 % | gate | extracted layout |
+| Range, band 0 at integral 0 (at most 400 MHz) | 259.9 / 251.6 / 263.7 MHz | dco_range | extracted layout |
+| Range, band 63 at integral full (at least 800 MHz) | 1060.7 / 909.1 / 1236.8 MHz | dco_range | extracted layout |
+| Top frequency's floor at ss -40 C 1.71 V, band 63 without the integral DAC (at least 800 MHz) | 863.5 MHz | dco_top_tb | extracted layout |
+| Least overlap of adjacent bands (at least 0.5 %) | 8.65 / 8.09 / 9.31 % | dco_range | extracted layout |
+| Duty at 800 MHz (45 to 55 %) | 49.54 / 49.60 / 49.64 %; 47.98 to 51.13 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
+| Shortest phase while the gate opens or closes (at least 40 %) | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
 | Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 396.1 / 406.0 / 314.1 ps, 3.72 / 3.28 / 4.05 ps | loop | extracted layout |
 | Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 24.1 / 13.1 / 24.8 ps, yes at every corner, -45.8 / -48.0 / -44.1 dBc, 5.09 mW | loop | extracted layout |
 | Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 15.1 / 11.0 / 18.9 % | loop | extracted layout and model |
-| Start-up from en: worst DAC current error at the band search's six counts (at most 0.1 band step), bias_ok after en (at most 1 us) | 0.001 / 0.045 / 0.006 band step, 0.29 / 0.35 / 0.24 us | startup | schematic |
-| The model through a 5 % supply ramp over 10 us at N = 8 and 16 with the DCO at 1 and 2.6 % per 100 mV (skew at most 100 ps, no loss of lock) | 1057 ns and 64 losses of 64, missed | supply_ramp | model |
+| Start-up from en: worst DAC current error at the band search's six counts (at most 0.1 band step), bias_ok after en (at most 1 us) | 0.002 / 0.046 / 0.011 band step, 0.59 / 0.70 / 0.49 us | startup | schematic |
+| The DCO at the corner's 800 MHz lock codes from -40 to 105 C (at most 3 band steps) | 0.65 / 1.16 / 1.00 band steps (4.98 / 5.70 / 4.38 at the 400 MHz codes, no row) | dco_fixed_codes | schematic feed, extracted dco_core |
+| The DCO at the lock codes at the corner's supply and 5 % below (at most 1 % per 100 mV) | 0.615 / 0.769 / 0.601 % per 100 mV | dco_fixed_codes | schematic feed, extracted dco_core |
+| bias_gen's reference current at every corner and at ss -40 C 1.71 V (7.5 to 12.5 uA) | 9.99 / 8.56 / 11.72 uA, 9.53 uA | bias_gen_tb | schematic |
+| The detector's offset with ref through the top's ref stage and fb from the divider's last stage, each into its wire (within 2 ps) | +0.19 / +0.06 / +0.31 ps | detector_top | schematic |
+| The model through a 5 % supply ramp over 10 us at N = 8 and 16 with the DCO at each corner's measured sensitivity (skew at most 100 ps, no loss of lock) | 158.5 ns and 48 losses of 48, missed | supply_ramp | model |
 
-The DCO's current feed was rebuilt for noise. dac_int's 127 + 1 units are PMOS sources on one filtered gate, steered
-between vring and a dump, with no shared mirror between them and vring, and its unit is a twelfth of a band step
-(12.00 / 11.99 / 12.01, and 12.09 at ss -40 C, dac_tb and dac_ratio_tb); the band cells, the band filter and the
-bias chain were given area, and the logic's output cal bypasses every DAC filter from en until the band search has
-ended. The feed's white part at 1 MHz is now within 0.2 dB of the ring's or below it (+0.18 / -1.01 / -0.59 dB
-against the ring's -105.0 / -104.4 / -104.1 dBc/Hz), and the model's jitter fell from 73.6 / 22.9 / 370.1 ps to the figures above at the new
-tracking kp 1 and ki 0, chosen by `make kp-sweep` for a loop gain of 0.23 / 0.25 / 0.19. prop_pulse was rebuilt so
-that no switched node floats (cascoded units, always-on steering between vring and vdump, complementary drives,
-shielded drive tracks) and redrawn: dco_core is 206.1 x 80.1 um (`doc/dco_core_layout.png`), passes its DRC, LVS,
-extraction and its own row in `signoff run signoff/dco_core.toml`, and its mean step at the default kp is within
-+4.1 / +8.5 / -12.4 % of its design value of 1.0 ps (dco_step_tb, row prop_step).
+The DCO's current feed: dac_int's 127 + 1 units are PMOS sources on one filtered gate, steered between vring and a
+dump, and its unit is a twelfth of a band step (dac_tb, dac_ratio_tb); the band cells, the band filter and the bias
+chain carry area for noise, and the logic's output cal bypasses every DAC filter from en until the band search has
+ended. The feed's white part at 1 MHz is within 0.2 dB of the ring's or below it (+0.18 / -0.96 / -0.56 dB against the
+ring's -105.0 / -104.4 / -104.1 dBc/Hz), at kp 1 and ki 0 for a loop gain of 0.24 / 0.27 / 0.15. dco_core (ring,
+prop_pulse and decap) is drawn at 206.1 x 80.1 um (`doc/dco_core_layout.png`) and passes its DRC, LVS, extraction
+and its own row in `signoff run signoff/dco_core.toml`.
 
-The loop bench gives values again. Its settling run now carries the logic's own lock detector, so the last
-acquisition gear ends on lock as on the chip, and the codes, probes and transistor run evaluate every device at every
-step (device bypass moved the whole top's frequency by up to 0.8 MHz); the feed's 1/f corner is within the plan after
-the band DAC's gate filter went to 32 Mohm (119 / 85 / 179 kHz); prop_pulse's dn steering pair is in low-vt nfets,
-which narrowed its up and dn asymmetry over mismatch from -38 to +140 % to -20 to -1.6 % (prop_mismatch at 5 ps steps,
-10 samples at tt) and cut its kp-dependent idle current into vring to a third.
+This release holds the loop over the specification's temperature and supply range. bias_gen's reference current now
+falls about 10 % from -40 to 105 C against the ring, which is faster hot at a fixed current: its resistors are
+high_po, since ngspice gives the kit's xhigh_po body no temperature coefficient (an earlier reference on xhigh_po met
+the drift row in simulation only), and a low-vt, long-channel mirror holds its headroom at ss -40 C and keeps it off
+vdd. The analog top's wire loads come from a floorplan of the blocks as they now stand (`doc/floorplan.md`,
+`make floorplan`), and ref enters the top through a copy of fb's last stage, since the detector decided at +9 ps
+with unequal drivers on its inputs. The logic's last boosted acquisition gear runs three of its integral's time
+constants and ends a loop delay after the next decision flip, so a cold start locks within 25 us from every start
+phase. Each block's shortest bench was rerun at the four crossings (`make crossings`, design notes, Crossing runs).
 
-The model now meets the transistor run on the same phase step: it starts from the integrator's and the modulator's
-state as the logic held it at the first compared edge (the d_cosim wrapper traces it), since a unit's ck_sd slot moves
-fb by more than a proportional step. The start-up bench from en (bias_gen and both DACs with their filters on the
-schematic, on a 10 us supply ramp and on a settled supply) showed the DAC gates still slewing into their filter
-capacitors at the band search's first count, so the logic now waits 100 reference cycles after bias_ok before it;
-and a cold acquisition's first gear holds the integral until the decision first flips, so that the boost alone
-pulls fb in from any start phase. The test command runs signoff with half the physical cores as jobs
-(`scripts/cores.py`), since the decks' CPU time grows with what runs beside them, and builds no tables.
-
-Still open, each on `signoff/pending` with its figure and attempts: the ring's 1/f^3 corner (281 / 299 / 425 kHz
-against the budget's 200, three attempts on the ring, none kept); prop_pulse's up and dn asymmetry (-6.8 / -13.8 /
-+15.3 % nominal, -20 to -1.6 % over mismatch, against 5); the detector's offset over mismatch; the supply ramp, which
-the tracking loop follows only to 0.05 % per 100 mV (a slew gear is built and left off); the temperature drift and
-supply sensitivity rows, the crossing runs on the redrawn core, the floorplan with the drawn blocks, and the logic's
-flow, which are not built in this release.
+Still open, each on `signoff/pending` with its figure and attempts: at N = 8 (400 MHz codes) the DCO drifts 4.4 to
+5.7 band steps over temperature, more than the integral's span leaves, so `make drift` loses lock there (N = 16
+holds; a base current with its own coefficient is the answer found, not built); the supply ramp, which the tracking
+loop follows only with a slew gear that also enters in a quiet lock (built, off); the ring's 1/f^3 corner (282 / 299 /
+425 kHz against the budget's 200); prop_pulse's up and dn asymmetry; the detector's offset over mismatch (2.58 ps 3
+sigma against 2); the crossings' findings (prop_pulse's step at the slow crossings, the supply move at A and C, the
+top's vring margin at ss -40 C); and the logic's flow, the circuit faults and the power goal, which are not built in
+this release.
 
 ## Tools
 
@@ -119,6 +116,7 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog 13, Magic (for the
 | `make phases` | cold starts over 16 start phases of fb and relocks over 16 return phases, N = 8 and 16, four seeds, on each committed parameter set, outside CI |
 | `make supply` | the model and the logic's cocotb bench through a 5 % supply ramp over 10 us, outside CI |
 | `make crossings` | each block's shortest bench at the specification's crossing corners, outside CI |
+| `make floorplan` | the analog top's floorplan, its plot `doc/floorplan.png`, and a check that the top's wire loads match it |
 
 One bench at one corner: `signoff sim signoff/pundex.toml BENCH --corner tt_027C_1v80`.
 

@@ -16,30 +16,33 @@ as the mean over the seeds with half their spread.
 
 | figure | limit | tt / ss / ff | bench | kind |
 |---|---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds | at most 12 ps (stretch 9) | 2.69 / 2.57 / 3.67 ps | model | model |
-| Integrated random jitter, mean of four seeds | | 2.61 +- 0.03 / 2.51 +- 0.04 / 3.50 +- 0.12 ps | model | model |
-| Jitter with the DCO noise 3 dB higher | at most 12 ps | 5.32 / 5.02 / 7.29 ps | model | model |
-| Loop bandwidth, where the closed loop's phase noise from the DCO comes within 3 dB of the free-running DCO's | at most 5 MHz | 0.99 / 1.34 / 0.81 MHz (mean 0.97 / 1.23 / 0.79) | model | model |
-| Loop bandwidth with the DCO noise 5 dB lower | at most 5 MHz | 1.47 / 1.93 / 1.13 MHz | model | model |
-| Bang-bang loop gain at the default kp 1 | plan: at most 0.35 | 0.234 / 0.252 / 0.194 | model | model |
-| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -55.6 / -57.1 / -52.4 dBc | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds | at most 12 ps (stretch 9) | 2.83 / 2.49 / 4.81 ps | model | model |
+| Integrated random jitter, mean of four seeds | | 2.74 / 2.43 / 4.48 ps | model | model |
+| Jitter with the DCO noise 3 dB higher | at most 12 ps | 5.18 / 4.70 / 9.31 ps | model | model |
+| Loop bandwidth, where the closed loop's phase noise from the DCO comes within 3 dB of the free-running DCO's | at most 5 MHz | 0.92 / 1.54 / 0.63 MHz | model | model |
+| Loop bandwidth with the DCO noise 5 dB lower | at most 5 MHz | 1.12 / 2.30 / 0.77 MHz | model | model |
+| Bang-bang loop gain at the default kp 1 | plan: at most 0.35 | 0.238 / 0.265 / 0.152 | model | model |
+| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -55.8 / -59.0 / -54.3 dBc | model | model |
 | Ring's own L(1 MHz) | plan: at most -103 dBc/Hz | -105.0 / -104.4 / -104.1 dBc/Hz | model | model (.noise and ISF on the extracted core) |
-| Ring's 1/f^3 corner | plan: at most 200 kHz | 281 / 299 / 425 kHz, missed | model | model (.noise and ISF on the extracted core) |
-| Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.18 / -1.01 / -0.59 dB | model | model (.noise of the feed, schematic) |
+| Ring's 1/f^3 corner | plan: at most 200 kHz | 282 / 299 / 425 kHz, missed | model | model (.noise and ISF on the extracted core) |
+| Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.18 / -0.96 / -0.56 dB | model | model (.noise of the feed, schematic) |
 | Feed's 1/f corner | plan: at most 200 kHz | 119 / 85 / 179 kHz | model | model (.noise of the feed, schematic) |
-| Cold start to lock, worst of N = 8, 9, 12, 16 and of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16, over four seeds | at most 25 us | 23.99 / 22.97 / 23.93 us | model | model |
-| Cold start over all 16 start phases at N = 8 and 16, four seeds (`make phases`, committed parameter sets) | at most 25 us | 24.09 / 24.15 / 24.11 us | logic's cocotb bench, outside CI | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16 and of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16, over four seeds | at most 25 us | 21.95 / 21.85 / 21.73 us | model | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds (`make phases`, committed parameter sets) | at most 25 us | 22.23 / 21.93 / 21.83 us | logic's cocotb bench, outside CI | model |
 | Loss of reference flagged | at most 8 periods | 2.87 / 2.87 / 2.87 periods | model | model |
-| Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 5.77 / 7.97 / 5.43 us, missed | model | model |
-| Start-up: worst DAC current error at the band search's six counts, on a 10 us supply ramp and from en | at most 0.1 band step | 0.001 / 0.045 / 0.006 band step | startup | schematic |
-| Start-up: bias_ok after en | at most 1 us | 0.29 / 0.35 / 0.24 us | startup | schematic |
-| The model through a 5 % supply ramp over 10 us, N = 8 and 16, DCO at 1 and 2.6 % per 100 mV | skew at most 100 ps, no loss of lock | 1057 ns, 64 losses of 64 ramps: missed | supply_ramp | model |
-| Lowest frequency, band 0, integral 0 | at most 400 MHz | 262.1 / 253.8 / 269.7 MHz | dco_range | extracted layout |
-| Highest frequency, band 63, integral full | at least 800 MHz | 1068 / 916.0 / 1260 MHz | dco_range | extracted layout |
-| Least overlap of adjacent bands | at least 0.5 % | 8.61 / 8.08 / 9.25 % | dco_range | extracted layout |
-| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.71 / 49.72 / 49.73 % | ring_buffer | extracted layout |
-| Duty over 20 mismatch samples at tt | 45 to 55 % | 48.47 to 51.12 % | ring_buffer | extracted layout |
-| Shortest output phase while the gate opens or closes | at least 40 % | 49.38 / 49.87 / 49.53 % | gate | extracted layout |
+| Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 6.47 / 7.91 / 7.45 us, missed | model | model |
+| Start-up: worst DAC current error at the band search's six counts, on a 10 us supply ramp and from en | at most 0.1 band step | 0.002 / 0.046 / 0.011 band step | startup | schematic |
+| Start-up: bias_ok after en | at most 1 us | 0.59 / 0.70 / 0.49 us | startup | schematic |
+| The DCO at the corner's 800 MHz lock codes from -40 to 105 C | at most 3 band steps | 0.65 / 1.16 / 1.00 band steps (4.98 / 5.70 / 4.38 at the 400 MHz codes) | dco_fixed_codes | schematic feed, extracted dco_core |
+| The DCO at the lock codes at the corner's supply and 5 % below | at most 1 % per 100 mV | 0.615 / 0.769 / 0.601 % per 100 mV | dco_fixed_codes | schematic feed, extracted dco_core |
+| The model through a 5 % supply ramp over 10 us, N = 8 and 16, DCO at the measured sensitivity | skew at most 100 ps, no loss of lock | 158.5 ns, 48 losses of 48 ramps: missed | supply_ramp | model |
+| Lowest frequency, band 0, integral 0 | at most 400 MHz | 259.9 / 251.6 / 263.7 MHz | dco_range | extracted layout |
+| Highest frequency, band 63, integral full | at least 800 MHz | 1060.7 / 909.1 / 1236.8 MHz | dco_range | extracted layout |
+| Top frequency's floor at ss -40 C 1.71 V (band 63, integral DAC left out) | at least 800 MHz | 863.5 MHz (953.1 MHz with the integral full, dco_headroom at that crossing, vring 5.6 mV under its 1.31 V) | dco_top_tb | extracted layout |
+| Least overlap of adjacent bands | at least 0.5 % | 8.65 / 8.09 / 9.31 % | dco_range | extracted layout |
+| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.54 / 49.60 / 49.64 % | ring_buffer | extracted layout |
+| Duty over 20 mismatch samples at tt | 45 to 55 % | 47.98 to 51.13 % | ring_buffer | extracted layout |
+| Shortest output phase while the gate opens or closes | at least 40 % | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
 | Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 396.1 / 406.0 / 314.1 ps, 3.72 / 3.28 / 4.05 ps | loop, settling run | extracted layout (ring and dividers fitted) |
 | Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 24.1 / 13.1 / 24.8 ps; yes at every corner | loop, transistor run | extracted layout |
 | Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 15.1 / 11.0 / 18.9 % | loop | extracted layout and model |
@@ -60,7 +63,7 @@ out of vring for about 1.4 ns, which moves the DCO's phase by dt_p = (kp + 1) x 
 steps a 7.8-bit integral word by 2^ki LSBs a reference cycle (a half or a quarter of that at low ratios), whose
 integer part drives 127 thermometer units and whose fraction a first-order modulator at fdco/4 puts on one more
 unit. A 6-bit band DAC sets the range; one integral unit is a twelfth of a band step, so the integral spans 10.1 to
-10.3 band steps. The default kp is 1 (dt_p 1.04 / 1.09 / 0.88 ps mean at tt / ss / ff on the drawn core,
+10.3 band steps (10.20 / 10.08 / 10.30, dco_range). The default kp is 1 (dt_p 1.04 / 1.09 / 0.88 ps mean at tt / ss / ff on the drawn core,
 dco_step_tb) and ki 0, chosen by a sweep of kp and ki at every corner over four seeds (`make kp-sweep`, run on the
 previous release's parameter sets and not rerun on this release's) for the
 least jitter with the loop gain within 0.35 at every corner and the bandwidth within 5 MHz with the DCO noise 5 dB
@@ -93,7 +96,7 @@ with it on the same phase step.
 | bias | bias_ok, then 100 reference cycles, for the DAC gates to slew into their filter capacitors (startup bench); div_rst_n released |
 | search | six binary steps of 78 cycles (8 to settle, 64 counting ck_sd with win high, 6 to read), compared with 16 N; band 0 is judged at integral 0 and band 63 at integral full; cal holds every DAC filter bypassed from en until the search has ended |
 | align | cal_done; div_rst_n held 4 cycles while ndiv becomes N, released on a reference edge |
-| run | acquisition at kp 7 with a boost of 12 units (one band step) halving over five gears of 48 cycles (after a cold start the first gear holds the integral until the decision first flips, at most 255 cycles, so the boost alone pulls fb in from any start phase), the last gear held at kp 7 until lock, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
+| run | acquisition at kp 7 with a boost of 12 units (one band step) halving over five gears, four of 36 cycles and the last boosted one 96 cycles and then a loop delay after the decision next flips, 128 at most (after a cold start the first gear holds the integral until the decision first flips, at most 255 cycles, so the boost alone pulls fb in from any start phase), the last gear held at kp 7 until lock, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
 | fail | cal_fail: no band reaches 16 N, or the watchdog finds the reference too slow |
 
 bias_en is en or gate_on, and dco_en is (en and bias_ok) or gate_on, so nothing waits on a clock that is not
@@ -161,7 +164,7 @@ values pass two pclk flops.
 
 | pin | direction | function |
 |---|---|---|
-| ref | in | 50 MHz reference |
+| ref | in | 50 MHz reference; inside the top it passes ref_stage, a copy of fb's last stage (about 56 ps at tt), so that the detector's two inputs are driven alike |
 | en | in | enables the bias generator |
 | dco_en | in | releases the ring (held with p0 low and n0 high while low) |
 | rst_n | in | asynchronous reset of the divider, detector and output gate, active low |
@@ -187,9 +190,10 @@ are unchanged here.
 
 | block | figure | value | bench | kind |
 |---|---|---|---|---|
-| bias_gen | reference current | 9.995 uA | bias_gen_tb | schematic |
-| bias_gen | bias_ok after en | 0.37 us | bias_gen_tb | schematic |
-| bias_gen | power | 0.141 mW | bias_gen_tb | schematic |
+| bias_gen | reference current | 9.985 uA (8.560 at ss, 11.721 at ff; 9.527 at ss -40 C 1.71 V) | bias_gen_tb | schematic |
+| bias_gen | reference current 105 C over -40 C | 0.896 (high_po resistors) | bias_gen_tb at -40 and 105 C, scratch | schematic |
+| bias_gen | bias_ok after en | 0.65 us | bias_gen_tb | schematic |
+| bias_gen | power | 0.145 mW | bias_gen_tb | schematic |
 | dac_band | band LSB | 14.99 uA | dac_tb | schematic |
 | dac_int | unit | 1.249 uA, 1/12.00 of a band LSB (1/11.99 at ss, 1/12.01 at ff, 1/12.09 at ss -40 C) | dac_tb, dac_ratio_tb | schematic |
 | dac_int | a 2-unit step into vring held at 1.07 V: share reached after 20 ns, further move over 200 ns | 100.0 % and 0.003 % (worst over the corners 99.997 % and -0.009 %) | dac_tb | schematic |
@@ -206,9 +210,9 @@ are unchanged here.
 | div_prog | clk_div after fb, N = 16 and 8 | 8.15 and 4.14 ck periods | div_tb | schematic |
 | div_prog | highest ck divided right (N = 9) | at least 2.8 GHz | div_tb | schematic |
 | div_prog | power at 800 MHz | 0.60 mW | div_tb | schematic |
-| bbpd | offset (no mismatch) | -0.03 ps | bbpd_tb | schematic |
-| bbpd | up and dn pulse width | 1.44 ns (ss 1.96, ff 1.08) | bbpd_tb | schematic |
-| bbpd | decision after the later edge | 0.58 ns | bbpd_tb | schematic |
+| bbpd | offset (no mismatch), on the top's loads | +0.03 ps | bbpd_tb | schematic |
+| bbpd | up and dn pulse width | 1.43 ns (ss 1.95) | bbpd_tb | schematic |
+| bbpd | decision after the later edge, into dec's wire | 0.78 ns (ss 1.09) | bbpd_tb | schematic |
 | out_buf | duty at 800 MHz, 250 fF | 49.9 % | out_buf_tb | schematic |
 | out_buf | rise 10-90 % at 250 fF | 94 ps | out_buf_tb | schematic |
 | out_buf | shortest phase while the gate opens or closes | 49.9 % of a period | out_buf_tb | schematic |
@@ -242,7 +246,8 @@ cascode along the row. The figures below are from this release's CI run.
 
 | figure | value | bench | kind |
 |---|---|---|---|
-| Detector offset, 3 sigma over 20 samples at tt (plan: 2 ps) | 3.39 ps (mean -0.18, sigma 1.07 ps) | bbpd_mismatch | schematic |
+| Detector offset, 3 sigma over 20 samples at tt, each input through a copy of ref_stage into its wire (plan: 2 ps) | 2.58 ps (mean +0.12, sigma 0.82 ps) | bbpd_mismatch | schematic |
+| Detector offset in the top's drive, ref through ref_stage and fb from div_dff (within 2 ps) | +0.19 / +0.06 / +0.31 ps | detector_top | schematic |
 | dt_p asymmetry (up - dn) / mean, worst of kp 0, 1 and 7, nominal (limit 5 %) | -6.8 / -13.8 / +15.3 %, each at kp 0 | prop_mismatch | extracted layout |
 | dt_p asymmetry at kp 0 over 10 samples at tt (limit 5 %) | -20.0 to -1.6 % (7 of 10 outside) | prop_mismatch | extracted layout |
 
