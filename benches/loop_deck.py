@@ -16,6 +16,7 @@ T_ENABLE = 0.1e-9       # dco_en rises: the DACs charge vring while the ring is 
 T_RELEASE = 4e-9        # rst_n rises
 C_CLK_OUT = 250e-15     # the port's load on clk_out
 LEAD_EDGES = 2          # the transistor run's comparison starts at its third reference edge
+REALIGN_AFTER = 12e-9   # after the reference's second edge: its decision pulse is over and ref is low
 TMAX = "25p"            # transistor decks: 50 steps a DCO cycle
 TMAX_SETTLE = "400p"    # decks with stand-ins, between the edges that the settling run's comb resolves
 
@@ -193,6 +194,40 @@ if delay < {t_align + 1e-9:.4e}
   let delay = delay + period
 end
 echo aligned $&fb_last $&period $&ref_delay $&skew $&delay
+"""
+
+
+def reference_realignment(skew, half, steps, width, vdd):
+    """Control lines that move the reference's edges from its third on, at a stop after its second.
+
+    The ring's bias still settles over the first reference cycles, so a period read before the
+    reference starts can be a proportional step a cycle off the one the run keeps. At the stop,
+    fb's last two periods (its edge before the reference's first to its edge at the second) give
+    the drift, less the stale dn of the first edge; fb's next edge is the last one, a period, the
+    drift and the second edge's decision (dn for an early fb, up for a late one) on. The reference's
+    third edge comes the skew asked before it, with the sign that the drift carries back through
+    zero: fb late when the DCO runs fast. Uses delay and ref_delay from reference_alignment.
+    """
+    up, dn = steps
+    return f"""let t_realign = delay + {T_REF:.6e} + {REALIGN_AFTER:.4e}
+stop when time = $&t_realign
+resume
+meas tran fb_a when v(fb)={half:.4f} rise=LAST
+let fb_from = fb_a - {2.5 * T_REF:.6e}
+meas tran fb_b when v(fb)={half:.4f} rise=1 td=$&fb_from
+meas tran ref_1 when v(xtop.ref)={half:.4f} rise=LAST
+let drift = (fb_a - fb_b)/2 - {T_REF:.6e} - {dn / 2:.4e}
+let fb_2 = fb_a + {T_REF:.6e} + drift + {dn:.4e}
+if fb_a > ref_1
+  let fb_2 = fb_a + {T_REF:.6e} + drift - {up:.4e}
+end
+let skew2 = {-abs(skew):.4e}
+if drift < 0
+  let skew2 = {abs(skew):.4e}
+end
+let delay2 = fb_2 - skew2 - 50p - ref_delay - {2 * T_REF:.6e}
+echo realigned $&fb_b $&fb_a $&ref_1 $&drift $&skew2 $&delay2
+alter @vref[pulse] = [ 0 {vdd:.4f} $&delay2 100p 100p {width:.6e} {T_REF:.6e} ]
 """
 
 

@@ -7,7 +7,7 @@ import numpy as np
 import measure
 import spice
 from loop_deck import (BENCH_CELLS, F_TARGET, KP, N_DIV, T_REF, BenchError, log, logic_lines, reference_alignment,
-                       reference_lines, release_lines, static_controls, top_line, window)
+                       reference_lines, reference_realignment, release_lines, static_controls, top_line, window)
 
 CYCLES = 10             # reference cycles compared
 KI_RUN = 0              # one LSB a cycle, so the word's fraction stays near its quarter over the run
@@ -28,8 +28,13 @@ ALIGN_PERIODS = 16      # four ck_sd periods: whole modulator patterns for a qua
 # integral units kept switching each side of the lock point: the probe PROBE_UNITS above it and the
 # run's word, which the probes put within a few units of it; the wrapper fails a run outside them
 UNIT_MARGIN = 8
+# LSBs the integrator takes down at the hand-over: its decision synchroniser's reset state and the
+# stale dn of fb's held edge. The run's preset carries them, so the logic's word after them is the
+# word the probes chose: from a whole unit (fraction 0) they wrapped the fraction and held the unit
+# below for two ck_sd slots, fb 10 ps late at tt
+HANDOVER_LSBS = 2
 SPUR_CYCLES = 8         # last reference cycles in the spur window: 25 MHz on its fourth bin
-STOPS = 1
+STOPS = 2               # the alignment at T_ALIGN and the realignment after the reference's second edge
 # the bias network's lines and filtered nodes, whose drift over the run moves ck
 BIAS_NODES = ["xtop.pb", "xtop.pcas", "xtop.nb", "xtop.xband.gate_f", "xtop.xband.pcas_f", "xtop.xint.gate_f"]
 # ref and fb at the detector's inputs: the top's ref pin reaches the detector through ref_stage
@@ -48,11 +53,11 @@ def quarter(word):
     return round(word * 4) / 4
 
 
-def _common(char, word, vdd, trace=False):
+def _common(char, word, vdd, trace=False, lsbs=0):
     text = BENCH_CELLS + static_controls(char["band"], KP)
     text += release_lines()
     text += top_line()
-    text += logic_lines(int(round(word * 256)), KI_RUN, code_cells=True, window=window(char, UNIT_MARGIN),
+    text += logic_lines(int(round(word * 256)) + lsbs, KI_RUN, code_cells=True, window=window(char, UNIT_MARGIN),
                         state_trace=trace)
     # the restorer's latch sits on its trip point while the ring is held, a metastable
     # operating point on which the .op of the whole top fails at ff; it starts decided
@@ -105,11 +110,14 @@ def body(char, word, skew, vdd, steps, t_stop=None):
     starts the reference there so that the skew stands at the first compared edge,
     two edges on, with the sign that what is left of the DCO's frequency error carries
     back through zero; steps (dt_up, dt_dn) are the proportional steps of the two
-    decisions before it.
+    decisions before it. At a second stop after the reference's second edge it reads the drift
+    again over fb's last two periods and moves the reference's edges from the third on, so that
+    the skew and its sign stand there (reference_realignment). The logic's preset carries the
+    LSBs it takes down at the hand-over.
     """
     t_stop = t_stop or stop_time()
     width = T_REF / 2 - 100e-12
-    text = _common(char, word, vdd, trace=True) + reference_lines(width)
+    text = _common(char, word, vdd, trace=True, lsbs=HANDOVER_LSBS) + reference_lines(width)
     half = vdd / 2
     names = " ".join(VECTORS)
     text += f"\n.control\nsave {names} v(refcopy_src) v(refcopy)\n"
@@ -121,7 +129,8 @@ def body(char, word, skew, vdd, steps, t_stop=None):
     text += f"""
 * the reference on fb's next edge less the skew
 {reference_alignment(skew, half, T_ALIGN, period_lines, against_drift=True, lead=steps)}alter @vref[pulse] = [ 0 {vdd:.4f} $&delay 100p 100p {width:.6e} {T_REF:.6e} ]
-resume
+* the drift read again over fb's last two periods, the skew placed at the third edge
+{reference_realignment(skew, half, steps, width, vdd)}resume
 wrdata lock.dat {names}
 quit
 .endc

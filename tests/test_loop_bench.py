@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -305,3 +306,61 @@ def test_reference_alignment_leads_to_the_compared_edge():
     assert "let edge1 = -3.6000e-12\nif skew > 0\n  let edge1 = 3.5000e-12\nend\n" in lead
     assert f"let skew = skew - 3.6000e-12 + edge1 - {loop_deck.LEAD_EDGES}*(period - 2.000000e-08)\n" in lead
     assert lead.index("let edge1") > lead.index("let skew = 2.1400e-11") and lead.index("let delay") > lead.index("edge1 -")
+
+
+def _realigned(tmp_path, fb_period, ref_first):
+    """The realignment's lines in ngspice on a pulse fb of a known period; the skew at ref's third edge."""
+    steps = (3.5e-12, 3.6e-12)
+    width = loop_deck.T_REF / 2 - 100e-12
+    deck = f"""realignment
+.subckt top_stand_in a
+rref a ref 1
+cref ref 0 1f
+.ends
+vfb fb 0 pulse(0 1.8 16.95n 100p 100p 5n {fb_period:.6e})
+vref refsrc 0 0
+xtop refsrc top_stand_in
+.control
+set num_threads=1
+stop when time = 45n
+tran 1p 110n 0 10p
+let delay = {ref_first:.6e} - 50p
+let ref_delay = 0
+alter @vref[pulse] = [ 0 1.8 $&delay 100p 100p {width:.6e} {loop_deck.T_REF:.6e} ]
+{loop_deck.reference_realignment(21.4e-12, 0.9, steps, width, 1.8)}resume
+meas tran r3 when v(xtop.ref)=0.9 rise=3
+meas tran f3 when v(fb)=0.9 rise=5
+echo result $&r3 $&f3
+quit
+.endc
+.end
+"""
+    path = tmp_path / "realign.sp"
+    path.write_text(deck)
+    out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    line = [x for x in out.stdout.splitlines() if x.startswith("result ")]
+    assert out.returncode == 0 and len(line) == 1, out.stdout + out.stderr
+    r3, f3 = (float(v) for v in line[0].split()[1:])
+    return f3 - r3
+
+
+def test_reference_realignment_places_the_skew_against_the_drift(tmp_path):
+    # fb 1 ps a cycle fast, its second edge late against ref's: the drift read less the stale dn's
+    # half reads -2.8 ps a cycle, fast, so fb stands late by 21.4 ps at the third edge, whose
+    # prediction takes the second edge's up (3.5 ps) off: fb comes -1 + 2.8 + 3.5 = 5.3 ps later
+    # than the realignment predicts
+    t = loop_deck.T_REF
+    # fb crosses mid-rail 50 ps after each of its pulse's starts: 17.0 ns, then a period on
+    skew = _realigned(tmp_path, t - 1e-12, 17.0e-9 + 2 * (t - 1e-12) - 30e-12)
+    assert abs(skew - (21.4e-12 + 5.3e-12)) < 0.3e-12
+    # fb 4 ps a cycle slow, early against ref at the second edge: the drift reads +2.2 ps, slow, so fb
+    # stands early; the prediction adds the second edge's dn (3.6 ps): fb comes 4 - 2.2 - 3.6 = -1.8 ps
+    skew = _realigned(tmp_path, t + 4e-12, 17.0e-9 + 2 * (t + 4e-12) + 30e-12)
+    assert abs(skew - (-21.4e-12 - 1.8e-12)) < 0.3e-12
+
+
+def test_reference_realignment_fails_without_fb(tmp_path):
+    # no fb edge before the stop: the measures fail and the deck must not place a reference from them
+    deck_text = loop_deck.reference_realignment(21.4e-12, 0.9, (3.5e-12, 3.6e-12), 9.9e-9, 1.8)
+    assert "meas tran fb_a when v(fb)=0.9000 rise=LAST" in deck_text
+    assert deck_text.index("let skew2") > deck_text.index("let drift") and "alter @vref[pulse]" in deck_text
