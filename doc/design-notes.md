@@ -1327,6 +1327,56 @@ transistors (the ten-cycle run). The failures met on the way:
   stand-in's fb late by the same mechanism. div_dff's fb rises in 45 ps; the stand-in's output is not yet matched
   to it.
 
+### The transistor run's sign on the high_po bias_gen
+
+- On the high_po bias_gen, the floorplan's loads and ref_stage in the top, the loop bench at tt (`signoff sim`
+  loop at tt; schematic blocks, drawn dco_core) missed lock_sign and lock_sign_corners: nine up decisions, no
+  down. The skew read 29.1, 32.7, 29.0 (21.5 ps asked), 34.2, 32.7, 32.3, 27.4, 24.8, 22.2, 13.7 ps; the
+  alignment had read the period 2.1 ps a cycle short (ck over 24.3 to 44.3 ns: 800.08 MHz), so it took a late
+  fb (+21.5 ps) and led it by two periods of that drift. At ff the same tree missed them too (`signoff sim` loop at ff): nine down, no up, skew
+  -33.3, -30.8, -30.2 (-21.5 asked), -26.3, -29.3, -28.4, -26.1, -17.4, -21.1, -13.2 ps, the period read 0.8 ps
+  a cycle long. ss met them (`signoff sim` loop at ss: three up, six down, -33.8 ps at the first edge where
+  -30.8 was asked).
+- Cause, from the run's waveforms (fb's periods less the proportional steps in each) and the logic's state
+  trace:
+  - The DCO's frequency on a fixed word still moves over the first reference cycles after the ring's start:
+    xtop.pb rose 0.14 mV from 15 to 55 ns at tt, and ck's frequency over 16 periods fell from 800.86 MHz at
+    9 ns to 800.08 at 24 ns and 799.8 at 45 ns, then wandered by about 0.15 MHz. fb's periods at tt read
+    -3.8 ps against T_REF before the alignment, +2.6 ps in the next (no decision in it) and about +0.5 ps a cycle
+    on average over the run: the DCO ran slow where the alignment's read said fast, about 2.5 ps a cycle
+    (0.1 MHz) off, so the step stood at 29.0 ps at the third edge and the drift held it up against the ups.
+    At ff fb's periods read -2.0 and -2.5 ps before the reference and -1.4 ps a cycle over the run (fast)
+    where the ck window read +0.8 ps (slow): the sign taken was the wrong one and the dns ran against the
+    drift.
+  - The word the logic takes at the hand-over: the probes' quarter word was a whole unit (64.00 at tt, 68.00
+    at ss). The integrator takes one LSB down from its decision synchroniser's reset state and one from the
+    stale dn of fb's held edge (acc 16384, 16383, 16382 at tt), so the fraction wrapped to 255 and the
+    modulator, its phase at 0, held unit 63 for two ck_sd slots (98.4 to 108.4 ns): fb 10.3 ps late between
+    the third and fourth edges (the run's +8.5 ps period there, with an up in it; the model from the traced
+    state read the same, 29.0 to 37.6 ps).
+  - The sign convention of against_drift (fb late when the DCO runs fast) and the lead's stale dn and second
+    decision were as the run showed them (dn at the first edge, a decision of the step's sign at the second).
+- Fix (the bench; no design value and no limit moved):
+  - The run stops a second time 12 ns after the reference's second edge (its decision pulse over, ref low).
+    There fb's last two periods, from its edge before the reference's first to its edge at the second, less
+    the first edge's stale dn, give the drift; fb's next edge is predicted from its last, a period, that
+    drift and the second edge's decision (dn for an early fb, up for a late one), and the reference's edges
+    from the third on move so that the step asked stands there with the sign that drift carries back through
+    zero (reference_realignment; no time is added to the run). On the waveforms of the runs before the mend the same
+    reading gives +0.66 ps at tt, +0.7 at ss and -2.3 at ff, the sign each run's drift asked for.
+  - The run's preset carries the two LSBs the integrator takes down at the hand-over (HANDOVER_LSBS), so
+    the logic's word after them is the probes' word and no unit drops for the hand-over.
+  - A first attempt counted one stop in the run's deck, and the bench failed the run on its two
+    interruptions (`signoff sim` loop at tt and ss, 16.1 and 14.5 CPU-minutes, no figures).
+- With both (`signoff sim` loop at tt; schematic blocks, drawn dco_core) every row of the loop bench is met. The
+  realignment read the drift +0.64 ps a cycle (slow) and asked -21.5 ps; the skew read 29.1, 32.7, -20.3 (the
+  step), -16.8, -8.8, -2.4, 3.7, 2.7, 4.7, 2.6 ps against the model's -20.3, -14.2, -8.0, -1.9, 4.2, 3.2, 7.5,
+  6.4 ps; lock_sign and lock_sign_corners 1 (five up, four down), decision_offset +0.08 ps, model_match 6.16 %,
+  lock_skew 32.7 ps, start word 0.161 unit (transistor run), spur -52.7 dBc, power 5.16 mW, free offset
+  -0.095 MHz, lock_start 407.8 ps, lock_hold 6.33 ps, lock_start_word 0.005 unit, decision to clk_div and back
+  9.57 / 10.15 ns; 17.6 CPU-minutes (transistor run 321 s for 10413 time points, against 283 s for 10436 before
+  the mend with the machine less crowded; settling run 483 s).
+
 ## Start-up
 
 The start-up bench (benches/startup.py, `signoff sim` startup) runs bias_gen, dac_band and dac_int as schematics,
