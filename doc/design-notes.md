@@ -1376,6 +1376,19 @@ transistors (the ten-cycle run). The failures met on the way:
   -0.095 MHz, lock_start 407.8 ps, lock_hold 6.33 ps, lock_start_word 0.005 unit, decision to clk_div and back
   9.57 / 10.15 ns; 17.6 CPU-minutes (transistor run 321 s for 10413 time points, against 283 s for 10436 before
   the mend with the machine less crowded; settling run 483 s).
+- At ff with both (`signoff sim` loop at ff, same tree) lock_sign and lock_sign_corners are still missed and
+  model_match is missed (20.6 %; 14.7 % before the mend). The realignment read the drift -1.91 ps a cycle (fast)
+  and asked +19.9 ps; the skew read -33.3, -30.8, 14.3 (the step), 14.1, 0.8, -1.1, -1.0, 1.4, -5.2, -3.2 ps
+  against the model's 14.3, 9.1, 3.9, -1.4, 0.1, -5.2, -3.7, -2.3 ps: four up, five down, decision_offset
+  -0.10 ps. sign_ok reads 0 on the vring check: the quiet steps (8 ns after each reference edge) read
+  -0.214 mV (+0.034 before the mend), so the first dn's -0.199 mV counts as no fall. With the preset two LSBs
+  up the word's fraction reads 194 and the modulator's phase moved, and with a 0.75-unit word the pattern
+  repeats every reference cycle, so the quiet window now sits on a unit's ck_sd step (a unit is 6.8 ps of fb a
+  ck_sd slot at ff, and about 0.2 mV of vring). The step stood 5.6 ps short of the one asked: the hand-over,
+  between fb's second and third edges, restarts the modulator's pattern, which the realignment's prediction
+  does not hold. Not yet mended: the quiet window is to be read on the same modulator slot as each pulse's,
+  and the prediction is to take the hand-over's slots from the state trace; neither was run. 23.0
+  CPU-minutes (settling run 646 s, transistor run 382 s, two runs on the machine).
 
 ## Start-up
 
