@@ -1381,14 +1381,14 @@ transistors (the ten-cycle run). The failures met on the way:
   and asked +19.9 ps; the skew read -33.3, -30.8, 14.3 (the step), 14.1, 0.8, -1.1, -1.0, 1.4, -5.2, -3.2 ps
   against the model's 14.3, 9.1, 3.9, -1.4, 0.1, -5.2, -3.7, -2.3 ps: four up, five down, decision_offset
   -0.10 ps. sign_ok reads 0 on the vring check: the quiet steps (8 ns after each reference edge) read
-  -0.214 mV (+0.034 before the mend), so the first dn's -0.199 mV counts as no fall. With the preset two LSBs
-  up the word's fraction reads 194 and the modulator's phase moved, and with a 0.75-unit word the pattern
-  repeats every reference cycle, so the quiet window now sits on a unit's ck_sd step (a unit is 6.8 ps of fb a
-  ck_sd slot at ff, and about 0.2 mV of vring). The step stood 5.6 ps short of the one asked: the hand-over,
-  between fb's second and third edges, restarts the modulator's pattern, which the realignment's prediction
-  does not hold. Not yet mended: the quiet window is to be read on the same modulator slot as each pulse's,
-  and the prediction is to take the hand-over's slots from the state trace; neither was run. 23.0
-  CPU-minutes (settling run 646 s, transistor run 382 s, two runs on the machine).
+  -0.214 mV (+0.034 before the mend), so the first dn's -0.199 mV counts as no fall. Each quiet step reads
+  +0.03 mV at the first reference edge and -0.20 to -0.28 mV at every edge after the hand-over; by the state
+  trace no ck_sd edge falls in those windows, and clk_div's edge (about 10.1 ns after ref's) does. Its cause is
+  not yet found: the preset's two LSBs (fraction 194 where it was 192) are the change to look at first. The
+  step stood 5.6 ps short of the one asked, its cause not measured: the hand-over falls between fb's second
+  and third edges, where the prediction holds the modulator's pattern as the bench showed it (a unit is about
+  6.7 ps of fb a ck_sd slot at ff). Not yet mended: the quiet steps' fall after the hand-over is to be found first, then the
+  prediction is to take the hand-over's slots; neither was run. 23.0 CPU-minutes (settling run 646 s, transistor run 382 s, two runs on the machine).
 
 ## Start-up
 
