@@ -1376,6 +1376,13 @@ transistors (the ten-cycle run). The failures met on the way:
   -0.095 MHz, lock_start 407.8 ps, lock_hold 6.33 ps, lock_start_word 0.005 unit, decision to clk_div and back
   9.57 / 10.15 ns; 17.6 CPU-minutes (transistor run 321 s for 10413 time points, against 283 s for 10436 before
   the mend with the machine less crowded; settling run 483 s).
+- At ss with both (`signoff sim` loop at ss, same tree) every row of the loop bench is met: the realignment read
+  +0.52 ps a cycle (slow) and asked -21.6 ps; skew -33.8, -28.1, -22.9 (the step), -19.0, -14.1, -6.9, -3.0,
+  3.0, 1.8, -0.6 ps against the model's -22.9, -17.6, -12.3, -3.0, 2.3, 0.4, 9.7, 7.8 ps; sign_ok 1 (two up,
+  seven down), quiet vring steps +0.044 mV, decision_offset +0.60 ps, model_match 13.3 %, lock_skew 33.8 ps,
+  start word 0.123 unit, spur -51.6 dBc, power 4.49 mW, lock_start 326.7 ps, lock_hold 3.54 ps,
+  lock_start_word 0.036 unit, decision to clk_div and back 9.49 / 10.22 ns; 15.5 CPU-minutes (settling run
+  438 s, transistor run 271 s).
 - At ff with both (`signoff sim` loop at ff, same tree) lock_sign and lock_sign_corners are still missed and
   model_match is missed (20.6 %; 14.7 % before the mend). The realignment read the drift -1.91 ps a cycle (fast)
   and asked +19.9 ps; the skew read -33.3, -30.8, 14.3 (the step), 14.1, 0.8, -1.1, -1.0, 1.4, -5.2, -3.2 ps
