@@ -1390,8 +1390,9 @@ transistors (the ten-cycle run). The failures met on the way:
   -0.10 ps. sign_ok reads 0 on the vring check: the quiet steps (8 ns after each reference edge) read
   -0.214 mV (+0.034 before the mend), so the first dn's -0.199 mV counts as no fall. Each quiet step reads
   +0.03 mV at the first reference edge and -0.20 to -0.28 mV at every edge after the hand-over; by the state
-  trace no ck_sd edge falls in those windows, and clk_div's edge (about 10.1 ns after ref's) does. Its cause is
-  not yet found: the preset's two LSBs (fraction 194 where it was 192) are the change to look at first. The
+  trace no ck_sd edge falls in those windows, and clk_div's edge (about 10.1 ns after ref's) does. After the
+  fifth reference edge vring falls by about 0.3 mV from 7 to 11 ns, where before the mend it rippled by 0.5 mV
+  about its level (the two runs' lock.dat, 0.5 ns means). Its cause is not yet found: the preset's two LSBs (fraction 194 where it was 192) are the change to look at first. The
   step stood 5.6 ps short of the one asked, its cause not measured: the hand-over falls between fb's second
   and third edges, where the prediction holds the modulator's pattern as the bench showed it (a unit is about
   6.7 ps of fb a ck_sd slot at ff). Not yet mended: the quiet steps' fall after the hand-over is to be found first, then the
