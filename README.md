@@ -28,7 +28,7 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's CI run (`make test` on a fresh clone: 163.6 CPU-minutes and 30.6 minutes of wall time for the
+from this release's CI run (`make test` on a fresh clone: 127.9 CPU-minutes and 24.1 minutes of wall time for the
 whole test command on this project's 8-core machine, 4 signoff jobs) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
 jitter is also given as the mean with half the spread. The datasheet (`doc/datasheet.md`) has the rest, and
 `signoff/pending` lists every figure not yet met and every part not yet built.
@@ -53,9 +53,9 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | Least overlap of adjacent bands (at least 0.5 %) | 8.65 / 8.09 / 9.31 % | dco_range | extracted layout |
 | Duty at 800 MHz (45 to 55 %) | 49.54 / 49.60 / 49.64 %; 47.98 to 51.13 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
 | Shortest phase while the gate opens or closes (at least 40 %) | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
-| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 396.1 / 406.0 / 314.1 ps, 3.72 / 3.28 / 4.05 ps | loop | extracted layout |
-| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 24.1 / 13.1 / 24.8 ps, yes at every corner, -45.8 / -48.0 / -44.1 dBc, 5.09 mW | loop | extracted layout |
-| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 15.1 / 11.0 / 18.9 % | loop | extracted layout and model |
+| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 407.8 / 326.7 / 302.8 ps, 5.54 / 5.06 / 9.77 ps | loop | extracted layout |
+| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 32.7 / 33.8 / 33.3 ps, yes at tt and ss, missed at ff (pending), -52.7 / -51.6 / -44.3 dBc, 5.16 mW | loop | extracted layout |
+| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 6.2 / 13.3 / 20.6 %, missed at ff (pending) | loop | extracted layout and model |
 | Start-up from en: worst DAC current error at the band search's six counts (at most 0.1 band step), bias_ok after en (at most 1 us) | 0.002 / 0.046 / 0.011 band step, 0.59 / 0.70 / 0.49 us | startup | schematic |
 | The DCO at the corner's 800 MHz lock codes from -40 to 105 C (at most 3 band steps) | 0.65 / 1.16 / 1.00 band steps (4.98 / 5.70 / 4.38 at the 400 MHz codes, no row) | dco_fixed_codes | schematic feed, extracted dco_core |
 | The DCO at the lock codes at the corner's supply and 5 % below (at most 1 % per 100 mV) | 0.615 / 0.769 / 0.601 % per 100 mV | dco_fixed_codes | schematic feed, extracted dco_core |

@@ -43,18 +43,17 @@ as the mean over the seeds with half their spread.
 | Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.54 / 49.60 / 49.64 % | ring_buffer | extracted layout |
 | Duty over 20 mismatch samples at tt | 45 to 55 % | 47.98 to 51.13 % | ring_buffer | extracted layout |
 | Shortest output phase while the gate opens or closes | at least 40 % | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
-| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 396.1 / 406.0 / 314.1 ps, 3.72 / 3.28 / 4.05 ps | loop, settling run | extracted layout (ring and dividers fitted) |
-| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 24.1 / 13.1 / 24.8 ps; yes at every corner | loop, transistor run | extracted layout |
-| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 15.1 / 11.0 / 18.9 % | loop | extracted layout and model |
-| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -45.8 / -48.0 / -44.1 dBc, 5.09 mW at tt (4.41 / 6.02 mW at ss / ff) | loop, transistor run | extracted layout |
+| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 407.8 / 326.7 / 302.8 ps, 5.54 / 5.06 / 9.77 ps | loop, settling run | extracted layout (ring and dividers fitted) |
+| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 32.7 / 33.8 / 33.3 ps; yes at tt and ss, missed at ff (pending) | loop, transistor run | extracted layout |
+| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 6.2 / 13.3 / 20.6 %, missed at ff (pending) | loop | extracted layout and model |
+| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -52.7 / -51.6 / -44.3 dBc, 5.16 mW at tt (4.49 / 6.05 mW at ss / ff) | loop, transistor run | extracted layout |
 
-The settling run locked 128 cycles into the last acquisition gear at every corner (the least the lock detector allows)
-and settled within 5 cycles of tracking, starting 0.072 / 0.044 / 0.038 unit from the fitted lock point; the
-transistor run started 0.099 / 0.066 / 0.016 unit from its own word. The model, started as the logic leaves a preset, read
-28.1 / 20.3 / 11.5 % against the transistor run: the logic's modulator sat elsewhere at the first compared edge, and a
-unit's ck_sd slot moves fb by more than a proportional step; started from the state that the logic held there, it reads
-the figures above. The ring's 1/f^3 corner, prop_pulse's up and dn asymmetry, the detector's offset over mismatch, the
-supply ramp and the crossing runs' findings stand on `signoff/pending` with their figures.
+The settling run started 0.005 / 0.036 / 0.067 unit from the fitted lock point and the transistor run 0.161 / 0.123 /
+0.077 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
+frequency still moves while the first alignment reads it; at ff the realigned run decides both ways but its sign
+check reads no fall on the first dn, and the model misses it by 20.6 % (both on `signoff/pending`, with the ring's
+1/f^3 corner, prop_pulse's up and dn asymmetry, the detector's offset over mismatch, the supply ramp and the crossing
+runs' findings).
 
 ## Loop
 
@@ -184,9 +183,9 @@ values pass two pclk flops.
 
 ## Blocks at tt_027C_1v80
 
-The bias, DAC, dco_core and prop_pulse rows come from this release's CI run (`make test` on a fresh clone); the
-restorer, divider, detector and output buffer rows come from earlier releases' runs of the same benches, whose blocks
-are unchanged here.
+The bias_gen and detector rows come from this release's bench runs (on the high_po bias_gen and the top's loads); the
+DAC, dco_core and prop_pulse rows from the previous release's CI run, on the former bias_gen; the restorer, divider
+and output buffer rows from earlier releases' runs of the same benches, whose blocks are unchanged here.
 
 | block | figure | value | bench | kind |
 |---|---|---|---|---|

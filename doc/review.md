@@ -65,7 +65,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 | D6 | the DCO moved 2.6 % per 100 mV of vdd at fixed codes | a supply sensitivity row; the model through a 5 % supply ramp | row dco_supply (the DCO at the lock codes at the corner's supply and 5 % below): 0.615 / 0.769 / 0.601 % per 100 mV (`signoff sim` dco_fixed_codes; at most 1), from a reference that does not follow vdd (low-vt cascodes, a long-channel mirror). The model through the ramp at those figures (supply_ramp) misses with the logic as built; a slew gear that follows it is built and left off, since it enters in a quiet lock (signoff/pending: supply_ramp_skew, supply_ramp_lock) |
 | D7 | the cocotb cold start missed 25 us on two of twenty other seeds at N = 8 | cold lock, lor and relock in the model suite over four seeds each, worst with the spread | The model suite over four seeds each: cold lock 19.53 / 20.81 / 20.81 us and relock 4.95 / 5.17 / 4.85 us worst (model bench, this release's CI run); the N = 8 cold start on the rebuilt prop_pulse's sets locked in 48 of 48 seeds within 20.8 us (design notes, Logic). |
 | E1 | a slow DAC filter could still be settling at the band search's first count | the logic's output cal bypasses every DAC filter from en until the search has ended; checks in the logic's unit and cocotb benches; a start-up bench from en | cal built in dac_band, dac_int, the analog top and the logic, which replaces the band DAC's timer; pundex_logic_tb and every cocotb cold lock check that cal rises with en and falls before acquisition, and stays low through a relock. The start-up bench (startup, bias_gen and both DACs on the schematic, en on a settled supply and on a 10 us supply ramp) showed the gates still slewing into the filter capacitors at the first count: 2.29 / 7.38 / 0.25 band steps off with the logic's 16-cycle bias wait, and bit 5 kept wrongly at ff; the bias wait is now 100 reference cycles (startup_dac_settle 0.045 band step at ss, `signoff sim` startup; bias_ok 0.29 / 0.35 / 0.24 us after en, startup_bias_ok) |
-| E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | cold starts over fb's 16 start phases and relocks over 16 return phases, N = 8 and 16, four seeds, on each corner's set: CI runs phases 0, 4, 8, 12 (row cold_lock_phases); `make phases` runs all 16. A cold acquisition's first gear holds the integral until the decision first flips. Figures: README and design notes (Logic, Pull-in from any phase) |
+| E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | cold starts over fb's 16 start phases and relocks over 16 return phases, N = 8 and 16, four seeds, on each corner's set: CI runs phases 0, 4, 8, 12 (row cold_lock_phases); `make phases` runs all 16. A cold acquisition's first gear holds the integral until the decision first flips. The last boosted gear runs 96 cycles and ends a loop delay after the next flip: cold_lock_phases 21.95 / 21.85 / 21.73 us (model bench, CI subset), `make phases` 22.23 / 21.93 / 21.83 us over all 16 phases (met); relock 6.47 / 7.91 / 7.45 us against the 5 us stretch (missed, stretch) |
 | E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.01, and 12.08 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb); the span is 10.08 / 10.20 / 10.30 band steps (dco_range on the high_po bias_gen). The R7 ramp from both ends: see R7 |
 | E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.32 / 5.02 / 7.29 ps and bandwidth with it 5 dB lower 1.47 / 1.93 / 1.13 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model), on the previous release's parameter sets. |
 | E5 | the plan's text reset the codes on en falling with the gate open | logic_tb's disable_with_gate_open | disable_with_gate_open passes again: 0 failed checks in the 39 cases (logic_tb, this release's CI run). |
