@@ -81,7 +81,9 @@ with unequal drivers on its inputs. The logic's last boosted acquisition gear ru
 constants and ends a loop delay after the next decision flip, so a cold start locks within 25 us from every start
 phase. Each block's shortest bench was rerun at the four crossings (`make crossings`, design notes, Crossing runs).
 
-Still open, each on `signoff/pending` with its figure and attempts: at N = 8 (400 MHz codes) the DCO drifts 4.4 to
+Still open, each on `signoff/pending` with its figure and attempts: the ten-cycle transistor run at ff, whose sign
+check reads no fall on its first dn after the run's realignment and which the model misses by 20.6 % (tt and ss met);
+at N = 8 (400 MHz codes) the DCO drifts 4.4 to
 5.7 band steps over temperature, more than the integral's span leaves, so `make drift` loses lock there (N = 16
 holds; a base current with its own coefficient is the answer found, not built); the supply ramp, which the tracking
 loop follows only with a slew gear that also enters in a quiet lock (built, off); the ring's 1/f^3 corner (282 / 299 /
