@@ -199,14 +199,9 @@ cw_n4 n4 vgnd 4.8f
 * of pin skew at tt; through this stage at -0.06 ps, and at -0.06 to +0.31 ps from a sharp kit inv_2 to
 * a bench buffer into 40 fF ahead of it)
 .subckt ref_stage a y vdd vss
-* 1.5 um: div_dff's qb pull-up xm9
-xm1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1 um: div_dff's qb pull-down xm10, the clock on top
-xm2 m a m_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 um: div_dff's xm11, held on as xm11 is while fb rises
-xm3 m_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4 um: div_dff's driver pfet xm12 at wo=2
-xm4 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 um: div_dff's driver nfet xm13 at wo=2
-xm5 y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: div_dff's qb pull-up xm9
+xm2 m a m_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: div_dff's qb pull-down xm10, the clock on top
+xm3 m_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: div_dff's xm11, held on as xm11 is while fb rises
+xm4 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: div_dff's driver pfet xm12 at wo=2
+xm5 y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: div_dff's driver nfet xm13 at wo=2
 .ends ref_stage
