@@ -58,7 +58,8 @@ noise-budget: setup layout
 	$(PYTHON) model/noise_budget.py --table build/noise_budget/table.md
 
 # E2, outside CI: cold starts over 16 start phases of fb and relocks over 16 return phases, N = 8 and 16,
-# four seeds, around each committed parameter set (CI's model suite runs every fourth phase)
+# four seeds, and the search sweep over sixteenths of ck_sd's period and eighths of a band step, around each
+# committed parameter set (CI's model suite runs every fourth phase, and eighths and quarters of the sweep)
 PHASE_SETS ?= tests/cases/params_tt_027C_1v80.toml tests/cases/params_ss_105C_1v71.toml tests/cases/params_ff_n40C_1v89.toml
 .PHONY: phases
 phases: setup
@@ -67,7 +68,7 @@ phases: setup
 	  echo "== phases $$c"; \
 	  $(PYTHON) tests/cocotb/run.py --suite phases --params $$p --build build/phases/$$c \
 	    > build/phases/$$c.out 2> build/phases/$$c.log || status=1; \
-	  grep -E '^(cold start|relock) N' build/phases/$$c.log; cat build/phases/$$c.out; \
+	  grep -E '^(cold start|relock|search sweep) N' build/phases/$$c.log; cat build/phases/$$c.out; \
 	done; exit $$status
 
 # D6, outside CI: the model through a 5 % supply ramp over 10 us at N = 8 and 16 on each committed parameter

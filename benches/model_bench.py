@@ -15,8 +15,10 @@ from model.loop import KI_TRACK, KP_DEFAULT, LoopError  # noqa: E402
 from model.spectrum import SpectrumError  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
-# the suite's cold starts and relocks at N = 8, 9, 12, 16, and its subset of start and return phases (E2)
-COCOTB_FIGURES = ("cold_lock_us", "lor_periods", "relock_us", "cold_lock_phases_us", "relock_phases_us")
+# the suite's cold starts and relocks at N = 8, 9, 12, 16, its subset of start and return phases (E2), and the
+# search sweep's worst cold start
+COCOTB_FIGURES = ("cold_lock_us", "lor_periods", "relock_us", "cold_lock_phases_us", "cold_lock_search_us",
+                  "relock_phases_us")
 
 
 def log(*args):

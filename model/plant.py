@@ -15,7 +15,14 @@ the flicker corner is left out.
 A proportional pulse moves the ring's phase by dtp(kp, up) of its own time at the
 later of the two detector edges: forward (earlier edges) when fb was late.
 
-Two stresses of the loop's acquisition and tracking:
+Stresses of the loop's acquisition and tracking:
+- search_phase (a fraction of a ck_sd period, or None): the divider's release for the band
+  search is delayed by that share of ck_sd's period (four ring cycles), so that the search's
+  windows open at that phase of the counted clock: the ring's phase against the reference,
+  which the plant otherwise draws the same in every case, sets each count's rounding;
+  band_shift (a fraction of a band step, default 0): every band runs that share of a band step
+  lower, the ring's current less by band_shift band LSBs, as the bands slide past a target
+  between the corners and over temperature;
 - start_phase (a fraction of a reference period, or None): the divider's release after the
   band search is delayed, by less than a reference period, so that fb's first edge falls at
   that phase after a reference rise (fb late by start_phase periods, or early by the rest);
@@ -36,6 +43,7 @@ F_OFFSET = 1e6
 DEC_DELAY_S = 1.5e-9
 BIAS_DELAY_S = 1e-6
 TIME_EPS = 1e-15
+SD_HALF_CYCLES = 2      # ck_sd toggles every second ring cycle: fdco / 4
 
 
 class PlantError(RuntimeError):
@@ -53,12 +61,22 @@ def period_jitter(params, f0=F_NOISE):
     return math.sqrt(diffusion(params, f0) / f0)
 
 
-def ideal_band(params, target_hz, units=64):
-    """The band whose frequency at the given units is nearest the target, among those the ring table covers."""
-    errors = np.array([abs(params.frequency(band, units) - target_hz) for band in range(64)])
+def ideal_band(params, target_hz, units=64, band_shift=0.0):
+    """The band whose frequency at the given units is nearest the target, among those the ring table covers
+    (every band band_shift of a band step lower, as the plant's band_shift)."""
+    errors = np.array([abs(params.frequency(band - band_shift, units) - target_hz) for band in range(64)])
     if np.all(np.isnan(errors)):
         raise PlantError("the ring table covers no band at these units")
     return int(np.nanargmin(errors))
+
+
+def lock_units(params, band, target_hz, band_shift=0.0):
+    """Integral units (0 to 128, fractions) at which the band runs at the target, or nan outside the span."""
+    units = np.linspace(0.0, 128.0, 1025)
+    f = np.array([params.frequency(band - band_shift, u) for u in units])
+    if not np.all(np.isfinite(f)) or not f[0] <= target_hz <= f[-1]:
+        return math.nan
+    return float(np.interp(target_hz, f, units))
 
 
 def lor_periods(last_edge_s, lor_s, period_s):
@@ -118,11 +136,15 @@ class Plant:
     """
 
     def __init__(self, params, seed=1, reference=None, bias_delay_s=BIAS_DELAY_S, noise=True,
-                 start_phase=None, supply=None):
+                 start_phase=None, supply=None, search_phase=None, band_shift=0.0):
         if start_phase is not None and not 0.0 <= start_phase < 1.0:
             raise PlantError(f"start_phase {start_phase} is outside 0 to 1")
+        if search_phase is not None and not 0.0 <= search_phase < 1.0:
+            raise PlantError(f"search_phase {search_phase} is outside 0 to 1")
         self.params = params
         self.start_phase = start_phase
+        self.search_phase = search_phase
+        self.band_shift = band_shift
         self.supply = supply
         self.searched = False
         self.release_delays = []
@@ -198,6 +220,8 @@ class Plant:
             self.divider = "releasing"
             self.release_at = math.floor(self.phase + TIME_EPS) + 2
             self.ratio = self.ratio_next = new["ndiv"]
+            if not self.searched and self.search_phase is not None:
+                self.release_at += self.search_phase * 2 * SD_HALF_CYCLES
             if self.searched and self.start_phase is not None and not self.release_delays:
                 self._delay_release()
             self._gate_schedule()
@@ -244,7 +268,7 @@ class Plant:
         running = bool(self.logic["dco_en"] and self.bias_ok)
         if running:
             units = self.logic["ones"] + self.logic["sd"]
-            f = self.params.frequency(self.logic["band"], units)
+            f = self.params.frequency(self.logic["band"] - self.band_shift, units)
             if not math.isfinite(f):
                 raise PlantError(f"band {self.logic['band']} units {units} is outside the ring's table")
             self.frequency = f * (1.0 + self.supply(self.now)) if self.supply else f
@@ -354,7 +378,7 @@ class Plant:
         n = self.ratio
         self.clk_div_rise_at = e + 1
         self.terminal_at = e + math.ceil(n / 2) + 1
-        self.ck_sd_at = e + 2
+        self.ck_sd_at = e + SD_HALF_CYCLES
         self.ck_sd_next = 1
 
     def _terminal(self, driven):
@@ -379,7 +403,7 @@ class Plant:
             self.count = (self.count + 1) % 1024
             self._post(t, "drive", ("cnt", self.count))
         self.ck_sd_next ^= 1
-        self.ck_sd_at += 2
+        self.ck_sd_at += SD_HALF_CYCLES
 
     def _divider_reset(self):
         self.divider = "reset"

@@ -53,9 +53,12 @@ def test_unmeasured_figures_are_not_printed(capsys):
 
 
 def phase_records():
-    """A start phase's cold starts and a relock case, four seeds each, with unequal figures."""
+    """A start phase's cold starts, four points of the search sweep and a relock case, four seeds each, with unequal figures."""
     return ([record(f"phase_cold_start_n8_p04_seed{320 + 100 * k}", lock_us=v)
              for k, v in enumerate([10.0, 12.5, 11.0, 9.0])]
+            + [record(f"search_sweep_n16_q{j:02d}_b{m}_seed{1412 + 16 * m + j}", lock_us=v, residual_units=u)
+               for (j, m), v, u in zip([(0, 0), (8, 0), (0, 2), (8, 2)], [14.0, 13.0, 15.5, 13.5],
+                                       [2.5, -1.0, 9.0, 8.5])]
             + [record(f"phase_relock_n16_seed{516 + 100 * k}", lor_periods=2.0, relock_us=max(a, b),
                       relock_us_p00=a, relock_us_p04=b)
                for k, (a, b) in enumerate([(3.0, 1.5), (2.0, 4.5), (1.0, 2.0), (3.5, 0.5)])])
@@ -80,6 +83,7 @@ def test_model_figures_worst_and_spread_over_the_seeds(capsys, order):
                                "lor_periods": "5.5", "lor_periods_spread": "2.5",
                                "relock_us": "9", "relock_spread_us": "5",
                                "cold_lock_phases_us": "12.5", "cold_lock_phases_spread_us": "3.5",
+                               "cold_lock_search_us": "15.5",
                                "relock_phases_us": "4.5", "relock_phases_spread_us": "2.5"}
 
 
@@ -95,9 +99,14 @@ def test_phase_figures_take_the_worst_phase(capsys, order):
 
 
 def test_model_figures_need_the_phase_cases(capsys):
-    for prefix in ("phase_cold_start", "phase_relock"):
+    for prefix in ("phase_cold_start", "search_sweep", "phase_relock"):
         records = [r for r in model_records() if not r["case"].startswith(prefix)]
         assert not cocotb_run.report("model", records)
+    records = model_records()
+    records[4 * 4] = record("search_sweep_n16_q00_b0_seed1412", ["no lock"], lock_us_unmeasured=1)
+    capsys.readouterr()
+    assert not cocotb_run.report("model", records)
+    assert "cold_lock_search_us" not in printed(capsys)
     records = model_records()
     records[-1] = record("phase_relock_n16_seed816", ["no relock"], relock_us_unmeasured=1)
     capsys.readouterr()
@@ -110,6 +119,11 @@ def test_phase_table():
     assert lines[0].startswith("cold start N = 8, fb at 4 / 16: worst 12.50 us over 4 of 4 seeds")
     assert lines[1] == "relock N = 16, return 0 / 16: worst 3.50 us over 4 of 4 seeds"
     assert lines[2] == "relock N = 16, return 4 / 16: worst 4.50 us over 4 of 4 seeds"
+    sweep = cocotb_run.sweep_table(cocotb_run.seeded_cases(phase_records()))
+    assert sweep == ["search sweep N = 16, bands 0 / 8 of a step lower: worst 14.00 us, 0 of 2 count phases"
+                     " unlocked, residual -1.0 to +2.5 units (0: 14.00 +2.5, 8: 13.00 -1.0)",
+                     "search sweep N = 16, bands 2 / 8 of a step lower: worst 15.50 us, 0 of 2 count phases"
+                     " unlocked, residual +8.5 to +9.0 units (0: 15.50 +9.0, 8: 13.50 +8.5)"]
 
 
 def test_supply_ramp_figure(capsys):

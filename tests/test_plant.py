@@ -239,6 +239,20 @@ def test_ideal_band(ring):
         plant_model.ideal_band(empty, 800e6)
 
 
+def test_band_shift_moves_the_ideal_band_and_the_lock_point(ring):
+    # the fixture's ring: 376 MHz + 10 MHz a band + 1 MHz a unit
+    assert plant_model.ideal_band(ring, 800e6, band_shift=0.3) == 36
+    assert plant_model.ideal_band(ring, 800e6, band_shift=0.7) == 37
+    assert plant_model.lock_units(ring, 36, 800e6) == pytest.approx(64, abs=1e-6)
+    assert plant_model.lock_units(ring, 36, 800e6, band_shift=0.3) == pytest.approx(67, abs=1e-6)
+    assert math.isnan(plant_model.lock_units(ring, 20, 800e6))
+    plant = started(ring, band=36, ones=64)
+    shifted = Plant(ring, seed=3, noise=False, reference=Reference(phase=0.5), bias_delay_s=10e-9, band_shift=0.3)
+    shifted.apply(dict(RUNNING, band=36, ones=64))
+    run(shifted, 20e-9)
+    assert shifted.frequency == pytest.approx(plant.frequency - 3e6, rel=1e-12)
+
+
 def test_the_band_step_in_units_comes_from_the_parameter_set(ring):
     # a set whose integral unit is a twelfth of a band step: 12 units more, one band less, the same ring
     twelfth = dataclasses.replace(ring, i_unit_a=ring.i_band_a / 12)
@@ -294,6 +308,34 @@ def test_start_phase_leaves_the_search_and_a_plain_run_alone(ring):
         Plant(ring, start_phase=1.0)
     with pytest.raises(PlantError):
         Plant(ring, start_phase=-0.1)
+
+
+def ck_sd_after_release(ring, search_phase, searched):
+    """ck_sd's rises after a divider release at 0.1 us, the plant having run a search window first or not."""
+    plant = Plant(ring, seed=3, noise=False, reference=Reference(phase=0.0), bias_delay_s=10e-9,
+                  search_phase=search_phase)
+    plant.apply(dict(RUNNING, div_rst_n=0))
+    if searched:
+        plant.apply(dict(win=1))
+        run(plant, 50e-9)
+        plant.apply(dict(win=0))
+    run(plant, 0.1e-6)
+    plant.apply(dict(div_rst_n=1))
+    return rises(run(plant, 0.3e-6), "ck_sd")
+
+
+@pytest.mark.parametrize("phase", [0.125, 0.5, 0.9375])
+def test_search_phase_moves_the_counted_clock_before_the_search_only(ring, phase):
+    f = ring.frequency(36, 64)
+    plain = ck_sd_after_release(ring, None, searched=False)
+    moved = ck_sd_after_release(ring, phase, searched=False)
+    # every ck_sd edge of the search's divider comes that share of ck_sd's period (four ring cycles) later
+    assert moved[:10] - plain[:10] == pytest.approx([phase * 4 / f] * 10, abs=1e-12)
+    after = ck_sd_after_release(ring, phase, searched=True)
+    assert after[:10] == pytest.approx(ck_sd_after_release(ring, None, searched=True)[:10], abs=1e-12)
+    for wrong in (1.0, -0.25):
+        with pytest.raises(PlantError):
+            Plant(ring, search_phase=wrong)
 
 
 @pytest.mark.parametrize("shift", [0.02, -0.035])

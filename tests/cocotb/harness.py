@@ -46,12 +46,13 @@ class Bench:
     """The plant around pundex_logic_bench, with the case's checks and figures."""
 
     def __init__(self, dut, case, params, seed=1, reference=None, bias_delay_s=1e-6, noise=True,
-                 start_phase=None, supply=None):
+                 start_phase=None, supply=None, search_phase=None, band_shift=0.0):
         self.dut = dut
         self.case = case
         self.params = params
         self.plant = Plant(params, seed=seed, reference=reference or Reference(),
-                           bias_delay_s=bias_delay_s, noise=noise, start_phase=start_phase, supply=supply)
+                           bias_delay_s=bias_delay_s, noise=noise, start_phase=start_phase, supply=supply,
+                           search_phase=search_phase, band_shift=band_shift)
         self.state = dict(decode(0), thermometer=1)
         self.log = []
         self.writes = []

@@ -33,6 +33,9 @@ PHASE_SETS = {"model": "ci", "phases": "full"}
 PHASE_FIGURES = [("cold_lock_phases_us", "lock_us", "phase_cold_start_"),
                  ("relock_phases_us", "relock_us", "phase_relock_")]
 PHASE_CASE = re.compile(r"^phase_(cold_start|relock)_n(\d+)(?:_p(\d+))?$")
+# the search sweep (tests/cocotb/test_phases.py): one run a point, so its figure has no spread over seeds
+SWEEP_FIGURE = ("cold_lock_search_us", "lock_us", "search_sweep_")
+SWEEP_CASE = re.compile(r"^search_sweep_n(\d+)_q(\d+)_b(\d+)$")
 # the model suite reads every figure over at least this many noise seeds of each case
 MODEL_SEEDS = 4
 SEEDED = re.compile(r"^(\w+)_seed(\d+)$")
@@ -190,6 +193,28 @@ def phase_table(cases):
     return lines
 
 
+def sweep_table(cases):
+    """Lines of the search sweep: for each ratio and band shift, the worst over the count's phases."""
+    points = {}
+    for case, runs in cases.items():
+        found = SWEEP_CASE.match(case)
+        if found:
+            key = (int(found.group(1)), int(found.group(3)))
+            points.setdefault(key, []).extend((int(found.group(2)), r["figures"].get("lock_us"),
+                                               r["figures"].get("residual_units", float("nan"))) for r in runs)
+    lines = []
+    for (n, m), values in sorted(points.items()):
+        values.sort()
+        late = [v for _, v, _ in values if v is not None]
+        residuals = [u for _, _, u in values]
+        lines.append(f"search sweep N = {n}, bands {m} / 8 of a step lower: worst "
+                     f"{max(late) if late else float('nan'):.2f} us, {len(values) - len(late)} of {len(values)}"
+                     f" count phases unlocked, residual {min(residuals):+.1f} to {max(residuals):+.1f} units ("
+                     + ", ".join(f"{j}: " + ("none" if v is None else f"{v:.2f}") + f" {u:+.1f}" for j, v, u in values)
+                     + ")")
+    return lines
+
+
 def report(suite, records):
     """Print the suite's figures; False when one of them could not be measured."""
     failures = sum(len(r["failures"]) for r in records)
@@ -237,12 +262,13 @@ def report(suite, records):
         # each figure is the worst over the cases and their seeds, its spread the largest over one case's seeds
         names = [("cold_lock_us", "lock_us"), ("lor_periods", "lor_periods"), ("relock_us", "relock_us")]
         cases = seeded_cases(records)
-        few = {case: len(runs) for case, runs in cases.items() if len(runs) < MODEL_SEEDS}
+        few = {case: len(runs) for case, runs in cases.items()
+               if len(runs) < MODEL_SEEDS and not case.startswith(SWEEP_FIGURE[2])}
         if few:
             log(f"cases run over fewer than {MODEL_SEEDS} seeds: {few}")
             measured = False
-        print(f"seeds = {min(len(runs) for runs in cases.values())}")
-        for line in phase_table(cases):
+        print(f"seeds = {min((len(runs) for case, runs in cases.items() if not case.startswith(SWEEP_FIGURE[2])), default=0)}")
+        for line in phase_table(cases) + sweep_table(cases):
             log(line)
         # the phase cases' own worst and spread, beside the suite's
         for printed, name, prefix in PHASE_FIGURES:
@@ -256,6 +282,15 @@ def report(suite, records):
             else:
                 print(f"{printed} = {value:.4g}")
                 print(f"{printed.removesuffix('_us')}_spread_us = {spread(own, name):.4g}")
+        printed, name, prefix = SWEEP_FIGURE
+        runs = [r for case, group in cases.items() if case.startswith(prefix) for r in group]
+        value = worst(runs, name)
+        unmeasured = [r["case"] for r in runs if name + "_unmeasured" in r["figures"]]
+        if value is None or unmeasured:
+            log(f"{printed} could not be measured in {unmeasured or 'any case'}")
+            measured = False
+        else:
+            print(f"{printed} = {value:.4g}")
     for printed, name in names:
         value = worst(records, name)
         unmeasured = [r["case"] for r in records if name + "_unmeasured" in r["figures"]]

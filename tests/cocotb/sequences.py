@@ -25,7 +25,7 @@ async def cold_lock(bench, n, f_ref=F_REF, limit_s=LOCK_LIMIT_S):
     check_cal(bench, start)
     lock_s = locked - start
     bench.check(lock_s <= limit_s, f"lock {lock_s * 1e6:.2f} us after en, beyond {limit_s * 1e6:.0f} us")
-    ideal = ideal_band(bench.params, n * f_ref)
+    ideal = ideal_band(bench.params, n * f_ref, band_shift=bench.plant.band_shift)
     band = bench.state["band"]
     bench.check(abs(band - ideal) <= 1, f"band {band}, ideal {ideal}")
     bench.check(bench.state["ndiv"] == n, f"ndiv {bench.state['ndiv']} in lock, not {n}")
