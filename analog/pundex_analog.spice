@@ -172,13 +172,13 @@ cw_t125 t125 vgnd 4.8f
 cw_t126 t126 vgnd 4.8f
 cw_sd sd vgnd 4.8f
 
-* b0..b5: 175 um each from dac_band to the logic
-cw_b0 b0 vgnd 52.6f
-cw_b1 b1 vgnd 52.6f
-cw_b2 b2 vgnd 52.6f
-cw_b3 b3 vgnd 52.6f
-cw_b4 b4 vgnd 52.6f
-cw_b5 b5 vgnd 52.6f
+* b0..b5: 174 um each from dac_band to the logic
+cw_b0 b0 vgnd 52.5f
+cw_b1 b1 vgnd 52.5f
+cw_b2 b2 vgnd 52.5f
+cw_b3 b3 vgnd 52.5f
+cw_b4 b4 vgnd 52.5f
+cw_b5 b5 vgnd 52.5f
 
 * kp0..kp2: 77 um each from dco_core to the logic
 cw_kp0 kp0 vgnd 23.1f

@@ -48,10 +48,10 @@ STOPS = 1               # the criterion's done, or the cap
 COMB_STEP = 100e-12
 COMB_HALF = 0.2e-9
 COMB_SOURCES = int(round(2 * COMB_HALF / (4 * COMB_STEP)))
-# integral units kept switching each side of the lock point: the first gear's boost of 12 units,
+# integral units kept switching each side of the lock point: the pull-in's boost of 24 units,
 # and the integral's own excursion through the gears (within 1.1 units at ss) with room to spare;
 # the wrapper fails a run whose code leaves them
-UNIT_MARGIN = 16
+UNIT_MARGIN = 28
 SPUR_OFFSETS = (25e6, 50e6)
 SPUR_WINDOW = 1.0e-6
 # ref and fb at the detector's inputs: the top's ref pin reaches the detector through ref_stage

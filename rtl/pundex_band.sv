@@ -4,9 +4,14 @@ module pundex_band #(
   // cnt settles two ck_sd periods and its ripple after win falls, and then
   // crosses two flops: six reference cycles cover a DCO down to 200 MHz
   parameter int ReadCycles = 6,
-  // a trial band is kept up to about half a band step above the target, so the
-  // search ends on the nearest band rather than the one below
-  parameter int SearchOffset = 2
+  // a trial band is kept while its count reads at most the target plus this. A
+  // count reads its true value rounded up or down by the window's phase against
+  // ck_sd, so the band kept lies less than SearchOffset + 1 counts above 16 N and
+  // the one above it was more than SearchOffset counts above: with a band step of
+  // 2.4 to 5.2 counts (the corners at N = 8 and 16), 1 centres that window on the
+  // target, within about 0.85 of a band step either way (10 integral units at ss,
+  // N = 16, five units a count); 2 would keep bands up to 1.2 steps above it.
+  parameter int SearchOffset = 1
 ) (
   input  logic       reference,
   input  logic       rst_n,

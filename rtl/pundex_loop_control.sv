@@ -2,9 +2,14 @@ module pundex_loop_control #(
   parameter int AcquireKp = 7,     // the largest step, 2.4 ps mean on the drawn core
   parameter int AcquireKi = 6,     // 1/4 unit a cycle, one less each gear
   // integral units added by the decision, halving each gear: 12 units, one band
-  // step, hold the search's worst residual of about three quarters of a band
-  // step (9 units) without a cycle slip
+  // step, hold the search's worst residual (about 0.85 of a band step, 10 units)
+  // once the phase is in
   parameter int AcquireBoost = 12,
+  // the pull-in's boost, with the integral held until the decision first flips:
+  // the phase comes in at the boost less the residual (at 12, a residual of
+  // 8.5 units takes 2.7 us to pull in fb 7.4 ns early at ss, N = 16); at 24 it
+  // comes in at 14 units' rate or more at every residual the search leaves
+  parameter int PullBoost = 24,
   parameter int Gears = 5,
   // the timed gears keep their 240 cycles: four of 36 and the last boosted
   // gear's 96
@@ -134,7 +139,7 @@ module pundex_loop_control #(
   // some 10 units while the boost pulled the phase in, and the weaker gears
   // after it swung +-7 ns for tens of us. Until the decision first flips the
   // boost alone pulls the phase in, with the integral held at the search's
-  // value, whose residual (at most about 9 units) is less than the boost.
+  // value, whose residual (at most about 10 units) is well under PullBoost.
   assign pulling = acquiring && !relocking && gear == 3'd0 && !pulled;
 
   // The boost's end. With boost 1 the decisions drive a limit cycle of the
@@ -323,7 +328,7 @@ module pundex_loop_control #(
                      : AcquireKi > gear ? 3'(AcquireKi) - gear : 3'd0;
   assign fine        = slewing && fine_tracking == 2'd2 ? 2'd1
                      : (!acquiring || relocking || boost == 7'd0) ? fine_tracking : 2'd0;
-  assign boost       = (acquiring && !lor) ? 7'(AcquireBoost) >> gear : 7'd0;
+  assign boost       = !acquiring || lor ? 7'd0 : pulling ? 7'(PullBoost) : 7'(AcquireBoost) >> gear;
   assign lock_enable = running && (!acquiring || gear == 3'(Gears)) && !lor;
 
   // kp holds once the loop stops, so the codes stay put while the gate closes

@@ -43,7 +43,7 @@ def main(runs, out):
     axis.set_xlabel("band code")
     axis.set_ylabel("frequency (MHz)")
     axis.set_xlim(0, 63)
-    axis.set_title("dco_core, dac_band and dac_int schematics: composed bands, transient spot checks (o)",
+    axis.set_title("dco_core extracted, dac_band and dac_int schematics: composed bands, transient spot checks (o)",
                    fontsize=8)
     axis.legend(fontsize=7, loc="upper left")
     fig.tight_layout()

@@ -60,9 +60,10 @@ def test_worst_start_takes_the_drift_sign():
 
 
 def test_worst_start_keeps_an_end_band_as_it_locks():
-    # a DCO 20 % fast puts 400 MHz below band 0's mid-code: the search has no band below to err
-    # into, so a ramp toward the upper rail starts from the word where band 0 locks
-    fast = scaled(TT, 1.2)
+    # a base current four band LSBs higher (band 0 wholly inside the ring table) and a DCO 20 % fast put
+    # 400 MHz below band 0's mid-code: the search has no band below to err into, so a ramp toward the
+    # upper rail starts from the word where band 0 locks
+    fast = scaled(dataclasses.replace(TT, i_base_a=TT.i_base_a + 4 * TT.i_band_a), 1.2)
     band, natural = lock_codes(fast, 8)
     assert band == 0 and natural / (1 << FRACTION_BITS) < 64
     assert drift.worst_start(fast, scaled(fast, 0.9), 8) == (0, 0.0, natural)

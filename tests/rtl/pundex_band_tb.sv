@@ -72,6 +72,11 @@ module pundex_band_tb;
     @(negedge reference);
   endtask
 
+  // the true count of a band at mid-code over a 64-cycle window: fdco / 4 over 1.28 us
+  function automatic real count_at(input int b);
+    return 0.32 * (base_mhz + band_mhz * b + unit_mhz * 64);
+  endfunction
+
   // the band whose mid-code frequency is nearest the target
   function automatic int ideal(input int n);
     real best;
@@ -99,6 +104,11 @@ module pundex_band_tb;
             $sformatf("%s N %0d: band %0d, ideal %0d, done %b fail %b", corner, n, band, ideal(n), ok, bad));
       check(windows == 6 || (windows == 7 && (band == 0 || band == 63)),
             $sformatf("%s N %0d: %0d windows in %0d cycles", corner, n, windows, cycles));
+      // the residual: the band kept counts less than 16 N + 2 at mid-code, the one above more than 16 N + 1
+      if (band != 0 && band != 63)
+        check(count_at(band) < 16 * n + 2 && count_at(band + 1) > 16 * n + 1,
+              $sformatf("%s N %0d: band %0d counts %.2f, band %0d %.2f, against %0d", corner, n, band,
+                        count_at(band), band + 1, count_at(band + 1), 16 * n));
     end
   endtask
 

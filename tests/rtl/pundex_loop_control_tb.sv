@@ -80,15 +80,20 @@ module pundex_loop_control_tb;
     lock <= !lock_held_low && enabled_cycles >= 128;
   end
 
-  // the acquisition boost starts at one band step, 12 integral units; a cold
-  // acquisition's integral takes whole steps while boosted and tracking's
-  // scaling once the boost is zero, and kp stays at the acquisition step
+  // the pull-in's boost is 24 integral units, the gears' boost starts at one
+  // band step, 12 units; a cold acquisition's integral takes whole steps while
+  // boosted and tracking's scaling once the boost is zero, and kp stays at the
+  // acquisition step
   int max_boost = 0;
+  int pull_boost = 0;
   int fine_boosted = 0;
   int fine_unboosted = 0;
   int unboosted = 0;
   int kp_acquiring = 0;
-  always @(boost) if (int'(boost) > max_boost) max_boost = int'(boost);
+  always @(posedge clk_div) if (dut.acquiring && !dut.relocking) begin
+    if (dut.pulling && int'(boost) > pull_boost) pull_boost = int'(boost);
+    if (!dut.pulling && int'(boost) > max_boost) max_boost = int'(boost);
+  end
   always @(posedge clk_div) if (dut.acquiring && !dut.relocking) begin
     if (boost != 0 && fine != 2'd0) fine_boosted++;
     if (boost == 0) unboosted++;
@@ -108,7 +113,8 @@ module pundex_loop_control_tb;
     loop_run = 1'b1;
     until_tracking(1000, done);
     check(done, "cold start: acquisition ends");
-    check(max_boost == 12, $sformatf("cold start: boost from %0d units, not 12", max_boost));
+    check(pull_boost == 24, $sformatf("cold start: pull-in boost %0d units, not 24", pull_boost));
+    check(max_boost == 12, $sformatf("cold start: the gears' boost from %0d units, not 12", max_boost));
     check(fine_boosted == 0, "cold start: whole integral steps while boosted");
     check(unboosted > 100 && fine_unboosted == unboosted,
           $sformatf("cold start: N = 8's quarter steps once the boost is zero (%0d of %0d cycles)",
@@ -317,7 +323,8 @@ module pundex_loop_control_tb;
     check(done && kp == kp_track, "relock: tracking kp after the tail");
 
     // pull-in: a cold start whose decisions run one way holds the integral and the first gear's
-    // timer, with the boost on, until the decision flips (or 255 cycles pass)
+    // timer, with the pull-in's boost of 24 on, until the decision flips (or 255 cycles pass);
+    // the first gear then boosts 12
     for (int capped = 0; capped < 2; capped++) begin
       int held_cycles;
       bit pull_ok;
@@ -338,9 +345,9 @@ module pundex_loop_control_tb;
       repeat (held_cycles) begin
         @(posedge clk_div);
         #1;
-        pull_ok &= freeze && dut.gear == 3'd0 && boost == 7'd12 && kp == 3'd7;
+        pull_ok &= freeze && dut.gear == 3'd0 && boost == 7'd24 && kp == 3'd7;
       end
-      check(pull_ok, $sformatf("pull-in: integral held, first gear, boost 12 for %0d one-way cycles", held_cycles));
+      check(pull_ok, $sformatf("pull-in: integral held, first gear, boost 24 for %0d one-way cycles", held_cycles));
       if (!capped) one_way = 1'b0;
       released = 0;
       for (int c = 1; c <= 40; c++) begin
@@ -351,8 +358,8 @@ module pundex_loop_control_tb;
           break;
         end
       end
-      check(released > 0 && dut.gear == 3'd0,
-            $sformatf("pull-in: the integral released %0s", capped ? "after 255 cycles" : "at the first flip"));
+      check(released > 0 && dut.gear == 3'd0 && boost == 7'd12,
+            $sformatf("pull-in: the integral released %0s, boost 12", capped ? "after 255 cycles" : "at the first flip"));
       repeat (50) @(posedge clk_div);
       #1;
       check(dut.gear == 3'd1, $sformatf("pull-in: gear %0d 36 cycles after the release, not 1", dut.gear));

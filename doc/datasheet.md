@@ -93,9 +93,9 @@ with it on the same phase step.
 | off | en, synchronised into the reference domain |
 | gate | gate_on low; then band 32, ndiv 16, the modulator in reset, div_rst_n low |
 | bias | bias_ok, then 100 reference cycles, for the DAC gates to slew into their filter capacitors (startup bench); div_rst_n released |
-| search | six binary steps of 78 cycles (8 to settle, 64 counting ck_sd with win high, 6 to read), compared with 16 N; band 0 is judged at integral 0 and band 63 at integral full; cal holds every DAC filter bypassed from en until the search has ended |
+| search | six binary steps of 78 cycles (8 to settle, 64 counting ck_sd with win high, 6 to read); a trial band is kept while its count reads at most 16 N + 1, so the band kept lies within about 0.85 of a band step of the target either way (10 integral units at ss, N = 16); band 0 is judged at integral 0 and band 63 at integral full; cal holds every DAC filter bypassed from en until the search has ended |
 | align | cal_done; div_rst_n held 4 cycles while ndiv becomes N, released on a reference edge |
-| run | acquisition at kp 7 with a boost of 12 units (one band step) halving over five gears, four of 36 cycles and the last boosted one 96 cycles and then a loop delay after the decision next flips, 128 at most (after a cold start the first gear holds the integral until the decision first flips, at most 255 cycles, so the boost alone pulls fb in from any start phase), the last gear held at kp 7 until lock, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
+| run | acquisition at kp 7 with a boost of 12 units (one band step) halving over five gears, four of 36 cycles and the last boosted one 96 cycles and then a loop delay after the decision next flips, 128 at most (after a cold start the first gear holds the integral until the decision first flips, at most 255 cycles, with a boost of 24 units, so the boost alone pulls fb in from any start phase at every residual the search leaves), the last gear held at kp 7 until lock, then tracking at the register's kp and ki; lock opens the gate under auto_gate |
 | fail | cal_fail: no band reaches 16 N, or the watchdog finds the reference too slow |
 
 bias_en is en or gate_on, and dco_en is (en and bias_ok) or gate_on, so nothing waits on a clock that is not

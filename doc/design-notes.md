@@ -1745,6 +1745,63 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   5 x 48 cycles. They are now 4 x 36 + 96 = 240 cycles plus the wait for a flip and 4 cycles (at least 5, at most
   32). The loop bench was not run on this logic.
 
+### The search's residual against the pull-in's reach (a design failure, mended)
+
+- What failed. The acquisition was sized for a search residual of at most three quarters of a band step (9 units):
+  the pull-in's boost of 12 units, with the integral held, brings fb in only while the boost exceeds the residual.
+  The search could leave more. A trial band was kept while its count read at most 16 N + 2 (SearchOffset 2), and a
+  count reads its true value rounded up or down by the window's phase against ck_sd, so a kept band lay up to 3
+  counts above the target: 1.2 band steps at ss, N = 16 (2.38 counts a step, 5.06 units a count). And at ff, 105 C,
+  1.89 V the 400 MHz target lay below band 0's mid-code (434.3 MHz on the parameter set characterised there, 17
+  base cells), so the search ended on band 0 with the lock point 20 to 28 units below mid-code.
+- Why the benches passed. The model suite ran at the three corners only, ff at -40 C, where band 0's mid-code is
+  352.5 MHz. The plant drew the ring's phase against the reference the same in every case, and each set places its
+  bands at one spot against 16 N: on the committed ss set no band lay 2 to 3 counts above 16 N (band 53 at +3.47).
+- The bench that shows it. The plant takes search_phase (the divider's release for the search delayed by a share of
+  ck_sd's period, four ring cycles, so each window's count rounds as with the ring at that phase) and band_shift
+  (every band a share of a band step lower, as the bands slide past the target over temperature and between the
+  corners). The model suite's search sweep runs eighths of ck_sd's period by quarters of a band step at N = 8 and 16,
+  each point once (64 cases, about 40 CPU-s a set), prints cold_lock_search_us and records each case's residual;
+  `make phases` runs sixteenths by eighths. Rows cold_lock_search (every corner) and cold_lock_ff_105C (the model
+  bench with every block characterised at ff, 105 C, 1.89 V). On the committed sets before the mend: 22.51 / 25.23 /
+  21.69 us (tt / ss / ff); the full sweep at ss left 7 of 16 count phases unlocked within 40 us at 13.0 units below
+  mid-code, and took 25.1 us at 11.5 units and 24.6 us at 10.0; at ff 105 C no N = 8 cold start locked within 40 us.
+- Cause, measured. A decision trace (ss set, N = 16, bands 6 / 8 of a step lower, residual -8.5 units, fb 7.4 ns
+  early at the start): with the integral held, fb came in at 58 ps a cycle, the boost less the residual (3.5 units
+  of 16.5 ps a cycle each), and the pull-in took 2.7 us; with a residual of +3.5 units the same start came in within
+  0.5 us. The pull-in's time is the start's phase over the boost less the residual, and it grows without bound as
+  the residual nears the boost.
+- Attempts. Each the full sweep (16 count phases by 8 band shifts, N = 8 and 16, one run a point; run.py --suite
+  phases on a copy of the tree) on the committed sets and the ff 105 C set, each with its base current 3 band LSBs
+  lower (14 cells, emulated in the sets); worst cold lock:
+  1. SearchOffset 1 alone: 23.11 us (ff 105 C, band 0's judging window), ss 22.85 us at -8.5 units; by the
+     SearchOffset 2 runs a residual of 10 units, which 1 still allows, takes 24.6 us.
+  2. 1 and the timed gears 48 cycles: 24.05 us, every start about 0.9 us later.
+  3. 1 and AcquireKi 7 (the gears' integral twice as fast): ss 22.83 us at -8.5 units, no gain: the pull-in, not
+     the gears, takes the time.
+  4. SearchOffset 2 and gears of 48 cycles: tt 25.27 us at -10.3 units.
+  5. SearchOffset 1 and a boost of 24 in every gear (AcquireKi 7, a sixth gear): 22.27 to 23.83 us; with fb started
+     7 / 16 or 9 / 16 of a period late, 24.09 us (ff 105 C, band 0's judging window). With SearchOffset 2 instead:
+     at most 23.49 us, residuals to -14.5 units; every start takes the sixth gear's 0.72 us.
+  6. SearchOffset 1 and a pull-in boost of 24, the gears as they were: 21.61 to 23.05 us, with fb 7 / 16 or 9 / 16
+     late at most 23.39 us (ff 105 C, band 0's judging window); bands 0.62 to 0.67 of a step lower at ss (residual to
+     -9.7 units, the worst that SearchOffset 1 allows at ss being about -10) at most 21.77 us. 3 on top of it: no gain.
+     Kept.
+- The circuit. With 17 base cells band 0 at mid-code ran 434.3 MHz at ff 105 C, so 400 MHz was out of the search's
+  reach whatever the logic; the search then ends on band 0 through its judging window at integral 0 (1.56 us more).
+  dac_band's base is 13 cells: band 0 at mid-code 376.5 MHz and band 1 391.0 MHz at ff 105 C (model bench there), so
+  400 MHz lies between bands 1 and 2. The top: range_high 881.85 MHz at ss and range_high_floor_ss_n40C 827.75 MHz
+  (`signoff sim` dco_range and dco_top_tb); range_low 198.2 to 201.3 MHz. Band 0 below about 17 units now draws
+  less than the ring table's first point (200 uA) at ss and tt (167 and 190 uA at integral 0), where the model has no
+  frequency and the plant stops on such a code; no case reaches it (the slow-reference cases run on the ff set, 206
+  uA). A first point at 150 uA failed at ff -40 C: the ring gave one output crossing after 10 ns in the ring deck.
+- The mend (pundex_band SearchOffset 1; pundex_loop_control PullBoost 24; dac_band 13 base cells): a kept band lies
+  less than 2 counts above 16 N and the one above it more than 1, within about 0.85 of a band step either way (10
+  units at ss, N = 16), and the pull-in comes in at 14 units' rate or more. pundex_band_tb checks the kept band's
+  count at mid-code against 16 N + 2 and the next band's against 16 N + 1; pundex_loop_control_tb the pull-in's 24
+  and the first gear's 12. The loop bench's settling run switches 28 units each side of the lock point (16 before)
+  for the pull-in's boost.
+
 ### Slew gear for supply ramps (D6)
 
 - A 5 % supply ramp over 10 us moves the DCO at fixed codes 0.9 % at the plan's 1 % per 100 mV: 0.36 ps a cycle

@@ -18,10 +18,10 @@ analog/pundex_analog.spice` it fails if the netlist's loads differ from the floo
 The first estimate was made before any block but dco_core was drawn, and placed dco_core as a 66 x 66 um square of
 its MIM. dco_core is now drawn at 206.1 x 80.1 um (16506 um2, 3.8 times that square): prop_pulse's cascoded
 long-channel units and its two segments set its length, and its decap sits over prop_pulse only. Both DACs were
-rebuilt: dac_band has 82 cells at W 30 L 1.5 um, a 32 Mohm xhigh_po gate filter 4336 um long and 10 pF of MIM on
+rebuilt: dac_band has 78 cells at W 30 L 1.5 um, a 32 Mohm xhigh_po gate filter 4336 um long and 10 pF of MIM on
 pcas_f, and dac_int 127 + 1 PMOS units on a filtered gate with 10.8 pF of stacked MIM. Both were left at their
 predecessors' outlines, and the filtered dac_band was not placed. This estimate places every block as it now stands.
-The top grows from 256 x 120 um (30,700 um2) to 250 x 309 um (77,300 um2): dac_band alone is 26,600 um2.
+The top grows from 256 x 120 um (30,700 um2) to 250 x 304 um (76,000 um2): dac_band alone is 25,900 um2.
 
 The placement keeps the signal path of the first estimate: both DACs face dco_core across one channel, so vring is
 one strap; the detector sits between the divider's fb and prop_pulse's corner; bias_gen reaches both DACs and
@@ -57,7 +57,7 @@ the realised overhead in brackets. Subcircuits are counted through, with their p
 | block | devices | device area (um2) | MIM (um2) | overhead | width x height (um) | lower left (um) |
 |---|---|---|---|---|---|---|
 | dac_int | 657 transistors, 1 resistor, 6 MIM | 3008 | 2791 | 2 (2.02) | 160 x 38 | 0, 0 |
-| dac_band | 262 transistors, 2 resistors, 16 MIM | 13306 | 8018 | 2 (2.01) | 160 x 167 | 0, 142 |
+| dac_band | 254 transistors, 2 resistors, 16 MIM | 12926 | 8018 | 2 (2.01) | 160 x 162 | 0, 142 |
 | bias_gen | 33 transistors, 3 resistors | 4719 | 0 | 2.5 (2.51) | 129 x 92 | 0, 44 |
 | level_restore | 29 transistors, 2 resistors, 2 MIM | 117 | 24 | 3 (3.07) | 19 x 19 | 141, 115 |
 | out_buf | 19 transistors, 4 kit cells | 205 | 0 | 3 (3.05) | 25 x 25 | 135, 84 |
@@ -65,14 +65,14 @@ the realised overhead in brackets. Subcircuits are counted through, with their p
 | bbpd | 122 transistors | 206 | 0 | 3 (3.04) | 25 x 25 | 225, 26 |
 | dco_core | 112 transistors, 4 MIM | 928 | 4225 | drawn, 17.8 | 80.1 x 206.1 (R90) | 170, 57 |
 
-dac_band's device area is 9479 um2 of transistors (the 82 cells alone 6453) and 3827 of resistors (the snaked 32
+dac_band's device area is 9099 um2 of transistors (the 78 cells alone 6139) and 3827 of resistors (the snaked 32
 Mohm filter 3635), and its 10.8 pF gate MIM and 10 pF pcas_f MIM (8018 um2 on the upper MIM layer) fit over them.
 dco_core's outline is its GDS's top cell, turned R90, and its pins are its GDS's labels; its drawn area is 17.8 times
 its devices' footprint by this method, and 3.9 times what the method gives it (its MIM, 4225 um2). The estimated
 blocks may therefore be larger when drawn: the last section gives the loads with every estimated block at twice its
 area.
 
-The top's blocks take 64,977 um2 of the 250 x 309 um. The synthesised logic lies along the south edge, where every
+The top's blocks take 64,216 um2 of the 250 x 304 um. The synthesised logic lies along the south edge, where every
 code line, ref, dec, clk_div and ck_sd cross; its outline is a place-holder until the flow sizes it. The free space
 above dco_core (80 x 46 um) takes supply decoupling.
 
@@ -125,7 +125,7 @@ from the divider beside the detector, takes ref's 42 um in a detour, so the dete
 | pcas | bias_gen, dac_band, dac_int | 168 | signal | 45.7 |
 | nb | bias_gen, dco_core | 195 | signal | 53.1 |
 | t0..t126, sd | dac_int, logic | 16 each | code bus | 4.8 each |
-| b0..b5 | dac_band, logic | 175 each | code bus | 52.6 each |
+| b0..b5 | dac_band, logic | 174 each | code bus | 52.5 each |
 | kp0..kp2 | dco_core, logic | 77 each | code bus | 23.1 each |
 | n0..n4 | div_prog, logic | 16 each | code bus | 4.8 each |
 
@@ -162,7 +162,7 @@ The analog top's `cw_` lines before and after this estimate (fF):
 | pcas | 21.0 | 45.7 | +24.7 (+118 %) |
 | nb | 4.4 | 53.1 | +48.7 (+1107 %) |
 | t0..t126, sd | 7.8 each | 4.8 each | -3.0 (-38 %) |
-| b0..b5 | 20.8 each | 52.6 each | +31.8 (+153 %) |
+| b0..b5 | 20.8 each | 52.5 each | +31.7 (+152 %) |
 | kp0..kp2 | 4.8 each | 23.1 each | +18.3 (+381 %) |
 | n0..n4 | 4.8 each | 4.8 each | 0 |
 
