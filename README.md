@@ -28,50 +28,60 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's CI run (`make test` on a fresh clone: 147.0 CPU-minutes and 28.3 minutes of wall time for the
+from this release's CI run (`make test` on a fresh clone: 151.7 CPU-minutes and 29.3 minutes of wall time for the
 whole test command on this project's 8-core machine, 4 signoff jobs) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
 jitter is also given as the mean with half the spread. The datasheet (`doc/datasheet.md`) has the rest, and
 `signoff/pending` lists every figure not yet met and every part not yet built.
 
 | figure (the specification's limit) | tt / ss / ff | bench | kind |
 |---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds (at most 12 ps) | 2.83 / 2.49 / 4.81 ps (mean 2.74 / 2.43 / 4.48 ps) | model | model |
-| The same with the DCO noise 3 dB higher (at most 12 ps) | 5.18 / 4.70 / 9.31 ps | model | model |
-| Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 0.92 / 1.54 / 0.63 MHz | model | model |
-| The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.12 / 2.30 / 0.77 MHz | model | model |
-| Cold start to lock, worst of N = 8, 9, 12, 16 and of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16, over four seeds (at most 25 us) | 21.95 / 21.85 / 21.73 us | model | model |
-| Cold start over all 16 start phases at N = 8 and 16, four seeds (`make phases`, outside CI; at most 25 us) | 22.23 / 21.93 / 21.83 us on the committed parameter sets | logic's cocotb bench | model |
-| Relock over the reference's return phases (stretch: at most 5 us) | 6.47 / 7.91 / 7.45 us, missed (stretch) | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds (at most 12 ps) | 2.82 / 2.48 / 4.69 ps (mean 2.76 / 2.42 / 4.54 ps) | model | model |
+| The same with the DCO noise 3 dB higher (at most 12 ps) | 5.23 / 4.76 / 8.85 ps | model | model |
+| Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 0.91 / 1.55 / 0.64 MHz | model | model |
+| The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.04 / 2.38 / 0.76 MHz | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep (at most 25 us) | 21.65 / 21.63 / 21.67 us | model | model |
+| Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16 (at most 25 us) | 21.55 / 21.63 / 21.59 us | model | model |
+| Cold start, every block characterised at ff, 105 C, 1.89 V (at most 25 us) | 21.65 us | model | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the full search sweep (sixteenths by eighths) (`make phases`, outside CI; at most 25 us) | 21.71 / 21.69 / 21.77 us, the sweep 21.65 / 21.63 / 21.65 us, on the committed parameter sets | logic's cocotb bench | model |
+| Relock over the reference's return phases (stretch: at most 5 us) | 7.49 / 6.41 / 5.57 us, missed (stretch) | model | model |
 | Loss of reference flagged (at most 8 periods) | 2.87 periods at each corner | model | model |
-| Loss of reference flagged in the logic's bench (at most 8 periods) | 3.93 periods | logic_tb | model |
+| Loss of reference flagged in the logic's bench (at most 8 periods) | 4.13 periods | logic_tb | model |
 | Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
 | A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
 | Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
-| Range, band 0 at integral 0 (at most 400 MHz) | 259.9 / 251.6 / 263.7 MHz | dco_range | extracted layout |
-| Range, band 63 at integral full (at least 800 MHz) | 1060.7 / 909.1 / 1236.8 MHz | dco_range | extracted layout |
-| Top frequency's floor at ss -40 C 1.71 V, band 63 without the integral DAC (at least 800 MHz) | 863.5 MHz | dco_top_tb | extracted layout |
-| Least overlap of adjacent bands (at least 0.5 %) | 8.65 / 8.09 / 9.31 % | dco_range | extracted layout |
+| Range, band 0 at integral 0 (at most 400 MHz) | 201.3 / 200.9 / 198.2 MHz | dco_range | extracted layout |
+| Range, band 63 at integral full (at least 800 MHz) | 1026.2 / 881.9 / 1195.2 MHz | dco_range | extracted layout |
+| Top frequency's floor at ss -40 C 1.71 V, band 63 without the integral DAC (at least 800 MHz) | 827.8 MHz | dco_top_tb | extracted layout |
+| Least overlap of adjacent bands (at least 0.5 %) | 9.18 / 8.58 / 9.92 % | dco_range | extracted layout |
 | Duty at 800 MHz (45 to 55 %) | 49.54 / 49.60 / 49.64 %; 47.98 to 51.13 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
 | Shortest phase while the gate opens or closes (at least 40 %) | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
-| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 407.8 / 326.7 / 302.8 ps, 5.54 / 5.06 / 9.77 ps | loop | extracted layout |
-| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 32.7 / 33.8 / 33.3 ps, yes at tt and ss, missed at ff (pending), -52.7 / -51.6 / -44.3 dBc, 5.16 mW | loop | extracted layout |
-| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 6.2 / 13.3 / 20.6 %, missed at ff (pending) | loop | extracted layout and model |
-| Start-up from en: worst DAC current error at the band search's six counts (at most 0.1 band step), bias_ok after en (at most 1 us) | 0.002 / 0.046 / 0.011 band step, 0.59 / 0.70 / 0.49 us | startup | schematic |
+| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 439.8 / 388.5 / 304.7 ps, 5.98 / 4.65 / 9.59 ps | loop | extracted layout |
+| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 29.5 / 33.2 / 23.3 ps, yes at tt and ss, missed at ff (pending), -56.1 / -51.6 / -45.0 dBc, 5.05 mW | loop | extracted layout |
+| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 15.0 / 12.2 / 24.6 %, missed at ff (pending) | loop | extracted layout and model |
+| Start-up from en: worst DAC current error at the band search's six counts (at most 0.1 band step), bias_ok after en (at most 1 us) | 0.002 / 0.045 / 0.001 band step, 0.59 / 0.70 / 0.49 us | startup | schematic |
 | The DCO at the corner's 800 MHz lock codes from -40 to 105 C (at most 3 band steps) | 0.65 / 1.16 / 1.00 band steps (4.98 / 5.70 / 4.38 at the 400 MHz codes, no row) | dco_fixed_codes | schematic feed, extracted dco_core |
 | The DCO at the lock codes at the corner's supply and 5 % below (at most 1 % per 100 mV) | 0.615 / 0.769 / 0.601 % per 100 mV | dco_fixed_codes | schematic feed, extracted dco_core |
 | bias_gen's reference current at every corner and at ss -40 C 1.71 V (7.5 to 12.5 uA) | 9.99 / 8.56 / 11.72 uA, 9.53 uA | bias_gen_tb | schematic |
 | The detector's offset with ref through the top's ref stage and fb from the divider's last stage, each into its wire (within 2 ps) | +0.19 / +0.06 / +0.31 ps | detector_top | schematic |
-| The model through a 5 % supply ramp over 10 us at N = 8 and 16 with the DCO at each corner's measured sensitivity (skew at most 100 ps, no loss of lock) | 158.5 ns and 48 losses of 48, missed | supply_ramp | model |
+| The model through a 5 % supply ramp over 10 us at N = 8 and 16 with the DCO at each corner's measured sensitivity (skew at most 100 ps, no loss of lock) | 158.4 ns and 48 losses of 48, missed | supply_ramp | model |
 
 The DCO's current feed: dac_int's 127 + 1 units are PMOS sources on one filtered gate, steered between vring and a
 dump, and its unit is a twelfth of a band step (dac_tb, dac_ratio_tb); the band cells, the band filter and the bias
 chain carry area for noise, and the logic's output cal bypasses every DAC filter from en until the band search has
-ended. The feed's white part at 1 MHz is within 0.2 dB of the ring's or below it (+0.18 / -0.96 / -0.56 dB against the
-ring's -105.0 / -104.4 / -104.1 dBc/Hz), at kp 1 and ki 0 for a loop gain of 0.24 / 0.27 / 0.15. dco_core (ring,
+ended. The feed's white part at 1 MHz is within 0.2 dB of the ring's or below it (+0.18 / -0.96 / -0.48 dB against the
+ring's -105.0 / -104.4 / -104.1 dBc/Hz), at kp 1 and ki 0 for a loop gain of 0.24 / 0.26 / 0.15. dco_core (ring,
 prop_pulse and decap) is drawn at 206.1 x 80.1 um (`doc/dco_core_layout.png`) and passes its DRC, LVS, extraction
 and its own row in `signoff run signoff/dco_core.toml`.
 
-This release holds the loop over the specification's temperature and supply range. bias_gen's reference current now
+In this release the band search's residual and the acquisition's reach agree at the three corners and at ff 105 C
+1.89 V (the model cannot yet be characterised at ss -40 C, `signoff/pending`): the search keeps a band
+while its count reads at most 16 N + 1, so it ends within about 0.85 of a band step of the target either way; the
+first gear pulls fb in with a boost of 24 units, more than twice the residual the search can leave (about 10); and dac_band's base current
+of 13 cells puts band 0 below 400 MHz at ff, 105 C, 1.89 V, its fastest crossing. The model suite sweeps the search's
+count phase and the bands' place against the target, and the model bench also runs with every block characterised at
+ff 105 C (design notes, Logic, The search's residual against the pull-in's reach).
+
+The loop holds over the specification's temperature and supply range. bias_gen's reference current
 falls about 10 % from -40 to 105 C against the ring, which is faster hot at a fixed current: its resistors are
 high_po, since ngspice gives the kit's xhigh_po body no temperature coefficient (an earlier reference on xhigh_po met
 the drift row in simulation only), and a low-vt, long-channel mirror holds its headroom at ss -40 C and keeps it off
@@ -79,10 +89,11 @@ vdd. The analog top's wire loads come from a floorplan of the blocks as they now
 `make floorplan`), and ref enters the top through a copy of fb's last stage, since the detector decided at +9 ps
 with unequal drivers on its inputs. The logic's last boosted acquisition gear runs three of its integral's time
 constants and ends a loop delay after the next decision flip, so a cold start locks within 25 us from every start
-phase. Each block's shortest bench was rerun at the four crossings (`make crossings`, design notes, Crossing runs).
+phase. Each block's shortest bench was rerun at the four crossings on dac_band's former 17 base cells (`make crossings`,
+design notes, Crossing runs); on 13, dco_headroom alone was rerun at A.
 
 Still open, each on `signoff/pending` with its figure and attempts: the ten-cycle transistor run at ff, whose sign
-check reads no fall on its first dn after the run's realignment and which the model misses by 20.6 % (tt and ss met);
+check reads no fall on its last dn after the run's realignment and which the model misses by 24.6 % (tt and ss met);
 at N = 8 (400 MHz codes) the DCO drifts 4.4 to
 5.7 band steps over temperature, more than the integral's span leaves, so `make drift` loses lock there (N = 16
 holds; a base current with its own coefficient is the answer found, not built); the supply ramp, which the tracking
@@ -115,7 +126,7 @@ The benches also need ngspice 45 with d_cosim, Icarus Verilog 13, Magic (for the
 | `make drift` | the temperature drift case of the design review (R7), on the model, outside CI |
 | `make noise-budget` | each source's share of the DCO's noise at 100 kHz and 1 MHz at every corner (.noise by device and the poly bodies' 4kT/R), outside CI |
 | `make kp-sweep` | the model's sweep of kp and ki at every corner over four seeds, and of the step +-25 % and the DCO noise +-5 dB, outside CI |
-| `make phases` | cold starts over 16 start phases of fb and relocks over 16 return phases, N = 8 and 16, four seeds, on each committed parameter set, outside CI |
+| `make phases` | cold starts over 16 start phases of fb and relocks over 16 return phases, N = 8 and 16, four seeds, and the search sweep over sixteenths of ck_sd's period by eighths of a band step, on each committed parameter set, outside CI |
 | `make supply` | the model and the logic's cocotb bench through a 5 % supply ramp over 10 us, outside CI |
 | `make crossings` | each block's shortest bench at the specification's crossing corners, outside CI |
 | `make floorplan` | the analog top's floorplan, its plot `doc/floorplan.png`, and a check that the top's wire loads match it |

@@ -16,42 +16,44 @@ as the mean over the seeds with half their spread.
 
 | figure | limit | tt / ss / ff | bench | kind |
 |---|---|---|---|---|
-| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds | at most 12 ps (stretch 9) | 2.83 / 2.49 / 4.81 ps | model | model |
-| Integrated random jitter, mean of four seeds | | 2.74 / 2.43 / 4.48 ps | model | model |
-| Jitter with the DCO noise 3 dB higher | at most 12 ps | 5.18 / 4.70 / 9.31 ps | model | model |
-| Loop bandwidth, where the closed loop's phase noise from the DCO comes within 3 dB of the free-running DCO's | at most 5 MHz | 0.92 / 1.54 / 0.63 MHz | model | model |
-| Loop bandwidth with the DCO noise 5 dB lower | at most 5 MHz | 1.12 / 2.30 / 0.77 MHz | model | model |
-| Bang-bang loop gain at the default kp 1 | plan: at most 0.35 | 0.238 / 0.265 / 0.152 | model | model |
-| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -55.8 / -59.0 / -54.3 dBc | model | model |
+| Integrated random jitter, 10 kHz to 25 MHz, worst of four seeds | at most 12 ps (stretch 9) | 2.82 / 2.48 / 4.69 ps | model | model |
+| Integrated random jitter, mean of four seeds | | 2.76 / 2.42 / 4.54 ps | model | model |
+| Jitter with the DCO noise 3 dB higher | at most 12 ps | 5.23 / 4.76 / 8.85 ps | model | model |
+| Loop bandwidth, where the closed loop's phase noise from the DCO comes within 3 dB of the free-running DCO's | at most 5 MHz | 0.91 / 1.55 / 0.64 MHz | model | model |
+| Loop bandwidth with the DCO noise 5 dB lower | at most 5 MHz | 1.04 / 2.38 / 0.76 MHz | model | model |
+| Bang-bang loop gain at the default kp 1 | plan: at most 0.35 | 0.239 / 0.264 / 0.149 | model | model |
+| Worst 25 or 50 MHz spur over all modulator fractions | plan: at most -45 dBc | -53.4 / -59.3 / -52.6 dBc | model | model |
 | Ring's own L(1 MHz) | plan: at most -103 dBc/Hz | -105.0 / -104.4 / -104.1 dBc/Hz | model | model (.noise and ISF on the extracted core) |
 | Ring's 1/f^3 corner | plan: at most 200 kHz | 282 / 299 / 425 kHz, missed | model | model (.noise and ISF on the extracted core) |
-| Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.18 / -0.96 / -0.56 dB | model | model (.noise of the feed, schematic) |
-| Feed's 1/f corner | plan: at most 200 kHz | 119 / 85 / 179 kHz | model | model (.noise of the feed, schematic) |
-| Cold start to lock, worst of N = 8, 9, 12, 16 and of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16, over four seeds | at most 25 us | 21.95 / 21.85 / 21.73 us | model | model |
-| Cold start over all 16 start phases at N = 8 and 16, four seeds (`make phases`, committed parameter sets) | at most 25 us | 22.23 / 21.93 / 21.83 us | logic's cocotb bench, outside CI | model |
+| Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.18 / -0.96 / -0.48 dB | model | model (.noise of the feed, schematic) |
+| Feed's 1/f corner | plan: at most 200 kHz | 122 / 88 / 176 kHz | model | model (.noise of the feed, schematic) |
+| Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep | at most 25 us | 21.65 / 21.63 / 21.67 us | model | model |
+| Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16, one run a point | at most 25 us | 21.55 / 21.63 / 21.59 us | model | model |
+| Cold start, every block characterised at ff, 105 C, 1.89 V | at most 25 us | 21.65 us | model | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the search sweep in sixteenths by eighths (`make phases`, committed parameter sets) | at most 25 us | 21.71 / 21.69 / 21.77 us; the sweep 21.65 / 21.63 / 21.65 us | logic's cocotb bench, outside CI | model |
 | Loss of reference flagged | at most 8 periods | 2.87 / 2.87 / 2.87 periods | model | model |
-| Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 6.47 / 7.91 / 7.45 us, missed | model | model |
-| Start-up: worst DAC current error at the band search's six counts, on a 10 us supply ramp and from en | at most 0.1 band step | 0.002 / 0.046 / 0.011 band step | startup | schematic |
+| Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 7.49 / 6.41 / 5.57 us, missed | model | model |
+| Start-up: worst DAC current error at the band search's six counts, on a 10 us supply ramp and from en | at most 0.1 band step | 0.002 / 0.045 / 0.001 band step | startup | schematic |
 | Start-up: bias_ok after en | at most 1 us | 0.59 / 0.70 / 0.49 us | startup | schematic |
 | The DCO at the corner's 800 MHz lock codes from -40 to 105 C | at most 3 band steps | 0.65 / 1.16 / 1.00 band steps (4.98 / 5.70 / 4.38 at the 400 MHz codes) | dco_fixed_codes | schematic feed, extracted dco_core |
 | The DCO at the lock codes at the corner's supply and 5 % below | at most 1 % per 100 mV | 0.615 / 0.769 / 0.601 % per 100 mV | dco_fixed_codes | schematic feed, extracted dco_core |
-| The model through a 5 % supply ramp over 10 us, N = 8 and 16, DCO at the measured sensitivity | skew at most 100 ps, no loss of lock | 158.5 ns, 48 losses of 48 ramps: missed | supply_ramp | model |
-| Lowest frequency, band 0, integral 0 | at most 400 MHz | 259.9 / 251.6 / 263.7 MHz | dco_range | extracted layout |
-| Highest frequency, band 63, integral full | at least 800 MHz | 1060.7 / 909.1 / 1236.8 MHz | dco_range | extracted layout |
-| Top frequency's floor at ss -40 C 1.71 V (band 63, integral DAC left out) | at least 800 MHz | 863.5 MHz (953.1 MHz with the integral full, dco_headroom at that crossing, vring 5.6 mV under its 1.31 V) | dco_top_tb | extracted layout |
-| Least overlap of adjacent bands | at least 0.5 % | 8.65 / 8.09 / 9.31 % | dco_range | extracted layout |
+| The model through a 5 % supply ramp over 10 us, N = 8 and 16, DCO at the measured sensitivity | skew at most 100 ps, no loss of lock | 158.4 ns, 48 losses of 48 ramps: missed | supply_ramp | model |
+| Lowest frequency, band 0, integral 0 | at most 400 MHz | 201.3 / 200.9 / 198.2 MHz | dco_range | extracted layout |
+| Highest frequency, band 63, integral full | at least 800 MHz | 1026.2 / 881.9 / 1195.2 MHz | dco_range | extracted layout |
+| Top frequency's floor at ss -40 C 1.71 V (band 63, integral DAC left out) | at least 800 MHz | 827.8 MHz (919.4 MHz with the integral full, dco_headroom at that crossing, vring 16.4 mV under its 1.31 V) | dco_top_tb | extracted layout |
+| Least overlap of adjacent bands | at least 0.5 % | 9.18 / 8.58 / 9.92 % | dco_range | extracted layout |
 | Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.54 / 49.60 / 49.64 % | ring_buffer | extracted layout |
 | Duty over 20 mismatch samples at tt | 45 to 55 % | 47.98 to 51.13 % | ring_buffer | extracted layout |
 | Shortest output phase while the gate opens or closes | at least 40 % | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
-| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 407.8 / 326.7 / 302.8 ps, 5.54 / 5.06 / 9.77 ps | loop, settling run | extracted layout (ring and dividers fitted) |
-| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 32.7 / 33.8 / 33.3 ps; yes at tt and ss, missed at ff (pending) | loop, transistor run | extracted layout |
-| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 6.2 / 13.3 / 20.6 %, missed at ff (pending) | loop | extracted layout and model |
-| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -52.7 / -51.6 / -44.3 dBc, 5.16 mW at tt (4.49 / 6.05 mW at ss / ff) | loop, transistor run | extracted layout |
+| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 439.8 / 388.5 / 304.7 ps, 5.98 / 4.65 / 9.59 ps | loop, settling run | extracted layout (ring and dividers fitted) |
+| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 29.5 / 33.2 / 23.3 ps; yes at tt and ss, missed at ff (pending) | loop, transistor run | extracted layout |
+| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 15.0 / 12.2 / 24.6 %, missed at ff (pending) | loop | extracted layout and model |
+| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -56.1 / -51.6 / -45.0 dBc, 5.05 mW at tt (4.40 / 5.92 mW at ss / ff) | loop, transistor run | extracted layout |
 
-The settling run started 0.005 / 0.036 / 0.067 unit from the fitted lock point and the transistor run 0.161 / 0.123 /
-0.077 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
+The settling run started 0.004 / 0.091 / 0.071 unit from the fitted lock point and the transistor run 0.160 / 0.120 /
+0.137 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
 frequency still moves while the first alignment reads it; at ff the realigned run decides both ways but its sign
-check reads no fall on the first dn, and the model misses it by 20.6 % (both on `signoff/pending`, with the ring's
+check reads no fall on the last dn, and the model misses it by 24.6 % (both on `signoff/pending`, with the ring's
 1/f^3 corner, prop_pulse's up and dn asymmetry, the detector's offset over mismatch, the supply ramp and the crossing
 runs' findings).
 
@@ -61,8 +63,8 @@ The loop is a dual-path bang-bang PLL. The detector's up and dn pulses steer a c
 out of vring for about 1.4 ns, which moves the DCO's phase by dt_p = (kp + 1) x 0.5 ps at once; the decision also
 steps a 7.8-bit integral word by 2^ki LSBs a reference cycle (a half or a quarter of that at low ratios), whose
 integer part drives 127 thermometer units and whose fraction a first-order modulator at fdco/4 puts on one more
-unit. A 6-bit band DAC sets the range; one integral unit is a twelfth of a band step, so the integral spans 10.1 to
-10.3 band steps (10.20 / 10.08 / 10.30, dco_range). The default kp is 1 (dt_p 1.04 / 1.09 / 0.88 ps mean at tt / ss / ff on the drawn core,
+unit. A 6-bit band DAC sets the range; one integral unit is a twelfth of a band step, so the integral spans 10.0 to
+10.3 band steps (10.20 / 10.01 / 10.30, dco_range). The default kp is 1 (dt_p 1.04 / 1.09 / 0.88 ps mean at tt / ss / ff on the drawn core,
 dco_step_tb) and ki 0, chosen by a sweep of kp and ki at every corner over four seeds (`make kp-sweep`, run on the
 previous release's parameter sets and not rerun on this release's) for the
 least jitter with the loop gain within 0.35 at every corner and the bandwidth within 5 MHz with the DCO noise 5 dB
@@ -109,9 +111,9 @@ on, and when the reference returns the loop relocks through boosted gears withou
 
 | figure | value | bench | kind |
 |---|---|---|---|
-| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 20.13 to 23.05 us, band within one step of ideal; cal high from en until the search ends | logic_tb | model |
-| Cold start from half a band step of residual (N = 8 and 16) | 20.24 to 21.64 us | logic_tb | model |
-| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 3.67 periods (3.37 in lock) | logic_tb | model |
+| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 20.17 to 20.67 us, band within one step of ideal; cal high from en until the search ends | logic_tb | model |
+| Cold start from half a band step of residual (N = 8 and 16) | 20.14 to 20.57 us | logic_tb | model |
+| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 4.13 periods (3.37 in lock) | logic_tb | model |
 | References too slow or too fast for any band (at ff and ss) | cal_fail in 8.7 to 30.9 us | logic_tb | model |
 | Lock held over 10,000 periods with the measured DCO noise | no drop | logic_tb | model |
 | Outputs unknown after reset, clocks still or running | 0 | logic_reset | RTL (Icarus) |

@@ -1801,6 +1801,19 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   count at mid-code against 16 N + 2 and the next band's against 16 N + 1; pundex_loop_control_tb the pull-in's 24
   and the first gear's 12. The loop bench's settling run switches 28 units each side of the lock point (16 before)
   for the pull-in's boost.
+- With it (this release's CI run, `.ci/run` on a fresh clone): cold_lock_search 21.55 / 21.63 / 21.59 us,
+  cold_lock 21.65 / 21.63 / 21.67 us (tt / ss / ff) and cold_lock_ff_105C 21.65 us; relock 7.49 / 6.41 / 5.57 us
+  (stretch, missed); range_low 201.3 / 200.9 / 198.2 MHz, range_high 1026.2 / 881.9 / 1195.2 MHz,
+  range_high_floor_ss_n40C 827.8 MHz; dco_drift and dco_supply unchanged to the last digit (0.650 / 1.160 / 1.000 band
+  steps; 0.615 / 0.768 / 0.601 % per 100 mV), since the lock codes draw the same number of identical cells (13 base
+  and 44 band cells at tt against 17 and 40). The loop bench met every row it met before; model_match read 15.0 /
+  12.2 / 24.6 % (6.2 / 13.3 / 20.6 on 17 cells; ff stays on signoff/pending, cause not measured). `make phases` on
+  the regenerated sets: cold starts over 16 start phases 21.71 / 21.69 / 21.77 us, the full search sweep 21.65 /
+  21.63 / 21.65 us, no case unlocked, relock 8.57 / 7.35 / 7.69 us, lor 3.372 periods. logic_tb: 39 cases, no failed
+  check. CPU of the test command 151.7 CPU-minutes (147.0 before): the model bench runs a fourth time at ff 105 C.
+- Not run: the model at ss -40 C (its characterisation stops there, review-drift-ss), so the residual against the
+  reach at that crossing rests on the sweep at the three corners; `make drift` and the crossing runs other than
+  dco_headroom at A on 13 base cells.
 
 ### Slew gear for supply ramps (D6)
 
@@ -2645,6 +2658,10 @@ per 100 mV.
 | dco_fixed_codes drift (band steps), supply (% per 100 mV) | 0.896, 1.343: missed | 1.548, 0.612 | 0.160, 1.014: missed | 0.498, 0.644 |
 | startup | cannot run | cannot run | cannot run | cannot run |
 
+- The table is the run on dac_band's 17 base cells. On 13 (the search's residual and the pull-in's reach, above),
+  dco_headroom alone was rerun at A (`signoff sim` benches/crossings.toml): top frequency 919.4 MHz, vring at the top
+  code 1.2936 V, a 16.4 mV margin, unit error -0.50 %; dco_top_tb reads 827.75 MHz there (signoff sim). The other
+  crossing runs, dco_fixed_codes among them, were not rerun on 13 cells.
 - Top frequency at A: 953.1 MHz at the top code (dco_headroom), with vring there 1.3044 V against the 1.31 V of
   vring_headroom, a 5.6 mV margin (931.5 MHz and 1.2974 V, a 12.6 mV margin, on bias_gen as of 13601dd, whose iref
   there was 9.25 against 9.53 uA). CI holds it by the row range_high_floor_ss_n40C (at least 800 MHz, ss corner at
