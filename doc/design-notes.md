@@ -1810,7 +1810,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   12.2 / 24.6 % (6.2 / 13.3 / 20.6 on 17 cells; ff stays on signoff/pending, cause not measured). `make phases` on
   the regenerated sets: cold starts over 16 start phases 21.71 / 21.69 / 21.77 us, the full search sweep 21.65 /
   21.63 / 21.65 us, no case unlocked, relock 8.57 / 7.35 / 7.69 us, lor 3.372 periods. logic_tb: 39 cases, no failed
-  check. CPU of the test command 151.7 CPU-minutes (147.0 before): the model bench runs a fourth time at ff 105 C.
+  check. CPU of the test command 151.7 and, on the final commit (documents only after it), 137.6 CPU-minutes (147.0
+  before): the model bench runs a fourth time at ff 105 C.
 - Not run: the model at ss -40 C (its characterisation stops there, review-drift-ss), so the residual against the
   reach at that crossing rests on the sweep at the three corners; `make drift` and the crossing runs other than
   dco_headroom at A on 13 base cells.
