@@ -215,6 +215,18 @@ def sweep_table(cases):
     return lines
 
 
+def print_worst(records, printed, name):
+    """Print the worst of a figure over the records as printed; False, with the reason logged, when a record could
+    not measure it or none has it."""
+    value = worst(records, name)
+    unmeasured = [r["case"] for r in records if name + "_unmeasured" in r["figures"]]
+    if value is None or unmeasured:
+        log(f"{printed} could not be measured in {unmeasured or 'any case'}")
+        return False
+    print(f"{printed} = {value:.4g}")
+    return True
+
+
 def report(suite, records):
     """Print the suite's figures; False when one of them could not be measured."""
     failures = sum(len(r["failures"]) for r in records)
@@ -273,35 +285,20 @@ def report(suite, records):
         # the phase cases' own worst and spread, beside the suite's
         for printed, name, prefix in PHASE_FIGURES:
             own = {case: runs for case, runs in cases.items() if case.startswith(prefix)}
-            runs = [r for group in own.values() for r in group]
-            value = worst(runs, name)
-            unmeasured = [r["case"] for r in runs if name + "_unmeasured" in r["figures"]]
-            if value is None or unmeasured:
-                log(f"{printed} could not be measured in {unmeasured or 'any case'}")
-                measured = False
-            else:
-                print(f"{printed} = {value:.4g}")
+            if print_worst([r for group in own.values() for r in group], printed, name):
                 print(f"{printed.removesuffix('_us')}_spread_us = {spread(own, name):.4g}")
+            else:
+                measured = False
         printed, name, prefix = SWEEP_FIGURE
-        runs = [r for case, group in cases.items() if case.startswith(prefix) for r in group]
-        value = worst(runs, name)
-        unmeasured = [r["case"] for r in runs if name + "_unmeasured" in r["figures"]]
-        if value is None or unmeasured:
-            log(f"{printed} could not be measured in {unmeasured or 'any case'}")
+        if not print_worst([r for case, group in cases.items() if case.startswith(prefix) for r in group],
+                           printed, name):
             measured = False
-        else:
-            print(f"{printed} = {value:.4g}")
     for printed, name in names:
-        value = worst(records, name)
-        unmeasured = [r["case"] for r in records if name + "_unmeasured" in r["figures"]]
-        if value is None or unmeasured:
-            log(f"{printed} could not be measured in {unmeasured or 'any case'}")
+        if not print_worst(records, printed, name):
             measured = False
-        else:
-            print(f"{printed} = {value:.4g}")
-            if suite != "logic":
-                print(f"{printed.removesuffix('_us')}_spread{'_us' if printed.endswith('_us') else ''} = "
-                      f"{spread(cases, name):.4g}")
+        elif suite != "logic":
+            print(f"{printed.removesuffix('_us')}_spread{'_us' if printed.endswith('_us') else ''} = "
+                  f"{spread(cases, name):.4g}")
     return measured
 
 
