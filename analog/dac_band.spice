@@ -36,8 +36,8 @@ xcal_n cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * crossing (376.5 MHz, band 1 391.0: model bench there), so an N = 8 search ends between bands 1
 * and 2, not on band 0 with its lock point beyond the pull-in's reach; band 0 at integral 0
 * runs 198 to 201 MHz, band 63 at integral full 881.9 MHz at ss (dco_range)
-xbase_mirror base_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=13 mult=13 $ cell: 15 uA at the diode's density, saturated at 0.21 V vds (op at tt)
-xbase_cascode vring pcas_f base_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13 mult=13 $ cell cascode: saturated to vdd - 0.35 V
+xbase_mirror base_drain gate_f vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=13 mult=13 $ 13 cells: band 0 at mid-code 376.5 MHz at ff 105 C, under 400 MHz; cell: 15 uA at the diode's density, saturated at 0.21 V vds (op at tt)
+xbase_cascode vring pcas_f base_drain vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13 mult=13 $ one cascode a base cell: saturated to vdd - 0.35 V
 
 * bits: each cell steers between vring and a dump to vss, so its mirror stays on and
 * its drain stays put; each cascode gate swings between pcas_f (on) and vdd (off),
