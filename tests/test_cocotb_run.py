@@ -14,6 +14,12 @@ def record(case, failures=(), **figures):
     return {"case": case, "checks": 3, "failures": list(failures), "figures": figures}
 
 
+def start_records():
+    """A stop in align and a reference absent at en (test_start_loss), each with its own figure."""
+    return [record("lor_in_align_tt_n8_high", lor_periods=2.5, lor_start_periods=2.5),
+            record("lor_absent_at_en_ss_n16_low", lor_periods=6.0, lor_absent_periods=6.0)]
+
+
 def printed(capsys):
     out = capsys.readouterr().out
     return dict(line.split(" = ") for line in out.splitlines())
@@ -21,27 +27,28 @@ def printed(capsys):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_logic_figures_take_the_worst(capsys, order):
-    records = [record("a", lor_periods=5.5, cal_fail_flagged=1, lor_lock_periods=5.5, relock_us=6.5),
+    records = ([record("a", lor_periods=5.5, cal_fail_flagged=1, lor_lock_periods=5.5, relock_us=6.5),
                record("b", ["late"], lor_periods=11.25, lor_lock_periods=4.5, relock_us=4.0),
                record("c", ["x", "y"], cal_fail_flagged=1),
                record("cold_start_tt_n8", lock_us=18.5), record("cold_start_ff_n8", lock_us=22.25),
-               record("long_lock", lock_us=30.0)][::order]
+               record("long_lock", lock_us=30.0)] + start_records())[::order]
     assert cocotb_run.report("logic", records)
     figures = printed(capsys)
-    assert figures == {"failures": "3", "cases": "6", "calfail_flagged": "1", "lor_periods": "11.25",
-                       "lor_lock_periods": "5.5", "relock_us": "6.5", "cold_lock_us": "22.25"}
+    assert figures == {"failures": "3", "cases": "8", "calfail_flagged": "1", "lor_start_periods": "2.5",
+                       "lor_absent_periods": "6", "lor_periods": "11.25", "lor_lock_periods": "5.5",
+                       "relock_us": "6.5", "cold_lock_us": "22.25"}
 
 
 def test_a_case_without_a_relock_leaves_relock_out(capsys):
     records = [record("a", lor_periods=5.0, cal_fail_flagged=1, relock_us=6.0),
-               record("b", ["no relock"], lor_periods=4.0, relock_us_unmeasured=1)]
+               record("b", ["no relock"], lor_periods=4.0, relock_us_unmeasured=1)] + start_records()
     assert cocotb_run.report("logic", records)
     assert "relock_us" not in printed(capsys)
 
 
 def test_one_missed_cal_fail_clears_the_flag(capsys):
     records = [record("a", cal_fail_flagged=1, lor_periods=4.0), record("b", ["none"], cal_fail_flagged=0)]
-    assert cocotb_run.report("logic", records)
+    assert cocotb_run.report("logic", records + start_records())
     assert printed(capsys)["calfail_flagged"] == "0"
 
 
@@ -50,6 +57,17 @@ def test_unmeasured_figures_are_not_printed(capsys):
     assert not cocotb_run.report("logic", records)
     assert "lor_periods" not in printed(capsys)
     assert not cocotb_run.report("logic", [record("a", lor_periods=5.0)])
+
+
+def test_a_start_case_without_lor_fails_the_suite(capsys):
+    records = [record("a", lor_periods=5.0, cal_fail_flagged=1)] + start_records()
+    records.append(record("lor_in_bias_wait_ff_n16_low", ["no lor"], lor_periods_unmeasured=1,
+                          lor_start_periods_unmeasured=1))
+    assert not cocotb_run.report("logic", records)
+    figures = printed(capsys)
+    assert "lor_start_periods" not in figures and "lor_periods" not in figures
+    assert figures["lor_absent_periods"] == "6"
+    assert not cocotb_run.report("logic", [record("a", lor_periods=5.0, cal_fail_flagged=1)] + start_records()[:1])
 
 
 def phase_records():

@@ -20,7 +20,7 @@ from model import params as model_params  # noqa: E402
 
 TOP = "pundex_logic_bench"
 SUITES = {
-    "logic": [["test_lock"], ["test_reference_loss"]],
+    "logic": [["test_lock", "test_start_loss"], ["test_reference_loss"]],
     "model": [["test_model_suite"], ["test_phases"]],
     "phases": [["test_phases"]],
     "supply": [["test_supply_ramp"]],
@@ -256,6 +256,10 @@ def report(suite, records):
         else:
             print(f"calfail_flagged = {int(all(calfail))}")
         names = [("lor_periods", "lor_periods")]
+        # before the loop runs (test_start_loss): stopped in the bias wait or in align, and absent at en
+        for printed, prefix in (("lor_start_periods", "lor_in_"), ("lor_absent_periods", "lor_absent_at_en_")):
+            if not print_worst([r for r in records if r["case"].startswith(prefix)], printed, printed):
+                measured = False
         # figures beside the rows: printed only when every case measured them
         for name, marker in (("lor_lock_periods", "lor_periods_unmeasured"),
                              ("relock_us", "relock_us_unmeasured")):
