@@ -58,7 +58,7 @@ cckr ckr vss 20f
 xrstin rst_n rsta vdd vss div_inv wn=0.42
 xsync1 vdd ckr rsta sync1 vdd vss div_dff wo=0.5
 xsync2 sync1 ckr rsta sync2 vdd vss div_dff wo=0.5
-* 13 reset gates, about 30 fF, released well inside one ck period
+* the reset gates of ten flops (the /4 takes none), about 25 fF, released well inside one ck period
 xrst sync2 rst vdd vss div_inv wn=1.5
 
 * ratio decode, static; n4 set means 16, else 8 + n[2:0] (n3 is not needed)
@@ -111,10 +111,12 @@ xq7b q7 q7b vdd vss div_inv wn=0.5
 * wo 2 for the logic's clock root
 xdiv q7b ckr rst clk_div vdd vss div_dff wo=2
 
-* ck/4, two-stage johnson
-xsd0 sdb ckr rst sd0 vdd vss div_dff wo=0.5
+* ck/4, two-stage johnson, with no reset: ck_sd runs whenever ck does, so the loss-of-reference
+* watchdog keeps its clock while the logic holds the divider for a restart; a two-stage johnson ring
+* has no parasitic state to leave
+xsd0 sdb ckr vss sd0 vdd vss div_dff wo=0.5
 * wo 2 for the modulator clock root and the window counter
-xsd1 sd0 ckr rst ck_sd vdd vss div_dff wo=2
+xsd1 sd0 ckr vss ck_sd vdd vss div_dff wo=2
 xsdb ck_sd sdb vdd vss div_inv wn=0.5
 
 * window counter on ck_sd: cleared while win is high and not yet seen, gated two flops after win

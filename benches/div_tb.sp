@@ -1,5 +1,5 @@
 div_tb
-.param fghz=0.8 ratio=16
+.param fghz=0.8 ratio=16 trel=2n
 .param tck={1e-9/fghz}
 .csparam tck={tck}
 
@@ -11,13 +11,13 @@ vck ckp 0 pulse(0 {vdd} 0.3n 40p 40p {tck/2-40p} {tck})
 xck1 ckp 0 0 vdd vdd ckn sky130_fd_sc_hd__inv_2
 xck2 ckn 0 0 vdd vdd ck sky130_fd_sc_hd__inv_4
 
-* ratio bits, reset released at 2 ns
+* ratio bits, reset released at trel
 vn0 n0 0 {vdd*(ratio-2*floor(ratio/2))}
 vn1 n1 0 {vdd*(floor(ratio/2)-2*floor(ratio/4))}
 vn2 n2 0 {vdd*(floor(ratio/4)-2*floor(ratio/8))}
 vn3 n3 0 {vdd*(floor(ratio/8)-2*floor(ratio/16))}
 vn4 n4 0 {vdd*floor(ratio/16)}
-vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
+vrst rst_n 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
 
 * a short window to leave a count behind, then the 50 ns window that is read
 vwin win 0 pwl(0 0 4.1n 0 4.15n {vdd} 8.1n {vdd} 8.15n 0 16.1n 0 16.15n {vdd} 66.1n {vdd} 66.15n 0)
@@ -114,5 +114,25 @@ foreach fghz 1.6 2.0 2.4 2.8
   end
 end
 echo "fmax_ok_ghz = $fmax_ok_ghz"
+
+* held in reset: ck_sd runs on (the watchdog's clock), fb and clk_div stand low
+alterparam fghz=0.8
+alterparam ratio=16
+alterparam trel=40n
+reset
+let step = 1.25e-9/50
+tran $&step 30n
+let after = time[1,length(time)-1]
+let high = v(ck_sd) gt 0.85
+let rise = high[1,length(time)-1]*(1-high[0,length(time)-2])*(after gt 5e-9)
+let ck_sd_rises_in_reset = mean(rise)*length(rise)
+let high = v(fb) gt 0.85
+let rise = high[1,length(time)-1]*(1-high[0,length(time)-2])
+let fb_rises = mean(rise)*length(rise)
+let high = v(clk_div) gt 0.85
+let rise = high[1,length(time)-1]*(1-high[0,length(time)-2])
+let fb_rises_in_reset = fb_rises + mean(rise)*length(rise)
+echo "ck_sd_rises_in_reset = $&ck_sd_rises_in_reset"
+echo "fb_rises_in_reset = $&fb_rises_in_reset"
 .endc
 .end

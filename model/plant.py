@@ -16,10 +16,10 @@ A proportional pulse moves the ring's phase by dtp(kp, up) of its own time at th
 later of the two detector edges: forward (earlier edges) when fb was late.
 
 Stresses of the loop's acquisition and tracking:
-- search_phase (a fraction of a ck_sd period, or None): the divider's release for the band
-  search is delayed by that share of ck_sd's period (four ring cycles), so that the search's
-  windows open at that phase of the counted clock: the ring's phase against the reference,
-  which the plant otherwise draws the same in every case, sets each count's rounding;
+- search_phase (a fraction of a ck_sd period, or None): ck_sd's edges fall that share of its
+  period (four ring cycles) later against the ring's start, so that the search's windows open at
+  that phase of the counted clock: the ring's phase against the reference, which the plant
+  otherwise draws the same in every case, sets each count's rounding;
   band_shift (a fraction of a band step, default 0): every band runs that share of a band step
   lower, the ring's current less by band_shift band LSBs, as the bands slide past a target
   between the corners and over temperature;
@@ -43,7 +43,7 @@ F_OFFSET = 1e6
 DEC_DELAY_S = 1.5e-9
 BIAS_DELAY_S = 1e-6
 TIME_EPS = 1e-15
-SD_HALF_CYCLES = 2      # ck_sd toggles every second ring cycle: fdco / 4
+SD_HALF_CYCLES = 2      # ck_sd toggles every second ring cycle: fdco / 4, whenever the ring runs
 
 
 class PlantError(RuntimeError):
@@ -220,8 +220,6 @@ class Plant:
             self.divider = "releasing"
             self.release_at = math.floor(self.phase + TIME_EPS) + 2
             self.ratio = self.ratio_next = new["ndiv"]
-            if not self.searched and self.search_phase is not None:
-                self.release_at += self.search_phase * 2 * SD_HALF_CYCLES
             if self.searched and self.start_phase is not None and not self.release_delays:
                 self._delay_release()
             self._gate_schedule()
@@ -275,6 +273,10 @@ class Plant:
         else:
             self.frequency = 0.0
         self.running = running
+        # div_prog's /4 takes no reset: ck_sd starts with the ring and pauses while it stops
+        if running and not math.isfinite(self.ck_sd_at):
+            self.ck_sd_at = (math.floor(self.phase + TIME_EPS) + SD_HALF_CYCLES
+                             + (self.search_phase or 0.0) * 2 * SD_HALF_CYCLES)
 
     # ---- the reference
 
@@ -378,8 +380,6 @@ class Plant:
         n = self.ratio
         self.clk_div_rise_at = e + 1
         self.terminal_at = e + math.ceil(n / 2) + 1
-        self.ck_sd_at = e + SD_HALF_CYCLES
-        self.ck_sd_next = 1
 
     def _terminal(self, driven):
         e = self.terminal_at
@@ -407,11 +407,9 @@ class Plant:
 
     def _divider_reset(self):
         self.divider = "reset"
-        self.release_at = self.terminal_at = self.clk_div_rise_at = self.ck_sd_at = math.inf
-        self.queue = [e for e in self.queue if e[2] != "fb" and not (
-            e[2] == "drive" and e[3][0] in ("clk_div", "ck_sd"))]
+        self.release_at = self.terminal_at = self.clk_div_rise_at = math.inf
+        self.queue = [e for e in self.queue if e[2] != "fb" and not (e[2] == "drive" and e[3][0] == "clk_div")]
         self._post(self.now, "drive", ("clk_div", 0))
-        self._post(self.now, "drive", ("ck_sd", 0))
         self.pending_ref = self.pending_fb = None
         if self.gate_on:
             self.gate_resets.append(self.now)

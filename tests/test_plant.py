@@ -310,29 +310,41 @@ def test_start_phase_leaves_the_search_and_a_plain_run_alone(ring):
         Plant(ring, start_phase=-0.1)
 
 
-def ck_sd_after_release(ring, search_phase, searched):
-    """ck_sd's rises after a divider release at 0.1 us, the plant having run a search window first or not."""
+def ck_sd_from_ring_start(ring, search_phase=None, resets=()):
+    """ck_sd's rises and the events over 0.4 us, the ring starting at 10 ns with the divider in reset; resets
+    lists (time, div_rst_n) changes."""
     plant = Plant(ring, seed=3, noise=False, reference=Reference(phase=0.0), bias_delay_s=10e-9,
                   search_phase=search_phase)
     plant.apply(dict(RUNNING, div_rst_n=0))
-    if searched:
-        plant.apply(dict(win=1))
-        run(plant, 50e-9)
-        plant.apply(dict(win=0))
-    run(plant, 0.1e-6)
-    plant.apply(dict(div_rst_n=1))
-    return rises(run(plant, 0.3e-6), "ck_sd")
+    events = run(plant, 0.4e-6, at=[(t, dict(div_rst_n=v)) for t, v in resets])
+    return rises(events, "ck_sd"), events
+
+
+def test_ck_sd_runs_through_the_divider_reset(ring):
+    f = ring.frequency(36, 64)
+    held, events = ck_sd_from_ring_start(ring)
+    # div_prog's /4 takes no reset: ck_sd starts two ring cycles after the ring and never pauses
+    assert held[0] == pytest.approx(10e-9 + 2 / f + ring.fb_delay_s, abs=1e-12)
+    assert np.allclose(np.diff(held), 4 / f, rtol=1e-9)
+    assert len(held) > 0.35e-6 * f / 4
+    assert not rises(events, "clk_div").size and not rises(events, "fb").size
+    # a release and a second reset of the divider start and stop clk_div, and leave ck_sd as it was
+    cycled, events = ck_sd_from_ring_start(ring, resets=[(0.1e-6, 1), (0.25e-6, 0)])
+    # (each detector decision while fb runs moves the ring by its proportional step, 0.5 ps here)
+    assert len(cycled) == len(held) and cycled[:20] == pytest.approx(held[:20], abs=1e-12)
+    assert np.allclose(np.diff(cycled), 4 / f, rtol=0, atol=2e-12)
+    clk_div = rises(events, "clk_div")
+    assert clk_div.size and 0.1e-6 < clk_div[0] and clk_div[-1] < 0.25e-6 + 1e-9
 
 
 @pytest.mark.parametrize("phase", [0.125, 0.5, 0.9375])
-def test_search_phase_moves_the_counted_clock_before_the_search_only(ring, phase):
+def test_search_phase_moves_ck_sd_against_the_ring_start(ring, phase):
     f = ring.frequency(36, 64)
-    plain = ck_sd_after_release(ring, None, searched=False)
-    moved = ck_sd_after_release(ring, phase, searched=False)
-    # every ck_sd edge of the search's divider comes that share of ck_sd's period (four ring cycles) later
-    assert moved[:10] - plain[:10] == pytest.approx([phase * 4 / f] * 10, abs=1e-12)
-    after = ck_sd_after_release(ring, phase, searched=True)
-    assert after[:10] == pytest.approx(ck_sd_after_release(ring, None, searched=True)[:10], abs=1e-12)
+    plain, _ = ck_sd_from_ring_start(ring)
+    moved, _ = ck_sd_from_ring_start(ring, phase)
+    # every ck_sd edge comes that share of ck_sd's period (four ring cycles) later
+    count = min(len(plain), len(moved)) - 1
+    assert moved[:count] - plain[:count] == pytest.approx([phase * 4 / f] * count, abs=1e-12)
     for wrong in (1.0, -0.25):
         with pytest.raises(PlantError):
             Plant(ring, search_phase=wrong)

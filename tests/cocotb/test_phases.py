@@ -6,8 +6,8 @@ k / 16 of a reference period after a reference rise (the plant's start_phase). A
 locks once, then loses the reference and brings it back with its edges moved by k / 16 of a
 period against fb, for each k in turn, relocking between them.
 
-The search sweep sets the residual that the band search leaves: each point delays the divider's
-release for the search by a share of ck_sd's period (the plant's search_phase), so that each window's
+The search sweep sets the residual that the band search leaves: each point sets ck_sd's edges back
+by a share of its period against the ring's start (the plant's search_phase), so that each window's
 count rounds as with the ring at that phase against the reference, and moves every band down by a
 share of a band step (band_shift), as the bands slide past the target over temperature and between
 the corners. A parameter set places its bands at one spot against 16 N counts; the sweep reaches the

@@ -47,7 +47,9 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | Relock over the reference's return phases (stretch: at most 5 us) | 7.49 / 6.41 / 5.57 us, missed (stretch) | model | model |
 | Loss of reference flagged (at most 8 periods) | 2.87 periods at each corner | model | model |
 | Loss of reference flagged in the logic's bench (at most 8 periods) | 4.13 periods | logic_tb | model |
-| Failed checks of the logic's 39 cocotb cases (none) | 0 | logic_tb | model |
+| The same, stopped in the bias wait or in align, tt / ss / ff sets, N = 8 and 16, high and low (at most 8 periods) | 3.68 periods | logic_tb | model |
+| The same, the reference absent at en: periods from the ring's start (at most 8) | 6.98 periods | logic_tb | model |
+| Failed checks of the logic's 75 cocotb cases (none) | 0 | logic_tb | model |
 | A reference too slow for any band ends in cal_fail | yes | logic_tb | model |
 | Logic outputs unknown after reset (none) | 0 | logic_reset | RTL |
 | Range, band 0 at integral 0 (at most 400 MHz) | 201.3 / 200.9 / 198.2 MHz | dco_range | extracted layout |
@@ -74,8 +76,15 @@ ring's -105.0 / -104.4 / -104.1 dBc/Hz), at kp 1 and ki 0 for a loop gain of 0.2
 prop_pulse and decap) is drawn at 206.1 x 80.1 um (`doc/dco_core_layout.png`) and passes its DRC, LVS, extraction
 and its own row in `signoff run signoff/dco_core.toml`.
 
-In this release the band search's residual and the acquisition's reach agree at the three corners and at ff 105 C
-1.89 V (the model cannot yet be characterised at ss -40 C, `signoff/pending`): the search keeps a band
+In this release the loss-of-reference watchdog watches in every state from the ring's start. Its clock, ck_sd, is
+div_prog's /4, which takes no reset now, so it runs through the bias wait and align, where the logic holds the
+divider for its restart on a reference edge, and with no reference at en: lor rises within 3.68 periods of a stop
+there, and 6.98 periods after the ring starts when the reference is absent (logic_tb, model). No change to the
+logic could do it, since every clock the logic has stands while the divider is held (design notes, Logic, Loss of
+reference before the loop runs).
+
+The band search's residual and the acquisition's reach agree at the three corners and at ff 105 C 1.89 V (the model
+cannot yet be characterised at ss -40 C, `signoff/pending`): the search keeps a band
 while its count reads at most 16 N + 1, so it ends within about 0.85 of a band step of the target either way; the
 first gear pulls fb in with a boost of 24 units, more than twice the residual the search can leave (about 10); and dac_band's base current
 of 13 cells puts band 0 below 400 MHz at ff, 105 C, 1.89 V, its fastest crossing. The model suite sweeps the search's

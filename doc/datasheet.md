@@ -104,7 +104,11 @@ bias_en is en or gate_on, and dco_en is (en and bias_ok) or gate_on, so nothing 
 running. When en falls, gate_en falls at once and band, tcode, kp and ndiv hold until the gate has closed.
 
 The watchdog counts reference edges in Gray code and samples them on ck_sd. lor rises when the count stands still
-for two samples past the longest recent gap. During the search, lor stops it, and the search restarts from band 32
+for two samples past the longest recent gap, or for 18 samples before two gaps are known. ck_sd, div_prog's /4, runs
+whenever the ring runs, through the divider's reset, so the watchdog watches in every state from the ring's start
+(bias_ok): with no reference at en, lor rises once the ring runs. A reference lost in the bias wait or in align
+raises lor while the sequence waits where it stands, and the sequence goes on when the reference returns. During the
+search, lor stops it, and the search restarts from band 32
 when the reference returns (at most three times); a reference whose edges still arrive but too slowly ends in
 cal_fail. In acquisition, tracking or lock, lor freezes the integral and sets kp to 0 while the DCO and the gate run
 on, and when the reference returns the loop relocks through boosted gears without a search.
@@ -114,6 +118,8 @@ on, and when the reference returns the loop relocks through boosted gears withou
 | Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 20.17 to 20.67 us, band within one step of ideal; cal high from en until the search ends | logic_tb | model |
 | Cold start from half a band step of residual (N = 8 and 16) | 20.14 to 20.57 us | logic_tb | model |
 | Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 4.13 periods (3.37 in lock) | logic_tb | model |
+| Loss of reference in the bias wait (0.6 us in) and in align (1.5 cycles in), tt / ss / ff sets, N = 8 and 16, high and low | lor within 3.68 periods, then lock once it returns | logic_tb | model |
+| Reference absent at en, the same sets, ratios and levels | lor 5.45 to 6.98 periods after the ring starts (bias_ok) | logic_tb | model |
 | References too slow or too fast for any band (at ff and ss) | cal_fail in 8.7 to 30.9 us | logic_tb | model |
 | Lock held over 10,000 periods with the measured DCO noise | no drop | logic_tb | model |
 | Outputs unknown after reset, clocks still or running | 0 | logic_reset | RTL (Icarus) |
@@ -138,7 +144,7 @@ on, and when the reference returns the loop relocks through boosted gears withou
 | ndiv[4:0] | out | ref | div_prog n0..n4 |
 | win | out | ref | div_prog's counting window |
 | cal | out | ref | bypasses every DAC filter, high from en until the band search has ended |
-| div_rst_n | out | ref | rst_n of the divider, detector and output gate |
+| div_rst_n | out | ref | rst_n of the divider (fb and clk_div; ck_sd runs on), detector and output gate |
 | bias_en | out | combinational | en or gate_on |
 | dco_en | out | combinational | (en and bias_ok) or gate_on |
 | gate_en | out | clk_div | opens the output gate |
@@ -168,7 +174,7 @@ values pass two pclk flops.
 | ref | in | 50 MHz reference; inside the top it passes ref_stage, a copy of fb's last stage (about 56 ps at tt), so that the detector's two inputs are driven alike |
 | en | in | enables the bias generator |
 | dco_en | in | releases the ring (held with p0 low and n0 high while low) |
-| rst_n | in | asynchronous reset of the divider, detector and output gate, active low |
+| rst_n | in | asynchronous reset of the divider (its /4, ck_sd, runs on), detector and output gate, active low |
 | n0..n4 | in | divide ratio N, 8 to 16; raise it only in reset |
 | kp0..kp2 | in | proportional step, dt_p = (kp + 1) x 0.5 ps at 800 MHz (tt) |
 | b0..b5 | in | band code |
@@ -180,14 +186,15 @@ values pass two pclk flops.
 | gate_on | out | the gate is open or still closing |
 | bias_ok | out | the reference current has passed about 80 % of its value |
 | dec, up, dn | out | detector decision (NRZ) and proportional pulses |
-| fb, clk_div, ck_sd | out | divided clock to the detector, the logic's clock, fdco/4 for the modulator |
+| fb, clk_div, ck_sd | out | divided clock to the detector, the logic's clock, fdco/4 for the modulator and the watchdog (running whenever ck does, in reset too) |
 | cnt0..cnt9 | out | ck_sd count over the last window |
 
 ## Blocks at tt_027C_1v80
 
 The bias_gen and detector rows come from this release's bench runs (on the high_po bias_gen and the top's loads); the
-DAC, dco_core and prop_pulse rows from the previous release's CI run, on the former bias_gen; the restorer, divider
-and output buffer rows from earlier releases' runs of the same benches, whose blocks are unchanged here.
+DAC, dco_core and prop_pulse rows from the previous release's CI run, on the former bias_gen; the divider rows from
+this release's CI run (div_tb); the restorer and output buffer rows from earlier releases' runs of the same benches,
+whose blocks are unchanged here.
 
 | block | figure | value | bench | kind |
 |---|---|---|---|---|
@@ -211,6 +218,7 @@ and output buffer rows from earlier releases' runs of the same benches, whose bl
 | div_prog | clk_div after fb, N = 16 and 8 | 8.15 and 4.14 ck periods | div_tb | schematic |
 | div_prog | highest ck divided right (N = 9) | at least 2.8 GHz | div_tb | schematic |
 | div_prog | power at 800 MHz | 0.60 mW | div_tb | schematic |
+| div_prog | ck_sd rises over 25 ns with rst_n held low, 800 MHz (at least 4) | 5, and no fb or clk_div edge | div_tb | schematic |
 | bbpd | offset (no mismatch), on the top's loads | +0.03 ps | bbpd_tb | schematic |
 | bbpd | up and dn pulse width | 1.43 ns (ss 1.95) | bbpd_tb | schematic |
 | bbpd | decision after the later edge, into dec's wire | 0.78 ns (ss 1.09) | bbpd_tb | schematic |

@@ -803,6 +803,9 @@ build/ring_explore (not committed), about 90 CPU-minutes in all with the five mo
   precharged node fell too late. Its NMOS went from 1 to 1.5 um; the dip is now to 1.21 V.
 - The Johnson ring does not correct itself, so raising N while it runs can lock it into a wrong ratio until the next
   reset. Lowering N is safe, and the logic must raise N only in reset.
+- The /4 for ck_sd was cleared with the rest of the divider, so the loss-of-reference watchdog had no clock while the
+  logic held the divider (bias wait, align, no reference at en). It takes no reset now (Logic, Loss of reference
+  before the loop runs).
 
 ## Detector
 
@@ -1815,6 +1818,49 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - Not run: the model at ss -40 C (its characterisation stops there, review-drift-ss), so the residual against the
   reach at that crossing rests on the sweep at the three corners; `make drift` and the crossing runs other than
   dco_headroom at A on 13 base cells.
+
+### Loss of reference before the loop runs (a design failure, mended)
+
+- What failed. A reference that stopped in the 100-cycle bias wait or in the four align cycles, or was absent when
+  en rose, was never flagged: lor, lock and cal_fail all stayed low for as long as it stayed away. Stopped in a
+  search step or in lock, lor came within 1.9 to 3.3 periods.
+- Why the benches passed. The logic's cocotb cases stopped the reference only in each search step and in lock.
+- The bench that shows it. test_start_loss (logic suite): stopped 0.6 us into the bias wait and 1.5 cycles into
+  align, and absent at en, on the tt, ss and ff sets, N = 8 and 16, high and low (36 cases), each against 8 periods
+  (from the last edge, or from the ring's start when there was none), then a lock once the reference returns. Rows
+  lor_start and lor_absent. On the logic and plant as they were, all 36 missed their lor check and passed the rest.
+- Cause. pundex_lor samples on ck_sd; pundex_seq holds div_rst_n low from the gate state through the bias wait and
+  again in align, and div_prog cleared its /4 with the rest of the divider, so ck_sd stood still there. The
+  sequencer, clocked by the reference, waits in that state while the reference is away; with none at en it stays in
+  reset with the divider held.
+- Why the logic alone cannot mend it. Align must hold the divider in reset until a reference edge releases it, so
+  that fb restarts within one ck period of the reference (C1). While it is held, every clock the logic has stands
+  (the reference's, and clk_div and ck_sd from the held divider; pclk need not run), so a reference that stops
+  within the hold leaves no clock to time its absence, however short the hold; releasing the divider through the
+  bias wait would still leave that window at each restart. The watchdog's clock must come from the divider (the
+  specification), so the part of the divider that clocks it must not stop in the divider's reset.
+- The mend. div_prog's /4 (a two-stage Johnson ring, which has no parasitic state) takes no reset: ck_sd runs
+  whenever ck does, and the watchdog, armed by en through its synchroniser on ck_sd, watches from the ring's start
+  in every state. fb and clk_div still stand in reset and restart on the reference edge as before. The logic needs no
+  change: the modulator's reset already leaves through its own synchroniser on ck_sd, so it releases cleanly against
+  a running ck_sd. A stop in the bias wait or in align now raises lor, and the sequence waits where it stands and
+  goes on when the reference returns; with no reference at en lor rises once the ring runs (bias_ok), the
+  watchdog's 18-sample limit of a start with no gap known. The plant follows div_prog: ck_sd starts with the ring and
+  is not touched by the divider's reset, and search_phase now sets ck_sd's edges back against the ring's start
+  (where it delayed the divider's release), the same sweep of the count's phase.
+- Checks. div_tb holds rst_n low over 25 ns at 800 MHz: 5 ck_sd rises at each corner, no fb or clk_div edge (row
+  divider_ck_sd_in_reset); its other figures are unchanged (power 602.13 against 602.04 uW at tt). A planted copy
+  with the /4 on the reset again (tests/faults/div_sd_reset.patch) fails that row. The 36 cases: lor within 3.68
+  periods of the last edge in the bias wait and in align, and 5.45 / 6.15 / 6.98 periods (ff / tt / ss) of the
+  ring's start with none at en (band 32 at mid-code, 772 / 687 / 608 MHz); the 39 cases before them and the model
+  suites at every corner pass (`run.py`, this tree).
+- The loop bench's transistor run now keeps ck_sd's phase through its own reset and realignment, so ck_sd comes 1
+  DCO edge after fb at the first compared edge at tt; the model takes that place from the run. At tt model_match
+  reads 18.34 % (15.0 before), at ss 12.12 % (12.22); lock_skew 27.4 / 34.4 ps, spur -53.4 / -51.5 dBc, power
+  5.06 / 4.40 mW (tt / ss, `signoff sim` loop).
+- Not modelled: the ring's first cycles after bias_ok, while the DAC gates still slew, run slower than the plant's
+  settled ring, so lor with none at en comes later than the plant's figure on transistors; no transistor bench runs
+  the ring's start with the divider.
 
 ### Slew gear for supply ramps (D6)
 

@@ -69,7 +69,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 | E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | cold starts over fb's 16 start phases and relocks over 16 return phases, N = 8 and 16, four seeds, on each corner's set: CI runs phases 0, 4, 8, 12 (row cold_lock_phases); `make phases` runs all 16. A cold acquisition's first gear holds the integral until the decision first flips. The last boosted gear runs 96 cycles and ends a loop delay after the next flip: cold_lock_phases 21.65 / 21.55 / 21.67 us (model bench, CI subset), `make phases` 21.71 / 21.69 / 21.77 us over all 16 phases (met); relock 7.49 / 6.41 / 5.57 us against the 5 us stretch (missed, stretch) |
 | E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.00, and 12.08 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb); the span is 10.01 / 10.20 / 10.30 band steps (dco_range on the high_po bias_gen). The R7 ramp from both ends: see R7 |
 | E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.23 / 4.76 / 8.85 ps and bandwidth with it 5 dB lower 1.04 / 2.38 / 0.76 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model), on the previous release's parameter sets. |
-| E5 | the plan's text reset the codes on en falling with the gate open | logic_tb's disable_with_gate_open | disable_with_gate_open passes again: 0 failed checks in the 39 cases (logic_tb, this release's CI run). |
+| E5 | the plan's text reset the codes on en falling with the gate open | logic_tb's disable_with_gate_open | disable_with_gate_open passes again: 0 failed checks in the 75 cases (logic_tb, this release's CI run). |
 | E6 | the ten-cycle transistor run needs its start word within about 0.26 unit | the transistor run prints its start-word error and its up and down counts; row lock_start_word_transistor | This release's CI run: the transistor run, probes and run without device bypass, started 0.160 / 0.120 / 0.137 unit from its word (lock_start_word_transistor met) with decisions of both signs at every corner (3 up and 6 down at tt, 3 and 6 at ss, 5 and 4 at ff; lock_sign_corners met at tt and ss, missed at ff, signoff/pending) and skews within 29.5 / 33.2 / 23.3 ps. |
 
 ## Faults found in the built design
@@ -77,3 +77,4 @@ A finding still open stands on `signoff/pending` with its best figure.
 | finding | failing case | test that answers it | result |
 |---|---|---|---|
 | F1 | cold start past 25 us: the search's residual exceeded the pull-in's reach | search sweep of count phase and band place; blocks characterised at ff 105 C | 21.55 / 21.63 / 21.59 us; at ff 105 C 21.65 us (CI) |
+| F2 | no lor in the bias wait, align or absent at en: ck_sd stood in the divider's reset | cocotb stops there, three sets, N = 8, 16 | the /4 runs in reset: lor within 3.68 periods, 6.98 from ring start (CI) |
