@@ -304,7 +304,9 @@ module pundex_loop_cosim (
 
   // with state_trace, the integrator's and the modulator's state before each ck_sd (clock 0) and
   // clk_div (clock 1) edge goes to state_trace.txt in the run folder: what a model started at that
-  // instant needs (acc as 7.8 with its guard bits below, the synchronisers' bits newest first)
+  // instant needs (acc as 7.8 with its guard bits below, the synchronisers' bits newest first).
+  // Edges while rst_n is low are left out: ck_sd runs through the reset, and before the first edge
+  // has applied it the registers are still unknown
   int state_file;
   initial state_file = 0;
   task automatic trace_state(input int clock);
@@ -317,8 +319,8 @@ module pundex_loop_cosim (
               integ.dec_sync[0], integ.dec_sync[1], integ.int_rail, sdm.toggle_sync[0], sdm.toggle_sync[1],
               sdm.toggle_sync[2], $countones(sdm.tcode), sdm.fraction, sdm.phase, sdm.sd);
   endtask
-  always @(posedge ck_sd) if (state_trace != 0) trace_state(0);
-  always @(posedge clk_div) if (state_trace != 0) trace_state(1);
+  always @(posedge ck_sd) if (state_trace != 0 && rst_n) trace_state(0);
+  always @(posedge clk_div) if (state_trace != 0 && rst_n) trace_state(1);
 
   logic [127:0] nodes;
   always_comb begin

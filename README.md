@@ -43,10 +43,10 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep (at most 25 us) | 21.65 / 21.63 / 21.67 us | model | model |
 | Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16 (at most 25 us) | 21.55 / 21.63 / 21.59 us | model | model |
 | Cold start, every block characterised at ff, 105 C, 1.89 V (at most 25 us) | 21.65 us | model | model |
-| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the full search sweep (sixteenths by eighths) (`make phases`, outside CI; at most 25 us) | 21.71 / 21.69 / 21.77 us, the sweep 21.65 / 21.63 / 21.65 us, on the committed parameter sets | logic's cocotb bench | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the full search sweep (sixteenths by eighths) (`make phases`, outside CI; at most 25 us) | 21.94 / 22.03 / 21.73 us, the sweep 21.69 / 21.65 / 21.69 us, no case unlocked, on the committed parameter sets (this release's run) | logic's cocotb bench | model |
 | Relock over the reference's return phases (stretch: at most 5 us) | 7.49 / 6.41 / 5.57 us, missed (stretch) | model | model |
 | Loss of reference flagged (at most 8 periods) | 2.87 periods at each corner | model | model |
-| Loss of reference flagged in the logic's bench (at most 8 periods) | 4.13 periods | logic_tb | model |
+| Loss of reference flagged in the logic's bench, worst of every case below (at most 8 periods) | 6.98 periods (4.13 stopped in a search step, 3.52 in lock) | logic_tb | model |
 | The same, stopped in the bias wait or in align, tt / ss / ff sets, N = 8 and 16, high and low (at most 8 periods) | 3.68 periods | logic_tb | model |
 | The same, the reference absent at en: periods from the ring's start (at most 8) | 6.98 periods | logic_tb | model |
 | Failed checks of the logic's 75 cocotb cases (none) | 0 | logic_tb | model |

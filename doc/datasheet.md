@@ -30,7 +30,7 @@ as the mean over the seeds with half their spread.
 | Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep | at most 25 us | 21.65 / 21.63 / 21.67 us | model | model |
 | Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16, one run a point | at most 25 us | 21.55 / 21.63 / 21.59 us | model | model |
 | Cold start, every block characterised at ff, 105 C, 1.89 V | at most 25 us | 21.65 us | model | model |
-| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the search sweep in sixteenths by eighths (`make phases`, committed parameter sets) | at most 25 us | 21.71 / 21.69 / 21.77 us; the sweep 21.65 / 21.63 / 21.65 us | logic's cocotb bench, outside CI | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the search sweep in sixteenths by eighths (`make phases`, committed parameter sets) | at most 25 us | 21.94 / 22.03 / 21.73 us; the sweep 21.69 / 21.65 / 21.69 us (this release's run) | logic's cocotb bench, outside CI | model |
 | Loss of reference flagged | at most 8 periods | 2.87 / 2.87 / 2.87 periods | model | model |
 | Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 7.49 / 6.41 / 5.57 us, missed | model | model |
 | Start-up: worst DAC current error at the band search's six counts, on a 10 us supply ramp and from en | at most 0.1 band step | 0.002 / 0.045 / 0.001 band step | startup | schematic |
@@ -115,12 +115,12 @@ on, and when the reference returns the loop relocks through boosted gears withou
 
 | figure | value | bench | kind |
 |---|---|---|---|
-| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 20.17 to 20.67 us, band within one step of ideal; cal high from en until the search ends | logic_tb | model |
-| Cold start from half a band step of residual (N = 8 and 16) | 20.14 to 20.57 us | logic_tb | model |
-| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 4.13 periods (3.37 in lock) | logic_tb | model |
+| Cold start, tt / ss / ff parameters, N = 8, 9, 12, 16 | 20.19 to 21.53 us, band within one step of ideal; cal high from en until the search ends | logic_tb | model |
+| Cold start from half a band step of residual (N = 8 and 16) | 20.24 to 20.53 us | logic_tb | model |
+| Loss of reference, stopped high or low in each search step and in lock, 8 return phases | lor within 4.13 periods (3.52 in lock) | logic_tb | model |
 | Loss of reference in the bias wait (0.6 us in) and in align (1.5 cycles in), tt / ss / ff sets, N = 8 and 16, high and low | lor within 3.68 periods, then lock once it returns | logic_tb | model |
 | Reference absent at en, the same sets, ratios and levels | lor 5.45 to 6.98 periods after the ring starts (bias_ok) | logic_tb | model |
-| References too slow or too fast for any band (at ff and ss) | cal_fail in 8.7 to 30.9 us | logic_tb | model |
+| References too slow or too fast for any band (at ff and ss) | cal_fail in 9.0 to 33.3 us | logic_tb | model |
 | Lock held over 10,000 periods with the measured DCO noise | no drop | logic_tb | model |
 | Outputs unknown after reset, clocks still or running | 0 | logic_reset | RTL (Icarus) |
 

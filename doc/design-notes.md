@@ -1853,11 +1853,20 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   with the /4 on the reset again (tests/faults/div_sd_reset.patch) fails that row. The 36 cases: lor within 3.68
   periods of the last edge in the bias wait and in align, and 5.45 / 6.15 / 6.98 periods (ff / tt / ss) of the
   ring's start with none at en (band 32 at mid-code, 772 / 687 / 608 MHz); the 39 cases before them and the model
-  suites at every corner pass (`run.py`, this tree).
-- The loop bench's transistor run now keeps ck_sd's phase through its own reset and realignment, so ck_sd comes 1
-  DCO edge after fb at the first compared edge at tt; the model takes that place from the run. At tt model_match
-  reads 18.34 % (15.0 before), at ss 12.12 % (12.22); lock_skew 27.4 / 34.4 ps, spur -53.4 / -51.5 dBc, power
-  5.06 / 4.40 mW (tt / ss, `signoff sim` loop).
+  suites at every corner pass (`run.py`, this tree). `make phases` on this tree: cold starts over 16 start phases
+  21.94 / 22.03 / 21.73 us (tt / ss / ff), the full search sweep 21.69 / 21.65 / 21.69 us, no case unlocked, relock
+  8.17 / 6.27 / 6.63 us, lor 3.515 periods.
+- The loop bench's decks release rst_n 4 ns after their start, and ck_sd now runs from the start, so the codes'
+  first updates and the preset's hand-over fall at other times than before; ck_sd's place at the first compared
+  edge is the same (1 DCO edge after fb at tt, both trees). Measured at tt (`signoff sim` loop on this tree and on
+  the tree before): start offset 0.080 against 0.136 MHz, decision offset +1.91 against -1.97 ps, model_match 18.34
+  against 14.96 %, lock_skew 27.4 against 29.5 ps, spur -53.4 against -56.1 dBc, power 5.055 against 5.053 mW, the
+  settling run's start error 399.6 against 439.8 ps and its held skew 6.79 against 5.98 ps. At ss model_match reads
+  12.12 % (12.22 in the last CI run), at ff 26.56 % (24.62, still on signoff/pending with lock_sign_corners, whose
+  last dn step at ff reads -0.083 mV against a quiet -0.091).
+- The first CI run of the mend stopped the loop bench at ff: the transistor run's logic wrapper wrote its state at
+  a ck_sd edge at time 0, before the reset had reached its registers, and the trace reader refuses unknown bits.
+  ck_sd now runs from the deck's start; the wrapper writes no state while rst_n is low.
 - Not modelled: the ring's first cycles after bias_ok, while the DAC gates still slew, run slower than the plant's
   settled ring, so lor with none at en comes later than the plant's figure on transistors; no transistor bench runs
   the ring's start with the divider.

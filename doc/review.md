@@ -11,7 +11,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 | finding | failing case | test that answers it | result |
 |---|---|---|---|
 | R1 | sequencer clocked by the oscillator it starts; bias wait shorter than the bias start-up | cocotb enable, disable and re-enable with bias_ok 1 us late and no clk_div until dco_en; Icarus reset test with clk_div and ck_sd still | logic_tb enable_disable_enable passes (lock 18.25 us both times, dco_en only after bias_ok, dco_en and bias_en fall after gate_on); logic_reset: 0 unknown outputs. The transistor start-up on a 10 us supply ramp at ss and ff is not run yet |
-| R2 | loss-of-reference watchdog aliased during the band search | cocotb cold starts at N = 8, 9, 12, 16 with lor never raised; reference stopped high and low in each search step and in lock, returned at 8 phases | logic_tb: no lor in any cold start; the 16 loss cases pass, lor within 3.61 periods (3.37 in lock). The watchdog samples on ck_sd, not clk_div (design notes) |
+| R2 | loss-of-reference watchdog aliased during the band search | cocotb cold starts at N = 8, 9, 12, 16 with lor never raised; reference stopped high and low in each search step and in lock, returned at 8 phases | logic_tb: no lor in any cold start; the 16 loss cases pass, lor within 4.13 periods (3.52 in lock; this release's CI run). The watchdog samples on ck_sd, not clk_div (design notes) |
 | R3 | default proportional step put the bandwidth above 5 MHz | the model prints loop_gain and bandwidth_mhz at every corner, again with the DCO noise 5 dB lower, and the worst spur over all modulator fractions | model bench, this release's CI run, default kp 1 and ki 0 chosen by `make kp-sweep`: loop gain 0.239 / 0.264 / 0.149, bandwidth from the DCO noise's high-pass corner 0.91 / 1.55 / 0.64 MHz over four seeds; with the DCO noise 5 dB lower the loop gain is 0.40 / 0.44 / 0.25 and the bandwidth 1.04 / 2.38 / 0.76 MHz; worst 25 or 50 MHz spur over all 256 modulator fractions -53.4 / -59.3 / -52.6 dBc (tt / ss / ff, model) |
 | R4 | detector decision sampled as it changed | r4_timing: div_prog and bbpd alone, N = 8 and 16, every corner; rows at least 5 ns each way | decision to clk_div rise and back: 9.62 and 10.18 / 9.53 and 10.27 / 9.67 and 10.14 ns at N = 16, 9.61 and 10.19 / 9.52 and 10.29 / 9.67 and 10.14 ns at N = 8 (tt / ss / ff, r4_timing, schematic) |
 | R5 | no headroom for vring at the top of the range at ss | dco_headroom and dco_range print vring at the top code and the DAC's compliance | vring at the top code 1.184 / 1.156 / 1.205 V and the unit current within 0.06 % of its 0.9 V value (dco_headroom); rows vring_headroom and dac_compliance at every corner. range_high 1042.7 / 896.9 / 1227.0 MHz on the extracted dco_core (dco_range, this release's signoff run) |
@@ -66,7 +66,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 | D6 | the DCO moved 2.6 % per 100 mV of vdd at fixed codes | a supply sensitivity row; the model through a 5 % supply ramp | row dco_supply (the DCO at the lock codes at the corner's supply and 5 % below): 0.615 / 0.769 / 0.601 % per 100 mV (`signoff sim` dco_fixed_codes; at most 1), from a reference that does not follow vdd (low-vt cascodes, a long-channel mirror). The model through the ramp at those figures (supply_ramp) misses with the logic as built; a slew gear that follows it is built and left off, since it enters in a quiet lock (signoff/pending: supply_ramp_skew, supply_ramp_lock) |
 | D7 | the cocotb cold start missed 25 us on two of twenty other seeds at N = 8 | cold lock, lor and relock in the model suite over four seeds each, worst with the spread | The model suite over four seeds each: cold lock 21.65 / 21.63 / 21.67 us and relock 7.49 / 6.41 / 5.57 us worst (model bench, this release's CI run); the N = 8 cold start on the rebuilt prop_pulse's sets locked in 48 of 48 seeds within 20.8 us (design notes, Logic). |
 | E1 | a slow DAC filter could still be settling at the band search's first count | the logic's output cal bypasses every DAC filter from en until the search has ended; checks in the logic's unit and cocotb benches; a start-up bench from en | cal built in dac_band, dac_int, the analog top and the logic, which replaces the band DAC's timer; pundex_logic_tb and every cocotb cold lock check that cal rises with en and falls before acquisition, and stays low through a relock. The start-up bench (startup, bias_gen and both DACs on the schematic, en on a settled supply and on a 10 us supply ramp) showed the gates still slewing into the filter capacitors at the first count: 2.29 / 7.38 / 0.25 band steps off with the logic's 16-cycle bias wait, and bit 5 kept wrongly at ff; the bias wait is now 100 reference cycles (startup_dac_settle 0.045 band step at ss, `signoff sim` startup; bias_ok 0.29 / 0.35 / 0.24 us after en, startup_bias_ok) |
-| E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | cold starts over fb's 16 start phases and relocks over 16 return phases, N = 8 and 16, four seeds, on each corner's set: CI runs phases 0, 4, 8, 12 (row cold_lock_phases); `make phases` runs all 16. A cold acquisition's first gear holds the integral until the decision first flips. The last boosted gear runs 96 cycles and ends a loop delay after the next flip: cold_lock_phases 21.65 / 21.55 / 21.67 us (model bench, CI subset), `make phases` 21.71 / 21.69 / 21.77 us over all 16 phases (met); relock 7.49 / 6.41 / 5.57 us against the 5 us stretch (missed, stretch) |
+| E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | cold starts over fb's 16 start phases and relocks over 16 return phases, N = 8 and 16, four seeds, on each corner's set: CI runs phases 0, 4, 8, 12 (row cold_lock_phases); `make phases` runs all 16. A cold acquisition's first gear holds the integral until the decision first flips. The last boosted gear runs 96 cycles and ends a loop delay after the next flip: cold_lock_phases 21.65 / 21.55 / 21.67 us (model bench, CI subset), `make phases` 21.94 / 22.03 / 21.73 us over all 16 phases (met); relock 7.49 / 6.41 / 5.57 us against the 5 us stretch (missed, stretch) |
 | E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.00, and 12.08 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb); the span is 10.01 / 10.20 / 10.30 band steps (dco_range on the high_po bias_gen). The R7 ramp from both ends: see R7 |
 | E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.23 / 4.76 / 8.85 ps and bandwidth with it 5 dB lower 1.04 / 2.38 / 0.76 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model), on the previous release's parameter sets. |
 | E5 | the plan's text reset the codes on en falling with the gate open | logic_tb's disable_with_gate_open | disable_with_gate_open passes again: 0 failed checks in the 75 cases (logic_tb, this release's CI run). |
