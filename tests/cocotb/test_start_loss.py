@@ -34,6 +34,19 @@ async def lock_after_return(bench, phase):
     bench.check(not bench.state["lor"], "lor still high in lock")
 
 
+async def ring_started(bench, n):
+    """Enable at ratio n; the ring's start (dco_en), or None, with a failed check, if it did not start."""
+    await enable(bench, n)
+    started = await bench.until(lambda s: s["dco_en"], RING_START_S)
+    bench.check(started is not None, "the ring did not start")
+    return started
+
+
+async def run_start_case(dut, kind, corner, n, level, body, seed):
+    name = f"lor_{kind}_{corner}_n{n}_{'high' if level else 'low'}"
+    await run_case(dut, name, body, parameter_set(corner), seed=seed + 32 * CORNERS.index(corner) + 2 * n + level)
+
+
 async def stop_and_return(bench, level, name):
     """Stop the reference here, check lor, then bring it back and check the lock."""
     last, flagged = await lose_reference(bench, level)
@@ -50,16 +63,13 @@ async def stop_and_return(bench, level, name):
 @cocotb.parametrize(corner=CORNERS, n=RATIOS, level=[1, 0])
 async def lor_in_bias_wait(dut, corner, n, level):
     async def body(bench):
-        await enable(bench, n)
-        started = await bench.until(lambda s: s["dco_en"], RING_START_S)
-        if not bench.check(started is not None, "the ring did not start"):
+        if await ring_started(bench, n) is None:
             return
         await bench.wait(BIAS_WAIT_S)
         bench.check(not bench.changes("win"), "the search began within the bias wait")
         await stop_and_return(bench, level, "lor_start_periods")
 
-    name = f"lor_in_bias_wait_{corner}_n{n}_{'high' if level else 'low'}"
-    await run_case(dut, name, body, parameter_set(corner), seed=400 + 32 * CORNERS.index(corner) + 2 * n + level)
+    await run_start_case(dut, "in_bias_wait", corner, n, level, body, 400)
 
 
 @cocotb.test()
@@ -78,8 +88,7 @@ async def lor_in_align(dut, corner, n, level):
         bench.check(not bench.state["div_rst_n"], "the divider left its reset within the four align cycles")
         await stop_and_return(bench, level, "lor_start_periods")
 
-    name = f"lor_in_align_{corner}_n{n}_{'high' if level else 'low'}"
-    await run_case(dut, name, body, parameter_set(corner), seed=500 + 32 * CORNERS.index(corner) + 2 * n + level)
+    await run_start_case(dut, "in_align", corner, n, level, body, 500)
 
 
 @cocotb.test()
@@ -90,9 +99,8 @@ async def lor_absent_at_en(dut, corner, n, level):
         period = plant.reference.period
         plant.stop_reference(level)
         await bench.wait(2 * period)
-        await enable(bench, n)
-        started = await bench.until(lambda s: s["dco_en"], RING_START_S)
-        if not bench.check(started is not None, "the ring did not start"):
+        started = await ring_started(bench, n)
+        if started is None:
             return
         flagged = await bench.until(lambda s: s["lor"], 40 * period)
         if not bench.check(flagged is not None, "lor not raised within 40 periods of the ring's start "
@@ -107,5 +115,4 @@ async def lor_absent_at_en(dut, corner, n, level):
                     "lock or cal_fail rose with no reference")
         await lock_after_return(bench, 0.5)
 
-    name = f"lor_absent_at_en_{corner}_n{n}_{'high' if level else 'low'}"
-    await run_case(dut, name, body, parameter_set(corner), seed=600 + 32 * CORNERS.index(corner) + 2 * n + level)
+    await run_start_case(dut, "absent_at_en", corner, n, level, body, 600)
