@@ -28,8 +28,8 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's CI run (`make test` on a fresh clone: 137.6 CPU-minutes and 26.4 minutes of wall time (151.7 and 29.3 on the
-run before, same code) for the
+from this release's CI run (`make test` on a fresh clone: 187.0 CPU-minutes and 38.7 minutes of wall time (154.7 and 34.9 on the
+run before it, whose loop bench stopped at ff) for the
 whole test command on this project's 8-core machine, 4 signoff jobs) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
 jitter is also given as the mean with half the spread. The datasheet (`doc/datasheet.md`) has the rest, and
 `signoff/pending` lists every figure not yet met and every part not yet built.
@@ -40,12 +40,12 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | The same with the DCO noise 3 dB higher (at most 12 ps) | 5.23 / 4.76 / 8.85 ps | model | model |
 | Loop bandwidth, the DCO noise's high-pass corner, worst of four seeds (at most 5 MHz) | 0.91 / 1.55 / 0.64 MHz | model | model |
 | The same with the DCO noise 5 dB lower (at most 5 MHz) | 1.04 / 2.38 / 0.76 MHz | model | model |
-| Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep (at most 25 us) | 21.65 / 21.63 / 21.67 us | model | model |
-| Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16 (at most 25 us) | 21.55 / 21.63 / 21.59 us | model | model |
-| Cold start, every block characterised at ff, 105 C, 1.89 V (at most 25 us) | 21.65 us | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep (at most 25 us) | 21.94 / 21.63 / 21.65 us | model | model |
+| Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16 (at most 25 us) | 21.55 / 21.63 / 21.65 us | model | model |
+| Cold start, every block characterised at ff, 105 C, 1.89 V (at most 25 us) | 21.71 us | model | model |
 | Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the full search sweep (sixteenths by eighths) (`make phases`, outside CI; at most 25 us) | 21.94 / 22.03 / 21.73 us, the sweep 21.69 / 21.65 / 21.69 us, no case unlocked, on the committed parameter sets (this release's run) | logic's cocotb bench | model |
-| Relock over the reference's return phases (stretch: at most 5 us) | 7.49 / 6.41 / 5.57 us, missed (stretch) | model | model |
-| Loss of reference flagged (at most 8 periods) | 2.87 periods at each corner | model | model |
+| Relock over the reference's return phases (stretch: at most 5 us) | 7.43 / 6.15 / 5.45 us, missed (stretch) | model | model |
+| Loss of reference flagged (at most 8 periods) | 3.02 / 2.87 / 2.87 periods | model | model |
 | Loss of reference flagged in the logic's bench, worst of every case below (at most 8 periods) | 6.98 periods (4.13 stopped in a search step, 3.52 in lock) | logic_tb | model |
 | The same, stopped in the bias wait or in align, tt / ss / ff sets, N = 8 and 16, high and low (at most 8 periods) | 3.68 periods | logic_tb | model |
 | The same, the reference absent at en: periods from the ring's start (at most 8) | 6.98 periods | logic_tb | model |
@@ -58,9 +58,9 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | Least overlap of adjacent bands (at least 0.5 %) | 9.18 / 8.58 / 9.92 % | dco_range | extracted layout |
 | Duty at 800 MHz (45 to 55 %) | 49.54 / 49.60 / 49.64 %; 47.98 to 51.13 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
 | Shortest phase while the gate opens or closes (at least 40 %) | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
-| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 439.8 / 388.5 / 304.7 ps, 5.98 / 4.65 / 9.59 ps | loop | extracted layout |
-| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 29.5 / 33.2 / 23.3 ps, yes at tt and ss, missed at ff (pending), -56.1 / -51.6 / -45.0 dBc, 5.05 mW | loop | extracted layout |
-| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 15.0 / 12.2 / 24.6 %, missed at ff (pending) | loop | extracted layout and model |
+| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 399.6 / 337.3 / 316.1 ps, 6.79 / 4.41 / 8.39 ps | loop | extracted layout |
+| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 27.4 / 34.4 / 21.6 ps, yes at tt and ss, missed at ff (pending), -53.4 / -51.5 / -43.0 dBc, 5.06 mW | loop | extracted layout |
+| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 18.3 / 12.1 / 26.6 %, missed at ff (pending) | loop | extracted layout and model |
 | Start-up from en: worst DAC current error at the band search's six counts (at most 0.1 band step), bias_ok after en (at most 1 us) | 0.002 / 0.045 / 0.001 band step, 0.59 / 0.70 / 0.49 us | startup | schematic |
 | The DCO at the corner's 800 MHz lock codes from -40 to 105 C (at most 3 band steps) | 0.65 / 1.16 / 1.00 band steps (4.98 / 5.70 / 4.38 at the 400 MHz codes, no row) | dco_fixed_codes | schematic feed, extracted dco_core |
 | The DCO at the lock codes at the corner's supply and 5 % below (at most 1 % per 100 mV) | 0.615 / 0.769 / 0.601 % per 100 mV | dco_fixed_codes | schematic feed, extracted dco_core |
@@ -103,7 +103,7 @@ phase. Each block's shortest bench was rerun at the four crossings on dac_band's
 design notes, Crossing runs); on 13, dco_headroom alone was rerun at A.
 
 Still open, each on `signoff/pending` with its figure and attempts: the ten-cycle transistor run at ff, whose sign
-check reads no fall on its last dn after the run's realignment and which the model misses by 24.6 % (tt and ss met);
+check reads no fall on its last dn after the run's realignment and which the model misses by 26.6 % (tt and ss met);
 at N = 8 (400 MHz codes) the DCO drifts 4.4 to
 5.7 band steps over temperature, more than the integral's span leaves, so `make drift` loses lock there (N = 16
 holds; a base current with its own coefficient is the answer found, not built); the supply ramp, which the tracking

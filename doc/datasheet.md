@@ -27,12 +27,12 @@ as the mean over the seeds with half their spread.
 | Ring's 1/f^3 corner | plan: at most 200 kHz | 282 / 299 / 425 kHz, missed | model | model (.noise and ISF on the extracted core) |
 | Feed's white part at 1 MHz against the ring's | plan: at most 3 dB above | +0.18 / -0.96 / -0.48 dB | model | model (.noise of the feed, schematic) |
 | Feed's 1/f corner | plan: at most 200 kHz | 122 / 88 / 176 kHz | model | model (.noise of the feed, schematic) |
-| Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep | at most 25 us | 21.65 / 21.63 / 21.67 us | model | model |
-| Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16, one run a point | at most 25 us | 21.55 / 21.63 / 21.59 us | model | model |
-| Cold start, every block characterised at ff, 105 C, 1.89 V | at most 25 us | 21.65 us | model | model |
+| Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep | at most 25 us | 21.94 / 21.63 / 21.65 us | model | model |
+| Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16, one run a point | at most 25 us | 21.55 / 21.63 / 21.65 us | model | model |
+| Cold start, every block characterised at ff, 105 C, 1.89 V | at most 25 us | 21.71 us | model | model |
 | Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the search sweep in sixteenths by eighths (`make phases`, committed parameter sets) | at most 25 us | 21.94 / 22.03 / 21.73 us; the sweep 21.69 / 21.65 / 21.69 us (this release's run) | logic's cocotb bench, outside CI | model |
-| Loss of reference flagged | at most 8 periods | 2.87 / 2.87 / 2.87 periods | model | model |
-| Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 7.49 / 6.41 / 5.57 us, missed | model | model |
+| Loss of reference flagged | at most 8 periods | 3.02 / 2.87 / 2.87 periods | model | model |
+| Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 7.43 / 6.15 / 5.45 us, missed | model | model |
 | Start-up: worst DAC current error at the band search's six counts, on a 10 us supply ramp and from en | at most 0.1 band step | 0.002 / 0.045 / 0.001 band step | startup | schematic |
 | Start-up: bias_ok after en | at most 1 us | 0.59 / 0.70 / 0.49 us | startup | schematic |
 | The DCO at the corner's 800 MHz lock codes from -40 to 105 C | at most 3 band steps | 0.65 / 1.16 / 1.00 band steps (4.98 / 5.70 / 4.38 at the 400 MHz codes) | dco_fixed_codes | schematic feed, extracted dco_core |
@@ -45,15 +45,15 @@ as the mean over the seeds with half their spread.
 | Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.54 / 49.60 / 49.64 % | ring_buffer | extracted layout |
 | Duty over 20 mismatch samples at tt | 45 to 55 % | 47.98 to 51.13 % | ring_buffer | extracted layout |
 | Shortest output phase while the gate opens or closes | at least 40 % | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
-| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 439.8 / 388.5 / 304.7 ps, 5.98 / 4.65 / 9.59 ps | loop, settling run | extracted layout (ring and dividers fitted) |
-| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 29.5 / 33.2 / 23.3 ps; yes at tt and ss, missed at ff (pending) | loop, transistor run | extracted layout |
-| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 15.0 / 12.2 / 24.6 %, missed at ff (pending) | loop | extracted layout and model |
-| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -56.1 / -51.6 / -45.0 dBc, 5.05 mW at tt (4.40 / 5.92 mW at ss / ff) | loop, transistor run | extracted layout |
+| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 399.6 / 337.3 / 316.1 ps, 6.79 / 4.41 / 8.39 ps | loop, settling run | extracted layout (ring and dividers fitted) |
+| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 27.4 / 34.4 / 21.6 ps; yes at tt and ss, missed at ff (pending) | loop, transistor run | extracted layout |
+| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 18.3 / 12.1 / 26.6 %, missed at ff (pending) | loop | extracted layout and model |
+| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -53.4 / -51.5 / -43.0 dBc, 5.06 mW at tt (4.40 / 5.92 mW at ss / ff) | loop, transistor run | extracted layout |
 
 The settling run started 0.004 / 0.091 / 0.071 unit from the fitted lock point and the transistor run 0.160 / 0.120 /
 0.137 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
 frequency still moves while the first alignment reads it; at ff the realigned run decides both ways but its sign
-check reads no fall on the last dn, and the model misses it by 24.6 % (both on `signoff/pending`, with the ring's
+check reads no fall on the last dn, and the model misses it by 26.6 % (both on `signoff/pending`, with the ring's
 1/f^3 corner, prop_pulse's up and dn asymmetry, the detector's offset over mismatch, the supply ramp and the crossing
 runs' findings).
 

@@ -1867,6 +1867,15 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
 - The first CI run of the mend stopped the loop bench at ff: the transistor run's logic wrapper wrote its state at
   a ck_sd edge at time 0, before the reset had reached its registers, and the trace reader refuses unknown bits.
   ck_sd now runs from the deck's start; the wrapper writes no state while rst_n is low.
+- This release's CI run (`.ci/run` on a fresh clone of the tree with the mend and the wrapper's fix): exit 0, 76 of
+  87 items passed and the 11 that failed all on signoff/pending; lor_start 3.68 periods, lor_absent 6.98,
+  lor_logic 6.98, 75 cases with no failed check, divider_ck_sd_in_reset 5 rises at each corner, the planted copy
+  caught; cold_lock 21.94 / 21.63 / 21.65 us, cold_lock_search 21.55 / 21.63 / 21.65 us, cold_lock_ff_105C 21.71 us,
+  relock 7.43 / 6.15 / 5.45 us (stretch, missed), model lor 3.02 / 2.87 / 2.87 periods; model_match 18.3 / 12.1 /
+  26.6 %. CPU of the test command 187.0 CPU-minutes (38.7 minutes of wall time) against 154.7 on the run before
+  it, whose loop bench stopped at ff: the benches that both runs finished took a median 14 % more CPU in the later
+  one on the same code, the rest is the loop bench at ff (35.0 CPU-minutes), the cases and div_tb's reset run
+  (about 1.5 CPU-minutes over the three corners).
 - Not modelled: the ring's first cycles after bias_ok, while the DAC gates still slew, run slower than the plant's
   settled ring, so lor with none at en comes later than the plant's figure on transistors; no transistor bench runs
   the ring's start with the divider.

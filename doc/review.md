@@ -62,19 +62,19 @@ A finding still open stands on `signoff/pending` with its best figure.
 | D2 | at kp 3 the loop slewed under the feed's flicker, and the tone method's bandwidth moved from 0.99 to 2.04 MHz between seeds | jitter, loop gain and bandwidth over four seeds, the bandwidth from the DCO noise's high-pass corner; a kp and ki sweep at every corner (`make kp-sweep`) | kp 1 and ki 0 chosen by `make kp-sweep` on the previous release's parameter sets (design notes, Loop model); this release's CI run: jitter 2.82 / 2.48 / 4.69 ps worst of four seeds (mean 2.76 / 2.42 / 4.54 ps), loop gain 0.239 / 0.264 / 0.149, bandwidth 0.91 / 1.55 / 0.64 MHz (model). |
 | D3 | the drawn proportional step was 38 % below the schematic's and unpredictable, its units on nodes that the drives reached | dco_step_tb on the extracted core at every corner from a settled operating point, row prop_step (mean step at the default kp within 25 % of (kp + 1) x 0.5 ps); prop_mismatch | prop_pulse rebuilt with cascoded units, always-on steering pairs (the dn pair in low-vt nfets), complementary drives and shield tracks. Mean step at the default kp 1 within +4.1 / +8.5 / -12.4 % of 1.0 ps, prop_match +2.1 % at tt (dco_step_tb, this release's CI run); the drawn prop_pulse within -3 to +10.4 % of the schematic's at kp 0, 3 and 7 with an ideal current pulse on each core (design notes). prop_mismatch at 5 ps steps: -6.8 / -13.8 / +15.3 % nominal and -20.0 to -1.6 % over 10 samples, on signoff/pending after three attempts. |
 | D4 | the DCO drifted 11.4 % from -40 to 105 C at fixed codes, past the integral span | a drift row at every corner; `make drift` at N = 8 and 16, both directions | bias_gen's reference current falls with temperature against the ring's coefficient, on high_po resistors, whose coefficient ngspice applies (the kit's xhigh_po body gets none in ngspice: review-D4-xhigh_po); row dco_drift (dco_fixed_codes, the DCO at the corner's lock codes at -40 and 105 C): 0.650 / 1.160 / 1.000 band steps (`signoff sim`, schematic feed, extracted dco_core; at most 3). `make drift`: see R7 |
-| D5 | dt_p was read before the drawn sink mirror settled and interpolated between kp 3 and 7; the settling run started 0.35 to 0.49 MHz off and ran a fixed 2.8 us | dt_p simulated at every kp 0 to 7 from 150 ns, 30 ns after each kp change; the settling run from the fitted lock point through the logic's gears to a settling criterion; lock_hold and model_match at every corner | dt_p within 1.3 % of a core held at kp 2 (design notes). This release's CI run: the settling run, with the logic's lock detector in its wrapper, started 439.8 / 388.5 / 304.7 ps out and 0.004 / 0.091 / 0.071 unit from the lock point, locked 128 cycles into the last gear and held 5.98 / 4.65 / 9.59 ps over the 20 cycles after its criterion (lock_hold met); model_match 15.0 / 12.2 / 24.6 % against the transistor run, met at tt and ss, missed at ff (signoff/pending), with the model started from the logic's own state at the first compared edge as the wrapper traced it (28.1 / 20.3 / 11.5 % from a preset state: design notes, Closing the loop). |
+| D5 | dt_p was read before the drawn sink mirror settled and interpolated between kp 3 and 7; the settling run started 0.35 to 0.49 MHz off and ran a fixed 2.8 us | dt_p simulated at every kp 0 to 7 from 150 ns, 30 ns after each kp change; the settling run from the fitted lock point through the logic's gears to a settling criterion; lock_hold and model_match at every corner | dt_p within 1.3 % of a core held at kp 2 (design notes). This release's CI run: the settling run, with the logic's lock detector in its wrapper, started 399.6 / 337.3 / 316.1 ps out and 0.010 / 0.037 / 0.028 unit from the lock point, locked 128 cycles into the last gear and held 6.79 / 4.41 / 8.39 ps over the 20 cycles after its criterion (lock_hold met); model_match 18.3 / 12.1 / 26.6 % against the transistor run, met at tt and ss, missed at ff (signoff/pending), with the model started from the logic's own state at the first compared edge as the wrapper traced it (28.1 / 20.3 / 11.5 % from a preset state: design notes, Closing the loop). |
 | D6 | the DCO moved 2.6 % per 100 mV of vdd at fixed codes | a supply sensitivity row; the model through a 5 % supply ramp | row dco_supply (the DCO at the lock codes at the corner's supply and 5 % below): 0.615 / 0.769 / 0.601 % per 100 mV (`signoff sim` dco_fixed_codes; at most 1), from a reference that does not follow vdd (low-vt cascodes, a long-channel mirror). The model through the ramp at those figures (supply_ramp) misses with the logic as built; a slew gear that follows it is built and left off, since it enters in a quiet lock (signoff/pending: supply_ramp_skew, supply_ramp_lock) |
-| D7 | the cocotb cold start missed 25 us on two of twenty other seeds at N = 8 | cold lock, lor and relock in the model suite over four seeds each, worst with the spread | The model suite over four seeds each: cold lock 21.65 / 21.63 / 21.67 us and relock 7.49 / 6.41 / 5.57 us worst (model bench, this release's CI run); the N = 8 cold start on the rebuilt prop_pulse's sets locked in 48 of 48 seeds within 20.8 us (design notes, Logic). |
+| D7 | the cocotb cold start missed 25 us on two of twenty other seeds at N = 8 | cold lock, lor and relock in the model suite over four seeds each, worst with the spread | The model suite over four seeds each: cold lock 21.94 / 21.63 / 21.65 us and relock 7.43 / 6.15 / 5.45 us worst (model bench, this release's CI run); the N = 8 cold start on the rebuilt prop_pulse's sets locked in 48 of 48 seeds within 20.8 us (design notes, Logic). |
 | E1 | a slow DAC filter could still be settling at the band search's first count | the logic's output cal bypasses every DAC filter from en until the search has ended; checks in the logic's unit and cocotb benches; a start-up bench from en | cal built in dac_band, dac_int, the analog top and the logic, which replaces the band DAC's timer; pundex_logic_tb and every cocotb cold lock check that cal rises with en and falls before acquisition, and stays low through a relock. The start-up bench (startup, bias_gen and both DACs on the schematic, en on a settled supply and on a 10 us supply ramp) showed the gates still slewing into the filter capacitors at the first count: 2.29 / 7.38 / 0.25 band steps off with the logic's 16-cycle bias wait, and bit 5 kept wrongly at ff; the bias wait is now 100 reference cycles (startup_dac_settle 0.045 band step at ss, `signoff sim` startup; bias_ok 0.29 / 0.35 / 0.24 us after en, startup_bias_ok) |
-| E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | cold starts over fb's 16 start phases and relocks over 16 return phases, N = 8 and 16, four seeds, on each corner's set: CI runs phases 0, 4, 8, 12 (row cold_lock_phases); `make phases` runs all 16. A cold acquisition's first gear holds the integral until the decision first flips. The last boosted gear runs 96 cycles and ends a loop delay after the next flip: cold_lock_phases 21.65 / 21.55 / 21.67 us (model bench, CI subset), `make phases` 21.94 / 22.03 / 21.73 us over all 16 phases (met); relock 7.49 / 6.41 / 5.57 us against the 5 us stretch (missed, stretch) |
+| E2 | a bang-bang loop needs E / dt_p cycles to pull in a phase error E | cold start over 16 fb phases and relock over 16 return phases, N = 8 and 16 | cold starts over fb's 16 start phases and relocks over 16 return phases, N = 8 and 16, four seeds, on each corner's set: CI runs phases 0, 4, 8, 12 (row cold_lock_phases); `make phases` runs all 16. A cold acquisition's first gear holds the integral until the decision first flips. The last boosted gear runs 96 cycles and ends a loop delay after the next flip: cold_lock_phases 21.94 / 21.49 / 21.63 us (model bench, CI subset), `make phases` 21.94 / 22.03 / 21.73 us over all 16 phases (met); relock 7.43 / 6.15 / 5.45 us against the 5 us stretch (missed, stretch) |
 | E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.00, and 12.08 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb); the span is 10.01 / 10.20 / 10.30 band steps (dco_range on the high_po bias_gen). The R7 ramp from both ends: see R7 |
 | E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.23 / 4.76 / 8.85 ps and bandwidth with it 5 dB lower 1.04 / 2.38 / 0.76 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model), on the previous release's parameter sets. |
 | E5 | the plan's text reset the codes on en falling with the gate open | logic_tb's disable_with_gate_open | disable_with_gate_open passes again: 0 failed checks in the 75 cases (logic_tb, this release's CI run). |
-| E6 | the ten-cycle transistor run needs its start word within about 0.26 unit | the transistor run prints its start-word error and its up and down counts; row lock_start_word_transistor | This release's CI run: the transistor run, probes and run without device bypass, started 0.160 / 0.120 / 0.137 unit from its word (lock_start_word_transistor met) with decisions of both signs at every corner (3 up and 6 down at tt, 3 and 6 at ss, 5 and 4 at ff; lock_sign_corners met at tt and ss, missed at ff, signoff/pending) and skews within 29.5 / 33.2 / 23.3 ps. |
+| E6 | the ten-cycle transistor run needs its start word within about 0.26 unit | the transistor run prints its start-word error and its up and down counts; row lock_start_word_transistor | This release's CI run: the transistor run, probes and run without device bypass, started 0.099 / 0.145 / 0.088 unit from its word (lock_start_word_transistor met) with decisions of both signs at every corner (3 up and 6 down at tt, 3 and 6 at ss, 6 and 3 at ff; lock_sign_corners met at tt and ss, missed at ff, signoff/pending) and skews within 27.4 / 34.4 / 21.6 ps. |
 
 ## Faults found in the built design
 
 | finding | failing case | test that answers it | result |
 |---|---|---|---|
-| F1 | cold start past 25 us: the search's residual exceeded the pull-in's reach | search sweep of count phase and band place; blocks characterised at ff 105 C | 21.55 / 21.63 / 21.59 us; at ff 105 C 21.65 us (CI) |
+| F1 | cold start past 25 us: the search's residual exceeded the pull-in's reach | search sweep of count phase and band place; blocks characterised at ff 105 C | 21.55 / 21.63 / 21.65 us; at ff 105 C 21.71 us (CI) |
 | F2 | no lor in the bias wait, align or absent at en: ck_sd stood in the divider's reset | cocotb stops there, three sets, N = 8, 16 | the /4 runs in reset: lor within 3.68 periods, 6.98 from ring start (CI) |
