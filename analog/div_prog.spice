@@ -58,7 +58,7 @@ cckr ckr vss 20f
 xrstin rst_n rsta vdd vss div_inv wn=0.42
 xsync1 vdd ckr rsta sync1 vdd vss div_dff wo=0.5
 xsync2 sync1 ckr rsta sync2 vdd vss div_dff wo=0.5
-* the reset gates of ten flops (the /4 takes none), about 25 fF, released well inside one ck period
+* the reset gates of ten flops (the /4 takes none), released well inside one ck period
 xrst sync2 rst vdd vss div_inv wn=1.5
 
 * ratio decode, static; n4 set means 16, else 8 + n[2:0] (n3 is not needed)

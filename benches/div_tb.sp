@@ -131,8 +131,8 @@ let rise = high[1,length(time)-1]*(1-high[0,length(time)-2])
 let fb_rises = mean(rise)*length(rise)
 let high = v(clk_div) gt 0.85
 let rise = high[1,length(time)-1]*(1-high[0,length(time)-2])
-let fb_rises_in_reset = fb_rises + mean(rise)*length(rise)
+let fb_clk_div_rises_in_reset = fb_rises + mean(rise)*length(rise)
 echo "ck_sd_rises_in_reset = $&ck_sd_rises_in_reset"
-echo "fb_rises_in_reset = $&fb_rises_in_reset"
+echo "fb_clk_div_rises_in_reset = $&fb_clk_div_rises_in_reset"
 .endc
 .end
