@@ -50,8 +50,8 @@ as the mean over the seeds with half their spread.
 | Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 18.3 / 12.1 / 26.6 %, missed at ff (pending) | loop | extracted layout and model |
 | Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -53.4 / -51.5 / -43.0 dBc, 5.06 mW at tt (4.40 / 5.92 mW at ss / ff) | loop, transistor run | extracted layout |
 
-The settling run started 0.004 / 0.091 / 0.071 unit from the fitted lock point and the transistor run 0.160 / 0.120 /
-0.137 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
+The settling run started 0.010 / 0.037 / 0.028 unit from the fitted lock point and the transistor run 0.099 / 0.145 /
+0.088 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
 frequency still moves while the first alignment reads it; at ff the realigned run decides both ways but its sign
 check reads no fall on the last dn, and the model misses it by 26.6 % (both on `signoff/pending`, with the ring's
 1/f^3 corner, prop_pulse's up and dn asymmetry, the detector's offset over mismatch, the supply ramp and the crossing
