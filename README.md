@@ -28,8 +28,8 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's CI run (`make test` on a fresh clone: 187.0 CPU-minutes and 38.7 minutes of wall time (154.7 and 34.9 on the
-run before it, whose loop bench stopped at ff) for the
+from this release's CI run (`make test` on a fresh clone: 158.9 CPU-minutes and 35.3 minutes of wall time (187.0 and 38.7 on the
+run before it, every figure the same) for the
 whole test command on this project's 8-core machine, 4 signoff jobs) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
 jitter is also given as the mean with half the spread. The datasheet (`doc/datasheet.md`) has the rest, and
 `signoff/pending` lists every figure not yet met and every part not yet built.

@@ -1875,7 +1875,8 @@ Held 50 mV lower or higher at tt, vring moves the row by less than 0.001 band st
   26.6 %. CPU of the test command 187.0 CPU-minutes (38.7 minutes of wall time) against 154.7 on the run before
   it, whose loop bench stopped at ff: the benches that both runs finished took a median 14 % more CPU in the later
   one on the same code, the rest is the loop bench at ff (35.0 CPU-minutes), the cases and div_tb's reset run
-  (about 1.5 CPU-minutes over the three corners).
+  (about 1.5 CPU-minutes over the three corners). A third run, on the final commit (comments, a printed name and
+  documents changed after the second), printed every figure the same in 158.9 CPU-minutes and 35.3 minutes.
 - Not modelled: the ring's first cycles after bias_ok, while the DAC gates still slew, run slower than the plant's
   settled ring, so lor with none at en comes later than the plant's figure on transistors; no transistor bench runs
   the ring's start with the divider.
