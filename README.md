@@ -56,11 +56,11 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | Range, band 63 at integral full (at least 800 MHz) | 1026.2 / 881.9 / 1195.2 MHz | dco_range | extracted layout |
 | Top frequency's floor at ss -40 C 1.71 V, band 63 without the integral DAC (at least 800 MHz) | 827.8 MHz | dco_top_tb | extracted layout |
 | Least overlap of adjacent bands (at least 0.5 %) | 9.18 / 8.58 / 9.92 % | dco_range | extracted layout |
-| Duty at 800 MHz (45 to 55 %) | 49.54 / 49.60 / 49.64 %; 47.98 to 51.13 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
-| Shortest phase while the gate opens or closes (at least 40 %) | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
-| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 399.6 / 337.3 / 316.1 ps, 6.79 / 4.41 / 8.39 ps | loop | extracted layout |
-| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 27.4 / 34.4 / 21.6 ps, yes at tt and ss, missed at ff (pending), -53.4 / -51.5 / -43.0 dBc, 5.06 mW | loop | extracted layout |
-| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 18.3 / 12.1 / 26.6 %, missed at ff (pending) | loop | extracted layout and model |
+| Duty at 800 MHz (45 to 55 %) | 49.65 / 49.67 / 49.63 %; 47.98 to 51.29 % over 20 mismatch samples at tt | ring_buffer | extracted layout |
+| Shortest phase while the gate opens or closes (at least 40 %) | 49.48 / 49.61 / 49.47 %; 48.62 % at ss -40 C 1.71 V | gate | extracted layout |
+| Settling run on the logic's gears and lock detector: start error (at least 250 ps), largest skew over the 20 cycles after settling (at most 100 ps) | 324.0 / 347.7 / 299.9 ps, 5.77 / 4.30 / 9.84 ps | loop | extracted layout |
+| Ten-cycle transistor run: largest skew (at most 100 ps), decisions of both signs, spur (at most -35 dBc), power at tt (at most 14 mW) | 29.6 / 33.0 / 20.7 ps, yes at tt and ss, missed at ff (pending), -52.9 / -51.6 / -44.2 dBc, 5.04 mW | loop | extracted layout |
+| Model against the transistor run, from the logic's own state at the first compared edge (at most 20 %) | 9.5 / 11.4 / 18.5 % | loop | extracted layout and model |
 | Start-up from en: worst DAC current error at the band search's six counts (at most 0.1 band step), bias_ok after en (at most 1 us) | 0.002 / 0.045 / 0.001 band step, 0.59 / 0.70 / 0.49 us | startup | schematic |
 | The DCO at the corner's 800 MHz lock codes from -40 to 105 C (at most 3 band steps) | 0.65 / 1.16 / 1.00 band steps (4.98 / 5.70 / 4.38 at the 400 MHz codes, no row) | dco_fixed_codes | schematic feed, extracted dco_core |
 | The DCO at the lock codes at the corner's supply and 5 % below (at most 1 % per 100 mV) | 0.615 / 0.769 / 0.601 % per 100 mV | dco_fixed_codes | schematic feed, extracted dco_core |
@@ -83,6 +83,12 @@ there, and 6.98 periods after the ring starts when the reference is absent (logi
 logic could do it, since every clock the logic has stands while the divider is held (design notes, Logic, Loss of
 reference before the loop runs).
 
+The output gate's latch is out_buf's own, a clocked inverter and an inverter on ck and ckb, in place of the kit's
+latch: at ss -40 C 1.71 V the kit's latch, with its own two clock inverters, passed the synchroniser's output 78 ps
+after ck had risen again, and the first high phase after an opening read 37.81 %; open now rises 179 ps into ck's
+664 ps low phase there (design notes, Level restorer and output buffer). The gate and duty benches take
+out_buf's flops and or3 as the kit's extracted layouts, with their junction areas and wire capacitance.
+
 The band search's residual and the acquisition's reach agree at the three corners and at ff 105 C 1.89 V (the model
 cannot yet be characterised at ss -40 C, `signoff/pending`): the search keeps a band
 while its count reads at most 16 N + 1, so it ends within about 0.85 of a band step of the target either way; the
@@ -100,17 +106,19 @@ vdd. The analog top's wire loads come from a floorplan of the blocks as they now
 with unequal drivers on its inputs. The logic's last boosted acquisition gear runs three of its integral's time
 constants and ends a loop delay after the next decision flip, so a cold start locks within 25 us from every start
 phase. Each block's shortest bench was rerun at the four crossings on dac_band's former 17 base cells (`make crossings`,
-design notes, Crossing runs); on 13, dco_headroom alone was rerun at A.
+design notes, Crossing runs); on 13, dco_headroom alone was rerun at A, and out_buf_tb at all four on
+out_buf's own gate latch.
 
 Still open, each on `signoff/pending` with its figure and attempts: the ten-cycle transistor run at ff, whose sign
-check reads no fall on its last dn after the run's realignment and which the model misses by 26.6 % (tt and ss met);
+check reads no fall on its last dn after the run's realignment (tt and ss met);
 at N = 8 (400 MHz codes) the DCO drifts 4.4 to
 5.7 band steps over temperature, more than the integral's span leaves, so `make drift` loses lock there (N = 16
 holds; a base current with its own coefficient is the answer found, not built); the supply ramp, which the tracking
 loop follows only with a slew gear that also enters in a quiet lock (built, off); the ring's 1/f^3 corner (282 / 299 /
 425 kHz against the budget's 200); prop_pulse's up and dn asymmetry; the detector's offset over mismatch (2.58 ps 3
 sigma against 2); the crossings' findings (prop_pulse's step at the slow crossings, the supply move at A and C, the
-top's vring margin at ss -40 C); and the logic's flow, the circuit faults and the power goal, which are not built in
+top's vring margin at ss -40 C); the kit cells that benches still take from the kit's plain netlists (div_prog's,
+and out_buf's in out_buf_tb and in the model and loop benches' measure of its load); and the logic's flow, the circuit faults and the power goal, which are not built in
 this release.
 
 ## Tools

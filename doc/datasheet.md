@@ -4,7 +4,9 @@ PUNDEX multiplies a 50 MHz reference by N = 8 to 16 to a forwarded clock of 400 
 the bench that made it and its kind: schematic (a transistor simulation with estimated wire loads), model (the
 sampled loop model, or the logic in cocotb around it, with parameters that the same bench measured at that corner)
 or extracted layout (dco_core drawn, the other blocks' schematics). Every bench that lists dco_core simulates the drawn
-block's extracted netlist (kind extracted layout), and the model takes its parameters from those benches. The
+block's extracted netlist (kind extracted layout), and the model takes its parameters from those benches. The gate
+and duty benches (gate, ring_buffer) take out_buf's kit cells, two flops and an or3, as the kit's extracted layouts;
+every other bench takes kit cells from the kit's plain netlists. The
 figures come from this release's `signoff run signoff/pundex.toml` (`make test`), at tt_027C_1v80 / ss_105C_1v71 /
 ff_n40C_1v89, unless a row says otherwise; one bench is run with `signoff sim signoff/pundex.toml BENCH --corner
 CORNER`.
@@ -42,18 +44,19 @@ as the mean over the seeds with half their spread.
 | Highest frequency, band 63, integral full | at least 800 MHz | 1026.2 / 881.9 / 1195.2 MHz | dco_range | extracted layout |
 | Top frequency's floor at ss -40 C 1.71 V (band 63, integral DAC left out) | at least 800 MHz | 827.8 MHz (919.4 MHz with the integral full, dco_headroom at that crossing, vring 16.4 mV under its 1.31 V) | dco_top_tb | extracted layout |
 | Least overlap of adjacent bands | at least 0.5 % | 9.18 / 8.58 / 9.92 % | dco_range | extracted layout |
-| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.54 / 49.60 / 49.64 % | ring_buffer | extracted layout |
-| Duty over 20 mismatch samples at tt | 45 to 55 % | 47.98 to 51.13 % | ring_buffer | extracted layout |
-| Shortest output phase while the gate opens or closes | at least 40 % | 49.36 / 49.74 / 49.42 % | gate | extracted layout |
-| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 399.6 / 337.3 / 316.1 ps, 6.79 / 4.41 / 8.39 ps | loop, settling run | extracted layout (ring and dividers fitted) |
-| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 27.4 / 34.4 / 21.6 ps; yes at tt and ss, missed at ff (pending) | loop, transistor run | extracted layout |
-| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 18.3 / 12.1 / 26.6 %, missed at ff (pending) | loop | extracted layout and model |
-| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -53.4 / -51.5 / -43.0 dBc, 5.06 mW at tt (4.40 / 5.92 mW at ss / ff) | loop, transistor run | extracted layout |
+| Duty at 800 MHz through ring, restorer and out_buf into 250 fF | 45 to 55 % | 49.65 / 49.67 / 49.63 % | ring_buffer | extracted layout |
+| Duty over 20 mismatch samples at tt | 45 to 55 % | 47.98 to 51.29 % | ring_buffer | extracted layout |
+| Shortest output phase while the gate opens or closes | at least 40 % | 49.48 / 49.61 / 49.47 % | gate | extracted layout |
+| The same at ss -40 C 1.71 V | at least 40 % | 48.62 % | gate | extracted layout |
+| Phase error at the start of the settling run, largest skew over the 20 cycles after it has settled | at least 250 ps, at most 100 ps | 324.0 / 347.7 / 299.9 ps, 5.77 / 4.30 / 9.84 ps | loop, settling run | extracted layout (ring and dividers fitted) |
+| Largest skew of the ten-cycle transistor run; decisions of both signs, each pulse moving vring its way | at most 100 ps; yes | 29.6 / 33.0 / 20.7 ps; yes at tt and ss, missed at ff (pending) | loop, transistor run | extracted layout |
+| Model against the transistor run on the same phase step, from the logic's own state at the first compared edge | at most 20 % | 9.5 / 11.4 / 18.5 % | loop | extracted layout and model |
+| Largest spur at 25 or 50 MHz, power in lock | at most -35 dBc, at most 14 mW (tt) | -52.9 / -51.6 / -44.2 dBc, 5.04 mW at tt (4.38 / 5.90 mW at ss / ff) | loop, transistor run | extracted layout |
 
-The settling run started 0.010 / 0.037 / 0.028 unit from the fitted lock point and the transistor run 0.099 / 0.145 /
-0.088 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
+The settling run started 0.012 / 0.039 / 0.033 unit from the fitted lock point and the transistor run 0.123 / 0.176 /
+0.133 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
 frequency still moves while the first alignment reads it; at ff the realigned run decides both ways but its sign
-check reads no fall on the last dn, and the model misses it by 26.6 % (both on `signoff/pending`, with the ring's
+check reads no fall on the last dn (on `signoff/pending`, with the ring's
 1/f^3 corner, prop_pulse's up and dn asymmetry, the detector's offset over mismatch, the supply ramp and the crossing
 runs' findings).
 
@@ -193,8 +196,9 @@ values pass two pclk flops.
 
 The bias_gen and detector rows come from this release's bench runs (on the high_po bias_gen and the top's loads); the
 DAC, dco_core and prop_pulse rows from the previous release's CI run, on the former bias_gen; the divider rows from
-this release's CI run (div_tb); the restorer and output buffer rows from earlier releases' runs of the same benches,
-whose blocks are unchanged here.
+this release's CI run (div_tb); the output buffer rows from this release's CI run of out_buf_tb, which takes
+out_buf's flops and or3 from the kit's plain netlists, and the gate latch's timing from a probe of the gate bench's
+deck; the restorer rows from earlier releases' runs of the same bench, whose block is unchanged here.
 
 | block | figure | value | bench | kind |
 |---|---|---|---|---|
@@ -222,14 +226,15 @@ whose blocks are unchanged here.
 | bbpd | offset (no mismatch), on the top's loads | +0.03 ps | bbpd_tb | schematic |
 | bbpd | up and dn pulse width | 1.43 ns (ss 1.95) | bbpd_tb | schematic |
 | bbpd | decision after the later edge, into dec's wire | 0.78 ns (ss 1.09) | bbpd_tb | schematic |
-| out_buf | duty at 800 MHz, 250 fF | 49.9 % | out_buf_tb | schematic |
+| out_buf | duty at 800 MHz, 250 fF | 50.0 % | out_buf_tb | schematic |
 | out_buf | rise 10-90 % at 250 fF | 94 ps | out_buf_tb | schematic |
 | out_buf | shortest phase while the gate opens or closes | 49.9 % of a period | out_buf_tb | schematic |
-| out_buf | power at 800 MHz, 250 fF | 1.30 mW | out_buf_tb | schematic |
+| out_buf | power at 800 MHz, 250 fF | 1.27 mW | out_buf_tb | schematic |
+| out_buf | gate latch: open after ck falls, at ss -40 C 1.71 V | 179 ps, in a 664 ps low phase | gate's toggle deck, probed (scratch run) | schematic, kit cells extracted |
 
 The tuning curves of every band at each corner are in `tuning_curve.png` (dco_range), and the loop bench's lock
-transient in `lock_transient.png` (this release's CI run at tt: the settling run through the gears and tracking, and the
-transistor run against the model).
+transient in `lock_transient.png` (`signoff sim` loop at tt on this release's tree, as `make lock` runs it: the settling
+run through the gears and tracking, and the transistor run against the model).
 
 ## dco_core layout
 

@@ -797,6 +797,64 @@ build/ring_explore (not committed), about 90 CPU-minutes in all with the five mo
 - ck_rise_ps came out at -1195 ps at ff, because crossings were counted by index from an operating point with both
   outputs high. The 10 % crossing is now taken after a fixed time.
 
+### The gate's first high phase at ss -40 C (a design failure, mended)
+
+- What failed. At ss, -40 C, 1.71 V, with out_buf's flops, latch and or3 simulated as the kit's extracted layouts,
+  the first high phase of clk_out after every opening of the gate read 37.81 % of a period (limit 40 %), whatever
+  gate_en's phase; at ss 105 C it read 42.51 % (gate bench, `signoff sim`).
+- Why the benches passed. The gate bench ran at the three listed corners only, and took the kit cells from the
+  kit's plain netlists, which carry no junction areas or wire capacitance: on them the same deck read 48.62 % at ss
+  -40 C, and the last CI run 49.74 % at ss 105 C. out_buf_tb drives out_buf from bench sources.
+- The bench that shows it. signoff/pundex.toml lists sky130_fd_sc_hd__dfrtp_1, dlrtn_1 and or3_1 with
+  `parasitics = "c"`, the gate and ring_buffer benches hold them, and the row gate_phase_ss_n40C reads the gate
+  bench at the slow corner at -40 C. On the latch as it was: gate_phase 49.28 / 42.51 / 49.33 % (tt / ss / ff),
+  gate_phase_ss_n40C 37.81 %, duty 49.42 / 50.03 / 49.49 % and 47.78 to 51.12 % over the 20 samples at tt.
+- Cause, from a probe of the gate bench's toggle deck at ss -40 C (ck 1252 ps, high 588 ps on average). The second
+  synchroniser flop rises 551 ps after ck rises; dlrtn_1 opens when ck falls, and its output follows 746 ps after
+  that fall, against a 664 ps low phase: its two clock inverters take 228 ps, its stacked high-vt
+  pull-up of the inner node 251 ps, its inner inverter 126 ps and its output 142 ps. open rises 78 ps after the
+  next ck rise, so nand(ck, open) lets pgate fall 241 ps after that rise and clk_out rises 367 ps after it, against
+  157 and 236 ps in steady running: the first high phase loses 131 ps. The divider's load on ck plays no part. The
+  kit's dlrtn_4, dlrtp_4 and dlxtn_4 have dlrtn_1's input, clock and inner devices, with a larger output only (the
+  kit's netlists), so no kit latch is faster where it matters.
+- First attempt (dropped): a pass gate from sync2 into lm on ck and ckb, lmb = nand(lm, rst_n), an inverter to
+  open and a clocked keeper from lmb. open rose 247 ps after ck fell at ss -40 C, gate_phase_ss_n40C 48.54 %, the
+  gate and duty rows met at every corner and the loop bench at tt and ss. At ff the loop bench stopped: the
+  transistor run's first probe found no operating point (gmin and source stepping failed, the last trouble at a
+  device of the second flop, `signoff sim` loop). The pass gate joined the flop's output to the latch's storage
+  node; with an input that drives gates only (the kit's latch has an inverter there), the same deck found its
+  operating point (the second attempt's latch in a scratch copy of the probe's deck, run to 0.2 ns), and the pass
+  gate's copy failed it again there.
+- The mend (second attempt, kept). The gate latch is out_buf's own, on ck and ckb directly, with no clock
+  inverters: a clocked inverter (1 um devices, ckb's nfet and ck's pfet next to the output) from sync2 into lmn,
+  an inverter to open (1 / 2 um), a pfet that sets lmn in reset, and a minimum clocked keeper from open that drives
+  lmn only while ck is high and is cut in reset. sync2 drives gates only. It is still a latch open while ck is
+  low, cleared by rst_n with the flops. In the probe at ss -40 C open rises 179 ps after ck falls (low phase 664
+  ps) and falls 312 ps after it (sync2 falls 56 ps after ck falls); clk_out's first rise after an opening comes as
+  in steady running.
+- Loads. out_buf's charge a cycle from ideal ck and ckb edges, gate open, extracted kit cells (scratch deck): at ss
+  -40 C ck 10.80 to 10.01 fF and ckb 8.37 to 9.79 fF, at tt 11.44 to 10.57 fF and 8.97 to 10.44 fF. The dummy on
+  ckb now twins the two flops' clock pins only, since the latch loads ck and ckb alike. The loop bench's own measure
+  (plain kit cells): ck 9.58 to 9.37 fF and ckb 9.47 to 10.99 fF at tt, 9.42 to 9.20 and 9.46 to 11.02 fF at ss,
+  9.62 to 9.44 and 9.41 to 10.96 fF at ff.
+- Checks on the mend (`signoff sim`): gate_phase 49.48 / 49.61 / 49.47 %, gate_phase_ss_n40C 48.62 %; duty 49.65 /
+  49.67 / 49.63 % and 47.98 to 51.29 % over the 20 samples at tt; out_buf_tb at tt duty 50.04 % (49.88 on the kit's
+  latch), rise 93.7 ps, power 1.274 mW (1.295), shortest phase 49.91 % (49.88), quiet_ok and empty_ok at every
+  corner; at the crossings A to D (benches/crossings.toml) duty 49.47 / 50.34 / 50.21 / 50.09 % (49.25 / 50.19 /
+  50.03 / 49.95), quiet and empties met.
+- The loop bench moved with ckb's load, the loop itself unchanged: model_match 9.48 / 11.45 / 18.46 % (18.34 /
+  12.12 / 26.56 in the last CI run), lock_skew 29.6 / 33.0 / 20.7 ps (27.4 / 34.4 / 21.6), spur -52.9 / -51.6 /
+  -44.2 dBc (-53.4 / -51.5 / -43.0), power 5.04 mW at tt, the settling run's start error 324.0 / 347.7 / 299.9 ps
+  (399.6 / 337.3 / 316.1) and its held skew 5.77 / 4.30 / 9.84 ps (6.79 / 4.41 / 8.39). model_match at ff is met
+  now and off signoff/pending; the model and the transistor run both start at 19.9 ps at the third edge, and the
+  transistor run now falls ahead of the model (9.1, 4.4, -0.5 ps against 14.2, 8.5, 2.9), where before it held a
+  cycle and followed late. A load step of 1.5 fF moved the figure by 8 points, so the row stays sensitive to the
+  hand-over's place against the ck_sd slots; that cause is not measured. lock_sign_corners is still missed at ff:
+  vring's last dn step reads -0.048 mV against a quiet -0.080 mV (signoff/pending).
+- Not done. out_buf_tb is a deck, and signoff takes a deck's extracted kit cells only where the deck instantiates
+  them itself, so it keeps the plain netlists; div_prog's kit cells, and out_buf's in the model and loop benches'
+  measure of its load, are plain too (both on signoff/pending).
+
 ## Divider
 
 - The TSPC flop's output node dipped to 1.07 V at every ck rise while fb was low, moving fb by 30 mV, because the
@@ -2714,7 +2772,7 @@ per 100 mV.
 | dac_ratio_tb band LSB over unit | 12.077 | 11.975 | 11.992 | 11.994 |
 | div_tb period and count | met | met | met | met |
 | restore_tb duty (%) | 50.04 | 50.10 | 50.21 | 49.95 |
-| out_buf_tb quiet, empties, duty (%) | 1, 1, 49.25 | 1, 1, 50.19 | 1, 1, 50.03 | 1, 1, 49.95 |
+| out_buf_tb quiet, empties, duty (%) | 1, 1, 49.40 | 1, 1, 50.29 | 1, 1, 50.14 | 1, 1, 50.04 |
 | dco_headroom vring_top (V), unit error, top frequency | 1.3044, -0.54 %, 953.1 MHz | 1.0684, -0.23 %, 1166.3 MHz | 1.2774, -0.84 %, 1146.8 MHz | 1.1387, -0.20 %, 960.4 MHz |
 | dco_top_tb band 63, integral DAC empty (CI row at A) | 863.5 MHz | | | |
 | dco_tb held, started, f_low, run's end | 1, 1, 237.96 MHz, 55 ns | 1, 1, 375.33 MHz, 50 ns | 1, 1, 329.72 MHz, 50 ns | 1, 1, 265.70 MHz, 55 ns |
@@ -2724,6 +2782,8 @@ per 100 mV.
 | dco_fixed_codes drift (band steps), supply (% per 100 mV) | 0.896, 1.343: missed | 1.548, 0.612 | 0.160, 1.014: missed | 0.498, 0.644 |
 | startup | cannot run | cannot run | cannot run | cannot run |
 
+- out_buf_tb's row is its rerun on out_buf's own gate latch (Level restorer and output buffer, The gate's first
+  high phase at ss -40 C); on the kit's latch it read 49.25 / 50.19 / 50.03 / 49.95 %, quiet and empties met.
 - The table is the run on dac_band's 17 base cells. On 13 (the search's residual and the pull-in's reach, above),
   dco_headroom alone was rerun at A (`signoff sim` benches/crossings.toml): top frequency 919.4 MHz, vring at the top
   code 1.2936 V, a 16.4 mV margin, unit error -0.50 %; dco_top_tb reads 827.75 MHz there (signoff sim). The other

@@ -37,7 +37,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 |---|---|---|---|
 | L1 | the ten-cycle transistor run was not in lock, and its sign check could pass on one sign | the transistor run starts within reach, with decisions of both signs and a skew within 100 ps | partly: the transistor run corrects its own word from its ck period before the reference starts and judges decisions by their order against the skew; at tt its skew stays within 22.9 ps with six up and three down decisions, at ss within 78.6 ps but every decision up, and at ff it walks to 158.0 ps through zero (loop, this release's signoff run). ss and ff are on signoff/pending |
 | L2 | the spur figure was not from the transistor run | spur_dbc from the transistor run, the settling run's beside it | spur_dbc from the transistor run: -55.9 / -50.6 / -53.5 dBc (tt / ss / ff); the settling run's figure prints as spur_settling_dbc |
-| L3 | the settling run's stand-ins went past the oscillator and dividers | only the ring (restorer folded in) and the dividers are stand-ins, fitted at the corner; out_buf as its input load | done: the dividers' delays come from a short div_prog deck at the corner and the ratio from n0..n4; out_buf is its measured input load (9.6 fF on ck and ckb at tt) with no ideal element |
+| L3 | the settling run's stand-ins went past the oscillator and dividers | only the ring (restorer folded in) and the dividers are stand-ins, fitted at the corner; out_buf as its input load | done: the dividers' delays come from a short div_prog deck at the corner and the ratio from n0..n4; out_buf is its measured input load (9.4 fF on ck and 11.0 fF on ckb at tt) with no ideal element |
 | L4 | power left out the output load and the logic's drive | 250 fF on clk_out; code lines through kit cells on a metered supply | done: 250 fF on clk_out in both runs; in the transistor run the 127 code lines and sd pass kit inverters on their own metered supply; power 5.13 mW at tt with them |
 | L5 | wire loads between blocks missing or token | a floorplan (doc/floorplan.md) and loads on every net between blocks from it | scripts/floorplan.py places every block as it now stands (dco_core from its GDS, the rebuilt DACs, bias_gen on high_po) and prints the analog top's cw_ lines; `--check` fails when the netlist differs (doc/floorplan.md). The detector's offset followed its inputs' loads and drivers: fb takes ref's length, and ref enters the top through ref_stage, a copy of fb's last stage (row detector_offset_top, detector_top) |
 | L6 | prop_pulse's match checked only at tt, kp 7, without mismatch | prop_mismatch: dt_p up and down at kp 0, 1 and 7, every corner, fixed-seed samples, memory case | not met: asymmetry +21.8 / -3.0 / +21.4 % at kp 0 (tt / ss / ff), -17 to +77 % over 20 samples at tt; memory within 0.7 %. On signoff/pending |
@@ -70,7 +70,7 @@ A finding still open stands on `signoff/pending` with its best figure.
 | E3 | the integral span could not hold the search's residual plus the drift | the integral unit a twelfth of a band step: rows dac_unit_ratio at every corner and dac_unit_ratio_ss_n40C at -40 C with the slow corner's process, supply and passives | Band step over unit 12.00 / 11.99 / 12.00, and 12.08 at ss -40 C 1.71 V (dac_tb, dac_ratio_tb); the span is 10.01 / 10.20 / 10.30 band steps (dco_range on the high_po bias_gen). The R7 ramp from both ends: see R7 |
 | E4 | one kp could not hold the loop gain in a narrow band over corners | rows jitter_dco_plus3 (jitter with the DCO noise 3 dB higher) and bandwidth_dco_minus5; a sweep of the step +-25 % and the DCO noise +-5 dB in the design notes | Jitter with the DCO noise 3 dB higher 5.23 / 4.76 / 8.85 ps and bandwidth with it 5 dB lower 1.04 / 2.38 / 0.76 MHz (model, this release's CI run); the step and noise sweep is in the design notes (Loop model), on the previous release's parameter sets. |
 | E5 | the plan's text reset the codes on en falling with the gate open | logic_tb's disable_with_gate_open | disable_with_gate_open passes again: 0 failed checks in the 75 cases (logic_tb, this release's CI run). |
-| E6 | the ten-cycle transistor run needs its start word within about 0.26 unit | the transistor run prints its start-word error and its up and down counts; row lock_start_word_transistor | This release's CI run: the transistor run, probes and run without device bypass, started 0.099 / 0.145 / 0.088 unit from its word (lock_start_word_transistor met) with decisions of both signs at every corner (3 up and 6 down at tt, 3 and 6 at ss, 6 and 3 at ff; lock_sign_corners met at tt and ss, missed at ff, signoff/pending) and skews within 27.4 / 34.4 / 21.6 ps. |
+| E6 | the ten-cycle transistor run needs its start word within about 0.26 unit | the transistor run prints its start-word error and its up and down counts; row lock_start_word_transistor | This release's CI run: the transistor run, probes and run without device bypass, started 0.123 / 0.176 / 0.133 unit from its word (lock_start_word_transistor met) with decisions of both signs at every corner (4 up and 5 down at tt, 3 and 6 at ss, 6 and 3 at ff; lock_sign_corners met at tt and ss, missed at ff, signoff/pending) and skews within 29.6 / 33.0 / 20.7 ps. |
 
 ## Faults found in the built design
 
@@ -78,3 +78,4 @@ A finding still open stands on `signoff/pending` with its best figure.
 |---|---|---|---|
 | F1 | cold start past 25 us: the search's residual exceeded the pull-in's reach | search sweep of count phase and band place; blocks characterised at ff 105 C | 21.55 / 21.63 / 21.65 us; at ff 105 C 21.71 us (CI) |
 | F2 | no lor in the bias wait, align or absent at en: ck_sd stood in the divider's reset | cocotb stops there, three sets, N = 8, 16 | the /4 runs in reset: lor within 3.68 periods, 6.98 from ring start (CI) |
+| F3 | first high phase 37.81 % at ss -40 C: the kit latch opened after ck rose | gate bench at ss -40 C 1.71 V, out_buf's kit cells extracted | own latch on ck and ckb: 48.62 % (CI) |
