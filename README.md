@@ -28,8 +28,7 @@ Every figure names the bench that made it and its kind: schematic (transistors w
 layout (the drawn dco_core's extracted netlist with the other blocks' schematics), or model (the sampled loop model,
 or the logic in cocotb around it, with the parameters that the same bench measured at that corner on the extracted
 dco_core and the other schematics). The corners are tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, and every figure is
-from this release's CI run (`make test` on a fresh clone: 158.9 CPU-minutes and 35.3 minutes of wall time (187.0 and 38.7 on the
-run before it, every figure the same) for the
+from this release's CI run (`make test` on a fresh clone: 137.0 CPU-minutes and 29.2 minutes of wall time for the
 whole test command on this project's 8-core machine, 4 signoff jobs) unless it says otherwise. Model figures are read over four noise seeds: a row takes the worst, and the
 jitter is also given as the mean with half the spread. The datasheet (`doc/datasheet.md`) has the rest, and
 `signoff/pending` lists every figure not yet met and every part not yet built.
@@ -43,7 +42,7 @@ jitter is also given as the mean with half the spread. The datasheet (`doc/datas
 | Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8 and 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep (at most 25 us) | 21.94 / 21.63 / 21.65 us | model | model |
 | Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16 (at most 25 us) | 21.55 / 21.63 / 21.65 us | model | model |
 | Cold start, every block characterised at ff, 105 C, 1.89 V (at most 25 us) | 21.71 us | model | model |
-| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the full search sweep (sixteenths by eighths) (`make phases`, outside CI; at most 25 us) | 21.94 / 22.03 / 21.73 us, the sweep 21.69 / 21.65 / 21.69 us, no case unlocked, on the committed parameter sets (this release's run) | logic's cocotb bench | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the full search sweep (sixteenths by eighths) (`make phases`, outside CI; at most 25 us) | 21.94 / 22.03 / 21.73 us, the sweep 21.69 / 21.65 / 21.69 us, no case unlocked, on the committed parameter sets (run on the last release's tree; the logic, plant and sets are unchanged since) | logic's cocotb bench | model |
 | Relock over the reference's return phases (stretch: at most 5 us) | 7.43 / 6.15 / 5.45 us, missed (stretch) | model | model |
 | Loss of reference flagged (at most 8 periods) | 3.02 / 2.87 / 2.87 periods | model | model |
 | Loss of reference flagged in the logic's bench, worst of every case below (at most 8 periods) | 6.98 periods (4.13 stopped in a search step, 3.52 in lock) | logic_tb | model |
@@ -106,8 +105,8 @@ vdd. The analog top's wire loads come from a floorplan of the blocks as they now
 with unequal drivers on its inputs. The logic's last boosted acquisition gear runs three of its integral's time
 constants and ends a loop delay after the next decision flip, so a cold start locks within 25 us from every start
 phase. Each block's shortest bench was rerun at the four crossings on dac_band's former 17 base cells (`make crossings`,
-design notes, Crossing runs); on 13, dco_headroom alone was rerun at A, and out_buf_tb at all four on
-out_buf's own gate latch.
+design notes, Crossing runs); on 13, dco_headroom alone was rerun at A, and out_buf_tb at all four on out_buf's own
+gate latch.
 
 Still open, each on `signoff/pending` with its figure and attempts: the ten-cycle transistor run at ff, whose sign
 check reads no fall on its last dn after the run's realignment (tt and ss met);
@@ -118,8 +117,8 @@ loop follows only with a slew gear that also enters in a quiet lock (built, off)
 425 kHz against the budget's 200); prop_pulse's up and dn asymmetry; the detector's offset over mismatch (2.58 ps 3
 sigma against 2); the crossings' findings (prop_pulse's step at the slow crossings, the supply move at A and C, the
 top's vring margin at ss -40 C); the kit cells that benches still take from the kit's plain netlists (div_prog's,
-and out_buf's in out_buf_tb and in the model and loop benches' measure of its load); and the logic's flow, the circuit faults and the power goal, which are not built in
-this release.
+and out_buf's in out_buf_tb and in the model and loop benches' measure of its load); and the logic's flow, the
+circuit faults and the power goal, which are not built in this release.
 
 ## Tools
 

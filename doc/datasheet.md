@@ -6,10 +6,9 @@ sampled loop model, or the logic in cocotb around it, with parameters that the s
 or extracted layout (dco_core drawn, the other blocks' schematics). Every bench that lists dco_core simulates the drawn
 block's extracted netlist (kind extracted layout), and the model takes its parameters from those benches. The gate
 and duty benches (gate, ring_buffer) take out_buf's kit cells, two flops and an or3, as the kit's extracted layouts;
-every other bench takes kit cells from the kit's plain netlists. The
-figures come from this release's `signoff run signoff/pundex.toml` (`make test`), at tt_027C_1v80 / ss_105C_1v71 /
-ff_n40C_1v89, unless a row says otherwise; one bench is run with `signoff sim signoff/pundex.toml BENCH --corner
-CORNER`.
+every other bench takes kit cells from the kit's plain netlists. The figures come from this release's `signoff run
+signoff/pundex.toml` (`make test`), at tt_027C_1v80 / ss_105C_1v71 / ff_n40C_1v89, unless a row says otherwise; one
+bench is run with `signoff sim signoff/pundex.toml BENCH --corner CORNER`.
 
 ## Key figures at 800 MHz
 
@@ -32,7 +31,7 @@ as the mean over the seeds with half their spread.
 | Cold start to lock, worst of N = 8, 9, 12, 16, of fb's start phases 0, 4, 8, 12 sixteenths at N = 8 and 16 over four seeds, and of the search sweep | at most 25 us | 21.94 / 21.63 / 21.65 us | model | model |
 | Cold start over the search sweep: the count's phase in eighths of ck_sd's period by the bands' place in quarters of a band step, N = 8 and 16, one run a point | at most 25 us | 21.55 / 21.63 / 21.65 us | model | model |
 | Cold start, every block characterised at ff, 105 C, 1.89 V | at most 25 us | 21.71 us | model | model |
-| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the search sweep in sixteenths by eighths (`make phases`, committed parameter sets) | at most 25 us | 21.94 / 22.03 / 21.73 us; the sweep 21.69 / 21.65 / 21.69 us (this release's run) | logic's cocotb bench, outside CI | model |
+| Cold start over all 16 start phases at N = 8 and 16, four seeds, and over the search sweep in sixteenths by eighths (`make phases`, committed parameter sets) | at most 25 us | 21.94 / 22.03 / 21.73 us; the sweep 21.69 / 21.65 / 21.69 us (run on the last release's tree; the logic, plant and sets are unchanged since) | logic's cocotb bench, outside CI | model |
 | Loss of reference flagged | at most 8 periods | 3.02 / 2.87 / 2.87 periods | model | model |
 | Relock after the reference returns, worst of four seeds and of the return phases | stretch: 5 us | 7.43 / 6.15 / 5.45 us, missed | model | model |
 | Start-up: worst DAC current error at the band search's six counts, on a 10 us supply ramp and from en | at most 0.1 band step | 0.002 / 0.045 / 0.001 band step | startup | schematic |
@@ -56,9 +55,8 @@ as the mean over the seeds with half their spread.
 The settling run started 0.012 / 0.039 / 0.033 unit from the fitted lock point and the transistor run 0.123 / 0.176 /
 0.133 unit from its own word. The transistor run realigns the reference after its second edge, since the DCO's
 frequency still moves while the first alignment reads it; at ff the realigned run decides both ways but its sign
-check reads no fall on the last dn (on `signoff/pending`, with the ring's
-1/f^3 corner, prop_pulse's up and dn asymmetry, the detector's offset over mismatch, the supply ramp and the crossing
-runs' findings).
+check reads no fall on the last dn (on `signoff/pending`, with the ring's 1/f^3 corner, prop_pulse's up and dn
+asymmetry, the detector's offset over mismatch, the supply ramp and the crossing runs' findings).
 
 ## Loop
 
@@ -198,7 +196,7 @@ The bias_gen and detector rows come from this release's bench runs (on the high_
 DAC, dco_core and prop_pulse rows from the previous release's CI run, on the former bias_gen; the divider rows from
 this release's CI run (div_tb); the output buffer rows from this release's CI run of out_buf_tb, which takes
 out_buf's flops and or3 from the kit's plain netlists, and the gate latch's timing from a probe of the gate bench's
-deck; the restorer rows from earlier releases' runs of the same bench, whose block is unchanged here.
+deck; the restorer rows from this release's CI run of restore_tb (49.88 % and 0.310 mW).
 
 | block | figure | value | bench | kind |
 |---|---|---|---|---|
@@ -230,7 +228,7 @@ deck; the restorer rows from earlier releases' runs of the same bench, whose blo
 | out_buf | rise 10-90 % at 250 fF | 94 ps | out_buf_tb | schematic |
 | out_buf | shortest phase while the gate opens or closes | 49.9 % of a period | out_buf_tb | schematic |
 | out_buf | power at 800 MHz, 250 fF | 1.27 mW | out_buf_tb | schematic |
-| out_buf | gate latch: open after ck falls, at ss -40 C 1.71 V | 179 ps, in a 664 ps low phase | gate's toggle deck, probed (scratch run) | schematic, kit cells extracted |
+| out_buf | gate latch: open after ck falls, at ss -40 C 1.71 V | 179 ps, in a 664 ps low phase | gate's toggle deck, probed (scratch run) | extracted layout |
 
 The tuning curves of every band at each corner are in `tuning_curve.png` (dco_range), and the loop bench's lock
 transient in `lock_transient.png` (`signoff sim` loop at tt on this release's tree, as `make lock` runs it: the settling

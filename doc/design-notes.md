@@ -811,12 +811,12 @@ build/ring_explore (not committed), about 90 CPU-minutes in all with the five mo
   gate_phase_ss_n40C 37.81 %, duty 49.42 / 50.03 / 49.49 % and 47.78 to 51.12 % over the 20 samples at tt.
 - Cause, from a probe of the gate bench's toggle deck at ss -40 C (ck 1252 ps, high 588 ps on average). The second
   synchroniser flop rises 551 ps after ck rises; dlrtn_1 opens when ck falls, and its output follows 746 ps after
-  that fall, against a 664 ps low phase: its two clock inverters take 228 ps, its stacked high-vt
-  pull-up of the inner node 251 ps, its inner inverter 126 ps and its output 142 ps. open rises 78 ps after the
-  next ck rise, so nand(ck, open) lets pgate fall 241 ps after that rise and clk_out rises 367 ps after it, against
-  157 and 236 ps in steady running: the first high phase loses 131 ps. The divider's load on ck plays no part. The
-  kit's dlrtn_4, dlrtp_4 and dlxtn_4 have dlrtn_1's input, clock and inner devices, with a larger output only (the
-  kit's netlists), so no kit latch is faster where it matters.
+  that fall, against a 664 ps low phase: its two clock inverters take 228 ps, its stacked high-vt pull-up of the
+  inner node 251 ps, its inner inverter 126 ps and its output 142 ps. open rises 78 ps after the next ck rise, so
+  nand(ck, open) lets pgate fall 241 ps after that rise and clk_out rises 367 ps after it, against 157 and 236 ps in
+  steady running: the first high phase loses 131 ps. The gate bench stands 8 fF for the divider on ck. The kit's
+  dlrtn_4, dlrtp_4 and dlxtn_4 have dlrtn_1's input, clock and inner devices, with a larger output only (the kit's
+  netlists), so no kit latch is faster where it matters.
 - First attempt (dropped): a pass gate from sync2 into lm on ck and ckb, lmb = nand(lm, rst_n), an inverter to
   open and a clocked keeper from lmb. open rose 247 ps after ck fell at ss -40 C, gate_phase_ss_n40C 48.54 %, the
   gate and duty rows met at every corner and the loop bench at tt and ss. At ff the loop bench stopped: the
@@ -842,15 +842,19 @@ build/ring_explore (not committed), about 90 CPU-minutes in all with the five mo
   latch), rise 93.7 ps, power 1.274 mW (1.295), shortest phase 49.91 % (49.88), quiet_ok and empty_ok at every
   corner; at the crossings A to D (benches/crossings.toml) duty 49.47 / 50.34 / 50.21 / 50.09 % (49.25 / 50.19 /
   50.03 / 49.95), quiet and empties met.
-- The loop bench moved with ckb's load, the loop itself unchanged: model_match 9.48 / 11.45 / 18.46 % (18.34 /
-  12.12 / 26.56 in the last CI run), lock_skew 29.6 / 33.0 / 20.7 ps (27.4 / 34.4 / 21.6), spur -52.9 / -51.6 /
-  -44.2 dBc (-53.4 / -51.5 / -43.0), power 5.04 mW at tt, the settling run's start error 324.0 / 347.7 / 299.9 ps
-  (399.6 / 337.3 / 316.1) and its held skew 5.77 / 4.30 / 9.84 ps (6.79 / 4.41 / 8.39). model_match at ff is met
-  now and off signoff/pending; the model and the transistor run both start at 19.9 ps at the third edge, and the
-  transistor run now falls ahead of the model (9.1, 4.4, -0.5 ps against 14.2, 8.5, 2.9), where before it held a
-  cycle and followed late. A load step of 1.5 fF moved the figure by 8 points, so the row stays sensitive to the
-  hand-over's place against the ck_sd slots; that cause is not measured. lock_sign_corners is still missed at ff:
-  vring's last dn step reads -0.048 mV against a quiet -0.080 mV (signoff/pending).
+- The loop bench (`signoff sim` loop on this tree) moved with ckb's load, its other blocks unchanged: model_match
+  9.48 / 11.45 / 18.46 % (18.34 / 12.12 / 26.56 in the last CI run), lock_skew 29.6 / 33.0 / 20.7 ps (27.4 / 34.4 /
+  21.6), spur -52.9 / -51.6 / -44.2 dBc (-53.4 / -51.5 / -43.0), power 5.04 mW at tt, the settling run's start error
+  324.0 / 347.7 / 299.9 ps (399.6 / 337.3 / 316.1) and its held skew 5.77 / 4.30 / 9.84 ps (6.79 / 4.41 / 8.39).
+  model_match at ff is met now and off signoff/pending; the model and the transistor run both start at 19.9 ps at
+  the third edge, and the transistor run now falls ahead of the model (9.1, 4.4, -0.5 ps against 14.2, 8.5, 2.9),
+  where before it held a cycle and followed late. A step of 1.5 fF in one clock's load moved the figure by 8
+  points; why it is so sensitive is not measured. lock_sign_corners is still missed at ff: vring's last dn step
+  reads -0.048 mV against a quiet -0.080 mV (signoff/pending).
+- This release's CI run (`.ci/run` on a fresh clone of the mend, afe0f43): exit 0, 78 of 88 items passed and the 10
+  that failed all on signoff/pending; every figure above as `signoff sim` printed it, and restore_tb, which loads
+  the restorer with out_buf, 49.88 % (49.92 in the last CI run). CPU of the test command 137.0 CPU-minutes (29.2
+  minutes of wall time) against 158.9 on the last release's, with the gate bench's run at ss -40 C added.
 - Not done. out_buf_tb is a deck, and signoff takes a deck's extracted kit cells only where the deck instantiates
   them itself, so it keeps the plain netlists; div_prog's kit cells, and out_buf's in the model and loop benches'
   measure of its load, are plain too (both on signoff/pending).
