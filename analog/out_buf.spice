@@ -23,7 +23,7 @@ xlin2 lmn ckb lin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xlin1 lin sync2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * rst_n low sets lmn and so clears open; sync2 is cleared with it and the keeper's nmos is cut, so nothing fights it
 xlrp lmn rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* open drives about 10 fF: or3, the closed inverter, the nand's 2 um nfet and 1 um pfet, the keeper; fanout 3
+* open drives 5.9 um of gate (or3, the closed inverter, the nand's 2 um nfet and 1 um pfet, the keeper); fanout 3
 xlon open lmn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * timed rise as the gate opens, 2x n
 xlop open lmn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
